@@ -1,0 +1,145 @@
+//! crossfinger: build cells and their views into `build/`.
+//!
+//! ```text
+//! crossfinger gallery CASES --out DIR
+//! crossfinger mos --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 [--variant alone] --out DIR
+//! crossfinger damage shift|nocontact|refw|magrect --from DIR --cell NAME --out DIR
+//! crossfinger rules
+//! ```
+
+use crossfinger::damage;
+use crossfinger::emit::{gds, write_set};
+use crossfinger::error::{Error, Result};
+use crossfinger::gallery::{self, Variant};
+use crossfinger::geom::Nm;
+use crossfinger::pcell::Cell;
+use crossfinger::tech::{rules, Layer, MosKind};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+fn usage() -> Error {
+    Error::BadInput(
+        "usage: crossfinger gallery CASES --out DIR | mos --device D --w UM --l UM --nf N [--variant alone|ring|pair] --out DIR | damage KIND --from DIR --cell NAME --out DIR | rules".into(),
+    )
+}
+
+/// `--key value` options after the positional words.
+struct Args {
+    pos: Vec<String>,
+    opts: Vec<(String, String)>,
+}
+
+impl Args {
+    fn parse(v: &[String]) -> Result<Args> {
+        let mut pos = Vec::new();
+        let mut opts = Vec::new();
+        let mut i = 0;
+        while i < v.len() {
+            if let Some(k) = v[i].strip_prefix("--") {
+                let val = v.get(i + 1).ok_or_else(|| Error::BadInput(format!("--{k} needs a value")))?;
+                opts.push((k.to_string(), val.clone()));
+                i += 2;
+            } else {
+                pos.push(v[i].clone());
+                i += 1;
+            }
+        }
+        Ok(Args { pos, opts })
+    }
+    fn opt(&self, k: &str) -> Result<&str> {
+        self.opts
+            .iter()
+            .find(|(a, _)| a == k)
+            .map(|(_, v)| v.as_str())
+            .ok_or_else(|| Error::BadInput(format!("missing --{k}")))
+    }
+}
+
+fn um(s: &str, what: &str) -> Result<Nm> {
+    Nm::parse_um(s).ok_or_else(|| Error::BadInput(format!("{what} {s} is not a length in um")))
+}
+
+fn cmd_gallery(a: &Args) -> Result<()> {
+    let cases = a.pos.get(1).ok_or_else(usage)?;
+    let text = fs::read_to_string(cases).map_err(|e| Error::Io(format!("{cases}: {e}")))?;
+    let cells = gallery::parse(&text)?;
+    eprintln!("gallery: {} cells from {cases}", cells.len());
+    write_set(&cells, Path::new(a.opt("out")?), true)
+}
+
+fn cmd_mos(a: &Args) -> Result<()> {
+    let dev = a.opt("device")?;
+    let kind = MosKind::parse(dev).ok_or_else(|| Error::BadInput(format!("unknown device `{dev}` (known: nfet_01v8, pfet_01v8_hvt)")))?;
+    let nf: usize = a.opt("nf")?.parse().map_err(|_| Error::BadInput("--nf needs a whole number".into()))?;
+    let variant = match a.opt("variant").unwrap_or("alone") {
+        "alone" => Variant::Alone,
+        "ring" => Variant::Ring,
+        "pair" => Variant::Pair,
+        v => return Err(Error::BadInput(format!("unknown variant `{v}`"))),
+    };
+    let cell = gallery::mos_cell(kind, um(a.opt("w")?, "W")?, um(a.opt("l")?, "L")?, nf, variant)?;
+    write_set(&[cell], Path::new(a.opt("out")?), true)
+}
+
+fn cmd_damage(a: &Args) -> Result<()> {
+    let kind = a.pos.get(1).ok_or_else(usage)?;
+    let from = PathBuf::from(a.opt("from")?);
+    let name = a.opt("cell")?;
+    let out = PathBuf::from(a.opt("out")?);
+    let read = |sub: &str, ext: &str| {
+        let p = from.join(sub).join(format!("{name}.{ext}"));
+        fs::read_to_string(&p).map_err(|e| Error::Io(format!("{}: {e}", p.display())))
+    };
+    let layout = gds::read_layout(&from.join("gds").join(format!("{name}.gds")), name)?;
+    let mut cell = Cell::new(name);
+    cell.layout = layout;
+    let mut mag = read("mag", "mag")?;
+    let mut refn = read("ref", "spice")?;
+    match kind.as_str() {
+        "shift" => cell.layout = damage::shift_toward(&cell.layout, Layer::Tap, Layer::Diff, Nm(5))?,
+        "nocontact" => cell.layout = damage::remove_gate_contact(&cell.layout)?,
+        "refw" => refn = damage::scale_first_w(&refn, 10)?,
+        "magrect" => mag = damage::drop_mag_rect(&mag, "locali")?,
+        k => return Err(Error::BadInput(format!("unknown damage `{k}` (shift, nocontact, refw, magrect)"))),
+    }
+    let stage = out.with_extension("partial");
+    let _ = fs::remove_dir_all(&stage);
+    for sub in ["gds", "mag", "ref"] {
+        fs::create_dir_all(stage.join(sub))?;
+    }
+    gds::write_cell(&cell, &stage.join("gds").join(format!("{name}.gds")))?;
+    fs::write(stage.join("mag").join(format!("{name}.mag")), mag)?;
+    fs::write(stage.join("ref").join(format!("{name}.spice")), refn)?;
+    fs::write(stage.join("cells.txt"), format!("{name}\n"))?;
+    let _ = fs::remove_dir_all(&out);
+    fs::rename(&stage, &out)?;
+    Ok(())
+}
+
+fn run() -> Result<()> {
+    let argv: Vec<String> = std::env::args().skip(1).collect();
+    let a = Args::parse(&argv)?;
+    match a.pos.first().map(|s| s.as_str()) {
+        Some("gallery") => cmd_gallery(&a),
+        Some("mos") => cmd_mos(&a),
+        Some("damage") => cmd_damage(&a),
+        Some("rules") => {
+            for r in rules::ALL {
+                println!("{:<12} {:>8} {}", r.id, r.value.to_string(), r.what);
+            }
+            Ok(())
+        }
+        _ => Err(usage()),
+    }
+}
+
+fn main() -> ExitCode {
+    match run() {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("crossfinger: error: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,207 @@
+//! The PCell gallery: test cases read from a text file (`tests/cases/gallery.txt`), each
+//! expanded over its parameter lists into cells that the sign-off checks run on.
+//!
+//! ```text
+//! mos  device=nfet_01v8,pfet_01v8_hvt w=0.42,1.0 l=0.15 nf=1,2 variant=alone,ring,pair
+//! tap  kind=ptap,ntap len=0.41,2.0
+//! via  cols=1,2 rows=1,2
+//! ```
+
+use crate::error::{Error, Result};
+use crate::geom::{Nm, Rect, Transform};
+use crate::netlist::Net;
+use crate::pcell::{tap_keepout as keepout, Cell, DiffStrip, Finger, GateSide, GuardRing, Mos, Tap, TapKind, ViaStack};
+use crate::tech::{MosKind, GRID};
+use std::collections::BTreeMap;
+
+/// How a device is shown in the gallery.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Variant {
+    /// The device with its body tap beside it.
+    Alone,
+    /// The device inside a guard ring.
+    Ring,
+    /// Two devices sharing one diffusion region, with a body tap.
+    Pair,
+}
+
+impl Variant {
+    fn parse(s: &str) -> Option<Variant> {
+        match s {
+            "alone" => Some(Variant::Alone),
+            "ring" => Some(Variant::Ring),
+            "pair" => Some(Variant::Pair),
+            _ => None,
+        }
+    }
+    fn name(self) -> &'static str {
+        match self {
+            Variant::Alone => "alone",
+            Variant::Ring => "ring",
+            Variant::Pair => "pair",
+        }
+    }
+}
+
+/// `0.42` -> `0p42` for cell names.
+fn um_tag(v: Nm) -> String {
+    v.to_string().replace('.', "p").replace('-', "m")
+}
+
+fn tap_kind(k: MosKind) -> TapKind {
+    if k.is_p() { TapKind::N } else { TapKind::P }
+}
+
+fn net(s: &str) -> Net {
+    Net::new(s)
+}
+
+/// Put a body tap under `content`, as long as its diffusion and at the clearance its rules
+/// need.
+fn with_body_tap(name: &str, content: Cell, kind: TapKind, body: &Net) -> Result<Cell> {
+    let diff = content.layout.bbox_of(crate::tech::Layer::Diff).unwrap_or(content.bbox());
+    let len = diff.width().max(TapKind::min_len()).ceil_to(GRID);
+    let tap = Tap { kind, len, net: body.clone() }.draw("tap")?;
+    let top = Nm(keepout(&content.layout, kind.implant()).y0.0.div_euclid(GRID.0) * GRID.0);
+    let mut cell = Cell::new(name);
+    cell.place(&content, Transform::default());
+    cell.place(&tap, Transform::translate(diff.x0, top - TapKind::height()));
+    if kind == TapKind::N {
+        cell.layout.merge_to_bbox(crate::tech::Layer::Nwell);
+    }
+    Ok(cell)
+}
+
+/// One gallery device cell.
+pub fn mos_cell(kind: MosKind, w: Nm, l: Nm, nf: usize, variant: Variant) -> Result<Cell> {
+    let name = format!("{}_w{}_l{}_nf{}_{}", kind.short(), um_tag(w), um_tag(l), nf, variant.name());
+    let b = net("B");
+    let mos = Mos { kind, w, l, nf, d: net("D"), g: net("G"), s: net("S"), b: b.clone() };
+    if nf == 0 {
+        return Err(Error::BadInput(format!("{name}: nf must be at least 1")));
+    }
+    match variant {
+        Variant::Alone => with_body_tap(&name, mos.draw("dev")?, tap_kind(kind), &b),
+        Variant::Ring => {
+            let dev = mos.draw("dev")?;
+            GuardRing::around(&dev.layout, tap_kind(kind), &b).enclose(&name, &dev)
+        }
+        Variant::Pair => {
+            // Device A ends on the shared net S, device B starts on it.
+            let a: Vec<Net> = (0..=nf).map(|i| if (nf - i) % 2 == 0 { net("S") } else { net("DA") }).collect();
+            let bsd: Vec<Net> = (0..=nf).map(|i| if i % 2 == 0 { net("S") } else { net("DB") }).collect();
+            let mut sd = a;
+            sd.extend(bsd.into_iter().skip(1));
+            let mut fingers = vec![Finger { gate: net("GA"), l }; nf];
+            fingers.extend(vec![Finger { gate: net("GB"), l }; nf]);
+            let strip = DiffStrip { kind, w, fingers, sd, bulk: b.clone(), gate_side: GateSide::Top };
+            with_body_tap(&name, strip.draw("dev")?, tap_kind(kind), &b)
+        }
+    }
+}
+
+/// Parse `key=a,b,c` words after the item keyword.
+fn parse_params(line: &str, words: &[&str]) -> Result<BTreeMap<String, Vec<String>>> {
+    let mut m = BTreeMap::new();
+    for w in words {
+        let (k, v) = w
+            .split_once('=')
+            .ok_or_else(|| Error::BadInput(format!("`{line}`: expected key=value, got `{w}`")))?;
+        m.insert(k.to_string(), v.split(',').map(|s| s.to_string()).collect());
+    }
+    Ok(m)
+}
+
+fn get<'a>(line: &str, m: &'a BTreeMap<String, Vec<String>>, k: &str) -> Result<&'a Vec<String>> {
+    m.get(k).ok_or_else(|| Error::BadInput(format!("`{line}`: missing {k}=")))
+}
+
+fn um(line: &str, k: &str, s: &str) -> Result<Nm> {
+    Nm::parse_um(s).ok_or_else(|| Error::BadInput(format!("`{line}`: {k}={s} is not a length in um")))
+}
+
+fn int(line: &str, k: &str, s: &str) -> Result<i64> {
+    s.parse().map_err(|_| Error::BadInput(format!("`{line}`: {k}={s} is not a whole number")))
+}
+
+/// Every cell a gallery file describes. Fails on the first bad line, naming it.
+pub fn parse(text: &str) -> Result<Vec<Cell>> {
+    let mut cells = Vec::new();
+    for raw in text.lines() {
+        let line = raw.split('#').next().unwrap().trim();
+        if line.is_empty() {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let m = parse_params(line, &words[1..])?;
+        match words[0] {
+            "mos" => {
+                for d in get(line, &m, "device")? {
+                    let kind = MosKind::parse(d)
+                        .ok_or_else(|| Error::BadInput(format!("`{line}`: unknown device `{d}` (known: nfet_01v8, pfet_01v8_hvt)")))?;
+                    for w in get(line, &m, "w")? {
+                        for l in get(line, &m, "l")? {
+                            for nf in get(line, &m, "nf")? {
+                                for v in get(line, &m, "variant")? {
+                                    let var = Variant::parse(v)
+                                        .ok_or_else(|| Error::BadInput(format!("`{line}`: unknown variant `{v}`")))?;
+                                    let nf = int(line, "nf", nf)?;
+                                    if nf < 1 {
+                                        return Err(Error::BadInput(format!("`{line}`: nf={nf} must be at least 1")));
+                                    }
+                                    cells.push(mos_cell(kind, um(line, "w", w)?, um(line, "l", l)?, nf as usize, var)?);
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+            "tap" => {
+                for k in get(line, &m, "kind")? {
+                    let kind = match k.as_str() {
+                        "ptap" => TapKind::P,
+                        "ntap" => TapKind::N,
+                        _ => return Err(Error::BadInput(format!("`{line}`: unknown tap kind `{k}`"))),
+                    };
+                    for len in get(line, &m, "len")? {
+                        let len = um(line, "len", len)?;
+                        let name = format!("{}_len{}", kind.name(), um_tag(len));
+                        cells.push(Tap { kind, len, net: net("B") }.draw(&name)?);
+                    }
+                }
+            }
+            "via" => {
+                for c in get(line, &m, "cols")? {
+                    for r in get(line, &m, "rows")? {
+                        let (cols, rows) = (int(line, "cols", c)?, int(line, "rows", r)?);
+                        let name = format!("via_li1_met2_{cols}x{rows}");
+                        cells.push(ViaStack { cols, rows, net: net("A") }.draw(&name)?);
+                    }
+                }
+            }
+            "ring" => {
+                // An explicit ring around one device: `ring device=... w= l= nf= inner=x0,y0,x1,y1`.
+                let d = &get(line, &m, "device")?[0];
+                let kind = MosKind::parse(d).ok_or_else(|| Error::BadInput(format!("`{line}`: unknown device `{d}`")))?;
+                let (w, l) = (um(line, "w", &get(line, &m, "w")?[0])?, um(line, "l", &get(line, &m, "l")?[0])?);
+                let nf = int(line, "nf", &get(line, &m, "nf")?[0])? as usize;
+                let inner: Vec<Nm> = get(line, &m, "inner")?.iter().map(|s| um(line, "inner", s)).collect::<Result<_>>()?;
+                if inner.len() != 4 {
+                    return Err(Error::BadInput(format!("`{line}`: inner= needs x0,y0,x1,y1")));
+                }
+                let b = net("B");
+                let dev = Mos { kind, w, l, nf, d: net("D"), g: net("G"), s: net("S"), b: b.clone() }.draw("dev")?;
+                let ring = GuardRing { kind: tap_kind(kind), inner: Rect::new(inner[0], inner[1], inner[2], inner[3]), net: b };
+                let name = format!("{}_w{}_l{}_nf{}_ringfixed", kind.short(), um_tag(w), um_tag(l), nf);
+                cells.push(ring.enclose(&name, &dev)?);
+            }
+            other => return Err(Error::BadInput(format!("`{line}`: unknown item `{other}` (mos, tap, via, ring)"))),
+        }
+    }
+    let mut names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();
+    names.sort();
+    if let Some(w) = names.windows(2).find(|w| w[0] == w[1]) {
+        return Err(Error::BadInput(format!("cell {} is described twice", w[0])));
+    }
+    Ok(cells)
+}

@@ -1,0 +1,13 @@
+//! crossfinger: SKY130 standard cells drawn from code.
+//!
+//! Layers of the flow, one module each: `tech` (layers, rules) -> `pcell` (devices and
+//! primitives) -> `emit` (GDS, Magic, SPICE) -> `gallery` (test cells) -> `bin/crossfinger`.
+
+pub mod damage;
+pub mod emit;
+pub mod error;
+pub mod gallery;
+pub mod geom;
+pub mod netlist;
+pub mod pcell;
+pub mod tech;
