@@ -8,7 +8,7 @@
 //! ```
 
 use crossfinger::damage;
-use crossfinger::emit::{gds, write_set};
+use crossfinger::emit::{gds, write_array, write_set};
 use crossfinger::error::{Error, Result};
 use crossfinger::gallery::{self, Variant};
 use crossfinger::geom::Nm;
@@ -112,6 +112,7 @@ fn cmd_damage(a: &Args) -> Result<()> {
     fs::write(stage.join("mag").join(format!("{name}.mag")), mag)?;
     fs::write(stage.join("ref").join(format!("{name}.spice")), refn)?;
     fs::write(stage.join("cells.txt"), format!("{name}\n"))?;
+    write_array(std::slice::from_ref(&cell), &stage.join("array.gds"))?;
     let _ = fs::remove_dir_all(&out);
     fs::rename(&stage, &out)?;
     Ok(())

@@ -6,17 +6,23 @@
 
 use crate::geom::{Layout, Region};
 use crate::pcell::Cell;
+use crate::tech::rules::M1_ENC_VIA;
 use crate::tech::Layer;
 use std::fmt::Write;
 
 const UNIT_NM: i64 = 5;
+// A fixed timestamp (2026-01-01): builds must not depend on the clock.
 
 /// The Magic paint types of a layout, in the order written, each as a region.
 pub fn magic_types(lay: &Layout) -> Vec<(&'static str, Region)> {
     let r = |l: Layer| Region::from_rects(lay.on(l));
     let (diff, tap, poly, licon) = (r(Layer::Diff), r(Layer::Tap), r(Layer::Poly), r(Layer::Licon));
     let (nsdm, psdm, hvtp) = (r(Layer::Nsdm), r(Layer::Psdm), r(Layer::Hvtp));
-    let (li, mcon, m1, via, m2) = (r(Layer::Li1), r(Layer::Mcon), r(Layer::Met1), r(Layer::Via), r(Layer::Met2));
+    let (li, mcon, m1, m2) = (r(Layer::Li1), r(Layer::Mcon), r(Layer::Met1), r(Layer::Met2));
+    // Magic draws via1 with its met1 enclosure (width v1/m1 260 = via.1a + 2 * via.4a) and
+    // shrinks it to the cut on output.
+    let via_rects: Vec<crate::geom::Rect> = lay.on(Layer::Via).map(|v| v.grow(M1_ENC_VIA.v())).collect();
+    let via = Region::from_rects(&via_rects);
 
     let ndiff_all = diff.and(&nsdm);
     let pdiff_all = diff.and(&psdm).not(&nsdm);
@@ -41,14 +47,14 @@ pub fn magic_types(lay: &Layout) -> Vec<(&'static str, Region)> {
         ("locali", li.not(&licon).not(&mcon)),
         ("viali", mcon),
         ("metal1", m1.not(&via).not(&r(Layer::Mcon))),
-        ("via1", via),
-        ("metal2", m2.not(&r(Layer::Via))),
+        ("via1", via.clone()),
+        ("metal2", m2.not(&via)),
     ]
 }
 
 pub fn to_mag(cell: &Cell) -> String {
     let mut s = String::new();
-    s.push_str("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n");
+    s.push_str("magic\ntech sky130A\nmagscale 1 2\ntimestamp 1767225600\n");
     let u = |n: crate::geom::Nm| n.0 / UNIT_NM;
     for (name, reg) in magic_types(&cell.layout) {
         let rects = reg.rects();

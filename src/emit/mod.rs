@@ -59,7 +59,7 @@ fn write_into(cells: &[Cell], dir: &Path, progress: bool) -> Result<()> {
 }
 
 /// All cells as structures, placed on a grid under the top `array`, 10 um apart.
-fn write_array(cells: &[Cell], path: &Path) -> Result<()> {
+pub fn write_array(cells: &[Cell], path: &Path) -> Result<()> {
     let mut structs: Vec<gds21::GdsStruct> = cells.iter().map(|c| gds::structure(&c.name, &c.layout)).collect();
     let mut top = gds21::GdsStruct::new("array");
     top.dates = structs.first().map(|s| s.dates.clone()).unwrap_or_default();

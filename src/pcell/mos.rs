@@ -198,7 +198,6 @@ impl DiffStrip {
         lay.rect(self.kind.implant(), diff.grow(IMPLANT_ENC_DIFF.v()));
         if self.kind.is_p() {
             lay.rect(Layer::Nwell, diff.grow(NWELL_ENC_PDIFF.v()));
-            lay.rect(Layer::Hvtp, diff.grow(HVTP_ENC_PFET.v()));
         }
 
         // Gate bar position: clear of diff (poly.4), its licon clear of diff (licon.14), its
@@ -211,6 +210,13 @@ impl DiffStrip {
         let bar_y0 = w + gap;
         let bar_y1 = bar_y0 + Dims::bar_height();
         let gc_y0 = bar_y0 + POLY_ENC_LICON.v();
+
+        // hvtp over the gates (the region Magic's pmoshvt regenerates).
+        if self.kind.is_p() {
+            let last = self.fingers.len() - 1;
+            let gates = Rect::new(gx[0], Nm(0), gx[last] + self.fingers[last].l, w);
+            lay.rect(Layer::Hvtp, gates.grow(HVTP_ENC_PFET.v()));
+        }
 
         // Gates.
         for (i, f) in self.fingers.iter().enumerate() {
@@ -235,8 +241,9 @@ impl DiffStrip {
             lay.rect(Layer::Li1, li);
             lay.label(Layer::Li1, self.fingers[a].gate.as_str(), li);
         }
-        let npc = gate_licons.iter().copied().reduce(|a, b| a.union(&b)).unwrap().grow(NPC_ENC_LICON.v());
-        lay.rect(Layer::Npc, npc);
+        for npc in npc_rects(&gate_licons) {
+            lay.rect(Layer::Npc, npc);
+        }
 
         // Source/drain regions: centre x of each.
         // End regions keep their contact licon.11 from the gate (the outer side then has the
@@ -327,3 +334,16 @@ impl DiffStrip {
     }
 }
 
+
+/// npc around the gate contacts (npc.5), neighbours closer than npc.2 merged into one.
+fn npc_rects(cuts: &[Rect]) -> Vec<Rect> {
+    let mut out: Vec<Rect> = Vec::new();
+    for c in cuts {
+        let r = c.grow(NPC_ENC_LICON.v());
+        match out.last_mut() {
+            Some(last) if r.x0 - last.x1 < NPC_SPACE.v() => *last = last.union(&r),
+            _ => out.push(r),
+        }
+    }
+    out
+}

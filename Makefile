@@ -1,0 +1,67 @@
+# crossfinger-cells: `make` builds every cell and view; `make check` runs the whole check.
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+NPROC := $(shell nproc)
+MAKEFLAGS += -j$(NPROC)
+CF := target/release/crossfinger
+B := build
+CHK := $(B)/check
+PY := python3
+
+.PHONY: all gallery check cargo-test determinism signoff damaged clean
+all: gallery
+
+$(CF): $(shell find src -name '*.rs') Cargo.toml Cargo.lock
+	cargo build --release --quiet
+
+gallery: $(B)/gallery/cells.txt
+$(B)/gallery/cells.txt: $(CF) tests/cases/gallery.txt
+	$(CF) gallery tests/cases/gallery.txt --out $(B)/gallery
+
+# ---------------------------------------------------------------- the check
+# Every stage writes PASS/FAIL lines into $(CHK)/<stage>/results.txt; `summary` adds them up.
+RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/gallery/results.txt \
+	$(CHK)/d_shift/results.txt $(CHK)/d_nocontact/results.txt $(CHK)/d_refw/results.txt \
+	$(CHK)/d_magrect/results.txt
+
+check:
+	rm -rf $(CHK)
+	$(MAKE) --no-print-directory -k $(RESULTS) || true
+	$(PY) flow/summary.py $(RESULTS)
+
+$(CHK)/cargo/results.txt: $(CF)
+	mkdir -p $(@D)
+	cargo test --release 2>&1 | tee $(@D)/log.txt | grep -E '^test .* \.\.\. ' \
+	  | sed -E 's/^test (.*) \.\.\. ok$$/PASS cargo \1/; s/^test (.*) \.\.\. (FAILED|ignored)$$/FAIL cargo \1 \2/' > $@ || true
+	grep -q 'test result' $(@D)/log.txt || echo "FAIL cargo test did not run" >> $@
+
+# Two builds give byte-identical GDS and .mag; and the comparison notices one changed byte.
+$(CHK)/determinism/results.txt: $(CF) tests/cases/gallery.txt
+	mkdir -p $(@D)
+	$(CF) gallery tests/cases/gallery.txt --out $(@D)/a 2>/dev/null
+	$(CF) gallery tests/cases/gallery.txt --out $(@D)/b 2>/dev/null
+	flow/same_build.sh $(@D)/a $(@D)/b > $@
+	cp -r $(@D)/b $(@D)/damaged && printf '\x01' | dd of=$(@D)/damaged/gds/ptap_len1p0.gds bs=1 seek=200 conv=notrunc status=none
+	if flow/same_build.sh $(@D)/a $(@D)/damaged >/dev/null; then echo "FAIL determinism damaged copy not caught" >> $@; \
+	  else echo "PASS determinism damaged copy caught" >> $@; fi
+
+$(CHK)/gallery/results.txt: $(B)/gallery/cells.txt
+	$(PY) flow/signoff.py $(B)/gallery $(@D)
+
+# Damaged copies: each must be caught by the check named in --expect.
+DMG = $(CF) damage $(1) --from $(B)/gallery --cell $(2) --out $(CHK)/$(3)/set 2>$(CHK)/$(3).damage.log
+$(CHK)/d_shift/results.txt: $(B)/gallery/cells.txt
+	mkdir -p $(@D) && $(call DMG,shift,nfet_01v8_w0p42_l0p15_nf1_ring,d_shift)
+	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_shift --checks mdrc,kdrc --expect mdrc=FAIL,kdrc=FAIL
+$(CHK)/d_nocontact/results.txt: $(B)/gallery/cells.txt
+	mkdir -p $(@D) && $(call DMG,nocontact,nfet_01v8_w0p42_l0p15_nf1_alone,d_nocontact)
+	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_nocontact --checks lvs --expect lvs=FAIL
+$(CHK)/d_refw/results.txt: $(B)/gallery/cells.txt
+	mkdir -p $(@D) && $(call DMG,refw,pfet_01v8_hvt_w1p0_l0p15_nf2_alone,d_refw)
+	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_refw --checks lvs --expect lvs=FAIL
+$(CHK)/d_magrect/results.txt: $(B)/gallery/cells.txt
+	mkdir -p $(@D) && $(call DMG,magrect,nfet_01v8_w0p65_l0p15_nf2_alone,d_magrect)
+	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_magrect --checks xor --expect xor=FAIL
+
+clean:
+	rm -rf $(B)

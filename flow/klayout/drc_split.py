@@ -1,0 +1,80 @@
+"""Run the kit's KLayout deck once on a GDS whose top places many cells, then give each cell
+its own verdict by where the markers fall.
+
+Usage (klayout's Python): drc_split.py ARRAY.gds TOP CELLS.txt OUTDIR
+Writes OUTDIR/<cell>.kdrc: first line `PASS 0 KLayout deck items` or `FAIL n ...`, then the
+items (category and first box). Every rule group is off by default in the deck: feol, beol and
+offgrid are switched on here; the run must leave a fresh report, else this exits 2.
+"""
+import os
+import subprocess
+import sys
+import time
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+gds, top, cells_file, out = sys.argv[1:5]
+pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+deck = os.path.join(pdk, "libs.tech/klayout/drc/sky130A_mr.drc")
+report = os.path.join(out, "kdrc.lyrdb")
+cells = open(cells_file).read().split()
+if os.path.exists(report):
+    os.remove(report)
+start = time.time()
+r = subprocess.run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+                    "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+                    "-rd", "thr=2"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+if r.returncode != 0 or not os.path.exists(report) or os.path.getmtime(report) < start - 1:
+    print(r.stdout[-2000:])
+    sys.exit(2)
+
+lay = db.Layout()
+lay.read(gds)
+topc = lay.cell(top)
+dbu = lay.dbu
+where = []  # (cell, box in um)
+for inst in topc.each_inst():
+    where.append((inst.cell.name, inst.bbox().to_dtype(dbu)))
+
+db_ = rdb.ReportDatabase("")
+db_.load(report)
+items = {c: [] for c in cells}
+for it in db_.each_item():
+    cat = db_.category_by_id(it.category_id()).name()
+    box = None
+    for v in it.each_value():
+        if v.is_box():
+            box = v.box()
+        elif v.is_polygon():
+            box = v.polygon().bbox()
+        elif v.is_edge_pair():
+            box = v.edge_pair().bbox()
+        elif v.is_edge():
+            box = v.edge().bbox()
+        if box is not None:
+            break
+    owner = None
+    if box is not None:
+        for name, b in where:
+            if b.enlarged(0.01, 0.01).contains(box.center()):
+                owner = name
+                break
+    if owner is None and top in items:
+        owner = top
+    if owner is None:
+        # A marker outside every cell still fails every cell: it cannot be ignored.
+        for c in cells:
+            items[c].append(f"{cat} (outside any cell) {box}")
+        continue
+    items.setdefault(owner, []).append(f"{cat} {box}")
+
+for c in cells:
+    with open(os.path.join(out, c + ".kdrc"), "w") as f:
+        n = len(items[c])
+        if n == 0:
+            f.write("PASS 0 KLayout deck items (feol, beol, offgrid)\n")
+        else:
+            cats = sorted(set(i.split(" ")[0] for i in items[c]))
+            f.write(f"FAIL {n} KLayout deck items: {', '.join(cats)}\n")
+            f.write("\n".join(items[c]) + "\n")
