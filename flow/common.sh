@@ -34,6 +34,8 @@ need_file() { [ -f "$1" ] || error "file not found: $1"; }
 
 # abspath FILE (file need not exist; its directory must)
 abspath() { local d; d="$(cd "$(dirname "$1")" 2>/dev/null && pwd)" || return 1; echo "$d/$(basename "$1")"; }
+# outpath FILE: like abspath, creating the directory first (for output files)
+outpath() { mkdir -p "$(dirname "$1")" 2>/dev/null; abspath "$1"; }
 
 # mkwork TAG: private temp dir beside $OUT; removed on exit unless FLOW_KEEP=1
 mkwork() {
@@ -41,6 +43,7 @@ mkwork() {
     mkdir -p "$od" || error "cannot create $od"
     WORK="$(mktemp -d "$od/.$1.XXXXXX")" || error "mktemp failed in $od"
     if [ "${FLOW_KEEP:-0}" != 1 ]; then trap 'rm -rf "$WORK"' EXIT; else echo "work dir kept: $WORK" >&2; fi
+    trap 'exit 130' INT TERM HUP
 }
 
 # finish FILE_WITH_BODY VERDICT: atomically install result, exit by verdict

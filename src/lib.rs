@@ -11,3 +11,6 @@ pub mod geom;
 pub mod netlist;
 pub mod pcell;
 pub mod tech;
+pub mod cells;
+pub mod compose;
+pub mod route;

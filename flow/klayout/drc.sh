@@ -10,7 +10,7 @@ OUT="$3"; CELL="$2"
 need_tool klayout
 [ -x "$FLOW_PYTHON" ] || error "python with klayout module not found: $FLOW_PYTHON"
 need_file "$1"; need_file "$KLAYOUT_DECK"
-GDS="$(abspath "$1")"; OUT="$(abspath "$OUT")" || error "bad output dir for $3"
+GDS="$(abspath "$1")"; OUT="$(outpath "$OUT")" || error "bad output dir for $3"
 mkwork "klayout_drc.$CELL"
 
 # The cell must exist and have nonzero area (a check on nothing must not pass).

@@ -8,7 +8,7 @@ set -u
 OUT="$3"; CELL="$2"
 need_tool magic
 need_file "$1"; need_file "$MAGICRC"
-GDS="$(abspath "$1")"; OUT="$(abspath "$OUT")" || error "bad output dir for $3"
+GDS="$(abspath "$1")"; OUT="$(outpath "$OUT")" || error "bad output dir for $3"
 mkwork "magic_drc.$CELL"
 RAW="$WORK/drc.raw"
 FLOW_GDS="$GDS" FLOW_CELL="$CELL" FLOW_RAW="$RAW" run_magic "$FLOW_DIR/magic/drc.tcl"

@@ -7,6 +7,7 @@
 //! crossfinger rules
 //! ```
 
+use crossfinger::cells;
 use crossfinger::damage;
 use crossfinger::emit::{gds, write_array, write_set};
 use crossfinger::error::{Error, Result};
@@ -118,12 +119,39 @@ fn cmd_damage(a: &Args) -> Result<()> {
     Ok(())
 }
 
+/// Build the library's cells (all, or those named with --only a,b) into --out.
+fn cmd_cells(a: &Args) -> Result<()> {
+    let only: Vec<&str> = a.opt("only").map(|s| s.split(',').collect()).unwrap_or_default();
+    let specs: Vec<_> = cells::all_specs().into_iter().filter(|s| only.is_empty() || only.contains(&s.name.as_str())).collect();
+    if specs.is_empty() {
+        return Err(Error::BadInput(format!("no cell named {}", only.join(","))));
+    }
+    let mut built = Vec::new();
+    let n = specs.len();
+    for (i, s) in specs.iter().enumerate() {
+        let b = cells::build(s)?;
+        eprintln!(
+            "[{}/{}] {}: {} sites, routed in {:.0} ms ({} order{})",
+            i + 1,
+            n,
+            s.name,
+            b.width.0 / 460,
+            b.route_time.as_secs_f64() * 1e3,
+            b.route_attempts,
+            if b.route_attempts == 1 { "" } else { "s" }
+        );
+        built.push(b.cell);
+    }
+    write_set(&built, Path::new(a.opt("out")?), false)
+}
+
 fn run() -> Result<()> {
     let argv: Vec<String> = std::env::args().skip(1).collect();
     let a = Args::parse(&argv)?;
     match a.pos.first().map(|s| s.as_str()) {
         Some("gallery") => cmd_gallery(&a),
         Some("mos") => cmd_mos(&a),
+        Some("cells") => cmd_cells(&a),
         Some("damage") => cmd_damage(&a),
         Some("rules") => {
             for r in rules::ALL {

@@ -237,7 +237,11 @@ impl Layout {
         self.labels.push(Label {
             layer,
             text: text.to_string(),
-            at: pin.center(),
+            at: {
+                let c = pin.center();
+                let g = crate::tech::GRID.0;
+                Point::new(Nm(c.x.0.div_euclid(g) * g), Nm(c.y.0.div_euclid(g) * g))
+            },
             pin: Some(pin),
         });
     }

@@ -76,16 +76,25 @@ impl Mos {
     }
 }
 
+/// The licon column of a source/drain region of width `w`: (offset of the lowest cut from
+/// the diffusion edge, number of cuts).
+pub fn sd_contact_column(w: Nm) -> (Nm, i64) {
+    let span = w - DIFF_ENC_LICON.v() * 2;
+    let n = cut_count(span, LICON_SIZE, LICON_SPACE);
+    let used = LICON_SIZE.v() * n + LICON_SPACE.v() * (n - 1);
+    (snap((w - used).half()), n)
+}
+
 /// Dimensions that follow from the rules alone.
-struct Dims;
+pub struct Dims;
 
 impl Dims {
     /// Width of a contacted region between two gates.
-    fn inner_sd() -> Nm {
+    pub fn inner_sd() -> Nm {
         LICON_SPACE_GATE.v() * 2 + LICON_SIZE.v()
     }
     /// Width of a contacted region at either end of the diffusion.
-    fn end_sd() -> Nm {
+    pub fn end_sd() -> Nm {
         DIFF_EXT_GATE.v().max(LICON_SPACE_GATE.v() + LICON_SIZE.v() + DIFF_ENC_LICON_DIR.v())
     }
     /// Half-width of the poly (and li1) bar around a gate contact.
@@ -94,6 +103,14 @@ impl Dims {
     }
     fn bar_height() -> Nm {
         LICON_SIZE.v() + POLY_ENC_LICON.v() * 2
+    }
+    /// Width of a poly pad around a gate contact (licon.8 each side; licon.8a along y).
+    pub fn pad_w() -> Nm {
+        LICON_SIZE.v() + POLY_ENC_LICON.v() * 2
+    }
+    /// Height of that pad.
+    pub fn pad_h() -> Nm {
+        LICON_SIZE.v() + POLY_ENC_LICON_DIR.v() * 2
     }
     /// Pitch of met1 strap tracks.
     fn strap_pitch() -> Nm {
@@ -167,10 +184,7 @@ impl DiffStrip {
 
     /// The licon column of a region: (y of the lowest cut, number of cuts).
     fn contact_column(&self) -> (Nm, i64) {
-        let span = self.w - DIFF_ENC_LICON.v() * 2;
-        let n = cut_count(span, LICON_SIZE, LICON_SPACE);
-        let used = LICON_SIZE.v() * n + LICON_SPACE.v() * (n - 1);
-        (snap((self.w - used).half()), n)
+        sd_contact_column(self.w)
     }
 
     /// Poly licon to this strip's diffusion: licon.14, or more to P+ diffusion.

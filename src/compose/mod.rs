@@ -1,0 +1,350 @@
+//! The symbolic composer: a cell is written as its N and P rows of gates and source/drain
+//! nets; the composer places the devices on the single-height template, draws gate contacts
+//! and rails, and hands every net's terminals to the router. No coordinate is typed per cell.
+//!
+//! Row syntax (one string per row, read left to right):
+//! ```text
+//!   "SB [S] VGND [M] Y | A0 [SB] M [S] A1"
+//!    net  [gate]  net ...  `|` breaks the diffusion  `~` an uncontacted (series) node
+//! ```
+//! Both rows must have the same gates and breaks at the same places: gate columns are shared
+//! by an N and a P transistor. A column whose N and P gates differ is split (two contacts).
+
+pub mod template;
+
+use crate::error::{Error, Result};
+use crate::geom::{Layout, Nm, Rect};
+use crate::netlist::{Device, Net, Netlist};
+use crate::pcell::mos::{sd_contact_column, Dims};
+use crate::pcell::snap;
+use crate::tech::rules::*;
+use crate::tech::{Layer, MosKind, GRID};
+pub use template::Template;
+
+/// A pin of the cell, drawn on li1.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Dir {
+    Input,
+    Output,
+}
+
+/// What a designer writes for a cell.
+#[derive(Clone, Debug)]
+pub struct CellSpec {
+    pub name: String,
+    pub n_row: String,
+    pub p_row: String,
+    pub wn: Nm,
+    pub wp: Nm,
+    pub l: Nm,
+    /// Signal pins in the kit's order (inputs, then outputs).
+    pub pins: Vec<(String, Dir)>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+enum Tok {
+    Sd(Option<Net>),
+    Gate(Net),
+    Break,
+}
+
+fn parse_row(name: &str, row: &str) -> Result<Vec<Tok>> {
+    let mut toks = Vec::new();
+    for w in row.split_whitespace() {
+        let t = if w == "|" {
+            Tok::Break
+        } else if w == "~" {
+            Tok::Sd(None)
+        } else if let Some(g) = w.strip_prefix('[').and_then(|g| g.strip_suffix(']')) {
+            Tok::Gate(Net::new(g))
+        } else {
+            Tok::Sd(Some(Net::new(w)))
+        };
+        toks.push(t);
+    }
+    // Strips: Sd (Gate Sd)+, separated by Break.
+    for strip in toks.split(|t| *t == Tok::Break) {
+        let ok = strip.len() >= 3
+            && strip.len() % 2 == 1
+            && strip.iter().enumerate().all(|(i, t)| matches!((i % 2, t), (0, Tok::Sd(_)) | (1, Tok::Gate(_))));
+        if !ok {
+            return Err(Error::BadInput(format!("{name}: row `{row}` must read net [gate] net ... per diffusion strip")));
+        }
+    }
+    Ok(toks)
+}
+
+/// One gate column: its N and P gate nets and pad rows.
+#[derive(Clone, Debug)]
+pub struct Column {
+    pub n_gate: Net,
+    pub p_gate: Net,
+    pub x: Nm,
+    /// Pad in the lower (N side) row, upper (P side) row.
+    pub low: bool,
+    pub high: bool,
+}
+
+impl Column {
+    fn split(&self) -> bool {
+        self.n_gate != self.p_gate
+    }
+    fn net_in(&self, high: bool) -> Option<&Net> {
+        match (high, self.low, self.high) {
+            (false, true, _) => Some(&self.n_gate),
+            (true, _, true) => Some(&self.p_gate),
+            _ => None,
+        }
+    }
+}
+
+/// A net's piece of metal that the router must reach or avoid.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct NetShape {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub net: Net,
+}
+
+/// The composer's output: fixed geometry, the shapes the router connects, the netlist.
+#[derive(Clone, Debug)]
+pub struct Composed {
+    pub name: String,
+    pub width: Nm,
+    pub layout: Layout,
+    /// li1/met1 shapes with their nets (terminals and obstacles alike).
+    pub shapes: Vec<NetShape>,
+    /// Nets the router must connect (those with more than one terminal shape).
+    pub nets: Vec<Net>,
+    pub netlist: Netlist,
+    pub spec: CellSpec,
+}
+
+/// The row split into strips: (sd nets, gate nets) per strip.
+fn strips(toks: &[Tok]) -> Vec<(Vec<Option<Net>>, Vec<Net>)> {
+    toks.split(|t| *t == Tok::Break)
+        .map(|s| {
+            let sd = s.iter().step_by(2).map(|t| if let Tok::Sd(n) = t { n.clone() } else { None }).collect();
+            let g = s.iter().skip(1).step_by(2).map(|t| if let Tok::Gate(n) = t { n.clone() } else { unreachable!() }).collect();
+            (sd, g)
+        })
+        .collect()
+}
+
+pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
+    let name = spec.name.as_str();
+    at_least_rule(MOS_WIDTH, "Wn", spec.wn)?;
+    at_least_rule(MOS_WIDTH, "Wp", spec.wp)?;
+    at_least_rule(POLY_WIDTH, "L", spec.l)?;
+    let n = strips(&parse_row(name, &spec.n_row)?);
+    let p = strips(&parse_row(name, &spec.p_row)?);
+    let shape_ok = n.len() == p.len() && n.iter().zip(&p).all(|(a, b)| a.1.len() == b.1.len());
+    if !shape_ok {
+        return Err(Error::BadInput(format!("{name}: N and P rows need the same gates and breaks")));
+    }
+    let v = template::Vertical::new(t, spec.wn, spec.wp)?;
+    let l = spec.l;
+
+    // Columns and their pad rows.
+    let mut cols: Vec<Column> = Vec::new();
+    let mut col_strip: Vec<usize> = Vec::new();
+    for (si, (ns, ps)) in n.iter().zip(&p).enumerate() {
+        for (g, (ng, pg)) in ns.1.iter().zip(&ps.1).enumerate() {
+            let _ = g;
+            cols.push(Column { n_gate: ng.clone(), p_gate: pg.clone(), x: Nm(0), low: false, high: false });
+            col_strip.push(si);
+        }
+    }
+    assign_pad_rows(&mut cols);
+
+    // x positions.
+    let pitch_pad = (Dims::pad_w() + POLY_SPACE.v()).max(LI_ENC_LICON_DIR.v() * 2 + LICON_SIZE.v() + LI_SPACE.v());
+    let pitch_line = l.half() + Dims::pad_w().half() + POLY_SPACE.v();
+    let mut x = t.edge_margin();
+    let mut ci = 0;
+    let mut strip_x: Vec<(Nm, Nm)> = Vec::new();
+    let mut sd_x: Vec<Vec<Nm>> = Vec::new(); // per strip, licon x of each sd region
+    for (si, (ns, ps)) in n.iter().zip(&p).enumerate() {
+        if si > 0 {
+            x += DIFF_SPACE.v();
+        }
+        let x0 = x;
+        x += Dims::end_sd();
+        let ng = ns.1.len();
+        for g in 0..ng {
+            cols[ci + g].x = x + l.half();
+            x += l;
+            if g + 1 < ng {
+                let contacted = ns.0[g + 1].is_some() || ps.0[g + 1].is_some();
+                let mut sd = if contacted { Dims::inner_sd() } else { POLY_SPACE.v() };
+                let (a, b) = (&cols[ci + g], &cols[ci + g + 1]);
+                sd = sd.max(pitch_line - l);
+                let clash = [false, true].iter().any(|&hi| match (a.net_in(hi), b.net_in(hi)) {
+                    (Some(x), Some(y)) => x != y,
+                    _ => false,
+                });
+                if clash {
+                    sd = sd.max(pitch_pad - l);
+                }
+                x += sd.ceil_to(GRID * 2);
+            }
+        }
+        x += Dims::end_sd();
+        strip_x.push((x0, x));
+        ci += ng;
+    }
+    let width = (x + t.edge_margin()).ceil_to(t.site);
+    let _ = col_strip;
+
+    let mut lay = Layout::default();
+    let mut shapes: Vec<NetShape> = Vec::new();
+    let mut net = Netlist::default();
+    t.draw_frame(&mut lay, &mut shapes, width, &v);
+
+    // Diffusions, contacts, devices.
+    let mut ci = 0;
+    let mut internal = 0;
+    for (si, (ns, ps)) in n.iter().zip(&p).enumerate() {
+        let (x0, x1) = strip_x[si];
+        let ng = ns.1.len();
+        let mut xs = Vec::new();
+        for i in 0..=ng {
+            let left = if i == 0 { x0 } else { cols[ci + i - 1].x + l.half() - l + l };
+            let left = if i == 0 { left } else { left - l.half() + l.half() };
+            let right = if i == ng { x1 } else { cols[ci + i].x - l.half() };
+            let cx = if i == 0 {
+                right - LICON_SPACE_GATE.v() - LICON_SIZE.v()
+            } else if i == ng {
+                cols[ci + i - 1].x + l.half() + LICON_SPACE_GATE.v()
+            } else {
+                let l0 = cols[ci + i - 1].x + l.half();
+                snap(Nm((l0.0 + right.0) / 2) - LICON_SIZE.v().half())
+            };
+            let _ = left;
+            xs.push(cx);
+        }
+        sd_x.push(xs.clone());
+        for (row, kind) in [(ns, MosKind::Nfet01v8), (ps, MosKind::PfetHvt01v8)] {
+            let (y0, y1) = if kind.is_p() { (v.p_bot, v.p_top) } else { (v.n_bot, v.n_top) };
+            lay.rect(Layer::Diff, Rect::new(x0, y0, x1, y1));
+            let (off, ncut) = sd_contact_column(y1 - y0);
+            let cy0 = y0 + off;
+            let pitch = LICON_SIZE.v() + LICON_SPACE.v();
+            let li_y0 = cy0 - LI_ENC_LICON_DIR.v();
+            let li_y1 = cy0 + pitch * (ncut - 1) + LICON_SIZE.v() + LI_ENC_LICON_DIR.v();
+            let mut names: Vec<Net> = Vec::new();
+            for (i, sd) in row.0.iter().enumerate() {
+                let n = match sd {
+                    Some(n) => n.clone(),
+                    None => {
+                        internal += 1;
+                        names.push(Net(format!("_i{internal}")));
+                        continue;
+                    }
+                };
+                names.push(n.clone());
+                let lx = xs[i];
+                for k in 0..ncut {
+                    let y = cy0 + pitch * k;
+                    lay.rect(Layer::Licon, Rect::new(lx, y, lx + LICON_SIZE.v(), y + LICON_SIZE.v()));
+                }
+                // A strip on the rail's net runs into the rail.
+                let rail = if kind.is_p() { t.vpwr() } else { t.vgnd() };
+                let (a, b) = if n == rail {
+                    if kind.is_p() { (li_y0, t.height + LICON_SIZE.v().half()) } else { (-LICON_SIZE.v().half(), li_y1) }
+                } else {
+                    (li_y0, li_y1)
+                };
+                let li = Rect::new(lx, a, lx + LICON_SIZE.v(), b);
+                lay.rect(Layer::Li1, li);
+                shapes.push(NetShape { layer: Layer::Li1, rect: li, net: n.clone() });
+            }
+            for (g, gate) in row.1.iter().enumerate() {
+                net.devices.push(Device {
+                    kind,
+                    d: names[g + 1].clone(),
+                    g: gate.clone(),
+                    s: names[g].clone(),
+                    b: if kind.is_p() { t.vpb() } else { t.vnb() },
+                    w: y1 - y0,
+                    l,
+                });
+            }
+        }
+        ci += ng;
+    }
+
+    // Gates and their contacts.
+    for (i, c) in cols.iter().enumerate() {
+        let gx0 = c.x - l.half();
+        let gx1 = gx0 + l;
+        let n_end = v.n_bot - POLY_ENDCAP.v();
+        let p_end = v.p_top + POLY_ENDCAP.v();
+        if c.split() {
+            lay.rect(Layer::Poly, Rect::new(gx0, n_end, gx1, v.pad_poly(false).y1));
+            lay.rect(Layer::Poly, Rect::new(gx0, v.pad_poly(true).y0, gx1, p_end));
+        } else {
+            lay.rect(Layer::Poly, Rect::new(gx0, n_end, gx1, p_end));
+        }
+        for hi in [false, true] {
+            let Some(g) = c.net_in(hi) else { continue };
+            let lic = v.pad_licon(hi, c.x);
+            lay.rect(Layer::Licon, lic);
+            let pad = v.pad_poly(hi);
+            let pad = Rect::new(c.x - Dims::pad_w().half(), pad.y0, c.x - Dims::pad_w().half() + Dims::pad_w(), pad.y1);
+            lay.rect(Layer::Poly, pad);
+            let li = lic.grow_xy(LI_ENC_LICON_DIR.v(), Nm(0));
+            lay.rect(Layer::Li1, li);
+            shapes.push(NetShape { layer: Layer::Li1, rect: li, net: g.clone() });
+            // Same gate net in the same row on the next column: join the pads.
+            if let Some(nx) = cols.get(i + 1) {
+                if nx.net_in(hi) == Some(g) {
+                    lay.rect(Layer::Poly, Rect::new(c.x, pad.y0, nx.x, pad.y1));
+                    let joint = Rect::new(c.x, li.y0, nx.x, li.y1);
+                    lay.rect(Layer::Li1, joint);
+                    shapes.push(NetShape { layer: Layer::Li1, rect: joint, net: g.clone() });
+                }
+            }
+        }
+    }
+
+    // Ports: signal pins in the given order, then the kit's power pins.
+    for (p, _) in &spec.pins {
+        net.add_port(&Net::new(p));
+    }
+    for p in [t.vgnd(), t.vnb(), t.vpb(), t.vpwr()] {
+        net.add_port(&p);
+    }
+    let mut nets: Vec<Net> = Vec::new();
+    for s in &shapes {
+        if !nets.contains(&s.net) && s.net != t.vgnd() && s.net != t.vpwr() {
+            nets.push(s.net.clone());
+        }
+    }
+    Ok(Composed { name: name.to_string(), width, layout: lay, shapes, nets, netlist: net, spec: spec.clone() })
+}
+
+fn at_least_rule(rule: Rule, what: &str, v: Nm) -> Result<()> {
+    crate::error::on_grid(what, v)?;
+    crate::error::at_least(rule, what, v)
+}
+
+/// Choose each column's pad rows: a split column has both; a shared column takes its
+/// neighbour's row when it carries the same gate (the pads join), else the other row.
+fn assign_pad_rows(cols: &mut [Column]) {
+    for i in 0..cols.len() {
+        if cols[i].split() {
+            cols[i].low = true;
+            cols[i].high = true;
+            continue;
+        }
+        let hi = match i.checked_sub(1).map(|j| &cols[j]) {
+            None => false,
+            Some(prev) if !prev.split() && prev.n_gate == cols[i].n_gate => prev.high,
+            Some(prev) if prev.split() => false,
+            Some(prev) => !prev.high,
+        };
+        cols[i].low = !hi;
+        cols[i].high = hi;
+    }
+}

@@ -1,0 +1,551 @@
+//! A grid maze router for in-cell wiring on li1 and met1, with negotiated congestion
+//! (PathFinder): every net is routed, overlaps between nets are allowed at a price, and the
+//! price of contested places grows each round until no two nets conflict.
+//!
+//! Geometry: a wire is a union of squares centred on grid points (li1 `li.1` wide, met1
+//! `m1.1` wide); an mcon joins li1 and met1 with its met1 pad (`m1.4`, `m1.5`). Two nets
+//! conflict at a grid point when their squares come closer than the layer's spacing (`li.3`,
+//! `m1.2`, `ct.2` for mcons). Shapes drawn before routing (contacts, pads, rails) are walls for
+//! every other net. Grid lines: every multiple of the pitch, plus the lines that put a square
+//! flush with an edge or on the centre of an existing shape, so wires meet terminals exactly.
+//! Gaps narrower than the spacing between two shapes of one net (notches, which Magic flags
+//! without looking at nets) are filled afterwards.
+
+use crate::compose::NetShape;
+use crate::error::{Error, Result};
+use crate::geom::{Nm, Point, Rect};
+use crate::netlist::Net;
+use crate::tech::rules::*;
+use crate::tech::Layer;
+use std::cmp::Reverse;
+use std::collections::{BinaryHeap, HashMap};
+
+/// The routing problem for one cell.
+#[derive(Clone, Debug)]
+pub struct Problem {
+    pub width: Nm,
+    pub height: Nm,
+    /// Existing li1, met1 and mcon shapes with their nets.
+    pub shapes: Vec<NetShape>,
+    /// Nets to connect: every li1/met1 shape of the net is a terminal.
+    pub nets: Vec<Net>,
+}
+
+/// What the router adds.
+#[derive(Clone, Debug, Default)]
+pub struct Routed {
+    pub shapes: Vec<NetShape>,
+    /// Negotiation rounds it took.
+    pub attempts: usize,
+}
+
+const PITCH: Nm = Nm(85);
+const VIA_COST: i64 = 8 * 85;
+const M1_WEIGHT: i64 = 2;
+const MAX_ROUNDS: usize = 60;
+
+fn li_half() -> Nm {
+    LI_WIDTH.v().half()
+}
+fn m1_half() -> Nm {
+    M1_WIDTH.v().half()
+}
+fn m1_pad() -> (Nm, Nm) {
+    (MCON_SIZE.v() + M1_ENC_MCON.v() * 2, MCON_SIZE.v() + M1_ENC_MCON_DIR.v() * 2)
+}
+fn space(layer: Layer) -> Nm {
+    match layer {
+        Layer::Li1 => LI_SPACE.v(),
+        Layer::Met1 => M1_SPACE.v(),
+        Layer::Mcon => MCON_SPACE.v(),
+        _ => Nm(0),
+    }
+}
+
+fn gap2(a: &Rect, b: &Rect) -> i64 {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(Nm(0)).0;
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(Nm(0)).0;
+    dx * dx + dy * dy
+}
+fn touches(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+/// Would `a` and `b` on `layer` break the spacing if on different nets?
+fn clash(layer: Layer, a: &Rect, b: &Rect) -> bool {
+    let s = space(layer).0;
+    touches(a, b) || gap2(a, b) < s * s
+}
+
+/// Grid lines in x and y.
+struct Grid {
+    xs: Vec<Nm>,
+    ys: Vec<Nm>,
+}
+
+impl Grid {
+    fn new(width: Nm, height: Nm, shapes: &[NetShape]) -> Grid {
+        let mut xs: Vec<Nm> = (0..=width.0 / PITCH.0).map(|k| PITCH * k).collect();
+        let mut ys: Vec<Nm> = (0..=height.0 / PITCH.0).map(|k| PITCH * k).collect();
+        for s in shapes.iter().filter(|s| matches!(s.layer, Layer::Li1 | Layer::Met1)) {
+            let r = s.rect;
+            for h in [li_half(), m1_half(), m1_pad().0.half()] {
+                xs.extend([r.center().x, r.x0 + h, r.x1 - h]);
+                ys.extend([r.center().y, r.y0 + h, r.y1 - h]);
+            }
+        }
+        let g = crate::tech::GRID.0;
+        let clean = |v: &mut Vec<Nm>, max: Nm| {
+            for x in v.iter_mut() {
+                *x = Nm(x.0.div_euclid(g) * g);
+            }
+            v.retain(|x| *x >= Nm(0) && *x <= max);
+            v.sort();
+            v.dedup();
+        };
+        clean(&mut xs, width);
+        clean(&mut ys, height);
+        Grid { xs, ys }
+    }
+    fn n(&self) -> usize {
+        self.xs.len() * self.ys.len()
+    }
+    fn ij(&self, k: usize) -> (usize, usize) {
+        (k / self.ys.len(), k % self.ys.len())
+    }
+    fn k(&self, i: usize, j: usize) -> usize {
+        i * self.ys.len() + j
+    }
+    fn pt(&self, k: usize) -> Point {
+        let (i, j) = self.ij(k);
+        Point::new(self.xs[i], self.ys[j])
+    }
+}
+
+/// Routing resources: li1 points, met1 points and via sites (one per grid point).
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+enum Res {
+    Li(usize),
+    M1(usize),
+    Via(usize),
+}
+
+struct Board<'a> {
+    p: &'a Problem,
+    g: Grid,
+    nets: Vec<Net>,
+    /// Per resource: nets whose fixed shapes forbid it to everyone else (usize::MAX: wall).
+    fixed: HashMap<Res, Vec<usize>>,
+    /// Per resource: the resources another net may not use while this one is used.
+    halo: HashMap<Res, Vec<Res>>,
+}
+
+const WALL: usize = usize::MAX;
+
+impl<'a> Board<'a> {
+    fn shapes_of(&self, r: Res) -> Vec<(Layer, Rect)> {
+        match r {
+            Res::Li(k) => vec![(Layer::Li1, Rect::centered(self.g.pt(k), li_half() * 2, li_half() * 2))],
+            Res::M1(k) => vec![(Layer::Met1, Rect::centered(self.g.pt(k), m1_half() * 2, m1_half() * 2))],
+            Res::Via(k) => {
+                let c = self.g.pt(k);
+                let (pw, ph) = m1_pad();
+                vec![
+                    (Layer::Mcon, Rect::centered(c, MCON_SIZE.v(), MCON_SIZE.v())),
+                    (Layer::Li1, Rect::centered(c, li_half() * 2, li_half() * 2)),
+                    (Layer::Met1, Rect::centered(c, pw, ph)),
+                ]
+            }
+        }
+    }
+
+    fn new(p: &'a Problem) -> Board<'a> {
+        let g = Grid::new(p.width, p.height, &p.shapes);
+        let mut nets: Vec<Net> = p.nets.clone();
+        for s in &p.shapes {
+            if !nets.contains(&s.net) {
+                nets.push(s.net.clone());
+            }
+        }
+        let mut b = Board { p, g, nets, fixed: HashMap::new(), halo: HashMap::new() };
+        let all: Vec<Res> = (0..b.g.n()).flat_map(|k| [Res::Li(k), Res::M1(k), Res::Via(k)]).collect();
+        for &r in &all {
+            let mut f = Vec::new();
+            for (layer, rect) in b.shapes_of(r) {
+                let edge = space(layer).half();
+                if rect.x0 < edge || rect.x1 > p.width - edge {
+                    f.push(WALL);
+                }
+                for s in p.shapes.iter().filter(|s| s.layer == layer) {
+                    if clash(layer, &rect, &s.rect) {
+                        f.push(b.nets.iter().position(|n| *n == s.net).unwrap());
+                    }
+                }
+            }
+            f.sort();
+            f.dedup();
+            if !f.is_empty() {
+                b.fixed.insert(r, f);
+            }
+        }
+        b.build_halos();
+        b
+    }
+
+    /// For every resource, the resources of any layer that would clash with it.
+    fn build_halos(&mut self) {
+        let reach = Nm(600); // larger than any square plus spacing
+        let (nx, ny) = (self.g.xs.len(), self.g.ys.len());
+        for k in 0..self.g.n() {
+            let (i, j) = self.g.ij(k);
+            let c = self.g.pt(k);
+            let near: Vec<usize> = {
+                let i0 = self.g.xs.partition_point(|x| *x < c.x - reach);
+                let i1 = self.g.xs.partition_point(|x| *x <= c.x + reach).min(nx);
+                let j0 = self.g.ys.partition_point(|y| *y < c.y - reach);
+                let j1 = self.g.ys.partition_point(|y| *y <= c.y + reach).min(ny);
+                (i0..i1).flat_map(|a| (j0..j1).map(move |b| (a, b))).map(|(a, b)| a * ny + b).collect()
+            };
+            let _ = (i, j);
+            for r in [Res::Li(k), Res::M1(k), Res::Via(k)] {
+                let mine = self.shapes_of(r);
+                let mut h = Vec::new();
+                for &m in &near {
+                    for o in [Res::Li(m), Res::M1(m), Res::Via(m)] {
+                        let theirs = self.shapes_of(o);
+                        let hit = mine.iter().any(|(la, ra)| theirs.iter().any(|(lb, rb)| la == lb && clash(*la, ra, rb)));
+                        if hit {
+                            h.push(o);
+                        }
+                    }
+                }
+                self.halo.insert(r, h);
+            }
+        }
+    }
+
+    fn usable(&self, r: Res, net: usize) -> bool {
+        self.fixed.get(&r).is_none_or(|f| f.iter().all(|&n| n == net))
+    }
+
+    /// Resources whose shapes overlap a terminal shape.
+    fn on_shape(&self, s: &NetShape) -> Vec<Res> {
+        let mk: fn(usize) -> Res = match s.layer {
+            Layer::Li1 => Res::Li,
+            Layer::Met1 => Res::M1,
+            _ => return vec![],
+        };
+        (0..self.g.n()).map(mk).filter(|r| self.shapes_of(*r)[0].1.overlaps(&s.rect)).collect()
+    }
+}
+
+/// Present state of negotiation.
+struct Nego {
+    /// blocked[net][res]: how many used resources of `net` clash with `res`.
+    blocked: Vec<HashMap<Res, u32>>,
+    used: Vec<Vec<Res>>,
+    hist: HashMap<Res, i64>,
+    pres: i64,
+}
+
+impl Nego {
+    fn others(&self, r: Res, net: usize) -> i64 {
+        self.blocked.iter().enumerate().filter(|(n, b)| *n != net && b.get(&r).is_some_and(|c| *c > 0)).count() as i64
+    }
+    fn occupy(&mut self, b: &Board, net: usize, path: &[Res]) {
+        for r in path {
+            for h in &b.halo[r] {
+                *self.blocked[net].entry(*h).or_insert(0) += 1;
+            }
+        }
+        self.used[net].extend_from_slice(path);
+    }
+    fn rip(&mut self, net: usize) {
+        self.blocked[net].clear();
+        self.used[net].clear();
+    }
+}
+
+fn neighbours(b: &Board, r: Res) -> Vec<(Res, i64)> {
+    let (nx, ny) = (b.g.xs.len(), b.g.ys.len());
+    let k = match r {
+        Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
+    };
+    let (i, j) = b.g.ij(k);
+    let here = b.g.pt(k);
+    let mut v = Vec::new();
+    match r {
+        Res::Li(_) | Res::M1(_) => {
+            let (mk, w): (fn(usize) -> Res, i64) = if matches!(r, Res::Li(_)) { (Res::Li, 1) } else { (Res::M1, M1_WEIGHT) };
+            for (di, dj) in [(1i64, 0i64), (-1, 0), (0, 1), (0, -1)] {
+                let (a, c) = (i as i64 + di, j as i64 + dj);
+                if a < 0 || c < 0 || a >= nx as i64 || c >= ny as i64 {
+                    continue;
+                }
+                let m = b.g.k(a as usize, c as usize);
+                let p = b.g.pt(m);
+                v.push((mk(m), w * ((p.x - here.x).0.abs() + (p.y - here.y).0.abs())));
+            }
+            v.push((Res::Via(k), VIA_COST / 2));
+        }
+        Res::Via(_) => {
+            v.push((Res::Li(k), VIA_COST / 2));
+            v.push((Res::M1(k), VIA_COST / 2));
+        }
+    }
+    v
+}
+
+/// Grow `net`'s tree from its first terminal to every other, at present prices.
+fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
+    let name = &b.nets[net];
+    let terms: Vec<&NetShape> = b.p.shapes.iter().filter(|s| s.net == *name && matches!(s.layer, Layer::Li1 | Layer::Met1)).collect();
+    let term_res: Vec<Vec<Res>> = terms.iter().map(|t| b.on_shape(t)).collect();
+    let mut done = vec![false; terms.len()];
+    done[0] = true;
+    // Terminals touching a reached one are reached too.
+    let spread = |done: &mut Vec<bool>| loop {
+        let mut changed = false;
+        for a in 0..terms.len() {
+            if done[a] {
+                continue;
+            }
+            if (0..terms.len()).any(|c| done[c] && terms[c].layer == terms[a].layer && touches(&terms[c].rect, &terms[a].rect)) {
+                done[a] = true;
+                changed = true;
+            }
+        }
+        if !changed {
+            break;
+        }
+    };
+    spread(&mut done);
+    let mut tree: Vec<Res> = Vec::new();
+    let mut path_all: Vec<Res> = Vec::new();
+    while done.iter().any(|d| !d) {
+        let mut sources: Vec<Res> = tree.clone();
+        for (t, d) in done.iter().enumerate() {
+            if *d {
+                sources.extend(term_res[t].iter().copied());
+            }
+        }
+        let mut goal: HashMap<Res, usize> = HashMap::new();
+        for (t, d) in done.iter().enumerate() {
+            if !*d {
+                for r in &term_res[t] {
+                    goal.insert(*r, t);
+                }
+            }
+        }
+        let cost = |r: Res| -> Option<i64> {
+            if !b.usable(r, net) {
+                return None;
+            }
+            let h = st.hist.get(&r).copied().unwrap_or(0);
+            Some(h * 40 + st.pres * st.others(r, net) * 400)
+        };
+        let mut dist: HashMap<Res, i64> = HashMap::new();
+        let mut prev: HashMap<Res, Res> = HashMap::new();
+        let mut heap = BinaryHeap::new();
+        for s in sources {
+            if let Some(c) = cost(s) {
+                if dist.get(&s).is_none_or(|d| c < *d) {
+                    dist.insert(s, c);
+                    heap.push(Reverse((c, s)));
+                }
+            }
+        }
+        let mut found = None;
+        while let Some(Reverse((d, r))) = heap.pop() {
+            if dist.get(&r).is_some_and(|&x| x < d) {
+                continue;
+            }
+            if let Some(t) = goal.get(&r) {
+                found = Some((r, *t));
+                break;
+            }
+            for (m, step) in neighbours(b, r) {
+                let Some(c) = cost(m) else { continue };
+                let nd = d + step + c;
+                if dist.get(&m).is_none_or(|&x| nd < x) {
+                    dist.insert(m, nd);
+                    prev.insert(m, r);
+                    heap.push(Reverse((nd, m)));
+                }
+            }
+        }
+        let Some((end, t)) = found else {
+            let (k, _) = done.iter().enumerate().find(|(_, d)| !**d).unwrap();
+            let c = terms[k].rect.center();
+            return Err(Error::Cannot(format!(
+                "unroutable: net {} cannot reach its {} terminal at ({}, {}) um",
+                name.as_str(),
+                terms[k].layer,
+                c.x,
+                c.y
+            )));
+        };
+        let mut path = vec![end];
+        let mut cur = end;
+        while let Some(p) = prev.get(&cur) {
+            path.push(*p);
+            cur = *p;
+        }
+        path.reverse();
+        done[t] = true;
+        spread(&mut done);
+        tree.extend(path.iter().copied());
+        path_all.extend(path);
+    }
+    path_all.sort();
+    path_all.dedup();
+    Ok(path_all)
+}
+
+/// Bridge every gap narrower than the layer's spacing between two shapes of one net on li1
+/// or met1 (Magic checks spacing without nets: such a gap is a notch). A bridge that would come
+/// too close to another net is not drawn, and DRC reports the notch.
+fn fill_notches(shapes: &[NetShape]) -> Vec<NetShape> {
+    let mut fills = Vec::new();
+    for layer in [Layer::Li1, Layer::Met1] {
+        let s = space(layer);
+        let on: Vec<&NetShape> = shapes.iter().filter(|x| x.layer == layer).collect();
+        for (a, sa) in on.iter().enumerate() {
+            for sb in &on[..a] {
+                if sa.net != sb.net || touches(&sa.rect, &sb.rect) || gap2(&sa.rect, &sb.rect) >= s.0 * s.0 {
+                    continue;
+                }
+                let (ra, rb) = (sa.rect, sb.rect);
+                let bridge = if ra.x0 < rb.x1 && rb.x0 < ra.x1 {
+                    Rect::new(ra.x0.max(rb.x0), ra.y1.min(rb.y1), ra.x1.min(rb.x1), ra.y0.max(rb.y0))
+                } else if ra.y0 < rb.y1 && rb.y0 < ra.y1 {
+                    Rect::new(ra.x1.min(rb.x1), ra.y0.max(rb.y0), ra.x0.max(rb.x0), ra.y1.min(rb.y1))
+                } else {
+                    ra.union(&rb)
+                };
+                let clear = on.iter().filter(|o| o.net != sa.net).all(|o| !clash(layer, &bridge, &o.rect));
+                if clear {
+                    fills.push(NetShape { layer, rect: bridge, net: sa.net.clone() });
+                }
+            }
+        }
+    }
+    fills
+}
+
+/// Shapes for a net's resources: squares merged along straight runs, and vias.
+fn draw(b: &Board, net: &Net, used: &[Res]) -> Vec<NetShape> {
+    let mut out = Vec::new();
+    let has = |r: Res| used.binary_search(&r).is_ok();
+    for &r in used {
+        match r {
+            Res::Li(k) | Res::M1(k) => {
+                let (layer, sq) = b.shapes_of(r)[0];
+                let (i, j) = b.g.ij(k);
+                let same = |m: usize| if matches!(r, Res::Li(_)) { Res::Li(m) } else { Res::M1(m) };
+                out.push(NetShape { layer, rect: sq, net: net.clone() });
+                // Bridge to the right and upward neighbours on the same layer.
+                if i + 1 < b.g.xs.len() && has(same(b.g.k(i + 1, j))) {
+                    let (_, o) = b.shapes_of(same(b.g.k(i + 1, j)))[0];
+                    out.push(NetShape { layer, rect: sq.union(&o), net: net.clone() });
+                }
+                if j + 1 < b.g.ys.len() && has(same(b.g.k(i, j + 1))) {
+                    let (_, o) = b.shapes_of(same(b.g.k(i, j + 1)))[0];
+                    out.push(NetShape { layer, rect: sq.union(&o), net: net.clone() });
+                }
+            }
+            Res::Via(_) => {
+                for (layer, rect) in b.shapes_of(r) {
+                    out.push(NetShape { layer, rect, net: net.clone() });
+                }
+            }
+        }
+    }
+    merge_runs(out)
+}
+
+/// Merge rectangles of one net and layer that share a full edge span (fewer, larger shapes).
+fn merge_runs(mut v: Vec<NetShape>) -> Vec<NetShape> {
+    v.sort_by(|a, b| (a.layer, &a.net, a.rect).cmp(&(b.layer, &b.net, b.rect)));
+    v.dedup();
+    // drop shapes contained in another of the same net and layer
+    let keep: Vec<bool> = (0..v.len())
+        .map(|a| !(0..v.len()).any(|c| c != a && v[c].layer == v[a].layer && v[c].net == v[a].net && v[c].rect.contains_rect(&v[a].rect) && (v[c].rect != v[a].rect || c < a)))
+        .collect();
+    v.into_iter().zip(keep).filter(|(_, k)| *k).map(|(s, _)| s).collect()
+}
+
+/// Route every net of `p`. Fails with the net and place where it got stuck.
+pub fn route(p: &Problem) -> Result<Routed> {
+    let b = Board::new(p);
+    let ids: Vec<usize> = p.nets.iter().map(|n| b.nets.iter().position(|m| m == n).unwrap()).collect();
+    let mut st = Nego { blocked: vec![HashMap::new(); b.nets.len()], used: vec![Vec::new(); b.nets.len()], hist: HashMap::new(), pres: 1 };
+    let mut worst = String::new();
+    for round in 1..=MAX_ROUNDS {
+        for &n in &ids {
+            st.rip(n);
+            let path = route_net(&b, &st, n)?;
+            st.occupy(&b, n, &path);
+        }
+        // Conflicts: a resource used by one net and blocked by another.
+        let mut conflicts = 0;
+        let mut bad: Vec<(usize, Res)> = Vec::new();
+        for &n in &ids {
+            for r in &st.used[n] {
+                if st.others(*r, n) > 0 {
+                    conflicts += 1;
+                    bad.push((n, *r));
+                }
+            }
+        }
+        if std::env::var("CF_ROUTE_DEBUG").is_ok() {
+            eprintln!("round {round}: {conflicts} conflicts");
+        }
+        let partial = round == MAX_ROUNDS && std::env::var("CF_ROUTE_PARTIAL").is_ok();
+        if conflicts == 0 || partial {
+            let mut shapes = Vec::new();
+            for &n in &ids {
+                let mut u = st.used[n].clone();
+                u.sort();
+                u.dedup();
+                shapes.extend(draw(&b, &b.nets[n], &u));
+            }
+            let mut all = p.shapes.clone();
+            all.extend(shapes.iter().cloned());
+            shapes.extend(fill_notches(&all));
+            if !partial {
+                check_clean(&all)?;
+            }
+            return Ok(Routed { shapes, attempts: round });
+        }
+        for (_, r) in &bad {
+            *st.hist.entry(*r).or_insert(0) += 1;
+        }
+        st.pres = st.pres * 3 / 2 + 1;
+        let (n, r) = bad[0];
+        let k = match r {
+            Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
+        };
+        let c = b.g.pt(k);
+        worst = format!("net {} still conflicts at ({}, {}) um after {} rounds", b.nets[n].as_str(), c.x, c.y, round);
+    }
+    Err(Error::Cannot(format!("unroutable: {worst}")))
+}
+
+/// Final check of the routed geometry between different nets (the negotiation's promise).
+fn check_clean(all: &[NetShape]) -> Result<()> {
+    for (a, sa) in all.iter().enumerate() {
+        for sb in &all[..a] {
+            if sa.layer == sb.layer && sa.net != sb.net && clash(sa.layer, &sa.rect, &sb.rect) {
+                return Err(Error::Cannot(format!(
+                    "router bug: {} of {} and {} too close at ({}, {}) um",
+                    sa.layer,
+                    sa.net.as_str(),
+                    sb.net.as_str(),
+                    sa.rect.center().x,
+                    sa.rect.center().y
+                )));
+            }
+        }
+    }
+    Ok(())
+}
