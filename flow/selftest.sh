@@ -66,10 +66,10 @@ echo "== mag round trip and XOR"
 mkdir -p mag && (cd mag && printf 'gds read %s\nload %s\nwriteall force\nquit -noprompt\n' "$T/mux2_t.gds" $TC > w.tcl \
   && magic -dnull -noconsole -rcfile "$MAGICRC" w.tcl </dev/null >w.log 2>&1)
 check 0 mag2gds      r/rt.gds.result   $F/magic/mag2gds.sh mag $TC r/rt.gds
-check 0 xor_rt       r/xor_rt.txt      $PY $F/klayout/xor.py mux2_t.gds r/rt.gds $TC r/xor_rt.txt $L
-check 1 xor_li1move  r/xor_li.txt      $PY $F/klayout/xor.py mux2.gds mux2_li.gds $C r/xor_li.txt $L
-check 1 xor_licon    r/xor_lc.txt      $PY $F/klayout/xor.py mux2.gds mux2_licon.gds $C r/xor_lc.txt $L
-check 2 xor_nothing  r/xor_no.txt      $PY $F/klayout/xor.py mux2.gds mux2.gds $C r/xor_no.txt 70/20
+check 0 xor_rt       r/xor_rt.txt      $PY $F/klayout/xor_cell.py mux2_t.gds r/rt.gds $TC r/xor_rt.txt $L
+check 1 xor_li1move  r/xor_li.txt      $PY $F/klayout/xor_cell.py mux2.gds mux2_li.gds $C r/xor_li.txt $L
+check 1 xor_licon    r/xor_lc.txt      $PY $F/klayout/xor_cell.py mux2.gds mux2_licon.gds $C r/xor_lc.txt $L
+check 2 xor_nothing  r/xor_no.txt      $PY $F/klayout/xor_cell.py mux2.gds mux2.gds $C r/xor_no.txt 70/20
 echo "== stray files in $T (want none): $(ls -a "$T" r x | grep -E '\.ext$|^\.(magic|klayout|netgen)_' | tr '\n' ' ')"
 [ -z "$(ls -a "$T" r x | grep -E '\.ext$|^\.(magic|klayout|netgen)_')" ] || nbad=$((nbad+1))
 echo "selftest dir: $T; unexpected: $nbad"

@@ -17,7 +17,7 @@ need_file "$MAGDIR/$CELL.mag"; need_file "$MAGICRC"
 mkwork "magic_mag2gds.$CELL"
 RAW="$WORK/raw"; TMPGDS="$WORK/$CELL.gds"
 FLOW_MAGDIR="$MAGDIR" FLOW_CELL="$CELL" FLOW_GDS="$TMPGDS" FLOW_RAW="$RAW" \
-    run_magic "$FLOW_DIR/magic/mag2gds.tcl"
+    run_magic "$FLOW_DIR/magic/mag2gds_cell.tcl"
 [ -s "$RAW" ] || error "magic wrote no result (did it start? rcfile $MAGICRC)"
 grep -q '^TCLERROR' "$RAW" && error "magic: $(grep '^TCLERROR' "$RAW" | head -1 | cut -c10-)"
 grep -qx 'TECH sky130[AB]' "$RAW" || error "magic did not load sky130 tech: $(head -1 "$RAW")"
