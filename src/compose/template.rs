@@ -76,6 +76,7 @@ impl Template {
         let nwell = Rect::new(-self.nwell_over, self.nwell_y0, w + self.nwell_over, h + self.nwell_over);
         lay.rect(Layer::Nwell, nwell);
         lay.label(Layer::Nwell, self.vpb().as_str(), Rect::new(Nm(0), self.nwell_y0, w, h));
+        lay.label(Layer::Substrate, self.vnb().as_str(), Rect::new(Nm(0), Nm(0), w, v.n_top));
         lay.rect(Layer::Nsdm, Rect::new(Nm(0), Nm(0), w, v.n_top + IMPLANT_ENC_DIFF.v()));
         lay.rect(Layer::Psdm, Rect::new(Nm(0), v.p_bot - IMPLANT_ENC_DIFF.v(), w, h));
         lay.rect(Layer::Hvtp, Rect::new(Nm(0), v.p_bot - HVTP_ENC_PFET.v(), w, h));

@@ -43,6 +43,7 @@ const PITCH: Nm = Nm(85);
 const VIA_COST: i64 = 8 * 85;
 const M1_WEIGHT: i64 = 2;
 const MAX_ROUNDS: usize = 60;
+const BEND_COST: i64 = 3 * 85;
 
 fn li_half() -> Nm {
     LI_WIDTH.v().half()
@@ -234,7 +235,19 @@ impl<'a> Board<'a> {
             Layer::Met1 => Res::M1,
             _ => return vec![],
         };
-        (0..self.g.n()).map(mk).filter(|r| self.shapes_of(*r)[0].1.overlaps(&s.rect)).collect()
+        // The square must share a full side's length with the shape: a corner overlap would
+        // leave a neck narrower than the wire.
+        (0..self.g.n())
+            .map(mk)
+            .filter(|r| {
+                let q = self.shapes_of(*r)[0].1;
+                if !q.overlaps(&s.rect) {
+                    return false;
+                }
+                let i = Rect::new(q.x0.max(s.rect.x0), q.y0.max(s.rect.y0), q.x1.min(s.rect.x1), q.y1.min(s.rect.y1));
+                i.width() == q.width().min(s.rect.width()) || i.height() == q.height().min(s.rect.height())
+            })
+            .collect()
     }
 }
 
@@ -343,33 +356,48 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
             let h = st.hist.get(&r).copied().unwrap_or(0);
             Some(h * 40 + st.pres * st.others(r, net) * 400)
         };
-        let mut dist: HashMap<Res, i64> = HashMap::new();
-        let mut prev: HashMap<Res, Res> = HashMap::new();
+        // Search states carry the direction of arrival so that bends cost extra: wires come
+        // out straight instead of stepping across nearby grid lines.
+        type St = (Res, u8);
+        let dir_of = |a: Res, m: Res| -> u8 {
+            match (a, m) {
+                (Res::Li(x), Res::Li(y)) | (Res::M1(x), Res::M1(y)) => {
+                    if b.g.ij(x).0 == b.g.ij(y).0 { 2 } else { 1 }
+                }
+                _ => 0,
+            }
+        };
+        let mut dist: HashMap<St, i64> = HashMap::new();
+        let mut prev: HashMap<St, St> = HashMap::new();
         let mut heap = BinaryHeap::new();
         for s in sources {
             if let Some(c) = cost(s) {
-                if dist.get(&s).is_none_or(|d| c < *d) {
-                    dist.insert(s, c);
-                    heap.push(Reverse((c, s)));
+                if dist.get(&(s, 0)).is_none_or(|d| c < *d) {
+                    dist.insert((s, 0), c);
+                    heap.push(Reverse((c, (s, 0u8))));
                 }
             }
         }
         let mut found = None;
-        while let Some(Reverse((d, r))) = heap.pop() {
-            if dist.get(&r).is_some_and(|&x| x < d) {
+        while let Some(Reverse((d, st))) = heap.pop() {
+            let (r, dir) = st;
+            if dist.get(&st).is_some_and(|&x| x < d) {
                 continue;
             }
             if let Some(t) = goal.get(&r) {
-                found = Some((r, *t));
+                found = Some((st, *t));
                 break;
             }
             for (m, step) in neighbours(b, r) {
                 let Some(c) = cost(m) else { continue };
-                let nd = d + step + c;
-                if dist.get(&m).is_none_or(|&x| nd < x) {
-                    dist.insert(m, nd);
-                    prev.insert(m, r);
-                    heap.push(Reverse((nd, m)));
+                let nd_dir = dir_of(r, m);
+                let bend = if dir != 0 && nd_dir != 0 && nd_dir != dir { BEND_COST } else { 0 };
+                let nd = d + step + c + bend;
+                let ms = (m, nd_dir);
+                if dist.get(&ms).is_none_or(|&x| nd < x) {
+                    dist.insert(ms, nd);
+                    prev.insert(ms, st);
+                    heap.push(Reverse((nd, ms)));
                 }
             }
         }
@@ -384,10 +412,10 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
                 c.y
             )));
         };
-        let mut path = vec![end];
+        let mut path = vec![end.0];
         let mut cur = end;
         while let Some(p) = prev.get(&cur) {
-            path.push(*p);
+            path.push(p.0);
             cur = *p;
         }
         path.reverse();
@@ -422,9 +450,15 @@ fn fill_notches(shapes: &[NetShape]) -> Vec<NetShape> {
                 } else {
                     ra.union(&rb)
                 };
+                // A bridge is at least the layer's minimum width across.
+                let min_w = if layer == Layer::Li1 { LI_WIDTH.v() } else { M1_WIDTH.v() };
+                let grow = |have: Nm| ((min_w - have).max(Nm(0)).half()).ceil_to(crate::tech::GRID);
+                let bridge = bridge.grow_xy(grow(bridge.width()), grow(bridge.height()));
                 let clear = on.iter().filter(|o| o.net != sa.net).all(|o| !clash(layer, &bridge, &o.rect));
                 if clear {
                     fills.push(NetShape { layer, rect: bridge, net: sa.net.clone() });
+                } else if std::env::var("CF_ROUTE_DEBUG").is_ok() {
+                    eprintln!("notch on {layer} of {} between {:?} and {:?} not filled", sa.net.as_str(), ra, rb);
                 }
             }
         }
@@ -499,6 +533,13 @@ pub fn route(p: &Problem) -> Result<Routed> {
         }
         if std::env::var("CF_ROUTE_DEBUG").is_ok() {
             eprintln!("round {round}: {conflicts} conflicts");
+            if round == MAX_ROUNDS {
+                for (n, r) in &bad {
+                    let k = match r { Res::Li(k) | Res::M1(k) | Res::Via(k) => *k };
+                    let who: Vec<&str> = ids.iter().filter(|m| **m != *n && st.blocked[**m].get(r).is_some_and(|c| *c > 0)).map(|m| b.nets[*m].as_str()).collect();
+                    eprintln!("  {} {:?} at {} blocked by {:?}", b.nets[*n].as_str(), r, b.g.pt(k), who);
+                }
+            }
         }
         let partial = round == MAX_ROUNDS && std::env::var("CF_ROUTE_PARTIAL").is_ok();
         if conflicts == 0 || partial {

@@ -24,10 +24,13 @@ pub enum Layer {
     Hvtp,
     AreaIdSc,
     PrBoundary,
+    /// The substrate under a cell: only its pin (122/16) and label (64/59) are drawn, so that
+    /// Magic names the nfet body VNB.
+    Substrate,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 16] = [
+    pub const ALL: [Layer; 17] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -44,6 +47,7 @@ impl Layer {
         Layer::Hvtp,
         Layer::AreaIdSc,
         Layer::PrBoundary,
+        Layer::Substrate,
     ];
 
     /// The kit's layer name.
@@ -65,6 +69,7 @@ impl Layer {
             Layer::Hvtp => "hvtp",
             Layer::AreaIdSc => "areaid.sc",
             Layer::PrBoundary => "prBoundary",
+            Layer::Substrate => "pwell",
         }
     }
 
@@ -87,6 +92,7 @@ impl Layer {
             Layer::Hvtp => (78, 44),
             Layer::AreaIdSc => (81, 4),
             Layer::PrBoundary => (235, 4),
+            Layer::Substrate => (122, 16),
         }
     }
 
@@ -97,6 +103,7 @@ impl Layer {
             Layer::Li1 => Some(((67, 16), (67, 5))),
             Layer::Met1 => Some(((68, 16), (68, 5))),
             Layer::Met2 => Some(((69, 16), (69, 5))),
+            Layer::Substrate => Some(((122, 16), (64, 59))),
             _ => None,
         }
     }
@@ -108,6 +115,7 @@ impl Layer {
             Layer::Li1 => Some("locali"),
             Layer::Met1 => Some("metal1"),
             Layer::Met2 => Some("metal2"),
+            Layer::Substrate => Some("pwell"),
             _ => None,
         }
     }
