@@ -65,9 +65,11 @@ def mdrc_result(out, cell):
     return True, "0 Magic drc(full) errors"
 
 
-def lvs_one(out, setdir, cell):
+def lvs_one(out, ref_dir, cell):
     lay = os.path.join(out, cell + ".lay.spice")
-    ref = os.path.join(setdir, "ref", cell + ".spice")
+    ref = os.path.join(ref_dir, cell + ".spice")
+    if not os.path.exists(ref):
+        return False, f"no reference netlist {ref}"
     rep = os.path.join(out, cell + ".lvs.out")
     if not os.path.exists(lay):
         return False, "no extracted netlist"
@@ -126,6 +128,10 @@ def main():
     ap.add_argument("--expect", default="")
     ap.add_argument("--checks", default="mdrc,kdrc,lvs,xor")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--drc-gds", default=None, help="GDS for DRC (default SETDIR/array.gds)")
+    ap.add_argument("--drc-top", default="array", help="its top placing every DRC context")
+    ap.add_argument("--drc-cells", default=None, help="the DRC contexts (default SETDIR/cells.txt)")
+    ap.add_argument("--ref-dir", default=None, help="LVS references <cell>.spice (default SETDIR/ref)")
     a = ap.parse_args()
     setdir, out = os.path.abspath(a.setdir), os.path.abspath(a.out)
     name = a.name or os.path.basename(setdir)
@@ -136,17 +142,26 @@ def main():
     if not cells:
         raise SystemExit(f"signoff: {setdir} has no cells")
     cells_file = os.path.join(setdir, "cells.txt")
-    array = os.path.join(setdir, "array.gds")
+    array = os.path.abspath(a.drc_gds) if a.drc_gds else os.path.join(setdir, "array.gds")
+    drc_cells_file = os.path.abspath(a.drc_cells) if a.drc_cells else cells_file
+    drc_cells = open(drc_cells_file).read().split()
+    ref_dir = os.path.abspath(a.ref_dir) if a.ref_dir else os.path.join(setdir, "ref")
     t0 = time.time()
     times = {}
     with cf.ThreadPoolExecutor(max_workers=3) as ex:
         futs = {}
         if "mdrc" in checks or "lvs" in checks:
             futs["magic"] = ex.submit(magic, os.path.join(FLOW, "magic/signoff.tcl"),
-                                      {"FLOW_GDS": array, "FLOW_CELLS": cells_file, "FLOW_OUT": out,
-                                       "FLOW_EXTRACT": "1" if "lvs" in checks else "0"}, out, "signoff")
+                                      {"FLOW_GDS": array, "FLOW_CELLS": drc_cells_file, "FLOW_OUT": out,
+                                       "FLOW_EXTRACT": "0"}, out, "signoff")
+        if "lvs" in checks:
+            ext = os.path.join(out, "ext")
+            os.makedirs(ext, exist_ok=True)
+            futs["extract"] = ex.submit(magic, os.path.join(FLOW, "magic/signoff.tcl"),
+                                        {"FLOW_GDS": os.path.join(setdir, "array.gds"), "FLOW_CELLS": cells_file, "FLOW_OUT": ext,
+                                         "FLOW_EXTRACT": "1"}, ext, "signoff")
         if "kdrc" in checks:
-            futs["klayout"] = ex.submit(run, [EDA_PY, os.path.join(FLOW, "klayout/drc_split.py"), array, "array", cells_file, out],
+            futs["klayout"] = ex.submit(run, [EDA_PY, os.path.join(FLOW, "klayout/drc_split.py"), array, a.drc_top, drc_cells_file, out],
                                         os.path.join(out, "kdrc.log"))
         if "xor" in checks:
             rt = os.path.join(out, "rt")
@@ -164,10 +179,18 @@ def main():
         if rc != 0:
             raise SystemExit(f"signoff: XOR failed to run (see {out}/xor.log)")
     results = {}
-    for c in cells:
+    for c in drc_cells:
         if "mdrc" in checks:
             results[(c, "mdrc")] = mdrc_result(out, c)
-        for k in ("kdrc", "xor"):
+        if "kdrc" in checks:
+            p = os.path.join(out, f"{c}.kdrc")
+            if os.path.exists(p):
+                first = open(p).readline().strip()
+                results[(c, "kdrc")] = (first.startswith("PASS"), first.split(" ", 1)[1] if " " in first else first)
+            else:
+                results[(c, "kdrc")] = (False, "no kdrc result")
+    for c in cells:
+        for k in ("xor",):
             if k in checks:
                 p = os.path.join(out, f"{c}.{k}")
                 if os.path.exists(p):
@@ -178,7 +201,7 @@ def main():
     if "lvs" in checks:
         t = time.time()
         with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
-            for c, r in zip(cells, ex.map(lambda c: lvs_one(out, setdir, c), cells)):
+            for c, r in zip(cells, ex.map(lambda c: lvs_one(os.path.join(out, "ext"), ref_dir, c), cells)):
                 results[(c, "lvs")] = r
         times["lvs"] = time.time() - t
     lines = []

@@ -31,43 +31,38 @@ if r.returncode != 0 or not os.path.exists(report) or os.path.getmtime(report) <
 
 lay = db.Layout()
 lay.read(gds)
-topc = lay.cell(top)
-dbu = lay.dbu
-where = []  # (cell, box in um)
-for inst in topc.each_inst():
-    where.append((inst.cell.name, inst.bbox().to_dtype(dbu)))
+# The deck runs in deep (hierarchical) mode: a marker belongs to the cell it was found in, in
+# that cell's coordinates. A context owns the markers of every cell in its tree; a marker in a
+# cell shared by many contexts (a tap, one of our cells) fails each of them.
+tree = {}
+for c in cells:
+    cell = lay.cell(c)
+    if cell is None:
+        print(f"drc_split: no cell {c} in {gds}")
+        sys.exit(2)
+    tree[c] = {lay.cell(i).name for i in cell.called_cells()} | {c}
 
 db_ = rdb.ReportDatabase("")
 db_.load(report)
 items = {c: [] for c in cells}
 for it in db_.each_item():
     cat = db_.category_by_id(it.category_id()).name()
+    where = db_.cell_by_id(it.cell_id()).name()
     box = None
     for v in it.each_value():
-        if v.is_box():
-            box = v.box()
-        elif v.is_polygon():
-            box = v.polygon().bbox()
-        elif v.is_edge_pair():
-            box = v.edge_pair().bbox()
-        elif v.is_edge():
-            box = v.edge().bbox()
+        for kind in ("box", "polygon", "edge_pair", "edge"):
+            if getattr(v, "is_" + kind)():
+                g = getattr(v, kind)()
+                box = g if kind == "box" else g.bbox()
+                break
         if box is not None:
             break
-    owner = None
-    if box is not None:
-        for name, b in where:
-            if b.enlarged(0.01, 0.01).contains(box.center()):
-                owner = name
-                break
-    if owner is None and top in items:
-        owner = top
-    if owner is None:
-        # A marker outside every cell still fails every cell: it cannot be ignored.
-        for c in cells:
-            items[c].append(f"{cat} (outside any cell) {box}")
-        continue
-    items.setdefault(owner, []).append(f"{cat} {box}")
+    owners = [c for c in cells if where in tree[c]]
+    if not owners:
+        # A marker in the array top itself (between contexts) still fails every context.
+        owners = cells
+    for c in owners:
+        items[c].append(f"{cat} in {where} at {box}")
 
 for c in cells:
     with open(os.path.join(out, c + ".kdrc"), "w") as f:

@@ -91,6 +91,15 @@ for row, a in enumerate(cells):
     place(ab, TAP, x, y, flip_x=flip)
 tops.append("abutment")
 
+# One top holding every context apart, for a single KLayout run split per context.
+allc = lay.create_cell("drc_array")
+y = 0
+for name in tops:
+    c = lay.cell(name)
+    bb = c.bbox()
+    allc.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Vector(-bb.left, y - bb.bottom))))
+    y += bb.height() + int(10 / dbu)
+
 lay.write(out)
 with open(out_cells, "w") as f:
     f.write("\n".join(tops) + "\n")

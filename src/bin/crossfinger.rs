@@ -145,6 +145,26 @@ fn cmd_cells(a: &Args) -> Result<()> {
     write_set(&built, Path::new(a.opt("out")?), false)
 }
 
+/// Try every plan of a cell (--only NAME) and print which route, narrowest first: the tool
+/// that chose the plans written in src/cells.
+fn cmd_search(a: &Args) -> Result<()> {
+    let name = a.opt("only")?;
+    let fam = cells::all_families().into_iter().find(|f| f.name == name).ok_or_else(|| Error::BadInput(format!("no cell {name}")))?;
+    let t = crossfinger::compose::Template::unithd();
+    let mut plans: Vec<(crossfinger::geom::Nm, Vec<i32>)> = fam
+        .all_plans()
+        .into_iter()
+        .filter_map(|p| crossfinger::compose::compose(&fam.spec(&p), &t).ok().map(|c| (c.width, p)))
+        .collect();
+    plans.sort();
+    let limit: usize = a.opt("limit").ok().and_then(|s| s.parse().ok()).unwrap_or(usize::MAX);
+    for (w, p) in plans.into_iter().take(limit) {
+        let r = cells::build(&fam.spec(&p));
+        println!("{:?} {} sites: {}", p, w.0 / 460, match r { Ok(_) => "routes".to_string(), Err(e) => e.to_string() });
+    }
+    Ok(())
+}
+
 fn run() -> Result<()> {
     let argv: Vec<String> = std::env::args().skip(1).collect();
     let a = Args::parse(&argv)?;
@@ -152,6 +172,7 @@ fn run() -> Result<()> {
         Some("gallery") => cmd_gallery(&a),
         Some("mos") => cmd_mos(&a),
         Some("cells") => cmd_cells(&a),
+        Some("search") => cmd_search(&a),
         Some("damage") => cmd_damage(&a),
         Some("rules") => {
             for r in rules::ALL {

@@ -19,9 +19,91 @@ pub struct Built {
     pub route_attempts: usize,
 }
 
+/// One diffusion strip in each row, as composer row text.
+#[derive(Clone, Debug)]
+pub struct Block {
+    pub n: String,
+    pub p: String,
+}
+
+impl Block {
+    /// The block drawn right to left.
+    pub fn reversed(&self) -> Block {
+        let rev = |s: &str| s.split_whitespace().rev().collect::<Vec<_>>().join(" ");
+        Block { n: rev(&self.n), p: rev(&self.p) }
+    }
+}
+
+/// A cell as blocks and the plan that places them: block numbers from 1, in order, negative
+/// for a block drawn right to left.
+#[derive(Clone, Debug)]
+pub struct Family {
+    pub name: String,
+    pub blocks: Vec<Block>,
+    pub plan: Vec<i32>,
+    pub wn: crate::geom::Nm,
+    pub wp: crate::geom::Nm,
+    pub l: crate::geom::Nm,
+    pub pins: Vec<(String, Dir)>,
+}
+
+impl Family {
+    /// The composer spec for a plan.
+    pub fn spec(&self, plan: &[i32]) -> CellSpec {
+        let pick = |k: &i32| {
+            let b = &self.blocks[(k.unsigned_abs() - 1) as usize];
+            if *k < 0 { b.reversed() } else { b.clone() }
+        };
+        let bl: Vec<Block> = plan.iter().map(pick).collect();
+        CellSpec {
+            name: self.name.clone(),
+            n_row: bl.iter().map(|b| b.n.clone()).collect::<Vec<_>>().join(" | "),
+            p_row: bl.iter().map(|b| b.p.clone()).collect::<Vec<_>>().join(" | "),
+            wn: self.wn,
+            wp: self.wp,
+            l: self.l,
+            pins: self.pins.clone(),
+        }
+    }
+    /// Every plan: each order of the blocks, each block either way round.
+    pub fn all_plans(&self) -> Vec<Vec<i32>> {
+        let n = self.blocks.len() as i32;
+        let mut perms: Vec<Vec<i32>> = vec![vec![]];
+        for _ in 0..n {
+            let mut next = Vec::new();
+            for p in &perms {
+                for k in 1..=n {
+                    if !p.iter().any(|x| x.abs() == k) {
+                        for s in [k, -k] {
+                            let mut q = p.clone();
+                            q.push(s);
+                            next.push(q);
+                        }
+                    }
+                }
+            }
+            perms = next;
+        }
+        // A plan and its mirror image are the same cell.
+        let mut out: Vec<Vec<i32>> = Vec::new();
+        for p in perms {
+            let mirror: Vec<i32> = p.iter().rev().map(|k| -k).collect();
+            if !out.contains(&mirror) {
+                out.push(p);
+            }
+        }
+        out
+    }
+}
+
 /// Every cell of the library, in build order.
+pub fn all_families() -> Vec<Family> {
+    mux::cells()
+}
+
+/// Every cell's composer spec under its chosen plan.
 pub fn all_specs() -> Vec<CellSpec> {
-    mux::specs()
+    all_families().iter().map(|f| f.spec(&f.plan)).collect()
 }
 
 pub fn build(spec: &CellSpec) -> Result<Built> {

@@ -1,16 +1,19 @@
 //! The transmission-gate mux family and the tri-state cells: MUX2, MUX2I (drives 1, 2, 4),
 //! MUX4 (1, 2), EINVP, EINVN, EBUFN. Pins follow `sky130_fd_sc_hd`.
+//!
+//! Each cell is a set of blocks (one diffusion strip in each row); its plan is the order and
+//! orientation of the blocks, found with `crossfinger search` and written down here so that
+//! builds do not search. See `cells/mux/DESIGN.md` for the plans tried and why.
 
-use crate::compose::{CellSpec, Dir};
+use super::{Block, Family};
+use crate::compose::Dir;
 use crate::geom::Nm;
 
-fn spec(name: &str, n: &str, p: &str, ins: &[&str], outs: &[&str]) -> CellSpec {
-    let mut pins: Vec<(String, Dir)> = ins.iter().map(|s| (s.to_string(), Dir::Input)).collect();
-    pins.extend(outs.iter().map(|s| (s.to_string(), Dir::Output)));
-    CellSpec { name: name.into(), n_row: n.into(), p_row: p.into(), wn: Nm(420), wp: Nm(420), l: Nm(150), pins }
+fn b(n: &str, p: &str) -> Block {
+    Block { n: n.to_string(), p: p.to_string() }
 }
 
-/// `k` fingers of an inverter from `g` to `out` sharing `rail`: "rail [g] out [g] rail ...".
+/// `k` fingers of an inverter from `g` to `out` on `rail`: "rail [g] out [g] rail ...".
 fn fingers(rail: &str, g: &str, out: &str, k: usize) -> String {
     let mut s = String::from(rail);
     for i in 0..k {
@@ -19,53 +22,84 @@ fn fingers(rail: &str, g: &str, out: &str, k: usize) -> String {
     s
 }
 
-/// The select inverter S -> SB, then transmission gates A0/A1 -> M.
-fn tg2(sel: &str, selb: &str, a0: &str, a1: &str, m: &str) -> (String, String) {
-    (format!("{a0} [{selb}] {m} [{sel}] {a1}"), format!("{a1} [{selb}] {m} [{sel}] {a0}"))
+/// An inverter block `g -> out` with `k` fingers.
+fn inv(g: &str, out: &str, k: usize) -> Block {
+    b(&fingers("VGND", g, out, k), &fingers("VPWR", g, out, k))
 }
 
-pub fn specs() -> Vec<CellSpec> {
+/// Two inverters sharing the rail: `g1 -> o1` and `g2 -> o2`.
+fn inv2(g1: &str, o1: &str, g2: &str, o2: &str) -> Block {
+    b(&format!("{o1} [{g1}] VGND [{g2}] {o2}"), &format!("{o1} [{g1}] VPWR [{g2}] {o2}"))
+}
+
+/// A buffer `a -> ab -> out` in one strip: the first inverter and `k` output fingers share
+/// the rail.
+fn buf(a: &str, ab: &str, out: &str, k: usize) -> Block {
+    let n = format!("{ab} [{a}] {}", fingers("VGND", ab, out, k));
+    let p = format!("{ab} [{a}] {}", fingers("VPWR", ab, out, k));
+    b(&n, &p)
+}
+
+/// Two transmission gates A0/A1 -> M selected by `sel`. The P row is mirrored so that every
+/// gate column is shared (one contact each); the data inputs then cross, and the output M sits
+/// in a wide region whose li1 joins both rows between the gate pads.
+fn tg2(sel: &str, selb: &str, a0: &str, a1: &str, m: &str) -> Block {
+    b(&format!("{a0} [{selb}] {m}+ [{sel}] {a1}"), &format!("{a1} [{selb}] {m}+ [{sel}] {a0}"))
+}
+
+fn fam(name: &str, blocks: Vec<Block>, plan: &[i32], ins: &[&str], outs: &[&str]) -> Family {
+    let mut pins: Vec<(String, Dir)> = ins.iter().map(|s| (s.to_string(), Dir::Input)).collect();
+    pins.extend(outs.iter().map(|s| (s.to_string(), Dir::Output)));
+    Family { name: name.into(), blocks, plan: plan.to_vec(), wn: Nm(420), wp: Nm(420), l: Nm(150), pins }
+}
+
+pub fn cells() -> Vec<Family> {
     let mut v = Vec::new();
-    let (tn, tp) = tg2("S", "SB", "A0", "A1", "M");
+    let s_inv = || inv("S", "SB", 1);
     for k in [1, 2, 4] {
-        // MUX2I: Y = !(S ? A1 : A0): S inverter and the output inverter share the rail.
-        v.push(spec(
+        // MUX2I: Y = !(S ? A1 : A0).
+        // The select inverter and the output fingers share the rail in one strip.
+        let inv_out = b(&format!("SB [S] {}", fingers("VGND", "M", "Y", k)), &format!("SB [S] {}", fingers("VPWR", "M", "Y", k)));
+        v.push(fam(
             &format!("cf__mux2i_{k}"),
-            &format!("SB [S] {} | {tn}", fingers("VGND", "M", "Y", k)),
-            &format!("SB [S] {} | {tp}", fingers("VPWR", "M", "Y", k)),
+            vec![inv_out, tg2("S", "SB", "A0", "A1", "M")],
+            if k == 1 { &[1, 2] } else { &[1, -2] },
             &["A0", "A1", "S"],
             &["Y"],
         ));
         // MUX2: X = S ? A1 : A0, buffered by two inverters.
-        v.push(spec(
+        v.push(fam(
             &format!("cf__mux2_{k}"),
-            &format!("SB [S] VGND [M] MB | {tn} | {}", fingers("X", "MB", "VGND", k)),
-            &format!("SB [S] VPWR [M] MB | {tp} | {}", fingers("X", "MB", "VPWR", k)),
+            vec![s_inv(), tg2("S", "SB", "A0", "A1", "M"), buf("M", "MB", "X", k)],
+            &[-2, -1, -3],
             &["A0", "A1", "S"],
             &["X"],
         ));
     }
     for k in [1, 2] {
-        let (an, ap) = tg2("S0", "S0B", "A0", "A1", "M0");
-        let (bn, bp) = tg2("S0", "S0B", "A2", "A3", "M1");
-        let (cn, cp) = tg2("S1", "S1B", "M0", "M1", "M");
-        v.push(spec(
+        v.push(fam(
             &format!("cf__mux4_{k}"),
-            &format!("S0B [S0] VGND [S1] S1B | {an} | {bn} | {cn} | MB [M] {}", fingers("VGND", "MB", "X", k)),
-            &format!("S0B [S0] VPWR [S1] S1B | {ap} | {bp} | {cp} | MB [M] {}", fingers("VPWR", "MB", "X", k)),
+            vec![
+                inv2("S0", "S0B", "S1", "S1B"),
+                tg2("S0", "S0B", "A0", "A1", "M0"),
+                tg2("S0", "S0B", "A2", "A3", "M1"),
+                tg2("S1", "S1B", "M0", "M1", "M"),
+                buf("M", "MB", "X", k),
+            ],
+            &[1, 2, 3, 4, 5],
             &["A0", "A1", "A2", "A3", "S0", "S1"],
             &["X"],
         ));
     }
-    // EINVP: Z = TE ? !A : Z. TE inverter shares the rail with the A device of the stack.
-    v.push(spec("cf__einvp_1", "TEB [TE] VGND [A] ~ [TE] Z", "TEB [TE] VPWR [A] ~ [TEB] Z", &["A", "TE"], &["Z"]));
+    // EINVP: Z = TE ? !A : Z. The TE inverter shares the rail with the A device of the stack.
+    v.push(fam("cf__einvp_1", vec![b("TEB [TE] VGND [A] ~ [TE] Z", "TEB [TE] VPWR [A] ~ [TEB] Z")], &[1], &["A", "TE"], &["Z"]));
     // EINVN: Z = TE_B ? Z : !A.
-    v.push(spec("cf__einvn_1", "TE [TE_B] VGND [A] ~ [TE] Z", "TE [TE_B] VPWR [A] ~ [TE_B] Z", &["A", "TE_B"], &["Z"]));
+    v.push(fam("cf__einvn_1", vec![b("TE [TE_B] VGND [A] ~ [TE] Z", "TE [TE_B] VPWR [A] ~ [TE_B] Z")], &[1], &["A", "TE_B"], &["Z"]));
     // EBUFN: Z = TE_B ? Z : A: A inverted to AB, then a tri-state inverter.
-    v.push(spec(
+    v.push(fam(
         "cf__ebufn_1",
-        "TE [TE_B] VGND [A] AB | VGND [AB] ~ [TE] Z",
-        "TE [TE_B] VPWR [A] AB | VPWR [AB] ~ [TE_B] Z",
+        vec![b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"), b("VGND [AB] ~ [TE] Z", "VPWR [AB] ~ [TE_B] Z")],
+        &[1, 2],
         &["A", "TE_B"],
         &["Z"],
     ));

@@ -6,6 +6,8 @@
 //! ```text
 //!   "SB [S] VGND [M] Y | A0 [SB] M [S] A1"
 //!    net  [gate]  net ...  `|` breaks the diffusion  `~` an uncontacted (series) node
+//!    `M+`: the region is made wide enough for li1 to pass between the gate pads; when both
+//!    rows carry the same net there, one li1 strip joins them through the gate-pad band.
 //! ```
 //! Both rows must have the same gates and breaks at the same places: gate columns are shared
 //! by an N and a P transistor. A column whose N and P gates differ is split (two contacts).
@@ -43,7 +45,8 @@ pub struct CellSpec {
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 enum Tok {
-    Sd(Option<Net>),
+    /// A source/drain region: its net (None: uncontacted) and whether it is wide.
+    Sd(Option<Net>, bool),
     Gate(Net),
     Break,
 }
@@ -54,11 +57,14 @@ fn parse_row(name: &str, row: &str) -> Result<Vec<Tok>> {
         let t = if w == "|" {
             Tok::Break
         } else if w == "~" {
-            Tok::Sd(None)
+            Tok::Sd(None, false)
         } else if let Some(g) = w.strip_prefix('[').and_then(|g| g.strip_suffix(']')) {
             Tok::Gate(Net::new(g))
         } else {
-            Tok::Sd(Some(Net::new(w)))
+            match w.strip_suffix('+') {
+                Some(n) => Tok::Sd(Some(Net::new(n)), true),
+                None => Tok::Sd(Some(Net::new(w)), false),
+            }
         };
         toks.push(t);
     }
@@ -66,7 +72,7 @@ fn parse_row(name: &str, row: &str) -> Result<Vec<Tok>> {
     for strip in toks.split(|t| *t == Tok::Break) {
         let ok = strip.len() >= 3
             && strip.len() % 2 == 1
-            && strip.iter().enumerate().all(|(i, t)| matches!((i % 2, t), (0, Tok::Sd(_)) | (1, Tok::Gate(_))));
+            && strip.iter().enumerate().all(|(i, t)| matches!((i % 2, t), (0, Tok::Sd(..)) | (1, Tok::Gate(_))));
         if !ok {
             return Err(Error::BadInput(format!("{name}: row `{row}` must read net [gate] net ... per diffusion strip")));
         }
@@ -120,13 +126,16 @@ pub struct Composed {
     pub spec: CellSpec,
 }
 
-/// The row split into strips: (sd nets, gate nets) per strip.
-fn strips(toks: &[Tok]) -> Vec<(Vec<Option<Net>>, Vec<Net>)> {
+/// A diffusion strip of one row: its source/drain nets, gate nets and wide flags.
+struct Strip(Vec<Option<Net>>, Vec<Net>, Vec<bool>);
+
+fn strips(toks: &[Tok]) -> Vec<Strip> {
     toks.split(|t| *t == Tok::Break)
         .map(|s| {
-            let sd = s.iter().step_by(2).map(|t| if let Tok::Sd(n) = t { n.clone() } else { None }).collect();
+            let sd = s.iter().step_by(2).map(|t| if let Tok::Sd(n, _) = t { n.clone() } else { None }).collect();
+            let wide = s.iter().step_by(2).map(|t| matches!(t, Tok::Sd(_, true))).collect();
             let g = s.iter().skip(1).step_by(2).map(|t| if let Tok::Gate(n) = t { n.clone() } else { unreachable!() }).collect();
-            (sd, g)
+            Strip(sd, g, wide)
         })
         .collect()
 }
@@ -186,6 +195,11 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
                 if clash {
                     sd = sd.max(pitch_pad - l);
                 }
+                if ns.2[g + 1] || ps.2[g + 1] {
+                    // li1 passes between the pads of both columns: pad, li.3, strip, li.3, pad.
+                    let pad_li = LICON_SIZE.v() + LI_ENC_LICON_DIR.v() * 2;
+                    sd = sd.max(pad_li + LI_SPACE.v() * 2 + LI_WIDTH.v() - l);
+                }
                 x += sd.ceil_to(GRID * 2);
             }
         }
@@ -224,6 +238,7 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
             xs.push(cx);
         }
         sd_x.push(xs.clone());
+        let mut li_span = Vec::new();
         for (row, kind) in [(ns, MosKind::Nfet01v8), (ps, MosKind::PfetHvt01v8)] {
             let (y0, y1) = if kind.is_p() { (v.p_bot, v.p_top) } else { (v.n_bot, v.n_top) };
             lay.rect(Layer::Diff, Rect::new(x0, y0, x1, y1));
@@ -232,6 +247,7 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
             let pitch = LICON_SIZE.v() + LICON_SPACE.v();
             let li_y0 = cy0 - LI_ENC_LICON_DIR.v();
             let li_y1 = cy0 + pitch * (ncut - 1) + LICON_SIZE.v() + LI_ENC_LICON_DIR.v();
+            li_span.push((li_y0, li_y1));
             let mut names: Vec<Net> = Vec::new();
             for (i, sd) in row.0.iter().enumerate() {
                 let n = match sd {
@@ -269,6 +285,16 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
                     w: y1 - y0,
                     l,
                 });
+            }
+        }
+        // Wide regions with one net in both rows: one li1 strip through the pad band.
+        for i in 0..=ng {
+            if let (Some(a), Some(b)) = (&ns.0[i], &ps.0[i]) {
+                if a == b && (ns.2[i] || ps.2[i]) {
+                    let li = Rect::new(xs[i], li_span[0].1, xs[i] + LICON_SIZE.v(), li_span[1].0);
+                    lay.rect(Layer::Li1, li);
+                    shapes.push(NetShape { layer: Layer::Li1, rect: li, net: a.clone() });
+                }
             }
         }
         ci += ng;

@@ -30,11 +30,13 @@ pub struct Template {
     pub nwell_y0: Nm,
     /// How far the n-well reaches beyond the cell's top and sides (unithd convention).
     pub nwell_over: Nm,
+    /// How far nsdm and psdm reach beyond the bottom and top edges (unithd convention).
+    pub implant_over: Nm,
 }
 
 impl Template {
     pub fn unithd() -> Template {
-        Template { height: Nm(2720), site: Nm(460), rail: Nm(480), nwell_y0: Nm(1305), nwell_over: Nm(190) }
+        Template { height: Nm(2720), site: Nm(460), rail: Nm(480), nwell_y0: Nm(1305), nwell_over: Nm(190), implant_over: Nm(190) }
     }
     pub fn vgnd(&self) -> Net {
         Net::new("VGND")
@@ -77,8 +79,10 @@ impl Template {
         lay.rect(Layer::Nwell, nwell);
         lay.label(Layer::Nwell, self.vpb().as_str(), Rect::new(Nm(0), self.nwell_y0, w, h));
         lay.label(Layer::Substrate, self.vnb().as_str(), Rect::new(Nm(0), Nm(0), w, v.n_top));
-        lay.rect(Layer::Nsdm, Rect::new(Nm(0), Nm(0), w, v.n_top + IMPLANT_ENC_DIFF.v()));
-        lay.rect(Layer::Psdm, Rect::new(Nm(0), v.p_bot - IMPLANT_ENC_DIFF.v(), w, h));
+        // Implants reach past the rails like the kit's (unithd) so that rows and kit cells
+        // meet in one rectangle edge.
+        lay.rect(Layer::Nsdm, Rect::new(Nm(0), -self.implant_over, w, v.n_top + IMPLANT_ENC_DIFF.v()));
+        lay.rect(Layer::Psdm, Rect::new(Nm(0), v.p_bot - IMPLANT_ENC_DIFF.v(), w, h + self.implant_over));
         lay.rect(Layer::Hvtp, Rect::new(Nm(0), v.p_bot - HVTP_ENC_PFET.v(), w, h));
         lay.rect(Layer::Npc, Rect::new(Nm(0), v.lic_low - NPC_ENC_LICON.v(), w, v.lic_high + NPC_ENC_LICON.v()));
         lay.rect(Layer::AreaIdSc, Rect::new(Nm(0), Nm(0), w, h));

@@ -26,6 +26,20 @@ impl Region {
     pub fn not(&self, o: &Region) -> Region {
         self.combine(o, |a, b| a && !b)
     }
+    /// Every rectangle grown by `d` on all sides (Minkowski sum with a square).
+    pub fn grow(&self, d: Nm) -> Region {
+        Region { rects: self.rects().iter().map(|r| r.grow(d)).collect() }
+    }
+    /// Morphological closing with a square of half-size `d`: fills every gap and notch
+    /// narrower than `2 d` (in the square metric) and nothing else.
+    pub fn close(&self, d: Nm) -> Region {
+        let Some(bb) = self.rects.iter().copied().reduce(|a, b| a.union(&b)) else { return Region::default() };
+        let frame = Region::from_rects(&[bb.grow(d * 4)]);
+        let grown = self.grow(d);
+        let outside = frame.not(&grown);
+        let back = outside.grow(d);
+        Region::from_rects(&[bb.grow(d * 2)]).not(&back)
+    }
     /// The region as non-overlapping rectangles: maximal horizontal runs per grid row, then
     /// rows of equal runs merged vertically. Sorted, so output is deterministic.
     pub fn rects(&self) -> Vec<Rect> {

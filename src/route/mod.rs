@@ -43,6 +43,7 @@ const PITCH: Nm = Nm(85);
 const VIA_COST: i64 = 8 * 85;
 const M1_WEIGHT: i64 = 2;
 const MAX_ROUNDS: usize = 60;
+const STALL_ROUNDS: usize = 12;
 const BEND_COST: i64 = 3 * 85;
 
 fn li_half() -> Nm {
@@ -429,37 +430,24 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
     Ok(path_all)
 }
 
-/// Bridge every gap narrower than the layer's spacing between two shapes of one net on li1
-/// or met1 (Magic checks spacing without nets: such a gap is a notch). A bridge that would come
-/// too close to another net is not drawn, and DRC reports the notch.
+/// Fill every gap and notch narrower than the layer's spacing inside one net's li1 or met1
+/// (Magic checks spacing without nets, so such a gap is an error): the net's shapes are closed
+/// morphologically and what closing adds is drawn.
 fn fill_notches(shapes: &[NetShape]) -> Vec<NetShape> {
     let mut fills = Vec::new();
+    let mut nets: Vec<&Net> = shapes.iter().map(|s| &s.net).collect();
+    nets.sort();
+    nets.dedup();
     for layer in [Layer::Li1, Layer::Met1] {
-        let s = space(layer);
-        let on: Vec<&NetShape> = shapes.iter().filter(|x| x.layer == layer).collect();
-        for (a, sa) in on.iter().enumerate() {
-            for sb in &on[..a] {
-                if sa.net != sb.net || touches(&sa.rect, &sb.rect) || gap2(&sa.rect, &sb.rect) >= s.0 * s.0 {
-                    continue;
-                }
-                let (ra, rb) = (sa.rect, sb.rect);
-                let bridge = if ra.x0 < rb.x1 && rb.x0 < ra.x1 {
-                    Rect::new(ra.x0.max(rb.x0), ra.y1.min(rb.y1), ra.x1.min(rb.x1), ra.y0.max(rb.y0))
-                } else if ra.y0 < rb.y1 && rb.y0 < ra.y1 {
-                    Rect::new(ra.x1.min(rb.x1), ra.y0.max(rb.y0), ra.x0.max(rb.x0), ra.y1.min(rb.y1))
-                } else {
-                    ra.union(&rb)
-                };
-                // A bridge is at least the layer's minimum width across.
-                let min_w = if layer == Layer::Li1 { LI_WIDTH.v() } else { M1_WIDTH.v() };
-                let grow = |have: Nm| ((min_w - have).max(Nm(0)).half()).ceil_to(crate::tech::GRID);
-                let bridge = bridge.grow_xy(grow(bridge.width()), grow(bridge.height()));
-                let clear = on.iter().filter(|o| o.net != sa.net).all(|o| !clash(layer, &bridge, &o.rect));
-                if clear {
-                    fills.push(NetShape { layer, rect: bridge, net: sa.net.clone() });
-                } else if std::env::var("CF_ROUTE_DEBUG").is_ok() {
-                    eprintln!("notch on {layer} of {} between {:?} and {:?} not filled", sa.net.as_str(), ra, rb);
-                }
+        for net in &nets {
+            let mine: Vec<Rect> = shapes.iter().filter(|s| s.layer == layer && s.net == **net).map(|s| s.rect).collect();
+            if mine.len() < 2 {
+                continue;
+            }
+            let r = crate::geom::Region::from_rects(&mine);
+            let add = r.close(space(layer).half()).not(&r);
+            for rect in add.rects() {
+                fills.push(NetShape { layer, rect, net: (*net).clone() });
             }
         }
     }
@@ -514,6 +502,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
     let ids: Vec<usize> = p.nets.iter().map(|n| b.nets.iter().position(|m| m == n).unwrap()).collect();
     let mut st = Nego { blocked: vec![HashMap::new(); b.nets.len()], used: vec![Vec::new(); b.nets.len()], hist: HashMap::new(), pres: 1 };
     let mut worst = String::new();
+    let mut best = (usize::MAX, 0usize);
     for round in 1..=MAX_ROUNDS {
         for &n in &ids {
             st.rip(n);
@@ -552,11 +541,29 @@ pub fn route(p: &Problem) -> Result<Routed> {
             }
             let mut all = p.shapes.clone();
             all.extend(shapes.iter().cloned());
-            shapes.extend(fill_notches(&all));
+            let fills = fill_notches(&all);
+            all.extend(fills.iter().cloned());
+            shapes.extend(fills);
             if !partial {
                 check_clean(&all)?;
             }
             return Ok(Routed { shapes, attempts: round });
+        }
+        // Give up early once the conflicts stop falling.
+        if conflicts < best.0 {
+            best = (conflicts, round);
+        } else if round - best.1 >= STALL_ROUNDS {
+            let (n, r) = bad[0];
+            let k = match r {
+                Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
+            };
+            let c = b.g.pt(k);
+            return Err(Error::Cannot(format!(
+                "unroutable: net {} still conflicts at ({}, {}) um after {round} rounds ({conflicts} conflicts)",
+                b.nets[n].as_str(),
+                c.x,
+                c.y
+            )));
         }
         for (_, r) in &bad {
             *st.hist.entry(*r).or_insert(0) += 1;

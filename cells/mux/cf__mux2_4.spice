@@ -1,0 +1,20 @@
+* cf__mux2_4: X = S ? A1 : A0
+* Hand-written schematic (LVS reference). Nets: see the cell's plan in src/cells/mux.rs.
+.subckt cf__mux2_4 A0 A1 S VGND VNB VPB VPWR X
+XNs0 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPs0 SB S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNa0 M SB A0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPa0 M S A0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNa1 M S A1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPa1 M SB A1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNm0 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPm0 MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNx0 X MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPx0 X MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNx1 X MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPx1 X MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNx2 X MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPx2 X MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNx3 X MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPx3 X MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends cf__mux2_4
