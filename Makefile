@@ -7,9 +7,10 @@ CF := target/release/crossfinger
 B := build
 CHK := $(B)/check
 PY := python3
+EDA_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
-.PHONY: all gallery check cargo-test determinism signoff damaged clean
-all: gallery
+.PHONY: all gallery cells check clean
+all: gallery cells
 
 $(CF): $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 	cargo build --release --quiet
@@ -18,11 +19,18 @@ gallery: $(B)/gallery/cells.txt
 $(B)/gallery/cells.txt: $(CF) tests/cases/gallery.txt
 	$(CF) gallery tests/cases/gallery.txt --out $(B)/gallery
 
+# The library's cells, and the contexts DRC sees them in (between taps, abutment array).
+cells: $(B)/cells/tapped.gds
+$(B)/cells/cells.txt: $(CF)
+	$(CF) cells --out $(B)/cells
+$(B)/cells/tapped.gds: $(B)/cells/cells.txt flow/klayout/rows.py
+	$(EDA_PY) flow/klayout/rows.py $(B)/cells/array.gds $(B)/cells/cells.txt $@ $(B)/cells/drc_cells.txt
+
 # ---------------------------------------------------------------- the check
 # Every stage writes PASS/FAIL lines into $(CHK)/<stage>/results.txt; `summary` adds them up.
 RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/gallery/results.txt \
 	$(CHK)/d_shift/results.txt $(CHK)/d_nocontact/results.txt $(CHK)/d_refw/results.txt \
-	$(CHK)/d_magrect/results.txt
+	$(CHK)/d_magrect/results.txt $(CHK)/cells/results.txt
 
 check:
 	rm -rf $(CHK)
@@ -41,12 +49,19 @@ $(CHK)/determinism/results.txt: $(CF) tests/cases/gallery.txt
 	$(CF) gallery tests/cases/gallery.txt --out $(@D)/a 2>/dev/null
 	$(CF) gallery tests/cases/gallery.txt --out $(@D)/b 2>/dev/null
 	flow/same_build.sh $(@D)/a $(@D)/b > $@
+	$(CF) cells --out $(@D)/ca 2>/dev/null
+	$(CF) cells --out $(@D)/cb 2>/dev/null
+	flow/same_build.sh $(@D)/ca $(@D)/cb | sed 's/^\(PASS\|FAIL\) determinism/\1 determinism cells/' >> $@
 	cp -r $(@D)/b $(@D)/damaged && printf '\x01' | dd of=$(@D)/damaged/gds/ptap_len1p0.gds bs=1 seek=200 conv=notrunc status=none
 	if flow/same_build.sh $(@D)/a $(@D)/damaged >/dev/null; then echo "FAIL determinism damaged copy not caught" >> $@; \
 	  else echo "PASS determinism damaged copy caught" >> $@; fi
 
 $(CHK)/gallery/results.txt: $(B)/gallery/cells.txt
 	$(PY) flow/signoff.py $(B)/gallery $(@D)
+
+$(CHK)/cells/results.txt: $(B)/cells/tapped.gds $(wildcard cells/*/*.spice)
+	$(PY) flow/signoff.py $(B)/cells $(@D) --drc-gds $(B)/cells/tapped.gds --drc-top drc_array \
+	  --drc-cells $(B)/cells/drc_cells.txt --ref-dir cells/mux --xor-layers $$($(PY) -c 'import sys; sys.path.insert(0,"flow"); import signoff; print(signoff.XOR_DRAWN)')
 
 # Damaged copies: each must be caught by the check named in --expect.
 DMG = $(CF) damage $(1) --from $(B)/gallery --cell $(2) --out $(CHK)/$(3)/set 2>$(CHK)/$(3).damage.log

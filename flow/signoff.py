@@ -27,6 +27,10 @@ NETGEN_SETUP = os.path.join(PDK, "libs.tech/netgen/sky130A_setup.tcl")
 KLAYOUT_DECK = os.path.join(PDK, "libs.tech/klayout/drc/sky130A_mr.drc")
 EDA_PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 XOR_LAYERS = "64/20,65/20,65/44,66/20,66/44,67/20,67/44,68/20,68/44,69/20,93/44,94/20,78/44,95/20"
+# For standard cells Magic regenerates nsdm, psdm, hvtp and npc from its device types (as
+# the diffusion grown by the rules), while our template draws them as strips across the cell:
+# the round trip compares the layers a .mag carries literally.
+XOR_DRAWN = "64/20,65/20,65/44,66/20,66/44,67/20,67/44,68/20,68/44,69/20"
 
 
 def run(cmd, log, env=None, cwd=None):
@@ -132,6 +136,7 @@ def main():
     ap.add_argument("--drc-top", default="array", help="its top placing every DRC context")
     ap.add_argument("--drc-cells", default=None, help="the DRC contexts (default SETDIR/cells.txt)")
     ap.add_argument("--ref-dir", default=None, help="LVS references <cell>.spice (default SETDIR/ref)")
+    ap.add_argument("--xor-layers", default=XOR_LAYERS, help="GDS layers compared in the .mag round trip")
     a = ap.parse_args()
     setdir, out = os.path.abspath(a.setdir), os.path.abspath(a.out)
     name = a.name or os.path.basename(setdir)
@@ -175,7 +180,7 @@ def main():
                 raise SystemExit(f"signoff: KLayout DRC failed to run (see {out}/kdrc.log)")
     if "xor" in checks:
         rc, times["xor"] = run([EDA_PY, os.path.join(FLOW, "klayout/xor.py"), os.path.join(setdir, "gds"), os.path.join(out, "rt"),
-                                cells_file, XOR_LAYERS, out], os.path.join(out, "xor.log"))
+                                cells_file, a.xor_layers, out], os.path.join(out, "xor.log"))
         if rc != 0:
             raise SystemExit(f"signoff: XOR failed to run (see {out}/xor.log)")
     results = {}

@@ -126,21 +126,29 @@ fn cmd_cells(a: &Args) -> Result<()> {
     if specs.is_empty() {
         return Err(Error::BadInput(format!("no cell named {}", only.join(","))));
     }
-    let mut built = Vec::new();
+    // Cells are independent: build them on every core, report in order.
     let n = specs.len();
-    for (i, s) in specs.iter().enumerate() {
-        let b = cells::build(s)?;
-        eprintln!(
-            "[{}/{}] {}: {} sites, routed in {:.0} ms ({} order{})",
-            i + 1,
-            n,
-            s.name,
-            b.width.0 / 460,
-            b.route_time.as_secs_f64() * 1e3,
-            b.route_attempts,
-            if b.route_attempts == 1 { "" } else { "s" }
-        );
-        built.push(b.cell);
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results: Vec<std::sync::Mutex<Option<Result<cells::Built>>>> = specs.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    let threads = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2).min(n);
+    std::thread::scope(|sc| {
+        for _ in 0..threads {
+            sc.spawn(|| loop {
+                let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                if i >= n {
+                    break;
+                }
+                let r = cells::build(&specs[i]);
+                if let Ok(b) = &r {
+                    eprintln!("[{}/{}] {}: {} sites, routed in {:.0} ms ({} rounds)", i + 1, n, specs[i].name, b.width.0 / 460, b.route_time.as_secs_f64() * 1e3, b.route_attempts);
+                }
+                *results[i].lock().unwrap() = Some(r);
+            });
+        }
+    });
+    let mut built = Vec::new();
+    for r in results {
+        built.push(r.into_inner().unwrap().unwrap()?.cell);
     }
     write_set(&built, Path::new(a.opt("out")?), false)
 }
@@ -151,8 +159,12 @@ fn cmd_search(a: &Args) -> Result<()> {
     let name = a.opt("only")?;
     let fam = cells::all_families().into_iter().find(|f| f.name == name).ok_or_else(|| Error::BadInput(format!("no cell {name}")))?;
     let t = crossfinger::compose::Template::unithd();
-    let mut plans: Vec<(crossfinger::geom::Nm, Vec<i32>)> = fam
-        .all_plans()
+    // --plans "1,2,-3;2,1,3" tries just those.
+    let given: Option<Vec<Vec<i32>>> = a.opt("plans").ok().map(|s| {
+        s.split(';').map(|p| p.split(',').filter_map(|k| k.trim().parse().ok()).collect()).collect()
+    });
+    let mut plans: Vec<(crossfinger::geom::Nm, Vec<i32>)> = given
+        .unwrap_or_else(|| fam.all_plans())
         .into_iter()
         .filter_map(|p| crossfinger::compose::compose(&fam.spec(&p), &t).ok().map(|c| (c.width, p)))
         .collect();

@@ -44,6 +44,8 @@ pub struct Family {
     pub wn: crate::geom::Nm,
     pub wp: crate::geom::Nm,
     pub l: crate::geom::Nm,
+    /// Extra space between strips (routing room), part of the plan.
+    pub gap: crate::geom::Nm,
     pub pins: Vec<(String, Dir)>,
 }
 
@@ -62,6 +64,7 @@ impl Family {
             wn: self.wn,
             wp: self.wp,
             l: self.l,
+            gap: self.gap,
             pins: self.pins.clone(),
         }
     }
@@ -96,14 +99,14 @@ impl Family {
     }
 }
 
-/// Every cell of the library, in build order.
+/// Every cell described, in build order (including those still pending).
 pub fn all_families() -> Vec<Family> {
     mux::cells()
 }
 
-/// Every cell's composer spec under its chosen plan.
+/// The library: every described cell but the pending ones, under its chosen plan.
 pub fn all_specs() -> Vec<CellSpec> {
-    all_families().iter().map(|f| f.spec(&f.plan)).collect()
+    all_families().iter().filter(|f| !mux::PENDING.contains(&f.name.as_str())).map(|f| f.spec(&f.plan)).collect()
 }
 
 pub fn build(spec: &CellSpec) -> Result<Built> {

@@ -50,8 +50,12 @@ fn tg2(sel: &str, selb: &str, a0: &str, a1: &str, m: &str) -> Block {
 fn fam(name: &str, blocks: Vec<Block>, plan: &[i32], ins: &[&str], outs: &[&str]) -> Family {
     let mut pins: Vec<(String, Dir)> = ins.iter().map(|s| (s.to_string(), Dir::Input)).collect();
     pins.extend(outs.iter().map(|s| (s.to_string(), Dir::Output)));
-    Family { name: name.into(), blocks, plan: plan.to_vec(), wn: Nm(420), wp: Nm(420), l: Nm(150), pins }
+    Family { name: name.into(), blocks, plan: plan.to_vec(), wn: Nm(420), wp: Nm(420), l: Nm(150), gap: Nm(0), pins }
 }
+
+/// Cells whose plan does not route yet: kept out of the library until one does (the
+/// `search` command tries them). See cells/mux/DESIGN.md.
+pub const PENDING: &[&str] = &["cf__mux4_1", "cf__mux4_2"];
 
 pub fn cells() -> Vec<Family> {
     let mut v = Vec::new();

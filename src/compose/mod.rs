@@ -39,6 +39,8 @@ pub struct CellSpec {
     pub wn: Nm,
     pub wp: Nm,
     pub l: Nm,
+    /// Extra space between diffusion strips, for the router (0 for the narrowest cell).
+    pub gap: Nm,
     /// Signal pins in the kit's order (inputs, then outputs).
     pub pins: Vec<(String, Dir)>,
 }
@@ -175,7 +177,7 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
     let mut sd_x: Vec<Vec<Nm>> = Vec::new(); // per strip, licon x of each sd region
     for (si, (ns, ps)) in n.iter().zip(&p).enumerate() {
         if si > 0 {
-            x += DIFF_SPACE.v();
+            x += DIFF_SPACE.v() + spec.gap;
         }
         let x0 = x;
         x += Dims::end_sd();
