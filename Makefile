@@ -30,7 +30,8 @@ $(B)/cells/tapped.gds: $(B)/cells/cells.txt flow/klayout/rows.py
 # Every stage writes PASS/FAIL lines into $(CHK)/<stage>/results.txt; `summary` adds them up.
 RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/gallery/results.txt \
 	$(CHK)/d_shift/results.txt $(CHK)/d_nocontact/results.txt $(CHK)/d_refw/results.txt \
-	$(CHK)/d_magrect/results.txt $(CHK)/cells/results.txt
+	$(CHK)/d_magrect/results.txt $(CHK)/cells/results.txt $(CHK)/cells_sim/results.txt \
+	$(CHK)/d_mux2swap/results.txt $(CHK)/d_mux2swap_sim/results.txt
 
 check:
 	rm -rf $(CHK)
@@ -62,6 +63,20 @@ $(CHK)/gallery/results.txt: $(B)/gallery/cells.txt
 $(CHK)/cells/results.txt: $(B)/cells/tapped.gds $(wildcard cells/*/*.spice)
 	$(PY) flow/signoff.py $(B)/cells $(@D) --drc-gds $(B)/cells/tapped.gds --drc-top drc_array \
 	  --drc-cells $(B)/cells/drc_cells.txt --ref-dir cells/mux --xor-layers $$($(PY) -c 'import sys; sys.path.insert(0,"flow"); import signoff; print(signoff.XOR_DRAWN)')
+
+# Extracted cells with parasitics in ngspice against their Verilog models, tt and ss.
+$(CHK)/cells_sim/results.txt: $(B)/cells/cells.txt $(wildcard cells/*/*.v) flow/spice/funcsim.py
+	flow/magic/cap.sh $(B)/cells/array.gds $(B)/cells/cells.txt $(@D)/ext
+	$(PY) flow/spice/funcsim.py --cells $(B)/cells/cells.txt --netlists $(@D)/ext --models cells/mux --out $(@D)
+
+# Planted fault: MUX2 with S swapped with A0 must fail LVS and simulation.
+$(CHK)/d_mux2swap/set/cells.txt: $(B)/cells/cells.txt
+	mkdir -p $(CHK)/d_mux2swap && $(CF) damage swap:S,A0 --from $(B)/cells --cell cf__mux2_1 --out $(@D) 2>$(CHK)/d_mux2swap.damage.log
+$(CHK)/d_mux2swap/results.txt: $(CHK)/d_mux2swap/set/cells.txt
+	$(PY) flow/signoff.py $(<D) $(@D) --name d_mux2swap --checks lvs --expect lvs=FAIL --ref-dir cells/mux
+$(CHK)/d_mux2swap_sim/results.txt: $(CHK)/d_mux2swap/set/cells.txt
+	flow/magic/cap.sh $(<D)/array.gds $< $(@D)/ext
+	$(PY) flow/spice/funcsim.py --cells $< --netlists $(@D)/ext --models cells/mux --out $(@D) --name d_mux2swap_sim --expect-fail
 
 # Damaged copies: each must be caught by the check named in --expect.
 DMG = $(CF) damage $(1) --from $(B)/gallery --cell $(2) --out $(CHK)/$(3)/set 2>$(CHK)/$(3).damage.log

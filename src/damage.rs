@@ -96,3 +96,24 @@ pub fn drop_mag_rect(mag: &str, section: &str) -> Result<String> {
     out.remove(at + 1);
     Ok(out.join("\n") + "\n")
 }
+
+/// Swap the names of two pins (their labels): the cell's function changes while every shape
+/// stays legal, e.g. S with A0 on a mux.
+pub fn swap_labels(lay: &Layout, a: &str, b: &str) -> Result<Layout> {
+    let mut out = lay.clone();
+    let (mut na, mut nb) = (0, 0);
+    for l in out.labels.iter_mut() {
+        if l.text == a {
+            l.text = b.to_string();
+            na += 1;
+        } else if l.text == b {
+            l.text = a.to_string();
+            nb += 1;
+        }
+    }
+    if na == 0 || nb == 0 {
+        return Err(Error::Cannot(format!("no labels {a} and {b} to swap")));
+    }
+    eprintln!("damage: swapped pins {a} and {b}");
+    Ok(out)
+}

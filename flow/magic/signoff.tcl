@@ -5,7 +5,8 @@
 #   FLOW_OUT    output folder (absolute path); written per cell:
 #     <cell>.mdrc.raw   TECH / STYLE / BBOX / "ERR <why>\t<box um>" lines / DONE <count>
 #     <cell>.lay.spice  extraction for LVS (ext2spice lvs)
-#   FLOW_EXTRACT  1 to extract as well as check
+#   FLOW_EXTRACT  1 to extract for LVS as well as check; cap to extract with parasitic caps
+#                 (<cell>.cap.spice) for simulation
 # Any Tcl error ends in a line TCLERROR in $FLOW_OUT/signoff.status; success in DONE.
 proc um {v} { return [expr {$v * [cif scale out]}] }
 
@@ -33,6 +34,14 @@ proc check_cell {cell out} {
         extract all
         ext2spice lvs
         ext2spice -o "$out/$cell.lay.spice"
+    } elseif {$::env(FLOW_EXTRACT) eq "cap"} {
+        # For simulation: every parasitic capacitance, the cell as a subcircuit.
+        extract all
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice rthresh 0
+        ext2spice subcircuit top on
+        ext2spice -o "$out/$cell.cap.spice"
     }
 }
 

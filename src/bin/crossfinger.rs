@@ -102,7 +102,11 @@ fn cmd_damage(a: &Args) -> Result<()> {
         "nocontact" => cell.layout = damage::remove_gate_contact(&cell.layout)?,
         "refw" => refn = damage::scale_first_w(&refn, 10)?,
         "magrect" => mag = damage::drop_mag_rect(&mag, "locali")?,
-        k => return Err(Error::BadInput(format!("unknown damage `{k}` (shift, nocontact, refw, magrect)"))),
+        k if k.starts_with("swap:") => {
+            let (x, y) = k[5..].split_once(',').ok_or_else(|| Error::BadInput("swap:A,B".into()))?;
+            cell.layout = damage::swap_labels(&cell.layout, x, y)?;
+        }
+        k => return Err(Error::BadInput(format!("unknown damage `{k}` (shift, nocontact, refw, magrect, swap:A,B)"))),
     }
     let stage = out.with_extension("partial");
     let _ = fs::remove_dir_all(&stage);

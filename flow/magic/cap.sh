@@ -1,0 +1,11 @@
+#!/usr/bin/env bash
+# Extract every cell of a set with parasitic capacitance, for simulation.
+# Usage: cap.sh ARRAY.gds CELLS.txt OUTDIR  ->  OUTDIR/<cell>.cap.spice
+set -euo pipefail
+gds=$(realpath "$1") cells=$(realpath "$2") out=$3
+mkdir -p "$out" && out=$(realpath "$out")
+rc=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/magic/sky130A.magicrc
+here=$(cd "$(dirname "$0")" && pwd)
+(cd "$out" && FLOW_GDS=$gds FLOW_CELLS=$cells FLOW_OUT=$out FLOW_EXTRACT=cap \
+  timeout 600 magic -dnull -noconsole -rcfile "$rc" "$here/signoff.tcl" > cap.log 2>&1 < /dev/null) || true
+grep -q '^DONE' "$out/signoff.status" || { echo "cap.sh: magic failed: $(cat "$out/signoff.status" 2>/dev/null)"; exit 2; }
