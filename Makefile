@@ -31,7 +31,7 @@ $(B)/cells/tapped.gds: $(B)/cells/cells.txt flow/klayout/rows.py
 RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/gallery/results.txt \
 	$(CHK)/d_shift/results.txt $(CHK)/d_nocontact/results.txt $(CHK)/d_refw/results.txt \
 	$(CHK)/d_magrect/results.txt $(CHK)/cells/results.txt $(CHK)/cells_sim/results.txt \
-	$(CHK)/d_mux2swap/results.txt $(CHK)/d_mux2swap_sim/results.txt
+	$(CHK)/d_mux2swap/results.txt $(CHK)/d_mux2swap_sim/results.txt $(CHK)/compare/results.txt
 
 check:
 	rm -rf $(CHK)
@@ -68,6 +68,15 @@ $(CHK)/cells/results.txt: $(B)/cells/tapped.gds $(wildcard cells/*/*.spice)
 $(CHK)/cells_sim/results.txt: $(B)/cells/cells.txt $(wildcard cells/*/*.v) flow/spice/funcsim.py
 	flow/magic/cap.sh $(B)/cells/array.gds $(B)/cells/cells.txt $(@D)/ext
 	$(PY) flow/spice/funcsim.py --cells $(B)/cells/cells.txt --netlists $(@D)/ext --models cells/mux --out $(@D)
+
+# reports/compare.md: area, delay, energy beside the kit's Liberty numbers.
+$(CHK)/compare/results.txt: $(CHK)/cells_sim/results.txt flow/spice/compare.py flow/spice/liberty.py
+	mkdir -p $(@D)
+	$(PY) flow/spice/compare.py --cells $(B)/cells/cells.txt --netlists $(CHK)/cells_sim/ext --models cells/mux \
+	  --widths $(B)/cells/widths.txt --out reports/compare.md --work $(@D) > $(@D)/log.txt
+	n=$$(grep -c '^| cf__' reports/compare.md); m=$$(wc -l < $(B)/cells/cells.txt); \
+	if [ "$$n" = "$$m" ]; then echo "PASS compare reports/compare.md has all $$m cells" > $@; \
+	else echo "FAIL compare reports/compare.md has $$n of $$m cells" > $@; fi
 
 # Planted fault: MUX2 with S swapped with A0 must fail LVS and simulation.
 $(CHK)/d_mux2swap/set/cells.txt: $(B)/cells/cells.txt

@@ -151,10 +151,16 @@ fn cmd_cells(a: &Args) -> Result<()> {
         }
     });
     let mut built = Vec::new();
+    let mut widths = String::new();
     for r in results {
-        built.push(r.into_inner().unwrap().unwrap()?.cell);
+        let b = r.into_inner().unwrap().unwrap()?;
+        widths.push_str(&format!("{} {}\n", b.cell.name, b.width));
+        built.push(b.cell);
     }
-    write_set(&built, Path::new(a.opt("out")?), false)
+    let out = Path::new(a.opt("out")?);
+    write_set(&built, out, false)?;
+    fs::write(out.join("widths.txt"), widths)?;
+    Ok(())
 }
 
 /// Try every plan of a cell (--only NAME) and print which route, narrowest first: the tool
