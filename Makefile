@@ -43,6 +43,9 @@ $(CHK)/cargo/results.txt: $(CF)
 	cargo test --release 2>&1 | tee $(@D)/log.txt | grep -E '^test .* \.\.\. ' \
 	  | sed -E 's/^test (.*) \.\.\. ok$$/PASS cargo \1/; s/^test (.*) \.\.\. (FAILED|ignored)$$/FAIL cargo \1 \2/' > $@ || true
 	grep -q 'test result' $(@D)/log.txt || echo "FAIL cargo test did not run" >> $@
+	if cargo fmt --check >/dev/null 2>&1; then echo "PASS cargo fmt --check" >> $@; else echo "FAIL cargo fmt --check: run cargo fmt" >> $@; fi
+	if cargo clippy --release --all-targets -- -D warnings >$(@D)/clippy.txt 2>&1; then echo "PASS cargo clippy -D warnings" >> $@; \
+	  else echo "FAIL cargo clippy -D warnings: $$(grep -m1 -E '^(warning|error)' $(@D)/clippy.txt)" >> $@; fi
 
 # Two builds give byte-identical GDS and .mag; and the comparison notices one changed byte.
 $(CHK)/determinism/results.txt: $(CF) tests/cases/gallery.txt

@@ -20,7 +20,12 @@ fn separation(a: &Rect, b: &Rect) -> (Nm, Nm, Nm) {
 /// Move the `mover` shape nearest to any `target` shape `by` towards it: a spacing cut.
 pub fn shift_toward(lay: &Layout, mover: Layer, target: Layer, by: Nm) -> Result<Layout> {
     let mut best: Option<(Nm, usize, Nm, Nm)> = None;
-    for (i, s) in lay.shapes.iter().enumerate().filter(|(_, s)| s.layer == mover) {
+    for (i, s) in lay
+        .shapes
+        .iter()
+        .enumerate()
+        .filter(|(_, s)| s.layer == mover)
+    {
         for t in lay.on(target) {
             let (gap, dx, dy) = separation(&s.rect, t);
             if gap > Nm(0) && best.is_none_or(|b| gap < b.0) {
@@ -28,11 +33,15 @@ pub fn shift_toward(lay: &Layout, mover: Layer, target: Layer, by: Nm) -> Result
             }
         }
     }
-    let (gap, i, dx, dy) = best.ok_or_else(|| Error::Cannot(format!("no {mover} shape apart from a {target} shape")))?;
+    let (gap, i, dx, dy) =
+        best.ok_or_else(|| Error::Cannot(format!("no {mover} shape apart from a {target} shape")))?;
     let mut out = lay.clone();
     let r = out.shapes[i].rect;
     out.shapes[i].rect = r.translate(Nm(dx.0 * by.0), Nm(dy.0 * by.0));
-    eprintln!("damage: moved {mover} at ({}, {}) um {} nm toward {target} (gap was {} um)", r.x0, r.y0, by.0, gap);
+    eprintln!(
+        "damage: moved {mover} at ({}, {}) um {} nm toward {target} (gap was {} um)",
+        r.x0, r.y0, by.0, gap
+    );
     Ok(out)
 }
 
@@ -61,16 +70,18 @@ pub fn scale_first_w(spice: &str, percent: i64) -> Result<String> {
     let mut out = String::new();
     for line in spice.lines() {
         let mut l = line.to_string();
-        if !done && line.starts_with('X') {
-            if let Some(p) = line.find(" w=") {
-                let rest = &line[p + 3..];
-                let end = rest.find(' ').unwrap_or(rest.len());
-                let w = Nm::parse_um(&rest[..end]).ok_or_else(|| Error::BadInput(format!("bad w in `{line}`")))?;
-                let nw = Nm(w.0 * (100 + percent) / 100);
-                l = format!("{} w={}{}", &line[..p], nw, &rest[end..]);
-                eprintln!("damage: w {} -> {} um in `{}`", w, nw, &line[..p]);
-                done = true;
-            }
+        if !done
+            && line.starts_with('X')
+            && let Some(p) = line.find(" w=")
+        {
+            let rest = &line[p + 3..];
+            let end = rest.find(' ').unwrap_or(rest.len());
+            let w = Nm::parse_um(&rest[..end])
+                .ok_or_else(|| Error::BadInput(format!("bad w in `{line}`")))?;
+            let nw = Nm(w.0 * (100 + percent) / 100);
+            l = format!("{} w={}{}", &line[..p], nw, &rest[end..]);
+            eprintln!("damage: w {} -> {} um in `{}`", w, nw, &line[..p]);
+            done = true;
         }
         out.push_str(&l);
         out.push('\n');

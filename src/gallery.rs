@@ -10,8 +10,11 @@
 use crate::error::{Error, Result};
 use crate::geom::{Nm, Rect, Transform};
 use crate::netlist::Net;
-use crate::pcell::{tap_keepout as keepout, Cell, DiffStrip, Finger, GateSide, GuardRing, Mos, Tap, TapKind, ViaStack};
-use crate::tech::{MosKind, GRID};
+use crate::pcell::{
+    Cell, DiffStrip, Finger, GateSide, GuardRing, Mos, Tap, TapKind, ViaStack,
+    tap_keepout as keepout,
+};
+use crate::tech::{GRID, MosKind};
 use std::collections::BTreeMap;
 
 /// How a device is shown in the gallery.
@@ -59,10 +62,22 @@ fn net(s: &str) -> Net {
 /// Put a body tap under `content`, as long as its diffusion and at the clearance its rules
 /// need.
 fn with_body_tap(name: &str, content: Cell, kind: TapKind, body: &Net) -> Result<Cell> {
-    let diff = content.layout.bbox_of(crate::tech::Layer::Diff).unwrap_or(content.bbox());
+    let diff = content
+        .layout
+        .bbox_of(crate::tech::Layer::Diff)
+        .unwrap_or(content.bbox());
     let len = diff.width().max(TapKind::min_len()).ceil_to(GRID);
-    let tap = Tap { kind, len, net: body.clone() }.draw("tap")?;
-    let top = Nm(keepout(&content.layout, kind.implant()).y0.0.div_euclid(GRID.0) * GRID.0);
+    let tap = Tap {
+        kind,
+        len,
+        net: body.clone(),
+    }
+    .draw("tap")?;
+    let top = Nm(keepout(&content.layout, kind.implant())
+        .y0
+        .0
+        .div_euclid(GRID.0)
+        * GRID.0);
     let mut cell = Cell::new(name);
     cell.place(&content, Transform::default());
     cell.place(&tap, Transform::translate(diff.x0, top - TapKind::height()));
@@ -74,9 +89,25 @@ fn with_body_tap(name: &str, content: Cell, kind: TapKind, body: &Net) -> Result
 
 /// One gallery device cell.
 pub fn mos_cell(kind: MosKind, w: Nm, l: Nm, nf: usize, variant: Variant) -> Result<Cell> {
-    let name = format!("{}_w{}_l{}_nf{}_{}", kind.short(), um_tag(w), um_tag(l), nf, variant.name());
+    let name = format!(
+        "{}_w{}_l{}_nf{}_{}",
+        kind.short(),
+        um_tag(w),
+        um_tag(l),
+        nf,
+        variant.name()
+    );
     let b = net("B");
-    let mos = Mos { kind, w, l, nf, d: net("D"), g: net("G"), s: net("S"), b: b.clone() };
+    let mos = Mos {
+        kind,
+        w,
+        l,
+        nf,
+        d: net("D"),
+        g: net("G"),
+        s: net("S"),
+        b: b.clone(),
+    };
     if nf == 0 {
         return Err(Error::BadInput(format!("{name}: nf must be at least 1")));
     }
@@ -88,13 +119,30 @@ pub fn mos_cell(kind: MosKind, w: Nm, l: Nm, nf: usize, variant: Variant) -> Res
         }
         Variant::Pair => {
             // Device A ends on the shared net S, device B starts on it.
-            let a: Vec<Net> = (0..=nf).map(|i| if (nf - i) % 2 == 0 { net("S") } else { net("DA") }).collect();
-            let bsd: Vec<Net> = (0..=nf).map(|i| if i % 2 == 0 { net("S") } else { net("DB") }).collect();
+            let a: Vec<Net> = (0..=nf)
+                .map(|i| {
+                    if (nf - i).is_multiple_of(2) {
+                        net("S")
+                    } else {
+                        net("DA")
+                    }
+                })
+                .collect();
+            let bsd: Vec<Net> = (0..=nf)
+                .map(|i| if i % 2 == 0 { net("S") } else { net("DB") })
+                .collect();
             let mut sd = a;
             sd.extend(bsd.into_iter().skip(1));
             let mut fingers = vec![Finger { gate: net("GA"), l }; nf];
             fingers.extend(vec![Finger { gate: net("GB"), l }; nf]);
-            let strip = DiffStrip { kind, w, fingers, sd, bulk: b.clone(), gate_side: GateSide::Top };
+            let strip = DiffStrip {
+                kind,
+                w,
+                fingers,
+                sd,
+                bulk: b.clone(),
+                gate_side: GateSide::Top,
+            };
             with_body_tap(&name, strip.draw("dev")?, tap_kind(kind), &b)
         }
     }
@@ -113,15 +161,18 @@ fn parse_params(line: &str, words: &[&str]) -> Result<BTreeMap<String, Vec<Strin
 }
 
 fn get<'a>(line: &str, m: &'a BTreeMap<String, Vec<String>>, k: &str) -> Result<&'a Vec<String>> {
-    m.get(k).ok_or_else(|| Error::BadInput(format!("`{line}`: missing {k}=")))
+    m.get(k)
+        .ok_or_else(|| Error::BadInput(format!("`{line}`: missing {k}=")))
 }
 
 fn um(line: &str, k: &str, s: &str) -> Result<Nm> {
-    Nm::parse_um(s).ok_or_else(|| Error::BadInput(format!("`{line}`: {k}={s} is not a length in um")))
+    Nm::parse_um(s)
+        .ok_or_else(|| Error::BadInput(format!("`{line}`: {k}={s} is not a length in um")))
 }
 
 fn int(line: &str, k: &str, s: &str) -> Result<i64> {
-    s.parse().map_err(|_| Error::BadInput(format!("`{line}`: {k}={s} is not a whole number")))
+    s.parse()
+        .map_err(|_| Error::BadInput(format!("`{line}`: {k}={s} is not a whole number")))
 }
 
 /// Every cell a gallery file describes. Fails on the first bad line, naming it.
@@ -137,19 +188,31 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         match words[0] {
             "mos" => {
                 for d in get(line, &m, "device")? {
-                    let kind = MosKind::parse(d)
-                        .ok_or_else(|| Error::BadInput(format!("`{line}`: unknown device `{d}` (known: nfet_01v8, pfet_01v8_hvt)")))?;
+                    let kind = MosKind::parse(d).ok_or_else(|| {
+                        Error::BadInput(format!(
+                            "`{line}`: unknown device `{d}` (known: nfet_01v8, pfet_01v8_hvt)"
+                        ))
+                    })?;
                     for w in get(line, &m, "w")? {
                         for l in get(line, &m, "l")? {
                             for nf in get(line, &m, "nf")? {
                                 for v in get(line, &m, "variant")? {
-                                    let var = Variant::parse(v)
-                                        .ok_or_else(|| Error::BadInput(format!("`{line}`: unknown variant `{v}`")))?;
+                                    let var = Variant::parse(v).ok_or_else(|| {
+                                        Error::BadInput(format!("`{line}`: unknown variant `{v}`"))
+                                    })?;
                                     let nf = int(line, "nf", nf)?;
                                     if nf < 1 {
-                                        return Err(Error::BadInput(format!("`{line}`: nf={nf} must be at least 1")));
+                                        return Err(Error::BadInput(format!(
+                                            "`{line}`: nf={nf} must be at least 1"
+                                        )));
                                     }
-                                    cells.push(mos_cell(kind, um(line, "w", w)?, um(line, "l", l)?, nf as usize, var)?);
+                                    cells.push(mos_cell(
+                                        kind,
+                                        um(line, "w", w)?,
+                                        um(line, "l", l)?,
+                                        nf as usize,
+                                        var,
+                                    )?);
                                 }
                             }
                         }
@@ -161,12 +224,23 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
                     let kind = match k.as_str() {
                         "ptap" => TapKind::P,
                         "ntap" => TapKind::N,
-                        _ => return Err(Error::BadInput(format!("`{line}`: unknown tap kind `{k}`"))),
+                        _ => {
+                            return Err(Error::BadInput(format!(
+                                "`{line}`: unknown tap kind `{k}`"
+                            )));
+                        }
                     };
                     for len in get(line, &m, "len")? {
                         let len = um(line, "len", len)?;
                         let name = format!("{}_len{}", kind.name(), um_tag(len));
-                        cells.push(Tap { kind, len, net: net("B") }.draw(&name)?);
+                        cells.push(
+                            Tap {
+                                kind,
+                                len,
+                                net: net("B"),
+                            }
+                            .draw(&name)?,
+                        );
                     }
                 }
             }
@@ -175,27 +249,67 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
                     for r in get(line, &m, "rows")? {
                         let (cols, rows) = (int(line, "cols", c)?, int(line, "rows", r)?);
                         let name = format!("via_li1_met2_{cols}x{rows}");
-                        cells.push(ViaStack { cols, rows, net: net("A") }.draw(&name)?);
+                        cells.push(
+                            ViaStack {
+                                cols,
+                                rows,
+                                net: net("A"),
+                            }
+                            .draw(&name)?,
+                        );
                     }
                 }
             }
             "ring" => {
                 // An explicit ring around one device: `ring device=... w= l= nf= inner=x0,y0,x1,y1`.
                 let d = &get(line, &m, "device")?[0];
-                let kind = MosKind::parse(d).ok_or_else(|| Error::BadInput(format!("`{line}`: unknown device `{d}`")))?;
-                let (w, l) = (um(line, "w", &get(line, &m, "w")?[0])?, um(line, "l", &get(line, &m, "l")?[0])?);
+                let kind = MosKind::parse(d)
+                    .ok_or_else(|| Error::BadInput(format!("`{line}`: unknown device `{d}`")))?;
+                let (w, l) = (
+                    um(line, "w", &get(line, &m, "w")?[0])?,
+                    um(line, "l", &get(line, &m, "l")?[0])?,
+                );
                 let nf = int(line, "nf", &get(line, &m, "nf")?[0])? as usize;
-                let inner: Vec<Nm> = get(line, &m, "inner")?.iter().map(|s| um(line, "inner", s)).collect::<Result<_>>()?;
+                let inner: Vec<Nm> = get(line, &m, "inner")?
+                    .iter()
+                    .map(|s| um(line, "inner", s))
+                    .collect::<Result<_>>()?;
                 if inner.len() != 4 {
-                    return Err(Error::BadInput(format!("`{line}`: inner= needs x0,y0,x1,y1")));
+                    return Err(Error::BadInput(format!(
+                        "`{line}`: inner= needs x0,y0,x1,y1"
+                    )));
                 }
                 let b = net("B");
-                let dev = Mos { kind, w, l, nf, d: net("D"), g: net("G"), s: net("S"), b: b.clone() }.draw("dev")?;
-                let ring = GuardRing { kind: tap_kind(kind), inner: Rect::new(inner[0], inner[1], inner[2], inner[3]), net: b };
-                let name = format!("{}_w{}_l{}_nf{}_ringfixed", kind.short(), um_tag(w), um_tag(l), nf);
+                let dev = Mos {
+                    kind,
+                    w,
+                    l,
+                    nf,
+                    d: net("D"),
+                    g: net("G"),
+                    s: net("S"),
+                    b: b.clone(),
+                }
+                .draw("dev")?;
+                let ring = GuardRing {
+                    kind: tap_kind(kind),
+                    inner: Rect::new(inner[0], inner[1], inner[2], inner[3]),
+                    net: b,
+                };
+                let name = format!(
+                    "{}_w{}_l{}_nf{}_ringfixed",
+                    kind.short(),
+                    um_tag(w),
+                    um_tag(l),
+                    nf
+                );
                 cells.push(ring.enclose(&name, &dev)?);
             }
-            other => return Err(Error::BadInput(format!("`{line}`: unknown item `{other}` (mos, tap, via, ring)"))),
+            other => {
+                return Err(Error::BadInput(format!(
+                    "`{line}`: unknown item `{other}` (mos, tap, via, ring)"
+                )));
+            }
         }
     }
     let mut names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();

@@ -3,6 +3,8 @@
 //! Layers of the flow, one module each: `tech` (layers, rules) -> `pcell` (devices and
 //! primitives) -> `emit` (GDS, Magic, SPICE) -> `gallery` (test cells) -> `bin/crossfinger`.
 
+pub mod cells;
+pub mod compose;
 pub mod damage;
 pub mod emit;
 pub mod error;
@@ -10,7 +12,5 @@ pub mod gallery;
 pub mod geom;
 pub mod netlist;
 pub mod pcell;
-pub mod tech;
-pub mod cells;
-pub mod compose;
 pub mod route;
+pub mod tech;

@@ -3,17 +3,26 @@
 use crossfinger::emit::gds;
 use crossfinger::gallery;
 use crossfinger::geom::{Layout, Nm, Rect};
-use crossfinger::tech::{Layer, GRID};
+use crossfinger::tech::{GRID, Layer};
 
 fn cells() -> Vec<crossfinger::pcell::Cell> {
-    let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/gallery.txt")).unwrap();
+    let text = std::fs::read_to_string(concat!(
+        env!("CARGO_MANIFEST_DIR"),
+        "/tests/cases/gallery.txt"
+    ))
+    .unwrap();
     gallery::parse(&text).unwrap()
 }
 
 #[test]
 fn every_coordinate_is_on_the_grid() {
     for c in cells() {
-        assert!(c.layout.off_grid(GRID).is_empty(), "{}: {:?}", c.name, c.layout.off_grid(GRID));
+        assert!(
+            c.layout.off_grid(GRID).is_empty(),
+            "{}: {:?}",
+            c.name,
+            c.layout.off_grid(GRID)
+        );
     }
 }
 
@@ -36,9 +45,20 @@ fn gallery_has_the_asked_sweep() {
 
 #[test]
 fn reference_netlist_follows_parameters() {
-    let c = gallery::mos_cell(crossfinger::tech::MosKind::Nfet01v8, Nm(1000), Nm(500), 4, gallery::Variant::Alone).unwrap();
+    let c = gallery::mos_cell(
+        crossfinger::tech::MosKind::Nfet01v8,
+        Nm(1000),
+        Nm(500),
+        4,
+        gallery::Variant::Alone,
+    )
+    .unwrap();
     let s = c.netlist.to_spice(&c.name);
-    assert_eq!(s.matches("sky130_fd_pr__nfet_01v8 w=1.0 l=0.5").count(), 4, "{s}");
+    assert_eq!(
+        s.matches("sky130_fd_pr__nfet_01v8 w=1.0 l=0.5").count(),
+        4,
+        "{s}"
+    );
 }
 
 #[test]
@@ -59,6 +79,17 @@ fn two_builds_are_byte_identical() {
     let c = &cells()[7];
     let (a, b) = (dir.join("det_a.gds"), dir.join("det_b.gds"));
     gds::write_cell(c, &a).unwrap();
-    gds::write_cell(&gallery::parse(&std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/gallery.txt")).unwrap()).unwrap()[7], &b).unwrap();
+    gds::write_cell(
+        &gallery::parse(
+            &std::fs::read_to_string(concat!(
+                env!("CARGO_MANIFEST_DIR"),
+                "/tests/cases/gallery.txt"
+            ))
+            .unwrap(),
+        )
+        .unwrap()[7],
+        &b,
+    )
+    .unwrap();
     assert_eq!(std::fs::read(a).unwrap(), std::fs::read(b).unwrap());
 }

@@ -3,7 +3,10 @@
 //! ```text
 //! crossfinger gallery CASES --out DIR
 //! crossfinger mos --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 [--variant alone] --out DIR
-//! crossfinger damage shift|nocontact|refw|magrect --from DIR --cell NAME --out DIR
+//! crossfinger cells [--only a,b] --out DIR          the library's cells
+//! crossfinger cell SPEC --out DIR                     one cell from a spec file
+//! crossfinger search --only NAME [--plans P;P] [--limit N]
+//! crossfinger damage shift|nocontact|refw|magrect|swap:A,B --from DIR --cell NAME --out DIR
 //! crossfinger rules
 //! ```
 
@@ -14,7 +17,7 @@ use crossfinger::error::{Error, Result};
 use crossfinger::gallery::{self, Variant};
 use crossfinger::geom::Nm;
 use crossfinger::pcell::Cell;
-use crossfinger::tech::{rules, Layer, MosKind};
+use crossfinger::tech::{Layer, MosKind, rules};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -38,7 +41,9 @@ impl Args {
         let mut i = 0;
         while i < v.len() {
             if let Some(k) = v[i].strip_prefix("--") {
-                let val = v.get(i + 1).ok_or_else(|| Error::BadInput(format!("--{k} needs a value")))?;
+                let val = v
+                    .get(i + 1)
+                    .ok_or_else(|| Error::BadInput(format!("--{k} needs a value")))?;
                 opts.push((k.to_string(), val.clone()));
                 i += 2;
             } else {
@@ -71,15 +76,28 @@ fn cmd_gallery(a: &Args) -> Result<()> {
 
 fn cmd_mos(a: &Args) -> Result<()> {
     let dev = a.opt("device")?;
-    let kind = MosKind::parse(dev).ok_or_else(|| Error::BadInput(format!("unknown device `{dev}` (known: nfet_01v8, pfet_01v8_hvt)")))?;
-    let nf: usize = a.opt("nf")?.parse().map_err(|_| Error::BadInput("--nf needs a whole number".into()))?;
+    let kind = MosKind::parse(dev).ok_or_else(|| {
+        Error::BadInput(format!(
+            "unknown device `{dev}` (known: nfet_01v8, pfet_01v8_hvt)"
+        ))
+    })?;
+    let nf: usize = a
+        .opt("nf")?
+        .parse()
+        .map_err(|_| Error::BadInput("--nf needs a whole number".into()))?;
     let variant = match a.opt("variant").unwrap_or("alone") {
         "alone" => Variant::Alone,
         "ring" => Variant::Ring,
         "pair" => Variant::Pair,
         v => return Err(Error::BadInput(format!("unknown variant `{v}`"))),
     };
-    let cell = gallery::mos_cell(kind, um(a.opt("w")?, "W")?, um(a.opt("l")?, "L")?, nf, variant)?;
+    let cell = gallery::mos_cell(
+        kind,
+        um(a.opt("w")?, "W")?,
+        um(a.opt("l")?, "L")?,
+        nf,
+        variant,
+    )?;
     write_set(&[cell], Path::new(a.opt("out")?), true)
 }
 
@@ -98,15 +116,23 @@ fn cmd_damage(a: &Args) -> Result<()> {
     let mut mag = read("mag", "mag")?;
     let mut refn = read("ref", "spice")?;
     match kind.as_str() {
-        "shift" => cell.layout = damage::shift_toward(&cell.layout, Layer::Tap, Layer::Diff, Nm(5))?,
+        "shift" => {
+            cell.layout = damage::shift_toward(&cell.layout, Layer::Tap, Layer::Diff, Nm(5))?
+        }
         "nocontact" => cell.layout = damage::remove_gate_contact(&cell.layout)?,
         "refw" => refn = damage::scale_first_w(&refn, 10)?,
         "magrect" => mag = damage::drop_mag_rect(&mag, "locali")?,
         k if k.starts_with("swap:") => {
-            let (x, y) = k[5..].split_once(',').ok_or_else(|| Error::BadInput("swap:A,B".into()))?;
+            let (x, y) = k[5..]
+                .split_once(',')
+                .ok_or_else(|| Error::BadInput("swap:A,B".into()))?;
             cell.layout = damage::swap_labels(&cell.layout, x, y)?;
         }
-        k => return Err(Error::BadInput(format!("unknown damage `{k}` (shift, nocontact, refw, magrect, swap:A,B)"))),
+        k => {
+            return Err(Error::BadInput(format!(
+                "unknown damage `{k}` (shift, nocontact, refw, magrect, swap:A,B)"
+            )));
+        }
     }
     let stage = out.with_extension("partial");
     let _ = fs::remove_dir_all(&stage);
@@ -125,28 +151,48 @@ fn cmd_damage(a: &Args) -> Result<()> {
 
 /// Build the library's cells (all, or those named with --only a,b) into --out.
 fn cmd_cells(a: &Args) -> Result<()> {
-    let only: Vec<&str> = a.opt("only").map(|s| s.split(',').collect()).unwrap_or_default();
-    let specs: Vec<_> = cells::all_specs().into_iter().filter(|s| only.is_empty() || only.contains(&s.name.as_str())).collect();
+    let only: Vec<&str> = a
+        .opt("only")
+        .map(|s| s.split(',').collect())
+        .unwrap_or_default();
+    let specs: Vec<_> = cells::all_specs()
+        .into_iter()
+        .filter(|s| only.is_empty() || only.contains(&s.name.as_str()))
+        .collect();
     if specs.is_empty() {
         return Err(Error::BadInput(format!("no cell named {}", only.join(","))));
     }
     // Cells are independent: build them on every core, report in order.
     let n = specs.len();
     let next = std::sync::atomic::AtomicUsize::new(0);
-    let results: Vec<std::sync::Mutex<Option<Result<cells::Built>>>> = specs.iter().map(|_| std::sync::Mutex::new(None)).collect();
-    let threads = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2).min(n);
+    let results: Vec<std::sync::Mutex<Option<Result<cells::Built>>>> =
+        specs.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    let threads = std::thread::available_parallelism()
+        .map(|n| n.get())
+        .unwrap_or(2)
+        .min(n);
     std::thread::scope(|sc| {
         for _ in 0..threads {
-            sc.spawn(|| loop {
-                let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                if i >= n {
-                    break;
+            sc.spawn(|| {
+                loop {
+                    let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                    if i >= n {
+                        break;
+                    }
+                    let r = cells::build(&specs[i]);
+                    if let Ok(b) = &r {
+                        eprintln!(
+                            "[{}/{}] {}: {} sites, routed in {:.0} ms ({} rounds)",
+                            i + 1,
+                            n,
+                            specs[i].name,
+                            b.width.0 / 460,
+                            b.route_time.as_secs_f64() * 1e3,
+                            b.route_attempts
+                        );
+                    }
+                    *results[i].lock().unwrap() = Some(r);
                 }
-                let r = cells::build(&specs[i]);
-                if let Ok(b) = &r {
-                    eprintln!("[{}/{}] {}: {} sites, routed in {:.0} ms ({} rounds)", i + 1, n, specs[i].name, b.width.0 / 460, b.route_time.as_secs_f64() * 1e3, b.route_attempts);
-                }
-                *results[i].lock().unwrap() = Some(r);
             });
         }
     });
@@ -167,24 +213,60 @@ fn cmd_cells(a: &Args) -> Result<()> {
 /// that chose the plans written in src/cells.
 fn cmd_search(a: &Args) -> Result<()> {
     let name = a.opt("only")?;
-    let fam = cells::all_families().into_iter().find(|f| f.name == name).ok_or_else(|| Error::BadInput(format!("no cell {name}")))?;
+    let fam = cells::all_families()
+        .into_iter()
+        .find(|f| f.name == name)
+        .ok_or_else(|| Error::BadInput(format!("no cell {name}")))?;
     let t = crossfinger::compose::Template::unithd();
     // --plans "1,2,-3;2,1,3" tries just those.
     let given: Option<Vec<Vec<i32>>> = a.opt("plans").ok().map(|s| {
-        s.split(';').map(|p| p.split(',').filter_map(|k| k.trim().parse().ok()).collect()).collect()
+        s.split(';')
+            .map(|p| p.split(',').filter_map(|k| k.trim().parse().ok()).collect())
+            .collect()
     });
     let mut plans: Vec<(crossfinger::geom::Nm, Vec<i32>)> = given
         .unwrap_or_else(|| fam.all_plans())
         .into_iter()
-        .filter_map(|p| crossfinger::compose::compose(&fam.spec(&p), &t).ok().map(|c| (c.width, p)))
+        .filter_map(|p| {
+            crossfinger::compose::compose(&fam.spec(&p), &t)
+                .ok()
+                .map(|c| (c.width, p))
+        })
         .collect();
     plans.sort();
-    let limit: usize = a.opt("limit").ok().and_then(|s| s.parse().ok()).unwrap_or(usize::MAX);
+    let limit: usize = a
+        .opt("limit")
+        .ok()
+        .and_then(|s| s.parse().ok())
+        .unwrap_or(usize::MAX);
     for (w, p) in plans.into_iter().take(limit) {
         let r = cells::build(&fam.spec(&p));
-        println!("{:?} {} sites: {}", p, w.0 / 460, match r { Ok(_) => "routes".to_string(), Err(e) => e.to_string() });
+        println!(
+            "{:?} {} sites: {}",
+            p,
+            w.0 / 460,
+            match r {
+                Ok(_) => "routes".to_string(),
+                Err(e) => e.to_string(),
+            }
+        );
     }
     Ok(())
+}
+
+/// Compose and route one cell from a spec file into --out.
+fn cmd_cell(a: &Args) -> Result<()> {
+    let path = a.pos.get(1).ok_or_else(usage)?;
+    let text = fs::read_to_string(path).map_err(|e| Error::Io(format!("{path}: {e}")))?;
+    let spec = crossfinger::compose::CellSpec::parse(&text)?;
+    let b = cells::build(&spec)?;
+    eprintln!(
+        "{}: {} sites, routed in {:.0} ms",
+        spec.name,
+        b.width.0 / 460,
+        b.route_time.as_secs_f64() * 1e3
+    );
+    write_set(&[b.cell], Path::new(a.opt("out")?), false)
 }
 
 fn run() -> Result<()> {
@@ -194,6 +276,7 @@ fn run() -> Result<()> {
         Some("gallery") => cmd_gallery(&a),
         Some("mos") => cmd_mos(&a),
         Some("cells") => cmd_cells(&a),
+        Some("cell") => cmd_cell(&a),
         Some("search") => cmd_search(&a),
         Some("damage") => cmd_damage(&a),
         Some("rules") => {

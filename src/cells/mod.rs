@@ -3,7 +3,7 @@
 
 pub mod mux;
 
-use crate::compose::{compose, CellSpec, Composed, Dir, Template};
+use crate::compose::{CellSpec, Composed, Dir, Template, compose};
 use crate::error::{Error, Result};
 use crate::geom::Layout;
 use crate::pcell::Cell;
@@ -30,7 +30,10 @@ impl Block {
     /// The block drawn right to left.
     pub fn reversed(&self) -> Block {
         let rev = |s: &str| s.split_whitespace().rev().collect::<Vec<_>>().join(" ");
-        Block { n: rev(&self.n), p: rev(&self.p) }
+        Block {
+            n: rev(&self.n),
+            p: rev(&self.p),
+        }
     }
 }
 
@@ -59,8 +62,16 @@ impl Family {
         let bl: Vec<Block> = plan.iter().map(pick).collect();
         CellSpec {
             name: self.name.clone(),
-            n_row: bl.iter().map(|b| b.n.clone()).collect::<Vec<_>>().join(" | "),
-            p_row: bl.iter().map(|b| b.p.clone()).collect::<Vec<_>>().join(" | "),
+            n_row: bl
+                .iter()
+                .map(|b| b.n.clone())
+                .collect::<Vec<_>>()
+                .join(" | "),
+            p_row: bl
+                .iter()
+                .map(|b| b.p.clone())
+                .collect::<Vec<_>>()
+                .join(" | "),
             wn: self.wn,
             wp: self.wp,
             l: self.l,
@@ -106,7 +117,11 @@ pub fn all_families() -> Vec<Family> {
 
 /// The library: every described cell but the pending ones, under its chosen plan.
 pub fn all_specs() -> Vec<CellSpec> {
-    all_families().iter().filter(|f| !mux::PENDING.contains(&f.name.as_str())).map(|f| f.spec(&f.plan)).collect()
+    all_families()
+        .iter()
+        .filter(|f| !mux::PENDING.contains(&f.name.as_str()))
+        .map(|f| f.spec(&f.plan))
+        .collect()
 }
 
 pub fn build(spec: &CellSpec) -> Result<Built> {
@@ -115,9 +130,17 @@ pub fn build(spec: &CellSpec) -> Result<Built> {
     let start = Instant::now();
     // CF_NOROUTE=1 writes the composed cell unrouted, for looking at placement problems.
     let skip = std::env::var("CF_NOROUTE").is_ok_and(|v| v == "1");
-    let routed = if skip { Ok(route::Routed::default()) } else { route::route(&Problem { width: c.width, height: t.height, shapes: c.shapes.clone(), nets: c.nets.clone() })
+    let routed = if skip {
+        Ok(route::Routed::default())
+    } else {
+        route::route(&Problem {
+            width: c.width,
+            height: t.height,
+            shapes: c.shapes.clone(),
+            nets: c.nets.clone(),
+        })
     }
-        .map_err(|e| Error::Cannot(format!("{}: {e}", spec.name)))?;
+    .map_err(|e| Error::Cannot(format!("{}: {e}", spec.name)))?;
     let route_time = start.elapsed();
     let mut layout = c.layout.clone();
     for s in &routed.shapes {
@@ -127,7 +150,11 @@ pub fn build(spec: &CellSpec) -> Result<Built> {
         label_pins(&c, &mut layout)?;
     }
     Ok(Built {
-        cell: Cell { name: spec.name.clone(), layout, netlist: c.netlist.clone() },
+        cell: Cell {
+            name: spec.name.clone(),
+            layout,
+            netlist: c.netlist.clone(),
+        },
         width: c.width,
         route_time,
         route_attempts: routed.attempts,
@@ -138,12 +165,17 @@ pub fn build(spec: &CellSpec) -> Result<Built> {
 /// on a source/drain strip, an input on its gate pad.
 fn label_pins(c: &Composed, layout: &mut Layout) -> Result<()> {
     for (pin, dir) in &c.spec.pins {
-        let cands: Vec<&crate::compose::NetShape> = c.shapes.iter().filter(|s| s.layer == Layer::Li1 && s.net.as_str() == pin).collect();
+        let cands: Vec<&crate::compose::NetShape> = c
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Li1 && s.net.as_str() == pin)
+            .collect();
         let best = match dir {
             Dir::Output => cands.iter().max_by_key(|s| (s.rect.height(), s.rect.x0)),
             Dir::Input => cands.iter().max_by_key(|s| (s.rect.width(), s.rect.x0)),
         };
-        let s = best.ok_or_else(|| Error::Cannot(format!("{}: pin {pin} has no li1 shape", c.name)))?;
+        let s =
+            best.ok_or_else(|| Error::Cannot(format!("{}: pin {pin} has no li1 shape", c.name)))?;
         layout.label(Layer::Li1, pin, s.rect);
     }
     Ok(())

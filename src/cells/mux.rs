@@ -10,7 +10,10 @@ use crate::compose::Dir;
 use crate::geom::Nm;
 
 fn b(n: &str, p: &str) -> Block {
-    Block { n: n.to_string(), p: p.to_string() }
+    Block {
+        n: n.to_string(),
+        p: p.to_string(),
+    }
 }
 
 /// `k` fingers of an inverter from `g` to `out` on `rail`: "rail [g] out [g] rail ...".
@@ -29,7 +32,10 @@ fn inv(g: &str, out: &str, k: usize) -> Block {
 
 /// Two inverters sharing the rail: `g1 -> o1` and `g2 -> o2`.
 fn inv2(g1: &str, o1: &str, g2: &str, o2: &str) -> Block {
-    b(&format!("{o1} [{g1}] VGND [{g2}] {o2}"), &format!("{o1} [{g1}] VPWR [{g2}] {o2}"))
+    b(
+        &format!("{o1} [{g1}] VGND [{g2}] {o2}"),
+        &format!("{o1} [{g1}] VPWR [{g2}] {o2}"),
+    )
 }
 
 /// A buffer `a -> ab -> out` in one strip: the first inverter and `k` output fingers share
@@ -44,13 +50,25 @@ fn buf(a: &str, ab: &str, out: &str, k: usize) -> Block {
 /// gate column is shared (one contact each); the data inputs then cross, and the output M sits
 /// in a wide region whose li1 joins both rows between the gate pads.
 fn tg2(sel: &str, selb: &str, a0: &str, a1: &str, m: &str) -> Block {
-    b(&format!("{a0} [{selb}] {m}+ [{sel}] {a1}"), &format!("{a1} [{selb}] {m}+ [{sel}] {a0}"))
+    b(
+        &format!("{a0} [{selb}] {m}+ [{sel}] {a1}"),
+        &format!("{a1} [{selb}] {m}+ [{sel}] {a0}"),
+    )
 }
 
 fn fam(name: &str, blocks: Vec<Block>, plan: &[i32], ins: &[&str], outs: &[&str]) -> Family {
     let mut pins: Vec<(String, Dir)> = ins.iter().map(|s| (s.to_string(), Dir::Input)).collect();
     pins.extend(outs.iter().map(|s| (s.to_string(), Dir::Output)));
-    Family { name: name.into(), blocks, plan: plan.to_vec(), wn: Nm(420), wp: Nm(420), l: Nm(150), gap: Nm(0), pins }
+    Family {
+        name: name.into(),
+        blocks,
+        plan: plan.to_vec(),
+        wn: Nm(420),
+        wp: Nm(420),
+        l: Nm(150),
+        gap: Nm(0),
+        pins,
+    }
 }
 
 /// Cells whose plan does not route yet: kept out of the library until one does (the
@@ -63,7 +81,10 @@ pub fn cells() -> Vec<Family> {
     for k in [1, 2, 4] {
         // MUX2I: Y = !(S ? A1 : A0).
         // The select inverter and the output fingers share the rail in one strip.
-        let inv_out = b(&format!("SB [S] {}", fingers("VGND", "M", "Y", k)), &format!("SB [S] {}", fingers("VPWR", "M", "Y", k)));
+        let inv_out = b(
+            &format!("SB [S] {}", fingers("VGND", "M", "Y", k)),
+            &format!("SB [S] {}", fingers("VPWR", "M", "Y", k)),
+        );
         v.push(fam(
             &format!("cf__mux2i_{k}"),
             vec![inv_out, tg2("S", "SB", "A0", "A1", "M")],
@@ -74,7 +95,11 @@ pub fn cells() -> Vec<Family> {
         // MUX2: X = S ? A1 : A0, buffered by two inverters.
         v.push(fam(
             &format!("cf__mux2_{k}"),
-            vec![s_inv(), tg2("S", "SB", "A0", "A1", "M"), buf("M", "MB", "X", k)],
+            vec![
+                s_inv(),
+                tg2("S", "SB", "A0", "A1", "M"),
+                buf("M", "MB", "X", k),
+            ],
             &[-2, -1, -3],
             &["A0", "A1", "S"],
             &["X"],
@@ -96,13 +121,34 @@ pub fn cells() -> Vec<Family> {
         ));
     }
     // EINVP: Z = TE ? !A : Z. The TE inverter shares the rail with the A device of the stack.
-    v.push(fam("cf__einvp_1", vec![b("TEB [TE] VGND [A] ~ [TE] Z", "TEB [TE] VPWR [A] ~ [TEB] Z")], &[1], &["A", "TE"], &["Z"]));
+    v.push(fam(
+        "cf__einvp_1",
+        vec![b(
+            "TEB [TE] VGND [A] ~ [TE] Z",
+            "TEB [TE] VPWR [A] ~ [TEB] Z",
+        )],
+        &[1],
+        &["A", "TE"],
+        &["Z"],
+    ));
     // EINVN: Z = TE_B ? Z : !A.
-    v.push(fam("cf__einvn_1", vec![b("TE [TE_B] VGND [A] ~ [TE] Z", "TE [TE_B] VPWR [A] ~ [TE_B] Z")], &[1], &["A", "TE_B"], &["Z"]));
+    v.push(fam(
+        "cf__einvn_1",
+        vec![b(
+            "TE [TE_B] VGND [A] ~ [TE] Z",
+            "TE [TE_B] VPWR [A] ~ [TE_B] Z",
+        )],
+        &[1],
+        &["A", "TE_B"],
+        &["Z"],
+    ));
     // EBUFN: Z = TE_B ? Z : A: A inverted to AB, then a tri-state inverter.
     v.push(fam(
         "cf__ebufn_1",
-        vec![b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"), b("VGND [AB] ~ [TE] Z", "VPWR [AB] ~ [TE_B] Z")],
+        vec![
+            b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"),
+            b("VGND [AB] ~ [TE] Z", "VPWR [AB] ~ [TE_B] Z"),
+        ],
         &[1, 2],
         &["A", "TE_B"],
         &["Z"],

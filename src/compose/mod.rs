@@ -17,10 +17,10 @@ pub mod template;
 use crate::error::{Error, Result};
 use crate::geom::{Layout, Nm, Rect};
 use crate::netlist::{Device, Net, Netlist};
-use crate::pcell::mos::{sd_contact_column, Dims};
+use crate::pcell::mos::{Dims, sd_contact_column};
 use crate::pcell::snap;
 use crate::tech::rules::*;
-use crate::tech::{Layer, MosKind, GRID};
+use crate::tech::{GRID, Layer, MosKind};
 pub use template::Template;
 
 /// A pin of the cell, drawn on li1.
@@ -43,6 +43,63 @@ pub struct CellSpec {
     pub gap: Nm,
     /// Signal pins in the kit's order (inputs, then outputs).
     pub pins: Vec<(String, Dir)>,
+}
+
+impl CellSpec {
+    /// Read a spec from text: `name`, `n`, `p`, `wn`, `wp`, `l`, `gap` and `pins` lines
+    /// (`pins A:in B:in Y:out`), `#` comments.
+    pub fn parse(text: &str) -> Result<CellSpec> {
+        let mut get = std::collections::BTreeMap::new();
+        for raw in text.lines() {
+            let line = raw.split('#').next().unwrap().trim();
+            if line.is_empty() {
+                continue;
+            }
+            let (k, v) = line
+                .split_once(char::is_whitespace)
+                .ok_or_else(|| Error::BadInput(format!("`{line}`: expected `key value`")))?;
+            get.insert(k.to_string(), v.trim().to_string());
+        }
+        let need = |k: &str| {
+            get.get(k)
+                .cloned()
+                .ok_or_else(|| Error::BadInput(format!("cell spec: missing `{k}`")))
+        };
+        let um = |k: &str, d: Nm| -> Result<Nm> {
+            match get.get(k) {
+                None => Ok(d),
+                Some(v) => Nm::parse_um(v).ok_or_else(|| {
+                    Error::BadInput(format!("cell spec: {k} {v} is not a length in um"))
+                }),
+            }
+        };
+        let mut pins = Vec::new();
+        for p in need("pins")?.split_whitespace() {
+            let (n, d) = p.split_once(':').ok_or_else(|| {
+                Error::BadInput(format!("cell spec: pin `{p}` needs :in or :out"))
+            })?;
+            let dir = match d {
+                "in" => Dir::Input,
+                "out" => Dir::Output,
+                _ => {
+                    return Err(Error::BadInput(format!(
+                        "cell spec: pin `{p}`: direction must be in or out"
+                    )));
+                }
+            };
+            pins.push((n.to_string(), dir));
+        }
+        Ok(CellSpec {
+            name: need("name")?,
+            n_row: need("n")?,
+            p_row: need("p")?,
+            wn: um("wn", Nm(420))?,
+            wp: um("wp", Nm(420))?,
+            l: um("l", Nm(150))?,
+            gap: um("gap", Nm(0))?,
+            pins,
+        })
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -74,9 +131,14 @@ fn parse_row(name: &str, row: &str) -> Result<Vec<Tok>> {
     for strip in toks.split(|t| *t == Tok::Break) {
         let ok = strip.len() >= 3
             && strip.len() % 2 == 1
-            && strip.iter().enumerate().all(|(i, t)| matches!((i % 2, t), (0, Tok::Sd(..)) | (1, Tok::Gate(_))));
+            && strip
+                .iter()
+                .enumerate()
+                .all(|(i, t)| matches!((i % 2, t), (0, Tok::Sd(..)) | (1, Tok::Gate(_))));
         if !ok {
-            return Err(Error::BadInput(format!("{name}: row `{row}` must read net [gate] net ... per diffusion strip")));
+            return Err(Error::BadInput(format!(
+                "{name}: row `{row}` must read net [gate] net ... per diffusion strip"
+            )));
         }
     }
     Ok(toks)
@@ -134,14 +196,41 @@ struct Strip(Vec<Option<Net>>, Vec<Net>, Vec<bool>);
 fn strips(toks: &[Tok]) -> Vec<Strip> {
     toks.split(|t| *t == Tok::Break)
         .map(|s| {
-            let sd = s.iter().step_by(2).map(|t| if let Tok::Sd(n, _) = t { n.clone() } else { None }).collect();
-            let wide = s.iter().step_by(2).map(|t| matches!(t, Tok::Sd(_, true))).collect();
-            let g = s.iter().skip(1).step_by(2).map(|t| if let Tok::Gate(n) = t { n.clone() } else { unreachable!() }).collect();
+            let sd = s
+                .iter()
+                .step_by(2)
+                .map(|t| {
+                    if let Tok::Sd(n, _) = t {
+                        n.clone()
+                    } else {
+                        None
+                    }
+                })
+                .collect();
+            let wide = s
+                .iter()
+                .step_by(2)
+                .map(|t| matches!(t, Tok::Sd(_, true)))
+                .collect();
+            let g = s
+                .iter()
+                .skip(1)
+                .step_by(2)
+                .map(|t| {
+                    if let Tok::Gate(n) = t {
+                        n.clone()
+                    } else {
+                        unreachable!()
+                    }
+                })
+                .collect();
             Strip(sd, g, wide)
         })
         .collect()
 }
 
+// Columns, regions and rows are parallel arrays indexed together.
+#[allow(clippy::needless_range_loop)]
 pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
     let name = spec.name.as_str();
     at_least_rule(MOS_WIDTH, "Wn", spec.wn)?;
@@ -151,7 +240,9 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
     let p = strips(&parse_row(name, &spec.p_row)?);
     let shape_ok = n.len() == p.len() && n.iter().zip(&p).all(|(a, b)| a.1.len() == b.1.len());
     if !shape_ok {
-        return Err(Error::BadInput(format!("{name}: N and P rows need the same gates and breaks")));
+        return Err(Error::BadInput(format!(
+            "{name}: N and P rows need the same gates and breaks"
+        )));
     }
     let v = template::Vertical::new(t, spec.wn, spec.wp)?;
     let l = spec.l;
@@ -162,14 +253,21 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
     for (si, (ns, ps)) in n.iter().zip(&p).enumerate() {
         for (g, (ng, pg)) in ns.1.iter().zip(&ps.1).enumerate() {
             let _ = g;
-            cols.push(Column { n_gate: ng.clone(), p_gate: pg.clone(), x: Nm(0), low: false, high: false });
+            cols.push(Column {
+                n_gate: ng.clone(),
+                p_gate: pg.clone(),
+                x: Nm(0),
+                low: false,
+                high: false,
+            });
             col_strip.push(si);
         }
     }
     assign_pad_rows(&mut cols);
 
     // x positions.
-    let pitch_pad = (Dims::pad_w() + POLY_SPACE.v()).max(LI_ENC_LICON_DIR.v() * 2 + LICON_SIZE.v() + LI_SPACE.v());
+    let pitch_pad = (Dims::pad_w() + POLY_SPACE.v())
+        .max(LI_ENC_LICON_DIR.v() * 2 + LICON_SIZE.v() + LI_SPACE.v());
     let pitch_line = l.half() + Dims::pad_w().half() + POLY_SPACE.v();
     let mut x = t.edge_margin();
     let mut ci = 0;
@@ -187,13 +285,19 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
             x += l;
             if g + 1 < ng {
                 let contacted = ns.0[g + 1].is_some() || ps.0[g + 1].is_some();
-                let mut sd = if contacted { Dims::inner_sd() } else { POLY_SPACE.v() };
+                let mut sd = if contacted {
+                    Dims::inner_sd()
+                } else {
+                    POLY_SPACE.v()
+                };
                 let (a, b) = (&cols[ci + g], &cols[ci + g + 1]);
                 sd = sd.max(pitch_line - l);
-                let clash = [false, true].iter().any(|&hi| match (a.net_in(hi), b.net_in(hi)) {
-                    (Some(x), Some(y)) => x != y,
-                    _ => false,
-                });
+                let clash = [false, true]
+                    .iter()
+                    .any(|&hi| match (a.net_in(hi), b.net_in(hi)) {
+                        (Some(x), Some(y)) => x != y,
+                        _ => false,
+                    });
                 if clash {
                     sd = sd.max(pitch_pad - l);
                 }
@@ -223,26 +327,29 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
     for (si, (ns, ps)) in n.iter().zip(&p).enumerate() {
         let (x0, x1) = strip_x[si];
         let ng = ns.1.len();
+        // Contact x of each region: at the ends licon.11 from the gate (the outer side then
+        // holds licon.5c), between gates centred.
         let mut xs = Vec::new();
         for i in 0..=ng {
-            let left = if i == 0 { x0 } else { cols[ci + i - 1].x + l.half() - l + l };
-            let left = if i == 0 { left } else { left - l.half() + l.half() };
-            let right = if i == ng { x1 } else { cols[ci + i].x - l.half() };
+            let gate_right = |k: usize| cols[ci + k].x - l.half() + l;
             let cx = if i == 0 {
-                right - LICON_SPACE_GATE.v() - LICON_SIZE.v()
+                cols[ci].x - l.half() - LICON_SPACE_GATE.v() - LICON_SIZE.v()
             } else if i == ng {
-                cols[ci + i - 1].x + l.half() + LICON_SPACE_GATE.v()
+                gate_right(i - 1) + LICON_SPACE_GATE.v()
             } else {
-                let l0 = cols[ci + i - 1].x + l.half();
-                snap(Nm((l0.0 + right.0) / 2) - LICON_SIZE.v().half())
+                let (a, b) = (gate_right(i - 1), cols[ci + i].x - l.half());
+                snap(Nm((a.0 + b.0) / 2) - LICON_SIZE.v().half())
             };
-            let _ = left;
             xs.push(cx);
         }
         sd_x.push(xs.clone());
         let mut li_span = Vec::new();
         for (row, kind) in [(ns, MosKind::Nfet01v8), (ps, MosKind::PfetHvt01v8)] {
-            let (y0, y1) = if kind.is_p() { (v.p_bot, v.p_top) } else { (v.n_bot, v.n_top) };
+            let (y0, y1) = if kind.is_p() {
+                (v.p_bot, v.p_top)
+            } else {
+                (v.n_bot, v.n_top)
+            };
             lay.rect(Layer::Diff, Rect::new(x0, y0, x1, y1));
             let (off, ncut) = sd_contact_column(y1 - y0);
             let cy0 = y0 + off;
@@ -264,18 +371,29 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
                 let lx = xs[i];
                 for k in 0..ncut {
                     let y = cy0 + pitch * k;
-                    lay.rect(Layer::Licon, Rect::new(lx, y, lx + LICON_SIZE.v(), y + LICON_SIZE.v()));
+                    lay.rect(
+                        Layer::Licon,
+                        Rect::new(lx, y, lx + LICON_SIZE.v(), y + LICON_SIZE.v()),
+                    );
                 }
                 // A strip on the rail's net runs into the rail.
                 let rail = if kind.is_p() { t.vpwr() } else { t.vgnd() };
                 let (a, b) = if n == rail {
-                    if kind.is_p() { (li_y0, t.height + LICON_SIZE.v().half()) } else { (-LICON_SIZE.v().half(), li_y1) }
+                    if kind.is_p() {
+                        (li_y0, t.height + LICON_SIZE.v().half())
+                    } else {
+                        (-LICON_SIZE.v().half(), li_y1)
+                    }
                 } else {
                     (li_y0, li_y1)
                 };
                 let li = Rect::new(lx, a, lx + LICON_SIZE.v(), b);
                 lay.rect(Layer::Li1, li);
-                shapes.push(NetShape { layer: Layer::Li1, rect: li, net: n.clone() });
+                shapes.push(NetShape {
+                    layer: Layer::Li1,
+                    rect: li,
+                    net: n.clone(),
+                });
             }
             for (g, gate) in row.1.iter().enumerate() {
                 net.devices.push(Device {
@@ -291,12 +409,17 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
         }
         // Wide regions with one net in both rows: one li1 strip through the pad band.
         for i in 0..=ng {
-            if let (Some(a), Some(b)) = (&ns.0[i], &ps.0[i]) {
-                if a == b && (ns.2[i] || ps.2[i]) {
-                    let li = Rect::new(xs[i], li_span[0].1, xs[i] + LICON_SIZE.v(), li_span[1].0);
-                    lay.rect(Layer::Li1, li);
-                    shapes.push(NetShape { layer: Layer::Li1, rect: li, net: a.clone() });
-                }
+            if let (Some(a), Some(b)) = (&ns.0[i], &ps.0[i])
+                && a == b
+                && (ns.2[i] || ps.2[i])
+            {
+                let li = Rect::new(xs[i], li_span[0].1, xs[i] + LICON_SIZE.v(), li_span[1].0);
+                lay.rect(Layer::Li1, li);
+                shapes.push(NetShape {
+                    layer: Layer::Li1,
+                    rect: li,
+                    net: a.clone(),
+                });
             }
         }
         ci += ng;
@@ -309,7 +432,10 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
         let n_end = v.n_bot - POLY_ENDCAP.v();
         let p_end = v.p_top + POLY_ENDCAP.v();
         if c.split() {
-            lay.rect(Layer::Poly, Rect::new(gx0, n_end, gx1, v.pad_poly(false).y1));
+            lay.rect(
+                Layer::Poly,
+                Rect::new(gx0, n_end, gx1, v.pad_poly(false).y1),
+            );
             lay.rect(Layer::Poly, Rect::new(gx0, v.pad_poly(true).y0, gx1, p_end));
         } else {
             lay.rect(Layer::Poly, Rect::new(gx0, n_end, gx1, p_end));
@@ -319,19 +445,32 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
             let lic = v.pad_licon(hi, c.x);
             lay.rect(Layer::Licon, lic);
             let pad = v.pad_poly(hi);
-            let pad = Rect::new(c.x - Dims::pad_w().half(), pad.y0, c.x - Dims::pad_w().half() + Dims::pad_w(), pad.y1);
+            let pad = Rect::new(
+                c.x - Dims::pad_w().half(),
+                pad.y0,
+                c.x - Dims::pad_w().half() + Dims::pad_w(),
+                pad.y1,
+            );
             lay.rect(Layer::Poly, pad);
             let li = lic.grow_xy(LI_ENC_LICON_DIR.v(), Nm(0));
             lay.rect(Layer::Li1, li);
-            shapes.push(NetShape { layer: Layer::Li1, rect: li, net: g.clone() });
+            shapes.push(NetShape {
+                layer: Layer::Li1,
+                rect: li,
+                net: g.clone(),
+            });
             // Same gate net in the same row on the next column: join the pads.
-            if let Some(nx) = cols.get(i + 1) {
-                if nx.net_in(hi) == Some(g) {
-                    lay.rect(Layer::Poly, Rect::new(c.x, pad.y0, nx.x, pad.y1));
-                    let joint = Rect::new(c.x, li.y0, nx.x, li.y1);
-                    lay.rect(Layer::Li1, joint);
-                    shapes.push(NetShape { layer: Layer::Li1, rect: joint, net: g.clone() });
-                }
+            if let Some(nx) = cols.get(i + 1)
+                && nx.net_in(hi) == Some(g)
+            {
+                lay.rect(Layer::Poly, Rect::new(c.x, pad.y0, nx.x, pad.y1));
+                let joint = Rect::new(c.x, li.y0, nx.x, li.y1);
+                lay.rect(Layer::Li1, joint);
+                shapes.push(NetShape {
+                    layer: Layer::Li1,
+                    rect: joint,
+                    net: g.clone(),
+                });
             }
         }
     }
@@ -349,7 +488,15 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
             nets.push(s.net.clone());
         }
     }
-    Ok(Composed { name: name.to_string(), width, layout: lay, shapes, nets, netlist: net, spec: spec.clone() })
+    Ok(Composed {
+        name: name.to_string(),
+        width,
+        layout: lay,
+        shapes,
+        nets,
+        netlist: net,
+        spec: spec.clone(),
+    })
 }
 
 fn at_least_rule(rule: Rule, what: &str, v: Nm) -> Result<()> {

@@ -15,10 +15,10 @@ use super::NetShape;
 use crate::error::{Error, Result};
 use crate::geom::{Layout, Nm, Rect};
 use crate::netlist::Net;
-use crate::pcell::mos::{sd_contact_column, Dims};
+use crate::pcell::mos::{Dims, sd_contact_column};
 use crate::pcell::plicon_space_pdiff;
 use crate::tech::rules::*;
-use crate::tech::{Layer, GRID};
+use crate::tech::{GRID, Layer};
 
 #[derive(Clone, Debug)]
 pub struct Template {
@@ -36,7 +36,14 @@ pub struct Template {
 
 impl Template {
     pub fn unithd() -> Template {
-        Template { height: Nm(2720), site: Nm(460), rail: Nm(480), nwell_y0: Nm(1305), nwell_over: Nm(190), implant_over: Nm(190) }
+        Template {
+            height: Nm(2720),
+            site: Nm(460),
+            rail: Nm(480),
+            nwell_y0: Nm(1305),
+            nwell_over: Nm(190),
+            implant_over: Nm(190),
+        }
     }
     pub fn vgnd(&self) -> Net {
         Net::new("VGND")
@@ -64,27 +71,79 @@ impl Template {
             let m1 = Rect::new(Nm(0), y - self.rail.half(), w, y + self.rail.half());
             lay.rect(Layer::Li1, li);
             lay.rect(Layer::Met1, m1);
-            shapes.push(NetShape { layer: Layer::Li1, rect: li, net: net.clone() });
-            shapes.push(NetShape { layer: Layer::Met1, rect: m1, net: net.clone() });
+            shapes.push(NetShape {
+                layer: Layer::Li1,
+                rect: li,
+                net: net.clone(),
+            });
+            shapes.push(NetShape {
+                layer: Layer::Met1,
+                rect: m1,
+                net: net.clone(),
+            });
             let mut x = self.site.half();
             while x < w {
-                let c = Rect::new(x - MCON_SIZE.v().half(), y - MCON_SIZE.v().half(), x + MCON_SIZE.v().half(), y + MCON_SIZE.v().half());
+                let c = Rect::new(
+                    x - MCON_SIZE.v().half(),
+                    y - MCON_SIZE.v().half(),
+                    x + MCON_SIZE.v().half(),
+                    y + MCON_SIZE.v().half(),
+                );
                 lay.rect(Layer::Mcon, c);
-                shapes.push(NetShape { layer: Layer::Mcon, rect: c, net: net.clone() });
+                shapes.push(NetShape {
+                    layer: Layer::Mcon,
+                    rect: c,
+                    net: net.clone(),
+                });
                 x += self.site;
             }
             lay.label(Layer::Met1, net.as_str(), m1);
         }
-        let nwell = Rect::new(-self.nwell_over, self.nwell_y0, w + self.nwell_over, h + self.nwell_over);
+        let nwell = Rect::new(
+            -self.nwell_over,
+            self.nwell_y0,
+            w + self.nwell_over,
+            h + self.nwell_over,
+        );
         lay.rect(Layer::Nwell, nwell);
-        lay.label(Layer::Nwell, self.vpb().as_str(), Rect::new(Nm(0), self.nwell_y0, w, h));
-        lay.label(Layer::Substrate, self.vnb().as_str(), Rect::new(Nm(0), Nm(0), w, v.n_top));
+        lay.label(
+            Layer::Nwell,
+            self.vpb().as_str(),
+            Rect::new(Nm(0), self.nwell_y0, w, h),
+        );
+        lay.label(
+            Layer::Substrate,
+            self.vnb().as_str(),
+            Rect::new(Nm(0), Nm(0), w, v.n_top),
+        );
         // Implants reach past the rails like the kit's (unithd) so that rows and kit cells
         // meet in one rectangle edge.
-        lay.rect(Layer::Nsdm, Rect::new(Nm(0), -self.implant_over, w, v.n_top + IMPLANT_ENC_DIFF.v()));
-        lay.rect(Layer::Psdm, Rect::new(Nm(0), v.p_bot - IMPLANT_ENC_DIFF.v(), w, h + self.implant_over));
-        lay.rect(Layer::Hvtp, Rect::new(Nm(0), v.p_bot - HVTP_ENC_PFET.v(), w, h));
-        lay.rect(Layer::Npc, Rect::new(Nm(0), v.lic_low - NPC_ENC_LICON.v(), w, v.lic_high + NPC_ENC_LICON.v()));
+        lay.rect(
+            Layer::Nsdm,
+            Rect::new(Nm(0), -self.implant_over, w, v.n_top + IMPLANT_ENC_DIFF.v()),
+        );
+        lay.rect(
+            Layer::Psdm,
+            Rect::new(
+                Nm(0),
+                v.p_bot - IMPLANT_ENC_DIFF.v(),
+                w,
+                h + self.implant_over,
+            ),
+        );
+        lay.rect(
+            Layer::Hvtp,
+            Rect::new(Nm(0), v.p_bot - HVTP_ENC_PFET.v(), w, h),
+        );
+        lay.rect(
+            Layer::Npc,
+            Rect::new(
+                Nm(0),
+                v.lic_low - NPC_ENC_LICON.v(),
+                w,
+                v.lic_high + NPC_ENC_LICON.v(),
+            ),
+        );
         lay.rect(Layer::AreaIdSc, Rect::new(Nm(0), Nm(0), w, h));
         lay.rect(Layer::PrBoundary, Rect::new(Nm(0), Nm(0), w, h));
     }
@@ -109,7 +168,9 @@ impl Vertical {
         // contacts' li1 keeps li.3 from the rail's li1.
         let edge = |w: Nm| {
             let (off, _) = sd_contact_column(w);
-            (POLY_SPACE.v().half() + POLY_ENDCAP.v()).max(rail_li + LI_SPACE.v() + LI_ENC_LICON_DIR.v() - off).ceil_to(GRID)
+            (POLY_SPACE.v().half() + POLY_ENDCAP.v())
+                .max(rail_li + LI_SPACE.v() + LI_ENC_LICON_DIR.v() - off)
+                .ceil_to(GRID)
         };
         let li_reach = |w: Nm| {
             let (off, n) = sd_contact_column(w);
@@ -121,26 +182,56 @@ impl Vertical {
         let p_bot = p_top - wp;
         let n_li_top = n_bot + li_reach(wn);
         let p_li_bot = p_top - li_reach(wp);
-        let lic_low = (n_top + PLICON_SPACE_DIFF.v()).max(n_li_top + LI_SPACE.v()).ceil_to(GRID);
-        let lic_high = Nm((p_bot - plicon_space_pdiff()).min(p_li_bot - LI_SPACE.v()).0.div_euclid(GRID.0) * GRID.0);
-        let v = Vertical { n_bot, n_top, p_bot, p_top, lic_low, lic_high };
+        let lic_low = (n_top + PLICON_SPACE_DIFF.v())
+            .max(n_li_top + LI_SPACE.v())
+            .ceil_to(GRID);
+        let lic_high = Nm((p_bot - plicon_space_pdiff())
+            .min(p_li_bot - LI_SPACE.v())
+            .0
+            .div_euclid(GRID.0)
+            * GRID.0);
+        let v = Vertical {
+            n_bot,
+            n_top,
+            p_bot,
+            p_top,
+            lic_low,
+            lic_high,
+        };
         let gap = v.pad_poly(true).y0 - v.pad_poly(false).y1;
         if gap < POLY_SPACE.v() {
             return Err(Error::Rule {
                 rule: POLY_SPACE,
-                what: format!("Wn {wn} um + Wp {wp} um leave the gate pads of a {} um row", t.height),
+                what: format!(
+                    "Wn {wn} um + Wp {wp} um leave the gate pads of a {} um row",
+                    t.height
+                ),
                 value: gap,
                 at: None,
             });
         }
-        if p_bot - IMPLANT_ENC_DIFF.v() < n_top + IMPLANT_ENC_DIFF.v() || t.nwell_y0 < n_top + NWELL_SPACE_NDIFF.v() || t.nwell_y0 > p_bot - NWELL_ENC_PDIFF.v() {
-            return Err(Error::Cannot(format!("Wn {wn} um and Wp {wp} um do not fit the template's wells and implants")));
+        if p_bot - IMPLANT_ENC_DIFF.v() < n_top + IMPLANT_ENC_DIFF.v()
+            || t.nwell_y0 < n_top + NWELL_SPACE_NDIFF.v()
+            || t.nwell_y0 > p_bot - NWELL_ENC_PDIFF.v()
+        {
+            return Err(Error::Cannot(format!(
+                "Wn {wn} um and Wp {wp} um do not fit the template's wells and implants"
+            )));
         }
         Ok(v)
     }
     pub fn pad_licon(&self, high: bool, x: Nm) -> Rect {
-        let y0 = if high { self.lic_high - LICON_SIZE.v() } else { self.lic_low };
-        Rect::new(x - LICON_SIZE.v().half(), y0, x - LICON_SIZE.v().half() + LICON_SIZE.v(), y0 + LICON_SIZE.v())
+        let y0 = if high {
+            self.lic_high - LICON_SIZE.v()
+        } else {
+            self.lic_low
+        };
+        Rect::new(
+            x - LICON_SIZE.v().half(),
+            y0,
+            x - LICON_SIZE.v().half() + LICON_SIZE.v(),
+            y0 + LICON_SIZE.v(),
+        )
     }
     /// The poly pad's vertical extent (x is the caller's).
     pub fn pad_poly(&self, high: bool) -> Rect {

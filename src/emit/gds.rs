@@ -4,15 +4,28 @@
 use crate::error::{Error, Result};
 use crate::geom::{Layout, Rect};
 use crate::pcell::Cell;
-use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct,
+    GdsTextElem, GdsUnits,
+};
 use std::path::Path;
 
 pub const LIBRARY: &str = "crossfinger_sky130";
 
 /// The date stamped on every library and structure: builds must not depend on the clock.
 fn fixed_dates() -> GdsDateTimes {
-    let d = GdsDateTime { year: 126, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
-    GdsDateTimes { modified: d.clone(), accessed: d }
+    let d = GdsDateTime {
+        year: 126,
+        month: 1,
+        day: 1,
+        hour: 0,
+        minute: 0,
+        second: 0,
+    };
+    GdsDateTimes {
+        modified: d.clone(),
+        accessed: d,
+    }
 }
 
 fn boundary(layer: (i16, i16), r: &Rect) -> GdsElement {
@@ -35,7 +48,9 @@ pub fn structure(name: &str, layout: &Layout) -> GdsStruct {
         s.elems.push(boundary(sh.layer.gds(), &sh.rect));
     }
     for l in &layout.labels {
-        let Some((pin, text)) = l.layer.gds_pin_label() else { continue };
+        let Some((pin, text)) = l.layer.gds_pin_label() else {
+            continue;
+        };
         if let Some(r) = &l.pin {
             s.elems.push(boundary(pin, r));
         }
@@ -61,13 +76,15 @@ pub fn library(structs: Vec<GdsStruct>) -> GdsLibrary {
 
 pub fn write_cell(cell: &Cell, path: &Path) -> Result<()> {
     let lib = library(vec![structure(&cell.name, &cell.layout)]);
-    lib.save(path).map_err(|e| Error::Io(format!("{}: {e:?}", path.display())))
+    lib.save(path)
+        .map_err(|e| Error::Io(format!("{}: {e:?}", path.display())))
 }
 
 /// Read the structure `name` of a GDS file back into a flat layout of known layers (for
 /// making damaged copies and for tests).
 pub fn read_layout(path: &Path, name: &str) -> Result<Layout> {
-    let lib = GdsLibrary::open(path).map_err(|e| Error::Io(format!("{}: {e:?}", path.display())))?;
+    let lib =
+        GdsLibrary::open(path).map_err(|e| Error::Io(format!("{}: {e:?}", path.display())))?;
     let s = lib
         .structs
         .iter()
@@ -89,7 +106,10 @@ pub fn read_layout(path: &Path, name: &str) -> Result<Layout> {
                 if b.xy.len() != 5 {
                     return Err(Error::BadInput(format!("{name}: non-rectangular boundary")));
                 }
-                if let Some(l) = crate::tech::Layer::ALL.iter().find(|l| l.gds() == (b.layer, b.datatype)) {
+                if let Some(l) = crate::tech::Layer::ALL
+                    .iter()
+                    .find(|l| l.gds() == (b.layer, b.datatype))
+                {
                     lay.rect(*l, r);
                 } else if let Some(l) = crate::tech::Layer::ALL
                     .iter()
@@ -103,9 +123,20 @@ pub fn read_layout(path: &Path, name: &str) -> Result<Layout> {
                     .iter()
                     .find(|l| l.gds_pin_label().map(|p| p.1) == Some((t.layer, t.texttype)))
                 {
-                    let at = crate::geom::Point::new(crate::geom::Nm(t.xy.x as i64), crate::geom::Nm(t.xy.y as i64));
-                    let pin = pins.iter().find(|(pl, r)| pl == l && r.contains(at)).map(|p| p.1);
-                    lay.labels.push(crate::geom::Label { layer: *l, text: t.string.clone(), at, pin });
+                    let at = crate::geom::Point::new(
+                        crate::geom::Nm(t.xy.x as i64),
+                        crate::geom::Nm(t.xy.y as i64),
+                    );
+                    let pin = pins
+                        .iter()
+                        .find(|(pl, r)| pl == l && r.contains(at))
+                        .map(|p| p.1);
+                    lay.labels.push(crate::geom::Label {
+                        layer: *l,
+                        text: t.string.clone(),
+                        at,
+                        pin,
+                    });
                 }
             }
             _ => {}

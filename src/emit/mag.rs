@@ -6,8 +6,8 @@
 
 use crate::geom::{Layout, Region};
 use crate::pcell::Cell;
-use crate::tech::rules::M1_ENC_VIA;
 use crate::tech::Layer;
+use crate::tech::rules::M1_ENC_VIA;
 use std::fmt::Write;
 
 const UNIT_NM: i64 = 5;
@@ -16,12 +16,23 @@ const UNIT_NM: i64 = 5;
 /// The Magic paint types of a layout, in the order written, each as a region.
 pub fn magic_types(lay: &Layout) -> Vec<(&'static str, Region)> {
     let r = |l: Layer| Region::from_rects(lay.on(l));
-    let (diff, tap, poly, licon) = (r(Layer::Diff), r(Layer::Tap), r(Layer::Poly), r(Layer::Licon));
+    let (diff, tap, poly, licon) = (
+        r(Layer::Diff),
+        r(Layer::Tap),
+        r(Layer::Poly),
+        r(Layer::Licon),
+    );
     let (nsdm, psdm, hvtp) = (r(Layer::Nsdm), r(Layer::Psdm), r(Layer::Hvtp));
-    let (li, mcon, m1, m2) = (r(Layer::Li1), r(Layer::Mcon), r(Layer::Met1), r(Layer::Met2));
+    let (li, mcon, m1, m2) = (
+        r(Layer::Li1),
+        r(Layer::Mcon),
+        r(Layer::Met1),
+        r(Layer::Met2),
+    );
     // Magic draws via1 with its met1 enclosure (width v1/m1 260 = via.1a + 2 * via.4a) and
     // shrinks it to the cut on output.
-    let via_rects: Vec<crate::geom::Rect> = lay.on(Layer::Via).map(|v| v.grow(M1_ENC_VIA.v())).collect();
+    let via_rects: Vec<crate::geom::Rect> =
+        lay.on(Layer::Via).map(|v| v.grow(M1_ENC_VIA.v())).collect();
     let via = Region::from_rects(&via_rects);
 
     let ndiff_all = diff.and(&nsdm);
@@ -71,9 +82,23 @@ pub fn to_mag(cell: &Cell) -> String {
         s.push_str("<< labels >>\n");
         let mut ports: Vec<&str> = Vec::new();
         for l in &labels {
-            let Some(layer) = l.layer.magic_label_layer() else { continue };
-            let r = l.pin.unwrap_or(crate::geom::Rect::new(l.at.x, l.at.y, l.at.x, l.at.y));
-            writeln!(s, "rlabel {} {} {} {} {} 0 {}", layer, u(r.x0), u(r.y0), u(r.x1), u(r.y1), l.text).unwrap();
+            let Some(layer) = l.layer.magic_label_layer() else {
+                continue;
+            };
+            let r = l
+                .pin
+                .unwrap_or(crate::geom::Rect::new(l.at.x, l.at.y, l.at.x, l.at.y));
+            writeln!(
+                s,
+                "rlabel {} {} {} {} {} 0 {}",
+                layer,
+                u(r.x0),
+                u(r.y0),
+                u(r.x1),
+                u(r.y1),
+                l.text
+            )
+            .unwrap();
             if l.pin.is_some() {
                 let i = match ports.iter().position(|p| *p == l.text) {
                     Some(i) => i,

@@ -16,7 +16,10 @@ pub fn write_set(cells: &[Cell], dir: &Path, progress: bool) -> Result<()> {
     for c in cells {
         let bad = c.layout.off_grid(crate::tech::GRID);
         if let Some((what, v)) = bad.first() {
-            return Err(Error::OffGrid { what: format!("{}: {what}", c.name), value: *v });
+            return Err(Error::OffGrid {
+                what: format!("{}: {what}", c.name),
+                value: *v,
+            });
         }
     }
     let stage = staging(dir);
@@ -45,8 +48,14 @@ fn write_into(cells: &[Cell], dir: &Path, progress: bool) -> Result<()> {
     let mut names = String::new();
     for (i, c) in cells.iter().enumerate() {
         gds::write_cell(c, &dir.join("gds").join(format!("{}.gds", c.name)))?;
-        fs::write(dir.join("mag").join(format!("{}.mag", c.name)), mag::to_mag(c))?;
-        fs::write(dir.join("ref").join(format!("{}.spice", c.name)), c.netlist.to_spice(&c.name))?;
+        fs::write(
+            dir.join("mag").join(format!("{}.mag", c.name)),
+            mag::to_mag(c),
+        )?;
+        fs::write(
+            dir.join("ref").join(format!("{}.spice", c.name)),
+            c.netlist.to_spice(&c.name),
+        )?;
         names.push_str(&c.name);
         names.push('\n');
         if progress {
@@ -60,7 +69,10 @@ fn write_into(cells: &[Cell], dir: &Path, progress: bool) -> Result<()> {
 
 /// All cells as structures, placed on a grid under the top `array`, 10 um apart.
 pub fn write_array(cells: &[Cell], path: &Path) -> Result<()> {
-    let mut structs: Vec<gds21::GdsStruct> = cells.iter().map(|c| gds::structure(&c.name, &c.layout)).collect();
+    let mut structs: Vec<gds21::GdsStruct> = cells
+        .iter()
+        .map(|c| gds::structure(&c.name, &c.layout))
+        .collect();
     let mut top = gds21::GdsStruct::new("array");
     top.dates = structs.first().map(|s| s.dates.clone()).unwrap_or_default();
     let gap = Nm(10_000);
@@ -74,14 +86,17 @@ pub fn write_array(cells: &[Cell], path: &Path) -> Result<()> {
         }
         let b = c.bbox();
         let t = Transform::translate(x - b.x0, y - b.y0);
-        top.elems.push(gds21::GdsElement::GdsStructRef(gds21::GdsStructRef {
-            name: c.name.clone(),
-            xy: gds21::GdsPoint::new(t.dx.0 as i32, t.dy.0 as i32),
-            ..Default::default()
-        }));
+        top.elems
+            .push(gds21::GdsElement::GdsStructRef(gds21::GdsStructRef {
+                name: c.name.clone(),
+                xy: gds21::GdsPoint::new(t.dx.0 as i32, t.dy.0 as i32),
+                ..Default::default()
+            }));
         x += b.width() + gap;
         row_h = row_h.max(b.height());
     }
     structs.push(top);
-    gds::library(structs).save(path).map_err(|e| Error::Io(format!("{}: {e:?}", path.display())))
+    gds::library(structs)
+        .save(path)
+        .map_err(|e| Error::Io(format!("{}: {e:?}", path.display())))
 }

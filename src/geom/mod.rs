@@ -52,7 +52,12 @@ impl Nm {
     }
     /// Round up to a multiple of `grid`.
     pub fn ceil_to(self, grid: Nm) -> Nm {
-        Nm(self.0.div_euclid(grid.0) * grid.0 + if self.0.rem_euclid(grid.0) == 0 { 0 } else { grid.0 })
+        Nm(self.0.div_euclid(grid.0) * grid.0
+            + if self.0.rem_euclid(grid.0) == 0 {
+                0
+            } else {
+                grid.0
+            })
     }
     pub fn half(self) -> Nm {
         Nm(self.0 / 2)
@@ -66,7 +71,11 @@ impl fmt::Display for Nm {
         let a = self.0.abs();
         let s = format!("{}.{:03}", a / 1000, a % 1000);
         let s = s.trim_end_matches('0');
-        let s = if s.ends_with('.') { format!("{s}0") } else { s.to_string() };
+        let s = if s.ends_with('.') {
+            format!("{s}0")
+        } else {
+            s.to_string()
+        };
         write!(f, "{sign}{s}")
     }
 }
@@ -144,7 +153,12 @@ impl Rect {
     }
     /// A rectangle of size `w` x `h` centred on `c`.
     pub fn centered(c: Point, w: Nm, h: Nm) -> Rect {
-        Rect::new(c.x - w.half(), c.y - h.half(), c.x - w.half() + w, c.y - h.half() + h)
+        Rect::new(
+            c.x - w.half(),
+            c.y - h.half(),
+            c.x - w.half() + w,
+            c.y - h.half() + h,
+        )
     }
     pub fn width(&self) -> Nm {
         self.x1 - self.x0
@@ -153,7 +167,10 @@ impl Rect {
         self.y1 - self.y0
     }
     pub fn center(&self) -> Point {
-        Point::new(Nm((self.x0.0 + self.x1.0) / 2), Nm((self.y0.0 + self.y1.0) / 2))
+        Point::new(
+            Nm((self.x0.0 + self.x1.0) / 2),
+            Nm((self.y0.0 + self.y1.0) / 2),
+        )
     }
     pub fn grow(&self, d: Nm) -> Rect {
         self.grow_xy(d, d)
@@ -162,7 +179,12 @@ impl Rect {
         Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
     }
     pub fn union(&self, o: &Rect) -> Rect {
-        Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
+        Rect::new(
+            self.x0.min(o.x0),
+            self.y0.min(o.y0),
+            self.x1.max(o.x1),
+            self.y1.max(o.y1),
+        )
     }
     pub fn translate(&self, dx: Nm, dy: Nm) -> Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
@@ -208,7 +230,11 @@ pub struct Transform {
 
 impl Transform {
     pub fn translate(dx: Nm, dy: Nm) -> Transform {
-        Transform { dx, dy, ..Default::default() }
+        Transform {
+            dx,
+            dy,
+            ..Default::default()
+        }
     }
     pub fn apply(&self, p: Point) -> Point {
         let x = if self.mirror_x { -p.x } else { p.x };
@@ -246,13 +272,19 @@ impl Layout {
         });
     }
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
-        self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
+        self.shapes
+            .iter()
+            .filter(move |s| s.layer == layer)
+            .map(|s| &s.rect)
     }
     pub fn bbox_of(&self, layer: Layer) -> Option<Rect> {
         self.on(layer).copied().reduce(|a, b| a.union(&b))
     }
     pub fn bbox(&self) -> Option<Rect> {
-        self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
+        self.shapes
+            .iter()
+            .map(|s| s.rect)
+            .reduce(|a, b| a.union(&b))
     }
     pub fn layers(&self) -> Vec<Layer> {
         let mut v: Vec<Layer> = self.shapes.iter().map(|s| s.layer).collect();
@@ -304,7 +336,8 @@ impl Layout {
         let mut l = self.clone();
         l.shapes.sort();
         l.shapes.dedup();
-        l.labels.sort_by(|a, b| (a.layer, &a.text, a.at).cmp(&(b.layer, &b.text, b.at)));
+        l.labels
+            .sort_by(|a, b| (a.layer, &a.text, a.at).cmp(&(b.layer, &b.text, b.at)));
         l
     }
 }
@@ -323,7 +356,10 @@ mod tests {
     }
     #[test]
     fn mirror_keeps_rect_normalised() {
-        let t = Transform { mirror_x: true, ..Default::default() };
+        let t = Transform {
+            mirror_x: true,
+            ..Default::default()
+        };
         let r = t.apply_rect(&Rect::new(Nm(10), Nm(0), Nm(30), Nm(5)));
         assert_eq!(r, Rect::new(Nm(-30), Nm(0), Nm(-10), Nm(5)));
     }

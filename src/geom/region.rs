@@ -12,7 +12,9 @@ pub struct Region {
 
 impl Region {
     pub fn from_rects<'a>(rs: impl IntoIterator<Item = &'a Rect>) -> Region {
-        Region { rects: rs.into_iter().copied().collect() }
+        Region {
+            rects: rs.into_iter().copied().collect(),
+        }
     }
     pub fn is_empty(&self) -> bool {
         self.rects.is_empty()
@@ -28,12 +30,16 @@ impl Region {
     }
     /// Every rectangle grown by `d` on all sides (Minkowski sum with a square).
     pub fn grow(&self, d: Nm) -> Region {
-        Region { rects: self.rects().iter().map(|r| r.grow(d)).collect() }
+        Region {
+            rects: self.rects().iter().map(|r| r.grow(d)).collect(),
+        }
     }
     /// Morphological closing with a square of half-size `d`: fills every gap and notch
     /// narrower than `2 d` (in the square metric) and nothing else.
     pub fn close(&self, d: Nm) -> Region {
-        let Some(bb) = self.rects.iter().copied().reduce(|a, b| a.union(&b)) else { return Region::default() };
+        let Some(bb) = self.rects.iter().copied().reduce(|a, b| a.union(&b)) else {
+            return Region::default();
+        };
         let frame = Region::from_rects(&[bb.grow(d * 4)]);
         let grown = self.grow(d);
         let outside = frame.not(&grown);

@@ -16,8 +16,8 @@ pub use via::ViaStack;
 
 use crate::geom::{Layout, Nm, Rect, Transform};
 use crate::netlist::Netlist;
-use crate::tech::rules::{self, Rule};
 use crate::tech::Layer;
+use crate::tech::rules::{self, Rule};
 
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
@@ -28,7 +28,10 @@ pub struct Cell {
 
 impl Cell {
     pub fn new(name: &str) -> Cell {
-        Cell { name: name.to_string(), ..Default::default() }
+        Cell {
+            name: name.to_string(),
+            ..Default::default()
+        }
     }
     /// Add another cell's layout (moved by `t`) and its devices and ports.
     pub fn place(&mut self, other: &Cell, t: Transform) {
@@ -36,7 +39,9 @@ impl Cell {
         self.netlist.extend(&other.netlist);
     }
     pub fn bbox(&self) -> Rect {
-        self.layout.bbox().unwrap_or(Rect::new(Nm(0), Nm(0), Nm(0), Nm(0)))
+        self.layout
+            .bbox()
+            .unwrap_or(Rect::new(Nm(0), Nm(0), Nm(0), Nm(0)))
     }
 }
 
@@ -90,5 +95,9 @@ pub fn tap_keepout(content: &Layout, tap_implant: Layer) -> Rect {
             keep = Some(keep.map_or(g, |k| k.union(&g)));
         }
     }
-    keep.unwrap_or_else(|| content.bbox().unwrap_or(Rect::new(Nm(0), Nm(0), Nm(0), Nm(0))))
+    keep.unwrap_or_else(|| {
+        content
+            .bbox()
+            .unwrap_or(Rect::new(Nm(0), Nm(0), Nm(0), Nm(0)))
+    })
 }

@@ -12,8 +12,8 @@
 //!  met1 straps join the regions of a net that appears more than once, below the contacts.
 //! ```
 
-use super::{cut_count, snap, Cell};
-use crate::error::{at_least, on_grid, Error, Result};
+use super::{Cell, cut_count, snap};
+use crate::error::{Error, Result, at_least, on_grid};
 use crate::geom::{Layout, Nm, Rect, Transform};
 use crate::netlist::{Device, Net, Netlist};
 use crate::tech::rules::*;
@@ -58,11 +58,25 @@ pub struct Mos {
 impl Mos {
     /// Regions alternate S, D, S, ... from the left.
     pub fn strip(&self) -> DiffStrip {
-        let sd = (0..=self.nf).map(|i| if i % 2 == 0 { self.s.clone() } else { self.d.clone() }).collect();
+        let sd = (0..=self.nf)
+            .map(|i| {
+                if i % 2 == 0 {
+                    self.s.clone()
+                } else {
+                    self.d.clone()
+                }
+            })
+            .collect();
         DiffStrip {
             kind: self.kind,
             w: self.w,
-            fingers: vec![Finger { gate: self.g.clone(), l: self.l }; self.nf],
+            fingers: vec![
+                Finger {
+                    gate: self.g.clone(),
+                    l: self.l
+                };
+                self.nf
+            ],
             sd,
             bulk: self.b.clone(),
             gate_side: GateSide::Top,
@@ -95,7 +109,9 @@ impl Dims {
     }
     /// Width of a contacted region at either end of the diffusion.
     pub fn end_sd() -> Nm {
-        DIFF_EXT_GATE.v().max(LICON_SPACE_GATE.v() + LICON_SIZE.v() + DIFF_ENC_LICON_DIR.v())
+        DIFF_EXT_GATE
+            .v()
+            .max(LICON_SPACE_GATE.v() + LICON_SIZE.v() + DIFF_ENC_LICON_DIR.v())
     }
     /// Half-width of the poly (and li1) bar around a gate contact.
     fn bar_half() -> Nm {
@@ -123,7 +139,9 @@ impl DiffStrip {
         on_grid("W", self.w)?;
         at_least(MOS_WIDTH, "W", self.w)?;
         if self.fingers.is_empty() {
-            return Err(Error::BadInput(format!("{name}: a diffusion strip needs at least one gate")));
+            return Err(Error::BadInput(format!(
+                "{name}: a diffusion strip needs at least one gate"
+            )));
         }
         if self.sd.len() != self.fingers.len() + 1 {
             return Err(Error::BadInput(format!(
@@ -140,7 +158,10 @@ impl DiffStrip {
         // A gate net may appear in one run of adjacent gates only: each run gets one bar.
         let runs = self.gate_runs();
         for (i, a) in runs.iter().enumerate() {
-            if runs[i + 1..].iter().any(|b| self.fingers[b.0].gate == self.fingers[a.0].gate) {
+            if runs[i + 1..]
+                .iter()
+                .any(|b| self.fingers[b.0].gate == self.fingers[a.0].gate)
+            {
                 return Err(Error::Cannot(format!(
                     "{name}: gate net {} is split into runs that are not adjacent",
                     self.fingers[a.0].gate.as_str()
@@ -196,6 +217,8 @@ impl DiffStrip {
         }
     }
 
+    // Gates and regions are parallel arrays indexed together.
+    #[allow(clippy::needless_range_loop)]
     pub fn draw(&self, name: &str) -> Result<Cell> {
         self.validate(name)?;
         let mut lay = Layout::default();
@@ -234,7 +257,10 @@ impl DiffStrip {
 
         // Gates.
         for (i, f) in self.fingers.iter().enumerate() {
-            lay.rect(Layer::Poly, Rect::new(gx[i], -POLY_ENDCAP.v(), gx[i] + f.l, bar_y0));
+            lay.rect(
+                Layer::Poly,
+                Rect::new(gx[i], -POLY_ENDCAP.v(), gx[i] + f.l, bar_y0),
+            );
         }
         let mut gate_licons = Vec::new();
         for (a, b) in self.gate_runs() {
@@ -242,7 +268,12 @@ impl DiffStrip {
             let mut li: Option<Rect> = None;
             for i in a..=b {
                 let c = gx[i] + self.fingers[i].l.half();
-                let cut = Rect::new(c - LICON_SIZE.v().half(), gc_y0, c - LICON_SIZE.v().half() + LICON_SIZE.v(), gc_y0 + LICON_SIZE.v());
+                let cut = Rect::new(
+                    c - LICON_SIZE.v().half(),
+                    gc_y0,
+                    c - LICON_SIZE.v().half() + LICON_SIZE.v(),
+                    gc_y0 + LICON_SIZE.v(),
+                );
                 let cut = cut.translate(snap(cut.x0) - cut.x0, Nm(0));
                 bar = bar.union(&cut.grow_xy(POLY_ENC_LICON_DIR.v(), POLY_ENC_LICON.v()));
                 let l = cut.grow_xy(LI_ENC_LICON_DIR.v(), Nm(0));
@@ -265,7 +296,11 @@ impl DiffStrip {
         let nf = self.fingers.len();
         let mut sd_x = Vec::new();
         for i in 0..self.sd.len() {
-            let left = if i == 0 { Nm(0) } else { gx[i - 1] + self.fingers[i - 1].l };
+            let left = if i == 0 {
+                Nm(0)
+            } else {
+                gx[i - 1] + self.fingers[i - 1].l
+            };
             let right = if i == nf { total } else { gx[i] };
             let x = if i == 0 {
                 right - LICON_SPACE_GATE.v() - LICON_SIZE.v()
@@ -291,7 +326,10 @@ impl DiffStrip {
             let x0 = sd_x[i];
             for k in 0..ncut {
                 let y = cy0 + pitch * k;
-                lay.rect(Layer::Licon, Rect::new(x0, y, x0 + LICON_SIZE.v(), y + LICON_SIZE.v()));
+                lay.rect(
+                    Layer::Licon,
+                    Rect::new(x0, y, x0 + LICON_SIZE.v(), y + LICON_SIZE.v()),
+                );
             }
             let track = strapped.iter().position(|n| *n == net);
             let bottom = match track {
@@ -302,7 +340,10 @@ impl DiffStrip {
             lay.rect(Layer::Li1, li);
             if let Some(k) = track {
                 let y = track_y(k);
-                lay.rect(Layer::Mcon, Rect::new(x0, y, x0 + MCON_SIZE.v(), y + MCON_SIZE.v()));
+                lay.rect(
+                    Layer::Mcon,
+                    Rect::new(x0, y, x0 + MCON_SIZE.v(), y + MCON_SIZE.v()),
+                );
             }
             if !labelled.contains(&net) {
                 lay.label(Layer::Li1, net.as_str(), li);
@@ -310,7 +351,13 @@ impl DiffStrip {
             }
         }
         for (k, net) in strapped.iter().enumerate() {
-            let xs: Vec<Nm> = self.sd.iter().enumerate().filter(|(_, n)| n == net).map(|(i, _)| sd_x[i]).collect();
+            let xs: Vec<Nm> = self
+                .sd
+                .iter()
+                .enumerate()
+                .filter(|(_, n)| n == net)
+                .map(|(i, _)| sd_x[i])
+                .collect();
             let y = track_y(k);
             let m1 = Rect::new(
                 xs[0] - M1_ENC_MCON_DIR.v(),
@@ -322,7 +369,11 @@ impl DiffStrip {
         }
 
         if self.gate_side == GateSide::Bottom {
-            let flip = Transform { dy: w, mirror_y: true, ..Default::default() };
+            let flip = Transform {
+                dy: w,
+                mirror_y: true,
+                ..Default::default()
+            };
             let mut f = Layout::default();
             f.append(&lay, flip);
             lay = f;
@@ -344,10 +395,13 @@ impl DiffStrip {
             net.add_port(n);
         }
         net.add_port(&self.bulk);
-        Ok(Cell { name: name.to_string(), layout: lay, netlist: net })
+        Ok(Cell {
+            name: name.to_string(),
+            layout: lay,
+            netlist: net,
+        })
     }
 }
-
 
 /// npc around the gate contacts (npc.5), neighbours closer than npc.2 merged into one.
 fn npc_rects(cuts: &[Rect]) -> Vec<Rect> {

@@ -8,12 +8,12 @@
 //! ```
 
 use super::tap::draw_tap_rect;
-use super::{tap_keepout, Cell, TapKind};
+use super::{Cell, TapKind, tap_keepout};
 use crate::error::{Error, Result};
 use crate::geom::{Layout, Rect, Transform};
 use crate::netlist::Net;
-use crate::tech::rules::*;
 use crate::tech::Layer;
+use crate::tech::rules::*;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct GuardRing {
@@ -34,7 +34,11 @@ impl GuardRing {
             k.x1.ceil_to(g),
             k.y1.ceil_to(g),
         );
-        GuardRing { kind, inner, net: net.clone() }
+        GuardRing {
+            kind,
+            inner,
+            net: net.clone(),
+        }
     }
 
     /// Draw the ring around `content` into a new cell holding both. Fails, naming the place,
@@ -44,7 +48,14 @@ impl GuardRing {
         if !self.inner.contains_rect(&need) {
             return Err(Error::Cannot(format!(
                 "{name}: guard ring cannot close: its inner edge ({}, {})-({}, {}) um cuts into content that needs ({}, {})-({}, {}) um clear",
-                self.inner.x0, self.inner.y0, self.inner.x1, self.inner.y1, need.x0, need.y0, need.x1, need.y1
+                self.inner.x0,
+                self.inner.y0,
+                self.inner.x1,
+                self.inner.y1,
+                need.x0,
+                need.y0,
+                need.x1,
+                need.y1
             )));
         }
         let mut cell = Cell::new(name);
@@ -83,7 +94,10 @@ impl GuardRing {
         let inset = DIFF_ENC_LICON.v();
         for side in [left, right] {
             let x0 = side.x0 + inset;
-            lay.rect(Layer::Li1, Rect::new(x0, i.y0 - t + inset, x0 + LICON_SIZE.v(), i.y1 + t - inset));
+            lay.rect(
+                Layer::Li1,
+                Rect::new(x0, i.y0 - t + inset, x0 + LICON_SIZE.v(), i.y1 + t - inset),
+            );
         }
         let li = lay.on(Layer::Li1).next().copied().unwrap();
         lay.label(Layer::Li1, self.net.as_str(), li);

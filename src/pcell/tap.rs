@@ -6,12 +6,12 @@
 //!   +-----------------------------------+
 //! ```
 
-use super::{cut_count, snap, Cell};
-use crate::error::{on_grid, Error, Result};
+use super::{Cell, cut_count, snap};
+use crate::error::{Error, Result, on_grid};
 use crate::geom::{Layout, Nm, Rect};
 use crate::netlist::{Net, Netlist};
-use crate::tech::rules::*;
 use crate::tech::Layer;
+use crate::tech::rules::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum TapKind {
@@ -58,7 +58,11 @@ impl Tap {
         if self.len < TapKind::min_len() {
             return Err(Error::Rule {
                 rule: TAP_ENC_LICON_DIR,
-                what: format!("{} length {} um leaves no room for a cut; tap length", self.kind.name(), self.len),
+                what: format!(
+                    "{} length {} um leaves no room for a cut; tap length",
+                    self.kind.name(),
+                    self.len
+                ),
                 value: (self.len - LICON_SIZE.v()).half(),
                 at: None,
             });
@@ -70,21 +74,42 @@ impl Tap {
         lay.label(Layer::Li1, self.net.as_str(), li);
         let mut net = Netlist::default();
         net.add_port(&self.net);
-        Ok(Cell { name: name.to_string(), layout: lay, netlist: net })
+        Ok(Cell {
+            name: name.to_string(),
+            layout: lay,
+            netlist: net,
+        })
     }
 }
 
 /// Tap diffusion `tap` with a row (horizontal) or column of cuts along its long side, the li1
 /// over them, and the implant (and well for N). Used by `Tap` and `GuardRing`.
 /// `end_enc` is the room left at each end of the strip before the first cut.
-pub(crate) fn draw_tap_rect(lay: &mut Layout, kind: TapKind, tap: Rect, horizontal: bool, end_enc: Nm) {
+pub(crate) fn draw_tap_rect(
+    lay: &mut Layout,
+    kind: TapKind,
+    tap: Rect,
+    horizontal: bool,
+    end_enc: Nm,
+) {
     lay.rect(Layer::Tap, tap);
     lay.rect(kind.implant(), tap.grow(IMPLANT_ENC_DIFF.v()));
     if kind == TapKind::N {
-        lay.rect(Layer::Nwell, at_least_wide(tap.grow(NWELL_ENC_NTAP.v()), NWELL_WIDTH.v()));
+        lay.rect(
+            Layer::Nwell,
+            at_least_wide(tap.grow(NWELL_ENC_NTAP.v()), NWELL_WIDTH.v()),
+        );
     }
-    let (along0, along1) = if horizontal { (tap.x0, tap.x1) } else { (tap.y0, tap.y1) };
-    let (across0, across1) = if horizontal { (tap.y0, tap.y1) } else { (tap.x0, tap.x1) };
+    let (along0, along1) = if horizontal {
+        (tap.x0, tap.x1)
+    } else {
+        (tap.y0, tap.y1)
+    };
+    let (across0, across1) = if horizontal {
+        (tap.y0, tap.y1)
+    } else {
+        (tap.x0, tap.x1)
+    };
     let span = along1 - along0 - end_enc * 2;
     if span < LICON_SIZE.v() {
         return;

@@ -11,8 +11,8 @@ use super::Cell;
 use crate::error::{Error, Result};
 use crate::geom::{Layout, Nm, Rect};
 use crate::netlist::{Net, Netlist};
-use crate::tech::rules::{self, *};
 use crate::tech::Layer;
+use crate::tech::rules::{self, *};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct ViaStack {
@@ -53,12 +53,21 @@ fn with_area(r: Rect, area: Rule) -> Rect {
 impl ViaStack {
     pub fn draw(&self, name: &str) -> Result<Cell> {
         if self.cols < 1 || self.rows < 1 {
-            return Err(Error::BadInput(format!("{name}: a via stack needs at least 1 x 1 cuts")));
+            return Err(Error::BadInput(format!(
+                "{name}: a via stack needs at least 1 x 1 cuts"
+            )));
         }
         let mut lay = Layout::default();
         // The two cut arrays share a pitch that suits both.
         let pitch = (MCON_SIZE.v() + MCON_SPACE.v()).max(VIA_SIZE.v() + VIA_SPACE.v());
-        let mc = cut_array(&mut lay, Layer::Mcon, MCON_SIZE, self.cols, self.rows, pitch);
+        let mc = cut_array(
+            &mut lay,
+            Layer::Mcon,
+            MCON_SIZE,
+            self.cols,
+            self.rows,
+            pitch,
+        );
         let vi = cut_array(&mut lay, Layer::Via, VIA_SIZE, self.cols, self.rows, pitch);
         let li = with_area(mc.grow_xy(Nm(0), LI_ENC_LICON_DIR.v()), LI_AREA);
         let m1 = mc
@@ -72,6 +81,10 @@ impl ViaStack {
         lay.label(Layer::Met2, self.net.as_str(), m2);
         let mut net = Netlist::default();
         net.add_port(&self.net);
-        Ok(Cell { name: name.to_string(), layout: lay, netlist: net })
+        Ok(Cell {
+            name: name.to_string(),
+            layout: lay,
+            netlist: net,
+        })
     }
 }

@@ -15,8 +15,8 @@ use crate::compose::NetShape;
 use crate::error::{Error, Result};
 use crate::geom::{Nm, Point, Rect};
 use crate::netlist::Net;
-use crate::tech::rules::*;
 use crate::tech::Layer;
+use crate::tech::rules::*;
 use std::cmp::Reverse;
 use std::collections::{BinaryHeap, HashMap};
 
@@ -53,7 +53,10 @@ fn m1_half() -> Nm {
     M1_WIDTH.v().half()
 }
 fn m1_pad() -> (Nm, Nm) {
-    (MCON_SIZE.v() + M1_ENC_MCON.v() * 2, MCON_SIZE.v() + M1_ENC_MCON_DIR.v() * 2)
+    (
+        MCON_SIZE.v() + M1_ENC_MCON.v() * 2,
+        MCON_SIZE.v() + M1_ENC_MCON_DIR.v() * 2,
+    )
 }
 fn space(layer: Layer) -> Nm {
     match layer {
@@ -88,7 +91,10 @@ impl Grid {
     fn new(width: Nm, height: Nm, shapes: &[NetShape]) -> Grid {
         let mut xs: Vec<Nm> = (0..=width.0 / PITCH.0).map(|k| PITCH * k).collect();
         let mut ys: Vec<Nm> = (0..=height.0 / PITCH.0).map(|k| PITCH * k).collect();
-        for s in shapes.iter().filter(|s| matches!(s.layer, Layer::Li1 | Layer::Met1)) {
+        for s in shapes
+            .iter()
+            .filter(|s| matches!(s.layer, Layer::Li1 | Layer::Met1))
+        {
             let r = s.rect;
             for h in [li_half(), m1_half(), m1_pad().0.half()] {
                 xs.extend([r.center().x, r.x0 + h, r.x1 - h]);
@@ -146,8 +152,14 @@ const WALL: usize = usize::MAX;
 impl<'a> Board<'a> {
     fn shapes_of(&self, r: Res) -> Vec<(Layer, Rect)> {
         match r {
-            Res::Li(k) => vec![(Layer::Li1, Rect::centered(self.g.pt(k), li_half() * 2, li_half() * 2))],
-            Res::M1(k) => vec![(Layer::Met1, Rect::centered(self.g.pt(k), m1_half() * 2, m1_half() * 2))],
+            Res::Li(k) => vec![(
+                Layer::Li1,
+                Rect::centered(self.g.pt(k), li_half() * 2, li_half() * 2),
+            )],
+            Res::M1(k) => vec![(
+                Layer::Met1,
+                Rect::centered(self.g.pt(k), m1_half() * 2, m1_half() * 2),
+            )],
             Res::Via(k) => {
                 let c = self.g.pt(k);
                 let (pw, ph) = m1_pad();
@@ -168,8 +180,16 @@ impl<'a> Board<'a> {
                 nets.push(s.net.clone());
             }
         }
-        let mut b = Board { p, g, nets, fixed: HashMap::new(), halo: HashMap::new() };
-        let all: Vec<Res> = (0..b.g.n()).flat_map(|k| [Res::Li(k), Res::M1(k), Res::Via(k)]).collect();
+        let mut b = Board {
+            p,
+            g,
+            nets,
+            fixed: HashMap::new(),
+            halo: HashMap::new(),
+        };
+        let all: Vec<Res> = (0..b.g.n())
+            .flat_map(|k| [Res::Li(k), Res::M1(k), Res::Via(k)])
+            .collect();
         for &r in &all {
             let mut f = Vec::new();
             for (layer, rect) in b.shapes_of(r) {
@@ -205,7 +225,10 @@ impl<'a> Board<'a> {
                 let i1 = self.g.xs.partition_point(|x| *x <= c.x + reach).min(nx);
                 let j0 = self.g.ys.partition_point(|y| *y < c.y - reach);
                 let j1 = self.g.ys.partition_point(|y| *y <= c.y + reach).min(ny);
-                (i0..i1).flat_map(|a| (j0..j1).map(move |b| (a, b))).map(|(a, b)| a * ny + b).collect()
+                (i0..i1)
+                    .flat_map(|a| (j0..j1).map(move |b| (a, b)))
+                    .map(|(a, b)| a * ny + b)
+                    .collect()
             };
             let _ = (i, j);
             for r in [Res::Li(k), Res::M1(k), Res::Via(k)] {
@@ -214,7 +237,9 @@ impl<'a> Board<'a> {
                 for &m in &near {
                     for o in [Res::Li(m), Res::M1(m), Res::Via(m)] {
                         let theirs = self.shapes_of(o);
-                        let hit = mine.iter().any(|(la, ra)| theirs.iter().any(|(lb, rb)| la == lb && clash(*la, ra, rb)));
+                        let hit = mine.iter().any(|(la, ra)| {
+                            theirs.iter().any(|(lb, rb)| la == lb && clash(*la, ra, rb))
+                        });
                         if hit {
                             h.push(o);
                         }
@@ -226,7 +251,9 @@ impl<'a> Board<'a> {
     }
 
     fn usable(&self, r: Res, net: usize) -> bool {
-        self.fixed.get(&r).is_none_or(|f| f.iter().all(|&n| n == net))
+        self.fixed
+            .get(&r)
+            .is_none_or(|f| f.iter().all(|&n| n == net))
     }
 
     /// Resources whose shapes overlap a terminal shape.
@@ -245,8 +272,14 @@ impl<'a> Board<'a> {
                 if !q.overlaps(&s.rect) {
                     return false;
                 }
-                let i = Rect::new(q.x0.max(s.rect.x0), q.y0.max(s.rect.y0), q.x1.min(s.rect.x1), q.y1.min(s.rect.y1));
-                i.width() == q.width().min(s.rect.width()) || i.height() == q.height().min(s.rect.height())
+                let i = Rect::new(
+                    q.x0.max(s.rect.x0),
+                    q.y0.max(s.rect.y0),
+                    q.x1.min(s.rect.x1),
+                    q.y1.min(s.rect.y1),
+                );
+                i.width() == q.width().min(s.rect.width())
+                    || i.height() == q.height().min(s.rect.height())
             })
             .collect()
     }
@@ -263,7 +296,11 @@ struct Nego {
 
 impl Nego {
     fn others(&self, r: Res, net: usize) -> i64 {
-        self.blocked.iter().enumerate().filter(|(n, b)| *n != net && b.get(&r).is_some_and(|c| *c > 0)).count() as i64
+        self.blocked
+            .iter()
+            .enumerate()
+            .filter(|(n, b)| *n != net && b.get(&r).is_some_and(|c| *c > 0))
+            .count() as i64
     }
     fn occupy(&mut self, b: &Board, net: usize, path: &[Res]) {
         for r in path {
@@ -289,7 +326,11 @@ fn neighbours(b: &Board, r: Res) -> Vec<(Res, i64)> {
     let mut v = Vec::new();
     match r {
         Res::Li(_) | Res::M1(_) => {
-            let (mk, w): (fn(usize) -> Res, i64) = if matches!(r, Res::Li(_)) { (Res::Li, 1) } else { (Res::M1, M1_WEIGHT) };
+            let (mk, w): (fn(usize) -> Res, i64) = if matches!(r, Res::Li(_)) {
+                (Res::Li, 1)
+            } else {
+                (Res::M1, M1_WEIGHT)
+            };
             for (di, dj) in [(1i64, 0i64), (-1, 0), (0, 1), (0, -1)] {
                 let (a, c) = (i as i64 + di, j as i64 + dj);
                 if a < 0 || c < 0 || a >= nx as i64 || c >= ny as i64 {
@@ -312,7 +353,11 @@ fn neighbours(b: &Board, r: Res) -> Vec<(Res, i64)> {
 /// Grow `net`'s tree from its first terminal to every other, at present prices.
 fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
     let name = &b.nets[net];
-    let terms: Vec<&NetShape> = b.p.shapes.iter().filter(|s| s.net == *name && matches!(s.layer, Layer::Li1 | Layer::Met1)).collect();
+    let terms: Vec<&NetShape> =
+        b.p.shapes
+            .iter()
+            .filter(|s| s.net == *name && matches!(s.layer, Layer::Li1 | Layer::Met1))
+            .collect();
     let term_res: Vec<Vec<Res>> = terms.iter().map(|t| b.on_shape(t)).collect();
     let mut done = vec![false; terms.len()];
     done[0] = true;
@@ -323,7 +368,11 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
             if done[a] {
                 continue;
             }
-            if (0..terms.len()).any(|c| done[c] && terms[c].layer == terms[a].layer && touches(&terms[c].rect, &terms[a].rect)) {
+            if (0..terms.len()).any(|c| {
+                done[c]
+                    && terms[c].layer == terms[a].layer
+                    && touches(&terms[c].rect, &terms[a].rect)
+            }) {
                 done[a] = true;
                 changed = true;
             }
@@ -372,11 +421,11 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
         let mut prev: HashMap<St, St> = HashMap::new();
         let mut heap = BinaryHeap::new();
         for s in sources {
-            if let Some(c) = cost(s) {
-                if dist.get(&(s, 0)).is_none_or(|d| c < *d) {
-                    dist.insert((s, 0), c);
-                    heap.push(Reverse((c, (s, 0u8))));
-                }
+            if let Some(c) = cost(s)
+                && dist.get(&(s, 0)).is_none_or(|d| c < *d)
+            {
+                dist.insert((s, 0), c);
+                heap.push(Reverse((c, (s, 0u8))));
             }
         }
         let mut found = None;
@@ -392,7 +441,11 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
             for (m, step) in neighbours(b, r) {
                 let Some(c) = cost(m) else { continue };
                 let nd_dir = dir_of(r, m);
-                let bend = if dir != 0 && nd_dir != 0 && nd_dir != dir { BEND_COST } else { 0 };
+                let bend = if dir != 0 && nd_dir != 0 && nd_dir != dir {
+                    BEND_COST
+                } else {
+                    0
+                };
                 let nd = d + step + c + bend;
                 let ms = (m, nd_dir);
                 if dist.get(&ms).is_none_or(|&x| nd < x) {
@@ -440,14 +493,22 @@ fn fill_notches(shapes: &[NetShape]) -> Vec<NetShape> {
     nets.dedup();
     for layer in [Layer::Li1, Layer::Met1] {
         for net in &nets {
-            let mine: Vec<Rect> = shapes.iter().filter(|s| s.layer == layer && s.net == **net).map(|s| s.rect).collect();
+            let mine: Vec<Rect> = shapes
+                .iter()
+                .filter(|s| s.layer == layer && s.net == **net)
+                .map(|s| s.rect)
+                .collect();
             if mine.len() < 2 {
                 continue;
             }
             let r = crate::geom::Region::from_rects(&mine);
             let add = r.close(space(layer).half()).not(&r);
             for rect in add.rects() {
-                fills.push(NetShape { layer, rect, net: (*net).clone() });
+                fills.push(NetShape {
+                    layer,
+                    rect,
+                    net: (*net).clone(),
+                });
             }
         }
     }
@@ -463,21 +524,43 @@ fn draw(b: &Board, net: &Net, used: &[Res]) -> Vec<NetShape> {
             Res::Li(k) | Res::M1(k) => {
                 let (layer, sq) = b.shapes_of(r)[0];
                 let (i, j) = b.g.ij(k);
-                let same = |m: usize| if matches!(r, Res::Li(_)) { Res::Li(m) } else { Res::M1(m) };
-                out.push(NetShape { layer, rect: sq, net: net.clone() });
+                let same = |m: usize| {
+                    if matches!(r, Res::Li(_)) {
+                        Res::Li(m)
+                    } else {
+                        Res::M1(m)
+                    }
+                };
+                out.push(NetShape {
+                    layer,
+                    rect: sq,
+                    net: net.clone(),
+                });
                 // Bridge to the right and upward neighbours on the same layer.
                 if i + 1 < b.g.xs.len() && has(same(b.g.k(i + 1, j))) {
                     let (_, o) = b.shapes_of(same(b.g.k(i + 1, j)))[0];
-                    out.push(NetShape { layer, rect: sq.union(&o), net: net.clone() });
+                    out.push(NetShape {
+                        layer,
+                        rect: sq.union(&o),
+                        net: net.clone(),
+                    });
                 }
                 if j + 1 < b.g.ys.len() && has(same(b.g.k(i, j + 1))) {
                     let (_, o) = b.shapes_of(same(b.g.k(i, j + 1)))[0];
-                    out.push(NetShape { layer, rect: sq.union(&o), net: net.clone() });
+                    out.push(NetShape {
+                        layer,
+                        rect: sq.union(&o),
+                        net: net.clone(),
+                    });
                 }
             }
             Res::Via(_) => {
                 for (layer, rect) in b.shapes_of(r) {
-                    out.push(NetShape { layer, rect, net: net.clone() });
+                    out.push(NetShape {
+                        layer,
+                        rect,
+                        net: net.clone(),
+                    });
                 }
             }
         }
@@ -491,16 +574,37 @@ fn merge_runs(mut v: Vec<NetShape>) -> Vec<NetShape> {
     v.dedup();
     // drop shapes contained in another of the same net and layer
     let keep: Vec<bool> = (0..v.len())
-        .map(|a| !(0..v.len()).any(|c| c != a && v[c].layer == v[a].layer && v[c].net == v[a].net && v[c].rect.contains_rect(&v[a].rect) && (v[c].rect != v[a].rect || c < a)))
+        .map(|a| {
+            !(0..v.len()).any(|c| {
+                c != a
+                    && v[c].layer == v[a].layer
+                    && v[c].net == v[a].net
+                    && v[c].rect.contains_rect(&v[a].rect)
+                    && (v[c].rect != v[a].rect || c < a)
+            })
+        })
         .collect();
-    v.into_iter().zip(keep).filter(|(_, k)| *k).map(|(s, _)| s).collect()
+    v.into_iter()
+        .zip(keep)
+        .filter(|(_, k)| *k)
+        .map(|(s, _)| s)
+        .collect()
 }
 
 /// Route every net of `p`. Fails with the net and place where it got stuck.
 pub fn route(p: &Problem) -> Result<Routed> {
     let b = Board::new(p);
-    let ids: Vec<usize> = p.nets.iter().map(|n| b.nets.iter().position(|m| m == n).unwrap()).collect();
-    let mut st = Nego { blocked: vec![HashMap::new(); b.nets.len()], used: vec![Vec::new(); b.nets.len()], hist: HashMap::new(), pres: 1 };
+    let ids: Vec<usize> = p
+        .nets
+        .iter()
+        .map(|n| b.nets.iter().position(|m| m == n).unwrap())
+        .collect();
+    let mut st = Nego {
+        blocked: vec![HashMap::new(); b.nets.len()],
+        used: vec![Vec::new(); b.nets.len()],
+        hist: HashMap::new(),
+        pres: 1,
+    };
     let mut worst = String::new();
     let mut best = (usize::MAX, 0usize);
     for round in 1..=MAX_ROUNDS {
@@ -524,9 +628,21 @@ pub fn route(p: &Problem) -> Result<Routed> {
             eprintln!("round {round}: {conflicts} conflicts");
             if round == MAX_ROUNDS {
                 for (n, r) in &bad {
-                    let k = match r { Res::Li(k) | Res::M1(k) | Res::Via(k) => *k };
-                    let who: Vec<&str> = ids.iter().filter(|m| **m != *n && st.blocked[**m].get(r).is_some_and(|c| *c > 0)).map(|m| b.nets[*m].as_str()).collect();
-                    eprintln!("  {} {:?} at {} blocked by {:?}", b.nets[*n].as_str(), r, b.g.pt(k), who);
+                    let k = match r {
+                        Res::Li(k) | Res::M1(k) | Res::Via(k) => *k,
+                    };
+                    let who: Vec<&str> = ids
+                        .iter()
+                        .filter(|m| **m != *n && st.blocked[**m].get(r).is_some_and(|c| *c > 0))
+                        .map(|m| b.nets[*m].as_str())
+                        .collect();
+                    eprintln!(
+                        "  {} {:?} at {} blocked by {:?}",
+                        b.nets[*n].as_str(),
+                        r,
+                        b.g.pt(k),
+                        who
+                    );
                 }
             }
         }
@@ -547,7 +663,10 @@ pub fn route(p: &Problem) -> Result<Routed> {
             if !partial {
                 check_clean(&all)?;
             }
-            return Ok(Routed { shapes, attempts: round });
+            return Ok(Routed {
+                shapes,
+                attempts: round,
+            });
         }
         // Give up early once the conflicts stop falling.
         if conflicts < best.0 {
@@ -574,7 +693,13 @@ pub fn route(p: &Problem) -> Result<Routed> {
             Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
         };
         let c = b.g.pt(k);
-        worst = format!("net {} still conflicts at ({}, {}) um after {} rounds", b.nets[n].as_str(), c.x, c.y, round);
+        worst = format!(
+            "net {} still conflicts at ({}, {}) um after {} rounds",
+            b.nets[n].as_str(),
+            c.x,
+            c.y,
+            round
+        );
     }
     Err(Error::Cannot(format!("unroutable: {worst}")))
 }

@@ -165,6 +165,10 @@ impl MosKind {
     }
     /// The source/drain implant.
     pub fn implant(self) -> Layer {
-        if self.is_p() { Layer::Psdm } else { Layer::Nsdm }
+        if self.is_p() {
+            Layer::Psdm
+        } else {
+            Layer::Nsdm
+        }
     }
 }

@@ -17,7 +17,11 @@ pub struct Rule {
 
 impl Rule {
     pub const fn new(id: &'static str, nm: i64, what: &'static str) -> Rule {
-        Rule { id, value: Nm(nm), what }
+        Rule {
+            id,
+            value: Nm(nm),
+            what,
+        }
     }
     pub fn v(&self) -> Nm {
         self.value
