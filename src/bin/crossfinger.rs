@@ -196,16 +196,20 @@ fn cmd_cells(a: &Args) -> Result<()> {
             });
         }
     });
-    let mut built = Vec::new();
+    let mut done = Vec::new();
     let mut widths = String::new();
     for r in results {
         let b = r.into_inner().unwrap().unwrap()?;
         widths.push_str(&format!("{} {}\n", b.cell.name, b.width));
-        built.push(b.cell);
+        done.push(b);
     }
+    let lef_cells: Vec<_> = done.iter().map(|b| (&b.cell, &b.spec, b.width)).collect();
+    let lef = crossfinger::emit::lef::library(&lef_cells, crossfinger::compose::Template::unithd().height)?;
+    let built: Vec<_> = done.iter().map(|b| b.cell.clone()).collect();
     let out = Path::new(a.opt("out")?);
     write_set(&built, out, false)?;
     fs::write(out.join("widths.txt"), widths)?;
+    fs::write(out.join("crossfinger_sky130.lef"), lef)?;
     Ok(())
 }
 

@@ -14,6 +14,7 @@ use std::time::{Duration, Instant};
 /// A built cell with what it took.
 pub struct Built {
     pub cell: Cell,
+    pub spec: CellSpec,
     pub width: crate::geom::Nm,
     pub route_time: Duration,
     pub route_attempts: usize,
@@ -155,6 +156,7 @@ pub fn build(spec: &CellSpec) -> Result<Built> {
             layout,
             netlist: c.netlist.clone(),
         },
+        spec: spec.clone(),
         width: c.width,
         route_time,
         route_attempts: routed.attempts,
@@ -171,7 +173,7 @@ fn label_pins(c: &Composed, layout: &mut Layout) -> Result<()> {
             .filter(|s| s.layer == Layer::Li1 && s.net.as_str() == pin)
             .collect();
         let best = match dir {
-            Dir::Output => cands.iter().max_by_key(|s| (s.rect.height(), s.rect.x0)),
+            Dir::Output | Dir::Tristate => cands.iter().max_by_key(|s| (s.rect.height(), s.rect.x0)),
             Dir::Input => cands.iter().max_by_key(|s| (s.rect.width(), s.rect.x0)),
         };
         let s =

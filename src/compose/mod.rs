@@ -28,6 +28,8 @@ pub use template::Template;
 pub enum Dir {
     Input,
     Output,
+    /// An output that can be released (high impedance).
+    Tristate,
 }
 
 /// What a designer writes for a cell.
@@ -81,6 +83,7 @@ impl CellSpec {
             let dir = match d {
                 "in" => Dir::Input,
                 "out" => Dir::Output,
+                "tri" => Dir::Tristate,
                 _ => {
                     return Err(Error::BadInput(format!(
                         "cell spec: pin `{p}`: direction must be in or out"

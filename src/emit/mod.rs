@@ -1,6 +1,7 @@
 //! Writers: GDS (through gds21), Magic `.mag` (our own), SPICE (reference netlists).
 
 pub mod gds;
+pub mod lef;
 pub mod mag;
 
 use crate::error::{Error, Result};

@@ -1,0 +1,1121 @@
+VERSION 5.8 ; 
+BUSBITCHARS "[]" ; 
+DIVIDERCHAR "/" ; 
+MACRO cf__mux2i_1
+    CLASS CORE  ;
+    FOREIGN cf__mux2i_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 3.68 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A0 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.885 2.11 3.055 2.44 ; 
+        END 
+    END A0 
+    PIN A1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.885 0.28 3.055 0.61 ; 
+        END 
+    END A1 
+    PIN S 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.59 1.66 2.92 1.83 ; 
+        END 
+    END S 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.055 2.11 1.225 2.44 ; 
+        END 
+    END Y 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 3.68 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 3.68 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 3.68 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 3.68 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 3.68 0.085 ; 
+            RECT 0 2.635 3.68 2.805 ; 
+            RECT 0.195 0.28 0.365 0.625 ; 
+            RECT 0.195 1.19 1.755 1.36 ; 
+            RECT 0.195 1.36 0.365 2.44 ; 
+            RECT 0.33 0.845 0.825 1.015 ; 
+            RECT 0.625 0.085 0.795 0.61 ; 
+            RECT 0.625 2.11 0.795 2.635 ; 
+            RECT 0.655 0.815 0.825 0.845 ; 
+            RECT 0.76 1.66 2.42 1.83 ; 
+            RECT 1.055 0.28 1.225 1.02 ; 
+            RECT 1.055 2.04 1.225 2.11 ; 
+            RECT 1.585 0.845 2.08 1.015 ; 
+            RECT 1.585 1.015 1.755 1.19 ; 
+            RECT 1.615 0.28 1.785 0.44 ; 
+            RECT 1.615 0.44 2.08 0.61 ; 
+            RECT 1.615 2.11 2.08 2.28 ; 
+            RECT 1.615 2.28 1.785 2.44 ; 
+            RECT 2.25 0.28 2.42 1.66 ; 
+            RECT 2.25 1.83 2.42 2.44 ; 
+            RECT 2.59 1.63 2.76 1.66 ; 
+            RECT 2.885 0.61 3.055 1.36 ; 
+            RECT 3.055 2.11 3.4 2.28 ; 
+            RECT 3.23 0.44 3.4 2.11 ; 
+        LAYER met1 ;
+            RECT 0.165 0.395 0.395 0.685 ; 
+            RECT 0.165 1.13 0.395 1.42 ; 
+            RECT 0.21 0.685 0.35 1.13 ; 
+            RECT 0.625 0.755 0.855 1.045 ; 
+            RECT 0.67 0.47 1.74 0.61 ; 
+            RECT 0.67 0.61 0.81 0.755 ; 
+            RECT 1.025 0.79 1.255 1.08 ; 
+            RECT 1.025 1.98 1.255 2.27 ; 
+            RECT 1.07 1.08 1.21 1.98 ; 
+            RECT 1.6 0.61 1.74 1.645 ; 
+            RECT 1.6 1.645 2.79 1.785 ; 
+            RECT 1.88 0.38 2.11 0.455 ; 
+            RECT 1.88 0.455 3.43 0.595 ; 
+            RECT 1.88 0.595 2.11 0.67 ; 
+            RECT 1.88 2.05 2.11 2.125 ; 
+            RECT 1.88 2.125 3.07 2.265 ; 
+            RECT 1.88 2.265 2.11 2.34 ; 
+            RECT 2.56 1.57 2.79 1.645 ; 
+            RECT 2.56 1.785 2.79 1.86 ; 
+            RECT 2.855 1.13 3.085 1.42 ; 
+            RECT 2.93 1.42 3.07 2.125 ; 
+            RECT 3.2 0.38 3.43 0.455 ; 
+            RECT 3.2 0.595 3.43 0.67 ; 
+    END 
+END cf__mux2i_1 
+MACRO cf__mux2_1
+    CLASS CORE  ;
+    FOREIGN cf__mux2_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 4.6 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A0 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.465 0.28 1.635 0.61 ; 
+        END 
+    END A0 
+    PIN A1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.465 2.11 1.635 2.44 ; 
+        END 
+    END A1 
+    PIN S 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.16 0.845 2.49 1.015 ; 
+        END 
+    END S 
+    PIN X 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 3.015 2.11 3.185 2.44 ; 
+        END 
+    END X 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 4.6 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 4.6 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 4.6 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 4.6 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 4.6 0.085 ; 
+            RECT 0 2.635 4.6 2.805 ; 
+            RECT 0.165 0.44 0.365 0.61 ; 
+            RECT 0.195 0.28 0.365 0.44 ; 
+            RECT 0.195 2.11 0.66 2.28 ; 
+            RECT 0.195 2.28 0.365 2.44 ; 
+            RECT 0.33 0.845 0.66 1.015 ; 
+            RECT 0.49 1.275 0.66 2.11 ; 
+            RECT 0.83 0.28 1 1.19 ; 
+            RECT 0.83 1.19 3.585 1.36 ; 
+            RECT 0.83 1.36 1 2.44 ; 
+            RECT 1.17 1.66 2.195 1.83 ; 
+            RECT 1.17 2.11 1.465 2.28 ; 
+            RECT 1.3 0.44 1.465 0.61 ; 
+            RECT 1.3 0.61 1.47 1.02 ; 
+            RECT 1.7 0.85 2.16 1.015 ; 
+            RECT 1.7 1.015 2.33 1.02 ; 
+            RECT 2.025 0.28 2.195 0.625 ; 
+            RECT 2.025 1.53 2.195 1.66 ; 
+            RECT 2.025 1.83 2.195 2.44 ; 
+            RECT 2.455 0.085 2.625 0.61 ; 
+            RECT 2.455 2.11 2.625 2.635 ; 
+            RECT 3.015 0.28 3.185 1.02 ; 
+            RECT 3.015 2.04 3.185 2.11 ; 
+            RECT 3.15 1.66 4.25 1.83 ; 
+            RECT 3.415 0.845 3.91 1.015 ; 
+            RECT 3.415 1.015 3.585 1.19 ; 
+            RECT 3.445 0.085 3.615 0.61 ; 
+            RECT 3.445 2.11 3.615 2.635 ; 
+            RECT 3.875 0.28 4.045 0.44 ; 
+            RECT 3.875 0.44 4.25 0.61 ; 
+            RECT 3.875 1.83 4.25 2.125 ; 
+            RECT 3.875 2.125 4.045 2.44 ; 
+            RECT 4.08 0.61 4.25 1.66 ; 
+        LAYER met1 ;
+            RECT 0.135 0.38 0.365 0.67 ; 
+            RECT 0.18 0.67 0.32 2.125 ; 
+            RECT 0.18 2.125 1.37 2.265 ; 
+            RECT 0.46 0.785 0.69 0.86 ; 
+            RECT 0.46 0.86 1.09 1 ; 
+            RECT 0.46 1 0.69 1.075 ; 
+            RECT 0.46 1.215 0.69 1.29 ; 
+            RECT 0.46 1.29 1.455 1.43 ; 
+            RECT 0.46 1.43 0.69 1.505 ; 
+            RECT 0.95 0.47 1.855 0.61 ; 
+            RECT 0.95 0.61 1.09 0.86 ; 
+            RECT 1.14 2.05 1.37 2.125 ; 
+            RECT 1.14 2.265 1.37 2.34 ; 
+            RECT 1.27 0.79 1.5 1.08 ; 
+            RECT 1.315 1.08 1.455 1.29 ; 
+            RECT 1.67 0.79 1.9 1.08 ; 
+            RECT 1.715 0.61 1.855 0.79 ; 
+            RECT 1.995 0.395 2.225 0.685 ; 
+            RECT 1.995 1.47 2.225 1.76 ; 
+            RECT 2.04 0.685 2.18 1.47 ; 
+            RECT 2.985 0.79 3.215 1.08 ; 
+            RECT 2.985 1.98 3.215 2.27 ; 
+            RECT 3.03 1.08 3.17 1.98 ; 
+    END 
+END cf__mux2_1 
+MACRO cf__mux2i_2
+    CLASS CORE  ;
+    FOREIGN cf__mux2i_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 3.68 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A0 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 3.315 0.28 3.485 0.61 ; 
+        END 
+    END A0 
+    PIN A1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 3.315 2.11 3.485 2.44 ; 
+        END 
+    END A1 
+    PIN S 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.18 0.845 2.51 1.015 ; 
+        END 
+    END S 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.055 2.11 1.225 2.44 ; 
+        END 
+    END Y 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 3.68 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 3.68 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 3.68 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 3.68 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 3.68 0.085 ; 
+            RECT 0 2.635 3.68 2.805 ; 
+            RECT 0.195 0.28 0.365 0.625 ; 
+            RECT 0.195 1.19 0.365 1.275 ; 
+            RECT 0.195 1.275 2.51 1.445 ; 
+            RECT 0.195 1.445 0.365 2.44 ; 
+            RECT 0.33 0.845 0.825 1.015 ; 
+            RECT 0.625 0.085 0.795 0.61 ; 
+            RECT 0.625 2.11 0.795 2.635 ; 
+            RECT 0.655 0.815 0.825 0.845 ; 
+            RECT 0.76 1.66 2.85 1.83 ; 
+            RECT 1.055 0.28 1.225 1.105 ; 
+            RECT 1.055 2.04 1.225 2.11 ; 
+            RECT 1.445 0.845 2.18 1.015 ; 
+            RECT 1.485 0.085 1.655 0.61 ; 
+            RECT 1.485 2.11 1.655 2.635 ; 
+            RECT 2.015 2.04 2.215 2.21 ; 
+            RECT 2.045 0.28 2.215 0.44 ; 
+            RECT 2.045 0.44 2.51 0.61 ; 
+            RECT 2.045 2.21 2.215 2.44 ; 
+            RECT 2.68 0.28 2.85 1.66 ; 
+            RECT 2.68 1.83 2.85 2.44 ; 
+            RECT 3.02 0.845 3.32 1.015 ; 
+            RECT 3.02 1.275 3.19 1.66 ; 
+            RECT 3.02 1.66 3.35 1.83 ; 
+            RECT 3.15 0.44 3.315 0.61 ; 
+            RECT 3.15 0.61 3.32 0.845 ; 
+            RECT 3.315 2.04 3.515 2.11 ; 
+            RECT 3.485 2.11 3.515 2.21 ; 
+        LAYER met1 ;
+            RECT 0.165 0.395 0.395 0.685 ; 
+            RECT 0.165 1.13 0.395 1.42 ; 
+            RECT 0.21 0.685 0.35 1.13 ; 
+            RECT 0.625 0.755 0.855 1.045 ; 
+            RECT 0.67 0.525 1.6 0.665 ; 
+            RECT 0.67 0.665 0.855 0.755 ; 
+            RECT 1.025 0.875 1.255 1.165 ; 
+            RECT 1.025 1.98 1.255 2.27 ; 
+            RECT 1.07 1.165 1.21 1.98 ; 
+            RECT 1.415 0.665 1.6 0.785 ; 
+            RECT 1.415 0.785 1.645 1.075 ; 
+            RECT 1.985 1.98 2.215 2.27 ; 
+            RECT 2.03 0.86 3.22 1 ; 
+            RECT 2.03 1 2.17 1.98 ; 
+            RECT 2.31 0.38 2.54 0.455 ; 
+            RECT 2.31 0.455 3.5 0.595 ; 
+            RECT 2.31 0.595 2.54 0.67 ; 
+            RECT 2.31 1.215 2.54 1.29 ; 
+            RECT 2.31 1.29 3.22 1.43 ; 
+            RECT 2.31 1.43 2.54 1.505 ; 
+            RECT 2.99 0.785 3.22 0.86 ; 
+            RECT 2.99 1 3.22 1.075 ; 
+            RECT 2.99 1.215 3.22 1.29 ; 
+            RECT 2.99 1.43 3.22 1.505 ; 
+            RECT 3.315 1.98 3.545 2.27 ; 
+            RECT 3.36 0.595 3.5 1.98 ; 
+    END 
+END cf__mux2i_2 
+MACRO cf__mux2_2
+    CLASS CORE  ;
+    FOREIGN cf__mux2_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 5.06 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A0 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.465 0.28 1.635 0.61 ; 
+        END 
+    END A0 
+    PIN A1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.465 2.11 1.635 2.44 ; 
+        END 
+    END A1 
+    PIN S 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.16 0.845 2.49 1.015 ; 
+        END 
+    END S 
+    PIN X 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 3.445 2.11 3.615 2.44 ; 
+        END 
+    END X 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 5.06 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 5.06 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 5.06 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 5.06 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 5.06 0.085 ; 
+            RECT 0 2.635 5.06 2.805 ; 
+            RECT 0.165 0.44 0.365 0.61 ; 
+            RECT 0.195 0.28 0.365 0.44 ; 
+            RECT 0.195 2.11 0.66 2.28 ; 
+            RECT 0.195 2.28 0.365 2.44 ; 
+            RECT 0.33 0.845 0.66 1.015 ; 
+            RECT 0.49 1.275 0.66 2.11 ; 
+            RECT 0.83 0.28 1 1.19 ; 
+            RECT 0.83 1.19 4.015 1.36 ; 
+            RECT 0.83 1.36 1 2.44 ; 
+            RECT 1.17 1.66 2.195 1.83 ; 
+            RECT 1.17 2.11 1.465 2.28 ; 
+            RECT 1.3 0.44 1.465 0.61 ; 
+            RECT 1.3 0.61 1.47 1.02 ; 
+            RECT 1.7 0.85 2.16 1.015 ; 
+            RECT 1.7 1.015 2.33 1.02 ; 
+            RECT 2.025 0.28 2.195 0.625 ; 
+            RECT 2.025 1.53 2.195 1.66 ; 
+            RECT 2.025 1.83 2.195 2.44 ; 
+            RECT 2.455 0.085 2.625 0.61 ; 
+            RECT 2.455 2.11 2.625 2.635 ; 
+            RECT 3.015 0.085 3.185 0.61 ; 
+            RECT 3.015 2.11 3.185 2.635 ; 
+            RECT 3.15 1.66 4.76 1.83 ; 
+            RECT 3.445 0.28 3.615 1.02 ; 
+            RECT 3.445 2.04 3.615 2.11 ; 
+            RECT 3.845 0.845 4.34 1.015 ; 
+            RECT 3.845 1.015 4.015 1.19 ; 
+            RECT 3.875 0.085 4.045 0.61 ; 
+            RECT 3.875 2.11 4.045 2.635 ; 
+            RECT 4.305 0.28 4.475 0.44 ; 
+            RECT 4.305 0.44 4.76 0.61 ; 
+            RECT 4.305 1.83 4.76 2.125 ; 
+            RECT 4.305 2.125 4.475 2.44 ; 
+            RECT 4.59 0.61 4.76 1.66 ; 
+        LAYER met1 ;
+            RECT 0.135 0.38 0.365 0.67 ; 
+            RECT 0.18 0.67 0.32 2.125 ; 
+            RECT 0.18 2.125 1.37 2.265 ; 
+            RECT 0.46 0.785 0.69 0.86 ; 
+            RECT 0.46 0.86 1.09 1 ; 
+            RECT 0.46 1 0.69 1.075 ; 
+            RECT 0.46 1.215 0.69 1.29 ; 
+            RECT 0.46 1.29 1.455 1.43 ; 
+            RECT 0.46 1.43 0.69 1.505 ; 
+            RECT 0.95 0.47 1.855 0.61 ; 
+            RECT 0.95 0.61 1.09 0.86 ; 
+            RECT 1.14 2.05 1.37 2.125 ; 
+            RECT 1.14 2.265 1.37 2.34 ; 
+            RECT 1.27 0.79 1.5 1.08 ; 
+            RECT 1.315 1.08 1.455 1.29 ; 
+            RECT 1.67 0.79 1.9 1.08 ; 
+            RECT 1.715 0.61 1.855 0.79 ; 
+            RECT 1.995 0.395 2.225 0.685 ; 
+            RECT 1.995 1.47 2.225 1.76 ; 
+            RECT 2.04 0.685 2.18 1.47 ; 
+            RECT 3.415 0.79 3.645 1.08 ; 
+            RECT 3.415 1.98 3.645 2.27 ; 
+            RECT 3.46 1.08 3.6 1.98 ; 
+    END 
+END cf__mux2_2 
+MACRO cf__mux2i_4
+    CLASS CORE  ;
+    FOREIGN cf__mux2i_4 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 4.6 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A0 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 4.175 0.28 4.345 0.61 ; 
+        END 
+    END A0 
+    PIN A1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 4.175 2.11 4.345 2.44 ; 
+        END 
+    END A1 
+    PIN S 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 3.04 0.845 3.37 1.015 ; 
+        END 
+    END S 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.915 2.11 2.085 2.44 ; 
+        END 
+    END Y 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 4.6 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 4.6 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 4.6 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 4.6 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 4.6 0.085 ; 
+            RECT 0 2.635 4.6 2.805 ; 
+            RECT 0.195 0.28 0.365 0.625 ; 
+            RECT 0.195 1.19 0.365 1.275 ; 
+            RECT 0.195 1.275 3.37 1.445 ; 
+            RECT 0.195 1.445 0.365 2.44 ; 
+            RECT 0.33 0.845 0.825 1.015 ; 
+            RECT 0.625 0.085 0.795 0.61 ; 
+            RECT 0.625 2.11 0.795 2.635 ; 
+            RECT 0.655 0.815 0.825 0.845 ; 
+            RECT 0.76 1.66 3.71 1.83 ; 
+            RECT 1.055 0.28 1.225 0.815 ; 
+            RECT 1.055 0.815 2.085 0.985 ; 
+            RECT 1.055 0.985 1.225 1.105 ; 
+            RECT 1.055 2.04 1.225 2.44 ; 
+            RECT 1.485 0.085 1.655 0.61 ; 
+            RECT 1.485 2.11 1.655 2.635 ; 
+            RECT 1.87 2.04 2.085 2.11 ; 
+            RECT 1.87 2.11 1.915 2.21 ; 
+            RECT 1.915 0.28 2.085 0.815 ; 
+            RECT 2.295 0.845 3.04 1.015 ; 
+            RECT 2.345 0.085 2.515 0.61 ; 
+            RECT 2.345 2.11 2.515 2.635 ; 
+            RECT 2.875 2.04 3.075 2.21 ; 
+            RECT 2.905 0.28 3.075 0.44 ; 
+            RECT 2.905 0.44 3.37 0.61 ; 
+            RECT 2.905 2.21 3.075 2.44 ; 
+            RECT 3.54 0.28 3.71 1.66 ; 
+            RECT 3.54 1.83 3.71 2.44 ; 
+            RECT 3.88 0.845 4.18 1.015 ; 
+            RECT 3.88 1.275 4.05 1.66 ; 
+            RECT 3.88 1.66 4.21 1.83 ; 
+            RECT 4.01 0.44 4.175 0.61 ; 
+            RECT 4.01 0.61 4.18 0.845 ; 
+            RECT 4.175 2.04 4.375 2.11 ; 
+            RECT 4.345 2.11 4.375 2.21 ; 
+        LAYER met1 ;
+            RECT 0.165 0.395 0.395 0.685 ; 
+            RECT 0.165 1.13 0.395 1.42 ; 
+            RECT 0.21 0.685 0.35 1.13 ; 
+            RECT 0.625 0.755 0.855 1.045 ; 
+            RECT 0.67 0.525 2.45 0.665 ; 
+            RECT 0.67 0.665 0.855 0.755 ; 
+            RECT 1.025 0.875 1.255 1.165 ; 
+            RECT 1.025 1.98 1.255 2.055 ; 
+            RECT 1.025 2.055 2.07 2.195 ; 
+            RECT 1.025 2.195 1.255 2.27 ; 
+            RECT 1.07 1.165 1.21 1.98 ; 
+            RECT 1.84 1.98 2.07 2.055 ; 
+            RECT 1.84 2.195 2.07 2.27 ; 
+            RECT 2.265 0.665 2.45 0.785 ; 
+            RECT 2.265 0.785 2.495 1.075 ; 
+            RECT 2.845 1.98 3.075 2.27 ; 
+            RECT 2.89 0.86 4.08 1 ; 
+            RECT 2.89 1 3.03 1.98 ; 
+            RECT 3.17 0.38 3.4 0.455 ; 
+            RECT 3.17 0.455 4.36 0.595 ; 
+            RECT 3.17 0.595 3.4 0.67 ; 
+            RECT 3.17 1.215 3.4 1.29 ; 
+            RECT 3.17 1.29 4.08 1.43 ; 
+            RECT 3.17 1.43 3.4 1.505 ; 
+            RECT 3.85 0.785 4.08 0.86 ; 
+            RECT 3.85 1 4.08 1.075 ; 
+            RECT 3.85 1.215 4.08 1.29 ; 
+            RECT 3.85 1.43 4.08 1.505 ; 
+            RECT 4.175 1.98 4.405 2.27 ; 
+            RECT 4.22 0.595 4.36 1.98 ; 
+    END 
+END cf__mux2i_4 
+MACRO cf__mux2_4
+    CLASS CORE  ;
+    FOREIGN cf__mux2_4 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 5.98 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A0 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.465 0.28 1.635 0.61 ; 
+        END 
+    END A0 
+    PIN A1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.465 2.11 1.635 2.44 ; 
+        END 
+    END A1 
+    PIN S 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.16 0.845 2.49 1.015 ; 
+        END 
+    END S 
+    PIN X 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 4.305 2.11 4.475 2.44 ; 
+        END 
+    END X 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 5.98 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 5.98 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 5.98 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 5.98 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 5.98 0.085 ; 
+            RECT 0 2.635 5.98 2.805 ; 
+            RECT 0.165 0.44 0.365 0.61 ; 
+            RECT 0.195 0.28 0.365 0.44 ; 
+            RECT 0.195 2.11 0.66 2.28 ; 
+            RECT 0.195 2.28 0.365 2.44 ; 
+            RECT 0.33 0.845 0.66 1.015 ; 
+            RECT 0.49 1.275 0.66 2.11 ; 
+            RECT 0.83 0.28 1 1.19 ; 
+            RECT 0.83 1.19 4.875 1.36 ; 
+            RECT 0.83 1.36 1 2.44 ; 
+            RECT 1.17 1.66 2.195 1.83 ; 
+            RECT 1.17 2.11 1.465 2.28 ; 
+            RECT 1.3 0.44 1.465 0.61 ; 
+            RECT 1.3 0.61 1.47 1.02 ; 
+            RECT 1.7 0.85 2.16 1.015 ; 
+            RECT 1.7 1.015 2.33 1.02 ; 
+            RECT 2.025 0.28 2.195 0.625 ; 
+            RECT 2.025 1.53 2.195 1.66 ; 
+            RECT 2.025 1.83 2.195 2.44 ; 
+            RECT 2.455 0.085 2.625 0.61 ; 
+            RECT 2.455 2.11 2.625 2.635 ; 
+            RECT 3.015 0.085 3.185 0.61 ; 
+            RECT 3.015 2.11 3.185 2.635 ; 
+            RECT 3.15 1.66 5.61 1.83 ; 
+            RECT 3.445 0.28 3.615 0.815 ; 
+            RECT 3.445 0.815 4.475 0.985 ; 
+            RECT 3.445 0.985 3.615 1.02 ; 
+            RECT 3.445 2.04 3.615 2.44 ; 
+            RECT 3.875 0.085 4.045 0.61 ; 
+            RECT 3.875 2.11 4.045 2.635 ; 
+            RECT 4.25 2.04 4.475 2.11 ; 
+            RECT 4.25 2.11 4.305 2.21 ; 
+            RECT 4.305 0.28 4.475 0.815 ; 
+            RECT 4.705 0.845 5.2 1.015 ; 
+            RECT 4.705 1.015 4.875 1.19 ; 
+            RECT 4.735 0.085 4.905 0.61 ; 
+            RECT 4.735 2.11 4.905 2.635 ; 
+            RECT 5.165 0.28 5.335 0.44 ; 
+            RECT 5.165 0.44 5.61 0.61 ; 
+            RECT 5.165 1.83 5.61 2.125 ; 
+            RECT 5.165 2.125 5.335 2.44 ; 
+            RECT 5.44 0.61 5.61 1.66 ; 
+        LAYER met1 ;
+            RECT 0.135 0.38 0.365 0.67 ; 
+            RECT 0.18 0.67 0.32 2.125 ; 
+            RECT 0.18 2.125 1.37 2.265 ; 
+            RECT 0.46 0.785 0.69 0.86 ; 
+            RECT 0.46 0.86 1.09 1 ; 
+            RECT 0.46 1 0.69 1.075 ; 
+            RECT 0.46 1.215 0.69 1.29 ; 
+            RECT 0.46 1.29 1.455 1.43 ; 
+            RECT 0.46 1.43 0.69 1.505 ; 
+            RECT 0.95 0.47 1.855 0.61 ; 
+            RECT 0.95 0.61 1.09 0.86 ; 
+            RECT 1.14 2.05 1.37 2.125 ; 
+            RECT 1.14 2.265 1.37 2.34 ; 
+            RECT 1.27 0.79 1.5 1.08 ; 
+            RECT 1.315 1.08 1.455 1.29 ; 
+            RECT 1.67 0.79 1.9 1.08 ; 
+            RECT 1.715 0.61 1.855 0.79 ; 
+            RECT 1.995 0.395 2.225 0.685 ; 
+            RECT 1.995 1.47 2.225 1.76 ; 
+            RECT 2.04 0.685 2.18 1.47 ; 
+            RECT 3.415 0.79 3.645 1.08 ; 
+            RECT 3.415 1.98 3.645 2.055 ; 
+            RECT 3.415 2.055 4.45 2.195 ; 
+            RECT 3.415 2.195 3.645 2.27 ; 
+            RECT 3.46 1.08 3.6 1.98 ; 
+            RECT 4.22 1.98 4.45 2.055 ; 
+            RECT 4.22 2.195 4.45 2.27 ; 
+    END 
+END cf__mux2_4 
+MACRO cf__einvp_1
+    CLASS CORE  ;
+    FOREIGN cf__einvp_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 2.3 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.76 1.66 1.09 1.83 ; 
+        END 
+    END A 
+    PIN TE 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.26 0.845 1.59 1.015 ; 
+        END 
+    END TE 
+    PIN Z 
+        DIRECTION OUTPUT TRISTATE ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.555 2.11 1.725 2.44 ; 
+        END 
+    END Z 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 2.3 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 2.3 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 2.3 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 2.3 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 2.3 0.085 ; 
+            RECT 0 2.635 2.3 2.805 ; 
+            RECT 0.195 0.28 0.365 0.625 ; 
+            RECT 0.195 1.19 0.365 1.275 ; 
+            RECT 0.195 1.275 1.43 1.445 ; 
+            RECT 0.195 1.445 0.365 2.44 ; 
+            RECT 0.33 0.845 1.26 1.015 ; 
+            RECT 0.625 0.085 0.795 0.61 ; 
+            RECT 0.625 2.11 0.795 2.635 ; 
+            RECT 1.26 1.445 1.43 1.66 ; 
+            RECT 1.26 1.66 1.59 1.83 ; 
+            RECT 1.555 0.28 1.725 0.44 ; 
+            RECT 1.555 0.44 1.955 0.61 ; 
+            RECT 1.725 2.11 1.955 2.28 ; 
+            RECT 1.785 0.61 1.955 2.11 ; 
+        LAYER met1 ;
+            RECT 0.165 0.395 0.395 0.685 ; 
+            RECT 0.165 1.13 0.395 1.42 ; 
+            RECT 0.21 0.685 0.35 1.13 ; 
+    END 
+END cf__einvp_1 
+MACRO cf__einvn_1
+    CLASS CORE  ;
+    FOREIGN cf__einvn_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 2.3 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.76 1.66 1.09 1.83 ; 
+        END 
+    END A 
+    PIN TE_B 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.26 1.66 1.59 1.83 ; 
+        END 
+    END TE_B 
+    PIN Z 
+        DIRECTION OUTPUT TRISTATE ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.555 2.11 1.725 2.44 ; 
+        END 
+    END Z 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 2.3 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 2.3 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 2.3 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 2.3 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 2.3 0.085 ; 
+            RECT 0 2.635 2.3 2.805 ; 
+            RECT 0.195 0.28 0.365 0.44 ; 
+            RECT 0.195 0.44 0.425 0.61 ; 
+            RECT 0.195 1.275 1.275 1.445 ; 
+            RECT 0.195 1.445 0.365 2.44 ; 
+            RECT 0.255 0.61 0.425 0.625 ; 
+            RECT 0.33 0.845 0.66 0.935 ; 
+            RECT 0.33 0.935 0.935 1.015 ; 
+            RECT 0.49 1.015 0.935 1.105 ; 
+            RECT 0.625 0.085 0.795 0.61 ; 
+            RECT 0.625 2.11 0.795 2.635 ; 
+            RECT 1.105 0.455 1.275 0.845 ; 
+            RECT 1.105 0.845 1.59 1.015 ; 
+            RECT 1.105 1.015 1.275 1.275 ; 
+            RECT 1.445 1.19 1.615 1.66 ; 
+            RECT 1.555 0.28 1.725 0.44 ; 
+            RECT 1.555 0.44 1.955 0.61 ; 
+            RECT 1.59 1.66 1.615 1.83 ; 
+            RECT 1.725 2.11 1.955 2.28 ; 
+            RECT 1.785 0.61 1.955 2.11 ; 
+        LAYER met1 ;
+            RECT 0.225 0.395 0.455 0.47 ; 
+            RECT 0.225 0.47 1.305 0.61 ; 
+            RECT 0.225 0.61 0.455 0.685 ; 
+            RECT 0.735 0.875 0.965 1.165 ; 
+            RECT 0.78 1.165 0.965 1.205 ; 
+            RECT 0.78 1.205 1.645 1.345 ; 
+            RECT 1.075 0.395 1.305 0.47 ; 
+            RECT 1.075 0.61 1.305 0.685 ; 
+            RECT 1.415 1.13 1.645 1.205 ; 
+            RECT 1.415 1.345 1.645 1.42 ; 
+    END 
+END cf__einvn_1 
+MACRO cf__ebufn_1
+    CLASS CORE  ;
+    FOREIGN cf__ebufn_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 3.22 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.76 1.66 1.09 1.83 ; 
+        END 
+    END A 
+    PIN TE_B 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.25 1.66 2.58 1.83 ; 
+        END 
+    END TE_B 
+    PIN Z 
+        DIRECTION OUTPUT TRISTATE ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.545 2.11 2.715 2.44 ; 
+        END 
+    END Z 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 3.22 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 3.22 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 3.22 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 3.22 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 3.22 0.085 ; 
+            RECT 0 2.635 3.22 2.805 ; 
+            RECT 0.195 0.28 0.365 0.625 ; 
+            RECT 0.195 1.19 2.42 1.36 ; 
+            RECT 0.195 1.36 0.365 2.44 ; 
+            RECT 0.33 0.845 0.85 1.015 ; 
+            RECT 0.625 0.085 0.795 0.61 ; 
+            RECT 0.625 2.11 0.795 2.635 ; 
+            RECT 1.055 0.28 1.225 0.845 ; 
+            RECT 1.055 0.845 2.08 1.015 ; 
+            RECT 1.055 2.11 1.445 2.28 ; 
+            RECT 1.055 2.28 1.225 2.44 ; 
+            RECT 1.275 1.015 1.445 1.02 ; 
+            RECT 1.275 1.53 1.445 2.11 ; 
+            RECT 1.615 0.085 1.785 0.61 ; 
+            RECT 1.615 2.11 1.785 2.635 ; 
+            RECT 2.125 1.66 2.25 1.83 ; 
+            RECT 2.125 1.83 2.295 2.125 ; 
+            RECT 2.25 0.845 2.58 1.015 ; 
+            RECT 2.25 1.015 2.42 1.19 ; 
+            RECT 2.545 0.28 2.715 0.44 ; 
+            RECT 2.545 0.44 2.975 0.61 ; 
+            RECT 2.715 2.11 2.975 2.28 ; 
+            RECT 2.805 0.61 2.975 2.11 ; 
+        LAYER met1 ;
+            RECT 0.165 0.395 0.395 0.685 ; 
+            RECT 0.165 1.13 0.395 1.42 ; 
+            RECT 0.21 0.685 0.35 1.13 ; 
+            RECT 0.65 0.785 0.88 1.075 ; 
+            RECT 0.695 1.075 0.835 1.97 ; 
+            RECT 0.695 1.97 2.325 2.11 ; 
+            RECT 1.245 0.79 1.475 1.08 ; 
+            RECT 1.245 1.47 1.475 1.76 ; 
+            RECT 1.29 1.08 1.43 1.47 ; 
+            RECT 2.095 1.895 2.325 1.97 ; 
+            RECT 2.095 2.11 2.325 2.185 ; 
+    END 
+END cf__ebufn_1 
+END LIBRARY 
+

@@ -1,0 +1,122 @@
+//! LEF through lef21: CLASS CORE macros on the kit's `unithd` site, signal pins on li1 (the
+//! labelled pin shape), VPWR/VGND on the met1 rails with SHAPE ABUTMENT, VPB/VNB on the wells
+//! as the kit does, and OBS for every other li1 and met1 shape.
+//!
+//! lef21 3.0.0-pre.2 writes `MACRO name ;` (a stray semicolon) and cannot write PATHs: we
+//! write RECTs only and strip the semicolon from the MACRO lines after writing.
+
+use crate::compose::{CellSpec, Dir};
+use crate::error::{Error, Result};
+use crate::geom::{Nm, Rect, Region};
+use crate::pcell::Cell;
+use crate::tech::Layer;
+use lef21::*;
+use rust_decimal::Decimal;
+
+fn d(v: Nm) -> Decimal {
+    Decimal::new(v.0, 3).normalize()
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(d(r.x0), d(r.y0)), LefPoint::new(d(r.x1), d(r.y1))))
+}
+
+fn geoms(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries { layer_name: layer.to_string(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
+}
+
+fn pin(name: &str, dir: LefPinDirection, use_: LefPinUse, shape: Option<LefPinShape>, layer: &str, rects: &[Rect]) -> LefPin {
+    LefPin {
+        name: name.to_string(),
+        direction: Some(dir),
+        use_: Some(use_),
+        shape,
+        ports: vec![LefPort { class: None, layers: vec![geoms(layer, rects)] }],
+        ..Default::default()
+    }
+}
+
+/// The LEF layer name of a label's layer.
+fn lef_layer(l: Layer) -> &'static str {
+    match l {
+        Layer::Nwell => "nwell",
+        Layer::Substrate => "pwell",
+        other => other.name(),
+    }
+}
+
+fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm) -> Result<LefMacro> {
+    let lay = &cell.layout;
+    let label = |name: &str| {
+        lay.labels
+            .iter()
+            .find(|l| l.text == name && l.pin.is_some())
+            .ok_or_else(|| Error::Cannot(format!("{}: no pin shape labelled {name}", cell.name)))
+    };
+    let mut pins = Vec::new();
+    let mut port_rects: Vec<(Layer, Rect)> = Vec::new();
+    for (name, dir) in &spec.pins {
+        let l = label(name)?;
+        let r = l.pin.unwrap();
+        let dir = match dir {
+            Dir::Input => LefPinDirection::Input,
+            Dir::Output => LefPinDirection::Output { tristate: false },
+            Dir::Tristate => LefPinDirection::Output { tristate: true },
+        };
+        pins.push(pin(name, dir, LefPinUse::Signal, None, lef_layer(l.layer), &[r]));
+        port_rects.push((l.layer, r));
+    }
+    for (name, use_) in [("VGND", LefPinUse::Ground), ("VNB", LefPinUse::Ground), ("VPB", LefPinUse::Power), ("VPWR", LefPinUse::Power)] {
+        let l = label(name)?;
+        let r = l.pin.unwrap();
+        let shape = if l.layer == Layer::Met1 { Some(LefPinShape::Abutment) } else { None };
+        pins.push(pin(name, LefPinDirection::Inout, use_, shape, lef_layer(l.layer), &[r]));
+        port_rects.push((l.layer, r));
+    }
+    // OBS: every li1 and met1 shape, less the pin shapes.
+    let mut obs = Vec::new();
+    for layer in [Layer::Li1, Layer::Met1] {
+        let all = Region::from_rects(lay.on(layer));
+        let ports: Vec<Rect> = port_rects.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).collect();
+        let rest = all.not(&Region::from_rects(&ports)).rects();
+        if !rest.is_empty() {
+            obs.push(geoms(layer.name(), &rest));
+        }
+    }
+    Ok(LefMacro {
+        name: cell.name.clone(),
+        class: Some(LefMacroClass::Core { tp: None }),
+        foreign: Some(LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(0, 0)), orient: None }),
+        origin: Some(LefPoint::new(0, 0)),
+        size: Some((d(width), d(height))),
+        symmetry: Some(vec![LefSymmetry::X, LefSymmetry::Y]),
+        site: Some("unithd".to_string()),
+        pins,
+        obs,
+        ..Default::default()
+    })
+}
+
+/// The library's LEF text for `cells` (cell, spec, width), single height `height`.
+pub fn library(cells: &[(&Cell, &CellSpec, Nm)], height: Nm) -> Result<String> {
+    let mut lib = LefLibrary {
+        version: Some(Decimal::new(58, 1)),
+        bus_bit_chars: Some(('[', ']')),
+        divider_char: Some('/'),
+        ..Default::default()
+    };
+    for (c, s, w) in cells {
+        lib.macros.push(macro_of(c, s, *w, height)?);
+    }
+    let text = lib.to_string().map_err(|e| Error::Io(format!("lef21: {e:?}")))?;
+    // lef21 pre.2 writes `MACRO name ; `: LEF has no semicolon there.
+    Ok(text
+        .lines()
+        .map(|l| match l.trim_start().strip_prefix("MACRO ") {
+            Some(rest) => format!("MACRO {}", rest.trim_end().trim_end_matches(';').trim_end()),
+            None => l.to_string(),
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n")
+}
