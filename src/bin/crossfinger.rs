@@ -204,7 +204,10 @@ fn cmd_cells(a: &Args) -> Result<()> {
         done.push(b);
     }
     let lef_cells: Vec<_> = done.iter().map(|b| (&b.cell, &b.spec, b.width)).collect();
-    let lef = crossfinger::emit::lef::library(&lef_cells, crossfinger::compose::Template::unithd().height)?;
+    let lef = crossfinger::emit::lef::library(
+        &lef_cells,
+        crossfinger::compose::Template::unithd().height,
+    )?;
     let built: Vec<_> = done.iter().map(|b| b.cell.clone()).collect();
     let out = Path::new(a.opt("out")?);
     write_set(&built, out, false)?;

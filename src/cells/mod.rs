@@ -173,7 +173,9 @@ fn label_pins(c: &Composed, layout: &mut Layout) -> Result<()> {
             .filter(|s| s.layer == Layer::Li1 && s.net.as_str() == pin)
             .collect();
         let best = match dir {
-            Dir::Output | Dir::Tristate => cands.iter().max_by_key(|s| (s.rect.height(), s.rect.x0)),
+            Dir::Output | Dir::Tristate => {
+                cands.iter().max_by_key(|s| (s.rect.height(), s.rect.x0))
+            }
             Dir::Input => cands.iter().max_by_key(|s| (s.rect.width(), s.rect.x0)),
         };
         let s =

@@ -59,7 +59,16 @@ fn tg2(sel: &str, selb: &str, a0: &str, a1: &str, m: &str) -> Block {
 fn fam(name: &str, blocks: Vec<Block>, plan: &[i32], ins: &[&str], outs: &[&str]) -> Family {
     let mut pins: Vec<(String, Dir)> = ins.iter().map(|s| (s.to_string(), Dir::Input)).collect();
     // The tri-state cells' output is Z.
-    pins.extend(outs.iter().map(|s| (s.to_string(), if *s == "Z" { Dir::Tristate } else { Dir::Output })));
+    pins.extend(outs.iter().map(|s| {
+        (
+            s.to_string(),
+            if *s == "Z" {
+                Dir::Tristate
+            } else {
+                Dir::Output
+            },
+        )
+    }));
     Family {
         name: name.into(),
         blocks,

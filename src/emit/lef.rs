@@ -18,20 +18,37 @@ fn d(v: Nm) -> Decimal {
 }
 
 fn rect(r: &Rect) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(d(r.x0), d(r.y0)), LefPoint::new(d(r.x1), d(r.y1))))
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(d(r.x0), d(r.y0)),
+        LefPoint::new(d(r.x1), d(r.y1)),
+    ))
 }
 
 fn geoms(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
-    LefLayerGeometries { layer_name: layer.to_string(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
+    LefLayerGeometries {
+        layer_name: layer.to_string(),
+        geometries: rects.iter().map(rect).collect(),
+        ..Default::default()
+    }
 }
 
-fn pin(name: &str, dir: LefPinDirection, use_: LefPinUse, shape: Option<LefPinShape>, layer: &str, rects: &[Rect]) -> LefPin {
+fn pin(
+    name: &str,
+    dir: LefPinDirection,
+    use_: LefPinUse,
+    shape: Option<LefPinShape>,
+    layer: &str,
+    rects: &[Rect],
+) -> LefPin {
     LefPin {
         name: name.to_string(),
         direction: Some(dir),
         use_: Some(use_),
         shape,
-        ports: vec![LefPort { class: None, layers: vec![geoms(layer, rects)] }],
+        ports: vec![LefPort {
+            class: None,
+            layers: vec![geoms(layer, rects)],
+        }],
         ..Default::default()
     }
 }
@@ -63,21 +80,48 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm) -> Result<LefMa
             Dir::Output => LefPinDirection::Output { tristate: false },
             Dir::Tristate => LefPinDirection::Output { tristate: true },
         };
-        pins.push(pin(name, dir, LefPinUse::Signal, None, lef_layer(l.layer), &[r]));
+        pins.push(pin(
+            name,
+            dir,
+            LefPinUse::Signal,
+            None,
+            lef_layer(l.layer),
+            &[r],
+        ));
         port_rects.push((l.layer, r));
     }
-    for (name, use_) in [("VGND", LefPinUse::Ground), ("VNB", LefPinUse::Ground), ("VPB", LefPinUse::Power), ("VPWR", LefPinUse::Power)] {
+    for (name, use_) in [
+        ("VGND", LefPinUse::Ground),
+        ("VNB", LefPinUse::Ground),
+        ("VPB", LefPinUse::Power),
+        ("VPWR", LefPinUse::Power),
+    ] {
         let l = label(name)?;
         let r = l.pin.unwrap();
-        let shape = if l.layer == Layer::Met1 { Some(LefPinShape::Abutment) } else { None };
-        pins.push(pin(name, LefPinDirection::Inout, use_, shape, lef_layer(l.layer), &[r]));
+        let shape = if l.layer == Layer::Met1 {
+            Some(LefPinShape::Abutment)
+        } else {
+            None
+        };
+        pins.push(pin(
+            name,
+            LefPinDirection::Inout,
+            use_,
+            shape,
+            lef_layer(l.layer),
+            &[r],
+        ));
         port_rects.push((l.layer, r));
     }
     // OBS: every li1 and met1 shape, less the pin shapes.
     let mut obs = Vec::new();
     for layer in [Layer::Li1, Layer::Met1] {
         let all = Region::from_rects(lay.on(layer));
-        let ports: Vec<Rect> = port_rects.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).collect();
+        let ports: Vec<Rect> = port_rects
+            .iter()
+            .filter(|(l, _)| *l == layer)
+            .map(|(_, r)| *r)
+            .collect();
         let rest = all.not(&Region::from_rects(&ports)).rects();
         if !rest.is_empty() {
             obs.push(geoms(layer.name(), &rest));
@@ -86,7 +130,11 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm) -> Result<LefMa
     Ok(LefMacro {
         name: cell.name.clone(),
         class: Some(LefMacroClass::Core { tp: None }),
-        foreign: Some(LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(0, 0)), orient: None }),
+        foreign: Some(LefForeign {
+            cell_name: cell.name.clone(),
+            pt: Some(LefPoint::new(0, 0)),
+            orient: None,
+        }),
         origin: Some(LefPoint::new(0, 0)),
         size: Some((d(width), d(height))),
         symmetry: Some(vec![LefSymmetry::X, LefSymmetry::Y]),
@@ -108,7 +156,9 @@ pub fn library(cells: &[(&Cell, &CellSpec, Nm)], height: Nm) -> Result<String> {
     for (c, s, w) in cells {
         lib.macros.push(macro_of(c, s, *w, height)?);
     }
-    let text = lib.to_string().map_err(|e| Error::Io(format!("lef21: {e:?}")))?;
+    let text = lib
+        .to_string()
+        .map_err(|e| Error::Io(format!("lef21: {e:?}")))?;
     // lef21 pre.2 writes `MACRO name ; `: LEF has no semicolon there.
     Ok(text
         .lines()
