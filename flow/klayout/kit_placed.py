@@ -1,0 +1,14 @@
+"""A damaged copy for the kit XOR: a cell of ours that only places a kit cell (placement, not
+a copy), which the XOR must call equal. Usage: kit_placed.py KITCELL OURNAME OUT.gds"""
+import os
+import sys
+
+import klayout.db as db
+
+kitcell, ourname, out = sys.argv[1:4]
+pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+lay = db.Layout()
+lay.read(os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
+top = lay.create_cell(ourname)
+top.insert(db.CellInstArray(lay.cell(kitcell).cell_index(), db.Trans()))
+top.write(out) if hasattr(top, "write") else lay.write(out)
