@@ -4,6 +4,7 @@
 //! primitives) -> `emit` (GDS, Magic, SPICE) -> `gallery` (test cells) -> `bin/crossfinger`.
 
 pub mod cells;
+pub mod charz;
 pub mod compose;
 pub mod damage;
 pub mod emit;

@@ -276,6 +276,93 @@ fn cmd_cell(a: &Args) -> Result<()> {
     write_set(&[b.cell], Path::new(a.opt("out")?), false)
 }
 
+/// Characterise the library's cells from their extracted netlists (--netlists DIR holding
+/// <cell>.cap.spice, widths from --widths) at --corner, into --out (Liberty).
+fn cmd_liberty(a: &Args) -> Result<()> {
+    let corner = crossfinger::charz::corner(a.opt("corner")?)?;
+    let dir = PathBuf::from(a.opt("netlists")?);
+    let widths_text = fs::read_to_string(a.opt("widths")?)?;
+    let widths: std::collections::BTreeMap<String, Nm> = widths_text
+        .lines()
+        .filter_map(|l| l.split_once(' '))
+        .filter_map(|(n, w)| Nm::parse_um(w).map(|w| (n.to_string(), w)))
+        .collect();
+    let only: Vec<&str> = a
+        .opt("only")
+        .map(|s| s.split(',').collect())
+        .unwrap_or_default();
+    let fams: Vec<_> = cells::all_families()
+        .into_iter()
+        .filter(|f| {
+            widths.contains_key(&f.name) && (only.is_empty() || only.contains(&f.name.as_str()))
+        })
+        .collect();
+    if fams.is_empty() {
+        return Err(Error::BadInput("no cell to characterise".into()));
+    }
+    let h = crossfinger::compose::Template::unithd().height;
+    let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or("/opt/pdk".into()))
+        .join(std::env::var("PDK").unwrap_or("sky130A".into()));
+    let work = PathBuf::from(a.opt("work").unwrap_or("build/charz"));
+    let n = fams.len();
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results: Vec<std::sync::Mutex<Option<Result<crossfinger::charz::CellChar>>>> =
+        fams.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    let threads = std::thread::available_parallelism()
+        .map(|n| n.get())
+        .unwrap_or(2)
+        .min(n);
+    let t0 = std::time::Instant::now();
+    std::thread::scope(|sc| {
+        for _ in 0..threads {
+            sc.spawn(|| {
+                loop {
+                    let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                    if i >= n {
+                        break;
+                    }
+                    let f = &fams[i];
+                    let s = std::time::Instant::now();
+                    let info = f.info(widths[&f.name], h);
+                    let r = crossfinger::charz::characterise(
+                        &info,
+                        &dir.join(format!("{}.cap.spice", f.name)),
+                        &corner,
+                        &pdk,
+                        &work,
+                    );
+                    eprintln!(
+                        "[{}/{}] {} at {}: {:.1} s{}",
+                        i + 1,
+                        n,
+                        f.name,
+                        corner.name,
+                        s.elapsed().as_secs_f64(),
+                        if r.is_err() { " FAILED" } else { "" }
+                    );
+                    *results[i].lock().unwrap() = Some(r);
+                }
+            });
+        }
+    });
+    let mut chars = Vec::new();
+    for r in results {
+        chars.push(r.into_inner().unwrap().unwrap()?);
+    }
+    let text = crossfinger::emit::liberty::library("crossfinger_sky130", &corner, &chars)?;
+    let out = PathBuf::from(a.opt("out")?);
+    let tmp = out.with_extension("partial");
+    fs::write(&tmp, text)?;
+    fs::rename(&tmp, &out)?;
+    eprintln!(
+        "liberty {}: {} cells in {:.1} s",
+        corner.name,
+        n,
+        t0.elapsed().as_secs_f64()
+    );
+    Ok(())
+}
+
 fn run() -> Result<()> {
     let argv: Vec<String> = std::env::args().skip(1).collect();
     let a = Args::parse(&argv)?;
@@ -284,6 +371,7 @@ fn run() -> Result<()> {
         Some("mos") => cmd_mos(&a),
         Some("cells") => cmd_cells(&a),
         Some("cell") => cmd_cell(&a),
+        Some("liberty") => cmd_liberty(&a),
         Some("search") => cmd_search(&a),
         Some("damage") => cmd_damage(&a),
         Some("rules") => {

@@ -51,6 +51,28 @@ pub struct Family {
     /// Extra space between strips (routing room), part of the plan.
     pub gap: crate::geom::Nm,
     pub pins: Vec<(String, Dir)>,
+    /// Each output's Liberty function (and three-state condition).
+    pub logic: Vec<crate::charz::Logic>,
+}
+
+impl Family {
+    /// What characterisation needs: pins, logic, drive (the name's suffix), area, footprint.
+    pub fn info(&self, width: crate::geom::Nm, height: crate::geom::Nm) -> crate::charz::CellInfo {
+        let (base, drive) = self.name.rsplit_once('_').unwrap_or((&self.name, "1"));
+        crate::charz::CellInfo {
+            name: self.name.clone(),
+            inputs: self
+                .pins
+                .iter()
+                .filter(|p| p.1 == Dir::Input)
+                .map(|p| p.0.clone())
+                .collect(),
+            logic: self.logic.clone(),
+            drive: drive.parse().unwrap_or(1),
+            area_um2: width.um() * height.um(),
+            footprint: base.to_string(),
+        }
+    }
 }
 
 impl Family {

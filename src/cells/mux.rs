@@ -6,6 +6,15 @@
 //! builds do not search. See `cells/mux/DESIGN.md` for the plans tried and why.
 
 use super::{Block, Family};
+use crate::charz::Logic;
+
+fn logic(out: &str, function: &str, three_state: Option<&str>) -> Vec<Logic> {
+    vec![Logic {
+        out: out.into(),
+        function: function.into(),
+        three_state: three_state.map(|s| s.into()),
+    }]
+}
 use crate::compose::Dir;
 use crate::geom::Nm;
 
@@ -78,6 +87,7 @@ fn fam(name: &str, blocks: Vec<Block>, plan: &[i32], ins: &[&str], outs: &[&str]
         l: Nm(150),
         gap: Nm(0),
         pins,
+        logic: vec![],
     }
 }
 
@@ -89,79 +99,102 @@ pub fn cells() -> Vec<Family> {
     let mut v = Vec::new();
     let s_inv = || inv("S", "SB", 1);
     for k in [1, 2, 4] {
-        // MUX2I: Y = !(S ? A1 : A0).
-        // The select inverter and the output fingers share the rail in one strip.
+        // MUX2I: Y = !(S ? A1 : A0). The select inverter and the output fingers share the
+        // rail in one strip.
         let inv_out = b(
             &format!("SB [S] {}", fingers("VGND", "M", "Y", k)),
             &format!("SB [S] {}", fingers("VPWR", "M", "Y", k)),
         );
-        v.push(fam(
-            &format!("cf__mux2i_{k}"),
-            vec![inv_out, tg2("S", "SB", "A0", "A1", "M")],
-            if k == 1 { &[1, 2] } else { &[1, -2] },
-            &["A0", "A1", "S"],
-            &["Y"],
-        ));
+        let plan: &[i32] = if k == 1 { &[1, 2] } else { &[1, -2] };
+        v.push(Family {
+            logic: logic("Y", "!((A0&!S) | (A1&S))", None),
+            ..fam(
+                &format!("cf__mux2i_{k}"),
+                vec![inv_out, tg2("S", "SB", "A0", "A1", "M")],
+                plan,
+                &["A0", "A1", "S"],
+                &["Y"],
+            )
+        });
         // MUX2: X = S ? A1 : A0, buffered by two inverters.
-        v.push(fam(
-            &format!("cf__mux2_{k}"),
-            vec![
-                s_inv(),
-                tg2("S", "SB", "A0", "A1", "M"),
-                buf("M", "MB", "X", k),
-            ],
-            &[-2, -1, -3],
-            &["A0", "A1", "S"],
-            &["X"],
-        ));
+        v.push(Family {
+            logic: logic("X", "(A0&!S) | (A1&S)", None),
+            ..fam(
+                &format!("cf__mux2_{k}"),
+                vec![
+                    s_inv(),
+                    tg2("S", "SB", "A0", "A1", "M"),
+                    buf("M", "MB", "X", k),
+                ],
+                &[-2, -1, -3],
+                &["A0", "A1", "S"],
+                &["X"],
+            )
+        });
     }
     for k in [1, 2] {
-        v.push(fam(
-            &format!("cf__mux4_{k}"),
-            vec![
-                inv2("S0", "S0B", "S1", "S1B"),
-                tg2("S0", "S0B", "A0", "A1", "M0"),
-                tg2("S0", "S0B", "A2", "A3", "M1"),
-                tg2("S1", "S1B", "M0", "M1", "M"),
-                buf("M", "MB", "X", k),
-            ],
-            &[1, 2, 3, 4, 5],
-            &["A0", "A1", "A2", "A3", "S0", "S1"],
-            &["X"],
-        ));
+        v.push(Family {
+            logic: logic(
+                "X",
+                "(A0&!S0&!S1) | (A1&S0&!S1) | (A2&!S0&S1) | (A3&S0&S1)",
+                None,
+            ),
+            ..fam(
+                &format!("cf__mux4_{k}"),
+                vec![
+                    inv2("S0", "S0B", "S1", "S1B"),
+                    tg2("S0", "S0B", "A0", "A1", "M0"),
+                    tg2("S0", "S0B", "A2", "A3", "M1"),
+                    tg2("S1", "S1B", "M0", "M1", "M"),
+                    buf("M", "MB", "X", k),
+                ],
+                &[1, 2, 3, 4, 5],
+                &["A0", "A1", "A2", "A3", "S0", "S1"],
+                &["X"],
+            )
+        });
     }
     // EINVP: Z = TE ? !A : Z. The TE inverter shares the rail with the A device of the stack.
-    v.push(fam(
-        "cf__einvp_1",
-        vec![b(
-            "TEB [TE] VGND [A] ~ [TE] Z",
-            "TEB [TE] VPWR [A] ~ [TEB] Z",
-        )],
-        &[1],
-        &["A", "TE"],
-        &["Z"],
-    ));
+    v.push(Family {
+        logic: logic("Z", "!A", Some("!TE")),
+        ..fam(
+            "cf__einvp_1",
+            vec![b(
+                "TEB [TE] VGND [A] ~ [TE] Z",
+                "TEB [TE] VPWR [A] ~ [TEB] Z",
+            )],
+            &[1],
+            &["A", "TE"],
+            &["Z"],
+        )
+    });
     // EINVN: Z = TE_B ? Z : !A.
-    v.push(fam(
-        "cf__einvn_1",
-        vec![b(
-            "TE [TE_B] VGND [A] ~ [TE] Z",
-            "TE [TE_B] VPWR [A] ~ [TE_B] Z",
-        )],
-        &[1],
-        &["A", "TE_B"],
-        &["Z"],
-    ));
+    v.push(Family {
+        logic: logic("Z", "!A", Some("TE_B")),
+        ..fam(
+            "cf__einvn_1",
+            vec![b(
+                "TE [TE_B] VGND [A] ~ [TE] Z",
+                "TE [TE_B] VPWR [A] ~ [TE_B] Z",
+            )],
+            &[1],
+            &["A", "TE_B"],
+            &["Z"],
+        )
+    });
     // EBUFN: Z = TE_B ? Z : A: A inverted to AB, then a tri-state inverter.
-    v.push(fam(
-        "cf__ebufn_1",
-        vec![
-            b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"),
-            b("VGND [AB] ~ [TE] Z", "VPWR [AB] ~ [TE_B] Z"),
-        ],
-        &[1, 2],
-        &["A", "TE_B"],
-        &["Z"],
-    ));
+    v.push(Family {
+        logic: logic("Z", "A", Some("TE_B")),
+        ..fam(
+            "cf__ebufn_1",
+            vec![
+                b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"),
+                b("VGND [AB] ~ [TE] Z", "VPWR [AB] ~ [TE_B] Z"),
+            ],
+            &[1, 2],
+            &["A", "TE_B"],
+            &["Z"],
+        )
+    });
     v
 }

@@ -2,6 +2,7 @@
 
 pub mod gds;
 pub mod lef;
+pub mod liberty;
 pub mod mag;
 
 use crate::error::{Error, Result};

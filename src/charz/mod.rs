@@ -1,0 +1,678 @@
+//! Characterisation: our own code driving ngspice on Magic-extracted netlists with parasitic
+//! capacitance. One ngspice process per cell and corner runs every measurement in a
+//! `.control` loop (loading the models costs seconds, a measurement milliseconds).
+//!
+//! Conventions (written into the Liberty header): delays 50 % to 50 %, transitions 20-80 %
+//! (the input ramp is slew / 0.6 from rail to rail), internal energy = supply energy less the
+//! load's C V^2 on a rising output, less leakage over the window. Tri-state outputs carry a
+//! 200 kOhm pull to the rail opposite to the driven value: enable is measured to 50 %, disable
+//! to a 10 % of VDD change from the driven level.
+
+pub mod logic;
+
+use crate::error::{Error, Result};
+use logic::Expr;
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+use std::process::Command;
+
+#[derive(Clone, Copy, Debug)]
+pub struct Corner {
+    /// Liberty name suffix, e.g. `tt_025C_1v80`.
+    pub name: &'static str,
+    /// Section of the kit's combined model library.
+    pub models: &'static str,
+    pub temp: i32,
+    pub vdd: f64,
+}
+
+pub const CORNERS: [Corner; 3] = [
+    Corner {
+        name: "tt_025C_1v80",
+        models: "tt",
+        temp: 25,
+        vdd: 1.8,
+    },
+    Corner {
+        name: "ss_100C_1v60",
+        models: "ss",
+        temp: 100,
+        vdd: 1.6,
+    },
+    Corner {
+        name: "ff_n40C_1v95",
+        models: "ff",
+        temp: -40,
+        vdd: 1.95,
+    },
+];
+
+pub fn corner(name: &str) -> Result<Corner> {
+    CORNERS
+        .iter()
+        .copied()
+        .find(|c| c.name == name || c.models == name)
+        .ok_or_else(|| {
+            Error::BadInput(format!(
+                "unknown corner {name} (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)"
+            ))
+        })
+}
+
+/// Input slews (ns, 20-80 %) of every table.
+pub const SLEWS: [f64; 7] = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5];
+/// Loads (pF) for drive 1; drive k scales them by k.
+pub const LOADS_X1: [f64; 7] = [0.0005, 0.0012, 0.003, 0.0065, 0.014, 0.03, 0.065];
+/// The pull on a released tri-state output.
+pub const TRI_PULL_OHM: f64 = 200e3;
+
+/// An output's logic: its function and, for a tri-state output, when it is released.
+#[derive(Clone, Debug)]
+pub struct Logic {
+    pub out: String,
+    pub function: String,
+    pub three_state: Option<String>,
+}
+
+/// What the characteriser needs to know about a cell.
+#[derive(Clone, Debug)]
+pub struct CellInfo {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub logic: Vec<Logic>,
+    pub drive: u32,
+    pub area_um2: f64,
+    pub footprint: String,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ArcKind {
+    Combinational,
+    Enable,
+    Disable,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+    Non,
+}
+
+/// A 7x7 table: rows are input slews, columns loads.
+pub type Table = Vec<Vec<f64>>;
+
+#[derive(Clone, Debug)]
+pub struct Arc {
+    pub related: String,
+    pub out: String,
+    pub kind: ArcKind,
+    pub sense: Sense,
+    pub cell_rise: Option<Table>,
+    pub rise_transition: Option<Table>,
+    pub cell_fall: Option<Table>,
+    pub fall_transition: Option<Table>,
+    pub rise_power: Option<Table>,
+    pub fall_power: Option<Table>,
+}
+
+#[derive(Clone, Debug)]
+pub struct CellChar {
+    pub info: CellInfo,
+    pub loads: Vec<f64>,
+    /// Input pin capacitance, pF.
+    pub pin_cap: BTreeMap<String, f64>,
+    pub arcs: Vec<Arc>,
+    /// (when, nW) per input state.
+    pub leakage: Vec<(String, f64)>,
+}
+
+/// One simulated situation: a pin switches twice (rise at t1, fall at t2) with the others held.
+#[derive(Clone, Debug)]
+struct Job {
+    pin: String,
+    state: BTreeMap<String, bool>,
+    out: String,
+    kind: ArcKind,
+    /// Output value after the pin's rising edge and after its falling edge (None: released).
+    after_rise: Option<bool>,
+    after_fall: Option<bool>,
+    /// Pull rail for a tri-state output (true: to VDD).
+    pull_high: Option<bool>,
+}
+
+fn all_states(pins: &[String]) -> Vec<BTreeMap<String, bool>> {
+    (0..1u32 << pins.len())
+        .map(|m| {
+            pins.iter()
+                .enumerate()
+                .map(|(i, p)| (p.clone(), m >> i & 1 == 1))
+                .collect()
+        })
+        .collect()
+}
+
+/// Output value for a state: Some(level) or None when released.
+fn output(l: &Logic, f: &Expr, z: &Option<Expr>, st: &BTreeMap<String, bool>) -> Option<bool> {
+    if z.as_ref().is_some_and(|z| z.eval(st)) {
+        None
+    } else {
+        Some(f.eval(st))
+    }
+    .filter(|_| !l.out.is_empty())
+}
+
+fn plan(info: &CellInfo) -> Result<Vec<Job>> {
+    let mut jobs = Vec::new();
+    for l in &info.logic {
+        let f = Expr::parse(&l.function)?;
+        let z = l.three_state.as_deref().map(Expr::parse).transpose()?;
+        for pin in &info.inputs {
+            let others: Vec<String> = info.inputs.iter().filter(|p| *p != pin).cloned().collect();
+            for st in all_states(&others) {
+                let mut lo = st.clone();
+                lo.insert(pin.clone(), false);
+                let mut hi = st.clone();
+                hi.insert(pin.clone(), true);
+                let (a, b) = (output(l, &f, &z, &lo), output(l, &f, &z, &hi));
+                let job = match (a, b) {
+                    (Some(x), Some(y)) if x != y => Job {
+                        pin: pin.clone(),
+                        state: st.clone(),
+                        out: l.out.clone(),
+                        kind: ArcKind::Combinational,
+                        after_rise: Some(y),
+                        after_fall: Some(x),
+                        pull_high: None,
+                    },
+                    (None, Some(y)) => Job {
+                        pin: pin.clone(),
+                        state: st.clone(),
+                        out: l.out.clone(),
+                        kind: ArcKind::Enable,
+                        after_rise: Some(y),
+                        after_fall: None,
+                        pull_high: Some(!y),
+                    },
+                    (Some(x), None) => Job {
+                        pin: pin.clone(),
+                        state: st.clone(),
+                        out: l.out.clone(),
+                        kind: ArcKind::Disable,
+                        after_rise: None,
+                        after_fall: Some(x),
+                        pull_high: Some(!x),
+                    },
+                    _ => continue,
+                };
+                jobs.push(job);
+            }
+        }
+    }
+    Ok(jobs)
+}
+
+/// The ports of `.subckt name` in an extracted netlist.
+pub fn subckt_ports(netlist: &str, name: &str) -> Result<Vec<String>> {
+    netlist
+        .lines()
+        .map(|l| l.split_whitespace().collect::<Vec<_>>())
+        .find(|w| w.len() > 1 && w[0].eq_ignore_ascii_case(".subckt") && w[1] == name)
+        .map(|w| w[2..].iter().map(|s| s.to_string()).collect())
+        .ok_or_else(|| Error::BadInput(format!("no .subckt {name} in the netlist")))
+}
+
+fn f(v: f64) -> String {
+    format!("{v:e}")
+}
+
+/// The ngspice deck: every job over every slew and load, each printing one `R` line.
+fn deck(
+    info: &CellInfo,
+    netlist: &Path,
+    ports: &[String],
+    jobs: &[Job],
+    loads: &[f64],
+    c: &Corner,
+    pdk: &Path,
+) -> String {
+    let vdd = c.vdd;
+    let mut d = String::new();
+    let lib = pdk.join("libs.tech/combined/sky130.lib.spice");
+    writeln!(d, "* characterisation of {} at {}", info.name, c.name).unwrap();
+    writeln!(
+        d,
+        ".lib {} {}\n.include {}\n.temp {}",
+        lib.display(),
+        c.models,
+        netlist.display(),
+        c.temp
+    )
+    .unwrap();
+    writeln!(d, "Vdd vdd 0 {vdd}\nVpull pull 0 0").unwrap();
+    for p in &info.inputs {
+        writeln!(d, "V_{p} n_{p} 0 PWL(0 0 1 0)").unwrap();
+    }
+    let conn: Vec<String> = ports
+        .iter()
+        .map(|p| match p.as_str() {
+            "VPWR" | "VPB" => "vdd".to_string(),
+            "VGND" | "VNB" => "0".to_string(),
+            other => format!("n_{other}"),
+        })
+        .collect();
+    writeln!(d, "Xdut {} {}", conn.join(" "), info.name).unwrap();
+    for l in &info.logic {
+        writeln!(d, "C_{o} n_{o} 0 1f\nR_{o} n_{o} pull 1e12", o = l.out).unwrap();
+    }
+    // One thread per ngspice: cells run side by side, and OpenMP threads of many processes
+    // spin against each other.
+    d.push_str(".control\nset noaskquit\nset num_threads=1\noption noinit\n");
+    let t1 = 1e-9;
+    for (k, j) in jobs.iter().enumerate() {
+        for (p, v) in &j.state {
+            writeln!(
+                d,
+                "alter @V_{p}[pwl] = [ 0 {v} 1 {v} ]",
+                v = if *v { vdd } else { 0.0 }
+            )
+            .unwrap();
+        }
+        let (r, pull_v) = match j.pull_high {
+            Some(h) => (TRI_PULL_OHM, if h { vdd } else { 0.0 }),
+            None => (1e12, 0.0),
+        };
+        writeln!(
+            d,
+            "alter R_{} = {}\nalter Vpull dc = {}",
+            j.out,
+            f(r),
+            pull_v
+        )
+        .unwrap();
+        for (si, s) in SLEWS.iter().enumerate() {
+            let full = s * 1e-9 / 0.6;
+            for (li, load) in loads.iter().enumerate() {
+                // Window per edge: the slew, and a generous multiple of the load's RC.
+                let win = 2e-9
+                    + 2.0 * full
+                    + load * 1e-12 * 80e3 * 3.0
+                    + if j.pull_high.is_some() {
+                        load * 1e-12 * TRI_PULL_OHM * 2.0
+                    } else {
+                        0.0
+                    };
+                let t2 = t1 + win;
+                let tend = t2 + win;
+                writeln!(
+                    d,
+                    "alter @V_{p}[pwl] = [ 0 0 {t1} 0 {t1e} {vdd} {t2} {vdd} {t2e} 0 ]\nalter C_{o} = {c}\ntran {step} {tend}",
+                    p = j.pin,
+                    t1 = f(t1),
+                    t1e = f(t1 + full),
+                    t2 = f(t2),
+                    t2e = f(t2 + full),
+                    o = j.out,
+                    c = f(load * 1e-12),
+                    step = f(win / 400.0),
+                    tend = f(tend),
+                )
+                .unwrap();
+                measures(&mut d, j, vdd, t1, t2, tend);
+                writeln!(d, "echo \"R {k} {si} {li} $&m_d1 $&m_t1 $&m_d2 $&m_t2 $&m_q1 $&m_q2 $&m_ql $&m_qin\"\ndestroy all").unwrap();
+            }
+        }
+    }
+    // Leakage: every input state, outputs unloaded (tri-state pulls off).
+    for l in &info.logic {
+        writeln!(d, "alter R_{} = 1e12", l.out).unwrap();
+    }
+    for (k, st) in all_states(&info.inputs).iter().enumerate() {
+        for (p, v) in st {
+            writeln!(
+                d,
+                "alter @V_{p}[pwl] = [ 0 {v} 1 {v} ]",
+                v = if *v { vdd } else { 0.0 }
+            )
+            .unwrap();
+        }
+        writeln!(
+            d,
+            "op\nlet m_leak = -i(Vdd) * {vdd} * 1e9\necho \"L {k} $&m_leak\"\ndestroy all"
+        )
+        .unwrap();
+    }
+    d.push_str("quit\n.endc\n.end\n");
+    d
+}
+
+/// Measurements of one run: delays and transitions of both edges, supply charge per edge,
+/// leakage charge before the first edge, input charge on the rising edge.
+fn measures(d: &mut String, j: &Job, vdd: f64, t1: f64, t2: f64, tend: f64) {
+    let half = vdd / 2.0;
+    let (lo, hi) = (0.2 * vdd, 0.8 * vdd);
+    let o = format!("v(n_{})", j.out);
+    let i = format!("v(n_{})", j.pin);
+    let edge = |rise: bool| if rise { "rise" } else { "fall" };
+    let mut one = |tag: &str, input_rise: bool, after: Option<bool>, before: Option<bool>| {
+        let td = if input_rise { t1 } else { t2 };
+        match (before, after) {
+            (_, Some(up)) if j.kind != ArcKind::Disable => {
+                writeln!(
+                    d,
+                    "meas tran m_d{tag} trig {i} val={half} {}=1 targ {o} val={half} {}=1 td={}",
+                    edge(input_rise),
+                    edge(up),
+                    f(td)
+                )
+                .unwrap();
+                let (a, b) = if up { (lo, hi) } else { (hi, lo) };
+                writeln!(
+                    d,
+                    "meas tran m_t{tag} trig {o} val={a} {e}=1 targ {o} val={b} {e}=1 td={}",
+                    f(td),
+                    e = edge(up)
+                )
+                .unwrap();
+            }
+            (Some(level), None) => {
+                // released: the output leaves its driven level toward the pull (80 % / 20 %)
+                let thr = if level { vdd * 0.8 } else { vdd * 0.2 };
+                writeln!(
+                    d,
+                    "meas tran m_d{tag} trig {i} val={half} {}=1 targ {o} val={thr} {}=1 td={}",
+                    edge(input_rise),
+                    edge(!level),
+                    f(td)
+                )
+                .unwrap();
+                // the released output's own 20-80 % transition as the pull takes it over
+                let (a, b) = if level { (hi, lo) } else { (lo, hi) };
+                writeln!(
+                    d,
+                    "meas tran m_t{tag} trig {o} val={a} {e}=1 targ {o} val={b} {e}=1 td={}",
+                    f(td),
+                    e = edge(!level)
+                )
+                .unwrap();
+            }
+            _ => {
+                writeln!(d, "let m_d{tag} = 0\nlet m_t{tag} = 0").unwrap();
+            }
+        }
+    };
+    let before_rise = j.after_fall;
+    one("1", true, j.after_rise, before_rise);
+    one("2", false, j.after_fall, j.after_rise);
+    writeln!(d, "meas tran m_q1 integ i(Vdd) from={} to={}", f(t1), f(t2)).unwrap();
+    writeln!(
+        d,
+        "meas tran m_q2 integ i(Vdd) from={} to={}",
+        f(t2),
+        f(tend)
+    )
+    .unwrap();
+    writeln!(
+        d,
+        "meas tran m_ql integ i(Vdd) from={} to={}",
+        f(t1 * 0.2),
+        f(t1)
+    )
+    .unwrap();
+    writeln!(
+        d,
+        "meas tran m_qin integ i(V_{}) from={} to={}",
+        j.pin,
+        f(t1),
+        f(t2)
+    )
+    .unwrap();
+}
+
+fn parse_num(s: &str) -> Option<f64> {
+    s.parse::<f64>().ok()
+}
+
+/// Characterise `info` from its extracted netlist at corner `c`.
+pub fn characterise(
+    info: &CellInfo,
+    netlist: &Path,
+    c: &Corner,
+    pdk: &Path,
+    work: &Path,
+) -> Result<CellChar> {
+    let text = std::fs::read_to_string(netlist)
+        .map_err(|e| Error::Io(format!("{}: {e}", netlist.display())))?;
+    let netlist = &netlist.canonicalize()?;
+    let ports = subckt_ports(&text, &info.name)?;
+    let jobs = plan(info)?;
+    let loads: Vec<f64> = LOADS_X1.iter().map(|l| l * info.drive as f64).collect();
+    let deck_text = deck(info, netlist, &ports, &jobs, &loads, c, pdk);
+    std::fs::create_dir_all(work)?;
+    let cir = work.join(format!("{}_{}.cir", info.name, c.name));
+    std::fs::write(&cir, deck_text)?;
+    let out = Command::new("ngspice")
+        .arg("-b")
+        .arg(&cir)
+        .env("OMP_NUM_THREADS", "1")
+        .env("OMP_WAIT_POLICY", "PASSIVE")
+        .current_dir(work)
+        .output()
+        .map_err(|e| Error::Io(format!("ngspice: {e}")))?;
+    let stdout =
+        String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+    std::fs::write(work.join(format!("{}_{}.log", info.name, c.name)), &stdout)?;
+    collect(info, &jobs, &loads, c, &stdout)
+}
+
+fn collect(
+    info: &CellInfo,
+    jobs: &[Job],
+    loads: &[f64],
+    c: &Corner,
+    stdout: &str,
+) -> Result<CellChar> {
+    let vdd = c.vdd;
+    let n = SLEWS.len();
+    let empty = || vec![vec![f64::NAN; loads.len()]; n];
+    // per (pin, out, kind): tables; take the worst (max) over sensitising states
+    let mut arcs: BTreeMap<(String, String, u8), Arc> = BTreeMap::new();
+    let mut cap: BTreeMap<String, f64> = BTreeMap::new();
+    let mut seen = vec![vec![vec![false; loads.len()]; n]; jobs.len()];
+    let mut leakage = Vec::new();
+    let mut senses: BTreeMap<(String, String, u8), (bool, bool)> = BTreeMap::new();
+    let states = all_states(&info.inputs);
+    for line in stdout.lines() {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        if w.first() == Some(&"L") && w.len() == 3 {
+            let k: usize = w[1].parse().unwrap_or(usize::MAX);
+            let v = parse_num(w[2]).ok_or_else(|| {
+                Error::Cannot(format!("{}: leakage of state {k} not measured", info.name))
+            })?;
+            let when: Vec<String> = states[k]
+                .iter()
+                .map(|(p, b)| if *b { p.clone() } else { format!("!{p}") })
+                .collect();
+            leakage.push((when.join("&"), v));
+            continue;
+        }
+        if w.first() != Some(&"R") {
+            continue;
+        }
+        if w.len() != 12 {
+            let (k, si, li): (usize, usize, usize) = (
+                w[1].parse().unwrap_or(0),
+                w[2].parse().unwrap_or(0),
+                w[3].parse().unwrap_or(0),
+            );
+            let j = &jobs[k.min(jobs.len() - 1)];
+            return Err(Error::Cannot(format!(
+                "{} at {}: {} -> {} with {:?} at slew {} ns, load {} pF did not switch as its function says",
+                info.name,
+                c.name,
+                j.pin,
+                j.out,
+                j.state,
+                SLEWS[si.min(n - 1)],
+                loads[li.min(loads.len() - 1)]
+            )));
+        }
+        let v: Vec<f64> = w[4..]
+            .iter()
+            .map(|s| parse_num(s).unwrap_or(f64::NAN))
+            .collect();
+        let (k, si, li): (usize, usize, usize) = (
+            w[1].parse().unwrap(),
+            w[2].parse().unwrap(),
+            w[3].parse().unwrap(),
+        );
+        let j = &jobs[k];
+        seen[k][si][li] = true;
+        let load_f = loads[li] * 1e-12;
+        let (d1, t1, d2, t2, q1, q2, ql, qin) = (v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7]);
+        // leakage charge per second, from the quiet window before the first edge (0.8 ns)
+        let leak_per_s = ql / 0.8e-9;
+        let energy = |q: f64, dur: f64, up: Option<bool>| {
+            let e = -(q - leak_per_s * dur) * vdd;
+            // the load's share: C V^2 from the supply on a rising output
+            let e = if up == Some(true) {
+                e - load_f * vdd * vdd
+            } else {
+                e
+            };
+            e * 1e12 // pJ
+        };
+        let full = SLEWS[si] * 1e-9 / 0.6;
+        let win = 2e-9
+            + 2.0 * full
+            + load_f * 80e3 * 3.0
+            + if j.pull_high.is_some() {
+                load_f * TRI_PULL_OHM * 2.0
+            } else {
+                0.0
+            };
+        for (d, t, q, after, before, input_rise) in [
+            (d1, t1, q1, j.after_rise, j.after_fall, true),
+            (d2, t2, q2, j.after_fall, j.after_rise, false),
+        ] {
+            // Each edge is its own arc: driven to driven, released to driven, driven to released.
+            let (kind, kindkey) = match (before, after) {
+                (Some(_), Some(_)) => (ArcKind::Combinational, 0u8),
+                (None, Some(_)) => (ArcKind::Enable, 1),
+                (Some(_), None) => (ArcKind::Disable, 2),
+                (None, None) => continue,
+            };
+            let arc = arcs
+                .entry((j.pin.clone(), j.out.clone(), kindkey))
+                .or_insert_with(|| Arc {
+                    related: j.pin.clone(),
+                    out: j.out.clone(),
+                    kind,
+                    sense: Sense::Non,
+                    cell_rise: None,
+                    rise_transition: None,
+                    cell_fall: None,
+                    fall_transition: None,
+                    rise_power: None,
+                    fall_power: None,
+                });
+            let put = |t: &mut Option<Table>, val: f64| {
+                let tab = t.get_or_insert_with(empty);
+                let cur = tab[si][li];
+                // ns for times
+                tab[si][li] = if cur.is_nan() { val } else { cur.max(val) };
+            };
+            if d.is_nan() || t.is_nan() {
+                return Err(Error::Cannot(format!(
+                    "{}: {} {} -> {} with {:?} did not switch as its function says at {} (slew {} ns, load {} pF)",
+                    info.name,
+                    if input_rise { "rising" } else { "falling" },
+                    j.pin,
+                    j.out,
+                    j.state,
+                    c.name,
+                    SLEWS[si],
+                    loads[li]
+                )));
+            }
+            match (kind, after, before) {
+                (ArcKind::Disable, None, Some(level)) => {
+                    // released from high: the output falls toward the pull
+                    if level {
+                        put(&mut arc.cell_fall, d * 1e9);
+                        put(&mut arc.fall_transition, t * 1e9);
+                    } else {
+                        put(&mut arc.cell_rise, d * 1e9);
+                        put(&mut arc.rise_transition, t * 1e9);
+                    }
+                }
+                (_, Some(up), _) => {
+                    if up {
+                        put(&mut arc.cell_rise, d * 1e9);
+                        put(&mut arc.rise_transition, t * 1e9);
+                        if kind == ArcKind::Combinational {
+                            put(&mut arc.rise_power, energy(q, win, Some(true)));
+                        }
+                    } else {
+                        put(&mut arc.cell_fall, d * 1e9);
+                        put(&mut arc.fall_transition, t * 1e9);
+                        if kind == ArcKind::Combinational {
+                            put(&mut arc.fall_power, energy(q, win, Some(false)));
+                        }
+                    }
+                    if kind == ArcKind::Combinational {
+                        let e = senses
+                            .entry((j.pin.clone(), j.out.clone(), kindkey))
+                            .or_insert((false, false));
+                        if up == input_rise {
+                            e.0 = true
+                        } else {
+                            e.1 = true
+                        }
+                    }
+                }
+                _ => {}
+            }
+        }
+        if si == 2 && li == 0 {
+            let cval = (qin.abs() / vdd) * 1e12;
+            let e = cap.entry(j.pin.clone()).or_insert(0.0);
+            *e = e.max(cval);
+        }
+    }
+    for (k, j) in jobs.iter().enumerate() {
+        for (si, row) in seen[k].iter().enumerate() {
+            for (li, s) in row.iter().enumerate() {
+                if !*s {
+                    return Err(Error::Cannot(format!(
+                        "{} at {}: {} -> {} at slew {} ns, load {} pF was not measured (see the ngspice log)",
+                        info.name, c.name, j.pin, j.out, SLEWS[si], loads[li]
+                    )));
+                }
+            }
+        }
+    }
+    for p in &info.inputs {
+        if !cap.contains_key(p) {
+            return Err(Error::Cannot(format!(
+                "{}: input {p} never switches the output, no capacitance measured",
+                info.name
+            )));
+        }
+    }
+    for (key, arc) in arcs.iter_mut() {
+        arc.sense = match senses.get(key) {
+            Some((true, false)) => Sense::Positive,
+            Some((false, true)) => Sense::Negative,
+            _ => Sense::Non,
+        };
+    }
+    Ok(CellChar {
+        info: info.clone(),
+        loads: loads.to_vec(),
+        pin_cap: cap,
+        arcs: arcs.into_values().collect(),
+        leakage,
+    })
+}

@@ -1,0 +1,288 @@
+//! Liberty views: a library per corner built as a tree of Liberty groups from the
+//! characterisation data, then read back and written out by the `liberty-db` crate, which
+//! checks the syntax and gives the file its layout.
+
+use crate::charz::{ArcKind, CellChar, Corner, LOADS_X1, SLEWS, Sense, Table};
+use crate::error::{Error, Result};
+use std::fmt::Write as _;
+
+/// A Liberty group: `kind (name) { items }`.
+#[derive(Clone, Debug)]
+pub struct Group {
+    kind: String,
+    name: String,
+    items: Vec<Item>,
+}
+
+#[derive(Clone, Debug)]
+enum Item {
+    /// `key : value ;` (value written as given: quote strings yourself)
+    Simple(String, String),
+    /// `key (args) ;`
+    Complex(String, String),
+    Group(Group),
+}
+
+impl Group {
+    pub fn new(kind: &str, name: &str) -> Group {
+        Group {
+            kind: kind.into(),
+            name: name.into(),
+            items: vec![],
+        }
+    }
+    fn attr(&mut self, k: &str, v: impl std::fmt::Display) -> &mut Self {
+        self.items.push(Item::Simple(k.into(), v.to_string()));
+        self
+    }
+    fn qattr(&mut self, k: &str, v: &str) -> &mut Self {
+        self.attr(k, format!("\"{v}\""))
+    }
+    fn complex(&mut self, k: &str, v: &str) -> &mut Self {
+        self.items.push(Item::Complex(k.into(), v.into()));
+        self
+    }
+    fn group(&mut self, g: Group) -> &mut Self {
+        self.items.push(Item::Group(g));
+        self
+    }
+    fn write(&self, out: &mut String, depth: usize) {
+        let pad = "  ".repeat(depth);
+        let name = if self.name.is_empty() {
+            String::new()
+        } else {
+            format!("\"{}\"", self.name)
+        };
+        writeln!(out, "{pad}{} ({name}) {{", self.kind).unwrap();
+        for it in &self.items {
+            match it {
+                Item::Simple(k, v) => writeln!(out, "{pad}  {k} : {v};").unwrap(),
+                Item::Complex(k, v) => writeln!(out, "{pad}  {k} ({v});").unwrap(),
+                Item::Group(g) => g.write(out, depth + 1),
+            }
+        }
+        writeln!(out, "{pad}}}").unwrap();
+    }
+    pub fn text(&self) -> String {
+        let mut s = String::new();
+        self.write(&mut s, 0);
+        s
+    }
+}
+
+fn list(v: &[f64]) -> String {
+    format!(
+        "\"{}\"",
+        v.iter().map(|x| num(*x)).collect::<Vec<_>>().join(", ")
+    )
+}
+
+/// Numbers with 6 significant digits, so characterisation noise below that cannot make two
+/// builds differ.
+fn num(x: f64) -> String {
+    if x == 0.0 {
+        return "0".into();
+    }
+    let s = format!("{:.*e}", 5, x);
+    let v: f64 = s.parse().unwrap();
+    let mut t = format!("{v}");
+    if t == "-0" {
+        t = "0".into();
+    }
+    t
+}
+
+fn table(kind: &str, template: &str, loads: &[f64], t: &Table) -> Group {
+    let mut g = Group::new(kind, template);
+    g.complex("index_1", &list(&SLEWS));
+    g.complex("index_2", &list(loads));
+    let rows: Vec<String> = t.iter().map(|r| list(r)).collect();
+    g.complex("values", &rows.join(", \\\n      "));
+    g
+}
+
+fn drives(cells: &[CellChar]) -> Vec<u32> {
+    let mut d: Vec<u32> = cells.iter().map(|c| c.info.drive).collect();
+    d.sort();
+    d.dedup();
+    d
+}
+
+fn header(lib: &mut Group, c: &Corner, cells: &[CellChar]) {
+    lib.attr("delay_model", "table_lookup")
+        .qattr("time_unit", "1ns")
+        .qattr("voltage_unit", "1V")
+        .qattr("current_unit", "1mA")
+        .qattr("leakage_power_unit", "1nW")
+        .qattr("pulling_resistance_unit", "1kohm")
+        .complex("capacitive_load_unit", "1, pf")
+        .attr("nom_process", 1)
+        .attr("nom_temperature", c.temp)
+        .attr("nom_voltage", c.vdd)
+        .attr("input_threshold_pct_rise", 50)
+        .attr("input_threshold_pct_fall", 50)
+        .attr("output_threshold_pct_rise", 50)
+        .attr("output_threshold_pct_fall", 50)
+        .attr("slew_lower_threshold_pct_rise", 20)
+        .attr("slew_upper_threshold_pct_rise", 80)
+        .attr("slew_lower_threshold_pct_fall", 20)
+        .attr("slew_upper_threshold_pct_fall", 80)
+        .attr("slew_derate_from_library", 1)
+        .attr("default_max_transition", SLEWS[SLEWS.len() - 1])
+        .attr("default_cell_leakage_power", 0)
+        .attr("default_fanout_load", 1)
+        .attr("default_inout_pin_cap", 0)
+        .attr("default_input_pin_cap", 0)
+        .attr("default_output_pin_cap", 0)
+        .attr("default_leakage_power_density", 0)
+        .qattr("default_operating_conditions", c.name)
+        .complex("voltage_map", &format!("VPWR, {}", c.vdd))
+        .complex("voltage_map", &format!("VPB, {}", c.vdd))
+        .complex("voltage_map", "VGND, 0")
+        .complex("voltage_map", "VNB, 0");
+    let mut oc = Group::new("operating_conditions", c.name);
+    oc.attr("process", 1)
+        .attr("temperature", c.temp)
+        .attr("voltage", c.vdd)
+        .attr("tree_type", "balanced_tree");
+    lib.group(oc);
+    for d in drives(cells) {
+        let loads: Vec<f64> = LOADS_X1.iter().map(|l| l * d as f64).collect();
+        let mut t = Group::new("lu_table_template", &format!("del_x{d}"));
+        t.attr("variable_1", "input_net_transition")
+            .attr("variable_2", "total_output_net_capacitance");
+        t.complex("index_1", &list(&SLEWS))
+            .complex("index_2", &list(&loads));
+        lib.group(t);
+        let mut p = Group::new("power_lut_template", &format!("pwr_x{d}"));
+        p.attr("variable_1", "input_transition_time")
+            .attr("variable_2", "total_output_net_capacitance");
+        p.complex("index_1", &list(&SLEWS))
+            .complex("index_2", &list(&loads));
+        lib.group(p);
+    }
+}
+
+fn pg_pins(cell: &mut Group) {
+    for (n, t) in [
+        ("VGND", "primary_ground"),
+        ("VNB", "pwell"),
+        ("VPB", "nwell"),
+        ("VPWR", "primary_power"),
+    ] {
+        let mut g = Group::new("pg_pin", n);
+        g.qattr("voltage_name", n).qattr("pg_type", t);
+        if t.ends_with("well") {
+            g.qattr("physical_connection", "device_layer");
+        }
+        cell.group(g);
+    }
+}
+
+fn cell_group(c: &CellChar) -> Group {
+    let i = &c.info;
+    let del = format!("del_x{}", i.drive);
+    let pwr = format!("pwr_x{}", i.drive);
+    let mut g = Group::new("cell", &i.name);
+    g.attr("area", num(i.area_um2))
+        .qattr("cell_footprint", &i.footprint);
+    let leak_avg = c.leakage.iter().map(|l| l.1).sum::<f64>() / c.leakage.len().max(1) as f64;
+    g.attr("cell_leakage_power", num(leak_avg));
+    for (when, v) in &c.leakage {
+        let mut l = Group::new("leakage_power", "");
+        l.qattr("when", when).attr("value", num(*v));
+        g.group(l);
+    }
+    pg_pins(&mut g);
+    for p in &i.inputs {
+        let mut pin = Group::new("pin", p);
+        let cap = c.pin_cap[p];
+        pin.attr("direction", "input")
+            .attr("capacitance", num(cap))
+            .attr("rise_capacitance", num(cap))
+            .attr("fall_capacitance", num(cap))
+            .qattr("related_power_pin", "VPWR")
+            .qattr("related_ground_pin", "VGND");
+        g.group(pin);
+    }
+    for l in &i.logic {
+        let mut pin = Group::new("pin", &l.out);
+        pin.attr("direction", "output")
+            .qattr("function", &l.function)
+            .attr("max_capacitance", num(*c.loads.last().unwrap()))
+            .qattr("related_power_pin", "VPWR")
+            .qattr("related_ground_pin", "VGND");
+        if let Some(z) = &l.three_state {
+            pin.qattr("three_state", z);
+        }
+        for a in c.arcs.iter().filter(|a| a.out == l.out) {
+            let mut t = Group::new("timing", "");
+            t.qattr("related_pin", &a.related);
+            match a.kind {
+                ArcKind::Combinational => {
+                    t.attr("timing_type", "combinational");
+                    t.attr(
+                        "timing_sense",
+                        match a.sense {
+                            Sense::Positive => "positive_unate",
+                            Sense::Negative => "negative_unate",
+                            Sense::Non => "non_unate",
+                        },
+                    );
+                }
+                ArcKind::Enable => {
+                    t.attr("timing_type", "three_state_enable");
+                }
+                ArcKind::Disable => {
+                    t.attr("timing_type", "three_state_disable");
+                }
+            }
+            for (k, tab) in [
+                ("cell_rise", &a.cell_rise),
+                ("rise_transition", &a.rise_transition),
+                ("cell_fall", &a.cell_fall),
+                ("fall_transition", &a.fall_transition),
+            ] {
+                if let Some(tab) = tab {
+                    t.group(table(k, &del, &c.loads, tab));
+                }
+            }
+            pin.group(t);
+            if a.rise_power.is_some() || a.fall_power.is_some() {
+                let mut p = Group::new("internal_power", "");
+                p.qattr("related_pin", &a.related);
+                for (k, tab) in [("rise_power", &a.rise_power), ("fall_power", &a.fall_power)] {
+                    if let Some(tab) = tab {
+                        p.group(table(k, &pwr, &c.loads, tab));
+                    }
+                }
+                pin.group(p);
+            }
+        }
+        g.group(pin);
+    }
+    g
+}
+
+/// The Liberty text of a library at corner `c`, checked and formatted by liberty-db.
+pub fn library(name: &str, c: &Corner, cells: &[CellChar]) -> Result<String> {
+    let mut lib = Group::new("library", &format!("{name}__{}", c.name));
+    header(&mut lib, c, cells);
+    for cell in cells {
+        lib.group(cell_group(cell));
+    }
+    let text = lib.text();
+    let parsed = liberty_db::Library::<liberty_db::DefaultCtx>::parse_lib(&text, None)
+        .map_err(|e| Error::Cannot(format!("liberty-db refused the library: {e}")))?;
+    // liberty-db heads its output with a `**` line, which Liberty readers do not take as a
+    // comment: write it as one.
+    let out = format!("{parsed}");
+    let body = out
+        .strip_prefix("**")
+        .map(|r| r.split_once('\n').map_or("", |x| x.1))
+        .unwrap_or(&out);
+    Ok(format!(
+        "/* {name} at {}: generated by crossfinger (characterised in ngspice), written by liberty-db */\n{body}",
+        c.name
+    ))
+}
