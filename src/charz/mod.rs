@@ -430,6 +430,41 @@ fn measures(d: &mut String, j: &Job, vdd: f64, t1: f64, t2: f64, tend: f64) {
     .unwrap();
 }
 
+/// The netlist with its capacitors written in a fixed order and numbering: `C<k> a b value`
+/// with the two nodes sorted, lines sorted; everything else kept in order before them.
+pub fn canonical_netlist(text: &str) -> String {
+    let mut head = Vec::new();
+    let mut caps: Vec<String> = Vec::new();
+    let mut tail = Vec::new();
+    let mut in_caps = false;
+    for line in text.lines() {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        if w.first()
+            .is_some_and(|x| x.starts_with('C') || x.starts_with('c'))
+            && w.len() >= 4
+        {
+            let (a, b) = if w[1] <= w[2] {
+                (w[1], w[2])
+            } else {
+                (w[2], w[1])
+            };
+            caps.push(format!("{a} {b} {}", w[3..].join(" ")));
+            in_caps = true;
+        } else if in_caps || w.first().is_some_and(|x| x.eq_ignore_ascii_case(".ends")) {
+            in_caps = true;
+            tail.push(line.to_string());
+        } else {
+            head.push(line.to_string());
+        }
+    }
+    caps.sort();
+    let mut out = head.join("\n") + "\n";
+    for (k, c) in caps.iter().enumerate() {
+        out.push_str(&format!("C{k} {c}\n"));
+    }
+    out + &tail.join("\n") + "\n"
+}
+
 fn parse_num(s: &str) -> Option<f64> {
     s.parse::<f64>().ok()
 }
@@ -444,12 +479,16 @@ pub fn characterise(
 ) -> Result<CellChar> {
     let text = std::fs::read_to_string(netlist)
         .map_err(|e| Error::Io(format!("{}: {e}", netlist.display())))?;
-    let netlist = &netlist.canonicalize()?;
     let ports = subckt_ports(&text, &info.name)?;
     let jobs = plan(info)?;
     let loads: Vec<f64> = LOADS_X1.iter().map(|l| l * info.drive as f64).collect();
-    let deck_text = deck(info, netlist, &ports, &jobs, &loads, c, pdk);
     std::fs::create_dir_all(work)?;
+    let work = &work.canonicalize()?;
+    // Magic numbers and orders parasitic capacitors differently from run to run; the
+    // simulator's round-off follows the order. A canonical copy keeps results reproducible.
+    let canon = work.join(format!("{}_{}.canon.spice", info.name, c.name));
+    std::fs::write(&canon, canonical_netlist(&text))?;
+    let deck_text = deck(info, &canon, &ports, &jobs, &loads, c, pdk);
     let cir = work.join(format!("{}_{}.cir", info.name, c.name));
     std::fs::write(&cir, deck_text)?;
     let out = Command::new("ngspice")

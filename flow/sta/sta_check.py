@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""OpenSTA reads a Liberty file with no warning and times one path through every cell.
+
+Writes a netlist with one instance of each cell (inputs from ports, output to a port), runs
+`sta` with the Liberty, and for every cell reports the path from its first input to its output.
+Usage: sta_check.py LIB CORNER_NAME WORK OUT [--name N]
+"""
+import os
+import re
+import subprocess
+import sys
+
+lib, corner, work, out = sys.argv[1:5]
+name = sys.argv[6] if len(sys.argv) > 6 and sys.argv[5] == "--name" else "sta"
+work = os.path.abspath(work)
+os.makedirs(work, exist_ok=True)
+text = open(lib).read()
+cells = []
+for m in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", text):
+    cells.append(m.group(1))
+pins = {}
+for c in cells:
+    m = re.search(r"\bcell\s*\(\s*\"?" + c + r"\"?\s*\)", text)
+    depth, i = 0, text.index("{", m.start())
+    for j in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            break
+    body = text[i:j]
+    ins, outs = [], []
+    for pm in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
+        seg = body[pm.end(): pm.end() + 400]
+        d = re.search(r"direction\s*:\s*\"?(\w+)", seg)
+        (ins if d and d.group(1) == "input" else outs).append(pm.group(1))
+    pins[c] = (ins, outs)
+v = ["module top (" + ", ".join(f"{c}_{p}" for c in cells for p in pins[c][0] + pins[c][1]) + ");"]
+for c in cells:
+    ins, outs = pins[c]
+    v += [f"  input {c}_{p};" for p in ins] + [f"  output {c}_{p};" for p in outs]
+    v.append(f"  {c} u_{c} (" + ", ".join(f".{p}({c}_{p})" for p in ins + outs) + ");")
+v.append("endmodule")
+vfile = os.path.join(work, "top.v")
+open(vfile, "w").write("\n".join(v) + "\n")
+tcl = [f"read_liberty {os.path.abspath(lib)}", f"read_verilog {vfile}", "link_design top",
+       "set_input_transition 0.05 [all_inputs]", "set_load 0.005 [all_outputs]"]
+for c in cells:
+    ins, outs = pins[c]
+    tcl.append(f'puts "CELL {c}"')
+    tcl.append(f"report_checks -unconstrained -from [get_ports {c}_{ins[0]}] -to [get_ports {c}_{outs[0]}] -format end")
+    tcl.append(f"report_checks -unconstrained -from [get_ports {c}_{ins[0]}] -to [get_ports {c}_{outs[0]}]")
+tfile = os.path.join(work, "sta.tcl")
+open(tfile, "w").write("\n".join(tcl) + "\nexit\n")
+r = subprocess.run(["sta", "-no_init", "-exit", tfile], capture_output=True, text=True, cwd=work)
+log = r.stdout + r.stderr
+open(os.path.join(work, "sta.log"), "w").write(log)
+lines = []
+warns = [l for l in log.splitlines() if re.match(r"\s*(Warning|Error)", l)]
+lines.append(f"FAIL {name} {corner} read_liberty: {len(warns)} warnings/errors: {warns[0]}" if warns
+             else f"PASS {name} {corner} read_liberty with no warning ({len(cells)} cells)")
+parts = log.split("CELL ")[1:]
+for c in cells:
+    part = next((p for p in parts if p.startswith(c + "\n")), "")
+    m = re.search(r"^\s*([\d.]+)\s+data arrival time", part, re.M)
+    if m and float(m.group(1)) > 0:
+        lines.append(f"PASS {name} {c} {corner} timed {pins[c][0][0]}->{pins[c][1][0]}: arrival {m.group(1)} ns")
+    else:
+        lines.append(f"FAIL {name} {c} {corner} no timed path {pins[c][0][0]}->{pins[c][1][0]}")
+open(out, "w").write("\n".join(lines) + "\n")
+print("\n".join(lines))
