@@ -11,7 +11,7 @@ use crate::pcell::Cell;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-/// Write every cell's views into `dir` (`gds/`, `mag/`, `ref/`, `cells.txt`, and `array.gds`
+/// Write every cell's views into `dir` (`gds/`, `mag/`, `ref/`, `cells.txt`, `library.gds`, `array.gds`
 /// with all cells placed apart under one top `array`, for batch DRC). Writes into a staging
 /// folder first and renames it into place: on any error nothing is left behind.
 pub fn write_set(cells: &[Cell], dir: &Path, progress: bool) -> Result<()> {
@@ -66,6 +66,9 @@ fn write_into(cells: &[Cell], dir: &Path, progress: bool) -> Result<()> {
     }
     fs::write(dir.join("cells.txt"), names)?;
     write_array(cells, &dir.join("array.gds"))?;
+    // Every cell in one library (no top): what a block flow merges in.
+    let structs = cells.iter().map(|c| gds::structure(&c.name, &c.layout)).collect();
+    gds::library(structs).save(dir.join("library.gds")).map_err(|e| Error::Io(format!("library.gds: {e:?}")))?;
     Ok(())
 }
 
