@@ -49,7 +49,8 @@ RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/galler
 	$(CHK)/d_magrect/results.txt $(CHK)/cells/results.txt $(CHK)/cells_sim/results.txt \
 	$(CHK)/d_mux2swap/results.txt $(CHK)/d_mux2swap_sim/results.txt $(CHK)/compare/results.txt \
 	$(CHK)/lef/results.txt $(CHK)/d_lefpin/results.txt $(CHK)/kitxor/results.txt \
-	$(foreach c,$(CORNERS),$(CHK)/liberty/$(c).txt) $(CHK)/d_libdelay/results.txt $(CHK)/d_libwarn/results.txt
+	$(foreach c,$(CORNERS),$(CHK)/liberty/$(c).txt) $(CHK)/d_libdelay/results.txt $(CHK)/d_libwarn/results.txt \
+	$(CHK)/cmpffe/results.txt $(CHK)/d_cmpffe_swap/results.txt $(CHK)/d_cmpffe_m6/results.txt
 
 check:
 	rm -rf $(CHK)
@@ -150,6 +151,21 @@ $(CHK)/d_libwarn/results.txt: $(CHK)/liberty/tt_025C_1v80.lib
 	$(PY) flow/sta/sta_check.py $(@D)/damaged.lib tt $(@D)/sta $(@D)/sta.txt --name d_libwarn > /dev/null
 	if grep -q '^FAIL d_libwarn tt read_liberty' $(@D)/sta.txt; then echo "PASS d_libwarn missing table caught: $$(grep '^FAIL d_libwarn tt read_liberty' $(@D)/sta.txt | cut -d' ' -f4-)" > $@; \
 	else echo "FAIL d_libwarn missing table NOT caught" > $@; fi
+
+# CMPFFE and its bias cell in ngspice (schematic until the layout exists), tt/ss/ff, into
+# reports/cmpffe.md; planted faults: D swapped with EN_B, and the M6 feedback cut.
+CMPFFE_SRC := cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice cells/cmpffe/cf__cmpffe_1.v flow/spice/cmpffe.py
+$(CHK)/cmpffe/results.txt: $(CMPFFE_SRC)
+	mkdir -p $(@D)
+	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --models cells/cmpffe --out $@ --report reports/cmpffe.md --work $(@D) > /dev/null
+$(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
+	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
+	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log
+	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_swap --expect-fail --corners tt,ss > /dev/null
+$(CHK)/d_cmpffe_m6/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
+	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
+	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice cut:XM6 > $(@D)/damage.log
+	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_m6 --expect-fail --corners tt,ss > /dev/null
 
 # Planted fault: MUX2 with S swapped with A0 must fail LVS and simulation.
 $(CHK)/d_mux2swap/set/cells.txt: $(B)/cells/cells.txt

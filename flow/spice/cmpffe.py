@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Measurements of the CMPFFE (and its bias cell) in ngspice, and reports/cmpffe.md.
+
+Per corner (tt, ss, ff): the bias cell's VBIAS and current; the flip-flop's static current
+active and in standby; the push threshold (bisection, 400 ps push); the clk_p width and
+CLK-to-Q (from 50 % of the current pulse to 50 % of Q) at the nominal push; setup and hold
+by the 10 % push-out definition; Zin at I_IN from an AC analysis against 1/(gm1+gm2) from the
+operating point; energy per clock event; and the function over a D/EN_B/push/pull sequence
+against the Verilog model run in Icarus.
+
+Usage: cmpffe.py --netlists DIR --models DIR --out RESULTS [--report FILE] [--name N]
+       [--corners tt,ss,ff] [--expect-fail]
+DIR holds cf__cmpffe_1.spice and cf__cmbias_1.spice (the hand schematic, or extracted views).
+"""
+import argparse
+import concurrent.futures as cf
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import funcsim  # noqa: E402
+
+FF, BIAS = "cf__cmpffe_1", "cf__cmbias_1"
+PUSH_NS = 0.4          # push (and pull) pulse width
+EDGE_NS = 0.05         # current pulse rise/fall
+NOMINAL_UA = 50.0      # nominal push amplitude
+LOAD_F = 5e-15
+ZIN_TOL = 0.10
+# Stated requirements (DESIGN.md): what a good cell shows at every corner.
+REQ = {
+    "vbias": (0.2, 1.2),          # V
+    "ibias_ua": (0.2, 20.0),      # uA
+    "standby_ratio": 0.05,        # standby current / active current, at most
+    "pw_frac": 0.75,              # clk_p width / push width, at most (M6 ends the pulse)
+    "threshold_ua": (1.0, NOMINAL_UA / 2),
+}
+
+
+def pulse(t0, amp_ua, sign=1):
+    a = sign * amp_ua * 1e-6
+    return [t0, 0, t0 + EDGE_NS, a, t0 + EDGE_NS + PUSH_NS, a, t0 + 2 * EDGE_NS + PUSH_NS, 0]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{p}n" if i % 2 == 0 else f"{p}" for i, p in enumerate(points)) + ")"
+
+
+def header(corner, netdir):
+    lib, temp, vdd = funcsim.CORNERS[corner]
+    return lib, temp, vdd, [f"* cmpffe {corner}", f".lib {funcsim.LIB} {lib}", f".temp {temp}",
+                            f".include {os.path.abspath(os.path.join(netdir, FF + '.spice'))}",
+                            f".include {os.path.abspath(os.path.join(netdir, BIAS + '.spice'))}",
+                            f"Vdd vdd 0 {vdd}", f"Vff vddff 0 {vdd}", f"Vbias vddb 0 {vdd}",
+                            "Xb vb 0 0 vddb vddb cf__cmbias_1",
+                            "Xf in d enb q vb 0 0 vddff vddff cf__cmpffe_1",
+                            f"Cq q 0 {LOAD_F}"]
+
+
+def run(deck, work, tag):
+    cir = os.path.join(work, tag + ".cir")
+    open(cir, "w").write("\n".join(deck) + "\n")
+    r = subprocess.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    out = r.stdout + r.stderr
+    open(os.path.join(work, tag + ".log"), "w").write(out)
+    vals = {}
+    for m in re.finditer(r"^RES (\w+) (\S+)", out, re.M):
+        try:
+            vals[m.group(1)] = float(m.group(2))
+        except ValueError:
+            pass
+    return vals
+
+
+def measure(corner, netdir, work):
+    lib, temp, vdd, h = header(corner, netdir)
+    nodeset = ".nodeset v(xf.SB)=0 v(xf.S)=" + str(vdd) + " v(q)=0"
+    res = {}
+    # 1. operating point: bias, static currents, gm for Zin, and AC Zin
+    d = h + ["Vd d 0 0", "Ven enb 0 0", "Iin 0 in DC 0 AC 1", nodeset, ".control", "set num_threads=1", "op",
+             "echo RES vbias $&v(vb)", "echo RES ibias $&i(Vbias)", "echo RES iff_on $&i(Vff)",
+             "let gm = @m.xf.xm1.msky130_fd_pr__pfet_01v8_hvt[gm] + @m.xf.xm2.msky130_fd_pr__nfet_01v8[gm]",
+             "let zc = 1/gm", "echo RES zcalc $&zc", "echo RES vin $&v(in)", "echo RES vb_node $&v(xf.b)",
+             "ac lin 1 1e6 1e6", "let z0 = mag(v(in))", "echo RES zin $&z0",
+             "alter Ven dc = " + str(vdd), "op", "echo RES iff_off $&i(Vff)", "quit", ".endc", ".end"]
+    res.update(run(d, work, f"op_{corner}"))
+    # 2. threshold by bisection on the push amplitude (full clk_p pulse: above 90 % of VDD)
+    d = h + ["Vd d 0 0", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", nodeset, ".control", "set num_threads=1",
+             "let lo = 0", f"let hi = {2 * NOMINAL_UA}e-6", "let k = 0", "while k < 14",
+             "let mid = (lo + hi) / 2", "let e1 = 1.05e-9", f"let e2 = {1 + EDGE_NS + PUSH_NS}e-9", f"let e3 = {1 + 2 * EDGE_NS + PUSH_NS}e-9",
+             "alter @Iin[pwl] = [ 0 0 1e-9 0 $&e1 $&mid $&e2 $&mid $&e3 0 ]", "tran 5p 3n",
+             "meas tran mx max v(xf.clk_p)", f"if mx > {0.9 * vdd}", "let hi = mid", "else", "let lo = mid", "end",
+             "destroy all", "let k = k + 1", "end", "echo RES threshold $&hi", "quit", ".endc", ".end"]
+    res.update(run(d, work, f"thr_{corner}"))
+    # 3. nominal push: clk_p width, CLK-to-Q rise (D=1) and fall (D=0), energy per event
+    half = 1.0 + EDGE_NS / 2
+    for tag, dval, init in (("r", vdd, "v(xf.SB)=" + str(vdd) + " v(xf.S)=0 v(q)=0"), ("f", 0, "v(xf.SB)=0 v(xf.S)=" + str(vdd) + " v(q)=" + str(vdd))):
+        d = h + [f"Vd d 0 {dval}", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", f".ic {init.replace('v(', 'v(').replace(' ', ' ')}",
+                 ".control", "set num_threads=1", "tran 2p 4n",
+                 f"meas tran pw trig v(xf.clk_p) val={vdd / 2} rise=1 targ v(xf.clk_p) val={vdd / 2} fall=1",
+                 f"meas tran cq when v(q)={vdd / 2} {'rise' if tag == 'r' else 'fall'}=1",
+                 "meas tran qe integ i(Vff) from=0.5e-9 to=3.5e-9", "meas tran ql integ i(Vff) from=0.1e-9 to=0.9e-9",
+                 f"let cqd = cq - {half}e-9", f"let en = -(qe - ql * 3.75) * {vdd}",
+                 f"echo RES pw_{tag} $&pw", f"echo RES cq_{tag} $&cqd", "echo RES e_" + tag + " $&en", "quit", ".endc", ".end"]
+        res.update(run(d, work, f"cq{tag}_{corner}"))
+    return res, vdd
+
+
+def setup_hold(corner, netdir, work, cq_ref_r):
+    """Setup: smallest D-before-push time (to 50 % of the current pulse) with CLK-to-Q at most
+    10 % over its nominal; hold: smallest D-after-push time likewise (D rising, Q rising)."""
+    lib, temp, vdd, h = header(corner, netdir)
+    t_half = 2.0 + EDGE_NS / 2
+    out = {}
+    for kind in ("setup", "hold"):
+        # setup: D rises ts before the push; hold: D rises before, falls th after the push (Q must stay 1)
+        d = h + ["Ven enb 0 0", f"Iin 0 in {pwl(pulse(2.0, NOMINAL_UA))}", "Vd d 0 PWL(0 0 1 0)",
+                 f".ic v(xf.SB)={vdd} v(xf.S)=0 v(q)=0", ".control", "set num_threads=1",
+                 "let lo = -0.5e-9", "let hi = 1.5e-9", "let k = 0", "while k < 12", "let mid = (lo + hi) / 2"]
+        if kind == "setup":
+            d += [f"let t0 = {t_half}e-9 - mid", "let t1 = t0 + 0.05e-9",
+                  f"alter @Vd[pwl] = [ 0 0 $&t0 0 $&t1 {vdd} 10e-9 {vdd} ]"]
+        else:
+            d += [f"let t0 = {t_half}e-9 + mid", "let t1 = t0 + 0.05e-9",
+                  f"alter @Vd[pwl] = [ 0 {vdd} $&t0 {vdd} $&t1 0 10e-9 0 ]"]
+        d += ["tran 2p 5n", "let cq = 1", f"meas tran cq when v(q)={vdd / 2} rise=1", "meas tran qf find v(q) at=4.5e-9",
+              "let ok = 0", f"let dd = cq - {t_half}e-9", f"if qf > {vdd / 2}", f"if dd < {1.1 * cq_ref_r}", "let ok = 1", "end", "end",
+              "if ok", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
+              f"echo RES {kind} $&hi", "quit", ".endc", ".end"]
+        out.update(run(d, work, f"{kind}_{corner}"))
+    return out
+
+
+def function(corner, netdir, models, work):
+    """A D/EN_B sequence with pushes and pulls; Q after each event against the Verilog model."""
+    lib, temp, vdd, h = header(corner, netdir)
+    # events: (D, EN_B, kind) with kind push|pull|none, one every 3 ns
+    ev = [(1, 0, "push"), (0, 0, "pull"), (0, 0, "push"), (1, 1, "push"), (1, 1, "pull"), (1, 0, "none"),
+          (1, 0, "push"), (0, 1, "push"), (0, 0, "pull"), (0, 0, "push"), (1, 0, "push"), (1, 1, "push")]
+    step = 3.0
+    # the model: I_IN rises on a push
+    tb = os.path.join(work, "cmpffe_tb.v")
+    lines = ["`timescale 1ns/1ps", "module tb; reg I_IN=0, D=0, EN_B=0; wire Q;", "cf__cmpffe_1 dut(.I_IN(I_IN), .D(D), .EN_B(EN_B), .Q(Q));", "initial begin"]
+    for dv, en, kind in ev:
+        lines.append(f"  D = {dv}; EN_B = {en}; #1;")
+        lines.append(f"  I_IN = {1 if kind == 'push' else 0}; #1; I_IN = 0; #1;")
+        lines.append('  $display("%b", Q);')
+    lines += ["  $finish;", "end", "endmodule"]
+    open(tb, "w").write("\n".join(lines) + "\n")
+    exe = os.path.join(work, "cmpffe_tb.vvp")
+    subprocess.run(["iverilog", "-o", exe, tb, os.path.join(models, FF + ".v")], check=True)
+    want = [l.strip() for l in subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, check=True).stdout.splitlines() if l.strip() in ("0", "1", "x")]
+    dp, ep, ip = [0, 0], [0, 0], [0, 0]
+    for k, (dv, en, kind) in enumerate(ev):
+        t = k * step
+        dp += [t + 0.01, dv * vdd, t + 0.06, dv * vdd]
+        ep += [t + 0.01, en * vdd, t + 0.06, en * vdd]
+        if kind != "none":
+            ip += pulse(t + 1.0, NOMINAL_UA, 1 if kind == "push" else -1)
+    def stairs(pts):
+        # PWL that holds each value: previous value until the new one ramps in
+        out = [0, pts[1]]
+        cur = pts[1]
+        for i in range(2, len(pts), 4):
+            t0, v0, t1, v1 = pts[i], pts[i + 1], pts[i + 2], pts[i + 3]
+            out += [t0, cur, t1, v1]
+            cur = v1
+        return out
+    d = h + [f"Vd d 0 {pwl(stairs(dp))}", f"Ven enb 0 {pwl(stairs(ep))}", f"Iin 0 in {pwl(ip)}", f".ic v(xf.SB)={vdd} v(xf.S)=0 v(q)=0",
+             ".control", "set num_threads=1", f"tran 5p {len(ev) * step}n"]
+    for k in range(len(ev)):
+        d.append(f"meas tran q{k} find v(q) at={(k + 1) * step - 0.1}e-9")
+        d.append(f"echo RES q{k} $&q{k}")
+    d += ["quit", ".endc", ".end"]
+    r = run(d, work, f"func_{corner}")
+    def level(v):
+        if v is None:
+            return "?"
+        return "1" if v > 0.8 * vdd else "0" if abs(v) < 0.2 * vdd else "x"
+    got = [level(r.get(f"q{k}")) for k in range(len(ev))]
+    return want, got
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--netlists", required=True)
+    ap.add_argument("--models", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--report", default=None)
+    ap.add_argument("--name", default="cmpffe")
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--work", default=None)
+    ap.add_argument("--expect-fail", action="store_true")
+    a = ap.parse_args()
+    work = os.path.abspath(a.work or os.path.dirname(os.path.abspath(a.out)))
+    os.makedirs(work, exist_ok=True)
+    corners = a.corners.split(",")
+
+    def one(c):
+        res, vdd = measure(c, a.netlists, work)
+        if "cq_r" in res:
+            res.update(setup_hold(c, a.netlists, work, res["cq_r"]))
+        want, got = function(c, a.netlists, a.models, work)
+        return res, vdd, want, got
+
+    with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:
+        allres = dict(zip(corners, ex.map(one, corners)))
+    lines = []
+    for c in corners:
+        res, vdd, want, got = allres[c]
+        g = lambda k: res.get(k, float("nan"))
+        checks = []
+        checks.append(("bias", REQ["vbias"][0] <= g("vbias") <= REQ["vbias"][1] and REQ["ibias_ua"][0] <= -g("ibias") * 1e6 <= REQ["ibias_ua"][1],
+                       f"VBIAS {g('vbias'):.3f} V, {-g('ibias') * 1e6:.2f} uA"))
+        checks.append(("standby", -g("iff_off") <= REQ["standby_ratio"] * -g("iff_on") and -g("iff_on") > 0,
+                       f"active {-g('iff_on') * 1e6:.2f} uA, standby {-g('iff_off') * 1e9:.2f} nA"))
+        thr = g("threshold") * 1e6
+        checks.append(("threshold", REQ["threshold_ua"][0] <= thr <= REQ["threshold_ua"][1], f"push threshold {thr:.2f} uA ({PUSH_NS} ns push)"))
+        pw = g("pw_r") * 1e9
+        checks.append(("pulse", 0 < pw <= REQ["pw_frac"] * PUSH_NS, f"clk_p width {pw * 1000:.0f} ps at {NOMINAL_UA:.0f} uA"))
+        checks.append(("clk2q", g("cq_r") > 0 and g("cq_f") > 0, f"CLK-to-Q rise {g('cq_r') * 1e12:.0f} ps, fall {g('cq_f') * 1e12:.0f} ps"))
+        checks.append(("setup_hold", res.get("setup", 9) < 1.4e-9 and res.get("hold", 9) < 1.4e-9,
+                       f"setup {g('setup') * 1e12:.0f} ps, hold {g('hold') * 1e12:.0f} ps"))
+        z, zc = g("zin"), g("zcalc")
+        checks.append(("zin", abs(z - zc) <= ZIN_TOL * zc, f"Zin {z / 1e3:.2f} kOhm (AC) vs 1/(gm1+gm2) {zc / 1e3:.2f} kOhm"))
+        checks.append(("function", want == got, f"Q over {len(want)} events: model {''.join(want)}, circuit {''.join(got)}"))
+        for name, ok, detail in checks:
+            if a.expect_fail:
+                continue
+            lines.append(f"{'PASS' if ok else 'FAIL'} {a.name} {c} {name} {detail}")
+        if a.expect_fail:
+            bad = [n for n, ok, _ in checks if not ok]
+            lines.append(f"{'PASS' if bad else 'FAIL'} {a.name} {c} damage {'caught by ' + ', '.join(bad) if bad else 'NOT caught'}")
+        res["_energy"] = (g("e_r") + g("e_f")) / 2
+    open(a.out, "w").write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if a.report:
+        rep = ["# CMPFFE measurements", "",
+               f"Regenerated by `make check` (flow/spice/cmpffe.py) from `{a.netlists}`: the hand schematic until the",
+               "layout exists (issue 5 asks for the Magic-extracted netlist; see cells/cmpffe/DESIGN.md).",
+               f"Push/pull current pulses of {PUSH_NS} ns with {EDGE_NS} ns edges, nominal {NOMINAL_UA:.0f} uA, 5 fF on Q.",
+               "Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out.", "",
+               "| corner | VBIAS V / uA | active uA | standby nA | threshold uA | clk_p ps | CLK-Q rise/fall ps | setup/hold ps | Zin kOhm (AC / 1/gm) | energy fJ |",
+               "|---|---|---|---|---|---|---|---|---|---|"]
+        for c in corners:
+            res = allres[c][0]
+            g = lambda k: res.get(k, float("nan"))
+            rep.append(f"| {c} | {g('vbias'):.3f} / {-g('ibias') * 1e6:.2f} | {-g('iff_on') * 1e6:.2f} | {-g('iff_off') * 1e9:.2f} | "
+                       f"{g('threshold') * 1e6:.2f} | {g('pw_r') * 1e12:.0f} | {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} | "
+                       f"{g('setup') * 1e12:.0f}/{g('hold') * 1e12:.0f} | {g('zin') / 1e3:.2f} / {g('zcalc') / 1e3:.2f} | {res['_energy'] * 1e15:.1f} |")
+        rep += ["", "Beside the kit: `sky130_fd_sc_hd__dfxtp_1` is 20.02 um2 with CLK->Q 0.316/0.302 ns (tt, 0.05 ns slew, 5 fF).",
+                "Paper (Islam and Guthaus, Table I, 45 nm, context only): +-2.3 uA input, 70 ps pulse, 1.5 uA threshold."]
+        open(a.report, "w").write("\n".join(rep) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
