@@ -37,7 +37,7 @@ MACRO cf__mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.055 2.11 1.225 2.44 ; 
+                RECT 1.055 0.28 1.225 0.61 ; 
         END 
     END Y 
     PIN VGND 
@@ -86,8 +86,8 @@ MACRO cf__mux2i_1
             RECT 0.625 2.11 0.795 2.635 ; 
             RECT 0.655 0.815 0.825 0.845 ; 
             RECT 0.76 1.66 2.42 1.83 ; 
-            RECT 1.055 0.28 1.225 1.02 ; 
-            RECT 1.055 2.04 1.225 2.11 ; 
+            RECT 1.055 0.61 1.225 1.02 ; 
+            RECT 1.055 2.04 1.225 2.44 ; 
             RECT 1.585 0.845 2.08 1.015 ; 
             RECT 1.585 1.015 1.755 1.19 ; 
             RECT 1.615 0.28 1.785 0.44 ; 
@@ -138,7 +138,7 @@ MACRO cf__mux2_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.465 0.28 1.635 0.61 ; 
+                RECT 0.49 1.7 0.66 1.955 ; 
         END 
     END A0 
     PIN A1 
@@ -162,7 +162,7 @@ MACRO cf__mux2_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 3.015 2.11 3.185 2.44 ; 
+                RECT 3.015 0.28 3.185 0.61 ; 
         END 
     END X 
     PIN VGND 
@@ -208,14 +208,16 @@ MACRO cf__mux2_1
             RECT 0.195 2.11 0.66 2.28 ; 
             RECT 0.195 2.28 0.365 2.44 ; 
             RECT 0.33 0.845 0.66 1.015 ; 
-            RECT 0.49 1.275 0.66 2.11 ; 
+            RECT 0.49 1.275 0.66 1.7 ; 
+            RECT 0.49 1.955 0.66 2.11 ; 
             RECT 0.83 0.28 1 1.19 ; 
             RECT 0.83 1.19 3.585 1.36 ; 
             RECT 0.83 1.36 1 2.44 ; 
             RECT 1.17 1.66 2.195 1.83 ; 
             RECT 1.17 2.11 1.465 2.28 ; 
-            RECT 1.3 0.44 1.465 0.61 ; 
+            RECT 1.3 0.44 1.635 0.61 ; 
             RECT 1.3 0.61 1.47 1.02 ; 
+            RECT 1.465 0.28 1.635 0.44 ; 
             RECT 1.7 0.85 2.16 1.015 ; 
             RECT 1.7 1.015 2.33 1.02 ; 
             RECT 2.025 0.28 2.195 0.625 ; 
@@ -223,8 +225,8 @@ MACRO cf__mux2_1
             RECT 2.025 1.83 2.195 2.44 ; 
             RECT 2.455 0.085 2.625 0.61 ; 
             RECT 2.455 2.11 2.625 2.635 ; 
-            RECT 3.015 0.28 3.185 1.02 ; 
-            RECT 3.015 2.04 3.185 2.11 ; 
+            RECT 3.015 0.61 3.185 1.02 ; 
+            RECT 3.015 2.04 3.185 2.44 ; 
             RECT 3.15 1.66 4.25 1.83 ; 
             RECT 3.415 0.845 3.91 1.015 ; 
             RECT 3.415 1.015 3.585 1.19 ; 
@@ -297,7 +299,7 @@ MACRO cf__mux2i_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.055 2.11 1.225 2.44 ; 
+                RECT 1.055 0.28 1.225 0.61 ; 
         END 
     END Y 
     PIN VGND 
@@ -347,8 +349,8 @@ MACRO cf__mux2i_2
             RECT 0.625 2.11 0.795 2.635 ; 
             RECT 0.655 0.815 0.825 0.845 ; 
             RECT 0.76 1.66 2.85 1.83 ; 
-            RECT 1.055 0.28 1.225 1.105 ; 
-            RECT 1.055 2.04 1.225 2.11 ; 
+            RECT 1.055 0.61 1.225 1.105 ; 
+            RECT 1.055 2.04 1.225 2.44 ; 
             RECT 1.445 0.845 2.18 1.015 ; 
             RECT 1.485 0.085 1.655 0.61 ; 
             RECT 1.485 2.11 1.655 2.635 ; 
@@ -406,7 +408,7 @@ MACRO cf__mux2_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.465 0.28 1.635 0.61 ; 
+                RECT 0.49 1.7 0.66 1.955 ; 
         END 
     END A0 
     PIN A1 
@@ -430,7 +432,7 @@ MACRO cf__mux2_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 3.445 2.11 3.615 2.44 ; 
+                RECT 3.445 0.28 3.615 0.61 ; 
         END 
     END X 
     PIN VGND 
@@ -476,14 +478,16 @@ MACRO cf__mux2_2
             RECT 0.195 2.11 0.66 2.28 ; 
             RECT 0.195 2.28 0.365 2.44 ; 
             RECT 0.33 0.845 0.66 1.015 ; 
-            RECT 0.49 1.275 0.66 2.11 ; 
+            RECT 0.49 1.275 0.66 1.7 ; 
+            RECT 0.49 1.955 0.66 2.11 ; 
             RECT 0.83 0.28 1 1.19 ; 
             RECT 0.83 1.19 4.015 1.36 ; 
             RECT 0.83 1.36 1 2.44 ; 
             RECT 1.17 1.66 2.195 1.83 ; 
             RECT 1.17 2.11 1.465 2.28 ; 
-            RECT 1.3 0.44 1.465 0.61 ; 
+            RECT 1.3 0.44 1.635 0.61 ; 
             RECT 1.3 0.61 1.47 1.02 ; 
+            RECT 1.465 0.28 1.635 0.44 ; 
             RECT 1.7 0.85 2.16 1.015 ; 
             RECT 1.7 1.015 2.33 1.02 ; 
             RECT 2.025 0.28 2.195 0.625 ; 
@@ -494,8 +498,8 @@ MACRO cf__mux2_2
             RECT 3.015 0.085 3.185 0.61 ; 
             RECT 3.015 2.11 3.185 2.635 ; 
             RECT 3.15 1.66 4.76 1.83 ; 
-            RECT 3.445 0.28 3.615 1.02 ; 
-            RECT 3.445 2.04 3.615 2.11 ; 
+            RECT 3.445 0.61 3.615 1.02 ; 
+            RECT 3.445 2.04 3.615 2.44 ; 
             RECT 3.845 0.845 4.34 1.015 ; 
             RECT 3.845 1.015 4.015 1.19 ; 
             RECT 3.875 0.085 4.045 0.61 ; 
@@ -567,7 +571,7 @@ MACRO cf__mux2i_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.915 2.11 2.085 2.44 ; 
+                RECT 1.915 0.28 2.085 0.61 ; 
         END 
     END Y 
     PIN VGND 
@@ -623,9 +627,9 @@ MACRO cf__mux2i_4
             RECT 1.055 2.04 1.225 2.44 ; 
             RECT 1.485 0.085 1.655 0.61 ; 
             RECT 1.485 2.11 1.655 2.635 ; 
-            RECT 1.87 2.04 2.085 2.11 ; 
-            RECT 1.87 2.11 1.915 2.21 ; 
-            RECT 1.915 0.28 2.085 0.815 ; 
+            RECT 1.87 2.04 2.085 2.21 ; 
+            RECT 1.915 0.61 2.085 0.815 ; 
+            RECT 1.915 2.21 2.085 2.44 ; 
             RECT 2.295 0.845 3.04 1.015 ; 
             RECT 2.345 0.085 2.515 0.61 ; 
             RECT 2.345 2.11 2.515 2.635 ; 
@@ -687,7 +691,7 @@ MACRO cf__mux2_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.465 0.28 1.635 0.61 ; 
+                RECT 0.49 1.7 0.66 1.955 ; 
         END 
     END A0 
     PIN A1 
@@ -711,7 +715,7 @@ MACRO cf__mux2_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 4.305 2.11 4.475 2.44 ; 
+                RECT 4.305 0.28 4.475 0.61 ; 
         END 
     END X 
     PIN VGND 
@@ -757,14 +761,16 @@ MACRO cf__mux2_4
             RECT 0.195 2.11 0.66 2.28 ; 
             RECT 0.195 2.28 0.365 2.44 ; 
             RECT 0.33 0.845 0.66 1.015 ; 
-            RECT 0.49 1.275 0.66 2.11 ; 
+            RECT 0.49 1.275 0.66 1.7 ; 
+            RECT 0.49 1.955 0.66 2.11 ; 
             RECT 0.83 0.28 1 1.19 ; 
             RECT 0.83 1.19 4.875 1.36 ; 
             RECT 0.83 1.36 1 2.44 ; 
             RECT 1.17 1.66 2.195 1.83 ; 
             RECT 1.17 2.11 1.465 2.28 ; 
-            RECT 1.3 0.44 1.465 0.61 ; 
+            RECT 1.3 0.44 1.635 0.61 ; 
             RECT 1.3 0.61 1.47 1.02 ; 
+            RECT 1.465 0.28 1.635 0.44 ; 
             RECT 1.7 0.85 2.16 1.015 ; 
             RECT 1.7 1.015 2.33 1.02 ; 
             RECT 2.025 0.28 2.195 0.625 ; 
@@ -781,9 +787,9 @@ MACRO cf__mux2_4
             RECT 3.445 2.04 3.615 2.44 ; 
             RECT 3.875 0.085 4.045 0.61 ; 
             RECT 3.875 2.11 4.045 2.635 ; 
-            RECT 4.25 2.04 4.475 2.11 ; 
-            RECT 4.25 2.11 4.305 2.21 ; 
-            RECT 4.305 0.28 4.475 0.815 ; 
+            RECT 4.25 2.04 4.475 2.21 ; 
+            RECT 4.305 0.61 4.475 0.815 ; 
+            RECT 4.305 2.21 4.475 2.44 ; 
             RECT 4.705 0.845 5.2 1.015 ; 
             RECT 4.705 1.015 4.875 1.19 ; 
             RECT 4.735 0.085 4.905 0.61 ; 
@@ -851,7 +857,7 @@ MACRO cf__einvp_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.555 2.11 1.725 2.44 ; 
+                RECT 1.555 0.28 1.725 0.61 ; 
         END 
     END Z 
     PIN VGND 
@@ -901,9 +907,9 @@ MACRO cf__einvp_1
             RECT 0.625 2.11 0.795 2.635 ; 
             RECT 1.26 1.445 1.43 1.66 ; 
             RECT 1.26 1.66 1.59 1.83 ; 
-            RECT 1.555 0.28 1.725 0.44 ; 
-            RECT 1.555 0.44 1.955 0.61 ; 
-            RECT 1.725 2.11 1.955 2.28 ; 
+            RECT 1.555 2.11 1.955 2.28 ; 
+            RECT 1.555 2.28 1.725 2.44 ; 
+            RECT 1.725 0.44 1.955 0.61 ; 
             RECT 1.785 0.61 1.955 2.11 ; 
         LAYER met1 ;
             RECT 0.165 0.395 0.395 0.685 ; 
@@ -939,7 +945,7 @@ MACRO cf__einvn_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.555 2.11 1.725 2.44 ; 
+                RECT 1.555 0.28 1.725 0.61 ; 
         END 
     END Z 
     PIN VGND 
@@ -994,10 +1000,10 @@ MACRO cf__einvn_1
             RECT 1.105 0.845 1.59 1.015 ; 
             RECT 1.105 1.015 1.275 1.275 ; 
             RECT 1.445 1.19 1.615 1.66 ; 
-            RECT 1.555 0.28 1.725 0.44 ; 
-            RECT 1.555 0.44 1.955 0.61 ; 
+            RECT 1.555 2.11 1.955 2.28 ; 
+            RECT 1.555 2.28 1.725 2.44 ; 
             RECT 1.59 1.66 1.615 1.83 ; 
-            RECT 1.725 2.11 1.955 2.28 ; 
+            RECT 1.725 0.44 1.955 0.61 ; 
             RECT 1.785 0.61 1.955 2.11 ; 
         LAYER met1 ;
             RECT 0.225 0.395 0.455 0.47 ; 
@@ -1040,7 +1046,7 @@ MACRO cf__ebufn_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.545 2.11 2.715 2.44 ; 
+                RECT 2.545 0.28 2.715 0.61 ; 
         END 
     END Z 
     PIN VGND 
@@ -1099,9 +1105,9 @@ MACRO cf__ebufn_1
             RECT 2.125 1.83 2.295 2.125 ; 
             RECT 2.25 0.845 2.58 1.015 ; 
             RECT 2.25 1.015 2.42 1.19 ; 
-            RECT 2.545 0.28 2.715 0.44 ; 
-            RECT 2.545 0.44 2.975 0.61 ; 
-            RECT 2.715 2.11 2.975 2.28 ; 
+            RECT 2.545 2.11 2.975 2.28 ; 
+            RECT 2.545 2.28 2.715 2.44 ; 
+            RECT 2.715 0.44 2.975 0.61 ; 
             RECT 2.805 0.61 2.975 2.11 ; 
         LAYER met1 ;
             RECT 0.165 0.395 0.395 0.685 ; 

@@ -15,7 +15,8 @@
 #
 # Environment: FLOW_HOME (/opt/orfs/flow), PDK_ROOT (/opt/pdk), PDK (sky130A),
 # NUM_CORES (default $(nproc)), CF_BLOCK_DIR (default flow/openroad/block), CF_LEF / CF_LIB_TT / CF_GDS / CF_SPICE_DIR override
-# the library views (default: lib/ and build/cells/library.gds, cells/mux/*.spice).
+# the library views (default: lib/ and build/cells/library.gds, cells/mux/*.spice),
+# BLOCK_STAGE_TIMEOUT (s per ORFS stage, default 1800; exit 124 = timed out).
 set -u
 HERE="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 ROOT="$(cd "$HERE/../.." && pwd)"
@@ -88,7 +89,7 @@ touch "$OUTDIR/.start.stamp"
 ORFS_OK=1; FAILED_STAGE=""; STAGE_TIMES=""
 for stage in synth floorplan place cts route finish; do
     t0=$(now)
-    ( cd "$WORK" && "${ORFS_MAKE[@]}" "$stage" ) > "$WORK/make_$stage.log" 2>&1
+    ( cd "$WORK" && timeout "${BLOCK_STAGE_TIMEOUT:-1800}" "${ORFS_MAKE[@]}" "$stage" ) > "$WORK/make_$stage.log" 2>&1
     rc=$?
     t1=$(now); STAGE_TIMES="$STAGE_TIMES $stage=$(dt "$t0" "$t1")s"
     info "orfs $stage: $(dt "$t0" "$t1") s (exit $rc)"
@@ -154,7 +155,9 @@ if ! fresh "$DRT_LOG" || ! fresh "$GRT_LOG" || ! fresh "$R/5_route.odb"; then
     result FAIL route_drc "not run: global/detailed route did not finish (stage ${FAILED_STAGE:-?})"
 else
     why=""
-    ovf=$(awk '/^Total[[:space:]]/{v=$NF} END{print v}' "$GRT_LOG")
+    # congestion table "Total  <resource> <demand> <usage>%  <overflow H / V / total>"
+    ovf=$(awk '/^Total[[:space:]]/ && /%/ {s=$0; sub(/.*%/, "", s); gsub(/\//, " ", s); n=split(s, a, " "); t=0
+              for (i = 1; i <= n; i++) t += a[i]; v=t} END{print v}' "$GRT_LOG")
     [ -n "$ovf" ] || why="$why no overflow table in $(basename "$GRT_LOG");"
     [ -n "$ovf" ] && [ "$ovf" != 0 ] && why="$why global route overflow $ovf;"
     grep -q 'DRT-0198\] Complete detail routing' "$DRT_LOG" || why="$why detailed route did not complete;"

@@ -170,7 +170,9 @@ pub fn build(spec: &CellSpec) -> Result<Built> {
         layout.rect(s.layer, s.rect);
     }
     if !skip {
-        label_pins(&c, &mut layout)?;
+        let mut all = c.shapes.clone();
+        all.extend(routed.shapes.iter().cloned());
+        label_pins(&c, &all, &mut layout)?;
     }
     Ok(Built {
         cell: Cell {
@@ -185,24 +187,98 @@ pub fn build(spec: &CellSpec) -> Result<Built> {
     })
 }
 
-/// Each signal pin is labelled on one li1 shape of its net drawn by the composer: an output
-/// on a source/drain strip, an input on its gate pad.
-fn label_pins(c: &Composed, layout: &mut Layout) -> Result<()> {
+/// Where a block router can land an mcon on li1 shape `pin`: a met1 pad (m1.4 / m1.5 around
+/// the mcon) keeping m1.2 from every met1 shape of the cell and half of it from the cell's
+/// left and right edges.
+fn access_pad(
+    width: crate::geom::Nm,
+    met1: &[crate::geom::Rect],
+    pin: &crate::geom::Rect,
+) -> Option<crate::geom::Rect> {
+    use crate::geom::{Nm, Point, Rect};
+    use crate::tech::rules::*;
+    let (pw, ph) = (
+        MCON_SIZE.v() + M1_ENC_MCON.v() * 2,
+        MCON_SIZE.v() + M1_ENC_MCON_DIR.v() * 2,
+    );
+    let half = MCON_SIZE.v().half();
+    let s2 = M1_SPACE.v().0 * M1_SPACE.v().0;
+    let mut y = pin.y0 + half;
+    while y <= pin.y1 - half {
+        let mut x = pin.x0 + half;
+        while x <= pin.x1 - half {
+            let pad = Rect::centered(Point::new(x, y), pw, ph);
+            let clear = met1.iter().all(|r| {
+                let dx = (r.x0 - pad.x1).max(pad.x0 - r.x1).max(Nm(0)).0;
+                let dy = (r.y0 - pad.y1).max(pad.y0 - r.y1).max(Nm(0)).0;
+                dx * dx + dy * dy >= s2
+            });
+            if clear && pad.x0 >= M1_SPACE.v().half() && pad.x1 <= width - M1_SPACE.v().half() {
+                return Some(pad);
+            }
+            x += Nm(5);
+        }
+        y += Nm(5);
+    }
+    None
+}
+
+/// Each signal pin is labelled on an li1 shape of its net where a block router can land an
+/// mcon (see `access_pad`): the composer's shape first (an output's source/drain strip, an
+/// input's gate pad), then any other li1 of the net.
+fn label_pins(c: &Composed, all: &[crate::compose::NetShape], layout: &mut Layout) -> Result<()> {
+    let met1: Vec<crate::geom::Rect> = all
+        .iter()
+        .filter(|s| s.layer == Layer::Met1)
+        .map(|s| s.rect)
+        .collect();
     for (pin, dir) in &c.spec.pins {
-        let cands: Vec<&crate::compose::NetShape> = c
-            .shapes
+        let mut cands: Vec<&crate::compose::NetShape> = all
             .iter()
             .filter(|s| s.layer == Layer::Li1 && s.net.as_str() == pin)
             .collect();
-        let best = match dir {
-            Dir::Output | Dir::Tristate => {
-                cands.iter().max_by_key(|s| (s.rect.height(), s.rect.x0))
-            }
-            Dir::Input => cands.iter().max_by_key(|s| (s.rect.width(), s.rect.x0)),
+        // composer shapes come first in `all`; among them prefer the tallest strip for an
+        // output and the widest pad for an input
+        let key = |s: &crate::compose::NetShape| match dir {
+            Dir::Output | Dir::Tristate => (s.rect.height(), s.rect.x0),
+            Dir::Input => (s.rect.width(), s.rect.x0),
         };
-        let s =
-            best.ok_or_else(|| Error::Cannot(format!("{}: pin {pin} has no li1 shape", c.name)))?;
+        let n_comp = c.shapes.len();
+        let pos = |s: &crate::compose::NetShape| {
+            all.iter()
+                .position(|a| std::ptr::eq(a, s))
+                .unwrap_or(usize::MAX)
+        };
+        cands.sort_by(|a, b| {
+            ((pos(a) >= n_comp), std::cmp::Reverse(key(a)))
+                .cmp(&((pos(b) >= n_comp), std::cmp::Reverse(key(b))))
+        });
+        // Until the router keeps pin access free (open in issue 4), a pin without a clear
+        // place falls back to its composer shape.
+        let open = cands
+            .iter()
+            .find(|s| access_pad(c.width, &met1, &s.rect).is_some());
+        let has_met1 = all
+            .iter()
+            .any(|x| x.layer == Layer::Met1 && x.net.as_str() == pin);
+        if open.is_none() && !has_met1 {
+            eprintln!(
+                "{}: pin {pin}: no met1, and no li1 shape with room for an mcon and its met1 pad",
+                c.name
+            );
+        }
+        let s = open
+            .or_else(|| cands.first())
+            .ok_or_else(|| Error::Cannot(format!("{}: pin {pin} has no li1 shape", c.name)))?;
         layout.label(Layer::Li1, pin, s.rect);
+        // The net's met1 is part of the pin too (a block router reaches the pin there when the
+        // li1 is covered by other nets' met1).
+        for m in all
+            .iter()
+            .filter(|x| x.layer == Layer::Met1 && x.net.as_str() == pin)
+        {
+            layout.label(Layer::Met1, pin, m.rect);
+        }
     }
     Ok(())
 }

@@ -67,8 +67,13 @@ fn write_into(cells: &[Cell], dir: &Path, progress: bool) -> Result<()> {
     fs::write(dir.join("cells.txt"), names)?;
     write_array(cells, &dir.join("array.gds"))?;
     // Every cell in one library (no top): what a block flow merges in.
-    let structs = cells.iter().map(|c| gds::structure(&c.name, &c.layout)).collect();
-    gds::library(structs).save(dir.join("library.gds")).map_err(|e| Error::Io(format!("library.gds: {e:?}")))?;
+    let structs = cells
+        .iter()
+        .map(|c| gds::structure(&c.name, &c.layout))
+        .collect();
+    gds::library(structs)
+        .save(dir.join("library.gds"))
+        .map_err(|e| Error::Io(format!("library.gds: {e:?}")))?;
     Ok(())
 }
 

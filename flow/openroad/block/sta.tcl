@@ -12,7 +12,8 @@ report_parasitic_annotation -report_unannotated
 # output pins with no net at all (e.g. CTS dummy loads): nothing to annotate
 set dangling {}
 foreach p [get_pins -hierarchical *] {
-    if {[get_property $p direction] eq "output" && [get_nets -quiet -of_objects $p] eq ""} {
+    set net [get_nets -quiet -of_objects $p]
+    if {[get_property $p direction] eq "output" && ($net eq "" || $net eq "NULL")} {
         lappend dangling [get_full_name $p]
     }
 }
