@@ -109,7 +109,7 @@ def main():
     deck += [f'echo "D {k} $&r{k}a $&r{k}b"' for k in range(len(cells))] + ["quit", ".endc", ".end"]
     cir = os.path.join(work, f"arc_{a.corner}.cir")
     open(cir, "w").write("\n".join(deck) + "\n")
-    r = subprocess.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    r = subprocess.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
     open(os.path.join(work, f"arc_{a.corner}.log"), "w").write(r.stdout + r.stderr)
     got = {}
     for line in r.stdout.splitlines():

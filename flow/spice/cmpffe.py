@@ -61,7 +61,7 @@ def header(corner, netdir):
 def run(deck, work, tag):
     cir = os.path.join(work, tag + ".cir")
     open(cir, "w").write("\n".join(deck) + "\n")
-    r = subprocess.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    r = subprocess.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
     out = r.stdout + r.stderr
     open(os.path.join(work, tag + ".log"), "w").write(out)
     vals = {}

@@ -59,10 +59,10 @@ def measure(corner, cells, work):
             probes.append(f"v({n}_{o})")
         probes.append(f"i(Vdd_{n})")
     data = os.path.join(work, f"cmp_{corner}.data")
-    deck += [".control", "set wr_singlescale", f"tran 5p {tmax}n", "wrdata " + data + " " + " ".join(probes), "quit", ".endc", ".end"]
+    deck += [".control", "set num_threads=1", "set wr_singlescale", f"tran 5p {tmax}n", "wrdata " + data + " " + " ".join(probes), "quit", ".endc", ".end"]
     cir = os.path.join(work, f"cmp_{corner}.cir")
     open(cir, "w").write("\n".join(deck) + "\n")
-    subprocess.run(["ngspice", "-b", cir], capture_output=True, cwd=work)
+    subprocess.run(["ngspice", "-b", cir], capture_output=True, cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
     rows = [list(map(float, l.split())) for l in open(data)]
     t = [r[0] for r in rows]
     col = {p: [r[k + 1] for r in rows] for k, p in enumerate(probes)}

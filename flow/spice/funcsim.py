@@ -126,11 +126,11 @@ def simulate(corner, cells, work):
                     deck.append(f"R{inst}_{o} {inst}_{o} {'vdd' if pull == 'hi' else 'vss'} {PULL_OHM}")
                 probes.append((name, o, pull, f"{inst}_{o}"))
     data = os.path.join(work, f"{corner}.data")
-    deck += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {tmax}n",
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 10p {tmax}n",
              "wrdata " + data + " " + " ".join(f"v({p[3]})" for p in probes), "quit", ".endc", ".end"]
     cir = os.path.join(work, f"{corner}.cir")
     open(cir, "w").write("\n".join(deck) + "\n")
-    r = subprocess.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work)
+    r = subprocess.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
     open(os.path.join(work, f"{corner}.log"), "w").write(r.stdout + r.stderr)
     if not os.path.exists(data):
         raise SystemExit(f"funcsim: ngspice {corner} wrote no data (see {work}/{corner}.log)")
