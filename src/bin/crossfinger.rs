@@ -164,42 +164,25 @@ fn cmd_cells(a: &Args) -> Result<()> {
     }
     // Cells are independent: build them on every core, report in order.
     let n = specs.len();
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let results: Vec<std::sync::Mutex<Option<Result<cells::Built>>>> =
-        specs.iter().map(|_| std::sync::Mutex::new(None)).collect();
-    let threads = std::thread::available_parallelism()
-        .map(|n| n.get())
-        .unwrap_or(2)
-        .min(n);
-    std::thread::scope(|sc| {
-        for _ in 0..threads {
-            sc.spawn(|| {
-                loop {
-                    let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                    if i >= n {
-                        break;
-                    }
-                    let r = cells::build(&specs[i]);
-                    if let Ok(b) = &r {
-                        eprintln!(
-                            "[{}/{}] {}: {} sites, routed in {:.0} ms ({} rounds)",
-                            i + 1,
-                            n,
-                            specs[i].name,
-                            b.width.0 / 460,
-                            b.route_time.as_secs_f64() * 1e3,
-                            b.route_attempts
-                        );
-                    }
-                    *results[i].lock().unwrap() = Some(r);
-                }
-            });
+    let results = par_map(&specs, |i, spec| {
+        let r = cells::build(spec);
+        if let Ok(b) = &r {
+            eprintln!(
+                "[{}/{}] {}: {} sites, routed in {:.0} ms ({} rounds)",
+                i + 1,
+                n,
+                spec.name,
+                b.width.0 / 460,
+                b.route_time.as_secs_f64() * 1e3,
+                b.route_attempts
+            );
         }
+        r
     });
     let mut done = Vec::new();
     let mut widths = String::new();
     for r in results {
-        let b = r.into_inner().unwrap().unwrap()?;
+        let b = r?;
         widths.push_str(&format!("{} {}\n", b.cell.name, b.width));
         done.push(b);
     }
@@ -305,49 +288,31 @@ fn cmd_liberty(a: &Args) -> Result<()> {
         .join(std::env::var("PDK").unwrap_or("sky130A".into()));
     let work = PathBuf::from(a.opt("work").unwrap_or("build/charz"));
     let n = fams.len();
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let results: Vec<std::sync::Mutex<Option<Result<crossfinger::charz::CellChar>>>> =
-        fams.iter().map(|_| std::sync::Mutex::new(None)).collect();
-    let threads = std::thread::available_parallelism()
-        .map(|n| n.get())
-        .unwrap_or(2)
-        .min(n);
     let t0 = std::time::Instant::now();
-    std::thread::scope(|sc| {
-        for _ in 0..threads {
-            sc.spawn(|| {
-                loop {
-                    let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                    if i >= n {
-                        break;
-                    }
-                    let f = &fams[i];
-                    let s = std::time::Instant::now();
-                    let info = f.info(widths[&f.name], h);
-                    let r = crossfinger::charz::characterise(
-                        &info,
-                        &dir.join(format!("{}.cap.spice", f.name)),
-                        &corner,
-                        &pdk,
-                        &work,
-                    );
-                    eprintln!(
-                        "[{}/{}] {} at {}: {:.1} s{}",
-                        i + 1,
-                        n,
-                        f.name,
-                        corner.name,
-                        s.elapsed().as_secs_f64(),
-                        if r.is_err() { " FAILED" } else { "" }
-                    );
-                    *results[i].lock().unwrap() = Some(r);
-                }
-            });
-        }
+    let results = par_map(&fams, |i, f| {
+        let s = std::time::Instant::now();
+        let info = f.info(widths[&f.name], h);
+        let r = crossfinger::charz::characterise(
+            &info,
+            &dir.join(format!("{}.cap.spice", f.name)),
+            &corner,
+            &pdk,
+            &work,
+        );
+        eprintln!(
+            "[{}/{}] {} at {}: {:.1} s{}",
+            i + 1,
+            n,
+            f.name,
+            corner.name,
+            s.elapsed().as_secs_f64(),
+            if r.is_err() { " FAILED" } else { "" }
+        );
+        r
     });
     let mut chars = Vec::new();
     for r in results {
-        chars.push(r.into_inner().unwrap().unwrap()?);
+        chars.push(r?);
     }
     let text = crossfinger::emit::liberty::library("crossfinger_sky130", &corner, &chars)?;
     let out = PathBuf::from(a.opt("out")?);
@@ -361,6 +326,35 @@ fn cmd_liberty(a: &Args) -> Result<()> {
         t0.elapsed().as_secs_f64()
     );
     Ok(())
+}
+
+/// `f` over `items` on every core; results in the items' order.
+fn par_map<T: Sync, R: Send>(items: &[T], f: impl Fn(usize, &T) -> R + Sync) -> Vec<R> {
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let slots: Vec<std::sync::Mutex<Option<R>>> =
+        items.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    let threads = std::thread::available_parallelism()
+        .map(|n| n.get())
+        .unwrap_or(2)
+        .min(items.len().max(1));
+    std::thread::scope(|sc| {
+        for _ in 0..threads {
+            sc.spawn(|| {
+                loop {
+                    let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                    if i >= items.len() {
+                        break;
+                    }
+                    let r = f(i, &items[i]);
+                    *slots[i].lock().unwrap() = Some(r);
+                }
+            });
+        }
+    });
+    slots
+        .into_iter()
+        .map(|m| m.into_inner().unwrap().unwrap())
+        .collect()
 }
 
 fn run() -> Result<()> {
