@@ -11,6 +11,8 @@
 //! ```
 //! Both rows must have the same gates and breaks at the same places: gate columns are shared
 //! by an N and a P transistor. A column whose N and P gates differ is split (two contacts).
+//! A gate may carry its own length, `[I_IN:0.3]` (um; the spec's `l` otherwise); a column is
+//! shared only when both halves have the same net and length.
 
 pub mod template;
 
@@ -109,7 +111,7 @@ impl CellSpec {
 enum Tok {
     /// A source/drain region: its net (None: uncontacted) and whether it is wide.
     Sd(Option<Net>, bool),
-    Gate(Net),
+    Gate(Net, Option<Nm>),
     Break,
 }
 
@@ -121,7 +123,15 @@ fn parse_row(name: &str, row: &str) -> Result<Vec<Tok>> {
         } else if w == "~" {
             Tok::Sd(None, false)
         } else if let Some(g) = w.strip_prefix('[').and_then(|g| g.strip_suffix(']')) {
-            Tok::Gate(Net::new(g))
+            match g.split_once(':') {
+                None => Tok::Gate(Net::new(g), None),
+                Some((n, l)) => Tok::Gate(
+                    Net::new(n),
+                    Some(Nm::parse_um(l).ok_or_else(|| {
+                        Error::BadInput(format!("{name}: gate `{w}`: length {l} is not in um"))
+                    })?),
+                ),
+            }
         } else {
             match w.strip_suffix('+') {
                 Some(n) => Tok::Sd(Some(Net::new(n)), true),
@@ -137,7 +147,7 @@ fn parse_row(name: &str, row: &str) -> Result<Vec<Tok>> {
             && strip
                 .iter()
                 .enumerate()
-                .all(|(i, t)| matches!((i % 2, t), (0, Tok::Sd(..)) | (1, Tok::Gate(_))));
+                .all(|(i, t)| matches!((i % 2, t), (0, Tok::Sd(..)) | (1, Tok::Gate(..))));
         if !ok {
             return Err(Error::BadInput(format!(
                 "{name}: row `{row}` must read net [gate] net ... per diffusion strip"
@@ -152,6 +162,9 @@ fn parse_row(name: &str, row: &str) -> Result<Vec<Tok>> {
 pub struct Column {
     pub n_gate: Net,
     pub p_gate: Net,
+    /// Gate lengths of the N and P halves.
+    pub ln: Nm,
+    pub lp: Nm,
     pub x: Nm,
     /// Pad in the lower (N side) row, upper (P side) row.
     pub low: bool,
@@ -160,7 +173,14 @@ pub struct Column {
 
 impl Column {
     fn split(&self) -> bool {
-        self.n_gate != self.p_gate
+        self.n_gate != self.p_gate || self.ln != self.lp
+    }
+    /// The column's width: its longer gate.
+    fn l(&self) -> Nm {
+        self.ln.max(self.lp)
+    }
+    fn l_of(&self, p: bool) -> Nm {
+        if p { self.lp } else { self.ln }
     }
     fn net_in(&self, high: bool) -> Option<&Net> {
         match (high, self.low, self.high) {
@@ -194,7 +214,7 @@ pub struct Composed {
 }
 
 /// A diffusion strip of one row: its source/drain nets, gate nets and wide flags.
-struct Strip(Vec<Option<Net>>, Vec<Net>, Vec<bool>);
+struct Strip(Vec<Option<Net>>, Vec<(Net, Option<Nm>)>, Vec<bool>);
 
 fn strips(toks: &[Tok]) -> Vec<Strip> {
     toks.split(|t| *t == Tok::Break)
@@ -220,8 +240,8 @@ fn strips(toks: &[Tok]) -> Vec<Strip> {
                 .skip(1)
                 .step_by(2)
                 .map(|t| {
-                    if let Tok::Gate(n) = t {
-                        n.clone()
+                    if let Tok::Gate(n, l) = t {
+                        (n.clone(), *l)
                     } else {
                         unreachable!()
                     }
@@ -254,11 +274,16 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
     let mut cols: Vec<Column> = Vec::new();
     let mut col_strip: Vec<usize> = Vec::new();
     for (si, (ns, ps)) in n.iter().zip(&p).enumerate() {
-        for (g, (ng, pg)) in ns.1.iter().zip(&ps.1).enumerate() {
-            let _ = g;
+        for ((ng, nl), (pg, pl)) in ns.1.iter().zip(&ps.1) {
+            let ln = nl.unwrap_or(l);
+            let lp = pl.unwrap_or(l);
+            at_least_rule(POLY_WIDTH, "L", ln)?;
+            at_least_rule(POLY_WIDTH, "L", lp)?;
             cols.push(Column {
                 n_gate: ng.clone(),
                 p_gate: pg.clone(),
+                ln,
+                lp,
                 x: Nm(0),
                 low: false,
                 high: false,
@@ -269,9 +294,16 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
     assign_pad_rows(&mut cols);
 
     // x positions.
-    let pitch_pad = (Dims::pad_w() + POLY_SPACE.v())
-        .max(LI_ENC_LICON_DIR.v() * 2 + LICON_SIZE.v() + LI_SPACE.v());
-    let pitch_line = l.half() + Dims::pad_w().half() + POLY_SPACE.v();
+    // Centre distances between neighbouring columns a and b: a gate line beside the other's
+    // pad (poly.2), two pads of different nets (poly.2, and li.3 between their li1).
+    let pad_w = |c: &Column| Dims::pad_w().max(c.l());
+    let pitch_line = |a: &Column, b: &Column| {
+        (a.l().half() + pad_w(b).half()).max(b.l().half() + pad_w(a).half()) + POLY_SPACE.v()
+    };
+    let pitch_pad = |a: &Column, b: &Column| {
+        ((pad_w(a) + pad_w(b)).half() + POLY_SPACE.v())
+            .max(LI_ENC_LICON_DIR.v() * 2 + LICON_SIZE.v() + LI_SPACE.v())
+    };
     let mut x = t.edge_margin();
     let mut ci = 0;
     let mut strip_x: Vec<(Nm, Nm)> = Vec::new();
@@ -284,8 +316,9 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
         x += Dims::end_sd();
         let ng = ns.1.len();
         for g in 0..ng {
-            cols[ci + g].x = x + l.half();
-            x += l;
+            let lg = cols[ci + g].l();
+            cols[ci + g].x = x + lg.half();
+            x += lg;
             if g + 1 < ng {
                 let contacted = ns.0[g + 1].is_some() || ps.0[g + 1].is_some();
                 let mut sd = if contacted {
@@ -294,7 +327,9 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
                     POLY_SPACE.v()
                 };
                 let (a, b) = (&cols[ci + g], &cols[ci + g + 1]);
-                sd = sd.max(pitch_line - l);
+                // centre distance = half a + sd + half b
+                let halves = a.l().half() + b.l().half();
+                sd = sd.max(pitch_line(a, b) - halves);
                 let clash = [false, true]
                     .iter()
                     .any(|&hi| match (a.net_in(hi), b.net_in(hi)) {
@@ -302,12 +337,12 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
                         _ => false,
                     });
                 if clash {
-                    sd = sd.max(pitch_pad - l);
+                    sd = sd.max(pitch_pad(a, b) - halves);
                 }
                 if ns.2[g + 1] || ps.2[g + 1] {
                     // li1 passes between the pads of both columns: pad, li.3, strip, li.3, pad.
                     let pad_li = LICON_SIZE.v() + LI_ENC_LICON_DIR.v() * 2;
-                    sd = sd.max(pad_li + LI_SPACE.v() * 2 + LI_WIDTH.v() - l);
+                    sd = sd.max(pad_li + LI_SPACE.v() * 2 + LI_WIDTH.v() - halves);
                 }
                 x += sd.ceil_to(GRID * 2);
             }
@@ -334,13 +369,13 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
         // holds licon.5c), between gates centred.
         let mut xs = Vec::new();
         for i in 0..=ng {
-            let gate_right = |k: usize| cols[ci + k].x - l.half() + l;
+            let gate_right = |k: usize| cols[ci + k].x + cols[ci + k].l().half();
             let cx = if i == 0 {
-                cols[ci].x - l.half() - LICON_SPACE_GATE.v() - LICON_SIZE.v()
+                cols[ci].x - cols[ci].l().half() - LICON_SPACE_GATE.v() - LICON_SIZE.v()
             } else if i == ng {
                 gate_right(i - 1) + LICON_SPACE_GATE.v()
             } else {
-                let (a, b) = (gate_right(i - 1), cols[ci + i].x - l.half());
+                let (a, b) = (gate_right(i - 1), cols[ci + i].x - cols[ci + i].l().half());
                 snap(Nm((a.0 + b.0) / 2) - LICON_SIZE.v().half())
             };
             xs.push(cx);
@@ -402,11 +437,11 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
                 net.devices.push(Device {
                     kind,
                     d: names[g + 1].clone(),
-                    g: gate.clone(),
+                    g: gate.0.clone(),
                     s: names[g].clone(),
                     b: if kind.is_p() { t.vpb() } else { t.vnb() },
                     w: y1 - y0,
-                    l,
+                    l: cols[ci + g].l_of(kind.is_p()),
                 });
             }
         }
@@ -430,30 +465,25 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
 
     // Gates and their contacts.
     for (i, c) in cols.iter().enumerate() {
-        let gx0 = c.x - l.half();
-        let gx1 = gx0 + l;
+        let line = |len: Nm| (c.x - len.half(), c.x - len.half() + len);
         let n_end = v.n_bot - POLY_ENDCAP.v();
         let p_end = v.p_top + POLY_ENDCAP.v();
         if c.split() {
-            lay.rect(
-                Layer::Poly,
-                Rect::new(gx0, n_end, gx1, v.pad_poly(false).y1),
-            );
-            lay.rect(Layer::Poly, Rect::new(gx0, v.pad_poly(true).y0, gx1, p_end));
+            let (a, b) = line(c.ln);
+            lay.rect(Layer::Poly, Rect::new(a, n_end, b, v.pad_poly(false).y1));
+            let (a, b) = line(c.lp);
+            lay.rect(Layer::Poly, Rect::new(a, v.pad_poly(true).y0, b, p_end));
         } else {
-            lay.rect(Layer::Poly, Rect::new(gx0, n_end, gx1, p_end));
+            let (a, b) = line(c.ln);
+            lay.rect(Layer::Poly, Rect::new(a, n_end, b, p_end));
         }
         for hi in [false, true] {
             let Some(g) = c.net_in(hi) else { continue };
             let lic = v.pad_licon(hi, c.x);
             lay.rect(Layer::Licon, lic);
             let pad = v.pad_poly(hi);
-            let pad = Rect::new(
-                c.x - Dims::pad_w().half(),
-                pad.y0,
-                c.x - Dims::pad_w().half() + Dims::pad_w(),
-                pad.y1,
-            );
+            let pw = pad_w(c);
+            let pad = Rect::new(c.x - pw.half(), pad.y0, c.x - pw.half() + pw, pad.y1);
             lay.rect(Layer::Poly, pad);
             let li = lic.grow_xy(LI_ENC_LICON_DIR.v(), Nm(0));
             lay.rect(Layer::Li1, li);
