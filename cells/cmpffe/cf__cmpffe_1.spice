@@ -1,6 +1,7 @@
 * cf__cmpffe_1: current-mode pulsed flip-flop with active-low enable (after Islam and Guthaus,
 * Fig. 3), re-sized for SKY130 and made to fire on the PUSH phase of the clock current.
-* Hand-written schematic (LVS and simulation reference). See DESIGN.md.
+* Hand-written schematic (LVS and simulation reference), one X line per drawn finger: the
+* comparator row uses 0.5 um fingers, the logic row 0.42 um. See DESIGN.md.
 *
 * Current comparator: a push into I_IN raises it (Zin = 1/(gm1+gm2)); M5 mirrors M2 and sinks
 * more than M4's reference I1, so node B falls. A1 (B->C), A2 (C->E), X1 (E->clk_p): clk_p
@@ -9,36 +10,63 @@
 * M8 holds B high (from VPWR, through the inverted enable ENI): no pulse, no static comparator
 * current, Q held; and B starts high when the cell wakes, so waking fires no pulse.
 .subckt cf__cmpffe_1 I_IN D EN_B Q VBIAS VGND VNB VPB VPWR
-XM3 vsw EN_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
-XM1 I_IN I_IN vsw VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.3
-XM2 I_IN I_IN VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.3
-XM4 B G4 vsw VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5
+* comparator row (W 0.5 um fingers)
+XM3_0 vsw EN_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM3_1 vsw EN_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM3_2 vsw EN_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM3_3 vsw EN_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM1_0 I_IN I_IN vsw VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.3
+XM1_1 I_IN I_IN vsw VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.3
+XM2_0 I_IN I_IN VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
+XM2_1 I_IN I_IN VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
 * M4's gate takes VBIAS only while enabled; in standby it is pulled to VPWR, so the clamp M8
 * on B finds no path through M4 and M1 to ground.
-XMgn G4 ENI VBIAS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMgp G4 ENI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XM5 B I_IN VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.3
-XM6 B clk_pb vsw VPB sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15
-XA1p C B vsw VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XA1n C B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XM7 C EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XEn ENI EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XEp ENI EN_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XM8 B ENI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XM4_0 B G4 vsw VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5
+XM4_1 B G4 vsw VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5
+XMgn_0 G4 ENI VBIAS VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMgn_1 G4 ENI VBIAS VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMgp G4 ENI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM5_0 B I_IN VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
+XM5_1 B I_IN VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
+XM6_0 B clk_pb vsw VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM6_1 B clk_pb vsw VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM6_2 B clk_pb vsw VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XA1p C B vsw VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XA1n C B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM7_0 C EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM7_1 C EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM7_2 C EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM8 B ENI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 * In standby I_IN is held at ground, so clock pushes in standby cannot turn on M5 (nor charge
 * the comparator's supply through M1).
-XM9 I_IN EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XA2p E C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XA2n E C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XX1p clk_p E VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XX1n clk_p E VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XX2p clk_pb clk_p VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XX2n clk_pb clk_p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* register stage: a clocked inverter writes !D into SB during the pulse
-XRn1 n1 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XRn2 SB clk_p n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XRp1 p1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XRp2 SB clk_pb p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XM9_0 I_IN EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM9_1 I_IN EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM9_2 I_IN EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM9_3 I_IN EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+* logic row (W 0.42 um fingers): enable inverter, A2, X1, X2
+XEn ENI EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XEp ENI EN_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XA2p_0 E C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XA2p_1 E C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XA2n_0 E C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XA2n_1 E C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX1p_0 clk_p E VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XX1p_1 clk_p E VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XX1n_0 clk_p E VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX1n_1 clk_p E VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX2p_0 clk_pb clk_p VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XX2p_1 clk_pb clk_p VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XX2n_0 clk_pb clk_p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX2n_1 clk_pb clk_p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* register stage: a clocked inverter writes !D into SB during the pulse (two stacks)
+XRn1_0 n1_0 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XRn2_0 SB clk_p n1_0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XRp1_0 p1_0 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XRp2_0 SB clk_pb p1_0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XRn1_1 n1_1 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XRn2_1 SB clk_p n1_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XRp1_1 p1_1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XRp2_1 SB clk_pb p1_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * storage cell: S = !SB, and a clocked inverter S -> SB that holds outside the pulse
 XSn S SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSp S SB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

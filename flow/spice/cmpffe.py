@@ -73,6 +73,29 @@ def run(deck, work, tag):
     return vals
 
 
+def input_diodes(netdir):
+    """The fingers of M1 and M2: devices of the flip-flop with gate and one side on I_IN (the
+    hand schematic's XM1_k/XM2_k or an extraction's X<n>), as (instance, model) in lower case."""
+    out, inside = [], False
+    for line in open(os.path.join(netdir, FF + ".spice")):
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            inside = w[1] == FF
+            ports = w[2:]
+        elif w[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and w[0][0] in "Xx" and len(w) > 5:
+            d, g, s = w[1:4]
+            pin = ports[0]  # I_IN
+            if g == pin and pin in (d, s):
+                out.append((w[0].lower(), w[5].lower()))
+    if not out:
+        sys.exit(f"{netdir}: no input diode (gate and drain on I_IN) in {FF}")
+    return out
+
+
 def measure(corner, netdir, work):
     lib, temp, vdd, h = header(corner, netdir)
     nodeset = ".nodeset v(xf.SB)=0 v(xf.S)=" + str(vdd) + " v(q)=0"
@@ -80,7 +103,7 @@ def measure(corner, netdir, work):
     # 1. operating point: bias, static currents, gm for Zin, and AC Zin
     d = h + ["Vd d 0 0", "Ven enb 0 0", "Iin 0 in DC 0 AC 1", nodeset, ".control", "set num_threads=1", "op",
              "echo RES vbias $&v(vb)", "echo RES ibias $&i(Vbias)", "echo RES iff_on $&i(Vff)",
-             "let gm = @m.xf.xm1.msky130_fd_pr__pfet_01v8_hvt[gm] + @m.xf.xm2.msky130_fd_pr__nfet_01v8[gm]",
+             "let gm = " + " + ".join(f"@m.xf.{n}.m{m}[gm]" for n, m in input_diodes(netdir)),
              "let zc = 1/gm", "echo RES zcalc $&zc", "echo RES vin $&v(in)", "echo RES vb_node $&v(xf.b)",
              "ac lin 1 1e6 1e6", "let z0 = mag(v(in))", "echo RES zin $&z0",
              "alter Ven dc = " + str(vdd), "op", "echo RES iff_off $&i(Vff)", "quit", ".endc", ".end"]

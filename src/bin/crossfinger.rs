@@ -199,6 +199,38 @@ fn cmd_cells(a: &Args) -> Result<()> {
     Ok(())
 }
 
+/// The double-height cells (CMPFFE and its bias cell) into --out.
+fn cmd_double(a: &Args) -> Result<()> {
+    let specs = cells::cmpffe::all();
+    let n = specs.len();
+    let results = par_map(&specs, |i, d| {
+        let r = cells::cmpffe::build(d);
+        if let Ok(b) = &r {
+            eprintln!(
+                "[{}/{}] {}: {} sites, double height, routed in {:.0} ms ({} rounds)",
+                i + 1,
+                n,
+                d.name,
+                b.width.0 / 460,
+                b.route_time.as_secs_f64() * 1e3,
+                b.route_attempts
+            );
+        }
+        r
+    });
+    let mut built = Vec::new();
+    let mut widths = String::new();
+    for r in results {
+        let b = r?;
+        widths.push_str(&format!("{} {}\n", b.cell.name, b.width));
+        built.push(b.cell);
+    }
+    let out = Path::new(a.opt("out")?);
+    write_set(&built, out, false)?;
+    fs::write(out.join("widths.txt"), widths)?;
+    Ok(())
+}
+
 /// Try every plan of a cell (--only NAME) and print which route, narrowest first: the tool
 /// that chose the plans written in src/cells.
 fn cmd_search(a: &Args) -> Result<()> {
@@ -365,6 +397,7 @@ fn run() -> Result<()> {
         Some("mos") => cmd_mos(&a),
         Some("cells") => cmd_cells(&a),
         Some("cell") => cmd_cell(&a),
+        Some("double") => cmd_double(&a),
         Some("liberty") => cmd_liberty(&a),
         Some("search") => cmd_search(&a),
         Some("damage") => cmd_damage(&a),

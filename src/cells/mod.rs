@@ -1,6 +1,7 @@
 //! The library's cells: each family in its own file as symbolic specs; `build` composes,
 //! routes and assembles one cell.
 
+pub mod cmpffe;
 pub mod mux;
 
 use crate::compose::{CellSpec, Composed, Dir, Template, compose};

@@ -255,6 +255,12 @@ fn strips(toks: &[Tok]) -> Vec<Strip> {
 // Columns, regions and rows are parallel arrays indexed together.
 #[allow(clippy::needless_range_loop)]
 pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
+    compose_wide(spec, t, Nm(0))
+}
+
+/// `compose`, made at least `min_width` wide (rows of a multi-height cell share a width).
+#[allow(clippy::needless_range_loop)]
+pub fn compose_wide(spec: &CellSpec, t: &Template, min_width: Nm) -> Result<Composed> {
     let name = spec.name.as_str();
     at_least_rule(MOS_WIDTH, "Wn", spec.wn)?;
     at_least_rule(MOS_WIDTH, "Wp", spec.wp)?;
@@ -351,7 +357,7 @@ pub fn compose(spec: &CellSpec, t: &Template) -> Result<Composed> {
         strip_x.push((x0, x));
         ci += ng;
     }
-    let width = (x + t.edge_margin()).ceil_to(t.site);
+    let width = (x + t.edge_margin()).max(min_width).ceil_to(t.site);
     let _ = col_strip;
 
     let mut lay = Layout::default();

@@ -359,6 +359,22 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
             .filter(|s| s.net == *name && matches!(s.layer, Layer::Li1 | Layer::Met1))
             .collect();
     let term_res: Vec<Vec<Res>> = terms.iter().map(|t| b.on_shape(t)).collect();
+    // Fixed mcons of the net join its li1 and met1 terminals (a rail's li1 and met1).
+    let mcons: Vec<&Rect> =
+        b.p.shapes
+            .iter()
+            .filter(|s| s.net == *name && s.layer == Layer::Mcon)
+            .map(|s| &s.rect)
+            .collect();
+    let joined = |a: &NetShape, c: &NetShape| {
+        if a.layer == c.layer {
+            touches(&a.rect, &c.rect)
+        } else {
+            mcons
+                .iter()
+                .any(|m| a.rect.contains_rect(m) && c.rect.contains_rect(m))
+        }
+    };
     let mut done = vec![false; terms.len()];
     done[0] = true;
     // Terminals touching a reached one are reached too.
@@ -368,11 +384,7 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
             if done[a] {
                 continue;
             }
-            if (0..terms.len()).any(|c| {
-                done[c]
-                    && terms[c].layer == terms[a].layer
-                    && touches(&terms[c].rect, &terms[a].rect)
-            }) {
+            if (0..terms.len()).any(|c| done[c] && joined(terms[c], terms[a])) {
                 done[a] = true;
                 changed = true;
             }
@@ -626,7 +638,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
         }
         if std::env::var("CF_ROUTE_DEBUG").is_ok() {
             eprintln!("round {round}: {conflicts} conflicts");
-            if round == MAX_ROUNDS {
+            if round == MAX_ROUNDS || round - best.1 >= STALL_ROUNDS {
                 for (n, r) in &bad {
                     let k = match r {
                         Res::Li(k) | Res::M1(k) | Res::Via(k) => *k,
@@ -646,7 +658,8 @@ pub fn route(p: &Problem) -> Result<Routed> {
                 }
             }
         }
-        let partial = round == MAX_ROUNDS && std::env::var("CF_ROUTE_PARTIAL").is_ok();
+        let stalled = conflicts >= best.0 && round - best.1 >= STALL_ROUNDS;
+        let partial = (round == MAX_ROUNDS || stalled) && std::env::var("CF_ROUTE_PARTIAL").is_ok();
         if conflicts == 0 || partial {
             let mut shapes = Vec::new();
             for &n in &ids {

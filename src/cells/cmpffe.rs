@@ -1,0 +1,346 @@
+//! The current-mode pulsed flip-flop (CMPFFE) and its bias cell, double height.
+//!
+//! A double-height cell is two single-height rows of the `unithd` template: the comparator
+//! row at the bottom as composed, the logic row above it mirrored (MX), so the rails read
+//! VGND - VPWR - VGND. The shared VPWR rail keeps its met1 but not its li1 (li1 crosses under
+//! it: the nets that join the rows pass there), with an mcon on every VPWR strip that reaches
+//! it. The router joins the two VGND rails inside the cell. VBIAS runs on its own met2 track
+//! across the cell (abutted flip-flops and the bias cell share it), dropped by a via stack onto
+//! the comparator row's VBIAS diffusion.
+//!
+//! ```text
+//!  5.44 ===== VGND =====   logic row (mirrored): enable inverter, A2, X1, X2, register, storage
+//!  2.72 ===== VPWR =====
+//!       ----- VBIAS met2 track over the comparator row's N contacts
+//!  0    ===== VGND =====   comparator row: M1..M9, A1, the M4 gate switch
+//! ```
+
+use super::Built;
+use crate::compose::{CellSpec, Composed, Dir, NetShape, Template, compose_wide};
+use crate::error::{Error, Result};
+use crate::geom::{Layout, Nm, Rect, Transform};
+use crate::netlist::Net;
+use crate::pcell::Cell;
+use crate::pcell::via::ViaStack;
+use crate::route::{self, Problem};
+use crate::tech::Layer;
+use crate::tech::rules::*;
+use std::time::Instant;
+
+/// A double-height cell: its bottom (comparator) row and, optionally, a top row.
+#[derive(Clone, Debug)]
+pub struct DoubleSpec {
+    pub name: String,
+    pub bottom: CellSpec,
+    pub top: Option<CellSpec>,
+    /// Signal pins on li1, in the schematic's order (VBIAS, on met2, is added after them).
+    pub pins: Vec<(String, Dir)>,
+}
+
+fn row(name: &str, n: &str, p: &str, w: Nm) -> CellSpec {
+    CellSpec {
+        name: name.to_string(),
+        n_row: n.to_string(),
+        p_row: p.to_string(),
+        wn: w,
+        wp: w,
+        l: Nm(150),
+        gap: std::env::var("CF_GAP")
+            .ok()
+            .and_then(|v| v.parse().ok())
+            .map(Nm)
+            .unwrap_or(Nm(0)),
+        pins: vec![],
+    }
+}
+
+/// `cf__cmpffe_1` (see `cells/cmpffe/DESIGN.md` for the devices and why).
+pub fn cmpffe() -> DoubleSpec {
+    let name = "cf__cmpffe_1";
+    // Comparator row, 0.5 um fingers: the M4 gate switch (Mgn/Mgp) and the standby clamp M8
+    // first, then A1, the enable switch M3, the input diodes M1/M2, the mirror M5 under the
+    // feedback M6, the reference M4, the clamps M7 and M9.
+    let bottom = row(
+        name,
+        "G4 [ENI] VBIAS [ENI] G4 | C [B] VGND [EN_B] C [EN_B] VGND [EN_B] I_IN [EN_B] VGND \
+         [I_IN:0.3] I_IN [I_IN:0.3] VGND [I_IN:0.3] B [I_IN:0.3] VGND [EN_B] I_IN [EN_B] VGND \
+         [EN_B] C",
+        "G4 [ENI] VPWR [ENI] B | C [B] vsw [EN_B] VPWR [EN_B] vsw [EN_B] VPWR [EN_B] vsw \
+         [I_IN:0.3] I_IN [I_IN:0.3] vsw [clk_pb] B [clk_pb] vsw [clk_pb] B [G4:0.5] vsw \
+         [G4:0.5] B",
+        Nm(500),
+    );
+    // Logic row, 0.42 um fingers: enable inverter, A2, X1, X2, the register's two clocked
+    // stacks, the output inverter, then the storage cell's inverter and clocked feedback.
+    let top = row(
+        name,
+        "ENI [EN_B] VGND [C] E [C] VGND [E] clk_p [E] VGND [clk_p] clk_pb [clk_p] VGND \
+         [D] ~ [clk_p] SB [clk_p] ~ [D] VGND [SB] Q | S [SB] VGND [S] ~ [clk_pb] SB",
+        "ENI [EN_B] VPWR [C] E [C] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR \
+         [D] ~ [clk_pb] SB [clk_pb] ~ [D] VPWR [SB] Q | S [SB] VPWR [S] ~ [clk_p] SB",
+        Nm(420),
+    );
+    DoubleSpec {
+        name: name.to_string(),
+        bottom,
+        top: Some(top),
+        pins: vec![
+            ("I_IN".into(), Dir::Input),
+            ("D".into(), Dir::Input),
+            ("EN_B".into(), Dir::Input),
+            ("Q".into(), Dir::Output),
+        ],
+    }
+}
+
+/// `cf__cmbias_1`: Mr1 (replica of M3), Mr2 (the diode M4 mirrors) over Mr3 (six 0.8 um
+/// segments); the top row is empty so the cell sits in the flip-flops' double rows.
+pub fn cmbias() -> DoubleSpec {
+    let name = "cf__cmbias_1";
+    let bottom = row(
+        name,
+        "VBIAS [VPWR:0.8] ~ [VPWR:0.8] ~ [VPWR:0.8] ~ [VPWR:0.8] ~ [VPWR:0.8] ~ [VPWR:0.8] VGND",
+        "r1 [VGND] VPWR [VGND] r1 [VGND] VPWR [VGND] r1 [VBIAS:0.5] VBIAS [VBIAS:0.5] r1",
+        Nm(500),
+    );
+    DoubleSpec {
+        name: name.to_string(),
+        bottom,
+        top: None,
+        pins: vec![],
+    }
+}
+
+pub fn all() -> Vec<DoubleSpec> {
+    vec![cmpffe(), cmbias()]
+}
+
+/// The MX image of the top row, placed on the bottom row: y -> 2h - y.
+fn upper(h: Nm) -> Transform {
+    Transform {
+        dx: Nm(0),
+        dy: h * 2,
+        mirror_x: false,
+        mirror_y: true,
+    }
+}
+
+/// The middle rail's li1 and mcons go (li1 crosses under the met1 rail there); each VPWR li1
+/// strip reaching the rail gets its own mcon.
+fn open_middle_rail(shapes: &mut Vec<NetShape>, lay: &mut Layout, h: Nm, w: Nm) {
+    let li_h = LI_WIDTH.v();
+    let rail_li = Rect::new(Nm(0), h - li_h.half(), w, h - li_h.half() + li_h);
+    let mid_mcon = |r: &Rect| r.center().y == h;
+    shapes.retain(|s| !(s.layer == Layer::Li1 && s.rect == rail_li));
+    shapes.retain(|s| !(s.layer == Layer::Mcon && mid_mcon(&s.rect)));
+    lay.shapes
+        .retain(|s| !(s.layer == Layer::Li1 && s.rect == rail_li));
+    lay.shapes
+        .retain(|s| !(s.layer == Layer::Mcon && mid_mcon(&s.rect)));
+    let half = MCON_SIZE.v().half();
+    let mut cuts: Vec<Rect> = shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Li1 && s.net.as_str() == "VPWR")
+        .filter(|s| s.rect.y0 <= h - half && s.rect.y1 >= h + half)
+        .map(|s| {
+            let x = s.rect.center().x;
+            Rect::new(x - half, h - half, x + half, h + half)
+        })
+        .collect();
+    // strips of both rows meeting at the rail: one cut for the pair
+    cuts.sort();
+    cuts.dedup();
+    for c in cuts {
+        lay.rect(Layer::Mcon, c);
+        shapes.push(NetShape {
+            layer: Layer::Mcon,
+            rect: c,
+            net: Net::new("VPWR"),
+        });
+    }
+}
+
+/// The VBIAS track's y: the middle of the comparator row's N contact column.
+fn vbias_drop(c: &Composed) -> Result<Rect> {
+    c.shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Li1 && s.net.as_str() == "VBIAS")
+        .map(|s| s.rect)
+        .filter(|r| r.y1 < c.layout.bbox_of(Layer::Nsdm).map(|n| n.y1).unwrap_or(Nm(0)))
+        .min_by_key(|r| r.x0)
+        .ok_or_else(|| Error::Cannot(format!("{}: no VBIAS diffusion in the bottom row", c.name)))
+}
+
+/// Build a double-height cell: compose both rows at one width, mirror the top row onto the
+/// bottom one, open the middle rail, add the VBIAS track, route, label pins.
+pub fn build(d: &DoubleSpec) -> Result<Built> {
+    let t = Template::unithd();
+    let h = t.height;
+    let mut w = compose_wide(&d.bottom, &t, Nm(0))?.width;
+    if let Some(top) = &d.top {
+        w = w.max(compose_wide(top, &t, Nm(0))?.width);
+    }
+    // One more site on the right for the li1 strap that joins the VGND rails.
+    let w = w + t.site;
+    let bot = compose_wide(&d.bottom, &t, w)?;
+    let mut lay = bot.layout.clone();
+    let mut shapes = bot.shapes.clone();
+    let mut netlist = bot.netlist.clone();
+    let tr = upper(h);
+    let top_layout = match &d.top {
+        Some(top) => {
+            let c = compose_wide(top, &t, w)?;
+            for dev in &c.netlist.devices {
+                let mut dv = dev.clone();
+                for n in [&mut dv.d, &mut dv.s] {
+                    if n.as_str().starts_with("_i") {
+                        *n = Net(format!("_t{}", &n.as_str()[2..]));
+                    }
+                }
+                netlist.devices.push(dv);
+            }
+            shapes.extend(c.shapes.iter().map(|s| NetShape {
+                layer: s.layer,
+                rect: tr.apply_rect(&s.rect),
+                net: s.net.clone(),
+            }));
+            c.layout
+        }
+        None => {
+            // The empty row: the frame alone.
+            let v = crate::compose::template::Vertical::new(&t, Nm(420), Nm(420))?;
+            let mut l = Layout::default();
+            let mut s = Vec::new();
+            t.draw_frame(&mut l, &mut s, w, &v);
+            shapes.extend(s.iter().map(|s| NetShape {
+                layer: s.layer,
+                rect: tr.apply_rect(&s.rect),
+                net: s.net.clone(),
+            }));
+            l
+        }
+    };
+    lay.append(&top_layout, tr);
+    shapes.sort_by(|a, b| (a.layer, a.rect, &a.net).cmp(&(b.layer, b.rect, &b.net)));
+    shapes.dedup();
+    open_middle_rail(&mut shapes, &mut lay, h, w);
+    // The VGND strap: li1 from rail to rail under the VPWR rail, li.3 / 2 from the edge.
+    let x1 = w - LI_SPACE.v().half();
+    let strap = Rect::new(x1 - LI_WIDTH.v(), Nm(0), x1, h * 2);
+    lay.rect(Layer::Li1, strap);
+    shapes.push(NetShape {
+        layer: Layer::Li1,
+        rect: strap,
+        net: t.vgnd(),
+    });
+    for l in [Layer::PrBoundary, Layer::AreaIdSc] {
+        lay.merge_to_bbox(l);
+    }
+    // One label per rail: the middle VPWR label is drawn by both rows.
+    lay.labels
+        .sort_by(|a, b| (a.layer, &a.text, a.at).cmp(&(b.layer, &b.text, b.at)));
+    lay.labels.dedup();
+
+    // VBIAS: met2 track across the cell over the drop's centre, via stack onto the diffusion.
+    let drop = vbias_drop(&bot)?;
+    let stack = ViaStack {
+        cols: 1,
+        rows: 1,
+        net: Net::new("VBIAS"),
+    }
+    .draw("vbias")?;
+    // The stack's met1 keeps m1.2 from the VGND rail: the drop sits as low as that allows.
+    let m1 = stack.layout.bbox_of(Layer::Met1).unwrap();
+    let low = t.rail.half() + M1_SPACE.v() - m1.y0;
+    let c = crate::geom::Point::new(drop.center().x, drop.center().y.max(low));
+    if c.y + MCON_SIZE.v().half() > drop.y1 {
+        return Err(Error::Rule {
+            rule: M1_SPACE,
+            what: format!("{}: the VBIAS drop at x {} um", d.name, c.x),
+            value: drop.y1 - c.y,
+            at: None,
+        });
+    }
+    let at = Transform::translate(c.x, c.y);
+    for s in &stack.layout.shapes {
+        if s.layer == Layer::Met2 {
+            continue;
+        }
+        let r = at.apply_rect(&s.rect);
+        lay.rect(s.layer, r);
+        if matches!(s.layer, Layer::Li1 | Layer::Met1 | Layer::Mcon) {
+            shapes.push(NetShape {
+                layer: s.layer,
+                rect: r,
+                net: Net::new("VBIAS"),
+            });
+        }
+    }
+    let track_h = VIA_SIZE.v() + M2_ENC_VIA.v() * 2;
+    let track = Rect::new(
+        Nm(0),
+        c.y - track_h.half(),
+        w,
+        c.y - track_h.half() + track_h,
+    );
+    lay.rect(Layer::Met2, track);
+    lay.label(Layer::Met2, "VBIAS", track);
+
+    let mut nets: Vec<Net> = Vec::new();
+    for s in &shapes {
+        if !nets.contains(&s.net) && matches!(s.layer, Layer::Li1 | Layer::Met1) {
+            nets.push(s.net.clone());
+        }
+    }
+    let start = Instant::now();
+    let routed = route::route(&Problem {
+        width: w,
+        height: h * 2,
+        shapes: shapes.clone(),
+        nets: nets.clone(),
+    })
+    .map_err(|e| Error::Cannot(format!("{}: {e}", d.name)))?;
+    let route_time = start.elapsed();
+    for s in &routed.shapes {
+        lay.rect(s.layer, s.rect);
+    }
+    for p in d
+        .pins
+        .iter()
+        .map(|p| &p.0)
+        .chain(std::iter::once(&"VBIAS".to_string()))
+    {
+        netlist.add_port(&Net::new(p));
+    }
+    for p in [t.vgnd(), t.vnb(), t.vpb(), t.vpwr()] {
+        netlist.add_port(&p);
+    }
+    let spec = CellSpec {
+        name: d.name.clone(),
+        pins: d.pins.clone(),
+        ..d.bottom.clone()
+    };
+    let composed = Composed {
+        name: d.name.clone(),
+        width: w,
+        layout: lay.clone(),
+        shapes: shapes.clone(),
+        nets,
+        netlist: netlist.clone(),
+        spec: spec.clone(),
+    };
+    let mut all = shapes;
+    all.extend(routed.shapes.iter().cloned());
+    super::label_pins(&composed, &all, &mut lay)?;
+    Ok(Built {
+        cell: Cell {
+            name: d.name.clone(),
+            layout: lay,
+            netlist,
+        },
+        spec,
+        width: w,
+        route_time,
+        route_attempts: routed.attempts,
+    })
+}
