@@ -47,10 +47,13 @@ $(B)/cells/tapped.gds: $(B)/cells/cells.txt flow/klayout/rows.py
 RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/gallery/results.txt \
 	$(CHK)/d_shift/results.txt $(CHK)/d_nocontact/results.txt $(CHK)/d_refw/results.txt \
 	$(CHK)/d_magrect/results.txt $(CHK)/cells/results.txt $(CHK)/cells_sim/results.txt \
-	$(CHK)/d_mux2swap/results.txt $(CHK)/d_mux2swap_sim/results.txt $(CHK)/compare/results.txt \
-	$(CHK)/lef/results.txt $(CHK)/d_lefpin/results.txt $(CHK)/kitxor/results.txt \
-	$(foreach c,$(CORNERS),$(CHK)/liberty/$(c).txt) $(CHK)/d_libdelay/results.txt $(CHK)/d_libwarn/results.txt \
+	$(CHK)/compare/results.txt \
+	$(CHK)/lef/results.txt $(CHK)/kitxor/results.txt \
+	$(foreach c,$(CORNERS),$(CHK)/liberty/$(c).txt) $(CHK)/d_libwarn/results.txt \
 	$(CHK)/cmpffe/results.txt $(CHK)/d_cmpffe_swap/results.txt $(CHK)/d_cmpffe_m6/results.txt
+# Fault campaign (flow/faults.py): every library cell damaged by each class, into reports/faults.md.
+FAULT_CLASSES := space contact swap lef lib
+RESULTS += $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/results.txt) $(CHK)/faults/results.txt
 
 check:
 	rm -rf $(CHK)
@@ -108,13 +111,6 @@ $(CHK)/lef/results.txt: $(B)/cells/cells.txt flow/klayout/lef_vs_gds.py
 	else echo "FAIL lef lib/crossfinger_sky130.lef differs from the regenerated one (run make)" > $@; fi
 	$(EDA_PY) flow/klayout/lef_vs_gds.py $(B)/cells/crossfinger_sky130.lef $(B)/cells/gds $(@D)/lvg.txt >/dev/null
 	cat $(@D)/lvg.txt >> $@
-# Damaged copy: a pin moved off its shape must be caught.
-$(CHK)/d_lefpin/results.txt: $(B)/cells/cells.txt flow/klayout/lef_vs_gds.py
-	mkdir -p $(@D)
-	$(PY) flow/damage_lef.py $(B)/cells/crossfinger_sky130.lef cf__mux2_1 0.3 $(@D)/damaged.lef > $(@D)/damage.log
-	$(EDA_PY) flow/klayout/lef_vs_gds.py $(@D)/damaged.lef $(B)/cells/gds $(@D)/lvg.txt --name d_lefpin >/dev/null
-	if grep -q '^FAIL d_lefpin cf__mux2_1 ' $(@D)/lvg.txt; then echo "PASS d_lefpin cf__mux2_1 moved pin caught: $$(grep '^FAIL d_lefpin cf__mux2_1' $(@D)/lvg.txt | cut -d' ' -f5-)" > $@; \
-	else echo "FAIL d_lefpin cf__mux2_1 moved pin NOT caught" > $@; fi
 
 # No cell of ours equals a kit cell (diff, poly, li1, met1); a cell that only places a kit
 # cell must be called equal.
@@ -139,13 +135,7 @@ $(CHK)/liberty/%.txt: $(CHK)/liberty/%.lib flow/sta/sta_check.py flow/spice/arc_
 	$(PY) flow/sta/sta_check.py $< $* $(@D)/sta_$* $(@D)/sta_$*.txt > /dev/null; cat $(@D)/sta_$*.txt >> $@
 	$(PY) flow/spice/arc_check.py --lib $< --corner $(firstword $(subst _, ,$*)) --netlists $(CHK)/cells_sim/ext \
 	  --work $(@D)/arc_$* --out $(@D)/arc_$*.txt > /dev/null; cat $(@D)/arc_$*.txt >> $@
-# Damaged copies: a delay halved must fail the re-simulation; a missing table must make
-# OpenSTA warn.
-$(CHK)/d_libdelay/results.txt: $(CHK)/liberty/tt_025C_1v80.lib
-	mkdir -p $(@D) && $(PY) flow/damage_lib.py $< cf__mux2_1 $(@D)/damaged.lib > $(@D)/damage.log
-	$(PY) flow/spice/arc_check.py --lib $(@D)/damaged.lib --corner tt --netlists $(CHK)/cells_sim/ext --work $(@D)/work --out $(@D)/arc.txt --name d_libdelay > /dev/null
-	if grep -q '^FAIL d_libdelay cf__mux2_1 ' $(@D)/arc.txt; then echo "PASS d_libdelay cf__mux2_1 halved delay caught: $$(grep '^FAIL d_libdelay cf__mux2_1' $(@D)/arc.txt | cut -d' ' -f5-)" > $@; \
-	else echo "FAIL d_libdelay cf__mux2_1 halved delay NOT caught" > $@; fi
+# Damaged copy: a missing table must make OpenSTA warn (a halved delay: faults_lib).
 $(CHK)/d_libwarn/results.txt: $(CHK)/liberty/tt_025C_1v80.lib
 	mkdir -p $(@D) && $(PY) flow/damage_lib_warn.py $< $(@D)/damaged.lib > $(@D)/damage.log
 	$(PY) flow/sta/sta_check.py $(@D)/damaged.lib tt $(@D)/sta $(@D)/sta.txt --name d_libwarn > /dev/null
@@ -167,15 +157,6 @@ $(CHK)/d_cmpffe_m6/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice cut:XM6 > $(@D)/damage.log
 	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_m6 --expect-fail --corners tt,ss > /dev/null
 
-# Planted fault: MUX2 with S swapped with A0 must fail LVS and simulation.
-$(CHK)/d_mux2swap/set/cells.txt: $(B)/cells/cells.txt
-	mkdir -p $(CHK)/d_mux2swap && $(CF) damage swap:S,A0 --from $(B)/cells --cell cf__mux2_1 --out $(@D) 2>$(CHK)/d_mux2swap.damage.log
-$(CHK)/d_mux2swap/results.txt: $(CHK)/d_mux2swap/set/cells.txt
-	$(PY) flow/signoff.py $(<D) $(@D) --name d_mux2swap --checks lvs --expect lvs=FAIL --ref-dir cells/mux
-$(CHK)/d_mux2swap_sim/results.txt: $(CHK)/d_mux2swap/set/cells.txt
-	flow/magic/cap.sh $(<D)/array.gds $< $(@D)/ext
-	$(PY) flow/spice/funcsim.py --cells $< --netlists $(@D)/ext --models cells/mux --out $(@D) --name d_mux2swap_sim --expect-fail
-
 # Damaged copies: each must be caught by the check named in --expect.
 DMG = $(CF) damage $(1) --from $(B)/gallery --cell $(2) --out $(CHK)/$(3)/set 2>$(CHK)/$(3).damage.log
 $(CHK)/d_shift/results.txt: $(B)/gallery/cells.txt
@@ -190,6 +171,23 @@ $(CHK)/d_refw/results.txt: $(B)/gallery/cells.txt
 $(CHK)/d_magrect/results.txt: $(B)/gallery/cells.txt
 	mkdir -p $(@D) && $(call DMG,magrect,nfet_01v8_w0p65_l0p15_nf2_alone,d_magrect)
 	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_magrect --checks xor --expect xor=FAIL
+
+# Fault campaign: one damaged set per class holding every cell of cells.txt, one tool run per
+# class; each (class, cell) a PASS/FAIL line. The issue's planted MUX2 S<->A0 is f_swap cf__mux2_1.
+FAULTS = $(PY) flow/faults.py $(1) --cells $(B)/cells/cells.txt --work $(CHK)/faults_$(1)
+$(CHK)/faults_space/results.txt: $(B)/cells/cells.txt $(CF) flow/faults.py flow/klayout/rows.py
+	$(call FAULTS,space) --from $(B)/cells --models cells/mux
+$(CHK)/faults_contact/results.txt: $(B)/cells/cells.txt $(CF) flow/faults.py $(wildcard cells/mux/*)
+	$(call FAULTS,contact) --from $(B)/cells --models cells/mux
+$(CHK)/faults_swap/results.txt: $(B)/cells/cells.txt $(CF) flow/faults.py $(wildcard cells/mux/*)
+	$(call FAULTS,swap) --from $(B)/cells --models cells/mux
+$(CHK)/faults_lef/results.txt: $(B)/cells/cells.txt flow/faults.py flow/damage_lef.py flow/klayout/lef_vs_gds.py
+	$(call FAULTS,lef) --lef $(B)/cells/crossfinger_sky130.lef --gds $(B)/cells/gds
+$(CHK)/faults_lib/results.txt: $(CHK)/liberty/tt_025C_1v80.lib flow/faults.py flow/damage_lib.py flow/spice/arc_check.py
+	$(call FAULTS,lib) --lib $< --netlists $(CHK)/cells_sim/ext
+$(CHK)/faults/results.txt: $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/results.txt)
+	mkdir -p $(@D)
+	$(PY) flow/faults.py report --cells $(B)/cells/cells.txt --results $^ --out reports/faults.md > $@
 
 clean:
 	rm -rf $(B)

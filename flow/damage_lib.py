@@ -1,20 +1,8 @@
 #!/usr/bin/env python3
 """A damaged copy of a Liberty file: every cell_rise and cell_fall value of CELL halved.
-Usage: damage_lib.py IN.lib CELL OUT.lib"""
+Usage: damage_lib.py IN.lib CELL[,CELL...] OUT.lib"""
 import re
 import sys
-
-src, cell, out = sys.argv[1:4]
-text = open(src).read()
-m = re.search(r"cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)\s*\{", text)
-if not m:
-    sys.exit(f"damage_lib: no cell {cell}")
-depth, i = 0, text.index("{", m.start())
-for j in range(i, len(text)):
-    depth += {"{": 1, "}": -1}.get(text[j], 0)
-    if depth == 0:
-        break
-body = text[i:j]
 
 
 def halve(g):
@@ -22,8 +10,25 @@ def halve(g):
     return g.group(1) + vals
 
 
-new = re.sub(r"((?:cell_rise|cell_fall)\s*\([^)]*\)\s*\{[^}]*?values\s*\()([^;]*)", halve, body)
-if new == body:
-    sys.exit("damage_lib: nothing halved")
-open(out, "w").write(text[:i] + new + text[j:])
-print(f"damage: {cell} cell_rise/cell_fall halved")
+def damage(text, cell):
+    m = re.search(r"cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)\s*\{", text)
+    if not m:
+        sys.exit(f"damage_lib: no cell {cell}")
+    depth, i = 0, text.index("{", m.start())
+    for j in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            break
+    body = text[i:j]
+    new = re.sub(r"((?:cell_rise|cell_fall)\s*\([^)]*\)\s*\{[^}]*?values\s*\()([^;]*)", halve, body)
+    if new == body:
+        sys.exit(f"damage_lib: nothing halved in {cell}")
+    print(f"damage: {cell} cell_rise/cell_fall halved")
+    return text[:i] + new + text[j:]
+
+
+src, cells, out = sys.argv[1:4]
+text = open(src).read()
+for cell in cells.split(","):
+    text = damage(text, cell)
+open(out, "w").write(text)

@@ -1,10 +1,11 @@
 """Put our standard cells in the contexts a block gives them, for DRC.
 
-Usage (klayout's Python): rows.py CELLSET_ARRAY.gds CELLS.txt OUT.gds OUTCELLS.txt
+Usage (klayout's Python): rows.py CELLSET_ARRAY.gds CELLS.txt OUT.gds OUTCELLS.txt [--no-abutment]
 Writes OUT.gds with, for every cell C, a top `C__tapped` (the kit's tapvpwrvgnd_1, C, the tap
 again: the kit's cells are only placed, never copied), and a top `abutment`: one row per cell
 A holding, for every cell B, A B A(MY) B(MY) side by side, rows alternately flipped MX so that
-they share rails, a tap at each row end. OUTCELLS.txt lists the tops to check.
+they share rails, a tap at each row end (not with --no-abutment). OUTCELLS.txt lists the tops
+to check.
 """
 import os
 import sys
@@ -12,6 +13,7 @@ import sys
 import klayout.db as db
 
 src, cells_file, out, out_cells = sys.argv[1:5]
+abutment = "--no-abutment" not in sys.argv[5:]
 cells = open(cells_file).read().split()
 pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 kit_gds = os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
@@ -75,7 +77,7 @@ for c in cells:
 
 ab = lay.create_cell("abutment")
 h = int(round(HEIGHT / dbu))
-for row, a in enumerate(cells):
+for row, a in enumerate(cells if abutment else []):
     y = row * h
     flip = row % 2 == 1
     x = place(ab, TAP, 0, y, flip_x=flip)
@@ -89,7 +91,8 @@ for row, a in enumerate(cells):
         for name, my in ((a, False), (b, False), (a, True), (b, True)):
             x += place(ab, name, x, y, mirror_y=my, flip_x=flip)
     place(ab, TAP, x, y, flip_x=flip)
-tops.append("abutment")
+if abutment:
+    tops.append("abutment")
 
 # One top holding every context apart, for a single KLayout run split per context.
 allc = lay.create_cell("drc_array")

@@ -6,7 +6,8 @@
 //! crossfinger cells [--only a,b] --out DIR          the library's cells
 //! crossfinger cell SPEC --out DIR                     one cell from a spec file
 //! crossfinger search --only NAME [--plans P;P] [--limit N]
-//! crossfinger damage shift|nocontact|refw|magrect|swap:A,B --from DIR --cell NAME --out DIR
+//! crossfinger damage shift|nocontact|refw|magrect|swap:A,B|space:LAYER:NM|contact:N --from DIR --cell NAME --out DIR
+//! crossfinger damage --spec FILE --from DIR --out DIR   (lines `cell kind`, one set)
 //! crossfinger rules
 //! ```
 
@@ -24,7 +25,7 @@ use std::process::ExitCode;
 
 fn usage() -> Error {
     Error::BadInput(
-        "usage: crossfinger gallery CASES --out DIR | mos --device D --w UM --l UM --nf N [--variant alone|ring|pair] --out DIR | damage KIND --from DIR --cell NAME --out DIR | rules".into(),
+        "usage: crossfinger gallery CASES --out DIR | mos --device D --w UM --l UM --nf N [--variant alone|ring|pair] --out DIR | damage KIND --from DIR --cell NAME --out DIR | damage --spec FILE --from DIR --out DIR | rules".into(),
     )
 }
 
@@ -101,11 +102,8 @@ fn cmd_mos(a: &Args) -> Result<()> {
     write_set(&[cell], Path::new(a.opt("out")?), true)
 }
 
-fn cmd_damage(a: &Args) -> Result<()> {
-    let kind = a.pos.get(1).ok_or_else(usage)?;
-    let from = PathBuf::from(a.opt("from")?);
-    let name = a.opt("cell")?;
-    let out = PathBuf::from(a.opt("out")?);
+/// One damaged cell: its layout, .mag and reference netlist from `from`, `kind` applied.
+fn damage_cell(from: &Path, name: &str, kind: &str) -> Result<(Cell, String, String)> {
     let read = |sub: &str, ext: &str| {
         let p = from.join(sub).join(format!("{name}.{ext}"));
         fs::read_to_string(&p).map_err(|e| Error::Io(format!("{}: {e}", p.display())))
@@ -114,8 +112,10 @@ fn cmd_damage(a: &Args) -> Result<()> {
     let mut cell = Cell::new(name);
     cell.layout = layout;
     let mut mag = read("mag", "mag")?;
-    let mut refn = read("ref", "spice")?;
-    match kind.as_str() {
+    // a library cell's reference is its hand-written schematic, outside the set
+    let mut refn = read("ref", "spice").unwrap_or_default();
+    eprint!("{name}: ");
+    match kind {
         "shift" => {
             cell.layout = damage::shift_toward(&cell.layout, Layer::Tap, Layer::Diff, Nm(5))?
         }
@@ -128,22 +128,83 @@ fn cmd_damage(a: &Args) -> Result<()> {
                 .ok_or_else(|| Error::BadInput("swap:A,B".into()))?;
             cell.layout = damage::swap_labels(&cell.layout, x, y)?;
         }
+        k if k.starts_with("space:") => {
+            let (layer, by) = k[6..]
+                .split_once(':')
+                .ok_or_else(|| Error::BadInput("space:LAYER:NM".into()))?;
+            let (layer, rule) = match layer {
+                "li1" => (Layer::Li1, rules::LI_SPACE),
+                "met1" => (Layer::Met1, rules::M1_SPACE),
+                "poly" => (Layer::Poly, rules::POLY_SPACE),
+                l => {
+                    return Err(Error::BadInput(format!(
+                        "space: no layer {l} (li1, met1, poly)"
+                    )));
+                }
+            };
+            let by: i64 = by
+                .parse()
+                .map_err(|_| Error::BadInput(format!("space: {by} is not nm")))?;
+            cell.layout = damage::space_cut(&cell.layout, layer, rule.v(), Nm(by))?;
+        }
+        k if k.starts_with("contact:") => {
+            let pick: usize = k[8..]
+                .parse()
+                .map_err(|_| Error::BadInput("contact:N".into()))?;
+            cell.layout = damage::remove_only_gate_contact(&cell.layout, pick)?;
+        }
         k => {
             return Err(Error::BadInput(format!(
-                "unknown damage `{k}` (shift, nocontact, refw, magrect, swap:A,B)"
+                "unknown damage `{k}` (shift, nocontact, refw, magrect, swap:A,B, space:LAYER:NM, contact:N)"
             )));
         }
+    }
+    Ok((cell, mag, refn))
+}
+
+/// `damage KIND --cell NAME` or `damage --spec FILE` (lines `cell kind`): the damaged cells
+/// as one set in --out.
+fn cmd_damage(a: &Args) -> Result<()> {
+    let from = PathBuf::from(a.opt("from")?);
+    let out = PathBuf::from(a.opt("out")?);
+    let jobs: Vec<(String, String)> = match a.opt("spec") {
+        Ok(spec) => fs::read_to_string(spec)
+            .map_err(|e| Error::Io(format!("{spec}: {e}")))?
+            .lines()
+            .filter(|l| !l.trim().is_empty())
+            .map(|l| {
+                l.split_once(' ')
+                    .map(|(c, k)| (c.to_string(), k.trim().to_string()))
+                    .ok_or_else(|| Error::BadInput(format!("spec line `{l}`: cell kind")))
+            })
+            .collect::<Result<_>>()?,
+        Err(_) => vec![(
+            a.opt("cell")?.to_string(),
+            a.pos.get(1).ok_or_else(usage)?.clone(),
+        )],
+    };
+    let mut done = Vec::new();
+    for (name, kind) in &jobs {
+        done.push(damage_cell(&from, name, kind)?);
     }
     let stage = out.with_extension("partial");
     let _ = fs::remove_dir_all(&stage);
     for sub in ["gds", "mag", "ref"] {
         fs::create_dir_all(stage.join(sub))?;
     }
-    gds::write_cell(&cell, &stage.join("gds").join(format!("{name}.gds")))?;
-    fs::write(stage.join("mag").join(format!("{name}.mag")), mag)?;
-    fs::write(stage.join("ref").join(format!("{name}.spice")), refn)?;
-    fs::write(stage.join("cells.txt"), format!("{name}\n"))?;
-    write_array(std::slice::from_ref(&cell), &stage.join("array.gds"))?;
+    let mut names = String::new();
+    for (cell, mag, refn) in &done {
+        let name = &cell.name;
+        gds::write_cell(cell, &stage.join("gds").join(format!("{name}.gds")))?;
+        fs::write(stage.join("mag").join(format!("{name}.mag")), mag)?;
+        if !refn.is_empty() {
+            fs::write(stage.join("ref").join(format!("{name}.spice")), refn)?;
+        }
+        names.push_str(&format!("{name}\n"));
+    }
+    fs::write(stage.join("cells.txt"), names)?;
+    let cells: Vec<Cell> = done.into_iter().map(|d| d.0).collect();
+    write_array(&cells, &stage.join("array.gds"))?;
     let _ = fs::remove_dir_all(&out);
     fs::rename(&stage, &out)?;
     Ok(())

@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+"""Fault campaign: every library cell damaged by each class, every damaged copy must be caught.
+
+Classes (one damaged set per class holding every cell of CELLS.txt; one tool run per class):
+  space    one shape moved so that a spacing rule is violated by 5 or 10 nm (seeded; the
+           manufacturing grid is 5 nm): Magic drc(full) AND the kit's KLayout deck must both
+           report that rule on the cell between kit tap cells
+  contact  the only contact of a poly node removed: LVS and the model-vs-simulation check fail
+  swap     two inputs of the cell swapped (its last input, the select or enable, with its
+           first): LVS and the model-vs-simulation check fail
+  lef      a LEF pin RECT moved 0.3 um off its shape: the LEF-vs-GDS check fails
+  lib      every cell_rise/cell_fall of the cell halved in the tt Liberty: the arc
+           re-simulation check fails
+Each (class, cell) gives one line `PASS|FAIL f_<class> cell caught by ... | NOT caught ...`.
+
+Usage:
+  faults.py CLASS --cells CELLS.txt --work DIR [--seed N] [class inputs]   -> DIR/results.txt
+  faults.py report --cells CELLS.txt --results R1 R2 ... --out reports/faults.md
+Class inputs: space/contact/swap: --from SETDIR (build/cells) --models DIR (Verilog, reference
+netlists); lef: --lef LIB.lef --gds DIR; lib: --lib LIB --netlists DIR (extracted, with caps).
+"""
+import argparse
+import os
+import random
+import re
+import subprocess
+import sys
+import time
+
+FLOW = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(FLOW)
+CF = os.path.join(ROOT, "target/release/crossfinger")
+EDA_PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
+SPACE_LAYERS = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
+CLASSES = {
+    "space": "spacing cut 5-10 nm (moved shape)",
+    "contact": "only contact of a node removed",
+    "swap": "two inputs swapped",
+    "lef": "LEF pin moved off its shape",
+    "lib": "Liberty delay halved",
+}
+
+
+def sh(cmd, log):
+    with open(log, "w") as f:
+        r = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if r.returncode != 0:
+        raise SystemExit(f"faults: {' '.join(cmd[:3])} ... failed (see {log})")
+
+
+def model_inputs(models, cell):
+    sys.path.insert(0, os.path.join(FLOW, "spice"))
+    import funcsim
+    return funcsim.model_ports(os.path.join(models, cell + ".v"), cell)[0]
+
+
+def results_of(path):
+    """`PASS|FAIL set cell check detail` lines -> {(cell, check): (ok, detail)}."""
+    out = {}
+    for l in open(path).read().splitlines():
+        w = l.split(" ", 4)
+        if len(w) >= 4 and w[0] in ("PASS", "FAIL"):
+            out[(w[2], w[3])] = (w[0] == "PASS", w[4] if len(w) > 4 else "")
+    return out
+
+
+def damage_set(a, spec_lines, work):
+    """One `crossfinger damage --spec` run: the damaged set in work/set."""
+    spec = os.path.join(work, "spec.txt")
+    open(spec, "w").write("\n".join(spec_lines) + "\n")
+    sh([CF, "damage", "--spec", spec, "--from", a.from_, "--out", os.path.join(work, "set")], os.path.join(work, "damage.log"))
+    return os.path.join(work, "set")
+
+
+def funcsim(a, setdir, work):
+    """Extract the damaged set with caps (one Magic), simulate against the models (tt)."""
+    ext = os.path.join(work, "ext")
+    sh([os.path.join(FLOW, "magic/cap.sh"), os.path.join(setdir, "array.gds"), os.path.join(setdir, "cells.txt"), ext],
+       os.path.join(work, "cap.log"))
+    sim = os.path.join(work, "sim")
+    sh([sys.executable, os.path.join(FLOW, "spice/funcsim.py"), "--cells", os.path.join(setdir, "cells.txt"), "--netlists", ext,
+        "--models", a.models, "--out", sim, "--corners", "tt", "--name", "sim"], os.path.join(work, "sim.log"))
+    return {c: r for (c, _), r in results_of(os.path.join(sim, "results.txt")).items()}
+
+
+def run_space(a, cells, rng, work):
+    by = {c: rng.choice([5, 10]) for c in cells}
+    spec = [f"{c} space:li1:{by[c]}" for c in cells]
+    setdir = damage_set(a, spec, work)
+    # the cells between kit taps, as in the clean check (no abutment rows: one cell per context)
+    tapped = os.path.join(work, "tapped.gds")
+    sh([EDA_PY, os.path.join(FLOW, "klayout/rows.py"), os.path.join(setdir, "array.gds"), os.path.join(setdir, "cells.txt"),
+        tapped, os.path.join(work, "drc_cells.txt"), "--no-abutment"], os.path.join(work, "rows.log"))
+    out = os.path.join(work, "signoff")
+    sh([sys.executable, os.path.join(FLOW, "signoff.py"), setdir, out, "--name", "f_space", "--checks", "mdrc,kdrc",
+        "--drc-gds", tapped, "--drc-top", "drc_array", "--drc-cells", os.path.join(work, "drc_cells.txt")],
+       os.path.join(work, "signoff.log"))
+    rule = SPACE_LAYERS["li1"]
+    moves = dict(re.findall(r"^(\S+): damage: (moved .*)$", open(os.path.join(work, "damage.log")).read(), re.M))
+    lines = []
+    for c in cells:
+        t = c + "__tapped"
+        raw = os.path.join(out, t + ".mdrc.raw")
+        merrs = [l for l in open(raw).read().splitlines() if l.startswith("ERR ")] if os.path.exists(raw) else []
+        mhit = [l for l in merrs if f"({rule})" in l]
+        kfile = os.path.join(out, t + ".kdrc")
+        kitems = open(kfile).read().splitlines()[1:] if os.path.exists(kfile) else []
+        khit = [l for l in kitems if l.split(" ")[0] == rule]
+        what = f"li1 gap {by[c]} nm under {rule}: {moves.get(c, 'no move logged')}"
+        if mhit and khit:
+            lines.append(f"PASS f_space {c} caught by mdrc ({len(mhit)} {rule} of {len(merrs)} errors) and kdrc "
+                         f"({len(khit)} {rule} of {len(kitems)} items); {what}")
+        else:
+            lines.append(f"FAIL f_space {c} NOT caught: mdrc {len(mhit)} {rule} of {len(merrs)}, kdrc {len(khit)} {rule} "
+                         f"of {len(kitems)}; {what}")
+    return lines
+
+
+def run_lvs_sim(a, cells, spec, name, work):
+    setdir = damage_set(a, spec, work)
+    out = os.path.join(work, "signoff")
+    sh([sys.executable, os.path.join(FLOW, "signoff.py"), setdir, out, "--name", name, "--checks", "lvs", "--ref-dir", a.models],
+       os.path.join(work, "signoff.log"))
+    lvs = results_of(os.path.join(out, "results.txt"))
+    sim = funcsim(a, setdir, work)
+    what = dict(re.findall(r"^(\S+): (damage: .*)$", open(os.path.join(work, "damage.log")).read(), re.M))
+    lines = []
+    for c in cells:
+        lok, ldet = lvs.get((c, "lvs"), (True, "no LVS result"))
+        sok, sdet = sim.get(c, (True, "no simulation result"))
+        if not lok and not sok:
+            lines.append(f"PASS {name} {c} caught by lvs ({ldet}) and sim ({sdet.split(':')[0]}); {what.get(c, '')}")
+        else:
+            lines.append(f"FAIL {name} {c} NOT caught: lvs {'caught' if not lok else 'passed'} ({ldet}), "
+                         f"sim {'caught' if not sok else 'passed'} ({sdet}); {what.get(c, '')}")
+    return lines
+
+
+def run_contact(a, cells, rng, work):
+    return run_lvs_sim(a, cells, [f"{c} contact:{rng.randrange(1000)}" for c in cells], "f_contact", work)
+
+
+def run_swap(a, cells, rng, work):
+    spec = []
+    for c in cells:
+        ins = model_inputs(a.models, c)
+        spec.append(f"{c} swap:{ins[-1]},{ins[0]}")
+    return run_lvs_sim(a, cells, spec, "f_swap", work)
+
+
+def run_lef(a, cells, rng, work):
+    dmg = os.path.join(work, "damaged.lef")
+    sh([sys.executable, os.path.join(FLOW, "damage_lef.py"), a.lef, ",".join(cells), "0.3", dmg], os.path.join(work, "damage.log"))
+    res = os.path.join(work, "lvg.txt")
+    sh([EDA_PY, os.path.join(FLOW, "klayout/lef_vs_gds.py"), dmg, a.gds, res, "--name", "f_lef"], os.path.join(work, "lvg.log"))
+    got = results_of(res)
+    lines = []
+    for c in cells:
+        ok, det = got.get((c, "lef"), (True, "no result"))
+        lines.append(f"PASS f_lef {c} caught by lef_vs_gds ({det})" if not ok else f"FAIL f_lef {c} NOT caught: lef_vs_gds {det}")
+    return lines
+
+
+def run_lib(a, cells, rng, work):
+    dmg = os.path.join(work, "damaged.lib")
+    sh([sys.executable, os.path.join(FLOW, "damage_lib.py"), a.lib, ",".join(cells), dmg], os.path.join(work, "damage.log"))
+    res = os.path.join(work, "arc.txt")
+    sh([sys.executable, os.path.join(FLOW, "spice/arc_check.py"), "--lib", dmg, "--corner", "tt", "--netlists", a.netlists,
+        "--work", os.path.join(work, "arc"), "--out", res, "--name", "f_lib"], os.path.join(work, "arc.log"))
+    got = {}
+    for l in open(res).read().splitlines():
+        w = l.split(" ", 4)
+        got[w[2]] = (w[0] == "PASS", w[4] if len(w) > 4 else "")
+    lines = []
+    for c in cells:
+        ok, det = got.get(c, (True, "no result"))
+        lines.append(f"PASS f_lib {c} caught by arc_check ({det})" if not ok else f"FAIL f_lib {c} NOT caught: arc_check {det}")
+    return lines
+
+
+def report(a, cells):
+    rows = {c: {} for c in cells}
+    for path in a.results:
+        for l in open(path).read().splitlines():
+            w = l.split(" ", 3)
+            if len(w) < 3 or not w[1].startswith("f_"):
+                continue
+            k = w[1][2:]
+            if w[0] == "PASS":
+                rows.setdefault(w[2], {})[k] = re.sub(r"\s*\(.*", "", w[3].split(";")[0]).replace("caught by ", "").replace(" and ", " + ")
+            else:
+                rows.setdefault(w[2], {})[k] = "**NOT caught**"
+    seeds = sorted({open(os.path.join(os.path.dirname(p), "seed.txt")).read().split()[1] for p in a.results
+                    if os.path.exists(os.path.join(os.path.dirname(p), "seed.txt"))})
+    md = ["# Fault campaign", "",
+          "Regenerated by `make check` (`flow/faults.py`). Every library cell is damaged by each class on a copy in",
+          "`build/check/faults_<class>/`; a cell/class cell names the check(s) that caught the damaged copy, all of",
+          "which must catch it. Seed " + (", ".join(seeds) or "?") + ".", "",
+          "| class | damage | must be caught by |", "|---|---|---|",
+          "| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3, cell between kit taps |",
+          "| contact | the only licon of a poly node removed | LVS (netgen) and simulation vs Verilog model |",
+          "| swap | the cell's last input (select/enable) swapped with its first | LVS and simulation vs Verilog model |",
+          "| lef | first pin RECT of the macro moved 0.3 um | LEF-vs-GDS |",
+          "| lib | every cell_rise/cell_fall of the cell halved (tt) | arc re-simulation |", "",
+          "| cell | " + " | ".join(CLASSES) + " |", "|---" * (len(CLASSES) + 1) + "|"]
+    for c in cells:
+        md.append(f"| {c} | " + " | ".join(rows[c].get(k, "**not run**") for k in CLASSES) + " |")
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+    open(a.out, "w").write("\n".join(md) + "\n")
+    missing = [(c, k) for c in cells for k in CLASSES if k not in rows[c]]
+    nc = sum(1 for c in cells for k in CLASSES if k in rows[c] and not rows[c][k].startswith("**"))
+    if missing:
+        return [f"FAIL faults report {a.out} misses {len(missing)} class/cell results, e.g. {missing[0]}"]
+    return [f"PASS faults report {a.out}: {len(CLASSES)} classes x {len(cells)} cells, {nc} caught"]
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("what", choices=list(CLASSES) + ["report"])
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--work")
+    ap.add_argument("--seed", type=int, default=int(os.environ.get("FAULT_SEED", "6")))
+    ap.add_argument("--from", dest="from_")
+    ap.add_argument("--models")
+    ap.add_argument("--lef")
+    ap.add_argument("--gds")
+    ap.add_argument("--lib")
+    ap.add_argument("--netlists")
+    ap.add_argument("--results", nargs="*", default=[])
+    ap.add_argument("--out")
+    a = ap.parse_args()
+    cells = open(a.cells).read().split()
+    if not cells:
+        raise SystemExit(f"faults: {a.cells} lists no cell")
+    if a.what == "report":
+        lines = report(a, cells)
+        print("\n".join(lines))
+        return 0
+    work = os.path.abspath(a.work)
+    os.makedirs(work, exist_ok=True)
+    # one generator per class, seeded from the seed and the class name: classes are independent
+    rng = random.Random(f"{a.seed}:{a.what}")
+    t = time.time()
+    lines = globals()["run_" + a.what](a, cells, rng, work)
+    dt = time.time() - t
+    print(f"faults {a.what}: seed {a.seed}, {len(cells)} cells, {sum(l.startswith('PASS') for l in lines)} caught, {dt:.1f}s")
+    open(os.path.join(work, "results.txt"), "w").write("\n".join(lines) + "\n")
+    open(os.path.join(work, "seed.txt"), "w").write(f"seed {a.seed}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
