@@ -53,7 +53,7 @@ RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/galler
 	$(CHK)/cmpffe/results.txt $(CHK)/d_cmpffe_swap/results.txt $(CHK)/d_cmpffe_m6/results.txt
 # Fault campaign (flow/faults.py): every library cell damaged by each class, into reports/faults.md.
 FAULT_CLASSES := space contact swap lef lib
-RESULTS += $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/results.txt) $(CHK)/faults/results.txt
+RESULTS += $(foreach f,$(FAULT_CLASSES) space_control lef_control,$(CHK)/faults_$(f)/results.txt) $(CHK)/faults/results.txt
 
 check:
 	rm -rf $(CHK)
@@ -185,6 +185,11 @@ $(CHK)/faults_lef/results.txt: $(B)/cells/cells.txt flow/faults.py flow/damage_l
 	$(call FAULTS,lef) --lef $(B)/cells/crossfinger_sky130.lef --gds $(B)/cells/gds
 $(CHK)/faults_lib/results.txt: $(CHK)/liberty/tt_025C_1v80.lib flow/faults.py flow/damage_lib.py flow/spice/arc_check.py
 	$(call FAULTS,lib) --lib $< --netlists $(CHK)/cells_sim/ext
+# Controls: the same runs with a change that violates nothing must be caught by nothing.
+$(CHK)/faults_space_control/results.txt: $(CHK)/faults_space/results.txt
+	$(call FAULTS,space)_control --control --from $(B)/cells --models cells/mux
+$(CHK)/faults_lef_control/results.txt: $(CHK)/faults_lef/results.txt
+	$(call FAULTS,lef)_control --control --lef $(B)/cells/crossfinger_sky130.lef --gds $(B)/cells/gds
 $(CHK)/faults/results.txt: $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/results.txt)
 	mkdir -p $(@D)
 	$(PY) flow/faults.py report --cells $(B)/cells/cells.txt --results $^ --out reports/faults.md > $@

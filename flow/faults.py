@@ -11,6 +11,9 @@ Classes (one damaged set per class holding every cell of CELLS.txt; one tool run
   lef      a LEF pin RECT moved 0.3 um off its shape: the LEF-vs-GDS check fails
   lib      every cell_rise/cell_fall of the cell halved in the tt Liberty: the arc
            re-simulation check fails
+--control (space, lef): the same runs with a change that violates nothing (a shape moved to
+exactly the rule, by at least 5 nm; a pin moved 0 um) must be caught by nothing: the campaign's
+verdicts can fail both ways.
 Each (class, cell) gives one line `PASS|FAIL f_<class> cell caught by ... | NOT caught ...`.
 
 Usage:
@@ -84,7 +87,7 @@ def funcsim(a, setdir, work):
 
 
 def run_space(a, cells, rng, work):
-    by = {c: rng.choice([5, 10]) for c in cells}
+    by = {c: 0 if a.control else rng.choice([5, 10]) for c in cells}
     spec = [f"{c} space:li1:{by[c]}" for c in cells]
     setdir = damage_set(a, spec, work)
     # the cells between kit taps, as in the clean check (no abutment rows: one cell per context)
@@ -108,10 +111,10 @@ def run_space(a, cells, rng, work):
         khit = [l for l in kitems if l.split(" ")[0] == rule]
         what = f"li1 gap {by[c]} nm under {rule}: {moves.get(c, 'no move logged')}"
         if mhit and khit:
-            lines.append(f"PASS f_space {c} caught by mdrc ({len(mhit)} {rule} of {len(merrs)} errors) and kdrc "
-                         f"({len(khit)} {rule} of {len(kitems)} items); {what}")
+            lines.append(f"PASS f_space {c} caught by mdrc+kdrc [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} of {len(merrs)} errors, "
+                         f"kdrc {len(khit)} {rule} of {len(kitems)} items; {what}")
         else:
-            lines.append(f"FAIL f_space {c} NOT caught: mdrc {len(mhit)} {rule} of {len(merrs)}, kdrc {len(khit)} {rule} "
+            lines.append(f"FAIL f_space {c} NOT caught [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} of {len(merrs)}, kdrc {len(khit)} {rule} "
                          f"of {len(kitems)}; {what}")
     return lines
 
@@ -124,14 +127,23 @@ def run_lvs_sim(a, cells, spec, name, work):
     lvs = results_of(os.path.join(out, "results.txt"))
     sim = funcsim(a, setdir, work)
     what = dict(re.findall(r"^(\S+): (damage: .*)$", open(os.path.join(work, "damage.log")).read(), re.M))
+
+    def tag(c):
+        w = what.get(c, "")
+        m = re.search(r"swapped pins (\S+) and (\S+)", w) or re.search(r"licon of a poly node at (\(.*?\)) um", w)
+        return (f"{m.group(1)}<->{m.group(2)}" if m.lastindex == 2 else f"licon at {m.group(1)}") if m else "?"
     lines = []
     for c in cells:
         lok, ldet = lvs.get((c, "lvs"), (True, "no LVS result"))
         sok, sdet = sim.get(c, (True, "no simulation result"))
+        # caught for the right reason: netgen compared and found a difference, ngspice ran
+        # and the circuit differs from the model (a missing netlist or run is no catch)
+        lok = lok or not ldet.startswith("final:")
+        sok = sok or " vectors differ" not in sdet
         if not lok and not sok:
-            lines.append(f"PASS {name} {c} caught by lvs ({ldet}) and sim ({sdet.split(':')[0]}); {what.get(c, '')}")
+            lines.append(f"PASS {name} {c} caught by lvs+sim [{tag(c)}]: lvs {ldet}; sim tt {sdet.split(':')[0]}; {what.get(c, '')}")
         else:
-            lines.append(f"FAIL {name} {c} NOT caught: lvs {'caught' if not lok else 'passed'} ({ldet}), "
+            lines.append(f"FAIL {name} {c} NOT caught [{tag(c)}]: lvs {'caught' if not lok else 'passed'} ({ldet}), "
                          f"sim {'caught' if not sok else 'passed'} ({sdet}); {what.get(c, '')}")
     return lines
 
@@ -150,14 +162,19 @@ def run_swap(a, cells, rng, work):
 
 def run_lef(a, cells, rng, work):
     dmg = os.path.join(work, "damaged.lef")
-    sh([sys.executable, os.path.join(FLOW, "damage_lef.py"), a.lef, ",".join(cells), "0.3", dmg], os.path.join(work, "damage.log"))
+    dx = "0" if a.control else "0.3"
+    sh([sys.executable, os.path.join(FLOW, "damage_lef.py"), a.lef, ",".join(cells), dx, dmg], os.path.join(work, "damage.log"))
     res = os.path.join(work, "lvg.txt")
     sh([EDA_PY, os.path.join(FLOW, "klayout/lef_vs_gds.py"), dmg, a.gds, res, "--name", "f_lef"], os.path.join(work, "lvg.log"))
     got = results_of(res)
+    moved = dict(re.findall(r"^damage: (\S+) pin (\S+) RECT", open(os.path.join(work, "damage.log")).read(), re.M))
     lines = []
     for c in cells:
         ok, det = got.get((c, "lef"), (True, "no result"))
-        lines.append(f"PASS f_lef {c} caught by lef_vs_gds ({det})" if not ok else f"FAIL f_lef {c} NOT caught: lef_vs_gds {det}")
+        ok = ok or f"pin {moved.get(c)} RECT" not in det  # the moved pin itself must be named
+        pin = moved.get(c, "?")
+        lines.append(f"PASS f_lef {c} caught by lef_vs_gds [pin {pin} +{dx} um]: {det}" if not ok
+                     else f"FAIL f_lef {c} NOT caught [pin {pin} +{dx} um]: lef_vs_gds {det}")
     return lines
 
 
@@ -174,7 +191,8 @@ def run_lib(a, cells, rng, work):
     lines = []
     for c in cells:
         ok, det = got.get(c, (True, "no result"))
-        lines.append(f"PASS f_lib {c} caught by arc_check ({det})" if not ok else f"FAIL f_lib {c} NOT caught: arc_check {det}")
+        ok = ok or " sim vs " not in det  # simulated and off the table, not merely not simulated
+        lines.append(f"PASS f_lib {c} caught by arc_check [delays /2]: {det}" if not ok else f"FAIL f_lib {c} NOT caught [delays /2]: arc_check {det}")
     return lines
 
 
@@ -186,22 +204,27 @@ def report(a, cells):
             if len(w) < 3 or not w[1].startswith("f_"):
                 continue
             k = w[1][2:]
-            if w[0] == "PASS":
-                rows.setdefault(w[2], {})[k] = re.sub(r"\s*\(.*", "", w[3].split(";")[0]).replace("caught by ", "").replace(" and ", " + ")
+            m = re.match(r"(?:caught by (\S+)|NOT caught) \[(.*?)\]", w[3])
+            if w[0] == "PASS" and m and m.group(1):
+                rows.setdefault(w[2], {})[k] = f"{m.group(1).replace('+', ' + ')} ({m.group(2)})"
             else:
-                rows.setdefault(w[2], {})[k] = "**NOT caught**"
+                rows.setdefault(w[2], {})[k] = f"**NOT caught** ({m.group(2) if m else '?'})"
     seeds = sorted({open(os.path.join(os.path.dirname(p), "seed.txt")).read().split()[1] for p in a.results
                     if os.path.exists(os.path.join(os.path.dirname(p), "seed.txt"))})
     md = ["# Fault campaign", "",
           "Regenerated by `make check` (`flow/faults.py`). Every library cell is damaged by each class on a copy in",
-          "`build/check/faults_<class>/`; a cell/class cell names the check(s) that caught the damaged copy, all of",
-          "which must catch it. Seed " + (", ".join(seeds) or "?") + ".", "",
+          "`build/check/faults_<class>/`; each entry names the checks that caught the damaged copy (all of them",
+          "must catch it, else the line is a FAIL) and, in brackets, the damage. Seed " + (", ".join(seeds) or "?") + ".", "",
           "| class | damage | must be caught by |", "|---|---|---|",
           "| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3, cell between kit taps |",
           "| contact | the only licon of a poly node removed | LVS (netgen) and simulation vs Verilog model |",
           "| swap | the cell's last input (select/enable) swapped with its first | LVS and simulation vs Verilog model |",
           "| lef | first pin RECT of the macro moved 0.3 um | LEF-vs-GDS |",
-          "| lib | every cell_rise/cell_fall of the cell halved (tt) | arc re-simulation |", "",
+          "| lib | every cell_rise/cell_fall of the cell halved (tt) | arc re-simulation |","",
+          "Controls (`f_space_control`, `f_lef_control` lines of the check): the same runs with a change that",
+          "violates nothing (a li1 shape moved to exactly 0.17 um from its neighbour; a pin moved 0 um) must be",
+          "caught by nothing. The clean stages of the check (`cells`, `cells_sim`, `lef`, `liberty`) run the same",
+          "tools on the undamaged cells and pass.", "",
           "| cell | " + " | ".join(CLASSES) + " |", "|---" * (len(CLASSES) + 1) + "|"]
     for c in cells:
         md.append(f"| {c} | " + " | ".join(rows[c].get(k, "**not run**") for k in CLASSES) + " |")
@@ -228,6 +251,9 @@ def main():
     ap.add_argument("--netlists")
     ap.add_argument("--results", nargs="*", default=[])
     ap.add_argument("--out")
+    ap.add_argument("--control", action="store_true",
+                    help="space/lef: the same run with a change that violates nothing (a shape moved to exactly the "
+                         "rule, a pin moved 0 um); every cell must then be NOT caught")
     a = ap.parse_args()
     cells = open(a.cells).read().split()
     if not cells:
@@ -242,8 +268,15 @@ def main():
     rng = random.Random(f"{a.seed}:{a.what}")
     t = time.time()
     lines = globals()["run_" + a.what](a, cells, rng, work)
+    if a.control:
+        if a.what not in ("space", "lef"):
+            raise SystemExit("faults: --control is for space and lef")
+        lines = [("PASS" if l.startswith("FAIL") else "FAIL") + l[4:].replace(f" f_{a.what} ", f" f_{a.what}_control ", 1)
+                 .replace(" NOT caught ", " control (no violation) not caught, as it must be ", 1)
+                 .replace(" caught by ", " control (no violation) wrongly caught by ", 1) for l in lines]
     dt = time.time() - t
-    print(f"faults {a.what}: seed {a.seed}, {len(cells)} cells, {sum(l.startswith('PASS') for l in lines)} caught, {dt:.1f}s")
+    print(f"faults {a.what}{' --control' if a.control else ''}: seed {a.seed}, {len(cells)} cells, "
+          f"{sum(l.startswith('PASS') for l in lines)} PASS, {dt:.1f}s")
     open(os.path.join(work, "results.txt"), "w").write("\n".join(lines) + "\n")
     open(os.path.join(work, "seed.txt"), "w").write(f"seed {a.seed}\n")
     return 0

@@ -242,7 +242,8 @@ pub fn space_cut(lay: &Layout, layer: Layer, rule: Nm, by: Nm) -> Result<Layout>
                 continue; // already closer than the rule: not a clean starting point
             }
             let d = g - want;
-            if best.is_some_and(|b| b.0 <= d) {
+            // a real move (with `by` 0: a legal shape brought to exactly the rule)
+            if d <= Nm(0) || best.is_some_and(|b| b.0 <= d) {
                 continue;
             }
             let moved: Vec<Rect> = a
