@@ -4,7 +4,8 @@
 Classes (one damaged set per class holding every cell of CELLS.txt; one tool run per class):
   space    one shape moved so that a spacing rule is violated by 5 or 10 nm (seeded; the
            manufacturing grid is 5 nm): Magic drc(full) AND the kit's KLayout deck must both
-           report that rule on the cell between kit tap cells
+           report that rule, with a marker within 10 nm of the gap made, on the cell between kit
+           tap cells
   contact  the only contact of a poly node removed: LVS and the model-vs-simulation check fail
   swap     two inputs of the cell swapped (its last input, the select or enable, with its
            first): LVS and the model-vs-simulation check fail
@@ -86,6 +87,43 @@ def funcsim(a, setdir, work):
     return {c: r for (c, _), r in results_of(os.path.join(sim, "results.txt")).items()}
 
 
+def tap_width():
+    """Width of the kit tap rows.py puts left of each cell (from the kit LEF)."""
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+    text = open(os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")).read()
+    m = re.search(r"MACRO sky130_fd_sc_hd__tapvpwrvgnd_1\b.*?SIZE\s+([\d.]+)\s+BY", text, re.S)
+    if not m:
+        raise SystemExit("faults: no tapvpwrvgnd_1 SIZE in the kit LEF")
+    return float(m.group(1))
+
+
+def gap_box(move):
+    """The gap between the moved rect and its neighbour, from the damage log line (um)."""
+    r = [float(v) for v in re.findall(r"-?\d+\.?\d*", " ".join(re.findall(r"\(([-\d.]+, [-\d.]+)\)", move)))]
+    if len(r) != 8:
+        return None
+    a, b = r[:4], r[4:]
+    xs = sorted([a[0], a[2], b[0], b[2]])
+    ys = sorted([a[1], a[3], b[1], b[3]])
+    # the middle two coordinates on each axis bound the region between the facing edges
+    return (xs[1], ys[1], xs[2], ys[2])
+
+
+def near(gap, box, dx):
+    """A marker box (x0 y0 x1 y1, shifted by dx) within 10 nm of the gap."""
+    if gap is None or len(box) != 4:
+        return False
+    x0, y0, x1, y1 = box[0] + dx, box[1], box[2] + dx, box[3]
+    g = 0.010 + 1e-6
+    return x0 <= gap[2] + g and x1 >= gap[0] - g and y0 <= gap[3] + g and y1 >= gap[1] - g
+
+
+def kbox(item):
+    """`li.3 in CELL at (x0,y0;x1,y1)` -> [x0, y0, x1, y1]."""
+    m = re.search(r"at \(([-\d.]+),([-\d.]+);([-\d.]+),([-\d.]+)\)", item)
+    return [float(v) for v in m.groups()] if m else []
+
+
 def run_space(a, cells, rng, work):
     by = {c: 0 if a.control else rng.choice([5, 10]) for c in cells}
     spec = [f"{c} space:li1:{by[c]}" for c in cells]
@@ -100,19 +138,23 @@ def run_space(a, cells, rng, work):
        os.path.join(work, "signoff.log"))
     rule = SPACE_LAYERS["li1"]
     moves = dict(re.findall(r"^(\S+): damage: (moved .*)$", open(os.path.join(work, "damage.log")).read(), re.M))
+    tap = tap_width()
     lines = []
     for c in cells:
         t = c + "__tapped"
+        gap = gap_box(moves.get(c, ""))
         raw = os.path.join(out, t + ".mdrc.raw")
         merrs = [l for l in open(raw).read().splitlines() if l.startswith("ERR ")] if os.path.exists(raw) else []
-        mhit = [l for l in merrs if f"({rule})" in l]
+        # Magic reports in the context's frame: the cell sits right of a kit tap
+        mhit = [l for l in merrs if f"({rule})" in l and near(gap, [float(v) for v in l.split("\t")[1].split()], -tap)]
         kfile = os.path.join(out, t + ".kdrc")
         kitems = open(kfile).read().splitlines()[1:] if os.path.exists(kfile) else []
-        khit = [l for l in kitems if l.split(" ")[0] == rule]
+        # KLayout reports in the frame of the cell the marker is in: our cell's own
+        khit = [l for l in kitems if l.split(" ")[0] == rule and l.split(" ")[2] == c and near(gap, kbox(l), 0.0)]
         what = f"li1 gap {by[c]} nm under {rule}: {moves.get(c, 'no move logged')}"
         if mhit and khit:
-            lines.append(f"PASS f_space {c} caught by mdrc+kdrc [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} of {len(merrs)} errors, "
-                         f"kdrc {len(khit)} {rule} of {len(kitems)} items; {what}")
+            lines.append(f"PASS f_space {c} caught by mdrc+kdrc [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} at the gap of {len(merrs)} errors, "
+                         f"kdrc {len(khit)} {rule} at the gap of {len(kitems)} items; {what}")
         else:
             lines.append(f"FAIL f_space {c} NOT caught [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} of {len(merrs)}, kdrc {len(khit)} {rule} "
                          f"of {len(kitems)}; {what}")
@@ -216,7 +258,7 @@ def report(a, cells):
           "`build/check/faults_<class>/`; each entry names the checks that caught the damaged copy (all of them",
           "must catch it, else the line is a FAIL) and, in brackets, the damage. Seed " + (", ".join(seeds) or "?") + ".", "",
           "| class | damage | must be caught by |", "|---|---|---|",
-          "| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3, cell between kit taps |",
+          "| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3 at the gap, cell between kit taps |",
           "| contact | the only licon of a poly node removed | LVS (netgen) and simulation vs Verilog model |",
           "| swap | the cell's last input (select/enable) swapped with its first | LVS and simulation vs Verilog model |",
           "| lef | first pin RECT of the macro moved 0.3 um | LEF-vs-GDS |",

@@ -219,6 +219,7 @@ pub fn space_cut(lay: &Layout, layer: Layer, rule: Nm, by: Nm) -> Result<Layout>
     };
     // (move length, mover, target, dx, dy)
     let mut best: Option<(Nm, usize, usize, Nm, Nm)> = None;
+    let mut pair = (0, 0);
     for (ai, a) in comps.iter().enumerate().filter(|(_, a)| inside(a)) {
         for (bi, b) in comps.iter().enumerate() {
             if ai == bi {
@@ -226,6 +227,7 @@ pub fn space_cut(lay: &Layout, layer: Layer, rule: Nm, by: Nm) -> Result<Layout>
             }
             // the smallest facing gap between the two shapes, and their distance
             let mut gap: Option<(Nm, Nm, Nm)> = None;
+            let mut near = (0, 0);
             let mut dist = f64::INFINITY;
             for &i in a {
                 for &j in b {
@@ -234,6 +236,7 @@ pub fn space_cut(lay: &Layout, layer: Layer, rule: Nm, by: Nm) -> Result<Layout>
                         && gap.is_none_or(|g| f.0 < g.0)
                     {
                         gap = Some(f);
+                        near = (i, j);
                     }
                 }
             }
@@ -260,10 +263,11 @@ pub fn space_cut(lay: &Layout, layer: Layer, rule: Nm, by: Nm) -> Result<Layout>
             });
             if clean {
                 best = Some((d, ai, bi, dx, dy));
+                pair = near;
             }
         }
     }
-    let (d, ai, bi, dx, dy) = best.ok_or_else(|| {
+    let (d, ai, _, dx, dy) = best.ok_or_else(|| {
         Error::Cannot(format!(
             "no {layer} shape that can be moved to {want} um from one neighbour only"
         ))
@@ -273,10 +277,13 @@ pub fn space_cut(lay: &Layout, layer: Layer, rule: Nm, by: Nm) -> Result<Layout>
         let s = &mut out.shapes[idx[i]];
         s.rect = s.rect.translate(Nm(dx.0 * d.0), Nm(dy.0 * d.0));
     }
-    let (a, b) = (rects[comps[ai][0]], rects[comps[bi][0]]);
+    let (a, b) = (
+        rects[pair.0].translate(Nm(dx.0 * d.0), Nm(dy.0 * d.0)),
+        rects[pair.1],
+    );
     eprintln!(
-        "damage: moved the {layer} shape at ({}, {}) um by {} um toward the one at ({}, {}) um: gap {} um, rule {} um",
-        a.x0, a.y0, d, b.x0, b.y0, want, rule
+        "damage: moved a {layer} shape by {} um: its rect now at ({}, {})-({}, {}) um, {} um from ({}, {})-({}, {}) um (rule {} um)",
+        d, a.x0, a.y0, a.x1, a.y1, want, b.x0, b.y0, b.x1, b.y1, rule
     );
     Ok(out)
 }
