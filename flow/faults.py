@@ -198,6 +198,8 @@ def run_swap(a, cells, rng, work):
     spec = []
     for c in cells:
         ins = model_inputs(a.models, c)
+        if len(ins) < 2:
+            raise SystemExit(f"faults swap: {c} has one input ({ins}): give it an inner-node cut instead")
         spec.append(f"{c} swap:{ins[-1]},{ins[0]}")
     return run_lvs_sim(a, cells, spec, "f_swap", work)
 
