@@ -6,7 +6,7 @@ must catch it, else the line is a FAIL) and, in brackets, the damage. Seed 6.
 
 | class | damage | must be caught by |
 |---|---|---|
-| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3, cell between kit taps |
+| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3 at the gap, cell between kit taps |
 | contact | the only licon of a poly node removed | LVS (netgen) and simulation vs Verilog model |
 | swap | the cell's last input (select/enable) swapped with its first | LVS and simulation vs Verilog model |
 | lef | first pin RECT of the macro moved 0.3 um | LEF-vs-GDS |
