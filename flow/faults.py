@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+"""Fault campaign: every library cell damaged by each class, every damaged copy must be caught.
+
+Classes (one damaged set per class holding every cell of CELLS.txt; one tool run per class):
+  space    one shape moved so that a spacing rule is violated by 5 or 10 nm (seeded; the
+           manufacturing grid is 5 nm): Magic drc(full) AND the kit's KLayout deck must both
+           report that rule, with a marker within 10 nm of the gap made, on the cell between kit
+           tap cells
+  contact  the only contact of a poly node removed: LVS and the model-vs-simulation check fail
+  swap     two inputs of the cell swapped (its last input, the select or enable, with its
+           first): LVS and the model-vs-simulation check fail
+  lef      a LEF pin RECT moved 0.3 um off its shape: the LEF-vs-GDS check fails
+  lib      every cell_rise/cell_fall of the cell halved in the tt Liberty: the arc
+           re-simulation check fails
+--control (space, lef): the same runs with a change that violates nothing (a shape moved to
+exactly the rule, by at least 5 nm; a pin moved 0 um) must be caught by nothing: the campaign's
+verdicts can fail both ways.
+Each (class, cell) gives one line `PASS|FAIL f_<class> cell caught by ... | NOT caught ...`.
+
+Usage:
+  faults.py CLASS --cells CELLS.txt --work DIR [--seed N] [class inputs]   -> DIR/results.txt
+  faults.py report --cells CELLS.txt --results R1 R2 ... --out reports/faults.md
+Class inputs: space/contact/swap: --from SETDIR (build/cells) --models DIR (Verilog, reference
+netlists); lef: --lef LIB.lef --gds DIR; lib: --lib LIB --netlists DIR (extracted, with caps).
+"""
+import argparse
+import os
+import random
+import re
+import subprocess
+import sys
+import time
+
+FLOW = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(FLOW)
+CF = os.path.join(ROOT, "target/release/crossfinger")
+EDA_PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
+SPACE_LAYERS = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
+CLASSES = {
+    "space": "spacing cut 5-10 nm (moved shape)",
+    "contact": "only contact of a node removed",
+    "swap": "two inputs swapped",
+    "lef": "LEF pin moved off its shape",
+    "lib": "Liberty delay halved",
+}
+
+
+def sh(cmd, log):
+    with open(log, "w") as f:
+        r = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if r.returncode != 0:
+        raise SystemExit(f"faults: {' '.join(cmd[:3])} ... failed (see {log})")
+
+
+def model_inputs(models, cell):
+    sys.path.insert(0, os.path.join(FLOW, "spice"))
+    import funcsim
+    return funcsim.model_ports(os.path.join(models, cell + ".v"), cell)[0]
+
+
+def results_of(path):
+    """`PASS|FAIL set cell check detail` lines -> {(cell, check): (ok, detail)}."""
+    out = {}
+    for l in open(path).read().splitlines():
+        w = l.split(" ", 4)
+        if len(w) >= 4 and w[0] in ("PASS", "FAIL"):
+            out[(w[2], w[3])] = (w[0] == "PASS", w[4] if len(w) > 4 else "")
+    return out
+
+
+def damage_set(a, spec_lines, work):
+    """One `crossfinger damage --spec` run: the damaged set in work/set."""
+    spec = os.path.join(work, "spec.txt")
+    open(spec, "w").write("\n".join(spec_lines) + "\n")
+    sh([CF, "damage", "--spec", spec, "--from", a.from_, "--out", os.path.join(work, "set")], os.path.join(work, "damage.log"))
+    return os.path.join(work, "set")
+
+
+def funcsim(a, setdir, work):
+    """Extract the damaged set with caps (one Magic), simulate against the models (tt)."""
+    ext = os.path.join(work, "ext")
+    sh([os.path.join(FLOW, "magic/cap.sh"), os.path.join(setdir, "array.gds"), os.path.join(setdir, "cells.txt"), ext],
+       os.path.join(work, "cap.log"))
+    sim = os.path.join(work, "sim")
+    sh([sys.executable, os.path.join(FLOW, "spice/funcsim.py"), "--cells", os.path.join(setdir, "cells.txt"), "--netlists", ext,
+        "--models", a.models, "--out", sim, "--corners", "tt", "--name", "sim"], os.path.join(work, "sim.log"))
+    return {c: r for (c, _), r in results_of(os.path.join(sim, "results.txt")).items()}
+
+
+def tap_width():
+    """Width of the kit tap rows.py puts left of each cell (from the kit LEF)."""
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+    text = open(os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")).read()
+    m = re.search(r"MACRO sky130_fd_sc_hd__tapvpwrvgnd_1\b.*?SIZE\s+([\d.]+)\s+BY", text, re.S)
+    if not m:
+        raise SystemExit("faults: no tapvpwrvgnd_1 SIZE in the kit LEF")
+    return float(m.group(1))
+
+
+def gap_box(move):
+    """The gap between the moved rect and its neighbour, from the damage log line (um)."""
+    r = [float(v) for v in re.findall(r"-?\d+\.?\d*", " ".join(re.findall(r"\(([-\d.]+, [-\d.]+)\)", move)))]
+    if len(r) != 8:
+        return None
+    a, b = r[:4], r[4:]
+    xs = sorted([a[0], a[2], b[0], b[2]])
+    ys = sorted([a[1], a[3], b[1], b[3]])
+    # the middle two coordinates on each axis bound the region between the facing edges
+    return (xs[1], ys[1], xs[2], ys[2])
+
+
+def near(gap, box, dx):
+    """A marker box (x0 y0 x1 y1, shifted by dx) within 10 nm of the gap."""
+    if gap is None or len(box) != 4:
+        return False
+    x0, y0, x1, y1 = box[0] + dx, box[1], box[2] + dx, box[3]
+    g = 0.010 + 1e-6
+    return x0 <= gap[2] + g and x1 >= gap[0] - g and y0 <= gap[3] + g and y1 >= gap[1] - g
+
+
+def kbox(item):
+    """`li.3 in CELL at (x0,y0;x1,y1)` -> [x0, y0, x1, y1]."""
+    m = re.search(r"at \(([-\d.]+),([-\d.]+);([-\d.]+),([-\d.]+)\)", item)
+    return [float(v) for v in m.groups()] if m else []
+
+
+def run_space(a, cells, rng, work):
+    by = {c: 0 if a.control else rng.choice([5, 10]) for c in cells}
+    spec = [f"{c} space:li1:{by[c]}" for c in cells]
+    setdir = damage_set(a, spec, work)
+    # the cells between kit taps, as in the clean check (no abutment rows: one cell per context)
+    tapped = os.path.join(work, "tapped.gds")
+    sh([EDA_PY, os.path.join(FLOW, "klayout/rows.py"), os.path.join(setdir, "array.gds"), os.path.join(setdir, "cells.txt"),
+        tapped, os.path.join(work, "drc_cells.txt"), "--no-abutment"], os.path.join(work, "rows.log"))
+    out = os.path.join(work, "signoff")
+    sh([sys.executable, os.path.join(FLOW, "signoff.py"), setdir, out, "--name", "f_space", "--checks", "mdrc,kdrc",
+        "--drc-gds", tapped, "--drc-top", "drc_array", "--drc-cells", os.path.join(work, "drc_cells.txt")],
+       os.path.join(work, "signoff.log"))
+    rule = SPACE_LAYERS["li1"]
+    moves = dict(re.findall(r"^(\S+): damage: (moved .*)$", open(os.path.join(work, "damage.log")).read(), re.M))
+    tap = tap_width()
+    lines = []
+    for c in cells:
+        t = c + "__tapped"
+        gap = gap_box(moves.get(c, ""))
+        raw = os.path.join(out, t + ".mdrc.raw")
+        merrs = [l for l in open(raw).read().splitlines() if l.startswith("ERR ")] if os.path.exists(raw) else []
+        # Magic reports in the context's frame: the cell sits right of a kit tap
+        mhit = [l for l in merrs if f"({rule})" in l and near(gap, [float(v) for v in l.split("\t")[1].split()], -tap)]
+        kfile = os.path.join(out, t + ".kdrc")
+        kitems = open(kfile).read().splitlines()[1:] if os.path.exists(kfile) else []
+        # KLayout reports in the frame of the cell the marker is in: our cell's own
+        khit = [l for l in kitems if l.split(" ")[0] == rule and l.split(" ")[2] == c and near(gap, kbox(l), 0.0)]
+        what = f"li1 gap {by[c]} nm under {rule}: {moves.get(c, 'no move logged')}"
+        if mhit and khit:
+            lines.append(f"PASS f_space {c} caught by mdrc+kdrc [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} at the gap of {len(merrs)} errors, "
+                         f"kdrc {len(khit)} {rule} at the gap of {len(kitems)} items; {what}")
+        else:
+            lines.append(f"FAIL f_space {c} NOT caught [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} of {len(merrs)}, kdrc {len(khit)} {rule} "
+                         f"of {len(kitems)}; {what}")
+    return lines
+
+
+def run_lvs_sim(a, cells, spec, name, work):
+    setdir = damage_set(a, spec, work)
+    out = os.path.join(work, "signoff")
+    sh([sys.executable, os.path.join(FLOW, "signoff.py"), setdir, out, "--name", name, "--checks", "lvs", "--ref-dir", a.models],
+       os.path.join(work, "signoff.log"))
+    lvs = results_of(os.path.join(out, "results.txt"))
+    sim = funcsim(a, setdir, work)
+    what = dict(re.findall(r"^(\S+): (damage: .*)$", open(os.path.join(work, "damage.log")).read(), re.M))
+
+    def tag(c):
+        w = what.get(c, "")
+        m = re.search(r"swapped pins (\S+) and (\S+)", w) or re.search(r"licon of a poly node at (\(.*?\)) um", w)
+        return (f"{m.group(1)}<->{m.group(2)}" if m.lastindex == 2 else f"licon at {m.group(1)}") if m else "?"
+    lines = []
+    for c in cells:
+        lok, ldet = lvs.get((c, "lvs"), (True, "no LVS result"))
+        sok, sdet = sim.get(c, (True, "no simulation result"))
+        # caught for the right reason: netgen compared and found a difference, ngspice ran
+        # and the circuit differs from the model (a missing netlist or run is no catch)
+        lok = lok or not ldet.startswith("final:")
+        sok = sok or " vectors differ" not in sdet
+        if not lok and not sok:
+            lines.append(f"PASS {name} {c} caught by lvs+sim [{tag(c)}]: lvs {ldet}; sim tt {sdet.split(':')[0]}; {what.get(c, '')}")
+        else:
+            lines.append(f"FAIL {name} {c} NOT caught [{tag(c)}]: lvs {'caught' if not lok else 'passed'} ({ldet}), "
+                         f"sim {'caught' if not sok else 'passed'} ({sdet}); {what.get(c, '')}")
+    return lines
+
+
+def run_contact(a, cells, rng, work):
+    return run_lvs_sim(a, cells, [f"{c} contact:{rng.randrange(1000)}" for c in cells], "f_contact", work)
+
+
+def run_swap(a, cells, rng, work):
+    spec = []
+    for c in cells:
+        ins = model_inputs(a.models, c)
+        if len(ins) < 2:
+            raise SystemExit(f"faults swap: {c} has one input ({ins}): give it an inner-node cut instead")
+        spec.append(f"{c} swap:{ins[-1]},{ins[0]}")
+    return run_lvs_sim(a, cells, spec, "f_swap", work)
+
+
+def run_lef(a, cells, rng, work):
+    dmg = os.path.join(work, "damaged.lef")
+    dx = "0" if a.control else "0.3"
+    sh([sys.executable, os.path.join(FLOW, "damage_lef.py"), a.lef, ",".join(cells), dx, dmg], os.path.join(work, "damage.log"))
+    res = os.path.join(work, "lvg.txt")
+    sh([EDA_PY, os.path.join(FLOW, "klayout/lef_vs_gds.py"), dmg, a.gds, res, "--name", "f_lef"], os.path.join(work, "lvg.log"))
+    got = results_of(res)
+    moved = dict(re.findall(r"^damage: (\S+) pin (\S+) RECT", open(os.path.join(work, "damage.log")).read(), re.M))
+    lines = []
+    for c in cells:
+        ok, det = got.get((c, "lef"), (True, "no result"))
+        ok = ok or f"pin {moved.get(c)} RECT" not in det  # the moved pin itself must be named
+        pin = moved.get(c, "?")
+        lines.append(f"PASS f_lef {c} caught by lef_vs_gds [pin {pin} +{dx} um]: {det}" if not ok
+                     else f"FAIL f_lef {c} NOT caught [pin {pin} +{dx} um]: lef_vs_gds {det}")
+    return lines
+
+
+def run_lib(a, cells, rng, work):
+    dmg = os.path.join(work, "damaged.lib")
+    sh([sys.executable, os.path.join(FLOW, "damage_lib.py"), a.lib, ",".join(cells), dmg], os.path.join(work, "damage.log"))
+    res = os.path.join(work, "arc.txt")
+    sh([sys.executable, os.path.join(FLOW, "spice/arc_check.py"), "--lib", dmg, "--corner", "tt", "--netlists", a.netlists,
+        "--work", os.path.join(work, "arc"), "--out", res, "--name", "f_lib"], os.path.join(work, "arc.log"))
+    got = {}
+    for l in open(res).read().splitlines():
+        w = l.split(" ", 4)
+        got[w[2]] = (w[0] == "PASS", w[4] if len(w) > 4 else "")
+    lines = []
+    for c in cells:
+        ok, det = got.get(c, (True, "no result"))
+        ok = ok or " sim vs " not in det  # simulated and off the table, not merely not simulated
+        lines.append(f"PASS f_lib {c} caught by arc_check [delays /2]: {det}" if not ok else f"FAIL f_lib {c} NOT caught [delays /2]: arc_check {det}")
+    return lines
+
+
+def report(a, cells):
+    rows = {c: {} for c in cells}
+    for path in a.results:
+        for l in open(path).read().splitlines():
+            w = l.split(" ", 3)
+            if len(w) < 3 or not w[1].startswith("f_"):
+                continue
+            k = w[1][2:]
+            m = re.match(r"(?:caught by (\S+)|NOT caught) \[(.*?)\]", w[3])
+            if w[0] == "PASS" and m and m.group(1):
+                rows.setdefault(w[2], {})[k] = f"{m.group(1).replace('+', ' + ')} ({m.group(2)})"
+            else:
+                rows.setdefault(w[2], {})[k] = f"**NOT caught** ({m.group(2) if m else '?'})"
+    seeds = sorted({open(os.path.join(os.path.dirname(p), "seed.txt")).read().split()[1] for p in a.results
+                    if os.path.exists(os.path.join(os.path.dirname(p), "seed.txt"))})
+    md = ["# Fault campaign", "",
+          "Regenerated by `make check` (`flow/faults.py`). Every library cell is damaged by each class on a copy in",
+          "`build/check/faults_<class>/`; each entry names the checks that caught the damaged copy (all of them",
+          "must catch it, else the line is a FAIL) and, in brackets, the damage. Seed " + (", ".join(seeds) or "?") + ".", "",
+          "| class | damage | must be caught by |", "|---|---|---|",
+          "| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3 at the gap, cell between kit taps |",
+          "| contact | the only licon of a poly node removed | LVS (netgen) and simulation vs Verilog model |",
+          "| swap | the cell's last input (select/enable) swapped with its first | LVS and simulation vs Verilog model |",
+          "| lef | first pin RECT of the macro moved 0.3 um | LEF-vs-GDS |",
+          "| lib | every cell_rise/cell_fall of the cell halved (tt) | arc re-simulation |","",
+          "Controls (`f_space_control`, `f_lef_control` lines of the check): the same runs with a change that",
+          "violates nothing (a li1 shape moved to exactly 0.17 um from its neighbour; a pin moved 0 um) must be",
+          "caught by nothing. The clean stages of the check (`cells`, `cells_sim`, `lef`, `liberty`) run the same",
+          "tools on the undamaged cells and pass.", "",
+          "| cell | " + " | ".join(CLASSES) + " |", "|---" * (len(CLASSES) + 1) + "|"]
+    for c in cells:
+        md.append(f"| {c} | " + " | ".join(rows[c].get(k, "**not run**") for k in CLASSES) + " |")
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+    open(a.out, "w").write("\n".join(md) + "\n")
+    missing = [(c, k) for c in cells for k in CLASSES if k not in rows[c]]
+    nc = sum(1 for c in cells for k in CLASSES if k in rows[c] and not rows[c][k].startswith("**"))
+    if missing:
+        return [f"FAIL faults report {a.out} misses {len(missing)} class/cell results, e.g. {missing[0]}"]
+    return [f"PASS faults report {a.out}: {len(CLASSES)} classes x {len(cells)} cells, {nc} caught"]
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("what", choices=list(CLASSES) + ["report"])
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--work")
+    ap.add_argument("--seed", type=int, default=int(os.environ.get("FAULT_SEED", "6")))
+    ap.add_argument("--from", dest="from_")
+    ap.add_argument("--models")
+    ap.add_argument("--lef")
+    ap.add_argument("--gds")
+    ap.add_argument("--lib")
+    ap.add_argument("--netlists")
+    ap.add_argument("--results", nargs="*", default=[])
+    ap.add_argument("--out")
+    ap.add_argument("--control", action="store_true",
+                    help="space/lef: the same run with a change that violates nothing (a shape moved to exactly the "
+                         "rule, a pin moved 0 um); every cell must then be NOT caught")
+    a = ap.parse_args()
+    cells = open(a.cells).read().split()
+    if not cells:
+        raise SystemExit(f"faults: {a.cells} lists no cell")
+    if a.what == "report":
+        lines = report(a, cells)
+        print("\n".join(lines))
+        return 0
+    work = os.path.abspath(a.work)
+    os.makedirs(work, exist_ok=True)
+    # one generator per class, seeded from the seed and the class name: classes are independent
+    rng = random.Random(f"{a.seed}:{a.what}")
+    t = time.time()
+    lines = globals()["run_" + a.what](a, cells, rng, work)
+    if a.control:
+        if a.what not in ("space", "lef"):
+            raise SystemExit("faults: --control is for space and lef")
+        lines = [("PASS" if l.startswith("FAIL") else "FAIL") + l[4:].replace(f" f_{a.what} ", f" f_{a.what}_control ", 1)
+                 .replace(" NOT caught ", " control (no violation) not caught, as it must be ", 1)
+                 .replace(" caught by ", " control (no violation) wrongly caught by ", 1) for l in lines]
+    dt = time.time() - t
+    print(f"faults {a.what}{' --control' if a.control else ''}: seed {a.seed}, {len(cells)} cells, "
+          f"{sum(l.startswith('PASS') for l in lines)} PASS, {dt:.1f}s")
+    open(os.path.join(work, "results.txt"), "w").write("\n".join(lines) + "\n")
+    open(os.path.join(work, "seed.txt"), "w").write(f"seed {a.seed}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
