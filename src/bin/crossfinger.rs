@@ -262,7 +262,14 @@ fn cmd_cells(a: &Args) -> Result<()> {
 
 /// The double-height cells (CMPFFE and its bias cell) into --out.
 fn cmd_double(a: &Args) -> Result<()> {
-    let specs = cells::cmpffe::all();
+    let only: Vec<&str> = a
+        .opt("only")
+        .map(|s| s.split(',').collect())
+        .unwrap_or_default();
+    let specs: Vec<_> = cells::cmpffe::all()
+        .into_iter()
+        .filter(|d| only.is_empty() || only.contains(&d.name.as_str()))
+        .collect();
     let n = specs.len();
     let results = par_map(&specs, |i, d| {
         let r = cells::cmpffe::build(d);

@@ -27,6 +27,9 @@ use crate::tech::Layer;
 use crate::tech::rules::*;
 use std::time::Instant;
 
+/// The net name of a neighbour's shapes that the router must keep clear of.
+const NEIGHBOUR: &str = "_neighbour";
+
 /// A double-height cell: its bottom (comparator) row and, optionally, a top row.
 #[derive(Clone, Debug)]
 pub struct DoubleSpec {
@@ -224,8 +227,19 @@ pub fn build(d: &DoubleSpec) -> Result<Built> {
     shapes.sort_by(|a, b| (a.layer, a.rect, &a.net).cmp(&(b.layer, b.rect, &b.net)));
     shapes.dedup();
     open_middle_rail(&mut shapes, &mut lay, h, w);
-    // The VGND strap: li1 from rail to rail under the VPWR rail, li.3 / 2 from the edge.
-    let x1 = w - LI_SPACE.v().half();
+    // A neighbour's li1 VPWR rail ends at our edge: nothing of ours comes within li.3 of it
+    // (the router sees it as a wall of a net it does not route).
+    let li_h = LI_WIDTH.v();
+    for x in [-LI_SPACE.v(), w] {
+        shapes.push(NetShape {
+            layer: Layer::Li1,
+            rect: Rect::new(x, h - li_h.half(), x + LI_SPACE.v(), h - li_h.half() + li_h),
+            net: Net::new(NEIGHBOUR),
+        });
+    }
+    // The VGND strap: li1 from rail to rail under the VPWR rail, li.3 from the edge (and so
+    // from a neighbour's middle rail).
+    let x1 = w - LI_SPACE.v();
     let strap = Rect::new(x1 - LI_WIDTH.v(), Nm(0), x1, h * 2);
     lay.rect(Layer::Li1, strap);
     shapes.push(NetShape {
@@ -288,7 +302,10 @@ pub fn build(d: &DoubleSpec) -> Result<Built> {
 
     let mut nets: Vec<Net> = Vec::new();
     for s in &shapes {
-        if !nets.contains(&s.net) && matches!(s.layer, Layer::Li1 | Layer::Met1) {
+        if !nets.contains(&s.net)
+            && s.net.as_str() != NEIGHBOUR
+            && matches!(s.layer, Layer::Li1 | Layer::Met1)
+        {
             nets.push(s.net.clone());
         }
     }
@@ -329,7 +346,10 @@ pub fn build(d: &DoubleSpec) -> Result<Built> {
         netlist: netlist.clone(),
         spec: spec.clone(),
     };
-    let mut all = shapes;
+    let mut all: Vec<NetShape> = shapes
+        .into_iter()
+        .filter(|s| s.net.as_str() != NEIGHBOUR)
+        .collect();
     all.extend(routed.shapes.iter().cloned());
     super::label_pins(&composed, &all, &mut lay)?;
     Ok(Built {

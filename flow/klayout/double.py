@@ -1,0 +1,111 @@
+"""Put our double-height cells in the contexts a block gives them, for DRC.
+
+Usage (klayout's Python): double.py DOUBLE_ARRAY.gds DOUBLE_CELLS.txt SINGLE_ARRAY.gds SINGLE_CELLS.txt
+                          OUT.gds OUTCELLS.txt
+A double-height cell spans two unithd rows: the lower one upright, the upper one flipped (MX),
+VGND - VPWR - VGND. For every double cell D a top `D__tapped`: the kit's tapvpwrvgnd_1 in both
+rows at both ends of D. And a top `double_abutment`: the double cells side by side, each also
+mirrored (MY), then beside single-height cells in the rows they span (every single cell in the
+lower row upright and in the upper row flipped), taps at the row ends and every 10 um. The kit's
+cells are only placed, never copied.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+dsrc, dcells_file, ssrc, scells_file, out, out_cells = sys.argv[1:7]
+dcells = open(dcells_file).read().split()
+scells = open(scells_file).read().split()
+pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+H = 2.72
+
+lay = db.Layout()
+lay.read(dsrc)
+for extra in (ssrc, os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")):
+    other = db.Layout()
+    other.read(extra)
+    for name in (scells if extra == ssrc else [TAP]):
+        c = lay.create_cell(name)
+        c.copy_tree(other.cell(name))
+for junk in ("array",):
+    if lay.cell(junk) is not None:
+        lay.delete_cell(lay.cell(junk).cell_index())
+dbu = lay.dbu
+h = int(round(H / dbu))
+
+
+def width(name):
+    c = lay.cell(name)
+    for l, d in ((235, 4), (81, 4)):
+        li = lay.find_layer(l, d)
+        if li is None:
+            continue
+        r = db.Region(c.begin_shapes_rec(li))
+        if not r.is_empty():
+            return r.bbox().width()
+    sys.exit(f"double: {name} has no boundary (235/4 or 81/4)")
+
+
+def place(top, name, x, y, mirror_y=False, flip_x=False):
+    """Place `name` with its lower-left boundary corner at (x, y); flip_x: MX within one row."""
+    c = lay.cell(name)
+    w = width(name)
+    if mirror_y and flip_x:
+        t = db.Trans(db.Trans.R180, db.Vector(x + w, y + h))
+    elif mirror_y:
+        t = db.Trans(db.Trans.M90, db.Vector(x + w, y))
+    elif flip_x:
+        t = db.Trans(db.Trans.M0, db.Vector(x, y + h))
+    else:
+        t = db.Trans(db.Trans.R0, db.Vector(x, y))
+    top.insert(db.CellInstArray(c.cell_index(), t))
+    return w
+
+
+def taps(top, x):
+    place(top, TAP, x, 0)
+    return place(top, TAP, x, h, flip_x=True)
+
+
+tops = []
+for d in dcells:
+    t = lay.create_cell(d + "__tapped")
+    x = taps(t, 0)
+    x += place(t, d, x, 0)
+    taps(t, x)
+    tops.append(t.name)
+
+ab = lay.create_cell("double_abutment")
+x = taps(ab, 0)
+last = 0
+for d in dcells:
+    for e in dcells:
+        for name, my in ((d, False), (e, False), (d, True), (e, True)):
+            x += place(ab, name, x, 0, mirror_y=my)
+    if (x - last) * dbu > 10.0:
+        last = x
+        x += taps(ab, x)
+    # single-height cells in both rows beside the double cell
+    for s in scells:
+        ws = place(ab, s, x, 0)
+        place(ab, s, x, h, flip_x=True)
+        x += ws
+        if (x - last) * dbu > 10.0:
+            last = x
+            x += taps(ab, x)
+    x += place(ab, d, x, 0, mirror_y=True)
+taps(ab, x)
+tops.append("double_abutment")
+
+allc = lay.create_cell("drc_array")
+y = 0
+for name in tops:
+    c = lay.cell(name)
+    bb = c.bbox()
+    allc.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Vector(-bb.left, y - bb.bottom))))
+    y += bb.height() + int(10 / dbu)
+lay.write(out)
+with open(out_cells, "w") as f:
+    f.write("\n".join(tops) + "\n")
