@@ -65,21 +65,19 @@ pub fn cmpffe() -> DoubleSpec {
     // feedback M6, the reference M4, the clamps M7 and M9.
     let bottom = row(
         name,
-        "G4 [ENI] VBIAS [ENI] G4 | C [B] VGND [EN_B] C [EN_B] VGND [EN_B] I_IN [EN_B] VGND \
-         [I_IN:0.3] I_IN [I_IN:0.3] VGND [I_IN:0.3] B [I_IN:0.3] VGND [EN_B] I_IN [EN_B] VGND \
-         [EN_B] C",
-        "G4 [ENI] VPWR [ENI] B | C [B] vsw [EN_B] VPWR [EN_B] vsw [EN_B] VPWR [EN_B] vsw \
-         [I_IN:0.3] I_IN [I_IN:0.3] vsw [clk_pb] B [clk_pb] vsw [clk_pb] B [G4:0.5] vsw \
-         [G4:0.5] B",
+        "ENI [EN_B] VGND | G4 [ENI] VBIAS [ENI] G4 | VGND [I_IN:0.3] B [I_IN:0.3] VGND [EN_B] I_IN [EN_B] VGND [B] C \
+         | C [EN_B] VGND [EN_B] C [EN_B] VGND [EN_B] I_IN [EN_B] VGND [I_IN:0.3] I_IN [I_IN:0.3] VGND",
+        "ENI [EN_B] VPWR | G4 [ENI] VPWR [ENI] B | vsw [G4:0.5] B [G4:0.5] vsw [clk_pb] B [clk_pb] vsw [clk_pb] B \
+         | C [B] vsw [EN_B] VPWR [EN_B] vsw [EN_B] VPWR [EN_B] vsw [I_IN:0.3] I_IN [I_IN:0.3] vsw",
         Nm(500),
     );
     // Logic row, 0.42 um fingers: enable inverter, A2, X1, X2, the register's two clocked
     // stacks, the output inverter, then the storage cell's inverter and clocked feedback.
     let top = row(
         name,
-        "ENI [EN_B] VGND [C] E [C] VGND [E] clk_p [E] VGND [clk_p] clk_pb [clk_p] VGND \
+        "VGND [C] E [C] VGND [E] clk_p [E] VGND [clk_p] clk_pb [clk_p] VGND \
          [D] ~ [clk_p] SB [clk_p] ~ [D] VGND [SB] Q | S [SB] VGND [S] ~ [clk_pb] SB",
-        "ENI [EN_B] VPWR [C] E [C] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR \
+        "VPWR [C] E [C] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR \
          [D] ~ [clk_pb] SB [clk_pb] ~ [D] VPWR [SB] Q | S [SB] VPWR [S] ~ [clk_p] SB",
         Nm(420),
     );
@@ -277,7 +275,8 @@ pub fn build(d: &DoubleSpec) -> Result<Built> {
     }
     let at = Transform::translate(c.x, c.y);
     for s in &stack.layout.shapes {
-        if s.layer == Layer::Met2 {
+        // The diffusion's contact strip is the li1 (the stack's own would reach the gate pads).
+        if matches!(s.layer, Layer::Met2 | Layer::Li1) {
             continue;
         }
         let r = at.apply_rect(&s.rect);
