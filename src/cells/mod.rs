@@ -51,6 +51,8 @@ pub struct Family {
     /// Extra space between strips (routing room), part of the plan.
     pub gap: crate::geom::Nm,
     pub pins: Vec<(String, Dir)>,
+    /// Pin access choices (see `CellSpec::access`).
+    pub access: Vec<(String, usize)>,
     /// Each output's Liberty function (and three-state condition).
     pub logic: Vec<crate::charz::Logic>,
 }
@@ -100,6 +102,7 @@ impl Family {
             l: self.l,
             gap: self.gap,
             pins: self.pins.clone(),
+            access: self.access.clone(),
         }
     }
     /// Every plan: each order of the blocks, each block either way round.
@@ -161,6 +164,7 @@ pub fn build(spec: &CellSpec) -> Result<Built> {
             height: t.height,
             shapes: c.shapes.clone(),
             nets: c.nets.clone(),
+            keep: pin_keeps(&c)?,
         })
     }
     .map_err(|e| Error::Cannot(format!("{}: {e}", spec.name)))?;
@@ -187,92 +191,149 @@ pub fn build(spec: &CellSpec) -> Result<Built> {
     })
 }
 
-/// Where a block router can land an mcon on li1 shape `pin`: a met1 pad (m1.4 / m1.5 around
-/// the mcon) keeping m1.2 from every met1 shape of the cell and half of it from the cell's
-/// left and right edges.
-fn access_pad(
+/// The met1 a block router needs at a pin's access point: an mcon with its met1 pad (m1.4,
+/// m1.5 on the long sides) and a via1 with its met1 pad (via.4a, via.5a) stacked on it, both
+/// pads the same way round: (long, short) sides of their union.
+pub fn access_sides() -> (crate::geom::Nm, crate::geom::Nm) {
+    use crate::tech::rules::*;
+    (
+        (MCON_SIZE.v() + M1_ENC_MCON_DIR.v() * 2).max(VIA_SIZE.v() + M1_ENC_VIA_DIR.v() * 2),
+        (MCON_SIZE.v() + M1_ENC_MCON.v() * 2).max(VIA_SIZE.v() + M1_ENC_VIA.v() * 2),
+    )
+}
+
+/// Where a block router can land an mcon on li1 shape `pin`: the access square (see
+/// `access_sides`, either way round) around an mcon inside the li1, keeping m1.2 from every met1 shape in
+/// `met1` (other nets') and half of it from the cell's left and right edges. The place
+/// nearest the shape's centre.
+pub fn access_pad(
     width: crate::geom::Nm,
     met1: &[crate::geom::Rect],
     pin: &crate::geom::Rect,
 ) -> Option<crate::geom::Rect> {
     use crate::geom::{Nm, Point, Rect};
     use crate::tech::rules::*;
-    let (pw, ph) = (
-        MCON_SIZE.v() + M1_ENC_MCON.v() * 2,
-        MCON_SIZE.v() + M1_ENC_MCON_DIR.v() * 2,
-    );
+    let (long, short) = access_sides();
     let half = MCON_SIZE.v().half();
     let s2 = M1_SPACE.v().0 * M1_SPACE.v().0;
+    let step = crate::tech::GRID;
+    let c = pin.center();
+    let mut best: Option<(i64, Rect)> = None;
     let mut y = pin.y0 + half;
     while y <= pin.y1 - half {
         let mut x = pin.x0 + half;
         while x <= pin.x1 - half {
-            let pad = Rect::centered(Point::new(x, y), pw, ph);
-            let clear = met1.iter().all(|r| {
-                let dx = (r.x0 - pad.x1).max(pad.x0 - r.x1).max(Nm(0)).0;
-                let dy = (r.y0 - pad.y1).max(pad.y0 - r.y1).max(Nm(0)).0;
-                dx * dx + dy * dy >= s2
-            });
-            if clear && pad.x0 >= M1_SPACE.v().half() && pad.x1 <= width - M1_SPACE.v().half() {
-                return Some(pad);
+            for (w, h) in [(long, short), (short, long)] {
+                let pad = Rect::centered(Point::new(x, y), w, h);
+                let clear = met1.iter().all(|r| {
+                    let dx = (r.x0 - pad.x1).max(pad.x0 - r.x1).max(Nm(0)).0;
+                    let dy = (r.y0 - pad.y1).max(pad.y0 - r.y1).max(Nm(0)).0;
+                    dx * dx + dy * dy >= s2
+                });
+                if clear && pad.x0 >= M1_SPACE.v().half() && pad.x1 <= width - M1_SPACE.v().half() {
+                    let d = (x - c.x).0.pow(2) + (y - c.y).0.pow(2);
+                    if best.is_none_or(|(b, _)| d < b) {
+                        best = Some((d, pad));
+                    }
+                }
             }
-            x += Nm(5);
+            x += step;
         }
-        y += Nm(5);
+        y += step;
     }
-    None
+    best.map(|b| b.1)
+}
+
+/// A pin's li1 shapes in order of preference: the composer's shapes first (the tallest strip
+/// for an output, the widest pad for an input), then routed li1.
+fn pin_candidates<'a>(
+    c: &Composed,
+    all: &'a [crate::compose::NetShape],
+    pin: &str,
+    dir: &Dir,
+) -> Vec<&'a crate::compose::NetShape> {
+    let n_comp = c.shapes.len();
+    let mut cands: Vec<(usize, &crate::compose::NetShape)> = all
+        .iter()
+        .enumerate()
+        .filter(|(_, s)| s.layer == Layer::Li1 && s.net.as_str() == pin)
+        .collect();
+    let key = |s: &crate::compose::NetShape| match dir {
+        Dir::Output | Dir::Tristate => (s.rect.height(), s.rect.x0),
+        Dir::Input => (s.rect.width(), s.rect.x0),
+    };
+    cands.sort_by(|(ia, a), (ib, b)| {
+        ((*ia >= n_comp), std::cmp::Reverse(key(a)))
+            .cmp(&((*ib >= n_comp), std::cmp::Reverse(key(b))))
+    });
+    cands.into_iter().map(|x| x.1).collect()
+}
+
+/// Before routing: for every signal pin, a met1 access square over one of its composer li1
+/// shapes, kept free of every other net's met1 by the router (`Problem::keep`).
+fn pin_keeps(c: &Composed) -> Result<Vec<crate::compose::NetShape>> {
+    let mut keep: Vec<crate::compose::NetShape> = Vec::new();
+    for (pin, dir) in &c.spec.pins {
+        let others: Vec<crate::geom::Rect> = c
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Met1 && s.net.as_str() != pin)
+            .map(|s| s.rect)
+            .chain(keep.iter().map(|k| k.rect))
+            .collect();
+        let comp = &c.shapes[..];
+        // CF_ACCESS="PIN=k,..." overrides the plan's choices (for trying plans).
+        let over: Vec<(String, usize)> = std::env::var("CF_ACCESS")
+            .unwrap_or_default()
+            .split(',')
+            .filter_map(|kv| kv.split_once('='))
+            .filter_map(|(k, v)| Some((k.to_string(), v.parse().ok()?)))
+            .collect();
+        let skip = over
+            .iter()
+            .chain(&c.spec.access)
+            .find(|(p, _)| p == pin)
+            .map_or(0, |x| x.1);
+        let pad = pin_candidates(c, comp, pin, dir)
+            .iter()
+            .filter_map(|s| access_pad(c.width, &others, &s.rect))
+            .nth(skip)
+            .ok_or_else(|| {
+                Error::Cannot(format!(
+                    "{}: pin {pin}: no li1 shape with room for a block router's mcon and via pad",
+                    c.name
+                ))
+            })?;
+        keep.push(crate::compose::NetShape {
+            layer: Layer::Met1,
+            rect: pad,
+            net: crate::netlist::Net::new(pin),
+        });
+    }
+    Ok(keep)
 }
 
 /// Each signal pin is labelled on an li1 shape of its net where a block router can land an
-/// mcon (see `access_pad`): the composer's shape first (an output's source/drain strip, an
-/// input's gate pad), then any other li1 of the net.
+/// mcon and via (see `access_pad`; the router kept such a place free, `pin_keeps`). A pin
+/// without one is an error: a block router could not reach it.
 fn label_pins(c: &Composed, all: &[crate::compose::NetShape], layout: &mut Layout) -> Result<()> {
-    let met1: Vec<crate::geom::Rect> = all
-        .iter()
-        .filter(|s| s.layer == Layer::Met1)
-        .map(|s| s.rect)
-        .collect();
     for (pin, dir) in &c.spec.pins {
-        let mut cands: Vec<&crate::compose::NetShape> = all
+        let others: Vec<crate::geom::Rect> = all
             .iter()
-            .filter(|s| s.layer == Layer::Li1 && s.net.as_str() == pin)
+            .filter(|s| s.layer == Layer::Met1 && s.net.as_str() != pin)
+            .map(|s| s.rect)
             .collect();
-        // composer shapes come first in `all`; among them prefer the tallest strip for an
-        // output and the widest pad for an input
-        let key = |s: &crate::compose::NetShape| match dir {
-            Dir::Output | Dir::Tristate => (s.rect.height(), s.rect.x0),
-            Dir::Input => (s.rect.width(), s.rect.x0),
-        };
-        let n_comp = c.shapes.len();
-        let pos = |s: &crate::compose::NetShape| {
-            all.iter()
-                .position(|a| std::ptr::eq(a, s))
-                .unwrap_or(usize::MAX)
-        };
-        cands.sort_by(|a, b| {
-            ((pos(a) >= n_comp), std::cmp::Reverse(key(a)))
-                .cmp(&((pos(b) >= n_comp), std::cmp::Reverse(key(b))))
-        });
-        // Until the router keeps pin access free (open in issue 4), a pin without a clear
-        // place falls back to its composer shape.
-        let open = cands
-            .iter()
-            .find(|s| access_pad(c.width, &met1, &s.rect).is_some());
-        let has_met1 = all
-            .iter()
-            .any(|x| x.layer == Layer::Met1 && x.net.as_str() == pin);
-        if open.is_none() && !has_met1 {
-            eprintln!(
-                "{}: pin {pin}: no met1, and no li1 shape with room for an mcon and its met1 pad",
-                c.name
-            );
-        }
-        let s = open
-            .or_else(|| cands.first())
-            .ok_or_else(|| Error::Cannot(format!("{}: pin {pin} has no li1 shape", c.name)))?;
+        let s = pin_candidates(c, all, pin, dir)
+            .into_iter()
+            .find(|s| access_pad(c.width, &others, &s.rect).is_some())
+            .ok_or_else(|| {
+                Error::Cannot(format!(
+                    "{}: pin {pin}: no li1 shape with room for a block router's mcon and via pad",
+                    c.name
+                ))
+            })?;
         layout.label(Layer::Li1, pin, s.rect);
-        // The net's met1 is part of the pin too (a block router reaches the pin there when the
-        // li1 is covered by other nets' met1).
+        // The net's met1 is part of the pin too.
         for m in all
             .iter()
             .filter(|x| x.layer == Layer::Met1 && x.net.as_str() == pin)

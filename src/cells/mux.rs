@@ -87,6 +87,7 @@ fn fam(name: &str, blocks: Vec<Block>, plan: &[i32], ins: &[&str], outs: &[&str]
         l: Nm(150),
         gap: Nm(0),
         pins,
+        access: vec![],
         logic: vec![],
     }
 }
@@ -105,9 +106,17 @@ pub fn cells() -> Vec<Family> {
             &format!("SB [S] {}", fingers("VGND", "M", "Y", k)),
             &format!("SB [S] {}", fingers("VPWR", "M", "Y", k)),
         );
-        let plan: &[i32] = if k == 1 { &[1, 2] } else { &[1, -2] };
+        // Plans and pin access choices found with `crossfinger search` and CF_ACCESS (see
+        // cells/mux/DESIGN.md, "Pin access").
+        let plan: &[i32] = if k == 1 { &[1, 2] } else { &[-1, -2] };
+        let access = if k == 1 {
+            vec![("A1".to_string(), 1), ("Y".to_string(), 1)]
+        } else {
+            vec![]
+        };
         v.push(Family {
             logic: logic("Y", "!((A0&!S) | (A1&S))", None),
+            access,
             ..fam(
                 &format!("cf__mux2i_{k}"),
                 vec![inv_out, tg2("S", "SB", "A0", "A1", "M")],
@@ -119,6 +128,7 @@ pub fn cells() -> Vec<Family> {
         // MUX2: X = S ? A1 : A0, buffered by two inverters.
         v.push(Family {
             logic: logic("X", "(A0&!S) | (A1&S)", None),
+            access: vec![("A0".to_string(), 1)],
             ..fam(
                 &format!("cf__mux2_{k}"),
                 vec![

@@ -45,6 +45,9 @@ pub struct CellSpec {
     pub gap: Nm,
     /// Signal pins in the kit's order (inputs, then outputs).
     pub pins: Vec<(String, Dir)>,
+    /// Per pin, which of its li1 shapes (in `cells::pin_candidates` order, from 0) carries
+    /// the access place the router keeps free; pins not named take 0. Part of the plan.
+    pub access: Vec<(String, usize)>,
 }
 
 impl CellSpec {
@@ -101,6 +104,7 @@ impl CellSpec {
             l: um("l", Nm(150))?,
             gap: um("gap", Nm(0))?,
             pins,
+            access: vec![],
         })
     }
 }

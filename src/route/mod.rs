@@ -29,6 +29,10 @@ pub struct Problem {
     pub shapes: Vec<NetShape>,
     /// Nets to connect: every li1/met1 shape of the net is a terminal.
     pub nets: Vec<Net>,
+    /// Places kept for one net (not terminals): no other net's shape may come within the
+    /// layer's spacing of them. The cells keep a met1 pad over each pin's li1 free this way,
+    /// where a block router lands its mcon and via.
+    pub keep: Vec<NetShape>,
 }
 
 /// What the router adds.
@@ -175,7 +179,7 @@ impl<'a> Board<'a> {
     fn new(p: &'a Problem) -> Board<'a> {
         let g = Grid::new(p.width, p.height, &p.shapes);
         let mut nets: Vec<Net> = p.nets.clone();
-        for s in &p.shapes {
+        for s in p.shapes.iter().chain(&p.keep) {
             if !nets.contains(&s.net) {
                 nets.push(s.net.clone());
             }
@@ -197,7 +201,7 @@ impl<'a> Board<'a> {
                 if rect.x0 < edge || rect.x1 > p.width - edge {
                     f.push(WALL);
                 }
-                for s in p.shapes.iter().filter(|s| s.layer == layer) {
+                for s in p.shapes.iter().chain(&p.keep).filter(|s| s.layer == layer) {
                     if clash(layer, &rect, &s.rect) {
                         f.push(b.nets.iter().position(|n| *n == s.net).unwrap());
                     }
@@ -662,6 +666,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
             shapes.extend(fills);
             if !partial {
                 check_clean(&all)?;
+                check_kept(&shapes, &p.keep)?;
             }
             return Ok(Routed {
                 shapes,
@@ -702,6 +707,26 @@ pub fn route(p: &Problem) -> Result<Routed> {
         );
     }
     Err(Error::Cannot(format!("unroutable: {worst}")))
+}
+
+/// No routed shape of another net comes within spacing of a kept place.
+fn check_kept(routed: &[NetShape], keep: &[NetShape]) -> Result<()> {
+    for k in keep {
+        if let Some(s) = routed
+            .iter()
+            .find(|s| s.layer == k.layer && s.net != k.net && clash(s.layer, &s.rect, &k.rect))
+        {
+            return Err(Error::Cannot(format!(
+                "router bug: {} of {} on the place kept for {} at ({}, {}) um",
+                s.layer,
+                s.net.as_str(),
+                k.net.as_str(),
+                k.rect.center().x,
+                k.rect.center().y
+            )));
+        }
+    }
+    Ok(())
 }
 
 /// Final check of the routed geometry between different nets (the negotiation's promise).
