@@ -21,7 +21,7 @@ MACRO cf__mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.885 0.28 3.055 0.61 ; 
+                RECT 1.615 2.11 1.785 2.44 ; 
         END 
     END A1 
     PIN S 
@@ -37,7 +37,7 @@ MACRO cf__mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.055 0.28 1.225 0.61 ; 
+                RECT 1.055 2.11 1.225 2.44 ; 
         END 
     END Y 
     PIN VGND 
@@ -86,18 +86,20 @@ MACRO cf__mux2i_1
             RECT 0.625 2.11 0.795 2.635 ; 
             RECT 0.655 0.815 0.825 0.845 ; 
             RECT 0.76 1.66 2.42 1.83 ; 
-            RECT 1.055 0.61 1.225 1.02 ; 
-            RECT 1.055 2.04 1.225 2.44 ; 
+            RECT 1.055 0.28 1.225 1.02 ; 
+            RECT 1.055 2.04 1.225 2.11 ; 
             RECT 1.585 0.845 2.08 1.015 ; 
             RECT 1.585 1.015 1.755 1.19 ; 
             RECT 1.615 0.28 1.785 0.44 ; 
             RECT 1.615 0.44 2.08 0.61 ; 
-            RECT 1.615 2.11 2.08 2.28 ; 
-            RECT 1.615 2.28 1.785 2.44 ; 
+            RECT 1.785 2.11 2.08 2.28 ; 
             RECT 2.25 0.28 2.42 1.66 ; 
             RECT 2.25 1.83 2.42 2.44 ; 
-            RECT 2.59 1.63 2.76 1.66 ; 
-            RECT 2.885 0.61 3.055 1.36 ; 
+            RECT 2.72 0.44 3.055 0.61 ; 
+            RECT 2.72 0.61 2.89 1.36 ; 
+            RECT 2.885 0.28 3.055 0.44 ; 
+            RECT 2.89 1.63 3.06 1.66 ; 
+            RECT 2.92 1.66 3.06 1.83 ; 
             RECT 3.055 2.11 3.4 2.28 ; 
             RECT 3.23 0.44 3.4 2.11 ; 
         LAYER met1 ;
@@ -110,18 +112,19 @@ MACRO cf__mux2i_1
             RECT 1.025 0.79 1.255 1.08 ; 
             RECT 1.025 1.98 1.255 2.27 ; 
             RECT 1.07 1.08 1.21 1.98 ; 
-            RECT 1.6 0.61 1.74 1.645 ; 
-            RECT 1.6 1.645 2.79 1.785 ; 
+            RECT 1.6 0.61 1.74 0.845 ; 
+            RECT 1.6 0.845 3.215 0.985 ; 
             RECT 1.88 0.38 2.11 0.455 ; 
             RECT 1.88 0.455 3.43 0.595 ; 
             RECT 1.88 0.595 2.11 0.67 ; 
-            RECT 1.88 2.05 2.11 2.125 ; 
-            RECT 1.88 2.125 3.07 2.265 ; 
-            RECT 1.88 2.265 2.11 2.34 ; 
-            RECT 2.56 1.57 2.79 1.645 ; 
-            RECT 2.56 1.785 2.79 1.86 ; 
-            RECT 2.855 1.13 3.085 1.42 ; 
-            RECT 2.93 1.42 3.07 2.125 ; 
+            RECT 1.88 2.05 2.11 2.34 ; 
+            RECT 1.925 1.205 2.92 1.345 ; 
+            RECT 1.925 1.345 2.065 2.05 ; 
+            RECT 2.69 1.13 2.92 1.205 ; 
+            RECT 2.69 1.345 2.92 1.42 ; 
+            RECT 2.86 1.57 3.215 1.785 ; 
+            RECT 2.86 1.785 3.09 1.86 ; 
+            RECT 3.075 0.985 3.215 1.57 ; 
             RECT 3.2 0.38 3.43 0.455 ; 
             RECT 3.2 0.595 3.43 0.67 ; 
     END 
@@ -138,7 +141,7 @@ MACRO cf__mux2_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.49 1.7 0.66 1.955 ; 
+                RECT 0.195 2.11 0.365 2.44 ; 
         END 
     END A0 
     PIN A1 
@@ -205,24 +208,28 @@ MACRO cf__mux2_1
             RECT 0 2.635 4.6 2.805 ; 
             RECT 0.165 0.44 0.365 0.61 ; 
             RECT 0.195 0.28 0.365 0.44 ; 
-            RECT 0.195 2.11 0.66 2.28 ; 
-            RECT 0.195 2.28 0.365 2.44 ; 
             RECT 0.33 0.845 0.66 1.015 ; 
-            RECT 0.49 1.275 0.66 1.7 ; 
-            RECT 0.49 1.955 0.66 2.11 ; 
+            RECT 0.365 2.11 0.66 2.28 ; 
+            RECT 0.49 1.015 0.66 1.02 ; 
+            RECT 0.49 1.36 0.66 2.11 ; 
             RECT 0.83 0.28 1 1.19 ; 
             RECT 0.83 1.19 3.585 1.36 ; 
             RECT 0.83 1.36 1 2.44 ; 
-            RECT 1.17 1.66 2.195 1.83 ; 
+            RECT 1.17 0.85 2.16 1.015 ; 
+            RECT 1.17 1.015 2.33 1.02 ; 
+            RECT 1.17 1.66 2.04 1.7 ; 
+            RECT 1.17 1.7 1.5 1.83 ; 
             RECT 1.17 2.11 1.465 2.28 ; 
-            RECT 1.3 0.44 1.635 0.61 ; 
-            RECT 1.3 0.61 1.47 1.02 ; 
+            RECT 1.33 1.53 2.04 1.66 ; 
             RECT 1.465 0.28 1.635 0.44 ; 
-            RECT 1.7 0.85 2.16 1.015 ; 
-            RECT 1.7 1.015 2.33 1.02 ; 
-            RECT 2.025 0.28 2.195 0.625 ; 
-            RECT 2.025 1.53 2.195 1.66 ; 
-            RECT 2.025 1.83 2.195 2.44 ; 
+            RECT 1.465 0.44 1.665 0.61 ; 
+            RECT 1.495 0.61 1.665 0.625 ; 
+            RECT 1.87 0.44 2.195 0.61 ; 
+            RECT 1.87 0.61 2.04 0.625 ; 
+            RECT 1.87 1.7 2.04 2.11 ; 
+            RECT 1.87 2.11 2.195 2.28 ; 
+            RECT 2.025 0.28 2.195 0.44 ; 
+            RECT 2.025 2.28 2.195 2.44 ; 
             RECT 2.455 0.085 2.625 0.61 ; 
             RECT 2.455 2.11 2.625 2.635 ; 
             RECT 3.015 0.61 3.185 1.02 ; 
@@ -239,25 +246,23 @@ MACRO cf__mux2_1
             RECT 4.08 0.61 4.25 1.66 ; 
         LAYER met1 ;
             RECT 0.135 0.38 0.365 0.67 ; 
-            RECT 0.18 0.67 0.32 2.125 ; 
-            RECT 0.18 2.125 1.37 2.265 ; 
-            RECT 0.46 0.785 0.69 0.86 ; 
-            RECT 0.46 0.86 1.09 1 ; 
-            RECT 0.46 1 0.69 1.075 ; 
-            RECT 0.46 1.215 0.69 1.29 ; 
-            RECT 0.46 1.29 1.455 1.43 ; 
-            RECT 0.46 1.43 0.69 1.505 ; 
-            RECT 0.95 0.47 1.855 0.61 ; 
-            RECT 0.95 0.61 1.09 0.86 ; 
-            RECT 1.14 2.05 1.37 2.125 ; 
-            RECT 1.14 2.265 1.37 2.34 ; 
-            RECT 1.27 0.79 1.5 1.08 ; 
-            RECT 1.315 1.08 1.455 1.29 ; 
-            RECT 1.67 0.79 1.9 1.08 ; 
-            RECT 1.715 0.61 1.855 0.79 ; 
-            RECT 1.995 0.395 2.225 0.685 ; 
-            RECT 1.995 1.47 2.225 1.76 ; 
-            RECT 2.04 0.685 2.18 1.47 ; 
+            RECT 0.18 0.67 0.32 1.8 ; 
+            RECT 0.18 1.8 1.325 1.94 ; 
+            RECT 0.46 0.79 0.69 0.865 ; 
+            RECT 0.46 0.865 1.37 1.005 ; 
+            RECT 0.46 1.005 0.69 1.08 ; 
+            RECT 0.46 1.3 0.69 1.375 ; 
+            RECT 0.46 1.375 1.65 1.515 ; 
+            RECT 0.46 1.515 0.69 1.59 ; 
+            RECT 1.14 0.79 1.37 0.865 ; 
+            RECT 1.14 1.005 1.37 1.08 ; 
+            RECT 1.14 1.94 1.325 2.05 ; 
+            RECT 1.14 2.05 1.37 2.34 ; 
+            RECT 1.465 0.395 1.695 0.685 ; 
+            RECT 1.51 0.685 1.65 1.375 ; 
+            RECT 1.84 0.395 2.07 0.685 ; 
+            RECT 1.84 1.47 2.07 1.76 ; 
+            RECT 1.885 0.685 2.025 1.47 ; 
             RECT 2.985 0.79 3.215 1.08 ; 
             RECT 2.985 1.98 3.215 2.27 ; 
             RECT 3.03 1.08 3.17 1.98 ; 
@@ -291,7 +296,7 @@ MACRO cf__mux2i_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.18 0.845 2.51 1.015 ; 
+                RECT 1.355 1.66 2.345 1.83 ; 
         END 
     END S 
     PIN Y 
@@ -299,7 +304,7 @@ MACRO cf__mux2i_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.055 0.28 1.225 0.61 ; 
+                RECT 0.625 0.28 0.795 0.61 ; 
         END 
     END Y 
     PIN VGND 
@@ -340,60 +345,59 @@ MACRO cf__mux2i_2
         LAYER li1 ;
             RECT 0 -0.085 3.68 0.085 ; 
             RECT 0 2.635 3.68 2.805 ; 
-            RECT 0.195 0.28 0.365 0.625 ; 
-            RECT 0.195 1.19 0.365 1.275 ; 
-            RECT 0.195 1.275 2.51 1.445 ; 
-            RECT 0.195 1.445 0.365 2.44 ; 
-            RECT 0.33 0.845 0.825 1.015 ; 
-            RECT 0.625 0.085 0.795 0.61 ; 
-            RECT 0.625 2.11 0.795 2.635 ; 
-            RECT 0.655 0.815 0.825 0.845 ; 
-            RECT 0.76 1.66 2.85 1.83 ; 
-            RECT 1.055 0.61 1.225 1.105 ; 
-            RECT 1.055 2.04 1.225 2.44 ; 
-            RECT 1.445 0.845 2.18 1.015 ; 
-            RECT 1.485 0.085 1.655 0.61 ; 
-            RECT 1.485 2.11 1.655 2.635 ; 
-            RECT 2.015 2.04 2.215 2.21 ; 
+            RECT 0.195 0.085 0.365 0.61 ; 
+            RECT 0.195 2.11 0.365 2.635 ; 
+            RECT 0.33 0.845 1.255 1.015 ; 
+            RECT 0.625 0.61 0.795 0.625 ; 
+            RECT 0.625 1.19 0.795 2.44 ; 
+            RECT 1.055 0.085 1.225 0.61 ; 
+            RECT 1.055 2.11 1.225 2.635 ; 
+            RECT 1.085 1.015 1.255 1.19 ; 
+            RECT 1.085 1.19 2.85 1.36 ; 
+            RECT 1.19 1.66 1.355 1.83 ; 
+            RECT 1.445 0.44 1.785 0.625 ; 
+            RECT 1.445 2.095 1.615 2.11 ; 
+            RECT 1.445 2.11 1.655 2.28 ; 
+            RECT 1.485 0.28 1.655 0.44 ; 
+            RECT 1.485 2.28 1.655 2.44 ; 
+            RECT 1.615 0.625 1.785 0.815 ; 
+            RECT 1.615 0.815 2.51 0.985 ; 
+            RECT 2.015 0.44 2.215 0.61 ; 
             RECT 2.045 0.28 2.215 0.44 ; 
-            RECT 2.045 0.44 2.51 0.61 ; 
-            RECT 2.045 2.21 2.215 2.44 ; 
-            RECT 2.68 0.28 2.85 1.66 ; 
-            RECT 2.68 1.83 2.85 2.44 ; 
-            RECT 3.02 0.845 3.32 1.015 ; 
-            RECT 3.02 1.275 3.19 1.66 ; 
-            RECT 3.02 1.66 3.35 1.83 ; 
-            RECT 3.15 0.44 3.315 0.61 ; 
-            RECT 3.15 0.61 3.32 0.845 ; 
-            RECT 3.315 2.04 3.515 2.11 ; 
-            RECT 3.485 2.11 3.515 2.21 ; 
+            RECT 2.045 2.11 2.51 2.28 ; 
+            RECT 2.045 2.28 2.215 2.44 ; 
+            RECT 2.34 0.985 2.51 1.015 ; 
+            RECT 2.345 1.66 2.51 1.83 ; 
+            RECT 2.68 0.28 2.85 1.19 ; 
+            RECT 2.68 1.36 2.85 2.44 ; 
+            RECT 3.02 0.845 3.35 1.015 ; 
+            RECT 3.02 1.275 3.19 2.11 ; 
+            RECT 3.02 2.11 3.315 2.28 ; 
+            RECT 3.485 0.44 3.515 0.61 ; 
         LAYER met1 ;
-            RECT 0.165 0.395 0.395 0.685 ; 
-            RECT 0.165 1.13 0.395 1.42 ; 
-            RECT 0.21 0.685 0.35 1.13 ; 
-            RECT 0.625 0.755 0.855 1.045 ; 
-            RECT 0.67 0.525 1.6 0.665 ; 
-            RECT 0.67 0.665 0.855 0.755 ; 
-            RECT 1.025 0.875 1.255 1.165 ; 
-            RECT 1.025 1.98 1.255 2.27 ; 
-            RECT 1.07 1.165 1.21 1.98 ; 
-            RECT 1.415 0.665 1.6 0.785 ; 
-            RECT 1.415 0.785 1.645 1.075 ; 
-            RECT 1.985 1.98 2.215 2.27 ; 
-            RECT 2.03 0.86 3.22 1 ; 
-            RECT 2.03 1 2.17 1.98 ; 
-            RECT 2.31 0.38 2.54 0.455 ; 
-            RECT 2.31 0.455 3.5 0.595 ; 
-            RECT 2.31 0.595 2.54 0.67 ; 
-            RECT 2.31 1.215 2.54 1.29 ; 
-            RECT 2.31 1.29 3.22 1.43 ; 
-            RECT 2.31 1.43 2.54 1.505 ; 
+            RECT 0.595 0.395 0.825 0.685 ; 
+            RECT 0.595 1.13 0.825 1.42 ; 
+            RECT 0.64 0.685 0.78 1.13 ; 
+            RECT 1.38 0.47 1.645 0.685 ; 
+            RECT 1.38 0.685 1.52 2.035 ; 
+            RECT 1.38 2.035 1.645 2.25 ; 
+            RECT 1.415 0.395 1.645 0.47 ; 
+            RECT 1.415 2.25 1.645 2.325 ; 
+            RECT 1.985 0.38 2.215 0.67 ; 
+            RECT 2.03 0.67 2.17 1.29 ; 
+            RECT 2.03 1.29 3.22 1.43 ; 
+            RECT 2.31 0.785 2.54 0.86 ; 
+            RECT 2.31 0.86 3.22 1 ; 
+            RECT 2.31 1 2.54 1.075 ; 
+            RECT 2.31 2.05 2.54 2.34 ; 
+            RECT 2.355 1.8 3.5 1.94 ; 
+            RECT 2.355 1.94 2.54 2.05 ; 
             RECT 2.99 0.785 3.22 0.86 ; 
             RECT 2.99 1 3.22 1.075 ; 
             RECT 2.99 1.215 3.22 1.29 ; 
             RECT 2.99 1.43 3.22 1.505 ; 
-            RECT 3.315 1.98 3.545 2.27 ; 
-            RECT 3.36 0.595 3.5 1.98 ; 
+            RECT 3.315 0.38 3.545 0.67 ; 
+            RECT 3.36 0.67 3.5 1.8 ; 
     END 
 END cf__mux2i_2 
 MACRO cf__mux2_2
@@ -408,7 +412,7 @@ MACRO cf__mux2_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.49 1.7 0.66 1.955 ; 
+                RECT 0.195 2.11 0.365 2.44 ; 
         END 
     END A0 
     PIN A1 
@@ -475,24 +479,28 @@ MACRO cf__mux2_2
             RECT 0 2.635 5.06 2.805 ; 
             RECT 0.165 0.44 0.365 0.61 ; 
             RECT 0.195 0.28 0.365 0.44 ; 
-            RECT 0.195 2.11 0.66 2.28 ; 
-            RECT 0.195 2.28 0.365 2.44 ; 
             RECT 0.33 0.845 0.66 1.015 ; 
-            RECT 0.49 1.275 0.66 1.7 ; 
-            RECT 0.49 1.955 0.66 2.11 ; 
+            RECT 0.365 2.11 0.66 2.28 ; 
+            RECT 0.49 1.015 0.66 1.02 ; 
+            RECT 0.49 1.36 0.66 2.11 ; 
             RECT 0.83 0.28 1 1.19 ; 
             RECT 0.83 1.19 4.015 1.36 ; 
             RECT 0.83 1.36 1 2.44 ; 
-            RECT 1.17 1.66 2.195 1.83 ; 
+            RECT 1.17 0.85 2.16 1.015 ; 
+            RECT 1.17 1.015 2.33 1.02 ; 
+            RECT 1.17 1.66 2.04 1.7 ; 
+            RECT 1.17 1.7 1.5 1.83 ; 
             RECT 1.17 2.11 1.465 2.28 ; 
-            RECT 1.3 0.44 1.635 0.61 ; 
-            RECT 1.3 0.61 1.47 1.02 ; 
+            RECT 1.33 1.53 2.04 1.66 ; 
             RECT 1.465 0.28 1.635 0.44 ; 
-            RECT 1.7 0.85 2.16 1.015 ; 
-            RECT 1.7 1.015 2.33 1.02 ; 
-            RECT 2.025 0.28 2.195 0.625 ; 
-            RECT 2.025 1.53 2.195 1.66 ; 
-            RECT 2.025 1.83 2.195 2.44 ; 
+            RECT 1.465 0.44 1.665 0.61 ; 
+            RECT 1.495 0.61 1.665 0.625 ; 
+            RECT 1.87 0.44 2.195 0.61 ; 
+            RECT 1.87 0.61 2.04 0.625 ; 
+            RECT 1.87 1.7 2.04 2.11 ; 
+            RECT 1.87 2.11 2.195 2.28 ; 
+            RECT 2.025 0.28 2.195 0.44 ; 
+            RECT 2.025 2.28 2.195 2.44 ; 
             RECT 2.455 0.085 2.625 0.61 ; 
             RECT 2.455 2.11 2.625 2.635 ; 
             RECT 3.015 0.085 3.185 0.61 ; 
@@ -511,25 +519,23 @@ MACRO cf__mux2_2
             RECT 4.59 0.61 4.76 1.66 ; 
         LAYER met1 ;
             RECT 0.135 0.38 0.365 0.67 ; 
-            RECT 0.18 0.67 0.32 2.125 ; 
-            RECT 0.18 2.125 1.37 2.265 ; 
-            RECT 0.46 0.785 0.69 0.86 ; 
-            RECT 0.46 0.86 1.09 1 ; 
-            RECT 0.46 1 0.69 1.075 ; 
-            RECT 0.46 1.215 0.69 1.29 ; 
-            RECT 0.46 1.29 1.455 1.43 ; 
-            RECT 0.46 1.43 0.69 1.505 ; 
-            RECT 0.95 0.47 1.855 0.61 ; 
-            RECT 0.95 0.61 1.09 0.86 ; 
-            RECT 1.14 2.05 1.37 2.125 ; 
-            RECT 1.14 2.265 1.37 2.34 ; 
-            RECT 1.27 0.79 1.5 1.08 ; 
-            RECT 1.315 1.08 1.455 1.29 ; 
-            RECT 1.67 0.79 1.9 1.08 ; 
-            RECT 1.715 0.61 1.855 0.79 ; 
-            RECT 1.995 0.395 2.225 0.685 ; 
-            RECT 1.995 1.47 2.225 1.76 ; 
-            RECT 2.04 0.685 2.18 1.47 ; 
+            RECT 0.18 0.67 0.32 1.8 ; 
+            RECT 0.18 1.8 1.325 1.94 ; 
+            RECT 0.46 0.79 0.69 0.865 ; 
+            RECT 0.46 0.865 1.37 1.005 ; 
+            RECT 0.46 1.005 0.69 1.08 ; 
+            RECT 0.46 1.3 0.69 1.375 ; 
+            RECT 0.46 1.375 1.65 1.515 ; 
+            RECT 0.46 1.515 0.69 1.59 ; 
+            RECT 1.14 0.79 1.37 0.865 ; 
+            RECT 1.14 1.005 1.37 1.08 ; 
+            RECT 1.14 1.94 1.325 2.05 ; 
+            RECT 1.14 2.05 1.37 2.34 ; 
+            RECT 1.465 0.395 1.695 0.685 ; 
+            RECT 1.51 0.685 1.65 1.375 ; 
+            RECT 1.84 0.395 2.07 0.685 ; 
+            RECT 1.84 1.47 2.07 1.76 ; 
+            RECT 1.885 0.685 2.025 1.47 ; 
             RECT 3.415 0.79 3.645 1.08 ; 
             RECT 3.415 1.98 3.645 2.27 ; 
             RECT 3.46 1.08 3.6 1.98 ; 
@@ -563,7 +569,7 @@ MACRO cf__mux2i_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 3.04 0.845 3.37 1.015 ; 
+                RECT 2.215 1.66 3.205 1.83 ; 
         END 
     END S 
     PIN Y 
@@ -571,7 +577,7 @@ MACRO cf__mux2i_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.915 0.28 2.085 0.61 ; 
+                RECT 1.485 0.28 1.655 0.61 ; 
         END 
     END Y 
     PIN VGND 
@@ -612,71 +618,74 @@ MACRO cf__mux2i_4
         LAYER li1 ;
             RECT 0 -0.085 4.6 0.085 ; 
             RECT 0 2.635 4.6 2.805 ; 
-            RECT 0.195 0.28 0.365 0.625 ; 
-            RECT 0.195 1.19 0.365 1.275 ; 
-            RECT 0.195 1.275 3.37 1.445 ; 
-            RECT 0.195 1.445 0.365 2.44 ; 
-            RECT 0.33 0.845 0.825 1.015 ; 
-            RECT 0.625 0.085 0.795 0.61 ; 
-            RECT 0.625 2.11 0.795 2.635 ; 
-            RECT 0.655 0.815 0.825 0.845 ; 
-            RECT 0.76 1.66 3.71 1.83 ; 
-            RECT 1.055 0.28 1.225 0.815 ; 
-            RECT 1.055 0.815 2.085 0.985 ; 
-            RECT 1.055 0.985 1.225 1.105 ; 
-            RECT 1.055 2.04 1.225 2.44 ; 
-            RECT 1.485 0.085 1.655 0.61 ; 
-            RECT 1.485 2.11 1.655 2.635 ; 
-            RECT 1.87 2.04 2.085 2.21 ; 
-            RECT 1.915 0.61 2.085 0.815 ; 
-            RECT 1.915 2.21 2.085 2.44 ; 
-            RECT 2.295 0.845 3.04 1.015 ; 
-            RECT 2.345 0.085 2.515 0.61 ; 
-            RECT 2.345 2.11 2.515 2.635 ; 
-            RECT 2.875 2.04 3.075 2.21 ; 
+            RECT 0.195 0.085 0.365 0.61 ; 
+            RECT 0.195 2.11 0.365 2.635 ; 
+            RECT 0.33 0.845 2.115 1.015 ; 
+            RECT 0.625 0.28 0.795 0.44 ; 
+            RECT 0.625 0.44 0.85 0.61 ; 
+            RECT 0.625 2.11 0.85 2.28 ; 
+            RECT 0.625 2.28 0.795 2.44 ; 
+            RECT 0.68 1.19 0.85 1.7 ; 
+            RECT 0.68 1.7 1.655 1.87 ; 
+            RECT 0.68 1.87 0.85 2.11 ; 
+            RECT 1.055 0.085 1.225 0.61 ; 
+            RECT 1.055 2.11 1.225 2.635 ; 
+            RECT 1.445 0.44 1.485 0.61 ; 
+            RECT 1.485 1.87 1.655 2.44 ; 
+            RECT 1.915 0.085 2.085 0.61 ; 
+            RECT 1.915 2.11 2.085 2.635 ; 
+            RECT 1.945 1.015 2.115 1.19 ; 
+            RECT 1.945 1.19 3.71 1.36 ; 
+            RECT 2.05 1.66 2.215 1.83 ; 
+            RECT 2.295 0.44 2.635 0.625 ; 
+            RECT 2.295 2.095 2.465 2.11 ; 
+            RECT 2.295 2.11 2.515 2.28 ; 
+            RECT 2.345 0.28 2.515 0.44 ; 
+            RECT 2.345 2.28 2.515 2.44 ; 
+            RECT 2.465 0.625 2.635 0.815 ; 
+            RECT 2.465 0.815 3.37 0.985 ; 
+            RECT 2.875 0.44 3.075 0.61 ; 
             RECT 2.905 0.28 3.075 0.44 ; 
-            RECT 2.905 0.44 3.37 0.61 ; 
-            RECT 2.905 2.21 3.075 2.44 ; 
-            RECT 3.54 0.28 3.71 1.66 ; 
-            RECT 3.54 1.83 3.71 2.44 ; 
-            RECT 3.88 0.845 4.18 1.015 ; 
-            RECT 3.88 1.275 4.05 1.66 ; 
-            RECT 3.88 1.66 4.21 1.83 ; 
-            RECT 4.01 0.44 4.175 0.61 ; 
-            RECT 4.01 0.61 4.18 0.845 ; 
-            RECT 4.175 2.04 4.375 2.11 ; 
-            RECT 4.345 2.11 4.375 2.21 ; 
+            RECT 2.905 2.11 3.37 2.28 ; 
+            RECT 2.905 2.28 3.075 2.44 ; 
+            RECT 3.2 0.985 3.37 1.015 ; 
+            RECT 3.205 1.66 3.37 1.83 ; 
+            RECT 3.54 0.28 3.71 1.19 ; 
+            RECT 3.54 1.36 3.71 2.44 ; 
+            RECT 3.88 0.845 4.21 1.015 ; 
+            RECT 4.01 1.275 4.18 2.11 ; 
+            RECT 4.01 2.11 4.175 2.28 ; 
+            RECT 4.25 0.61 4.42 0.625 ; 
+            RECT 4.345 0.44 4.42 0.61 ; 
         LAYER met1 ;
-            RECT 0.165 0.395 0.395 0.685 ; 
-            RECT 0.165 1.13 0.395 1.42 ; 
-            RECT 0.21 0.685 0.35 1.13 ; 
-            RECT 0.625 0.755 0.855 1.045 ; 
-            RECT 0.67 0.525 2.45 0.665 ; 
-            RECT 0.67 0.665 0.855 0.755 ; 
-            RECT 1.025 0.875 1.255 1.165 ; 
-            RECT 1.025 1.98 1.255 2.055 ; 
-            RECT 1.025 2.055 2.07 2.195 ; 
-            RECT 1.025 2.195 1.255 2.27 ; 
-            RECT 1.07 1.165 1.21 1.98 ; 
-            RECT 1.84 1.98 2.07 2.055 ; 
-            RECT 1.84 2.195 2.07 2.27 ; 
-            RECT 2.265 0.665 2.45 0.785 ; 
-            RECT 2.265 0.785 2.495 1.075 ; 
-            RECT 2.845 1.98 3.075 2.27 ; 
-            RECT 2.89 0.86 4.08 1 ; 
-            RECT 2.89 1 3.03 1.98 ; 
-            RECT 3.17 0.38 3.4 0.455 ; 
-            RECT 3.17 0.455 4.36 0.595 ; 
-            RECT 3.17 0.595 3.4 0.67 ; 
-            RECT 3.17 1.215 3.4 1.29 ; 
-            RECT 3.17 1.29 4.08 1.43 ; 
-            RECT 3.17 1.43 3.4 1.505 ; 
+            RECT 0.65 0.38 0.88 0.455 ; 
+            RECT 0.65 0.455 1.645 0.595 ; 
+            RECT 0.65 0.595 0.88 0.67 ; 
+            RECT 0.65 1.13 0.88 1.42 ; 
+            RECT 0.695 0.67 0.835 1.13 ; 
+            RECT 1.415 0.38 1.645 0.455 ; 
+            RECT 1.415 0.595 1.645 0.67 ; 
+            RECT 2.24 0.47 2.495 0.685 ; 
+            RECT 2.24 0.685 2.38 2.035 ; 
+            RECT 2.24 2.035 2.495 2.25 ; 
+            RECT 2.265 0.395 2.495 0.47 ; 
+            RECT 2.265 2.25 2.495 2.325 ; 
+            RECT 2.845 0.38 3.075 0.67 ; 
+            RECT 2.89 0.67 3.03 1.29 ; 
+            RECT 2.89 1.29 4.21 1.43 ; 
+            RECT 3.17 0.785 3.4 0.86 ; 
+            RECT 3.17 0.86 4.08 1 ; 
+            RECT 3.17 1 3.4 1.075 ; 
+            RECT 3.17 2.05 3.4 2.34 ; 
+            RECT 3.215 1.8 4.49 1.94 ; 
+            RECT 3.215 1.94 3.4 2.05 ; 
             RECT 3.85 0.785 4.08 0.86 ; 
             RECT 3.85 1 4.08 1.075 ; 
-            RECT 3.85 1.215 4.08 1.29 ; 
-            RECT 3.85 1.43 4.08 1.505 ; 
-            RECT 4.175 1.98 4.405 2.27 ; 
-            RECT 4.22 0.595 4.36 1.98 ; 
+            RECT 3.98 1.215 4.21 1.29 ; 
+            RECT 3.98 1.43 4.21 1.505 ; 
+            RECT 4.22 0.395 4.45 0.47 ; 
+            RECT 4.22 0.47 4.49 0.685 ; 
+            RECT 4.35 0.685 4.49 1.8 ; 
     END 
 END cf__mux2i_4 
 MACRO cf__mux2_4
@@ -691,7 +700,7 @@ MACRO cf__mux2_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.49 1.7 0.66 1.955 ; 
+                RECT 0.195 2.11 0.365 2.44 ; 
         END 
     END A0 
     PIN A1 
@@ -758,24 +767,28 @@ MACRO cf__mux2_4
             RECT 0 2.635 5.98 2.805 ; 
             RECT 0.165 0.44 0.365 0.61 ; 
             RECT 0.195 0.28 0.365 0.44 ; 
-            RECT 0.195 2.11 0.66 2.28 ; 
-            RECT 0.195 2.28 0.365 2.44 ; 
             RECT 0.33 0.845 0.66 1.015 ; 
-            RECT 0.49 1.275 0.66 1.7 ; 
-            RECT 0.49 1.955 0.66 2.11 ; 
+            RECT 0.365 2.11 0.66 2.28 ; 
+            RECT 0.49 1.015 0.66 1.02 ; 
+            RECT 0.49 1.36 0.66 2.11 ; 
             RECT 0.83 0.28 1 1.19 ; 
             RECT 0.83 1.19 4.875 1.36 ; 
             RECT 0.83 1.36 1 2.44 ; 
-            RECT 1.17 1.66 2.195 1.83 ; 
+            RECT 1.17 0.85 2.16 1.015 ; 
+            RECT 1.17 1.015 2.33 1.02 ; 
+            RECT 1.17 1.66 2.04 1.7 ; 
+            RECT 1.17 1.7 1.5 1.83 ; 
             RECT 1.17 2.11 1.465 2.28 ; 
-            RECT 1.3 0.44 1.635 0.61 ; 
-            RECT 1.3 0.61 1.47 1.02 ; 
+            RECT 1.33 1.53 2.04 1.66 ; 
             RECT 1.465 0.28 1.635 0.44 ; 
-            RECT 1.7 0.85 2.16 1.015 ; 
-            RECT 1.7 1.015 2.33 1.02 ; 
-            RECT 2.025 0.28 2.195 0.625 ; 
-            RECT 2.025 1.53 2.195 1.66 ; 
-            RECT 2.025 1.83 2.195 2.44 ; 
+            RECT 1.465 0.44 1.665 0.61 ; 
+            RECT 1.495 0.61 1.665 0.625 ; 
+            RECT 1.87 0.44 2.195 0.61 ; 
+            RECT 1.87 0.61 2.04 0.625 ; 
+            RECT 1.87 1.7 2.04 2.11 ; 
+            RECT 1.87 2.11 2.195 2.28 ; 
+            RECT 2.025 0.28 2.195 0.44 ; 
+            RECT 2.025 2.28 2.195 2.44 ; 
             RECT 2.455 0.085 2.625 0.61 ; 
             RECT 2.455 2.11 2.625 2.635 ; 
             RECT 3.015 0.085 3.185 0.61 ; 
@@ -801,25 +814,23 @@ MACRO cf__mux2_4
             RECT 5.44 0.61 5.61 1.66 ; 
         LAYER met1 ;
             RECT 0.135 0.38 0.365 0.67 ; 
-            RECT 0.18 0.67 0.32 2.125 ; 
-            RECT 0.18 2.125 1.37 2.265 ; 
-            RECT 0.46 0.785 0.69 0.86 ; 
-            RECT 0.46 0.86 1.09 1 ; 
-            RECT 0.46 1 0.69 1.075 ; 
-            RECT 0.46 1.215 0.69 1.29 ; 
-            RECT 0.46 1.29 1.455 1.43 ; 
-            RECT 0.46 1.43 0.69 1.505 ; 
-            RECT 0.95 0.47 1.855 0.61 ; 
-            RECT 0.95 0.61 1.09 0.86 ; 
-            RECT 1.14 2.05 1.37 2.125 ; 
-            RECT 1.14 2.265 1.37 2.34 ; 
-            RECT 1.27 0.79 1.5 1.08 ; 
-            RECT 1.315 1.08 1.455 1.29 ; 
-            RECT 1.67 0.79 1.9 1.08 ; 
-            RECT 1.715 0.61 1.855 0.79 ; 
-            RECT 1.995 0.395 2.225 0.685 ; 
-            RECT 1.995 1.47 2.225 1.76 ; 
-            RECT 2.04 0.685 2.18 1.47 ; 
+            RECT 0.18 0.67 0.32 1.8 ; 
+            RECT 0.18 1.8 1.325 1.94 ; 
+            RECT 0.46 0.79 0.69 0.865 ; 
+            RECT 0.46 0.865 1.37 1.005 ; 
+            RECT 0.46 1.005 0.69 1.08 ; 
+            RECT 0.46 1.3 0.69 1.375 ; 
+            RECT 0.46 1.375 1.65 1.515 ; 
+            RECT 0.46 1.515 0.69 1.59 ; 
+            RECT 1.14 0.79 1.37 0.865 ; 
+            RECT 1.14 1.005 1.37 1.08 ; 
+            RECT 1.14 1.94 1.325 2.05 ; 
+            RECT 1.14 2.05 1.37 2.34 ; 
+            RECT 1.465 0.395 1.695 0.685 ; 
+            RECT 1.51 0.685 1.65 1.375 ; 
+            RECT 1.84 0.395 2.07 0.685 ; 
+            RECT 1.84 1.47 2.07 1.76 ; 
+            RECT 1.885 0.685 2.025 1.47 ; 
             RECT 3.415 0.79 3.645 1.08 ; 
             RECT 3.415 1.98 3.645 2.055 ; 
             RECT 3.415 2.055 4.45 2.195 ; 
@@ -1090,9 +1101,10 @@ MACRO cf__ebufn_1
             RECT 0.195 0.28 0.365 0.625 ; 
             RECT 0.195 1.19 2.42 1.36 ; 
             RECT 0.195 1.36 0.365 2.44 ; 
-            RECT 0.33 0.845 0.85 1.015 ; 
+            RECT 0.33 0.845 0.825 1.015 ; 
             RECT 0.625 0.085 0.795 0.61 ; 
             RECT 0.625 2.11 0.795 2.635 ; 
+            RECT 0.655 0.815 0.825 0.845 ; 
             RECT 1.055 0.28 1.225 0.845 ; 
             RECT 1.055 0.845 2.08 1.015 ; 
             RECT 1.055 2.11 1.445 2.28 ; 
@@ -1101,8 +1113,8 @@ MACRO cf__ebufn_1
             RECT 1.275 1.53 1.445 2.11 ; 
             RECT 1.615 0.085 1.785 0.61 ; 
             RECT 1.615 2.11 1.785 2.635 ; 
-            RECT 2.125 1.66 2.25 1.83 ; 
-            RECT 2.125 1.83 2.295 2.125 ; 
+            RECT 1.645 1.53 2.42 1.66 ; 
+            RECT 1.645 1.66 2.25 1.7 ; 
             RECT 2.25 0.845 2.58 1.015 ; 
             RECT 2.25 1.015 2.42 1.19 ; 
             RECT 2.545 2.11 2.975 2.28 ; 
@@ -1113,14 +1125,14 @@ MACRO cf__ebufn_1
             RECT 0.165 0.395 0.395 0.685 ; 
             RECT 0.165 1.13 0.395 1.42 ; 
             RECT 0.21 0.685 0.35 1.13 ; 
-            RECT 0.65 0.785 0.88 1.075 ; 
-            RECT 0.695 1.075 0.835 1.97 ; 
-            RECT 0.695 1.97 2.325 2.11 ; 
+            RECT 0.625 0.755 0.855 1.045 ; 
+            RECT 0.67 0.47 1.8 0.61 ; 
+            RECT 0.67 0.61 0.81 0.755 ; 
             RECT 1.245 0.79 1.475 1.08 ; 
             RECT 1.245 1.47 1.475 1.76 ; 
             RECT 1.29 1.08 1.43 1.47 ; 
-            RECT 2.095 1.895 2.325 1.97 ; 
-            RECT 2.095 2.11 2.325 2.185 ; 
+            RECT 1.615 1.47 1.845 1.76 ; 
+            RECT 1.66 0.61 1.8 1.47 ; 
     END 
 END cf__ebufn_1 
 END LIBRARY 

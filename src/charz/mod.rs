@@ -6,7 +6,8 @@
 //! (the input ramp is slew / 0.6 from rail to rail), internal energy = supply energy less the
 //! load's C V^2 on a rising output, less leakage over the window. Tri-state outputs carry a
 //! 200 kOhm pull to the rail opposite to the driven value: enable is measured to 50 %, disable
-//! to a 10 % of VDD change from the driven level.
+//! to a 20 % of VDD change from the driven level (the 80 % / 20 % point); the disable
+//! transition is written as a scalar 0, as the kit does (see `emit::liberty`).
 
 pub mod logic;
 

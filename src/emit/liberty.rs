@@ -243,7 +243,18 @@ fn cell_group(c: &CellChar) -> Group {
                 ("cell_fall", &a.cell_fall),
                 ("fall_transition", &a.fall_transition),
             ] {
-                if let Some(tab) = tab {
+                let Some(tab) = tab else { continue };
+                if a.kind == ArcKind::Disable && k.ends_with("_transition") {
+                    // A released output is not driven: its later slope is set by whatever
+                    // takes the net over (another driver's enable arc, a keeper), not by this
+                    // cell, and the 200 kOhm pull of the measurement is not part of any design
+                    // (it gave 20-80 % times of 1.39 R C, up to 18 ns). The kit's
+                    // sky130_fd_sc_hd ebufn/einvp/einvn write the same: a scalar 0. The disable
+                    // delay (to a 20 % change) stays a measured table. cells/mux/DESIGN.md.
+                    let mut g = Group::new(k, "scalar");
+                    g.complex("values", "\"0\"");
+                    t.group(g);
+                } else {
                     t.group(table(k, &del, &c.loads, tab));
                 }
             }
