@@ -13,7 +13,17 @@ MACRO cf__mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.885 2.11 3.055 2.44 ; 
+                RECT 1.615 0.28 1.785 0.44 ; 
+                RECT 1.615 0.44 2.08 0.61 ; 
+                RECT 2.885 2.11 3.4 2.28 ; 
+                RECT 2.885 2.28 3.055 2.44 ; 
+                RECT 3.23 0.44 3.4 2.11 ; 
+            LAYER met1 ;
+                RECT 1.88 0.38 2.11 0.455 ; 
+                RECT 1.88 0.455 3.43 0.595 ; 
+                RECT 1.88 0.595 2.11 0.67 ; 
+                RECT 3.2 0.38 3.43 0.455 ; 
+                RECT 3.2 0.595 3.43 0.67 ; 
         END 
     END A0 
     PIN A1 
@@ -21,7 +31,17 @@ MACRO cf__mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.615 2.11 1.785 2.44 ; 
+                RECT 1.615 2.11 2.08 2.28 ; 
+                RECT 1.615 2.28 1.785 2.44 ; 
+                RECT 2.72 0.44 3.055 0.61 ; 
+                RECT 2.72 0.61 2.89 1.36 ; 
+                RECT 2.885 0.28 3.055 0.44 ; 
+            LAYER met1 ;
+                RECT 1.88 2.05 2.11 2.34 ; 
+                RECT 1.925 1.205 2.92 1.345 ; 
+                RECT 1.925 1.345 2.065 2.05 ; 
+                RECT 2.69 1.13 2.92 1.205 ; 
+                RECT 2.69 1.345 2.92 1.42 ; 
         END 
     END A1 
     PIN S 
@@ -29,7 +49,19 @@ MACRO cf__mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.59 1.66 2.92 1.83 ; 
+                RECT 0.33 0.845 0.825 1.015 ; 
+                RECT 0.655 0.815 0.825 0.845 ; 
+                RECT 2.59 1.66 3.06 1.83 ; 
+                RECT 2.89 1.63 3.06 1.66 ; 
+            LAYER met1 ;
+                RECT 0.625 0.755 0.855 1.045 ; 
+                RECT 0.67 0.47 1.74 0.61 ; 
+                RECT 0.67 0.61 0.81 0.755 ; 
+                RECT 1.6 0.61 1.74 0.845 ; 
+                RECT 1.6 0.845 3.215 0.985 ; 
+                RECT 2.86 1.57 3.215 1.785 ; 
+                RECT 2.86 1.785 3.09 1.86 ; 
+                RECT 3.075 0.985 3.215 1.57 ; 
         END 
     END S 
     PIN Y 
@@ -37,7 +69,12 @@ MACRO cf__mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.055 2.11 1.225 2.44 ; 
+                RECT 1.055 0.28 1.225 1.02 ; 
+                RECT 1.055 2.04 1.225 2.44 ; 
+            LAYER met1 ;
+                RECT 1.025 0.79 1.255 1.08 ; 
+                RECT 1.025 1.98 1.255 2.27 ; 
+                RECT 1.07 1.08 1.21 1.98 ; 
         END 
     END Y 
     PIN VGND 
@@ -81,52 +118,17 @@ MACRO cf__mux2i_1
             RECT 0.195 0.28 0.365 0.625 ; 
             RECT 0.195 1.19 1.755 1.36 ; 
             RECT 0.195 1.36 0.365 2.44 ; 
-            RECT 0.33 0.845 0.825 1.015 ; 
             RECT 0.625 0.085 0.795 0.61 ; 
             RECT 0.625 2.11 0.795 2.635 ; 
-            RECT 0.655 0.815 0.825 0.845 ; 
             RECT 0.76 1.66 2.42 1.83 ; 
-            RECT 1.055 0.28 1.225 1.02 ; 
-            RECT 1.055 2.04 1.225 2.11 ; 
             RECT 1.585 0.845 2.08 1.015 ; 
             RECT 1.585 1.015 1.755 1.19 ; 
-            RECT 1.615 0.28 1.785 0.44 ; 
-            RECT 1.615 0.44 2.08 0.61 ; 
-            RECT 1.785 2.11 2.08 2.28 ; 
             RECT 2.25 0.28 2.42 1.66 ; 
             RECT 2.25 1.83 2.42 2.44 ; 
-            RECT 2.72 0.44 3.055 0.61 ; 
-            RECT 2.72 0.61 2.89 1.36 ; 
-            RECT 2.885 0.28 3.055 0.44 ; 
-            RECT 2.89 1.63 3.06 1.66 ; 
-            RECT 2.92 1.66 3.06 1.83 ; 
-            RECT 3.055 2.11 3.4 2.28 ; 
-            RECT 3.23 0.44 3.4 2.11 ; 
         LAYER met1 ;
             RECT 0.165 0.395 0.395 0.685 ; 
             RECT 0.165 1.13 0.395 1.42 ; 
             RECT 0.21 0.685 0.35 1.13 ; 
-            RECT 0.625 0.755 0.855 1.045 ; 
-            RECT 0.67 0.47 1.74 0.61 ; 
-            RECT 0.67 0.61 0.81 0.755 ; 
-            RECT 1.025 0.79 1.255 1.08 ; 
-            RECT 1.025 1.98 1.255 2.27 ; 
-            RECT 1.07 1.08 1.21 1.98 ; 
-            RECT 1.6 0.61 1.74 0.845 ; 
-            RECT 1.6 0.845 3.215 0.985 ; 
-            RECT 1.88 0.38 2.11 0.455 ; 
-            RECT 1.88 0.455 3.43 0.595 ; 
-            RECT 1.88 0.595 2.11 0.67 ; 
-            RECT 1.88 2.05 2.11 2.34 ; 
-            RECT 1.925 1.205 2.92 1.345 ; 
-            RECT 1.925 1.345 2.065 2.05 ; 
-            RECT 2.69 1.13 2.92 1.205 ; 
-            RECT 2.69 1.345 2.92 1.42 ; 
-            RECT 2.86 1.57 3.215 1.785 ; 
-            RECT 2.86 1.785 3.09 1.86 ; 
-            RECT 3.075 0.985 3.215 1.57 ; 
-            RECT 3.2 0.38 3.43 0.455 ; 
-            RECT 3.2 0.595 3.43 0.67 ; 
     END 
 END cf__mux2i_1 
 MACRO cf__mux2_1
@@ -141,7 +143,18 @@ MACRO cf__mux2_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.195 2.11 0.365 2.44 ; 
+                RECT 0.195 2.11 0.66 2.28 ; 
+                RECT 0.195 2.28 0.365 2.44 ; 
+                RECT 0.49 1.36 0.66 2.11 ; 
+                RECT 1.465 0.28 1.635 0.44 ; 
+                RECT 1.465 0.44 1.665 0.61 ; 
+                RECT 1.495 0.61 1.665 0.625 ; 
+            LAYER met1 ;
+                RECT 0.46 1.3 0.69 1.375 ; 
+                RECT 0.46 1.375 1.65 1.515 ; 
+                RECT 0.46 1.515 0.69 1.59 ; 
+                RECT 1.465 0.395 1.695 0.685 ; 
+                RECT 1.51 0.685 1.65 1.375 ; 
         END 
     END A0 
     PIN A1 
@@ -149,7 +162,16 @@ MACRO cf__mux2_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.465 2.11 1.635 2.44 ; 
+                RECT 0.165 0.44 0.365 0.61 ; 
+                RECT 0.195 0.28 0.365 0.44 ; 
+                RECT 1.17 2.11 1.635 2.28 ; 
+                RECT 1.465 2.28 1.635 2.44 ; 
+            LAYER met1 ;
+                RECT 0.135 0.38 0.365 0.67 ; 
+                RECT 0.18 0.67 0.32 1.8 ; 
+                RECT 0.18 1.8 1.325 1.94 ; 
+                RECT 1.14 1.94 1.325 2.05 ; 
+                RECT 1.14 2.05 1.37 2.34 ; 
         END 
     END A1 
     PIN S 
@@ -157,7 +179,17 @@ MACRO cf__mux2_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.16 0.845 2.49 1.015 ; 
+                RECT 0.33 0.845 0.66 1.015 ; 
+                RECT 0.49 1.015 0.66 1.02 ; 
+                RECT 1.17 0.85 2.49 1.015 ; 
+                RECT 1.17 1.015 2.33 1.02 ; 
+                RECT 2.16 0.845 2.49 0.85 ; 
+            LAYER met1 ;
+                RECT 0.46 0.79 0.69 0.865 ; 
+                RECT 0.46 0.865 1.37 1.005 ; 
+                RECT 0.46 1.005 0.69 1.08 ; 
+                RECT 1.14 0.79 1.37 0.865 ; 
+                RECT 1.14 1.005 1.37 1.08 ; 
         END 
     END S 
     PIN X 
@@ -165,7 +197,12 @@ MACRO cf__mux2_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 3.015 0.28 3.185 0.61 ; 
+                RECT 3.015 0.28 3.185 1.02 ; 
+                RECT 3.015 2.04 3.185 2.44 ; 
+            LAYER met1 ;
+                RECT 2.985 0.79 3.215 1.08 ; 
+                RECT 2.985 1.98 3.215 2.27 ; 
+                RECT 3.03 1.08 3.17 1.98 ; 
         END 
     END X 
     PIN VGND 
@@ -206,24 +243,12 @@ MACRO cf__mux2_1
         LAYER li1 ;
             RECT 0 -0.085 4.6 0.085 ; 
             RECT 0 2.635 4.6 2.805 ; 
-            RECT 0.165 0.44 0.365 0.61 ; 
-            RECT 0.195 0.28 0.365 0.44 ; 
-            RECT 0.33 0.845 0.66 1.015 ; 
-            RECT 0.365 2.11 0.66 2.28 ; 
-            RECT 0.49 1.015 0.66 1.02 ; 
-            RECT 0.49 1.36 0.66 2.11 ; 
             RECT 0.83 0.28 1 1.19 ; 
             RECT 0.83 1.19 3.585 1.36 ; 
             RECT 0.83 1.36 1 2.44 ; 
-            RECT 1.17 0.85 2.16 1.015 ; 
-            RECT 1.17 1.015 2.33 1.02 ; 
             RECT 1.17 1.66 2.04 1.7 ; 
             RECT 1.17 1.7 1.5 1.83 ; 
-            RECT 1.17 2.11 1.465 2.28 ; 
             RECT 1.33 1.53 2.04 1.66 ; 
-            RECT 1.465 0.28 1.635 0.44 ; 
-            RECT 1.465 0.44 1.665 0.61 ; 
-            RECT 1.495 0.61 1.665 0.625 ; 
             RECT 1.87 0.44 2.195 0.61 ; 
             RECT 1.87 0.61 2.04 0.625 ; 
             RECT 1.87 1.7 2.04 2.11 ; 
@@ -232,8 +257,6 @@ MACRO cf__mux2_1
             RECT 2.025 2.28 2.195 2.44 ; 
             RECT 2.455 0.085 2.625 0.61 ; 
             RECT 2.455 2.11 2.625 2.635 ; 
-            RECT 3.015 0.61 3.185 1.02 ; 
-            RECT 3.015 2.04 3.185 2.44 ; 
             RECT 3.15 1.66 4.25 1.83 ; 
             RECT 3.415 0.845 3.91 1.015 ; 
             RECT 3.415 1.015 3.585 1.19 ; 
@@ -245,27 +268,9 @@ MACRO cf__mux2_1
             RECT 3.875 2.125 4.045 2.44 ; 
             RECT 4.08 0.61 4.25 1.66 ; 
         LAYER met1 ;
-            RECT 0.135 0.38 0.365 0.67 ; 
-            RECT 0.18 0.67 0.32 1.8 ; 
-            RECT 0.18 1.8 1.325 1.94 ; 
-            RECT 0.46 0.79 0.69 0.865 ; 
-            RECT 0.46 0.865 1.37 1.005 ; 
-            RECT 0.46 1.005 0.69 1.08 ; 
-            RECT 0.46 1.3 0.69 1.375 ; 
-            RECT 0.46 1.375 1.65 1.515 ; 
-            RECT 0.46 1.515 0.69 1.59 ; 
-            RECT 1.14 0.79 1.37 0.865 ; 
-            RECT 1.14 1.005 1.37 1.08 ; 
-            RECT 1.14 1.94 1.325 2.05 ; 
-            RECT 1.14 2.05 1.37 2.34 ; 
-            RECT 1.465 0.395 1.695 0.685 ; 
-            RECT 1.51 0.685 1.65 1.375 ; 
             RECT 1.84 0.395 2.07 0.685 ; 
             RECT 1.84 1.47 2.07 1.76 ; 
             RECT 1.885 0.685 2.025 1.47 ; 
-            RECT 2.985 0.79 3.215 1.08 ; 
-            RECT 2.985 1.98 3.215 2.27 ; 
-            RECT 3.03 1.08 3.17 1.98 ; 
     END 
 END cf__mux2_1 
 MACRO cf__mux2i_2
@@ -280,7 +285,16 @@ MACRO cf__mux2i_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 3.315 0.28 3.485 0.61 ; 
+                RECT 2.045 2.11 2.51 2.28 ; 
+                RECT 2.045 2.28 2.215 2.44 ; 
+                RECT 3.315 0.28 3.485 0.44 ; 
+                RECT 3.315 0.44 3.515 0.61 ; 
+            LAYER met1 ;
+                RECT 2.31 2.05 2.54 2.34 ; 
+                RECT 2.355 1.8 3.5 1.94 ; 
+                RECT 2.355 1.94 2.54 2.05 ; 
+                RECT 3.315 0.38 3.545 0.67 ; 
+                RECT 3.36 0.67 3.5 1.8 ; 
         END 
     END A0 
     PIN A1 
@@ -288,7 +302,17 @@ MACRO cf__mux2i_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 3.315 2.11 3.485 2.44 ; 
+                RECT 2.015 0.44 2.215 0.61 ; 
+                RECT 2.045 0.28 2.215 0.44 ; 
+                RECT 3.02 1.275 3.19 2.11 ; 
+                RECT 3.02 2.11 3.485 2.28 ; 
+                RECT 3.315 2.28 3.485 2.44 ; 
+            LAYER met1 ;
+                RECT 1.985 0.38 2.215 0.67 ; 
+                RECT 2.03 0.67 2.17 1.29 ; 
+                RECT 2.03 1.29 3.22 1.43 ; 
+                RECT 2.99 1.215 3.22 1.29 ; 
+                RECT 2.99 1.43 3.22 1.505 ; 
         END 
     END A1 
     PIN S 
@@ -296,7 +320,7 @@ MACRO cf__mux2i_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.355 1.66 2.345 1.83 ; 
+                RECT 1.19 1.66 2.51 1.83 ; 
         END 
     END S 
     PIN Y 
@@ -304,7 +328,12 @@ MACRO cf__mux2i_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.625 0.28 0.795 0.61 ; 
+                RECT 0.625 0.28 0.795 0.625 ; 
+                RECT 0.625 1.19 0.795 2.44 ; 
+            LAYER met1 ;
+                RECT 0.595 0.395 0.825 0.685 ; 
+                RECT 0.595 1.13 0.825 1.42 ; 
+                RECT 0.64 0.685 0.78 1.13 ; 
         END 
     END Y 
     PIN VGND 
@@ -348,13 +377,10 @@ MACRO cf__mux2i_2
             RECT 0.195 0.085 0.365 0.61 ; 
             RECT 0.195 2.11 0.365 2.635 ; 
             RECT 0.33 0.845 1.255 1.015 ; 
-            RECT 0.625 0.61 0.795 0.625 ; 
-            RECT 0.625 1.19 0.795 2.44 ; 
             RECT 1.055 0.085 1.225 0.61 ; 
             RECT 1.055 2.11 1.225 2.635 ; 
             RECT 1.085 1.015 1.255 1.19 ; 
             RECT 1.085 1.19 2.85 1.36 ; 
-            RECT 1.19 1.66 1.355 1.83 ; 
             RECT 1.445 0.44 1.785 0.625 ; 
             RECT 1.445 2.095 1.615 2.11 ; 
             RECT 1.445 2.11 1.655 2.28 ; 
@@ -362,42 +388,21 @@ MACRO cf__mux2i_2
             RECT 1.485 2.28 1.655 2.44 ; 
             RECT 1.615 0.625 1.785 0.815 ; 
             RECT 1.615 0.815 2.51 0.985 ; 
-            RECT 2.015 0.44 2.215 0.61 ; 
-            RECT 2.045 0.28 2.215 0.44 ; 
-            RECT 2.045 2.11 2.51 2.28 ; 
-            RECT 2.045 2.28 2.215 2.44 ; 
             RECT 2.34 0.985 2.51 1.015 ; 
-            RECT 2.345 1.66 2.51 1.83 ; 
             RECT 2.68 0.28 2.85 1.19 ; 
             RECT 2.68 1.36 2.85 2.44 ; 
             RECT 3.02 0.845 3.35 1.015 ; 
-            RECT 3.02 1.275 3.19 2.11 ; 
-            RECT 3.02 2.11 3.315 2.28 ; 
-            RECT 3.485 0.44 3.515 0.61 ; 
         LAYER met1 ;
-            RECT 0.595 0.395 0.825 0.685 ; 
-            RECT 0.595 1.13 0.825 1.42 ; 
-            RECT 0.64 0.685 0.78 1.13 ; 
             RECT 1.38 0.47 1.645 0.685 ; 
             RECT 1.38 0.685 1.52 2.035 ; 
             RECT 1.38 2.035 1.645 2.25 ; 
             RECT 1.415 0.395 1.645 0.47 ; 
             RECT 1.415 2.25 1.645 2.325 ; 
-            RECT 1.985 0.38 2.215 0.67 ; 
-            RECT 2.03 0.67 2.17 1.29 ; 
-            RECT 2.03 1.29 3.22 1.43 ; 
             RECT 2.31 0.785 2.54 0.86 ; 
             RECT 2.31 0.86 3.22 1 ; 
             RECT 2.31 1 2.54 1.075 ; 
-            RECT 2.31 2.05 2.54 2.34 ; 
-            RECT 2.355 1.8 3.5 1.94 ; 
-            RECT 2.355 1.94 2.54 2.05 ; 
             RECT 2.99 0.785 3.22 0.86 ; 
             RECT 2.99 1 3.22 1.075 ; 
-            RECT 2.99 1.215 3.22 1.29 ; 
-            RECT 2.99 1.43 3.22 1.505 ; 
-            RECT 3.315 0.38 3.545 0.67 ; 
-            RECT 3.36 0.67 3.5 1.8 ; 
     END 
 END cf__mux2i_2 
 MACRO cf__mux2_2
@@ -412,7 +417,18 @@ MACRO cf__mux2_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.195 2.11 0.365 2.44 ; 
+                RECT 0.195 2.11 0.66 2.28 ; 
+                RECT 0.195 2.28 0.365 2.44 ; 
+                RECT 0.49 1.36 0.66 2.11 ; 
+                RECT 1.465 0.28 1.635 0.44 ; 
+                RECT 1.465 0.44 1.665 0.61 ; 
+                RECT 1.495 0.61 1.665 0.625 ; 
+            LAYER met1 ;
+                RECT 0.46 1.3 0.69 1.375 ; 
+                RECT 0.46 1.375 1.65 1.515 ; 
+                RECT 0.46 1.515 0.69 1.59 ; 
+                RECT 1.465 0.395 1.695 0.685 ; 
+                RECT 1.51 0.685 1.65 1.375 ; 
         END 
     END A0 
     PIN A1 
@@ -420,7 +436,16 @@ MACRO cf__mux2_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.465 2.11 1.635 2.44 ; 
+                RECT 0.165 0.44 0.365 0.61 ; 
+                RECT 0.195 0.28 0.365 0.44 ; 
+                RECT 1.17 2.11 1.635 2.28 ; 
+                RECT 1.465 2.28 1.635 2.44 ; 
+            LAYER met1 ;
+                RECT 0.135 0.38 0.365 0.67 ; 
+                RECT 0.18 0.67 0.32 1.8 ; 
+                RECT 0.18 1.8 1.325 1.94 ; 
+                RECT 1.14 1.94 1.325 2.05 ; 
+                RECT 1.14 2.05 1.37 2.34 ; 
         END 
     END A1 
     PIN S 
@@ -428,7 +453,17 @@ MACRO cf__mux2_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.16 0.845 2.49 1.015 ; 
+                RECT 0.33 0.845 0.66 1.015 ; 
+                RECT 0.49 1.015 0.66 1.02 ; 
+                RECT 1.17 0.85 2.49 1.015 ; 
+                RECT 1.17 1.015 2.33 1.02 ; 
+                RECT 2.16 0.845 2.49 0.85 ; 
+            LAYER met1 ;
+                RECT 0.46 0.79 0.69 0.865 ; 
+                RECT 0.46 0.865 1.37 1.005 ; 
+                RECT 0.46 1.005 0.69 1.08 ; 
+                RECT 1.14 0.79 1.37 0.865 ; 
+                RECT 1.14 1.005 1.37 1.08 ; 
         END 
     END S 
     PIN X 
@@ -436,7 +471,12 @@ MACRO cf__mux2_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 3.445 0.28 3.615 0.61 ; 
+                RECT 3.445 0.28 3.615 1.02 ; 
+                RECT 3.445 2.04 3.615 2.44 ; 
+            LAYER met1 ;
+                RECT 3.415 0.79 3.645 1.08 ; 
+                RECT 3.415 1.98 3.645 2.27 ; 
+                RECT 3.46 1.08 3.6 1.98 ; 
         END 
     END X 
     PIN VGND 
@@ -477,24 +517,12 @@ MACRO cf__mux2_2
         LAYER li1 ;
             RECT 0 -0.085 5.06 0.085 ; 
             RECT 0 2.635 5.06 2.805 ; 
-            RECT 0.165 0.44 0.365 0.61 ; 
-            RECT 0.195 0.28 0.365 0.44 ; 
-            RECT 0.33 0.845 0.66 1.015 ; 
-            RECT 0.365 2.11 0.66 2.28 ; 
-            RECT 0.49 1.015 0.66 1.02 ; 
-            RECT 0.49 1.36 0.66 2.11 ; 
             RECT 0.83 0.28 1 1.19 ; 
             RECT 0.83 1.19 4.015 1.36 ; 
             RECT 0.83 1.36 1 2.44 ; 
-            RECT 1.17 0.85 2.16 1.015 ; 
-            RECT 1.17 1.015 2.33 1.02 ; 
             RECT 1.17 1.66 2.04 1.7 ; 
             RECT 1.17 1.7 1.5 1.83 ; 
-            RECT 1.17 2.11 1.465 2.28 ; 
             RECT 1.33 1.53 2.04 1.66 ; 
-            RECT 1.465 0.28 1.635 0.44 ; 
-            RECT 1.465 0.44 1.665 0.61 ; 
-            RECT 1.495 0.61 1.665 0.625 ; 
             RECT 1.87 0.44 2.195 0.61 ; 
             RECT 1.87 0.61 2.04 0.625 ; 
             RECT 1.87 1.7 2.04 2.11 ; 
@@ -506,8 +534,6 @@ MACRO cf__mux2_2
             RECT 3.015 0.085 3.185 0.61 ; 
             RECT 3.015 2.11 3.185 2.635 ; 
             RECT 3.15 1.66 4.76 1.83 ; 
-            RECT 3.445 0.61 3.615 1.02 ; 
-            RECT 3.445 2.04 3.615 2.44 ; 
             RECT 3.845 0.845 4.34 1.015 ; 
             RECT 3.845 1.015 4.015 1.19 ; 
             RECT 3.875 0.085 4.045 0.61 ; 
@@ -518,27 +544,9 @@ MACRO cf__mux2_2
             RECT 4.305 2.125 4.475 2.44 ; 
             RECT 4.59 0.61 4.76 1.66 ; 
         LAYER met1 ;
-            RECT 0.135 0.38 0.365 0.67 ; 
-            RECT 0.18 0.67 0.32 1.8 ; 
-            RECT 0.18 1.8 1.325 1.94 ; 
-            RECT 0.46 0.79 0.69 0.865 ; 
-            RECT 0.46 0.865 1.37 1.005 ; 
-            RECT 0.46 1.005 0.69 1.08 ; 
-            RECT 0.46 1.3 0.69 1.375 ; 
-            RECT 0.46 1.375 1.65 1.515 ; 
-            RECT 0.46 1.515 0.69 1.59 ; 
-            RECT 1.14 0.79 1.37 0.865 ; 
-            RECT 1.14 1.005 1.37 1.08 ; 
-            RECT 1.14 1.94 1.325 2.05 ; 
-            RECT 1.14 2.05 1.37 2.34 ; 
-            RECT 1.465 0.395 1.695 0.685 ; 
-            RECT 1.51 0.685 1.65 1.375 ; 
             RECT 1.84 0.395 2.07 0.685 ; 
             RECT 1.84 1.47 2.07 1.76 ; 
             RECT 1.885 0.685 2.025 1.47 ; 
-            RECT 3.415 0.79 3.645 1.08 ; 
-            RECT 3.415 1.98 3.645 2.27 ; 
-            RECT 3.46 1.08 3.6 1.98 ; 
     END 
 END cf__mux2_2 
 MACRO cf__mux2i_4
@@ -553,7 +561,18 @@ MACRO cf__mux2i_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 4.175 0.28 4.345 0.61 ; 
+                RECT 2.905 2.11 3.37 2.28 ; 
+                RECT 2.905 2.28 3.075 2.44 ; 
+                RECT 4.175 0.28 4.345 0.44 ; 
+                RECT 4.175 0.44 4.42 0.61 ; 
+                RECT 4.25 0.61 4.42 0.625 ; 
+            LAYER met1 ;
+                RECT 3.17 2.05 3.4 2.34 ; 
+                RECT 3.215 1.8 4.49 1.94 ; 
+                RECT 3.215 1.94 3.4 2.05 ; 
+                RECT 4.22 0.395 4.45 0.47 ; 
+                RECT 4.22 0.47 4.49 0.685 ; 
+                RECT 4.35 0.685 4.49 1.8 ; 
         END 
     END A0 
     PIN A1 
@@ -561,7 +580,17 @@ MACRO cf__mux2i_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 4.175 2.11 4.345 2.44 ; 
+                RECT 2.875 0.44 3.075 0.61 ; 
+                RECT 2.905 0.28 3.075 0.44 ; 
+                RECT 4.01 1.275 4.18 2.11 ; 
+                RECT 4.01 2.11 4.345 2.28 ; 
+                RECT 4.175 2.28 4.345 2.44 ; 
+            LAYER met1 ;
+                RECT 2.845 0.38 3.075 0.67 ; 
+                RECT 2.89 0.67 3.03 1.29 ; 
+                RECT 2.89 1.29 4.21 1.43 ; 
+                RECT 3.98 1.215 4.21 1.29 ; 
+                RECT 3.98 1.43 4.21 1.505 ; 
         END 
     END A1 
     PIN S 
@@ -569,7 +598,7 @@ MACRO cf__mux2i_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.215 1.66 3.205 1.83 ; 
+                RECT 2.05 1.66 3.37 1.83 ; 
         END 
     END S 
     PIN Y 
@@ -577,7 +606,24 @@ MACRO cf__mux2i_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.485 0.28 1.655 0.61 ; 
+                RECT 0.625 0.28 0.795 0.44 ; 
+                RECT 0.625 0.44 0.85 0.61 ; 
+                RECT 0.625 2.11 0.85 2.28 ; 
+                RECT 0.625 2.28 0.795 2.44 ; 
+                RECT 0.68 1.19 0.85 1.7 ; 
+                RECT 0.68 1.7 1.655 1.87 ; 
+                RECT 0.68 1.87 0.85 2.11 ; 
+                RECT 1.445 0.44 1.655 0.61 ; 
+                RECT 1.485 0.28 1.655 0.44 ; 
+                RECT 1.485 1.87 1.655 2.44 ; 
+            LAYER met1 ;
+                RECT 0.65 0.38 0.88 0.455 ; 
+                RECT 0.65 0.455 1.645 0.595 ; 
+                RECT 0.65 0.595 0.88 0.67 ; 
+                RECT 0.65 1.13 0.88 1.42 ; 
+                RECT 0.695 0.67 0.835 1.13 ; 
+                RECT 1.415 0.38 1.645 0.455 ; 
+                RECT 1.415 0.595 1.645 0.67 ; 
         END 
     END Y 
     PIN VGND 
@@ -621,22 +667,12 @@ MACRO cf__mux2i_4
             RECT 0.195 0.085 0.365 0.61 ; 
             RECT 0.195 2.11 0.365 2.635 ; 
             RECT 0.33 0.845 2.115 1.015 ; 
-            RECT 0.625 0.28 0.795 0.44 ; 
-            RECT 0.625 0.44 0.85 0.61 ; 
-            RECT 0.625 2.11 0.85 2.28 ; 
-            RECT 0.625 2.28 0.795 2.44 ; 
-            RECT 0.68 1.19 0.85 1.7 ; 
-            RECT 0.68 1.7 1.655 1.87 ; 
-            RECT 0.68 1.87 0.85 2.11 ; 
             RECT 1.055 0.085 1.225 0.61 ; 
             RECT 1.055 2.11 1.225 2.635 ; 
-            RECT 1.445 0.44 1.485 0.61 ; 
-            RECT 1.485 1.87 1.655 2.44 ; 
             RECT 1.915 0.085 2.085 0.61 ; 
             RECT 1.915 2.11 2.085 2.635 ; 
             RECT 1.945 1.015 2.115 1.19 ; 
             RECT 1.945 1.19 3.71 1.36 ; 
-            RECT 2.05 1.66 2.215 1.83 ; 
             RECT 2.295 0.44 2.635 0.625 ; 
             RECT 2.295 2.095 2.465 2.11 ; 
             RECT 2.295 2.11 2.515 2.28 ; 
@@ -644,48 +680,21 @@ MACRO cf__mux2i_4
             RECT 2.345 2.28 2.515 2.44 ; 
             RECT 2.465 0.625 2.635 0.815 ; 
             RECT 2.465 0.815 3.37 0.985 ; 
-            RECT 2.875 0.44 3.075 0.61 ; 
-            RECT 2.905 0.28 3.075 0.44 ; 
-            RECT 2.905 2.11 3.37 2.28 ; 
-            RECT 2.905 2.28 3.075 2.44 ; 
             RECT 3.2 0.985 3.37 1.015 ; 
-            RECT 3.205 1.66 3.37 1.83 ; 
             RECT 3.54 0.28 3.71 1.19 ; 
             RECT 3.54 1.36 3.71 2.44 ; 
             RECT 3.88 0.845 4.21 1.015 ; 
-            RECT 4.01 1.275 4.18 2.11 ; 
-            RECT 4.01 2.11 4.175 2.28 ; 
-            RECT 4.25 0.61 4.42 0.625 ; 
-            RECT 4.345 0.44 4.42 0.61 ; 
         LAYER met1 ;
-            RECT 0.65 0.38 0.88 0.455 ; 
-            RECT 0.65 0.455 1.645 0.595 ; 
-            RECT 0.65 0.595 0.88 0.67 ; 
-            RECT 0.65 1.13 0.88 1.42 ; 
-            RECT 0.695 0.67 0.835 1.13 ; 
-            RECT 1.415 0.38 1.645 0.455 ; 
-            RECT 1.415 0.595 1.645 0.67 ; 
             RECT 2.24 0.47 2.495 0.685 ; 
             RECT 2.24 0.685 2.38 2.035 ; 
             RECT 2.24 2.035 2.495 2.25 ; 
             RECT 2.265 0.395 2.495 0.47 ; 
             RECT 2.265 2.25 2.495 2.325 ; 
-            RECT 2.845 0.38 3.075 0.67 ; 
-            RECT 2.89 0.67 3.03 1.29 ; 
-            RECT 2.89 1.29 4.21 1.43 ; 
             RECT 3.17 0.785 3.4 0.86 ; 
             RECT 3.17 0.86 4.08 1 ; 
             RECT 3.17 1 3.4 1.075 ; 
-            RECT 3.17 2.05 3.4 2.34 ; 
-            RECT 3.215 1.8 4.49 1.94 ; 
-            RECT 3.215 1.94 3.4 2.05 ; 
             RECT 3.85 0.785 4.08 0.86 ; 
             RECT 3.85 1 4.08 1.075 ; 
-            RECT 3.98 1.215 4.21 1.29 ; 
-            RECT 3.98 1.43 4.21 1.505 ; 
-            RECT 4.22 0.395 4.45 0.47 ; 
-            RECT 4.22 0.47 4.49 0.685 ; 
-            RECT 4.35 0.685 4.49 1.8 ; 
     END 
 END cf__mux2i_4 
 MACRO cf__mux2_4
@@ -700,7 +709,18 @@ MACRO cf__mux2_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.195 2.11 0.365 2.44 ; 
+                RECT 0.195 2.11 0.66 2.28 ; 
+                RECT 0.195 2.28 0.365 2.44 ; 
+                RECT 0.49 1.36 0.66 2.11 ; 
+                RECT 1.465 0.28 1.635 0.44 ; 
+                RECT 1.465 0.44 1.665 0.61 ; 
+                RECT 1.495 0.61 1.665 0.625 ; 
+            LAYER met1 ;
+                RECT 0.46 1.3 0.69 1.375 ; 
+                RECT 0.46 1.375 1.65 1.515 ; 
+                RECT 0.46 1.515 0.69 1.59 ; 
+                RECT 1.465 0.395 1.695 0.685 ; 
+                RECT 1.51 0.685 1.65 1.375 ; 
         END 
     END A0 
     PIN A1 
@@ -708,7 +728,16 @@ MACRO cf__mux2_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.465 2.11 1.635 2.44 ; 
+                RECT 0.165 0.44 0.365 0.61 ; 
+                RECT 0.195 0.28 0.365 0.44 ; 
+                RECT 1.17 2.11 1.635 2.28 ; 
+                RECT 1.465 2.28 1.635 2.44 ; 
+            LAYER met1 ;
+                RECT 0.135 0.38 0.365 0.67 ; 
+                RECT 0.18 0.67 0.32 1.8 ; 
+                RECT 0.18 1.8 1.325 1.94 ; 
+                RECT 1.14 1.94 1.325 2.05 ; 
+                RECT 1.14 2.05 1.37 2.34 ; 
         END 
     END A1 
     PIN S 
@@ -716,7 +745,17 @@ MACRO cf__mux2_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.16 0.845 2.49 1.015 ; 
+                RECT 0.33 0.845 0.66 1.015 ; 
+                RECT 0.49 1.015 0.66 1.02 ; 
+                RECT 1.17 0.85 2.49 1.015 ; 
+                RECT 1.17 1.015 2.33 1.02 ; 
+                RECT 2.16 0.845 2.49 0.85 ; 
+            LAYER met1 ;
+                RECT 0.46 0.79 0.69 0.865 ; 
+                RECT 0.46 0.865 1.37 1.005 ; 
+                RECT 0.46 1.005 0.69 1.08 ; 
+                RECT 1.14 0.79 1.37 0.865 ; 
+                RECT 1.14 1.005 1.37 1.08 ; 
         END 
     END S 
     PIN X 
@@ -724,7 +763,21 @@ MACRO cf__mux2_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 4.305 0.28 4.475 0.61 ; 
+                RECT 3.445 0.28 3.615 0.815 ; 
+                RECT 3.445 0.815 4.475 0.985 ; 
+                RECT 3.445 0.985 3.615 1.02 ; 
+                RECT 3.445 2.04 3.615 2.44 ; 
+                RECT 4.25 2.04 4.475 2.21 ; 
+                RECT 4.305 0.28 4.475 0.815 ; 
+                RECT 4.305 2.21 4.475 2.44 ; 
+            LAYER met1 ;
+                RECT 3.415 0.79 3.645 1.08 ; 
+                RECT 3.415 1.98 3.645 2.055 ; 
+                RECT 3.415 2.055 4.45 2.195 ; 
+                RECT 3.415 2.195 3.645 2.27 ; 
+                RECT 3.46 1.08 3.6 1.98 ; 
+                RECT 4.22 1.98 4.45 2.055 ; 
+                RECT 4.22 2.195 4.45 2.27 ; 
         END 
     END X 
     PIN VGND 
@@ -765,24 +818,12 @@ MACRO cf__mux2_4
         LAYER li1 ;
             RECT 0 -0.085 5.98 0.085 ; 
             RECT 0 2.635 5.98 2.805 ; 
-            RECT 0.165 0.44 0.365 0.61 ; 
-            RECT 0.195 0.28 0.365 0.44 ; 
-            RECT 0.33 0.845 0.66 1.015 ; 
-            RECT 0.365 2.11 0.66 2.28 ; 
-            RECT 0.49 1.015 0.66 1.02 ; 
-            RECT 0.49 1.36 0.66 2.11 ; 
             RECT 0.83 0.28 1 1.19 ; 
             RECT 0.83 1.19 4.875 1.36 ; 
             RECT 0.83 1.36 1 2.44 ; 
-            RECT 1.17 0.85 2.16 1.015 ; 
-            RECT 1.17 1.015 2.33 1.02 ; 
             RECT 1.17 1.66 2.04 1.7 ; 
             RECT 1.17 1.7 1.5 1.83 ; 
-            RECT 1.17 2.11 1.465 2.28 ; 
             RECT 1.33 1.53 2.04 1.66 ; 
-            RECT 1.465 0.28 1.635 0.44 ; 
-            RECT 1.465 0.44 1.665 0.61 ; 
-            RECT 1.495 0.61 1.665 0.625 ; 
             RECT 1.87 0.44 2.195 0.61 ; 
             RECT 1.87 0.61 2.04 0.625 ; 
             RECT 1.87 1.7 2.04 2.11 ; 
@@ -794,15 +835,8 @@ MACRO cf__mux2_4
             RECT 3.015 0.085 3.185 0.61 ; 
             RECT 3.015 2.11 3.185 2.635 ; 
             RECT 3.15 1.66 5.61 1.83 ; 
-            RECT 3.445 0.28 3.615 0.815 ; 
-            RECT 3.445 0.815 4.475 0.985 ; 
-            RECT 3.445 0.985 3.615 1.02 ; 
-            RECT 3.445 2.04 3.615 2.44 ; 
             RECT 3.875 0.085 4.045 0.61 ; 
             RECT 3.875 2.11 4.045 2.635 ; 
-            RECT 4.25 2.04 4.475 2.21 ; 
-            RECT 4.305 0.61 4.475 0.815 ; 
-            RECT 4.305 2.21 4.475 2.44 ; 
             RECT 4.705 0.845 5.2 1.015 ; 
             RECT 4.705 1.015 4.875 1.19 ; 
             RECT 4.735 0.085 4.905 0.61 ; 
@@ -813,31 +847,9 @@ MACRO cf__mux2_4
             RECT 5.165 2.125 5.335 2.44 ; 
             RECT 5.44 0.61 5.61 1.66 ; 
         LAYER met1 ;
-            RECT 0.135 0.38 0.365 0.67 ; 
-            RECT 0.18 0.67 0.32 1.8 ; 
-            RECT 0.18 1.8 1.325 1.94 ; 
-            RECT 0.46 0.79 0.69 0.865 ; 
-            RECT 0.46 0.865 1.37 1.005 ; 
-            RECT 0.46 1.005 0.69 1.08 ; 
-            RECT 0.46 1.3 0.69 1.375 ; 
-            RECT 0.46 1.375 1.65 1.515 ; 
-            RECT 0.46 1.515 0.69 1.59 ; 
-            RECT 1.14 0.79 1.37 0.865 ; 
-            RECT 1.14 1.005 1.37 1.08 ; 
-            RECT 1.14 1.94 1.325 2.05 ; 
-            RECT 1.14 2.05 1.37 2.34 ; 
-            RECT 1.465 0.395 1.695 0.685 ; 
-            RECT 1.51 0.685 1.65 1.375 ; 
             RECT 1.84 0.395 2.07 0.685 ; 
             RECT 1.84 1.47 2.07 1.76 ; 
             RECT 1.885 0.685 2.025 1.47 ; 
-            RECT 3.415 0.79 3.645 1.08 ; 
-            RECT 3.415 1.98 3.645 2.055 ; 
-            RECT 3.415 2.055 4.45 2.195 ; 
-            RECT 3.415 2.195 3.645 2.27 ; 
-            RECT 3.46 1.08 3.6 1.98 ; 
-            RECT 4.22 1.98 4.45 2.055 ; 
-            RECT 4.22 2.195 4.45 2.27 ; 
     END 
 END cf__mux2_4 
 MACRO cf__einvp_1
@@ -860,7 +872,7 @@ MACRO cf__einvp_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.26 0.845 1.59 1.015 ; 
+                RECT 0.33 0.845 1.59 1.015 ; 
         END 
     END TE 
     PIN Z 
@@ -868,7 +880,11 @@ MACRO cf__einvp_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.555 0.28 1.725 0.61 ; 
+                RECT 1.555 0.28 1.725 0.44 ; 
+                RECT 1.555 0.44 1.955 0.61 ; 
+                RECT 1.555 2.11 1.955 2.28 ; 
+                RECT 1.555 2.28 1.725 2.44 ; 
+                RECT 1.785 0.61 1.955 2.11 ; 
         END 
     END Z 
     PIN VGND 
@@ -913,15 +929,10 @@ MACRO cf__einvp_1
             RECT 0.195 1.19 0.365 1.275 ; 
             RECT 0.195 1.275 1.43 1.445 ; 
             RECT 0.195 1.445 0.365 2.44 ; 
-            RECT 0.33 0.845 1.26 1.015 ; 
             RECT 0.625 0.085 0.795 0.61 ; 
             RECT 0.625 2.11 0.795 2.635 ; 
             RECT 1.26 1.445 1.43 1.66 ; 
             RECT 1.26 1.66 1.59 1.83 ; 
-            RECT 1.555 2.11 1.955 2.28 ; 
-            RECT 1.555 2.28 1.725 2.44 ; 
-            RECT 1.725 0.44 1.955 0.61 ; 
-            RECT 1.785 0.61 1.955 2.11 ; 
         LAYER met1 ;
             RECT 0.165 0.395 0.395 0.685 ; 
             RECT 0.165 1.13 0.395 1.42 ; 
@@ -948,7 +959,17 @@ MACRO cf__einvn_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.26 1.66 1.59 1.83 ; 
+                RECT 0.33 0.845 0.66 0.935 ; 
+                RECT 0.33 0.935 0.935 1.015 ; 
+                RECT 0.49 1.015 0.935 1.105 ; 
+                RECT 1.26 1.66 1.615 1.83 ; 
+                RECT 1.445 1.19 1.615 1.66 ; 
+            LAYER met1 ;
+                RECT 0.735 0.875 0.965 1.165 ; 
+                RECT 0.78 1.165 0.965 1.205 ; 
+                RECT 0.78 1.205 1.645 1.345 ; 
+                RECT 1.415 1.13 1.645 1.205 ; 
+                RECT 1.415 1.345 1.645 1.42 ; 
         END 
     END TE_B 
     PIN Z 
@@ -956,7 +977,11 @@ MACRO cf__einvn_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.555 0.28 1.725 0.61 ; 
+                RECT 1.555 0.28 1.725 0.44 ; 
+                RECT 1.555 0.44 1.955 0.61 ; 
+                RECT 1.555 2.11 1.955 2.28 ; 
+                RECT 1.555 2.28 1.725 2.44 ; 
+                RECT 1.785 0.61 1.955 2.11 ; 
         END 
     END Z 
     PIN VGND 
@@ -1002,31 +1027,17 @@ MACRO cf__einvn_1
             RECT 0.195 1.275 1.275 1.445 ; 
             RECT 0.195 1.445 0.365 2.44 ; 
             RECT 0.255 0.61 0.425 0.625 ; 
-            RECT 0.33 0.845 0.66 0.935 ; 
-            RECT 0.33 0.935 0.935 1.015 ; 
-            RECT 0.49 1.015 0.935 1.105 ; 
             RECT 0.625 0.085 0.795 0.61 ; 
             RECT 0.625 2.11 0.795 2.635 ; 
             RECT 1.105 0.455 1.275 0.845 ; 
             RECT 1.105 0.845 1.59 1.015 ; 
             RECT 1.105 1.015 1.275 1.275 ; 
-            RECT 1.445 1.19 1.615 1.66 ; 
-            RECT 1.555 2.11 1.955 2.28 ; 
-            RECT 1.555 2.28 1.725 2.44 ; 
-            RECT 1.59 1.66 1.615 1.83 ; 
-            RECT 1.725 0.44 1.955 0.61 ; 
-            RECT 1.785 0.61 1.955 2.11 ; 
         LAYER met1 ;
             RECT 0.225 0.395 0.455 0.47 ; 
             RECT 0.225 0.47 1.305 0.61 ; 
             RECT 0.225 0.61 0.455 0.685 ; 
-            RECT 0.735 0.875 0.965 1.165 ; 
-            RECT 0.78 1.165 0.965 1.205 ; 
-            RECT 0.78 1.205 1.645 1.345 ; 
             RECT 1.075 0.395 1.305 0.47 ; 
             RECT 1.075 0.61 1.305 0.685 ; 
-            RECT 1.415 1.13 1.645 1.205 ; 
-            RECT 1.415 1.345 1.645 1.42 ; 
     END 
 END cf__einvn_1 
 MACRO cf__ebufn_1
@@ -1049,7 +1060,17 @@ MACRO cf__ebufn_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.25 1.66 2.58 1.83 ; 
+                RECT 0.33 0.845 0.825 1.015 ; 
+                RECT 0.655 0.815 0.825 0.845 ; 
+                RECT 1.645 1.53 2.42 1.66 ; 
+                RECT 1.645 1.66 2.58 1.7 ; 
+                RECT 2.25 1.7 2.58 1.83 ; 
+            LAYER met1 ;
+                RECT 0.625 0.755 0.855 1.045 ; 
+                RECT 0.67 0.47 1.8 0.61 ; 
+                RECT 0.67 0.61 0.81 0.755 ; 
+                RECT 1.615 1.47 1.845 1.76 ; 
+                RECT 1.66 0.61 1.8 1.47 ; 
         END 
     END TE_B 
     PIN Z 
@@ -1057,7 +1078,11 @@ MACRO cf__ebufn_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.545 0.28 2.715 0.61 ; 
+                RECT 2.545 0.28 2.715 0.44 ; 
+                RECT 2.545 0.44 2.975 0.61 ; 
+                RECT 2.545 2.11 2.975 2.28 ; 
+                RECT 2.545 2.28 2.715 2.44 ; 
+                RECT 2.805 0.61 2.975 2.11 ; 
         END 
     END Z 
     PIN VGND 
@@ -1101,10 +1126,8 @@ MACRO cf__ebufn_1
             RECT 0.195 0.28 0.365 0.625 ; 
             RECT 0.195 1.19 2.42 1.36 ; 
             RECT 0.195 1.36 0.365 2.44 ; 
-            RECT 0.33 0.845 0.825 1.015 ; 
             RECT 0.625 0.085 0.795 0.61 ; 
             RECT 0.625 2.11 0.795 2.635 ; 
-            RECT 0.655 0.815 0.825 0.845 ; 
             RECT 1.055 0.28 1.225 0.845 ; 
             RECT 1.055 0.845 2.08 1.015 ; 
             RECT 1.055 2.11 1.445 2.28 ; 
@@ -1113,26 +1136,15 @@ MACRO cf__ebufn_1
             RECT 1.275 1.53 1.445 2.11 ; 
             RECT 1.615 0.085 1.785 0.61 ; 
             RECT 1.615 2.11 1.785 2.635 ; 
-            RECT 1.645 1.53 2.42 1.66 ; 
-            RECT 1.645 1.66 2.25 1.7 ; 
             RECT 2.25 0.845 2.58 1.015 ; 
             RECT 2.25 1.015 2.42 1.19 ; 
-            RECT 2.545 2.11 2.975 2.28 ; 
-            RECT 2.545 2.28 2.715 2.44 ; 
-            RECT 2.715 0.44 2.975 0.61 ; 
-            RECT 2.805 0.61 2.975 2.11 ; 
         LAYER met1 ;
             RECT 0.165 0.395 0.395 0.685 ; 
             RECT 0.165 1.13 0.395 1.42 ; 
             RECT 0.21 0.685 0.35 1.13 ; 
-            RECT 0.625 0.755 0.855 1.045 ; 
-            RECT 0.67 0.47 1.8 0.61 ; 
-            RECT 0.67 0.61 0.81 0.755 ; 
             RECT 1.245 0.79 1.475 1.08 ; 
             RECT 1.245 1.47 1.475 1.76 ; 
             RECT 1.29 1.08 1.43 1.47 ; 
-            RECT 1.615 1.47 1.845 1.76 ; 
-            RECT 1.66 0.61 1.8 1.47 ; 
     END 
 END cf__ebufn_1 
 END LIBRARY 

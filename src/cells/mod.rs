@@ -313,9 +313,10 @@ fn pin_keeps(c: &Composed) -> Result<Vec<crate::compose::NetShape>> {
     Ok(keep)
 }
 
-/// Each signal pin is labelled on an li1 shape of its net where a block router can land an
-/// mcon and via (see `access_pad`; the router kept such a place free, `pin_keeps`). A pin
-/// without one is an error: a block router could not reach it.
+/// Each signal pin is its net's whole li1 and met1 (merged, cut into rectangles, each
+/// labelled), so that a block router sees no obstruction of the pin's own net beside the pin.
+/// One of its li1 shapes must leave room for a block router's mcon and via (see `access_pad`;
+/// the router kept such a place free, `pin_keeps`): a pin without one is an error.
 fn label_pins(c: &Composed, all: &[crate::compose::NetShape], layout: &mut Layout) -> Result<()> {
     for (pin, dir) in &c.spec.pins {
         let others: Vec<crate::geom::Rect> = all
@@ -323,22 +324,24 @@ fn label_pins(c: &Composed, all: &[crate::compose::NetShape], layout: &mut Layou
             .filter(|s| s.layer == Layer::Met1 && s.net.as_str() != pin)
             .map(|s| s.rect)
             .collect();
-        let s = pin_candidates(c, all, pin, dir)
+        if !pin_candidates(c, all, pin, dir)
             .into_iter()
-            .find(|s| access_pad(c.width, &others, &s.rect).is_some())
-            .ok_or_else(|| {
-                Error::Cannot(format!(
-                    "{}: pin {pin}: no li1 shape with room for a block router's mcon and via pad",
-                    c.name
-                ))
-            })?;
-        layout.label(Layer::Li1, pin, s.rect);
-        // The net's met1 is part of the pin too.
-        for m in all
-            .iter()
-            .filter(|x| x.layer == Layer::Met1 && x.net.as_str() == pin)
+            .any(|s| access_pad(c.width, &others, &s.rect).is_some())
         {
-            layout.label(Layer::Met1, pin, m.rect);
+            return Err(Error::Cannot(format!(
+                "{}: pin {pin}: no li1 shape with room for a block router's mcon and via pad",
+                c.name
+            )));
+        }
+        for layer in [Layer::Li1, Layer::Met1] {
+            let mine: Vec<crate::geom::Rect> = all
+                .iter()
+                .filter(|x| x.layer == layer && x.net.as_str() == pin)
+                .map(|x| x.rect)
+                .collect();
+            for r in crate::geom::Region::from_rects(&mine).rects() {
+                layout.label(layer, pin, r);
+            }
         }
     }
     Ok(())

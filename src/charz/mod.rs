@@ -135,7 +135,6 @@ struct Job {
     pin: String,
     state: BTreeMap<String, bool>,
     out: String,
-    kind: ArcKind,
     /// Output value after the pin's rising edge and after its falling edge (None: released).
     after_rise: Option<bool>,
     after_fall: Option<bool>,
@@ -182,7 +181,6 @@ fn plan(info: &CellInfo) -> Result<Vec<Job>> {
                         pin: pin.clone(),
                         state: st.clone(),
                         out: l.out.clone(),
-                        kind: ArcKind::Combinational,
                         after_rise: Some(y),
                         after_fall: Some(x),
                         pull_high: None,
@@ -191,7 +189,6 @@ fn plan(info: &CellInfo) -> Result<Vec<Job>> {
                         pin: pin.clone(),
                         state: st.clone(),
                         out: l.out.clone(),
-                        kind: ArcKind::Enable,
                         after_rise: Some(y),
                         after_fall: None,
                         pull_high: Some(!y),
@@ -200,7 +197,6 @@ fn plan(info: &CellInfo) -> Result<Vec<Job>> {
                         pin: pin.clone(),
                         state: st.clone(),
                         out: l.out.clone(),
-                        kind: ArcKind::Disable,
                         after_rise: None,
                         after_fall: Some(x),
                         pull_high: Some(!x),
@@ -359,7 +355,9 @@ fn measures(d: &mut String, j: &Job, vdd: f64, t1: f64, t2: f64, tend: f64) {
     let mut one = |tag: &str, input_rise: bool, after: Option<bool>, before: Option<bool>| {
         let td = if input_rise { t1 } else { t2 };
         match (before, after) {
-            (_, Some(up)) if j.kind != ArcKind::Disable => {
+            // driven after the edge (combinational, or enable: also the second edge of a
+            // disable job, which re-enables the output)
+            (_, Some(up)) => {
                 writeln!(
                     d,
                     "meas tran m_d{tag} trig {i} val={half} {}=1 targ {o} val={half} {}=1 td={}",

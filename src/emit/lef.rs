@@ -72,23 +72,37 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm) -> Result<LefMa
     };
     let mut pins = Vec::new();
     let mut port_rects: Vec<(Layer, Rect)> = Vec::new();
+    // A signal pin: every labelled shape of its name (its net's li1 and met1), one port.
     for (name, dir) in &spec.pins {
-        let l = label(name)?;
-        let r = l.pin.unwrap();
+        label(name)?;
         let dir = match dir {
             Dir::Input => LefPinDirection::Input,
             Dir::Output => LefPinDirection::Output { tristate: false },
             Dir::Tristate => LefPinDirection::Output { tristate: true },
         };
-        pins.push(pin(
-            name,
-            dir,
-            LefPinUse::Signal,
-            None,
-            lef_layer(l.layer),
-            &[r],
-        ));
-        port_rects.push((l.layer, r));
+        let mut layers = Vec::new();
+        for layer in [Layer::Li1, Layer::Met1] {
+            let rects: Vec<Rect> = lay
+                .labels
+                .iter()
+                .filter(|l| l.text == *name && l.layer == layer)
+                .filter_map(|l| l.pin)
+                .collect();
+            if !rects.is_empty() {
+                layers.push(geoms(lef_layer(layer), &rects));
+                port_rects.extend(rects.iter().map(|r| (layer, *r)));
+            }
+        }
+        pins.push(LefPin {
+            name: name.to_string(),
+            direction: Some(dir),
+            use_: Some(LefPinUse::Signal),
+            ports: vec![LefPort {
+                class: None,
+                layers,
+            }],
+            ..Default::default()
+        });
     }
     for (name, use_) in [
         ("VGND", LefPinUse::Ground),
