@@ -289,12 +289,13 @@ MACRO cf__mux2i_2
                 RECT 2.045 2.28 2.215 2.44 ; 
                 RECT 3.315 0.28 3.485 0.44 ; 
                 RECT 3.315 0.44 3.515 0.61 ; 
+                RECT 3.345 0.61 3.515 0.625 ; 
             LAYER met1 ;
                 RECT 2.31 2.05 2.54 2.34 ; 
-                RECT 2.355 1.8 3.5 1.94 ; 
-                RECT 2.355 1.94 2.54 2.05 ; 
-                RECT 3.315 0.38 3.545 0.67 ; 
-                RECT 3.36 0.67 3.5 1.8 ; 
+                RECT 2.37 1.8 3.5 1.94 ; 
+                RECT 2.37 1.94 2.54 2.05 ; 
+                RECT 3.315 0.395 3.545 0.685 ; 
+                RECT 3.36 0.685 3.5 1.8 ; 
         END 
     END A0 
     PIN A1 
@@ -302,17 +303,18 @@ MACRO cf__mux2i_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.015 0.44 2.215 0.61 ; 
+                RECT 1.955 0.44 2.215 0.61 ; 
+                RECT 1.955 0.61 2.125 0.68 ; 
                 RECT 2.045 0.28 2.215 0.44 ; 
-                RECT 3.02 1.275 3.19 2.11 ; 
+                RECT 3.02 1.36 3.19 2.11 ; 
                 RECT 3.02 2.11 3.485 2.28 ; 
                 RECT 3.315 2.28 3.485 2.44 ; 
             LAYER met1 ;
-                RECT 1.985 0.38 2.215 0.67 ; 
-                RECT 2.03 0.67 2.17 1.29 ; 
-                RECT 2.03 1.29 3.22 1.43 ; 
-                RECT 2.99 1.215 3.22 1.29 ; 
-                RECT 2.99 1.43 3.22 1.505 ; 
+                RECT 1.925 0.45 2.155 0.74 ; 
+                RECT 1.97 0.74 2.11 1.29 ; 
+                RECT 1.97 1.29 3.175 1.3 ; 
+                RECT 1.97 1.3 3.22 1.43 ; 
+                RECT 2.99 1.43 3.22 1.59 ; 
         END 
     END A1 
     PIN S 
@@ -328,12 +330,16 @@ MACRO cf__mux2i_2
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.625 0.28 0.795 0.625 ; 
-                RECT 0.625 1.19 0.795 2.44 ; 
+                RECT 0.595 0.44 0.795 0.61 ; 
+                RECT 0.595 0.61 0.765 0.625 ; 
+                RECT 0.595 1.19 0.765 2.11 ; 
+                RECT 0.595 2.11 0.795 2.28 ; 
+                RECT 0.625 0.28 0.795 0.44 ; 
+                RECT 0.625 2.28 0.795 2.44 ; 
             LAYER met1 ;
-                RECT 0.595 0.395 0.825 0.685 ; 
-                RECT 0.595 1.13 0.825 1.42 ; 
-                RECT 0.64 0.685 0.78 1.13 ; 
+                RECT 0.565 0.395 0.795 0.685 ; 
+                RECT 0.565 1.13 0.795 1.42 ; 
+                RECT 0.61 0.685 0.75 1.13 ; 
         END 
     END Y 
     PIN VGND 
@@ -379,30 +385,28 @@ MACRO cf__mux2i_2
             RECT 0.33 0.845 1.255 1.015 ; 
             RECT 1.055 0.085 1.225 0.61 ; 
             RECT 1.055 2.11 1.225 2.635 ; 
-            RECT 1.085 1.015 1.255 1.19 ; 
-            RECT 1.085 1.19 2.85 1.36 ; 
-            RECT 1.445 0.44 1.785 0.625 ; 
-            RECT 1.445 2.095 1.615 2.11 ; 
-            RECT 1.445 2.11 1.655 2.28 ; 
+            RECT 1.085 1.015 1.255 1.275 ; 
+            RECT 1.085 1.275 2.85 1.445 ; 
+            RECT 1.47 0.44 1.655 0.61 ; 
+            RECT 1.47 0.61 1.64 0.85 ; 
+            RECT 1.47 0.85 2.51 1.02 ; 
+            RECT 1.47 1.02 1.64 1.105 ; 
+            RECT 1.47 2.04 1.655 2.21 ; 
             RECT 1.485 0.28 1.655 0.44 ; 
-            RECT 1.485 2.28 1.655 2.44 ; 
-            RECT 1.615 0.625 1.785 0.815 ; 
-            RECT 1.615 0.815 2.51 0.985 ; 
-            RECT 2.34 0.985 2.51 1.015 ; 
-            RECT 2.68 0.28 2.85 1.19 ; 
-            RECT 2.68 1.36 2.85 2.44 ; 
+            RECT 1.485 2.21 1.655 2.44 ; 
+            RECT 2.68 0.28 2.85 1.275 ; 
+            RECT 2.68 1.445 2.85 2.44 ; 
             RECT 3.02 0.845 3.35 1.015 ; 
+            RECT 3.02 1.015 3.19 1.02 ; 
         LAYER met1 ;
-            RECT 1.38 0.47 1.645 0.685 ; 
-            RECT 1.38 0.685 1.52 2.035 ; 
-            RECT 1.38 2.035 1.645 2.25 ; 
-            RECT 1.415 0.395 1.645 0.47 ; 
-            RECT 1.415 2.25 1.645 2.325 ; 
-            RECT 2.31 0.785 2.54 0.86 ; 
-            RECT 2.31 0.86 3.22 1 ; 
-            RECT 2.31 1 2.54 1.075 ; 
-            RECT 2.99 0.785 3.22 0.86 ; 
-            RECT 2.99 1 3.22 1.075 ; 
+            RECT 1.44 0.875 1.67 1.165 ; 
+            RECT 1.44 1.98 1.67 2.27 ; 
+            RECT 1.485 1.165 1.625 1.98 ; 
+            RECT 2.31 0.79 2.54 0.865 ; 
+            RECT 2.31 0.865 3.22 1.005 ; 
+            RECT 2.31 1.005 2.54 1.08 ; 
+            RECT 2.99 0.79 3.22 0.865 ; 
+            RECT 2.99 1.005 3.22 1.08 ; 
     END 
 END cf__mux2i_2 
 MACRO cf__mux2_2
@@ -580,15 +584,16 @@ MACRO cf__mux2i_4
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.875 0.44 3.075 0.61 ; 
                 RECT 2.905 0.28 3.075 0.44 ; 
+                RECT 2.905 0.44 3.23 0.61 ; 
+                RECT 3.06 0.61 3.23 1.105 ; 
                 RECT 4.01 1.275 4.18 2.11 ; 
                 RECT 4.01 2.11 4.345 2.28 ; 
                 RECT 4.175 2.28 4.345 2.44 ; 
             LAYER met1 ;
-                RECT 2.845 0.38 3.075 0.67 ; 
-                RECT 2.89 0.67 3.03 1.29 ; 
-                RECT 2.89 1.29 4.21 1.43 ; 
+                RECT 3.03 0.875 3.26 1.165 ; 
+                RECT 3.075 1.165 3.26 1.29 ; 
+                RECT 3.075 1.29 4.21 1.43 ; 
                 RECT 3.98 1.215 4.21 1.29 ; 
                 RECT 3.98 1.43 4.21 1.505 ; 
         END 
@@ -671,29 +676,28 @@ MACRO cf__mux2i_4
             RECT 1.055 2.11 1.225 2.635 ; 
             RECT 1.915 0.085 2.085 0.61 ; 
             RECT 1.915 2.11 2.085 2.635 ; 
-            RECT 1.945 1.015 2.115 1.19 ; 
-            RECT 1.945 1.19 3.71 1.36 ; 
-            RECT 2.295 0.44 2.635 0.625 ; 
+            RECT 1.945 1.015 2.115 1.275 ; 
+            RECT 1.945 1.275 3.71 1.445 ; 
             RECT 2.295 2.095 2.465 2.11 ; 
             RECT 2.295 2.11 2.515 2.28 ; 
             RECT 2.345 0.28 2.515 0.44 ; 
+            RECT 2.345 0.44 2.72 0.61 ; 
+            RECT 2.345 0.61 2.515 1.105 ; 
             RECT 2.345 2.28 2.515 2.44 ; 
-            RECT 2.465 0.625 2.635 0.815 ; 
-            RECT 2.465 0.815 3.37 0.985 ; 
-            RECT 3.2 0.985 3.37 1.015 ; 
-            RECT 3.54 0.28 3.71 1.19 ; 
-            RECT 3.54 1.36 3.71 2.44 ; 
+            RECT 3.54 0.28 3.71 1.275 ; 
+            RECT 3.54 1.445 3.71 2.44 ; 
             RECT 3.88 0.845 4.21 1.015 ; 
         LAYER met1 ;
-            RECT 2.24 0.47 2.495 0.685 ; 
-            RECT 2.24 0.685 2.38 2.035 ; 
-            RECT 2.24 2.035 2.495 2.25 ; 
-            RECT 2.265 0.395 2.495 0.47 ; 
+            RECT 2.065 0.95 2.545 1.165 ; 
+            RECT 2.065 1.165 2.205 2.035 ; 
+            RECT 2.065 2.035 2.495 2.25 ; 
             RECT 2.265 2.25 2.495 2.325 ; 
-            RECT 3.17 0.785 3.4 0.86 ; 
-            RECT 3.17 0.86 4.08 1 ; 
-            RECT 3.17 1 3.4 1.075 ; 
-            RECT 3.85 0.785 4.08 0.86 ; 
+            RECT 2.315 0.875 2.545 0.95 ; 
+            RECT 2.52 0.38 2.75 0.455 ; 
+            RECT 2.52 0.455 3.895 0.595 ; 
+            RECT 2.52 0.595 2.75 0.67 ; 
+            RECT 3.755 0.595 3.895 0.785 ; 
+            RECT 3.755 0.785 4.08 1 ; 
             RECT 3.85 1 4.08 1.075 ; 
     END 
 END cf__mux2i_4 

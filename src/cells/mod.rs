@@ -204,8 +204,9 @@ pub fn access_sides() -> (crate::geom::Nm, crate::geom::Nm) {
 
 /// Where a block router can land an mcon on li1 shape `pin`: the access square (see
 /// `access_sides`, either way round) around an mcon inside the li1, keeping m1.2 from every met1 shape in
-/// `met1` (other nets') and half of it from the cell's left and right edges. The place
-/// nearest the shape's centre.
+/// `met1` (other nets') and half of it from the cell's left and right edges. The place on a
+/// track crossing of the block router (`Template::track_x`, `track_y`) if there is one, else
+/// on a met1 track, else anywhere; nearest the shape's centre among equals.
 pub fn access_pad(
     width: crate::geom::Nm,
     met1: &[crate::geom::Rect],
@@ -218,7 +219,9 @@ pub fn access_pad(
     let s2 = M1_SPACE.v().0 * M1_SPACE.v().0;
     let step = crate::tech::GRID;
     let c = pin.center();
-    let mut best: Option<(i64, Rect)> = None;
+    let t = crate::compose::Template::unithd();
+    let on = |v: Nm, (o, p): (Nm, Nm)| (v - o).0.rem_euclid(p.0) == 0;
+    let mut best: Option<((bool, bool, i64), Rect)> = None;
     let mut y = pin.y0 + half;
     while y <= pin.y1 - half {
         let mut x = pin.x0 + half;
@@ -231,7 +234,11 @@ pub fn access_pad(
                     dx * dx + dy * dy >= s2
                 });
                 if clear && pad.x0 >= M1_SPACE.v().half() && pad.x1 <= width - M1_SPACE.v().half() {
-                    let d = (x - c.x).0.pow(2) + (y - c.y).0.pow(2);
+                    let d = (
+                        !on(y, t.track_y),
+                        !on(x, t.track_x),
+                        (x - c.x).0.pow(2) + (y - c.y).0.pow(2),
+                    );
                     if best.is_none_or(|(b, _)| d < b) {
                         best = Some((d, pad));
                     }

@@ -32,6 +32,11 @@ pub struct Template {
     pub nwell_over: Nm,
     /// How far nsdm and psdm reach beyond the bottom and top edges (unithd convention).
     pub implant_over: Nm,
+    /// A block router's tracks over the cell as (offset, pitch) in cell coordinates: vertical
+    /// li1 and met2 tracks in x, horizontal met1 tracks in y (the sky130hd platform's
+    /// `make_tracks.tcl`). Pin access places on them let the router come in on-grid.
+    pub track_x: (Nm, Nm),
+    pub track_y: (Nm, Nm),
 }
 
 impl Template {
@@ -43,6 +48,8 @@ impl Template {
             nwell_y0: Nm(1305),
             nwell_over: Nm(190),
             implant_over: Nm(190),
+            track_x: (Nm(230), Nm(460)),
+            track_y: (Nm(170), Nm(340)),
         }
     }
     pub fn vgnd(&self) -> Net {
