@@ -51,6 +51,8 @@ RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/galler
 	$(CHK)/lef/results.txt $(CHK)/d_lefpin/results.txt $(CHK)/kitxor/results.txt \
 	$(foreach c,$(CORNERS),$(CHK)/liberty/$(c).txt) $(CHK)/d_libdelay/results.txt $(CHK)/d_libwarn/results.txt \
 	$(CHK)/cmpffe/results.txt $(CHK)/d_cmpffe_swap/results.txt $(CHK)/d_cmpffe_m6/results.txt
+RESULTS += $(CHK)/block/results.txt
+RESULTS += $(CHK)/datasheet/results.txt
 
 check:
 	rm -rf $(CHK)
@@ -190,6 +192,38 @@ $(CHK)/d_refw/results.txt: $(B)/gallery/cells.txt
 $(CHK)/d_magrect/results.txt: $(B)/gallery/cells.txt
 	mkdir -p $(@D) && $(call DMG,magrect,nfet_01v8_w0p65_l0p15_nf2_alone,d_magrect)
 	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_magrect --checks xor --expect xor=FAIL
+
+# The block: ORFS (sky130hd) places and routes every cell of ours among kit cells, then
+# route DRC, antenna, Magic drc(full), kit KLayout, netgen LVS, OpenSTA with SPEF
+# (flow/openroad/block.sh, its lines copied here). Damaged copies inside it: d_lvs (reference
+# netlist with a mux's A0/A1 swapped) must fail LVS, d_drc (a met1 sliver in the GDS) must fail
+# Magic and KLayout.
+BLOCK_SRC := flow/openroad/block.sh $(wildcard flow/openroad/block/*) flow/magic/drc.sh flow/klayout/drc.sh \
+	flow/magic/extract.sh flow/netgen/lvs_check.py
+$(CHK)/block/results.txt: $(B)/cells/cells.txt lib/crossfinger_sky130.lef lib/crossfinger_sky130__tt_025C_1v80.lib \
+	  $(wildcard cells/mux/*.spice) $(BLOCK_SRC)
+	mkdir -p $(@D)
+	rc=0; flow/openroad/block.sh $(@D)/run > $(@D)/log.txt 2>&1 || rc=$$?; \
+	grep -E '^(PASS|FAIL) block ' $(@D)/run/results.txt > $@ 2>/dev/null || true; \
+	if [ $$rc -ne 0 ] || [ ! -s $@ ]; then echo "FAIL block block.sh exit $$rc: $$(tail -1 $(@D)/log.txt)" >> $@; fi; \
+	n=$$(grep -c '^PASS block d_' $@ || true); \
+	if [ "$$n" -ge 3 ]; then echo "PASS block all $$n damaged-copy lines caught"  >> $@; \
+	else echo "FAIL block damaged copies: $$n of 3 caught" >> $@; fi
+
+# reports/datasheet.md from the committed Liberty (tt, ss) and reports/compare.md; every cell
+# listed with positive delays. Damaged copies: a cell dropped, a delay written as 0.
+$(CHK)/datasheet/results.txt: $(CHK)/compare/results.txt $(LIBS) flow/datasheet.py
+	mkdir -p $(@D)
+	$(PY) flow/datasheet.py write --lib-tt lib/crossfinger_sky130__tt_025C_1v80.lib --lib-ss lib/crossfinger_sky130__ss_100C_1v60.lib \
+	  --compare reports/compare.md --cells $(B)/cells/cells.txt --out reports/datasheet.md
+	$(PY) flow/datasheet.py check --datasheet reports/datasheet.md --cells $(B)/cells/cells.txt --out $@ > /dev/null
+	for how in drop zero; do \
+	  $(PY) flow/datasheet.py damage $$how --datasheet reports/datasheet.md --cell cf__mux2_1 --out $(@D)/d_$$how.md; \
+	  $(PY) flow/datasheet.py check --datasheet $(@D)/d_$$how.md --cells $(B)/cells/cells.txt --out $(@D)/d_$$how.txt --name d_datasheet_$$how > /dev/null; \
+	  if grep -q "^FAIL d_datasheet_$$how cf__mux2_1 " $(@D)/d_$$how.txt; then \
+	    echo "PASS d_datasheet_$$how caught: $$(grep "^FAIL d_datasheet_$$how cf__mux2_1" $(@D)/d_$$how.txt | cut -d' ' -f4-)" >> $@; \
+	  else echo "FAIL d_datasheet_$$how cf__mux2_1 damage NOT caught" >> $@; fi; \
+	done
 
 clean:
 	rm -rf $(B)

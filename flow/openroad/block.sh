@@ -6,7 +6,7 @@
 # lib/crossfinger_sky130__tt_025C_1v80.lib between kit flip-flops and kit logic; then
 # sign-off on the result. Each check writes one line to OUTDIR/results.txt:
 #     PASS|FAIL block <check> <detail>
-# checks: orfs, cells, route_drc, antenna, magic_drc, klayout_drc, lvs, sta, sta_drv, d_lvs
+# checks: orfs, cells, route_drc, antenna, magic_drc, klayout_drc, lvs, sta, sta_drv, d_lvs, d_drc
 # A check whose input does not exist (flow stopped early) is FAIL "not run: ...",
 # never PASS. Details per check in OUTDIR/checks/, ORFS work in OUTDIR/orfs/,
 # size and stage times in OUTDIR/summary.txt (also printed).
@@ -331,6 +331,42 @@ PY
     fi
 else
     result FAIL d_lvs "NOT caught: not run (no extraction / LVS of the real block)"
+fi
+
+# ---------------------------------------------------------------- d_drc (damaged copy)
+# A copy of 6_final.gds with a met1 square narrower than m1.1 (0.10 um, also below m1.6
+# area) dropped into the core: Magic and the kit's KLayout deck must both report it.
+if fresh "$GDS"; then
+    DGDS="$CHK/${TOP}_damaged.gds"
+    what=$("$FLOW_PYTHON" - "$GDS" "$DGDS" "$TOP" <<'PY'
+import sys
+import klayout.db as db
+src, dst, top = sys.argv[1:]
+ly = db.Layout(); ly.read(src)
+c = ly.cell(top)
+bb = c.dbbox()
+# a spot in the core's middle, 0.10 x 0.10 um on met1 drawing (68/20)
+x, y = round((bb.left + bb.right) / 2, 2), round((bb.bottom + bb.top) / 2, 2)
+c.shapes(ly.layer(68, 20)).insert(db.DBox(x, y, x + 0.10, y + 0.10))
+ly.write(dst)
+print("met1 0.10 x 0.10 um at (%.2f, %.2f)" % (x, y))
+PY
+)
+    if [ $? -ne 0 ] || [ ! -s "$DGDS" ]; then
+        result FAIL d_drc "NOT caught: damaged copy could not be made ($what)"
+    else
+        for tool in magic klayout; do
+            bash "$FLOWS/$tool/drc.sh" "$DGDS" "$TOP" "$CHK/d_drc_$tool.txt" > "$CHK/d_drc_$tool.stdout" 2>&1
+            v=$(head -1 "$CHK/d_drc_$tool.txt" 2>/dev/null)
+            case "$v" in
+                FAIL*) result PASS d_drc "$tool caught $what: ${v#FAIL }" ;;
+                PASS) result FAIL d_drc "$tool did NOT catch $what" ;;
+                *) result FAIL d_drc "$tool NOT caught: tool error: ${v:-no result} ($CHK/d_drc_$tool.txt)" ;;
+            esac
+        done
+    fi
+else
+    result FAIL d_drc "NOT caught: not run (no 6_final.gds)"
 fi
 
 T_END=$(now)

@@ -46,3 +46,42 @@ free li1 track they collide with the data crossings. Not in the library until a 
 EINVP/EINVN are one strip: the enable inverter shares its rail with the data device of the
 stack; the stack's middle node is uncontacted (`~`). Their rise delay is 3x the kit's
 (0.42 um series P devices; `reports/compare.md`): a Wp of 0.65 is the next step.
+
+### Three-state disable arcs: what the Liberty says
+Measured: a released output with the characterisation's 200 kOhm pull moves with the pull's RC,
+not the cell's: the 20-80 % "transition" was 1.39 R C, up to 18.28 ns (tt) and 18.30 ns (ss)
+at the largest load (0.065 pF), and OpenSTA carried that slew downstream into slew violations.
+That number describes the test bench, not the cell. The kit's `sky130_fd_sc_hd__ebufn_1`
+(`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`) writes its
+`three_state_disable` `rise_transition` and `fall_transition` as `scalar` 0 and keeps
+`cell_rise`/`cell_fall` as tables (the time the driver lets go). We do the same
+(`src/emit/liberty.rs`): the disable transition is a scalar 0 (the net's next slope belongs to
+whatever drives it next: another driver's enable arc, or a keeper), and the disable delay stays
+our measured table (input 50 % to a 20 % of VDD change from the driven level, with the pull;
+max 2.73 ns tt, 2.62 ns ss at 0.065 pF, conservative against the kit's load-independent ~0.1 ns).
+
+Found on the way: the enable arcs of EINVN and EBUFN were written as all-zero tables (the
+enable edge of a disable job was never measured: a `kind != Disable` guard in
+`src/charz/mod.rs` `measures`). Fixed; e.g. the largest enable delay is now 3.23 ns tt.
+`reports/datasheet.md`'s check fails on any zero delay (it catches the old Liberty).
+
+## Pin access (issue 4)
+A block router (OpenROAD TritonRoute) reached `cf__ebufn_1` pin A nowhere (DRT-0073): the
+pin's li1 was boxed in by other nets' met1. Now:
+* Before routing, each signal pin gets an access place (`src/cells/mod.rs`, `pin_keeps`): the
+  met1 an mcon plus a stacked via1 need (pads from m1.4/m1.5 and via.4a/via.5a, 0.32 x 0.26 um
+  either way round) over one of the pin's li1 shapes, m1.2 from every other net's met1 and half
+  of it from the cell sides; on a crossing of the sky130hd routing tracks when there is one
+  (li1/met2 x = 0.23 + 0.46 k, met1 y = 0.17 + 0.34 k, `Template::track_x/track_y`), else on a
+  met1 track, else nearest the shape's centre. The in-cell router keeps every other net off it
+  (`Problem::keep`), checked after routing (`check_kept`). Off-track places let TritonRoute
+  reach the pins but left 2 met1 shorts in `cf__mux2i_2` after 50 iterations; on-track places
+  route with 0.
+* A pin is its net's whole li1 and met1 (all labelled, all in the LEF port): the OBS beside the
+  pin used to include the pin net's own shapes, which TritonRoute treats as another net.
+* A pin without an access place is a build error.
+Which li1 shape carries the place is part of the plan (`Family::access`; found with
+`CF_ACCESS="PIN=k,..." crossfinger search --only CELL --plans P`, k counts the shapes that have
+room, in the composer's order). With keeps, mux2i_2/mux2i_4 route as plan `[-1, -2]`
+(was `[1, -2]`, which no access choice routed), mux2i_1 with A1 and Y on their second
+shape, mux2 with A0 on its second. Widths are unchanged.
