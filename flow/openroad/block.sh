@@ -82,7 +82,8 @@ T_ALL=$(now)
 info "block $TOP: OUTDIR $OUTDIR, NUM_CORES $NUM_CORES, nproc $(nproc), our cells: $(echo $OUR_CELLS)"
 
 # ---------------------------------------------------------------- ORFS
-ORFS_MAKE=(make -f "$FLOW_HOME/Makefile" "DESIGN_CONFIG=$BLOCK/config.mk" "WORK_HOME=$WORK"
+# ORFS makefiles are not safe under an outer make's -j / jobserver: run them without MAKEFLAGS
+ORFS_MAKE=(env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" "DESIGN_CONFIG=$BLOCK/config.mk" "WORK_HOME=$WORK"
            "NUM_CORES=$NUM_CORES" "CF_LEF=$CF_LEF" "CF_LIB_TT=$CF_LIB_TT" "CF_GDS=$CF_GDS")
 R="$WORK/results/sky130hd/$TOP/base"; L="$WORK/logs/sky130hd/$TOP/base"; P="$WORK/reports/sky130hd/$TOP/base"
 touch "$OUTDIR/.start.stamp"

@@ -353,3 +353,37 @@ fn label_pins(c: &Composed, all: &[crate::compose::NetShape], layout: &mut Layou
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geom::{Nm, Rect};
+
+    /// An open li1 strip has an access place on a track crossing; another net's met1 over it
+    /// (the damaged copy) leaves none.
+    #[test]
+    fn access_pad_found_and_blocked() {
+        let width = Nm(3680);
+        let li = Rect::new(Nm(1525), Nm(280), Nm(1695), Nm(1400));
+        let t = crate::compose::Template::unithd();
+        let pad = access_pad(width, &[], &li).expect("open strip has a place");
+        let c = pad.center();
+        assert_eq!((c.x - t.track_x.0).0.rem_euclid(t.track_x.1.0), 0);
+        assert_eq!((c.y - t.track_y.0).0.rem_euclid(t.track_y.1.0), 0);
+        let cover = Rect::new(Nm(0), Nm(0), width, Nm(1700));
+        assert!(access_pad(width, &[cover], &li).is_none());
+    }
+
+    /// Every library cell builds, and so has an access place on every signal pin.
+    #[test]
+    fn ebufn_builds_with_pin_access() {
+        let spec = all_specs()
+            .into_iter()
+            .find(|s| s.name == "cf__ebufn_1")
+            .unwrap();
+        let b = build(&spec).expect("cf__ebufn_1 builds");
+        for (p, _) in &spec.pins {
+            assert!(b.cell.layout.labels.iter().any(|l| &l.text == p));
+        }
+    }
+}

@@ -18,6 +18,7 @@ tool or input is missing. A check whose input was not produced is `FAIL ... not 
 | `sta` | OpenSTA, kit tt + our tt Liberty, `6_final.v`, `6_final.sdc` + propagated clock, `6_final.spef`: setup and hold WNS >= 0, timed paths exist, every connected driver annotated, our cells on reported paths with no violation |
 | `sta_drv` | no max slew / capacitance / fanout violators (Liberty limits) |
 | `d_lvs` | a reference copy with A0/A1 of one of our muxes swapped FAILS the same LVS |
+| `d_drc` | a copy of `6_final.gds` with a 0.10 um met1 square FAILS Magic and KLayout (two lines) |
 
 Details: `OUTDIR/checks/`, ORFS work `OUTDIR/orfs/`, die/core size, instance counts and
 per-stage times in `OUTDIR/summary.txt`.
@@ -33,7 +34,16 @@ own, so `MATCH_CELL_FOOTPRINT` never swaps them), `CORE_UTILIZATION 30`, no `set
 To add a cell (e.g. `cf__mux4_1`): once it is in the Liberty, `cells` FAILs until
 `cf_block.v` instantiates it; give it a `cells/mux/<cell>.spice`.
 
+In `make check` (stage `block`, `build/check/block/results.txt`) block.sh's lines are copied and
+one more checks that all three damaged-copy lines passed.
+
 ## Pitfalls met
+* DRT-0073 "No access point": a pin's li1 boxed in by other nets' met1, or OBS of the pin's
+  own net beside the pin shape (TritonRoute treats OBS as another net). The cells now keep an
+  on-track mcon+via1 place free over every pin, and a pin is its net's whole li1/met1
+  (cells/mux/DESIGN.md, "Pin access"). Off-track access places gave 2 stubborn met1 shorts.
+* ORFS's Makefile run under an outer `make -j` (jobserver in MAKEFLAGS) races
+  ("No rule to make target ...2_1_floorplan.sdc"): block.sh clears MAKEFLAGS for it.
 * Two tri-state cells on one internal net do not survive ORFS: Yosys `check -assert` (ORFS
   synthesis) counts each output cell port as a driver ("multiple conflicting drivers");
   hiding them in wrappers with an `inout` port passes synthesis, but OpenROAD's
