@@ -54,6 +54,7 @@ fn row(name: &str, n: &str, p: &str, w: Nm) -> CellSpec {
             .map(Nm)
             .unwrap_or(Nm(0)),
         pins: vec![],
+        access: vec![],
     }
 }
 
@@ -308,18 +309,6 @@ pub fn build(d: &DoubleSpec) -> Result<Built> {
             nets.push(s.net.clone());
         }
     }
-    let start = Instant::now();
-    let routed = route::route(&Problem {
-        width: w,
-        height: h * 2,
-        shapes: shapes.clone(),
-        nets: nets.clone(),
-    })
-    .map_err(|e| Error::Cannot(format!("{}: {e}", d.name)))?;
-    let route_time = start.elapsed();
-    for s in &routed.shapes {
-        lay.rect(s.layer, s.rect);
-    }
     for p in d
         .pins
         .iter()
@@ -341,10 +330,23 @@ pub fn build(d: &DoubleSpec) -> Result<Built> {
         width: w,
         layout: lay.clone(),
         shapes: shapes.clone(),
-        nets,
+        nets: nets.clone(),
         netlist: netlist.clone(),
         spec: spec.clone(),
     };
+    let start = Instant::now();
+    let routed = route::route(&Problem {
+        width: w,
+        height: h * 2,
+        shapes: shapes.clone(),
+        nets: nets.clone(),
+        keep: super::pin_keeps(&composed)?,
+    })
+    .map_err(|e| Error::Cannot(format!("{}: {e}", d.name)))?;
+    let route_time = start.elapsed();
+    for s in &routed.shapes {
+        lay.rect(s.layer, s.rect);
+    }
     let mut all: Vec<NetShape> = shapes
         .into_iter()
         .filter(|s| s.net.as_str() != NEIGHBOUR)

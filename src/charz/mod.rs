@@ -6,7 +6,8 @@
 //! (the input ramp is slew / 0.6 from rail to rail), internal energy = supply energy less the
 //! load's C V^2 on a rising output, less leakage over the window. Tri-state outputs carry a
 //! 200 kOhm pull to the rail opposite to the driven value: enable is measured to 50 %, disable
-//! to a 10 % of VDD change from the driven level.
+//! to a 20 % of VDD change from the driven level (the 80 % / 20 % point); the disable
+//! transition is written as a scalar 0, as the kit does (see `emit::liberty`).
 
 pub mod logic;
 
@@ -134,7 +135,6 @@ struct Job {
     pin: String,
     state: BTreeMap<String, bool>,
     out: String,
-    kind: ArcKind,
     /// Output value after the pin's rising edge and after its falling edge (None: released).
     after_rise: Option<bool>,
     after_fall: Option<bool>,
@@ -181,7 +181,6 @@ fn plan(info: &CellInfo) -> Result<Vec<Job>> {
                         pin: pin.clone(),
                         state: st.clone(),
                         out: l.out.clone(),
-                        kind: ArcKind::Combinational,
                         after_rise: Some(y),
                         after_fall: Some(x),
                         pull_high: None,
@@ -190,7 +189,6 @@ fn plan(info: &CellInfo) -> Result<Vec<Job>> {
                         pin: pin.clone(),
                         state: st.clone(),
                         out: l.out.clone(),
-                        kind: ArcKind::Enable,
                         after_rise: Some(y),
                         after_fall: None,
                         pull_high: Some(!y),
@@ -199,7 +197,6 @@ fn plan(info: &CellInfo) -> Result<Vec<Job>> {
                         pin: pin.clone(),
                         state: st.clone(),
                         out: l.out.clone(),
-                        kind: ArcKind::Disable,
                         after_rise: None,
                         after_fall: Some(x),
                         pull_high: Some(!x),
@@ -358,7 +355,9 @@ fn measures(d: &mut String, j: &Job, vdd: f64, t1: f64, t2: f64, tend: f64) {
     let mut one = |tag: &str, input_rise: bool, after: Option<bool>, before: Option<bool>| {
         let td = if input_rise { t1 } else { t2 };
         match (before, after) {
-            (_, Some(up)) if j.kind != ArcKind::Disable => {
+            // driven after the edge (combinational, or enable: also the second edge of a
+            // disable job, which re-enables the output)
+            (_, Some(up)) => {
                 writeln!(
                     d,
                     "meas tran m_d{tag} trig {i} val={half} {}=1 targ {o} val={half} {}=1 td={}",
