@@ -9,8 +9,8 @@ CHK := $(B)/check
 PY := python3
 EDA_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
-.PHONY: all gallery cells lib png check clean
-all: gallery cells lib png
+.PHONY: all gallery cells double lib png check clean
+all: gallery cells double lib png
 
 png: $(B)/png/done
 $(B)/png/done: $(B)/cells/cells.txt flow/klayout/png.py
@@ -42,6 +42,14 @@ $(B)/cells/cells.txt: $(CF)
 $(B)/cells/tapped.gds: $(B)/cells/cells.txt flow/klayout/rows.py
 	$(EDA_PY) flow/klayout/rows.py $(B)/cells/array.gds $(B)/cells/cells.txt $@ $(B)/cells/drc_cells.txt
 
+# Double-height cells (the CMPFFE family), and their DRC contexts: between taps in both rows,
+# abutted to each other and to every single-height cell in the rows they span.
+double: $(B)/double/tapped.gds
+$(B)/double/tapped.gds: $(CF) $(B)/cells/cells.txt flow/klayout/double.py
+	$(CF) double --out $(B)/double
+	$(EDA_PY) flow/klayout/double.py $(B)/double/array.gds $(B)/double/cells.txt $(B)/cells/array.gds \
+	  $(B)/cells/cells.txt $@ $(B)/double/drc_cells.txt
+
 # ---------------------------------------------------------------- the check
 # Every stage writes PASS/FAIL lines into $(CHK)/<stage>/results.txt; `summary` adds them up.
 RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/gallery/results.txt \
@@ -54,6 +62,7 @@ RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/galler
 # Fault campaign (flow/faults.py): every library cell damaged by each class, into reports/faults.md.
 FAULT_CLASSES := space contact swap lef lib
 RESULTS += $(foreach f,$(FAULT_CLASSES) space_control lef_control,$(CHK)/faults_$(f)/results.txt) $(CHK)/faults/results.txt
+RESULTS += $(CHK)/double/results.txt $(CHK)/d_double/results.txt
 RESULTS += $(CHK)/block/results.txt
 RESULTS += $(CHK)/datasheet/results.txt
 
@@ -173,6 +182,26 @@ $(CHK)/d_refw/results.txt: $(B)/gallery/cells.txt
 $(CHK)/d_magrect/results.txt: $(B)/gallery/cells.txt
 	mkdir -p $(@D) && $(call DMG,magrect,nfet_01v8_w0p65_l0p15_nf2_alone,d_magrect)
 	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_magrect --checks xor --expect xor=FAIL
+
+# Double-height cells: Magic and KLayout DRC in their contexts, LVS against cells/cmpffe, the
+# .mag round trip. Damaged copies of cf__cmbias_1: li1 moved 10 nm under li.3 (both DRCs), and
+# the via1 that drops the VBIAS track onto its diffusion removed (LVS).
+XOR_DRAWN = $$($(PY) -c 'import sys; sys.path.insert(0,"flow"); import signoff; print(signoff.XOR_DRAWN)')
+$(CHK)/double/results.txt: $(B)/double/tapped.gds $(wildcard cells/cmpffe/*.spice)
+	$(PY) flow/signoff.py $(B)/double $(@D) --name double --drc-gds $< --drc-top drc_array \
+	  --drc-cells $(B)/double/drc_cells.txt --ref-dir cells/cmpffe --xor-layers $(XOR_DRAWN)
+$(CHK)/d_double/results.txt: $(B)/double/tapped.gds
+	mkdir -p $(@D)
+	printf 'cf__cmbias_1 space:li1:10\n' > $(@D)/space.txt
+	$(CF) damage --spec $(@D)/space.txt --from $(B)/double --out $(@D)/space 2>$(@D)/damage.log
+	printf 'cf__cmbias_1 novia\n' > $(@D)/contact.txt
+	$(CF) damage --spec $(@D)/contact.txt --from $(B)/double --out $(@D)/contact 2>>$(@D)/damage.log
+	$(EDA_PY) flow/klayout/double.py $(@D)/space/array.gds $(@D)/space/cells.txt $(B)/cells/array.gds \
+	  $(B)/cells/cells.txt $(@D)/space/tapped.gds $(@D)/space/drc_cells.txt
+	$(PY) flow/signoff.py $(@D)/space $(@D)/s --name d_double_space --checks mdrc,kdrc --drc-gds $(@D)/space/tapped.gds \
+	  --drc-top drc_array --drc-cells $(@D)/space/drc_cells.txt --expect mdrc=FAIL,kdrc=FAIL
+	$(PY) flow/signoff.py $(@D)/contact $(@D)/c --name d_double_novia --checks lvs --ref-dir cells/cmpffe --expect lvs=FAIL
+	cat $(@D)/s/results.txt $(@D)/c/results.txt > $@
 
 # Fault campaign: one damaged set per class holding every cell of cells.txt, one tool run per
 # class; each (class, cell) a PASS/FAIL line. The issue's planted MUX2 S<->A0 is f_swap cf__mux2_1.

@@ -121,6 +121,7 @@ fn damage_cell(from: &Path, name: &str, kind: &str) -> Result<(Cell, String, Str
         }
         "nocontact" => cell.layout = damage::remove_gate_contact(&cell.layout)?,
         "refw" => refn = damage::scale_first_w(&refn, 10)?,
+        "novia" => cell.layout = damage::remove_layer(&cell.layout, Layer::Via)?,
         "magrect" => mag = damage::drop_mag_rect(&mag, "locali")?,
         k if k.starts_with("swap:") => {
             let (x, y) = k[5..]
@@ -268,7 +269,13 @@ fn cmd_double(a: &Args) -> Result<()> {
         .unwrap_or_default();
     let specs: Vec<_> = cells::cmpffe::all()
         .into_iter()
-        .filter(|d| only.is_empty() || only.contains(&d.name.as_str()))
+        .filter(|d| {
+            if only.is_empty() {
+                !cells::cmpffe::PENDING.contains(&d.name.as_str())
+            } else {
+                only.contains(&d.name.as_str())
+            }
+        })
         .collect();
     let n = specs.len();
     let results = par_map(&specs, |i, d| {

@@ -15,7 +15,7 @@
 //!  0    ===== VGND =====   comparator row: M1..M9, A1, the M4 gate switch
 //! ```
 
-use super::Built;
+use super::{Block, Built};
 use crate::compose::{CellSpec, Composed, Dir, NetShape, Template, compose_wide};
 use crate::error::{Error, Result};
 use crate::geom::{Layout, Nm, Rect, Transform};
@@ -58,30 +58,71 @@ fn row(name: &str, n: &str, p: &str, w: Nm) -> CellSpec {
     }
 }
 
+fn b(n: &str, p: &str) -> Block {
+    Block {
+        n: n.to_string(),
+        p: p.to_string(),
+    }
+}
+
+/// The rows of blocks placed in `plan` order (numbers from 1, negative: drawn right to left).
+fn joined(blocks: &[Block], plan: &[i32]) -> (String, String) {
+    let bl: Vec<Block> = plan
+        .iter()
+        .map(|k| {
+            let x = &blocks[(k.unsigned_abs() - 1) as usize];
+            if *k < 0 { x.reversed() } else { x.clone() }
+        })
+        .collect();
+    let j = |f: fn(&Block) -> &String| bl.iter().map(f).cloned().collect::<Vec<_>>().join(" | ");
+    (j(|x| &x.n), j(|x| &x.p))
+}
+
 /// `cf__cmpffe_1` (see `cells/cmpffe/DESIGN.md` for the devices and why).
 pub fn cmpffe() -> DoubleSpec {
     let name = "cf__cmpffe_1";
-    // Comparator row, 0.5 um fingers: the M4 gate switch (Mgn/Mgp) and the standby clamp M8
-    // first, then A1, the enable switch M3, the input diodes M1/M2, the mirror M5 under the
-    // feedback M6, the reference M4, the clamps M7 and M9.
-    let bottom = row(
-        name,
-        "ENI [EN_B] VGND | G4 [ENI] VBIAS [ENI] G4 | VGND [I_IN:0.3] B [I_IN:0.3] VGND [EN_B] I_IN [EN_B] VGND [B] C \
-         | C [EN_B] VGND [EN_B] C [EN_B] VGND [EN_B] I_IN [EN_B] VGND [I_IN:0.3] I_IN [I_IN:0.3] VGND",
-        "ENI [EN_B] VPWR | G4 [ENI] VPWR [ENI] B | vsw [G4:0.5] B [G4:0.5] vsw [clk_pb] B [clk_pb] vsw [clk_pb] B \
-         | C [B] vsw [EN_B] VPWR [EN_B] vsw [EN_B] VPWR [EN_B] vsw [I_IN:0.3] I_IN [I_IN:0.3] vsw",
-        Nm(500),
-    );
-    // Logic row, 0.42 um fingers: enable inverter, A2, X1, X2, the register's two clocked
-    // stacks, the output inverter, then the storage cell's inverter and clocked feedback.
-    let top = row(
-        name,
-        "VGND [C] E [C] VGND [E] clk_p [E] VGND [clk_p] clk_pb [clk_p] VGND \
-         [D] ~ [clk_p] SB [clk_p] ~ [D] VGND [SB] Q | S [SB] VGND [S] ~ [clk_pb] SB",
-        "VPWR [C] E [C] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR \
-         [D] ~ [clk_pb] SB [clk_pb] ~ [D] VPWR [SB] Q | S [SB] VPWR [S] ~ [clk_p] SB",
-        Nm(420),
-    );
+    // Comparator row, 0.5 um fingers: the enable inverter (ENI), the M4 gate switch
+    // (Mgn/Mgp) with the standby clamp M8, the mirror M5 and clamp M9 under the reference M4
+    // and the feedback M6 (A1n at the end), then A1p, the enable switch M3 and the input diodes
+    // M1/M2 over the clamps M7.
+    let bottom_blocks = [
+        b("ENI [EN_B] VGND", "ENI [EN_B] VPWR"),
+        b("G4 [ENI] VBIAS [ENI] G4", "G4 [ENI] VPWR [ENI] B"),
+        b(
+            "VGND [I_IN:0.3] B [I_IN:0.3] VGND [EN_B] I_IN [EN_B] VGND [B] C",
+            "vsw [G4:0.5] B [G4:0.5] vsw [clk_pb] B [clk_pb] vsw [clk_pb] B",
+        ),
+        b(
+            "C [EN_B] VGND [EN_B] C [EN_B] VGND [I_IN:0.3] I_IN [I_IN:0.3] VGND",
+            "C [B] vsw [EN_B] VPWR [EN_B] vsw [I_IN:0.3] I_IN [I_IN:0.3] vsw",
+        ),
+    ];
+    // Logic row, 0.42 um fingers: A2, X1, X2; the register's two clocked stacks and the
+    // output inverter; the storage cell's inverter and clocked feedback.
+    let top_blocks = [
+        b(
+            "VGND [C] E [C] VGND [E] clk_p [E] VGND [clk_p] clk_pb [clk_p] VGND",
+            "VPWR [C] E [C] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR",
+        ),
+        b(
+            "VGND [D] ~ [clk_p] SB [clk_p] ~ [D] VGND [SB] Q",
+            "VPWR [D] ~ [clk_pb] SB [clk_pb] ~ [D] VPWR [SB] Q",
+        ),
+        b(
+            "S [SB] VGND [S] ~ [clk_pb] SB",
+            "S [SB] VPWR [S] ~ [clk_p] SB",
+        ),
+    ];
+    let plan = |var: &str, default: &[i32]| -> Vec<i32> {
+        std::env::var(var)
+            .ok()
+            .map(|v| v.split(',').filter_map(|k| k.parse().ok()).collect())
+            .unwrap_or_else(|| default.to_vec())
+    };
+    let (bn, bp) = joined(&bottom_blocks, &plan("CF_PLAN_BOT", &[1, 2, 3, 4]));
+    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 2, 3]));
+    let bottom = row(name, &bn, &bp, Nm(500));
+    let top = row(name, &tn, &tp, Nm(420));
     DoubleSpec {
         name: name.to_string(),
         bottom,
@@ -116,6 +157,10 @@ pub fn cmbias() -> DoubleSpec {
 pub fn all() -> Vec<DoubleSpec> {
     vec![cmpffe(), cmbias()]
 }
+
+/// Double-height cells whose layout does not route yet: kept out of the build until they do
+/// (`crossfinger double --only NAME` tries them). See cells/cmpffe/DESIGN.md.
+pub const PENDING: &[&str] = &["cf__cmpffe_1"];
 
 /// The MX image of the top row, placed on the bottom row: y -> 2h - y.
 fn upper(h: Nm) -> Transform {
