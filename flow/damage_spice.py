@@ -3,7 +3,8 @@
 
 Usage: damage_spice.py IN.spice OUT.spice swap:P1,P2 | cut:DEVICE
 swap exchanges two names on the .subckt line (the cell's D wired where EN_B is expected);
-cut ties DEVICE's gate to VPWR instead of its net (a pfet then never turns on)."""
+cut ties DEVICE's gate (every finger DEVICE_k of it) to VPWR instead of its net (a pfet then
+never turns on)."""
 import sys
 
 src, out, what = sys.argv[1:4]
@@ -16,7 +17,7 @@ for i, l in enumerate(lines):
         w = [b if x == a else a if x == b else x for x in w]
         lines[i] = " ".join(w)
         done = True
-    elif what.startswith("cut:") and w and w[0] == what[4:]:
+    elif what.startswith("cut:") and w and (w[0] == what[4:] or w[0].startswith(what[4:] + "_")):
         w[2] = "VPWR"
         lines[i] = " ".join(w)
         done = True
