@@ -156,9 +156,12 @@ $(CHK)/d_libwarn/results.txt: $(CHK)/liberty/tt_025C_1v80.lib
 # CMPFFE and its bias cell in ngspice (schematic until the layout exists), tt/ss/ff, into
 # reports/cmpffe.md; planted faults: D swapped with EN_B, and the M6 feedback cut.
 CMPFFE_SRC := cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice cells/cmpffe/cf__cmpffe_1.v flow/spice/cmpffe.py
-$(CHK)/cmpffe/results.txt: $(CMPFFE_SRC)
+# The bias comes from cf__cmbias_1's layout, extracted with parasitic capacitance.
+$(CHK)/cmpffe/results.txt: $(CMPFFE_SRC) $(B)/double/tapped.gds
 	mkdir -p $(@D)
-	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --models cells/cmpffe --out $@ --report reports/cmpffe.md --work $(@D) > /dev/null
+	flow/magic/cap.sh $(B)/double/array.gds $(B)/double/cells.txt $(@D)/ext
+	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(@D)/ext/cf__cmbias_1.cap.spice --models cells/cmpffe \
+	  --out $@ --report reports/cmpffe.md --work $(@D) > /dev/null
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

@@ -12,19 +12,54 @@ to clk_p, X2 gives clk_pb, and the feedback M6 is a PMOS that pulls B back up an
 The function check proves the cell fires on push and not on pull (events 1, 4, 8 of the sequence
 are pulls and leave Q unchanged); the negative-edge cell will mirror this on the pull.
 
-## Devices (W/L um; hvt PMOS)
-| device | size | role |
+## Devices (W/L um; hvt PMOS), as drawn fingers
+The layout is double height: the comparator row uses 0.5 um fingers, the logic row 0.42 um
+(a `unithd` row holds Wn + Wp of about 1.07 um with both gate-pad rows:
+`crossfinger cell` with Wn/Wp swept, 0.42/0.65 and 0.5/0.55 compose, 0.42/0.7 does not). The
+schematic has one X line per finger so that simulation and LVS see the drawn devices.
+
+| device | fingers x W / L | role |
 |---|---|---|
-| M1 / M2 | 1 / 0.3 | input diodes, Zin = 1/(gm1+gm2); L = 2 Lmin as in the paper |
-| M5 | 1 / 0.3 | mirror of M2 (I2) |
-| M4 | 1 / 0.5 | I1 from the global VBIAS (mirror of the bias cell's Mr2) |
-| M3 | 2 / 0.15 | enable switch (EN_B), feeds M1, M4, M6 and A1; replica Mr1 in the bias cell |
-| M6 | 1.68 / 0.15 | pulse feedback; 0.84 gave a 322 ps pulse at ss (over the 300 ps bound) |
-| M7 | 0.42 | standby clamp of C |
-| M8, Mgn/Mgp, ENI inverter | 0.42 | standby: B held high, M4's gate to VPWR (no path for M8's current), so waking fires no pulse |
-| M9 | 1 / 0.15 | standby: I_IN held at ground, pushes in standby reach nothing |
-| register / storage | 0.42 (register PMOS 0.84) | clocked inverter D -> SB in the pulse; clocked feedback holds outside it; 0.42 register PMOS could not write a 0 in the 281 ps ss pulse |
-| bias cell Mr1 / Mr2 / Mr3 | 2/0.15, 1/0.5, 0.42/4 | replica of M3, diode, long NMOS setting Iref1 |
+| M1 / M2 | 2 x 0.5 / 0.3 each | input diodes, Zin = 1/(gm1+gm2); L = 2 Lmin as in the paper |
+| M5 | 2 x 0.5 / 0.3 | mirror of M2 (I2) |
+| M4 | 2 x 0.5 / 0.5 | I1 from the global VBIAS (mirror of the bias cell's Mr2, also 2 x 0.5 / 0.5) |
+| M3 | 4 x 0.5 / 0.15 | enable switch (EN_B), feeds M1, M4, M6 and A1; replica Mr1 in the bias cell |
+| M6 | 3 x 0.5 / 0.15 | pulse feedback; 1.5 um gives a 299 ps clk_p at ss (bound 300 ps: tight, see below) |
+| M7 | 3 x 0.5 | standby clamp of C |
+| M9 | 4 x 0.5 / 0.15 | standby: I_IN held at ground |
+| M8, Mgp, A1 | 0.5 | M8 holds B high in standby; Mgp pulls M4's gate to VPWR in standby |
+| Mgn | 2 x 0.5 | passes VBIAS to M4's gate while enabled |
+| ENI inverter, storage, output | 0.42 | |
+| A2, X1, X2, register stacks | 2 x 0.42 (N and P) | the P sizes of the schematic trial (0.84), N made equal so every column pairs |
+| bias Mr1 / Mr2 / Mr3 | 4 x 0.5/0.15, 2 x 0.5/0.5, 6 x 0.5/0.8 in series | replica of M3, diode, long NMOS (4.8 um) setting Iref1 |
+
+Re-sized from the schematic trial (M3 2/0.15, M6 1.68, M9 1.0, N of A2/X1/X2/register 0.42,
+Mr3 0.42/4) to drawable fingers; `make check` (stage cmpffe) measures the result at tt/ss/ff:
+tt threshold 14.6 uA, clk_p 183 ps, CLK-to-Q 422/443 ps, Zin 11.0 kOhm vs 11.5 kOhm; ss clk_p
+299 ps against the 300 ps bound (0.75 of the push): the next sizing pass should give M6 more
+width or the pulse bound a reason.
+
+## Layout (double height) and where it stands
+`src/cells/cmpffe.rs`: two `unithd` rows, the comparator row upright at the bottom and the
+logic row mirrored above it (VGND - VPWR - VGND); the middle rail keeps its met1 and loses its
+li1 (li1 crosses under it; each VPWR strip gets its own mcon); an li1 strap in the last site
+joins the two VGND rails; VBIAS runs on a met2 track over the comparator row's N contacts and
+drops through a via stack onto the VBIAS diffusion. `cf__cmbias_1` is built this way and is
+clean (Magic and KLayout DRC between taps in both rows and abutted beside every single-height
+cell, LVS, .mag XOR; stage `double`), and `reports/cmpffe.md` takes the bias from its
+extraction.
+
+`cf__cmpffe_1` does not route yet (PENDING): `CF_ROUTE_DEBUG=1 crossfinger double --only
+cf__cmpffe_1` ends with 360 to 2000 conflicts depending on the plan (`CF_PLAN_BOT`,
+`CF_PLAN_TOP` choose block orders). What was learnt: (1) li1 cannot pass vertically through a
+row of contacted diffusion (neighbouring contact strips are 0.26 um apart, a wire needs 0.51),
+so every net that joins the two rows must cross where a strip breaks or under the rail between
+VPWR stubs; moving the ENI inverter into the comparator row left two crossing nets (C,
+clk_pb) and cut the conflicts from about 2000 to 360; (2) the comparator row alone, routed as a
+single-height cell, still has 160 conflicts: B and vsw alternate along the P strip (M4 and M6
+both run from vsw to B) and need two met1 tracks over it. Next: crossing channels placed on
+purpose (a gap in both rows at the same x for each crossing net), and fewer alternations in
+the comparator row.
 
 Found on the way (each a failing check first): waking from standby fired a spurious pulse (B
 floated low in standby) -> M8 clamp; M8 then drew 3 uA through M4 and M1 -> M4's gate switched
@@ -37,6 +72,6 @@ threshold 1..25 uA (half the 50 uA nominal push); clk_p narrower than 0.75 of th
 Zin from AC within 10 % of 1/(gm1+gm2); Q over a 12-event D/EN_B/push/pull sequence equal to the
 Verilog model.
 
-## Left for the next session (issue 5)
-The double-height layout (`cf__cmpffe_1`, its SITE, VBIAS on met2), `cf__cmbias_1` layout,
-LVS, measurements on the extracted netlist, Liberty with I_IN as clock, and the block.
+## Left (issue 5)
+`cf__cmpffe_1` routed, then its LVS, the bench on its extraction, its SITE in the LEF, Liberty
+with I_IN as the clock, and the block.
