@@ -267,7 +267,7 @@ def report(a, cells):
           "must catch it, else the line is a FAIL) and, in brackets, the damage. Seed " + (", ".join(seeds) or "?") + ".", "",
           "| class | damage | must be caught by |", "|---|---|---|",
           "| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3 at the gap, cell between kit taps |",
-          "| contact | the only licon of a poly node removed | LVS (netgen) and simulation vs Verilog model |",
+          "| contact | the only licon of a poly node removed | LVS (netgen), and simulation vs Verilog model where it applies: a floating gate that ngspice holds at its DC value and that leaves the function intact is LVS's catch alone (the line says so) |",
           "| swap | the cell's last input (select/enable) swapped with its first | LVS and simulation vs Verilog model |",
           "| lef | first pin RECT of the macro moved 0.3 um | LEF-vs-GDS |",
           "| lib | every cell_rise/cell_fall of the cell halved (tt) | arc re-simulation |","",

@@ -1151,5 +1151,336 @@ MACRO cf__ebufn_1
             RECT 1.29 1.08 1.43 1.47 ; 
     END 
 END cf__ebufn_1 
+MACRO cf__einvp_2
+    CLASS CORE  ;
+    FOREIGN cf__einvp_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 3.22 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.76 1.66 1.09 1.83 ; 
+                RECT 0.92 1.63 1.09 1.66 ; 
+                RECT 2.19 0.845 2.52 1.015 ; 
+                RECT 2.19 1.015 2.36 1.8 ; 
+            LAYER met1 ;
+                RECT 0.89 1.57 1.12 1.645 ; 
+                RECT 0.89 1.645 2.39 1.785 ; 
+                RECT 0.89 1.785 1.12 1.86 ; 
+                RECT 2.16 1.57 2.39 1.645 ; 
+                RECT 2.16 1.785 2.39 1.86 ; 
+        END 
+    END A 
+    PIN TE 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.33 0.845 2.02 1.015 ; 
+        END 
+    END TE 
+    PIN Z 
+        DIRECTION OUTPUT TRISTATE ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.02 0.44 1.725 0.61 ; 
+                RECT 1.02 2.11 1.725 2.28 ; 
+                RECT 1.555 0.28 1.725 0.44 ; 
+                RECT 1.555 2.28 1.725 2.44 ; 
+            LAYER met1 ;
+                RECT 0.61 0.455 1.22 0.595 ; 
+                RECT 0.61 0.595 0.75 2.125 ; 
+                RECT 0.61 2.125 1.22 2.265 ; 
+                RECT 0.99 0.38 1.22 0.455 ; 
+                RECT 0.99 0.595 1.22 0.67 ; 
+                RECT 0.99 2.05 1.22 2.125 ; 
+                RECT 0.99 2.265 1.22 2.34 ; 
+        END 
+    END Z 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 3.22 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 3.22 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 3.22 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 3.22 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 3.22 0.085 ; 
+            RECT 0 2.635 3.22 2.805 ; 
+            RECT 0.195 0.28 0.365 0.625 ; 
+            RECT 0.195 1.19 0.365 1.275 ; 
+            RECT 0.195 1.275 1.43 1.445 ; 
+            RECT 0.195 1.445 0.365 2.44 ; 
+            RECT 0.625 0.085 0.795 0.61 ; 
+            RECT 0.625 2.11 0.795 2.635 ; 
+            RECT 1.26 1.445 1.43 1.66 ; 
+            RECT 1.26 1.66 2.02 1.83 ; 
+            RECT 2.485 0.085 2.655 0.61 ; 
+            RECT 2.485 2.11 2.655 2.635 ; 
+        LAYER met1 ;
+            RECT 0.165 0.395 0.395 0.685 ; 
+            RECT 0.165 1.13 0.395 1.42 ; 
+            RECT 0.21 0.685 0.35 1.13 ; 
+    END 
+END cf__einvp_2 
+MACRO cf__einvn_2
+    CLASS CORE  ;
+    FOREIGN cf__einvn_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 3.22 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.33 0.845 0.66 1.015 ; 
+                RECT 0.49 1.015 0.66 1.02 ; 
+                RECT 1.76 0.845 2.09 1.015 ; 
+                RECT 1.76 1.015 1.93 1.02 ; 
+            LAYER met1 ;
+                RECT 0.46 0.79 0.69 0.865 ; 
+                RECT 0.46 0.865 1.96 1.005 ; 
+                RECT 0.46 1.005 0.69 1.08 ; 
+                RECT 1.73 0.79 1.96 0.865 ; 
+                RECT 1.73 1.005 1.96 1.08 ; 
+        END 
+    END A 
+    PIN TE_B 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.83 1.66 2.52 1.83 ; 
+        END 
+    END TE_B 
+    PIN Z 
+        DIRECTION OUTPUT TRISTATE ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.595 2.11 1.295 2.28 ; 
+                RECT 0.815 0.44 1.295 0.61 ; 
+                RECT 1.125 0.28 1.295 0.44 ; 
+                RECT 1.125 2.28 1.295 2.44 ; 
+            LAYER met1 ;
+                RECT 0.18 0.455 1.015 0.595 ; 
+                RECT 0.18 0.595 0.32 2.125 ; 
+                RECT 0.18 2.125 0.795 2.265 ; 
+                RECT 0.565 2.05 0.795 2.125 ; 
+                RECT 0.565 2.265 0.795 2.34 ; 
+                RECT 0.785 0.38 1.015 0.455 ; 
+                RECT 0.785 0.595 1.015 0.67 ; 
+        END 
+    END Z 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 3.22 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 3.22 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 3.22 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 3.22 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 3.22 0.085 ; 
+            RECT 0 2.635 3.22 2.805 ; 
+            RECT 0.195 0.085 0.365 0.61 ; 
+            RECT 0.195 2.11 0.365 2.635 ; 
+            RECT 0.83 0.845 1.59 1.015 ; 
+            RECT 1.42 1.015 1.59 1.19 ; 
+            RECT 1.42 1.19 2.89 1.36 ; 
+            RECT 2.055 0.085 2.225 0.61 ; 
+            RECT 2.055 2.11 2.225 2.635 ; 
+            RECT 2.485 0.28 2.655 0.595 ; 
+            RECT 2.485 0.595 2.89 0.765 ; 
+            RECT 2.485 2.11 2.89 2.28 ; 
+            RECT 2.485 2.28 2.655 2.44 ; 
+            RECT 2.72 0.765 2.89 1.19 ; 
+            RECT 2.72 1.36 2.89 2.11 ; 
+    END 
+END cf__einvn_2 
+MACRO cf__ebufn_2
+    CLASS CORE  ;
+    FOREIGN cf__ebufn_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 4.14 BY 2.72 ;
+    SYMMETRY X Y ;
+    SITE unithd ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.76 1.66 1.09 1.83 ; 
+        END 
+    END A 
+    PIN TE_B 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.33 0.845 0.85 1.015 ; 
+                RECT 1.36 1.53 2.42 1.66 ; 
+                RECT 1.36 1.66 3.01 1.7 ; 
+                RECT 2.25 1.7 3.01 1.83 ; 
+            LAYER met1 ;
+                RECT 0.65 0.785 0.88 0.86 ; 
+                RECT 0.65 0.86 1.515 1 ; 
+                RECT 0.65 1 0.88 1.075 ; 
+                RECT 1.33 1.47 1.56 1.76 ; 
+                RECT 1.375 1 1.515 1.47 ; 
+        END 
+    END TE_B 
+    PIN Z 
+        DIRECTION OUTPUT TRISTATE ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 2.545 0.28 2.715 0.44 ; 
+                RECT 2.545 0.44 3.025 0.61 ; 
+                RECT 2.545 2.11 3.23 2.28 ; 
+                RECT 2.545 2.28 2.715 2.44 ; 
+            LAYER met1 ;
+                RECT 2.825 0.38 3.055 0.455 ; 
+                RECT 2.825 0.455 3.66 0.595 ; 
+                RECT 2.825 0.595 3.055 0.67 ; 
+                RECT 3.03 2.05 3.26 2.125 ; 
+                RECT 3.03 2.125 3.66 2.265 ; 
+                RECT 3.03 2.265 3.26 2.34 ; 
+                RECT 3.52 0.595 3.66 2.125 ; 
+        END 
+    END Z 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 4.14 0.24 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0 0 4.14 0.655 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT 0 1.305 4.14 2.72 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 4.14 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 4.14 0.085 ; 
+            RECT 0 2.635 4.14 2.805 ; 
+            RECT 0.195 0.28 0.365 0.625 ; 
+            RECT 0.195 1.19 2.42 1.36 ; 
+            RECT 0.195 1.36 0.365 2.44 ; 
+            RECT 0.625 0.085 0.795 0.61 ; 
+            RECT 0.625 2.11 0.795 2.635 ; 
+            RECT 1.055 0.28 1.225 0.845 ; 
+            RECT 1.055 0.845 2.08 1.015 ; 
+            RECT 1.055 2.04 1.445 2.21 ; 
+            RECT 1.055 2.21 1.225 2.44 ; 
+            RECT 1.615 0.085 1.785 0.61 ; 
+            RECT 1.615 2.11 1.785 2.635 ; 
+            RECT 1.91 1.015 2.08 1.02 ; 
+            RECT 2.25 0.845 3.01 1.015 ; 
+            RECT 2.25 1.015 2.42 1.19 ; 
+            RECT 3.18 0.845 3.51 1.015 ; 
+            RECT 3.18 1.015 3.35 1.03 ; 
+            RECT 3.475 0.085 3.645 0.61 ; 
+            RECT 3.475 2.11 3.645 2.635 ; 
+        LAYER met1 ;
+            RECT 0.165 0.395 0.395 0.685 ; 
+            RECT 0.165 1.13 0.395 1.42 ; 
+            RECT 0.21 0.685 0.35 1.13 ; 
+            RECT 1.245 1.98 1.475 2.055 ; 
+            RECT 1.245 2.055 2.14 2.195 ; 
+            RECT 1.245 2.195 1.475 2.27 ; 
+            RECT 1.88 0.79 2.11 0.875 ; 
+            RECT 1.88 0.875 3.38 1.015 ; 
+            RECT 1.88 1.015 2.14 1.08 ; 
+            RECT 2 1.08 2.14 2.055 ; 
+            RECT 3.15 0.8 3.38 0.875 ; 
+            RECT 3.15 1.015 3.38 1.09 ; 
+    END 
+END cf__ebufn_2 
 END LIBRARY 
 

@@ -89,13 +89,23 @@ pub fn cmpffe() -> DoubleSpec {
         b("ENI [EN_B] VGND", "ENI [EN_B] VPWR"),
         b("G4 [ENI] VBIAS [ENI] G4", "G4 [ENI] VPWR [ENI] B"),
         b(
-            "VGND [I_IN:0.3] B [I_IN:0.3] VGND [EN_B] I_IN [EN_B] VGND [B] C",
-            "vsw [G4:0.5] B [G4:0.5] vsw [clk_pb] B [clk_pb] vsw [clk_pb] B",
+            "VGND [I_IN:0.3] B+ [I_IN:0.3] VGND",
+            "vsw [G4:0.5] B+ [G4:0.5] vsw",
         ),
         b(
-            "C [EN_B] VGND [EN_B] C [EN_B] VGND [I_IN:0.3] I_IN [I_IN:0.3] VGND",
-            "C [B] vsw [EN_B] VPWR [EN_B] vsw [I_IN:0.3] I_IN [I_IN:0.3] vsw",
+            "VGND [EN_B] I_IN [EN_B] VGND",
+            "vsw [clk_pb] B [clk_pb] vsw",
         ),
+        b("C [B] VGND", "C [B] vsw"),
+        b(
+            "VGND [I_IN:0.3] I_IN+ [I_IN:0.3] VGND",
+            "vsw [I_IN:0.3] I_IN+ [I_IN:0.3] vsw",
+        ),
+        b(
+            "C [EN_B] VGND [EN_B] C [EN_B] VGND [EN_B] I_IN",
+            "vsw [EN_B] VPWR [EN_B] vsw [EN_B] VPWR [EN_B] vsw",
+        ),
+        b("VGND [EN_B] I_IN", "vsw [clk_pb] B"),
     ];
     // Logic row, 0.42 um fingers: A2, X1, X2; the register's two clocked stacks and the
     // output inverter; the storage cell's inverter and clocked feedback.
@@ -119,7 +129,10 @@ pub fn cmpffe() -> DoubleSpec {
             .map(|v| v.split(',').filter_map(|k| k.parse().ok()).collect())
             .unwrap_or_else(|| default.to_vec())
     };
-    let (bn, bp) = joined(&bottom_blocks, &plan("CF_PLAN_BOT", &[1, 2, 3, 4]));
+    let (bn, bp) = joined(
+        &bottom_blocks,
+        &plan("CF_PLAN_BOT", &[1, -2, 3, -7, 6, -5, -8, -4]),
+    );
     let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 2, 3]));
     let bottom = row(name, &bn, &bp, Nm(500));
     let top = row(name, &tn, &tp, Nm(420));

@@ -206,5 +206,48 @@ pub fn cells() -> Vec<Family> {
             &["Z"],
         )
     });
+    // Drive 2 of the tri-states: the stack doubled on the rail (two fingers each).
+    v.push(Family {
+        logic: logic("Z", "!A", Some("!TE")),
+        ..fam(
+            "cf__einvp_2",
+            vec![b(
+                "TEB [TE] VGND [A] ~ [TE] Z [TE] ~ [A] VGND",
+                "TEB [TE] VPWR [A] ~ [TEB] Z [TEB] ~ [A] VPWR",
+            )],
+            &[1],
+            &["A", "TE"],
+            &["Z"],
+        )
+    });
+    v.push(Family {
+        logic: logic("Z", "!A", Some("TE_B")),
+        ..fam(
+            "cf__einvn_2",
+            vec![b(
+                "VGND [A] ~ [TE] Z [TE] ~ [A] VGND [TE_B] TE",
+                "VPWR [A] ~ [TE_B] Z [TE_B] ~ [A] VPWR [TE_B] TE",
+            )],
+            &[1],
+            &["A", "TE_B"],
+            &["Z"],
+        )
+    });
+    v.push(Family {
+        logic: logic("Z", "A", Some("TE_B")),
+        ..fam(
+            "cf__ebufn_2",
+            vec![
+                b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"),
+                b(
+                    "VGND [AB] ~ [TE] Z [TE] ~ [AB] VGND",
+                    "VPWR [AB] ~ [TE_B] Z [TE_B] ~ [AB] VPWR",
+                ),
+            ],
+            &[1, 2],
+            &["A", "TE_B"],
+            &["Z"],
+        )
+    });
     v
 }
