@@ -338,6 +338,18 @@ pub fn remove_only_gate_contact(lay: &Layout, pick: usize) -> Result<Layout> {
     Ok(out)
 }
 
+/// Every cut on `layer` removed (e.g. the only via1 that drops a met2 track onto its node).
+pub fn remove_layer(lay: &Layout, layer: Layer) -> Result<Layout> {
+    let mut out = lay.clone();
+    let before = out.shapes.len();
+    out.shapes.retain(|s| s.layer != layer);
+    if out.shapes.len() == before {
+        return Err(Error::BadInput(format!("no {layer} shape to remove")));
+    }
+    eprintln!("removed {} {layer} shape(s)", before - out.shapes.len());
+    Ok(out)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -392,16 +404,4 @@ mod tests {
         lay.shapes.pop();
         assert!(remove_only_gate_contact(&lay, 0).is_err());
     }
-}
-
-/// Every cut on `layer` removed (e.g. the only via1 that drops a met2 track onto its node).
-pub fn remove_layer(lay: &Layout, layer: Layer) -> Result<Layout> {
-    let mut out = lay.clone();
-    let before = out.shapes.len();
-    out.shapes.retain(|s| s.layer != layer);
-    if out.shapes.len() == before {
-        return Err(Error::BadInput(format!("no {layer} shape to remove")));
-    }
-    eprintln!("removed {} {layer} shape(s)", before - out.shapes.len());
-    Ok(out)
 }

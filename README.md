@@ -23,7 +23,7 @@ The machine needs the sky130A kit at `$PDK_ROOT` (default `/opt/pdk`) and a Pyth
 | `src/emit` | GDS (gds21), Magic `.mag` (our writer), staging writes (nothing half-written) |
 | `src/compose` | the symbolic composer and the single-height `unithd` template |
 | `src/route` | the in-cell grid maze router (li1, met1; negotiated congestion) |
-| `src/cells` | the library's cells as blocks and plans (`mux.rs`: mux family, tri-states) |
+| `src/cells` | the library's cells as blocks and plans (`mux.rs`: mux family, tri-states; `cmpffe.rs`: the double-height CMPFFE and its bias cell `cf__cmbias_1`) |
 | `src/charz` | characterisation: our code driving ngspice, NLDM tables |
 | `src/emit` | GDS, `.mag`, LEF (lef21), Liberty (liberty-db) |
 | `src/gallery.rs` | the PCell gallery read from `tests/cases/gallery.txt` |
@@ -65,7 +65,9 @@ is printed and written in the report.
 ```sh
 crossfinger gallery tests/cases/gallery.txt --out build/gallery
 crossfinger mos --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 [--variant alone|ring|pair] --out DIR
-crossfinger damage shift|nocontact|refw|magrect|swap:A,B|space:LAYER:NM|contact:N --from DIR --cell NAME --out DIR
+crossfinger cells --out build/cells [--only NAME,...]      # single-height library cells, LEF
+crossfinger double --out build/double [--only NAME]       # double-height cells (cf__cmpffe_1 pending)
+crossfinger damage shift|nocontact|refw|magrect|novia|swap:A,B|space:LAYER:NM|contact:N --from DIR --cell NAME --out DIR
 crossfinger damage --spec FILE --from DIR --out DIR    # lines `cell kind`: many cells, one set
 crossfinger rules      # the design rules the generators use, with kit IDs
 ```

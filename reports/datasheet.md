@@ -18,6 +18,9 @@ cells/mux/DESIGN.md).
 | cf__einvp_1 | 5 | 6.26 | A TE | Z | 305/83 | 504/142 | 4.5 (12) | 3.6 (10) | 0.00989 |
 | cf__einvn_1 | 5 | 6.26 | A TE_B | Z | 305/86 | 504/147 | 3.9 (11) | 3.1 (9) | 0.00989 |
 | cf__ebufn_1 | 7 | 8.76 | A TE_B | Z | 331/169 | 554/283 | 8.6 (11) | 6.9 (9) | 0.0165 |
+| cf__einvp_2 | 7 | 8.76 | A TE | Z | 212/61 | 347/101 | 8.8 (16) | 7.0 (13) | 0.0147 |
+| cf__einvn_2 | 7 | 8.76 | A TE_B | Z | 208/64 | 342/108 | 7.2 (14) | 5.8 (12) | 0.0147 |
+| cf__ebufn_2 | 9 | 11.26 | A TE_B | Z | 250/186 | 417/309 | 15.1 (15) | 12.0 (12) | 0.0214 |
 
 ## cf__mux2i_1
 
@@ -186,3 +189,57 @@ Switching energy (compare.md): tt 3.9 (11) fJ, ss 3.1 (9) fJ; kit equivalent in 
 | TE_B -> Z | three_state_enable | 242/144 | 417/89 | 431/241 | 923/163 |
 
 Switching energy (compare.md): tt 8.6 (11) fJ, ss 6.9 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 331/170 (140/125), ss 554/285 (241/237) ps.
+
+## cf__einvp_2
+
+7 sites, 8.76 um2; leakage tt 0.0147 nW, ss 0.0148 nW.
+
+| pin | direction | cap tt fF | cap ss fF | function | three_state |
+|---|---|---|---|---|---|
+| A | input | 3.36 | 3.27 | - | - |
+| TE | input | 3.49 | 3.39 | - | - |
+| Z | output | - | - | !A | !TE |
+
+| arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
+|---|---|---|---|---|---|
+| A -> Z | combinational | 212/61 | 201/46 | 347/101 | 326/81 |
+| TE -> Z | three_state_disable | 309/370 | 0/0 | 306/352 | 0/0 |
+| TE -> Z | three_state_enable | 183/48 | 228/45 | 316/76 | 406/78 |
+
+Switching energy (compare.md): tt 8.8 (16) fJ, ss 7.0 (13) fJ; kit equivalent in brackets; worst delays beside the kit: tt 213/61 (63/38), ss 350/100 (100/65) ps.
+
+## cf__einvn_2
+
+7 sites, 8.76 um2; leakage tt 0.0147 nW, ss 0.0148 nW.
+
+| pin | direction | cap tt fF | cap ss fF | function | three_state |
+|---|---|---|---|---|---|
+| A | input | 3.32 | 3.22 | - | - |
+| TE_B | input | 3.04 | 2.93 | - | - |
+| Z | output | - | - | !A | TE_B |
+
+| arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
+|---|---|---|---|---|---|
+| A -> Z | combinational | 208/64 | 200/48 | 342/108 | 324/85 |
+| TE_B -> Z | three_state_disable | 397/237 | 0/0 | 406/192 | 0/0 |
+| TE_B -> Z | three_state_enable | 135/126 | 185/67 | 226/207 | 337/112 |
+
+Switching energy (compare.md): tt 7.2 (14) fJ, ss 5.8 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 210/64 (65/36), ss 344/108 (100/62) ps.
+
+## cf__ebufn_2
+
+9 sites, 11.26 um2; leakage tt 0.0214 nW, ss 0.0208 nW.
+
+| pin | direction | cap tt fF | cap ss fF | function | three_state |
+|---|---|---|---|---|---|
+| A | input | 1.58 | 1.53 | - | - |
+| TE_B | input | 3.59 | 3.50 | - | - |
+| Z | output | - | - | A | TE_B |
+
+| arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
+|---|---|---|---|---|---|
+| A -> Z | combinational | 250/186 | 200/56 | 417/309 | 325/97 |
+| TE_B -> Z | three_state_disable | 402/236 | 0/0 | 414/191 | 0/0 |
+| TE_B -> Z | three_state_enable | 138/135 | 188/68 | 231/223 | 341/115 |
+
+Switching energy (compare.md): tt 15.1 (15) fJ, ss 12.0 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 250/187 (120/129), ss 417/311 (210/243) ps.

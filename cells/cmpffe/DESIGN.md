@@ -50,8 +50,11 @@ cell, LVS, .mag XOR; stage `double`), and `reports/cmpffe.md` takes the bias fro
 extraction.
 
 `cf__cmpffe_1` does not route yet (PENDING): `CF_ROUTE_DEBUG=1 crossfinger double --only
-cf__cmpffe_1` ends with 360 to 2000 conflicts depending on the plan (`CF_PLAN_BOT`,
-`CF_PLAN_TOP` choose block orders). What was learnt: (1) li1 cannot pass vertically through a
+cf__cmpffe_1` ends with 257 to 2000 conflicts depending on the plan (`CF_PLAN_BOT`,
+`CF_PLAN_TOP` choose block orders; best: bottom 1,-2,3,-7,6,-5,-8,-4 and top 1,2,3, 257). The
+comparator row as eight blocks (wide `B+`/`I_IN+` regions joining N and P through the pad band)
+was searched as a single-height cell over 51 random plans (`crossfinger cell`, 90 s each): best
+68 conflicts, none routed. What was learnt: (1) li1 cannot pass vertically through a
 row of contacted diffusion (neighbouring contact strips are 0.26 um apart, a wire needs 0.51),
 so every net that joins the two rows must cross where a strip breaks or under the rail between
 VPWR stubs; moving the ENI inverter into the comparator row left two crossing nets (C,
