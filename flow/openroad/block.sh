@@ -346,8 +346,24 @@ src, dst, top = sys.argv[1:]
 ly = db.Layout(); ly.read(src)
 c = ly.cell(top)
 bb = c.dbbox()
-# a spot in the core's middle, 0.10 x 0.10 um on met1 drawing (68/20)
-x, y = round((bb.left + bb.right) / 2, 2), round((bb.bottom + bb.top) / 2, 2)
+# a spot near the core's middle with no met1 within 0.3 um (a square dropped onto a wire or a
+# rail would merge with it and violate nothing), 0.10 x 0.10 um on met1 drawing (68/20)
+m1 = db.Region(c.begin_shapes_rec(ly.layer(68, 20)))
+m1.merge()
+cx, cy = round((bb.left + bb.right) / 2, 2), round((bb.bottom + bb.top) / 2, 2)
+spot = None
+for r in range(0, 200):
+    for dx, dy in ((r, 0), (-r, 0), (0, r), (0, -r), (r, r), (-r, -r), (r, -r), (-r, r)):
+        x, y = round(cx + dx * 0.05, 2), round(cy + dy * 0.05, 2)
+        probe = db.Region(db.DBox(x - 0.3, y - 0.3, x + 0.4, y + 0.4).to_itype(ly.dbu))
+        if (probe & m1).is_empty():
+            spot = (x, y)
+            break
+    if spot:
+        break
+if spot is None:
+    sys.exit("no met1-free spot near the core's middle")
+x, y = spot
 c.shapes(ly.layer(68, 20)).insert(db.DBox(x, y, x + 0.10, y + 0.10))
 ly.write(dst)
 print("met1 0.10 x 0.10 um at (%.2f, %.2f)" % (x, y))

@@ -206,48 +206,53 @@ pub fn cells() -> Vec<Family> {
             &["Z"],
         )
     });
-    // Drive 2 of the tri-states: the stack doubled on the rail (two fingers each).
-    v.push(Family {
-        logic: logic("Z", "!A", Some("!TE")),
-        ..fam(
-            "cf__einvp_2",
-            vec![b(
-                "TEB [TE] VGND [A] ~ [TE] Z [TE] ~ [A] VGND",
-                "TEB [TE] VPWR [A] ~ [TEB] Z [TEB] ~ [A] VPWR",
-            )],
-            &[1],
-            &["A", "TE"],
-            &["Z"],
-        )
-    });
-    v.push(Family {
-        logic: logic("Z", "!A", Some("TE_B")),
-        ..fam(
-            "cf__einvn_2",
-            vec![b(
-                "VGND [A] ~ [TE] Z [TE] ~ [A] VGND [TE_B] TE",
-                "VPWR [A] ~ [TE_B] Z [TE_B] ~ [A] VPWR [TE_B] TE",
-            )],
-            &[1],
-            &["A", "TE_B"],
-            &["Z"],
-        )
-    });
-    v.push(Family {
-        logic: logic("Z", "A", Some("TE_B")),
-        ..fam(
-            "cf__ebufn_2",
-            vec![
-                b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"),
-                b(
-                    "VGND [AB] ~ [TE] Z [TE] ~ [AB] VGND",
-                    "VPWR [AB] ~ [TE_B] Z [TE_B] ~ [AB] VPWR",
-                ),
-            ],
-            &[1, 2],
-            &["A", "TE_B"],
-            &["Z"],
-        )
-    });
+    // Drives 2 and 4 of the tri-states: k stacks on the rail, the rail shared between pairs.
+    for k in [2, 4] {
+        let stacks = |rail: &str, en: &str, input: &str| {
+            vec![format!("[{input}] ~ [{en}] Z [{en}] ~ [{input}] {rail}"); k / 2].join(" ")
+        };
+        v.push(Family {
+            logic: logic("Z", "!A", Some("!TE")),
+            ..fam(
+                &format!("cf__einvp_{k}"),
+                vec![b(
+                    &format!("TEB [TE] VGND {}", stacks("VGND", "TE", "A")),
+                    &format!("TEB [TE] VPWR {}", stacks("VPWR", "TEB", "A")),
+                )],
+                &[1],
+                &["A", "TE"],
+                &["Z"],
+            )
+        });
+        v.push(Family {
+            logic: logic("Z", "!A", Some("TE_B")),
+            ..fam(
+                &format!("cf__einvn_{k}"),
+                vec![b(
+                    &format!("VGND {} [TE_B] TE", stacks("VGND", "TE", "A")),
+                    &format!("VPWR {} [TE_B] TE", stacks("VPWR", "TE_B", "A")),
+                )],
+                &[1],
+                &["A", "TE_B"],
+                &["Z"],
+            )
+        });
+        v.push(Family {
+            logic: logic("Z", "A", Some("TE_B")),
+            ..fam(
+                &format!("cf__ebufn_{k}"),
+                vec![
+                    b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"),
+                    b(
+                        &format!("VGND {}", stacks("VGND", "TE", "AB")),
+                        &format!("VPWR {}", stacks("VPWR", "TE_B", "AB")),
+                    ),
+                ],
+                &[1, 2],
+                &["A", "TE_B"],
+                &["Z"],
+            )
+        });
+    }
     v
 }

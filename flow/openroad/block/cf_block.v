@@ -4,8 +4,8 @@
 //   input regs  ra, rb (4 b), rs (3 b), roe      <- kit DFFs from always blocks
 //   stage 1     m[i] = cf__mux2_*  (A0 ra[i], A1 rb[i],    S rs[0])   non-inverting
 //               n[i] = cf__mux2i_* (A0 rb[i], A1 ra[i+1],  S rs[1])   inverting
-//   tri-state   bidirectional port pio[5:0]: driven by cf__einvp_1/_2 / cf__einvn_1/_2 /
-//               cf__ebufn_1/_2 while roe = 1 (an external driver owns it otherwise) and
+//   tri-state   bidirectional port pio[8:0]: driven by cf__einvp_1/_2/_4 / cf__einvn_1/_2/_4 /
+//               cf__ebufn_1/_2/_4 while roe = 1 (an external driver owns it otherwise) and
 //               read back into register rin: the tri-state nets are consumed.
 //   output regs q <= f(m, n, rin, rs[2])  (kit logic + kit DFFs)
 //
@@ -24,12 +24,12 @@ module cf_block (
     input  wire [3:0] b,
     input  wire [2:0] sel,
     input  wire       oe,
-    inout  wire [5:0] pio,
+    inout  wire [8:0] pio,
     output reg  [7:0] q
 );
     reg [3:0] ra, rb;
     reg [2:0] rs;
-    reg [5:0] rin;
+    reg [8:0] rin;
     reg       roe;
     always @(posedge clk) begin
         ra  <= a ^ q[3:0];            // feedback: real sequential logic
@@ -60,6 +60,9 @@ module cf_block (
     cf__einvp_2 u_einvp2   (.A(m[2] ^ n[3]), .TE(roe),     .Z(pio[3]));
     cf__einvn_2 u_einvn2   (.A(n[1] | m[0]), .TE_B(roe_n), .Z(pio[4]));
     cf__ebufn_2 u_ebufn2   (.A(m[3] & n[0]), .TE_B(roe_n), .Z(pio[5]));
+    cf__einvp_4 u_einvp4   (.A(m[1] ^ n[2]), .TE(roe),     .Z(pio[6]));
+    cf__einvn_4 u_einvn4   (.A(n[3] | m[2]), .TE_B(roe_n), .Z(pio[7]));
+    cf__ebufn_4 u_ebufn4   (.A(m[0] | n[1]), .TE_B(roe_n), .Z(pio[8]));
 
     // ---------------- kit logic + output regs ----------------
     wire [3:0] mix = (m ^ {n[2:0], n[3]}) + {1'b0, rin[2:0]};

@@ -21,6 +21,9 @@ cells/mux/DESIGN.md).
 | cf__einvp_2 | 7 | 8.76 | A TE | Z | 212/61 | 347/101 | 8.8 (16) | 7.0 (13) | 0.0147 |
 | cf__einvn_2 | 7 | 8.76 | A TE_B | Z | 208/64 | 342/108 | 7.2 (14) | 5.8 (12) | 0.0147 |
 | cf__ebufn_2 | 9 | 11.26 | A TE_B | Z | 250/186 | 417/309 | 15.1 (15) | 12.0 (12) | 0.0214 |
+| cf__einvp_4 | 11 | 13.76 | A TE | Z | 165/49 | 268/80 | 17.0 (25) | 13.7 (21) | 0.0244 |
+| cf__einvn_4 | 11 | 13.76 | A TE_B | Z | 161/54 | 265/91 | 14.7 (23) | 11.9 (18) | 0.0244 |
+| cf__ebufn_4 | 13 | 16.27 | A TE_B | Z | 224/241 | 376/401 | 27.4 (23) | 21.7 (19) | 0.0312 |
 
 ## cf__mux2i_1
 
@@ -243,3 +246,57 @@ Switching energy (compare.md): tt 7.2 (14) fJ, ss 5.8 (12) fJ; kit equivalent in
 | TE_B -> Z | three_state_enable | 138/135 | 188/68 | 231/223 | 341/115 |
 
 Switching energy (compare.md): tt 15.1 (15) fJ, ss 12.0 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 250/187 (120/129), ss 417/311 (210/243) ps.
+
+## cf__einvp_4
+
+11 sites, 13.76 um2; leakage tt 0.0244 nW, ss 0.025 nW.
+
+| pin | direction | cap tt fF | cap ss fF | function | three_state |
+|---|---|---|---|---|---|
+| A | input | 6.67 | 6.50 | - | - |
+| TE | input | 5.62 | 5.45 | - | - |
+| Z | output | - | - | !A | !TE |
+
+| arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
+|---|---|---|---|---|---|
+| A -> Z | combinational | 165/49 | 135/32 | 268/80 | 219/55 |
+| TE -> Z | three_state_disable | 414/543 | 0/0 | 433/558 | 0/0 |
+| TE -> Z | three_state_enable | 139/37 | 145/30 | 234/56 | 242/46 |
+
+Switching energy (compare.md): tt 17.0 (25) fJ, ss 13.7 (21) fJ; kit equivalent in brackets; worst delays beside the kit: tt 166/49 (47/27), ss 270/79 (70/47) ps.
+
+## cf__einvn_4
+
+11 sites, 13.76 um2; leakage tt 0.0244 nW, ss 0.025 nW.
+
+| pin | direction | cap tt fF | cap ss fF | function | three_state |
+|---|---|---|---|---|---|
+| A | input | 6.55 | 6.36 | - | - |
+| TE_B | input | 4.79 | 4.64 | - | - |
+| Z | output | - | - | !A | TE_B |
+
+| arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
+|---|---|---|---|---|---|
+| A -> Z | combinational | 161/54 | 142/36 | 265/91 | 228/64 |
+| TE_B -> Z | three_state_disable | 555/369 | 0/0 | 584/346 | 0/0 |
+| TE_B -> Z | three_state_enable | 96/149 | 109/132 | 152/249 | 187/232 |
+
+Switching energy (compare.md): tt 14.7 (23) fJ, ss 11.9 (18) fJ; kit equivalent in brackets; worst delays beside the kit: tt 162/54 (47/28), ss 267/91 (69/47) ps.
+
+## cf__ebufn_4
+
+13 sites, 16.27 um2; leakage tt 0.0312 nW, ss 0.0311 nW.
+
+| pin | direction | cap tt fF | cap ss fF | function | three_state |
+|---|---|---|---|---|---|
+| A | input | 1.58 | 1.53 | - | - |
+| TE_B | input | 5.28 | 5.14 | - | - |
+| Z | output | - | - | A | TE_B |
+
+| arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
+|---|---|---|---|---|---|
+| A -> Z | combinational | 224/241 | 142/53 | 376/401 | 229/87 |
+| TE_B -> Z | three_state_disable | 552/364 | 0/0 | 583/341 | 0/0 |
+| TE_B -> Z | three_state_enable | 96/157 | 110/138 | 151/262 | 188/244 |
+
+Switching energy (compare.md): tt 27.4 (23) fJ, ss 21.7 (19) fJ; kit equivalent in brackets; worst delays beside the kit: tt 224/242 (104/129), ss 376/404 (187/226) ps.

@@ -31,3 +31,6 @@ tools on the undamaged cells and pass.
 | cf__einvp_2 | mdrc + kdrc (li.3 -5 nm) | lvs (licon at (2.27, 0.845)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
 | cf__einvn_2 | mdrc + kdrc (li.3 -5 nm) | lvs (licon at (0.41, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
 | cf__ebufn_2 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (3.26, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvp_4 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (0.41, 0.845)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvn_4 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (4.13, 1.66)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__ebufn_4 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (5.12, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |

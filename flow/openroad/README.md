@@ -26,7 +26,7 @@ per-stage times in `OUTDIR/summary.txt`.
 ## The block (`block/`)
 `cf_block.v`: kit DFFs (synthesised `always` blocks) feed our muxes (mux2_1/2/4 A0/A1 from
 two registers, mux2i_1/2/4 crosswise), the mux outputs feed kit logic and output registers,
-and the six tri-state cells drive a 6-bit bidirectional port `pio` that is read back into
+and the nine tri-state cells drive a 9-bit bidirectional port `pio` that is read back into
 a register. Clock `core_clock` 10 ns on `clk`, I/O delays 2 ns, 10 fF output load
 (`cf_block.sdc`). `config.mk`: `DONT_USE_CELLS += cf__*` (our cells have footprints of their
 own, so `MATCH_CELL_FOOTPRINT` never swaps them), `CORE_UTILIZATION 30`, no `set_dont_touch`.
