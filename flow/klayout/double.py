@@ -14,12 +14,15 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import placing  # noqa: E402
+
 dsrc, dcells_file, ssrc, scells_file, out, out_cells = sys.argv[1:7]
 dcells = open(dcells_file).read().split()
 scells = open(scells_file).read().split()
 pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-H = 2.72
+H = placing.HEIGHT_UM
 
 lay = db.Layout()
 lay.read(dsrc)
@@ -36,32 +39,9 @@ dbu = lay.dbu
 h = int(round(H / dbu))
 
 
-def width(name):
-    c = lay.cell(name)
-    for l, d in ((235, 4), (81, 4)):
-        li = lay.find_layer(l, d)
-        if li is None:
-            continue
-        r = db.Region(c.begin_shapes_rec(li))
-        if not r.is_empty():
-            return r.bbox().width()
-    sys.exit(f"double: {name} has no boundary (235/4 or 81/4)")
-
-
 def place(top, name, x, y, mirror_y=False, flip_x=False):
-    """Place `name` with its lower-left boundary corner at (x, y); flip_x: MX within one row."""
-    c = lay.cell(name)
-    w = width(name)
-    if mirror_y and flip_x:
-        t = db.Trans(db.Trans.R180, db.Vector(x + w, y + h))
-    elif mirror_y:
-        t = db.Trans(db.Trans.M90, db.Vector(x + w, y))
-    elif flip_x:
-        t = db.Trans(db.Trans.M0, db.Vector(x, y + h))
-    else:
-        t = db.Trans(db.Trans.R0, db.Vector(x, y))
-    top.insert(db.CellInstArray(c.cell_index(), t))
-    return w
+    """Place `name` with its lower-left boundary corner at (x, y) (see placing.place)."""
+    return placing.place(lay, top, name, x, y, mirror_y, flip_x)
 
 
 def taps(top, x):
@@ -99,13 +79,7 @@ for d in dcells:
 taps(ab, x)
 tops.append("double_abutment")
 
-allc = lay.create_cell("drc_array")
-y = 0
-for name in tops:
-    c = lay.cell(name)
-    bb = c.bbox()
-    allc.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Vector(-bb.left, y - bb.bottom))))
-    y += bb.height() + int(10 / dbu)
+placing.drc_array(lay, tops)
 lay.write(out)
 with open(out_cells, "w") as f:
     f.write("\n".join(tops) + "\n")

@@ -12,13 +12,16 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import placing  # noqa: E402
+
 src, cells_file, out, out_cells = sys.argv[1:5]
 abutment = "--no-abutment" not in sys.argv[5:]
 cells = open(cells_file).read().split()
 pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 kit_gds = os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-HEIGHT = 2.72
+HEIGHT = placing.HEIGHT_UM
 
 lay = db.Layout()
 lay.read(src)
@@ -32,39 +35,9 @@ tap.copy_tree(tap_src)
 dbu = lay.dbu
 
 
-def width(name):
-    """Cell width from its boundary: prBoundary (ours) or areaid.sc (81/4)."""
-    c = lay.cell(name)
-    for l, d in ((235, 4), (81, 4)):
-        li = lay.find_layer(l, d)
-        if li is None:
-            continue
-        r = db.Region(c.begin_shapes_rec(li))
-        if not r.is_empty():
-            return r.bbox().width()
-    sys.exit(f"rows: {name} has no boundary (235/4 or 81/4)")
-
-
-tap_w = width(TAP)
-
-
 def place(top, name, x, y, mirror_y=False, flip_x=False):
-    """Place cell `name` with its lower-left boundary corner at (x, y) (dbu)."""
-    c = lay.cell(name)
-    w = width(name) if name != TAP else tap_w
-    # MY: mirror about the y axis (x -> -x), then shift back by the width.
-    # MX (flip_x): mirror about the x axis, then shift up by the height.
-    h = int(round(HEIGHT / dbu))
-    if mirror_y and flip_x:
-        t = db.Trans(db.Trans.R180, db.Vector(x + w, y + h))
-    elif mirror_y:
-        t = db.Trans(db.Trans.M90, db.Vector(x + w, y))
-    elif flip_x:
-        t = db.Trans(db.Trans.M0, db.Vector(x, y + h))
-    else:
-        t = db.Trans(db.Trans.R0, db.Vector(x, y))
-    top.insert(db.CellInstArray(c.cell_index(), t))
-    return w
+    """Place `name` with its lower-left boundary corner at (x, y) (see placing.place)."""
+    return placing.place(lay, top, name, x, y, mirror_y, flip_x)
 
 
 tops = []
@@ -95,14 +68,7 @@ if abutment:
     tops.append("abutment")
 
 # One top holding every context apart, for a single KLayout run split per context.
-allc = lay.create_cell("drc_array")
-y = 0
-for name in tops:
-    c = lay.cell(name)
-    bb = c.bbox()
-    allc.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Vector(-bb.left, y - bb.bottom))))
-    y += bb.height() + int(10 / dbu)
-
+placing.drc_array(lay, tops)
 lay.write(out)
 with open(out_cells, "w") as f:
     f.write("\n".join(tops) + "\n")
