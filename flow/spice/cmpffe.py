@@ -237,7 +237,7 @@ def main():
     ap.add_argument("--work", default=None)
     ap.add_argument("--expect-fail", action="store_true")
     ap.add_argument("--bias-netlist", default=None,
-                    help="the bias cell from this netlist (e.g. its Magic extraction) instead of --netlists'")
+                    help="the bias cell from this netlist (e.g. its Magic extraction) instead of --netlists")
     a = ap.parse_args()
     work = os.path.abspath(a.work or os.path.dirname(os.path.abspath(a.out)))
     os.makedirs(work, exist_ok=True)

@@ -48,11 +48,7 @@ fn row(name: &str, n: &str, p: &str, w: Nm) -> CellSpec {
         wn: w,
         wp: w,
         l: Nm(150),
-        gap: std::env::var("CF_GAP")
-            .ok()
-            .and_then(|v| v.parse().ok())
-            .map(Nm)
-            .unwrap_or(Nm(0)),
+        gap: Nm(0),
         pins: vec![],
         access: vec![],
     }
