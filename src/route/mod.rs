@@ -141,17 +141,36 @@ enum Res {
     Via(usize),
 }
 
+impl Res {
+    /// Dense index: three resources per grid point.
+    fn idx(self) -> usize {
+        match self {
+            Res::Li(k) => k * 3,
+            Res::M1(k) => k * 3 + 1,
+            Res::Via(k) => k * 3 + 2,
+        }
+    }
+    fn k(self) -> usize {
+        match self {
+            Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
+        }
+    }
+}
+
 struct Board<'a> {
     p: &'a Problem,
     g: Grid,
     nets: Vec<Net>,
-    /// Per resource: nets whose fixed shapes forbid it to everyone else (usize::MAX: wall).
-    fixed: HashMap<Res, Vec<usize>>,
-    /// Per resource: the resources another net may not use while this one is used.
-    halo: HashMap<Res, Vec<Res>>,
+    /// Per resource (dense index): nets whose fixed shapes forbid it to everyone else
+    /// (usize::MAX: wall); empty where it is free.
+    fixed: Vec<Vec<usize>>,
+    /// Per terminal shape of `p.shapes` (li1 or met1): the resources that land on it.
+    on: Vec<Vec<Res>>,
 }
 
 const WALL: usize = usize::MAX;
+/// Farther than any two clashing squares' centres (pad halves plus spacing).
+const REACH: Nm = Nm(600);
 
 impl<'a> Board<'a> {
     fn shapes_of(&self, r: Res) -> Vec<(Layer, Rect)> {
@@ -176,6 +195,18 @@ impl<'a> Board<'a> {
         }
     }
 
+    /// Grid points (ascending k) whose centres lie within `r` grown by `m`.
+    fn points_near(&self, r: &Rect, m: Nm) -> Vec<usize> {
+        let (nx, ny) = (self.g.xs.len(), self.g.ys.len());
+        let i0 = self.g.xs.partition_point(|x| *x < r.x0 - m);
+        let i1 = self.g.xs.partition_point(|x| *x <= r.x1 + m).min(nx);
+        let j0 = self.g.ys.partition_point(|y| *y < r.y0 - m);
+        let j1 = self.g.ys.partition_point(|y| *y <= r.y1 + m).min(ny);
+        (i0..i1)
+            .flat_map(|a| (j0..j1).map(move |b| a * ny + b))
+            .collect()
+    }
+
     fn new(p: &'a Problem) -> Board<'a> {
         let g = Grid::new(p.width, p.height, &p.shapes);
         let mut nets: Vec<Net> = p.nets.clone();
@@ -184,80 +215,80 @@ impl<'a> Board<'a> {
                 nets.push(s.net.clone());
             }
         }
+        let n = g.n();
         let mut b = Board {
             p,
             g,
             nets,
-            fixed: HashMap::new(),
-            halo: HashMap::new(),
+            fixed: vec![Vec::new(); n * 3],
+            on: Vec::new(),
         };
-        let all: Vec<Res> = (0..b.g.n())
-            .flat_map(|k| [Res::Li(k), Res::M1(k), Res::Via(k)])
-            .collect();
-        for &r in &all {
-            let mut f = Vec::new();
-            for (layer, rect) in b.shapes_of(r) {
-                let edge = space(layer).half();
-                if rect.x0 < edge || rect.x1 > p.width - edge {
-                    f.push(WALL);
-                }
-                for s in p.shapes.iter().chain(&p.keep).filter(|s| s.layer == layer) {
-                    if clash(layer, &rect, &s.rect) {
-                        f.push(b.nets.iter().position(|n| *n == s.net).unwrap());
+        // Walls at the cell sides.
+        for k in 0..n {
+            for r in [Res::Li(k), Res::M1(k), Res::Via(k)] {
+                for (layer, rect) in b.shapes_of(r) {
+                    let edge = space(layer).half();
+                    if rect.x0 < edge || rect.x1 > p.width - edge {
+                        b.fixed[r.idx()].push(WALL);
                     }
                 }
             }
-            f.sort();
-            f.dedup();
-            if !f.is_empty() {
-                b.fixed.insert(r, f);
+        }
+        // Fixed shapes forbid the resources near them to other nets.
+        for s in p.shapes.iter().chain(&p.keep) {
+            let owner = b.nets.iter().position(|m| *m == s.net).unwrap();
+            for k in b.points_near(&s.rect, REACH) {
+                for r in [Res::Li(k), Res::M1(k), Res::Via(k)] {
+                    let hit = b
+                        .shapes_of(r)
+                        .iter()
+                        .any(|(layer, rect)| *layer == s.layer && clash(*layer, rect, &s.rect));
+                    if hit {
+                        b.fixed[r.idx()].push(owner);
+                    }
+                }
             }
         }
-        b.build_halos();
+        for f in &mut b.fixed {
+            f.sort();
+            f.dedup();
+        }
+        b.on = p
+            .shapes
+            .iter()
+            .map(|s| {
+                if matches!(s.layer, Layer::Li1 | Layer::Met1) {
+                    b.on_shape(s)
+                } else {
+                    Vec::new()
+                }
+            })
+            .collect();
         b
     }
 
-    /// For every resource, the resources of any layer that would clash with it.
-    fn build_halos(&mut self) {
-        let reach = Nm(600); // larger than any square plus spacing
-        let (nx, ny) = (self.g.xs.len(), self.g.ys.len());
-        for k in 0..self.g.n() {
-            let (i, j) = self.g.ij(k);
-            let c = self.g.pt(k);
-            let near: Vec<usize> = {
-                let i0 = self.g.xs.partition_point(|x| *x < c.x - reach);
-                let i1 = self.g.xs.partition_point(|x| *x <= c.x + reach).min(nx);
-                let j0 = self.g.ys.partition_point(|y| *y < c.y - reach);
-                let j1 = self.g.ys.partition_point(|y| *y <= c.y + reach).min(ny);
-                (i0..i1)
-                    .flat_map(|a| (j0..j1).map(move |b| (a, b)))
-                    .map(|(a, b)| a * ny + b)
-                    .collect()
-            };
-            let _ = (i, j);
-            for r in [Res::Li(k), Res::M1(k), Res::Via(k)] {
-                let mine = self.shapes_of(r);
-                let mut h = Vec::new();
-                for &m in &near {
-                    for o in [Res::Li(m), Res::M1(m), Res::Via(m)] {
-                        let theirs = self.shapes_of(o);
-                        let hit = mine.iter().any(|(la, ra)| {
-                            theirs.iter().any(|(lb, rb)| la == lb && clash(*la, ra, rb))
-                        });
-                        if hit {
-                            h.push(o);
-                        }
-                    }
+    /// The resources of any layer that would clash with `r` (the halo another net may not
+    /// use while `r` is used).
+    fn halo(&self, r: Res) -> Vec<Res> {
+        let mine = self.shapes_of(r);
+        let c = self.g.pt(r.k());
+        let mut h = Vec::new();
+        for m in self.points_near(&Rect::new(c.x, c.y, c.x, c.y), REACH) {
+            for o in [Res::Li(m), Res::M1(m), Res::Via(m)] {
+                let theirs = self.shapes_of(o);
+                let hit = mine
+                    .iter()
+                    .any(|(la, ra)| theirs.iter().any(|(lb, rb)| la == lb && clash(*la, ra, rb)));
+                if hit {
+                    h.push(o);
                 }
-                self.halo.insert(r, h);
             }
         }
+        h
     }
 
     fn usable(&self, r: Res, net: usize) -> bool {
-        self.fixed
-            .get(&r)
-            .is_none_or(|f| f.iter().all(|&n| n == net))
+        self.fixed[r.idx()].iter().all(|&n| n == net)
     }
 
     /// Resources whose shapes overlap a terminal shape.
@@ -269,7 +300,8 @@ impl<'a> Board<'a> {
         };
         // The square must share a full side's length with the shape: a corner overlap would
         // leave a neck narrower than the wire.
-        (0..self.g.n())
+        self.points_near(&s.rect, REACH)
+            .into_iter()
             .map(mk)
             .filter(|r| {
                 let q = self.shapes_of(*r)[0].1;
@@ -289,42 +321,59 @@ impl<'a> Board<'a> {
     }
 }
 
-/// Present state of negotiation.
+/// Present state of negotiation (dense per resource).
 struct Nego {
     /// blocked[net][res]: how many used resources of `net` clash with `res`.
-    blocked: Vec<HashMap<Res, u32>>,
+    blocked: Vec<Vec<u32>>,
+    /// Per resource: how many nets block it.
+    total: Vec<u32>,
     used: Vec<Vec<Res>>,
-    hist: HashMap<Res, i64>,
+    hist: Vec<i64>,
     pres: i64,
 }
 
 impl Nego {
+    fn new(nets: usize, res: usize) -> Nego {
+        Nego {
+            blocked: vec![vec![0; res]; nets],
+            total: vec![0; res],
+            used: vec![Vec::new(); nets],
+            hist: vec![0; res],
+            pres: 1,
+        }
+    }
+    fn is_blocked_by(&self, r: Res, net: usize) -> bool {
+        self.blocked[net][r.idx()] > 0
+    }
     fn others(&self, r: Res, net: usize) -> i64 {
-        self.blocked
-            .iter()
-            .enumerate()
-            .filter(|(n, b)| *n != net && b.get(&r).is_some_and(|c| *c > 0))
-            .count() as i64
+        (self.total[r.idx()] - u32::from(self.is_blocked_by(r, net))) as i64
     }
     fn occupy(&mut self, b: &Board, net: usize, path: &[Res]) {
         for r in path {
-            for h in &b.halo[r] {
-                *self.blocked[net].entry(*h).or_insert(0) += 1;
+            for h in b.halo(*r) {
+                let c = &mut self.blocked[net][h.idx()];
+                if *c == 0 {
+                    self.total[h.idx()] += 1;
+                }
+                *c += 1;
             }
         }
         self.used[net].extend_from_slice(path);
     }
     fn rip(&mut self, net: usize) {
-        self.blocked[net].clear();
+        for (i, c) in self.blocked[net].iter_mut().enumerate() {
+            if *c > 0 {
+                self.total[i] -= 1;
+                *c = 0;
+            }
+        }
         self.used[net].clear();
     }
 }
 
 fn neighbours(b: &Board, r: Res) -> Vec<(Res, i64)> {
     let (nx, ny) = (b.g.xs.len(), b.g.ys.len());
-    let k = match r {
-        Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
-    };
+    let k = r.k();
     let (i, j) = b.g.ij(k);
     let here = b.g.pt(k);
     let mut v = Vec::new();
@@ -354,15 +403,63 @@ fn neighbours(b: &Board, r: Res) -> Vec<(Res, i64)> {
     v
 }
 
+/// Search state: a resource and the direction it was reached in (0 none, 1 x, 2 y).
+type St = (Res, u8);
+
+/// Dense Dijkstra tables, reused between searches (a stamp marks what the search wrote).
+struct Search {
+    dist: Vec<i64>,
+    prev: Vec<Option<St>>,
+    stamp: Vec<u32>,
+    now: u32,
+}
+
+impl Search {
+    fn new(res: usize) -> Search {
+        Search {
+            dist: vec![0; res * 3],
+            prev: vec![None; res * 3],
+            stamp: vec![0; res * 3],
+            now: 0,
+        }
+    }
+    fn at(s: St) -> usize {
+        s.0.idx() * 3 + s.1 as usize
+    }
+    fn reset(&mut self) {
+        self.now += 1;
+    }
+    fn dist(&self, s: St) -> Option<i64> {
+        let i = Search::at(s);
+        (self.stamp[i] == self.now).then(|| self.dist[i])
+    }
+    fn prev(&self, s: St) -> Option<St> {
+        let i = Search::at(s);
+        if self.stamp[i] == self.now {
+            self.prev[i]
+        } else {
+            None
+        }
+    }
+    fn set(&mut self, s: St, d: i64, p: Option<St>) {
+        let i = Search::at(s);
+        self.stamp[i] = self.now;
+        self.dist[i] = d;
+        self.prev[i] = p;
+    }
+}
+
 /// Grow `net`'s tree from its first terminal to every other, at present prices.
-fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
+fn route_net(b: &Board, st: &Nego, sr: &mut Search, net: usize) -> Result<Vec<Res>> {
     let name = &b.nets[net];
-    let terms: Vec<&NetShape> =
-        b.p.shapes
-            .iter()
-            .filter(|s| s.net == *name && matches!(s.layer, Layer::Li1 | Layer::Met1))
-            .collect();
-    let term_res: Vec<Vec<Res>> = terms.iter().map(|t| b.on_shape(t)).collect();
+    let term_idx: Vec<usize> = (0..b.p.shapes.len())
+        .filter(|&i| {
+            let s = &b.p.shapes[i];
+            s.net == *name && matches!(s.layer, Layer::Li1 | Layer::Met1)
+        })
+        .collect();
+    let terms: Vec<&NetShape> = term_idx.iter().map(|&i| &b.p.shapes[i]).collect();
+    let term_res: Vec<&Vec<Res>> = term_idx.iter().map(|&i| &b.on[i]).collect();
     // Fixed mcons of the net join its li1 and met1 terminals (a rail's li1 and met1).
     let mcons: Vec<&Rect> =
         b.p.shapes
@@ -400,6 +497,22 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
     spread(&mut done);
     let mut tree: Vec<Res> = Vec::new();
     let mut path_all: Vec<Res> = Vec::new();
+    let cost = |r: Res| -> Option<i64> {
+        if !b.usable(r, net) {
+            return None;
+        }
+        Some(st.hist[r.idx()] * 40 + st.pres * st.others(r, net) * 400)
+    };
+    // Search states carry the direction of arrival so that bends cost extra: wires come
+    // out straight instead of stepping across nearby grid lines.
+    let dir_of = |a: Res, m: Res| -> u8 {
+        match (a, m) {
+            (Res::Li(x), Res::Li(y)) | (Res::M1(x), Res::M1(y)) => {
+                if b.g.ij(x).0 == b.g.ij(y).0 { 2 } else { 1 }
+            }
+            _ => 0,
+        }
+    };
     while done.iter().any(|d| !d) {
         let mut sources: Vec<Res> = tree.clone();
         for (t, d) in done.iter().enumerate() {
@@ -410,48 +523,29 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
         let mut goal: HashMap<Res, usize> = HashMap::new();
         for (t, d) in done.iter().enumerate() {
             if !*d {
-                for r in &term_res[t] {
+                for r in term_res[t] {
                     goal.insert(*r, t);
                 }
             }
         }
-        let cost = |r: Res| -> Option<i64> {
-            if !b.usable(r, net) {
-                return None;
-            }
-            let h = st.hist.get(&r).copied().unwrap_or(0);
-            Some(h * 40 + st.pres * st.others(r, net) * 400)
-        };
-        // Search states carry the direction of arrival so that bends cost extra: wires come
-        // out straight instead of stepping across nearby grid lines.
-        type St = (Res, u8);
-        let dir_of = |a: Res, m: Res| -> u8 {
-            match (a, m) {
-                (Res::Li(x), Res::Li(y)) | (Res::M1(x), Res::M1(y)) => {
-                    if b.g.ij(x).0 == b.g.ij(y).0 { 2 } else { 1 }
-                }
-                _ => 0,
-            }
-        };
-        let mut dist: HashMap<St, i64> = HashMap::new();
-        let mut prev: HashMap<St, St> = HashMap::new();
+        sr.reset();
         let mut heap = BinaryHeap::new();
         for s in sources {
             if let Some(c) = cost(s)
-                && dist.get(&(s, 0)).is_none_or(|d| c < *d)
+                && sr.dist((s, 0)).is_none_or(|d| c < d)
             {
-                dist.insert((s, 0), c);
+                sr.set((s, 0), c, None);
                 heap.push(Reverse((c, (s, 0u8))));
             }
         }
         let mut found = None;
-        while let Some(Reverse((d, st))) = heap.pop() {
-            let (r, dir) = st;
-            if dist.get(&st).is_some_and(|&x| x < d) {
+        while let Some(Reverse((d, here))) = heap.pop() {
+            let (r, dir) = here;
+            if sr.dist(here).is_some_and(|x| x < d) {
                 continue;
             }
             if let Some(t) = goal.get(&r) {
-                found = Some((st, *t));
+                found = Some((here, *t));
                 break;
             }
             for (m, step) in neighbours(b, r) {
@@ -464,9 +558,8 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
                 };
                 let nd = d + step + c + bend;
                 let ms = (m, nd_dir);
-                if dist.get(&ms).is_none_or(|&x| nd < x) {
-                    dist.insert(ms, nd);
-                    prev.insert(ms, st);
+                if sr.dist(ms).is_none_or(|x| nd < x) {
+                    sr.set(ms, nd, Some(here));
                     heap.push(Reverse((nd, ms)));
                 }
             }
@@ -484,9 +577,9 @@ fn route_net(b: &Board, st: &Nego, net: usize) -> Result<Vec<Res>> {
         };
         let mut path = vec![end.0];
         let mut cur = end;
-        while let Some(p) = prev.get(&cur) {
+        while let Some(p) = sr.prev(cur) {
             path.push(p.0);
-            cur = *p;
+            cur = p;
         }
         path.reverse();
         done[t] = true;
@@ -615,18 +708,14 @@ pub fn route(p: &Problem) -> Result<Routed> {
         .iter()
         .map(|n| b.nets.iter().position(|m| m == n).unwrap())
         .collect();
-    let mut st = Nego {
-        blocked: vec![HashMap::new(); b.nets.len()],
-        used: vec![Vec::new(); b.nets.len()],
-        hist: HashMap::new(),
-        pres: 1,
-    };
+    let mut st = Nego::new(b.nets.len(), b.g.n() * 3);
+    let mut sr = Search::new(b.g.n() * 3);
     let mut worst = String::new();
     let mut best = (usize::MAX, 0usize);
     for round in 1..=MAX_ROUNDS {
         for &n in &ids {
             st.rip(n);
-            let path = route_net(&b, &st, n)?;
+            let path = route_net(&b, &st, &mut sr, n)?;
             st.occupy(&b, n, &path);
         }
         // Conflicts: a resource used by one net and blocked by another.
@@ -649,7 +738,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
                     };
                     let who: Vec<&str> = ids
                         .iter()
-                        .filter(|m| **m != *n && st.blocked[**m].get(r).is_some_and(|c| *c > 0))
+                        .filter(|m| **m != *n && st.is_blocked_by(*r, **m))
                         .map(|m| b.nets[*m].as_str())
                         .collect();
                     eprintln!(
@@ -703,7 +792,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
             )));
         }
         for (_, r) in &bad {
-            *st.hist.entry(*r).or_insert(0) += 1;
+            st.hist[r.idx()] += 1;
         }
         st.pres = st.pres * 3 / 2 + 1;
         let (n, r) = bad[0];
