@@ -502,12 +502,19 @@ pub fn compose_wide(spec: &CellSpec, t: &Template, min_width: Nm) -> Result<Comp
                 rect: li,
                 net: g.clone(),
             });
-            // Same gate net in the same row on the next column: join the pads.
-            if let Some(nx) = cols.get(i + 1)
-                && nx.net_in(hi) == Some(g)
-            {
-                lay.rect(Layer::Poly, Rect::new(c.x, pad.y0, nx.x, pad.y1));
-                let joint = Rect::new(c.x, li.y0, nx.x, li.y1);
+            // Same gate net in the same row on the next column: join the pads, unless another
+            // net's li1 passes between them (a wide region's strip through the pad band).
+            let joint = cols
+                .get(i + 1)
+                .filter(|nx| nx.net_in(hi) == Some(g))
+                .map(|nx| Rect::new(c.x, li.y0, nx.x, li.y1));
+            let free = |j: &Rect| {
+                !shapes.iter().any(|s| {
+                    s.layer == Layer::Li1 && s.net != *g && li_too_close(j, &s.rect)
+                })
+            };
+            if let Some(joint) = joint.filter(free) {
+                lay.rect(Layer::Poly, Rect::new(joint.x0, pad.y0, joint.x1, pad.y1));
                 lay.rect(Layer::Li1, joint);
                 shapes.push(NetShape {
                     layer: Layer::Li1,
@@ -540,6 +547,12 @@ pub fn compose_wide(spec: &CellSpec, t: &Template, min_width: Nm) -> Result<Comp
         netlist: net,
         spec: spec.clone(),
     })
+}
+
+/// Would two li1 shapes of different nets break li.3?
+fn li_too_close(a: &Rect, b: &Rect) -> bool {
+    let s = LI_SPACE.v();
+    a.x0 < b.x1 + s && b.x0 < a.x1 + s && a.y0 < b.y1 + s && b.y0 < a.y1 + s
 }
 
 fn at_least_rule(rule: Rule, what: &str, v: Nm) -> Result<()> {
