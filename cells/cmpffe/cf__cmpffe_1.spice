@@ -43,9 +43,9 @@ XM9_0 I_IN EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM9_1 I_IN EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM9_2 I_IN EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM9_3 I_IN EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-* logic row (W 0.42 um fingers): enable inverter, A2, X1, X2
-XEn ENI EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XEp ENI EN_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* enable inverter (comparator row, 0.5 um)
+XEn ENI EN_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XEp ENI EN_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 XA2p_0 E C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2p_1 E C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2n_0 E C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

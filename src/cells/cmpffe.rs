@@ -130,8 +130,13 @@ pub fn cmpffe() -> DoubleSpec {
         &plan("CF_PLAN_BOT", &[1, -2, 3, -7, 6, -5, -8, -4]),
     );
     let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 2, 3]));
-    let bottom = row(name, &bn, &bp, Nm(500));
-    let top = row(name, &tn, &tp, Nm(420));
+    // Room between diffusion strips: li1 channels for the nets that join the rows and pass
+    // a strip (part of the plan, searched with the rest of it: DESIGN.md).
+    let gap = |v: &str, d: Nm| std::env::var(v).ok().and_then(|g| Nm::parse_um(&g)).unwrap_or(d);
+    let mut bottom = row(name, &bn, &bp, Nm(500));
+    bottom.gap = gap("CF_GAP_BOT", Nm(500));
+    let mut top = row(name, &tn, &tp, Nm(420));
+    top.gap = gap("CF_GAP_TOP", Nm(1000));
     DoubleSpec {
         name: name.to_string(),
         bottom,
@@ -169,7 +174,7 @@ pub fn all() -> Vec<DoubleSpec> {
 
 /// Double-height cells whose layout does not route yet: kept out of the build until they do
 /// (`crossfinger double --only NAME` tries them). See cells/cmpffe/DESIGN.md.
-pub const PENDING: &[&str] = &["cf__cmpffe_1"];
+pub const PENDING: &[&str] = &[];
 
 /// The MX image of the top row, placed on the bottom row: y -> 2h - y.
 fn upper(h: Nm) -> Transform {
@@ -206,7 +211,15 @@ fn open_middle_rail(shapes: &mut Vec<NetShape>, lay: &mut Layout, h: Nm, w: Nm) 
     // strips of both rows meeting at the rail: one cut for the pair
     cuts.sort();
     cuts.dedup();
+    // Strips of the two rows a little apart: one cut where two would break ct.2 (the router
+    // joins the other strip).
+    let mut kept: Vec<Rect> = Vec::new();
     for c in cuts {
+        if !kept.iter().any(|k| k.x1 + MCON_SPACE.v() > c.x0) {
+            kept.push(c);
+        }
+    }
+    for c in kept {
         lay.rect(Layer::Mcon, c);
         shapes.push(NetShape {
             layer: Layer::Mcon,

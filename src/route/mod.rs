@@ -497,11 +497,25 @@ fn route_net(b: &Board, st: &Nego, sr: &mut Search, net: usize) -> Result<Vec<Re
     spread(&mut done);
     let mut tree: Vec<Res> = Vec::new();
     let mut path_all: Vec<Res> = Vec::new();
-    let cost = |r: Res| -> Option<i64> {
+    // The net's own mcons (fixed and routed so far): ct.2 holds within a net too.
+    let mcon_at = |r: Res| Rect::centered(b.g.pt(r.k()), MCON_SIZE.v(), MCON_SIZE.v());
+    let mut own: Vec<Rect> =
+        b.p.shapes
+            .iter()
+            .filter(|s| s.net == *name && s.layer == Layer::Mcon)
+            .map(|s| s.rect)
+            .collect();
+    let cost = |r: Res, own: &[Rect]| -> Option<i64> {
         if !b.usable(r, net) {
             return None;
         }
-        Some(st.hist[r.idx()] * 40 + st.pres * st.others(r, net) * 400)
+        if matches!(r, Res::Via(_)) {
+            let m = mcon_at(r);
+            if own.iter().any(|o| *o != m && clash(Layer::Mcon, o, &m)) {
+                return None;
+            }
+        }
+        Some(st.hist[r.idx()] * knob("CF_HIST", 40) + st.pres * st.others(r, net) * 400)
     };
     // Search states carry the direction of arrival so that bends cost extra: wires come
     // out straight instead of stepping across nearby grid lines.
@@ -531,7 +545,7 @@ fn route_net(b: &Board, st: &Nego, sr: &mut Search, net: usize) -> Result<Vec<Re
         sr.reset();
         let mut heap = BinaryHeap::new();
         for s in sources {
-            if let Some(c) = cost(s)
+            if let Some(c) = cost(s, &own)
                 && sr.dist((s, 0)).is_none_or(|d| c < d)
             {
                 sr.set((s, 0), c, None);
@@ -549,7 +563,7 @@ fn route_net(b: &Board, st: &Nego, sr: &mut Search, net: usize) -> Result<Vec<Re
                 break;
             }
             for (m, step) in neighbours(b, r) {
-                let Some(c) = cost(m) else { continue };
+                let Some(c) = cost(m, &own) else { continue };
                 let nd_dir = dir_of(r, m);
                 let bend = if dir != 0 && nd_dir != 0 && nd_dir != dir {
                     BEND_COST
@@ -584,6 +598,7 @@ fn route_net(b: &Board, st: &Nego, sr: &mut Search, net: usize) -> Result<Vec<Re
         path.reverse();
         done[t] = true;
         spread(&mut done);
+        own.extend(path.iter().filter(|r| matches!(r, Res::Via(_))).map(|r| mcon_at(*r)));
         tree.extend(path.iter().copied());
         path_all.extend(path);
     }
@@ -712,7 +727,9 @@ pub fn route(p: &Problem) -> Result<Routed> {
     let mut sr = Search::new(b.g.n() * 3);
     let mut worst = String::new();
     let mut best = (usize::MAX, 0usize);
-    for round in 1..=MAX_ROUNDS {
+    let max_rounds = knob("CF_ROUNDS", MAX_ROUNDS as i64) as usize;
+    let stall_rounds = knob("CF_STALL", STALL_ROUNDS as i64) as usize;
+    for round in 1..=max_rounds {
         for &n in &ids {
             st.rip(n);
             let path = route_net(&b, &st, &mut sr, n)?;
@@ -731,7 +748,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
         }
         if std::env::var("CF_ROUTE_DEBUG").is_ok() {
             eprintln!("round {round}: {conflicts} conflicts");
-            if round == MAX_ROUNDS || round - best.1 >= STALL_ROUNDS {
+            if round == max_rounds || round - best.1 >= stall_rounds {
                 for (n, r) in &bad {
                     let k = match r {
                         Res::Li(k) | Res::M1(k) | Res::Via(k) => *k,
@@ -751,8 +768,8 @@ pub fn route(p: &Problem) -> Result<Routed> {
                 }
             }
         }
-        let stalled = conflicts >= best.0 && round - best.1 >= STALL_ROUNDS;
-        let partial = (round == MAX_ROUNDS || stalled) && std::env::var("CF_ROUTE_PARTIAL").is_ok();
+        let stalled = conflicts >= best.0 && round - best.1 >= stall_rounds;
+        let partial = (round == max_rounds || stalled) && std::env::var("CF_ROUTE_PARTIAL").is_ok();
         if conflicts == 0 || partial {
             let mut shapes = Vec::new();
             for &n in &ids {
@@ -760,6 +777,9 @@ pub fn route(p: &Problem) -> Result<Routed> {
                 u.sort();
                 u.dedup();
                 shapes.extend(draw(&b, &b.nets[n], &u));
+            }
+            if !partial {
+                drop_close_mcons(&mut shapes, &p.shapes)?;
             }
             let mut all = p.shapes.clone();
             all.extend(shapes.iter().cloned());
@@ -778,7 +798,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
         // Give up early once the conflicts stop falling.
         if conflicts < best.0 {
             best = (conflicts, round);
-        } else if round - best.1 >= STALL_ROUNDS {
+        } else if round - best.1 >= stall_rounds {
             let (n, r) = bad[0];
             let k = match r {
                 Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
@@ -794,7 +814,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
         for (_, r) in &bad {
             st.hist[r.idx()] += 1;
         }
-        st.pres = st.pres * 3 / 2 + 1;
+        st.pres = st.pres * knob("CF_PRES_NUM", 3) / knob("CF_PRES_DEN", 2) + 1;
         let (n, r) = bad[0];
         let k = match r {
             Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
@@ -831,21 +851,125 @@ fn check_kept(routed: &[NetShape], keep: &[NetShape]) -> Result<()> {
     Ok(())
 }
 
-/// Final check of the routed geometry between different nets (the negotiation's promise).
+/// Are all li1/met1 shapes of `net` in `fixed` joined by `fixed` and `routed` (li1 to li1 and
+/// met1 to met1 where they touch, li1 to met1 through an mcon inside both)?
+fn connected(net: &Net, fixed: &[NetShape], routed: &[NetShape]) -> bool {
+    let mine: Vec<&NetShape> = fixed.iter().chain(routed).filter(|s| s.net == *net).collect();
+    let mut up: Vec<usize> = (0..mine.len()).collect();
+    fn root(up: &mut [usize], mut i: usize) -> usize {
+        while up[i] != i {
+            up[i] = up[up[i]];
+            i = up[i];
+        }
+        i
+    }
+    for a in 0..mine.len() {
+        for c in 0..a {
+            let (x, y) = (mine[a], mine[c]);
+            let join = if x.layer == y.layer {
+                x.layer != Layer::Mcon && touches(&x.rect, &y.rect)
+            } else {
+                let (m, o) = if x.layer == Layer::Mcon { (x, y) } else { (y, x) };
+                m.layer == Layer::Mcon && o.rect.contains_rect(&m.rect)
+            };
+            if join {
+                let (ra, rc) = (root(&mut up, a), root(&mut up, c));
+                up[ra] = rc;
+            }
+        }
+    }
+    let terms: Vec<usize> = (0..mine.len())
+        .filter(|&i| i < fixed.iter().filter(|s| s.net == *net).count())
+        .filter(|&i| matches!(mine[i].layer, Layer::Li1 | Layer::Met1))
+        .collect();
+    let r0 = terms.first().map(|&t| root(&mut up, t));
+    terms.iter().all(|&t| Some(root(&mut up, t)) == r0)
+}
+
+/// Two mcons of one net closer than ct.2 (the search keeps apart only different nets): drop a
+/// routed one when the net stays joined without it; else the route is refused.
+fn drop_close_mcons(routed: &mut Vec<NetShape>, fixed: &[NetShape]) -> Result<()> {
+    loop {
+        let mcons: Vec<(bool, usize)> = (0..fixed.len())
+            .filter(|&i| fixed[i].layer == Layer::Mcon)
+            .map(|i| (false, i))
+            .chain((0..routed.len()).filter(|&i| routed[i].layer == Layer::Mcon).map(|i| (true, i)))
+            .collect();
+        let get = |(r, i): (bool, usize)| if r { &routed[i] } else { &fixed[i] };
+        let mut pair = None;
+        'find: for (a, &ma) in mcons.iter().enumerate() {
+            for &mb in &mcons[..a] {
+                let (sa, sb) = (get(ma), get(mb));
+                if sa.net == sb.net && sa.rect != sb.rect && clash(Layer::Mcon, &sa.rect, &sb.rect) {
+                    pair = Some((ma, mb));
+                    break 'find;
+                }
+            }
+        }
+        let Some((ma, mb)) = pair else { return Ok(()) };
+        let net = get(ma).net.clone();
+        let at = get(ma).rect.center();
+        let mut dropped = false;
+        for (r, i) in [ma, mb] {
+            if !r {
+                continue;
+            }
+            let mut without = routed.clone();
+            without.remove(i);
+            if connected(&net, fixed, &without) {
+                *routed = without;
+                dropped = true;
+                break;
+            }
+        }
+        if !dropped {
+            return Err(Error::Cannot(format!(
+                "unroutable: net {} needs two mcons closer than {} at ({}, {}) um",
+                net.as_str(),
+                MCON_SPACE.id,
+                at.x,
+                at.y
+            )));
+        }
+    }
+}
+
+/// Final check of the routed geometry between different nets (the negotiation's promise),
+/// and of mcons of any net (ct.2 does not look at nets).
 fn check_clean(all: &[NetShape]) -> Result<()> {
     for (a, sa) in all.iter().enumerate() {
         for sb in &all[..a] {
+            if sa.layer == Layer::Mcon
+                && sb.layer == Layer::Mcon
+                && sa.rect != sb.rect
+                && clash(Layer::Mcon, &sa.rect, &sb.rect)
+            {
+                return Err(Error::Cannot(format!(
+                    "router bug: mcons of {} and {} closer than {} at ({}, {}) um",
+                    sa.net.as_str(),
+                    sb.net.as_str(),
+                    MCON_SPACE.id,
+                    sa.rect.center().x,
+                    sa.rect.center().y
+                )));
+            }
             if sa.layer == sb.layer && sa.net != sb.net && clash(sa.layer, &sa.rect, &sb.rect) {
                 return Err(Error::Cannot(format!(
-                    "router bug: {} of {} and {} too close at ({}, {}) um",
+                    "router bug: {} of {} and {} too close at ({}, {}) um ({:?} / {:?})",
                     sa.layer,
                     sa.net.as_str(),
                     sb.net.as_str(),
                     sa.rect.center().x,
-                    sa.rect.center().y
+                    sa.rect.center().y,
+                    sa.rect,
+                    sb.rect
                 )));
             }
         }
     }
     Ok(())
+}
+
+fn knob(name: &str, d: i64) -> i64 {
+    std::env::var(name).ok().and_then(|v| v.parse().ok()).unwrap_or(d)
 }
