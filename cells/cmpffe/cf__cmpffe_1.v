@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 module cf__cmpffe_1 (
 `ifdef USE_POWER_PINS
-    input VPWR, input VGND, input VPB, input VNB, input VBIAS,
+    input VPWR, input VGND, input VBIAS,
 `endif
     input I_IN, input D, input EN_B, output reg Q
 );

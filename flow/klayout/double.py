@@ -4,8 +4,8 @@ Usage (klayout's Python): double.py DOUBLE_ARRAY.gds DOUBLE_CELLS.txt SINGLE_ARR
                           OUT.gds OUTCELLS.txt
 A double-height cell spans two unithd rows: the lower one upright, the upper one flipped (MX),
 VGND - VPWR - VGND. For every double cell D a top `D__tapped`: the kit's tapvpwrvgnd_1 in both
-rows at both ends of D. And a top `double_abutment`: the double cells side by side, each also
-mirrored (MY), then beside single-height cells in the rows they span (every single cell in the
+rows at both ends of D. And a top `double_abutment`: the double cells abutted in pairs (R0|R0, MY|MY,
+R0|MY) with taps between pairs, then beside single-height cells in the rows they span (every single cell in the
 lower row upright and in the upper row flipped), taps at the row ends and every 10 um. The kit's
 cells are only placed, never copied.
 """
@@ -62,11 +62,13 @@ x = taps(ab, 0)
 last = 0
 for d in dcells:
     for e in dcells:
-        for name, my in ((d, False), (e, False), (d, True), (e, True)):
-            x += place(ab, name, x, 0, mirror_y=my)
-    if (x - last) * dbu > 10.0:
-        last = x
-        x += taps(ab, x)
+        # Abutted pairs R0|R0, MY|MY and R0|MY, taps between pairs: a double cell is wider than
+        # half the kit's tap distance, so a block's tap rows come between every two of them.
+        for pair in (((d, False), (e, False)), ((d, True), (e, True)), ((e, False), (d, True))):
+            for name, my in pair:
+                x += place(ab, name, x, 0, mirror_y=my)
+            last = x
+            x += taps(ab, x)
     # single-height cells in both rows beside the double cell
     for s in scells:
         ws = place(ab, s, x, 0)

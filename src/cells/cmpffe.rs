@@ -18,7 +18,8 @@
 use super::{Block, Built};
 use crate::compose::{CellSpec, Composed, Dir, NetShape, Template, compose_wide};
 use crate::error::{Error, Result};
-use crate::geom::{Layout, Nm, Rect, Transform};
+use crate::geom::{Layout, Nm, Rect, Region, Transform};
+use crate::pcell::tap::{TapKind, draw_tap_rect};
 use crate::netlist::Net;
 use crate::pcell::Cell;
 use crate::pcell::via::ViaStack;
@@ -38,6 +39,10 @@ pub struct DoubleSpec {
     pub top: Option<CellSpec>,
     /// Signal pins on li1, in the schematic's order (VBIAS, on met2, is added after them).
     pub pins: Vec<(String, Dir)>,
+    /// A tap column (substrate and well ties) in the top row near the middle: a cell wider
+    /// than the kit's tap distance keeps LU.2/LU.3 by itself. Its bulk is then VGND/VPWR and
+    /// it has no VNB/VPB pins (as the kit's `tapvpwrvgnd_1`).
+    pub tapped: bool,
 }
 
 fn row(name: &str, n: &str, p: &str, w: Nm) -> CellSpec {
@@ -49,6 +54,7 @@ fn row(name: &str, n: &str, p: &str, w: Nm) -> CellSpec {
         wp: w,
         l: Nm(150),
         gap: Nm(0),
+        room: vec![],
         pins: vec![],
         access: vec![],
     }
@@ -129,14 +135,17 @@ pub fn cmpffe() -> DoubleSpec {
         &bottom_blocks,
         &plan("CF_PLAN_BOT", &[1, -2, 3, -7, 6, -5, -8, -4]),
     );
-    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 2, 3]));
+    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 3, 2]));
     // Room between diffusion strips: li1 channels for the nets that join the rows and pass
     // a strip (part of the plan, searched with the rest of it: DESIGN.md).
     let gap = |v: &str, d: Nm| std::env::var(v).ok().and_then(|g| Nm::parse_um(&g)).unwrap_or(d);
     let mut bottom = row(name, &bn, &bp, Nm(500));
     bottom.gap = gap("CF_GAP_BOT", Nm(500));
+    // Room for the substrate tap column before one strip near the middle.
+    let tap_at = std::env::var("CF_TAP_AT").ok().and_then(|v| v.parse().ok()).unwrap_or(4);
+    bottom.room = vec![(tap_at, TapKind::height() + DIFF_SPACE.v())];
     let mut top = row(name, &tn, &tp, Nm(420));
-    top.gap = gap("CF_GAP_TOP", Nm(1000));
+    top.gap = gap("CF_GAP_TOP", Nm(750));
     DoubleSpec {
         name: name.to_string(),
         bottom,
@@ -147,6 +156,7 @@ pub fn cmpffe() -> DoubleSpec {
             ("EN_B".into(), Dir::Input),
             ("Q".into(), Dir::Output),
         ],
+        tapped: true,
     }
 }
 
@@ -165,6 +175,7 @@ pub fn cmbias() -> DoubleSpec {
         bottom,
         top: None,
         pins: vec![],
+        tapped: false,
     }
 }
 
@@ -229,6 +240,116 @@ fn open_middle_rail(shapes: &mut Vec<NetShape>, lay: &mut Layout, h: Nm, w: Nm) 
     }
 }
 
+/// Text labels (no pin) on one li1 shape of every named inner net (`B`, `clk_p`, ...): the
+/// extraction keeps the schematic's names, so benches can probe them and LVS reads easier.
+fn name_inner_nets(d: &DoubleSpec, all: &[NetShape], lay: &mut Layout) {
+    let outer = |n: &str| {
+        n.starts_with('_')
+            || n == "VBIAS"
+            || ["VGND", "VPWR", "VNB", "VPB"].contains(&n)
+            || d.pins.iter().any(|p| p.0 == n)
+    };
+    let mut done: Vec<&str> = Vec::new();
+    for s in all.iter().filter(|s| s.layer == Layer::Li1) {
+        let n = s.net.as_str();
+        if outer(n) || done.contains(&n) {
+            continue;
+        }
+        done.push(n);
+        let c = s.rect.center();
+        lay.labels.push(crate::geom::Label {
+            layer: Layer::Li1,
+            text: n.to_string(),
+            at: crate::geom::Point::new(crate::pcell::snap(c.x), crate::pcell::snap(c.y)),
+            pin: None,
+        });
+    }
+}
+
+/// Replace `layer`'s shapes in `lay` by themselves less `cut`.
+fn carve(lay: &mut Layout, layer: Layer, cut: Rect) {
+    let mine: Vec<Rect> = lay.on(layer).copied().collect();
+    let left = Region::from_rects(&mine).not(&Region::from_rects(&[cut]));
+    lay.shapes.retain(|s| s.layer != layer);
+    for r in left.rects() {
+        lay.rect(layer, r);
+    }
+}
+
+/// A tap column in a row (its own coordinates, before mirroring): a P+ tap beside the N
+/// diffusion tied to VGND, an N+ tap beside the P diffusion tied to VPWR, in the gap between
+/// diffusion strips nearest the middle (diff/tap.3 from both strips).
+fn tap_column(c: &mut Composed, t: &Template, spec: &CellSpec, kinds: &[TapKind]) -> Result<()> {
+    let v = crate::compose::template::Vertical::new(t, spec.wn, spec.wp)?;
+    let tw = TapKind::height();
+    let need = tw + DIFF_SPACE.v() * 2;
+    let mut strips: Vec<Rect> = c
+        .layout
+        .on(Layer::Diff)
+        .filter(|r| r.y0 == v.n_bot)
+        .copied()
+        .collect();
+    strips.sort_by_key(|r| r.x0);
+    let mid = c.width.half();
+    let gap = strips
+        .windows(2)
+        .map(|p| (p[0].x1, p[1].x0))
+        .filter(|(a, b)| *b - *a >= need)
+        .min_by_key(|(a, b)| (Nm((a.0 + b.0) / 2) - mid).0.abs())
+        .ok_or_else(|| Error::Rule {
+            rule: DIFF_SPACE,
+            what: format!("{}: no gap between diffusion strips holds a tap column", c.name),
+            value: need,
+            at: None,
+        })?;
+    let x0 = crate::pcell::snap(Nm((gap.0.0 + gap.1.0) / 2) - tw.half());
+    let h = t.height;
+    let enc = IMPLANT_ENC_DIFF.v();
+    for &kind in kinds {
+        let (y0, y1, net) = match kind {
+            TapKind::P => (v.n_bot, v.n_top, t.vgnd()),
+            TapKind::N => (v.p_bot, v.p_top, t.vpwr()),
+        };
+        let tap = Rect::new(x0, y0, x0 + tw, y1);
+        // The tap's implant is a column as tall as the row's implant it replaces (as the
+        // kit's tap cell: no implant slivers, the two implants of the column keep nsd.2).
+        let (other, rail_y, col) = match kind {
+            TapKind::P => (
+                Layer::Nsdm,
+                -LICON_SIZE.v().half(),
+                Rect::new(x0 - enc, -t.implant_over, x0 + tw + enc, v.n_top + enc),
+            ),
+            TapKind::N => (
+                Layer::Psdm,
+                h + LICON_SIZE.v().half(),
+                Rect::new(x0 - enc, v.p_bot - enc, x0 + tw + enc, h + t.implant_over),
+            ),
+        };
+        carve(&mut c.layout, other, col);
+        if kind == TapKind::N {
+            let hv = Rect::new(col.x0, -t.implant_over, col.x1, h + t.implant_over);
+            carve(&mut c.layout, Layer::Hvtp, hv);
+        }
+        let mut one = Layout::default();
+        draw_tap_rect(&mut one, kind, tap, false, TAP_ENC_LICON_DIR.v());
+        one.shapes.retain(|s| s.layer != kind.implant());
+        one.rect(kind.implant(), col);
+        let li = one.on(Layer::Li1).next().copied().ok_or_else(|| {
+            Error::Cannot(format!("{}: the tap column holds no cut", c.name))
+        })?;
+        let li = Rect::new(li.x0, li.y0.min(rail_y), li.x1, li.y1.max(rail_y));
+        one.shapes.retain(|s| s.layer != Layer::Li1);
+        one.rect(Layer::Li1, li);
+        c.layout.append(&one, Transform::translate(Nm(0), Nm(0)));
+        c.shapes.push(NetShape {
+            layer: Layer::Li1,
+            rect: li,
+            net,
+        });
+    }
+    Ok(())
+}
+
 /// The VBIAS track's y: the middle of the comparator row's N contact column.
 fn vbias_drop(c: &Composed) -> Result<Rect> {
     c.shapes
@@ -251,14 +372,22 @@ pub fn build(d: &DoubleSpec) -> Result<Built> {
     }
     // One more site on the right for the li1 strap that joins the VGND rails.
     let w = w + t.site;
-    let bot = compose_wide(&d.bottom, &t, w)?;
+    let mut bot = compose_wide(&d.bottom, &t, w)?;
+    // The substrate under each row needs its own tie (LU.2 does not reach across the
+    // n-well band in the middle); the well is one band, tied in the top row.
+    if d.tapped {
+        tap_column(&mut bot, &t, &d.bottom, &[TapKind::P])?;
+    }
     let mut lay = bot.layout.clone();
     let mut shapes = bot.shapes.clone();
     let mut netlist = bot.netlist.clone();
     let tr = upper(h);
     let top_layout = match &d.top {
         Some(top) => {
-            let c = compose_wide(top, &t, w)?;
+            let mut c = compose_wide(top, &t, w)?;
+            if d.tapped {
+                tap_column(&mut c, &t, top, &[TapKind::P, TapKind::N])?;
+            }
             for dev in &c.netlist.devices {
                 let mut dv = dev.clone();
                 for n in [&mut dv.d, &mut dv.s] {
@@ -384,7 +513,17 @@ pub fn build(d: &DoubleSpec) -> Result<Built> {
     {
         netlist.add_port(&Net::new(p));
     }
-    for p in [t.vgnd(), t.vnb(), t.vpb(), t.vpwr()] {
+    let bulks = if d.tapped {
+        for dv in &mut netlist.devices {
+            dv.b = if dv.b == t.vpb() { t.vpwr() } else { t.vgnd() };
+        }
+        lay.labels
+            .retain(|l| l.text != t.vnb().as_str() && l.text != t.vpb().as_str());
+        vec![t.vgnd(), t.vpwr()]
+    } else {
+        vec![t.vgnd(), t.vnb(), t.vpb(), t.vpwr()]
+    };
+    for p in bulks {
         netlist.add_port(&p);
     }
     let spec = CellSpec {
@@ -420,6 +559,7 @@ pub fn build(d: &DoubleSpec) -> Result<Built> {
         .collect();
     all.extend(routed.shapes.iter().cloned());
     super::label_pins(&composed, &all, &mut lay)?;
+    name_inner_nets(d, &all, &mut lay);
     Ok(Built {
         cell: Cell {
             name: d.name.clone(),

@@ -102,6 +102,7 @@ impl Family {
             wp: self.wp,
             l: self.l,
             gap: self.gap,
+            room: vec![],
             pins: self.pins.clone(),
             access: self.access.clone(),
         }

@@ -45,6 +45,8 @@ pub struct CellSpec {
     pub l: Nm,
     /// Extra space between diffusion strips, for the router (0 for the narrowest cell).
     pub gap: Nm,
+    /// More room before a given strip (index from 0), e.g. for a tap column.
+    pub room: Vec<(usize, Nm)>,
     /// Signal pins in the kit's order (inputs, then outputs).
     pub pins: Vec<(String, Dir)>,
     /// Per pin, which of its li1 shapes (in `cells::pin_candidates` order, from 0) carries
@@ -105,6 +107,7 @@ impl CellSpec {
             wp: um("wp", Nm(420))?,
             l: um("l", Nm(150))?,
             gap: um("gap", Nm(0))?,
+            room: vec![],
             pins,
             access: vec![],
         })
@@ -321,6 +324,12 @@ pub fn compose_wide(spec: &CellSpec, t: &Template, min_width: Nm) -> Result<Comp
     for (si, (ns, ps)) in n.iter().zip(&p).enumerate() {
         if si > 0 {
             x += DIFF_SPACE.v() + spec.gap;
+            x += spec
+                .room
+                .iter()
+                .filter(|(k, _)| *k == si)
+                .map(|(_, r)| *r)
+                .fold(Nm(0), |a, b| a + b);
         }
         let x0 = x;
         x += Dims::end_sd();
