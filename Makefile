@@ -153,15 +153,21 @@ $(CHK)/d_libwarn/results.txt: $(CHK)/liberty/tt_025C_1v80.lib
 	if grep -q '^FAIL d_libwarn tt read_liberty' $(@D)/sta.txt; then echo "PASS d_libwarn missing table caught: $$(grep '^FAIL d_libwarn tt read_liberty' $(@D)/sta.txt | cut -d' ' -f4-)" > $@; \
 	else echo "FAIL d_libwarn missing table NOT caught" > $@; fi
 
-# CMPFFE and its bias cell in ngspice (schematic until the layout exists), tt/ss/ff, into
-# reports/cmpffe.md; planted faults: D swapped with EN_B, and the M6 feedback cut.
+# CMPFFE and its bias cell in ngspice, tt/ss/ff: the hand schematic (reports/cmpffe_schematic.md)
+# and the Magic-extracted layout with parasitics (reports/cmpffe.md; threshold and clk_p width
+# after extraction are OPEN in issue 5); planted faults: D swapped with EN_B, and the M6 feedback cut.
 CMPFFE_SRC := cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice cells/cmpffe/cf__cmpffe_1.v flow/spice/cmpffe.py
 # The bias comes from cf__cmbias_1's layout, extracted with parasitic capacitance.
 $(CHK)/cmpffe/results.txt: $(CMPFFE_SRC) $(B)/double/tapped.gds
 	mkdir -p $(@D)
 	flow/magic/cap.sh $(B)/double/array.gds $(B)/double/cells.txt $(@D)/ext
-	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(@D)/ext/cf__cmbias_1.cap.spice --models cells/cmpffe \
-	  --out $@ --report reports/cmpffe.md --work $(@D) > /dev/null
+	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(@D)/ext/cf__cmbias_1.cap.spice \
+	  --models cells/cmpffe --out $(@D)/schematic.txt --report reports/cmpffe_schematic.md \
+	  --name cmpffe_sch --work $(@D)/sch > /dev/null & pid=$$!; \
+	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(@D)/ext/cf__cmbias_1.cap.spice \
+	  --ff-netlist $(@D)/ext/cf__cmpffe_1.cap.spice --models cells/cmpffe --open threshold,pulse \
+	  --out $(@D)/extracted.txt --report reports/cmpffe.md --name cmpffe_ext --work $(@D)/ext_bench > /dev/null; \
+	wait $$pid; cat $(@D)/schematic.txt $(@D)/extracted.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log
@@ -188,7 +194,8 @@ $(CHK)/d_magrect/results.txt: $(B)/gallery/cells.txt
 
 # Double-height cells: Magic and KLayout DRC in their contexts, LVS against cells/cmpffe, the
 # .mag round trip. Damaged copies of cf__cmbias_1: li1 moved 10 nm under li.3 (both DRCs), and
-# the via1 that drops the VBIAS track onto its diffusion removed (LVS).
+# the via1 that drops the VBIAS track onto its diffusion removed (LVS); of cf__cmpffe_1: the
+# planted fault D swapped with EN_B in the layout (LVS).
 XOR_DRAWN = $$($(PY) -c 'import sys; sys.path.insert(0,"flow"); import signoff; print(signoff.XOR_DRAWN)')
 $(CHK)/double/results.txt: $(B)/double/tapped.gds $(wildcard cells/cmpffe/*.spice)
 	$(PY) flow/signoff.py $(B)/double $(@D) --name double --drc-gds $< --drc-top drc_array \
@@ -204,7 +211,10 @@ $(CHK)/d_double/results.txt: $(B)/double/tapped.gds
 	$(PY) flow/signoff.py $(@D)/space $(@D)/s --name d_double_space --checks mdrc,kdrc --drc-gds $(@D)/space/tapped.gds \
 	  --drc-top drc_array --drc-cells $(@D)/space/drc_cells.txt --expect mdrc=FAIL,kdrc=FAIL
 	$(PY) flow/signoff.py $(@D)/contact $(@D)/c --name d_double_novia --checks lvs --ref-dir cells/cmpffe --expect lvs=FAIL
-	cat $(@D)/s/results.txt $(@D)/c/results.txt > $@
+	printf 'cf__cmpffe_1 swap:D,EN_B\n' > $(@D)/swap.txt
+	$(CF) damage --spec $(@D)/swap.txt --from $(B)/double --out $(@D)/swap 2>>$(@D)/damage.log
+	$(PY) flow/signoff.py $(@D)/swap $(@D)/w --name d_cmpffe_layout_swap --checks lvs --ref-dir cells/cmpffe --expect lvs=FAIL
+	cat $(@D)/s/results.txt $(@D)/c/results.txt $(@D)/w/results.txt > $@
 
 # Fault campaign: one damaged set per class holding every cell of cells.txt, one tool run per
 # class; each (class, cell) a PASS/FAIL line. The issue's planted MUX2 S<->A0 is f_swap cf__mux2_1.

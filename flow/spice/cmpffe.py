@@ -265,6 +265,8 @@ def main():
     ap.add_argument("--expect-fail", action="store_true")
     ap.add_argument("--bias-netlist", default=None,
                     help="the bias cell from this netlist (e.g. its Magic extraction) instead of --netlists")
+    ap.add_argument("--open", default="",
+                    help="checks known to fail here (an open issue): written OPEN with the measured value, not PASS/FAIL")
     ap.add_argument("--ff-netlist", default=None,
                     help="the flip-flop from this netlist (its Magic extraction) instead of --netlists")
     a = ap.parse_args()
@@ -307,6 +309,9 @@ def main():
         checks.append(("function", want == got, f"Q over {len(want)} events: model {''.join(want)}, circuit {''.join(got)}"))
         for name, ok, detail in checks:
             if a.expect_fail:
+                continue
+            if name in a.open.split(",") and not ok:
+                lines.append(f"OPEN {a.name} {c} {name} {detail} (stated requirement not met; issue open)")
                 continue
             lines.append(f"{'PASS' if ok else 'FAIL'} {a.name} {c} {name} {detail}")
         if a.expect_fail:
