@@ -2,7 +2,7 @@
 //! committed sources.
 
 use crate::error::{Error, Result};
-use crate::geom::{Layout, Nm, Rect};
+use crate::geom::{Layout, Nm, Point, Rect};
 use crate::tech::Layer;
 
 /// The distance between two rectangles along x or y, with the direction that closes it.
@@ -334,6 +334,48 @@ pub fn remove_only_gate_contact(lay: &Layout, pick: usize) -> Result<Layout> {
         r.y0,
         pick % only.len() + 1,
         only.len()
+    );
+    Ok(out)
+}
+
+/// Every gate contact of the poly nodes under `points` removed (licons on poly, off
+/// diffusion): those gates float, e.g. every finger of one device cut from its gate net.
+pub fn cut_poly_nodes(lay: &Layout, points: &[Point]) -> Result<Layout> {
+    let polys: Vec<Rect> = lay.on(Layer::Poly).copied().collect();
+    let diffs: Vec<Rect> = lay.on(Layer::Diff).copied().collect();
+    let comps = components(&polys);
+    let mut hit: Vec<usize> = Vec::new();
+    for p in points {
+        let inside = |r: &Rect| r.x0 <= p.x && p.x <= r.x1 && r.y0 <= p.y && p.y <= r.y1;
+        let c = comps
+            .iter()
+            .position(|c| c.iter().any(|&i| inside(&polys[i])))
+            .ok_or_else(|| Error::Cannot(format!("no poly at ({}, {}) um", p.x, p.y)))?;
+        if !hit.contains(&c) {
+            hit.push(c);
+        }
+    }
+    let mine: Vec<Rect> = hit
+        .iter()
+        .flat_map(|&c| comps[c].iter().map(|&i| polys[i]))
+        .collect();
+    let mut out = lay.clone();
+    let before = out.shapes.len();
+    out.shapes.retain(|s| {
+        !(s.layer == Layer::Licon
+            && mine.iter().any(|p| p.contains_rect(&s.rect))
+            && !diffs.iter().any(|d| d.overlaps(&s.rect)))
+    });
+    let n = before - out.shapes.len();
+    if n == 0 {
+        return Err(Error::Cannot(
+            "the poly nodes named have no gate contact".into(),
+        ));
+    }
+    eprintln!(
+        "damage: removed {n} gate licon(s) of {} poly node(s) under {} point(s)",
+        hit.len(),
+        points.len()
     );
     Ok(out)
 }

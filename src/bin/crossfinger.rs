@@ -6,7 +6,7 @@
 //! crossfinger cells [--only a,b] --out DIR          the library's cells
 //! crossfinger cell SPEC --out DIR                     one cell from a spec file
 //! crossfinger search --only NAME [--plans P;P] [--limit N]
-//! crossfinger damage shift|nocontact|refw|magrect|swap:A,B|space:LAYER:NM|contact:N --from DIR --cell NAME --out DIR
+//! crossfinger damage shift|nocontact|refw|magrect|swap:A,B|space:LAYER:NM|contact:N|polycut:X,Y;.. --from DIR --cell NAME --out DIR
 //! crossfinger damage --spec FILE --from DIR --out DIR   (lines `cell kind`, one set)
 //! crossfinger rules
 //! ```
@@ -148,6 +148,17 @@ fn damage_cell(from: &Path, name: &str, kind: &str) -> Result<(Cell, String, Str
                 .map_err(|_| Error::BadInput(format!("space: {by} is not nm")))?;
             cell.layout = damage::space_cut(&cell.layout, layer, rule.v(), Nm(by))?;
         }
+        k if k.starts_with("polycut:") => {
+            let mut pts = Vec::new();
+            for xy in k[8..].split(';') {
+                let v: Vec<Option<Nm>> = xy.split(',').map(Nm::parse_um).collect();
+                match v.as_slice() {
+                    [Some(x), Some(y)] => pts.push(crossfinger::geom::Point::new(*x, *y)),
+                    _ => return Err(Error::BadInput(format!("polycut:X,Y[;X,Y] (um): `{xy}`"))),
+                }
+            }
+            cell.layout = damage::cut_poly_nodes(&cell.layout, &pts)?;
+        }
         k if k.starts_with("contact:") => {
             let pick: usize = k[8..]
                 .parse()
@@ -156,7 +167,7 @@ fn damage_cell(from: &Path, name: &str, kind: &str) -> Result<(Cell, String, Str
         }
         k => {
             return Err(Error::BadInput(format!(
-                "unknown damage `{k}` (shift, nocontact, refw, magrect, swap:A,B, space:LAYER:NM, contact:N)"
+                "unknown damage `{k}` (shift, nocontact, refw, magrect, swap:A,B, space:LAYER:NM, contact:N, polycut:X,Y;...)"
             )));
         }
     }

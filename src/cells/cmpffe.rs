@@ -19,9 +19,9 @@ use super::{Block, Built};
 use crate::compose::{CellSpec, Composed, Dir, NetShape, Template, compose_wide};
 use crate::error::{Error, Result};
 use crate::geom::{Layout, Nm, Rect, Region, Transform};
-use crate::pcell::tap::{TapKind, draw_tap_rect};
 use crate::netlist::Net;
 use crate::pcell::Cell;
+use crate::pcell::tap::{TapKind, draw_tap_rect};
 use crate::pcell::via::ViaStack;
 use crate::route::{self, Problem};
 use crate::tech::Layer;
@@ -138,11 +138,19 @@ pub fn cmpffe() -> DoubleSpec {
     let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 3, 2]));
     // Room between diffusion strips: li1 channels for the nets that join the rows and pass
     // a strip (part of the plan, searched with the rest of it: DESIGN.md).
-    let gap = |v: &str, d: Nm| std::env::var(v).ok().and_then(|g| Nm::parse_um(&g)).unwrap_or(d);
+    let gap = |v: &str, d: Nm| {
+        std::env::var(v)
+            .ok()
+            .and_then(|g| Nm::parse_um(&g))
+            .unwrap_or(d)
+    };
     let mut bottom = row(name, &bn, &bp, Nm(500));
     bottom.gap = gap("CF_GAP_BOT", Nm(500));
     // Room for the substrate tap column before one strip near the middle.
-    let tap_at = std::env::var("CF_TAP_AT").ok().and_then(|v| v.parse().ok()).unwrap_or(4);
+    let tap_at = std::env::var("CF_TAP_AT")
+        .ok()
+        .and_then(|v| v.parse().ok())
+        .unwrap_or(4);
     bottom.room = vec![(tap_at, TapKind::height() + DIFF_SPACE.v())];
     let mut top = row(name, &tn, &tp, Nm(420));
     top.gap = gap("CF_GAP_TOP", Nm(750));
@@ -298,7 +306,10 @@ fn tap_column(c: &mut Composed, t: &Template, spec: &CellSpec, kinds: &[TapKind]
         .min_by_key(|(a, b)| (Nm((a.0 + b.0) / 2) - mid).0.abs())
         .ok_or_else(|| Error::Rule {
             rule: DIFF_SPACE,
-            what: format!("{}: no gap between diffusion strips holds a tap column", c.name),
+            what: format!(
+                "{}: no gap between diffusion strips holds a tap column",
+                c.name
+            ),
             value: need,
             at: None,
         })?;
@@ -334,9 +345,11 @@ fn tap_column(c: &mut Composed, t: &Template, spec: &CellSpec, kinds: &[TapKind]
         draw_tap_rect(&mut one, kind, tap, false, TAP_ENC_LICON_DIR.v());
         one.shapes.retain(|s| s.layer != kind.implant());
         one.rect(kind.implant(), col);
-        let li = one.on(Layer::Li1).next().copied().ok_or_else(|| {
-            Error::Cannot(format!("{}: the tap column holds no cut", c.name))
-        })?;
+        let li = one
+            .on(Layer::Li1)
+            .next()
+            .copied()
+            .ok_or_else(|| Error::Cannot(format!("{}: the tap column holds no cut", c.name)))?;
         let li = Rect::new(li.x0, li.y0.min(rail_y), li.x1, li.y1.max(rail_y));
         one.shapes.retain(|s| s.layer != Layer::Li1);
         one.rect(Layer::Li1, li);

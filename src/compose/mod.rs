@@ -518,9 +518,9 @@ pub fn compose_wide(spec: &CellSpec, t: &Template, min_width: Nm) -> Result<Comp
                 .filter(|nx| nx.net_in(hi) == Some(g))
                 .map(|nx| Rect::new(c.x, li.y0, nx.x, li.y1));
             let free = |j: &Rect| {
-                !shapes.iter().any(|s| {
-                    s.layer == Layer::Li1 && s.net != *g && li_too_close(j, &s.rect)
-                })
+                !shapes
+                    .iter()
+                    .any(|s| s.layer == Layer::Li1 && s.net != *g && li_too_close(j, &s.rect))
             };
             if let Some(joint) = joint.filter(free) {
                 lay.rect(Layer::Poly, Rect::new(joint.x0, pad.y0, joint.x1, pad.y1));

@@ -515,18 +515,19 @@ fn route_net(b: &Board, st: &Nego, sr: &mut Search, net: usize) -> Result<Vec<Re
                 return None;
             }
         }
-        Some(st.hist[r.idx()] * knob("CF_HIST", 40) + st.pres * st.others(r, net) * 400)
+        Some(st.hist[r.idx()] * 40 + st.pres * st.others(r, net) * 400)
     };
     // Search states carry the direction of arrival so that bends cost extra: wires come
     // out straight instead of stepping across nearby grid lines.
-    let dir_of = |a: Res, m: Res| -> u8 {
-        match (a, m) {
-            (Res::Li(x), Res::Li(y)) | (Res::M1(x), Res::M1(y)) => {
-                if b.g.ij(x).0 == b.g.ij(y).0 { 2 } else { 1 }
+    let dir_of =
+        |a: Res, m: Res| -> u8 {
+            match (a, m) {
+                (Res::Li(x), Res::Li(y)) | (Res::M1(x), Res::M1(y)) => {
+                    if b.g.ij(x).0 == b.g.ij(y).0 { 2 } else { 1 }
+                }
+                _ => 0,
             }
-            _ => 0,
-        }
-    };
+        };
     while done.iter().any(|d| !d) {
         let mut sources: Vec<Res> = tree.clone();
         for (t, d) in done.iter().enumerate() {
@@ -598,7 +599,11 @@ fn route_net(b: &Board, st: &Nego, sr: &mut Search, net: usize) -> Result<Vec<Re
         path.reverse();
         done[t] = true;
         spread(&mut done);
-        own.extend(path.iter().filter(|r| matches!(r, Res::Via(_))).map(|r| mcon_at(*r)));
+        own.extend(
+            path.iter()
+                .filter(|r| matches!(r, Res::Via(_)))
+                .map(|r| mcon_at(*r)),
+        );
         tree.extend(path.iter().copied());
         path_all.extend(path);
     }
@@ -727,9 +732,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
     let mut sr = Search::new(b.g.n() * 3);
     let mut worst = String::new();
     let mut best = (usize::MAX, 0usize);
-    let max_rounds = knob("CF_ROUNDS", MAX_ROUNDS as i64) as usize;
-    let stall_rounds = knob("CF_STALL", STALL_ROUNDS as i64) as usize;
-    for round in 1..=max_rounds {
+    for round in 1..=MAX_ROUNDS {
         for &n in &ids {
             st.rip(n);
             let path = route_net(&b, &st, &mut sr, n)?;
@@ -748,7 +751,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
         }
         if std::env::var("CF_ROUTE_DEBUG").is_ok() {
             eprintln!("round {round}: {conflicts} conflicts");
-            if round == max_rounds || round - best.1 >= stall_rounds {
+            if round == MAX_ROUNDS || round - best.1 >= STALL_ROUNDS {
                 for (n, r) in &bad {
                     let k = match r {
                         Res::Li(k) | Res::M1(k) | Res::Via(k) => *k,
@@ -768,8 +771,8 @@ pub fn route(p: &Problem) -> Result<Routed> {
                 }
             }
         }
-        let stalled = conflicts >= best.0 && round - best.1 >= stall_rounds;
-        let partial = (round == max_rounds || stalled) && std::env::var("CF_ROUTE_PARTIAL").is_ok();
+        let stalled = conflicts >= best.0 && round - best.1 >= STALL_ROUNDS;
+        let partial = (round == MAX_ROUNDS || stalled) && std::env::var("CF_ROUTE_PARTIAL").is_ok();
         if conflicts == 0 || partial {
             let mut shapes = Vec::new();
             for &n in &ids {
@@ -798,7 +801,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
         // Give up early once the conflicts stop falling.
         if conflicts < best.0 {
             best = (conflicts, round);
-        } else if round - best.1 >= stall_rounds {
+        } else if round - best.1 >= STALL_ROUNDS {
             let (n, r) = bad[0];
             let k = match r {
                 Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
@@ -814,7 +817,7 @@ pub fn route(p: &Problem) -> Result<Routed> {
         for (_, r) in &bad {
             st.hist[r.idx()] += 1;
         }
-        st.pres = st.pres * knob("CF_PRES_NUM", 3) / knob("CF_PRES_DEN", 2) + 1;
+        st.pres = st.pres * 3 / 2 + 1;
         let (n, r) = bad[0];
         let k = match r {
             Res::Li(k) | Res::M1(k) | Res::Via(k) => k,
@@ -854,7 +857,11 @@ fn check_kept(routed: &[NetShape], keep: &[NetShape]) -> Result<()> {
 /// Are all li1/met1 shapes of `net` in `fixed` joined by `fixed` and `routed` (li1 to li1 and
 /// met1 to met1 where they touch, li1 to met1 through an mcon inside both)?
 fn connected(net: &Net, fixed: &[NetShape], routed: &[NetShape]) -> bool {
-    let mine: Vec<&NetShape> = fixed.iter().chain(routed).filter(|s| s.net == *net).collect();
+    let mine: Vec<&NetShape> = fixed
+        .iter()
+        .chain(routed)
+        .filter(|s| s.net == *net)
+        .collect();
     let mut up: Vec<usize> = (0..mine.len()).collect();
     fn root(up: &mut [usize], mut i: usize) -> usize {
         while up[i] != i {
@@ -869,7 +876,11 @@ fn connected(net: &Net, fixed: &[NetShape], routed: &[NetShape]) -> bool {
             let join = if x.layer == y.layer {
                 x.layer != Layer::Mcon && touches(&x.rect, &y.rect)
             } else {
-                let (m, o) = if x.layer == Layer::Mcon { (x, y) } else { (y, x) };
+                let (m, o) = if x.layer == Layer::Mcon {
+                    (x, y)
+                } else {
+                    (y, x)
+                };
                 m.layer == Layer::Mcon && o.rect.contains_rect(&m.rect)
             };
             if join {
@@ -893,14 +904,19 @@ fn drop_close_mcons(routed: &mut Vec<NetShape>, fixed: &[NetShape]) -> Result<()
         let mcons: Vec<(bool, usize)> = (0..fixed.len())
             .filter(|&i| fixed[i].layer == Layer::Mcon)
             .map(|i| (false, i))
-            .chain((0..routed.len()).filter(|&i| routed[i].layer == Layer::Mcon).map(|i| (true, i)))
+            .chain(
+                (0..routed.len())
+                    .filter(|&i| routed[i].layer == Layer::Mcon)
+                    .map(|i| (true, i)),
+            )
             .collect();
         let get = |(r, i): (bool, usize)| if r { &routed[i] } else { &fixed[i] };
         let mut pair = None;
         'find: for (a, &ma) in mcons.iter().enumerate() {
             for &mb in &mcons[..a] {
                 let (sa, sb) = (get(ma), get(mb));
-                if sa.net == sb.net && sa.rect != sb.rect && clash(Layer::Mcon, &sa.rect, &sb.rect) {
+                if sa.net == sb.net && sa.rect != sb.rect && clash(Layer::Mcon, &sa.rect, &sb.rect)
+                {
                     pair = Some((ma, mb));
                     break 'find;
                 }
@@ -968,8 +984,4 @@ fn check_clean(all: &[NetShape]) -> Result<()> {
         }
     }
     Ok(())
-}
-
-fn knob(name: &str, d: i64) -> i64 {
-    std::env::var(name).ok().and_then(|v| v.parse().ok()).unwrap_or(d)
 }

@@ -49,20 +49,40 @@ clean (Magic and KLayout DRC between taps in both rows and abutted beside every 
 cell, LVS, .mag XOR; stage `double`), and `reports/cmpffe.md` takes the bias from its
 extraction.
 
-`cf__cmpffe_1` does not route yet (PENDING): `CF_ROUTE_DEBUG=1 crossfinger double --only
-cf__cmpffe_1` ends with 257 to 2000 conflicts depending on the plan (`CF_PLAN_BOT`,
-`CF_PLAN_TOP` choose block orders; best: bottom 1,-2,3,-7,6,-5,-8,-4 and top 1,2,3, 257). The
-comparator row as eight blocks (wide `B+`/`I_IN+` regions joining N and P through the pad band)
-was searched as a single-height cell over 51 random plans (`crossfinger cell`, 90 s each): best
-68 conflicts, none routed. What was learnt: (1) li1 cannot pass vertically through a
-row of contacted diffusion (neighbouring contact strips are 0.26 um apart, a wire needs 0.51),
-so every net that joins the two rows must cross where a strip breaks or under the rail between
-VPWR stubs; moving the ENI inverter into the comparator row left two crossing nets (C,
-clk_pb) and cut the conflicts from about 2000 to 360; (2) the comparator row alone, routed as a
-single-height cell, still has 160 conflicts: B and vsw alternate along the P strip (M4 and M6
-both run from vsw to B) and need two met1 tracks over it. Next: crossing channels placed on
-purpose (a gap in both rows at the same x for each crossing net), and fewer alternations in
-the comparator row.
+`cf__cmpffe_1` routes (37 sites, 17.02 x 5.44 um = 92.6 um2; `crossfinger double`, router
+24 s, 12 negotiation rounds on this machine). What made it route:
+(1) room between diffusion strips, li1 channels for the nets that join the two rows and pass a
+strip: 0.5 um extra in the comparator row, 0.75 um in the logic row (`CellSpec::gap`), logic
+blocks in the order 1, 3, 2; found by a sweep of gaps x top-row orders (`CF_GAP_BOT`,
+`CF_GAP_TOP`, `CF_PLAN_TOP`, `CF_TAP_AT`; 36-72 plans per sweep, 8 in parallel): without
+room the best plan kept 257 conflicts; (2) the router got 10-50x faster (dense tables, same
+result on every library cell), which made such sweeps possible; (3) two composer/router bugs
+found by the first complete route: gate pads of one net were joined across a wide region's li1
+strip (li.3), and two mcons of one net could sit closer than ct.2 (the router kept apart only
+different nets; it now keeps ct.2 within a net, and checks it).
+
+Taps: the cell is wider than the kit's tap distance, so it ties its own substrate and well: a
+tap column near the middle of each row (P+ tap to VGND in both rows, N+ tap to VPWR in the
+logic row; Magic's LU.2 reach does not cross the n-well band between the rows, so the
+comparator row needs its own). Its bulks are VGND/VPWR and it has no VNB/VPB pins, like the
+kit's `tapvpwrvgnd_1`. The abutment array puts double cells in abutted pairs (R0|R0, MY|MY,
+R0|MY) with taps between pairs: a block's tap rows do the same for cells this wide.
+
+Checked (`make check`, stages `double`, `d_double`, `cmpffe`): Magic drc(full) 0 and KLayout 0
+between taps and in the abutment array, LVS "Circuits match uniquely" against the hand
+schematic, .mag round trip; planted faults in the layout caught by LVS (D swapped with EN_B;
+M6's three gate contacts removed, found from the extraction); the bench on the Magic-extracted
+netlist with parasitics.
+
+After extraction (`reports/cmpffe.md`): the function over the 12-event sequence equals the model
+at tt/ss/ff, Zin within 10 %, standby current as the schematic, but the push threshold (tt
+32.5 uA against the 25 uA bound) and the clk_p width (tt 345 ps, ss 595 ps against 300 ps)
+miss the stated requirements: those lines are OPEN in the check, issue 5 stays open. The wiring
+adds 3-5 fF on B, C, clk_p and clk_pb (extracted totals: C 5.0, clk_pb 4.9, B 4.3, clk_p
+3.1 fF). A schematic with those caps lumped (`/tmp` experiment, tt/ss) reproduces it (threshold
+28 uA tt); stronger A1/A2/X1/X2 and a 4-finger M6 bring the tt clk_p under 300 ps (242 ps) but
+not ss (410 ps), and raise the threshold (B carries more gate): the next pass must shorten B
+(its drains sit in blocks 2, 3, 4, 8 across the row) and then resize the loop.
 
 Found on the way (each a failing check first): waking from standby fired a spurious pulse (B
 floated low in standby) -> M8 clamp; M8 then drew 3 uA through M4 and M1 -> M4's gate switched
@@ -76,5 +96,5 @@ Zin from AC within 10 % of 1/(gm1+gm2); Q over a 12-event D/EN_B/push/pull seque
 Verilog model.
 
 ## Left (issue 5)
-`cf__cmpffe_1` routed, then its LVS, the bench on its extraction, its SITE in the LEF, Liberty
-with I_IN as the clock, and the block.
+Threshold and clk_p width after extraction (above), a narrower cell, its SITE in the LEF,
+Liberty with I_IN as the clock, and the block.
