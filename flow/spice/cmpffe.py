@@ -336,6 +336,11 @@ def main():
             rep.append(f"| {c} | {g('vbias'):.3f} / {-g('ibias') * 1e6:.2f} | {-g('iff_on') * 1e6:.2f} | {-g('iff_off') * 1e9:.2f} | "
                        f"{g('threshold') * 1e6:.2f} | {g('pw_r') * 1e12:.0f} | {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} | "
                        f"{g('setup') * 1e12:.0f}/{g('hold') * 1e12:.0f} | {g('zin') / 1e3:.2f} / {g('zcalc') / 1e3:.2f} | {res['_energy'] * 1e15:.1f} |")
+        opened = [l[5:] for l in lines if l.startswith("OPEN")]
+        failed = [l[5:] for l in lines if l.startswith("FAIL")]
+        rep += ["", "Stated requirements (cells/cmpffe/DESIGN.md): "
+                + ("all met at every corner." if not opened and not failed else
+                   "not met: " + "; ".join(opened + failed) + ".")]
         rep += ["", "Beside the kit: `sky130_fd_sc_hd__dfxtp_1` is 20.02 um2 with CLK->Q 0.316/0.302 ns (tt, 0.05 ns slew, 5 fF).",
                 "Paper (Islam and Guthaus, Table I, 45 nm, context only): +-2.3 uA input, 70 ps pulse, 1.5 uA threshold."]
         open(a.report, "w").write("\n".join(rep) + "\n")

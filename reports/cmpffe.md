@@ -10,5 +10,7 @@ Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out.
 | ss | 0.406 / 4.42 | 3.49 | 0.09 | 29.44 | 595 | 1296/1517 | -500/1239 | 24.20 / 25.01 | 120.4 |
 | ff | 0.476 / 15.26 | 14.62 | 0.08 | 37.45 | 225 | 729/798 | -500/687 | 6.34 / 6.66 | 169.7 |
 
+Stated requirements (cells/cmpffe/DESIGN.md): not met: cmpffe_ext tt threshold push threshold 32.45 uA (0.4 ns push) (stated requirement not met; issue open); cmpffe_ext tt pulse clk_p width 345 ps at 50 uA (stated requirement not met; issue open); cmpffe_ext ss threshold push threshold 29.44 uA (0.4 ns push) (stated requirement not met; issue open); cmpffe_ext ss pulse clk_p width 595 ps at 50 uA (stated requirement not met; issue open); cmpffe_ext ff threshold push threshold 37.45 uA (0.4 ns push) (stated requirement not met; issue open).
+
 Beside the kit: `sky130_fd_sc_hd__dfxtp_1` is 20.02 um2 with CLK->Q 0.316/0.302 ns (tt, 0.05 ns slew, 5 fF).
 Paper (Islam and Guthaus, Table I, 45 nm, context only): +-2.3 uA input, 70 ps pulse, 1.5 uA threshold.

@@ -10,5 +10,7 @@ Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out.
 | ss | 0.406 / 4.42 | 3.49 | 0.06 | 11.74 | 299 | 625/672 | -425/505 | 24.20 / 25.01 | 60.9 |
 | ff | 0.476 / 15.26 | 14.62 | 0.08 | 18.82 | 111 | 335/345 | -239/331 | 6.34 / 6.66 | 140.0 |
 
+Stated requirements (cells/cmpffe/DESIGN.md): all met at every corner.
+
 Beside the kit: `sky130_fd_sc_hd__dfxtp_1` is 20.02 um2 with CLK->Q 0.316/0.302 ns (tt, 0.05 ns slew, 5 fF).
 Paper (Islam and Guthaus, Table I, 45 nm, context only): +-2.3 uA input, 70 ps pulse, 1.5 uA threshold.

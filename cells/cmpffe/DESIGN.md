@@ -79,10 +79,22 @@ at tt/ss/ff, Zin within 10 %, standby current as the schematic, but the push thr
 32.5 uA against the 25 uA bound) and the clk_p width (tt 345 ps, ss 595 ps against 300 ps)
 miss the stated requirements: those lines are OPEN in the check, issue 5 stays open. The wiring
 adds 3-5 fF on B, C, clk_p and clk_pb (extracted totals: C 5.0, clk_pb 4.9, B 4.3, clk_p
-3.1 fF). A schematic with those caps lumped (`/tmp` experiment, tt/ss) reproduces it (threshold
-28 uA tt); stronger A1/A2/X1/X2 and a 4-finger M6 bring the tt clk_p under 300 ps (242 ps) but
-not ss (410 ps), and raise the threshold (B carries more gate): the next pass must shorten B
-(its drains sit in blocks 2, 3, 4, 8 across the row) and then resize the loop.
+3.1 fF), and the drains' junctions (the hand schematic gives none). Sizing experiments with
+the schematic plus each inner net's extracted capacitance lumped to VGND
+(`python3 flow/spice/cmpffe_lumped.py build/check/cmpffe/ext/cf__cmpffe_1.cap.spice DIR
+[DEV=FINGERS ...]`, then `cmpffe.py --netlists DIR --corners tt,ss`), threshold / clk_p width:
+
+| change | tt | ss |
+|---|---|---|
+| none | 27.4 uA / 312 ps | 23.7 uA / 529 ps |
+| M5 4 fingers | 9.5 uA / 344 ps | 11.0 uA / 562 ps |
+| M5 4, M6 8, X1 3, X2 4 | 10.1 uA / 303 ps | 11.8 uA / 501 ps |
+| M5 3, M6 6, A1 2, A2 3, X1 3, X2 3 | 17.9 uA / 262 ps | 16.4 uA / 436 ps |
+
+A wider M5 fixes the threshold; no resizing brings the ss clk_p width under 300 ps: at ss the
+pulse lasts about as long as the push (M6 cannot pull B up against M5 while the push goes
+on). The next pass needs a stronger end of pulse (M6 against M5 at ss, or the pulse ended
+from clk_p itself) and a shorter B (its drains sit in blocks 2, 3, 4, 8 across the row).
 
 Found on the way (each a failing check first): waking from standby fired a spurious pulse (B
 floated low in standby) -> M8 clamp; M8 then drew 3 uA through M4 and M1 -> M4's gate switched
