@@ -12,6 +12,7 @@
 //! ```
 
 use crossfinger::cells;
+use crossfinger::compose::Dir;
 use crossfinger::damage;
 use crossfinger::emit::{gds, write_array, write_set};
 use crossfinger::error::{Error, Result};
@@ -304,16 +305,39 @@ fn cmd_double(a: &Args) -> Result<()> {
         }
         r
     });
-    let mut built = Vec::new();
+    let mut done = Vec::new();
     let mut widths = String::new();
     for r in results {
         let b = r?;
         widths.push_str(&format!("{} {}\n", b.cell.name, b.width));
-        built.push(b.cell);
+        done.push(b);
     }
+    // LEF pins: the signal pins, then VBIAS on its met2 track (the bias cell's output).
+    let specs: Vec<_> = done
+        .iter()
+        .map(|b| {
+            let mut s = b.spec.clone();
+            let dir = if s.pins.is_empty() {
+                Dir::Output
+            } else {
+                Dir::Input
+            };
+            s.pins.push(("VBIAS".to_string(), dir));
+            s
+        })
+        .collect();
+    let t = crossfinger::compose::Template::unithd();
+    let lef_cells: Vec<_> = done
+        .iter()
+        .zip(&specs)
+        .map(|(b, s)| (&b.cell, s, b.width))
+        .collect();
+    let lef = crossfinger::emit::lef::double_library(&lef_cells, t.site, t.height * 2)?;
+    let built: Vec<_> = done.iter().map(|b| b.cell.clone()).collect();
     let out = Path::new(a.opt("out")?);
     write_set(&built, out, false)?;
     fs::write(out.join("widths.txt"), widths)?;
+    fs::write(out.join("crossfinger_sky130_double.lef"), lef)?;
     Ok(())
 }
 

@@ -62,7 +62,7 @@ fn lef_layer(l: Layer) -> &'static str {
     }
 }
 
-fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm) -> Result<LefMacro> {
+fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm, site: &str) -> Result<LefMacro> {
     let lay = &cell.layout;
     let label = |name: &str| {
         lay.labels
@@ -81,7 +81,7 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm) -> Result<LefMa
             Dir::Tristate => LefPinDirection::Output { tristate: true },
         };
         let mut layers = Vec::new();
-        for layer in [Layer::Li1, Layer::Met1] {
+        for layer in [Layer::Li1, Layer::Met1, Layer::Met2] {
             let rects: Vec<Rect> = lay
                 .labels
                 .iter()
@@ -104,14 +104,24 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm) -> Result<LefMa
             ..Default::default()
         });
     }
-    for (name, use_) in [
-        ("VGND", LefPinUse::Ground),
-        ("VNB", LefPinUse::Ground),
-        ("VPB", LefPinUse::Power),
-        ("VPWR", LefPinUse::Power),
+    // Power: every labelled rail of the name (a double-height cell has two VGND rails); a
+    // cell that ties its own wells has no VNB/VPB.
+    for (name, use_, needed) in [
+        ("VGND", LefPinUse::Ground, true),
+        ("VNB", LefPinUse::Ground, false),
+        ("VPB", LefPinUse::Power, false),
+        ("VPWR", LefPinUse::Power, true),
     ] {
+        if !needed && !lay.labels.iter().any(|l| l.text == name && l.pin.is_some()) {
+            continue;
+        }
         let l = label(name)?;
-        let r = l.pin.unwrap();
+        let rs: Vec<Rect> = lay
+            .labels
+            .iter()
+            .filter(|m| m.text == name && m.layer == l.layer)
+            .filter_map(|m| m.pin)
+            .collect();
         let shape = if l.layer == Layer::Met1 {
             Some(LefPinShape::Abutment)
         } else {
@@ -123,9 +133,9 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm) -> Result<LefMa
             use_,
             shape,
             lef_layer(l.layer),
-            &[r],
+            &rs,
         ));
-        port_rects.push((l.layer, r));
+        port_rects.extend(rs.iter().map(|r| (l.layer, *r)));
     }
     // OBS: every li1 and met1 shape, less the pin shapes.
     let mut obs = Vec::new();
@@ -152,24 +162,53 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm) -> Result<LefMa
         origin: Some(LefPoint::new(0, 0)),
         size: Some((d(width), d(height))),
         symmetry: Some(vec![LefSymmetry::X, LefSymmetry::Y]),
-        site: Some("unithd".to_string()),
+        site: Some(site.to_string()),
         pins,
         obs,
         ..Default::default()
     })
 }
 
-/// The library's LEF text for `cells` (cell, spec, width), single height `height`.
-pub fn library(cells: &[(&Cell, &CellSpec, Nm)], height: Nm) -> Result<String> {
-    let mut lib = LefLibrary {
+fn new_library() -> LefLibrary {
+    LefLibrary {
         version: Some(Decimal::new(58, 1)),
         bus_bit_chars: Some(('[', ']')),
         divider_char: Some('/'),
         ..Default::default()
-    };
-    for (c, s, w) in cells {
-        lib.macros.push(macro_of(c, s, *w, height)?);
     }
+}
+
+/// The library's LEF text for `cells` (cell, spec, width), single height `height`, on the
+/// kit's `unithd` site.
+pub fn library(cells: &[(&Cell, &CellSpec, Nm)], height: Nm) -> Result<String> {
+    let mut lib = new_library();
+    for (c, s, w) in cells {
+        lib.macros.push(macro_of(c, s, *w, height, "unithd")?);
+    }
+    write(&lib)
+}
+
+/// Our own site for double-height cells.
+pub const DOUBLE_SITE: &str = "cf_dbl";
+
+/// The double-height cells' LEF: their own SITE (`site` wide, `height` tall, symmetric in Y as
+/// the kit's `unithd`), and the macros on it.
+pub fn double_library(cells: &[(&Cell, &CellSpec, Nm)], site: Nm, height: Nm) -> Result<String> {
+    let mut lib = new_library();
+    lib.sites.push(LefSite {
+        name: DOUBLE_SITE.to_string(),
+        class: LefSiteClass::Core,
+        size: (d(site), d(height)),
+        symmetry: Some(vec![LefSymmetry::Y]),
+        row_pattern: None,
+    });
+    for (c, s, w) in cells {
+        lib.macros.push(macro_of(c, s, *w, height, DOUBLE_SITE)?);
+    }
+    write(&lib)
+}
+
+fn write(lib: &LefLibrary) -> Result<String> {
     let text = lib
         .to_string()
         .map_err(|e| Error::Io(format!("lef21: {e:?}")))?;
@@ -178,6 +217,19 @@ pub fn library(cells: &[(&Cell, &CellSpec, Nm)], height: Nm) -> Result<String> {
         .lines()
         .map(|l| match l.trim_start().strip_prefix("MACRO ") {
             Some(rest) => format!("MACRO {}", rest.trim_end().trim_end_matches(';').trim_end()),
+            // ... and `SITE name ;` / `END name ;` around a SITE: no semicolon there either
+            // (inside a MACRO, `SITE name ;` is indented and keeps it).
+            None if lib.sites.iter().any(|s| {
+                l.trim_end() == format!("SITE {} ;", s.name)
+                    || l.trim_end() == format!("END {} ;", s.name)
+            }) =>
+            {
+                l.trim_end().trim_end_matches(';').trim_end().to_string()
+            }
+            // lef21 pre.2 writes a SITE's `CLASS CORE;`: LEF wants a space before `;`.
+            None if l.ends_with(';') && !l.ends_with(" ;") => {
+                format!("{} ;", l.trim_end_matches(';'))
+            }
             None => l.to_string(),
         })
         .collect::<Vec<_>>()
