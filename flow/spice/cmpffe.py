@@ -140,7 +140,7 @@ def setup_hold(corner, netdir, work, cq_ref_r):
         # setup: D rises ts before the push; hold: D rises before, falls th after the push (Q must stay 1)
         d = h + ["Ven enb 0 0", f"Iin 0 in {pwl(pulse(2.0, NOMINAL_UA))}", "Vd d 0 PWL(0 0 1 0)",
                  f".ic v(xf.SB)={vdd} v(xf.S)=0 v(q)=0", ".control", "set num_threads=1",
-                 "let lo = -0.5e-9", "let hi = 1.5e-9", "let k = 0", "while k < 12", "let mid = (lo + hi) / 2"]
+                 "let lo = -2.0e-9", "let hi = 1.5e-9", "let k = 0", "while k < 12", "let mid = (lo + hi) / 2"]
         if kind == "setup":
             d += [f"let t0 = {t_half}e-9 - mid", "let t1 = t0 + 0.05e-9",
                   f"alter @Vd[pwl] = [ 0 0 $&t0 0 $&t1 {vdd} 10e-9 {vdd} ]"]

@@ -6,9 +6,9 @@ Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out.
 
 | corner | VBIAS V / uA | active uA | standby nA | threshold uA | clk_p ps | CLK-Q rise/fall ps | setup/hold ps | Zin kOhm (AC / 1/gm) | energy fJ |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.452 / 8.65 | 8.03 | 0.06 | 32.45 | 345 | 894/1009 | -500/855 | 11.01 / 11.47 | 148.0 |
-| ss | 0.406 / 4.42 | 3.49 | 0.09 | 29.44 | 595 | 1296/1517 | -500/1239 | 24.20 / 25.01 | 120.4 |
-| ff | 0.476 / 15.26 | 14.62 | 0.08 | 37.45 | 225 | 729/798 | -500/687 | 6.34 / 6.66 | 169.7 |
+| tt | 0.452 / 8.65 | 8.03 | 0.06 | 32.45 | 345 | 894/1009 | -759/855 | 11.01 / 11.47 | 148.0 |
+| ss | 0.406 / 4.42 | 3.49 | 0.09 | 29.44 | 595 | 1296/1517 | -1063/1239 | 24.20 / 25.01 | 120.4 |
+| ff | 0.476 / 15.26 | 14.62 | 0.08 | 37.45 | 225 | 729/798 | -638/687 | 6.34 / 6.66 | 169.7 |
 
 Stated requirements (cells/cmpffe/DESIGN.md): not met: cmpffe_ext tt threshold push threshold 32.45 uA (0.4 ns push) (stated requirement not met; issue open); cmpffe_ext tt pulse clk_p width 345 ps at 50 uA (stated requirement not met; issue open); cmpffe_ext ss threshold push threshold 29.44 uA (0.4 ns push) (stated requirement not met; issue open); cmpffe_ext ss pulse clk_p width 595 ps at 50 uA (stated requirement not met; issue open); cmpffe_ext ff threshold push threshold 37.45 uA (0.4 ns push) (stated requirement not met; issue open).
 

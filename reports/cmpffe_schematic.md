@@ -6,8 +6,8 @@ Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out.
 
 | corner | VBIAS V / uA | active uA | standby nA | threshold uA | clk_p ps | CLK-Q rise/fall ps | setup/hold ps | Zin kOhm (AC / 1/gm) | energy fJ |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.452 / 8.65 | 8.03 | 0.06 | 14.57 | 183 | 422/443 | -292/343 | 11.01 / 11.47 | 84.6 |
-| ss | 0.406 / 4.42 | 3.49 | 0.06 | 11.74 | 299 | 625/672 | -425/505 | 24.20 / 25.01 | 60.9 |
+| tt | 0.452 / 8.65 | 8.03 | 0.06 | 14.57 | 183 | 422/443 | -293/343 | 11.01 / 11.47 | 84.6 |
+| ss | 0.406 / 4.42 | 3.49 | 0.06 | 11.74 | 299 | 625/672 | -424/505 | 24.20 / 25.01 | 60.9 |
 | ff | 0.476 / 15.26 | 14.62 | 0.08 | 18.82 | 111 | 335/345 | -239/331 | 6.34 / 6.66 | 140.0 |
 
 Stated requirements (cells/cmpffe/DESIGN.md): all met at every corner.
