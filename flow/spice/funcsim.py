@@ -94,7 +94,7 @@ def pwl(vals, vdd, step):
 
 
 def simulate(corner, cells, work):
-    """One ngspice run per corner for every cell; returns {(cell, out, pull): samples}."""
+    """One ngspice run at `corner` for `cells`; returns {(cell, out, pull): samples}, VDD."""
     lib, temp, vdd = CORNERS[corner]
     deck = [f"* funcsim {corner}", f".lib {LIB} {lib}", f".temp {temp}", f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     probes = []
@@ -182,8 +182,22 @@ def main():
                           step=TRI_STEP_NS if tri else STEP_NS, ports=subckt_ports(netlist, name)))
     lines = []
     corners = a.corners.split(",")
-    with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:
-        sims = dict(zip(corners, ex.map(lambda c: simulate(c, cells, work), corners)))
+    # One deck per cell and corner, side by side: each deck runs only as long as its own
+    # vectors and at its own time steps (one deck for all cells ran every cell for the
+    # longest one's time).
+    jobs = [(corner, c) for corner in corners for c in cells]
+
+    def one(job):
+        corner, c = job
+        sub = os.path.join(work, c["name"])
+        os.makedirs(sub, exist_ok=True)
+        return simulate(corner, [c], sub)
+
+    with cf.ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
+        done = list(ex.map(one, jobs))
+    sims = {}
+    for (corner, _), (res, vdd) in zip(jobs, done):
+        sims.setdefault(corner, ({}, vdd))[0].update(res)
     for corner in corners:
         res, vdd = sims[corner]
         for c in cells:
