@@ -108,5 +108,6 @@ Zin from AC within 10 % of 1/(gm1+gm2); Q over a 12-event D/EN_B/push/pull seque
 Verilog model.
 
 ## Left (issue 5)
-Threshold and clk_p width after extraction (above), a narrower cell, its SITE in the LEF,
-Liberty with I_IN as the clock, and the block.
+Threshold and clk_p width after extraction (above), a narrower cell, Liberty with I_IN as the
+clock, and the block (rows of our SITE `cf_dbl`, which `lib/crossfinger_sky130_double.lef`
+declares and OpenROAD reads).
