@@ -54,6 +54,9 @@ $(B)/double/tapped.gds: $(CF) $(B)/cells/cells.txt flow/klayout/double.py
 
 # ---------------------------------------------------------------- the check
 # Every stage writes PASS/FAIL lines into $(CHK)/<stage>/results.txt; `summary` adds them up.
+# No stage depends on a lib/ target: the committed views are only compared against, never
+# rebuilt by the check (a rebuilt lib/ file would make its own comparison unable to fail), and
+# the library is characterised once, in $(CHK)/liberty.
 RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/gallery/results.txt \
 	$(CHK)/d_shift/results.txt $(CHK)/d_nocontact/results.txt $(CHK)/d_refw/results.txt \
 	$(CHK)/d_magrect/results.txt $(CHK)/cells/results.txt $(CHK)/cells_sim/results.txt \
@@ -69,9 +72,17 @@ RESULTS += $(CHK)/block/results.txt
 RESULTS += $(CHK)/datasheet/results.txt
 
 check:
-	rm -rf $(CHK)
+	rm -rf $(CHK) && mkdir -p $(CHK)/untouched
+	md5sum lib/* > $(CHK)/untouched/before.md5
 	$(MAKE) --no-print-directory -k $(RESULTS) || true
-	$(PY) flow/summary.py $(RESULTS)
+	if md5sum --quiet -c $(CHK)/untouched/before.md5 > $(CHK)/untouched/changed.txt 2>&1; \
+	then echo "PASS untouched the check rewrote no file of lib/" > $(CHK)/untouched/results.txt; \
+	else echo "FAIL untouched the check rewrote $$(head -1 $(CHK)/untouched/changed.txt)" > $(CHK)/untouched/results.txt; fi
+	mkdir -p $(CHK)/untouched/damaged && cp -r lib $(CHK)/untouched/damaged/ && echo >> $(CHK)/untouched/damaged/lib/crossfinger_sky130.lef
+	if (cd $(CHK)/untouched/damaged && md5sum --quiet -c ../before.md5 >/dev/null 2>&1); \
+	then echo "FAIL d_untouched a rewritten lib/crossfinger_sky130.lef NOT caught" >> $(CHK)/untouched/results.txt; \
+	else echo "PASS d_untouched a rewritten lib/crossfinger_sky130.lef caught" >> $(CHK)/untouched/results.txt; fi
+	$(PY) flow/summary.py $(RESULTS) $(CHK)/untouched/results.txt
 
 $(CHK)/cargo/results.txt: $(CF)
 	mkdir -p $(@D)
@@ -275,21 +286,21 @@ $(CHK)/faults/results.txt: $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/resul
 # Magic and KLayout.
 BLOCK_SRC := flow/openroad/block.sh $(wildcard flow/openroad/block/*) flow/magic/drc.sh flow/klayout/drc.sh \
 	flow/magic/extract.sh flow/netgen/lvs_check.py
-$(CHK)/block/results.txt: $(B)/cells/cells.txt lib/crossfinger_sky130.lef lib/crossfinger_sky130__tt_025C_1v80.lib \
+$(CHK)/block/results.txt: $(B)/cells/cells.txt $(CHK)/liberty/tt_025C_1v80.lib \
 	  $(wildcard cells/mux/*.spice) $(BLOCK_SRC)
 	mkdir -p $(@D)
-	rc=0; flow/openroad/block.sh $(@D)/run > $(@D)/log.txt 2>&1 || rc=$$?; \
+	rc=0; CF_LEF=$(B)/cells/crossfinger_sky130.lef CF_LIB_TT=$(CHK)/liberty/tt_025C_1v80.lib flow/openroad/block.sh $(@D)/run > $(@D)/log.txt 2>&1 || rc=$$?; \
 	grep -E '^(PASS|FAIL) block ' $(@D)/run/results.txt > $@ 2>/dev/null || true; \
 	if [ $$rc -ne 0 ] || [ ! -s $@ ]; then echo "FAIL block block.sh exit $$rc: $$(tail -1 $(@D)/log.txt)" >> $@; fi; \
 	n=$$(grep -c '^PASS block d_' $@ || true); \
 	if [ "$$n" -ge 3 ]; then echo "PASS block all $$n damaged-copy lines caught"  >> $@; \
 	else echo "FAIL block damaged copies: $$n of 3 caught" >> $@; fi
 
-# reports/datasheet.md from the committed Liberty (tt, ss) and reports/compare.md; every cell
+# reports/datasheet.md from the check's regenerated Liberty (tt, ss; equal to lib/ or the liberty stage fails) and reports/compare.md; every cell
 # listed with positive delays. Damaged copies: a cell dropped, a delay written as 0.
-$(CHK)/datasheet/results.txt: $(CHK)/compare/results.txt $(LIBS) flow/datasheet.py
+$(CHK)/datasheet/results.txt: $(CHK)/compare/results.txt $(CHK)/liberty/tt_025C_1v80.lib $(CHK)/liberty/ss_100C_1v60.lib flow/datasheet.py
 	mkdir -p $(@D)
-	$(PY) flow/datasheet.py write --lib-tt lib/crossfinger_sky130__tt_025C_1v80.lib --lib-ss lib/crossfinger_sky130__ss_100C_1v60.lib \
+	$(PY) flow/datasheet.py write --lib-tt $(CHK)/liberty/tt_025C_1v80.lib --lib-ss $(CHK)/liberty/ss_100C_1v60.lib \
 	  --compare reports/compare.md --cells $(B)/cells/cells.txt --out reports/datasheet.md
 	$(PY) flow/datasheet.py check --datasheet reports/datasheet.md --cells $(B)/cells/cells.txt --out $@ > /dev/null
 	for how in drop zero; do \
