@@ -4,8 +4,9 @@
 `timescale 1ns / 1ps
 module cf__cmpffe_1 (
 `ifdef USE_POWER_PINS
-    input VPWR, input VGND, input VBIAS,
+    input VPWR, input VGND,
 `endif
+    input VBIAS,  // the bias track (analog, from cf__cmbias_1): a signal pin in LEF and Liberty
     input I_IN, input D, input EN_B, output reg Q
 );
     always @(posedge I_IN) if (!EN_B) Q <= D;

@@ -19,6 +19,9 @@ cells = []
 for m in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", text):
     cells.append(m.group(1))
 pins = {}
+clocks = {}  # sequential cells: their clock pin
+constrained = {}  # their pins with a setup table
+setup_rise = {}  # the first such pin's scalar setup (rise)
 for c in cells:
     m = re.search(r"\bcell\s*\(\s*\"?" + c + r"\"?\s*\)", text)
     depth, i = 0, text.index("{", m.start())
@@ -28,10 +31,16 @@ for c in cells:
             break
     body = text[i:j]
     ins, outs = [], []
+    if re.search(r"\bclock\s*:\s*true", body):
+        clocks[c] = re.search(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{[^}]*clock\s*:\s*true", body).group(1)
     for pm in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
         seg = body[pm.end(): pm.end() + 400]
         d = re.search(r"direction\s*:\s*\"?(\w+)", seg)
         (ins if d and d.group(1) == "input" else outs).append(pm.group(1))
+        su = re.match(r"[^}]*\{[^}]*setup_rising;\s*rise_constraint\s*\(\w+\)\s*\{\s*values\s*\(\"([-\d.e]+)", seg, re.S)
+        if su:
+            constrained.setdefault(c, []).append(pm.group(1))
+            setup_rise.setdefault(c, float(su.group(1)))
     pins[c] = (ins, outs)
 v = ["module top (" + ", ".join(f"{c}_{p}" for c in cells for p in pins[c][0] + pins[c][1]) + ");"]
 for c in cells:
@@ -43,8 +52,24 @@ vfile = os.path.join(work, "top.v")
 open(vfile, "w").write("\n".join(v) + "\n")
 tcl = [f"read_liberty {os.path.abspath(lib)}", f"read_verilog {vfile}", "link_design top",
        "set_input_transition 0.05 [all_inputs]", "set_load 0.005 [all_outputs]"]
-for c in cells:
+# a cell with no input (the CMPFFE's bias cell) or no output has no arc to time
+timed = [c for c in cells if pins[c][0] and pins[c][1]]
+for c in timed:
     ins, outs = pins[c]
+    if c in clocks:
+        # a register: its clock-to-output arc from a clock on the clock pin, and a setup check
+        # on its first data input (the Liberty's setup table must appear in it)
+        ck = clocks[c]
+        con = constrained.get(c, [])
+        data = [p for p in ins if p != ck and p in con] + [p for p in ins if p != ck and p not in con]
+        ins = [ck] + data
+        pins[c] = (ins, outs)
+        tcl += [f"create_clock -name clk_{c} -period 10 [get_ports {c}_{ck}]",
+                f"set_input_delay 0 -clock clk_{c} [get_ports {{{' '.join(c + '_' + p for p in data)}}}]",
+                f'puts "SETUP {c}"', f"report_checks -to [get_pins u_{c}/{data[0]}] -path_delay max",
+                f'puts "CELL {c}"', f"report_checks -unconstrained -to [get_ports {c}_{outs[0]}] -format end",
+                f"report_checks -unconstrained -to [get_ports {c}_{outs[0]}]"]
+        continue
     tcl.append(f'puts "CELL {c}"')
     tcl.append(f"report_checks -unconstrained -from [get_ports {c}_{ins[0]}] -to [get_ports {c}_{outs[0]}] -format end")
     tcl.append(f"report_checks -unconstrained -from [get_ports {c}_{ins[0]}] -to [get_ports {c}_{outs[0]}]")
@@ -58,7 +83,19 @@ warns = [l for l in log.splitlines() if re.match(r"\s*(Warning|Error)", l)]
 lines.append(f"FAIL {name} {corner} read_liberty: {len(warns)} warnings/errors: {warns[0]}" if warns
              else f"PASS {name} {corner} read_liberty with no warning ({len(cells)} cells)")
 parts = log.split("CELL ")[1:]
+setups = {p.split("\n", 1)[0]: p.split("CELL ")[0] for p in log.split("SETUP ")[1:]}
 for c in cells:
+    if c in clocks and c in timed:
+        m = re.search(r"^\s*(-?[\d.]+)\s+-?[\d.]+\s+library setup time", setups.get(c, ""), re.M)
+        want = setup_rise.get(c, float("nan"))  # nan: the Liberty has no setup table, a failure
+        # STA adds -setup to the required time: a negative setup lengthens it
+        ok = m and abs(float(m.group(1)) + want) <= 0.006
+        lines.append(f"PASS {name} {c} {corner} setup check on {pins[c][0][1]}: required time moved by {m.group(1)} ns = -(table {want:g})" if ok
+                     else f"FAIL {name} {c} {corner} setup check on {pins[c][0][1]} against {clocks[c]}: "
+                     + (f"required time moved by {m.group(1)} ns, table says setup {want:g}" if m else "not reported"))
+    if c not in timed:
+        lines.append(f"PASS {name} {c} {corner} read; no arc to time (inputs {pins[c][0]}, outputs {pins[c][1]})")
+        continue
     part = next((p for p in parts if p.startswith(c + "\n")), "")
     m = re.search(r"^\s*([\d.]+)\s+data arrival time", part, re.M)
     if m and float(m.group(1)) > 0:

@@ -1,0 +1,113 @@
+/* crossfinger_sky130 double-height cells at ff_n40C_1v95: characterised in ngspice on their
+   Magic-extracted netlists by flow/spice/cmpffe_lib.py; I_IN is the clock (a push current pulse). */
+library (crossfinger_sky130_double__ff_n40C_1v95) {
+  delay_model : table_lookup;
+  time_unit : 1ns;
+  voltage_unit : 1V;
+  current_unit : 1mA;
+  capacitive_load_unit (1.0, pf);
+  leakage_power_unit : 1nW;
+  pulling_resistance_unit : 1kohm;
+  nom_process : 1.0;
+  nom_temperature : -40;
+  nom_voltage : 1.95;
+  default_operating_conditions : ff_n40C_1v95;
+  operating_conditions (ff_n40C_1v95) { process : 1.0; temperature : -40; voltage : 1.95; tree_type : balanced_tree; }
+  voltage_map (VPWR, 1.95);
+  voltage_map (VGND, 0.0);
+  slew_lower_threshold_pct_rise : 20.0;
+  slew_upper_threshold_pct_rise : 80.0;
+  slew_lower_threshold_pct_fall : 20.0;
+  slew_upper_threshold_pct_fall : 80.0;
+  input_threshold_pct_rise : 50.0;
+  input_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  slew_derate_from_library : 1.0;
+  default_max_transition : 1.5;
+  lu_table_template (cf_load3) {
+    variable_1 : total_output_net_capacitance;
+    index_1 ("0.001, 0.01, 0.025");
+  }
+  power_lut_template (cf_pload3) {
+    variable_1 : total_output_net_capacitance;
+    index_1 ("0.001, 0.01, 0.025");
+  }
+  cell (cf__cmpffe_1) {
+    area : 92.5888;
+    ff (IQ, IQN) { clocked_on : "I_IN"; next_state : "(D & !EN_B) | (IQ & EN_B)"; }
+    cell_leakage_power : 28510;
+    leakage_power () { when : "!EN_B"; value : 28510; related_pg_pin : VPWR; }
+    leakage_power () { when : "EN_B"; value : 0.154841; related_pg_pin : VPWR; }
+    pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
+    pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
+    pin (I_IN) { direction : input; clock : true; capacitance : 0.0106782; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (VBIAS) { direction : input; capacitance : 0.0113519; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00303574;
+      related_ground_pin : VGND;
+      related_power_pin : VPWR;
+      timing () {
+        related_pin : "I_IN";
+        timing_type : setup_rising;
+        rise_constraint (scalar) { values ("-0.625977"); }
+        fall_constraint (scalar) { values ("-0.639648"); }
+      }
+      timing () {
+        related_pin : "I_IN";
+        timing_type : hold_rising;
+        rise_constraint (scalar) { values ("0.686523"); }
+        fall_constraint (scalar) { values ("0.748047"); }
+      }
+    }
+    pin (EN_B) {
+      direction : input;
+      capacitance : 0.0118607;
+      related_ground_pin : VGND;
+      related_power_pin : VPWR;
+      timing () {
+        related_pin : "I_IN";
+        timing_type : setup_rising;
+        rise_constraint (scalar) { values ("-0.543945"); }
+        fall_constraint (scalar) { values ("0.078125"); }
+      }
+      timing () {
+        related_pin : "I_IN";
+        timing_type : hold_rising;
+        rise_constraint (scalar) { values ("0.556641"); }
+        fall_constraint (scalar) { values ("0.0576172"); }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.025;
+      related_ground_pin : VGND;
+      related_power_pin : VPWR;
+      timing () {
+        related_pin : "I_IN";
+        timing_type : rising_edge;
+        cell_rise (cf_load3) { values ("0.672846, 0.795486, 0.984796"); }
+        rise_transition (cf_load3) { values ("0.0418468, 0.198423, 0.478963"); }
+        cell_fall (cf_load3) { values ("0.762907, 0.830746, 0.89287"); }
+        fall_transition (cf_load3) { values ("0.0344584, 0.0851516, 0.137931"); }
+      }
+      internal_power () {
+        related_pin : "I_IN";
+        related_pg_pin : VPWR;
+        rise_power (cf_pload3) { values ("0.161422, 0.178837, 0.207476"); }
+        fall_power (cf_pload3) { values ("0.158536, 0.141811, 0.113361"); }
+      }
+    }
+  }
+  cell (cf__cmbias_1) {
+    area : 42.5408;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 29765.8;
+    pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
+    pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
+    pin (VBIAS) { direction : output; related_ground_pin : VGND; related_power_pin : VPWR; }
+  }
+}

@@ -1,0 +1,113 @@
+/* crossfinger_sky130 double-height cells at ss_100C_1v60: characterised in ngspice on their
+   Magic-extracted netlists by flow/spice/cmpffe_lib.py; I_IN is the clock (a push current pulse). */
+library (crossfinger_sky130_double__ss_100C_1v60) {
+  delay_model : table_lookup;
+  time_unit : 1ns;
+  voltage_unit : 1V;
+  current_unit : 1mA;
+  capacitive_load_unit (1.0, pf);
+  leakage_power_unit : 1nW;
+  pulling_resistance_unit : 1kohm;
+  nom_process : 1.0;
+  nom_temperature : 100;
+  nom_voltage : 1.6;
+  default_operating_conditions : ss_100C_1v60;
+  operating_conditions (ss_100C_1v60) { process : 1.0; temperature : 100; voltage : 1.6; tree_type : balanced_tree; }
+  voltage_map (VPWR, 1.6);
+  voltage_map (VGND, 0.0);
+  slew_lower_threshold_pct_rise : 20.0;
+  slew_upper_threshold_pct_rise : 80.0;
+  slew_lower_threshold_pct_fall : 20.0;
+  slew_upper_threshold_pct_fall : 80.0;
+  input_threshold_pct_rise : 50.0;
+  input_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  slew_derate_from_library : 1.0;
+  default_max_transition : 1.5;
+  lu_table_template (cf_load3) {
+    variable_1 : total_output_net_capacitance;
+    index_1 ("0.001, 0.01, 0.025");
+  }
+  power_lut_template (cf_pload3) {
+    variable_1 : total_output_net_capacitance;
+    index_1 ("0.001, 0.01, 0.025");
+  }
+  cell (cf__cmpffe_1) {
+    area : 92.5888;
+    ff (IQ, IQN) { clocked_on : "I_IN"; next_state : "(D & !EN_B) | (IQ & EN_B)"; }
+    cell_leakage_power : 5588.43;
+    leakage_power () { when : "!EN_B"; value : 5588.43; related_pg_pin : VPWR; }
+    leakage_power () { when : "EN_B"; value : 0.137812; related_pg_pin : VPWR; }
+    pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
+    pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
+    pin (I_IN) { direction : input; clock : true; capacitance : 0.0114429; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (VBIAS) { direction : input; capacitance : 0.0110326; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00298563;
+      related_ground_pin : VGND;
+      related_power_pin : VPWR;
+      timing () {
+        related_pin : "I_IN";
+        timing_type : setup_rising;
+        rise_constraint (scalar) { values ("-1.04297"); }
+        fall_constraint (scalar) { values ("-1.09766"); }
+      }
+      timing () {
+        related_pin : "I_IN";
+        timing_type : hold_rising;
+        rise_constraint (scalar) { values ("1.24023"); }
+        fall_constraint (scalar) { values ("1.39746"); }
+      }
+    }
+    pin (EN_B) {
+      direction : input;
+      capacitance : 0.0115688;
+      related_ground_pin : VGND;
+      related_power_pin : VPWR;
+      timing () {
+        related_pin : "I_IN";
+        timing_type : setup_rising;
+        rise_constraint (scalar) { values ("-0.899414"); }
+        fall_constraint (scalar) { values ("0.160156"); }
+      }
+      timing () {
+        related_pin : "I_IN";
+        timing_type : hold_rising;
+        rise_constraint (scalar) { values ("0.905273"); }
+        fall_constraint (scalar) { values ("0.078125"); }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.025;
+      related_ground_pin : VGND;
+      related_power_pin : VPWR;
+      timing () {
+        related_pin : "I_IN";
+        timing_type : rising_edge;
+        cell_rise (cf_load3) { values ("1.17245, 1.44104, 1.83388"); }
+        rise_transition (cf_load3) { values ("0.0954017, 0.41324, 1.00145"); }
+        cell_fall (cf_load3) { values ("1.43192, 1.59168, 1.73394"); }
+        fall_transition (cf_load3) { values ("0.0797391, 0.19732, 0.32422"); }
+      }
+      internal_power () {
+        related_pin : "I_IN";
+        related_pg_pin : VPWR;
+        rise_power (cf_pload3) { values ("0.114823, 0.126534, 0.145653"); }
+        fall_power (cf_pload3) { values ("0.112766, 0.101536, 0.082373"); }
+      }
+    }
+  }
+  cell (cf__cmbias_1) {
+    area : 42.5408;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 7065.63;
+    pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
+    pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
+    pin (VBIAS) { direction : output; related_ground_pin : VGND; related_power_pin : VPWR; }
+  }
+}

@@ -107,6 +107,23 @@ threshold 1..25 uA (half the 50 uA nominal push); clk_p narrower than 0.75 of th
 Zin from AC within 10 % of 1/(gm1+gm2); Q over a 12-event D/EN_B/push/pull sequence equal to the
 Verilog model.
 
+## Liberty (I_IN the clock)
+`lib/crossfinger_sky130_double__<corner>.lib` (both double-height cells), written by
+`flow/spice/cmpffe_lib.py` from the Magic-extracted cells (`make lib`; the check regenerates it
+from its own extraction and compares byte for byte). The clock event is the push: times from
+50 % of the current pulse's leading edge. I_IN->Q tables over 1/10/25 fF (the output is a
+0.42 um inverter; at 40 fF ss Q had not settled in 4 ns); setup/hold of D (rise and fall) and of
+EN_B (its falling edge enables capture: setup; its rising edge after the push still captures:
+hold; a rising edge before the push blocks: setup of the rise; a falling edge after it misses:
+hold of the fall), each by bisection (9 steps, 7 ps) with the 10 % push-out at 1 fF; pin
+capacitance from AC admittance at 100 MHz; leakage enabled (the comparator's static current,
+14.5 uW tt) and in standby; internal energy per push less C V^2 / 2 of the load. Measured
+(`make build/check/dliberty/tt_025C_1v80.txt`, tt): D setup -749/-770 ps (rise/fall), hold
+857/939 ps, EN_B enable setup 133 ps, hold 652 ps; I_IN->Q 892/1003 ps at 5 fF interpolated
+against the bench's 894/1009 ps. Checked: OpenSTA reads it with no warning, times I_IN->Q and
+moves the setup check's required time by the table's value; a copy with halved delays fails.
+The three corners take 12 min wall, 28 min CPU on 6 cores.
+
 ## Left (issue 5)
 Threshold and clk_p width after extraction (above), a narrower cell, Liberty with I_IN as the
 clock, and the block (rows of our SITE `cf_dbl`, which `lib/crossfinger_sky130_double.lef`
