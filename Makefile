@@ -271,7 +271,7 @@ $(CHK)/double/results.txt: $(B)/double/tapped.gds $(wildcard cells/cmpffe/*.spic
 	  --drc-cells $(B)/double/drc_cells.txt --ref-dir cells/cmpffe --xor-layers $(XOR_DRAWN)
 $(CHK)/d_double/results.txt: $(B)/double/tapped.gds flow/magic/ext_gates.py $(DEXT)/signoff.status
 	mkdir -p $(@D)
-	printf 'cf__cmbias_1 space:li1:10\n' > $(@D)/space.txt
+	printf 'cf__cmbias_1 space:li1:10\ncf__cmpffe_1 space:li1:10\n' > $(@D)/space.txt
 	$(CF) damage --spec $(@D)/space.txt --from $(B)/double --out $(@D)/space 2>$(@D)/damage.log
 	printf 'cf__cmbias_1 novia\n' > $(@D)/contact.txt
 	$(CF) damage --spec $(@D)/contact.txt --from $(B)/double --out $(@D)/contact 2>>$(@D)/damage.log
@@ -307,9 +307,12 @@ $(CHK)/faults_space_control/results.txt: $(CHK)/faults_space/results.txt
 	$(call FAULTS,space)_control --control --from $(B)/cells --models cells/mux
 $(CHK)/faults_lef_control/results.txt: $(CHK)/faults_lef/results.txt
 	$(call FAULTS,lef)_control --control --lef $(B)/cells/crossfinger_sky130.lef --gds $(B)/cells/gds
-$(CHK)/faults/results.txt: $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/results.txt)
+FAULTS_DOUBLE := $(CHK)/d_double/results.txt $(CHK)/lef_double/results.txt $(CHK)/dliberty/tt_025C_1v80.txt \
+	$(CHK)/d_cmpffe_swap/results.txt $(CHK)/d_cmpffe_m6/results.txt
+$(CHK)/faults/results.txt: $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/results.txt) $(FAULTS_DOUBLE)
 	mkdir -p $(@D)
-	$(PY) flow/faults.py report --cells $(B)/cells/cells.txt --results $^ --out reports/faults.md > $@
+	$(PY) flow/faults.py report --cells $(B)/cells/cells.txt --results $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/results.txt) \
+	  --double $(FAULTS_DOUBLE) --out reports/faults.md > $@
 # The block: ORFS (sky130hd) places and routes every cell of ours among kit cells, then
 # route DRC, antenna, Magic drc(full), kit KLayout, netgen LVS, OpenSTA with SPEF
 # (flow/openroad/block.sh, its lines copied here). Damaged copies inside it: d_lvs (reference
@@ -320,7 +323,7 @@ BLOCK_SRC := flow/openroad/block.sh $(wildcard flow/openroad/block/*) flow/magic
 $(CHK)/block/results.txt: $(B)/cells/cells.txt $(CHK)/liberty/tt_025C_1v80.lib \
 	  $(wildcard cells/mux/*.spice) $(BLOCK_SRC)
 	mkdir -p $(@D)
-	rc=0; CF_LEF=$(B)/cells/crossfinger_sky130.lef CF_LIB_TT=$(CHK)/liberty/tt_025C_1v80.lib flow/openroad/block.sh $(@D)/run > $(@D)/log.txt 2>&1 || rc=$$?; \
+	rc=0; CF_LEF=$(CURDIR)/$(B)/cells/crossfinger_sky130.lef CF_LIB_TT=$(CURDIR)/$(CHK)/liberty/tt_025C_1v80.lib flow/openroad/block.sh $(@D)/run > $(@D)/log.txt 2>&1 || rc=$$?; \
 	grep -E '^(PASS|FAIL) block ' $(@D)/run/results.txt > $@ 2>/dev/null || true; \
 	if [ $$rc -ne 0 ] || [ ! -s $@ ]; then echo "FAIL block block.sh exit $$rc: $$(tail -1 $(@D)/log.txt)" >> $@; fi; \
 	n=$$(grep -c '^PASS block d_' $@ || true); \

@@ -246,6 +246,40 @@ def run_lib(a, cells, rng, work):
     return lines
 
 
+# The double-height cells' damaged copies live in their own stages (d_double, lef_double,
+# dliberty, d_cmpffe_*): per (cell, class) the PASS lines that must all be present, and the entry.
+# A class that cannot apply to a cell says why.
+DOUBLE = {
+    ("cf__cmpffe_1", "space"): ([r"d_double_space cf__cmpffe_1__tapped mdrc caught:.*li\.3", r"d_double_space cf__cmpffe_1__tapped kdrc caught:.*li\.3"],
+                                "mdrc + kdrc (li.3 -10 nm)"),
+    ("cf__cmbias_1", "space"): ([r"d_double_space cf__cmbias_1__tapped mdrc caught:.*li\.3", r"d_double_space cf__cmbias_1__tapped kdrc caught:.*li\.3"],
+                                "mdrc + kdrc (li.3 -10 nm)"),
+    ("cf__cmpffe_1", "contact"): ([r"d_cmpffe_layout_m6 cf__cmpffe_1 lvs caught", r"d_cmpffe_m6 tt damage caught"],
+                                  "lvs (M6's three gate contacts) + sim of the schematic with M6 cut"),
+    ("cf__cmbias_1", "contact"): ([r"d_double_novia cf__cmbias_1 lvs caught"], "lvs (the VBIAS via1 removed)"),
+    ("cf__cmpffe_1", "swap"): ([r"d_cmpffe_layout_swap cf__cmpffe_1 lvs caught", r"d_cmpffe_swap tt damage caught"],
+                               "lvs (D<->EN_B labels) + sim of the schematic with D<->EN_B"),
+    ("cf__cmbias_1", "swap"): (None, "n/a (one signal pin)"),
+    ("cf__cmpffe_1", "lef"): ([r"d_lef_double cf__cmpffe_1 caught"], "lef_vs_gds (pin +0.5 um)"),
+    ("cf__cmbias_1", "lef"): ([r"d_lef_double cf__cmbias_1 caught"], "lef_vs_gds (pin +0.5 um)"),
+    ("cf__cmpffe_1", "lib"): ([r"d_dliberty tt_025C_1v80 delays halved caught"], "dlib_check vs bench (delays /2)"),
+    ("cf__cmbias_1", "lib"): (None, "n/a (no timing arc)"),
+}
+
+
+def double_rows(paths):
+    text = "\n".join(open(p).read() for p in paths if os.path.exists(p))
+    rows = {}
+    for (cell, k), (pats, entry) in DOUBLE.items():
+        if pats is None:
+            rows.setdefault(cell, {})[k] = entry
+        elif all(re.search(r"^PASS " + pat, text, re.M) for pat in pats):
+            rows.setdefault(cell, {})[k] = entry
+        else:
+            rows.setdefault(cell, {})[k] = f"**NOT caught** ({entry})"
+    return rows
+
+
 def report(a, cells):
     rows = {c: {} for c in cells}
     for path in a.results:
@@ -278,13 +312,25 @@ def report(a, cells):
           "| cell | " + " | ".join(CLASSES) + " |", "|---" * (len(CLASSES) + 1) + "|"]
     for c in cells:
         md.append(f"| {c} | " + " | ".join(rows[c].get(k, "**not run**") for k in CLASSES) + " |")
+    drows = double_rows(a.double) if a.double else {}
+    if drows:
+        md += ["", "Double-height cells: the same classes, damaged in their own stages (`d_double`, `lef_double`,",
+               "`dliberty`; the simulation of a swap or a cut on the schematic in `d_cmpffe_swap`, `d_cmpffe_m6`).", "",
+               "| cell | " + " | ".join(CLASSES) + " |", "|---" * (len(CLASSES) + 1) + "|"]
+        for c in sorted(drows):
+            md.append(f"| {c} | " + " | ".join(drows[c][k] for k in CLASSES) + " |")
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     open(a.out, "w").write("\n".join(md) + "\n")
     missing = [(c, k) for c in cells for k in CLASSES if k not in rows[c]]
     nc = sum(1 for c in cells for k in CLASSES if k in rows[c] and not rows[c][k].startswith("**"))
+    dbad = [(c, k) for c in drows for k in CLASSES if drows[c][k].startswith("**")]
+    out = []
+    if a.double:
+        out = [f"FAIL faults report double-height {c} {k}: {drows[c][k]}" for c, k in dbad] or \
+              [f"PASS faults report {a.out}: double-height cells {', '.join(sorted(drows))}, every applicable class caught"]
     if missing:
-        return [f"FAIL faults report {a.out} misses {len(missing)} class/cell results, e.g. {missing[0]}"]
-    return [f"PASS faults report {a.out}: {len(CLASSES)} classes x {len(cells)} cells, {nc} caught"]
+        return out + [f"FAIL faults report {a.out} misses {len(missing)} class/cell results, e.g. {missing[0]}"]
+    return out + [f"PASS faults report {a.out}: {len(CLASSES)} classes x {len(cells)} cells, {nc} caught"]
 
 
 def main():
@@ -300,6 +346,7 @@ def main():
     ap.add_argument("--lib")
     ap.add_argument("--netlists")
     ap.add_argument("--results", nargs="*", default=[])
+    ap.add_argument("--double", nargs="*", default=[], help="report: results of the double-height cells' damage stages")
     ap.add_argument("--out")
     ap.add_argument("--control", action="store_true",
                     help="space/lef: the same run with a change that violates nothing (a shape moved to exactly the "
