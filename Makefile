@@ -85,7 +85,7 @@ RESULTS += $(CHK)/datasheet/results.txt
 
 check:
 	rm -rf $(CHK) && mkdir -p $(CHK)/untouched
-	md5sum lib/* > $(CHK)/untouched/before.md5
+	md5sum lib/* > $(CHK)/untouched/before.md5 && touch $(CHK)/start
 	$(MAKE) --no-print-directory -k $(RESULTS) || true
 	if md5sum --quiet -c $(CHK)/untouched/before.md5 > $(CHK)/untouched/changed.txt 2>&1; \
 	then echo "PASS untouched the check rewrote no file of lib/" > $(CHK)/untouched/results.txt; \
@@ -94,7 +94,7 @@ check:
 	if (cd $(CHK)/untouched/damaged && md5sum --quiet -c ../before.md5 >/dev/null 2>&1); \
 	then echo "FAIL d_untouched a rewritten lib/crossfinger_sky130.lef NOT caught" >> $(CHK)/untouched/results.txt; \
 	else echo "PASS d_untouched a rewritten lib/crossfinger_sky130.lef caught" >> $(CHK)/untouched/results.txt; fi
-	$(PY) flow/summary.py $(RESULTS) $(CHK)/untouched/results.txt
+	$(PY) flow/summary.py --since $(CHK)/start $(RESULTS) $(CHK)/untouched/results.txt
 
 $(CHK)/cargo/results.txt: $(CF)
 	mkdir -p $(@D)
