@@ -225,11 +225,21 @@ fn f(v: f64) -> String {
 }
 
 /// The ngspice deck: every job over every slew and load, each printing one `R` line.
+/// The screening point (slew index, load index): every sensitising state of an arc runs here
+/// (pin capacitance is measured here too); the full tables run only for the states that are
+/// the worst here, per pin, output, arc kind and edge. A 6-input MUX4 has ~100 states.
+const SCREEN: (usize, usize) = (2, 0);
+
+/// The simulation deck: job `k` at the (slew, load) index pairs `points[k]` (none: skipped),
+/// then the leakage of every input state when `leakage`.
+#[allow(clippy::too_many_arguments)]
 fn deck(
     info: &CellInfo,
     netlist: &Path,
     ports: &[String],
     jobs: &[Job],
+    points: &[Vec<(usize, usize)>],
+    leakage: bool,
     loads: &[f64],
     c: &Corner,
     pdk: &Path,
@@ -268,6 +278,9 @@ fn deck(
     d.push_str(".control\nset noaskquit\nset num_threads=1\noption noinit\n");
     let t1 = 1e-9;
     for (k, j) in jobs.iter().enumerate() {
+        if points[k].is_empty() {
+            continue;
+        }
         for (p, v) in &j.state {
             writeln!(
                 d,
@@ -288,9 +301,10 @@ fn deck(
             pull_v
         )
         .unwrap();
-        for (si, s) in SLEWS.iter().enumerate() {
-            let full = s * 1e-9 / 0.6;
-            for (li, load) in loads.iter().enumerate() {
+        for &(si, li) in &points[k] {
+            let full = SLEWS[si] * 1e-9 / 0.6;
+            let load = &loads[li];
+            {
                 // Window per edge: the slew, and a generous multiple of the load's RC.
                 let win = 2e-9
                     + 2.0 * full
@@ -322,6 +336,10 @@ fn deck(
         }
     }
     // Leakage: every input state, outputs unloaded (tri-state pulls off).
+    if !leakage {
+        d.push_str("quit\n.endc\n.end\n");
+        return d;
+    }
     for l in &info.logic {
         writeln!(d, "alter R_{} = 1e12", l.out).unwrap();
     }
@@ -487,26 +505,89 @@ pub fn characterise(
     // simulator's round-off follows the order. A canonical copy keeps results reproducible.
     let canon = work.join(format!("{}_{}.canon.spice", info.name, c.name));
     std::fs::write(&canon, canonical_netlist(&text))?;
-    let deck_text = deck(info, &canon, &ports, &jobs, &loads, c, pdk);
-    let cir = work.join(format!("{}_{}.cir", info.name, c.name));
-    std::fs::write(&cir, deck_text)?;
-    let out = Command::new("ngspice")
-        .arg("-b")
-        .arg(&cir)
-        .env("OMP_NUM_THREADS", "1")
-        .env("OMP_WAIT_POLICY", "PASSIVE")
-        .current_dir(work)
-        .output()
-        .map_err(|e| Error::Io(format!("ngspice: {e}")))?;
-    let stdout =
-        String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-    std::fs::write(work.join(format!("{}_{}.log", info.name, c.name)), &stdout)?;
-    collect(info, &jobs, &loads, c, &stdout)
+    let run = |points: &[Vec<(usize, usize)>], leakage: bool, tag: &str| -> Result<String> {
+        let deck_text = deck(info, &canon, &ports, &jobs, points, leakage, &loads, c, pdk);
+        let stem = format!("{}_{}{tag}", info.name, c.name);
+        std::fs::write(work.join(format!("{stem}.cir")), deck_text)?;
+        let out = Command::new("ngspice")
+            .arg("-b")
+            .arg(work.join(format!("{stem}.cir")))
+            .env("OMP_NUM_THREADS", "1")
+            .env("OMP_WAIT_POLICY", "PASSIVE")
+            .current_dir(work)
+            .output()
+            .map_err(|e| Error::Io(format!("ngspice: {e}")))?;
+        let text = String::from_utf8_lossy(&out.stdout).to_string()
+            + &String::from_utf8_lossy(&out.stderr);
+        std::fs::write(work.join(format!("{stem}.log")), &text)?;
+        Ok(text)
+    };
+    let screened = run(&vec![vec![SCREEN]; jobs.len()], false, "_screen")?;
+    let worst = worst_states(&jobs, &screened);
+    let table: Vec<(usize, usize)> = (0..SLEWS.len())
+        .flat_map(|si| (0..loads.len()).map(move |li| (si, li)))
+        .collect();
+    let full: Vec<Vec<(usize, usize)>> = worst
+        .iter()
+        .map(|&w| if w { table.clone() } else { Vec::new() })
+        .collect();
+    let stdout = screened + &run(&full, true, "")?;
+    let want: Vec<Vec<(usize, usize)>> = full
+        .into_iter()
+        .map(|mut p| {
+            if p.is_empty() {
+                p.push(SCREEN);
+            }
+            p
+        })
+        .collect();
+    collect(info, &jobs, &want, &loads, c, &stdout)
+}
+
+/// Per job: whether it is the worst (largest delay at the screening point) of some arc edge,
+/// keyed by pin, output, edge of the pin, and what the output does. A job that did not switch
+/// is kept: the full run reports it.
+fn worst_states(jobs: &[Job], stdout: &str) -> Vec<bool> {
+    type Key = (String, String, bool, Option<bool>, Option<bool>);
+    let mut best: BTreeMap<Key, (f64, usize)> = BTreeMap::new();
+    let mut keep = vec![false; jobs.len()];
+    for line in stdout.lines() {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        if w.first() != Some(&"R") || w.len() != 12 {
+            continue;
+        }
+        let Ok(k) = w[1].parse::<usize>() else {
+            continue;
+        };
+        let Some(j) = jobs.get(k) else { continue };
+        let (d1, d2) = (parse_num(w[4]), parse_num(w[6]));
+        for (d, rise, before, after) in [
+            (d1, true, j.after_fall, j.after_rise),
+            (d2, false, j.after_rise, j.after_fall),
+        ] {
+            match d {
+                Some(d) if !d.is_nan() => {
+                    let e = best
+                        .entry((j.pin.clone(), j.out.clone(), rise, before, after))
+                        .or_insert((d, k));
+                    if d > e.0 {
+                        *e = (d, k);
+                    }
+                }
+                _ => keep[k] = true,
+            }
+        }
+    }
+    for (_, k) in best.values() {
+        keep[*k] = true;
+    }
+    keep
 }
 
 fn collect(
     info: &CellInfo,
     jobs: &[Job],
+    want: &[Vec<(usize, usize)>],
     loads: &[f64],
     c: &Corner,
     stdout: &str,
@@ -673,21 +754,19 @@ fn collect(
                 _ => {}
             }
         }
-        if si == 2 && li == 0 {
+        if (si, li) == SCREEN {
             let cval = (qin.abs() / vdd) * 1e12;
             let e = cap.entry(j.pin.clone()).or_insert(0.0);
             *e = e.max(cval);
         }
     }
     for (k, j) in jobs.iter().enumerate() {
-        for (si, row) in seen[k].iter().enumerate() {
-            for (li, s) in row.iter().enumerate() {
-                if !*s {
-                    return Err(Error::Cannot(format!(
-                        "{} at {}: {} -> {} at slew {} ns, load {} pF was not measured (see the ngspice log)",
-                        info.name, c.name, j.pin, j.out, SLEWS[si], loads[li]
-                    )));
-                }
+        for &(si, li) in &want[k] {
+            if !seen[k][si][li] {
+                return Err(Error::Cannot(format!(
+                    "{} at {}: {} -> {} at slew {} ns, load {} pF was not measured (see the ngspice log)",
+                    info.name, c.name, j.pin, j.out, SLEWS[si], loads[li]
+                )));
             }
         }
     }
