@@ -5,7 +5,7 @@
 //! crossfinger mos --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 [--variant alone] --out DIR
 //! crossfinger cells [--only a,b] --out DIR          the library's cells
 //! crossfinger cell SPEC --out DIR                     one cell from a spec file
-//! crossfinger search --only NAME [--plans P;P] [--limit N]
+//! crossfinger search --only NAME [--plans P;P] [--limit N] [--gap UM]
 //! crossfinger damage shift|nocontact|refw|magrect|swap:A,B|space:LAYER:NM|contact:N|polycut:X,Y;.. --from DIR --cell NAME --out DIR
 //! crossfinger damage --spec FILE --from DIR --out DIR   (lines `cell kind`, one set)
 //! crossfinger rules
@@ -229,10 +229,16 @@ fn cmd_cells(a: &Args) -> Result<()> {
         .opt("only")
         .map(|s| s.split(',').collect())
         .unwrap_or_default();
-    let specs: Vec<_> = cells::all_specs()
-        .into_iter()
-        .filter(|s| only.is_empty() || only.contains(&s.name.as_str()))
-        .collect();
+    // A pending cell is built only when named (for looking at its plan).
+    let specs: Vec<_> = if only.is_empty() {
+        cells::all_specs()
+    } else {
+        cells::all_families()
+            .iter()
+            .filter(|f| only.contains(&f.name.as_str()))
+            .map(|f| f.spec(&f.plan))
+            .collect()
+    };
     if specs.is_empty() {
         return Err(Error::BadInput(format!("no cell named {}", only.join(","))));
     }
@@ -345,10 +351,14 @@ fn cmd_double(a: &Args) -> Result<()> {
 /// that chose the plans written in src/cells.
 fn cmd_search(a: &Args) -> Result<()> {
     let name = a.opt("only")?;
-    let fam = cells::all_families()
+    let mut fam = cells::all_families()
         .into_iter()
         .find(|f| f.name == name)
         .ok_or_else(|| Error::BadInput(format!("no cell {name}")))?;
+    // --gap UM tries the plans with that much extra room between strips.
+    if let Ok(g) = a.opt("gap") {
+        fam.gap = um(g, "--gap")?;
+    }
     let t = crossfinger::compose::Template::unithd();
     // --plans "1,2,-3;2,1,3" tries just those.
     let given: Option<Vec<Vec<i32>>> = a.opt("plans").ok().map(|s| {
@@ -371,8 +381,10 @@ fn cmd_search(a: &Args) -> Result<()> {
         .ok()
         .and_then(|s| s.parse().ok())
         .unwrap_or(usize::MAX);
-    for (w, p) in plans.into_iter().take(limit) {
-        let r = cells::build(&fam.spec(&p));
+    plans.truncate(limit);
+    // Plans are tried on every core; each line is printed when its plan is done.
+    par_map(&plans, |_, (w, p)| {
+        let r = cells::build(&fam.spec(p));
         println!(
             "{:?} {} sites: {}",
             p,
@@ -382,7 +394,7 @@ fn cmd_search(a: &Args) -> Result<()> {
                 Err(e) => e.to_string(),
             }
         );
-    }
+    });
     Ok(())
 }
 
