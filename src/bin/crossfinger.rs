@@ -5,7 +5,7 @@
 //! crossfinger mos --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 [--variant alone] --out DIR
 //! crossfinger cells [--only a,b] --out DIR          the library's cells
 //! crossfinger cell SPEC --out DIR                     one cell from a spec file
-//! crossfinger search --only NAME [--plans P;P] [--limit N] [--gap UM]
+//! crossfinger search --only NAME [--plans P;P] [--limit N] [--gap UM] [--room K:UM,..]
 //! crossfinger damage shift|nocontact|refw|magrect|swap:A,B|space:LAYER:NM|contact:N|polycut:X,Y;.. --from DIR --cell NAME --out DIR
 //! crossfinger damage --spec FILE --from DIR --out DIR   (lines `cell kind`, one set)
 //! crossfinger rules
@@ -358,6 +358,21 @@ fn cmd_search(a: &Args) -> Result<()> {
     // --gap UM tries the plans with that much extra room between strips.
     if let Ok(g) = a.opt("gap") {
         fam.gap = um(g, "--gap")?;
+    }
+    // --room "K:UM,..." adds room before strip K (from 0, plan order).
+    if let Ok(r) = a.opt("room") {
+        fam.room = r
+            .split(',')
+            .map(|kv| {
+                let (k, v) = kv
+                    .split_once(':')
+                    .ok_or_else(|| Error::BadInput(format!("--room {kv}: want K:UM")))?;
+                let k = k
+                    .parse()
+                    .map_err(|_| Error::BadInput(format!("--room {kv}: K is a strip number")))?;
+                Ok((k, um(v, "--room")?))
+            })
+            .collect::<Result<_>>()?;
     }
     let t = crossfinger::compose::Template::unithd();
     // --plans "1,2,-3;2,1,3" tries just those.

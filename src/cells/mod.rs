@@ -51,6 +51,8 @@ pub struct Family {
     pub l: crate::geom::Nm,
     /// Extra space between strips (routing room), part of the plan.
     pub gap: crate::geom::Nm,
+    /// More room before given strips (index from 0 in plan order), part of the plan.
+    pub room: Vec<(usize, crate::geom::Nm)>,
     pub pins: Vec<(String, Dir)>,
     /// Pin access choices (see `CellSpec::access`).
     pub access: Vec<(String, usize)>,
@@ -102,7 +104,7 @@ impl Family {
             wp: self.wp,
             l: self.l,
             gap: self.gap,
-            room: vec![],
+            room: self.room.clone(),
             pins: self.pins.clone(),
             access: self.access.clone(),
         }

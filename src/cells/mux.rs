@@ -39,14 +39,6 @@ fn inv(g: &str, out: &str, k: usize) -> Block {
     b(&fingers("VGND", g, out, k), &fingers("VPWR", g, out, k))
 }
 
-/// Two inverters sharing the rail: `g1 -> o1` and `g2 -> o2`.
-fn inv2(g1: &str, o1: &str, g2: &str, o2: &str) -> Block {
-    b(
-        &format!("{o1} [{g1}] VGND [{g2}] {o2}"),
-        &format!("{o1} [{g1}] VPWR [{g2}] {o2}"),
-    )
-}
-
 /// A buffer `a -> ab -> out` in one strip: the first inverter and `k` output fingers share
 /// the rail.
 fn buf(a: &str, ab: &str, out: &str, k: usize) -> Block {
@@ -86,6 +78,7 @@ fn fam(name: &str, blocks: Vec<Block>, plan: &[i32], ins: &[&str], outs: &[&str]
         wp: Nm(420),
         l: Nm(150),
         gap: Nm(0),
+        room: vec![],
         pins,
         access: vec![],
         logic: vec![],
@@ -94,7 +87,7 @@ fn fam(name: &str, blocks: Vec<Block>, plan: &[i32], ins: &[&str], outs: &[&str]
 
 /// Cells whose plan does not route yet: kept out of the library until one does (the
 /// `search` command tries them). See cells/mux/DESIGN.md.
-pub const PENDING: &[&str] = &["cf__mux4_1", "cf__mux4_2"];
+pub const PENDING: &[&str] = &[];
 
 pub fn cells() -> Vec<Family> {
     let mut v = Vec::new();
@@ -143,7 +136,12 @@ pub fn cells() -> Vec<Family> {
         });
     }
     for k in [1, 2] {
+        // Each select inverter beside the gates it drives (S0 between the two first-level
+        // pairs, S1 between the second-level pair and the buffer); li1 channels before
+        // strips 2, 3 and 4 (plan order). Found with `crossfinger search --room` (see
+        // cells/mux/DESIGN.md, "MUX4").
         v.push(Family {
+            room: [2, 3, 4].iter().map(|&i| (i, Nm(230))).collect(),
             logic: logic(
                 "X",
                 "(A0&!S0&!S1) | (A1&S0&!S1) | (A2&!S0&S1) | (A3&S0&S1)",
