@@ -4,7 +4,8 @@ Usage (klayout's Python): rows.py CELLSET_ARRAY.gds CELLS.txt OUT.gds OUTCELLS.t
 Writes OUT.gds with, for every cell C, a top `C__tapped` (the kit's tapvpwrvgnd_1, C, the tap
 again: the kit's cells are only placed, never copied), and a top `abutment`: one row per cell
 A holding, for every cell B, A B A(MY) B(MY) side by side, rows alternately flipped MX so that
-they share rails, a tap at each row end (not with --no-abutment). OUTCELLS.txt lists the tops
+they share rails, a tap at each row end (not with --no-abutment); a group too wide for the
+latch-up reach is drawn A B | B A(MY) | A(MY) B(MY) with taps at the bars. OUTCELLS.txt lists the tops
 to check.
 """
 import os
@@ -22,6 +23,9 @@ pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK",
 kit_gds = os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 HEIGHT = placing.HEIGHT_UM
+# A group A B A(MY) B(MY) wider than this gets taps inside (LU.2/LU.3 reach 15 um); no group
+# of cells up to 13 sites wide is (they are placed as before).
+WIDE_GROUP_UM = 24.0
 
 lay = db.Layout()
 lay.read(src)
@@ -58,11 +62,21 @@ for row, a in enumerate(cells if abutment else []):
     for b in cells:
         # A tap between groups keeps every diffusion within the latch-up distance (LU.2/3),
         # as a block's tap rows do.
-        if (x - last_tap) * dbu > 10.0:
+        group = ((a, False), (b, False), (a, True), (b, True))
+        wide = sum(placing.width(lay, n) for n, _ in group) * dbu > WIDE_GROUP_UM
+        if (x - last_tap) * dbu > 10.0 or (wide and x - last_tap > placing.width(lay, TAP)):
             last_tap = x
             x += place(ab, TAP, x, y, flip_x=flip)
-        for name, my in ((a, False), (b, False), (a, True), (b, True)):
-            x += place(ab, name, x, y, mirror_y=my, flip_x=flip)
+        if wide:
+            # Too wide for taps at its ends alone: A B | B A(MY) | A(MY) B(MY), a tap at each
+            # `|`, so that every abutment of the group is still drawn.
+            group = (group[0], group[1], None, group[1], group[2], None, group[2], group[3])
+        for item in group:
+            if item is None:
+                last_tap = x
+                x += place(ab, TAP, x, y, flip_x=flip)
+                continue
+            x += place(ab, item[0], x, y, mirror_y=item[1], flip_x=flip)
     place(ab, TAP, x, y, flip_x=flip)
 if abutment:
     tops.append("abutment")
