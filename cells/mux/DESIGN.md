@@ -35,12 +35,33 @@ MUX2 is one site wider than the kit at drives 1 and 4 and two at drive 2: the S 
 share a diffusion with the transmission gates (their ends carry data nets) nor with the buffer
 (which already shares its rail between two devices), so MUX2 has three strips and the wide M.
 
-## MUX4: pending
-Five blocks (select inverters, three transmission-gate pairs, buffer). 16 plans at 19 sites
-and 8 plans with 0.23 or 0.46 um extra between strips (21 and 23 sites) were tried
-(`crossfinger search --only cf__mux4_1 --plans ...`): none routed (170 to 590 conflicts left).
-The select nets S0/S0B each reach four gate pads across the cell; in two layers over a single
-free li1 track they collide with the data crossings. Not in the library until a plan routes.
+## MUX4
+Six blocks: the S0 and S1 inverters as two separate strips, three transmission-gate pairs
+(A0/A1 -> M0 and A2/A3 -> M1 on S0, M0/M1 -> M on S1), the buffer M -> MB -> X. Plan
+`[3, 1, 4, 5, 2, 6]`: pair A0/A1, S0 inverter, pair A2/A3, pair M0/M1, S1 inverter, buffer;
+0.23 um of extra room before strips 2, 3 and 4 (plan order, from 0), `Family::room`.
+
+What was tried (`crossfinger search --only cf__mux4_1 ...`, conflicts left by the router):
+* Five blocks, both select inverters in one strip (the old plan): 16 plans at 19 sites and 8
+  with uniform gaps, none routed (170 to 590); 60 plans at `--gap 0.23` (21-22 sites): best
+  286. Router debug (`CF_ROUTE_DEBUG=1`) showed S1/S1B and S0/S0B fighting over the whole
+  width: every select net ran from the inverter strip at one end to gates across the cell.
+* Six blocks, each inverter beside the gates it drives, order 3,1,4,5,2,6, all 64
+  orientations at gap 0 (20 sites): best 37. Orders 3,1,4,2,5,6: best 21; 3,5,4,1,2,6: 446.
+* `--gap 0.23` (22 sites): plans [-3,1,4,-5,+-2,6] route. `--gap 0.09`, `0.15` (21 sites):
+  none (best 39-42).
+* Room 0.23 um before three of the five strip boundaries (21 sites), 6 candidate plans, all
+  10 choices: only {2,3,4} and {2,3,5} route, both with plan [3,1,4,5,2,6].
+* 20 sites (at most about 0.3 um of room in all): room {2:0.16,3:0.16}, {2:0.1,3:0.1,4:0.1},
+  {2:0.1,3:0.1,5:0.1}, {3:0.16,4:0.16}, {2:0.16,5:0.16}, {2:0.32}, {3:0.32} on 6 plans: none
+  (best 21 conflicts).
+
+| cell | ours | kit |
+|---|---|---|
+| mux4_1 | 21 (9.66 um) | 21 (9.66 um) |
+| mux4_2 | 22 (10.12 um) | 18 (8.28 um) |
+
+The kit's mux4_2 is narrower than its mux4_1; ours adds one output finger to the same plan.
 
 ## Tri-state cells
 EINVP/EINVN are one strip: the enable inverter shares its rail with the data device of the
