@@ -63,6 +63,10 @@ What was tried (`crossfinger search --only cf__mux4_1 ...`, conflicts left by th
 
 The kit's mux4_2 is narrower than its mux4_1; ours adds one output finger to the same plan.
 
+Characterising MUX4 (`make lib`, six inputs): one ngspice deck per cell and corner of about
+35 000 lines (mux2_1: 3 300), 1693-1796 s each on a loaded machine (`build/lib.log`); the whole
+`make lib` took 36 min wall (was about 6 min for the other cells).
+
 ## Tri-state cells
 EINVP/EINVN are one strip: the enable inverter shares its rail with the data device of the
 stack; the stack's middle node is uncontacted (`~`). Their rise delay is 3x the kit's
@@ -106,7 +110,3 @@ Which li1 shape carries the place is part of the plan (`Family::access`; found w
 room, in the composer's order). With keeps, mux2i_2/mux2i_4 route as plan `[-1, -2]`
 (was `[1, -2]`, which no access choice routed), mux2i_1 with A1 and Y on their second
 shape, mux2 with A0 on its second. Widths are unchanged.
-
-Characterising MUX4 (`make lib`, six inputs): one ngspice deck per cell and corner of about
-35 000 lines (mux2_1: 3 300), 1693-1796 s each on a loaded machine (`build/lib.log`); the whole
-`make lib` took 36 min wall (was about 6 min for the other cells).
