@@ -65,7 +65,7 @@ The kit's mux4_2 is narrower than its mux4_1; ours adds one output finger to the
 
 Characterising MUX4 (`make lib`, six inputs): one ngspice deck per cell and corner of about
 35 000 lines (mux2_1: 3 300), 1693-1796 s each on a loaded machine (`build/lib.log`); the whole
-`make lib` took 36 min wall (was about 6 min for the other cells).
+`make lib` took 36 min wall (mux2_1's decks: about 6 min, from the file times in `build/charz`).
 
 ## Tri-state cells
 EINVP/EINVN are one strip: the enable inverter shares its rail with the data device of the
