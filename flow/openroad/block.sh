@@ -1,11 +1,14 @@
 #!/usr/bin/env bash
-# usage: flow/openroad/block.sh [OUTDIR]        (default OUTDIR: <repo>/build/block)
+# usage: [CF_BLOCK_DIR=DIR] flow/openroad/block.sh [OUTDIR]   (default OUTDIR: <repo>/build/<name>)
 #
 # Block-level check of our cells: OpenROAD-flow-scripts (platform sky130hd) places and
-# routes flow/openroad/block/cf_block.v, which hand-instantiates every cf__ cell of
-# lib/crossfinger_sky130__tt_025C_1v80.lib between kit flip-flops and kit logic; then
-# sign-off on the result. Each check writes one line to OUTDIR/results.txt:
-#     PASS|FAIL block <check> <detail>
+# routes a design folder (CF_BLOCK_DIR, default flow/openroad/block: cf_block.v, which
+# hand-instantiates every cf__ cell of lib/crossfinger_sky130__tt_025C_1v80.lib between kit
+# flip-flops and kit logic; flow/openroad/dblock: the double-height cells on SITE cf_dbl);
+# then sign-off on the result. The folder holds config.mk, <top>.v, <top>.sdc and block.env
+# (shell: TOP, NAME, default views, the damaged-copy swap). Each check writes one line to
+# OUTDIR/results.txt:
+#     PASS|FAIL <name> <check> <detail>
 # checks: orfs, cells, route_drc, antenna, magic_drc, klayout_drc, lvs, sta, sta_drv, d_lvs, d_drc
 # A check whose input does not exist (flow stopped early) is FAIL "not run: ...",
 # never PASS. Details per check in OUTDIR/checks/, ORFS work in OUTDIR/orfs/,
@@ -15,29 +18,28 @@
 #
 # Environment: FLOW_HOME (/opt/orfs/flow), PDK_ROOT (/opt/pdk), PDK (sky130A),
 # NUM_CORES (default $(nproc)), CF_BLOCK_DIR (default flow/openroad/block), CF_LEF / CF_LIB_TT / CF_GDS / CF_SPICE_DIR override
-# the library views (default: lib/ and build/cells/library.gds, cells/mux/*.spice),
+# the library views (defaults in the folder's block.env: lib/, build/.../library.gds, cells/*/*.spice),
 # BLOCK_STAGE_TIMEOUT (s per ORFS stage, default 1800; exit 124 = timed out).
 set -u
 HERE="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 ROOT="$(cd "$HERE/../.." && pwd)"
-BLOCK="${CF_BLOCK_DIR:-$HERE/block}"   # design dir (config.mk, cf_block.v/.sdc, Tcl)
+BLOCK="$(cd "${CF_BLOCK_DIR:-$HERE/block}" && pwd)"   # design dir (config.mk, <top>.v/.sdc, block.env)
+TCL="$HERE/tcl"                                        # sign-off scripts shared by every block
 FLOWS="$ROOT/flow"
-TOP=cf_block
 PREFIX=cf__
+[ -f "$BLOCK/block.env" ] || { echo "block.sh: no $BLOCK/block.env" >&2; exit 2; }
+# TOP, NAME, CF_LEF/CF_LIB_TT/CF_GDS/CF_SPICE_DIR defaults, DMG_CELL/DMG_PINS (d_lvs swap)
+. "$BLOCK/block.env"
 
 : "${FLOW_HOME:=/opt/orfs/flow}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 export FLOW_HOME PDK_ROOT PDK
 : "${NUM_CORES:=$(nproc)}"
-: "${CF_LEF:=$ROOT/lib/crossfinger_sky130.lef}"
-: "${CF_LIB_TT:=$ROOT/lib/crossfinger_sky130__tt_025C_1v80.lib}"
-: "${CF_GDS:=$ROOT/build/cells/library.gds}"
-: "${CF_SPICE_DIR:=$ROOT/cells/mux}"
 FLOW_PYTHON="${FLOW_PYTHON:-/opt/eda/bin/python}"
 KIT_LIB="$FLOW_HOME/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SPICE="$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NETGEN_SETUP="$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl"
 
-OUTDIR="${1:-$ROOT/build/block}"
+OUTDIR="${1:-$ROOT/build/$NAME}"
 mkdir -p "$OUTDIR" || { echo "block.sh: cannot create $OUTDIR" >&2; exit 2; }
 OUTDIR="$(cd "$OUTDIR" && pwd)"
 RES="$OUTDIR/results.txt"; SUM="$OUTDIR/summary.txt"
@@ -47,10 +49,10 @@ rm -rf "$WORK" "$CHK" "$RES" "$SUM"
 mkdir -p "$WORK" "$CHK"
 : > "$RES"; : > "$SUM"
 
-die() { echo "block.sh: cannot run: $*" >&2; echo "FAIL block setup $*" >> "$RES"; exit 2; }
+die() { echo "block.sh: cannot run: $*" >&2; echo "FAIL $NAME setup $*" >> "$RES"; exit 2; }
 result() {  # result PASS|FAIL CHECK DETAIL...
     local v="$1" c="$2" line; shift 2
-    line=$(echo "$v block $c $*" | tr '\n' ' ' | tr -s ' ' | sed 's/ *$//')
+    line=$(echo "$v $NAME $c $*" | tr '\n' ' ' | tr -s ' ' | sed 's/ *$//')
     echo "$line" >> "$RES"; echo "$line"
 }
 info() { echo "$*" | tee -a "$SUM"; }
@@ -79,7 +81,7 @@ for c in $OUR_CELLS; do
 done
 
 T_ALL=$(now)
-info "block $TOP: OUTDIR $OUTDIR, NUM_CORES $NUM_CORES, nproc $(nproc), our cells: $(echo $OUR_CELLS)"
+info "$NAME $TOP: OUTDIR $OUTDIR, NUM_CORES $NUM_CORES, nproc $(nproc), our cells: $(echo $OUR_CELLS)"
 
 # ---------------------------------------------------------------- ORFS
 # ORFS makefiles are not safe under an outer make's -j / jobserver: run them without MAKEFLAGS
@@ -133,7 +135,7 @@ POST="$CHK/post_odb.log"; PWR_V="$CHK/${TOP}_pwr.v"; ANT="$CHK/antenna.rpt"
 if fresh "$ODB"; then
     t0=$(now)
     CF_ODB="$ODB" CF_PWR_V="$PWR_V" CF_ANT_RPT="$ANT" CF_PREFIX="$PREFIX" \
-        timeout 600 openroad -no_init -exit "$BLOCK/post_odb.tcl" > "$POST" 2>&1
+        timeout 600 openroad -no_init -exit "$TCL/post_odb.tcl" > "$POST" 2>&1
     info "openroad post (netlist with power pins, antenna, size): $(dt "$t0" "$(now)") s"
     if grep -q '^POST_ODB_DONE' "$POST"; then
         read -r _ dx0 dy0 dx1 dy1 < <(grep '^DIE ' "$POST")
@@ -214,7 +216,7 @@ lvs_run() {
     mkdir -p "$d"
     ( cd "$d" && CF_LAY="$LAY" CF_REF_V="$refv" CF_REF_SPICE="$KIT_SPICE $OUR_SPICE" CF_TOP="$TOP" \
         CF_SETUP="$NETGEN_SETUP" CF_OUT="$d/lvs.out" \
-        timeout 600 netgen -batch source "$BLOCK/lvs.tcl" < /dev/null > "$d/netgen.log" 2>&1 )
+        timeout 600 netgen -batch source "$TCL/lvs.tcl" < /dev/null > "$d/netgen.log" 2>&1 )
     if [ ! -s "$d/lvs.out" ] || [ ! -s "$d/lvs.json" ]; then echo "ERROR netgen wrote no report ($d/netgen.log)"; return; fi
     grep -qF "Reading setup file $NETGEN_SETUP" "$d/netgen.log" || { echo "ERROR netgen did not read $NETGEN_SETUP"; return; }
     "$FLOW_PYTHON" "$FLOWS/netgen/lvs_check.py" "$d/lvs.out" "$d/lvs.json" "$TOP" > "$d/verdict.txt" 2>&1
@@ -250,7 +252,7 @@ else
     t0=$(now)
     CF_KIT_LIB="$KIT_LIB" CF_OUR_LIB="$CF_LIB_TT" CF_NETLIST="$R/6_final.v" CF_SDC="$R/6_final.sdc" \
     CF_SPEF="$R/6_final.spef" CF_TOP="$TOP" CF_OUR_INSTS="$OUR_INSTS" \
-        timeout 600 sta -no_init -exit "$BLOCK/sta.tcl" > "$STA_LOG" 2>&1
+        timeout 600 sta -no_init -exit "$TCL/sta.tcl" > "$STA_LOG" 2>&1
     info "opensta: $(dt "$t0" "$(now)") s"
     period=$(grep -m1 -E '^[[:space:]]*core_clock[[:space:]]' "$STA_LOG" | awk '{print $2}')
     smax=$(awk '/^WORST_SLACK_MAX /{print $2}' "$STA_LOG"); smin=$(awk '/^WORST_SLACK_MIN /{print $2}' "$STA_LOG")
@@ -299,26 +301,26 @@ else
 fi
 
 # ---------------------------------------------------------------- d_lvs (damaged copy)
-# Reference netlist copy with the A0 and A1 nets of one of our muxes swapped:
-# the same LVS procedure must fail on it.
+# Reference netlist copy with two input nets of one of our cells swapped (block.env:
+# DMG_CELL, a regex of the master, and DMG_PINS, two pins): the same LVS procedure must fail on it.
 if [ $LVS_READY = 1 ]; then
     DMG="$CHK/${TOP}_pwr_damaged.v"
-    what=$("$FLOW_PYTHON" - "$PWR_V" "$DMG" "$PREFIX" <<'PY'
+    what=$("$FLOW_PYTHON" - "$PWR_V" "$DMG" "$DMG_CELL" $DMG_PINS <<'PY'
 import re, sys
-src, dst, prefix = sys.argv[1:]
+src, dst, cell, p0, p1 = sys.argv[1:]
 text = open(src).read()
-# first instance of one of our muxes: "cf__mux2..._N name ( ... .A0(x), ... .A1(y) ... );"
-m = re.search(r"^\s*(%smux2\w*)\s+(\S+)\s*\((.*?)\);" % re.escape(prefix), text, re.S | re.M)
+# first instance of the cell: "master name ( ... .P0(x), ... .P1(y) ... );"
+m = re.search(r"^\s*(%s)\s+(\S+)\s*\((.*?)\);" % cell, text, re.S | re.M)
 if not m:
-    sys.exit("no %smux2 instance in %s" % (prefix, src))
+    sys.exit("no %s instance in %s" % (cell, src))
 body = m.group(3)
-a0 = re.search(r"\.A0\(([^)]*)\)", body); a1 = re.search(r"\.A1\(([^)]*)\)", body)
+a0 = re.search(r"\.%s\(([^)]*)\)" % p0, body); a1 = re.search(r"\.%s\(([^)]*)\)" % p1, body)
 if not a0 or not a1 or a0.group(1).strip() == a1.group(1).strip():
-    sys.exit("instance %s: A0/A1 not found or equal" % m.group(2))
-nb = body.replace(a0.group(0), ".A0(@@A1@@)").replace(a1.group(0), ".A1(%s)" % a0.group(1))
-nb = nb.replace("@@A1@@", a1.group(1))
+    sys.exit("instance %s: %s/%s not found or equal" % (m.group(2), p0, p1))
+nb = body.replace(a0.group(0), ".%s(@@P1@@)" % p0).replace(a1.group(0), ".%s(%s)" % (p1, a0.group(1)))
+nb = nb.replace("@@P1@@", a1.group(1))
 open(dst, "w").write(text[:m.start(3)] + nb + text[m.end(3):])
-print("%s %s: A0 %s <-> A1 %s" % (m.group(1), m.group(2), a0.group(1).strip(), a1.group(1).strip()))
+print("%s %s: %s %s <-> %s %s" % (m.group(1), m.group(2), p0, a0.group(1).strip(), p1, a1.group(1).strip()))
 PY
 )
     if [ $? -ne 0 ] || [ ! -s "$DMG" ]; then result FAIL d_lvs "NOT caught: damaged copy could not be made ($what)"
