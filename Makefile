@@ -80,7 +80,7 @@ RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/galler
 FAULT_CLASSES := space contact swap lef lib
 RESULTS += $(foreach f,$(FAULT_CLASSES) space_control lef_control,$(CHK)/faults_$(f)/results.txt) $(CHK)/faults/results.txt
 RESULTS += $(CHK)/double/results.txt $(CHK)/d_double/results.txt $(CHK)/lef_double/results.txt
-RESULTS += $(CHK)/block/results.txt
+RESULTS += $(CHK)/block/results.txt $(CHK)/dblock/results.txt
 RESULTS += $(CHK)/datasheet/results.txt
 
 check:
@@ -315,17 +315,29 @@ $(CHK)/faults/results.txt: $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/resul
 # (flow/openroad/block.sh, its lines copied here). Damaged copies inside it: d_lvs (reference
 # netlist with a mux's A0/A1 swapped) must fail LVS, d_drc (a met1 sliver in the GDS) must fail
 # Magic and KLayout.
-BLOCK_SRC := flow/openroad/block.sh $(wildcard flow/openroad/block/*) flow/magic/drc.sh flow/klayout/drc.sh \
+BLOCK_SRC := flow/openroad/block.sh $(wildcard flow/openroad/tcl/*) flow/magic/drc.sh flow/klayout/drc.sh \
 	flow/magic/extract.sh flow/netgen/lvs_check.py
+# BLOCK_RUN(name,views,n): block.sh on flow/openroad/<name> with the check's own views, its lines
+# copied, and one more: at least n damaged-copy lines (d_...) caught.
+BLOCK_RUN = mkdir -p $(@D); \
+	rc=0; CF_BLOCK_DIR=flow/openroad/$(1) $(2) flow/openroad/block.sh $(@D)/run > $(@D)/log.txt 2>&1 || rc=$$?; \
+	grep -E '^(PASS|FAIL) $(1) ' $(@D)/run/results.txt > $@ 2>/dev/null || true; \
+	if [ $$rc -ne 0 ] || [ ! -s $@ ]; then echo "FAIL $(1) block.sh exit $$rc: $$(tail -1 $(@D)/log.txt)" >> $@; fi; \
+	n=$$(grep -c '^PASS $(1) d_' $@ || true); \
+	if [ "$$n" -ge $(3) ]; then echo "PASS $(1) all $$n damaged-copy lines caught"  >> $@; \
+	else echo "FAIL $(1) damaged copies: $$n of $(3) caught" >> $@; fi
 $(CHK)/block/results.txt: $(B)/cells/cells.txt $(CHK)/liberty/tt_025C_1v80.lib \
-	  $(wildcard cells/mux/*.spice) $(BLOCK_SRC)
-	mkdir -p $(@D)
-	rc=0; CF_LEF=$(B)/cells/crossfinger_sky130.lef CF_LIB_TT=$(CHK)/liberty/tt_025C_1v80.lib flow/openroad/block.sh $(@D)/run > $(@D)/log.txt 2>&1 || rc=$$?; \
-	grep -E '^(PASS|FAIL) block ' $(@D)/run/results.txt > $@ 2>/dev/null || true; \
-	if [ $$rc -ne 0 ] || [ ! -s $@ ]; then echo "FAIL block block.sh exit $$rc: $$(tail -1 $(@D)/log.txt)" >> $@; fi; \
-	n=$$(grep -c '^PASS block d_' $@ || true); \
-	if [ "$$n" -ge 3 ]; then echo "PASS block all $$n damaged-copy lines caught"  >> $@; \
-	else echo "FAIL block damaged copies: $$n of 3 caught" >> $@; fi
+	  $(wildcard cells/mux/*.spice) $(BLOCK_SRC) $(wildcard flow/openroad/block/*)
+	$(call BLOCK_RUN,block,CF_LEF=$(B)/cells/crossfinger_sky130.lef CF_LIB_TT=$(CHK)/liberty/tt_025C_1v80.lib,3)
+# The double-height block: four cf__cmpffe_1 and the cf__cmbias_1 driving their VBIAS on rows of
+# our SITE cf_dbl among kit logic (flow/openroad/dblock), the same sign-off, with the check's
+# regenerated double LEF and tt Liberty; required STA paths I_IN -> Q -> kit flip-flop, D setup
+# and hold (sta_<path> lines). Damaged copies: d_lvs (D and EN_B of a flip-flop swapped in the
+# reference), d_drc (met1 sliver, Magic and KLayout), d_sta (SDC without the push clock: every
+# required path must fail).
+$(CHK)/dblock/results.txt: $(B)/double/tapped.gds $(CHK)/dliberty/tt_025C_1v80.lib \
+	  $(wildcard cells/cmpffe/*.spice) $(BLOCK_SRC) $(wildcard flow/openroad/dblock/*)
+	$(call BLOCK_RUN,dblock,CF_LEF=$(DLEF) CF_LIB_TT=$(CHK)/dliberty/tt_025C_1v80.lib,4)
 
 # reports/datasheet.md from the check's regenerated Liberty (tt, ss; equal to lib/ or the liberty stage fails) and reports/compare.md; every cell
 # listed with positive delays. Damaged copies: a cell dropped, a delay written as 0.

@@ -9,7 +9,8 @@
 # (shell: TOP, NAME, default views, the damaged-copy swap). Each check writes one line to
 # OUTDIR/results.txt:
 #     PASS|FAIL <name> <check> <detail>
-# checks: orfs, cells, route_drc, antenna, magic_drc, klayout_drc, lvs, sta, sta_drv, d_lvs, d_drc
+# checks: orfs, cells, route_drc, antenna, magic_drc, klayout_drc, lvs, sta, sta_<path> (block.env
+# STA_PATHS), sta_drv, d_lvs, d_sta (with STA_PATHS), d_drc
 # A check whose input does not exist (flow stopped early) is FAIL "not run: ...",
 # never PASS. Details per check in OUTDIR/checks/, ORFS work in OUTDIR/orfs/,
 # size and stage times in OUTDIR/summary.txt (also printed).
@@ -244,15 +245,41 @@ fi
 
 # ---------------------------------------------------------------- STA
 STA_LOG="$CHK/sta.log"
+run_sta() {  # run_sta SDC LOG: OpenSTA on the routed block (kit + our tt Liberty, SPEF)
+    CF_KIT_LIB="$KIT_LIB" CF_OUR_LIB="$CF_LIB_TT" CF_NETLIST="$R/6_final.v" CF_SDC="$1" \
+    CF_SPEF="$R/6_final.spef" CF_TOP="$TOP" CF_OUR_INSTS="$OUR_INSTS" \
+    CF_STA_PATHS="$(echo "${STA_PATHS:-}" | awk -F'|' 'NF >= 3 {print $1 "|" $3}')" \
+        timeout 600 sta -no_init -exit "$TCL/sta.tcl" > "$2" 2>&1
+}
+# sta_paths LOG: one "PASS|FAIL name detail" per block.env STA_PATHS line ("name|regexes
+# joined by ' && '|report_checks arguments"): the path section holds a met path (slack MET,
+# none VIOLATED) and matches every regex.
+sta_paths() {
+    local log="$1" line name regs sec why slack rx
+    while IFS= read -r line; do
+        [ -n "$line" ] || continue
+        name=${line%%|*}; regs=${line#*|}; regs=${regs%%|*}
+        sec=$(sed -n "/^=== path $name\$/,/^=== end path $name\$/p" "$log")
+        why=""
+        [ -n "$sec" ] || why=" no report section;"
+        echo "$sec" | grep -q 'VIOLATED' && why="$why violated;"
+        slack=$(echo "$sec" | grep -m1 -E 'slack \(MET\)' | awk '{print $1}')
+        [ -n "$slack" ] || why="$why no met path;"
+        while IFS= read -r rx; do
+            [ -z "$rx" ] || echo "$sec" | grep -qE "$rx" || why="$why no '$rx';"
+        done < <(echo "$regs" | sed 's/ && /\n/g')
+        if [ -z "$why" ]; then
+            echo "PASS $name slack +$slack ns: $(echo "$sec" | grep -m1 '^Startpoint:' | cut -d' ' -f2-) -> $(echo "$sec" | grep -m1 '^Endpoint:' | cut -d' ' -f2-)"
+        else echo "FAIL $name$why"; fi
+    done < <(echo "${STA_PATHS:-}")
+}
 if ! fresh "$R/6_final.v" || ! fresh "$R/6_final.spef" || ! fresh "$R/6_final.sdc"; then
     result FAIL sta "not run: no routed netlist/SPEF/SDC"
     result FAIL sta_drv "not run: no routed netlist/SPEF/SDC"
 else
     OUR_INSTS=$(awk -v p="$PREFIX" '$1 ~ "^"p {print $2}' "$R/6_final.v" | tr '\n' ' ')
     t0=$(now)
-    CF_KIT_LIB="$KIT_LIB" CF_OUR_LIB="$CF_LIB_TT" CF_NETLIST="$R/6_final.v" CF_SDC="$R/6_final.sdc" \
-    CF_SPEF="$R/6_final.spef" CF_TOP="$TOP" CF_OUR_INSTS="$OUR_INSTS" \
-        timeout 600 sta -no_init -exit "$TCL/sta.tcl" > "$STA_LOG" 2>&1
+    run_sta "$R/6_final.sdc" "$STA_LOG"
     info "opensta: $(dt "$t0" "$(now)") s"
     period=$(grep -m1 -E '^[[:space:]]*core_clock[[:space:]]' "$STA_LOG" | awk '{print $2}')
     smax=$(awk '/^WORST_SLACK_MAX /{print $2}' "$STA_LOG"); smin=$(awk '/^WORST_SLACK_MIN /{print $2}' "$STA_LOG")
@@ -280,13 +307,20 @@ else
     [ -z "$real_unann" ] || why="$why drivers without parasitics:$real_unann;"
     [ "${part:-1}" = 0 ] || why="$why ${part:-?} partially annotated drivers;"
     # our cells appear on timed paths, all met
-    ours_on=$(sed -n '/=== worst path through each/,/=== check types/p' "$STA_LOG" | grep -oE "\($PREFIX[A-Za-z0-9_]+\)" | sort -u | tr -d '()' | tr '\n' ' ')
+    # (path lines only: a section's "--- inst (master) pin" header names every cell)
+    ours_sec=$(sed -n '/=== worst path through each/,/^=== \(path\|check types\)/p' "$STA_LOG" | grep -v '^--- ')
+    ours_on=$(echo "$ours_sec" | grep -oE "\($PREFIX[A-Za-z0-9_]+\)" | sort -u | tr -d '()' | tr '\n' ' ')
     [ -n "$ours_on" ] || why="$why none of our cells on a reported path;"
-    ours_viol=$(sed -n '/=== worst path through each/,/=== check types/p' "$STA_LOG" | grep -c 'VIOLATED')
+    ours_viol=$(echo "$ours_sec" | grep -c 'VIOLATED')
     [ "$ours_viol" = 0 ] || why="$why $ours_viol violated paths through our cells;"
     if [ -z "$why" ]; then
         result PASS sta "clock core_clock ${period} ns; setup WNS +${smax} ns, hold WNS +${smin} ns (tt; every connected driver SPEF-annotated, ${unann} unannotated with no net); our cells on paths: ${ours_on}($STA_LOG)"
     else result FAIL sta "$why (clock ${period:-?} ns; $STA_LOG)"; fi
+    # required paths of block.env (STA_PATHS), one line each
+    while read -r v name detail; do
+        if grep -q '^STA_DONE' "$STA_LOG"; then result "$v" "sta_$name" "$detail"
+        else result FAIL "sta_$name" "not run: sta did not finish ($STA_LOG)"; fi
+    done < <(sta_paths "$STA_LOG")
     # design rules (max slew / capacitance / fanout from the Liberty files), own line
     drv_sec=$(sed -n '/=== check types/,/=== unconstrained/p' "$STA_LOG")
     if ! grep -q '^STA_DONE' "$STA_LOG"; then result FAIL sta_drv "not run: sta did not finish ($STA_LOG)"
@@ -334,6 +368,27 @@ PY
     fi
 else
     result FAIL d_lvs "NOT caught: not run (no extraction / LVS of the real block)"
+fi
+
+# ---------------------------------------------------------------- d_sta (damaged copy)
+# (only with block.env STA_PATHS and DMG_SDC) A copy of 6_final.sdc without every statement
+# matching DMG_SDC (e.g. the clock of the pushes): OpenSTA must still finish, and every
+# STA_PATHS check must FAIL on it.
+if [ -n "${STA_PATHS:-}" ] && [ -n "${DMG_SDC:-}" ]; then
+    DSDC="$CHK/${TOP}_damaged.sdc"; DLOG="$CHK/d_sta.log"
+    if ! grep -q '^STA_DONE' "$STA_LOG" 2>/dev/null; then result FAIL d_sta "NOT caught: not run (no STA of the real block)"
+    else
+        # statements joined across backslash-newlines, the matching ones dropped
+        n=$(awk -v rx="$DMG_SDC" '{ s = s $0 } /\\$/ { s = s "\n"; next } { if (s ~ rx) d++; else print s > out; s = "" }
+                END { print d + 0 }' out="$DSDC" "$R/6_final.sdc")
+        run_sta "$DSDC" "$DLOG"
+        res=$(sta_paths "$DLOG")
+        np=$(echo "$res" | grep -c .); nf=$(echo "$res" | grep -c '^FAIL')
+        if [ "$n" = 0 ]; then result FAIL d_sta "NOT caught: no statement of 6_final.sdc matches '$DMG_SDC'"
+        elif ! grep -q '^STA_DONE' "$DLOG"; then result FAIL d_sta "NOT caught: sta did not finish on the damaged SDC ($DLOG)"
+        elif [ "$nf" = "$np" ]; then result PASS d_sta "caught: 6_final.sdc without its $n statements matching '$DMG_SDC' fails all $np path checks ($(echo "$res" | awk '{printf "%s:%s ", $2, $3}' | sed 's/ $//'))"
+        else result FAIL d_sta "NOT caught: without the '$DMG_SDC' statements $((np - nf)) of $np path checks still pass ($DLOG)"; fi
+    fi
 fi
 
 # ---------------------------------------------------------------- d_drc (damaged copy)

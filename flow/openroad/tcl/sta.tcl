@@ -1,5 +1,7 @@
 # sta -no_init -exit sta.tcl: OpenSTA sign-off of the routed block.
 # env: CF_KIT_LIB CF_OUR_LIB CF_NETLIST CF_SDC CF_SPEF CF_TOP CF_OUR_INSTS (instance names)
+#      CF_STA_PATHS (optional): lines "name|report_checks arguments", each reported in a
+#      section "=== path name" ... "=== end path name"
 read_liberty $::env(CF_KIT_LIB)
 read_liberty $::env(CF_OUR_LIB)
 read_verilog $::env(CF_NETLIST)
@@ -31,6 +33,16 @@ foreach i $::env(CF_OUR_INSTS) {
     foreach p [get_pins -of_objects $inst -filter "direction == output"] {
         puts "--- $i ($ref) [get_full_name $p]"
         report_checks -path_delay max -through $p -fields {slew cap} -digits 3
+    }
+}
+if {[info exists ::env(CF_STA_PATHS)]} {
+    foreach line [split $::env(CF_STA_PATHS) "\n"] {
+        if {[string trim $line] eq ""} { continue }
+        set k [string first "|" $line]
+        set name [string range $line 0 [expr {$k - 1}]]
+        puts "=== path $name"
+        eval [list report_checks] [string range $line [expr {$k + 1}] end] [list -fields {slew cap} -digits 3]
+        puts "=== end path $name"
     }
 }
 puts "=== check types"
