@@ -35,6 +35,9 @@ PREFIX=cf__
 : "${FLOW_HOME:=/opt/orfs/flow}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 export FLOW_HOME PDK_ROOT PDK
 : "${NUM_CORES:=$(nproc)}"
+# absolute: ORFS runs in its work folder, so a relative view path would not be found there
+abspath() { case "$1" in /*) echo "$1" ;; *) echo "$PWD/$1" ;; esac; }
+CF_LEF=$(abspath "$CF_LEF"); CF_LIB_TT=$(abspath "$CF_LIB_TT"); CF_GDS=$(abspath "$CF_GDS"); CF_SPICE_DIR=$(abspath "$CF_SPICE_DIR")
 FLOW_PYTHON="${FLOW_PYTHON:-/opt/eda/bin/python}"
 KIT_LIB="$FLOW_HOME/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SPICE="$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -1,9 +1,13 @@
 # Block-level check in OpenROAD-flow-scripts (`block.sh`)
 
-`flow/openroad/block.sh [OUTDIR]` (default `build/block`) runs ORFS (`sky130hd`, our LEF,
-tt Liberty and `build/cells/library.gds` as `ADDITIONAL_*`) on `block/cf_block.v`, then
-signs the result off. One line per check in `OUTDIR/results.txt`:
-`PASS|FAIL block <check> <detail>`. Exit 0 whenever it ran (count the FAIL lines), 2 if a
+`[CF_BLOCK_DIR=flow/openroad/<design>] flow/openroad/block.sh [OUTDIR]` (default design `block`,
+OUTDIR `build/<name>`) runs ORFS (`sky130hd`, our LEF, tt Liberty and GDS as `ADDITIONAL_*`) on
+the design folder, then signs the result off. A design folder holds `config.mk`, `<top>.v`,
+`<top>.sdc` and `block.env` (shell: `TOP`, `NAME`, the default views, the `d_lvs` swap, and
+optionally `STA_PATHS`/`DMG_SDC`); the sign-off Tcl (`tcl/post_odb.tcl`, `tcl/lvs.tcl`,
+`tcl/sta.tcl`) is shared. Two designs: `block/` (`cf_block`, every single-height cell) and
+`dblock/` (`cf_dblock`, the double-height cells on SITE `cf_dbl`). One line per check in
+`OUTDIR/results.txt`: `PASS|FAIL <name> <check> <detail>`. Exit 0 whenever it ran (count the FAIL lines), 2 if a
 tool or input is missing. A check whose input was not produced is `FAIL ... not run`.
 
 | check | what PASS needs |
@@ -16,8 +20,10 @@ tool or input is missing. A check whose input was not produced is `FAIL ... not 
 | `klayout_drc` | `flow/klayout/drc.sh` (kit deck, feol/beol/offgrid, absolute report) = 0 items |
 | `lvs` | Magic extraction (`flow/magic/extract.sh`) vs `write_verilog -include_pwr_gnd` of `6_final.odb` + kit `sky130_fd_sc_hd.spice` + `cells/mux/<cell>.spice`, netgen (`block/lvs.tcl`), verdict by `flow/netgen/lvs_check.py` |
 | `sta` | OpenSTA, kit tt + our tt Liberty, `6_final.v`, `6_final.sdc` + propagated clock, `6_final.spef`: setup and hold WNS >= 0, timed paths exist, every connected driver annotated, our cells on reported paths with no violation |
+| `sta_<path>` | one per `STA_PATHS` line of `block.env` (dblock: `iin_q`, `d_setup`, `d_hold`): the `report_checks` section holds a met path, none violated, and matches every regex (e.g. start clocked by `push`, `library setup time`) |
 | `sta_drv` | no max slew / capacitance / fanout violators (Liberty limits) |
-| `d_lvs` | a reference copy with A0/A1 of one of our muxes swapped FAILS the same LVS |
+| `d_lvs` | a reference copy with two pins of one of our cells swapped (`DMG_CELL`, `DMG_PINS`: block A0/A1 of a mux, dblock D/EN_B of a flip-flop) FAILS the same LVS |
+| `d_sta` | (with `STA_PATHS`, `DMG_SDC`) `6_final.sdc` without the statements matching `DMG_SDC` (dblock: the `push` clock): STA finishes and every `sta_<path>` check FAILS |
 | `d_drc` | a copy of `6_final.gds` with a 0.10 um met1 square FAILS Magic and KLayout (two lines) |
 
 Details: `OUTDIR/checks/`, ORFS work `OUTDIR/orfs/`, die/core size, instance counts and
@@ -34,8 +40,25 @@ own, so `MATCH_CELL_FOOTPRINT` never swaps them), `CORE_UTILIZATION 30`, no `set
 To add a cell (e.g. `cf__mux4_1`): once it is in the Liberty, `cells` FAILs until
 `cf_block.v` instantiates it; give it a `cells/mux/<cell>.spice`.
 
-In `make check` (stage `block`, `build/check/block/results.txt`) block.sh's lines are copied and
-one more checks that all three damaged-copy lines passed.
+In `make check` (stages `block` and `dblock`, `build/check/<name>/results.txt`) block.sh's lines
+are copied and one more checks that all damaged-copy lines passed (3 for block, 4 for dblock).
+
+## The double-height block (`dblock/`)
+`cf_dblock.v`: four `cf__cmpffe_1` with I_IN from ports `i_in[3:0]` (the ideal current source is
+outside the block), D from kit flip-flops (`rd <= d ^ q`), EN_B from a kit inverter, Q into kit
+XORs and kit flip-flops; one `cf__cmbias_1` drives all four VBIAS. `cf_dblock.sdc`: `core_clock`
+10 ns on `clk`, and the pushes as clock `push` on `i_in[*]`, same period, half a period later
+(waveform {5 15}): the D/EN_B setup and hold against the push and I_IN -> Q -> kit logic -> kit
+flip-flop are timed between related clocks. What it took (`config.mk` hooks):
+* `place_ours.tcl` (PRE_TAPCELL): the kit tap pattern (`tapcell -distance 14`, checkerboard)
+  leaves at most 29 free sites in a pair of unithd rows; `cf__cmpffe_1` is 37 sites, and
+  detailed placement failed on all four (DPL-0036). Placed FIRM on `cf_dbl` rows before
+  tapcell, which then leaves their area free; they tie their own well and substrate, and Magic
+  drc(full) (LU rules) is clean on the routed block.
+* `pre_pdn.tcl` / `post_pdn.tcl`: the `cf_dbl` rows out of pdngen and back (TOOLCHAIN.md).
+* `floorplan.tcl` (POST_FLOORPLAN): `set_dont_touch` on the I_IN and VBIAS nets: no kit buffer
+  may drive a current input or load the bias. `CTS_ARGS ... -clk_nets clk`: the clock tree of
+  `clk` only (`i_in[*]` are clocks for STA, not nets to buffer).
 
 ## Pitfalls met
 * DRT-0073 "No access point": a pin's li1 boxed in by other nets' met1, or OBS of the pin's
