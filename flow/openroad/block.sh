@@ -389,7 +389,7 @@ if [ -n "${STA_PATHS:-}" ] && [ -n "${DMG_SDC:-}" ]; then
         np=$(echo "$res" | grep -c .); nf=$(echo "$res" | grep -c '^FAIL')
         if [ "$n" = 0 ]; then result FAIL d_sta "NOT caught: no statement of 6_final.sdc matches '$DMG_SDC'"
         elif ! grep -q '^STA_DONE' "$DLOG"; then result FAIL d_sta "NOT caught: sta did not finish on the damaged SDC ($DLOG)"
-        elif [ "$nf" = "$np" ]; then result PASS d_sta "caught: 6_final.sdc without its $n statements matching '$DMG_SDC' fails all $np path checks ($(echo "$res" | awk '{printf "%s:%s ", $2, $3}' | sed 's/ $//'))"
+        elif [ "$nf" = "$np" ]; then result PASS d_sta "caught: 6_final.sdc without its $n statements matching '$DMG_SDC' fails all $np path checks ($(echo "$res" | sed 's/^FAIL //; s/;$//' | paste -sd';' | sed 's/;/; /g'))"
         else result FAIL d_sta "NOT caught: without the '$DMG_SDC' statements $((np - nf)) of $np path checks still pass ($DLOG)"; fi
     fi
 fi

@@ -30,7 +30,7 @@ puts "=== worst path through each of our cells (max)"
 foreach i $::env(CF_OUR_INSTS) {
     set inst [get_cells $i]
     set ref [get_property $inst ref_name]
-    foreach p [get_pins -of_objects $inst -filter "direction == output"] {
+    foreach p [get_pins -of_objects $inst -filter "direction == output || direction == tristate"] {
         puts "--- $i ($ref) [get_full_name $p]"
         report_checks -path_delay max -through $p -fields {slew cap} -digits 3
     }

@@ -124,7 +124,21 @@ against the bench's 894/1009 ps. Checked: OpenSTA reads it with no warning, time
 moves the setup check's required time by the table's value; a copy with halved delays fails.
 The three corners take 12 min wall, 28 min CPU on 6 cores.
 
+## In a block (`flow/openroad/dblock`, stage `dblock`)
+`cf_dblock`: four `cf__cmpffe_1` and one `cf__cmbias_1` driving their VBIAS, on `cf_dbl` rows
+among kit logic (kit flip-flops drive D, a kit inverter EN_B, Q goes through kit XORs into kit
+flip-flops; I_IN from ports `i_in[3:0]`, the current source being outside the block). Routed by
+ORFS with the check's own double LEF and tt Liberty; the pushes are clock `push`, half a period
+after `clk`. Measured (`taskset -c 2,3 make build/check/dblock/results.txt`, 2 cores: 204 s
+for block.sh, ORFS 152 s of it, route 88 s): die 50.16 x 50.16 um, core 2190.9 um2, 251
+instances (38 logic, 5 ours, 24 taps, 189 fill); 0 DRT violations, antenna 0, Magic drc(full) 0,
+KLayout 0, netgen "Circuits match uniquely"; OpenSTA with SPEF: setup WNS +3.680 ns (the path
+I_IN -> Q -> 2 XORs -> kit flip-flop: Q 1.075 ns after the push), D setup slack +5.164 ns and
+D hold slack +4.620 ns against the Liberty tables, hold WNS +0.455 ns (kit paths). What it
+took: the cells are placed before tapcell (the kit's tap pattern leaves 29 free sites, the
+cell needs 37; they tie their own wells, drc(full) clean in the block); the `cf_dbl` rows taken
+out of pdngen and put back; dont_touch on the I_IN and VBIAS nets (no kit buffer on a current
+input or the bias); CTS on `clk` only (`flow/openroad/README.md`).
+
 ## Left (issue 5)
-Threshold and clk_p width after extraction (above), a narrower cell, Liberty with I_IN as the
-clock, and the block (rows of our SITE `cf_dbl`, which `lib/crossfinger_sky130_double.lef`
-declares and OpenROAD reads).
+Threshold and clk_p width after extraction (above), a narrower cell.
