@@ -18,7 +18,7 @@ tool or input is missing. A check whose input was not produced is `FAIL ... not 
 | `antenna` | `check_antennas` on `6_final.odb`: 0 net and 0 pin violations |
 | `magic_drc` | `flow/magic/drc.sh` (drc(full), tech verified sky130A, `drc listall why` boxes) = 0 |
 | `klayout_drc` | `flow/klayout/drc.sh` (kit deck, feol/beol/offgrid, absolute report) = 0 items |
-| `lvs` | Magic extraction (`flow/magic/extract.sh`) vs `write_verilog -include_pwr_gnd` of `6_final.odb` + kit `sky130_fd_sc_hd.spice` + `cells/mux/<cell>.spice`, netgen (`block/lvs.tcl`), verdict by `flow/netgen/lvs_check.py` |
+| `lvs` | Magic extraction (`flow/magic/extract.sh`) vs `write_verilog -include_pwr_gnd` of `6_final.odb` + kit `sky130_fd_sc_hd.spice` + our cells' SPICE (`CF_SPICE_DIR/<cell>.spice`), netgen (`tcl/lvs.tcl`), verdict by `flow/netgen/lvs_check.py` |
 | `sta` | OpenSTA, kit tt + our tt Liberty, `6_final.v`, `6_final.sdc` + propagated clock, `6_final.spef`: setup and hold WNS >= 0, timed paths exist, every connected driver annotated, our cells on reported paths with no violation |
 | `sta_<path>` | one per `STA_PATHS` line of `block.env` (dblock: `iin_q`, `d_setup`, `d_hold`): the `report_checks` section holds a met path, none violated, and matches every regex (e.g. start clocked by `push`, `library setup time`) |
 | `sta_drv` | no max slew / capacitance / fanout violators (Liberty limits) |
