@@ -1,12 +1,16 @@
 #!/usr/bin/env bash
-# usage: flow/openroad/block.sh [OUTDIR]        (default OUTDIR: <repo>/build/block)
+# usage: [CF_BLOCK_DIR=DIR] flow/openroad/block.sh [OUTDIR]   (default OUTDIR: <repo>/build/<name>)
 #
 # Block-level check of our cells: OpenROAD-flow-scripts (platform sky130hd) places and
-# routes flow/openroad/block/cf_block.v, which hand-instantiates every cf__ cell of
-# lib/crossfinger_sky130__tt_025C_1v80.lib between kit flip-flops and kit logic; then
-# sign-off on the result. Each check writes one line to OUTDIR/results.txt:
-#     PASS|FAIL block <check> <detail>
-# checks: orfs, cells, route_drc, antenna, magic_drc, klayout_drc, lvs, sta, sta_drv, d_lvs, d_drc
+# routes a design folder (CF_BLOCK_DIR, default flow/openroad/block: cf_block.v, which
+# hand-instantiates every cf__ cell of lib/crossfinger_sky130__tt_025C_1v80.lib between kit
+# flip-flops and kit logic; flow/openroad/dblock: the double-height cells on SITE cf_dbl);
+# then sign-off on the result. The folder holds config.mk, <top>.v, <top>.sdc and block.env
+# (shell: TOP, NAME, default views, the damaged-copy swap). Each check writes one line to
+# OUTDIR/results.txt:
+#     PASS|FAIL <name> <check> <detail>
+# checks: orfs, cells, route_drc, antenna, magic_drc, klayout_drc, lvs, sta, sta_<path> (block.env
+# STA_PATHS), sta_drv, d_lvs, d_sta (with STA_PATHS), d_drc
 # A check whose input does not exist (flow stopped early) is FAIL "not run: ...",
 # never PASS. Details per check in OUTDIR/checks/, ORFS work in OUTDIR/orfs/,
 # size and stage times in OUTDIR/summary.txt (also printed).
@@ -15,29 +19,31 @@
 #
 # Environment: FLOW_HOME (/opt/orfs/flow), PDK_ROOT (/opt/pdk), PDK (sky130A),
 # NUM_CORES (default $(nproc)), CF_BLOCK_DIR (default flow/openroad/block), CF_LEF / CF_LIB_TT / CF_GDS / CF_SPICE_DIR override
-# the library views (default: lib/ and build/cells/library.gds, cells/mux/*.spice),
+# the library views (defaults in the folder's block.env: lib/, build/.../library.gds, cells/*/*.spice),
 # BLOCK_STAGE_TIMEOUT (s per ORFS stage, default 1800; exit 124 = timed out).
 set -u
 HERE="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 ROOT="$(cd "$HERE/../.." && pwd)"
-BLOCK="${CF_BLOCK_DIR:-$HERE/block}"   # design dir (config.mk, cf_block.v/.sdc, Tcl)
+BLOCK="$(cd "${CF_BLOCK_DIR:-$HERE/block}" && pwd)"   # design dir (config.mk, <top>.v/.sdc, block.env)
+TCL="$HERE/tcl"                                        # sign-off scripts shared by every block
 FLOWS="$ROOT/flow"
-TOP=cf_block
 PREFIX=cf__
+[ -f "$BLOCK/block.env" ] || { echo "block.sh: no $BLOCK/block.env" >&2; exit 2; }
+# TOP, NAME, CF_LEF/CF_LIB_TT/CF_GDS/CF_SPICE_DIR defaults, DMG_CELL/DMG_PINS (d_lvs swap)
+. "$BLOCK/block.env"
 
 : "${FLOW_HOME:=/opt/orfs/flow}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 export FLOW_HOME PDK_ROOT PDK
 : "${NUM_CORES:=$(nproc)}"
-: "${CF_LEF:=$ROOT/lib/crossfinger_sky130.lef}"
-: "${CF_LIB_TT:=$ROOT/lib/crossfinger_sky130__tt_025C_1v80.lib}"
-: "${CF_GDS:=$ROOT/build/cells/library.gds}"
-: "${CF_SPICE_DIR:=$ROOT/cells/mux}"
+# absolute: ORFS runs in its work folder, so a relative view path would not be found there
+abspath() { case "$1" in /*) echo "$1" ;; *) echo "$PWD/$1" ;; esac; }
+CF_LEF=$(abspath "$CF_LEF"); CF_LIB_TT=$(abspath "$CF_LIB_TT"); CF_GDS=$(abspath "$CF_GDS"); CF_SPICE_DIR=$(abspath "$CF_SPICE_DIR")
 FLOW_PYTHON="${FLOW_PYTHON:-/opt/eda/bin/python}"
 KIT_LIB="$FLOW_HOME/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SPICE="$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NETGEN_SETUP="$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl"
 
-OUTDIR="${1:-$ROOT/build/block}"
+OUTDIR="${1:-$ROOT/build/$NAME}"
 mkdir -p "$OUTDIR" || { echo "block.sh: cannot create $OUTDIR" >&2; exit 2; }
 OUTDIR="$(cd "$OUTDIR" && pwd)"
 RES="$OUTDIR/results.txt"; SUM="$OUTDIR/summary.txt"
@@ -47,10 +53,10 @@ rm -rf "$WORK" "$CHK" "$RES" "$SUM"
 mkdir -p "$WORK" "$CHK"
 : > "$RES"; : > "$SUM"
 
-die() { echo "block.sh: cannot run: $*" >&2; echo "FAIL block setup $*" >> "$RES"; exit 2; }
+die() { echo "block.sh: cannot run: $*" >&2; echo "FAIL $NAME setup $*" >> "$RES"; exit 2; }
 result() {  # result PASS|FAIL CHECK DETAIL...
     local v="$1" c="$2" line; shift 2
-    line=$(echo "$v block $c $*" | tr '\n' ' ' | tr -s ' ' | sed 's/ *$//')
+    line=$(echo "$v $NAME $c $*" | tr '\n' ' ' | tr -s ' ' | sed 's/ *$//')
     echo "$line" >> "$RES"; echo "$line"
 }
 info() { echo "$*" | tee -a "$SUM"; }
@@ -79,7 +85,7 @@ for c in $OUR_CELLS; do
 done
 
 T_ALL=$(now)
-info "block $TOP: OUTDIR $OUTDIR, NUM_CORES $NUM_CORES, nproc $(nproc), our cells: $(echo $OUR_CELLS)"
+info "$NAME $TOP: OUTDIR $OUTDIR, NUM_CORES $NUM_CORES, nproc $(nproc), our cells: $(echo $OUR_CELLS)"
 
 # ---------------------------------------------------------------- ORFS
 # ORFS makefiles are not safe under an outer make's -j / jobserver: run them without MAKEFLAGS
@@ -133,7 +139,7 @@ POST="$CHK/post_odb.log"; PWR_V="$CHK/${TOP}_pwr.v"; ANT="$CHK/antenna.rpt"
 if fresh "$ODB"; then
     t0=$(now)
     CF_ODB="$ODB" CF_PWR_V="$PWR_V" CF_ANT_RPT="$ANT" CF_PREFIX="$PREFIX" \
-        timeout 600 openroad -no_init -exit "$BLOCK/post_odb.tcl" > "$POST" 2>&1
+        timeout 600 openroad -no_init -exit "$TCL/post_odb.tcl" > "$POST" 2>&1
     info "openroad post (netlist with power pins, antenna, size): $(dt "$t0" "$(now)") s"
     if grep -q '^POST_ODB_DONE' "$POST"; then
         read -r _ dx0 dy0 dx1 dy1 < <(grep '^DIE ' "$POST")
@@ -214,7 +220,7 @@ lvs_run() {
     mkdir -p "$d"
     ( cd "$d" && CF_LAY="$LAY" CF_REF_V="$refv" CF_REF_SPICE="$KIT_SPICE $OUR_SPICE" CF_TOP="$TOP" \
         CF_SETUP="$NETGEN_SETUP" CF_OUT="$d/lvs.out" \
-        timeout 600 netgen -batch source "$BLOCK/lvs.tcl" < /dev/null > "$d/netgen.log" 2>&1 )
+        timeout 600 netgen -batch source "$TCL/lvs.tcl" < /dev/null > "$d/netgen.log" 2>&1 )
     if [ ! -s "$d/lvs.out" ] || [ ! -s "$d/lvs.json" ]; then echo "ERROR netgen wrote no report ($d/netgen.log)"; return; fi
     grep -qF "Reading setup file $NETGEN_SETUP" "$d/netgen.log" || { echo "ERROR netgen did not read $NETGEN_SETUP"; return; }
     "$FLOW_PYTHON" "$FLOWS/netgen/lvs_check.py" "$d/lvs.out" "$d/lvs.json" "$TOP" > "$d/verdict.txt" 2>&1
@@ -242,15 +248,41 @@ fi
 
 # ---------------------------------------------------------------- STA
 STA_LOG="$CHK/sta.log"
+run_sta() {  # run_sta SDC LOG: OpenSTA on the routed block (kit + our tt Liberty, SPEF)
+    CF_KIT_LIB="$KIT_LIB" CF_OUR_LIB="$CF_LIB_TT" CF_NETLIST="$R/6_final.v" CF_SDC="$1" \
+    CF_SPEF="$R/6_final.spef" CF_TOP="$TOP" CF_OUR_INSTS="$OUR_INSTS" \
+    CF_STA_PATHS="$(echo "${STA_PATHS:-}" | awk -F'|' 'NF >= 3 {print $1 "|" $3}')" \
+        timeout 600 sta -no_init -exit "$TCL/sta.tcl" > "$2" 2>&1
+}
+# sta_paths LOG: one "PASS|FAIL name detail" per block.env STA_PATHS line ("name|regexes
+# joined by ' && '|report_checks arguments"): the path section holds a met path (slack MET,
+# none VIOLATED) and matches every regex.
+sta_paths() {
+    local log="$1" line name regs sec why slack rx
+    while IFS= read -r line; do
+        [ -n "$line" ] || continue
+        name=${line%%|*}; regs=${line#*|}; regs=${regs%%|*}
+        sec=$(sed -n "/^=== path $name\$/,/^=== end path $name\$/p" "$log")
+        why=""
+        [ -n "$sec" ] || why=" no report section;"
+        echo "$sec" | grep -q 'VIOLATED' && why="$why violated;"
+        slack=$(echo "$sec" | grep -m1 -E 'slack \(MET\)' | awk '{print $1}')
+        [ -n "$slack" ] || why="$why no met path;"
+        while IFS= read -r rx; do
+            [ -z "$rx" ] || echo "$sec" | grep -qE "$rx" || why="$why no '$rx';"
+        done < <(echo "$regs" | sed 's/ && /\n/g')
+        if [ -z "$why" ]; then
+            echo "PASS $name slack +$slack ns: $(echo "$sec" | grep -m1 '^Startpoint:' | cut -d' ' -f2-) -> $(echo "$sec" | grep -m1 '^Endpoint:' | cut -d' ' -f2-)"
+        else echo "FAIL $name$why"; fi
+    done < <(echo "${STA_PATHS:-}")
+}
 if ! fresh "$R/6_final.v" || ! fresh "$R/6_final.spef" || ! fresh "$R/6_final.sdc"; then
     result FAIL sta "not run: no routed netlist/SPEF/SDC"
     result FAIL sta_drv "not run: no routed netlist/SPEF/SDC"
 else
     OUR_INSTS=$(awk -v p="$PREFIX" '$1 ~ "^"p {print $2}' "$R/6_final.v" | tr '\n' ' ')
     t0=$(now)
-    CF_KIT_LIB="$KIT_LIB" CF_OUR_LIB="$CF_LIB_TT" CF_NETLIST="$R/6_final.v" CF_SDC="$R/6_final.sdc" \
-    CF_SPEF="$R/6_final.spef" CF_TOP="$TOP" CF_OUR_INSTS="$OUR_INSTS" \
-        timeout 600 sta -no_init -exit "$BLOCK/sta.tcl" > "$STA_LOG" 2>&1
+    run_sta "$R/6_final.sdc" "$STA_LOG"
     info "opensta: $(dt "$t0" "$(now)") s"
     period=$(grep -m1 -E '^[[:space:]]*core_clock[[:space:]]' "$STA_LOG" | awk '{print $2}')
     smax=$(awk '/^WORST_SLACK_MAX /{print $2}' "$STA_LOG"); smin=$(awk '/^WORST_SLACK_MIN /{print $2}' "$STA_LOG")
@@ -278,13 +310,20 @@ else
     [ -z "$real_unann" ] || why="$why drivers without parasitics:$real_unann;"
     [ "${part:-1}" = 0 ] || why="$why ${part:-?} partially annotated drivers;"
     # our cells appear on timed paths, all met
-    ours_on=$(sed -n '/=== worst path through each/,/=== check types/p' "$STA_LOG" | grep -oE "\($PREFIX[A-Za-z0-9_]+\)" | sort -u | tr -d '()' | tr '\n' ' ')
+    # (path lines only: a section's "--- inst (master) pin" header names every cell)
+    ours_sec=$(sed -n '/=== worst path through each/,/^=== \(path\|check types\)/p' "$STA_LOG" | grep -v '^--- ')
+    ours_on=$(echo "$ours_sec" | grep -oE "\($PREFIX[A-Za-z0-9_]+\)" | sort -u | tr -d '()' | tr '\n' ' ')
     [ -n "$ours_on" ] || why="$why none of our cells on a reported path;"
-    ours_viol=$(sed -n '/=== worst path through each/,/=== check types/p' "$STA_LOG" | grep -c 'VIOLATED')
+    ours_viol=$(echo "$ours_sec" | grep -c 'VIOLATED')
     [ "$ours_viol" = 0 ] || why="$why $ours_viol violated paths through our cells;"
     if [ -z "$why" ]; then
         result PASS sta "clock core_clock ${period} ns; setup WNS +${smax} ns, hold WNS +${smin} ns (tt; every connected driver SPEF-annotated, ${unann} unannotated with no net); our cells on paths: ${ours_on}($STA_LOG)"
     else result FAIL sta "$why (clock ${period:-?} ns; $STA_LOG)"; fi
+    # required paths of block.env (STA_PATHS), one line each
+    while read -r v name detail; do
+        if grep -q '^STA_DONE' "$STA_LOG"; then result "$v" "sta_$name" "$detail"
+        else result FAIL "sta_$name" "not run: sta did not finish ($STA_LOG)"; fi
+    done < <(sta_paths "$STA_LOG")
     # design rules (max slew / capacitance / fanout from the Liberty files), own line
     drv_sec=$(sed -n '/=== check types/,/=== unconstrained/p' "$STA_LOG")
     if ! grep -q '^STA_DONE' "$STA_LOG"; then result FAIL sta_drv "not run: sta did not finish ($STA_LOG)"
@@ -299,26 +338,26 @@ else
 fi
 
 # ---------------------------------------------------------------- d_lvs (damaged copy)
-# Reference netlist copy with the A0 and A1 nets of one of our muxes swapped:
-# the same LVS procedure must fail on it.
+# Reference netlist copy with two input nets of one of our cells swapped (block.env:
+# DMG_CELL, a regex of the master, and DMG_PINS, two pins): the same LVS procedure must fail on it.
 if [ $LVS_READY = 1 ]; then
     DMG="$CHK/${TOP}_pwr_damaged.v"
-    what=$("$FLOW_PYTHON" - "$PWR_V" "$DMG" "$PREFIX" <<'PY'
+    what=$("$FLOW_PYTHON" - "$PWR_V" "$DMG" "$DMG_CELL" $DMG_PINS <<'PY'
 import re, sys
-src, dst, prefix = sys.argv[1:]
+src, dst, cell, p0, p1 = sys.argv[1:]
 text = open(src).read()
-# first instance of one of our muxes: "cf__mux2..._N name ( ... .A0(x), ... .A1(y) ... );"
-m = re.search(r"^\s*(%smux2\w*)\s+(\S+)\s*\((.*?)\);" % re.escape(prefix), text, re.S | re.M)
+# first instance of the cell: "master name ( ... .P0(x), ... .P1(y) ... );"
+m = re.search(r"^\s*(%s)\s+(\S+)\s*\((.*?)\);" % cell, text, re.S | re.M)
 if not m:
-    sys.exit("no %smux2 instance in %s" % (prefix, src))
+    sys.exit("no %s instance in %s" % (cell, src))
 body = m.group(3)
-a0 = re.search(r"\.A0\(([^)]*)\)", body); a1 = re.search(r"\.A1\(([^)]*)\)", body)
+a0 = re.search(r"\.%s\(([^)]*)\)" % p0, body); a1 = re.search(r"\.%s\(([^)]*)\)" % p1, body)
 if not a0 or not a1 or a0.group(1).strip() == a1.group(1).strip():
-    sys.exit("instance %s: A0/A1 not found or equal" % m.group(2))
-nb = body.replace(a0.group(0), ".A0(@@A1@@)").replace(a1.group(0), ".A1(%s)" % a0.group(1))
-nb = nb.replace("@@A1@@", a1.group(1))
+    sys.exit("instance %s: %s/%s not found or equal" % (m.group(2), p0, p1))
+nb = body.replace(a0.group(0), ".%s(@@P1@@)" % p0).replace(a1.group(0), ".%s(%s)" % (p1, a0.group(1)))
+nb = nb.replace("@@P1@@", a1.group(1))
 open(dst, "w").write(text[:m.start(3)] + nb + text[m.end(3):])
-print("%s %s: A0 %s <-> A1 %s" % (m.group(1), m.group(2), a0.group(1).strip(), a1.group(1).strip()))
+print("%s %s: %s %s <-> %s %s" % (m.group(1), m.group(2), p0, a0.group(1).strip(), p1, a1.group(1).strip()))
 PY
 )
     if [ $? -ne 0 ] || [ ! -s "$DMG" ]; then result FAIL d_lvs "NOT caught: damaged copy could not be made ($what)"
@@ -332,6 +371,27 @@ PY
     fi
 else
     result FAIL d_lvs "NOT caught: not run (no extraction / LVS of the real block)"
+fi
+
+# ---------------------------------------------------------------- d_sta (damaged copy)
+# (only with block.env STA_PATHS and DMG_SDC) A copy of 6_final.sdc without every statement
+# matching DMG_SDC (e.g. the clock of the pushes): OpenSTA must still finish, and every
+# STA_PATHS check must FAIL on it.
+if [ -n "${STA_PATHS:-}" ] && [ -n "${DMG_SDC:-}" ]; then
+    DSDC="$CHK/${TOP}_damaged.sdc"; DLOG="$CHK/d_sta.log"
+    if ! grep -q '^STA_DONE' "$STA_LOG" 2>/dev/null; then result FAIL d_sta "NOT caught: not run (no STA of the real block)"
+    else
+        # statements joined across backslash-newlines, the matching ones dropped
+        n=$(awk -v rx="$DMG_SDC" '{ s = s $0 } /\\$/ { s = s "\n"; next } { if (s ~ rx) d++; else print s > out; s = "" }
+                END { print d + 0 }' out="$DSDC" "$R/6_final.sdc")
+        run_sta "$DSDC" "$DLOG"
+        res=$(sta_paths "$DLOG")
+        np=$(echo "$res" | grep -c .); nf=$(echo "$res" | grep -c '^FAIL')
+        if [ "$n" = 0 ]; then result FAIL d_sta "NOT caught: no statement of 6_final.sdc matches '$DMG_SDC'"
+        elif ! grep -q '^STA_DONE' "$DLOG"; then result FAIL d_sta "NOT caught: sta did not finish on the damaged SDC ($DLOG)"
+        elif [ "$nf" = "$np" ]; then result PASS d_sta "caught: 6_final.sdc without its $n statements matching '$DMG_SDC' fails all $np path checks ($(echo "$res" | sed 's/^FAIL //; s/;$//' | paste -sd';' | sed 's/;/; /g'))"
+        else result FAIL d_sta "NOT caught: without the '$DMG_SDC' statements $((np - nf)) of $np path checks still pass ($DLOG)"; fi
+    fi
 fi
 
 # ---------------------------------------------------------------- d_drc (damaged copy)
