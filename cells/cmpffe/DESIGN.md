@@ -96,6 +96,53 @@ pulse lasts about as long as the push (M6 cannot pull B up against M5 while the 
 on). The next pass needs a stronger end of pulse (M6 against M5 at ss, or the pulse ended
 from clk_p itself) and a shorter B (its drains sit in blocks 2, 3, 4, 8 across the row).
 
+### Sizing pass 2 (issue 5): the pulse is five slow stages, not M6 against M5
+Waveforms of the extracted cell at ss (`cqr_ss.cir` of the bench with `wrdata` on B, C, E,
+clk_p, clk_pb): B falls 1.19 ns, C rises only at 1.52 ns (A1, one 0.5 um finger, charging C),
+clk_p rises at 1.77 ns, after the 0.4 ns push has ended (1.45 ns). So at ss M5 no longer sinks
+the push when M6 acts: the width is the loop delay clk_p -> clk_pb -> B -> C -> E -> clk_p,
+about 100 ps a stage, plus the sag of vsw (M6 sourced through M3: vsw fell to 1.28 V).
+What shortens it: every stage sized for the edge that *ends* the pulse (A1n, A2p, X1n, X2n,
+M6), and M6 sourced from VPWR instead of vsw (in standby clk_pb is high, M6 stays off).
+
+Lumped experiments (the HEAD schematic, extracted caps of the HEAD layout lumped; `M6 VPWR` is
+`sed -i '/^XM6/s/ vsw VPWR/ VPWR VPWR/' DIR/cf__cmpffe_1.spice` after lumping), measured with
+`python3 flow/spice/cmpffe_lumped.py build/check/cmpffe/ext/cf__cmpffe_1.cap.spice DIR DEV=N ...`
+then `taskset -c 2-7 python3 flow/spice/cmpffe_quick.py DIR build/check/cmpffe/ext/cf__cmbias_1.cap.spice tt,ss`;
+threshold / clk_p width (the HEAD cell extracted: tt 32.5 uA / 345 ps, ss 29.4 uA / 595 ps):
+
+| change (fingers) | M6 from | tt | ss |
+|---|---|---|---|
+| none | vsw | 27.4 uA / 312 ps | 23.7 uA / 529 ps |
+| M5 4, A1p 4 | vsw | 8.7 / 410 | 10.0 / 609 |
+| M5 4, A1p 4, A1n 2, A2 3/3, X1 3/3, X2 3/3, M6 6 | vsw | 10.0 / 316 | 11.3 / 465 |
+| M5 4, A1n 4, A2p 4, X1n 4, X2n 4, M6 6 | vsw | 12.9 / 222 | 14.6 / 381 |
+| M5 4, A1n 6, A2p 4, X1n 4, X2n 4, M6 8 | vsw | 14.7 / 216 | 16.7 / 372 |
+| M5 4, M6 5 | VPWR | 9.7 / 271 | 11.3 / 455 (ff 9.9 / 190) |
+| M5 4, A1n 2, A2p 4, X1 4/4, X2n 4, M6 6 | VPWR | 11.1 / 184 | 12.6 / 309 |
+| M5 4, A1n 4, A2p 4, X1n 4, X2n 4, M6 4 | VPWR | 12.7 / 188 | 14.2 / 322 |
+| M5 4, A1n 4, A2p 4, X1 4/4, X2n 4, M6 8 | VPWR | 13.0 / 164 | 14.7 / 278 |
+| M5 4, A1n 6, A2p 4, X1n 4, X2n 4, M6 8 | VPWR | 14.8 / 166 | 16.7 / 290 |
+| M5 4, A1n 6, A2p 4, X1 4/4, X2n 6, M6 8 | VPWR | 14.7 / 154 | 16.5 / 263 |
+
+A skewed A1 the other way (A1p 4) fires sooner but ends later (B must rise past a higher trip).
+Two shortcuts fail: M6's gate on E (a three-stage loop) gives a runt (tt 51 ps, clk_p never
+reaches 90 % of VDD at any push up to 100 uA), and one register stack instead of two no longer
+writes D = 0 within the shorter pulse. The lumped model lacks the drains' junctions: the HEAD
+cell extracted 10-12 % longer than lumped (ss 595 vs 529 ps), so a layout needs about 265 ps
+lumped at ss for margin: the last two rows.
+
+Layout: not yet routed. With 20 + 18..20 fingers a row (`crossfinger double`, plans swept with
+`CF_PLAN_BOT`/`CF_PLAN_TOP`/`CF_GAP_*`/`CF_TAP_AT`, 6 in parallel, 1-4 min a failing route),
+about 50 plans (two block arrangements) of the `M5 4, A1n 4, A2p 4, X1 4/4, X2n 4, M6 8` sizing left 61..612 conflicts,
+nearly all EN_B against I_IN and C in the comparator row (EN_B's gates in blocks 1, 4, 7, 8
+must pass the dense B / I_IN columns of the widened M5 block) or clk_p / C in the logic row.
+`M5 4, M6 5 (VPWR)` with the old logic row came closest (14 conflicts, clk_p at the logic
+row's left, plan 1,-2,3,-7,6,-5,-8,-4 / 1,3,2, gaps 0.5 / 0.75, tap 4 or 5); it would meet the
+threshold (lumped 9.7..11.3 uA) but not ss clk_p (lumped 455 ps). Next: group the EN_B devices
+(M9 x4 under M3 x4 share their gate columns; M7 with the enable inverter) so EN_B stays at one
+end of the row, and the B devices (M4, M5, M6, A1, M8) at the other, then re-sweep.
+
 Found on the way (each a failing check first): waking from standby fired a spurious pulse (B
 floated low in standby) -> M8 clamp; M8 then drew 3 uA through M4 and M1 -> M4's gate switched
 to VPWR in standby; a push during standby half-wrote the storage cell at ss through M1 charging
