@@ -4,6 +4,7 @@
 //   input regs  ra, rb (4 b), rs (3 b), roe      <- kit DFFs from always blocks
 //   stage 1     m[i] = cf__mux2_*  (A0 ra[i], A1 rb[i],    S rs[0])   non-inverting
 //               n[i] = cf__mux2i_* (A0 rb[i], A1 ra[i+1],  S rs[1])   inverting
+//               w[i] = cf__mux4_*  (A0..A3 from ra/rb, S0/S1 from rs)       into q[5], q[6]
 //   tri-state   bidirectional port pio[8:0]: driven by cf__einvp_1/_2/_4 / cf__einvn_1/_2/_4 /
 //               cf__ebufn_1/_2/_4 while roe = 1 (an external driver owns it otherwise) and
 //               read back into register rin: the tri-state nets are consumed.
@@ -14,7 +15,7 @@
 // internal net is deleted; and Yosys `check -assert` (ORFS synthesis) rejects two
 // cell outputs on one net. A bidirectional port is the real-world single-driver case.
 //
-// Extending (e.g. cf__mux4_1): add one instance in "our cells" and fold its output
+// Extending: add one instance in "our cells" and fold its output
 // into `mix`/q. block.sh FAILs the `cells` check while any cell of our Liberty has
 // no instance in the routed block.
 `timescale 1ns / 1ps
@@ -54,6 +55,10 @@ module cf_block (
     cf__mux2i_4 u_mux2i_4  (.A0(rb[2]), .A1(ra[3]), .S(rs[1]), .Y(n[2]));
     cf__mux2i_1 u_mux2i_1b (.A0(rb[3]), .A1(ra[0]), .S(rs[1]), .Y(n[3]));
 
+    wire [1:0] w;     // 4:1 muxes
+    cf__mux4_1  u_mux4_1   (.A0(ra[0]), .A1(rb[1]), .A2(ra[2]), .A3(rb[3]), .S0(rs[0]), .S1(rs[1]), .X(w[0]));
+    cf__mux4_2  u_mux4_2   (.A0(rb[0]), .A1(ra[1]), .A2(rb[2]), .A3(ra[3]), .S0(rs[1]), .S1(rs[2]), .X(w[1]));
+
     cf__einvp_1 u_einvp    (.A(m[0] ^ n[1]), .TE(roe),     .Z(pio[0]));
     cf__einvn_1 u_einvn    (.A(n[0] & m[3]), .TE_B(roe_n), .Z(pio[1]));
     cf__ebufn_1 u_ebufn    (.A(m[1] | n[2]), .TE_B(roe_n), .Z(pio[2]));
@@ -69,8 +74,8 @@ module cf_block (
     always @(posedge clk) begin
         q[3:0] <= rs[2] ? mix : (m & ~n);
         q[4]   <= ^rin;
-        q[5]   <= ^m;
-        q[6]   <= ^n;
+        q[5]   <= ^m ^ w[0];
+        q[6]   <= ^n ^ w[1];
         q[7]   <= &{rin, rs[2]};
     end
 endmodule
