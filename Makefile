@@ -239,11 +239,11 @@ $(CHK)/cmpffe/results.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log
-	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_swap --expect-fail --corners tt,ss > /dev/null
+	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_swap --expect-fail --corners tt,ss --checks function > /dev/null
 $(CHK)/d_cmpffe_m6/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice cut:XM6 > $(@D)/damage.log
-	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_m6 --expect-fail --corners tt,ss > /dev/null
+	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_m6 --expect-fail --corners tt,ss --checks pulse > /dev/null
 
 # Damaged copies: each must be caught by the check named in --expect.
 DMG = $(CF) damage $(1) --from $(B)/gallery --cell $(2) --out $(CHK)/$(3)/set 2>$(CHK)/$(3).damage.log

@@ -96,7 +96,13 @@ def input_diodes(netdir):
     return out
 
 
-def measure(corner, netdir, work):
+# What each check needs simulated: op (operating point and AC), thr (threshold bisection),
+# cq (nominal pushes), sh (setup/hold bisections), fn (the event sequence).
+NEEDS = {"bias": "op", "standby": "op", "zin": "op", "threshold": "thr", "pulse": "cq", "clk2q": "cq",
+         "setup_hold": "sh", "function": "fn"}
+
+
+def measure(corner, netdir, work, parts=("op", "thr", "cq")):
     lib, temp, vdd, h = header(corner, netdir)
     nodeset = ".nodeset v(xf.SB)=0 v(xf.S)=" + str(vdd) + " v(q)=0"
     res = {}
@@ -107,7 +113,8 @@ def measure(corner, netdir, work):
              "let zc = 1/gm", "echo RES zcalc $&zc", "echo RES vin $&v(in)", "echo RES vb_node $&v(xf.b)",
              "ac lin 1 1e6 1e6", "let z0 = mag(v(in))", "echo RES zin $&z0",
              "alter Ven dc = " + str(vdd), "op", "echo RES iff_off $&i(Vff)", "quit", ".endc", ".end"]
-    res.update(run(d, work, f"op_{corner}"))
+    if "op" in parts:
+        res.update(run(d, work, f"op_{corner}"))
     # 2. threshold by bisection on the push amplitude (full clk_p pulse: above 90 % of VDD)
     d = h + ["Vd d 0 0", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", nodeset, ".control", "set num_threads=1",
              "let lo = 0", f"let hi = {2 * NOMINAL_UA}e-6", "let k = 0", "while k < 14",
@@ -115,10 +122,11 @@ def measure(corner, netdir, work):
              "alter @Iin[pwl] = [ 0 0 1e-9 0 $&e1 $&mid $&e2 $&mid $&e3 0 ]", "tran 5p 3n",
              "meas tran mx max v(xf.clk_p)", f"if mx > {0.9 * vdd}", "let hi = mid", "else", "let lo = mid", "end",
              "destroy all", "let k = k + 1", "end", "echo RES threshold $&hi", "quit", ".endc", ".end"]
-    res.update(run(d, work, f"thr_{corner}"))
+    if "thr" in parts:
+        res.update(run(d, work, f"thr_{corner}"))
     # 3. nominal push: clk_p width, CLK-to-Q rise (D=1) and fall (D=0), energy per event
     half = 1.0 + EDGE_NS / 2
-    for tag, dval, init in (("r", vdd, "v(xf.SB)=" + str(vdd) + " v(xf.S)=0 v(q)=0"), ("f", 0, "v(xf.SB)=0 v(xf.S)=" + str(vdd) + " v(q)=" + str(vdd))):
+    for tag, dval, init in () if "cq" not in parts else (("r", vdd, "v(xf.SB)=" + str(vdd) + " v(xf.S)=0 v(q)=0"), ("f", 0, "v(xf.SB)=0 v(xf.S)=" + str(vdd) + " v(q)=" + str(vdd))):
         d = h + [f"Vd d 0 {dval}", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", f".ic {init.replace('v(', 'v(').replace(' ', ' ')}",
                  ".control", "set num_threads=1", "tran 2p 4n",
                  f"meas tran pw trig v(xf.clk_p) val={vdd / 2} rise=1 targ v(xf.clk_p) val={vdd / 2} fall=1",
@@ -267,6 +275,8 @@ def main():
                     help="the bias cell from this netlist (e.g. its Magic extraction) instead of --netlists")
     ap.add_argument("--open", default="",
                     help="checks known to fail here (an open issue): written OPEN with the measured value, not PASS/FAIL")
+    ap.add_argument("--checks", default="",
+                    help="only these checks (and only the simulations they need), e.g. function,pulse")
     ap.add_argument("--ff-netlist", default=None,
                     help="the flip-flop from this netlist (its Magic extraction) instead of --netlists")
     a = ap.parse_args()
@@ -279,11 +289,16 @@ def main():
         a.netlists = with_bias(a.netlists, a.bias_netlist, os.path.join(work, "nets"), a.ff_netlist)
     corners = a.corners.split(",")
 
+    wanted = a.checks.split(",") if a.checks else list(NEEDS)
+    if any(w not in NEEDS for w in wanted):
+        sys.exit(f"--checks: one of {sorted(NEEDS)}, not {a.checks}")
+    parts = {NEEDS[w] for w in wanted} | ({"cq"} if "setup_hold" in wanted else set())
+
     def one(c):
-        res, vdd = measure(c, a.netlists, work)
-        if "cq_r" in res:
+        res, vdd = measure(c, a.netlists, work, parts)
+        if "sh" in parts and "cq_r" in res:
             res.update(setup_hold(c, a.netlists, work, res["cq_r"]))
-        want, got = function(c, a.netlists, a.models, work)
+        want, got = function(c, a.netlists, a.models, work) if "fn" in parts else ([], [])
         return res, vdd, want, got
 
     with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:
@@ -307,6 +322,7 @@ def main():
         z, zc = g("zin"), g("zcalc")
         checks.append(("zin", abs(z - zc) <= ZIN_TOL * zc, f"Zin {z / 1e3:.2f} kOhm (AC) vs 1/(gm1+gm2) {zc / 1e3:.2f} kOhm"))
         checks.append(("function", want == got, f"Q over {len(want)} events: model {''.join(want)}, circuit {''.join(got)}"))
+        checks = [ch for ch in checks if ch[0] in wanted]
         for name, ok, detail in checks:
             if a.expect_fail:
                 continue
