@@ -27,6 +27,9 @@ PUSH_NS = 0.4          # push (and pull) pulse width
 EDGE_NS = 0.05         # current pulse rise/fall
 NOMINAL_UA = 50.0      # nominal push amplitude
 LOAD_F = 5e-15
+THR_STEPS = 10         # threshold bisection over 0..100 uA: 0.1 uA
+SH_STEPS = 9           # setup/hold bisection over 3.5 ns: 7 ps
+# The event sequence samples levels only: the solver's step may grow to 50 ps between edges.
 ZIN_TOL = 0.10
 # Stated requirements (DESIGN.md): what a good cell shows at every corner.
 REQ = {
@@ -117,7 +120,7 @@ def measure(corner, netdir, work, parts=("op", "thr", "cq")):
         res.update(run(d, work, f"op_{corner}"))
     # 2. threshold by bisection on the push amplitude (full clk_p pulse: above 90 % of VDD)
     d = h + ["Vd d 0 0", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", nodeset, ".control", "set num_threads=1",
-             "let lo = 0", f"let hi = {2 * NOMINAL_UA}e-6", "let k = 0", "while k < 14",
+             "let lo = 0", f"let hi = {2 * NOMINAL_UA}e-6", "let k = 0", f"while k < {THR_STEPS}",
              "let mid = (lo + hi) / 2", "let e1 = 1.05e-9", f"let e2 = {1 + EDGE_NS + PUSH_NS}e-9", f"let e3 = {1 + 2 * EDGE_NS + PUSH_NS}e-9",
              "alter @Iin[pwl] = [ 0 0 1e-9 0 $&e1 $&mid $&e2 $&mid $&e3 0 ]", "tran 5p 3n",
              "meas tran mx max v(xf.clk_p)", f"if mx > {0.9 * vdd}", "let hi = mid", "else", "let lo = mid", "end",
@@ -148,7 +151,7 @@ def setup_hold(corner, netdir, work, cq_ref_r):
         # setup: D rises ts before the push; hold: D rises before, falls th after the push (Q must stay 1)
         d = h + ["Ven enb 0 0", f"Iin 0 in {pwl(pulse(2.0, NOMINAL_UA))}", "Vd d 0 PWL(0 0 1 0)",
                  f".ic v(xf.SB)={vdd} v(xf.S)=0 v(q)=0", ".control", "set num_threads=1",
-                 "let lo = -2.0e-9", "let hi = 1.5e-9", "let k = 0", "while k < 12", "let mid = (lo + hi) / 2"]
+                 "let lo = -2.0e-9", "let hi = 1.5e-9", "let k = 0", f"while k < {SH_STEPS}", "let mid = (lo + hi) / 2"]
         if kind == "setup":
             d += [f"let t0 = {t_half}e-9 - mid", "let t1 = t0 + 0.05e-9",
                   f"alter @Vd[pwl] = [ 0 0 $&t0 0 $&t1 {vdd} 10e-9 {vdd} ]"]
@@ -199,7 +202,7 @@ def function(corner, netdir, models, work):
             cur = v1
         return out
     d = h + [f"Vd d 0 {pwl(stairs(dp))}", f"Ven enb 0 {pwl(stairs(ep))}", f"Iin 0 in {pwl(ip)}", f".ic v(xf.SB)={vdd} v(xf.S)=0 v(q)=0",
-             ".control", "set num_threads=1", f"tran 5p {len(ev) * step}n"]
+             ".control", "set num_threads=1", f"tran 5p {len(ev) * step}n 0 50p"]
     for k in range(len(ev)):
         d.append(f"meas tran q{k} find v(q) at={(k + 1) * step - 0.1}e-9")
         d.append(f"echo RES q{k} $&q{k}")
@@ -313,7 +316,7 @@ def main():
         checks.append(("standby", -g("iff_off") <= REQ["standby_ratio"] * -g("iff_on") and -g("iff_on") > 0,
                        f"active {-g('iff_on') * 1e6:.2f} uA, standby {-g('iff_off') * 1e9:.2f} nA"))
         thr = g("threshold") * 1e6
-        checks.append(("threshold", REQ["threshold_ua"][0] <= thr <= REQ["threshold_ua"][1], f"push threshold {thr:.2f} uA ({PUSH_NS} ns push)"))
+        checks.append(("threshold", REQ["threshold_ua"][0] <= thr <= REQ["threshold_ua"][1], f"push threshold {thr:.1f} uA ({PUSH_NS} ns push)"))
         pw = g("pw_r") * 1e9
         checks.append(("pulse", 0 < pw <= REQ["pw_frac"] * PUSH_NS, f"clk_p width {pw * 1000:.0f} ps at {NOMINAL_UA:.0f} uA"))
         checks.append(("clk2q", g("cq_r") > 0 and g("cq_f") > 0, f"CLK-to-Q rise {g('cq_r') * 1e12:.0f} ps, fall {g('cq_f') * 1e12:.0f} ps"))
@@ -350,7 +353,7 @@ def main():
             res = allres[c][0]
             g = lambda k: res.get(k, float("nan"))
             rep.append(f"| {c} | {g('vbias'):.3f} / {-g('ibias') * 1e6:.2f} | {-g('iff_on') * 1e6:.2f} | {-g('iff_off') * 1e9:.2f} | "
-                       f"{g('threshold') * 1e6:.2f} | {g('pw_r') * 1e12:.0f} | {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} | "
+                       f"{g('threshold') * 1e6:.1f} | {g('pw_r') * 1e12:.0f} | {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} | "
                        f"{g('setup') * 1e12:.0f}/{g('hold') * 1e12:.0f} | {g('zin') / 1e3:.2f} / {g('zcalc') / 1e3:.2f} | {res['_energy'] * 1e15:.1f} |")
         opened = [l[5:] for l in lines if l.startswith("OPEN")]
         failed = [l[5:] for l in lines if l.startswith("FAIL")]

@@ -28,6 +28,10 @@ PULL_OHM = 1e6
 # A released (z) output drifts to the pull with RC ~ 1 MOhm x ~7 fF = 7 ns: tri-state cells
 # get long steps; driven outputs settle well within the short ones.
 TRI_STEP_NS = 30.0
+# The solver's largest time step: levels are sampled 50 ps before each vector's edge (a PWL
+# breakpoint, so a time point), and the truncation-error control takes small steps on the edges
+# themselves; 10 ps everywhere made a MUX4 (768 vectors x 3 ns) 230 000 points per corner.
+TMAX_PS = 100
 
 
 def model_ports(vfile, cell):
@@ -126,7 +130,7 @@ def simulate(corner, cells, work):
                     deck.append(f"R{inst}_{o} {inst}_{o} {'vdd' if pull == 'hi' else 'vss'} {PULL_OHM}")
                 probes.append((name, o, pull, f"{inst}_{o}"))
     data = os.path.join(work, f"{corner}.data")
-    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 10p {tmax}n",
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 10p {tmax}n 0 {TMAX_PS}p",
              "wrdata " + data + " " + " ".join(f"v({p[3]})" for p in probes), "quit", ".endc", ".end"]
     cir = os.path.join(work, f"{corner}.cir")
     open(cir, "w").write("\n".join(deck) + "\n")
