@@ -227,13 +227,16 @@ CMPFFE_SRC := cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice ce
 # The bias comes from cf__cmbias_1's layout, extracted with parasitic capacitance.
 $(DEXT)/signoff.status: $(B)/double/tapped.gds
 	flow/magic/cap.sh $(B)/double/array.gds $(B)/double/cells.txt $(@D)
-$(CHK)/cmpffe/results.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
+# The extracted bench takes D's setup and hold from the check's double-height Liberty (the same
+# push-out rule on the same extraction) instead of bisecting them a second time.
+$(CHK)/cmpffe/results.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status $(foreach c,$(CORNERS),$(CHK)/dliberty/$(c).lib)
 	mkdir -p $(@D)
 	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice \
 	  --models cells/cmpffe --out $(@D)/schematic.txt --report reports/cmpffe_schematic.md \
 	  --name cmpffe_sch --work $(@D)/sch > /dev/null & pid=$$!; \
 	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice \
 	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe --open threshold,pulse \
+	  --checks bias,standby,zin,threshold,pulse,clk2q,function --liberty-dir $(CHK)/dliberty \
 	  --out $(@D)/extracted.txt --report reports/cmpffe.md --name cmpffe_ext --work $(@D)/ext_bench > /dev/null; \
 	wait $$pid; cat $(@D)/schematic.txt $(@D)/extracted.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py

@@ -216,6 +216,25 @@ def function(corner, netdir, models, work):
     return want, got
 
 
+def liberty_setup_hold(libdir, corner):
+    """D's setup and hold (rise constraints, s) from the double-height Liberty of `corner`
+    (flow/spice/cmpffe_lib.py measures them on the extracted cell by the same push-out rule)."""
+    import glob
+    files = [f for f in glob.glob(os.path.join(libdir, "*.lib"))
+             if re.search(r"(^|__)" + corner + r"_\w+\.lib$", os.path.basename(f))]
+    if len(files) != 1:
+        sys.exit(f"--liberty-dir {libdir}: want one Liberty for {corner}, found {files}")
+    text = open(files[0]).read()
+    pin = text[text.index("pin (D)"):]
+    out = {}
+    for kind in ("setup", "hold"):
+        m = re.search(kind + r"_rising;\s*rise_constraint\s*\(\w+\)\s*\{\s*values\s*\(\"([-\d.e]+)", pin)
+        if not m:
+            sys.exit(f"{files[0]}: no {kind} of D")
+        out[kind] = float(m.group(1)) * 1e-9
+    return out, os.path.basename(files[0])
+
+
 def ports_of(path, cell):
     m = re.search(r"^\.subckt\s+" + cell + r"\s+(.*)$", open(path).read(), re.M | re.I)
     if not m:
@@ -278,6 +297,8 @@ def main():
                     help="the bias cell from this netlist (e.g. its Magic extraction) instead of --netlists")
     ap.add_argument("--open", default="",
                     help="checks known to fail here (an open issue): written OPEN with the measured value, not PASS/FAIL")
+    ap.add_argument("--liberty-dir", default=None,
+                    help="report setup/hold of D from the double-height Liberty there (when setup_hold is not simulated here)")
     ap.add_argument("--checks", default="",
                     help="only these checks (and only the simulations they need), e.g. function,pulse")
     ap.add_argument("--ff-netlist", default=None,
@@ -301,6 +322,10 @@ def main():
         res, vdd = measure(c, a.netlists, work, parts)
         if "sh" in parts and "cq_r" in res:
             res.update(setup_hold(c, a.netlists, work, res["cq_r"]))
+        if a.liberty_dir and "sh" not in parts:
+            sh, libname = liberty_setup_hold(a.liberty_dir, c)
+            res.update(sh)
+            res["_sh_from"] = libname
         want, got = function(c, a.netlists, a.models, work) if "fn" in parts else ([], [])
         return res, vdd, want, got
 
@@ -346,7 +371,10 @@ def main():
                + "; the bias cell from "
                + (f"`{a.bias_netlist}` (its layout, Magic-extracted with parasitic capacitance)." if a.bias_netlist else f"`{a.source}`."),
                f"Push/pull current pulses of {PUSH_NS} ns with {EDGE_NS} ns edges, nominal {NOMINAL_UA:.0f} uA, 5 fF on Q.",
-               "Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out.", "",
+               "Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out"
+               + (f" (D rising, from the Liberty `{allres[corners[0]][0]['_sh_from']}` and its other corners:"
+                  " flow/spice/cmpffe_lib.py on the same extraction, push-out against CLK-to-Q at 1 fF)."
+                  if "_sh_from" in allres[corners[0]][0] else "."), "",
                "| corner | VBIAS V / uA | active uA | standby nA | threshold uA | clk_p ps | CLK-Q rise/fall ps | setup/hold ps | Zin kOhm (AC / 1/gm) | energy fJ |",
                "|---|---|---|---|---|---|---|---|---|---|"]
         for c in corners:
