@@ -130,10 +130,10 @@ $(CHK)/cells_sim/results.txt: $(B)/cells/cells.txt $(wildcard cells/*/*.v) flow/
 	flow/magic/cap.sh $(B)/cells/array.gds $(B)/cells/cells.txt $(@D)/ext
 	$(PY) flow/spice/funcsim.py --cells $(B)/cells/cells.txt --netlists $(@D)/ext --models cells/mux --out $(@D)
 
-# reports/compare.md: area, delay, energy beside the kit's Liberty numbers.
-$(CHK)/compare/results.txt: $(CHK)/cells_sim/results.txt flow/spice/compare.py flow/spice/liberty.py
+# reports/compare.md: area, delay, energy beside the kit's, both read from Liberty at one point.
+$(CHK)/compare/results.txt: $(CHK)/liberty/tt_025C_1v80.lib $(CHK)/liberty/ss_100C_1v60.lib flow/spice/compare.py flow/spice/liberty.py
 	mkdir -p $(@D)
-	$(PY) flow/spice/compare.py --cells $(B)/cells/cells.txt --netlists $(CHK)/cells_sim/ext --models cells/mux \
+	$(PY) flow/spice/compare.py --cells $(B)/cells/cells.txt --lib-tt $(CHK)/liberty/tt_025C_1v80.lib --lib-ss $(CHK)/liberty/ss_100C_1v60.lib \
 	  --widths $(B)/cells/widths.txt --out reports/compare.md --work $(@D) > $(@D)/log.txt
 	n=$$(grep -c '^| cf__' reports/compare.md); m=$$(wc -l < $(B)/cells/cells.txt); \
 	if [ "$$n" = "$$m" ]; then echo "PASS compare reports/compare.md has all $$m cells" > $@; \

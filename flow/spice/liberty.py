@@ -82,7 +82,7 @@ def interp(tab, x, y=None):
 
 def load_cell(path, cell):
     text = open(path).read()
-    m = re.search(r"cell\s*\(\s*\"" + re.escape(cell) + r"\"\s*\)", text)
+    m = re.search(r"cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)", text)
     if not m:
         return None
     return _block(text, m.start())
