@@ -317,6 +317,161 @@ MACRO cf__cmpffe_1
             RECT 15.905 2.24 16.075 3.16 ; 
             RECT 16.32 1.75 16.49 4.335 ; 
             RECT 16.68 0.085 16.85 5.355 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
+            RECT 0.195 0.545 0.365 0.715 ; 
+            RECT 0.195 1.275 0.365 1.445 ; 
+            RECT 0.195 2.635 0.365 2.805 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 5.355 0.775 5.525 ; 
+            RECT 0.625 2.635 0.795 2.805 ; 
+            RECT 0.625 4.08 0.795 4.25 ; 
+            RECT 0.625 4.815 0.795 4.985 ; 
+            RECT 1.055 2.635 1.225 2.805 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 5.355 1.235 5.525 ; 
+            RECT 1.485 3.23 1.655 3.4 ; 
+            RECT 1.485 4.335 1.655 4.505 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.525 5.355 1.695 5.525 ; 
+            RECT 1.715 0.545 1.885 0.715 ; 
+            RECT 1.75 2.1 1.92 2.27 ; 
+            RECT 1.915 2.635 2.085 2.805 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 1.985 5.355 2.155 5.525 ; 
+            RECT 2.115 0.455 2.285 0.625 ; 
+            RECT 2.345 3.655 2.515 3.825 ; 
+            RECT 2.345 4.815 2.515 4.985 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.445 5.355 2.615 5.525 ; 
+            RECT 2.51 0.545 2.68 0.715 ; 
+            RECT 2.76 1.275 2.93 1.445 ; 
+            RECT 2.775 2.635 2.945 2.805 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 2.905 5.355 3.075 5.525 ; 
+            RECT 3.145 2.1 3.315 2.27 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.365 5.355 3.535 5.525 ; 
+            RECT 3.575 0.925 3.745 1.095 ; 
+            RECT 3.74 3.655 3.91 3.825 ; 
+            RECT 3.74 4.395 3.91 4.565 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 3.825 2.1 3.995 2.27 ; 
+            RECT 3.825 5.355 3.995 5.525 ; 
+            RECT 4.075 0.545 4.245 0.715 ; 
+            RECT 4.075 1.445 4.245 1.615 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.285 5.355 4.455 5.525 ; 
+            RECT 4.4 3.57 4.57 3.74 ; 
+            RECT 4.515 2.635 4.685 2.805 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 4.745 5.355 4.915 5.525 ; 
+            RECT 4.755 0.545 4.925 0.715 ; 
+            RECT 4.755 1.445 4.925 1.615 ; 
+            RECT 4.78 3.655 4.95 3.825 ; 
+            RECT 4.885 3.16 5.055 3.33 ; 
+            RECT 5.15 4.505 5.32 4.675 ; 
+            RECT 5.205 -0.085 5.375 0.085 ; 
+            RECT 5.205 5.355 5.375 5.525 ; 
+            RECT 5.225 2.1 5.395 2.27 ; 
+            RECT 5.255 0.925 5.425 1.095 ; 
+            RECT 5.525 3.23 5.695 3.4 ; 
+            RECT 5.525 4.76 5.695 4.93 ; 
+            RECT 5.61 0.545 5.78 0.715 ; 
+            RECT 5.665 -0.085 5.835 0.085 ; 
+            RECT 5.665 5.355 5.835 5.525 ; 
+            RECT 6.035 2.1 6.205 2.27 ; 
+            RECT 6.1 2.635 6.27 2.805 ; 
+            RECT 6.125 -0.085 6.295 0.085 ; 
+            RECT 6.125 5.355 6.295 5.525 ; 
+            RECT 6.315 4.335 6.485 4.505 ; 
+            RECT 6.375 0.545 6.545 0.715 ; 
+            RECT 6.375 1.275 6.545 1.445 ; 
+            RECT 6.585 -0.085 6.755 0.085 ; 
+            RECT 6.585 5.355 6.755 5.525 ; 
+            RECT 6.7 3.995 6.87 4.165 ; 
+            RECT 6.715 2.635 6.885 2.805 ; 
+            RECT 7.045 -0.085 7.215 0.085 ; 
+            RECT 7.045 5.355 7.215 5.525 ; 
+            RECT 7.05 4.395 7.22 4.565 ; 
+            RECT 7.055 2.1 7.225 2.27 ; 
+            RECT 7.115 4.83 7.285 5 ; 
+            RECT 7.13 3.16 7.3 3.33 ; 
+            RECT 7.225 0.45 7.395 0.62 ; 
+            RECT 7.39 3.625 7.56 3.795 ; 
+            RECT 7.505 -0.085 7.675 0.085 ; 
+            RECT 7.505 5.355 7.675 5.525 ; 
+            RECT 7.575 2.635 7.745 2.805 ; 
+            RECT 7.735 3.995 7.905 4.165 ; 
+            RECT 7.95 0.45 8.12 0.62 ; 
+            RECT 7.95 2.1 8.12 2.27 ; 
+            RECT 7.965 -0.085 8.135 0.085 ; 
+            RECT 7.965 5.355 8.135 5.525 ; 
+            RECT 8.245 3.16 8.415 3.33 ; 
+            RECT 8.245 3.61 8.415 3.78 ; 
+            RECT 8.32 4.395 8.49 4.565 ; 
+            RECT 8.425 -0.085 8.595 0.085 ; 
+            RECT 8.425 5.355 8.595 5.525 ; 
+            RECT 8.45 0.545 8.62 0.715 ; 
+            RECT 8.615 2.635 8.785 2.805 ; 
+            RECT 8.615 3.57 8.785 3.74 ; 
+            RECT 8.67 2.07 8.84 2.24 ; 
+            RECT 8.84 4.335 9.01 4.505 ; 
+            RECT 8.885 -0.085 9.055 0.085 ; 
+            RECT 8.885 5.355 9.055 5.525 ; 
+            RECT 9.075 2.055 9.245 2.225 ; 
+            RECT 9.265 3.655 9.435 3.825 ; 
+            RECT 9.265 4.675 9.435 4.845 ; 
+            RECT 9.345 -0.085 9.515 0.085 ; 
+            RECT 9.345 5.355 9.515 5.525 ; 
+            RECT 9.435 1.7 9.605 1.87 ; 
+            RECT 9.805 -0.085 9.975 0.085 ; 
+            RECT 9.805 5.355 9.975 5.525 ; 
+            RECT 9.955 0.925 10.125 1.095 ; 
+            RECT 10.265 -0.085 10.435 0.085 ; 
+            RECT 10.265 5.355 10.435 5.525 ; 
+            RECT 10.635 0.925 10.805 1.095 ; 
+            RECT 10.725 -0.085 10.895 0.085 ; 
+            RECT 10.725 5.355 10.895 5.525 ; 
+            RECT 11.185 -0.085 11.355 0.085 ; 
+            RECT 11.185 5.355 11.355 5.525 ; 
+            RECT 11.645 -0.085 11.815 0.085 ; 
+            RECT 11.645 5.355 11.815 5.525 ; 
+            RECT 12.105 -0.085 12.275 0.085 ; 
+            RECT 12.105 5.355 12.275 5.525 ; 
+            RECT 12.155 0.935 12.325 1.105 ; 
+            RECT 12.155 3.16 12.325 3.33 ; 
+            RECT 12.495 0.545 12.665 0.715 ; 
+            RECT 12.495 1.955 12.665 2.125 ; 
+            RECT 12.565 -0.085 12.735 0.085 ; 
+            RECT 12.565 5.355 12.735 5.525 ; 
+            RECT 12.835 3.16 13.005 3.33 ; 
+            RECT 12.92 1.275 13.09 1.445 ; 
+            RECT 12.92 1.785 13.09 1.955 ; 
+            RECT 13.025 -0.085 13.195 0.085 ; 
+            RECT 13.025 5.355 13.195 5.525 ; 
+            RECT 13.485 -0.085 13.655 0.085 ; 
+            RECT 13.485 5.355 13.655 5.525 ; 
+            RECT 13.6 0.545 13.77 0.715 ; 
+            RECT 13.6 1.19 13.77 1.36 ; 
+            RECT 13.945 -0.085 14.115 0.085 ; 
+            RECT 13.945 5.355 14.115 5.525 ; 
+            RECT 14.405 -0.085 14.575 0.085 ; 
+            RECT 14.405 5.355 14.575 5.525 ; 
+            RECT 14.865 -0.085 15.035 0.085 ; 
+            RECT 14.865 5.355 15.035 5.525 ; 
+            RECT 15.13 2.07 15.3 2.24 ; 
+            RECT 15.325 -0.085 15.495 0.085 ; 
+            RECT 15.325 5.355 15.495 5.525 ; 
+            RECT 15.385 0.545 15.555 0.715 ; 
+            RECT 15.785 -0.085 15.955 0.085 ; 
+            RECT 15.785 5.355 15.955 5.525 ; 
+            RECT 15.875 2.07 16.045 2.24 ; 
+            RECT 16.245 -0.085 16.415 0.085 ; 
+            RECT 16.245 5.355 16.415 5.525 ; 
+            RECT 16.705 -0.085 16.875 0.085 ; 
+            RECT 16.705 5.355 16.875 5.525 ; 
         LAYER met1 ;
             RECT 0.165 0.485 0.395 0.775 ; 
             RECT 0.165 1.215 0.395 1.505 ; 
@@ -519,6 +674,48 @@ MACRO cf__cmbias_1
             RECT 6.675 0.085 6.845 0.65 ; 
             RECT 6.675 2.07 6.845 2.605 ; 
             RECT 7.48 0.085 7.65 5.355 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
+            RECT 0.195 0.455 0.365 0.625 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.605 5.355 0.775 5.525 ; 
+            RECT 0.655 1.275 0.825 1.445 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.065 5.355 1.235 5.525 ; 
+            RECT 1.275 2.635 1.445 2.805 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.525 5.355 1.695 5.525 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 1.985 5.355 2.155 5.525 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.445 5.355 2.615 5.525 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 2.905 5.355 3.075 5.525 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.365 5.355 3.535 5.525 ; 
+            RECT 3.435 2.635 3.605 2.805 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 3.825 5.355 3.995 5.525 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.285 5.355 4.455 5.525 ; 
+            RECT 4.42 1.7 4.59 1.87 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 4.745 5.355 4.915 5.525 ; 
+            RECT 4.975 0.48 5.145 0.65 ; 
+            RECT 4.975 1.275 5.145 1.445 ; 
+            RECT 5.205 -0.085 5.375 0.085 ; 
+            RECT 5.205 5.355 5.375 5.525 ; 
+            RECT 5.665 -0.085 5.835 0.085 ; 
+            RECT 5.665 5.355 5.835 5.525 ; 
+            RECT 6.125 -0.085 6.295 0.085 ; 
+            RECT 6.125 5.355 6.295 5.525 ; 
+            RECT 6.585 -0.085 6.755 0.085 ; 
+            RECT 6.585 5.355 6.755 5.525 ; 
+            RECT 7.045 -0.085 7.215 0.085 ; 
+            RECT 7.045 5.355 7.215 5.525 ; 
+            RECT 7.505 -0.085 7.675 0.085 ; 
+            RECT 7.505 5.355 7.675 5.525 ; 
         LAYER met1 ;
             RECT 0.15 0.38 0.41 0.7 ; 
             RECT 0.625 1.215 0.855 1.505 ; 

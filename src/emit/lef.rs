@@ -1,6 +1,6 @@
 //! LEF through lef21: CLASS CORE macros on the kit's `unithd` site, signal pins on li1 (the
 //! labelled pin shape), VPWR/VGND on the met1 rails with SHAPE ABUTMENT, VPB/VNB on the wells
-//! as the kit does, and OBS for every other li1 and met1 shape.
+//! as the kit does, and OBS for every other li1 and met1 shape and every mcon.
 //!
 //! lef21 3.0.0-pre.2 writes `MACRO name ;` (a stray semicolon) and cannot write PATHs: we
 //! write RECTs only and strip the semicolon from the MACRO lines after writing.
@@ -137,9 +137,11 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm, site: &str) -> 
         ));
         port_rects.extend(rs.iter().map(|r| (l.layer, *r)));
     }
-    // OBS: every li1 and met1 shape, less the pin shapes.
+    // OBS: every li1 and met1 shape, less the pin shapes; and every mcon, so that a router's
+    // li1-met1 via onto a pin keeps its spacing from the cell's own contacts (a via dropped
+    // half over an mcon of ours made one 0.255 um cut: ct.1_b in the block).
     let mut obs = Vec::new();
-    for layer in [Layer::Li1, Layer::Met1] {
+    for layer in [Layer::Li1, Layer::Mcon, Layer::Met1] {
         let all = Region::from_rects(lay.on(layer));
         let ports: Vec<Rect> = port_rects
             .iter()

@@ -9,21 +9,23 @@ cells/mux/DESIGN.md).
 
 | cell | sites | area um2 | inputs | output | tt worst rise/fall ps | ss worst rise/fall ps | tt energy fJ | ss energy fJ | tt leakage nW |
 |---|---|---|---|---|---|---|---|---|---|
-| cf__mux2i_1 | 8 | 10.01 | A0 A1 S | Y | 251/149 | 411/245 | 3.1 (8) | 2.6 (6) | 0.0227 |
-| cf__mux2_1 | 10 | 12.51 | A0 A1 S | X | 264/250 | 437/420 | 7.5 (11) | 6.1 (9) | 0.028 |
-| cf__mux2i_2 | 8 | 10.01 | A0 A1 S | Y | 215/162 | 355/269 | 3.7 (17) | 3.1 (14) | 0.028 |
-| cf__mux2_2 | 11 | 13.76 | A0 A1 S | X | 231/263 | 383/443 | 10.7 (17) | 8.6 (14) | 0.0333 |
-| cf__mux2i_4 | 10 | 12.51 | A0 A1 S | Y | 214/200 | 355/337 | 5.9 (31) | 4.9 (26) | 0.0386 |
-| cf__mux2_4 | 13 | 16.27 | A0 A1 S | X | 240/309 | 400/522 | 17.8 (28) | 14.2 (23) | 0.0439 |
-| cf__einvp_1 | 5 | 6.26 | A TE | Z | 305/83 | 504/142 | 4.5 (12) | 3.6 (10) | 0.00989 |
-| cf__einvn_1 | 5 | 6.26 | A TE_B | Z | 305/86 | 504/147 | 3.9 (11) | 3.1 (9) | 0.00989 |
-| cf__ebufn_1 | 7 | 8.76 | A TE_B | Z | 331/169 | 554/283 | 8.6 (11) | 6.9 (9) | 0.0165 |
-| cf__einvp_2 | 7 | 8.76 | A TE | Z | 212/61 | 347/101 | 8.8 (16) | 7.0 (13) | 0.0147 |
-| cf__einvn_2 | 7 | 8.76 | A TE_B | Z | 208/64 | 342/108 | 7.2 (14) | 5.8 (12) | 0.0147 |
-| cf__ebufn_2 | 9 | 11.26 | A TE_B | Z | 250/186 | 417/309 | 15.1 (15) | 12.0 (12) | 0.0214 |
-| cf__einvp_4 | 11 | 13.76 | A TE | Z | 165/49 | 268/80 | 17.0 (25) | 13.7 (21) | 0.0244 |
-| cf__einvn_4 | 11 | 13.76 | A TE_B | Z | 161/54 | 265/91 | 14.7 (23) | 11.9 (18) | 0.0244 |
-| cf__ebufn_4 | 13 | 16.27 | A TE_B | Z | 224/241 | 376/401 | 27.4 (23) | 21.7 (19) | 0.0312 |
+| cf__mux2i_1 | 8 | 10.01 | A0 A1 S | Y | 251/149 | 411/245 | 11.5 (8) | 9.3 (6) | 0.0227 |
+| cf__mux2_1 | 10 | 12.51 | A0 A1 S | X | 264/250 | 437/420 | 15.4 (11) | 12.4 (9) | 0.028 |
+| cf__mux2i_2 | 8 | 10.01 | A0 A1 S | Y | 215/162 | 355/269 | 12.6 (17) | 10.1 (14) | 0.028 |
+| cf__mux2_2 | 11 | 13.76 | A0 A1 S | X | 231/263 | 383/443 | 18.4 (17) | 14.8 (14) | 0.0333 |
+| cf__mux2i_4 | 10 | 12.51 | A0 A1 S | Y | 214/200 | 355/337 | 14.9 (31) | 12.1 (26) | 0.0386 |
+| cf__mux2_4 | 13 | 16.27 | A0 A1 S | X | 240/309 | 400/522 | 25.6 (28) | 20.4 (23) | 0.0439 |
+| cf__mux4_1 | 21 | 26.28 | A0 A1 A2 A3 S0 S1 | X | 432/362 | 761/622 | 25.9 (22) | 20.7 (18) | 0.0544 |
+| cf__mux4_2 | 22 | 27.53 | A0 A1 A2 A3 S0 S1 | X | 402/373 | 713/643 | 28.9 (24) | 23.1 (20) | 0.0597 |
+| cf__einvp_1 | 5 | 6.26 | A TE | Z | 305/83 | 504/142 | 3.7 (12) | 3.0 (10) | 0.00989 |
+| cf__einvn_1 | 5 | 6.26 | A TE_B | Z | 305/86 | 504/147 | 3.8 (11) | 3.1 (9) | 0.00989 |
+| cf__ebufn_1 | 7 | 8.76 | A TE_B | Z | 331/169 | 554/283 | 8.5 (11) | 6.8 (9) | 0.0165 |
+| cf__einvp_2 | 7 | 8.76 | A TE | Z | 212/61 | 347/101 | 7.2 (16) | 5.8 (13) | 0.0147 |
+| cf__einvn_2 | 7 | 8.76 | A TE_B | Z | 208/64 | 342/108 | 7.1 (14) | 5.7 (12) | 0.0147 |
+| cf__ebufn_2 | 9 | 11.26 | A TE_B | Z | 250/186 | 417/309 | 14.9 (15) | 11.9 (12) | 0.0214 |
+| cf__einvp_4 | 11 | 13.76 | A TE | Z | 165/49 | 268/80 | 14.1 (25) | 11.3 (21) | 0.0244 |
+| cf__einvn_4 | 11 | 13.76 | A TE_B | Z | 161/54 | 265/91 | 14.5 (23) | 11.7 (18) | 0.0244 |
+| cf__ebufn_4 | 13 | 16.27 | A TE_B | Z | 224/241 | 376/401 | 27.2 (23) | 21.5 (19) | 0.0312 |
 
 ## cf__mux2i_1
 
@@ -42,7 +44,7 @@ cells/mux/DESIGN.md).
 | A1 -> Y | combinational | 164/108 | 153/56 | 262/188 | 242/93 |
 | S -> Y | combinational | 251/149 | 153/56 | 411/245 | 243/93 |
 
-Switching energy (compare.md): tt 3.1 (8) fJ, ss 2.6 (6) fJ; kit equivalent in brackets; worst delays beside the kit: tt 251/158 (202/127), ss 411/251 (349/239) ps.
+Switching energy (compare.md): tt 11.5 (8) fJ, ss 9.3 (6) fJ; kit equivalent in brackets; worst delays beside the kit: tt 251/149 (202/127), ss 411/245 (349/239) ps.
 
 ## cf__mux2_1
 
@@ -61,7 +63,7 @@ Switching energy (compare.md): tt 3.1 (8) fJ, ss 2.6 (6) fJ; kit equivalent in b
 | A1 -> X | combinational | 219/165 | 151/52 | 373/274 | 240/85 |
 | S -> X | combinational | 264/250 | 151/52 | 437/420 | 240/86 |
 
-Switching energy (compare.md): tt 7.5 (11) fJ, ss 6.1 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 271/251 (206/327), ss 440/421 (394/715) ps.
+Switching energy (compare.md): tt 15.4 (11) fJ, ss 12.4 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 264/250 (206/327), ss 437/420 (394/715) ps.
 
 ## cf__mux2i_2
 
@@ -80,7 +82,7 @@ Switching energy (compare.md): tt 7.5 (11) fJ, ss 6.1 (9) fJ; kit equivalent in 
 | A1 -> Y | combinational | 122/103 | 81/45 | 195/188 | 129/73 |
 | S -> Y | combinational | 215/162 | 81/45 | 355/269 | 130/74 |
 
-Switching energy (compare.md): tt 3.7 (17) fJ, ss 3.1 (14) fJ; kit equivalent in brackets; worst delays beside the kit: tt 215/171 (204/148), ss 355/276 (338/268) ps.
+Switching energy (compare.md): tt 12.6 (17) fJ, ss 10.1 (14) fJ; kit equivalent in brackets; worst delays beside the kit: tt 215/162 (204/148), ss 355/269 (338/268) ps.
 
 ## cf__mux2_2
 
@@ -99,7 +101,7 @@ Switching energy (compare.md): tt 3.7 (17) fJ, ss 3.1 (14) fJ; kit equivalent in
 | A1 -> X | combinational | 184/179 | 81/41 | 319/298 | 129/66 |
 | S -> X | combinational | 231/263 | 81/41 | 383/443 | 129/66 |
 
-Switching energy (compare.md): tt 10.7 (17) fJ, ss 8.6 (14) fJ; kit equivalent in brackets; worst delays beside the kit: tt 237/264 (226/333), ss 386/444 (432/675) ps.
+Switching energy (compare.md): tt 18.4 (17) fJ, ss 14.8 (14) fJ; kit equivalent in brackets; worst delays beside the kit: tt 231/263 (226/333), ss 383/443 (432/675) ps.
 
 ## cf__mux2i_4
 
@@ -118,7 +120,7 @@ Switching energy (compare.md): tt 10.7 (17) fJ, ss 8.6 (14) fJ; kit equivalent i
 | A1 -> Y | combinational | 117/115 | 53/48 | 191/221 | 86/78 |
 | S -> Y | combinational | 214/200 | 54/48 | 355/337 | 88/78 |
 
-Switching energy (compare.md): tt 5.9 (31) fJ, ss 4.9 (26) fJ; kit equivalent in brackets; worst delays beside the kit: tt 214/204 (205/179), ss 355/341 (348/320) ps.
+Switching energy (compare.md): tt 14.9 (31) fJ, ss 12.1 (26) fJ; kit equivalent in brackets; worst delays beside the kit: tt 214/200 (205/179), ss 355/337 (348/320) ps.
 
 ## cf__mux2_4
 
@@ -137,7 +139,57 @@ Switching energy (compare.md): tt 5.9 (31) fJ, ss 4.9 (26) fJ; kit equivalent in
 | A1 -> X | combinational | 192/224 | 54/45 | 333/377 | 86/72 |
 | S -> X | combinational | 240/309 | 53/45 | 400/522 | 86/72 |
 
-Switching energy (compare.md): tt 17.8 (28) fJ, ss 14.2 (23) fJ; kit equivalent in brackets; worst delays beside the kit: tt 246/309 (197/298), ss 403/522 (377/544) ps.
+Switching energy (compare.md): tt 25.6 (28) fJ, ss 20.4 (23) fJ; kit equivalent in brackets; worst delays beside the kit: tt 240/309 (197/298), ss 400/522 (377/544) ps.
+
+## cf__mux4_1
+
+21 sites, 26.28 um2; leakage tt 0.0544 nW, ss 0.0478 nW.
+
+| pin | direction | cap tt fF | cap ss fF | function | three_state |
+|---|---|---|---|---|---|
+| A0 | input | 9.65 | 9.89 | - | - |
+| A1 | input | 9.56 | 9.79 | - | - |
+| A2 | input | 8.99 | 9.23 | - | - |
+| A3 | input | 8.66 | 8.89 | - | - |
+| S0 | input | 5.70 | 5.57 | - | - |
+| S1 | input | 3.33 | 3.23 | - | - |
+| X | output | - | - | A0*!S0*!S1+A1*S0*!S1+A2*!S0*S1+A3*S0*S1 | - |
+
+| arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
+|---|---|---|---|---|---|
+| A0 -> X | combinational | 321/235 | 150/52 | 605/411 | 239/87 |
+| A1 -> X | combinational | 329/228 | 150/52 | 619/396 | 239/87 |
+| A2 -> X | combinational | 310/222 | 150/52 | 579/387 | 239/87 |
+| A3 -> X | combinational | 318/215 | 150/52 | 591/373 | 239/86 |
+| S0 -> X | combinational | 432/362 | 150/52 | 761/622 | 239/87 |
+| S1 -> X | combinational | 320/282 | 150/52 | 566/482 | 239/87 |
+
+Switching energy (compare.md): tt 25.9 (22) fJ, ss 20.7 (18) fJ; kit equivalent in brackets; worst delays beside the kit: tt 432/362 (339/555), ss 761/622 (679/1242) ps.
+
+## cf__mux4_2
+
+22 sites, 27.53 um2; leakage tt 0.0597 nW, ss 0.0504 nW.
+
+| pin | direction | cap tt fF | cap ss fF | function | three_state |
+|---|---|---|---|---|---|
+| A0 | input | 9.65 | 9.89 | - | - |
+| A1 | input | 9.56 | 9.79 | - | - |
+| A2 | input | 8.99 | 9.23 | - | - |
+| A3 | input | 8.66 | 8.89 | - | - |
+| S0 | input | 5.70 | 5.57 | - | - |
+| S1 | input | 3.33 | 3.23 | - | - |
+| X | output | - | - | A0*!S0*!S1+A1*S0*!S1+A2*!S0*S1+A3*S0*S1 | - |
+
+| arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
+|---|---|---|---|---|---|
+| A0 -> X | combinational | 291/247 | 82/42 | 557/432 | 131/68 |
+| A1 -> X | combinational | 300/239 | 82/42 | 571/417 | 131/68 |
+| A2 -> X | combinational | 280/234 | 82/42 | 530/407 | 131/67 |
+| A3 -> X | combinational | 288/227 | 82/41 | 542/393 | 131/67 |
+| S0 -> X | combinational | 402/373 | 82/42 | 713/643 | 131/68 |
+| S1 -> X | combinational | 290/294 | 82/42 | 518/502 | 131/67 |
+
+Switching energy (compare.md): tt 28.9 (24) fJ, ss 23.1 (20) fJ; kit equivalent in brackets; worst delays beside the kit: tt 402/373 (333/496), ss 713/643 (672/1092) ps.
 
 ## cf__einvp_1
 
@@ -155,7 +207,7 @@ Switching energy (compare.md): tt 17.8 (28) fJ, ss 14.2 (23) fJ; kit equivalent 
 | TE -> Z | three_state_disable | 259/218 | 0/0 | 238/154 | 0/0 |
 | TE -> Z | three_state_enable | 291/72 | 443/78 | 530/122 | 971/146 |
 
-Switching energy (compare.md): tt 4.5 (12) fJ, ss 3.6 (10) fJ; kit equivalent in brackets; worst delays beside the kit: tt 306/83 (96/49), ss 506/141 (156/93) ps.
+Switching energy (compare.md): tt 3.7 (12) fJ, ss 3.0 (10) fJ; kit equivalent in brackets; worst delays beside the kit: tt 305/83 (96/49), ss 504/142 (156/93) ps.
 
 ## cf__einvn_1
 
@@ -173,7 +225,7 @@ Switching energy (compare.md): tt 4.5 (12) fJ, ss 3.6 (10) fJ; kit equivalent in
 | TE_B -> Z | three_state_disable | 321/137 | 0/0 | 315/61 | 0/0 |
 | TE_B -> Z | three_state_enable | 244/143 | 420/90 | 434/240 | 929/165 |
 
-Switching energy (compare.md): tt 3.9 (11) fJ, ss 3.1 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 307/86 (96/48), ss 507/147 (156/91) ps.
+Switching energy (compare.md): tt 3.8 (11) fJ, ss 3.1 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 305/86 (96/48), ss 504/147 (156/91) ps.
 
 ## cf__ebufn_1
 
@@ -191,7 +243,7 @@ Switching energy (compare.md): tt 3.9 (11) fJ, ss 3.1 (9) fJ; kit equivalent in 
 | TE_B -> Z | three_state_disable | 320/133 | 0/0 | 315/58 | 0/0 |
 | TE_B -> Z | three_state_enable | 242/144 | 417/89 | 431/241 | 923/163 |
 
-Switching energy (compare.md): tt 8.6 (11) fJ, ss 6.9 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 331/170 (140/125), ss 554/285 (241/237) ps.
+Switching energy (compare.md): tt 8.5 (11) fJ, ss 6.8 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 331/169 (140/125), ss 554/283 (241/237) ps.
 
 ## cf__einvp_2
 
@@ -209,7 +261,7 @@ Switching energy (compare.md): tt 8.6 (11) fJ, ss 6.9 (9) fJ; kit equivalent in 
 | TE -> Z | three_state_disable | 309/370 | 0/0 | 306/352 | 0/0 |
 | TE -> Z | three_state_enable | 183/48 | 228/45 | 316/76 | 406/78 |
 
-Switching energy (compare.md): tt 8.8 (16) fJ, ss 7.0 (13) fJ; kit equivalent in brackets; worst delays beside the kit: tt 213/61 (63/38), ss 350/100 (100/65) ps.
+Switching energy (compare.md): tt 7.2 (16) fJ, ss 5.8 (13) fJ; kit equivalent in brackets; worst delays beside the kit: tt 212/61 (63/38), ss 347/101 (100/65) ps.
 
 ## cf__einvn_2
 
@@ -227,7 +279,7 @@ Switching energy (compare.md): tt 8.8 (16) fJ, ss 7.0 (13) fJ; kit equivalent in
 | TE_B -> Z | three_state_disable | 397/237 | 0/0 | 406/192 | 0/0 |
 | TE_B -> Z | three_state_enable | 135/126 | 185/67 | 226/207 | 337/112 |
 
-Switching energy (compare.md): tt 7.2 (14) fJ, ss 5.8 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 210/64 (65/36), ss 344/108 (100/62) ps.
+Switching energy (compare.md): tt 7.1 (14) fJ, ss 5.7 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 208/64 (65/36), ss 342/108 (100/62) ps.
 
 ## cf__ebufn_2
 
@@ -245,7 +297,7 @@ Switching energy (compare.md): tt 7.2 (14) fJ, ss 5.8 (12) fJ; kit equivalent in
 | TE_B -> Z | three_state_disable | 402/236 | 0/0 | 414/191 | 0/0 |
 | TE_B -> Z | three_state_enable | 138/135 | 188/68 | 231/223 | 341/115 |
 
-Switching energy (compare.md): tt 15.1 (15) fJ, ss 12.0 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 250/187 (120/129), ss 417/311 (210/243) ps.
+Switching energy (compare.md): tt 14.9 (15) fJ, ss 11.9 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 250/186 (120/129), ss 417/309 (210/243) ps.
 
 ## cf__einvp_4
 
@@ -263,7 +315,7 @@ Switching energy (compare.md): tt 15.1 (15) fJ, ss 12.0 (12) fJ; kit equivalent 
 | TE -> Z | three_state_disable | 414/543 | 0/0 | 433/558 | 0/0 |
 | TE -> Z | three_state_enable | 139/37 | 145/30 | 234/56 | 242/46 |
 
-Switching energy (compare.md): tt 17.0 (25) fJ, ss 13.7 (21) fJ; kit equivalent in brackets; worst delays beside the kit: tt 166/49 (47/27), ss 270/79 (70/47) ps.
+Switching energy (compare.md): tt 14.1 (25) fJ, ss 11.3 (21) fJ; kit equivalent in brackets; worst delays beside the kit: tt 165/49 (47/27), ss 268/80 (70/47) ps.
 
 ## cf__einvn_4
 
@@ -281,7 +333,7 @@ Switching energy (compare.md): tt 17.0 (25) fJ, ss 13.7 (21) fJ; kit equivalent 
 | TE_B -> Z | three_state_disable | 555/369 | 0/0 | 584/346 | 0/0 |
 | TE_B -> Z | three_state_enable | 96/149 | 109/132 | 152/249 | 187/232 |
 
-Switching energy (compare.md): tt 14.7 (23) fJ, ss 11.9 (18) fJ; kit equivalent in brackets; worst delays beside the kit: tt 162/54 (47/28), ss 267/91 (69/47) ps.
+Switching energy (compare.md): tt 14.5 (23) fJ, ss 11.7 (18) fJ; kit equivalent in brackets; worst delays beside the kit: tt 161/54 (47/28), ss 265/91 (69/47) ps.
 
 ## cf__ebufn_4
 
@@ -299,4 +351,4 @@ Switching energy (compare.md): tt 14.7 (23) fJ, ss 11.9 (18) fJ; kit equivalent 
 | TE_B -> Z | three_state_disable | 552/364 | 0/0 | 583/341 | 0/0 |
 | TE_B -> Z | three_state_enable | 96/157 | 110/138 | 151/262 | 188/244 |
 
-Switching energy (compare.md): tt 27.4 (23) fJ, ss 21.7 (19) fJ; kit equivalent in brackets; worst delays beside the kit: tt 224/242 (104/129), ss 376/404 (187/226) ps.
+Switching energy (compare.md): tt 27.2 (23) fJ, ss 21.5 (19) fJ; kit equivalent in brackets; worst delays beside the kit: tt 224/241 (104/129), ss 376/401 (187/226) ps.
