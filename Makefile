@@ -233,6 +233,7 @@ $(CHK)/cmpffe/results.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status $(foreach c,$(CO
 	mkdir -p $(@D)
 	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice \
 	  --models cells/cmpffe --out $(@D)/schematic.txt --report reports/cmpffe_schematic.md \
+	  --checks bias,standby,zin,threshold,pulse,clk2q,function \
 	  --name cmpffe_sch --work $(@D)/sch > /dev/null & pid=$$!; \
 	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice \
 	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe --open threshold,pulse \
