@@ -382,7 +382,7 @@ def main():
             g = lambda k: res.get(k, float("nan"))
             rep.append(f"| {c} | {g('vbias'):.3f} / {-g('ibias') * 1e6:.2f} | {-g('iff_on') * 1e6:.2f} | {-g('iff_off') * 1e9:.2f} | "
                        f"{g('threshold') * 1e6:.1f} | {g('pw_r') * 1e12:.0f} | {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} | "
-                       f"{g('setup') * 1e12:.0f}/{g('hold') * 1e12:.0f} | {g('zin') / 1e3:.2f} / {g('zcalc') / 1e3:.2f} | {res['_energy'] * 1e15:.1f} |")
+                       f"{(format(g('setup') * 1e12, '.0f') + '/' + format(g('hold') * 1e12, '.0f')) if 'setup' in res else 'not run'} | {g('zin') / 1e3:.2f} / {g('zcalc') / 1e3:.2f} | {res['_energy'] * 1e15:.1f} |")
         opened = [l[5:] for l in lines if l.startswith("OPEN")]
         failed = [l[5:] for l in lines if l.startswith("FAIL")]
         rep += ["", "Stated requirements (cells/cmpffe/DESIGN.md): "
