@@ -215,6 +215,10 @@ $(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/
 	else echo "FAIL dliberty $* lib/crossfinger_sky130_double__$*.lib differs from the regenerated one (run make)" > $@; fi
 	$(PY) flow/sta/sta_check.py $< $* $(@D)/sta_$* $(@D)/sta_$*.txt --name dliberty_sta > /dev/null; cat $(@D)/sta_$*.txt >> $@
 	$(PY) flow/spice/dlib_check.py $< $(CHK)/cmpffe/results.txt $* $(@D)/arc_$*.txt > /dev/null; cat $(@D)/arc_$*.txt >> $@
+	sed 's/timing_type : setup_rising;/timing_type : hold_rising;/' $< > $(@D)/nosetup_$*.lib
+	$(PY) flow/sta/sta_check.py $(@D)/nosetup_$*.lib $* $(@D)/dsta_$* $(@D)/dsta_$*.txt --name d_dliberty_sta > /dev/null || true
+	if grep -q "^FAIL d_dliberty_sta cf__cmpffe_1 $* setup check" $(@D)/dsta_$*.txt; then echo "PASS d_dliberty_sta $* setup tables removed caught" >> $@; \
+	else echo "FAIL d_dliberty_sta $* setup tables removed NOT caught" >> $@; fi
 	$(PY) flow/damage_lib.py $< cf__cmpffe_1 $(@D)/d_$*.lib > /dev/null
 	$(PY) flow/spice/dlib_check.py $(@D)/d_$*.lib $(CHK)/cmpffe/results.txt $* $(@D)/d_arc_$*.txt --name d_dliberty > /dev/null || true
 	if grep -q "^FAIL d_dliberty cf__cmpffe_1 $* cell_rise" $(@D)/d_arc_$*.txt; then echo "PASS d_dliberty $* delays halved caught: $$(grep -m1 "^FAIL" $(@D)/d_arc_$*.txt | cut -d" " -f5-)" >> $@; \
@@ -317,6 +321,11 @@ $(CHK)/faults/results.txt: $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/resul
 	mkdir -p $(@D)
 	$(PY) flow/faults.py report --cells $(B)/cells/cells.txt --results $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/results.txt) \
 	  --double $(FAULTS_DOUBLE) --out reports/faults.md > $@
+	grep -v 'cf__cmpffe_1__tapped' $(CHK)/d_double/results.txt > $(@D)/d_double_cut.txt
+	$(PY) flow/faults.py report --cells $(B)/cells/cells.txt --results $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/results.txt) \
+	  --double $(@D)/d_double_cut.txt $(filter-out $(CHK)/d_double/results.txt,$(FAULTS_DOUBLE)) --out $(@D)/d_report.md > $(@D)/d_report.txt
+	if grep -q '^FAIL faults report double-height cf__cmpffe_1 space' $(@D)/d_report.txt; then echo "PASS d_faults_report a missing CMPFFE space catch is reported" >> $@; \
+	else echo "FAIL d_faults_report a missing CMPFFE space catch NOT reported" >> $@; fi
 # The block: ORFS (sky130hd) places and routes every cell of ours among kit cells, then
 # route DRC, antenna, Magic drc(full), kit KLayout, netgen LVS, OpenSTA with SPEF
 # (flow/openroad/block.sh, its lines copied here). Damaged copies inside it: d_lvs (reference

@@ -174,7 +174,7 @@ def function(corner, netdir, models, work):
           (1, 0, "push"), (0, 1, "push"), (0, 0, "pull"), (0, 0, "push"), (1, 0, "push"), (1, 1, "push")]
     step = 3.0
     # the model: I_IN rises on a push
-    tb = os.path.join(work, "cmpffe_tb.v")
+    tb = os.path.join(work, f"cmpffe_tb_{corner}.v")
     lines = ["`timescale 1ns/1ps", "module tb; reg I_IN=0, D=0, EN_B=0; wire Q;", "cf__cmpffe_1 dut(.I_IN(I_IN), .D(D), .EN_B(EN_B), .Q(Q));", "initial begin"]
     for dv, en, kind in ev:
         lines.append(f"  D = {dv}; EN_B = {en}; #1;")
@@ -182,7 +182,7 @@ def function(corner, netdir, models, work):
         lines.append('  $display("%b", Q);')
     lines += ["  $finish;", "end", "endmodule"]
     open(tb, "w").write("\n".join(lines) + "\n")
-    exe = os.path.join(work, "cmpffe_tb.vvp")
+    exe = os.path.join(work, f"cmpffe_tb_{corner}.vvp")
     subprocess.run(["iverilog", "-o", exe, tb, os.path.join(models, FF + ".v")], check=True)
     want = [l.strip() for l in subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, check=True).stdout.splitlines() if l.strip() in ("0", "1", "x")]
     dp, ep, ip = [0, 0], [0, 0], [0, 0]
