@@ -9,6 +9,8 @@ XNa1 M S A1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPa1 M SB A1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNm0 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPm0 MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNm1 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPm1 MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNx0 X MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPx0 X MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends cf__mux2_1

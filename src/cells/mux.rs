@@ -47,6 +47,20 @@ fn buf(a: &str, ab: &str, out: &str, k: usize) -> Block {
     b(&n, &p)
 }
 
+/// MUX2's select inverter S -> SB and buffer M -> MB -> X (`k` output fingers) in one
+/// strip, every rail shared by two devices: "SB [S] VGND [MB] X [MB] VGND [M] MB" for even
+/// `k`; drive 1 gives M -> MB the two fingers: "SB [S] VGND [M] MB [M] VGND [MB] X".
+fn sel_buf(k: usize) -> Block {
+    let row = |rail: &str| {
+        if k == 1 {
+            format!("SB [S] {} [MB] X", fingers(rail, "M", "MB", 2))
+        } else {
+            format!("SB [S] {} [M] MB", fingers(rail, "MB", "X", k))
+        }
+    };
+    b(&row("VGND"), &row("VPWR"))
+}
+
 /// Two transmission gates A0/A1 -> M selected by `sel`. The P row is mirrored so that every
 /// gate column is shared (one contact each); the data inputs then cross, and the output M sits
 /// in a wide region whose li1 joins both rows between the gate pads.
@@ -91,7 +105,6 @@ pub const PENDING: &[&str] = &[];
 
 pub fn cells() -> Vec<Family> {
     let mut v = Vec::new();
-    let s_inv = || inv("S", "SB", 1);
     for k in [1, 2, 4] {
         // MUX2I: Y = !(S ? A1 : A0). The select inverter and the output fingers share the
         // rail in one strip.
@@ -118,18 +131,22 @@ pub fn cells() -> Vec<Family> {
                 &["Y"],
             )
         });
-        // MUX2: X = S ? A1 : A0, buffered by two inverters.
+        // MUX2: X = S ? A1 : A0, buffered by two inverters. The select inverter and the
+        // buffer share the rails in one strip (see `sel_buf`). Plans and access choices from
+        // `crossfinger search` and CF_ACCESS (cells/mux/DESIGN.md, "MUX2 in one strip").
+        let access: &[(&str, usize)] = match k {
+            1 => &[("A0", 1), ("S", 1)],
+            2 => &[("S", 1), ("X", 1)],
+            _ => &[("A0", 1)],
+        };
+        let access = access.iter().map(|(p, i)| (p.to_string(), *i)).collect();
         v.push(Family {
             logic: logic("X", "(A0&!S) | (A1&S)", None),
-            access: vec![("A0".to_string(), 1)],
+            access,
             ..fam(
                 &format!("cf__mux2_{k}"),
-                vec![
-                    s_inv(),
-                    tg2("S", "SB", "A0", "A1", "M"),
-                    buf("M", "MB", "X", k),
-                ],
-                &[-2, -1, -3],
+                vec![sel_buf(k), tg2("S", "SB", "A0", "A1", "M")],
+                &[-1, 2],
                 &["A0", "A1", "S"],
                 &["X"],
             )

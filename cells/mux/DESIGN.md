@@ -24,16 +24,35 @@ its N and P regions directly; then MUX2I routes in 8 sites, the kit's width.
 | mux2i_1 | 8 | 8 | |
 | mux2i_2 | 8 | 11 | |
 | mux2i_4 | 10 | 18 | |
-| mux2_1 | 10 | 9 | three strips (S inverter, gates, buffer) plus the wide M: 4.24 um of content |
-| mux2_2 | 11 | 9 | as mux2_1, one more output finger |
-| mux2_4 | 13 | 12 | |
+| mux2_1 | 9 | 9 | was 10: two strips (S inverter + buffer, gates); M -> MB has two fingers |
+| mux2_2 | 9 | 9 | was 11 |
+| mux2_4 | 11 | 12 | was 13 |
 | einvp_1 | 5 | 5 | |
 | einvn_1 | 5 | 5 | |
 | ebufn_1 | 7 | 8 | |
 
-MUX2 is one site wider than the kit at drives 1 and 4 and two at drive 2: the S inverter cannot
-share a diffusion with the transmission gates (their ends carry data nets) nor with the buffer
-(which already shares its rail between two devices), so MUX2 has three strips and the wide M.
+### MUX2 in one strip (issue 3)
+MUX2 used to have three strips (S inverter, gates, buffer M -> MB -> X) and was 10, 11 and 13
+sites wide. The S inverter cannot share a diffusion with the transmission gates (their ends
+carry A0/A1), but it can share a rail with the buffer if the buffer's two inverters do not sit
+on the same rail: one strip "SB [S] VGND [MB] X [MB] VGND [M] MB" (S inverter and the first
+output finger on one rail, the second output finger and M -> MB on the other; drive 4 adds
+two X fingers and one rail). With five diffusion regions for four devices this is the only
+such strip. Drive 1 has one output finger, so M -> MB takes the two fingers instead:
+"SB [S] VGND [M] MB [M] VGND [MB] X" (one more device than before, the schematic has `XNm1`,
+`XPm1`).
+
+Measured (`crossfinger cell` on spec files, every plan of the two blocks, every
+`CF_ACCESS` choice 0..2 of A0, A1, S, X; 81 x 4 runs per cell):
+* drive 2, 9 sites: 9 of 324 route, all with the strip reversed (`[-1, 2]` and `[-1, -2]`);
+  plan `[-1, 2]` with S and X on their second shape routes in 110 ms.
+* drive 1, 9 sites: 12 of 324 route; `[-1, 2]` with A0 and S on their second shape.
+  The other drive-1 form, three strips "SB [S] VGND [M] MB" + "VGND [MB] X" + gates,
+  composes to 10 sites (routes as `[2, 1, -3]`), so it is no gain.
+* drive 4, 11 sites: 13 of 324 route; `[-1, 2]` with A0 on its second shape. The form with
+  M -> MB at the S inverter's rail ("SB [S] VGND [M] MB [M] VGND [MB] X ...") is 12 sites.
+* Plans `[1, 2]` and `[1, -2]` (strip not reversed) did not route for any access choice
+  (A1 or SB could not reach a terminal, or 54-68 conflicts left).
 
 ## MUX4
 Six blocks: the S0 and S1 inverters as two separate strips, three transmission-gate pairs
