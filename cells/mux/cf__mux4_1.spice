@@ -19,6 +19,8 @@ XNm1 M S1 M1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPm1 M S1B M1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNb0 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPb0 MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNb1 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPb1 MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNx0 X MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPx0 X MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends cf__mux4_1

@@ -39,23 +39,15 @@ fn inv(g: &str, out: &str, k: usize) -> Block {
     b(&fingers("VGND", g, out, k), &fingers("VPWR", g, out, k))
 }
 
-/// A buffer `a -> ab -> out` in one strip: the first inverter and `k` output fingers share
-/// the rail.
-fn buf(a: &str, ab: &str, out: &str, k: usize) -> Block {
-    let n = format!("{ab} [{a}] {}", fingers("VGND", ab, out, k));
-    let p = format!("{ab} [{a}] {}", fingers("VPWR", ab, out, k));
-    b(&n, &p)
-}
-
-/// MUX2's select inverter S -> SB and buffer M -> MB -> X (`k` output fingers) in one
+/// A select inverter `s` -> `sb` and the buffer `m` -> `mb` -> X (`k` output fingers) in one
 /// strip, every rail shared by two devices: "SB [S] VGND [MB] X [MB] VGND [M] MB" for even
 /// `k`; drive 1 gives M -> MB the two fingers: "SB [S] VGND [M] MB [M] VGND [MB] X".
-fn sel_buf(k: usize) -> Block {
+fn sel_buf(s: &str, sb: &str, m: &str, mb: &str, k: usize) -> Block {
     let row = |rail: &str| {
         if k == 1 {
-            format!("SB [S] {} [MB] X", fingers(rail, "M", "MB", 2))
+            format!("{sb} [{s}] {} [{mb}] X", fingers(rail, m, mb, 2))
         } else {
-            format!("SB [S] {} [M] MB", fingers(rail, "MB", "X", k))
+            format!("{sb} [{s}] {} [{m}] {mb}", fingers(rail, mb, "X", k))
         }
     };
     b(&row("VGND"), &row("VPWR"))
@@ -145,7 +137,10 @@ pub fn cells() -> Vec<Family> {
             access,
             ..fam(
                 &format!("cf__mux2_{k}"),
-                vec![sel_buf(k), tg2("S", "SB", "A0", "A1", "M")],
+                vec![
+                    sel_buf("S", "SB", "M", "MB", k),
+                    tg2("S", "SB", "A0", "A1", "M"),
+                ],
                 &[-1, 2],
                 &["A0", "A1", "S"],
                 &["X"],
@@ -153,12 +148,12 @@ pub fn cells() -> Vec<Family> {
         });
     }
     for k in [1, 2] {
-        // Each select inverter beside the gates it drives (S0 between the two first-level
-        // pairs, S1 between the second-level pair and the buffer); li1 channels before
-        // strips 2, 3 and 4 (plan order). Found with `crossfinger search --room` (see
+        // The S0 inverter between the two first-level pairs; the S1 inverter shares the
+        // buffer's strip (`sel_buf`) beside the second-level pair; an li1 channel before
+        // strip 2 (plan order). Found with `crossfinger search --room` (see
         // cells/mux/DESIGN.md, "MUX4").
         v.push(Family {
-            room: [2, 3, 4].iter().map(|&i| (i, Nm(230))).collect(),
+            room: vec![(2, Nm(400))],
             logic: logic(
                 "X",
                 "(A0&!S0&!S1) | (A1&S0&!S1) | (A2&!S0&S1) | (A3&S0&S1)",
@@ -168,13 +163,12 @@ pub fn cells() -> Vec<Family> {
                 &format!("cf__mux4_{k}"),
                 vec![
                     inv("S0", "S0B", 1),
-                    inv("S1", "S1B", 1),
                     tg2("S0", "S0B", "A0", "A1", "M0"),
                     tg2("S0", "S0B", "A2", "A3", "M1"),
                     tg2("S1", "S1B", "M0", "M1", "M"),
-                    buf("M", "MB", "X", k),
+                    sel_buf("S1", "S1B", "M", "MB", k),
                 ],
-                &[3, 1, 4, 5, 2, 6],
+                &[-5, 4, -2, -1, -3],
                 &["A0", "A1", "A2", "A3", "S0", "S1"],
                 &["X"],
             )

@@ -55,12 +55,29 @@ Measured (`crossfinger cell` on spec files, every plan of the two blocks, every
   (A1 or SB could not reach a terminal, or 54-68 conflicts left).
 
 ## MUX4
-Six blocks: the S0 and S1 inverters as two separate strips, three transmission-gate pairs
-(A0/A1 -> M0 and A2/A3 -> M1 on S0, M0/M1 -> M on S1), the buffer M -> MB -> X. Plan
-`[3, 1, 4, 5, 2, 6]`: pair A0/A1, S0 inverter, pair A2/A3, pair M0/M1, S1 inverter, buffer;
-0.23 um of extra room before strips 2, 3 and 4 (plan order, from 0), `Family::room`.
+Five blocks (issue 3): the S0 inverter, three transmission-gate pairs (A0/A1 -> M0 and
+A2/A3 -> M1 on S0, M0/M1 -> M on S1), and the S1 inverter with the buffer M -> MB -> X in one
+strip (`sel_buf`, as MUX2). Plan `[-5, 4, -2, -1, -3]`: S1 inverter + buffer, pair M0/M1,
+pair A0/A1, S0 inverter, pair A2/A3; 0.4 um of extra room before strip 2 (plan order, from 0),
+`Family::room`. 20 sites at both drives (was 21 and 22, six blocks).
 
-What was tried (`crossfinger search --only cf__mux4_1 ...`, conflicts left by the router):
+How it was found (`crossfinger search --only ... --plans ... --room`, conflicts left by the
+router):
+* Without room the five blocks compose to 20 sites with about 0.45 um to spare (room 0.4 um
+  stays at 20 sites, 0.5 um makes 21), so 19 sites cannot hold them.
+* 128 plans at 20 sites, no room: the S0 inverter between the two first-level pairs and the
+  buffer strip beside the M0/M1 pair, both orders and all orientations. None routed; best
+  21 conflicts (`[-2, -1, 3, -4, -5]`), then 22 (`[-5, 4, -2, ±1, ±3]`).
+* The best 12 plans with room 0.2 um before two of strips 1-4 (6 choices) or 0.4 um before
+  one (4 choices): only `[-5, 4, -2, -1, -3]`, `[-5, 4, -2, -1, 3]` and `[-5, 4, -2, 1, -3]`
+  route, with room {2,3}, {2,4} or {2: 0.4}; with {1,2} they keep 19 conflicts, others 22+.
+  The same plans and rooms route at drive 1.
+* The kit's 18 sites (8.28 um) is below the about 8.75 um of content of three transmission-gate
+  pairs, two select inverters and the buffer at W = 0.42 um; reaching it needs a different
+  circuit, not another plan.
+
+Tried before (six blocks: the S1 inverter as its own strip, the buffer "MB [M] VGND [MB] X";
+`crossfinger search --only cf__mux4_1 ...`, conflicts left by the router):
 * Five blocks, both select inverters in one strip (the old plan): 16 plans at 19 sites and 8
   with uniform gaps, none routed (170 to 590); 60 plans at `--gap 0.23` (21-22 sites): best
   286. Router debug (`CF_ROUTE_DEBUG=1`) showed S1/S1B and S0/S0B fighting over the whole
@@ -77,10 +94,11 @@ What was tried (`crossfinger search --only cf__mux4_1 ...`, conflicts left by th
 
 | cell | ours | kit |
 |---|---|---|
-| mux4_1 | 21 (9.66 um) | 21 (9.66 um) |
-| mux4_2 | 22 (10.12 um) | 18 (8.28 um) |
+| mux4_1 | 20 (9.2 um), was 21 | 21 (9.66 um) |
+| mux4_2 | 20 (9.2 um), was 22 | 18 (8.28 um) |
 
-The kit's mux4_2 is narrower than its mux4_1; ours adds one output finger to the same plan.
+The kit's mux4_2 is narrower than its mux4_1. Ours has the same plan at both drives: drive 1
+gives M -> MB two fingers where drive 2 has two output fingers (schematic `XNb1`, `XPb1`).
 
 Characterising MUX4 (`make lib`, six inputs): one ngspice deck per cell and corner of about
 35 000 lines (mux2_1: 3 300), 1693-1796 s each on a loaded machine (`build/lib.log`); the whole
