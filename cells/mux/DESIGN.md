@@ -72,6 +72,11 @@ router):
   one (4 choices): only `[-5, 4, -2, -1, -3]`, `[-5, 4, -2, -1, 3]` and `[-5, 4, -2, 1, -3]`
   route, with room {2,3}, {2,4} or {2: 0.4}; with {1,2} they keep 19 conflicts, others 22+.
   The same plans and rooms route at drive 1.
+* Both select inverters and the buffer in one strip, "S0B [S0] VGND [M] MB [M] VGND [MB] X
+  [MB] VGND [S1] S1B" (six devices, no diffusion break), with the three pairs: 19 sites
+  (about 0.1 um to spare). All 192 plans of the four blocks, no room: none routed, best 168
+  conflicts (S0/S0B and S1/S1B run from the strip's two ends across the cell, as in the old
+  five-block MUX4).
 * The kit's 18 sites (8.28 um) is below the about 8.75 um of content of three transmission-gate
   pairs, two select inverters and the buffer at W = 0.42 um; reaching it needs a different
   circuit, not another plan.
