@@ -163,14 +163,20 @@ pub fn cells() -> Vec<Family> {
             )
         });
     }
-    // EINVP: Z = TE ? !A : Z. The TE inverter shares the rail with the A device of the stack.
+    // The tri-states: P devices 0.65 um where the cell still routes at its width (0.42 um
+    // series hvt P stacks gave a rise 3x the kit's), and the data device next to Z in every
+    // stack, the enable device on the rail side. Measured in cells/mux/DESIGN.md,
+    // "Tri-state cells".
+    const TRI_WP: Nm = Nm(650);
+    // EINVP: Z = TE ? !A : Z. The TE inverter shares the rail with the stack's enable device.
     v.push(Family {
+        wp: TRI_WP,
         logic: logic("Z", "!A", Some("!TE")),
         ..fam(
             "cf__einvp_1",
             vec![b(
-                "TEB [TE] VGND [A] ~ [TE] Z",
-                "TEB [TE] VPWR [A] ~ [TEB] Z",
+                "TEB [TE] VGND [TE] ~ [A] Z",
+                "TEB [TE] VPWR [TEB] ~ [A] Z",
             )],
             &[1],
             &["A", "TE"],
@@ -179,12 +185,13 @@ pub fn cells() -> Vec<Family> {
     });
     // EINVN: Z = TE_B ? Z : !A.
     v.push(Family {
+        wp: TRI_WP,
         logic: logic("Z", "!A", Some("TE_B")),
         ..fam(
             "cf__einvn_1",
             vec![b(
-                "TE [TE_B] VGND [A] ~ [TE] Z",
-                "TE [TE_B] VPWR [A] ~ [TE_B] Z",
+                "TE [TE_B] VGND [TE] ~ [A] Z",
+                "TE [TE_B] VPWR [TE_B] ~ [A] Z",
             )],
             &[1],
             &["A", "TE_B"],
@@ -193,12 +200,13 @@ pub fn cells() -> Vec<Family> {
     });
     // EBUFN: Z = TE_B ? Z : A: A inverted to AB, then a tri-state inverter.
     v.push(Family {
+        wp: TRI_WP,
         logic: logic("Z", "A", Some("TE_B")),
         ..fam(
             "cf__ebufn_1",
             vec![
                 b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"),
-                b("VGND [AB] ~ [TE] Z", "VPWR [AB] ~ [TE_B] Z"),
+                b("VGND [TE] ~ [AB] Z", "VPWR [TE_B] ~ [AB] Z"),
             ],
             &[1, 2],
             &["A", "TE_B"],
@@ -207,10 +215,17 @@ pub fn cells() -> Vec<Family> {
     });
     // Drives 2 and 4 of the tri-states: k stacks on the rail, the rail shared between pairs.
     for k in [2, 4] {
+        // Drive 4 at 0.65 um does not route at its width: a Wp that does (0.58 and 0.55 um).
+        let (wp_p, wp_n) = if k == 2 {
+            (TRI_WP, TRI_WP)
+        } else {
+            (Nm(580), Nm(550))
+        };
         let stacks = |rail: &str, en: &str, input: &str| {
-            vec![format!("[{input}] ~ [{en}] Z [{en}] ~ [{input}] {rail}"); k / 2].join(" ")
+            vec![format!("[{en}] ~ [{input}] Z [{input}] ~ [{en}] {rail}"); k / 2].join(" ")
         };
         v.push(Family {
+            wp: wp_p,
             logic: logic("Z", "!A", Some("!TE")),
             ..fam(
                 &format!("cf__einvp_{k}"),
@@ -224,6 +239,7 @@ pub fn cells() -> Vec<Family> {
             )
         });
         v.push(Family {
+            wp: wp_n,
             logic: logic("Z", "!A", Some("TE_B")),
             ..fam(
                 &format!("cf__einvn_{k}"),
@@ -237,6 +253,13 @@ pub fn cells() -> Vec<Family> {
             )
         });
         v.push(Family {
+            wp: TRI_WP,
+            // Found with CF_ACCESS: drive 4 routes with TE_B on its second shape.
+            access: if k == 4 {
+                vec![("TE_B".to_string(), 1)]
+            } else {
+                vec![]
+            },
             logic: logic("Z", "A", Some("TE_B")),
             ..fam(
                 &format!("cf__ebufn_{k}"),

@@ -68,9 +68,59 @@ Characterising MUX4 (`make lib`, six inputs): one ngspice deck per cell and corn
 `make lib` took 36 min wall (mux2_1's decks: about 6 min, from the file times in `build/charz`).
 
 ## Tri-state cells
-EINVP/EINVN are one strip: the enable inverter shares its rail with the data device of the
-stack; the stack's middle node is uncontacted (`~`). Their rise delay is 3x the kit's
-(0.42 um series P devices; `reports/compare.md`): a Wp of 0.65 is the next step.
+EINVP/EINVN are one strip: the enable inverter shares its rail with the enable device of the
+stack; the stack's middle node is uncontacted (`~`); the data device sits next to Z.
+
+### Rise delay (issue 3): cause and fix
+The rise was 3x the kit's (einvp_1 A->Z 305 ps vs 96 ps, `reports/compare.md`). Measured with
+a bench of our own on the Magic-extracted cells (`flow/magic/cap.sh`, caps, tt 27 C 1.8 V, A a
+linear ramp of 0.0833 ns = 0.05 ns 20-80 %, 5 fF on Z, enable held on; A 50 % -> Z 50 %), which
+reproduces the Liberty's 305/83 ps for the old einvp_1. Two causes, both measured:
+* **Weak P stack.** Two 0.42 um hvt P in series: 56 uA on-current each (0.13 mA/um at
+  |Vgs| = |Vds| = 1.8 V, the same per um at 0.42, 0.55, 0.65 and 1.0 um: no narrow-width
+  penalty, just little width), against 185 uA for a 0.42 um nfet. The kit's einvp_1 uses 1.0 um
+  P and 0.65 um N. Schematic only (no parasitics), einvp_1 rise: Wp 0.42 272 ps, 0.65 187,
+  0.84 154, 1.0 137 ps (the kit's schematic: 117 ps); widening the enable inverter's P alone:
+  no change; pfet_01v8 (svt) in the stack at 0.42: 206 ps.
+* **Which device is next to Z.** With the data device on the rail side and the enable device
+  next to Z (the old order), the uncontacted middle node swings with every data edge and its
+  diffusion must be charged through the stack; with the enable device on the rail side (always
+  on while enabled) the middle node stays at the rail and only Z moves. Extracted einvp_1 at
+  Wp 0.65: enable next to Z 211/89 ps, data next to Z 175/78 ps (rise/fall). In the schematic
+  without diffusion caps the order is worth only 272 -> 259 ps at 0.42: the parasitics are
+  most of it. EINVP has one enabled state, so there is no worst-state choice involved.
+
+Fix: the data device next to Z in every stack (all nine cells), and Wp 0.65 um (Wn 0.42)
+where the cell routes at its old width. At 0.65 einvp_4 and einvn_4 do not route at 11 sites
+(tried 0.57-0.65, either order, each pin's access shape 1-3, plan mirrored); einvp_4 routes at
+0.58 and einvn_4 at 0.55 in the new order; ebufn_4 routes at 0.65 with TE_B on its second
+access shape. Every cell keeps its width (sites 5/5/7, 7/7/9, 11/11/13).
+
+| cell | rise before | rise after | fall before | fall after | kit rise/fall (Liberty) |
+|---|---|---|---|---|---|
+| cf__einvp_1 | 305 | 175 | 84 | 78 | 96/49 |
+| cf__einvn_1 | 305 | 175 | 86 | 78 | 96/48 |
+| cf__ebufn_1 | 331 | 205 | 170 | 146 | 140/125 |
+| cf__einvp_2 | 212 | 111 | 61 | 54 | 63/38 |
+| cf__einvn_2 | 208 | 112 | 64 | 54 | 65/36 |
+| cf__ebufn_2 | 249 | 154 | 187 | 148 | 120/129 |
+| cf__einvp_4 (Wp 0.58) | 164 | 89 | 49 | 43 | 47/27 |
+| cf__einvn_4 (Wp 0.55) | 161 | 94 | 55 | 43 | 47/28 |
+| cf__ebufn_4 | 224 | 150 | 241 | 186 | 104/129 |
+
+(ps, our bench; EBUFN's rise is A rising. The Liberty will be regenerated after the merge.)
+The rise is still 1.5-2x the kit's: the kit's P are 1.0 um (einvp_1) where our template's rows
+allow Wn + Wp of about 1.08 um at these widths. Commands:
+```sh
+target/release/crossfinger cells --out build/cells   # or make cells
+grep -E 'einv|ebuf' build/cells/cells.txt > /tmp/tri_cells.txt
+flow/magic/cap.sh build/cells/array.gds /tmp/tri_cells.txt /tmp/tri/capF
+flow/spice/tri_rise.py /tmp/tri/capF/*.cap.spice   # one ngspice run (EBUFN read as non-inverting)
+```
+The bench (`flow/spice/tri_rise.py`): per netlist one instance (subckt renamed, ports from its
+`.subckt` line; A -> `pulse(0 1.8 1n 0.0833n 0.0833n 2n 4n)`, TE = 1.8, TE_B = 0, 5 fF on Z),
+`.lib .../combined/sky130.lib.spice tt`, `.tran 1p 6n`, `meas tran ... trig v(a) val=0.9 rise=1
+targ v(z) val=0.9 cross=1` (and `fall=1`/`cross=2`).
 
 ### Three-state disable arcs: what the Liberty says
 Measured: a released output with the characterisation's 200 kOhm pull moves with the pull's RC,
