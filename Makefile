@@ -272,7 +272,7 @@ $(CHK)/d_magrect/results.txt: $(B)/gallery/cells.txt
 # .mag round trip. Damaged copies of cf__cmbias_1: li1 moved 10 nm under li.3 (both DRCs), and
 # the via1 that drops the VBIAS track onto its diffusion removed (LVS); of cf__cmpffe_1: the
 # planted faults in the layout, by LVS: D swapped with EN_B, and the feedback M6 cut (the gate
-# contacts of its three fingers, found in the extraction as the P devices from clk_pb to B).
+# contacts of its eight fingers, found in the extraction as the P devices from clk_pb to B).
 XOR_DRAWN = $$($(PY) -c 'import sys; sys.path.insert(0,"flow"); import signoff; print(signoff.XOR_DRAWN)')
 $(CHK)/double/results.txt: $(B)/double/tapped.gds $(wildcard cells/cmpffe/*.spice)
 	$(PY) flow/signoff.py $(B)/double $(@D) --name double --drc-gds $< --drc-top drc_array \
@@ -291,7 +291,7 @@ $(CHK)/d_double/results.txt: $(B)/double/tapped.gds flow/magic/ext_gates.py $(DE
 	printf 'cf__cmpffe_1 swap:D,EN_B\n' > $(@D)/swap.txt
 	$(CF) damage --spec $(@D)/swap.txt --from $(B)/double --out $(@D)/swap 2>>$(@D)/damage.log
 	$(PY) flow/signoff.py $(@D)/swap $(@D)/w --name d_cmpffe_layout_swap --checks lvs --ref-dir cells/cmpffe --expect lvs=FAIL
-	pts=$$($(PY) flow/magic/ext_gates.py $(DEXT)/cf__cmpffe_1.ext --gate clk_pb --terminal B --model pfet --count 3); \
+	pts=$$($(PY) flow/magic/ext_gates.py $(DEXT)/cf__cmpffe_1.ext --gate clk_pb --terminal B --model pfet --count 8); \
 	  printf 'cf__cmpffe_1 polycut:%s\n' "$$pts" > $(@D)/m6.txt
 	$(CF) damage --spec $(@D)/m6.txt --from $(B)/double --out $(@D)/m6 2>>$(@D)/damage.log
 	$(PY) flow/signoff.py $(@D)/m6 $(@D)/m --name d_cmpffe_layout_m6 --checks lvs --ref-dir cells/cmpffe --expect lvs=FAIL

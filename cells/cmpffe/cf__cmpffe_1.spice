@@ -30,11 +30,24 @@ XMgn_1 G4 ENI VBIAS VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMgp G4 ENI VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 XM5_0 B I_IN VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
 XM5_1 B I_IN VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
-XM6_0 B clk_pb vsw VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XM6_1 B clk_pb vsw VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XM6_2 B clk_pb vsw VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XA1p C B vsw VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-XA1n C B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XM5_2 B I_IN VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
+XM5_3 B I_IN VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.3
+XM6_0 B clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM6_1 B clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM6_2 B clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM6_3 B clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM6_4 B clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM6_5 B clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM6_6 B clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XM6_7 B clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XA1p_0 C B VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XA1p_1 C B VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XA1n_0 C B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XA1n_1 C B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XA1n_2 C B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XA1n_3 C B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XA1n_4 C B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XA1n_5 C B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM7_0 C EN_B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM7_1 C EN_B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM7_2 C EN_B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -44,22 +57,33 @@ XM8 B ENI VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 XM9_0 I_IN EN_B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM9_1 I_IN EN_B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XM9_2 I_IN EN_B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XM9_3 I_IN EN_B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * enable inverter (comparator row, 0.5 um)
 XEn ENI EN_B VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XEp ENI EN_B VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 XA2p_0 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2p_1 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XA2p_2 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XA2p_3 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2n_0 E C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XA2n_1 E C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX1p_0 clk_p E VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XX1p_1 clk_p E VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XX1p_2 clk_p E VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XX1p_3 clk_p E VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XX1n_0 clk_p E VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX1n_1 clk_p E VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX1n_2 clk_p E VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX1n_3 clk_p E VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2p_0 clk_pb clk_p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XX2p_1 clk_pb clk_p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XX2p_2 clk_pb clk_p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XX2p_3 clk_pb clk_p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XX2n_0 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2n_1 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX2n_2 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX2n_3 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX2n_4 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XX2n_5 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * register stage: a clocked inverter writes !D into SB during the pulse (two stacks)
 XRn1_0 n1_0 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XRn2_0 SB clk_p n1_0 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

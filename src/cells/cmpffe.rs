@@ -95,10 +95,13 @@ pub fn cmpffe() -> DoubleSpec {
             "vsw [G4:0.5] B+ [G4:0.5] vsw",
         ),
         b(
-            "VGND [EN_B] I_IN [EN_B] VGND",
-            "vsw [clk_pb] B [clk_pb] vsw",
+            "VGND [I_IN:0.3] B [I_IN:0.3] VGND [EN_B] I_IN [EN_B] VGND",
+            "VPWR [clk_pb] B [clk_pb] VPWR [clk_pb] B [clk_pb] VPWR",
         ),
-        b("C [B] VGND", "C [B] vsw"),
+        b(
+            "C [B] VGND [B] C [B] VGND [B] C [B] VGND [B] C",
+            "C [B] VPWR [clk_pb] B [clk_pb] VPWR [clk_pb] B [clk_pb] VPWR [B] C",
+        ),
         b(
             "VGND [I_IN:0.3] I_IN+ [I_IN:0.3] VGND",
             "vsw [I_IN:0.3] I_IN+ [I_IN:0.3] vsw",
@@ -107,14 +110,18 @@ pub fn cmpffe() -> DoubleSpec {
             "C [EN_B] VGND [EN_B] C [EN_B] VGND [EN_B] I_IN",
             "vsw [EN_B] VPWR [EN_B] vsw [EN_B] VPWR [EN_B] vsw",
         ),
-        b("VGND [EN_B] I_IN", "vsw [clk_pb] B"),
     ];
-    // Logic row, 0.42 um fingers: A2, X1, X2; the register's two clocked stacks and the
-    // output inverter; the storage cell's inverter and clocked feedback.
+    // Logic row, 0.42 um fingers: A2 and X1 (sized for the edges that end the pulse), X1 and
+    // X2; the register's two clocked stacks and the output inverter; the storage cell's
+    // inverter and clocked feedback.
     let top_blocks = [
         b(
-            "VGND [C] E [C] VGND [E] clk_p [E] VGND [clk_p] clk_pb [clk_p] VGND",
-            "VPWR [C] E [C] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR",
+            "VGND [C] E [C] VGND [E] clk_p [E] VGND [E] clk_p [E] VGND",
+            "VPWR [C] E [C] VPWR [C] E [C] VPWR [E] clk_p [E] VPWR",
+        ),
+        b(
+            "VGND [clk_p] clk_pb [clk_p] VGND [clk_p] clk_pb [clk_p] VGND [clk_p] clk_pb [clk_p] VGND",
+            "VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR [clk_p] clk_pb [clk_p] VPWR",
         ),
         b(
             "VGND [D] ~ [clk_p] SB [clk_p] ~ [D] VGND [SB] Q",
@@ -133,9 +140,9 @@ pub fn cmpffe() -> DoubleSpec {
     };
     let (bn, bp) = joined(
         &bottom_blocks,
-        &plan("CF_PLAN_BOT", &[1, -2, 3, -7, 6, -5, -8, -4]),
+        &plan("CF_PLAN_BOT", &[1, -2, 3, -7, 6, -5, -4]),
     );
-    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 3, 2]));
+    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 2, 4, 3]));
     // Room between diffusion strips: li1 channels for the nets that join the rows and pass
     // a strip (part of the plan, searched with the rest of it: DESIGN.md).
     let gap = |v: &str, d: Nm| {
