@@ -6,9 +6,11 @@
 * Current comparator: a push into I_IN raises it (Zin = 1/(gm1+gm2)); M5 mirrors M2 and sinks
 * more than M4's reference I1, so node B falls. A1 (B->C), A2 (C->E), X1 (E->clk_p): clk_p
 * rises. X2 makes clk_pb, which turns on the feedback M6 and pulls B back up: a pulse.
-* EN_B high opens M3, which feeds the whole comparator (M1, M4, M6, A1), M7 holds C low and
+* EN_B high opens M3, which feeds the comparator's bias branches (M1, M4), M7 holds C low and
 * M8 holds B high (from VPWR, through the inverted enable ENI): no pulse, no static comparator
-* current, Q held; and B starts high when the cell wakes, so waking fires no pulse.
+* current, Q held; and B starts high when the cell wakes, so waking fires no pulse. M6 and A1p
+* are sourced from VPWR (a stronger end of pulse): in standby B is high and clk_pb is high, so
+* both are off.
 * The cell ties its own substrate and well (a tap column in the logic row: it is wider than
 * the kit's tap distance), so the bulks are VGND and VPWR and there are no VNB/VPB pins.
 .subckt cf__cmpffe_1 I_IN D EN_B Q VBIAS VGND VPWR
@@ -64,6 +66,8 @@ XA2p_0 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2p_1 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2p_2 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2p_3 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XA2p_4 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XA2p_5 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2n_0 E C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XA2n_1 E C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX1p_0 clk_p E VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -76,8 +80,6 @@ XX1n_2 clk_p E VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX1n_3 clk_p E VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2p_0 clk_pb clk_p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XX2p_1 clk_pb clk_p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XX2p_2 clk_pb clk_p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XX2p_3 clk_pb clk_p VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XX2n_0 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2n_1 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2n_2 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -84,9 +84,10 @@ fn joined(blocks: &[Block], plan: &[i32]) -> (String, String) {
 pub fn cmpffe() -> DoubleSpec {
     let name = "cf__cmpffe_1";
     // Comparator row, 0.5 um fingers: the enable inverter (ENI), the M4 gate switch
-    // (Mgn/Mgp) with the standby clamp M8, the mirror M5 and clamp M9 under the reference M4
-    // and the feedback M6 (A1n at the end), then A1p, the enable switch M3 and the input diodes
-    // M1/M2 over the clamps M7.
+    // (Mgn/Mgp) with the standby clamp M8, the mirror M5 under the reference M4, M5 and the
+    // clamp M9 under half of the feedback M6, A1 (six N fingers under A1p, the other half of
+    // M6 and A1p), the input diodes M1/M2, the clamps M7 and M9 under the enable switch M3.
+    // M6 and A1p are sourced from VPWR (sizing pass 3, cells/cmpffe/DESIGN.md).
     let bottom_blocks = [
         b("ENI [EN_B] VGND", "ENI [EN_B] VPWR"),
         b("G4 [ENI] VBIAS [ENI] G4", "G4 [ENI] VPWR [ENI] B"),
@@ -111,9 +112,9 @@ pub fn cmpffe() -> DoubleSpec {
             "vsw [EN_B] VPWR [EN_B] vsw [EN_B] VPWR [EN_B] vsw",
         ),
     ];
-    // Logic row, 0.42 um fingers: A2 and X1 (sized for the edges that end the pulse), X1 and
-    // X2; the register's two clocked stacks and the output inverter; the storage cell's
-    // inverter and clocked feedback.
+    // Logic row, 0.42 um fingers: A2 (2 N, 6 P) and X1 (4 N, 4 P), X2 (6 N, 2 P), sized for
+    // the edges that end the pulse; the register's two clocked stacks and the output
+    // inverter; the storage cell's inverter and clocked feedback.
     let top_blocks = [
         b(
             "VGND [C] E [C] VGND [E] clk_p [E] VGND [E] clk_p [E] VGND",
@@ -121,7 +122,7 @@ pub fn cmpffe() -> DoubleSpec {
         ),
         b(
             "VGND [clk_p] clk_pb [clk_p] VGND [clk_p] clk_pb [clk_p] VGND [clk_p] clk_pb [clk_p] VGND",
-            "VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR [clk_p] clk_pb [clk_p] VPWR",
+            "VPWR [C] E [C] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR",
         ),
         b(
             "VGND [D] ~ [clk_p] SB [clk_p] ~ [D] VGND [SB] Q",
@@ -142,7 +143,7 @@ pub fn cmpffe() -> DoubleSpec {
         &bottom_blocks,
         &plan("CF_PLAN_BOT", &[1, -2, 3, -7, 6, -5, -4]),
     );
-    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 2, 4, 3]));
+    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[-1, 2, 4, 3]));
     // Room between diffusion strips: li1 channels for the nets that join the rows and pass
     // a strip (part of the plan, searched with the rest of it: DESIGN.md).
     let gap = |v: &str, d: Nm| {
