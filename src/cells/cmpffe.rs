@@ -84,9 +84,10 @@ fn joined(blocks: &[Block], plan: &[i32]) -> (String, String) {
 pub fn cmpffe() -> DoubleSpec {
     let name = "cf__cmpffe_1";
     // Comparator row, 0.5 um fingers: the enable inverter (ENI), the M4 gate switch
-    // (Mgn/Mgp) with the standby clamp M8, the mirror M5 and clamp M9 under the reference M4
-    // and the feedback M6 (A1n at the end), then A1p, the enable switch M3 and the input diodes
-    // M1/M2 over the clamps M7.
+    // (Mgn/Mgp) with the standby clamp M8, the mirror M5 under the reference M4, M5 and the
+    // clamp M9 under half of the feedback M6, A1 (six N fingers under A1p, the other half of
+    // M6 and A1p), the input diodes M1/M2, the clamps M7 and M9 under the enable switch M3.
+    // M6 and A1p are sourced from VPWR (sizing pass 3, cells/cmpffe/DESIGN.md).
     let bottom_blocks = [
         b("ENI [EN_B] VGND", "ENI [EN_B] VPWR"),
         b("G4 [ENI] VBIAS [ENI] G4", "G4 [ENI] VPWR [ENI] B"),
@@ -95,10 +96,13 @@ pub fn cmpffe() -> DoubleSpec {
             "vsw [G4:0.5] B+ [G4:0.5] vsw",
         ),
         b(
-            "VGND [EN_B] I_IN [EN_B] VGND",
-            "vsw [clk_pb] B [clk_pb] vsw",
+            "VGND [I_IN:0.3] B [I_IN:0.3] VGND [EN_B] I_IN [EN_B] VGND",
+            "VPWR [clk_pb] B [clk_pb] VPWR [clk_pb] B [clk_pb] VPWR",
         ),
-        b("C [B] VGND", "C [B] vsw"),
+        b(
+            "C [B] VGND [B] C [B] VGND [B] C [B] VGND [B] C",
+            "C [B] VPWR [clk_pb] B [clk_pb] VPWR [clk_pb] B [clk_pb] VPWR [B] C",
+        ),
         b(
             "VGND [I_IN:0.3] I_IN+ [I_IN:0.3] VGND",
             "vsw [I_IN:0.3] I_IN+ [I_IN:0.3] vsw",
@@ -107,13 +111,17 @@ pub fn cmpffe() -> DoubleSpec {
             "C [EN_B] VGND [EN_B] C [EN_B] VGND [EN_B] I_IN",
             "vsw [EN_B] VPWR [EN_B] vsw [EN_B] VPWR [EN_B] vsw",
         ),
-        b("VGND [EN_B] I_IN", "vsw [clk_pb] B"),
     ];
-    // Logic row, 0.42 um fingers: A2, X1, X2; the register's two clocked stacks and the
-    // output inverter; the storage cell's inverter and clocked feedback.
+    // Logic row, 0.42 um fingers: A2 (2 N, 6 P) and X1 (4 N, 4 P), X2 (6 N, 2 P), sized for
+    // the edges that end the pulse; the register's two clocked stacks and the output
+    // inverter; the storage cell's inverter and clocked feedback.
     let top_blocks = [
         b(
-            "VGND [C] E [C] VGND [E] clk_p [E] VGND [clk_p] clk_pb [clk_p] VGND",
+            "VGND [C] E [C] VGND [E] clk_p [E] VGND [E] clk_p [E] VGND",
+            "VPWR [C] E [C] VPWR [C] E [C] VPWR [E] clk_p [E] VPWR",
+        ),
+        b(
+            "VGND [clk_p] clk_pb [clk_p] VGND [clk_p] clk_pb [clk_p] VGND [clk_p] clk_pb [clk_p] VGND",
             "VPWR [C] E [C] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR",
         ),
         b(
@@ -133,9 +141,9 @@ pub fn cmpffe() -> DoubleSpec {
     };
     let (bn, bp) = joined(
         &bottom_blocks,
-        &plan("CF_PLAN_BOT", &[1, -2, 3, -7, 6, -5, -8, -4]),
+        &plan("CF_PLAN_BOT", &[1, -2, 3, -7, 6, -5, -4]),
     );
-    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[1, 3, 2]));
+    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[-1, 2, 4, 3]));
     // Room between diffusion strips: li1 channels for the nets that join the rows and pass
     // a strip (part of the plan, searched with the rest of it: DESIGN.md).
     let gap = |v: &str, d: Nm| {
