@@ -34,49 +34,49 @@ library (crossfinger_sky130_double__ff_n40C_1v95) {
     index_1 ("0.001, 0.01, 0.025");
   }
   cell (cf__cmpffe_1) {
-    area : 92.5888;
+    area : 102.598;
     ff (IQ, IQN) { clocked_on : "I_IN"; next_state : "(D & !EN_B) | (IQ & EN_B)"; }
-    cell_leakage_power : 28510;
-    leakage_power () { when : "!EN_B"; value : 28510; related_pg_pin : VPWR; }
-    leakage_power () { when : "EN_B"; value : 0.154841; related_pg_pin : VPWR; }
+    cell_leakage_power : 38148.2;
+    leakage_power () { when : "!EN_B"; value : 38148.2; related_pg_pin : VPWR; }
+    leakage_power () { when : "EN_B"; value : 0.205438; related_pg_pin : VPWR; }
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
     pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
-    pin (I_IN) { direction : input; clock : true; capacitance : 0.0106782; related_ground_pin : VGND; related_power_pin : VPWR; }
-    pin (VBIAS) { direction : input; capacitance : 0.0113519; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (I_IN) { direction : input; clock : true; capacitance : 0.0256456; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (VBIAS) { direction : input; capacitance : 0.0117999; related_ground_pin : VGND; related_power_pin : VPWR; }
     pin (D) {
       direction : input;
-      capacitance : 0.00303574;
+      capacitance : 0.0030031;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.625977"); }
-        fall_constraint (scalar) { values ("-0.639648"); }
+        rise_constraint (scalar) { values ("-0.475586"); }
+        fall_constraint (scalar) { values ("-0.461914"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.686523"); }
-        fall_constraint (scalar) { values ("0.748047"); }
+        rise_constraint (scalar) { values ("0.501953"); }
+        fall_constraint (scalar) { values ("0.549805"); }
       }
     }
     pin (EN_B) {
       direction : input;
-      capacitance : 0.0118607;
+      capacitance : 0.0113331;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.543945"); }
-        fall_constraint (scalar) { values ("0.078125"); }
+        rise_constraint (scalar) { values ("-0.393555"); }
+        fall_constraint (scalar) { values ("1.15137"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.556641"); }
-        fall_constraint (scalar) { values ("0.0576172"); }
+        rise_constraint (scalar) { values ("0.40625"); }
+        fall_constraint (scalar) { values ("0.0712891"); }
       }
     }
     pin (Q) {
@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__ff_n40C_1v95) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("0.672846, 0.795486, 0.984796"); }
-        rise_transition (cf_load3) { values ("0.0418468, 0.198423, 0.478963"); }
-        cell_fall (cf_load3) { values ("0.762907, 0.830746, 0.89287"); }
-        fall_transition (cf_load3) { values ("0.0344584, 0.0851516, 0.137931"); }
+        cell_rise (cf_load3) { values ("0.53419, 0.650442, 0.852132"); }
+        rise_transition (cf_load3) { values ("0.042769, 0.206152, 0.492275"); }
+        cell_fall (cf_load3) { values ("0.615049, 0.680879, 0.750661"); }
+        fall_transition (cf_load3) { values ("0.0357102, 0.0878184, 0.154186"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.161422, 0.178837, 0.207476"); }
-        fall_power (cf_pload3) { values ("0.158536, 0.141811, 0.113361"); }
+        rise_power (cf_pload3) { values ("0.29111, 0.308731, 0.337544"); }
+        fall_power (cf_pload3) { values ("0.292169, 0.275248, 0.24679"); }
       }
     }
   }

@@ -34,48 +34,48 @@ library (crossfinger_sky130_double__ss_100C_1v60) {
     index_1 ("0.001, 0.01, 0.025");
   }
   cell (cf__cmpffe_1) {
-    area : 92.5888;
+    area : 102.598;
     ff (IQ, IQN) { clocked_on : "I_IN"; next_state : "(D & !EN_B) | (IQ & EN_B)"; }
-    cell_leakage_power : 5588.43;
-    leakage_power () { when : "!EN_B"; value : 5588.43; related_pg_pin : VPWR; }
-    leakage_power () { when : "EN_B"; value : 0.137812; related_pg_pin : VPWR; }
+    cell_leakage_power : 8188.62;
+    leakage_power () { when : "!EN_B"; value : 8188.62; related_pg_pin : VPWR; }
+    leakage_power () { when : "EN_B"; value : 4013.06; related_pg_pin : VPWR; }
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
     pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
-    pin (I_IN) { direction : input; clock : true; capacitance : 0.0114429; related_ground_pin : VGND; related_power_pin : VPWR; }
-    pin (VBIAS) { direction : input; capacitance : 0.0110326; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (I_IN) { direction : input; clock : true; capacitance : 0.0151501; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (VBIAS) { direction : input; capacitance : 0.0115136; related_ground_pin : VGND; related_power_pin : VPWR; }
     pin (D) {
       direction : input;
-      capacitance : 0.00298563;
+      capacitance : 0.00295272;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-1.04297"); }
-        fall_constraint (scalar) { values ("-1.09766"); }
+        rise_constraint (scalar) { values ("-0.933594"); }
+        fall_constraint (scalar) { values ("-0.892578"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("1.24023"); }
-        fall_constraint (scalar) { values ("1.39746"); }
+        rise_constraint (scalar) { values ("1.00781"); }
+        fall_constraint (scalar) { values ("1.15137"); }
       }
     }
     pin (EN_B) {
       direction : input;
-      capacitance : 0.0115688;
+      capacitance : 0.0110633;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.899414"); }
-        fall_constraint (scalar) { values ("0.160156"); }
+        rise_constraint (scalar) { values ("-0.762695"); }
+        fall_constraint (scalar) { values ("0.40625"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.905273"); }
+        rise_constraint (scalar) { values ("0.768555"); }
         fall_constraint (scalar) { values ("0.078125"); }
       }
     }
@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__ss_100C_1v60) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("1.17245, 1.44104, 1.83388"); }
-        rise_transition (cf_load3) { values ("0.0954017, 0.41324, 1.00145"); }
-        cell_fall (cf_load3) { values ("1.43192, 1.59168, 1.73394"); }
-        fall_transition (cf_load3) { values ("0.0797391, 0.19732, 0.32422"); }
+        cell_rise (cf_load3) { values ("1.0699, 1.3129, 1.75938"); }
+        rise_transition (cf_load3) { values ("0.0969821, 0.441376, 1.05408"); }
+        cell_fall (cf_load3) { values ("1.3047, 1.50244, 1.68616"); }
+        fall_transition (cf_load3) { values ("0.0985432, 0.255245, 0.403699"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.114823, 0.126534, 0.145653"); }
-        fall_power (cf_pload3) { values ("0.112766, 0.101536, 0.082373"); }
+        rise_power (cf_pload3) { values ("0.198488, 0.210326, 0.229574"); }
+        fall_power (cf_pload3) { values ("0.198625, 0.187352, 0.168213"); }
       }
     }
   }

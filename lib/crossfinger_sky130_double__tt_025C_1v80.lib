@@ -34,49 +34,49 @@ library (crossfinger_sky130_double__tt_025C_1v80) {
     index_1 ("0.001, 0.01, 0.025");
   }
   cell (cf__cmpffe_1) {
-    area : 92.5888;
+    area : 102.598;
     ff (IQ, IQN) { clocked_on : "I_IN"; next_state : "(D & !EN_B) | (IQ & EN_B)"; }
-    cell_leakage_power : 14459.6;
-    leakage_power () { when : "!EN_B"; value : 14459.6; related_pg_pin : VPWR; }
-    leakage_power () { when : "EN_B"; value : 0.114138; related_pg_pin : VPWR; }
+    cell_leakage_power : 20113.6;
+    leakage_power () { when : "!EN_B"; value : 20113.6; related_pg_pin : VPWR; }
+    leakage_power () { when : "EN_B"; value : 0.147346; related_pg_pin : VPWR; }
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
     pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
-    pin (I_IN) { direction : input; clock : true; capacitance : 0.0111392; related_ground_pin : VGND; related_power_pin : VPWR; }
-    pin (VBIAS) { direction : input; capacitance : 0.0113066; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (I_IN) { direction : input; clock : true; capacitance : 0.0182007; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (VBIAS) { direction : input; capacitance : 0.0109991; related_ground_pin : VGND; related_power_pin : VPWR; }
     pin (D) {
       direction : input;
-      capacitance : 0.00300968;
+      capacitance : 0.0029769;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.749023"); }
-        fall_constraint (scalar) { values ("-0.769531"); }
+        rise_constraint (scalar) { values ("-0.625977"); }
+        fall_constraint (scalar) { values ("-0.612305"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.857422"); }
-        fall_constraint (scalar) { values ("0.939453"); }
+        rise_constraint (scalar) { values ("0.666016"); }
+        fall_constraint (scalar) { values ("0.741211"); }
       }
     }
     pin (EN_B) {
       direction : input;
-      capacitance : 0.0117055;
+      capacitance : 0.0111987;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.646484"); }
-        fall_constraint (scalar) { values ("0.132813"); }
+        rise_constraint (scalar) { values ("-0.516602"); }
+        fall_constraint (scalar) { values ("0.741211"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.652344"); }
-        fall_constraint (scalar) { values ("0.0712891"); }
+        rise_constraint (scalar) { values ("0.522461"); }
+        fall_constraint (scalar) { values ("0.0849609"); }
       }
     }
     pin (Q) {
@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__tt_025C_1v80) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("0.817712, 0.984697, 1.2362"); }
-        rise_transition (cf_load3) { values ("0.0582511, 0.264776, 0.639896"); }
-        cell_fall (cf_load3) { values ("0.960402, 1.0566, 1.14519"); }
-        fall_transition (cf_load3) { values ("0.0475964, 0.120049, 0.196589"); }
+        cell_rise (cf_load3) { values ("0.708145, 0.86304, 1.1375"); }
+        rise_transition (cf_load3) { values ("0.0594347, 0.276883, 0.662832"); }
+        cell_fall (cf_load3) { values ("0.835311, 0.936883, 1.04178"); }
+        fall_transition (cf_load3) { values ("0.0514547, 0.133343, 0.228945"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.140966, 0.155814, 0.180183"); }
-        fall_power (cf_pload3) { values ("0.138364, 0.124174, 0.099943"); }
+        rise_power (cf_pload3) { values ("0.246581, 0.261593, 0.286113"); }
+        fall_power (cf_pload3) { values ("0.24711, 0.232807, 0.208583"); }
       }
     }
   }

@@ -1,7 +1,7 @@
 # PRE_TAPCELL_TCL of cf_dblock: our double-height cells placed (FIRM) before tapcell, one per
 # cf_dbl row in a column at the core's left edge, from the second cf_dbl row up, in instance
 # name order. Why: the kit's tap pattern (tapcell -distance 14, checkerboard) leaves at most
-# 29 free sites between taps in a pair of unithd rows, and cf__cmpffe_1 is 37 sites wide:
+# 29 free sites between taps in a pair of unithd rows, and cf__cmpffe_1 is 41 sites wide:
 # detailed placement cannot legalise it once the taps are in (DPL-0036, measured). Placed
 # first, tapcell leaves their area free; they tie their own well and substrate (a tap column
 # in each of their rows, cells/cmpffe/DESIGN.md), and Magic drc(full) checks latch-up (LU.2,

@@ -21,16 +21,18 @@ schematic has one X line per finger so that simulation and LVS see the drawn dev
 | device | fingers x W / L | role |
 |---|---|---|
 | M1 / M2 | 2 x 0.5 / 0.3 each | input diodes, Zin = 1/(gm1+gm2); L = 2 Lmin as in the paper |
-| M5 | 2 x 0.5 / 0.3 | mirror of M2 (I2) |
+| M5 | 4 x 0.5 / 0.3 | mirror of M2 (I2); 4 fingers since pass 3 (threshold after extraction) |
 | M4 | 2 x 0.5 / 0.5 | I1 from the global VBIAS (mirror of the bias cell's Mr2, also 2 x 0.5 / 0.5) |
-| M3 | 4 x 0.5 / 0.15 | enable switch (EN_B), feeds M1, M4, M6 and A1; replica Mr1 in the bias cell |
-| M6 | 3 x 0.5 / 0.15 | pulse feedback; 1.5 um gives a 299 ps clk_p at ss (bound 300 ps: tight, see below) |
+| M3 | 4 x 0.5 / 0.15 | enable switch (EN_B), feeds M1 and M4; replica Mr1 in the bias cell |
+| M6 | 8 x 0.5 / 0.15 | pulse feedback, sourced from VPWR since pass 3 (was 3 fingers from vsw) |
 | M7 | 3 x 0.5 | standby clamp of C |
-| M9 | 4 x 0.5 / 0.15 | standby: I_IN held at ground |
-| M8, Mgp, A1 | 0.5 | M8 holds B high in standby; Mgp pulls M4's gate to VPWR in standby |
+| M9 | 3 x 0.5 / 0.15 | standby: I_IN held at ground |
+| M8, Mgp | 0.5 | M8 holds B high in standby; Mgp pulls M4's gate to VPWR in standby |
+| A1 | 6 N, 2 P (from VPWR) x 0.5 | B -> C; N strong for the end of the pulse |
 | Mgn | 2 x 0.5 | passes VBIAS to M4's gate while enabled |
 | ENI inverter, storage, output | 0.42 | |
-| A2, X1, X2, register stacks | 2 x 0.42 (N and P) | the P sizes of the schematic trial (0.84), N made equal so every column pairs |
+| A2 / X1 / X2 | N 2 / 4 / 6, P 6 / 4 / 2 x 0.42 | each stage skewed for the edge that ends the pulse (pass 3) |
+| register stacks | 2 x 0.42 (N and P) | the P sizes of the schematic trial (0.84), N made equal so every column pairs |
 | bias Mr1 / Mr2 / Mr3 | 4 x 0.5/0.15, 2 x 0.5/0.5, 6 x 0.5/0.8 in series | replica of M3, diode, long NMOS (4.8 um) setting Iref1 |
 
 Re-sized from the schematic trial (M3 2/0.15, M6 1.68, M9 1.0, N of A2/X1/X2/register 0.42,
@@ -49,7 +51,7 @@ clean (Magic and KLayout DRC between taps in both rows and abutted beside every 
 cell, LVS, .mag XOR; stage `double`), and `reports/cmpffe.md` takes the bias from its
 extraction.
 
-`cf__cmpffe_1` routes (37 sites, 17.02 x 5.44 um = 92.6 um2; `crossfinger double`, router
+`cf__cmpffe_1` first routed (pass 1) at 37 sites, 17.02 x 5.44 um = 92.6 um2 (41 sites since pass 3, below; `crossfinger double`, router
 24 s, 12 negotiation rounds on this machine). What made it route:
 (1) room between diffusion strips, li1 channels for the nets that join the two rows and pass a
 strip: 0.5 um extra in the comparator row, 0.75 um in the logic row (`CellSpec::gap`), logic
@@ -143,6 +145,37 @@ threshold (lumped 9.7..11.3 uA) but not ss clk_p (lumped 455 ps). Next: group th
 (M9 x4 under M3 x4 share their gate columns; M7 with the enable inverter) so EN_B stays at one
 end of the row, and the B devices (M4, M5, M6, A1, M8) at the other, then re-sweep.
 
+### Sizing pass 3 (issue 5): the stronger end of pulse, laid out and routed
+The sizing now drawn: M5 4, M6 8 and A1p 2 from VPWR, A1n 6, A2 2n/6p, X1 4/4, X2 6n/2p,
+M9 3 (the device table above). It routes at 41 sites (18.86 x 5.44 um = 102.6 um2, was 37):
+the M6 fingers pair with M5/M9 in one strip and with A1n in another (split gate columns), so
+the comparator row grew by one column only; top plan `-1, 2, 4, 3` (`crossfinger double`, 14 s,
+5 negotiation rounds). Measured on the Magic-extracted cell (`make double`, then
+`flow/magic/cap.sh` and `python3 flow/spice/cmpffe_quick.py DIR BIAS.cap.spice tt,ss,ff
+FF.cap.spice`), threshold / clk_p width, against pass 2's layout:
+
+| corner | pass 2 layout (37 sites) | pass 3 layout (41 sites) | bound |
+|---|---|---|---|
+| tt | 32.5 uA / 345 ps | 18.3 uA / 194 ps | 25 uA / 300 ps |
+| ss | 29.5 uA / 595 ps | 22.5 uA / 334 ps | |
+| ff | 37.5 uA / (met) | 18.2 uA / 129 ps | |
+
+The threshold now meets its bound at every corner; the clk_p width meets it at tt and ff, not
+at ss (334 ps). Where the ss width goes (waveforms of the extracted cell, 50 % crossings): clk_p
+rises -> clk_pb falls 74 ps -> B rises 74 ps -> C falls 48 ps -> E rises 74 ps -> clk_p falls
+64 ps. Lumped sizing experiments (the schematic plus each net's extracted wiring) underestimate
+the extracted width by 14-32 % here (253 ps lumped for this sizing): they lack the drain
+junctions, which grow with every finger added. Tried and measured:
+* Top-row skew further (A2p 8, X1p 2, X2p 2; lumped 256-263 ps) and M6 10 / A1p 1 (lumped 251 ps):
+  no plan routed (sweeps of 25 bottom and 18 top plans and gaps 0.5-0.75 / 0.75-1.0: 45-385
+  conflicts or no result in 200 s).
+* Logic row at 0.5 um instead of 0.42 (lumped 253 -> 235 ps): 30-120 conflicts on 3 plans.
+* Part of M6 gated by E (a three-stage loop beside the five-stage one), on the extracted
+  netlist: 1 finger: ss 314 ps; 2 fingers: 290 ps but the threshold rises to 24-26 uA (ff over
+  25); 3 fingers: 250 ps, but the ss write of D = 0 fails (Q never falls). Not taken.
+Next: the loop's load is now half wiring and junction: a compacter B/C/clk_pb (M6 and A1 in
+one strip beside the logic row's X2 and A2) rather than more fingers.
+
 Found on the way (each a failing check first): waking from standby fired a spurious pulse (B
 floated low in standby) -> M8 clamp; M8 then drew 3 uA through M4 and M1 -> M4's gate switched
 to VPWR in standby; a push during standby half-wrote the storage cell at ss through M1 charging
@@ -188,4 +221,4 @@ out of pdngen and put back; dont_touch on the I_IN and VBIAS nets (no kit buffer
 input or the bias); CTS on `clk` only (`flow/openroad/README.md`).
 
 ## Left (issue 5)
-Threshold and clk_p width after extraction (above), a narrower cell.
+The clk_p width at ss after extraction (334 ps against 300 ps, above); a narrower cell.

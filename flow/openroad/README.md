@@ -51,7 +51,7 @@ XORs and kit flip-flops; one `cf__cmbias_1` drives all four VBIAS. `cf_dblock.sd
 (waveform {5 15}): the D/EN_B setup and hold against the push and I_IN -> Q -> kit logic -> kit
 flip-flop are timed between related clocks. What it took (`config.mk` hooks):
 * `place_ours.tcl` (PRE_TAPCELL): the kit tap pattern (`tapcell -distance 14`, checkerboard)
-  leaves at most 29 free sites in a pair of unithd rows; `cf__cmpffe_1` is 37 sites, and
+  leaves at most 29 free sites in a pair of unithd rows; `cf__cmpffe_1` is 41 sites, and
   detailed placement failed on all four (DPL-0036). Placed FIRM on `cf_dbl` rows before
   tapcell, which then leaves their area free; they tie their own well and substrate, and Magic
   drc(full) (LU rules) is clean on the routed block.
