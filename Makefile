@@ -71,7 +71,7 @@ $(B)/double/tapped.gds: $(CF) $(B)/cells/cells.txt flow/klayout/double.py
 RESULTS := $(CHK)/cargo/results.txt $(CHK)/determinism/results.txt $(CHK)/gallery/results.txt \
 	$(CHK)/d_shift/results.txt $(CHK)/d_nocontact/results.txt $(CHK)/d_refw/results.txt \
 	$(CHK)/d_magrect/results.txt $(CHK)/cells/results.txt $(CHK)/cells_sim/results.txt \
-	$(CHK)/compare/results.txt \
+	$(CHK)/compare/results.txt $(CHK)/widths/results.txt $(CHK)/pin_access/results.txt \
 	$(CHK)/lef/results.txt $(CHK)/kitxor/results.txt \
 	$(foreach c,$(CORNERS),$(CHK)/liberty/$(c).txt) $(CHK)/d_libwarn/results.txt \
 	$(foreach c,$(CORNERS),$(CHK)/dliberty/$(c).txt) \
@@ -129,6 +129,34 @@ $(CHK)/cells/results.txt: $(B)/cells/tapped.gds $(wildcard cells/*/*.spice)
 $(CHK)/cells_sim/results.txt: $(B)/cells/cells.txt $(wildcard cells/*/*.v) flow/spice/funcsim.py
 	flow/magic/cap.sh $(B)/cells/array.gds $(B)/cells/cells.txt $(@D)/ext
 	$(PY) flow/spice/funcsim.py --cells $(B)/cells/cells.txt --netlists $(@D)/ext --models cells/mux --out $(@D)
+
+# Least area: every cell no wider than its kit counterpart, or named in cells/mux/wider.txt
+# with the design note that measures why. Damaged copies: a cell one site wider, and a stale
+# exception (a cell listed that is not wider).
+KIT_LEF = $(or $(PDK_ROOT),/opt/pdk)/$(or $(PDK),sky130A)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+WIDTHS = $(PY) flow/widths.py --kit-lef $(KIT_LEF)
+$(CHK)/widths/results.txt: $(B)/cells/cells.txt flow/widths.py cells/mux/wider.txt
+	mkdir -p $(@D)
+	$(WIDTHS) --widths $(B)/cells/widths.txt --exceptions cells/mux/wider.txt > $(@D)/ours.txt
+	cp $(@D)/ours.txt $@
+	awk '$$1 == "cf__mux2_1" { $$2 = $$2 + 0.46 } { print }' $(B)/cells/widths.txt > $(@D)/d_wider.txt
+	if $(WIDTHS) --widths $(@D)/d_wider.txt --exceptions cells/mux/wider.txt --name d_widths | grep -q '^FAIL d_widths cf__mux2_1 '; \
+	then echo "PASS d_widths cf__mux2_1 one site wider caught" >> $@; else echo "FAIL d_widths cf__mux2_1 one site wider NOT caught" >> $@; fi
+	(cat cells/mux/wider.txt; echo "cf__mux2_4 cells/mux/DESIGN.md:MUX4") > $(@D)/d_stale.txt
+	if $(WIDTHS) --widths $(B)/cells/widths.txt --exceptions $(@D)/d_stale.txt --name d_widths | grep -q '^FAIL d_widths cf__mux2_4: '; \
+	then echo "PASS d_widths stale exception cf__mux2_4 caught" >> $@; else echo "FAIL d_widths stale exception cf__mux2_4 NOT caught" >> $@; fi
+
+# Every signal pin of every cell reachable by OpenROAD's detailed router (DRT-0073 stops a
+# whole block otherwise). Damaged copy: cf__ebufn_1 under its old plan `1,2`, whose A pin the
+# block router could not reach (a real regression, found by the block).
+$(CHK)/pin_access/results.txt: $(B)/cells/cells.txt flow/openroad/pin_access.py flow/openroad/tcl/pin_access.tcl
+	mkdir -p $(@D)
+	$(PY) flow/openroad/pin_access.py $(B)/cells/crossfinger_sky130.lef $(@D)/ours $@
+	rm -rf $(@D)/d_plan && $(CF) cells --only cf__ebufn_1 --plan 1,2 --out $(@D)/d_plan 2>/dev/null
+	$(PY) flow/openroad/pin_access.py $(@D)/d_plan/crossfinger_sky130.lef $(@D)/d_work $(@D)/d_plan.txt --name d_pin_access
+	if grep -q '^FAIL d_pin_access cf__ebufn_1 no access point for pin A' $(@D)/d_plan.txt; \
+	then echo "PASS d_pin_access cf__ebufn_1 under plan 1,2: A without access point caught" >> $@; \
+	else echo "FAIL d_pin_access cf__ebufn_1 under plan 1,2: A without access point NOT caught" >> $@; fi
 
 # reports/compare.md: area, delay, energy beside the kit's, both read from Liberty at one point.
 $(CHK)/compare/results.txt: $(CHK)/liberty/tt_025C_1v80.lib $(CHK)/liberty/ss_100C_1v60.lib flow/spice/compare.py flow/spice/liberty.py

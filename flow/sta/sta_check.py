@@ -21,7 +21,7 @@ for m in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", text):
 pins = {}
 clocks = {}  # sequential cells: their clock pin
 constrained = {}  # their pins with a setup table
-setup_rise = {}  # the first such pin's scalar setup (rise)
+setup_edge = {}  # the first such pin's scalar setup: {"^": rise, "v": fall}
 for c in cells:
     m = re.search(r"\bcell\s*\(\s*\"?" + c + r"\"?\s*\)", text)
     depth, i = 0, text.index("{", m.start())
@@ -37,10 +37,11 @@ for c in cells:
         seg = body[pm.end(): pm.end() + 400]
         d = re.search(r"direction\s*:\s*\"?(\w+)", seg)
         (ins if d and d.group(1) == "input" else outs).append(pm.group(1))
-        su = re.match(r"[^}]*\{[^}]*setup_rising;\s*rise_constraint\s*\(\w+\)\s*\{\s*values\s*\(\"([-\d.e]+)", seg, re.S)
+        su = re.match(r"[^}]*\{[^}]*setup_rising;\s*rise_constraint\s*\(\w+\)\s*\{\s*values\s*\(\"([-\d.e]+)\"\);"
+                      r"\s*\}\s*fall_constraint\s*\(\w+\)\s*\{\s*values\s*\(\"([-\d.e]+)", seg, re.S)
         if su:
             constrained.setdefault(c, []).append(pm.group(1))
-            setup_rise.setdefault(c, float(su.group(1)))
+            setup_edge.setdefault(c, {"^": float(su.group(1)), "v": float(su.group(2))})
     pins[c] = (ins, outs)
 v = ["module top (" + ", ".join(f"{c}_{p}" for c in cells for p in pins[c][0] + pins[c][1]) + ");"]
 for c in cells:
@@ -87,10 +88,12 @@ setups = {p.split("\n", 1)[0]: p.split("CELL ")[0] for p in log.split("SETUP ")[
 for c in cells:
     if c in clocks and c in timed:
         m = re.search(r"^\s*(-?[\d.]+)\s+-?[\d.]+\s+library setup time", setups.get(c, ""), re.M)
-        want = setup_rise.get(c, float("nan"))  # nan: the Liberty has no setup table, a failure
+        # the data edge STA timed (the worse of the two): its table, rise or fall
+        edge = re.search(r"^\s*-?[\d.]+\s+-?[\d.]+ ([\^v]) u_" + c + r"/\w+ \(", setups.get(c, ""), re.M)
+        want = setup_edge.get(c, {}).get(edge.group(1) if edge else "", float("nan"))  # nan: no table, a failure
         # STA adds -setup to the required time: a negative setup lengthens it
         ok = m and abs(float(m.group(1)) + want) <= 0.006
-        lines.append(f"PASS {name} {c} {corner} setup check on {pins[c][0][1]}: required time moved by {m.group(1)} ns = -(table {want:g})" if ok
+        lines.append(f"PASS {name} {c} {corner} setup check on {pins[c][0][1]}: required time moved by {m.group(1)} ns = -(table {want:g}, data {'rise' if edge.group(1) == '^' else 'fall'})" if ok
                      else f"FAIL {name} {c} {corner} setup check on {pins[c][0][1]} against {clocks[c]}: "
                      + (f"required time moved by {m.group(1)} ns, table says setup {want:g}" if m else "not reported"))
     if c not in timed:

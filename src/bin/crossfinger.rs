@@ -3,7 +3,7 @@
 //! ```text
 //! crossfinger gallery CASES --out DIR
 //! crossfinger mos --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 [--variant alone] --out DIR
-//! crossfinger cells [--only a,b] --out DIR          the library's cells
+//! crossfinger cells [--only a,b [--plan P]] --out DIR   the library's cells
 //! crossfinger cell SPEC --out DIR                     one cell from a spec file
 //! crossfinger search --only NAME [--plans P;P] [--limit N] [--gap UM] [--room K:UM,..]
 //! crossfinger damage shift|nocontact|refw|magrect|swap:A,B|space:LAYER:NM|contact:N|polycut:X,Y;.. --from DIR --cell NAME --out DIR
@@ -229,6 +229,12 @@ fn cmd_cells(a: &Args) -> Result<()> {
         .opt("only")
         .map(|s| s.split(',').collect())
         .unwrap_or_default();
+    // --plan "1,-2" builds the named cells under another plan (for trying plans).
+    let plan: Option<Vec<i32>> = a.opt("plan").ok().map(|p| {
+        p.split(',')
+            .filter_map(|k| k.trim().parse().ok())
+            .collect()
+    });
     // A pending cell is built only when named (for looking at its plan).
     let specs: Vec<_> = if only.is_empty() {
         cells::all_specs()
@@ -236,7 +242,7 @@ fn cmd_cells(a: &Args) -> Result<()> {
         cells::all_families()
             .iter()
             .filter(|f| only.contains(&f.name.as_str()))
-            .map(|f| f.spec(&f.plan))
+            .map(|f| f.spec(plan.as_ref().unwrap_or(&f.plan)))
             .collect()
     };
     if specs.is_empty() {

@@ -209,7 +209,9 @@ pub fn cells() -> Vec<Family> {
             &["Z"],
         )
     });
-    // EBUFN: Z = TE_B ? Z : A: A inverted to AB, then a tri-state inverter.
+    // EBUFN: Z = TE_B ? Z : A: A inverted to AB, then a tri-state inverter. Drawn mirrored
+    // (`[-2, -1]`): as `[1, 2]` the router's TE_B met1 left a block router no access point on
+    // A (DRT-0073; cells/mux/DESIGN.md, "Pin access").
     v.push(Family {
         wp: TRI_WP,
         logic: logic("Z", "A", Some("TE_B")),
@@ -219,7 +221,7 @@ pub fn cells() -> Vec<Family> {
                 b("TE [TE_B] VGND [A] AB", "TE [TE_B] VPWR [A] AB"),
                 b("VGND [TE] ~ [AB] Z", "VPWR [TE_B] ~ [AB] Z"),
             ],
-            &[1, 2],
+            &[-2, -1],
             &["A", "TE_B"],
             &["Z"],
         )
@@ -263,8 +265,10 @@ pub fn cells() -> Vec<Family> {
                 &["Z"],
             )
         });
+        // EBUFN: drive 2 mirrored as drive 1; drive 4 with Wp 0.55 um: at 0.58-0.65 no plan
+        // that routes leaves A an access point (DRT-0073), at 0.56-0.57 none routes.
         v.push(Family {
-            wp: TRI_WP,
+            wp: if k == 2 { TRI_WP } else { Nm(550) },
             // Found with CF_ACCESS: drive 4 routes with TE_B on its second shape.
             access: if k == 4 {
                 vec![("TE_B".to_string(), 1)]
@@ -281,7 +285,7 @@ pub fn cells() -> Vec<Family> {
                         &format!("VPWR {}", stacks("VPWR", "TE_B", "AB")),
                     ),
                 ],
-                &[1, 2],
+                if k == 2 { &[-2, -1] } else { &[1, 2] },
                 &["A", "TE_B"],
                 &["Z"],
             )

@@ -80,6 +80,17 @@ router):
 * The kit's 18 sites (8.28 um) is below the about 8.75 um of content of three transmission-gate
   pairs, two select inverters and the buffer at W = 0.42 um; reaching it needs a different
   circuit, not another plan.
+* The different circuit, tried (session 5): the first level as two inverting clocked-inverter
+  muxes in one strip with the S0 inverter, "S0B [S0] VGND [A0] ~ [S0B] M0 [S0] ~ [A1] VGND [A2]
+  ~ [S0B] M1 [S0] ~ [A3] VGND" (P row with A0/A1 and A2/A3 crossed so that the select columns
+  are shared), the second-level pair on S1 (M0/M1 -> MX), and "S1B [S1] VGND [MX] X [MX] VGND"
+  (X = !MX, two output fingers): 28 devices, the structure of the kit's mux4_2. Composed
+  unrouted (`CF_NOROUTE=1 crossfinger cell SPEC`): 19 sites at drive 2 (the P row with the
+  select columns crossed instead: 19 too); with one output finger 18. Routed
+  (`crossfinger search` on a pending family of the three blocks): all 24 composable plans at
+  19 sites fail, best 101 conflicts (S0B, `[1, 2, 3]`), most 180-930 (M0/M1 from the strip's
+  middle to the pair). So at W = 0.42 um on our template drive 2 stays at 20 sites, two above
+  the kit's 18.
 
 Tried before (six blocks: the S1 inverter as its own strip, the buffer "MB [M] VGND [MB] X";
 `crossfinger search --only cf__mux4_1 ...`, conflicts left by the router):
@@ -202,3 +213,23 @@ Which li1 shape carries the place is part of the plan (`Family::access`; found w
 room, in the composer's order). With keeps, mux2i_2/mux2i_4 route as plan `[-1, -2]`
 (was `[1, -2]`, which no access choice routed), mux2i_1 with A1 and Y on their second
 shape, mux2 with A0 on its second. Widths are unchanged.
+
+### EBUFN's A pin after the tri-state change (session 5)
+The tri-state change above (data device next to Z, Wp 0.65) left `cf__ebufn_1`, `_2` and `_4`
+with no access point on A for TritonRoute: the block stopped in `pin_access` with DRT-0073 for
+all three (`make check`, stage `block`), while our own access place (`access_pad`) was found
+and kept. A's li1 is one gate pad (0.33 x 0.17 um) between TE_B's met1 and the AB met1, 0.165
+and 0.175 um from a via pad at its centre: enough for our m1.2 model, not for the positions
+TritonRoute tries. Now checked per cell in seconds (`flow/openroad/pin_access.py`, stage
+`pin_access`: one instance of every cell, every signal pin on a port, OpenROAD `pin_access`),
+with the old `cf__ebufn_1` plan as the damaged copy. Measured with it (`crossfinger cells
+--only CELL --plan P`, then the script on the LEF), plans of the two blocks:
+
+| cell | routes and reachable | routes, A unreachable | chosen |
+|---|---|---|---|
+| ebufn_1 (Wp 0.65) | `[2,1]`, `[-2,1]`, `[-2,-1]` | `[1,2]` | `[-2,-1]` (the old plan mirrored) |
+| ebufn_2 (Wp 0.65) | `[2,1]`, `[-2,1]`, `[2,-1]`, `[-2,-1]` | `[1,2]`, `[1,-2]` | `[-2,-1]` |
+| ebufn_4 | Wp 0.55: `[1,2]`, `[1,-2]` | Wp 0.575-0.65: `[1,2]`, `[1,-2]` | Wp 0.55, `[1,2]` |
+
+ebufn_4 routes only as `[1,±2]` at 13 sites (0.56 and 0.57 um do not route), so its P devices
+go from 0.65 to 0.55 um, as einvn_4's. Widths are unchanged.
