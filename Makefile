@@ -140,10 +140,12 @@ $(CHK)/widths/results.txt: $(B)/cells/cells.txt flow/widths.py cells/mux/wider.t
 	$(WIDTHS) --widths $(B)/cells/widths.txt --exceptions cells/mux/wider.txt > $(@D)/ours.txt
 	cp $(@D)/ours.txt $@
 	awk '$$1 == "cf__mux2_1" { $$2 = $$2 + 0.46 } { print }' $(B)/cells/widths.txt > $(@D)/d_wider.txt
-	if $(WIDTHS) --widths $(@D)/d_wider.txt --exceptions cells/mux/wider.txt --name d_widths | grep -q '^FAIL d_widths cf__mux2_1 '; \
+	$(WIDTHS) --widths $(@D)/d_wider.txt --exceptions cells/mux/wider.txt --name d_widths > $(@D)/d_wider.out
+	if grep -q '^FAIL d_widths cf__mux2_1 ' $(@D)/d_wider.out; \
 	then echo "PASS d_widths cf__mux2_1 one site wider caught" >> $@; else echo "FAIL d_widths cf__mux2_1 one site wider NOT caught" >> $@; fi
 	(cat cells/mux/wider.txt; echo "cf__mux2_4 cells/mux/DESIGN.md:MUX4") > $(@D)/d_stale.txt
-	if $(WIDTHS) --widths $(B)/cells/widths.txt --exceptions $(@D)/d_stale.txt --name d_widths | grep -q '^FAIL d_widths cf__mux2_4: '; \
+	$(WIDTHS) --widths $(B)/cells/widths.txt --exceptions $(@D)/d_stale.txt --name d_widths > $(@D)/d_stale.out
+	if grep -q '^FAIL d_widths cf__mux2_4: ' $(@D)/d_stale.out; \
 	then echo "PASS d_widths stale exception cf__mux2_4 caught" >> $@; else echo "FAIL d_widths stale exception cf__mux2_4 NOT caught" >> $@; fi
 
 # Every signal pin of every cell reachable by OpenROAD's detailed router (DRT-0073 stops a

@@ -230,11 +230,10 @@ fn cmd_cells(a: &Args) -> Result<()> {
         .map(|s| s.split(',').collect())
         .unwrap_or_default();
     // --plan "1,-2" builds the named cells under another plan (for trying plans).
-    let plan: Option<Vec<i32>> = a.opt("plan").ok().map(|p| {
-        p.split(',')
-            .filter_map(|k| k.trim().parse().ok())
-            .collect()
-    });
+    let plan: Option<Vec<i32>> = a
+        .opt("plan")
+        .ok()
+        .map(|p| p.split(',').filter_map(|k| k.trim().parse().ok()).collect());
     // A pending cell is built only when named (for looking at its plan).
     let specs: Vec<_> = if only.is_empty() {
         cells::all_specs()

@@ -6,11 +6,11 @@ Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out (
 
 | corner | VBIAS V / uA | active uA | standby nA | threshold uA | clk_p ps | CLK-Q rise/fall ps | setup/hold ps | Zin kOhm (AC / 1/gm) | energy fJ |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.452 / 8.65 | 8.03 | 0.06 | 32.5 | 345 | 894/1009 | -749/857 | 11.01 / 11.47 | 148.0 |
-| ss | 0.406 / 4.42 | 3.49 | 0.09 | 29.5 | 595 | 1296/1517 | -1043/1240 | 24.20 / 25.01 | 120.4 |
-| ff | 0.476 / 15.26 | 14.62 | 0.08 | 37.5 | 225 | 729/798 | -626/687 | 6.34 / 6.66 | 169.7 |
+| tt | 0.452 / 8.65 | 11.17 | 0.08 | 18.3 | 194 | 780/890 | -626/666 | 11.72 / 11.92 | 255.3 |
+| ss | 0.406 / 4.42 | 5.12 | 0.11 | 22.5 | 334 | 1182/1413 | -934/1008 | 24.28 / 25.87 | 205.8 |
+| ff | 0.476 / 15.26 | 19.56 | 0.11 | 18.2 | 129 | 587/650 | -476/502 | 6.90 / 6.94 | 300.9 |
 
-Stated requirements (cells/cmpffe/DESIGN.md): not met: cmpffe_ext tt threshold push threshold 32.5 uA (0.4 ns push) (stated requirement not met; issue open); cmpffe_ext tt pulse clk_p width 345 ps at 50 uA (stated requirement not met; issue open); cmpffe_ext ss threshold push threshold 29.5 uA (0.4 ns push) (stated requirement not met; issue open); cmpffe_ext ss pulse clk_p width 595 ps at 50 uA (stated requirement not met; issue open); cmpffe_ext ff threshold push threshold 37.5 uA (0.4 ns push) (stated requirement not met; issue open).
+Stated requirements (cells/cmpffe/DESIGN.md): not met: cmpffe_ext ss pulse clk_p width 334 ps at 50 uA (stated requirement not met; issue open).
 
 Beside the kit: `sky130_fd_sc_hd__dfxtp_1` is 20.02 um2 with CLK->Q 0.316/0.302 ns (tt, 0.05 ns slew, 5 fF).
 Paper (Islam and Guthaus, Table I, 45 nm, context only): +-2.3 uA input, 70 ps pulse, 1.5 uA threshold.

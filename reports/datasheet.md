@@ -10,22 +10,22 @@ cells/mux/DESIGN.md).
 | cell | sites | area um2 | inputs | output | tt worst rise/fall ps | ss worst rise/fall ps | tt energy fJ | ss energy fJ | tt leakage nW |
 |---|---|---|---|---|---|---|---|---|---|
 | cf__mux2i_1 | 8 | 10.01 | A0 A1 S | Y | 251/149 | 411/245 | 11.5 (8) | 9.3 (6) | 0.0227 |
-| cf__mux2_1 | 10 | 12.51 | A0 A1 S | X | 264/250 | 437/420 | 15.4 (11) | 12.4 (9) | 0.028 |
+| cf__mux2_1 | 9 | 11.26 | A0 A1 S | X | 277/225 | 459/375 | 15.4 (11) | 12.4 (9) | 0.0333 |
 | cf__mux2i_2 | 8 | 10.01 | A0 A1 S | Y | 215/162 | 355/269 | 12.6 (17) | 10.1 (14) | 0.028 |
-| cf__mux2_2 | 11 | 13.76 | A0 A1 S | X | 231/263 | 383/443 | 18.4 (17) | 14.8 (14) | 0.0333 |
+| cf__mux2_2 | 9 | 11.26 | A0 A1 S | X | 236/259 | 393/435 | 18.3 (17) | 14.6 (14) | 0.0333 |
 | cf__mux2i_4 | 10 | 12.51 | A0 A1 S | Y | 214/200 | 355/337 | 14.9 (31) | 12.1 (26) | 0.0386 |
-| cf__mux2_4 | 13 | 16.27 | A0 A1 S | X | 240/309 | 400/522 | 25.6 (28) | 20.4 (23) | 0.0439 |
-| cf__mux4_1 | 21 | 26.28 | A0 A1 A2 A3 S0 S1 | X | 432/362 | 761/622 | 25.9 (22) | 20.7 (18) | 0.0544 |
-| cf__mux4_2 | 22 | 27.53 | A0 A1 A2 A3 S0 S1 | X | 402/373 | 713/643 | 28.9 (24) | 23.1 (20) | 0.0597 |
-| cf__einvp_1 | 5 | 6.26 | A TE | Z | 305/83 | 504/142 | 3.7 (12) | 3.0 (10) | 0.00989 |
-| cf__einvn_1 | 5 | 6.26 | A TE_B | Z | 305/86 | 504/147 | 3.8 (11) | 3.1 (9) | 0.00989 |
-| cf__ebufn_1 | 7 | 8.76 | A TE_B | Z | 331/169 | 554/283 | 8.5 (11) | 6.8 (9) | 0.0165 |
-| cf__einvp_2 | 7 | 8.76 | A TE | Z | 212/61 | 347/101 | 7.2 (16) | 5.8 (13) | 0.0147 |
-| cf__einvn_2 | 7 | 8.76 | A TE_B | Z | 208/64 | 342/108 | 7.1 (14) | 5.7 (12) | 0.0147 |
-| cf__ebufn_2 | 9 | 11.26 | A TE_B | Z | 250/186 | 417/309 | 14.9 (15) | 11.9 (12) | 0.0214 |
-| cf__einvp_4 | 11 | 13.76 | A TE | Z | 165/49 | 268/80 | 14.1 (25) | 11.3 (21) | 0.0244 |
-| cf__einvn_4 | 11 | 13.76 | A TE_B | Z | 161/54 | 265/91 | 14.5 (23) | 11.7 (18) | 0.0244 |
-| cf__ebufn_4 | 13 | 16.27 | A TE_B | Z | 224/241 | 376/401 | 27.2 (23) | 21.5 (19) | 0.0312 |
+| cf__mux2_4 | 11 | 13.76 | A0 A1 S | X | 240/308 | 400/520 | 26.0 (28) | 20.7 (23) | 0.0439 |
+| cf__mux4_1 | 20 | 25.02 | A0 A1 A2 A3 S0 S1 | X | 441/341 | 783/585 | 26.6 (22) | 21.2 (18) | 0.0597 |
+| cf__mux4_2 | 20 | 25.02 | A0 A1 A2 A3 S0 S1 | X | 410/374 | 725/644 | 29.2 (24) | 23.3 (20) | 0.0597 |
+| cf__einvp_1 | 5 | 6.26 | A TE | Z | 175/78 | 256/129 | 2.4 (12) | 2.0 (10) | 0.00782 |
+| cf__einvn_1 | 5 | 6.26 | A TE_B | Z | 175/77 | 256/129 | 2.4 (11) | 2.0 (9) | 0.00782 |
+| cf__ebufn_1 | 7 | 8.76 | A TE_B | Z | 208/147 | 314/233 | 8.4 (11) | 6.8 (9) | 0.0139 |
+| cf__einvp_2 | 7 | 8.76 | A TE | Z | 112/54 | 161/86 | 4.1 (16) | 3.5 (13) | 0.0113 |
+| cf__einvn_2 | 7 | 8.76 | A TE_B | Z | 112/54 | 161/86 | 4.1 (14) | 3.5 (12) | 0.0113 |
+| cf__ebufn_2 | 9 | 11.26 | A TE_B | Z | 153/146 | 232/224 | 12.6 (15) | 10.1 (12) | 0.0174 |
+| cf__einvp_4 | 11 | 13.76 | A TE | Z | 89/43 | 129/66 | 7.9 (25) | 6.7 (21) | 0.0183 |
+| cf__einvn_4 | 11 | 13.76 | A TE_B | Z | 94/43 | 137/65 | 7.6 (23) | 6.5 (18) | 0.0183 |
+| cf__ebufn_4 | 13 | 16.27 | A TE_B | Z | 157/199 | 245/306 | 21.3 (23) | 16.9 (19) | 0.0244 |
 
 ## cf__mux2i_1
 
@@ -48,22 +48,22 @@ Switching energy (compare.md): tt 11.5 (8) fJ, ss 9.3 (6) fJ; kit equivalent in 
 
 ## cf__mux2_1
 
-10 sites, 12.51 um2; leakage tt 0.028 nW, ss 0.0249 nW.
+9 sites, 11.26 um2; leakage tt 0.0333 nW, ss 0.0274 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A0 | input | 5.40 | 5.50 | - | - |
-| A1 | input | 5.40 | 5.50 | - | - |
+| A0 | input | 6.53 | 6.58 | - | - |
+| A1 | input | 6.66 | 6.71 | - | - |
 | S | input | 3.70 | 3.61 | - | - |
 | X | output | - | - | A0*!S+A1*S | - |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A0 -> X | combinational | 210/171 | 151/52 | 359/285 | 240/86 |
-| A1 -> X | combinational | 219/165 | 151/52 | 373/274 | 240/85 |
-| S -> X | combinational | 264/250 | 151/52 | 437/420 | 240/86 |
+| A0 -> X | combinational | 206/149 | 149/46 | 359/247 | 237/76 |
+| A1 -> X | combinational | 215/143 | 149/46 | 373/236 | 237/77 |
+| S -> X | combinational | 277/225 | 149/46 | 459/375 | 237/77 |
 
-Switching energy (compare.md): tt 15.4 (11) fJ, ss 12.4 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 264/250 (206/327), ss 437/420 (394/715) ps.
+Switching energy (compare.md): tt 15.4 (11) fJ, ss 12.4 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 277/225 (206/327), ss 459/375 (394/715) ps.
 
 ## cf__mux2i_2
 
@@ -86,22 +86,22 @@ Switching energy (compare.md): tt 12.6 (17) fJ, ss 10.1 (14) fJ; kit equivalent 
 
 ## cf__mux2_2
 
-11 sites, 13.76 um2; leakage tt 0.0333 nW, ss 0.0274 nW.
+9 sites, 11.26 um2; leakage tt 0.0333 nW, ss 0.0274 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A0 | input | 5.50 | 5.60 | - | - |
-| A1 | input | 5.50 | 5.60 | - | - |
-| S | input | 3.68 | 3.59 | - | - |
+| A0 | input | 5.45 | 5.55 | - | - |
+| A1 | input | 5.55 | 5.64 | - | - |
+| S | input | 3.62 | 3.53 | - | - |
 | X | output | - | - | A0*!S+A1*S | - |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A0 -> X | combinational | 176/184 | 81/40 | 304/309 | 129/66 |
-| A1 -> X | combinational | 184/179 | 81/41 | 319/298 | 129/66 |
-| S -> X | combinational | 231/263 | 81/41 | 383/443 | 129/66 |
+| A0 -> X | combinational | 178/185 | 81/41 | 309/310 | 129/67 |
+| A1 -> X | combinational | 186/181 | 81/41 | 322/301 | 129/67 |
+| S -> X | combinational | 236/259 | 81/41 | 393/435 | 129/67 |
 
-Switching energy (compare.md): tt 18.4 (17) fJ, ss 14.8 (14) fJ; kit equivalent in brackets; worst delays beside the kit: tt 231/263 (226/333), ss 383/443 (432/675) ps.
+Switching energy (compare.md): tt 18.3 (17) fJ, ss 14.6 (14) fJ; kit equivalent in brackets; worst delays beside the kit: tt 236/259 (226/333), ss 393/435 (432/675) ps.
 
 ## cf__mux2i_4
 
@@ -124,231 +124,231 @@ Switching energy (compare.md): tt 14.9 (31) fJ, ss 12.1 (26) fJ; kit equivalent 
 
 ## cf__mux2_4
 
-13 sites, 16.27 um2; leakage tt 0.0439 nW, ss 0.0348 nW.
+11 sites, 13.76 um2; leakage tt 0.0439 nW, ss 0.0348 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A0 | input | 5.66 | 5.76 | - | - |
-| A1 | input | 5.66 | 5.76 | - | - |
-| S | input | 3.67 | 3.60 | - | - |
+| A0 | input | 5.33 | 5.43 | - | - |
+| A1 | input | 5.51 | 5.60 | - | - |
+| S | input | 3.51 | 3.43 | - | - |
 | X | output | - | - | A0*!S+A1*S | - |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A0 -> X | combinational | 183/230 | 54/45 | 319/389 | 86/72 |
-| A1 -> X | combinational | 192/224 | 54/45 | 333/377 | 86/72 |
-| S -> X | combinational | 240/309 | 53/45 | 400/522 | 86/72 |
+| A0 -> X | combinational | 184/229 | 54/46 | 320/387 | 87/74 |
+| A1 -> X | combinational | 192/225 | 54/46 | 334/378 | 87/74 |
+| S -> X | combinational | 240/308 | 54/46 | 400/520 | 87/74 |
 
-Switching energy (compare.md): tt 25.6 (28) fJ, ss 20.4 (23) fJ; kit equivalent in brackets; worst delays beside the kit: tt 240/309 (197/298), ss 400/522 (377/544) ps.
+Switching energy (compare.md): tt 26.0 (28) fJ, ss 20.7 (23) fJ; kit equivalent in brackets; worst delays beside the kit: tt 240/308 (197/298), ss 400/520 (377/544) ps.
 
 ## cf__mux4_1
 
-21 sites, 26.28 um2; leakage tt 0.0544 nW, ss 0.0478 nW.
+20 sites, 25.02 um2; leakage tt 0.0597 nW, ss 0.0504 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A0 | input | 9.65 | 9.89 | - | - |
-| A1 | input | 9.56 | 9.79 | - | - |
-| A2 | input | 8.99 | 9.23 | - | - |
-| A3 | input | 8.66 | 8.89 | - | - |
-| S0 | input | 5.70 | 5.57 | - | - |
-| S1 | input | 3.33 | 3.23 | - | - |
+| A0 | input | 10.21 | 10.40 | - | - |
+| A1 | input | 10.27 | 10.46 | - | - |
+| A2 | input | 10.86 | 11.05 | - | - |
+| A3 | input | 10.79 | 10.98 | - | - |
+| S0 | input | 5.63 | 5.49 | - | - |
+| S1 | input | 3.71 | 3.61 | - | - |
 | X | output | - | - | A0*!S0*!S1+A1*S0*!S1+A2*!S0*S1+A3*S0*S1 | - |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A0 -> X | combinational | 321/235 | 150/52 | 605/411 | 239/87 |
-| A1 -> X | combinational | 329/228 | 150/52 | 619/396 | 239/87 |
-| A2 -> X | combinational | 310/222 | 150/52 | 579/387 | 239/87 |
-| A3 -> X | combinational | 318/215 | 150/52 | 591/373 | 239/86 |
-| S0 -> X | combinational | 432/362 | 150/52 | 761/622 | 239/87 |
-| S1 -> X | combinational | 320/282 | 150/52 | 566/482 | 239/87 |
+| A0 -> X | combinational | 312/208 | 150/47 | 597/364 | 238/78 |
+| A1 -> X | combinational | 319/203 | 150/47 | 609/355 | 238/78 |
+| A2 -> X | combinational | 327/212 | 150/47 | 626/372 | 238/78 |
+| A3 -> X | combinational | 335/204 | 150/47 | 640/355 | 238/78 |
+| S0 -> X | combinational | 441/341 | 150/47 | 783/585 | 238/78 |
+| S1 -> X | combinational | 349/249 | 150/47 | 622/424 | 238/78 |
 
-Switching energy (compare.md): tt 25.9 (22) fJ, ss 20.7 (18) fJ; kit equivalent in brackets; worst delays beside the kit: tt 432/362 (339/555), ss 761/622 (679/1242) ps.
+Switching energy (compare.md): tt 26.6 (22) fJ, ss 21.2 (18) fJ; kit equivalent in brackets; worst delays beside the kit: tt 441/341 (339/555), ss 783/585 (679/1242) ps.
 
 ## cf__mux4_2
 
-22 sites, 27.53 um2; leakage tt 0.0597 nW, ss 0.0504 nW.
+20 sites, 25.02 um2; leakage tt 0.0597 nW, ss 0.0504 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A0 | input | 9.65 | 9.89 | - | - |
-| A1 | input | 9.56 | 9.79 | - | - |
-| A2 | input | 8.99 | 9.23 | - | - |
-| A3 | input | 8.66 | 8.89 | - | - |
-| S0 | input | 5.70 | 5.57 | - | - |
-| S1 | input | 3.33 | 3.23 | - | - |
+| A0 | input | 9.07 | 9.30 | - | - |
+| A1 | input | 9.14 | 9.37 | - | - |
+| A2 | input | 9.75 | 9.98 | - | - |
+| A3 | input | 9.68 | 9.92 | - | - |
+| S0 | input | 5.62 | 5.49 | - | - |
+| S1 | input | 3.68 | 3.58 | - | - |
 | X | output | - | - | A0*!S0*!S1+A1*S0*!S1+A2*!S0*S1+A3*S0*S1 | - |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A0 -> X | combinational | 291/247 | 82/42 | 557/432 | 131/68 |
-| A1 -> X | combinational | 300/239 | 82/42 | 571/417 | 131/68 |
-| A2 -> X | combinational | 280/234 | 82/42 | 530/407 | 131/67 |
-| A3 -> X | combinational | 288/227 | 82/41 | 542/393 | 131/67 |
-| S0 -> X | combinational | 402/373 | 82/42 | 713/643 | 131/68 |
-| S1 -> X | combinational | 290/294 | 82/42 | 518/502 | 131/67 |
+| A0 -> X | combinational | 285/240 | 82/42 | 542/419 | 132/68 |
+| A1 -> X | combinational | 292/236 | 82/42 | 555/410 | 132/68 |
+| A2 -> X | combinational | 301/246 | 82/42 | 573/429 | 132/68 |
+| A3 -> X | combinational | 309/238 | 82/42 | 587/413 | 132/68 |
+| S0 -> X | combinational | 410/374 | 82/42 | 725/644 | 132/68 |
+| S1 -> X | combinational | 310/280 | 82/42 | 550/479 | 132/68 |
 
-Switching energy (compare.md): tt 28.9 (24) fJ, ss 23.1 (20) fJ; kit equivalent in brackets; worst delays beside the kit: tt 402/373 (333/496), ss 713/643 (672/1092) ps.
+Switching energy (compare.md): tt 29.2 (24) fJ, ss 23.3 (20) fJ; kit equivalent in brackets; worst delays beside the kit: tt 410/374 (333/496), ss 725/644 (672/1092) ps.
 
 ## cf__einvp_1
 
-5 sites, 6.26 um2; leakage tt 0.00989 nW, ss 0.0109 nW.
+5 sites, 6.26 um2; leakage tt 0.00782 nW, ss 0.00971 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A | input | 1.51 | 1.46 | - | - |
-| TE | input | 2.56 | 2.49 | - | - |
+| A | input | 1.73 | 1.68 | - | - |
+| TE | input | 2.64 | 2.57 | - | - |
 | Z | output | - | - | !A | !TE |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A -> Z | combinational | 305/83 | 331/75 | 504/142 | 541/135 |
-| TE -> Z | three_state_disable | 259/218 | 0/0 | 238/154 | 0/0 |
-| TE -> Z | three_state_enable | 291/72 | 443/78 | 530/122 | 971/146 |
+| A -> Z | combinational | 175/78 | 200/71 | 256/129 | 295/129 |
+| TE -> Z | three_state_disable | 306/334 | 0/0 | 286/311 | 0/0 |
+| TE -> Z | three_state_enable | 210/77 | 238/76 | 325/132 | 386/143 |
 
-Switching energy (compare.md): tt 3.7 (12) fJ, ss 3.0 (10) fJ; kit equivalent in brackets; worst delays beside the kit: tt 305/83 (96/49), ss 504/142 (156/93) ps.
+Switching energy (compare.md): tt 2.4 (12) fJ, ss 2.0 (10) fJ; kit equivalent in brackets; worst delays beside the kit: tt 175/78 (96/49), ss 256/129 (156/93) ps.
 
 ## cf__einvn_1
 
-5 sites, 6.26 um2; leakage tt 0.00989 nW, ss 0.0109 nW.
+5 sites, 6.26 um2; leakage tt 0.00782 nW, ss 0.00971 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A | input | 1.51 | 1.47 | - | - |
-| TE_B | input | 2.79 | 2.70 | - | - |
+| A | input | 1.73 | 1.68 | - | - |
+| TE_B | input | 2.82 | 2.76 | - | - |
 | Z | output | - | - | !A | TE_B |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A -> Z | combinational | 305/86 | 333/78 | 504/147 | 544/139 |
-| TE_B -> Z | three_state_disable | 321/137 | 0/0 | 315/61 | 0/0 |
-| TE_B -> Z | three_state_enable | 244/143 | 420/90 | 434/240 | 929/165 |
+| A -> Z | combinational | 175/77 | 200/71 | 256/129 | 295/129 |
+| TE_B -> Z | three_state_disable | 351/271 | 0/0 | 347/233 | 0/0 |
+| TE_B -> Z | three_state_enable | 186/124 | 238/77 | 278/200 | 386/145 |
 
-Switching energy (compare.md): tt 3.8 (11) fJ, ss 3.1 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 305/86 (96/48), ss 504/147 (156/91) ps.
+Switching energy (compare.md): tt 2.4 (11) fJ, ss 2.0 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 175/77 (96/48), ss 256/129 (156/91) ps.
 
 ## cf__ebufn_1
 
-7 sites, 8.76 um2; leakage tt 0.0165 nW, ss 0.0168 nW.
+7 sites, 8.76 um2; leakage tt 0.0139 nW, ss 0.016 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A | input | 1.61 | 1.56 | - | - |
-| TE_B | input | 3.05 | 2.97 | - | - |
+| A | input | 1.75 | 1.71 | - | - |
+| TE_B | input | 2.92 | 2.85 | - | - |
 | Z | output | - | - | A | TE_B |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A -> Z | combinational | 331/169 | 332/80 | 554/283 | 542/142 |
-| TE_B -> Z | three_state_disable | 320/133 | 0/0 | 315/58 | 0/0 |
-| TE_B -> Z | three_state_enable | 242/144 | 417/89 | 431/241 | 923/163 |
+| A -> Z | combinational | 208/147 | 203/76 | 314/233 | 299/136 |
+| TE_B -> Z | three_state_disable | 357/268 | 0/0 | 354/230 | 0/0 |
+| TE_B -> Z | three_state_enable | 189/132 | 241/80 | 284/212 | 392/150 |
 
-Switching energy (compare.md): tt 8.5 (11) fJ, ss 6.8 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 331/169 (140/125), ss 554/283 (241/237) ps.
+Switching energy (compare.md): tt 8.4 (11) fJ, ss 6.8 (9) fJ; kit equivalent in brackets; worst delays beside the kit: tt 208/147 (140/125), ss 314/233 (241/237) ps.
 
 ## cf__einvp_2
 
-7 sites, 8.76 um2; leakage tt 0.0147 nW, ss 0.0148 nW.
+7 sites, 8.76 um2; leakage tt 0.0113 nW, ss 0.0117 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A | input | 3.36 | 3.27 | - | - |
-| TE | input | 3.49 | 3.39 | - | - |
+| A | input | 3.42 | 3.32 | - | - |
+| TE | input | 4.02 | 3.93 | - | - |
 | Z | output | - | - | !A | !TE |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A -> Z | combinational | 212/61 | 201/46 | 347/101 | 326/81 |
-| TE -> Z | three_state_disable | 309/370 | 0/0 | 306/352 | 0/0 |
-| TE -> Z | three_state_enable | 183/48 | 228/45 | 316/76 | 406/78 |
+| A -> Z | combinational | 112/54 | 115/42 | 161/86 | 169/74 |
+| TE -> Z | three_state_disable | 426/527 | 0/0 | 425/528 | 0/0 |
+| TE -> Z | three_state_enable | 151/53 | 125/43 | 232/88 | 192/77 |
 
-Switching energy (compare.md): tt 7.2 (16) fJ, ss 5.8 (13) fJ; kit equivalent in brackets; worst delays beside the kit: tt 212/61 (63/38), ss 347/101 (100/65) ps.
+Switching energy (compare.md): tt 4.1 (16) fJ, ss 3.5 (13) fJ; kit equivalent in brackets; worst delays beside the kit: tt 112/54 (63/38), ss 161/86 (100/65) ps.
 
 ## cf__einvn_2
 
-7 sites, 8.76 um2; leakage tt 0.0147 nW, ss 0.0148 nW.
+7 sites, 8.76 um2; leakage tt 0.0113 nW, ss 0.0117 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A | input | 3.32 | 3.22 | - | - |
-| TE_B | input | 3.04 | 2.93 | - | - |
+| A | input | 3.42 | 3.33 | - | - |
+| TE_B | input | 4.06 | 3.99 | - | - |
 | Z | output | - | - | !A | TE_B |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A -> Z | combinational | 208/64 | 200/48 | 342/108 | 324/85 |
-| TE_B -> Z | three_state_disable | 397/237 | 0/0 | 406/192 | 0/0 |
-| TE_B -> Z | three_state_enable | 135/126 | 185/67 | 226/207 | 337/112 |
+| A -> Z | combinational | 112/54 | 115/42 | 161/86 | 169/73 |
+| TE_B -> Z | three_state_disable | 496/435 | 0/0 | 510/418 | 0/0 |
+| TE_B -> Z | three_state_enable | 116/118 | 124/48 | 167/184 | 189/84 |
 
-Switching energy (compare.md): tt 7.1 (14) fJ, ss 5.7 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 208/64 (65/36), ss 342/108 (100/62) ps.
+Switching energy (compare.md): tt 4.1 (14) fJ, ss 3.5 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 112/54 (65/36), ss 161/86 (100/62) ps.
 
 ## cf__ebufn_2
 
-9 sites, 11.26 um2; leakage tt 0.0214 nW, ss 0.0208 nW.
+9 sites, 11.26 um2; leakage tt 0.0174 nW, ss 0.0181 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A | input | 1.58 | 1.53 | - | - |
-| TE_B | input | 3.59 | 3.50 | - | - |
+| A | input | 1.76 | 1.71 | - | - |
+| TE_B | input | 4.16 | 4.09 | - | - |
 | Z | output | - | - | A | TE_B |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A -> Z | combinational | 250/186 | 200/56 | 417/309 | 325/97 |
-| TE_B -> Z | three_state_disable | 402/236 | 0/0 | 414/191 | 0/0 |
-| TE_B -> Z | three_state_enable | 138/135 | 188/68 | 231/223 | 341/115 |
+| A -> Z | combinational | 153/146 | 116/51 | 232/224 | 171/86 |
+| TE_B -> Z | three_state_disable | 495/429 | 0/0 | 511/411 | 0/0 |
+| TE_B -> Z | three_state_enable | 119/124 | 125/50 | 173/194 | 193/88 |
 
-Switching energy (compare.md): tt 14.9 (15) fJ, ss 11.9 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 250/186 (120/129), ss 417/309 (210/243) ps.
+Switching energy (compare.md): tt 12.6 (15) fJ, ss 10.1 (12) fJ; kit equivalent in brackets; worst delays beside the kit: tt 153/146 (120/129), ss 232/224 (210/243) ps.
 
 ## cf__einvp_4
 
-11 sites, 13.76 um2; leakage tt 0.0244 nW, ss 0.025 nW.
+11 sites, 13.76 um2; leakage tt 0.0183 nW, ss 0.0184 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A | input | 6.67 | 6.50 | - | - |
-| TE | input | 5.62 | 5.45 | - | - |
+| A | input | 7.09 | 6.95 | - | - |
+| TE | input | 6.77 | 6.57 | - | - |
 | Z | output | - | - | !A | !TE |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A -> Z | combinational | 165/49 | 135/32 | 268/80 | 219/55 |
-| TE -> Z | three_state_disable | 414/543 | 0/0 | 433/558 | 0/0 |
-| TE -> Z | three_state_enable | 139/37 | 145/30 | 234/56 | 242/46 |
+| A -> Z | combinational | 89/43 | 84/29 | 129/66 | 126/48 |
+| TE -> Z | three_state_disable | 666/814 | 0/0 | 694/837 | 0/0 |
+| TE -> Z | three_state_enable | 141/43 | 90/29 | 219/69 | 138/49 |
 
-Switching energy (compare.md): tt 14.1 (25) fJ, ss 11.3 (21) fJ; kit equivalent in brackets; worst delays beside the kit: tt 165/49 (47/27), ss 268/80 (70/47) ps.
+Switching energy (compare.md): tt 7.9 (25) fJ, ss 6.7 (21) fJ; kit equivalent in brackets; worst delays beside the kit: tt 89/43 (47/27), ss 129/66 (70/47) ps.
 
 ## cf__einvn_4
 
-11 sites, 13.76 um2; leakage tt 0.0244 nW, ss 0.025 nW.
+11 sites, 13.76 um2; leakage tt 0.0183 nW, ss 0.0183 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A | input | 6.55 | 6.36 | - | - |
-| TE_B | input | 4.79 | 4.64 | - | - |
+| A | input | 7.12 | 6.97 | - | - |
+| TE_B | input | 6.76 | 6.63 | - | - |
 | Z | output | - | - | !A | TE_B |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A -> Z | combinational | 161/54 | 142/36 | 265/91 | 228/64 |
-| TE_B -> Z | three_state_disable | 555/369 | 0/0 | 584/346 | 0/0 |
-| TE_B -> Z | three_state_enable | 96/149 | 109/132 | 152/249 | 187/232 |
+| A -> Z | combinational | 94/43 | 88/28 | 137/65 | 130/46 |
+| TE_B -> Z | three_state_disable | 771/661 | 0/0 | 812/657 | 0/0 |
+| TE_B -> Z | three_state_enable | 94/155 | 88/46 | 134/243 | 134/72 |
 
-Switching energy (compare.md): tt 14.5 (23) fJ, ss 11.7 (18) fJ; kit equivalent in brackets; worst delays beside the kit: tt 161/54 (47/28), ss 265/91 (69/47) ps.
+Switching energy (compare.md): tt 7.6 (23) fJ, ss 6.5 (18) fJ; kit equivalent in brackets; worst delays beside the kit: tt 94/43 (47/28), ss 137/65 (69/47) ps.
 
 ## cf__ebufn_4
 
-13 sites, 16.27 um2; leakage tt 0.0312 nW, ss 0.0311 nW.
+13 sites, 16.27 um2; leakage tt 0.0244 nW, ss 0.0246 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
-| A | input | 1.58 | 1.53 | - | - |
-| TE_B | input | 5.28 | 5.14 | - | - |
+| A | input | 1.68 | 1.63 | - | - |
+| TE_B | input | 6.49 | 6.36 | - | - |
 | Z | output | - | - | A | TE_B |
 
 | arc | type | tt delay rise/fall ps | tt transition rise/fall ps | ss delay rise/fall ps | ss transition rise/fall ps |
 |---|---|---|---|---|---|
-| A -> Z | combinational | 224/241 | 142/53 | 376/401 | 229/87 |
-| TE_B -> Z | three_state_disable | 552/364 | 0/0 | 583/341 | 0/0 |
-| TE_B -> Z | three_state_enable | 96/157 | 110/138 | 151/262 | 188/244 |
+| A -> Z | combinational | 157/199 | 90/52 | 245/306 | 135/84 |
+| TE_B -> Z | three_state_disable | 718/695 | 0/0 | 757/690 | 0/0 |
+| TE_B -> Z | three_state_enable | 99/146 | 95/45 | 144/229 | 147/73 |
 
-Switching energy (compare.md): tt 27.2 (23) fJ, ss 21.5 (19) fJ; kit equivalent in brackets; worst delays beside the kit: tt 224/241 (104/129), ss 376/401 (187/226) ps.
+Switching energy (compare.md): tt 21.3 (23) fJ, ss 16.9 (19) fJ; kit equivalent in brackets; worst delays beside the kit: tt 157/199 (104/129), ss 245/306 (187/226) ps.

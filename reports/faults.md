@@ -20,22 +20,22 @@ tools on the undamaged cells and pass.
 | cell | space | contact | swap | lef | lib |
 |---|---|---|---|---|---|
 | cf__mux2i_1 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.84, 1.66)) | lvs + sim (S<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
-| cf__mux2_1 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (3.23, 1.66)) | lvs + sim (S<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
+| cf__mux2_1 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (2.69, 1.66)) | lvs + sim (S<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
 | cf__mux2i_2 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (3.1, 0.845)) | lvs + sim (S<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
 | cf__mux2_2 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (0.41, 0.845)) | lvs + sim (S<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
 | cf__mux2i_4 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (3.96, 0.845)) | lvs + sim (S<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
 | cf__mux2_4 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.41, 0.845)) | lvs + sim (S<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
-| cf__mux4_1 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (5.52, 0.845)) | lvs + sim (S1<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
+| cf__mux4_1 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (2.69, 1.66)) | lvs + sim (S1<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
 | cf__mux4_2 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.41, 0.845)) | lvs + sim (S1<->A0) | lef_vs_gds (pin A0 +0.3 um) | arc_check (delays /2) |
-| cf__einvp_1 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.84, 1.66)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__einvn_1 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.84, 1.66)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvp_1 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (1.34, 0.845)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvn_1 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.91, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
 | cf__ebufn_1 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.41, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__einvp_2 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (0.41, 0.845)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__einvn_2 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (0.41, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__ebufn_2 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (3.26, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__einvp_4 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (0.41, 0.845)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__einvn_4 | mdrc + kdrc (li.3 -5 nm) | lvs (licon at (3.7, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__ebufn_4 | mdrc + kdrc (li.3 -5 nm) | lvs (licon at (0.84, 1.66)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvp_2 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (0.84, 1.4)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvn_2 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (0.41, 1.4)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__ebufn_2 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (3.26, 1.4)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvp_4 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (0.84, 1.5)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvn_4 | mdrc + kdrc (li.3 -5 nm) | lvs (licon at (0.41, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__ebufn_4 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.84, 1.53)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
 
 Double-height cells: the same classes, damaged in their own stages (`d_double`, `lef_double`,
 `dliberty`; the simulation of a swap or a cut on the schematic in `d_cmpffe_swap`, `d_cmpffe_m6`).
