@@ -255,8 +255,8 @@ $(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/
 	else echo "FAIL d_dliberty $* delays halved NOT caught" >> $@; fi
 
 # CMPFFE and its bias cell in ngspice, tt/ss/ff: the hand schematic (reports/cmpffe_schematic.md)
-# and the Magic-extracted layout with parasitics (reports/cmpffe.md; the clk_p width after
-# extraction is OPEN in issue 5 where it misses its bound, the ss corner); planted faults: D swapped with EN_B, and the M6 feedback cut.
+# and the Magic-extracted layout with parasitics (reports/cmpffe.md); planted faults: D swapped
+# with EN_B, and the M6 feedback cut.
 CMPFFE_SRC := cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice cells/cmpffe/cf__cmpffe_1.v flow/spice/cmpffe.py
 # The bias comes from cf__cmbias_1's layout, extracted with parasitic capacitance.
 $(DEXT)/signoff.status: $(B)/double/tapped.gds
@@ -270,7 +270,7 @@ $(CHK)/cmpffe/results.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status $(foreach c,$(CO
 	  --checks bias,standby,zin,threshold,pulse,clk2q,function \
 	  --name cmpffe_sch --work $(@D)/sch > /dev/null & pid=$$!; \
 	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice \
-	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe --open pulse \
+	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe \
 	  --checks bias,standby,zin,threshold,pulse,clk2q,function --liberty-dir $(CHK)/dliberty \
 	  --out $(@D)/extracted.txt --report reports/cmpffe.md --name cmpffe_ext --work $(@D)/ext_bench > /dev/null; \
 	wait $$pid; cat $(@D)/schematic.txt $(@D)/extracted.txt > $@
@@ -281,7 +281,7 @@ $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 $(CHK)/d_cmpffe_m6/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice cut:XM6 > $(@D)/damage.log
-	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_m6 --expect-fail --corners tt,ss --checks pulse > /dev/null
+	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_m6 --expect-fail --corners tt,ss --checks pulse,function > /dev/null
 
 # Damaged copies: each must be caught by the check named in --expect.
 DMG = $(CF) damage $(1) --from $(B)/gallery --cell $(2) --out $(CHK)/$(3)/set 2>$(CHK)/$(3).damage.log

@@ -21,42 +21,42 @@ MACRO cf__cmpffe_1
                 RECT 3.915 0.925 4.245 1.095 ; 
                 RECT 4.045 0.545 4.215 0.925 ; 
                 RECT 4.755 0.545 4.925 0.925 ; 
-                RECT 4.755 0.925 5.375 1.095 ; 
-                RECT 5.205 1.095 5.375 1.275 ; 
-                RECT 5.205 1.275 10.465 1.445 ; 
-                RECT 5.61 0.48 6.455 0.65 ; 
-                RECT 6.285 0.32 6.455 0.48 ; 
-                RECT 9.795 1.445 10.465 1.58 ; 
-                RECT 9.795 1.58 11.67 1.615 ; 
-                RECT 9.795 1.615 10.965 1.75 ; 
+                RECT 4.755 0.925 5.085 1.095 ; 
+                RECT 6.36 0.545 6.975 0.715 ; 
+                RECT 6.36 1.275 11.645 1.445 ; 
+                RECT 6.805 0.32 6.975 0.545 ; 
+                RECT 9.795 1.445 10.965 1.75 ; 
                 RECT 10.295 0.32 10.465 1.275 ; 
                 RECT 10.295 1.75 10.465 2.4 ; 
-                RECT 10.795 1.445 11.67 1.58 ; 
-                RECT 16.135 0.32 16.305 0.51 ; 
-                RECT 16.135 0.51 16.335 0.68 ; 
-                RECT 16.775 0.925 17.685 1.095 ; 
-                RECT 16.775 1.095 16.945 1.36 ; 
+                RECT 14.365 1.275 15.725 1.445 ; 
+                RECT 16.065 0.48 16.305 0.65 ; 
+                RECT 16.065 0.65 16.235 0.68 ; 
+                RECT 16.135 0.32 16.305 0.48 ; 
+                RECT 16.77 0.85 16.945 0.925 ; 
+                RECT 16.77 0.925 17.685 1.02 ; 
+                RECT 16.775 1.02 17.685 1.095 ; 
             LAYER met1 ;
                 RECT 4.015 0.485 4.245 0.56 ; 
-                RECT 4.015 0.56 5.81 0.635 ; 
-                RECT 4.015 0.635 4.955 0.7 ; 
+                RECT 4.015 0.56 6.56 0.7 ; 
                 RECT 4.015 0.7 4.245 0.775 ; 
-                RECT 4.725 0.485 4.955 0.495 ; 
-                RECT 4.725 0.495 5.81 0.56 ; 
+                RECT 4.725 0.485 4.955 0.56 ; 
                 RECT 4.725 0.7 4.955 0.775 ; 
-                RECT 5.58 0.42 5.81 0.495 ; 
-                RECT 5.58 0.635 5.81 0.71 ; 
-                RECT 11.47 1.385 14.8 1.43 ; 
-                RECT 11.47 1.43 11.7 1.675 ; 
-                RECT 11.515 1.29 14.8 1.385 ; 
-                RECT 14.66 1.43 14.8 2.165 ; 
-                RECT 14.66 2.165 16.93 2.305 ; 
-                RECT 16.135 0.45 16.365 0.525 ; 
-                RECT 16.135 0.525 16.93 0.665 ; 
-                RECT 16.135 0.665 16.365 0.74 ; 
-                RECT 16.745 1.13 16.975 1.42 ; 
-                RECT 16.79 0.665 16.93 1.13 ; 
-                RECT 16.79 1.42 16.93 2.165 ; 
+                RECT 6.33 0.485 6.56 0.56 ; 
+                RECT 6.33 0.7 6.56 0.775 ; 
+                RECT 6.33 1.215 6.56 1.505 ; 
+                RECT 6.375 0.775 6.515 1.215 ; 
+                RECT 11.445 1.215 11.675 1.29 ; 
+                RECT 11.445 1.29 14.565 1.43 ; 
+                RECT 11.445 1.43 11.675 1.505 ; 
+                RECT 14.335 1.215 14.565 1.29 ; 
+                RECT 14.335 1.43 14.565 1.505 ; 
+                RECT 15.525 1.215 15.755 1.505 ; 
+                RECT 15.57 0.525 16.925 0.665 ; 
+                RECT 15.57 0.665 15.71 1.215 ; 
+                RECT 16.035 0.45 16.265 0.525 ; 
+                RECT 16.035 0.665 16.265 0.74 ; 
+                RECT 16.74 0.665 16.925 0.79 ; 
+                RECT 16.74 0.79 16.97 1.08 ; 
         END 
     END I_IN 
     PIN D 
@@ -64,16 +64,16 @@ MACRO cf__cmpffe_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 10.92 4.425 11.25 4.595 ; 
-                RECT 11.08 4.395 11.25 4.425 ; 
-                RECT 12.35 4.395 12.52 4.425 ; 
-                RECT 12.35 4.425 12.68 4.595 ; 
+                RECT 15.73 4.425 16.06 4.595 ; 
+                RECT 15.89 4.335 16.06 4.425 ; 
+                RECT 17.16 4.335 17.33 4.425 ; 
+                RECT 17.16 4.425 17.49 4.595 ; 
             LAYER met1 ;
-                RECT 11.05 4.335 11.28 4.41 ; 
-                RECT 11.05 4.41 12.55 4.55 ; 
-                RECT 11.05 4.55 11.28 4.625 ; 
-                RECT 12.32 4.335 12.55 4.41 ; 
-                RECT 12.32 4.55 12.55 4.625 ; 
+                RECT 15.86 4.275 16.09 4.35 ; 
+                RECT 15.86 4.35 17.36 4.49 ; 
+                RECT 15.86 4.49 16.09 4.565 ; 
+                RECT 17.13 4.275 17.36 4.35 ; 
+                RECT 17.13 4.49 17.36 4.565 ; 
         END 
     END D 
     PIN EN_B 
@@ -81,24 +81,28 @@ MACRO cf__cmpffe_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.33 0.925 3.745 1.065 ; 
-                RECT 0.33 1.065 0.66 1.095 ; 
-                RECT 0.49 0.895 3.745 0.925 ; 
-                RECT 5.545 0.91 6.59 0.925 ; 
-                RECT 5.545 0.925 10.125 1.08 ; 
-                RECT 6.42 1.08 10.125 1.095 ; 
-                RECT 14.875 0.925 16.6 1.095 ; 
+                RECT 0.33 0.925 3.745 1.08 ; 
+                RECT 0.33 1.08 0.66 1.095 ; 
+                RECT 0.49 0.91 3.745 0.925 ; 
+                RECT 5.255 0.91 7.11 0.925 ; 
+                RECT 5.255 0.925 9.785 1.065 ; 
+                RECT 5.255 1.065 8.56 1.08 ; 
+                RECT 6.94 1.08 8.56 1.095 ; 
+                RECT 8.39 0.895 9.785 0.925 ; 
+                RECT 14.875 0.895 16.01 0.925 ; 
+                RECT 14.875 0.925 16.6 1.065 ; 
+                RECT 15.84 1.065 16.6 1.095 ; 
             LAYER met1 ;
-                RECT 3.545 0.835 3.775 0.925 ; 
-                RECT 3.545 0.925 5.745 1.065 ; 
-                RECT 3.545 1.065 3.775 1.125 ; 
-                RECT 5.515 0.85 5.745 0.925 ; 
-                RECT 5.515 1.065 5.745 1.14 ; 
-                RECT 9.925 0.865 10.155 0.94 ; 
-                RECT 9.925 0.94 15.075 1.08 ; 
-                RECT 9.925 1.08 10.155 1.155 ; 
-                RECT 14.845 0.865 15.075 0.94 ; 
-                RECT 14.845 1.08 15.075 1.155 ; 
+                RECT 3.545 0.85 3.775 0.925 ; 
+                RECT 3.545 0.925 5.455 1.065 ; 
+                RECT 3.545 1.065 3.775 1.14 ; 
+                RECT 5.225 0.85 5.455 0.925 ; 
+                RECT 5.225 1.065 5.455 1.14 ; 
+                RECT 9.585 0.835 9.815 0.91 ; 
+                RECT 9.585 0.91 15.075 1.05 ; 
+                RECT 9.585 1.05 9.815 1.125 ; 
+                RECT 14.845 0.835 15.075 0.91 ; 
+                RECT 14.845 1.05 15.075 1.125 ; 
         END 
     END EN_B 
     PIN Q 
@@ -106,12 +110,11 @@ MACRO cf__cmpffe_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 13.075 3 13.245 3.4 ; 
-                RECT 13.075 4.335 13.245 5.16 ; 
-            LAYER met1 ;
-                RECT 13.045 3.17 13.275 3.46 ; 
-                RECT 13.045 4.275 13.275 4.565 ; 
-                RECT 13.09 3.46 13.23 4.275 ; 
+                RECT 17.885 3 18.055 3.16 ; 
+                RECT 17.885 3.16 18.275 3.33 ; 
+                RECT 17.885 4.675 18.275 4.845 ; 
+                RECT 17.885 4.845 18.055 5.16 ; 
+                RECT 18.105 3.33 18.275 4.675 ; 
         END 
     END Q 
     PIN VBIAS 
@@ -154,9 +157,9 @@ MACRO cf__cmpffe_1
             RECT 0.33 4.425 1.95 4.595 ; 
             RECT 0.625 0.085 0.795 0.65 ; 
             RECT 0.625 2.07 0.795 2.805 ; 
-            RECT 0.625 3 0.795 3.64 ; 
-            RECT 0.625 3.64 1.02 3.81 ; 
-            RECT 0.625 3.81 0.795 4.25 ; 
+            RECT 0.625 3 0.795 3.655 ; 
+            RECT 0.625 3.655 1.02 3.825 ; 
+            RECT 0.625 3.825 0.795 4.25 ; 
             RECT 0.625 4.815 0.795 5.16 ; 
             RECT 1.055 2.635 1.225 3.33 ; 
             RECT 1.055 4.83 1.225 5.355 ; 
@@ -169,9 +172,9 @@ MACRO cf__cmpffe_1
             RECT 1.485 5 1.655 5.16 ; 
             RECT 1.685 0.32 1.855 0.545 ; 
             RECT 1.685 0.545 1.885 0.715 ; 
-            RECT 1.685 2.07 1.92 2.24 ; 
-            RECT 1.685 2.24 1.855 2.4 ; 
-            RECT 1.78 3.995 2.5 4.165 ; 
+            RECT 1.685 1.955 1.92 2.125 ; 
+            RECT 1.685 2.125 1.855 2.4 ; 
+            RECT 1.78 3.995 2.465 4.165 ; 
             RECT 1.78 4.165 1.95 4.425 ; 
             RECT 1.95 2.635 2.285 2.805 ; 
             RECT 1.95 2.805 2.12 3.33 ; 
@@ -179,6 +182,7 @@ MACRO cf__cmpffe_1
             RECT 2.115 0.32 2.285 0.65 ; 
             RECT 2.115 2.07 2.285 2.635 ; 
             RECT 2.12 4.425 2.88 4.595 ; 
+            RECT 2.13 4.335 2.3 4.425 ; 
             RECT 2.295 3.16 2.585 3.33 ; 
             RECT 2.295 3.33 2.465 3.995 ; 
             RECT 2.415 3 2.585 3.16 ; 
@@ -189,171 +193,209 @@ MACRO cf__cmpffe_1
             RECT 2.545 0.32 2.715 0.545 ; 
             RECT 2.545 2.07 2.975 2.24 ; 
             RECT 2.545 2.24 2.715 2.4 ; 
-            RECT 2.71 3.61 5.05 3.78 ; 
+            RECT 2.71 3.61 4.67 3.78 ; 
             RECT 2.71 3.78 2.88 4.425 ; 
-            RECT 2.805 1.275 2.975 1.7 ; 
-            RECT 2.805 1.7 3.06 1.87 ; 
-            RECT 2.805 1.87 2.975 2.07 ; 
+            RECT 2.805 1.275 2.975 1.58 ; 
+            RECT 2.805 1.58 4.245 1.75 ; 
+            RECT 2.805 1.75 2.975 2.07 ; 
             RECT 2.845 2.635 3.015 3.33 ; 
             RECT 2.845 4.83 3.015 5.355 ; 
             RECT 3.06 3.995 3.23 4.425 ; 
-            RECT 3.06 4.425 7.005 4.595 ; 
-            RECT 3.23 1.275 3.4 3.61 ; 
-            RECT 3.575 1.7 4.245 1.75 ; 
-            RECT 3.575 1.75 4.085 1.87 ; 
+            RECT 3.06 4.425 7.135 4.595 ; 
             RECT 3.605 0.085 3.775 0.65 ; 
-            RECT 3.605 2.07 3.775 3.4 ; 
-            RECT 3.605 4.08 5.085 4.25 ; 
-            RECT 3.915 1.58 4.245 1.7 ; 
-            RECT 3.945 2.07 4.585 2.24 ; 
-            RECT 4.155 2.635 4.325 3.33 ; 
-            RECT 4.155 4.83 4.325 5.355 ; 
-            RECT 4.415 0.32 4.585 2.07 ; 
-            RECT 4.415 2.24 4.585 2.4 ; 
-            RECT 4.505 3.16 4.755 3.33 ; 
-            RECT 4.505 3.33 4.675 3.4 ; 
-            RECT 4.585 3 4.755 3.16 ; 
-            RECT 4.585 4.83 4.875 5 ; 
-            RECT 4.585 5 4.755 5.16 ; 
+            RECT 3.605 2.055 4.215 2.225 ; 
+            RECT 3.605 2.225 3.775 2.4 ; 
+            RECT 4.075 1.275 4.245 1.58 ; 
+            RECT 4.205 2.635 4.375 3.33 ; 
+            RECT 4.205 4.83 4.375 5.355 ; 
+            RECT 4.415 0.32 4.585 2.4 ; 
+            RECT 4.5 3.78 4.67 4.08 ; 
+            RECT 4.5 4.08 5.485 4.25 ; 
+            RECT 4.59 3.16 4.835 3.33 ; 
+            RECT 4.665 3 4.835 3.16 ; 
+            RECT 4.665 4.83 5.015 5 ; 
+            RECT 4.665 5 4.835 5.16 ; 
+            RECT 4.755 1.275 4.925 1.58 ; 
             RECT 4.755 1.58 5.085 1.75 ; 
-            RECT 4.76 1.75 4.93 1.87 ; 
-            RECT 5.05 2.635 5.22 3.33 ; 
-            RECT 5.05 4.83 5.22 5.355 ; 
-            RECT 5.22 3.61 5.98 3.78 ; 
+            RECT 4.785 2.055 5.395 2.07 ; 
+            RECT 4.785 2.07 7.055 2.225 ; 
+            RECT 4.845 3.61 5.175 3.78 ; 
+            RECT 4.845 3.78 5.015 3.91 ; 
+            RECT 5.185 2.635 5.355 3.33 ; 
+            RECT 5.185 4.83 5.355 5.355 ; 
             RECT 5.225 0.085 5.395 0.65 ; 
-            RECT 5.225 2.07 5.425 2.24 ; 
+            RECT 5.225 2.225 7.055 2.24 ; 
             RECT 5.225 2.24 5.395 2.4 ; 
-            RECT 5.255 1.7 5.425 2.07 ; 
-            RECT 5.3 3.78 5.47 4.25 ; 
-            RECT 5.395 4.83 5.685 5 ; 
-            RECT 5.515 3 5.685 3.23 ; 
-            RECT 5.515 3.23 5.7 3.4 ; 
-            RECT 5.515 5 5.685 5.16 ; 
-            RECT 5.61 1.7 9.38 1.87 ; 
-            RECT 5.61 1.87 5.78 2.24 ; 
-            RECT 5.945 2.635 6.115 3.33 ; 
-            RECT 5.945 4.83 6.115 5.355 ; 
-            RECT 6.285 2.07 6.545 2.24 ; 
-            RECT 6.285 2.24 6.455 2.4 ; 
-            RECT 6.285 3.16 6.545 3.33 ; 
-            RECT 6.285 3.33 6.455 4.25 ; 
-            RECT 6.285 4.83 6.545 5 ; 
-            RECT 6.375 3 6.545 3.16 ; 
-            RECT 6.375 5 6.545 5.16 ; 
-            RECT 6.63 3.64 7.315 3.81 ; 
-            RECT 6.715 0.085 6.885 0.65 ; 
-            RECT 6.715 2.07 6.885 2.635 ; 
-            RECT 6.715 2.635 6.975 2.805 ; 
-            RECT 6.805 2.805 6.975 3.33 ; 
-            RECT 6.805 4.83 6.975 5.355 ; 
-            RECT 6.835 3.995 7.735 4.165 ; 
-            RECT 6.835 4.165 7.005 4.425 ; 
-            RECT 7.055 2.07 7.315 2.24 ; 
-            RECT 7.115 0.545 7.315 0.715 ; 
-            RECT 7.145 0.32 7.315 0.545 ; 
-            RECT 7.145 2.24 7.315 3.64 ; 
-            RECT 7.575 0.085 7.745 0.65 ; 
-            RECT 7.575 2.07 7.745 2.805 ; 
-            RECT 7.905 3.16 8.285 3.33 ; 
-            RECT 7.905 3.33 8.075 4.425 ; 
-            RECT 7.905 4.425 9.01 4.595 ; 
-            RECT 7.905 4.595 8.285 4.845 ; 
-            RECT 7.975 0.545 8.595 0.62 ; 
-            RECT 7.975 0.62 8.175 0.715 ; 
-            RECT 7.975 2.07 8.175 2.24 ; 
-            RECT 8.005 0.32 8.175 0.45 ; 
-            RECT 8.005 0.45 8.595 0.545 ; 
-            RECT 8.005 2.24 8.175 2.295 ; 
-            RECT 8.005 2.295 9.755 2.465 ; 
-            RECT 8.115 3 8.285 3.16 ; 
-            RECT 8.115 4.845 8.285 5.16 ; 
-            RECT 8.245 3.995 11.59 4.165 ; 
-            RECT 8.25 3.61 9.01 3.78 ; 
-            RECT 8.545 2.635 8.715 3.33 ; 
-            RECT 8.545 4.83 8.715 5.355 ; 
-            RECT 8.795 0.085 8.965 0.65 ; 
-            RECT 9.095 2.465 9.265 3.33 ; 
-            RECT 9.18 3.61 9.51 3.78 ; 
-            RECT 9.18 3.78 9.35 3.995 ; 
-            RECT 9.18 4.395 10.71 4.505 ; 
-            RECT 9.18 4.505 9.51 4.595 ; 
-            RECT 9.21 1.87 9.38 2.125 ; 
-            RECT 9.34 4.335 10.71 4.395 ; 
-            RECT 9.475 3 9.645 3.16 ; 
-            RECT 9.475 3.16 9.86 3.33 ; 
-            RECT 9.475 4.83 9.725 5 ; 
-            RECT 9.475 5 9.645 5.16 ; 
-            RECT 9.555 4.76 9.725 4.83 ; 
+            RECT 5.345 3.595 5.52 3.61 ; 
+            RECT 5.345 3.61 8.265 3.765 ; 
+            RECT 5.35 3.765 8.265 3.78 ; 
+            RECT 5.525 4.83 5.815 5 ; 
+            RECT 5.61 1.615 9.615 1.785 ; 
+            RECT 5.645 3 5.815 3.23 ; 
+            RECT 5.645 3.23 5.865 3.4 ; 
+            RECT 5.645 5 5.815 5.16 ; 
+            RECT 5.695 3.995 5.865 4.425 ; 
+            RECT 6.015 0.085 6.185 0.65 ; 
+            RECT 6.075 2.635 6.245 3.33 ; 
+            RECT 6.075 4.83 6.245 5.355 ; 
+            RECT 6.46 4.83 6.675 5 ; 
+            RECT 6.505 3 6.675 3.23 ; 
+            RECT 6.505 3.23 6.715 3.4 ; 
+            RECT 6.505 5 6.675 5.16 ; 
+            RECT 6.805 2.24 6.975 2.4 ; 
+            RECT 6.935 2.635 7.405 2.805 ; 
+            RECT 6.935 2.805 7.105 3.33 ; 
+            RECT 6.935 4.83 7.105 5.355 ; 
+            RECT 6.965 3.995 16.4 4.165 ; 
+            RECT 6.965 4.165 7.135 4.425 ; 
+            RECT 7.235 0.085 7.405 0.65 ; 
+            RECT 7.235 2.07 7.405 2.635 ; 
+            RECT 7.585 2.07 7.835 2.24 ; 
+            RECT 7.615 2.635 7.785 3.33 ; 
+            RECT 7.615 4.83 7.785 5.355 ; 
+            RECT 7.665 0.32 7.835 0.45 ; 
+            RECT 7.665 0.45 7.905 0.62 ; 
+            RECT 7.665 0.62 7.835 0.65 ; 
+            RECT 7.665 2.24 7.835 2.4 ; 
+            RECT 8.095 0.085 8.265 0.65 ; 
+            RECT 8.095 2.07 8.265 2.805 ; 
+            RECT 8.095 3.16 8.585 3.33 ; 
+            RECT 8.095 3.33 8.265 3.61 ; 
+            RECT 8.295 3 8.465 3.16 ; 
+            RECT 8.295 4.83 8.465 5.355 ; 
+            RECT 8.445 0.45 8.695 0.48 ; 
+            RECT 8.445 0.48 9.415 0.62 ; 
+            RECT 8.445 2.07 9.755 2.1 ; 
+            RECT 8.445 2.1 10.125 2.24 ; 
+            RECT 8.445 3.595 8.615 3.61 ; 
+            RECT 8.445 3.61 13.26 3.78 ; 
+            RECT 8.445 4.425 11.535 4.595 ; 
+            RECT 8.525 0.32 8.695 0.45 ; 
+            RECT 8.525 0.62 9.415 0.65 ; 
+            RECT 8.525 2.24 8.695 2.4 ; 
+            RECT 8.755 2.635 8.925 3.33 ; 
+            RECT 8.755 4.595 8.925 5.355 ; 
+            RECT 9.095 3.16 9.385 3.33 ; 
+            RECT 9.215 3 9.385 3.16 ; 
+            RECT 9.215 4.83 9.385 5.355 ; 
             RECT 9.585 0.085 9.755 0.65 ; 
-            RECT 9.585 2.07 9.755 2.295 ; 
-            RECT 9.69 3.33 9.86 3.78 ; 
-            RECT 10.13 2.635 10.3 3.33 ; 
-            RECT 10.13 4.83 10.3 5.355 ; 
-            RECT 10.54 3.61 12.325 3.78 ; 
-            RECT 10.785 2.635 10.955 3.33 ; 
-            RECT 10.785 4.83 10.955 5.355 ; 
+            RECT 9.585 2.24 10.125 2.27 ; 
+            RECT 9.585 2.27 9.755 2.4 ; 
+            RECT 9.675 2.635 9.845 3.33 ; 
+            RECT 9.675 4.83 9.845 5.355 ; 
+            RECT 10.02 3.16 10.305 3.33 ; 
+            RECT 10.135 3 10.305 3.16 ; 
+            RECT 10.135 4.83 10.305 5.355 ; 
+            RECT 10.595 2.635 10.765 3.33 ; 
+            RECT 10.595 4.83 10.765 5.355 ; 
+            RECT 10.635 0.48 10.805 0.85 ; 
+            RECT 10.635 0.85 11.985 1.02 ; 
+            RECT 10.635 2.1 11.175 2.27 ; 
+            RECT 10.94 3.16 11.225 3.33 ; 
             RECT 11.005 0.085 11.175 0.65 ; 
-            RECT 11.005 2.07 11.175 2.23 ; 
-            RECT 11.005 2.23 11.305 2.4 ; 
-            RECT 11.135 2.4 11.305 3.33 ; 
-            RECT 11.135 4.83 12.265 5 ; 
-            RECT 11.39 0.45 12.325 0.62 ; 
-            RECT 11.42 4.165 11.59 4.425 ; 
-            RECT 11.42 4.425 12.18 4.595 ; 
-            RECT 11.715 3 11.885 3.16 ; 
-            RECT 11.715 3.16 12.45 3.33 ; 
-            RECT 11.715 5 11.885 5.16 ; 
-            RECT 11.86 0.62 12.235 0.65 ; 
-            RECT 11.86 0.65 12.03 2.07 ; 
-            RECT 11.86 2.07 12.235 2.24 ; 
+            RECT 11.005 2.07 11.175 2.1 ; 
+            RECT 11.005 2.27 11.175 2.4 ; 
+            RECT 11.055 3 11.225 3.16 ; 
+            RECT 11.055 4.83 11.225 5.355 ; 
+            RECT 11.515 2.635 11.685 3.33 ; 
+            RECT 11.515 4.83 11.685 5.355 ; 
+            RECT 11.815 0.48 12.325 0.62 ; 
+            RECT 11.815 0.62 12.235 0.65 ; 
+            RECT 11.815 0.65 11.985 0.85 ; 
+            RECT 11.815 1.02 11.985 2.07 ; 
+            RECT 11.815 2.07 12.235 2.24 ; 
+            RECT 11.9 2.24 12.235 2.4 ; 
+            RECT 11.9 2.4 12.07 3.4 ; 
             RECT 12.065 0.32 12.235 0.45 ; 
-            RECT 12.065 2.24 12.235 2.4 ; 
-            RECT 12.155 3.78 12.325 3.995 ; 
-            RECT 12.155 3.995 18.275 4.165 ; 
+            RECT 12.065 0.45 12.325 0.48 ; 
             RECT 12.2 0.925 14.68 1.095 ; 
             RECT 12.2 1.095 12.37 1.87 ; 
             RECT 12.495 0.085 12.665 0.65 ; 
-            RECT 12.495 2.07 12.665 2.635 ; 
-            RECT 12.495 2.635 12.815 2.805 ; 
-            RECT 12.495 3.61 13.6 3.78 ; 
-            RECT 12.63 1.58 18.275 1.615 ; 
-            RECT 12.63 1.615 14.25 1.75 ; 
-            RECT 12.645 2.805 12.815 3.33 ; 
-            RECT 12.645 4.83 12.815 5.355 ; 
+            RECT 12.495 2.07 12.665 2.805 ; 
+            RECT 12.63 1.58 14.25 1.615 ; 
+            RECT 12.63 1.615 15.47 1.7 ; 
+            RECT 12.63 1.7 17.685 1.75 ; 
+            RECT 12.76 4.76 12.93 4.83 ; 
+            RECT 12.76 4.83 13.045 5 ; 
             RECT 12.835 0.45 13.095 0.62 ; 
             RECT 12.835 1.955 13.095 2.125 ; 
+            RECT 12.875 3 13.045 3.16 ; 
+            RECT 12.875 3.16 13.125 3.33 ; 
+            RECT 12.875 5 13.045 5.16 ; 
             RECT 12.925 0.32 13.095 0.45 ; 
             RECT 12.925 0.62 13.095 0.65 ; 
             RECT 12.925 2.125 13.095 2.4 ; 
+            RECT 12.955 3.33 13.125 3.345 ; 
+            RECT 13.01 4.425 13.34 4.455 ; 
+            RECT 13.01 4.455 13.36 4.595 ; 
+            RECT 13.17 4.595 13.36 4.625 ; 
+            RECT 13.305 2.635 13.525 2.805 ; 
+            RECT 13.305 2.805 13.475 3.33 ; 
+            RECT 13.305 4.83 13.475 5.355 ; 
             RECT 13.355 0.085 13.525 0.65 ; 
-            RECT 13.355 2.07 13.525 2.805 ; 
+            RECT 13.355 2.07 13.525 2.635 ; 
+            RECT 13.44 3.61 13.77 3.78 ; 
+            RECT 13.47 3.57 13.64 3.61 ; 
+            RECT 13.57 4.335 15.555 4.505 ; 
+            RECT 13.65 4.83 15.385 5 ; 
             RECT 13.755 0.45 13.955 0.62 ; 
             RECT 13.755 1.955 13.955 2.125 ; 
             RECT 13.785 0.32 13.955 0.45 ; 
             RECT 13.785 0.62 13.955 0.65 ; 
-            RECT 13.785 2.125 13.955 2.975 ; 
-            RECT 13.785 2.975 17.315 3.145 ; 
-            RECT 14.08 1.445 16.01 1.58 ; 
+            RECT 13.785 2.125 13.955 2.23 ; 
+            RECT 13.785 2.23 14.025 2.4 ; 
+            RECT 13.855 2.4 14.025 3.33 ; 
+            RECT 13.94 3.61 14.27 3.78 ; 
+            RECT 13.94 3.78 14.11 3.995 ; 
+            RECT 13.94 4.505 14.27 4.595 ; 
+            RECT 14.08 1.75 16.01 1.785 ; 
             RECT 14.215 0.085 14.385 0.65 ; 
             RECT 14.215 2.07 14.385 2.805 ; 
+            RECT 14.235 3 14.405 3.16 ; 
+            RECT 14.235 3.16 14.62 3.33 ; 
+            RECT 14.235 5 14.405 5.16 ; 
+            RECT 14.45 3.33 14.62 3.825 ; 
+            RECT 14.45 4.675 14.62 4.83 ; 
             RECT 14.615 0.45 14.815 0.48 ; 
             RECT 14.615 0.48 15.385 0.62 ; 
             RECT 14.645 0.32 14.815 0.45 ; 
             RECT 14.645 0.62 15.385 0.65 ; 
-            RECT 14.645 1.915 15.385 2.085 ; 
-            RECT 14.645 2.085 14.815 2.4 ; 
-            RECT 15.215 1.785 15.385 1.915 ; 
+            RECT 14.645 1.955 15.13 2.125 ; 
+            RECT 14.645 2.125 14.815 2.4 ; 
+            RECT 15.215 2.295 15.47 2.465 ; 
+            RECT 15.215 2.465 15.385 3.61 ; 
+            RECT 15.215 3.61 16.99 3.78 ; 
+            RECT 15.3 1.785 16.01 1.87 ; 
+            RECT 15.3 1.87 15.47 2.295 ; 
+            RECT 15.595 2.635 15.875 2.805 ; 
+            RECT 15.595 2.805 15.765 3.33 ; 
+            RECT 15.595 4.83 15.765 5.355 ; 
             RECT 15.705 0.085 15.875 0.65 ; 
-            RECT 15.705 2.07 15.875 2.805 ; 
-            RECT 15.84 1.615 18.275 1.75 ; 
-            RECT 16.135 2.07 16.305 2.975 ; 
+            RECT 15.705 2.07 15.875 2.635 ; 
+            RECT 15.84 1.58 17.685 1.7 ; 
+            RECT 15.97 4.83 17.005 5 ; 
+            RECT 16.135 2.07 16.385 2.24 ; 
+            RECT 16.135 2.24 16.305 3.33 ; 
+            RECT 16.23 4.165 16.4 4.425 ; 
+            RECT 16.23 4.425 16.99 4.595 ; 
+            RECT 16.525 3 16.695 3.16 ; 
+            RECT 16.525 3.16 17.285 3.33 ; 
+            RECT 16.525 5 16.695 5.16 ; 
             RECT 16.565 0.085 16.735 0.65 ; 
             RECT 16.565 2.07 16.735 2.805 ; 
-            RECT 17.145 0.32 17.315 0.715 ; 
-            RECT 17.145 1.955 17.315 2.975 ; 
+            RECT 16.905 2.07 17.46 2.24 ; 
+            RECT 17.145 0.32 17.315 0.48 ; 
+            RECT 17.145 0.48 17.46 0.65 ; 
+            RECT 17.145 2.24 17.315 2.4 ; 
+            RECT 17.16 3.61 17.92 3.78 ; 
+            RECT 17.29 0.65 17.46 0.715 ; 
+            RECT 17.29 1.955 17.46 2.07 ; 
+            RECT 17.455 2.635 17.895 2.805 ; 
+            RECT 17.455 2.805 17.625 3.33 ; 
+            RECT 17.455 4.83 17.625 5.355 ; 
+            RECT 17.67 3.78 17.84 4.505 ; 
             RECT 17.725 0.085 17.895 0.65 ; 
-            RECT 17.725 2.07 17.895 2.805 ; 
-            RECT 18.105 1.75 18.275 3.995 ; 
+            RECT 17.725 2.07 17.895 2.635 ; 
             RECT 18.52 0.085 18.69 5.355 ; 
         LAYER mcon ;
             RECT 0.145 -0.085 0.315 0.085 ; 
@@ -366,7 +408,7 @@ MACRO cf__cmpffe_1
             RECT 0.625 2.635 0.795 2.805 ; 
             RECT 0.625 4.08 0.795 4.25 ; 
             RECT 0.625 4.815 0.795 4.985 ; 
-            RECT 0.85 3.64 1.02 3.81 ; 
+            RECT 0.85 3.655 1.02 3.825 ; 
             RECT 1.055 2.635 1.225 2.805 ; 
             RECT 1.065 -0.085 1.235 0.085 ; 
             RECT 1.065 5.355 1.235 5.525 ; 
@@ -376,169 +418,182 @@ MACRO cf__cmpffe_1
             RECT 1.525 5.355 1.695 5.525 ; 
             RECT 1.605 3.16 1.775 3.33 ; 
             RECT 1.715 0.545 1.885 0.715 ; 
-            RECT 1.75 2.07 1.92 2.24 ; 
+            RECT 1.75 1.955 1.92 2.125 ; 
             RECT 1.95 2.635 2.12 2.805 ; 
             RECT 1.985 -0.085 2.155 0.085 ; 
             RECT 1.985 5.355 2.155 5.525 ; 
             RECT 2.115 0.455 2.285 0.625 ; 
-            RECT 2.12 4.425 2.29 4.595 ; 
+            RECT 2.13 4.335 2.3 4.505 ; 
             RECT 2.295 3.16 2.465 3.33 ; 
-            RECT 2.33 3.995 2.5 4.165 ; 
             RECT 2.445 -0.085 2.615 0.085 ; 
             RECT 2.445 5.355 2.615 5.525 ; 
             RECT 2.465 4.815 2.635 4.985 ; 
             RECT 2.515 0.545 2.685 0.715 ; 
             RECT 2.805 1.275 2.975 1.445 ; 
             RECT 2.845 2.635 3.015 2.805 ; 
-            RECT 2.89 1.7 3.06 1.87 ; 
             RECT 2.905 -0.085 3.075 0.085 ; 
             RECT 2.905 5.355 3.075 5.525 ; 
             RECT 3.06 3.995 3.23 4.165 ; 
-            RECT 3.23 1.275 3.4 1.445 ; 
             RECT 3.365 -0.085 3.535 0.085 ; 
             RECT 3.365 5.355 3.535 5.525 ; 
-            RECT 3.575 0.895 3.745 1.065 ; 
-            RECT 3.575 1.7 3.745 1.87 ; 
-            RECT 3.605 3.23 3.775 3.4 ; 
-            RECT 3.605 4.08 3.775 4.25 ; 
+            RECT 3.575 0.91 3.745 1.08 ; 
             RECT 3.825 -0.085 3.995 0.085 ; 
             RECT 3.825 5.355 3.995 5.525 ; 
-            RECT 3.945 2.07 4.115 2.24 ; 
             RECT 4.045 0.545 4.215 0.715 ; 
-            RECT 4.155 2.635 4.325 2.805 ; 
+            RECT 4.045 2.055 4.215 2.225 ; 
+            RECT 4.075 1.275 4.245 1.445 ; 
+            RECT 4.205 2.635 4.375 2.805 ; 
             RECT 4.285 -0.085 4.455 0.085 ; 
             RECT 4.285 5.355 4.455 5.525 ; 
-            RECT 4.415 2.07 4.585 2.24 ; 
-            RECT 4.505 3.23 4.675 3.4 ; 
-            RECT 4.705 4.83 4.875 5 ; 
+            RECT 4.415 1.7 4.585 1.87 ; 
+            RECT 4.59 3.16 4.76 3.33 ; 
             RECT 4.745 -0.085 4.915 0.085 ; 
             RECT 4.745 5.355 4.915 5.525 ; 
             RECT 4.755 0.545 4.925 0.715 ; 
-            RECT 4.76 1.7 4.93 1.87 ; 
-            RECT 4.915 4.08 5.085 4.25 ; 
-            RECT 5.05 2.635 5.22 2.805 ; 
+            RECT 4.755 1.275 4.925 1.445 ; 
+            RECT 4.785 2.055 4.955 2.225 ; 
+            RECT 4.845 3.74 5.015 3.91 ; 
+            RECT 4.845 4.83 5.015 5 ; 
+            RECT 5.185 2.635 5.355 2.805 ; 
             RECT 5.205 -0.085 5.375 0.085 ; 
             RECT 5.205 5.355 5.375 5.525 ; 
-            RECT 5.255 1.7 5.425 1.87 ; 
-            RECT 5.3 4.08 5.47 4.25 ; 
-            RECT 5.395 4.83 5.565 5 ; 
-            RECT 5.53 3.23 5.7 3.4 ; 
-            RECT 5.545 0.91 5.715 1.08 ; 
-            RECT 5.61 0.48 5.78 0.65 ; 
-            RECT 5.61 2.07 5.78 2.24 ; 
+            RECT 5.255 0.91 5.425 1.08 ; 
+            RECT 5.315 4.08 5.485 4.25 ; 
+            RECT 5.345 3.595 5.515 3.765 ; 
+            RECT 5.525 4.83 5.695 5 ; 
+            RECT 5.61 1.615 5.78 1.785 ; 
             RECT 5.665 -0.085 5.835 0.085 ; 
             RECT 5.665 5.355 5.835 5.525 ; 
-            RECT 5.945 2.635 6.115 2.805 ; 
+            RECT 5.695 3.23 5.865 3.4 ; 
+            RECT 5.695 3.995 5.865 4.165 ; 
+            RECT 6.075 2.635 6.245 2.805 ; 
             RECT 6.125 -0.085 6.295 0.085 ; 
             RECT 6.125 5.355 6.295 5.525 ; 
-            RECT 6.285 4.08 6.455 4.25 ; 
-            RECT 6.285 4.83 6.455 5 ; 
-            RECT 6.375 2.07 6.545 2.24 ; 
+            RECT 6.36 0.545 6.53 0.715 ; 
+            RECT 6.36 1.275 6.53 1.445 ; 
+            RECT 6.46 4.83 6.63 5 ; 
+            RECT 6.545 3.23 6.715 3.4 ; 
             RECT 6.585 -0.085 6.755 0.085 ; 
             RECT 6.585 5.355 6.755 5.525 ; 
-            RECT 6.63 3.64 6.8 3.81 ; 
-            RECT 6.715 2.635 6.885 2.805 ; 
-            RECT 7 3.995 7.17 4.165 ; 
+            RECT 6.885 2.07 7.055 2.24 ; 
+            RECT 6.935 2.635 7.105 2.805 ; 
             RECT 7.045 -0.085 7.215 0.085 ; 
             RECT 7.045 5.355 7.215 5.525 ; 
-            RECT 7.055 2.07 7.225 2.24 ; 
-            RECT 7.115 0.545 7.285 0.715 ; 
             RECT 7.505 -0.085 7.675 0.085 ; 
             RECT 7.505 5.355 7.675 5.525 ; 
-            RECT 7.565 3.995 7.735 4.165 ; 
-            RECT 7.575 2.635 7.745 2.805 ; 
+            RECT 7.585 2.07 7.755 2.24 ; 
+            RECT 7.615 2.635 7.785 2.805 ; 
+            RECT 7.735 0.45 7.905 0.62 ; 
             RECT 7.965 -0.085 8.135 0.085 ; 
             RECT 7.965 5.355 8.135 5.525 ; 
-            RECT 7.975 0.545 8.145 0.715 ; 
-            RECT 7.975 2.07 8.145 2.24 ; 
-            RECT 8.245 3.995 8.415 4.165 ; 
+            RECT 8.095 2.635 8.265 2.805 ; 
+            RECT 8.415 3.16 8.585 3.33 ; 
             RECT 8.425 -0.085 8.595 0.085 ; 
-            RECT 8.425 0.45 8.595 0.62 ; 
             RECT 8.425 5.355 8.595 5.525 ; 
-            RECT 8.545 2.635 8.715 2.805 ; 
-            RECT 8.84 3.61 9.01 3.78 ; 
+            RECT 8.445 0.45 8.615 0.62 ; 
+            RECT 8.445 2.07 8.615 2.24 ; 
+            RECT 8.445 3.595 8.615 3.765 ; 
+            RECT 8.755 2.635 8.925 2.805 ; 
             RECT 8.885 -0.085 9.055 0.085 ; 
             RECT 8.885 5.355 9.055 5.525 ; 
             RECT 9.095 3.16 9.265 3.33 ; 
-            RECT 9.18 4.395 9.35 4.565 ; 
-            RECT 9.21 1.955 9.38 2.125 ; 
+            RECT 9.245 0.48 9.415 0.65 ; 
             RECT 9.345 -0.085 9.515 0.085 ; 
             RECT 9.345 5.355 9.515 5.525 ; 
-            RECT 9.555 4.76 9.725 4.93 ; 
-            RECT 9.69 3.61 9.86 3.78 ; 
+            RECT 9.445 1.615 9.615 1.785 ; 
+            RECT 9.615 0.895 9.785 1.065 ; 
+            RECT 9.675 2.635 9.845 2.805 ; 
             RECT 9.805 -0.085 9.975 0.085 ; 
             RECT 9.805 5.355 9.975 5.525 ; 
-            RECT 9.955 0.925 10.125 1.095 ; 
-            RECT 10.13 2.635 10.3 2.805 ; 
+            RECT 9.955 2.1 10.125 2.27 ; 
+            RECT 10.02 3.16 10.19 3.33 ; 
             RECT 10.265 -0.085 10.435 0.085 ; 
             RECT 10.265 5.355 10.435 5.525 ; 
-            RECT 10.54 3.61 10.71 3.78 ; 
-            RECT 10.54 4.335 10.71 4.505 ; 
+            RECT 10.595 2.635 10.765 2.805 ; 
+            RECT 10.635 0.48 10.805 0.65 ; 
+            RECT 10.635 2.1 10.805 2.27 ; 
             RECT 10.725 -0.085 10.895 0.085 ; 
             RECT 10.725 5.355 10.895 5.525 ; 
-            RECT 10.785 2.635 10.955 2.805 ; 
-            RECT 11.08 4.395 11.25 4.565 ; 
-            RECT 11.135 3.16 11.305 3.33 ; 
-            RECT 11.135 4.83 11.305 5 ; 
+            RECT 10.94 3.16 11.11 3.33 ; 
             RECT 11.185 -0.085 11.355 0.085 ; 
             RECT 11.185 5.355 11.355 5.525 ; 
-            RECT 11.39 0.45 11.56 0.62 ; 
-            RECT 11.5 1.445 11.67 1.615 ; 
+            RECT 11.475 1.275 11.645 1.445 ; 
+            RECT 11.515 2.635 11.685 2.805 ; 
             RECT 11.645 -0.085 11.815 0.085 ; 
             RECT 11.645 5.355 11.815 5.525 ; 
-            RECT 12.095 4.83 12.265 5 ; 
+            RECT 11.9 3.23 12.07 3.4 ; 
             RECT 12.105 -0.085 12.275 0.085 ; 
             RECT 12.105 5.355 12.275 5.525 ; 
             RECT 12.155 0.45 12.325 0.62 ; 
             RECT 12.2 1.7 12.37 1.87 ; 
-            RECT 12.28 3.16 12.45 3.33 ; 
-            RECT 12.35 4.395 12.52 4.565 ; 
+            RECT 12.24 3.61 12.41 3.78 ; 
             RECT 12.495 2.635 12.665 2.805 ; 
-            RECT 12.495 3.61 12.665 3.78 ; 
             RECT 12.565 -0.085 12.735 0.085 ; 
             RECT 12.565 5.355 12.735 5.525 ; 
+            RECT 12.76 4.76 12.93 4.93 ; 
             RECT 12.835 0.45 13.005 0.62 ; 
             RECT 12.835 1.955 13.005 2.125 ; 
+            RECT 12.955 3.175 13.125 3.345 ; 
             RECT 13.025 -0.085 13.195 0.085 ; 
             RECT 13.025 5.355 13.195 5.525 ; 
-            RECT 13.075 3.23 13.245 3.4 ; 
-            RECT 13.075 4.335 13.245 4.505 ; 
-            RECT 13.355 2.635 13.525 2.805 ; 
-            RECT 13.43 3.61 13.6 3.78 ; 
+            RECT 13.09 3.61 13.26 3.78 ; 
+            RECT 13.19 4.455 13.36 4.625 ; 
+            RECT 13.305 2.635 13.475 2.805 ; 
+            RECT 13.47 3.57 13.64 3.74 ; 
             RECT 13.485 -0.085 13.655 0.085 ; 
             RECT 13.485 5.355 13.655 5.525 ; 
+            RECT 13.57 4.335 13.74 4.505 ; 
+            RECT 13.65 4.83 13.82 5 ; 
             RECT 13.755 0.45 13.925 0.62 ; 
             RECT 13.755 1.955 13.925 2.125 ; 
+            RECT 13.855 3.16 14.025 3.33 ; 
             RECT 13.945 -0.085 14.115 0.085 ; 
             RECT 13.945 5.355 14.115 5.525 ; 
             RECT 14.215 2.635 14.385 2.805 ; 
+            RECT 14.365 1.275 14.535 1.445 ; 
             RECT 14.405 -0.085 14.575 0.085 ; 
             RECT 14.405 5.355 14.575 5.525 ; 
+            RECT 14.45 3.655 14.62 3.825 ; 
+            RECT 14.45 4.675 14.62 4.845 ; 
             RECT 14.615 0.45 14.785 0.62 ; 
             RECT 14.865 -0.085 15.035 0.085 ; 
             RECT 14.865 5.355 15.035 5.525 ; 
-            RECT 14.875 0.925 15.045 1.095 ; 
+            RECT 14.875 0.895 15.045 1.065 ; 
+            RECT 14.96 1.955 15.13 2.125 ; 
             RECT 15.215 0.48 15.385 0.65 ; 
-            RECT 15.215 1.785 15.385 1.955 ; 
+            RECT 15.215 4.83 15.385 5 ; 
             RECT 15.325 -0.085 15.495 0.085 ; 
             RECT 15.325 5.355 15.495 5.525 ; 
-            RECT 15.705 2.635 15.875 2.805 ; 
+            RECT 15.385 3.61 15.555 3.78 ; 
+            RECT 15.385 4.335 15.555 4.505 ; 
+            RECT 15.555 1.275 15.725 1.445 ; 
+            RECT 15.595 2.635 15.765 2.805 ; 
             RECT 15.785 -0.085 15.955 0.085 ; 
             RECT 15.785 5.355 15.955 5.525 ; 
-            RECT 16.165 0.51 16.335 0.68 ; 
+            RECT 15.89 4.335 16.06 4.505 ; 
+            RECT 15.97 4.83 16.14 5 ; 
+            RECT 16.065 0.51 16.235 0.68 ; 
+            RECT 16.135 3.16 16.305 3.33 ; 
+            RECT 16.215 2.07 16.385 2.24 ; 
             RECT 16.245 -0.085 16.415 0.085 ; 
             RECT 16.245 5.355 16.415 5.525 ; 
             RECT 16.565 2.635 16.735 2.805 ; 
             RECT 16.705 -0.085 16.875 0.085 ; 
             RECT 16.705 5.355 16.875 5.525 ; 
-            RECT 16.775 1.19 16.945 1.36 ; 
-            RECT 17.145 0.545 17.315 0.715 ; 
-            RECT 17.145 1.955 17.315 2.125 ; 
+            RECT 16.77 0.85 16.94 1.02 ; 
+            RECT 16.835 4.83 17.005 5 ; 
+            RECT 16.905 2.07 17.075 2.24 ; 
+            RECT 17.115 3.16 17.285 3.33 ; 
+            RECT 17.16 3.61 17.33 3.78 ; 
+            RECT 17.16 4.335 17.33 4.505 ; 
             RECT 17.165 -0.085 17.335 0.085 ; 
             RECT 17.165 5.355 17.335 5.525 ; 
+            RECT 17.29 0.545 17.46 0.715 ; 
+            RECT 17.29 1.955 17.46 2.125 ; 
+            RECT 17.455 2.635 17.625 2.805 ; 
             RECT 17.625 -0.085 17.795 0.085 ; 
             RECT 17.625 5.355 17.795 5.525 ; 
-            RECT 17.725 2.635 17.895 2.805 ; 
+            RECT 17.67 4.335 17.84 4.505 ; 
             RECT 18.085 -0.085 18.255 0.085 ; 
             RECT 18.085 5.355 18.255 5.525 ; 
             RECT 18.545 -0.085 18.715 0.085 ; 
@@ -547,170 +602,197 @@ MACRO cf__cmpffe_1
             RECT 0.165 0.485 0.395 0.775 ; 
             RECT 0.165 1.215 0.395 1.505 ; 
             RECT 0.21 0.775 0.35 1.215 ; 
-            RECT 0.595 4.02 0.825 4.31 ; 
+            RECT 0.595 4.02 0.96 4.025 ; 
+            RECT 0.595 4.025 0.825 4.31 ; 
             RECT 0.595 4.755 0.825 4.83 ; 
             RECT 0.595 4.83 1.645 4.97 ; 
             RECT 0.595 4.97 0.825 5.045 ; 
             RECT 0.64 4.31 0.78 4.755 ; 
-            RECT 0.82 3.58 1.05 3.655 ; 
-            RECT 0.82 3.655 3.215 3.795 ; 
-            RECT 0.82 3.795 1.05 3.87 ; 
+            RECT 0.685 3.88 1.05 3.885 ; 
+            RECT 0.685 3.885 0.96 4.02 ; 
+            RECT 0.82 3.595 1.05 3.67 ; 
+            RECT 0.82 3.67 3.215 3.81 ; 
+            RECT 0.82 3.81 1.05 3.88 ; 
             RECT 1.355 4.02 1.585 4.31 ; 
-            RECT 1.4 4.31 1.585 4.44 ; 
-            RECT 1.4 4.44 2.32 4.58 ; 
+            RECT 1.4 4.31 1.585 4.35 ; 
+            RECT 1.4 4.35 2.33 4.49 ; 
             RECT 1.415 4.755 1.645 4.83 ; 
             RECT 1.415 4.97 1.645 5.045 ; 
             RECT 1.575 3.1 1.805 3.175 ; 
-            RECT 1.575 3.175 2.495 3.315 ; 
+            RECT 1.575 3.175 5.5 3.315 ; 
             RECT 1.575 3.315 1.805 3.39 ; 
             RECT 1.685 0.485 1.915 0.775 ; 
-            RECT 1.72 2.01 1.95 2.085 ; 
-            RECT 1.72 2.085 4.145 2.225 ; 
-            RECT 1.72 2.225 1.95 2.3 ; 
+            RECT 1.72 1.895 1.95 2.185 ; 
             RECT 1.73 0.775 1.915 0.865 ; 
             RECT 1.73 0.865 2.96 1.005 ; 
+            RECT 1.765 1.715 5.81 1.77 ; 
+            RECT 1.765 1.77 5.41 1.855 ; 
+            RECT 1.765 1.855 1.95 1.895 ; 
             RECT 2.07 0.38 2.33 0.7 ; 
-            RECT 2.09 4.365 2.32 4.44 ; 
-            RECT 2.09 4.58 2.32 4.655 ; 
+            RECT 2.1 4.275 2.33 4.35 ; 
+            RECT 2.1 4.49 2.33 4.565 ; 
             RECT 2.265 3.1 2.495 3.175 ; 
             RECT 2.265 3.315 2.495 3.39 ; 
-            RECT 2.3 3.935 2.53 4.01 ; 
-            RECT 2.3 4.01 2.62 4.225 ; 
-            RECT 2.435 4.755 2.665 5.045 ; 
-            RECT 2.48 4.225 2.62 4.455 ; 
-            RECT 2.48 4.455 5.455 4.595 ; 
-            RECT 2.48 4.595 2.62 4.755 ; 
+            RECT 2.435 4.755 2.665 4.83 ; 
+            RECT 2.435 4.83 3.555 4.97 ; 
+            RECT 2.435 4.97 2.665 5.045 ; 
             RECT 2.485 0.485 2.715 0.865 ; 
             RECT 2.775 1.215 3.005 1.505 ; 
             RECT 2.82 1.005 2.96 1.215 ; 
-            RECT 2.86 1.505 3.005 1.64 ; 
-            RECT 2.86 1.64 3.09 1.715 ; 
-            RECT 2.86 1.715 4.96 1.855 ; 
-            RECT 2.86 1.855 3.09 1.93 ; 
-            RECT 3.03 3.795 3.215 3.935 ; 
+            RECT 3.03 3.81 3.215 3.935 ; 
             RECT 3.03 3.935 3.26 4.225 ; 
-            RECT 3.2 1.215 3.43 1.29 ; 
-            RECT 3.2 1.29 7.27 1.43 ; 
-            RECT 3.2 1.43 3.43 1.505 ; 
-            RECT 3.545 1.64 3.775 1.715 ; 
-            RECT 3.545 1.855 3.775 1.93 ; 
-            RECT 3.575 3.17 3.805 3.46 ; 
-            RECT 3.575 4.02 3.805 4.31 ; 
-            RECT 3.62 3.46 3.76 4.02 ; 
-            RECT 3.915 2.01 4.145 2.085 ; 
-            RECT 3.915 2.225 4.145 2.3 ; 
-            RECT 4.385 2.01 4.615 2.085 ; 
-            RECT 4.385 2.085 5.81 2.225 ; 
-            RECT 4.385 2.225 4.615 2.3 ; 
-            RECT 4.475 3.17 4.705 3.46 ; 
-            RECT 4.52 3.46 4.66 4.455 ; 
-            RECT 4.675 4.77 4.905 4.845 ; 
-            RECT 4.675 4.845 6.485 4.985 ; 
-            RECT 4.675 4.985 4.905 5.06 ; 
-            RECT 4.73 1.64 4.96 1.715 ; 
-            RECT 4.73 1.855 4.96 1.93 ; 
-            RECT 4.885 4.02 5.115 4.31 ; 
-            RECT 4.93 3.655 6.83 3.795 ; 
-            RECT 4.93 3.795 5.07 4.02 ; 
-            RECT 5.225 1.64 5.455 1.715 ; 
-            RECT 5.225 1.715 6.53 1.855 ; 
-            RECT 5.225 1.855 5.455 1.93 ; 
-            RECT 5.27 4.02 5.5 4.31 ; 
-            RECT 5.315 4.31 5.455 4.455 ; 
-            RECT 5.365 4.77 5.595 4.845 ; 
-            RECT 5.365 4.985 5.595 5.06 ; 
-            RECT 5.5 3.17 5.73 3.245 ; 
-            RECT 5.5 3.245 7.155 3.385 ; 
-            RECT 5.5 3.385 5.73 3.46 ; 
-            RECT 5.58 2.01 5.81 2.085 ; 
-            RECT 5.58 2.225 5.81 2.3 ; 
-            RECT 6.255 4.02 6.485 4.31 ; 
-            RECT 6.255 4.77 6.485 4.845 ; 
-            RECT 6.255 4.985 6.485 5.06 ; 
-            RECT 6.3 4.31 6.485 4.41 ; 
-            RECT 6.3 4.41 9.38 4.55 ; 
-            RECT 6.3 4.55 6.44 4.77 ; 
-            RECT 6.345 2.01 6.575 2.085 ; 
-            RECT 6.345 2.085 8.175 2.225 ; 
-            RECT 6.345 2.225 6.575 2.3 ; 
-            RECT 6.39 1.855 6.53 2.01 ; 
-            RECT 6.6 3.58 6.83 3.655 ; 
-            RECT 6.6 3.795 6.83 3.87 ; 
-            RECT 6.97 3.935 7.2 4.225 ; 
-            RECT 7.015 3.385 7.155 3.935 ; 
-            RECT 7.025 2.01 7.255 2.085 ; 
-            RECT 7.025 2.225 7.255 2.3 ; 
-            RECT 7.085 0.485 7.315 0.56 ; 
-            RECT 7.085 0.56 8.175 0.7 ; 
-            RECT 7.085 0.7 7.315 0.775 ; 
-            RECT 7.13 0.775 7.27 1.29 ; 
-            RECT 7.535 3.935 7.765 4.01 ; 
-            RECT 7.535 4.01 8.445 4.15 ; 
-            RECT 7.535 4.15 7.765 4.225 ; 
-            RECT 7.945 0.485 8.175 0.56 ; 
-            RECT 7.945 0.7 8.175 0.775 ; 
-            RECT 7.945 2.01 8.175 2.085 ; 
-            RECT 7.945 2.225 8.175 2.3 ; 
-            RECT 8.215 3.935 8.445 4.01 ; 
-            RECT 8.215 4.15 8.445 4.225 ; 
-            RECT 8.395 0.39 8.625 0.465 ; 
-            RECT 8.395 0.465 11.59 0.605 ; 
-            RECT 8.395 0.605 8.625 0.68 ; 
-            RECT 8.81 3.55 9.04 3.625 ; 
-            RECT 8.81 3.625 9.89 3.765 ; 
-            RECT 8.81 3.765 9.04 3.84 ; 
+            RECT 3.415 3.315 3.555 4.83 ; 
+            RECT 4.015 1.995 4.245 2.07 ; 
+            RECT 4.015 2.07 4.985 2.21 ; 
+            RECT 4.015 2.21 4.245 2.285 ; 
+            RECT 4.045 1.215 4.275 1.29 ; 
+            RECT 4.045 1.29 4.955 1.43 ; 
+            RECT 4.045 1.43 4.275 1.505 ; 
+            RECT 4.385 1.64 4.615 1.715 ; 
+            RECT 4.385 1.855 4.615 1.93 ; 
+            RECT 4.56 3.1 4.79 3.175 ; 
+            RECT 4.56 3.315 4.79 3.39 ; 
+            RECT 4.725 1.215 4.955 1.29 ; 
+            RECT 4.725 1.43 4.955 1.505 ; 
+            RECT 4.755 1.995 4.985 2.07 ; 
+            RECT 4.755 2.21 4.985 2.285 ; 
+            RECT 4.815 3.68 5.045 3.97 ; 
+            RECT 4.815 4.77 5.045 4.845 ; 
+            RECT 4.815 4.845 12.395 4.985 ; 
+            RECT 4.815 4.985 5.045 5.06 ; 
+            RECT 4.86 3.97 5 4.77 ; 
+            RECT 5.27 1.63 5.81 1.715 ; 
+            RECT 5.285 4.02 5.515 4.31 ; 
+            RECT 5.315 3.535 5.545 3.825 ; 
+            RECT 5.33 4.31 5.515 4.41 ; 
+            RECT 5.33 4.41 12.055 4.55 ; 
+            RECT 5.36 3.315 5.5 3.535 ; 
+            RECT 5.495 4.77 5.725 4.845 ; 
+            RECT 5.495 4.985 5.725 5.06 ; 
+            RECT 5.58 1.555 5.81 1.63 ; 
+            RECT 5.58 1.77 5.81 1.845 ; 
+            RECT 5.665 3.17 5.895 3.46 ; 
+            RECT 5.665 3.935 5.895 4.225 ; 
+            RECT 5.71 3.46 5.85 3.935 ; 
+            RECT 6.43 4.77 6.66 4.845 ; 
+            RECT 6.43 4.985 6.66 5.06 ; 
+            RECT 6.515 3.17 6.745 3.46 ; 
+            RECT 6.56 3.46 6.7 3.61 ; 
+            RECT 6.56 3.61 8.645 3.75 ; 
+            RECT 6.855 2.01 7.085 2.085 ; 
+            RECT 6.855 2.085 8.645 2.225 ; 
+            RECT 6.855 2.225 7.085 2.3 ; 
+            RECT 7.555 2.01 7.785 2.085 ; 
+            RECT 7.555 2.225 7.785 2.3 ; 
+            RECT 7.705 0.39 7.935 0.465 ; 
+            RECT 7.705 0.465 8.645 0.605 ; 
+            RECT 7.705 0.605 7.935 0.68 ; 
+            RECT 8.385 3.1 8.615 3.175 ; 
+            RECT 8.385 3.175 11.14 3.315 ; 
+            RECT 8.385 3.315 8.615 3.39 ; 
+            RECT 8.415 0.39 8.645 0.465 ; 
+            RECT 8.415 0.605 8.645 0.68 ; 
+            RECT 8.415 2.01 8.645 2.085 ; 
+            RECT 8.415 2.225 8.645 2.3 ; 
+            RECT 8.415 3.535 8.645 3.61 ; 
+            RECT 8.415 3.75 8.645 3.825 ; 
             RECT 9.065 3.1 9.295 3.175 ; 
-            RECT 9.065 3.175 11.335 3.315 ; 
             RECT 9.065 3.315 9.295 3.39 ; 
-            RECT 9.15 4.335 9.38 4.41 ; 
-            RECT 9.15 4.55 9.38 4.625 ; 
-            RECT 9.18 1.895 9.41 1.97 ; 
-            RECT 9.18 1.97 13.955 2.11 ; 
-            RECT 9.18 2.11 9.41 2.185 ; 
-            RECT 9.525 4.7 9.755 4.845 ; 
-            RECT 9.525 4.845 11.335 4.985 ; 
-            RECT 9.525 4.985 9.755 4.99 ; 
-            RECT 9.57 3.765 9.89 3.84 ; 
-            RECT 9.57 3.84 9.71 4.7 ; 
-            RECT 9.66 3.55 9.89 3.625 ; 
-            RECT 10.51 3.55 10.74 3.84 ; 
-            RECT 10.51 4.275 10.74 4.565 ; 
-            RECT 10.555 3.84 10.695 4.275 ; 
-            RECT 11.105 3.1 11.335 3.175 ; 
-            RECT 11.105 3.315 11.335 3.39 ; 
-            RECT 11.105 4.77 11.335 4.845 ; 
-            RECT 11.105 4.985 11.335 5.06 ; 
-            RECT 11.36 0.39 11.59 0.465 ; 
-            RECT 11.36 0.605 11.59 0.68 ; 
-            RECT 12.065 4.77 12.295 4.845 ; 
-            RECT 12.065 4.845 13.585 4.985 ; 
-            RECT 12.065 4.985 12.295 5.06 ; 
+            RECT 9.215 0.42 9.445 0.495 ; 
+            RECT 9.215 0.495 10.835 0.635 ; 
+            RECT 9.215 0.635 9.445 0.71 ; 
+            RECT 9.415 1.555 9.645 1.845 ; 
+            RECT 9.46 1.29 11.29 1.345 ; 
+            RECT 9.46 1.345 10.08 1.43 ; 
+            RECT 9.46 1.43 9.645 1.555 ; 
+            RECT 9.925 2.04 10.155 2.115 ; 
+            RECT 9.925 2.115 10.835 2.255 ; 
+            RECT 9.925 2.255 10.155 2.33 ; 
+            RECT 9.94 1.205 11.29 1.29 ; 
+            RECT 9.99 3.1 10.22 3.175 ; 
+            RECT 9.99 3.315 10.22 3.39 ; 
+            RECT 10.605 0.42 10.835 0.495 ; 
+            RECT 10.605 0.635 10.835 0.71 ; 
+            RECT 10.605 2.04 10.835 2.115 ; 
+            RECT 10.605 2.255 10.835 2.33 ; 
+            RECT 10.91 3.1 11.14 3.175 ; 
+            RECT 10.91 3.315 11.14 3.39 ; 
+            RECT 11.15 1.345 11.29 1.715 ; 
+            RECT 11.15 1.715 12.4 1.855 ; 
+            RECT 11.87 3.17 12.1 3.46 ; 
+            RECT 11.915 3.46 12.055 4.41 ; 
             RECT 12.125 0.39 12.355 0.465 ; 
             RECT 12.125 0.465 14.815 0.605 ; 
             RECT 12.125 0.605 12.355 0.68 ; 
-            RECT 12.17 1.64 12.4 1.97 ; 
-            RECT 12.25 3.1 12.48 3.175 ; 
-            RECT 12.25 3.175 12.65 3.39 ; 
-            RECT 12.465 3.55 12.695 3.84 ; 
-            RECT 12.51 3.39 12.65 3.55 ; 
+            RECT 12.17 1.64 12.4 1.715 ; 
+            RECT 12.17 1.855 12.4 1.93 ; 
+            RECT 12.21 3.55 12.44 3.84 ; 
+            RECT 12.215 1.93 12.4 1.97 ; 
+            RECT 12.215 1.97 13.955 2.11 ; 
+            RECT 12.255 3.84 12.395 4.845 ; 
+            RECT 12.73 4.7 12.96 4.99 ; 
+            RECT 12.775 3.19 13.625 3.33 ; 
+            RECT 12.775 3.33 13.155 3.405 ; 
+            RECT 12.775 3.405 12.915 4.7 ; 
             RECT 12.805 0.39 13.035 0.465 ; 
             RECT 12.805 0.605 13.035 0.68 ; 
             RECT 12.805 1.895 13.035 1.97 ; 
             RECT 12.805 2.11 13.035 2.185 ; 
-            RECT 13.4 3.55 13.63 3.84 ; 
-            RECT 13.445 3.84 13.585 4.845 ; 
+            RECT 12.925 3.115 13.155 3.19 ; 
+            RECT 13.06 3.55 13.29 3.84 ; 
+            RECT 13.105 3.84 13.245 4.095 ; 
+            RECT 13.105 4.095 13.725 4.235 ; 
+            RECT 13.16 4.395 13.39 4.685 ; 
+            RECT 13.205 4.685 13.345 4.845 ; 
+            RECT 13.205 4.845 13.85 4.985 ; 
+            RECT 13.44 3.51 13.67 3.8 ; 
+            RECT 13.485 3.33 13.625 3.51 ; 
+            RECT 13.54 4.235 13.725 4.275 ; 
+            RECT 13.54 4.275 13.77 4.565 ; 
+            RECT 13.62 4.77 13.85 4.845 ; 
+            RECT 13.62 4.985 13.85 5.06 ; 
             RECT 13.725 0.39 13.955 0.465 ; 
             RECT 13.725 0.605 13.955 0.68 ; 
             RECT 13.725 1.895 13.955 1.97 ; 
             RECT 13.725 2.11 13.955 2.185 ; 
+            RECT 13.825 3.1 14.055 3.175 ; 
+            RECT 13.825 3.175 16.335 3.315 ; 
+            RECT 13.825 3.315 14.055 3.39 ; 
+            RECT 14.42 3.595 14.65 3.885 ; 
+            RECT 14.42 4.615 14.65 4.905 ; 
+            RECT 14.465 3.885 14.605 4.615 ; 
             RECT 14.585 0.39 14.815 0.465 ; 
             RECT 14.585 0.605 14.815 0.68 ; 
+            RECT 14.93 1.895 15.37 2.11 ; 
+            RECT 14.93 2.11 15.16 2.185 ; 
             RECT 15.185 0.42 15.415 0.71 ; 
-            RECT 15.185 1.725 15.415 2.015 ; 
-            RECT 15.23 0.71 15.37 1.725 ; 
-            RECT 17.115 0.485 17.345 0.775 ; 
-            RECT 17.115 1.895 17.345 2.185 ; 
-            RECT 17.16 0.775 17.3 1.895 ; 
+            RECT 15.185 4.77 15.415 4.845 ; 
+            RECT 15.185 4.845 16.17 4.985 ; 
+            RECT 15.185 4.985 15.415 5.06 ; 
+            RECT 15.23 0.71 15.37 1.895 ; 
+            RECT 15.355 3.55 15.585 3.84 ; 
+            RECT 15.355 4.275 15.585 4.565 ; 
+            RECT 15.4 3.84 15.54 4.275 ; 
+            RECT 15.94 4.77 16.17 4.845 ; 
+            RECT 15.94 4.985 16.17 5.06 ; 
+            RECT 16.105 3.1 16.335 3.175 ; 
+            RECT 16.105 3.315 16.335 3.39 ; 
+            RECT 16.185 2.01 16.415 2.085 ; 
+            RECT 16.185 2.085 17.105 2.225 ; 
+            RECT 16.185 2.225 16.415 2.3 ; 
+            RECT 16.805 4.77 17.035 4.845 ; 
+            RECT 16.805 4.845 17.825 4.985 ; 
+            RECT 16.805 4.985 17.035 5.06 ; 
+            RECT 16.875 2.01 17.105 2.085 ; 
+            RECT 16.875 2.225 17.105 2.3 ; 
+            RECT 17.085 3.1 17.315 3.39 ; 
+            RECT 17.13 3.55 17.36 3.84 ; 
+            RECT 17.175 3.39 17.315 3.55 ; 
+            RECT 17.26 0.485 17.49 0.775 ; 
+            RECT 17.26 1.895 17.49 2.185 ; 
+            RECT 17.305 0.775 17.445 1.895 ; 
+            RECT 17.64 4.275 17.87 4.565 ; 
+            RECT 17.685 4.565 17.825 4.845 ; 
     END 
 END cf__cmpffe_1 
 MACRO cf__cmbias_1

@@ -38,44 +38,44 @@ library (crossfinger_sky130_double__ff_n40C_1v95) {
     ff (IQ, IQN) { clocked_on : "I_IN"; next_state : "(D & !EN_B) | (IQ & EN_B)"; }
     cell_leakage_power : 38148.2;
     leakage_power () { when : "!EN_B"; value : 38148.2; related_pg_pin : VPWR; }
-    leakage_power () { when : "EN_B"; value : 0.205438; related_pg_pin : VPWR; }
+    leakage_power () { when : "EN_B"; value : 0.205432; related_pg_pin : VPWR; }
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
     pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
-    pin (I_IN) { direction : input; clock : true; capacitance : 0.0256456; related_ground_pin : VGND; related_power_pin : VPWR; }
-    pin (VBIAS) { direction : input; capacitance : 0.0117999; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (I_IN) { direction : input; clock : true; capacitance : 0.0258668; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (VBIAS) { direction : input; capacitance : 0.0115649; related_ground_pin : VGND; related_power_pin : VPWR; }
     pin (D) {
       direction : input;
-      capacitance : 0.0030031;
+      capacitance : 0.00301528;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
         rise_constraint (scalar) { values ("-0.475586"); }
-        fall_constraint (scalar) { values ("-0.461914"); }
+        fall_constraint (scalar) { values ("-0.482422"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.501953"); }
-        fall_constraint (scalar) { values ("0.549805"); }
+        rise_constraint (scalar) { values ("0.515625"); }
+        fall_constraint (scalar) { values ("0.563477"); }
       }
     }
     pin (EN_B) {
       direction : input;
-      capacitance : 0.0113331;
+      capacitance : 0.0113529;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.393555"); }
-        fall_constraint (scalar) { values ("1.15137"); }
+        rise_constraint (scalar) { values ("-0.407227"); }
+        fall_constraint (scalar) { values ("1.18555"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.40625"); }
+        rise_constraint (scalar) { values ("0.413086"); }
         fall_constraint (scalar) { values ("0.0712891"); }
       }
     }
@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__ff_n40C_1v95) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("0.53419, 0.650442, 0.852132"); }
-        rise_transition (cf_load3) { values ("0.042769, 0.206152, 0.492275"); }
-        cell_fall (cf_load3) { values ("0.615049, 0.680879, 0.750661"); }
-        fall_transition (cf_load3) { values ("0.0357102, 0.0878184, 0.154186"); }
+        cell_rise (cf_load3) { values ("0.542865, 0.665136, 0.876424"); }
+        rise_transition (cf_load3) { values ("0.0403784, 0.22178, 0.502549"); }
+        cell_fall (cf_load3) { values ("0.632356, 0.704336, 0.774967"); }
+        fall_transition (cf_load3) { values ("0.0352627, 0.0912091, 0.153187"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.29111, 0.308731, 0.337544"); }
-        fall_power (cf_pload3) { values ("0.292169, 0.275248, 0.24679"); }
+        rise_power (cf_pload3) { values ("0.342217, 0.359739, 0.388456"); }
+        fall_power (cf_pload3) { values ("0.346494, 0.329613, 0.301181"); }
       }
     }
   }

@@ -41,41 +41,41 @@ library (crossfinger_sky130_double__ss_100C_1v60) {
     leakage_power () { when : "EN_B"; value : 4013.06; related_pg_pin : VPWR; }
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
     pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
-    pin (I_IN) { direction : input; clock : true; capacitance : 0.0151501; related_ground_pin : VGND; related_power_pin : VPWR; }
-    pin (VBIAS) { direction : input; capacitance : 0.0115136; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (I_IN) { direction : input; clock : true; capacitance : 0.0152116; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (VBIAS) { direction : input; capacitance : 0.0113459; related_ground_pin : VGND; related_power_pin : VPWR; }
     pin (D) {
       direction : input;
-      capacitance : 0.00295272;
+      capacitance : 0.00296483;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.933594"); }
-        fall_constraint (scalar) { values ("-0.892578"); }
+        rise_constraint (scalar) { values ("-0.94043"); }
+        fall_constraint (scalar) { values ("-0.94043"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("1.00781"); }
-        fall_constraint (scalar) { values ("1.15137"); }
+        rise_constraint (scalar) { values ("1.03516"); }
+        fall_constraint (scalar) { values ("1.17871"); }
       }
     }
     pin (EN_B) {
       direction : input;
-      capacitance : 0.0110633;
+      capacitance : 0.0110811;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.762695"); }
-        fall_constraint (scalar) { values ("0.40625"); }
+        rise_constraint (scalar) { values ("-0.790039"); }
+        fall_constraint (scalar) { values ("0.37207"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.768555"); }
+        rise_constraint (scalar) { values ("0.795898"); }
         fall_constraint (scalar) { values ("0.078125"); }
       }
     }
@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__ss_100C_1v60) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("1.0699, 1.3129, 1.75938"); }
-        rise_transition (cf_load3) { values ("0.0969821, 0.441376, 1.05408"); }
-        cell_fall (cf_load3) { values ("1.3047, 1.50244, 1.68616"); }
-        fall_transition (cf_load3) { values ("0.0985432, 0.255245, 0.403699"); }
+        cell_rise (cf_load3) { values ("1.09097, 1.35486, 1.84428"); }
+        rise_transition (cf_load3) { values ("0.0903928, 0.500711, 1.10027"); }
+        cell_fall (cf_load3) { values ("1.35294, 1.57818, 1.76721"); }
+        fall_transition (cf_load3) { values ("0.105169, 0.276099, 0.405802"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.198488, 0.210326, 0.229574"); }
-        fall_power (cf_pload3) { values ("0.198625, 0.187352, 0.168213"); }
+        rise_power (cf_pload3) { values ("0.23314, 0.244907, 0.264089"); }
+        fall_power (cf_pload3) { values ("0.235438, 0.224122, 0.204988"); }
       }
     }
   }

@@ -38,44 +38,44 @@ library (crossfinger_sky130_double__tt_025C_1v80) {
     ff (IQ, IQN) { clocked_on : "I_IN"; next_state : "(D & !EN_B) | (IQ & EN_B)"; }
     cell_leakage_power : 20113.6;
     leakage_power () { when : "!EN_B"; value : 20113.6; related_pg_pin : VPWR; }
-    leakage_power () { when : "EN_B"; value : 0.147346; related_pg_pin : VPWR; }
+    leakage_power () { when : "EN_B"; value : 0.147535; related_pg_pin : VPWR; }
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
     pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
-    pin (I_IN) { direction : input; clock : true; capacitance : 0.0182007; related_ground_pin : VGND; related_power_pin : VPWR; }
-    pin (VBIAS) { direction : input; capacitance : 0.0109991; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (I_IN) { direction : input; clock : true; capacitance : 0.0182289; related_ground_pin : VGND; related_power_pin : VPWR; }
+    pin (VBIAS) { direction : input; capacitance : 0.0108162; related_ground_pin : VGND; related_power_pin : VPWR; }
     pin (D) {
       direction : input;
-      capacitance : 0.0029769;
+      capacitance : 0.00298904;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.625977"); }
-        fall_constraint (scalar) { values ("-0.612305"); }
+        rise_constraint (scalar) { values ("-0.632812"); }
+        fall_constraint (scalar) { values ("-0.639648"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.666016"); }
-        fall_constraint (scalar) { values ("0.741211"); }
+        rise_constraint (scalar) { values ("0.686523"); }
+        fall_constraint (scalar) { values ("0.761719"); }
       }
     }
     pin (EN_B) {
       direction : input;
-      capacitance : 0.0111987;
+      capacitance : 0.0112223;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
       timing () {
         related_pin : "I_IN";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.516602"); }
-        fall_constraint (scalar) { values ("0.741211"); }
+        rise_constraint (scalar) { values ("-0.537109"); }
+        fall_constraint (scalar) { values ("0.727539"); }
       }
       timing () {
         related_pin : "I_IN";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.522461"); }
+        rise_constraint (scalar) { values ("0.542969"); }
         fall_constraint (scalar) { values ("0.0849609"); }
       }
     }
@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__tt_025C_1v80) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("0.708145, 0.86304, 1.1375"); }
-        rise_transition (cf_load3) { values ("0.0594347, 0.276883, 0.662832"); }
-        cell_fall (cf_load3) { values ("0.835311, 0.936883, 1.04178"); }
-        fall_transition (cf_load3) { values ("0.0514547, 0.133343, 0.228945"); }
+        cell_rise (cf_load3) { values ("0.720878, 0.885267, 1.17788"); }
+        rise_transition (cf_load3) { values ("0.05592, 0.303798, 0.682431"); }
+        cell_fall (cf_load3) { values ("0.860977, 0.974029, 1.08142"); }
+        fall_transition (cf_load3) { values ("0.0534044, 0.141176, 0.229254"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.246581, 0.261593, 0.286113"); }
-        fall_power (cf_pload3) { values ("0.24711, 0.232807, 0.208583"); }
+        rise_power (cf_pload3) { values ("0.292072, 0.306994, 0.33144"); }
+        fall_power (cf_pload3) { values ("0.29535, 0.281023, 0.256807"); }
       }
     }
   }

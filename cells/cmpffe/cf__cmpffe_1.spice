@@ -67,7 +67,6 @@ XA2p_1 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2p_2 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2p_3 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2p_4 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XA2p_5 E C VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XA2n_0 E C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XA2n_1 E C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX1p_0 clk_p E VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -86,6 +85,25 @@ XX2n_2 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2n_3 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2n_4 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2n_5 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* Mep: while the pulse is on, clk_pb pulls E up, so the pulse ends two stages sooner than
+* through M6 and B (sizing pass 4, DESIGN.md); L 0.18 keeps the ff threshold under its bound.
+* Seven dummy N (all terminals VGND: off) under seven of them: the logic row's N and P share
+* gate columns.
+XMep_0 E clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMep_1 E clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMep_2 E clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMep_3 E clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMep_4 E clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMep_5 E clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMep_6 E clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMep_7 E clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XNd_0 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNd_1 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNd_2 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNd_3 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNd_4 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNd_5 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNd_6 VGND VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * register stage: a clocked inverter writes !D into SB during the pulse (two stacks)
 XRn1_0 n1_0 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XRn2_0 SB clk_p n1_0 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -112,9 +112,17 @@ pub fn cmpffe() -> DoubleSpec {
             "vsw [EN_B] VPWR [EN_B] vsw [EN_B] VPWR [EN_B] vsw",
         ),
     ];
-    // Logic row, 0.42 um fingers: A2 (2 N, 6 P) and X1 (4 N, 4 P), X2 (6 N, 2 P), sized for
-    // the edges that end the pulse; the register's two clocked stacks and the output
-    // inverter; the storage cell's inverter and clocked feedback.
+    // Logic row, 0.42 um fingers: A2 (2 N, 5 P), X1 (4 N, 4 P), X2 (6 N, 2 P), sized for
+    // the edges that end the pulse; Mep (eight P, L 0.18 um: clk_pb pulls E up, so the pulse
+    // ends two stages sooner than through M6 and B), one finger beside A2, seven over dummy
+    // N (gate, source and drain at VGND: the rows share gate columns); the register's two
+    // clocked stacks and the output inverter; the storage cell's inverter and clocked
+    // feedback. Sizing pass 4, cells/cmpffe/DESIGN.md.
+    let mep = |k: usize| -> String {
+        (0..k)
+            .map(|i| format!(" [clk_pb:0.18] {}", if i % 2 == 0 { "E" } else { "VPWR" }))
+            .collect()
+    };
     let top_blocks = [
         b(
             "VGND [C] E [C] VGND [E] clk_p [E] VGND [E] clk_p [E] VGND",
@@ -122,7 +130,7 @@ pub fn cmpffe() -> DoubleSpec {
         ),
         b(
             "VGND [clk_p] clk_pb [clk_p] VGND [clk_p] clk_pb [clk_p] VGND [clk_p] clk_pb [clk_p] VGND",
-            "VPWR [C] E [C] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR",
+            "VPWR [C] E [clk_pb:0.18] VPWR [E] clk_p [E] VPWR [clk_p] clk_pb [clk_p] VPWR",
         ),
         b(
             "VGND [D] ~ [clk_p] SB [clk_p] ~ [D] VGND [SB] Q",
@@ -131,6 +139,10 @@ pub fn cmpffe() -> DoubleSpec {
         b(
             "S [SB] VGND [S] ~ [clk_pb] SB",
             "S [SB] VPWR [S] ~ [clk_p] SB",
+        ),
+        b(
+            &format!("VGND{}", " [VGND] VGND".repeat(7)),
+            &format!("VPWR{}", mep(7)),
         ),
     ];
     let plan = |var: &str, default: &[i32]| -> Vec<i32> {
@@ -143,7 +155,7 @@ pub fn cmpffe() -> DoubleSpec {
         &bottom_blocks,
         &plan("CF_PLAN_BOT", &[1, -2, 3, -7, 6, -5, -4]),
     );
-    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[-1, 2, 4, 3]));
+    let (tn, tp) = joined(&top_blocks, &plan("CF_PLAN_TOP", &[-1, 2, -5, 4, 3]));
     // Room between diffusion strips: li1 channels for the nets that join the rows and pass
     // a strip (part of the plan, searched with the rest of it: DESIGN.md).
     let gap = |v: &str, d: Nm| {
@@ -158,10 +170,10 @@ pub fn cmpffe() -> DoubleSpec {
     let tap_at = std::env::var("CF_TAP_AT")
         .ok()
         .and_then(|v| v.parse().ok())
-        .unwrap_or(4);
+        .unwrap_or(3);
     bottom.room = vec![(tap_at, TapKind::height() + DIFF_SPACE.v())];
     let mut top = row(name, &tn, &tp, Nm(420));
-    top.gap = gap("CF_GAP_TOP", Nm(750));
+    top.gap = gap("CF_GAP_TOP", Nm(800));
     DoubleSpec {
         name: name.to_string(),
         bottom,

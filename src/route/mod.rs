@@ -614,7 +614,10 @@ fn route_net(b: &Board, st: &Nego, sr: &mut Search, net: usize) -> Result<Vec<Re
 
 /// Fill every gap and notch narrower than the layer's spacing inside one net's li1 or met1
 /// (Magic checks spacing without nets, so such a gap is an error): the net's shapes are closed
-/// morphologically and what closing adds is drawn.
+/// morphologically and what closing adds is drawn, each piece at least the layer's minimum
+/// width across (two shapes of a net that overlap by a few nm at a corner close with a sliver
+/// that narrow: a width error, m1.1 in cf__cmpffe_1's pass-4 layout). `check_clean` then
+/// checks the widened pieces against other nets.
 fn fill_notches(shapes: &[NetShape]) -> Vec<NetShape> {
     let mut fills = Vec::new();
     let mut nets: Vec<&Net> = shapes.iter().map(|s| &s.net).collect();
@@ -632,16 +635,57 @@ fn fill_notches(shapes: &[NetShape]) -> Vec<NetShape> {
             }
             let r = crate::geom::Region::from_rects(&mine);
             let add = r.close(space(layer).half()).not(&r);
+            let w = min_width(layer);
             for rect in add.rects() {
                 fills.push(NetShape {
                     layer,
-                    rect,
+                    rect: if backed(&r, &rect, w) {
+                        rect
+                    } else {
+                        at_least(rect, w)
+                    },
                     net: (*net).clone(),
                 });
             }
         }
     }
     fills
+}
+
+fn min_width(layer: Layer) -> Nm {
+    match layer {
+        Layer::Met1 => M1_WIDTH.v(),
+        _ => LI_WIDTH.v(),
+    }
+}
+
+/// Is fill piece `f` at least `w` across once merged with the net's shapes `r`: wide enough
+/// itself, or a net shape beside it along a whole narrow side? A piece with neither (a bridge
+/// between two shapes that meet at a corner) is narrower than the layer's width.
+fn backed(r: &crate::geom::Region, f: &Rect, w: Nm) -> bool {
+    let inside = |x: Rect| crate::geom::Region::from_rects(&[x]).not(r).is_empty();
+    let across = |lo: Nm, hi: Nm| w - (hi - lo);
+    let dx = across(f.x0, f.x1);
+    let dy = across(f.y0, f.y1);
+    (dx <= Nm(0)
+        || inside(Rect::new(f.x0 - dx, f.y0, f.x0, f.y1))
+        || inside(Rect::new(f.x1, f.y0, f.x1 + dx, f.y1)))
+        && (dy <= Nm(0)
+            || inside(Rect::new(f.x0, f.y0 - dy, f.x1, f.y0))
+            || inside(Rect::new(f.x0, f.y1, f.x1, f.y1 + dy)))
+}
+
+/// A bridge `r` narrower than `w` grown on both sides by what it lacks, so that where it
+/// meets each of the two shapes it joins (which overlap it by its own width at least) the
+/// joint is `w` across.
+fn at_least(r: Rect, w: Nm) -> Rect {
+    let grow = |lo: Nm, hi: Nm| {
+        let short = crate::pcell::snap((w - (hi - lo)).max(Nm(0)));
+        (lo - short, hi + short)
+    };
+    let (x0, x1) = grow(r.x0, r.x1);
+    let (y0, y1) = grow(r.y0, r.y1);
+    Rect::new(x0, y0, x1, y1)
 }
 
 /// Shapes for a net's resources: squares merged along straight runs, and vias.
@@ -984,4 +1028,44 @@ fn check_clean(all: &[NetShape]) -> Result<()> {
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn m1(x0: i64, y0: i64, x1: i64, y1: i64) -> NetShape {
+        NetShape {
+            layer: Layer::Met1,
+            rect: Rect::new(Nm(x0), Nm(y0), Nm(x1), Nm(y1)),
+            net: Net::new("C"),
+        }
+    }
+
+    /// Two pads of one net meeting at a corner (5 nm of overlap across, 135 nm apart, as in
+    /// cf__cmpffe_1's pass-4 route) are joined by a bridge at least m1.1 wide where it meets
+    /// each pad, not by a 5 nm sliver; a notch beside one shape keeps its size.
+    #[test]
+    fn corner_bridge_is_min_width() {
+        let pads = [m1(1280, 3595, 1510, 3885), m1(1055, 4020, 1285, 4310)];
+        let fills = fill_notches(&pads);
+        // the fill across the gap between the pads (y 3885 to 4020)
+        let band: Vec<&Rect> = fills
+            .iter()
+            .map(|f| &f.rect)
+            .filter(|r| r.y0 < Nm(4020) && r.y1 > Nm(3885))
+            .collect();
+        assert!(!band.is_empty(), "no bridge: {fills:?}");
+        let x0 = band.iter().map(|r| r.x0).min().unwrap();
+        let x1 = band.iter().map(|r| r.x1).max().unwrap();
+        let w = M1_WIDTH.v();
+        for p in &pads {
+            assert!(p.rect.x1.min(x1) - p.rect.x0.max(x0) >= w, "{fills:?}");
+        }
+        // a notch: an L of two shapes side by side leaves a 100 nm gap, filled as it is
+        let l = [m1(0, 0, 1000, 140), m1(0, 240, 140, 1000)];
+        for f in fill_notches(&l) {
+            assert!(f.rect.x0 >= Nm(0) && f.rect.y0 >= Nm(0), "{:?}", f.rect);
+        }
+    }
 }

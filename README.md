@@ -56,8 +56,8 @@ taps and in abutted pairs, LVS, planted faults D<->EN_B and M6 cut caught by LVS
 and by simulation in the schematic; their LEF on our own SITE `cf_dbl`, read by OpenROAD; their Liberty with I_IN as the clock
 (current-pulse I_IN->Q tables, D and EN_B setup/hold), read by OpenSTA, which applies the setup
 table, and its I_IN->Q table within 10 % of the bench at 5 fF); the CMPFFE benches on the hand schematic and on the
-Magic-extracted layout (a stated requirement an open issue names as not met yet is printed as
-an `OPEN` line with its value, not counted); a block (ORFS sky130hd, every cell
+Magic-extracted layout, every stated requirement of `cells/cmpffe/DESIGN.md` counted at tt, ss
+and ff (`cmpffe.py --open` would print a known miss as an `OPEN` line; none is open now); a block (ORFS sky130hd, every cell
 of ours among kit cells) routed with 0 DRT violations and signed off (antenna, Magic, KLayout,
 netgen LVS, OpenSTA with SPEF); a second block (`cf_dblock`) with four CMPFFE and the bias cell
 driving their VBIAS on rows of our SITE `cf_dbl` among kit logic, I_IN from ports, signed off the

@@ -31,7 +31,9 @@ schematic has one X line per finger so that simulation and LVS see the drawn dev
 | A1 | 6 N, 2 P (from VPWR) x 0.5 | B -> C; N strong for the end of the pulse |
 | Mgn | 2 x 0.5 | passes VBIAS to M4's gate while enabled |
 | ENI inverter, storage, output | 0.42 | |
-| A2 / X1 / X2 | N 2 / 4 / 6, P 6 / 4 / 2 x 0.42 | each stage skewed for the edge that ends the pulse (pass 3) |
+| A2 / X1 / X2 | N 2 / 4 / 6, P 5 / 4 / 2 x 0.42 | each stage skewed for the edge that ends the pulse (pass 3; A2p 6 -> 5 in pass 4) |
+| Mep | 8 x 0.42 / 0.18 P | clk_pb pulls E up: the pulse ends two stages sooner (pass 4) |
+| dummy N | 7 x 0.42, all terminals VGND | under seven Mep fingers (the logic row's columns are N/P pairs) |
 | register stacks | 2 x 0.42 (N and P) | the P sizes of the schematic trial (0.84), N made equal so every column pairs |
 | bias Mr1 / Mr2 / Mr3 | 4 x 0.5/0.15, 2 x 0.5/0.5, 6 x 0.5/0.8 in series | replica of M3, diode, long NMOS (4.8 um) setting Iref1 |
 
@@ -220,5 +222,56 @@ cell needs 37; they tie their own wells, drc(full) clean in the block); the `cf_
 out of pdngen and put back; dont_touch on the I_IN and VBIAS nets (no kit buffer on a current
 input or the bias); CTS on `clk` only (`flow/openroad/README.md`).
 
+### Sizing pass 4 (issue 5): Mep, clk_pb pulls E up
+Pass 3 left the ss clk_p width at 334 ps. Every stage of the five-stage loop (clk_p -> clk_pb
+-> B -> C -> E -> clk_p) was already sized for the edge that ends the pulse, and upsizing one
+stage moved the width by a few ps at most. Experiments on edited copies of the pass-3 extracted
+netlist (added fingers with their neighbours' diffusion and 0.3 fF of wiring per finger;
+`flow/spice/cmpffe.py --ff-netlist EDITED --checks threshold,pulse,function --corners tt,ss,ff`),
+threshold uA / clk_p ps:
+
+| change (fingers) | tt | ss | ff | function |
+|---|---|---|---|---|
+| none (pass 3) | 18.3 / 194 | 22.5 / 334 | 18.2 / 129 | pass |
+| NMOS pull-up on B from clk_p, 2 | 19.1 / 192 | 23.7 / 334 | 19.0 / 126 | pass |
+| register clocks from their own inverters | 18.3 / 195 | 22.6 / 335 | 18.2 / 130 | ss fails |
+| C pull-down from clk_p 3, X2p 2 -> 1 | 21.4 / 165 | 23.0 / 290 | 28.2 / 107 | pass |
+| Mep 4 (P, clk_pb, E to VPWR) | 18.5 / 173 | 22.6 / 297 | 18.6 / 115 | pass |
+| Mep 8, A2n 2 -> 1, X2p 2 -> 1, + 1.5 fF on E | 19.0 / 151 | 23.4 / 267 | 23.5 / 99 | pass |
+
+The NMOS pull-up does nothing: at ss clk_p rises after the push has ended, with B held low, and
+as a follower it barely moves B. What works is ending the pulse at E (two stages before B would
+via M6): Mep, P devices from VPWR to E gated by clk_pb, on only while the pulse is on. Gated by
+clk_p directly (a C pull-down) it cuts the rise near the threshold and the ff threshold passes
+25 uA. ff thresholds rise with Mep's strength, so its length is the knob between the ss width
+and the ff threshold.
+
+Layout: the logic row's columns pair an N and a P gate, so Mep needs N partners: seven dummy
+N (gate, source and drain on VGND) in a fifth block, the eighth Mep finger takes one A2p
+column. Sweeps of `CF_PLAN_TOP` x `CF_GAP_TOP` x `CF_TAP_AT` (about 160 routes, 6 in parallel,
+`crossfinger double --only cf__cmpffe_1`): with the register or X2 blocks changed (A2n or X2p
+removed, blocks reordered) none routed (21-330 conflicts, mostly EN_B in the comparator row);
+with blocks 1 and 2 as in pass 3 and Mep as described, plan `-1, 2, -5, 4, 3`, top gap 0.8 um,
+tap before strip 3, it routes at 41 sites (same width), 5 rounds. Measured on the Magic-extracted
+layout (`make double`, `flow/magic/cap.sh`, then the bench), Mep length against threshold / width:
+
+| Mep L | tt | ss | ff |
+|---|---|---|---|
+| 0.15 (plan -1, 2, 5, 4, 3, gap 0.9, 42 sites) | 19.5 / 163 | 23.5 / 283 | 24.8 / 108 |
+| 0.17 (plan -1, 2, 5, 4, 3) | 18.9 / 163 | 22.8 / 287 | 24.3 / 108 |
+| 0.18 (chosen) | 18.9 / 164 | 23.0 / 289 | 22.6 / 108 |
+| 0.2 | 18.9 / 169 | 23.1 / 295 | 21.0 / 111 |
+
+The function sequence passes at tt, ss and ff for the 0.17-0.2 layouts. The planted M6 cut in the schematic is
+now caught by the function check (Q over the sequence: 100000111011 instead of 110000111011
+at tt and ss) and at ss also by the width (328 ps); alone at tt Mep keeps the pulse short
+(142 ps), so the damaged copy runs `--checks pulse,function`.
+
+The first route of this layout had an m1.1 error the router did not know about: two pads of
+C met at a corner, overlapping by 5 nm across and 135 nm apart, and the notch fill closed the
+gap with a 5 nm sliver. The fill now widens such a bridge (a fill piece with no shape of its net
+along a narrow side) by what it lacks on both sides (`route::fill_notches`, unit test
+`corner_bridge_is_min_width`); no single-height cell changes.
+
 ## Left (issue 5)
-The clk_p width at ss after extraction (334 ps against 300 ps, above); a narrower cell.
+A narrower cell (41 sites, 102.6 um2, against the kit's dfxtp_1 at 20.02 um2 and 0.316/0.302 ns).
