@@ -6,11 +6,11 @@ Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out (
 
 | corner | VBIAS V / uA | active uA | standby nA | threshold uA | clk_p ps | CLK-Q rise/fall ps | setup/hold ps | Zin kOhm (AC / 1/gm) | energy fJ |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.452 / 8.65 | 11.17 | 0.08 | 18.3 | 194 | 780/890 | -626/666 | 11.72 / 11.92 | 255.3 |
-| ss | 0.406 / 4.42 | 5.12 | 0.11 | 22.5 | 334 | 1182/1413 | -934/1008 | 24.28 / 25.87 | 205.8 |
-| ff | 0.476 / 15.26 | 19.56 | 0.11 | 18.2 | 129 | 587/650 | -476/502 | 6.90 / 6.94 | 300.9 |
+| tt | 0.452 / 8.65 | 11.17 | 0.08 | 19.0 | 164 | 790/922 | -633/687 | 11.72 / 11.92 | 302.1 |
+| ss | 0.406 / 4.42 | 5.12 | 0.11 | 23.0 | 290 | 1201/1475 | -940/1035 | 24.28 / 25.87 | 241.5 |
+| ff | 0.476 / 15.26 | 19.56 | 0.11 | 22.6 | 108 | 595/671 | -476/516 | 6.90 / 6.94 | 353.7 |
 
-Stated requirements (cells/cmpffe/DESIGN.md): not met: cmpffe_ext ss pulse clk_p width 334 ps at 50 uA (stated requirement not met; issue open).
+Stated requirements (cells/cmpffe/DESIGN.md): all met at every corner.
 
 Beside the kit: `sky130_fd_sc_hd__dfxtp_1` is 20.02 um2 with CLK->Q 0.316/0.302 ns (tt, 0.05 ns slew, 5 fF).
 Paper (Islam and Guthaus, Table I, 45 nm, context only): +-2.3 uA input, 70 ps pulse, 1.5 uA threshold.

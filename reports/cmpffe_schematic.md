@@ -6,9 +6,9 @@ Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out.
 
 | corner | VBIAS V / uA | active uA | standby nA | threshold uA | clk_p ps | CLK-Q rise/fall ps | setup/hold ps | Zin kOhm (AC / 1/gm) | energy fJ |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.452 / 8.65 | 11.17 | 0.08 | 10.0 | 108 | 423/450 | not run | 11.72 / 11.92 | 161.2 |
-| ss | 0.406 / 4.42 | 5.12 | 0.08 | 10.6 | 186 | 633/694 | not run | 24.28 / 25.87 | 115.8 |
-| ff | 0.476 / 15.26 | 19.56 | 0.11 | 10.4 | 70 | 324/336 | not run | 6.90 / 6.94 | 298.0 |
+| tt | 0.452 / 8.65 | 11.17 | 0.08 | 10.0 | 90 | 420/462 | not run | 11.72 / 11.92 | 183.5 |
+| ss | 0.406 / 4.42 | 5.12 | 0.08 | 10.6 | 157 | 628/717 | not run | 24.28 / 25.87 | 132.1 |
+| ff | 0.476 / 15.26 | 19.56 | 0.11 | 10.6 | 58 | 322/344 | not run | 6.90 / 6.94 | 265.1 |
 
 Stated requirements (cells/cmpffe/DESIGN.md): all met at every corner.
 

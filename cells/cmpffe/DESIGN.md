@@ -262,7 +262,11 @@ layout (`make double`, `flow/magic/cap.sh`, then the bench), Mep length against 
 | 0.18 (chosen) | 18.9 / 164 | 23.0 / 289 | 22.6 / 108 |
 | 0.2 | 18.9 / 169 | 23.1 / 295 | 21.0 / 111 |
 
-The function sequence passes at tt, ss and ff for the 0.17-0.2 layouts. The planted M6 cut in the schematic is
+The function sequence passes at tt, ss and ff for the 0.17-0.2 layouts. The drawn cell in the
+check (`make check`, `reports/cmpffe.md`, after the router fix below): threshold / width tt
+19.0 uA / 164 ps, ss 23.0 / 290, ff 22.6 / 108; CLK-to-Q 790/922, 1201/1475, 595/671 ps (pass 3:
+780/890, 1182/1413, 587/650); energy per push 302, 242, 354 fJ (pass 3: 255, 206, 301): Mep's
+gates and E's swing cost about 18 %. The planted M6 cut in the schematic is
 now caught by the function check (Q over the sequence: 100000111011 instead of 110000111011
 at tt and ss) and at ss also by the width (328 ps); alone at tt Mep keeps the pulse short
 (142 ps), so the damaged copy runs `--checks pulse,function`.
