@@ -232,4 +232,5 @@ with the old `cf__ebufn_1` plan as the damaged copy. Measured with it (`crossfin
 | ebufn_4 | Wp 0.55: `[1,2]`, `[1,-2]` | Wp 0.575-0.65: `[1,2]`, `[1,-2]` | Wp 0.55, `[1,2]` |
 
 ebufn_4 routes only as `[1,±2]` at 13 sites (0.56 and 0.57 um do not route), so its P devices
-go from 0.65 to 0.55 um, as einvn_4's. Widths are unchanged.
+go from 0.65 to 0.55 um, as einvn_4's. Widths are unchanged. ebufn_4's A->Z at tt
+(`reports/compare.md`, 0.05 ns, 5 fF): 157/199 ps rise/fall, against 150/185 ps at 0.65 um.
