@@ -72,8 +72,7 @@ exactly the rule and a pin moved 0 um must be caught by nothing. The seed (`FAUL
 is printed and written in the report.
 
 Time: from a clean clone on 2 cores (`taskset -c 0,1 env CI=true bash .ci/run`, 2026-12-16, at
-commit 69a7c4d, with other jobs on the remaining cores) the whole check, the cargo build included,
-took 31 min 15 s: 1598 passed, 0 failed (43 min 37 s at 6f38102). `build/check/times.txt`
+commit d791ccb) the whole check, the cargo build included, took 33 min 58 s: 1600 passed, 0 failed. `build/check/times.txt`
 gives when each stage ended. `make check SHELL=flow/cpu_shell.sh CPU_LOG=$PWD/build/cpu.log` also logs
 the CPU time of every recipe line.
 
