@@ -1,6 +1,15 @@
 # crossfinger-cells: `make` builds every cell and view; `make check` runs the whole check.
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
+# The process kit (refused here, in one line, when it is not there; flow scripts check it too).
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(error no process kit at $(PDK_ROOT)/$(PDK) (set PDK_ROOT and PDK))
+endif
+endif
 NPROC := $(shell nproc)
 MAKEFLAGS += -j$(NPROC)
 CF := target/release/crossfinger
@@ -42,7 +51,7 @@ lib/crossfinger_sky130_double__%.lib: $(B)/double/cap/signoff.status $(DLIB_SRC)
 	$(call DLIB,$(B)/double/cap,$*,$@,$(B)/dcharz/$*)
 
 $(CF): $(shell find src -name '*.rs') Cargo.toml Cargo.lock
-	cargo build --release --quiet
+	cargo build --release --locked --quiet
 
 gallery: $(B)/gallery/cells.txt
 $(B)/gallery/cells.txt: $(CF) tests/cases/gallery.txt
@@ -82,6 +91,7 @@ RESULTS += $(foreach f,$(FAULT_CLASSES) space_control lef_control,$(CHK)/faults_
 RESULTS += $(CHK)/double/results.txt $(CHK)/d_double/results.txt $(CHK)/lef_double/results.txt
 RESULTS += $(CHK)/block/results.txt $(CHK)/dblock/results.txt
 RESULTS += $(CHK)/datasheet/results.txt
+RESULTS += $(CHK)/nokit/results.txt
 
 check:
 	rm -rf $(CHK) && mkdir -p $(CHK)/untouched
@@ -98,11 +108,11 @@ check:
 
 $(CHK)/cargo/results.txt: $(CF)
 	mkdir -p $(@D)
-	cargo test --release 2>&1 | tee $(@D)/log.txt | grep -E '^test .* \.\.\. ' \
+	cargo test --release --locked 2>&1 | tee $(@D)/log.txt | grep -E '^test .* \.\.\. ' \
 	  | sed -E 's/^test (.*) \.\.\. ok$$/PASS cargo \1/; s/^test (.*) \.\.\. (FAILED|ignored)$$/FAIL cargo \1 \2/' > $@ || true
 	grep -q 'test result' $(@D)/log.txt || echo "FAIL cargo test did not run" >> $@
 	if cargo fmt --check >/dev/null 2>&1; then echo "PASS cargo fmt --check" >> $@; else echo "FAIL cargo fmt --check: run cargo fmt" >> $@; fi
-	if cargo clippy --release --all-targets -- -D warnings >$(@D)/clippy.txt 2>&1; then echo "PASS cargo clippy -D warnings" >> $@; \
+	if cargo clippy --release --locked --all-targets -- -D warnings >$(@D)/clippy.txt 2>&1; then echo "PASS cargo clippy -D warnings" >> $@; \
 	  else echo "FAIL cargo clippy -D warnings: $$(grep -m1 -E '^(warning|error)' $(@D)/clippy.txt)" >> $@; fi
 
 # Two builds give byte-identical GDS and .mag; and the comparison notices one changed byte.
@@ -133,7 +143,7 @@ $(CHK)/cells_sim/results.txt: $(B)/cells/cells.txt $(wildcard cells/*/*.v) flow/
 # Least area: every cell no wider than its kit counterpart, or named in cells/mux/wider.txt
 # with the design note that measures why. Damaged copies: a cell one site wider, and a stale
 # exception (a cell listed that is not wider).
-KIT_LEF = $(or $(PDK_ROOT),/opt/pdk)/$(or $(PDK),sky130A)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+KIT_LEF = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 WIDTHS = $(PY) flow/widths.py --kit-lef $(KIT_LEF)
 $(CHK)/widths/results.txt: $(B)/cells/cells.txt flow/widths.py cells/mux/wider.txt
 	mkdir -p $(@D)
@@ -399,6 +409,10 @@ $(CHK)/datasheet/results.txt: $(CHK)/compare/results.txt $(CHK)/liberty/tt_025C_
 	    echo "PASS d_datasheet_$$how caught: $$(grep "^FAIL d_datasheet_$$how cf__mux2_1" $(@D)/d_$$how.txt | cut -d' ' -f4-)" >> $@; \
 	  else echo "FAIL d_datasheet_$$how cf__mux2_1 damage NOT caught" >> $@; fi; \
 	done
+
+# Every entry point refuses a kit that is not here (PDK=nokit): one line naming the path.
+$(CHK)/nokit/results.txt: $(CF) flow/nokit.sh flow/kit.py flow/common.sh
+	mkdir -p $(@D) && flow/nokit.sh $(@D)/work $@
 
 clean:
 	rm -rf $(B)

@@ -6,6 +6,9 @@
 : "${PDK_ROOT:=/opt/pdk}"
 : "${PDK:=sky130A}"
 export PDK_ROOT PDK
+# the kit every script below reads: refuse at once, in one line, when it is not there
+[ -d "$PDK_ROOT/$PDK/libs.tech" ] || {
+    echo "$(basename "$0"): ERROR: no process kit at $PDK_ROOT/$PDK (set PDK_ROOT and PDK)" >&2; exit 2; }
 FLOW_DIR="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 MAGICRC="${MAGICRC:-$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc}"
 NETGEN_SETUP="${NETGEN_SETUP:-$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl}"

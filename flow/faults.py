@@ -31,6 +31,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
 FLOW = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(FLOW)
 CF = os.path.join(ROOT, "target/release/crossfinger")
@@ -89,7 +92,7 @@ def funcsim(a, setdir, work):
 
 def tap_width():
     """Width of the kit tap rows.py puts left of each cell (from the kit LEF)."""
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+    pdk = kit.root()
     text = open(os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")).read()
     m = re.search(r"MACRO sky130_fd_sc_hd__tapvpwrvgnd_1\b.*?SIZE\s+([\d.]+)\s+BY", text, re.S)
     if not m:

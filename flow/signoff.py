@@ -21,10 +21,12 @@ import sys
 import time
 
 FLOW = os.path.dirname(os.path.abspath(__file__))
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
-MAGICRC = os.path.join(PDK, "libs.tech/magic/sky130A.magicrc")
-NETGEN_SETUP = os.path.join(PDK, "libs.tech/netgen/sky130A_setup.tcl")
-KLAYOUT_DECK = os.path.join(PDK, "libs.tech/klayout/drc/sky130A_mr.drc")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+PDK = kit.root()
+MAGICRC = os.path.join(PDK, f"libs.tech/magic/{kit.name()}.magicrc")
+NETGEN_SETUP = os.path.join(PDK, f"libs.tech/netgen/{kit.name()}_setup.tcl")
+KLAYOUT_DECK = os.path.join(PDK, f"libs.tech/klayout/drc/{kit.name()}_mr.drc")
 EDA_PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 XOR_LAYERS = "64/20,65/20,65/44,66/20,66/44,67/20,67/44,68/20,68/44,69/20,93/44,94/20,78/44,95/20"
 # For standard cells Magic regenerates nsdm, psdm, hvtp and npc from its device types (as
@@ -55,7 +57,7 @@ def mdrc_result(out, cell):
         return False, "no Magic DRC output"
     lines = open(p).read().splitlines()
     head = {l.split(" ", 1)[0]: l.split(" ", 1)[1] for l in lines if " " in l and not l.startswith("ERR")}
-    if head.get("TECH") != "sky130A" or "full" not in head.get("STYLE", ""):
+    if head.get("TECH") != kit.name() or "full" not in head.get("STYLE", ""):
         return False, f"wrong tech/style: {head.get('TECH')} {head.get('STYLE')}"
     bb = [float(v) for v in head.get("BBOX", "0 0 0 0").split()]
     if bb[2] <= bb[0] or bb[3] <= bb[1]:

@@ -16,11 +16,13 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import placing  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kit  # noqa: E402
+pdk = kit.root()
 
 dsrc, dcells_file, ssrc, scells_file, out, out_cells = sys.argv[1:7]
 dcells = open(dcells_file).read().split()
 scells = open(scells_file).read().split()
-pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 H = placing.HEIGHT_UM
 

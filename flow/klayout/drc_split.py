@@ -13,10 +13,12 @@ import time
 
 import klayout.db as db
 import klayout.rdb as rdb
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kit  # noqa: E402
+pdk = kit.root()
 
 gds, top, cells_file, out = sys.argv[1:5]
-pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
-deck = os.path.join(pdk, "libs.tech/klayout/drc/sky130A_mr.drc")
+deck = os.path.join(pdk, f"libs.tech/klayout/drc/{kit.name()}_mr.drc")
 report = os.path.join(out, "kdrc.lyrdb")
 cells = open(cells_file).read().split()
 if os.path.exists(report):

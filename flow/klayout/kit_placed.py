@@ -4,9 +4,11 @@ import os
 import sys
 
 import klayout.db as db
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kit  # noqa: E402
+pdk = kit.root()
 
 kitcell, ourname, out = sys.argv[1:4]
-pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 lay = db.Layout()
 lay.read(os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
 top = lay.create_cell(ourname)

@@ -8,10 +8,12 @@ import os
 import sys
 
 import klayout.db as db
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kit  # noqa: E402
+pdk = kit.root()
 
 ours_gds, cells_file, out = sys.argv[1:4]
 name = sys.argv[5] if len(sys.argv) > 5 and sys.argv[4] == "--name" else "kitxor"
-pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 kit = db.Layout()
 kit.read(os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
 LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]

@@ -4,11 +4,13 @@ import os
 import sys
 
 import klayout.lay as lay
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kit  # noqa: E402
+pdk = kit.root()
 
 gdsdir, cells_file, out = sys.argv[1:4]
 os.makedirs(out, exist_ok=True)
-pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
-lyp = os.path.join(pdk, "libs.tech/klayout/tech/sky130A.lyp")
+lyp = os.path.join(pdk, f"libs.tech/klayout/tech/{kit.name()}.lyp")
 for c in open(cells_file).read().split():
     v = lay.LayoutView()
     v.load_layout(os.path.join(gdsdir, c + ".gds"), 0)

@@ -15,11 +15,13 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import placing  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kit  # noqa: E402
+pdk = kit.root()
 
 src, cells_file, out, out_cells = sys.argv[1:5]
 abutment = "--no-abutment" not in sys.argv[5:]
 cells = open(cells_file).read().split()
-pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 kit_gds = os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 HEIGHT = placing.HEIGHT_UM

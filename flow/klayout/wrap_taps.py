@@ -40,9 +40,9 @@ def boundary(layout, cell):
 
 def main(argv):
     args = list(argv[1:])
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    pdk = os.environ.get("PDK", "sky130A")
-    kit = os.path.join(pdk_root, pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+    import kit as pdk_kit  # noqa: E402
+    kit = os.path.join(pdk_kit.root(), "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
     tapname = "sky130_fd_sc_hd__tapvpwrvgnd_1"
     pos = []
     i = 0

@@ -2,9 +2,10 @@
 # Extract every cell of a set with parasitic capacitance, for simulation.
 # Usage: cap.sh ARRAY.gds CELLS.txt OUTDIR  ->  OUTDIR/<cell>.cap.spice
 set -euo pipefail
+. "$(dirname "$0")/../common.sh"   # PDK_ROOT, PDK (exported; refuses a missing kit)
 gds=$(realpath "$1") cells=$(realpath "$2") out=$3
 mkdir -p "$out" && out=$(realpath "$out")
-rc=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/magic/sky130A.magicrc
+rc=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
 here=$(cd "$(dirname "$0")" && pwd)
 (cd "$out" && FLOW_GDS=$gds FLOW_CELLS=$cells FLOW_OUT=$out FLOW_EXTRACT=cap \
   timeout 600 magic -dnull -noconsole -rcfile "$rc" "$here/signoff.tcl" > cap.log 2>&1 < /dev/null) || true

@@ -34,6 +34,7 @@ PREFIX=cf__
 
 : "${FLOW_HOME:=/opt/orfs/flow}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 export FLOW_HOME PDK_ROOT PDK
+[ -d "$PDK_ROOT/$PDK/libs.tech" ] || { echo "block.sh: ERROR: no process kit at $PDK_ROOT/$PDK (set PDK_ROOT and PDK)" >&2; exit 2; }
 : "${NUM_CORES:=$(nproc)}"
 # absolute: ORFS runs in its work folder, so a relative view path would not be found there
 abspath() { case "$1" in /*) echo "$1" ;; *) echo "$PWD/$1" ;; esac; }

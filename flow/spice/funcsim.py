@@ -18,7 +18,9 @@ import subprocess
 import sys
 import concurrent.futures as cf
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kit  # noqa: E402
+PDK = kit.root()
 LIB = os.path.join(PDK, "libs.tech/combined/sky130.lib.spice")
 CORNERS = {"tt": ("tt", 25, 1.8), "ss": ("ss", 100, 1.6), "ff": ("ff", -40, 1.95)}
 STEP_NS = 3.0

@@ -2,7 +2,9 @@
 """Tri-state cells' quick A->Z rise/fall bench (cells/mux/DESIGN.md, "Tri-state cells"): tt 27C 1.8V, input 0.05ns 20-80 slew (0.0833 ns linear ramp), 5 fF.
 Usage: tri_rise.py NETLIST[:CELL[:LABEL]] ...   (enable pins held enabled: TE=1, TE_B=0)"""
 import os, re, subprocess, sys, tempfile
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A"
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kit  # noqa: E402
+PDK = kit.root()
 corner = os.environ.get("CORNER", "tt"); vdd = float(os.environ.get("VDD", "1.8")); temp = os.environ.get("TEMP", "27")
 load = os.environ.get("LOAD", "5f")
 tr = 0.05 / 0.6
