@@ -96,7 +96,8 @@ RESULTS += $(CHK)/nokit/results.txt
 check:
 	rm -rf $(CHK) && mkdir -p $(CHK)/untouched
 	md5sum lib/* > $(CHK)/untouched/before.md5 && touch $(CHK)/start
-	$(MAKE) --no-print-directory -k $(RESULTS) || true
+	if ! $(MAKE) --no-print-directory -k $(RESULTS); then \
+	  echo "check: a stage stopped with an error; its results are missing and count as FAIL below"; fi
 	if md5sum --quiet -c $(CHK)/untouched/before.md5 > $(CHK)/untouched/changed.txt 2>&1; \
 	then echo "PASS untouched the check rewrote no file of lib/" > $(CHK)/untouched/results.txt; \
 	else echo "FAIL untouched the check rewrote $$(head -1 $(CHK)/untouched/changed.txt)" > $(CHK)/untouched/results.txt; fi
@@ -108,8 +109,9 @@ check:
 
 $(CHK)/cargo/results.txt: $(CF)
 	mkdir -p $(@D)
-	cargo test --release --locked 2>&1 | tee $(@D)/log.txt | grep -E '^test .* \.\.\. ' \
-	  | sed -E 's/^test (.*) \.\.\. ok$$/PASS cargo \1/; s/^test (.*) \.\.\. (FAILED|ignored)$$/FAIL cargo \1 \2/' > $@ || true
+	rc=0; cargo test --release --locked > $(@D)/log.txt 2>&1 || rc=$$?; \
+	sed -n -E '/^test .* \.\.\. /{s/^test (.*) \.\.\. ok$$/PASS cargo \1/; s/^test (.*) \.\.\. (FAILED|ignored)$$/FAIL cargo \1 \2/; p}' $(@D)/log.txt > $@; \
+	if [ $$rc -ne 0 ]; then echo "FAIL cargo test exit $$rc: $$(grep -m1 -E '^error|panicked|test result' $(@D)/log.txt)" >> $@; fi
 	grep -q 'test result' $(@D)/log.txt || echo "FAIL cargo test did not run" >> $@
 	if cargo fmt --check >/dev/null 2>&1; then echo "PASS cargo fmt --check" >> $@; else echo "FAIL cargo fmt --check: run cargo fmt" >> $@; fi
 	if cargo clippy --release --locked --all-targets -- -D warnings >$(@D)/clippy.txt 2>&1; then echo "PASS cargo clippy -D warnings" >> $@; \
@@ -198,7 +200,8 @@ $(CHK)/lef_double/results.txt: $(B)/double/tapped.gds flow/klayout/lef_vs_gds.py
 	else echo "FAIL lef_double lib/crossfinger_sky130_double.lef differs from the regenerated one (run make)" > $@; fi
 	$(EDA_PY) flow/klayout/lef_vs_gds.py $(DLEF) $(B)/double/gds $(@D)/lvg.txt --name lef_double >/dev/null
 	cat $(@D)/lvg.txt >> $@
-	LEF=$(DLEF) openroad -no_init -exit flow/openroad/read_lef.tcl > $(@D)/openroad.log 2>&1 || true
+	rc=0; LEF=$(DLEF) openroad -no_init -exit flow/openroad/read_lef.tcl > $(@D)/openroad.log 2>&1 || rc=$$?; \
+	if [ $$rc -ne 0 ]; then echo "FAIL lef_double openroad read_lef exit $$rc: $$(tail -1 $(@D)/openroad.log)" >> $@; fi
 	for c in $$(cat $(B)/double/cells.txt); do \
 	  if grep -q "^master $$c .* cf_dbl$$" $(@D)/openroad.log && grep -q "^site cf_dbl 460 5440$$" $(@D)/openroad.log \
 	    && ! grep -q ERROR $(@D)/openroad.log; then echo "PASS lef_double $$c openroad reads it on site cf_dbl" >> $@; \
@@ -377,9 +380,9 @@ BLOCK_SRC := flow/openroad/block.sh $(wildcard flow/openroad/tcl/*) flow/magic/d
 # copied, and one more: at least n damaged-copy lines (d_...) caught.
 BLOCK_RUN = mkdir -p $(@D); \
 	rc=0; CF_BLOCK_DIR=flow/openroad/$(1) $(2) flow/openroad/block.sh $(@D)/run > $(@D)/log.txt 2>&1 || rc=$$?; \
-	grep -E '^(PASS|FAIL) $(1) ' $(@D)/run/results.txt > $@ 2>/dev/null || true; \
+	if [ -f $(@D)/run/results.txt ]; then sed -n -E '/^(PASS|FAIL) $(1) /p' $(@D)/run/results.txt > $@; else : > $@; fi; \
 	if [ $$rc -ne 0 ] || [ ! -s $@ ]; then echo "FAIL $(1) block.sh exit $$rc: $$(tail -1 $(@D)/log.txt)" >> $@; fi; \
-	n=$$(grep -c '^PASS $(1) d_' $@ || true); \
+	n=$$(awk '/^PASS $(1) d_/ {n++} END {print n+0}' $@); \
 	if [ "$$n" -ge $(3) ]; then echo "PASS $(1) all $$n damaged-copy lines caught"  >> $@; \
 	else echo "FAIL $(1) damaged copies: $$n of $(3) caught" >> $@; fi
 $(CHK)/block/results.txt: $(B)/cells/cells.txt $(CHK)/liberty/tt_025C_1v80.lib \

@@ -10,7 +10,8 @@ cmd=${!#}
 t0=$(date +%s.%N)
 TIMEFORMAT='%U %S'
 { time bash "$@" 2>&3 ; } 3>&2 2>"$log.$$" ; rc=${PIPESTATUS[0]}
-read -r u s < "$log.$$" || true
+u=0 s=0
+[ -s "$log.$$" ] && read -r u s < "$log.$$"
 rm -f "$log.$$"
 printf '%.0f\t%.0f\t%s\n' "$(echo "$(date +%s.%N) - $t0" | bc)" "$(echo "${u:-0} + ${s:-0}" | bc)" "$(echo "$cmd" | tr '\n\t' '  ' | cut -c1-160)" >> "$log"
 exit "$rc"

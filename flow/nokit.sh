@@ -30,12 +30,12 @@ refuses() {
 }
 # control NAME CMD...: the same entry with the real kit never prints the no-kit line
 control() {
-    local name=$1; shift
-    (cd "$ROOT" && "$@") > "$W/c_$name.txt" 2>&1 < /dev/null || true
+    local name=$1 rc=0; shift
+    (cd "$ROOT" && "$@") > "$W/c_$name.txt" 2>&1 < /dev/null || rc=$?   # any exit: only the line counts
     if grep -q 'no process kit' "$W/c_$name.txt"; then
         echo "FAIL nokit control $name: refused the real kit $PDK_ROOT/$PDK" >> "$RES"
     else
-        echo "PASS nokit control $name: real kit $PDK_ROOT/$PDK accepted" >> "$RES"
+        echo "PASS nokit control $name: real kit $PDK_ROOT/$PDK accepted (exit $rc)" >> "$RES"
     fi
 }
 

@@ -7,11 +7,28 @@ SKY130 standard cells drawn from Rust code: library `crossfinger_sky130`, cells 
 ```sh
 make            # builds every cell and view into build/
 make check      # runs the whole check; ends with `N passed, N failed`, non-zero on failure
+make -j2 check  # at most 2 busy processes (every characteriser and bench takes make's job slots)
 ```
 
-`.ci/run` installs what is missing (apt, cargo) and calls `make check`.
-The machine needs the sky130A kit at `$PDK_ROOT` (default `/opt/pdk`) and a Python with the
-`klayout` module at `$PYTHON_EXE` (default `/opt/eda/bin/python`) for the kit's KLayout deck.
+`.ci/run` prepares a machine it has never seen, then runs `make check` with `HOME` set to a fresh
+empty folder (so every CI run proves that nothing depends on a user's HOME):
+- **Tools no package registry serves** (magic, openroad, sta, yosys, OpenROAD-flow-scripts at
+  `$FLOW_HOME` (default `/opt/orfs/flow`), the sky130A kit at `$PDK_ROOT/$PDK` (default
+  `/opt/pdk/sky130A`)): present, or it stops with one line naming each and where it looked.
+- **Debian packages** for every other command the check runs (netgen-lvs, klayout, ngspice,
+  iverilog, bc, make, gawk, ...): installed with apt where the command is missing.
+- **Rust.** Cargo.lock needs rustc 1.90 (`rust-version` in Cargo.toml: `ordered-float` 5.5
+  needs 1.90, `biodivine-lib-bdd` 0.6, under `liberty-db`, 1.88). `.ci/run` uses the toolchain
+  on PATH if `cargo --version` runs and it is new enough with rustfmt and clippy, resolved to
+  its real folder (a rustup proxy finds its toolchain through HOME, which the check empties);
+  otherwise it installs Debian's `rustc-web`/`cargo-web`/`rust-web-clippy`/`rustfmt-web`
+  (1.96 on Debian 13; Debian's plain `rustc` is 1.85, too old for the lock) and puts `/usr/bin`
+  first on PATH. Crates come from crates.io into the empty HOME; the build is `--locked`.
+- **Python**: `python3` (standard library only) and `$PYTHON_EXE` (default `/opt/eda/bin/python`)
+  with the `klayout` module for our KLayout scripts; without it, a venv with klayout from PyPI.
+
+A missing kit stops every entry point (the Makefile, each `flow/` script) with one line, e.g.
+`PDK=nokit make` prints `Makefile:10: *** no process kit at /opt/pdk/nokit (set PDK_ROOT and PDK).  Stop.`
 
 ## Tree
 
