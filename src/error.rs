@@ -3,6 +3,7 @@
 use crate::geom::{Nm, Point};
 use crate::tech::rules::Rule;
 use std::fmt;
+use std::path::Path;
 
 #[derive(Debug)]
 pub enum Error {
@@ -14,14 +15,21 @@ pub enum Error {
         at: Option<Point>,
     },
     /// A coordinate or size not on the manufacturing grid.
-    OffGrid {
-        what: String,
-        value: Nm,
-    },
+    OffGrid { what: String, value: Nm },
     /// Input that names nothing we know, or is malformed.
     BadInput(String),
     /// A structure that cannot be drawn as asked (a guard ring that cannot close, ...).
     Cannot(String),
+    /// A size or count past the bound we state for it, so that a typo cannot run without
+    /// bound: `max.w: W 1000000 um > 100 um (...)`.
+    Limit {
+        id: &'static str,
+        what: String,
+        value: String,
+        max: String,
+        why: &'static str,
+    },
+    /// A failed read or write, naming its path (see `io_at`).
     Io(String),
 }
 
@@ -65,6 +73,13 @@ impl fmt::Display for Error {
                 )
             }
             Error::BadInput(s) => write!(f, "bad input: {s}"),
+            Error::Limit {
+                id,
+                what,
+                value,
+                max,
+                why,
+            } => write!(f, "{id}: {what} {value} > {max} ({why})"),
             Error::Cannot(s) => write!(f, "cannot draw: {s}"),
             Error::Io(s) => write!(f, "io: {s}"),
         }
@@ -73,9 +88,65 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
+/// Only for code that has not yet named its path: prefer `io_at`.
 impl From<std::io::Error> for Error {
     fn from(e: std::io::Error) -> Error {
         Error::Io(e.to_string())
+    }
+}
+
+/// An I/O error naming its path: `fs::write(&p, t).map_err(io_at(&p))?`.
+pub fn io_at(path: &Path) -> impl Fn(std::io::Error) -> Error + '_ {
+    move |e| Error::Io(format!("{}: {e}", path.display()))
+}
+
+/// An upper bound on a length the user gives (W, L, a gap, ...).
+pub struct MaxLen {
+    pub id: &'static str,
+    pub max: Nm,
+    pub why: &'static str,
+}
+
+impl MaxLen {
+    /// `value <= max`, else an error naming both.
+    pub fn check(&self, what: &str, value: Nm) -> Result<()> {
+        if value > self.max {
+            return Err(self.refuse(what, &value.to_string()));
+        }
+        Ok(())
+    }
+    /// The error for `value` (as the user wrote it, in um).
+    pub fn refuse(&self, what: &str, value: &str) -> Error {
+        Error::Limit {
+            id: self.id,
+            what: what.to_string(),
+            value: format!("{value} um"),
+            max: format!("{} um", self.max),
+            why: self.why,
+        }
+    }
+}
+
+/// An upper bound on a count the user gives (fingers, cells, via cuts, ...).
+pub struct MaxCount {
+    pub id: &'static str,
+    pub max: usize,
+    pub why: &'static str,
+}
+
+impl MaxCount {
+    /// `n <= max`, else an error naming both.
+    pub fn check(&self, what: &str, n: usize) -> Result<()> {
+        if n > self.max {
+            return Err(Error::Limit {
+                id: self.id,
+                what: what.to_string(),
+                value: n.to_string(),
+                max: self.max.to_string(),
+                why: self.why,
+            });
+        }
+        Ok(())
     }
 }
 

@@ -7,7 +7,7 @@
 //! via  cols=1,2 rows=1,2
 //! ```
 
-use crate::error::{Error, Result};
+use crate::error::{Error, MaxCount, MaxLen, Result};
 use crate::geom::{Nm, Rect, Transform};
 use crate::netlist::Net;
 use crate::pcell::{
@@ -16,6 +16,82 @@ use crate::pcell::{
 };
 use crate::tech::{GRID, MosKind};
 use std::collections::BTreeMap;
+
+/// Largest W (per finger) of a gallery device: the kit's nfet_01v8 and pfet_01v8_hvt models
+/// are binned up to W 100 um (`wmax` 1e-4); past it no model applies.
+pub const MAX_W: MaxLen = MaxLen {
+    id: "max.w",
+    max: Nm(100_000),
+    why: "the kit's nfet_01v8/pfet_01v8_hvt models are binned up to W 100 um",
+};
+/// Largest L of a gallery device: the same models' `lmax`, 100 um.
+pub const MAX_L: MaxLen = MaxLen {
+    id: "max.l",
+    max: Nm(100_000),
+    why: "the kit's nfet_01v8/pfet_01v8_hvt models are binned up to L 100 um",
+};
+/// Most fingers of a gallery device (a pair has twice as many): four times the gallery's
+/// largest (8), so that a typo cannot draw without bound.
+pub const MAX_NF: MaxCount = MaxCount {
+    id: "max.nf",
+    max: 32,
+    why: "four times the gallery's largest device (nf 8)",
+};
+/// Longest tap of a `tap` line: 1 mm is past any tap of a cell, and bounds the drawing.
+pub const MAX_TAP_LEN: MaxLen = MaxLen {
+    id: "max.tap",
+    max: Nm(1_000_000),
+    why: "past any tap of a cell",
+};
+/// Most via cuts a side of a via stack: a 16x16 stack is past any via a cell of ours uses.
+pub const MAX_VIA_CUTS: MaxCount = MaxCount {
+    id: "max.via",
+    max: 16,
+    why: "past any via stack a cell of ours uses",
+};
+/// Largest coordinate of an explicit ring's inside (`inner=`), either sign: 1 mm is past any
+/// ring around a gallery device, and bounds the drawing.
+pub const MAX_RING: MaxLen = MaxLen {
+    id: "max.ring",
+    max: Nm(1_000_000),
+    why: "past any ring around a gallery device",
+};
+/// Most cells a gallery file may describe: four times the committed gallery (250); the set is
+/// one GDS array that both DRC decks run on.
+pub const MAX_CELLS: MaxCount = MaxCount {
+    id: "max.cells",
+    max: 1000,
+    why: "four times the committed gallery; the set is one array for DRC",
+};
+
+/// Any length read from the user: at most 7 digits before the point, refused before
+/// `Nm::parse_um` (which reads an over-long whole part as 0).
+pub const MAX_ANY_LEN: MaxLen = MaxLen {
+    id: "max.len",
+    max: Nm(9_999_999_999),
+    why: "no length of a cell comes near it",
+};
+
+/// `s` has at most 7 digits before the point, else `MAX_ANY_LEN`'s error naming `what`.
+pub fn short_enough(what: &str, s: &str) -> Result<()> {
+    let whole = s
+        .trim()
+        .trim_start_matches('-')
+        .split('.')
+        .next()
+        .unwrap_or("");
+    if whole.len() > 7 {
+        return Err(MAX_ANY_LEN.refuse(what, s));
+    }
+    Ok(())
+}
+
+/// W, L and nf of one device within the limits above.
+fn check_mos(w: Nm, l: Nm, nf: usize) -> Result<()> {
+    MAX_W.check("W", w)?;
+    MAX_L.check("L", l)?;
+    MAX_NF.check("nf", nf)
+}
 
 /// How a device is shown in the gallery.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -97,6 +173,7 @@ pub fn mos_cell(kind: MosKind, w: Nm, l: Nm, nf: usize, variant: Variant) -> Res
         nf,
         variant.name()
     );
+    check_mos(w, l, nf)?;
     let b = net("B");
     let mos = Mos {
         kind,
@@ -166,8 +243,16 @@ fn get<'a>(line: &str, m: &'a BTreeMap<String, Vec<String>>, k: &str) -> Result<
 }
 
 fn um(line: &str, k: &str, s: &str) -> Result<Nm> {
+    short_enough(&format!("`{line}`: {k}"), s)?;
     Nm::parse_um(s)
         .ok_or_else(|| Error::BadInput(format!("`{line}`: {k}={s} is not a length in um")))
+}
+
+/// One more cell of a gallery file, within `MAX_CELLS`.
+fn push(cells: &mut Vec<Cell>, c: Cell) -> Result<()> {
+    MAX_CELLS.check("cells described", cells.len() + 1)?;
+    cells.push(c);
+    Ok(())
 }
 
 fn int(line: &str, k: &str, s: &str) -> Result<i64> {
@@ -185,6 +270,12 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
         }
         let words: Vec<&str> = line.split_whitespace().collect();
         let m = parse_params(line, &words[1..])?;
+        // Every list multiplies the cells a line describes (a ring's inner= is one corner pair).
+        let n = m
+            .iter()
+            .filter(|(k, _)| k.as_str() != "inner")
+            .fold(1usize, |n, (_, v)| n.saturating_mul(v.len()));
+        MAX_CELLS.check("cells described", cells.len().saturating_add(n))?;
         match words[0] {
             "mos" => {
                 for d in get(line, &m, "device")? {
@@ -206,13 +297,14 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
                                             "`{line}`: nf={nf} must be at least 1"
                                         )));
                                     }
-                                    cells.push(mos_cell(
+                                    let c = mos_cell(
                                         kind,
                                         um(line, "w", w)?,
                                         um(line, "l", l)?,
                                         nf as usize,
                                         var,
-                                    )?);
+                                    )?;
+                                    push(&mut cells, c)?;
                                 }
                             }
                         }
@@ -232,15 +324,14 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
                     };
                     for len in get(line, &m, "len")? {
                         let len = um(line, "len", len)?;
+                        MAX_TAP_LEN.check(&format!("`{line}`: len"), len)?;
                         let name = format!("{}_len{}", kind.name(), um_tag(len));
-                        cells.push(
-                            Tap {
-                                kind,
-                                len,
-                                net: net("B"),
-                            }
-                            .draw(&name)?,
-                        );
+                        let tap = Tap {
+                            kind,
+                            len,
+                            net: net("B"),
+                        };
+                        push(&mut cells, tap.draw(&name)?)?;
                     }
                 }
             }
@@ -248,15 +339,16 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
                 for c in get(line, &m, "cols")? {
                     for r in get(line, &m, "rows")? {
                         let (cols, rows) = (int(line, "cols", c)?, int(line, "rows", r)?);
+                        for (k, v) in [("cols", cols), ("rows", rows)] {
+                            MAX_VIA_CUTS.check(&format!("`{line}`: {k}"), v.max(0) as usize)?;
+                        }
                         let name = format!("via_li1_met2_{cols}x{rows}");
-                        cells.push(
-                            ViaStack {
-                                cols,
-                                rows,
-                                net: net("A"),
-                            }
-                            .draw(&name)?,
-                        );
+                        let via = ViaStack {
+                            cols,
+                            rows,
+                            net: net("A"),
+                        };
+                        push(&mut cells, via.draw(&name)?)?;
                     }
                 }
             }
@@ -269,11 +361,21 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
                     um(line, "w", &get(line, &m, "w")?[0])?,
                     um(line, "l", &get(line, &m, "l")?[0])?,
                 );
-                let nf = int(line, "nf", &get(line, &m, "nf")?[0])? as usize;
+                let nf = int(line, "nf", &get(line, &m, "nf")?[0])?;
+                if nf < 1 {
+                    return Err(Error::BadInput(format!(
+                        "`{line}`: nf={nf} must be at least 1"
+                    )));
+                }
+                let nf = nf as usize;
+                check_mos(w, l, nf)?;
                 let inner: Vec<Nm> = get(line, &m, "inner")?
                     .iter()
                     .map(|s| um(line, "inner", s))
                     .collect::<Result<_>>()?;
+                for v in &inner {
+                    MAX_RING.check(&format!("`{line}`: inner"), Nm(v.0.abs()))?;
+                }
                 if inner.len() != 4 {
                     return Err(Error::BadInput(format!(
                         "`{line}`: inner= needs x0,y0,x1,y1"
@@ -303,7 +405,7 @@ pub fn parse(text: &str) -> Result<Vec<Cell>> {
                     um_tag(l),
                     nf
                 );
-                cells.push(ring.enclose(&name, &dev)?);
+                push(&mut cells, ring.enclose(&name, &dev)?)?;
             }
             other => {
                 return Err(Error::BadInput(format!(

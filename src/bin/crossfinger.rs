@@ -1,21 +1,15 @@
-//! crossfinger: build cells and their views into `build/`.
+//! crossfinger: build cells and their views into `build/`. `crossfinger --help` lists the
+//! subcommands (`COMMANDS`).
 //!
-//! ```text
-//! crossfinger gallery CASES --out DIR
-//! crossfinger mos --device nfet_01v8 --w 0.42 --l 0.15 --nf 2 [--variant alone] --out DIR
-//! crossfinger cells [--only a,b [--plan P]] --out DIR   the library's cells
-//! crossfinger cell SPEC --out DIR                     one cell from a spec file
-//! crossfinger search --only NAME [--plans P;P] [--limit N] [--gap UM] [--room K:UM,..]
-//! crossfinger damage shift|nocontact|refw|magrect|swap:A,B|space:LAYER:NM|contact:N|polycut:X,Y;.. --from DIR --cell NAME --out DIR
-//! crossfinger damage --spec FILE --from DIR --out DIR   (lines `cell kind`, one set)
-//! crossfinger rules
-//! ```
+//! Every `--out DIR` is written whole through `DIR.partial` and marked ours (`emit::MARKER`):
+//! the next run replaces it. A folder that is neither ours nor empty, the working folder and
+//! every folder holding it are refused, never removed (`emit::check_out`).
 
-use crossfinger::cells;
-use crossfinger::compose::Dir;
+use crossfinger::cells::{self, Family};
+use crossfinger::compose::{CellSpec, Dir};
 use crossfinger::damage;
-use crossfinger::emit::{gds, write_array, write_set};
-use crossfinger::error::{Error, Result};
+use crossfinger::emit::{self, gds, write_array, write_set};
+use crossfinger::error::{Error, Result, io_at};
 use crossfinger::gallery::{self, Variant};
 use crossfinger::geom::Nm;
 use crossfinger::pcell::Cell;
@@ -24,70 +18,261 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-fn usage() -> Error {
-    Error::BadInput(
-        "usage: crossfinger gallery CASES --out DIR | mos --device D --w UM --l UM --nf N [--variant alone|ring|pair] --out DIR | damage KIND --from DIR --cell NAME --out DIR | damage --spec FILE --from DIR --out DIR | rules".into(),
-    )
+/// A subcommand: its arguments and what it does (one line each in `--help`), the options it
+/// knows and how many words it takes after its name.
+struct Command {
+    name: &'static str,
+    args: &'static str,
+    what: &'static str,
+    opts: &'static [&'static str],
+    words: usize,
+    run: fn(&Args) -> Result<()>,
 }
 
-/// `--key value` options after the positional words.
+const COMMANDS: &[Command] = &[
+    Command {
+        name: "gallery",
+        args: "CASES --out DIR",
+        what: "the PCell gallery a cases file describes (tests/cases/gallery.txt)",
+        opts: &["out"],
+        words: 1,
+        run: cmd_gallery,
+    },
+    Command {
+        name: "mos",
+        args: "--device nfet_01v8|pfet_01v8_hvt --w UM --l UM --nf N [--variant alone|ring|pair] --out DIR",
+        what: "one transistor with its body tap, in a guard ring, or a pair sharing diffusion",
+        opts: &["device", "w", "l", "nf", "variant", "out"],
+        words: 0,
+        run: cmd_mos,
+    },
+    Command {
+        name: "cells",
+        args: "--out DIR [--only NAME,... [--plan P]]",
+        what: "the single-height library cells and their LEF (--plan 1,-2: build under another plan)",
+        opts: &["out", "only", "plan"],
+        words: 0,
+        run: cmd_cells,
+    },
+    Command {
+        name: "cell",
+        args: "SPEC --out DIR",
+        what: "compose and route one cell from a spec file",
+        opts: &["out"],
+        words: 1,
+        run: cmd_cell,
+    },
+    Command {
+        name: "double",
+        args: "--out DIR [--only NAME,...]",
+        what: "the double-height cells (cf__cmpffe_1, cf__cmbias_1) and their LEF",
+        opts: &["out", "only"],
+        words: 0,
+        run: cmd_double,
+    },
+    Command {
+        name: "search",
+        args: "--only NAME [--plans P;P] [--limit N] [--gap UM] [--room K:UM,...]",
+        what: "try the plans of a cell, print which route (narrowest first); writes nothing",
+        opts: &["only", "plans", "limit", "gap", "room"],
+        words: 0,
+        run: cmd_search,
+    },
+    Command {
+        name: "damage",
+        args: "KIND --from DIR --cell NAME --out DIR | --spec FILE --from DIR --out DIR",
+        what: "damaged copies for the checks to catch (KIND: shift nocontact refw magrect novia swap:A,B space:LAYER:NM contact:N polycut:X,Y;..; spec lines `cell KIND`)",
+        opts: &["from", "cell", "out", "spec"],
+        words: 1,
+        run: cmd_damage,
+    },
+    Command {
+        name: "liberty",
+        args: "--netlists DIR --widths FILE --corner C --out FILE [--work DIR] [--only NAME,...]",
+        what: "characterise the extracted library cells in ngspice into one Liberty file",
+        opts: &["netlists", "widths", "corner", "out", "work", "only"],
+        words: 0,
+        run: cmd_liberty,
+    },
+    Command {
+        name: "rules",
+        args: "",
+        what: "the design rules the generators use, with kit IDs",
+        opts: &[],
+        words: 0,
+        run: cmd_rules,
+    },
+    Command {
+        name: "help",
+        args: "",
+        what: "this list (also -h, --help)",
+        opts: &[],
+        words: 0,
+        run: cmd_help,
+    },
+];
+
+/// Every subcommand with its arguments and one line on what it does.
+fn usage() -> String {
+    let mut s = String::from("usage: crossfinger SUBCOMMAND [ARGS]\n\nsubcommands:\n");
+    for c in COMMANDS {
+        s += &format!(
+            "  {}\n      {}\n",
+            format!("{} {}", c.name, c.args).trim_end(),
+            c.what
+        );
+    }
+    s += &format!(
+        "\n--out DIR is written whole through DIR.partial and marked with the file {}: the next\n\
+         run replaces it. A folder holding files we did not write, the working folder and the\n\
+         folders holding it are refused, never removed. Sizes and counts have stated limits.\n",
+        emit::MARKER
+    );
+    s
+}
+
+fn cmd_help(_: &Args) -> Result<()> {
+    print!("{}", usage());
+    Ok(())
+}
+
+fn cmd_rules(_: &Args) -> Result<()> {
+    for r in rules::ALL {
+        println!("{:<12} {:>8} {}", r.id, r.value.to_string(), r.what);
+    }
+    Ok(())
+}
+
+/// `--key value` options after the positional words (a value never starts with `--`).
 struct Args {
     pos: Vec<String>,
-    opts: Vec<(String, String)>,
+    opts: Vec<(String, Option<String>)>,
 }
 
 impl Args {
-    fn parse(v: &[String]) -> Result<Args> {
+    fn parse(v: &[String]) -> Args {
         let mut pos = Vec::new();
         let mut opts = Vec::new();
         let mut i = 0;
         while i < v.len() {
             if let Some(k) = v[i].strip_prefix("--") {
-                let val = v
-                    .get(i + 1)
-                    .ok_or_else(|| Error::BadInput(format!("--{k} needs a value")))?;
-                opts.push((k.to_string(), val.clone()));
-                i += 2;
+                let val = v.get(i + 1).filter(|s| !s.starts_with("--")).cloned();
+                i += if val.is_some() { 2 } else { 1 };
+                opts.push((k.to_string(), val));
             } else {
                 pos.push(v[i].clone());
                 i += 1;
             }
         }
-        Ok(Args { pos, opts })
+        Args { pos, opts }
+    }
+    /// Every option known to `c`, none given twice, at most `c.words` words after its name.
+    fn check(&self, c: &Command) -> Result<()> {
+        for (i, (k, _)) in self.opts.iter().enumerate() {
+            if !c.opts.contains(&k.as_str()) {
+                let known: Vec<String> = c.opts.iter().map(|o| format!("--{o}")).collect();
+                return Err(Error::BadInput(format!(
+                    "{}: unknown option --{k} (known: {})",
+                    c.name,
+                    if known.is_empty() {
+                        "none".to_string()
+                    } else {
+                        known.join(", ")
+                    }
+                )));
+            }
+            if self.opts[..i].iter().any(|(j, _)| j == k) {
+                return Err(Error::BadInput(format!("{}: --{k} given twice", c.name)));
+            }
+        }
+        match self.pos.get(c.words + 1) {
+            Some(w) => Err(Error::BadInput(format!(
+                "{}: unexpected word `{w}`",
+                c.name
+            ))),
+            None => Ok(()),
+        }
     }
     fn opt(&self, k: &str) -> Result<&str> {
-        self.opts
-            .iter()
-            .find(|(a, _)| a == k)
-            .map(|(_, v)| v.as_str())
-            .ok_or_else(|| Error::BadInput(format!("missing --{k}")))
+        match self.opts.iter().find(|(a, _)| a == k) {
+            Some((_, Some(v))) => Ok(v),
+            Some((_, None)) => Err(Error::BadInput(format!("--{k} needs a value"))),
+            None => Err(Error::BadInput(format!("missing --{k}"))),
+        }
+    }
+    /// `--k` when given (its value checked), else None.
+    fn maybe(&self, k: &str) -> Result<Option<&str>> {
+        if self.opts.iter().any(|(a, _)| a == k) {
+            self.opt(k).map(Some)
+        } else {
+            Ok(None)
+        }
+    }
+    /// The word after the subcommand.
+    fn word(&self, what: &str) -> Result<&str> {
+        self.pos.get(1).map(|s| s.as_str()).ok_or_else(|| {
+            Error::BadInput(format!(
+                "{}: missing {what} (see crossfinger --help)",
+                self.pos[0]
+            ))
+        })
     }
 }
 
 fn um(s: &str, what: &str) -> Result<Nm> {
+    gallery::short_enough(what, s)?;
     Nm::parse_um(s).ok_or_else(|| Error::BadInput(format!("{what} {s} is not a length in um")))
 }
 
+/// `--out`, refused before any work when replacing it would remove what we did not write.
+fn out_dir(a: &Args) -> Result<PathBuf> {
+    let out = PathBuf::from(a.opt("out")?);
+    emit::check_out(&out)?;
+    Ok(out)
+}
+
+/// A text file, the error naming its path.
+fn read(path: &Path) -> Result<String> {
+    fs::read_to_string(path).map_err(io_at(path))
+}
+
+/// The names of `--only` (none when not given), each one of `known`, else an error naming it
+/// and listing the known names.
+fn only<'a>(a: &'a Args, known: &[&str]) -> Result<Vec<&'a str>> {
+    let Some(list) = a.maybe("only")? else {
+        return Ok(Vec::new());
+    };
+    let names: Vec<&str> = list.split(',').collect();
+    if let Some(bad) = names.iter().find(|n| !known.contains(n)) {
+        return Err(Error::BadInput(format!(
+            "--only: no cell named `{bad}` (known: {})",
+            known.join(", ")
+        )));
+    }
+    Ok(names)
+}
+
 fn cmd_gallery(a: &Args) -> Result<()> {
-    let cases = a.pos.get(1).ok_or_else(usage)?;
-    let text = fs::read_to_string(cases).map_err(|e| Error::Io(format!("{cases}: {e}")))?;
-    let cells = gallery::parse(&text)?;
+    let cases = a.word("CASES file")?;
+    let out = out_dir(a)?;
+    let cells = gallery::parse(&read(Path::new(cases))?)?;
     eprintln!("gallery: {} cells from {cases}", cells.len());
-    write_set(&cells, Path::new(a.opt("out")?), true)
+    write_set(&cells, &out, true)
 }
 
 fn cmd_mos(a: &Args) -> Result<()> {
+    let out = out_dir(a)?;
     let dev = a.opt("device")?;
     let kind = MosKind::parse(dev).ok_or_else(|| {
         Error::BadInput(format!(
             "unknown device `{dev}` (known: nfet_01v8, pfet_01v8_hvt)"
         ))
     })?;
-    let nf: usize = a
-        .opt("nf")?
+    let nf = a.opt("nf")?;
+    let nf: usize = nf
         .parse()
-        .map_err(|_| Error::BadInput("--nf needs a whole number".into()))?;
-    let variant = match a.opt("variant").unwrap_or("alone") {
+        .map_err(|_| Error::BadInput(format!("--nf {nf} is not a whole number")))?;
+    let variant = match a.maybe("variant")?.unwrap_or("alone") {
         "alone" => Variant::Alone,
         "ring" => Variant::Ring,
         "pair" => Variant::Pair,
@@ -100,7 +285,7 @@ fn cmd_mos(a: &Args) -> Result<()> {
         nf,
         variant,
     )?;
-    write_set(&[cell], Path::new(a.opt("out")?), true)
+    write_set(&[cell], &out, true)
 }
 
 /// One damaged cell: its layout, .mag and reference netlist from `from`, `kind` applied.
@@ -147,6 +332,15 @@ fn damage_cell(from: &Path, name: &str, kind: &str) -> Result<(Cell, String, Str
             let by: i64 = by
                 .parse()
                 .map_err(|_| Error::BadInput(format!("space: {by} is not nm")))?;
+            // The cut leaves a gap of rule - NM: from the rule itself (NM 0) to just open.
+            if !(0..rule.v().0).contains(&by) {
+                return Err(Error::BadInput(format!(
+                    "space:{by}: NM must be 0..{} nm: the cut leaves a gap of {} {} um - NM",
+                    rule.v().0 - 1,
+                    rule.id,
+                    rule.v()
+                )));
+            }
             cell.layout = damage::space_cut(&cell.layout, layer, rule.v(), Nm(by))?;
         }
         k if k.starts_with("polycut:") => {
@@ -179,75 +373,87 @@ fn damage_cell(from: &Path, name: &str, kind: &str) -> Result<(Cell, String, Str
 /// as one set in --out.
 fn cmd_damage(a: &Args) -> Result<()> {
     let from = PathBuf::from(a.opt("from")?);
-    let out = PathBuf::from(a.opt("out")?);
-    let jobs: Vec<(String, String)> = match a.opt("spec") {
-        Ok(spec) => fs::read_to_string(spec)
-            .map_err(|e| Error::Io(format!("{spec}: {e}")))?
-            .lines()
-            .filter(|l| !l.trim().is_empty())
-            .map(|l| {
-                l.split_once(' ')
-                    .map(|(c, k)| (c.to_string(), k.trim().to_string()))
-                    .ok_or_else(|| Error::BadInput(format!("spec line `{l}`: cell kind")))
-            })
-            .collect::<Result<_>>()?,
-        Err(_) => vec![(
-            a.opt("cell")?.to_string(),
-            a.pos.get(1).ok_or_else(usage)?.clone(),
-        )],
-    };
+    let out = out_dir(a)?;
+    let jobs = damage_jobs(a)?;
     let mut done = Vec::new();
     for (name, kind) in &jobs {
         done.push(damage_cell(&from, name, kind)?);
     }
-    let stage = out.with_extension("partial");
-    let _ = fs::remove_dir_all(&stage);
+    emit::publish(&out, |stage| write_damaged(&done, stage))
+}
+
+/// The (cell, kind) pairs of `--spec FILE`, or of `KIND --cell NAME`.
+fn damage_jobs(a: &Args) -> Result<Vec<(String, String)>> {
+    let Some(spec) = a.maybe("spec")? else {
+        return Ok(vec![(
+            a.opt("cell")?.to_string(),
+            a.word("KIND")?.to_string(),
+        )]);
+    };
+    if let Some(w) = a.pos.get(1) {
+        return Err(Error::BadInput(format!(
+            "damage: `{w}` and --spec: give the kinds in the spec file"
+        )));
+    }
+    read(Path::new(spec))?
+        .lines()
+        .filter(|l| !l.trim().is_empty())
+        .map(|l| {
+            l.split_once(' ')
+                .map(|(c, k)| (c.to_string(), k.trim().to_string()))
+                .ok_or_else(|| Error::BadInput(format!("{spec}: line `{l}`: cell kind")))
+        })
+        .collect()
+}
+
+/// Damaged cells as a set (`gds/`, `mag/`, `ref/`, `cells.txt`, `array.gds`) into `dir`.
+fn write_damaged(done: &[(Cell, String, String)], dir: &Path) -> Result<()> {
     for sub in ["gds", "mag", "ref"] {
-        fs::create_dir_all(stage.join(sub))?;
+        let d = dir.join(sub);
+        fs::create_dir_all(&d).map_err(io_at(&d))?;
     }
     let mut names = String::new();
-    for (cell, mag, refn) in &done {
+    for (cell, mag, refn) in done {
         let name = &cell.name;
-        gds::write_cell(cell, &stage.join("gds").join(format!("{name}.gds")))?;
-        fs::write(stage.join("mag").join(format!("{name}.mag")), mag)?;
+        gds::write_cell(cell, &dir.join("gds").join(format!("{name}.gds")))?;
+        emit::write(&dir.join("mag").join(format!("{name}.mag")), mag)?;
         if !refn.is_empty() {
-            fs::write(stage.join("ref").join(format!("{name}.spice")), refn)?;
+            emit::write(&dir.join("ref").join(format!("{name}.spice")), refn)?;
         }
         names.push_str(&format!("{name}\n"));
     }
-    fs::write(stage.join("cells.txt"), names)?;
-    let cells: Vec<Cell> = done.into_iter().map(|d| d.0).collect();
-    write_array(&cells, &stage.join("array.gds"))?;
-    let _ = fs::remove_dir_all(&out);
-    fs::rename(&stage, &out)?;
-    Ok(())
+    emit::write(&dir.join("cells.txt"), &names)?;
+    let cells: Vec<Cell> = done.iter().map(|d| d.0.clone()).collect();
+    write_array(&cells, &dir.join("array.gds"))
+}
+
+/// The cells to build: the library (no --only), else the named cells under their own plans
+/// or under --plan (checked against each).
+fn cell_specs(a: &Args, fams: &[Family], only: &[&str]) -> Result<Vec<CellSpec>> {
+    let plan = a.maybe("plan")?.map(cells::parse_plan).transpose()?;
+    if only.is_empty() {
+        if plan.is_some() {
+            return Err(Error::BadInput("--plan needs --only NAME".into()));
+        }
+        return Ok(cells::all_specs());
+    }
+    fams.iter()
+        .filter(|f| only.contains(&f.name.as_str()))
+        .map(|f| {
+            let p = plan.as_ref().unwrap_or(&f.plan);
+            f.check_plan(p)?;
+            Ok(f.spec(p))
+        })
+        .collect()
 }
 
 /// Build the library's cells (all, or those named with --only a,b) into --out.
 fn cmd_cells(a: &Args) -> Result<()> {
-    let only: Vec<&str> = a
-        .opt("only")
-        .map(|s| s.split(',').collect())
-        .unwrap_or_default();
-    // --plan "1,-2" builds the named cells under another plan (for trying plans).
-    let plan: Option<Vec<i32>> = a
-        .opt("plan")
-        .ok()
-        .map(|p| p.split(',').filter_map(|k| k.trim().parse().ok()).collect());
-    // A pending cell is built only when named (for looking at its plan).
-    let specs: Vec<_> = if only.is_empty() {
-        cells::all_specs()
-    } else {
-        cells::all_families()
-            .iter()
-            .filter(|f| only.contains(&f.name.as_str()))
-            .map(|f| f.spec(plan.as_ref().unwrap_or(&f.plan)))
-            .collect()
-    };
-    if specs.is_empty() {
-        return Err(Error::BadInput(format!("no cell named {}", only.join(","))));
-    }
-    // Cells are independent: build them on every core, report in order.
+    let out = out_dir(a)?;
+    let fams = cells::all_families();
+    let names: Vec<&str> = fams.iter().map(|f| f.name.as_str()).collect();
+    let specs = cell_specs(a, &fams, &only(a, &names)?)?;
+    // Cells are independent: build them in parallel, report in order.
     let n = specs.len();
     let results = par_map(&specs, |i, spec| {
         let r = cells::build(spec);
@@ -277,21 +483,21 @@ fn cmd_cells(a: &Args) -> Result<()> {
         crossfinger::compose::Template::unithd().height,
     )?;
     let built: Vec<_> = done.iter().map(|b| b.cell.clone()).collect();
-    let out = Path::new(a.opt("out")?);
-    write_set(&built, out, false)?;
-    fs::write(out.join("widths.txt"), widths)?;
-    fs::write(out.join("crossfinger_sky130.lef"), lef)?;
-    Ok(())
+    emit::publish(&out, |stage| {
+        emit::write_views(&built, stage, false)?;
+        emit::write(&stage.join("widths.txt"), &widths)?;
+        emit::write(&stage.join("crossfinger_sky130.lef"), &lef)
+    })
 }
 
 /// The double-height cells (CMPFFE and its bias cell) into --out.
 fn cmd_double(a: &Args) -> Result<()> {
-    let only: Vec<&str> = a
-        .opt("only")
-        .map(|s| s.split(',').collect())
-        .unwrap_or_default();
-    let specs: Vec<_> = cells::cmpffe::all()
-        .into_iter()
+    let out = out_dir(a)?;
+    let all = cells::cmpffe::all();
+    let names: Vec<&str> = all.iter().map(|d| d.name.as_str()).collect();
+    let only = only(a, &names)?;
+    let specs: Vec<_> = all
+        .iter()
         .filter(|d| {
             if only.is_empty() {
                 !cells::cmpffe::PENDING.contains(&d.name.as_str())
@@ -299,6 +505,7 @@ fn cmd_double(a: &Args) -> Result<()> {
                 only.contains(&d.name.as_str())
             }
         })
+        .cloned()
         .collect();
     let n = specs.len();
     let results = par_map(&specs, |i, d| {
@@ -345,47 +552,74 @@ fn cmd_double(a: &Args) -> Result<()> {
         .collect();
     let lef = crossfinger::emit::lef::double_library(&lef_cells, t.site, t.height * 2)?;
     let built: Vec<_> = done.iter().map(|b| b.cell.clone()).collect();
-    let out = Path::new(a.opt("out")?);
-    write_set(&built, out, false)?;
-    fs::write(out.join("widths.txt"), widths)?;
-    fs::write(out.join("crossfinger_sky130_double.lef"), lef)?;
-    Ok(())
+    emit::publish(&out, |stage| {
+        emit::write_views(&built, stage, false)?;
+        emit::write(&stage.join("widths.txt"), &widths)?;
+        emit::write(&stage.join("crossfinger_sky130_double.lef"), &lef)
+    })
+}
+
+/// `--room "K:UM,..."`: more room before strip K (from 0, plan order), each within MAX_GAP.
+fn room(text: &str) -> Result<Vec<(usize, Nm)>> {
+    text.split(',')
+        .map(|kv| {
+            let (k, v) = kv
+                .split_once(':')
+                .ok_or_else(|| Error::BadInput(format!("--room {kv}: want K:UM")))?;
+            let k = k
+                .parse()
+                .map_err(|_| Error::BadInput(format!("--room {kv}: K is a strip number")))?;
+            let v = um(v, "--room")?;
+            cells::MAX_GAP.check("--room", v)?;
+            Ok((k, v))
+        })
+        .collect()
+}
+
+/// The one family `--only NAME` names, with `--gap` and `--room` applied.
+fn search_family(a: &Args) -> Result<Family> {
+    let fams = cells::all_families();
+    let names: Vec<&str> = fams.iter().map(|f| f.name.as_str()).collect();
+    let only = only(a, &names)?;
+    let [name] = only.as_slice() else {
+        return Err(Error::BadInput("search: --only names one cell".into()));
+    };
+    let mut fam = fams.iter().find(|f| f.name == *name).cloned().unwrap();
+    // --gap UM tries the plans with that much extra room between strips.
+    if let Some(g) = a.maybe("gap")? {
+        fam.gap = um(g, "--gap")?;
+        cells::MAX_GAP.check("--gap", fam.gap)?;
+    }
+    if let Some(r) = a.maybe("room")? {
+        fam.room = room(r)?;
+    }
+    Ok(fam)
 }
 
 /// Try every plan of a cell (--only NAME) and print which route, narrowest first: the tool
 /// that chose the plans written in src/cells.
 fn cmd_search(a: &Args) -> Result<()> {
-    let name = a.opt("only")?;
-    let mut fam = cells::all_families()
-        .into_iter()
-        .find(|f| f.name == name)
-        .ok_or_else(|| Error::BadInput(format!("no cell {name}")))?;
-    // --gap UM tries the plans with that much extra room between strips.
-    if let Ok(g) = a.opt("gap") {
-        fam.gap = um(g, "--gap")?;
-    }
-    // --room "K:UM,..." adds room before strip K (from 0, plan order).
-    if let Ok(r) = a.opt("room") {
-        fam.room = r
-            .split(',')
-            .map(|kv| {
-                let (k, v) = kv
-                    .split_once(':')
-                    .ok_or_else(|| Error::BadInput(format!("--room {kv}: want K:UM")))?;
-                let k = k
-                    .parse()
-                    .map_err(|_| Error::BadInput(format!("--room {kv}: K is a strip number")))?;
-                Ok((k, um(v, "--room")?))
-            })
-            .collect::<Result<_>>()?;
-    }
+    let fam = search_family(a)?;
     let t = crossfinger::compose::Template::unithd();
     // --plans "1,2,-3;2,1,3" tries just those.
-    let given: Option<Vec<Vec<i32>>> = a.opt("plans").ok().map(|s| {
-        s.split(';')
-            .map(|p| p.split(',').filter_map(|k| k.trim().parse().ok()).collect())
-            .collect()
-    });
+    let given: Option<Vec<Vec<i32>>> = a
+        .maybe("plans")?
+        .map(|s| {
+            s.split(';')
+                .map(|p| {
+                    let p = cells::parse_plan(p)?;
+                    fam.check_plan(&p)?;
+                    Ok(p)
+                })
+                .collect::<Result<_>>()
+        })
+        .transpose()?;
+    let limit = match a.maybe("limit")? {
+        Some(s) => s
+            .parse()
+            .map_err(|_| Error::BadInput(format!("--limit {s} is not a whole number")))?,
+        None => usize::MAX,
+    };
     let mut plans: Vec<(crossfinger::geom::Nm, Vec<i32>)> = given
         .unwrap_or_else(|| fam.all_plans())
         .into_iter()
@@ -396,13 +630,8 @@ fn cmd_search(a: &Args) -> Result<()> {
         })
         .collect();
     plans.sort();
-    let limit: usize = a
-        .opt("limit")
-        .ok()
-        .and_then(|s| s.parse().ok())
-        .unwrap_or(usize::MAX);
     plans.truncate(limit);
-    // Plans are tried on every core; each line is printed when its plan is done.
+    // Plans are tried in parallel; each line is printed when its plan is done.
     par_map(&plans, |_, (w, p)| {
         let r = cells::build(&fam.spec(p));
         println!(
@@ -420,9 +649,10 @@ fn cmd_search(a: &Args) -> Result<()> {
 
 /// Compose and route one cell from a spec file into --out.
 fn cmd_cell(a: &Args) -> Result<()> {
-    let path = a.pos.get(1).ok_or_else(usage)?;
-    let text = fs::read_to_string(path).map_err(|e| Error::Io(format!("{path}: {e}")))?;
-    let spec = crossfinger::compose::CellSpec::parse(&text)?;
+    let path = a.word("SPEC file")?;
+    let out = out_dir(a)?;
+    let spec = CellSpec::parse(&read(Path::new(path))?)?;
+    cells::MAX_GAP.check("gap", spec.gap)?;
     let b = cells::build(&spec)?;
     eprintln!(
         "{}: {} sites, routed in {:.0} ms",
@@ -430,26 +660,45 @@ fn cmd_cell(a: &Args) -> Result<()> {
         b.width.0 / 460,
         b.route_time.as_secs_f64() * 1e3
     );
-    write_set(&[b.cell], Path::new(a.opt("out")?), false)
+    write_set(&[b.cell], &out, false)
 }
+
+/// The process kit `$PDK_ROOT/$PDK` (default /opt/pdk/sky130A), refused in one line naming
+/// the path when it is not there.
+fn kit() -> Result<PathBuf> {
+    let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or("/opt/pdk".into()))
+        .join(std::env::var("PDK").unwrap_or("sky130A".into()));
+    if !pdk.is_dir() {
+        return Err(Error::Io(format!(
+            "no process kit at {} (set PDK_ROOT and PDK)",
+            pdk.display()
+        )));
+    }
+    Ok(pdk)
+}
+
+/// The first line of every Liberty file we write holds this (`emit::liberty::library`).
+const LIBERTY_SIGN: &str = "generated by crossfinger";
 
 /// Characterise the library's cells from their extracted netlists (--netlists DIR holding
 /// <cell>.cap.spice, widths from --widths) at --corner, into --out (Liberty).
 fn cmd_liberty(a: &Args) -> Result<()> {
+    let pdk = kit()?;
     let corner = crossfinger::charz::corner(a.opt("corner")?)?;
     let dir = PathBuf::from(a.opt("netlists")?);
-    let widths_text = fs::read_to_string(a.opt("widths")?)?;
+    let out = PathBuf::from(a.opt("out")?);
+    emit::check_out_file(&out, LIBERTY_SIGN)?;
+    let widths_text = read(Path::new(a.opt("widths")?))?;
     let widths: std::collections::BTreeMap<String, Nm> = widths_text
         .lines()
         .filter_map(|l| l.split_once(' '))
         .filter_map(|(n, w)| Nm::parse_um(w).map(|w| (n.to_string(), w)))
         .collect();
-    let only: Vec<&str> = a
-        .opt("only")
-        .map(|s| s.split(',').collect())
-        .unwrap_or_default();
-    let fams: Vec<_> = cells::all_families()
-        .into_iter()
+    let all = cells::all_families();
+    let names: Vec<&str> = all.iter().map(|f| f.name.as_str()).collect();
+    let only = only(a, &names)?;
+    let fams: Vec<_> = all
+        .iter()
         .filter(|f| {
             widths.contains_key(&f.name) && (only.is_empty() || only.contains(&f.name.as_str()))
         })
@@ -458,9 +707,7 @@ fn cmd_liberty(a: &Args) -> Result<()> {
         return Err(Error::BadInput("no cell to characterise".into()));
     }
     let h = crossfinger::compose::Template::unithd().height;
-    let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or("/opt/pdk".into()))
-        .join(std::env::var("PDK").unwrap_or("sky130A".into()));
-    let work = PathBuf::from(a.opt("work").unwrap_or("build/charz"));
+    let work = PathBuf::from(a.maybe("work")?.unwrap_or("build/charz"));
     let n = fams.len();
     let t0 = std::time::Instant::now();
     let results = par_map(&fams, |i, f| {
@@ -489,10 +736,7 @@ fn cmd_liberty(a: &Args) -> Result<()> {
         chars.push(r?);
     }
     let text = crossfinger::emit::liberty::library("crossfinger_sky130", &corner, &chars)?;
-    let out = PathBuf::from(a.opt("out")?);
-    let tmp = out.with_extension("partial");
-    fs::write(&tmp, text)?;
-    fs::rename(&tmp, &out)?;
+    emit::publish_file(&out, &text, LIBERTY_SIGN)?;
     eprintln!(
         "liberty {}: {} cells in {:.1} s",
         corner.name,
@@ -531,30 +775,27 @@ fn par_map<T: Sync, R: Send>(items: &[T], f: impl Fn(usize, &T) -> R + Sync) -> 
         .collect()
 }
 
-fn run() -> Result<()> {
-    let argv: Vec<String> = std::env::args().skip(1).collect();
-    let a = Args::parse(&argv)?;
-    match a.pos.first().map(|s| s.as_str()) {
-        Some("gallery") => cmd_gallery(&a),
-        Some("mos") => cmd_mos(&a),
-        Some("cells") => cmd_cells(&a),
-        Some("cell") => cmd_cell(&a),
-        Some("double") => cmd_double(&a),
-        Some("liberty") => cmd_liberty(&a),
-        Some("search") => cmd_search(&a),
-        Some("damage") => cmd_damage(&a),
-        Some("rules") => {
-            for r in rules::ALL {
-                println!("{:<12} {:>8} {}", r.id, r.value.to_string(), r.what);
-            }
-            Ok(())
-        }
-        _ => Err(usage()),
-    }
+fn run(argv: &[String]) -> Result<()> {
+    let a = Args::parse(argv);
+    let name = a.pos.first().map(|s| s.as_str()).unwrap_or("");
+    let Some(c) = COMMANDS.iter().find(|c| c.name == name) else {
+        let what = match name {
+            "" => "no subcommand".to_string(),
+            _ => format!("unknown subcommand `{name}`"),
+        };
+        return Err(Error::BadInput(format!("{what}\n{}", usage())));
+    };
+    a.check(c)?;
+    (c.run)(&a)
 }
 
 fn main() -> ExitCode {
-    match run() {
+    let argv: Vec<String> = std::env::args().skip(1).collect();
+    if argv.iter().any(|w| w == "-h" || w == "--help") {
+        print!("{}", usage());
+        return ExitCode::SUCCESS;
+    }
+    match run(&argv) {
         Ok(()) => ExitCode::SUCCESS,
         Err(e) => {
             eprintln!("crossfinger: error: {e}");

@@ -5,7 +5,7 @@ pub mod cmpffe;
 pub mod mux;
 
 use crate::compose::{CellSpec, Composed, Dir, Template, compose};
-use crate::error::{Error, Result};
+use crate::error::{Error, MaxCount, MaxLen, Result};
 use crate::geom::Layout;
 use crate::pcell::Cell;
 use crate::route::{self, Problem};
@@ -80,8 +80,63 @@ impl Family {
     }
 }
 
+/// Extra routing room a user may ask for between strips (`--gap`, `--room`, a spec's `gap`):
+/// room for two more met1 tracks past the widest cell of the library is far below it, and a
+/// huge gap makes a router grid that does not fit in memory.
+pub const MAX_GAP: MaxLen = MaxLen {
+    id: "max.gap",
+    max: crate::geom::Nm(10_000),
+    why: "routing room past the widest library cell's whole width",
+};
+
+/// The widest cell `build` routes, in sites: five times the widest single-height cell of the
+/// library (cf__mux4_2, 20 sites); the router's grid and time grow with the width.
+pub const MAX_SITES: MaxCount = MaxCount {
+    id: "max.sites",
+    max: 100,
+    why: "five times the widest library cell; the router's grid grows with the width",
+};
+
+/// A plan from text: block numbers from 1, comma-separated, negative for a block drawn right
+/// to left (`1,-2`). Only the numbers are read here; `Family::check_plan` checks the blocks.
+pub fn parse_plan(text: &str) -> Result<Vec<i32>> {
+    text.split(',')
+        .map(|k| {
+            k.trim()
+                .parse::<i32>()
+                .map_err(|_| Error::BadInput(format!("plan {text}: `{k}` is not a block number")))
+        })
+        .collect()
+}
+
 impl Family {
-    /// The composer spec for a plan.
+    /// A plan places every block exactly once: as many numbers as blocks, each of
+    /// 1..=blocks (negative: drawn right to left).
+    pub fn check_plan(&self, plan: &[i32]) -> Result<()> {
+        let n = self.blocks.len();
+        let text = plan.iter().map(|k| k.to_string()).collect::<Vec<_>>();
+        let bad = |why: String| {
+            Err(Error::BadInput(format!(
+                "{}: plan {}: {why} (the cell has blocks 1..={n}, each once, negative for right to left)",
+                self.name,
+                text.join(",")
+            )))
+        };
+        for (i, k) in plan.iter().enumerate() {
+            if *k == 0 || k.unsigned_abs() as usize > n {
+                return bad(format!("block {k} is out of range"));
+            }
+            if plan[..i].iter().any(|j| j.abs() == k.abs()) {
+                return bad(format!("block {} is placed twice", k.abs()));
+            }
+        }
+        if plan.len() != n {
+            return bad(format!("places {} blocks, not {n}", plan.len()));
+        }
+        Ok(())
+    }
+
+    /// The composer spec for a plan (one that passed `check_plan`).
     pub fn spec(&self, plan: &[i32]) -> CellSpec {
         let pick = |k: &i32| {
             let b = &self.blocks[(k.unsigned_abs() - 1) as usize];
@@ -157,6 +212,8 @@ pub fn all_specs() -> Vec<CellSpec> {
 pub fn build(spec: &CellSpec) -> Result<Built> {
     let t = Template::unithd();
     let c = compose(spec, &t)?;
+    let sites = usize::try_from(c.width.0 / t.site.0).unwrap_or(usize::MAX);
+    MAX_SITES.check(&format!("{}: width in sites", spec.name), sites)?;
     let start = Instant::now();
     // CF_NOROUTE=1 writes the composed cell unrouted, for looking at placement problems.
     let skip = std::env::var("CF_NOROUTE").is_ok_and(|v| v == "1");
@@ -376,6 +433,27 @@ mod tests {
         assert_eq!((c.y - t.track_y.0).0.rem_euclid(t.track_y.1.0), 0);
         let cover = Rect::new(Nm(0), Nm(0), width, Nm(1700));
         assert!(access_pad(width, &[cover], &li).is_none());
+    }
+
+    /// Every family's own plan and every plan `all_plans` lists pass `check_plan`; a plan
+    /// missing, repeating or past a block does not.
+    #[test]
+    fn check_plan_takes_every_real_plan_only() {
+        for f in all_families() {
+            f.check_plan(&f.plan).unwrap();
+            for p in f.all_plans() {
+                f.check_plan(&p).unwrap();
+            }
+        }
+        let f = all_families()
+            .into_iter()
+            .find(|f| f.blocks.len() == 2)
+            .unwrap();
+        for bad in ["0,1", "1", "1,2,3", "1,-1", "2,3"] {
+            assert!(f.check_plan(&parse_plan(bad).unwrap()).is_err(), "{bad}");
+        }
+        assert!(parse_plan("1,x").is_err());
+        assert!(parse_plan("").is_err());
     }
 
     /// Every library cell builds, and so has an access place on every signal pin.
