@@ -10,8 +10,7 @@ ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
 $(error no process kit at $(PDK_ROOT)/$(PDK) (set PDK_ROOT and PDK))
 endif
 endif
-NPROC := $(shell nproc)
-MAKEFLAGS += -j$(NPROC)
+include flow/jobs.mk
 CF := target/release/crossfinger
 B := build
 CHK := $(B)/check
@@ -92,6 +91,7 @@ RESULTS += $(CHK)/double/results.txt $(CHK)/d_double/results.txt $(CHK)/lef_doub
 RESULTS += $(CHK)/block/results.txt $(CHK)/dblock/results.txt
 RESULTS += $(CHK)/datasheet/results.txt
 RESULTS += $(CHK)/nokit/results.txt
+RESULTS += $(CHK)/jobslots/results.txt
 
 check:
 	rm -rf $(CHK) && mkdir -p $(CHK)/untouched
@@ -276,17 +276,22 @@ $(DEXT)/signoff.status: $(B)/double/tapped.gds
 	flow/magic/cap.sh $(B)/double/array.gds $(B)/double/cells.txt $(@D)
 # The extracted bench takes D's setup and hold from the check's double-height Liberty (the same
 # push-out rule on the same extraction) instead of bisecting them a second time.
-$(CHK)/cmpffe/results.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status $(foreach c,$(CORNERS),$(CHK)/dliberty/$(c).lib)
+# The two benches are two targets (make runs them side by side in its job slots; a shell `&`
+# would run a second process in the recipe's one slot).
+$(CHK)/cmpffe/results.txt: $(CHK)/cmpffe/schematic.txt $(CHK)/cmpffe/extracted.txt
+	cat $^ > $@
+$(CHK)/cmpffe/schematic.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 	mkdir -p $(@D)
 	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice \
-	  --models cells/cmpffe --out $(@D)/schematic.txt --report reports/cmpffe_schematic.md \
+	  --models cells/cmpffe --out $@ --report reports/cmpffe_schematic.md \
 	  --checks bias,standby,zin,threshold,pulse,clk2q,function \
-	  --name cmpffe_sch --work $(@D)/sch > /dev/null & pid=$$!; \
+	  --name cmpffe_sch --open-list OPEN.md --work $(@D)/sch > /dev/null
+$(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status $(foreach c,$(CORNERS),$(CHK)/dliberty/$(c).lib)
+	mkdir -p $(@D)
 	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice \
 	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe \
 	  --checks bias,standby,zin,threshold,pulse,clk2q,function --liberty-dir $(CHK)/dliberty \
-	  --out $(@D)/extracted.txt --report reports/cmpffe.md --name cmpffe_ext --work $(@D)/ext_bench > /dev/null; \
-	wait $$pid; cat $(@D)/schematic.txt $(@D)/extracted.txt > $@
+	  --out $@ --report reports/cmpffe.md --name cmpffe_ext --open-list OPEN.md --work $(@D)/ext_bench > /dev/null
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log
@@ -419,3 +424,41 @@ $(CHK)/nokit/results.txt: $(CF) flow/nokit.sh flow/kit.py flow/common.sh
 
 clean:
 	rm -rf $(B)
+
+# make -jN bounds everything (flow/jobs.mk, src/jobs.rs, flow/jobslots.py): five parallel benches
+# (crossfinger liberty at tt and ss, funcsim.py, cmpffe.py, cmpffe_lib.py) side by side under a
+# fresh `make -j2` with JOBS=8, on a stand-in ngspice that records its runs and sleeps: never more
+# than 2 runs at once, each run in a folder of its own on one thread; recipes and sub-makes see -j2
+# and JOBS=2. Damaged copies: the same liberty run without make (JOBS=4) must show more than 2 at
+# once (the stand-in simulates nothing: crossfinger then stops with an error, kept in d_free.log);
+# two runs at once in one folder, without the thread settings; a Makefile that sets -j5 over the
+# user's -j2.
+JS_MK = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u JOBS $(MAKE) --no-print-directory -f flow/selftest/jobslots.mk
+JS_CHECK = $(PY) flow/selftest/overlap.py
+JS_STUB = env -u MAKEFLAGS PATH=$(CURDIR)/flow/selftest/bin:$$PATH STUB_NGSPICE_LOG=$(abspath $(1))
+$(CHK)/jobslots/results.txt: $(CF) $(B)/cells/cells.txt flow/jobs.mk flow/jobslots.py flow/selftest/jobslots.mk \
+	  flow/selftest/overlap.py flow/selftest/bin/ngspice flow/spice/funcsim.py flow/spice/cmpffe.py flow/spice/cmpffe_lib.py
+	rm -rf $(@D) && mkdir -p $(@D)
+	rc=0; $(JS_MK) -j2 W=$(@D)/run WIDTHS=$(B)/cells/widths.txt JOBS=8 benches > $(@D)/make.log 2>&1 || rc=$$?; \
+	$(JS_CHECK) $(@D)/run/runs.log --bound 2 $(foreach b,lib_tt lib_ss funcsim cmpffe cmpffe_lib,--bench $(b)=$(@D)/run/$(b)) > $@; \
+	if [ $$rc -ne 0 ]; then echo "FAIL jobslots make -j2 benches exit $$rc: $$(tail -1 $(@D)/make.log)" >> $@; fi
+	rc=0; $(JS_MK) -j2 W=$(@D)/flags flags > $(@D)/flags.log 2>&1 || rc=$$?; \
+	$(JS_CHECK) --flags $(@D)/flags/flags.txt --jobs 2 >> $@; \
+	if [ $$rc -ne 0 ]; then echo "FAIL jobslots make -j2 flags exit $$rc: $$(tail -1 $(@D)/flags.log)" >> $@; fi
+	$(call JS_STUB,$(@D)/d_free/runs.log) STUB_NGSPICE_S=1 JOBS=4 $(CF) liberty --netlists $(@D)/run/nets --widths $(@D)/run/widths.txt \
+	  --corner tt_025C_1v80 --out $(@D)/d_free/x.lib --work $(@D)/d_free > $(@D)/d_free.log 2>&1 || echo "exit $$?" >> $(@D)/d_free.log
+	$(JS_CHECK) $(@D)/d_free/runs.log --bound 2 --name d_jobslots > $(@D)/d_free.txt
+	if grep -q '^FAIL d_jobslots bound' $(@D)/d_free.txt; then echo "PASS d_jobslots without make's slots (JOBS=4) caught: $$(grep '^FAIL d_jobslots bound' $(@D)/d_free.txt | cut -d' ' -f4-)" >> $@; \
+	else echo "FAIL d_jobslots without make's slots (JOBS=4) NOT caught: $$(head -1 $(@D)/d_free.txt)" >> $@; fi
+	mkdir -p $(@D)/d_shared && printf '* no thread setting\n.end\n' > $(@D)/d_shared/deck.cir
+	cd $(@D)/d_shared && for k in 1 2; do $(call JS_STUB,$(@D)/d_shared/runs.log) STUB_NGSPICE_S=1 OMP_NUM_THREADS=4 ngspice -b deck.cir > /dev/null & done; wait
+	$(JS_CHECK) $(@D)/d_shared/runs.log --bound 2 --name d_jobslots > $(@D)/d_shared.txt
+	for k in folders threads; do \
+	  if grep -q "^FAIL d_jobslots $$k" $(@D)/d_shared.txt; then echo "PASS d_jobslots_$$k two runs in one folder, OMP_NUM_THREADS=4, no set num_threads caught: $$(grep "^FAIL d_jobslots $$k" $(@D)/d_shared.txt | cut -d' ' -f4-)" >> $@; \
+	  else echo "FAIL d_jobslots_$$k two runs in one folder, OMP_NUM_THREADS=4, no set num_threads NOT caught" >> $@; fi; \
+	done
+	printf 'NPROC := $$(shell nproc)\nMAKEFLAGS += -j5\n' > $(@D)/d_jobs.mk
+	$(JS_MK) -j2 W=$(@D)/d_flags JOBS_MK=$(abspath $(@D))/d_jobs.mk flags > $(@D)/d_flags.log 2>&1
+	$(JS_CHECK) --flags $(@D)/d_flags/flags.txt --jobs 2 --name d_jobslots > $(@D)/d_flags.txt
+	if grep -q '^FAIL d_jobslots flags .*submake sees -j5' $(@D)/d_flags.txt; then echo "PASS d_jobslots_flags a Makefile -j5 over make -j2 caught: $$(cut -d' ' -f4- $(@D)/d_flags.txt)" >> $@; \
+	else echo "FAIL d_jobslots_flags a Makefile -j5 over make -j2 NOT caught: $$(cat $(@D)/d_flags.txt)" >> $@; fi

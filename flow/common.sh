@@ -14,7 +14,6 @@ MAGICRC="${MAGICRC:-$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc}"
 NETGEN_SETUP="${NETGEN_SETUP:-$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl}"
 KLAYOUT_DECK="${KLAYOUT_DECK:-$PDK_ROOT/$PDK/libs.tech/klayout/drc/${PDK}_mr.drc}"
 FLOW_PYTHON="${FLOW_PYTHON:-/opt/eda/bin/python}"
-FLOW_TIMEOUT="${FLOW_TIMEOUT:-600}"
 
 # error MSG...: write "ERROR msg" to $OUT (if set) and exit 2
 error() {
@@ -59,8 +58,7 @@ finish() {
 
 # run_magic TCLSCRIPT: magic batch in $WORK, log to $WORK/tool.log
 run_magic() {
-    ( cd "$WORK" && timeout "$FLOW_TIMEOUT" magic -dnull -noconsole -rcfile "$MAGICRC" "$1" </dev/null >"$WORK/tool.log" 2>&1 )
-    local rc=$?
-    [ $rc -eq 124 ] && error "magic timed out after ${FLOW_TIMEOUT}s"
+    # no wall-clock limit: a loaded machine is slow, not wrong (the scripts end in `quit`)
+    ( cd "$WORK" && magic -dnull -noconsole -rcfile "$MAGICRC" "$1" </dev/null >"$WORK/tool.log" 2>&1 )
     return 0
 }

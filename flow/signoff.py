@@ -23,6 +23,7 @@ import time
 FLOW = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
+import jobslots  # noqa: E402
 PDK = kit.root()
 MAGICRC = os.path.join(PDK, f"libs.tech/magic/{kit.name()}.magicrc")
 NETGEN_SETUP = os.path.join(PDK, f"libs.tech/netgen/{kit.name()}_setup.tcl")
@@ -36,9 +37,10 @@ XOR_DRAWN = "64/20,65/20,65/44,66/20,66/44,67/20,67/44,68/20,68/44,69/20"
 
 
 def run(cmd, log, env=None, cwd=None):
+    """One tool process in a job slot shared with make (flow/jobslots.py)."""
     t = time.time()
     with open(log, "w") as f:
-        r = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd, stdin=subprocess.DEVNULL)
+        r = jobslots.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd, stdin=subprocess.DEVNULL)
     return r.returncode, time.time() - t
 
 
@@ -133,13 +135,14 @@ def main():
     ap.add_argument("--name", default=None)
     ap.add_argument("--expect", default="")
     ap.add_argument("--checks", default="mdrc,kdrc,lvs,xor")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=None, help="workers without make's jobserver (default: JOBS, else the cores)")
     ap.add_argument("--drc-gds", default=None, help="GDS for DRC (default SETDIR/array.gds)")
     ap.add_argument("--drc-top", default="array", help="its top placing every DRC context")
     ap.add_argument("--drc-cells", default=None, help="the DRC contexts (default SETDIR/cells.txt)")
     ap.add_argument("--ref-dir", default=None, help="LVS references <cell>.spice (default SETDIR/ref)")
     ap.add_argument("--xor-layers", default=XOR_LAYERS, help="GDS layers compared in the .mag round trip")
     a = ap.parse_args()
+    jobslots.configure(a.jobs)
     setdir, out = os.path.abspath(a.setdir), os.path.abspath(a.out)
     name = a.name or os.path.basename(setdir)
     checks = a.checks.split(",")
@@ -155,7 +158,8 @@ def main():
     ref_dir = os.path.abspath(a.ref_dir) if a.ref_dir else os.path.join(setdir, "ref")
     t0 = time.time()
     times = {}
-    with cf.ThreadPoolExecutor(max_workers=3) as ex:
+    # the four tool groups side by side, each run in a job slot shared with make
+    with cf.ThreadPoolExecutor(max_workers=jobslots.workers(4)) as ex:
         futs = {}
         if "mdrc" in checks or "lvs" in checks:
             futs["magic"] = ex.submit(magic, os.path.join(FLOW, "magic/signoff.tcl"),
@@ -207,7 +211,7 @@ def main():
                     results[(c, k)] = (False, f"no {k} result")
     if "lvs" in checks:
         t = time.time()
-        with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        with cf.ThreadPoolExecutor(max_workers=jobslots.workers(len(cells))) as ex:
             for c, r in zip(cells, ex.map(lambda c: lvs_one(os.path.join(out, "ext"), ref_dir, c), cells)):
                 results[(c, "lvs")] = r
         times["lvs"] = time.time() - t

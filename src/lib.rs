@@ -11,6 +11,7 @@ pub mod emit;
 pub mod error;
 pub mod gallery;
 pub mod geom;
+pub mod jobs;
 pub mod netlist;
 pub mod pcell;
 pub mod route;

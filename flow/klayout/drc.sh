@@ -28,7 +28,7 @@ awk -v a="$area" 'BEGIN{exit !(a>0)}' || error "cell $CELL has zero area in $GDS
 
 RDB="$WORK/drc.lyrdb"
 touch "$WORK/start.stamp"
-( cd "$WORK" && timeout "$FLOW_TIMEOUT" klayout -b -r "$KLAYOUT_DECK" \
+( cd "$WORK" && klayout -b -r "$KLAYOUT_DECK" \
     -rd input="$GDS" -rd top_cell="$CELL" -rd report="$RDB" \
     -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 </dev/null >"$WORK/tool.log" 2>&1 )
 rc=$?

@@ -15,6 +15,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import kit  # noqa: E402
+import jobslots  # noqa: E402
 pdk = kit.root()
 
 gds, top, cells_file, out = sys.argv[1:5]
@@ -24,9 +25,11 @@ cells = open(cells_file).read().split()
 if os.path.exists(report):
     os.remove(report)
 start = time.time()
-r = subprocess.run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"top_cell={top}",
-                    "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
-                    "-rd", "thr=2"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+# KLayout's threads are job slots too: ours and a second one if make has one free now (thr=1 or 2)
+with jobslots.hold(2) as thr:
+    r = subprocess.run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+                        "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+                        "-rd", f"thr={thr}"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 if r.returncode != 0 or not os.path.exists(report) or os.path.getmtime(report) < start - 1:
     print(r.stdout[-2000:])
     sys.exit(2)

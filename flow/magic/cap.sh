@@ -8,5 +8,5 @@ mkdir -p "$out" && out=$(realpath "$out")
 rc=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
 here=$(cd "$(dirname "$0")" && pwd)
 (cd "$out" && FLOW_GDS=$gds FLOW_CELLS=$cells FLOW_OUT=$out FLOW_EXTRACT=cap \
-  timeout 600 magic -dnull -noconsole -rcfile "$rc" "$here/signoff.tcl" > cap.log 2>&1 < /dev/null) || true
+  magic -dnull -noconsole -rcfile "$rc" "$here/signoff.tcl" > cap.log 2>&1 < /dev/null) || true
 grep -q '^DONE' "$out/signoff.status" || { echo "cap.sh: magic failed: $(cat "$out/signoff.status" 2>/dev/null)"; exit 2; }

@@ -18,10 +18,9 @@ for f in "$LAY" "$REF"; do
 done
 mkwork "netgen_lvs.$CELL"
 touch "$WORK/start.stamp"
-( cd "$WORK" && timeout "$FLOW_TIMEOUT" netgen -batch lvs "$LAY $CELL" "$REF $CELL" \
+( cd "$WORK" && netgen -batch lvs "$LAY $CELL" "$REF $CELL" \
     "$NETGEN_SETUP" "$WORK/lvs.out" -json </dev/null >"$WORK/tool.log" 2>&1 )
 rc=$?
-[ $rc -eq 124 ] && error "netgen timed out"
 grep -q "Cannot find cell" "$WORK/tool.log" && error "netgen: $(grep -m1 'Cannot find cell' "$WORK/tool.log")"
 [ -f "$WORK/lvs.out" ] || error "netgen wrote no report (exit $rc)"
 [ -f "$WORK/lvs.json" ] || error "netgen wrote no JSON report"

@@ -18,15 +18,20 @@
 # run at all (tool or input missing).
 #
 # Environment: FLOW_HOME (/opt/orfs/flow), PDK_ROOT (/opt/pdk), PDK (sky130A),
-# NUM_CORES (default $(nproc)), CF_BLOCK_DIR (default flow/openroad/block), CF_LEF / CF_LIB_TT / CF_GDS / CF_SPICE_DIR override
-# the library views (defaults in the folder's block.env: lib/, build/.../library.gds, cells/*/*.spice),
-# BLOCK_STAGE_TIMEOUT (s per ORFS stage, default 1800; exit 124 = timed out).
+# NUM_CORES (at most this many OpenROAD threads per ORFS stage; default JOBS, else $(nproc)),
+# CF_BLOCK_DIR (default flow/openroad/block), CF_LEF / CF_LIB_TT / CF_GDS / CF_SPICE_DIR override
+# the library views (defaults in the folder's block.env: lib/, build/.../library.gds, cells/*/*.spice).
+# Cores: every ORFS stage runs in make's job slots (flow/jobslots.py hold): the slot of this
+# recipe and as many of make's free tokens as there are when the stage starts, up to NUM_CORES;
+# ORFS gets NUM_CORES = the slots held (its `-threads`), so a block never runs more threads than
+# the slots it holds. No wall-clock limit: a slow machine is not a failure.
 set -u
 HERE="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 ROOT="$(cd "$HERE/../.." && pwd)"
 BLOCK="$(cd "${CF_BLOCK_DIR:-$HERE/block}" && pwd)"   # design dir (config.mk, <top>.v/.sdc, block.env)
 TCL="$HERE/tcl"                                        # sign-off scripts shared by every block
 FLOWS="$ROOT/flow"
+SLOTS=(python3 "$FLOWS/jobslots.py")
 PREFIX=cf__
 [ -f "$BLOCK/block.env" ] || { echo "block.sh: no $BLOCK/block.env" >&2; exit 2; }
 # TOP, NAME, CF_LEF/CF_LIB_TT/CF_GDS/CF_SPICE_DIR defaults, DMG_CELL/DMG_PINS (d_lvs swap)
@@ -35,7 +40,7 @@ PREFIX=cf__
 : "${FLOW_HOME:=/opt/orfs/flow}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 export FLOW_HOME PDK_ROOT PDK
 [ -d "$PDK_ROOT/$PDK/libs.tech" ] || { echo "block.sh: ERROR: no process kit at $PDK_ROOT/$PDK (set PDK_ROOT and PDK)" >&2; exit 2; }
-: "${NUM_CORES:=$(nproc)}"
+: "${NUM_CORES:=${JOBS:-$(nproc)}}"
 # absolute: ORFS runs in its work folder, so a relative view path would not be found there
 abspath() { case "$1" in /*) echo "$1" ;; *) echo "$PWD/$1" ;; esac; }
 CF_LEF=$(abspath "$CF_LEF"); CF_LIB_TT=$(abspath "$CF_LIB_TT"); CF_GDS=$(abspath "$CF_GDS"); CF_SPICE_DIR=$(abspath "$CF_SPICE_DIR")
@@ -65,7 +70,7 @@ now() { date +%s.%N; }
 dt() { awk -v a="$1" -v b="$2" 'BEGIN{printf "%.1f", b-a}'; }
 
 # ---------------------------------------------------------------- prerequisites
-for t in make openroad yosys sta magic netgen klayout timeout awk; do
+for t in make openroad yosys sta magic netgen klayout python3 awk; do
     command -v "$t" >/dev/null 2>&1 || die "tool not on PATH: $t"
 done
 [ -x "$FLOW_PYTHON" ] || die "python not found: $FLOW_PYTHON"
@@ -86,21 +91,23 @@ for c in $OUR_CELLS; do
 done
 
 T_ALL=$(now)
-info "$NAME $TOP: OUTDIR $OUTDIR, NUM_CORES $NUM_CORES, nproc $(nproc), our cells: $(echo $OUR_CELLS)"
+info "$NAME $TOP: OUTDIR $OUTDIR, NUM_CORES at most $NUM_CORES (job slots per stage), nproc $(nproc), our cells: $(echo $OUR_CELLS)"
 
 # ---------------------------------------------------------------- ORFS
 # ORFS makefiles are not safe under an outer make's -j / jobserver: run them without MAKEFLAGS
+# (one ORFS step at a time), NUM_CORES from the environment that jobslots.py hold sets
 ORFS_MAKE=(env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" "DESIGN_CONFIG=$BLOCK/config.mk" "WORK_HOME=$WORK"
-           "NUM_CORES=$NUM_CORES" "CF_LEF=$CF_LEF" "CF_LIB_TT=$CF_LIB_TT" "CF_GDS=$CF_GDS")
+           "CF_LEF=$CF_LEF" "CF_LIB_TT=$CF_LIB_TT" "CF_GDS=$CF_GDS")
 R="$WORK/results/sky130hd/$TOP/base"; L="$WORK/logs/sky130hd/$TOP/base"; P="$WORK/reports/sky130hd/$TOP/base"
 touch "$OUTDIR/.start.stamp"
 ORFS_OK=1; FAILED_STAGE=""; STAGE_TIMES=""
 for stage in synth floorplan place cts route finish; do
     t0=$(now)
-    ( cd "$WORK" && timeout "${BLOCK_STAGE_TIMEOUT:-1800}" "${ORFS_MAKE[@]}" "$stage" ) > "$WORK/make_$stage.log" 2>&1
+    ( cd "$WORK" && "${SLOTS[@]}" hold --most "$NUM_CORES" --env NUM_CORES -- "${ORFS_MAKE[@]}" "$stage" ) > "$WORK/make_$stage.log" 2>&1
     rc=$?
-    t1=$(now); STAGE_TIMES="$STAGE_TIMES $stage=$(dt "$t0" "$t1")s"
-    info "orfs $stage: $(dt "$t0" "$t1") s (exit $rc)"
+    k=$(grep -m1 -oE '^jobslots: [0-9]+ slot' "$WORK/make_$stage.log" | grep -oE '[0-9]+')
+    t1=$(now); STAGE_TIMES="$STAGE_TIMES $stage=$(dt "$t0" "$t1")s/${k:-?}t"
+    info "orfs $stage: $(dt "$t0" "$t1") s on ${k:-?} threads (exit $rc)"
     if [ $rc -ne 0 ]; then ORFS_OK=0; FAILED_STAGE=$stage; break; fi
 done
 T_ORFS=$(now)
@@ -140,7 +147,7 @@ POST="$CHK/post_odb.log"; PWR_V="$CHK/${TOP}_pwr.v"; ANT="$CHK/antenna.rpt"
 if fresh "$ODB"; then
     t0=$(now)
     CF_ODB="$ODB" CF_PWR_V="$PWR_V" CF_ANT_RPT="$ANT" CF_PREFIX="$PREFIX" \
-        timeout 600 openroad -no_init -exit "$TCL/post_odb.tcl" > "$POST" 2>&1
+        openroad -no_init -exit "$TCL/post_odb.tcl" > "$POST" 2>&1
     info "openroad post (netlist with power pins, antenna, size): $(dt "$t0" "$(now)") s"
     if grep -q '^POST_ODB_DONE' "$POST"; then
         read -r _ dx0 dy0 dx1 dy1 < <(grep '^DIE ' "$POST")
@@ -221,7 +228,7 @@ lvs_run() {
     mkdir -p "$d"
     ( cd "$d" && CF_LAY="$LAY" CF_REF_V="$refv" CF_REF_SPICE="$KIT_SPICE $OUR_SPICE" CF_TOP="$TOP" \
         CF_SETUP="$NETGEN_SETUP" CF_OUT="$d/lvs.out" \
-        timeout 600 netgen -batch source "$TCL/lvs.tcl" < /dev/null > "$d/netgen.log" 2>&1 )
+        netgen -batch source "$TCL/lvs.tcl" < /dev/null > "$d/netgen.log" 2>&1 )
     if [ ! -s "$d/lvs.out" ] || [ ! -s "$d/lvs.json" ]; then echo "ERROR netgen wrote no report ($d/netgen.log)"; return; fi
     grep -qF "Reading setup file $NETGEN_SETUP" "$d/netgen.log" || { echo "ERROR netgen did not read $NETGEN_SETUP"; return; }
     "$FLOW_PYTHON" "$FLOWS/netgen/lvs_check.py" "$d/lvs.out" "$d/lvs.json" "$TOP" > "$d/verdict.txt" 2>&1
@@ -253,7 +260,7 @@ run_sta() {  # run_sta SDC LOG: OpenSTA on the routed block (kit + our tt Libert
     CF_KIT_LIB="$KIT_LIB" CF_OUR_LIB="$CF_LIB_TT" CF_NETLIST="$R/6_final.v" CF_SDC="$1" \
     CF_SPEF="$R/6_final.spef" CF_TOP="$TOP" CF_OUR_INSTS="$OUR_INSTS" \
     CF_STA_PATHS="$(echo "${STA_PATHS:-}" | awk -F'|' 'NF >= 3 {print $1 "|" $3}')" \
-        timeout 600 sta -no_init -exit "$TCL/sta.tcl" > "$2" 2>&1
+        sta -no_init -exit "$TCL/sta.tcl" > "$2" 2>&1
 }
 # sta_paths LOG: one "PASS|FAIL name detail" per block.env STA_PATHS line ("name|regexes
 # joined by ' && '|report_checks arguments"): the path section holds a met path (slack MET,
@@ -448,6 +455,6 @@ else
 fi
 
 T_END=$(now)
-info "run time: orfs $(dt "$T_ALL" "$T_ORFS") s ($STAGE_TIMES ), checks $(dt "$T_ORFS" "$T_END") s, total $(dt "$T_ALL" "$T_END") s on $NUM_CORES cores"
+info "run time: orfs $(dt "$T_ALL" "$T_ORFS") s ($STAGE_TIMES ), checks $(dt "$T_ORFS" "$T_END") s, total $(dt "$T_ALL" "$T_END") s (ORFS threads per stage: the job slots it held, at most $NUM_CORES)"
 info "results: $RES ($(grep -c '^PASS' "$RES") PASS, $(grep -c '^FAIL' "$RES") FAIL)"
 exit 0

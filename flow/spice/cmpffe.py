@@ -13,14 +13,13 @@ Usage: cmpffe.py --netlists DIR --models DIR --out RESULTS [--report FILE] [--na
 DIR holds cf__cmpffe_1.spice and cf__cmbias_1.spice (the hand schematic, or extracted views).
 """
 import argparse
-import concurrent.futures as cf
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import funcsim  # noqa: E402
+import jobslots  # noqa: E402 (flow/, on the path through funcsim)
 
 FF, BIAS = "cf__cmpffe_1", "cf__cmbias_1"
 PUSH_NS = 0.4          # push (and pull) pulse width
@@ -62,11 +61,15 @@ def header(corner, netdir):
 
 
 def run(deck, work, tag):
-    cir = os.path.join(work, tag + ".cir")
+    """One ngspice run in a job slot shared with make (flow/jobslots.py), in its own folder
+    work/tag (ngspice writes fixed-name files such as bsim4v5.out into its working folder)."""
+    rd = os.path.join(work, tag)
+    os.makedirs(rd, exist_ok=True)
+    cir = os.path.join(rd, tag + ".cir")
     open(cir, "w").write("\n".join(deck) + "\n")
-    r = subprocess.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
+    r = jobslots.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=rd, env=jobslots.ngspice_env())
     out = r.stdout + r.stderr
-    open(os.path.join(work, tag + ".log"), "w").write(out)
+    open(os.path.join(rd, tag + ".log"), "w").write(out)
     vals = {}
     for m in re.finditer(r"^RES (\w+) (\S+)", out, re.M):
         try:
@@ -183,8 +186,8 @@ def function(corner, netdir, models, work):
     lines += ["  $finish;", "end", "endmodule"]
     open(tb, "w").write("\n".join(lines) + "\n")
     exe = os.path.join(work, f"cmpffe_tb_{corner}.vvp")
-    subprocess.run(["iverilog", "-o", exe, tb, os.path.join(models, FF + ".v")], check=True)
-    want = [l.strip() for l in subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, check=True).stdout.splitlines() if l.strip() in ("0", "1", "x")]
+    jobslots.run(["iverilog", "-o", exe, tb, os.path.join(models, FF + ".v")], check=True)
+    want = [l.strip() for l in jobslots.run(["vvp", "-n", exe], capture_output=True, text=True, check=True).stdout.splitlines() if l.strip() in ("0", "1", "x")]
     dp, ep, ip = [0, 0], [0, 0], [0, 0]
     for k, (dv, en, kind) in enumerate(ev):
         t = k * step
@@ -329,8 +332,8 @@ def main():
         want, got = function(c, a.netlists, a.models, work) if "fn" in parts else ([], [])
         return res, vdd, want, got
 
-    with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:
-        allres = dict(zip(corners, ex.map(one, corners)))
+    # a thread per corner, each in a job slot shared with make: make -jN bounds them
+    allres = dict(zip(corners, jobslots.map(one, corners)))
     lines = []
     for c in corners:
         res, vdd, want, got = allres[c]
@@ -371,6 +374,7 @@ def main():
                + "; the bias cell from "
                + (f"`{a.bias_netlist}` (its layout, Magic-extracted with parasitic capacitance)." if a.bias_netlist else f"`{a.source}`."),
                f"Push/pull current pulses of {PUSH_NS} ns with {EDGE_NS} ns edges, nominal {NOMINAL_UA:.0f} uA, 5 fF on Q.",
+               f"Bisections bounded by count: threshold {THR_STEPS} steps over 0-{2 * NOMINAL_UA:.0f} uA, setup/hold {SH_STEPS} steps over 3.5 ns.",
                "Bias from cf__cmbias_1 at every corner. Setup and hold: 10 % CLK-to-Q push-out"
                + (f" (D rising, from the Liberty `{allres[corners[0]][0]['_sh_from']}` and its other corners:"
                   " flow/spice/cmpffe_lib.py on the same extraction, push-out against CLK-to-Q at 1 fF)."

@@ -26,6 +26,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cmpffe  # noqa: E402
 from cmpffe import EDGE_NS, NOMINAL_UA, header, pulse, pwl, run  # noqa: E402
+import jobslots  # noqa: E402 (flow/, on the path through cmpffe)
 
 LOADS_PF = (0.001, 0.01, 0.025)  # the output stage is a 0.42 um inverter: 25 fF is ~1.5 ns at ss
 ARC_NS = 6.0     # arc bench length: the push at 1 ns, Q settled by 6 ns at ss and the largest load
@@ -257,14 +258,17 @@ def main():
     ap.add_argument("--corner", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--work", required=True)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=None, help="workers without make's jobserver (default: JOBS, else the cores)")
     a = ap.parse_args()
     corner = corner_key(a.corner)
     _, temp, _ = cmpffe.funcsim.CORNERS[corner]
     work = os.path.abspath(a.work)
     os.makedirs(work, exist_ok=True)
     nets = cmpffe.with_bias(a.netlists, a.bias_netlist, os.path.join(work, "nets"), a.ff_netlist)
-    with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+    # Threads up to JOBS; every ngspice run takes a job slot shared with make (cmpffe.run), so
+    # make -jN bounds them with everything else, each run in its own folder under work.
+    jobslots.configure(a.jobs)
+    with cf.ThreadPoolExecutor(max_workers=jobslots.workers(1 + 2 * len(LOADS_PF) + len(CASES))) as ex:
         fut_st = ex.submit(statics, corner, nets, work)
         fut_arcs = {(e, c): ex.submit(q_arc, corner, nets, work, e, c) for e in ("r", "f") for c in LOADS_PF}
         arcs = {k: f.result() for k, f in fut_arcs.items()}
@@ -274,7 +278,8 @@ def main():
         cons = {k: f.result() for k, f in fut_c.items()}
         st, vdd = fut_st.result()
     st["area"] = areas(a.lef)
-    print(f"{a.corner}: " + ", ".join(f"{p} {e} {k} {v * 1e12:.0f} ps" for (p, e, k), v in cons.items()), file=sys.stderr)
+    print(f"{a.corner}: " + ", ".join(f"{p} {e} {k} {v * 1e12:.0f} ps" for (p, e, k), v in cons.items())
+          + f" (bisections of {BISECT} steps over {SPAN_NS[1] - SPAN_NS[0]} ns)", file=sys.stderr)
     write_lib(a.out, a.corner, vdd, temp, st, arcs, cons)
 
 

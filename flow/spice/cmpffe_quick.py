@@ -7,12 +7,12 @@ Usage: cmpffe_quick.py NETDIR BIAS.cap.spice [CORNERS] [FF.cap.spice]
   (build/check/cmpffe/ext/cf__cmbias_1.cap.spice); FF: an extracted flip-flop instead of NETDIR's.
 Work files go to NETDIR/work.
 """
-import concurrent.futures as cf
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cmpffe  # noqa: E402
+import jobslots  # noqa: E402 (flow/, on the path through cmpffe)
 
 
 def main():
@@ -26,11 +26,11 @@ def main():
     def one(c):
         return c, cmpffe.measure(c, nets, work)[0]
 
-    with cf.ThreadPoolExecutor(len(corners)) as ex:
-        for c, r in ex.map(one, corners):
-            g = lambda k: r.get(k, float("nan"))
-            print(f"{c}: threshold {g('threshold') * 1e6:.1f} uA, clk_p {g('pw_r') * 1e12:.0f} ps, "
-                  f"CLK-Q {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} ps, active {-g('iff_on') * 1e6:.1f} uA")
+    # a thread per corner, each in a job slot shared with make (flow/jobslots.py)
+    for c, r in jobslots.map(one, corners):
+        g = lambda k: r.get(k, float("nan"))
+        print(f"{c}: threshold {g('threshold') * 1e6:.1f} uA, clk_p {g('pw_r') * 1e12:.0f} ps, "
+              f"CLK-Q {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} ps, active {-g('iff_on') * 1e6:.1f} uA")
 
 
 if __name__ == "__main__":

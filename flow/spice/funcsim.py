@@ -14,12 +14,11 @@ Writes OUT/results.txt (`PASS|FAIL funcsim cell corner detail`).
 import argparse
 import os
 import re
-import subprocess
 import sys
-import concurrent.futures as cf
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import kit  # noqa: E402
+import jobslots  # noqa: E402
 PDK = kit.root()
 LIB = os.path.join(PDK, "libs.tech/combined/sky130.lib.spice")
 CORNERS = {"tt": ("tt", 25, 1.8), "ss": ("ss", 100, 1.6), "ff": ("ff", -40, 1.95)}
@@ -74,8 +73,8 @@ def expected(cell, vfile, ins, outs, vecs, work):
             f.write("  #1 $display(\"%b\", {" + ", ".join(outs) + "});\n  #1;\n")
         f.write("  $finish;\nend\nendmodule\n")
     exe = os.path.join(work, f"{cell}_tb.vvp")
-    subprocess.run(["iverilog", "-o", exe, tb, vfile], check=True)
-    r = subprocess.run(["vvp", "-n", exe], check=True, capture_output=True, text=True)
+    jobslots.run(["iverilog", "-o", exe, tb, vfile], check=True)
+    r = jobslots.run(["vvp", "-n", exe], check=True, capture_output=True, text=True)
     lines = [l.strip().lower() for l in r.stdout.splitlines() if re.fullmatch(r"[01xz]+", l.strip().lower())]
     if len(lines) != len(vecs):
         raise SystemExit(f"funcsim: model of {cell} gave {len(lines)} results for {len(vecs)} vectors")
@@ -136,7 +135,7 @@ def simulate(corner, cells, work):
              "wrdata " + data + " " + " ".join(f"v({p[3]})" for p in probes), "quit", ".endc", ".end"]
     cir = os.path.join(work, f"{corner}.cir")
     open(cir, "w").write("\n".join(deck) + "\n")
-    r = subprocess.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
+    r = jobslots.run(["ngspice", "-b", cir], capture_output=True, text=True, cwd=work, env=jobslots.ngspice_env())
     open(os.path.join(work, f"{corner}.log"), "w").write(r.stdout + r.stderr)
     if not os.path.exists(data):
         raise SystemExit(f"funcsim: ngspice {corner} wrote no data (see {work}/{corner}.log)")
@@ -173,7 +172,9 @@ def main():
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--name", default="funcsim")
     ap.add_argument("--expect-fail", action="store_true", help="a damaged copy: each cell must differ from its model")
+    ap.add_argument("--jobs", type=int, default=None, help="workers without make's jobserver (default: JOBS, else the cores)")
     a = ap.parse_args()
+    jobslots.configure(a.jobs)
     os.makedirs(a.out, exist_ok=True)
     work = os.path.abspath(a.out)
     cells = []
@@ -194,13 +195,14 @@ def main():
     jobs = [(corner, c) for corner in corners for c in cells]
 
     def one(job):
+        # one folder per cell and corner: ngspice writes fixed-name files (bsim4v5.out) there
         corner, c = job
-        sub = os.path.join(work, c["name"])
+        sub = os.path.join(work, c["name"], corner)
         os.makedirs(sub, exist_ok=True)
         return simulate(corner, [c], sub)
 
-    with cf.ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
-        done = list(ex.map(one, jobs))
+    # in job slots shared with make (flow/jobslots.py): make -jN bounds these runs too
+    done = jobslots.map(one, jobs)
     sims = {}
     for (corner, _), (res, vdd) in zip(jobs, done):
         sims.setdefault(corner, ({}, vdd))[0].update(res)

@@ -29,7 +29,7 @@ for k, arg in enumerate(sys.argv[1:]):
     lines.append(f"CL{k} z{k} 0 {load}")
     meas.append((k, label, cell))
 lines.append(".tran 1p 6n")
-ctl = [".control", "run"]
+ctl = [".control", "set num_threads=1", "run"]  # one thread per ngspice run
 h = vdd / 2
 for k, label, cell in meas:
     # A falls at 3n -> Z rises (inverting) ; for ebuf A rises at 1n -> Z rises
@@ -38,7 +38,9 @@ for k, label, cell in meas:
 ctl += ["quit", ".endc", ".end"]
 
 open(f"{d}/b.sp", "w").write("\n".join(lines + ctl) + "\n")
-out = subprocess.run(["ngspice", "-b", f"{d}/b.sp"], capture_output=True, text=True).stdout
+# in its own folder (ngspice writes bsim4v5.out there), one OpenMP thread
+out = subprocess.run(["ngspice", "-b", f"{d}/b.sp"], capture_output=True, text=True, cwd=d,
+                     env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")).stdout
 vals = dict(re.findall(r"^(r[12]_\d+)\s*=\s*(\S+)", out, re.M))
 for k, label, cell in meas:
     a = float(vals.get(f"r1_{k}", "nan")) * 1e12; b = float(vals.get(f"r2_{k}", "nan")) * 1e12

@@ -710,6 +710,20 @@ fn cmd_liberty(a: &Args) -> Result<()> {
     let work = PathBuf::from(a.maybe("work")?.unwrap_or("build/charz"));
     let n = fams.len();
     let t0 = std::time::Instant::now();
+    // Workers: up to JOBS threads (the Makefile exports it), each cell in a job slot of make's
+    // jobserver when it gives one; each cell and corner runs ngspice in its own folder.
+    let js = job_slots();
+    eprintln!(
+        "liberty {}: {} cells, up to {} workers ({})",
+        corner.name,
+        n,
+        js.jobs().min(n),
+        if js.has_server() {
+            "slots from make's jobserver"
+        } else {
+            "no jobserver: JOBS"
+        }
+    );
     let results = par_map(&fams, |i, f| {
         let s = std::time::Instant::now();
         let info = f.info(widths[&f.name], h);
@@ -746,33 +760,16 @@ fn cmd_liberty(a: &Args) -> Result<()> {
     Ok(())
 }
 
-/// `f` over `items` on every core; results in the items' order.
+/// The process's job slots: make's jobserver when it gives one, else `JOBS` (crossfinger::jobs).
+fn job_slots() -> &'static crossfinger::jobs::Slots {
+    static SLOTS: std::sync::OnceLock<crossfinger::jobs::Slots> = std::sync::OnceLock::new();
+    SLOTS.get_or_init(crossfinger::jobs::Slots::from_env)
+}
+
+/// `f` over `items` in up to `JOBS` threads, each item in a job slot shared with make (so
+/// `make -jN` bounds every worker of every recipe together); results in the items' order.
 fn par_map<T: Sync, R: Send>(items: &[T], f: impl Fn(usize, &T) -> R + Sync) -> Vec<R> {
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let slots: Vec<std::sync::Mutex<Option<R>>> =
-        items.iter().map(|_| std::sync::Mutex::new(None)).collect();
-    let threads = std::thread::available_parallelism()
-        .map(|n| n.get())
-        .unwrap_or(2)
-        .min(items.len().max(1));
-    std::thread::scope(|sc| {
-        for _ in 0..threads {
-            sc.spawn(|| {
-                loop {
-                    let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                    if i >= items.len() {
-                        break;
-                    }
-                    let r = f(i, &items[i]);
-                    *slots[i].lock().unwrap() = Some(r);
-                }
-            });
-        }
-    });
-    slots
-        .into_iter()
-        .map(|m| m.into_inner().unwrap().unwrap())
-        .collect()
+    job_slots().par_map(items, f)
 }
 
 fn run(argv: &[String]) -> Result<()> {

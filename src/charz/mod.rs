@@ -499,8 +499,13 @@ pub fn characterise(
     let ports = subckt_ports(&text, &info.name)?;
     let jobs = plan(info)?;
     let loads: Vec<f64> = LOADS_X1.iter().map(|l| l * info.drive as f64).collect();
-    std::fs::create_dir_all(work)?;
-    let work = &work.canonicalize()?;
+    // One folder per cell and corner: ngspice writes fixed-name files (bsim4v5.out) into its
+    // working folder, so runs side by side must not share one.
+    let work = &work.join(format!("{}_{}", info.name, c.name));
+    std::fs::create_dir_all(work).map_err(|e| Error::Io(format!("{}: {e}", work.display())))?;
+    let work = &work
+        .canonicalize()
+        .map_err(|e| Error::Io(format!("{}: {e}", work.display())))?;
     // Magic numbers and orders parasitic capacitors differently from run to run; the
     // simulator's round-off follows the order. A canonical copy keeps results reproducible.
     let canon = work.join(format!("{}_{}.canon.spice", info.name, c.name));

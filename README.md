@@ -10,6 +10,13 @@ make check      # runs the whole check; ends with `N passed, N failed`, non-zero
 make -j2 check  # at most 2 busy processes (every characteriser and bench takes make's job slots)
 ```
 
+Cores: `-jN` defaults to `nproc`, added only when no `-j` is given (`flow/jobs.mk`); `JOBS` (= N,
+exported) caps each tool's threads, and each worker beyond a tool's first takes a token of make's
+jobserver (`src/jobs.rs` for `crossfinger`, `flow/jobslots.py` for the Python benches; ORFS stages
+get as many OpenROAD threads as free slots). Outside make the tools run `JOBS` (default: the cores)
+at a time. Every ngspice run has its own folder and one thread; no tool run has a wall-clock limit.
+Stage `jobslots` proves the bound under `make -j2`.
+
 `.ci/run` prepares a machine it has never seen, then runs `make check` with `HOME` set to a fresh
 empty folder (so every CI run proves that nothing depends on a user's HOME):
 - **Tools no package registry serves** (magic, openroad, sta, yosys, OpenROAD-flow-scripts at

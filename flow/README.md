@@ -6,8 +6,13 @@ Exit status: 0 PASS, 1 FAIL, 2 tool/usage error (tool missing, file or cell miss
 Tcl error, wrong tech, nothing compared). ERROR is never PASS.
 
 Environment: `PDK_ROOT` (default /opt/pdk), `PDK` (sky130A); overridable `MAGICRC`,
-`NETGEN_SETUP`, `KLAYOUT_DECK`, `FLOW_PYTHON` (/opt/eda/bin/python), `FLOW_TIMEOUT`
-(600 s per tool run), `FLOW_KEEP=1` keeps the private work dir.
+`NETGEN_SETUP`, `KLAYOUT_DECK`, `FLOW_PYTHON` (/opt/eda/bin/python), `FLOW_KEEP=1` keeps the
+private work dir. No run has a wall-clock limit (a loaded machine is slow, not wrong); loops
+that could run away are bounded by a count (bisection steps, router iterations).
+Cores: `make -jN` bounds every tool process of every recipe together. Parallel benches take
+each further worker's slot from make's jobserver (`jobslots.py`: `run`, `map`, `hold`;
+`crossfinger` the same in `src/jobs.rs`), else run `JOBS` at a time; each ngspice run has
+its own working folder and one thread (`OMP_NUM_THREADS=1`, `set num_threads=1`).
 Each run works in its own `mktemp -d` dir `.<tool>.<cell>.XXXXXX` beside its output
 file (Magic runs there with `-dnull -noconsole`, so `.ext` files never land in the
 caller's cwd); results are installed with an atomic rename. Safe under `make -j`.
@@ -78,7 +83,7 @@ caller's cwd); results are installed with an atomic rename. Safe under `make -j`
 * Magic DRC `drc listall why` includes errors inside subcells (coordinates in the top
   frame). A lone kit cell: 18 boxes (nwell.4, LU.2, LU.3); between taps: 0.
 * A Tcl error in a Magic script leaves Magic waiting/looping: every Tcl body is in
-  `catch` and ends with `quit -noprompt`; runs are also under `timeout`.
+  `catch` and ends with `quit -noprompt`.
 * Magic `cellname filepath` *prints* rather than returns; use `cellname list filepath`.
 
 ## Names shared with the batch harness
