@@ -90,6 +90,7 @@ RESULTS += $(foreach f,$(FAULT_CLASSES) space_control lef_control,$(CHK)/faults_
 RESULTS += $(CHK)/double/results.txt $(CHK)/d_double/results.txt $(CHK)/lef_double/results.txt
 RESULTS += $(CHK)/block/results.txt $(CHK)/dblock/results.txt
 RESULTS += $(CHK)/datasheet/results.txt
+RESULTS += $(CHK)/open/results.txt
 RESULTS += $(CHK)/nokit/results.txt
 RESULTS += $(CHK)/jobslots/results.txt
 
@@ -102,10 +103,11 @@ check:
 	then echo "PASS untouched the check rewrote no file of lib/" > $(CHK)/untouched/results.txt; \
 	else echo "FAIL untouched the check rewrote $$(head -1 $(CHK)/untouched/changed.txt)" > $(CHK)/untouched/results.txt; fi
 	mkdir -p $(CHK)/untouched/damaged && cp -r lib $(CHK)/untouched/damaged/ && echo >> $(CHK)/untouched/damaged/lib/crossfinger_sky130.lef
-	if (cd $(CHK)/untouched/damaged && md5sum --quiet -c ../before.md5 >/dev/null 2>&1); \
-	then echo "FAIL d_untouched a rewritten lib/crossfinger_sky130.lef NOT caught" >> $(CHK)/untouched/results.txt; \
-	else echo "PASS d_untouched a rewritten lib/crossfinger_sky130.lef caught" >> $(CHK)/untouched/results.txt; fi
-	$(PY) flow/summary.py --since $(CHK)/start $(RESULTS) $(CHK)/untouched/results.txt
+	(cd $(CHK)/untouched/damaged && md5sum --quiet -c ../before.md5 > ../damaged.txt 2>&1) || true
+	if grep -qx 'lib/crossfinger_sky130.lef: FAILED' $(CHK)/untouched/damaged.txt; \
+	then echo "PASS d_untouched a rewritten lib/crossfinger_sky130.lef caught: md5sum names it" >> $(CHK)/untouched/results.txt; \
+	else echo "FAIL d_untouched a rewritten lib/crossfinger_sky130.lef NOT caught: $$(head -1 $(CHK)/untouched/damaged.txt)" >> $(CHK)/untouched/results.txt; fi
+	$(PY) flow/summary.py --since $(CHK)/start --open OPEN.md $(RESULTS) $(CHK)/untouched/results.txt
 
 $(CHK)/cargo/results.txt: $(CF)
 	mkdir -p $(@D)
@@ -127,8 +129,9 @@ $(CHK)/determinism/results.txt: $(CF) tests/cases/gallery.txt
 	$(CF) cells --out $(@D)/cb 2>/dev/null
 	flow/same_build.sh $(@D)/ca $(@D)/cb | sed 's/^\(PASS\|FAIL\) determinism/\1 determinism cells/' >> $@
 	cp -r $(@D)/b $(@D)/damaged && printf '\x01' | dd of=$(@D)/damaged/gds/ptap_len1p0.gds bs=1 seek=200 conv=notrunc status=none
-	if flow/same_build.sh $(@D)/a $(@D)/damaged >/dev/null; then echo "FAIL determinism damaged copy not caught" >> $@; \
-	  else echo "PASS determinism damaged copy caught" >> $@; fi
+	flow/same_build.sh $(@D)/a $(@D)/damaged > $(@D)/damaged.txt || true
+	if grep -q '^FAIL determinism gds differs: .*ptap_len1p0.gds' $(@D)/damaged.txt; then echo "PASS determinism damaged copy caught: one byte of ptap_len1p0.gds named" >> $@; \
+	  else echo "FAIL determinism damaged copy (one byte of ptap_len1p0.gds) NOT caught: $$(grep -m1 gds $(@D)/damaged.txt)" >> $@; fi
 
 $(CHK)/gallery/results.txt: $(B)/gallery/cells.txt
 	$(PY) flow/signoff.py $(B)/gallery $(@D)
@@ -142,23 +145,56 @@ $(CHK)/cells_sim/results.txt: $(B)/cells/cells.txt $(wildcard cells/*/*.v) flow/
 	flow/magic/cap.sh $(B)/cells/array.gds $(B)/cells/cells.txt $(@D)/ext
 	$(PY) flow/spice/funcsim.py --cells $(B)/cells/cells.txt --netlists $(@D)/ext --models cells/mux --out $(@D)
 
-# Least area: every cell no wider than its kit counterpart, or named in cells/mux/wider.txt
-# with the design note that measures why. Damaged copies: a cell one site wider, and a stale
-# exception (a cell listed that is not wider).
+# Least area: every cell no wider than its kit counterpart, unless OPEN.md (the one list of
+# figures not yet met, flow/open_list.py) lists its width. Damaged copy: a cell one site wider.
 KIT_LEF = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 WIDTHS = $(PY) flow/widths.py --kit-lef $(KIT_LEF)
-$(CHK)/widths/results.txt: $(B)/cells/cells.txt flow/widths.py cells/mux/wider.txt
+$(CHK)/widths/results.txt: $(B)/cells/cells.txt flow/widths.py flow/open_list.py OPEN.md
 	mkdir -p $(@D)
-	$(WIDTHS) --widths $(B)/cells/widths.txt --exceptions cells/mux/wider.txt > $(@D)/ours.txt
+	$(WIDTHS) --widths $(B)/cells/widths.txt --open OPEN.md > $(@D)/ours.txt
 	cp $(@D)/ours.txt $@
 	awk '$$1 == "cf__mux2_1" { $$2 = $$2 + 0.46 } { print }' $(B)/cells/widths.txt > $(@D)/d_wider.txt
-	$(WIDTHS) --widths $(@D)/d_wider.txt --exceptions cells/mux/wider.txt --name d_widths > $(@D)/d_wider.out
-	if grep -q '^FAIL d_widths cf__mux2_1 ' $(@D)/d_wider.out; \
-	then echo "PASS d_widths cf__mux2_1 one site wider caught" >> $@; else echo "FAIL d_widths cf__mux2_1 one site wider NOT caught" >> $@; fi
-	(cat cells/mux/wider.txt; echo "cf__mux2_4 cells/mux/DESIGN.md:MUX4") > $(@D)/d_stale.txt
-	$(WIDTHS) --widths $(B)/cells/widths.txt --exceptions $(@D)/d_stale.txt --name d_widths > $(@D)/d_stale.out
-	if grep -q '^FAIL d_widths cf__mux2_4: ' $(@D)/d_stale.out; \
-	then echo "PASS d_widths stale exception cf__mux2_4 caught" >> $@; else echo "FAIL d_widths stale exception cf__mux2_4 NOT caught" >> $@; fi
+	$(WIDTHS) --widths $(@D)/d_wider.txt --open OPEN.md --name d_widths > $(@D)/d_wider.out
+	if grep -q '^FAIL d_widths cf__mux2_1 .*target <= 9 sites missed (10 sites) and not listed' $(@D)/d_wider.out; \
+	then echo "PASS d_widths cf__mux2_1 one site wider caught: $$(grep '^FAIL d_widths cf__mux2_1' $(@D)/d_wider.out | cut -d' ' -f4-)" >> $@; \
+	else echo "FAIL d_widths cf__mux2_1 one site wider NOT caught: $$(grep 'cf__mux2_1' $(@D)/d_wider.out)" >> $@; fi
+
+# OPEN.md, the one list of figures not yet met: well formed, each row a design figure of a stage
+# that measures it (flow/open_list.py). Damaged copies of the list, each caught for its reason:
+# a row whose figure is met (cf__mux2_4 at 11 of the kit's 12 sites), a missed figure not listed
+# (the cf__mux4_2 row dropped), a row with a measured value that is no longer the check's, a row
+# naming a figure no stage measures, a sign-off result as a row (LVS), a malformed row (five
+# columns); and the CMPFFE bench (schematic, tt) given a row for its met clk_p width. The check
+# prints OPEN.md whole before its closing line (flow/summary.py --open).
+OPEN_ROW = awk -v row='$(2)' '{ print } /^\|---/ && !done { print row; done = 1 }' OPEN.md > $(@D)/$(1).md
+OPEN_CASE = if grep -q $(2) $(@D)/$(1).out; then echo "PASS $(1) caught: $$(grep -m1 $(2) $(@D)/$(1).out | cut -d' ' -f3-)" >> $@; \
+	else echo "FAIL $(1) NOT caught for its reason: $$(grep -m1 FAIL $(@D)/$(1).out || echo no FAIL line)" >> $@; fi
+$(CHK)/open/results.txt: OPEN.md flow/open_list.py flow/widths.py $(B)/cells/cells.txt flow/spice/cmpffe.py cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice
+	mkdir -p $(@D)
+	$(PY) flow/open_list.py check OPEN.md > $@ || true
+	grep -q '^PASS open ' $@ || echo "FAIL open OPEN.md not read (see above)" >> $@
+	$(call OPEN_ROW,d_open_met,| `widths cf__mux2_4` | width of cf__mux2_4 | <= 12 sites | 11 sites | make | 13 |)
+	$(WIDTHS) --widths $(B)/cells/widths.txt --open $(@D)/d_open_met.md --name d_open_met > $(@D)/d_open_met.out
+	$(call OPEN_CASE,d_open_met,'^FAIL d_open_met cf__mux2_4 .*row now met (11 sites. target <= 12 sites): remove it')
+	grep -v '^| `widths cf__mux4_2`' OPEN.md > $(@D)/d_open_unlisted.md
+	$(WIDTHS) --widths $(B)/cells/widths.txt --open $(@D)/d_open_unlisted.md --name d_open_unlisted > $(@D)/d_open_unlisted.out
+	$(call OPEN_CASE,d_open_unlisted,'^FAIL d_open_unlisted cf__mux4_2 .*target <= 18 sites missed (20 sites) and not listed')
+	sed 's/^\(| `widths cf__mux4_2` .*| \)20 sites/\119 sites/' OPEN.md > $(@D)/d_open_stale.md
+	$(WIDTHS) --widths $(B)/cells/widths.txt --open $(@D)/d_open_stale.md --name d_open_stale > $(@D)/d_open_stale.out
+	$(call OPEN_CASE,d_open_stale,'^FAIL d_open_stale cf__mux4_2 .*says measured `19 sites`. now 20 sites: update the row')
+	$(call OPEN_ROW,d_open_unmeasured,| `widths cf__nosuch_1` | width of a cell not built | <= 9 sites | 10 sites | make | 13 |)
+	$(WIDTHS) --widths $(B)/cells/widths.txt --open $(@D)/d_open_unmeasured.md --name d_open_unmeasured > $(@D)/d_open_unmeasured.out
+	$(call OPEN_CASE,d_open_unmeasured,'^FAIL d_open_unmeasured .*row `widths cf__nosuch_1` names no figure stage widths measures')
+	$(call OPEN_ROW,d_open_signoff,| `widths cf__mux2_1` | LVS of cf__mux2_1 | <= 0 errors | 1 errors | make | 13 |)
+	$(PY) flow/open_list.py check $(@D)/d_open_signoff.md --name d_open_signoff > $(@D)/d_open_signoff.out || true
+	$(call OPEN_CASE,d_open_signoff,'^FAIL d_open_signoff .*d_open_signoff.md:[0-9]*: row .*`lvs` is a sign-off result')
+	$(call OPEN_ROW,d_open_malformed,| `widths cf__mux2_1` | width of cf__mux2_1 | <= 9 sites | 9 sites | 3 |)
+	$(PY) flow/open_list.py check $(@D)/d_open_malformed.md --name d_open_malformed > $(@D)/d_open_malformed.out || true
+	$(call OPEN_CASE,d_open_malformed,'^FAIL d_open_malformed .*d_open_malformed.md:[0-9]*: row `| `widths cf__mux2_1` .*: 5 columns')
+	$(call OPEN_ROW,d_open_cmpffe,| `cmpffe_sch tt pulse` | pulse width of clk_p | <= 300 ps | 90 ps | make | 5 |)
+	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --models cells/cmpffe --checks pulse --corners tt --name cmpffe_sch \
+	  --open-list $(@D)/d_open_cmpffe.md --out $(@D)/d_open_cmpffe.out --work $(@D)/d_open_cmpffe > /dev/null
+	$(call OPEN_CASE,d_open_cmpffe,'^FAIL cmpffe_sch tt pulse .*row now met (90 ps. target <= 300 ps): remove it')
 
 # Every signal pin of every cell reachable by OpenROAD's detailed router (DRT-0073 stops a
 # whole block otherwise). Damaged copy: cf__ebufn_1 under its old plan `1,2`, whose A pin the
@@ -210,8 +246,9 @@ $(CHK)/lef_double/results.txt: $(B)/double/tapped.gds flow/klayout/lef_vs_gds.py
 	$(PY) flow/damage_lef.py $(DLEF) $$(paste -sd, $(B)/double/cells.txt) 0.5 $(@D)/moved.lef > $(@D)/damage.log
 	$(EDA_PY) flow/klayout/lef_vs_gds.py $(@D)/moved.lef $(B)/double/gds $(@D)/moved.txt --name d_lef_double >/dev/null || true
 	for c in $$(cat $(B)/double/cells.txt); do \
-	  if grep -q "^FAIL d_lef_double $$c " $(@D)/moved.txt; then echo "PASS d_lef_double $$c caught: pin moved 0.5 um" >> $@; \
-	  else echo "FAIL d_lef_double $$c moved pin NOT caught" >> $@; fi; \
+	  pin=$$(sed -n "s/^damage: $$c pin \([^ ]*\) RECT.*/\1/p" $(@D)/damage.log); \
+	  if [ -n "$$pin" ] && grep -q "^FAIL d_lef_double $$c .*pin $$pin RECT" $(@D)/moved.txt; then echo "PASS d_lef_double $$c caught: pin $$pin moved 0.5 um named" >> $@; \
+	  else echo "FAIL d_lef_double $$c moved pin $${pin:-?} NOT caught: $$(grep -m1 " $$c " $(@D)/moved.txt)" >> $@; fi; \
 	done
 
 # No cell of ours equals a kit cell (diff, poly, li1, met1); a cell that only places a kit
@@ -241,7 +278,7 @@ $(CHK)/liberty/%.txt: $(CHK)/liberty/%.lib flow/sta/sta_check.py flow/spice/arc_
 $(CHK)/d_libwarn/results.txt: $(CHK)/liberty/tt_025C_1v80.lib
 	mkdir -p $(@D) && $(PY) flow/damage_lib_warn.py $< $(@D)/damaged.lib > $(@D)/damage.log
 	$(PY) flow/sta/sta_check.py $(@D)/damaged.lib tt $(@D)/sta $(@D)/sta.txt --name d_libwarn > /dev/null
-	if grep -q '^FAIL d_libwarn tt read_liberty' $(@D)/sta.txt; then echo "PASS d_libwarn missing table caught: $$(grep '^FAIL d_libwarn tt read_liberty' $(@D)/sta.txt | cut -d' ' -f4-)" > $@; \
+	if grep -q '^FAIL d_libwarn tt read_liberty: .*missing rise_transition' $(@D)/sta.txt; then echo "PASS d_libwarn missing table caught: $$(grep '^FAIL d_libwarn tt read_liberty' $(@D)/sta.txt | cut -d' ' -f4-)" > $@; \
 	else echo "FAIL d_libwarn missing table NOT caught" > $@; fi
 
 # Liberty of the double-height cells, per corner: regenerated equals lib/ byte for byte;
@@ -260,7 +297,8 @@ $(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/
 	$(PY) flow/spice/dlib_check.py $< $(CHK)/cmpffe/results.txt $* $(@D)/arc_$*.txt > /dev/null; cat $(@D)/arc_$*.txt >> $@
 	sed 's/timing_type : setup_rising;/timing_type : hold_rising;/' $< > $(@D)/nosetup_$*.lib
 	$(PY) flow/sta/sta_check.py $(@D)/nosetup_$*.lib $* $(@D)/dsta_$* $(@D)/dsta_$*.txt --name d_dliberty_sta > /dev/null || true
-	if grep -q "^FAIL d_dliberty_sta cf__cmpffe_1 $* setup check" $(@D)/dsta_$*.txt; then echo "PASS d_dliberty_sta $* setup tables removed caught" >> $@; \
+	if grep -q "^PASS d_dliberty_sta $* read_liberty" $(@D)/dsta_$*.txt && grep -q "^FAIL d_dliberty_sta cf__cmpffe_1 $* setup check on .*: not reported" $(@D)/dsta_$*.txt; \
+	then echo "PASS d_dliberty_sta $* setup tables removed caught: read, but no library setup time reported" >> $@; \
 	else echo "FAIL d_dliberty_sta $* setup tables removed NOT caught" >> $@; fi
 	$(PY) flow/damage_lib.py $< cf__cmpffe_1 $(@D)/d_$*.lib > /dev/null
 	$(PY) flow/spice/dlib_check.py $(@D)/d_$*.lib $(CHK)/cmpffe/results.txt $* $(@D)/d_arc_$*.txt --name d_dliberty > /dev/null || true
@@ -268,9 +306,11 @@ $(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/
 	else echo "FAIL d_dliberty $* delays halved NOT caught" >> $@; fi
 
 # CMPFFE and its bias cell in ngspice, tt/ss/ff: the hand schematic (reports/cmpffe_schematic.md)
-# and the Magic-extracted layout with parasitics (reports/cmpffe.md); planted faults: D swapped
-# with EN_B, and the M6 feedback cut.
-CMPFFE_SRC := cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice cells/cmpffe/cf__cmpffe_1.v flow/spice/cmpffe.py
+# and the Magic-extracted layout with parasitics (reports/cmpffe.md); the stated requirements are
+# design figures judged against OPEN.md. Planted faults: D swapped with EN_B (caught by the
+# function: Q differs from the model), and the M6 feedback cut (function or clk_p width).
+CMPFFE_SRC := cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice cells/cmpffe/cf__cmpffe_1.v flow/spice/cmpffe.py \
+	flow/open_list.py OPEN.md
 # The bias comes from cf__cmbias_1's layout, extracted with parasitic capacitance.
 $(DEXT)/signoff.status: $(B)/double/tapped.gds
 	flow/magic/cap.sh $(B)/double/array.gds $(B)/double/cells.txt $(@D)
@@ -295,26 +335,27 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status $(foreach c,$(
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log
-	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_swap --expect-fail --corners tt,ss --checks function > /dev/null
+	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_swap --expect-fail function --corners tt,ss --checks function > /dev/null
 $(CHK)/d_cmpffe_m6/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice cut:XM6 > $(@D)/damage.log
-	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_m6 --expect-fail --corners tt,ss --checks pulse,function > /dev/null
+	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_m6 --expect-fail function,pulse --corners tt,ss --checks pulse,function > /dev/null
 
-# Damaged copies: each must be caught by the check named in --expect.
+# Damaged copies: each must be caught by the check named in --expect, for the reason given there
+# (a rule, a named LVS mismatch, a layer): a failure for another reason is not a catch.
 DMG = $(CF) damage $(1) --from $(B)/gallery --cell $(2) --out $(CHK)/$(3)/set 2>$(CHK)/$(3).damage.log
 $(CHK)/d_shift/results.txt: $(B)/gallery/cells.txt
 	mkdir -p $(@D) && $(call DMG,shift,nfet_01v8_w0p42_l0p15_nf1_ring,d_shift)
-	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_shift --checks mdrc,kdrc --expect mdrc=FAIL,kdrc=FAIL
+	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_shift --checks mdrc,kdrc --expect 'mdrc=diff/tap\.3,kdrc=difftap\.3'
 $(CHK)/d_nocontact/results.txt: $(B)/gallery/cells.txt
 	mkdir -p $(@D) && $(call DMG,nocontact,nfet_01v8_w0p42_l0p15_nf1_alone,d_nocontact)
-	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_nocontact --checks lvs --expect lvs=FAIL
+	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_nocontact --checks lvs --expect 'lvs=pin G unmatched'
 $(CHK)/d_refw/results.txt: $(B)/gallery/cells.txt
 	mkdir -p $(@D) && $(call DMG,refw,pfet_01v8_hvt_w1p0_l0p15_nf2_alone,d_refw)
-	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_refw --checks lvs --expect lvs=FAIL
+	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_refw --checks lvs --expect 'lvs=property w '
 $(CHK)/d_magrect/results.txt: $(B)/gallery/cells.txt
 	mkdir -p $(@D) && $(call DMG,magrect,nfet_01v8_w0p65_l0p15_nf2_alone,d_magrect)
-	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_magrect --checks xor --expect xor=FAIL
+	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_magrect --checks xor --expect 'xor=67/20 differs'
 
 # Double-height cells: Magic and KLayout DRC in their contexts, LVS against cells/cmpffe, the
 # .mag round trip. Damaged copies of cf__cmbias_1: li1 moved 10 nm under li.3 (both DRCs), and
@@ -334,15 +375,15 @@ $(CHK)/d_double/results.txt: $(B)/double/tapped.gds flow/magic/ext_gates.py $(DE
 	$(EDA_PY) flow/klayout/double.py $(@D)/space/array.gds $(@D)/space/cells.txt $(B)/cells/array.gds \
 	  $(B)/cells/cells.txt $(@D)/space/tapped.gds $(@D)/space/drc_cells.txt
 	$(PY) flow/signoff.py $(@D)/space $(@D)/s --name d_double_space --checks mdrc,kdrc --drc-gds $(@D)/space/tapped.gds \
-	  --drc-top drc_array --drc-cells $(@D)/space/drc_cells.txt --expect mdrc=FAIL,kdrc=FAIL
-	$(PY) flow/signoff.py $(@D)/contact $(@D)/c --name d_double_novia --checks lvs --ref-dir cells/cmpffe --expect lvs=FAIL
+	  --drc-top drc_array --drc-cells $(@D)/space/drc_cells.txt --expect 'mdrc=li\.3,kdrc=li\.3'
+	$(PY) flow/signoff.py $(@D)/contact $(@D)/c --name d_double_novia --checks lvs --ref-dir cells/cmpffe --expect 'lvs=(net|pin) \S+ unmatched'
 	printf 'cf__cmpffe_1 swap:D,EN_B\n' > $(@D)/swap.txt
 	$(CF) damage --spec $(@D)/swap.txt --from $(B)/double --out $(@D)/swap 2>>$(@D)/damage.log
-	$(PY) flow/signoff.py $(@D)/swap $(@D)/w --name d_cmpffe_layout_swap --checks lvs --ref-dir cells/cmpffe --expect lvs=FAIL
+	$(PY) flow/signoff.py $(@D)/swap $(@D)/w --name d_cmpffe_layout_swap --checks lvs --ref-dir cells/cmpffe --expect 'lvs=pin (D|EN_B) unmatched'
 	pts=$$($(PY) flow/magic/ext_gates.py $(DEXT)/cf__cmpffe_1.ext --gate clk_pb --terminal B --model pfet --count 8); \
 	  printf 'cf__cmpffe_1 polycut:%s\n' "$$pts" > $(@D)/m6.txt
 	$(CF) damage --spec $(@D)/m6.txt --from $(B)/double --out $(@D)/m6 2>>$(@D)/damage.log
-	$(PY) flow/signoff.py $(@D)/m6 $(@D)/m --name d_cmpffe_layout_m6 --checks lvs --ref-dir cells/cmpffe --expect lvs=FAIL
+	$(PY) flow/signoff.py $(@D)/m6 $(@D)/m --name d_cmpffe_layout_m6 --checks lvs --ref-dir cells/cmpffe --expect 'lvs=net \S+ unmatched'
 	cat $(@D)/s/results.txt $(@D)/c/results.txt $(@D)/w/results.txt $(@D)/m/results.txt > $@
 
 # Fault campaign: one damaged set per class holding every cell of cells.txt, one tool run per
@@ -358,7 +399,8 @@ $(CHK)/faults_lef/results.txt: $(B)/cells/cells.txt flow/faults.py flow/damage_l
 	$(call FAULTS,lef) --lef $(B)/cells/crossfinger_sky130.lef --gds $(B)/cells/gds
 $(CHK)/faults_lib/results.txt: $(CHK)/liberty/tt_025C_1v80.lib flow/faults.py flow/damage_lib.py flow/spice/arc_check.py
 	$(call FAULTS,lib) --lib $< --netlists $(CHK)/cells_sim/ext
-# Controls: the same runs with a change that violates nothing must be caught by nothing.
+# Controls: the same runs with a change at exactly the rule (li1 at li.3, a pin moved 0 um): not
+# caught, on a real run of both tools (a missing result is a FAIL).
 $(CHK)/faults_space_control/results.txt: $(CHK)/faults_space/results.txt
 	$(call FAULTS,space)_control --control --from $(B)/cells --models cells/mux
 $(CHK)/faults_lef_control/results.txt: $(CHK)/faults_lef/results.txt
@@ -413,7 +455,8 @@ $(CHK)/datasheet/results.txt: $(CHK)/compare/results.txt $(CHK)/liberty/tt_025C_
 	for how in drop zero; do \
 	  $(PY) flow/datasheet.py damage $$how --datasheet reports/datasheet.md --cell cf__mux2_1 --out $(@D)/d_$$how.md; \
 	  $(PY) flow/datasheet.py check --datasheet $(@D)/d_$$how.md --cells $(B)/cells/cells.txt --out $(@D)/d_$$how.txt --name d_datasheet_$$how > /dev/null; \
-	  if grep -q "^FAIL d_datasheet_$$how cf__mux2_1 " $(@D)/d_$$how.txt; then \
+	  why=$$([ $$how = drop ] && echo 'no summary row' || echo 'not positive'); \
+	  if grep -q "^FAIL d_datasheet_$$how cf__mux2_1 .*$$why" $(@D)/d_$$how.txt; then \
 	    echo "PASS d_datasheet_$$how caught: $$(grep "^FAIL d_datasheet_$$how cf__mux2_1" $(@D)/d_$$how.txt | cut -d' ' -f4-)" >> $@; \
 	  else echo "FAIL d_datasheet_$$how cf__mux2_1 damage NOT caught" >> $@; fi; \
 	done

@@ -6,15 +6,20 @@ Classes (one damaged set per class holding every cell of CELLS.txt; one tool run
            manufacturing grid is 5 nm): Magic drc(full) AND the kit's KLayout deck must both
            report that rule, with a marker within 10 nm of the gap made, on the cell between kit
            tap cells
-  contact  the only contact of a poly node removed: LVS and the model-vs-simulation check fail
+  contact  the only contact of a poly node removed: LVS names the node left without a match, and
+           the model-vs-simulation check fails: the damaged extraction simulated as is and with
+           the gate left floating held at each rail (a floating gate takes any level; a
+           parallel finger's gate floating low or high changes the function at one of them)
   swap     two inputs of the cell swapped (its last input, the select or enable, with its
            first): LVS and the model-vs-simulation check fail
   lef      a LEF pin RECT moved 0.3 um off its shape: the LEF-vs-GDS check fails
   lib      every cell_rise/cell_fall of the cell halved in the tt Liberty: the arc
            re-simulation check fails
---control (space, lef): the same runs with a change that violates nothing (a shape moved to
-exactly the rule, by at least 5 nm; a pin moved 0 um) must be caught by nothing: the campaign's
-verdicts can fail both ways.
+--control (space, lef): the same runs with a change at exactly the rule (a li1 shape moved by at
+least 5 nm to exactly li.3 from its neighbour; a pin moved 0 um): neither tool may report li.3
+anywhere in the context, lef_vs_gds must pass; a missing result or a failure for another reason
+is no verdict, a FAIL: the campaign's verdicts can fail both ways. (The li1 move leaves li1's
+enclosure of its contacts short in every cell, li.5/licon.1/ct.4: those are named in the line.)
 Each (class, cell) gives one line `PASS|FAIL f_<class> cell caught by ... | NOT caught ...`.
 
 Usage:
@@ -79,15 +84,58 @@ def damage_set(a, spec_lines, work):
     return os.path.join(work, "set")
 
 
+def floating_gates(netlist, cell):
+    """Nets of `.subckt cell` that only gates touch (no drain, source or bulk, not a port): a
+    gate left floating by the damage."""
+    text = open(netlist).read().replace("\n+", " ")
+    ports, gates, other, inside = [], set(), set(), False
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
+            ports, inside = w[2:], True
+        elif w[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and w[0][0] in "Xx" and len(w) > 5:
+            d, g, s_, b = w[1:5]
+            gates.add(g)
+            other.update((d, s_, b))
+    return sorted(gates - other - set(ports))
+
+
 def funcsim(a, setdir, work):
-    """Extract the damaged set with caps (one Magic), simulate against the models (tt)."""
+    """Extract the damaged set with caps (one Magic), simulate against the models (tt): as
+    extracted, and for the cells with a floating gate also with that gate held at VGND and at
+    VPWR (a floating gate takes any level). {cell: [(ok, detail, how)]}, one entry per run."""
     ext = os.path.join(work, "ext")
     sh([os.path.join(FLOW, "magic/cap.sh"), os.path.join(setdir, "array.gds"), os.path.join(setdir, "cells.txt"), ext],
        os.path.join(work, "cap.log"))
-    sim = os.path.join(work, "sim")
-    sh([sys.executable, os.path.join(FLOW, "spice/funcsim.py"), "--cells", os.path.join(setdir, "cells.txt"), "--netlists", ext,
-        "--models", a.models, "--out", sim, "--corners", "tt", "--name", "sim"], os.path.join(work, "sim.log"))
-    return {c: r for (c, _), r in results_of(os.path.join(sim, "results.txt")).items()}
+    cells = open(os.path.join(setdir, "cells.txt")).read().split()
+
+    def sim(netdir, cells_file, tag):
+        out = os.path.join(work, tag)
+        sh([sys.executable, os.path.join(FLOW, "spice/funcsim.py"), "--cells", cells_file, "--netlists", netdir,
+            "--models", a.models, "--out", out, "--corners", "tt", "--name", "sim"], os.path.join(work, tag + ".log"))
+        return {c: r for (c, _), r in results_of(os.path.join(out, "results.txt")).items()}
+    runs = {c: [] for c in cells}
+    for c, r in sim(ext, os.path.join(setdir, "cells.txt"), "sim").items():
+        runs.setdefault(c, []).append(r + ("as extracted",))
+    floating = {c: floating_gates(os.path.join(ext, c + ".cap.spice"), c) for c in cells
+                if os.path.exists(os.path.join(ext, c + ".cap.spice"))}
+    floating = {c: f for c, f in floating.items() if f}
+    for rail in ("VGND", "VPWR") if floating else ():
+        d = os.path.join(work, "ext_" + rail)
+        os.makedirs(d, exist_ok=True)
+        for c, nets in floating.items():
+            text = open(os.path.join(ext, c + ".cap.spice")).read()
+            held = "".join(f"Vheld{k} {n} {rail} 0\n" for k, n in enumerate(nets))
+            text = re.sub(r"^(\.ends\b)", lambda m: held + m.group(1), text, count=1, flags=re.M | re.I)
+            open(os.path.join(d, c + ".cap.spice"), "w").write(text)
+        open(os.path.join(d, "cells.txt"), "w").write("\n".join(floating) + "\n")
+        for c, r in sim(d, os.path.join(d, "cells.txt"), "sim_" + rail).items():
+            runs[c].append(r + (f"floating gate {' '.join(floating[c])} held at {rail}",))
+    return runs
 
 
 def tap_width():
@@ -155,7 +203,24 @@ def run_space(a, cells, rng, work):
         # KLayout reports in the frame of the cell the marker is in: our cell's own
         khit = [l for l in kitems if l.split(" ")[0] == rule and l.split(" ")[2] == c and near(gap, kbox(l), 0.0)]
         what = f"li1 gap {by[c]} nm under {rule}: {moves.get(c, 'no move logged')}"
-        if mhit and khit:
+        # both tools ran to the end on this context (a control passes only on real runs)
+        mdone = os.path.exists(raw) and any(l.startswith("DONE ") for l in open(raw).read().splitlines())
+        kdone = os.path.exists(kfile) and open(kfile).readline().startswith(("PASS", "FAIL"))
+        if not (mdone and kdone) or gap is None:
+            lines.append(f"FAIL f_space {c} no verdict: Magic {'finished' if mdone else 'gave no finished result'}, "
+                         f"KLayout {'finished' if kdone else 'gave no result'}, gap {'found' if gap else 'not logged'}; {what}")
+        elif a.control and (any(f"({rule})" in l for l in merrs) or any(l.split(" ")[0] == rule for l in kitems)):
+            # the control must not be reported under the rule it tests anywhere (not only at the gap)
+            lines.append(f"PASS f_space {c} caught by mdrc+kdrc [{rule} -{by[c]} nm]: {rule} reported by "
+                         f"mdrc {sum(f'({rule})' in l for l in merrs)}, kdrc {sum(l.split(' ')[0] == rule for l in kitems)} times; {what}")
+        elif a.control:
+            # li1 moved off its contacts breaks their enclosure (li.5, licon.1 or ct.4: all 17
+            # cells at seed 6): named in the line, not the rule this control tests
+            other = sorted({re.sub(r".*\((\S+)\)$", r"\1", l.split(chr(9))[0].strip()) for l in merrs}
+                           | {l.split(" ")[0] for l in kitems})
+            lines.append(f"FAIL f_space {c} NOT caught [{rule} -{by[c]} nm]: no {rule} from mdrc ({len(merrs)} errors) or kdrc "
+                         f"({len(kitems)} items)" + (f"; other rules the move breaks: {', '.join(other)}" if other else "") + f"; {what}")
+        elif mhit and khit:
             lines.append(f"PASS f_space {c} caught by mdrc+kdrc [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} at the gap of {len(merrs)} errors, "
                          f"kdrc {len(khit)} {rule} at the gap of {len(kitems)} items; {what}")
         else:
@@ -170,7 +235,7 @@ def run_lvs_sim(a, cells, spec, name, work):
     sh([sys.executable, os.path.join(FLOW, "signoff.py"), setdir, out, "--name", name, "--checks", "lvs", "--ref-dir", a.models],
        os.path.join(work, "signoff.log"))
     lvs = results_of(os.path.join(out, "results.txt"))
-    sim = funcsim(a, setdir, work)
+    sims = funcsim(a, setdir, work)
     what = dict(re.findall(r"^(\S+): (damage: .*)$", open(os.path.join(work, "damage.log")).read(), re.M))
 
     def tag(c):
@@ -180,19 +245,18 @@ def run_lvs_sim(a, cells, spec, name, work):
     lines = []
     for c in cells:
         lok, ldet = lvs.get((c, "lvs"), (True, "no LVS result"))
-        sok, sdet = sim.get(c, (True, "no simulation result"))
-        # caught for the right reason: netgen compared and found a difference, ngspice ran
-        # and the circuit differs from the model (a missing netlist or run is no catch)
-        lok = lok or not ldet.startswith("final:")
-        sok = sok or " vectors differ" not in sdet
+        # caught for the right reason: netgen compared and named a mismatch (a net or pin
+        # without a match), ngspice ran and the circuit differs from the model (a missing
+        # netlist or run is no catch)
+        lok = lok or not ldet.startswith("final:") or not re.search(r"\b(net|pin) \S+ unmatched", ldet)
+        runs = sims.get(c) or [(True, "no simulation result", "not run")]
+        caught = [(d, how) for ok, d, how in runs if not ok and " vectors differ" in d]
+        sok = not caught
+        sdet = (f"{caught[0][0]} ({caught[0][1]})" if caught else
+                "; ".join(f"{d} ({how})" for _, d, how in runs))
         if not lok and not sok:
-            lines.append(f"PASS {name} {c} caught by lvs+sim [{tag(c)}]: lvs {ldet}; sim tt {sdet.split(':')[0]}; {what.get(c, '')}")
-        elif name == "f_contact" and not lok and " vectors match" in sdet:
-            # A gate left floating: ngspice holds it at its DC value (gmin to ground) and the
-            # cell may still compute the function; the issue asks for simulation only where it
-            # applies, LVS is the check of this class.
-            lines.append(f"PASS {name} {c} caught by lvs [{tag(c)}]: lvs {ldet}; sim does not apply "
-                         f"(floating gate, {sdet}); {what.get(c, '')}")
+            lines.append(f"PASS {name} {c} caught by lvs+sim [{tag(c)}]: lvs {ldet}; sim tt {caught[0][0].split(':')[0]} "
+                         f"({caught[0][1]}); {what.get(c, '')}")
         else:
             lines.append(f"FAIL {name} {c} NOT caught [{tag(c)}]: lvs {'caught' if not lok else 'passed'} ({ldet}), "
                          f"sim {'caught' if not sok else 'passed'} ({sdet}); {what.get(c, '')}")
@@ -223,9 +287,16 @@ def run_lef(a, cells, rng, work):
     moved = dict(re.findall(r"^damage: (\S+) pin (\S+) RECT", open(os.path.join(work, "damage.log")).read(), re.M))
     lines = []
     for c in cells:
-        ok, det = got.get((c, "lef"), (True, "no result"))
-        ok = ok or f"pin {moved.get(c)} RECT" not in det  # the moved pin itself must be named
         pin = moved.get(c, "?")
+        if (c, "lef") not in got or c not in moved:
+            # a control passes only on a real run of the moved pin
+            lines.append(f"FAIL f_lef {c} no verdict [pin {pin} +{dx} um]: " + ("no lef_vs_gds result" if c in moved else "no pin moved"))
+            continue
+        ok, det = got[(c, "lef")]
+        if not ok and f"pin {pin} RECT" not in det:
+            # failed, but not for the moved pin (e.g. no GDS): neither a catch nor a clean run
+            lines.append(f"FAIL f_lef {c} no verdict [pin {pin} +{dx} um]: lef_vs_gds failed for another reason: {det}")
+            continue
         lines.append(f"PASS f_lef {c} caught by lef_vs_gds [pin {pin} +{dx} um]: {det}" if not ok
                      else f"FAIL f_lef {c} NOT caught [pin {pin} +{dx} um]: lef_vs_gds {det}")
     return lines
@@ -253,12 +324,12 @@ def run_lib(a, cells, rng, work):
 # dliberty, d_cmpffe_*): per (cell, class) the PASS lines that must all be present, and the entry.
 # A class that cannot apply to a cell says why.
 DOUBLE = {
-    ("cf__cmpffe_1", "space"): ([r"d_double_space cf__cmpffe_1__tapped mdrc caught:.*li\.3", r"d_double_space cf__cmpffe_1__tapped kdrc caught:.*li\.3"],
+    ("cf__cmpffe_1", "space"): ([r"d_double_space cf__cmpffe_1__tapped mdrc caught \[li\\\.3\]: .*li\.3", r"d_double_space cf__cmpffe_1__tapped kdrc caught \[li\\\.3\]: .*li\.3"],
                                 "mdrc + kdrc (li.3 -10 nm)"),
-    ("cf__cmbias_1", "space"): ([r"d_double_space cf__cmbias_1__tapped mdrc caught:.*li\.3", r"d_double_space cf__cmbias_1__tapped kdrc caught:.*li\.3"],
+    ("cf__cmbias_1", "space"): ([r"d_double_space cf__cmbias_1__tapped mdrc caught \[li\\\.3\]: .*li\.3", r"d_double_space cf__cmbias_1__tapped kdrc caught \[li\\\.3\]: .*li\.3"],
                                 "mdrc + kdrc (li.3 -10 nm)"),
     ("cf__cmpffe_1", "contact"): ([r"d_cmpffe_layout_m6 cf__cmpffe_1 lvs caught", r"d_cmpffe_m6 tt damage caught"],
-                                  "lvs (M6's three gate contacts) + sim of the schematic with M6 cut"),
+                                  "lvs (M6's eight gate contacts, two poly nodes) + sim of the schematic with M6 cut"),
     ("cf__cmbias_1", "contact"): ([r"d_double_novia cf__cmbias_1 lvs caught"], "lvs (the VBIAS via1 removed)"),
     ("cf__cmpffe_1", "swap"): ([r"d_cmpffe_layout_swap cf__cmpffe_1 lvs caught", r"d_cmpffe_swap tt damage caught"],
                                "lvs (D<->EN_B labels) + sim of the schematic with D<->EN_B"),
@@ -304,14 +375,15 @@ def report(a, cells):
           "must catch it, else the line is a FAIL) and, in brackets, the damage. Seed " + (", ".join(seeds) or "?") + ".", "",
           "| class | damage | must be caught by |", "|---|---|---|",
           "| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3 at the gap, cell between kit taps |",
-          "| contact | the only licon of a poly node removed | LVS (netgen), and simulation vs Verilog model where it applies: a floating gate that ngspice holds at its DC value and that leaves the function intact is LVS's catch alone (the line says so) |",
-          "| swap | the cell's last input (select/enable) swapped with its first | LVS and simulation vs Verilog model |",
+          "| contact | the only licon of a poly node removed | LVS (netgen, naming a net or pin without a match), and simulation vs Verilog model: the damaged extraction as is, and with the gate it left floating held at VGND and at VPWR (a floating gate takes any level; the line names the run that differs) |",
+          "| swap | the cell's last input (select/enable) swapped with its first | LVS (naming a net or pin without a match) and simulation vs Verilog model |",
           "| lef | first pin RECT of the macro moved 0.3 um | LEF-vs-GDS |",
           "| lib | every cell_rise/cell_fall of the cell halved (tt) | arc re-simulation |","",
-          "Controls (`f_space_control`, `f_lef_control` lines of the check): the same runs with a change that",
-          "violates nothing (a li1 shape moved to exactly 0.17 um from its neighbour; a pin moved 0 um) must be",
-          "caught by nothing. The clean stages of the check (`cells`, `cells_sim`, `lef`, `liberty`) run the same",
-          "tools on the undamaged cells and pass.", "",
+          "Controls (`f_space_control`, `f_lef_control` lines of the check): the same runs with a li1 shape moved",
+          "to exactly 0.17 um from its neighbour (neither tool may report li.3 anywhere in the context; the move",
+          "leaves li1's enclosure of its contacts short, li.5/licon.1/ct.4, named in each line) and a pin moved",
+          "0 um (LEF-vs-GDS must pass); a missing result is no verdict, a FAIL. The clean stages of the check",
+          "(`cells`, `cells_sim`, `lef`, `liberty`) run the same tools on the undamaged cells and pass.", "",
           "| cell | " + " | ".join(CLASSES) + " |", "|---" * (len(CLASSES) + 1) + "|"]
     for c in cells:
         md.append(f"| {c} | " + " | ".join(rows[c].get(k, "**not run**") for k in CLASSES) + " |")
@@ -352,8 +424,8 @@ def main():
     ap.add_argument("--double", nargs="*", default=[], help="report: results of the double-height cells' damage stages")
     ap.add_argument("--out")
     ap.add_argument("--control", action="store_true",
-                    help="space/lef: the same run with a change that violates nothing (a shape moved to exactly the "
-                         "rule, a pin moved 0 um); every cell must then be NOT caught")
+                    help="space/lef: the same run with a change at exactly the rule (a li1 shape moved to exactly "
+                         "li.3, a pin moved 0 um); every cell must then be NOT caught, on a real run")
     a = ap.parse_args()
     cells = open(a.cells).read().split()
     if not cells:
@@ -371,9 +443,12 @@ def main():
     if a.control:
         if a.what not in ("space", "lef"):
             raise SystemExit("faults: --control is for space and lef")
-        lines = [("PASS" if l.startswith("FAIL") else "FAIL") + l[4:].replace(f" f_{a.what} ", f" f_{a.what}_control ", 1)
-                 .replace(" NOT caught ", " control (no violation) not caught, as it must be ", 1)
-                 .replace(" caught by ", " control (no violation) wrongly caught by ", 1) for l in lines]
+        # a control is clean only where the tools ran and reported nothing: a `no verdict` line
+        # (a missing result, a failure for another reason) stays a FAIL
+        lines = [("PASS" if l.startswith("FAIL") and " no verdict" not in l.split(":")[0] else "FAIL")
+                 + l[4:].replace(f" f_{a.what} ", f" f_{a.what}_control ", 1)
+                 .replace(" NOT caught ", " control (at exactly the rule) not caught, as it must be ", 1)
+                 .replace(" caught by ", " control (at exactly the rule) wrongly caught by ", 1) for l in lines]
     dt = time.time() - t
     print(f"faults {a.what}{' --control' if a.control else ''}: seed {a.seed}, {len(cells)} cells, "
           f"{sum(l.startswith('PASS') for l in lines)} PASS, {dt:.1f}s")

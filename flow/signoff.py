@@ -8,11 +8,17 @@ Runs, in parallel where they are independent:
   xor   .mag -> Magic -> GDS against our GDS     (flow/magic/mag2gds.tcl + klayout)
 Writes <out>/results.txt: one line per cell and check, `PASS|FAIL set cell check detail`.
 
---expect CHECK=FAIL,... turns the named checks into "must fail" (damaged copies): such a
-check passes only when the tool reports the damage.
-Usage: signoff.py SETDIR OUTDIR [--name SET] [--expect mdrc=FAIL,...] [--checks mdrc,kdrc,lvs,xor]
+--expect CHECK=REASON,... turns the named checks into "must fail" (damaged copies): such a
+check passes only when the tool reports the damage for the reason given, a regular expression
+its detail must hold: a rule (`mdrc=li\.3`, `kdrc=li\.3`), a named LVS mismatch (`lvs=pin G
+unmatched`, `lvs=property w`, `lvs=net \S+ unmatched`), a layer of the round trip (`xor=67/20`).
+A failure for another reason (a missing result, a tool that did not run) is NOT a catch.
+LVS names its mismatches from netgen's JSON report: pins, nets and devices without a match,
+device and net counts, properties.
+Usage: signoff.py SETDIR OUTDIR [--name SET] [--expect mdrc=RULE,...] [--checks mdrc,kdrc,lvs,xor]
 """
 import argparse
+import json
 import concurrent.futures as cf
 import os
 import re
@@ -88,8 +94,8 @@ def lvs_one(out, ref_dir, cell):
         if lay_devs or sorted(lay_ports) != sorted(ref_ports):
             return False, f"extracted ports {lay_ports} and {len(lay_devs)} devices, expected ports {ref_ports} and none"
         return True, f"no devices, ports {' '.join(ref_ports)} as expected"
-    run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{ref} {cell}", NETGEN_SETUP, rep], rep + ".log", cwd=out)
-    return lvs_verdict(rep)
+    run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{ref} {cell}", NETGEN_SETUP, rep, "-json"], rep + ".log", cwd=out)
+    return lvs_verdict(rep, cell)
 
 
 def subckt(path, cell):
@@ -108,8 +114,61 @@ def subckt(path, cell):
     return ports, devs
 
 
-def lvs_verdict(rep):
-    """netgen exits 0 whatever the result: read its report."""
+def lvs_named(js, cell):
+    """The mismatches netgen's JSON report names for `cell` (layout = circuit 1, reference = 2)."""
+    try:
+        data = json.load(open(js))
+    except (OSError, ValueError):
+        return ["no JSON report"]
+    tops = [d for d in data if isinstance(d, dict) and d.get("name") and list(d["name"]) == [cell, cell]]
+    if not tops:
+        return [f"no comparison of {cell} in the JSON report"]
+    top, out = tops[-1], []
+    side = ("layout", "reference")
+    pins = top.get("pins") or [[], []]
+    for k, ps in enumerate(pins[:2]):
+        other = pins[1 - k] if len(pins) == 2 else []
+        for i, p in enumerate(ps):
+            if p.startswith("(no"):
+                mate = other[i] if i < len(other) else "?"
+                out.append(f"pin {mate} unmatched ({side[1 - k]} pin, no {side[k]} pin)")
+    nets = top.get("nets") or []
+    if len(nets) == 2 and nets[0] != nets[1]:
+        out.append(f"nets {nets[0]} vs {nets[1]}")
+    devs = top.get("devices") or []
+    if len(devs) == 2 and sorted(map(tuple, devs[0])) != sorted(map(tuple, devs[1])):
+        out.append(f"devices {dict(map(tuple, devs[0]))} vs {dict(map(tuple, devs[1]))}")
+    for group in top.get("badnets") or []:
+        if len(group) != 2:
+            continue
+        names = [[n[0] for n in g] for g in group]
+        for k in (0, 1):
+            for i, n in enumerate(names[k]):
+                if not n.startswith("("):
+                    mate = names[1 - k][i] if i < len(names[1 - k]) else "?"
+                    if mate.startswith("(no"):
+                        out.append(f"net {n} unmatched ({side[k]})")
+    for group in top.get("badelements") or []:
+        if len(group) != 2:
+            continue
+        for k in (0, 1):
+            for i, e in enumerate(group[k]):
+                mate = group[1 - k][i] if i < len(group[1 - k]) else ["?"]
+                if isinstance(e, list) and e and not str(e[0]).startswith("(") and str(mate[0]).startswith("(no"):
+                    out.append(f"device {e[0]} unmatched ({side[k]})")
+    for pair in top.get("properties") or []:
+        try:
+            (d1, p1), (d2, p2) = pair
+            for (k1, v1), (k2, v2) in zip(p1, p2):
+                out.append(f"property {k1} {v1} vs {v2} ({d1})")
+        except (TypeError, ValueError):
+            out.append(f"property {pair}")
+    return out
+
+
+def lvs_verdict(rep, cell):
+    """netgen exits 0 whatever the result: read its report, and name the mismatches from its
+    JSON report."""
     if not os.path.exists(rep):
         return False, "netgen wrote no report"
     text = open(rep).read()
@@ -124,7 +183,7 @@ def lvs_verdict(rep):
     if re.search(r"failed pin matching|Netlists do not match", text):
         bad.append("pin or netlist mismatch")
     if bad:
-        return False, "; ".join(bad)
+        return False, "; ".join(bad + lvs_named(os.path.splitext(rep)[0] + ".json", cell))
     return True, "Circuits match uniquely, no property errors"
 
 
@@ -146,7 +205,10 @@ def main():
     setdir, out = os.path.abspath(a.setdir), os.path.abspath(a.out)
     name = a.name or os.path.basename(setdir)
     checks = a.checks.split(",")
-    expect = dict(e.split("=") for e in a.expect.split(",") if e)
+    expect = dict(e.split("=", 1) for e in a.expect.split(",") if e)
+    for k, why in expect.items():
+        if k not in checks or not why or why == "FAIL":
+            raise SystemExit(f"signoff: --expect {k}={why}: name a check run here and the reason it must report (a rule, a mismatch)")
     os.makedirs(out, exist_ok=True)
     cells = open(os.path.join(setdir, "cells.txt")).read().split()
     if not cells:
@@ -218,11 +280,14 @@ def main():
     lines = []
     npass = nfail = 0
     for (c, k), (ok, detail) in sorted(results.items()):
-        want_fail = expect.get(k) == "FAIL"
-        good = (not ok) if want_fail else ok
+        why = expect.get(k)
+        want_fail = why is not None
+        # a damaged copy is caught only when the check reports the reason it should
+        caught = not ok and want_fail and re.search(why, detail) is not None
+        good = caught if want_fail else ok
         verdict = "PASS" if good else "FAIL"
         if want_fail:
-            detail = ("caught: " if not ok else "NOT caught: ") + detail
+            detail = (f"caught [{why}]: " if caught else f"NOT caught [{why}]: " + ("passed: " if ok else "failed for another reason: ")) + detail
         npass += good
         nfail += not good
         lines.append(f"{verdict} {name} {c} {k} {detail}")

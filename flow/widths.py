@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
 """Least area: every cell of ours no wider (in 0.46 um sites) than its kit counterpart.
 
-A cell that is wider must be named in the exceptions file with the section of its design note
-that measures why (`cf__mux4_2 cells/mux/DESIGN.md:MUX4`: the file must have that heading); an exception whose cell is no longer
-wider fails too, so the list cannot go stale. Kit widths from the kit's LEF (SIZE), ours from
-`crossfinger cells` (widths.txt).
-Usage: widths.py --widths FILE --kit-lef LEF --exceptions FILE --name NAME > results
+A cell that is wider fails unless OPEN.md (the one list of figures not yet met,
+flow/open_list.py) has its row `widths <cell>` with the kit's width as the target and the width
+measured now; a row whose cell is no longer wider, or that names a cell not built, fails too,
+so the list cannot go stale. Kit widths from the kit's LEF (SIZE), ours from `crossfinger cells`
+(widths.txt).
+Usage: widths.py --widths FILE --kit-lef LEF --open OPEN.md [--name NAME] > results
 """
 import argparse
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import open_list  # noqa: E402
 
 SITE_NM = 460
 
@@ -32,45 +37,24 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--widths", required=True)
     ap.add_argument("--kit-lef", required=True)
-    ap.add_argument("--exceptions", required=True)
+    ap.add_argument("--open", required=True, help="OPEN.md, the list of figures not yet met")
     ap.add_argument("--name", default="widths")
     a = ap.parse_args()
     kit = kit_sites(a.kit_lef)
-    allowed = {}
-    for line in open(a.exceptions):
-        line = line.split("#")[0].split()
-        if line:
-            allowed[line[0]] = line[1] if len(line) > 1 else ""
-    for cell, why in list(allowed.items()):
-        path, _, heading = why.partition(":")
-        try:
-            heads = [l.lstrip("#").strip() for l in open(path) if l.startswith("#")]
-        except OSError:
-            heads = []
-        if not heading or heading not in heads:
-            print(f"FAIL {a.name} {cell}: exception `{why}` names no heading of a design note")
-            del allowed[cell]
-    seen = set()
+    judge = open_list.Judge(a.open, "widths")
     for line in open(a.widths):
         if not line.strip():
             continue
         cell, um = line.split()[:2]
         ours = round(float(um) * 1000) // SITE_NM
-        k = kit.get(cell.replace("cf__", "sky130_fd_sc_hd__"))
+        kname = cell.replace("cf__", "sky130_fd_sc_hd__")
+        k = kit.get(kname)
         if k is None:
-            print(f"FAIL {a.name} {cell}: no kit counterpart in {a.kit_lef}")
+            print(f"FAIL {a.name} {cell}: no kit counterpart {kname} in {a.kit_lef}")
             continue
-        seen.add(cell)
-        if ours <= k and cell in allowed:
-            print(f"FAIL {a.name} {cell}: {ours} sites, kit {k}: listed as wider in {a.exceptions}, it is not (remove it)")
-        elif ours <= k:
-            print(f"PASS {a.name} {cell} {ours} sites <= kit {k}")
-        elif cell in allowed:
-            print(f"PASS {a.name} {cell} {ours} sites > kit {k}, measured in {allowed[cell]}")
-        else:
-            print(f"FAIL {a.name} {cell} {ours} sites > kit {k} and not in {a.exceptions}")
-    for cell in sorted(set(allowed) - seen):
-        print(f"FAIL {a.name} {cell}: listed in {a.exceptions} but not built")
+        print(judge.line(a.name, cell, ours <= k, f"<= {k} sites", f"{ours} sites", f"{ours} sites, kit {kname} {k}"))
+    for l in judge.leftover(a.name):
+        print(l)
 
 
 if __name__ == "__main__":

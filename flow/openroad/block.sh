@@ -372,7 +372,9 @@ PY
     else
         v=$(lvs_run d_lvs "$DMG")
         case "$v" in
-            FAIL*) result PASS d_lvs "caught: reference with $what -> ${v#FAIL }" ;;
+            # caught only for its reason: netgen names nets or pins that do not match
+            FAIL*"bad nets"*|FAIL*"pin matching failed"*) result PASS d_lvs "caught: reference with $what -> ${v#FAIL }" ;;
+            FAIL*) result FAIL d_lvs "NOT caught for its reason (no bad net or pin named): reference with $what -> ${v#FAIL }" ;;
             PASS) result FAIL d_lvs "NOT caught: reference with $what passed LVS" ;;
             *) result FAIL d_lvs "NOT caught: LVS on the damaged copy did not run: ${v:-no verdict}" ;;
         esac
@@ -444,7 +446,10 @@ PY
             bash "$FLOWS/$tool/drc.sh" "$DGDS" "$TOP" "$CHK/d_drc_$tool.txt" > "$CHK/d_drc_$tool.stdout" 2>&1
             v=$(head -1 "$CHK/d_drc_$tool.txt" 2>/dev/null)
             case "$v" in
-                FAIL*) result PASS d_drc "$tool caught $what: ${v#FAIL }" ;;
+                # caught only for its reason: the square's width or area rule named (m1.1, m1.6)
+                FAIL*) rules=$(grep -oE '\b(met1|m1)\.(1|6)\b' "$CHK/d_drc_$tool.txt" | sort -u | paste -sd, -)
+                    if [ -n "$rules" ]; then result PASS d_drc "$tool caught $what: ${v#FAIL } ($rules)"
+                    else result FAIL d_drc "$tool NOT caught for its reason (no m1.1/m1.6 named): ${v#FAIL }"; fi ;;
                 PASS) result FAIL d_drc "$tool did NOT catch $what" ;;
                 *) result FAIL d_drc "$tool NOT caught: tool error: ${v:-no result} ($CHK/d_drc_$tool.txt)" ;;
             esac

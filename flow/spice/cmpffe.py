@@ -9,8 +9,15 @@ operating point; energy per clock event; and the function over a D/EN_B/push/pul
 against the Verilog model run in Icarus.
 
 Usage: cmpffe.py --netlists DIR --models DIR --out RESULTS [--report FILE] [--name N]
-       [--corners tt,ss,ff] [--expect-fail]
+       [--corners tt,ss,ff] [--open-list OPEN.md] [--expect-fail CHECK,...]
 DIR holds cf__cmpffe_1.spice and cf__cmbias_1.spice (the hand schematic, or extracted views).
+The stated requirements are design figures (vbias, ibias, standby, threshold, pulse per corner),
+judged against OPEN.md, the one list of figures not yet met (flow/open_list.py, stage key
+`<name> <corner> <figure>`); the other checks (clk2q, setup_hold, zin, function) are sign-off
+results, PASS or FAIL. --expect-fail (a damaged copy): per corner, the damage is caught only
+when one of the named checks reports its reason: function, Q over the whole sequence measured
+and differing from the model; pulse, a measured clk_p width over the bound (a missing
+measurement is never a catch).
 """
 import argparse
 import os
@@ -19,6 +26,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import funcsim  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import open_list  # noqa: E402
 import jobslots  # noqa: E402 (flow/, on the path through funcsim)
 
 FF, BIAS = "cf__cmpffe_1", "cf__cmbias_1"
@@ -295,11 +304,11 @@ def main():
     ap.add_argument("--name", default="cmpffe")
     ap.add_argument("--corners", default="tt,ss,ff")
     ap.add_argument("--work", default=None)
-    ap.add_argument("--expect-fail", action="store_true")
+    ap.add_argument("--expect-fail", default="",
+                    help="a damaged copy: the checks (function, pulse) one of which must report the damage, per corner")
+    ap.add_argument("--open-list", default=None, help="OPEN.md: the design figures listed as not met yet")
     ap.add_argument("--bias-netlist", default=None,
                     help="the bias cell from this netlist (e.g. its Magic extraction) instead of --netlists")
-    ap.add_argument("--open", default="",
-                    help="checks known to fail here (an open issue): written OPEN with the measured value, not PASS/FAIL")
     ap.add_argument("--liberty-dir", default=None,
                     help="report setup/hold of D from the double-height Liberty there (when setup_hold is not simulated here)")
     ap.add_argument("--checks", default="",
@@ -334,36 +343,70 @@ def main():
 
     # a thread per corner, each in a job slot shared with make: make -jN bounds them
     allres = dict(zip(corners, jobslots.map(one, corners)))
-    lines = []
+    judge = open_list.Judge(a.open_list, a.name) if not a.expect_fail else None
+    catchers = [x for x in a.expect_fail.split(",") if x]
+    if any(x not in ("function", "pulse") for x in catchers) or any(x not in wanted for x in catchers):
+        sys.exit(f"--expect-fail {a.expect_fail}: function and/or pulse, among --checks")
+    lines, unmet = [], []
     for c in corners:
         res, vdd, want, got = allres[c]
         g = lambda k: res.get(k, float("nan"))
-        checks = []
-        checks.append(("bias", REQ["vbias"][0] <= g("vbias") <= REQ["vbias"][1] and REQ["ibias_ua"][0] <= -g("ibias") * 1e6 <= REQ["ibias_ua"][1],
-                       f"VBIAS {g('vbias'):.3f} V, {-g('ibias') * 1e6:.2f} uA"))
-        checks.append(("standby", -g("iff_off") <= REQ["standby_ratio"] * -g("iff_on") and -g("iff_on") > 0,
-                       f"active {-g('iff_on') * 1e6:.2f} uA, standby {-g('iff_off') * 1e9:.2f} nA"))
+        # design figures: (check, figure, met, target, measured `N unit` or None, detail)
+        figs = []
+        vb, ib = g("vbias"), -g("ibias") * 1e6
+        figs.append(("bias", "vbias", REQ["vbias"][0] <= vb <= REQ["vbias"][1], f"{REQ['vbias'][0]:g}..{REQ['vbias'][1]:g} V",
+                     open_list.fmt(vb, "V", ".3f"), f"VBIAS {vb:.3f} V"))
+        figs.append(("bias", "ibias", REQ["ibias_ua"][0] <= ib <= REQ["ibias_ua"][1], f"{REQ['ibias_ua'][0]:g}..{REQ['ibias_ua'][1]:g} uA",
+                     open_list.fmt(ib, "uA", ".2f"), f"bias current {ib:.2f} uA"))
+        on, off = -g("iff_on"), -g("iff_off")
+        ratio = 100 * off / on if on > 0 else float("nan")
+        figs.append(("standby", "standby", ratio <= 100 * REQ["standby_ratio"], f"<= {100 * REQ['standby_ratio']:g} %",
+                     open_list.fmt(ratio, "%", ".2g"), f"standby {off * 1e9:.2f} nA of active {on * 1e6:.2f} uA ({ratio:.2g} %)"))
         thr = g("threshold") * 1e6
-        checks.append(("threshold", REQ["threshold_ua"][0] <= thr <= REQ["threshold_ua"][1], f"push threshold {thr:.1f} uA ({PUSH_NS} ns push)"))
-        pw = g("pw_r") * 1e9
-        checks.append(("pulse", 0 < pw <= REQ["pw_frac"] * PUSH_NS, f"clk_p width {pw * 1000:.0f} ps at {NOMINAL_UA:.0f} uA"))
+        figs.append(("threshold", "threshold", REQ["threshold_ua"][0] <= thr <= REQ["threshold_ua"][1],
+                     f"{REQ['threshold_ua'][0]:g}..{REQ['threshold_ua'][1]:g} uA", open_list.fmt(thr, "uA", ".1f"),
+                     f"push threshold {thr:.1f} uA ({PUSH_NS} ns push)"))
+        pw = g("pw_r") * 1e12
+        bound = REQ["pw_frac"] * PUSH_NS * 1000
+        figs.append(("pulse", "pulse", 0 < pw <= bound, f"<= {bound:g} ps", open_list.fmt(pw, "ps", ".0f") if pw > 0 else None,
+                     f"clk_p width {pw:.0f} ps at {NOMINAL_UA:.0f} uA"))
+        figs = [f for f in figs if f[0] in wanted]
+        # sign-off results
+        checks = []
         checks.append(("clk2q", g("cq_r") > 0 and g("cq_f") > 0, f"CLK-to-Q rise {g('cq_r') * 1e12:.0f} ps, fall {g('cq_f') * 1e12:.0f} ps"))
         checks.append(("setup_hold", res.get("setup", 9) < 1.4e-9 and res.get("hold", 9) < 1.4e-9,
                        f"setup {g('setup') * 1e12:.0f} ps, hold {g('hold') * 1e12:.0f} ps"))
         z, zc = g("zin"), g("zcalc")
         checks.append(("zin", abs(z - zc) <= ZIN_TOL * zc, f"Zin {z / 1e3:.2f} kOhm (AC) vs 1/(gm1+gm2) {zc / 1e3:.2f} kOhm"))
-        checks.append(("function", want == got, f"Q over {len(want)} events: model {''.join(want)}, circuit {''.join(got)}"))
+        checks.append(("function", want == got and len(want) > 0, f"Q over {len(want)} events: model {''.join(want)}, circuit {''.join(got)}"))
         checks = [ch for ch in checks if ch[0] in wanted]
-        for name, ok, detail in checks:
-            if a.expect_fail:
-                continue
-            if name in a.open.split(",") and not ok:
-                lines.append(f"OPEN {a.name} {c} {name} {detail} (stated requirement not met; issue open)")
-                continue
-            lines.append(f"{'PASS' if ok else 'FAIL'} {a.name} {c} {name} {detail}")
-        if a.expect_fail:
-            bad = [n for n, ok, _ in checks if not ok]
-            lines.append(f"{'PASS' if bad else 'FAIL'} {a.name} {c} damage {'caught by ' + ', '.join(bad) if bad else 'NOT caught'}")
+        if catchers:
+            # caught only for the reason the damage should show: the whole sequence simulated
+            # and differing from the model, or a measured pulse over the bound
+            why = []
+            if "function" in catchers and want and len(got) == len(want) and "?" not in got and got != want:
+                diff = [str(k + 1) for k, (w, o) in enumerate(zip(want, got)) if w != o]
+                why.append(f"function (Q differs from the model at events {','.join(diff)}: model {''.join(want)}, circuit {''.join(got)})")
+            if "pulse" in catchers and pw > bound:
+                why.append(f"pulse (clk_p width {pw:.0f} ps > {bound:g} ps)")
+            seen = "; ".join([f"{f[5]}" for f in figs] + [d for _, _, d in checks])
+            lines.append(f"PASS {a.name} {c} damage caught by {'; '.join(why)}" if why
+                         else f"FAIL {a.name} {c} damage NOT caught by {', '.join(catchers)}: {seen}")
+        else:
+            for _, fig, met, target, measured, detail in figs:
+                line = judge.line(a.name, f"{c} {fig}", met, target, measured, detail)
+                lines.append(line)
+                if not met:
+                    unmet.append(f"{c} {fig} {detail} (target {target})")
+            for name, ok, detail in checks:
+                lines.append(f"{'PASS' if ok else 'FAIL'} {a.name} {c} {name} {detail}")
+                if not ok:
+                    unmet.append(f"{c} {name} {detail}")
+    if judge:
+        lines += judge.leftover(a.name)
+    for c in corners:
+        res = allres[c][0]
+        g = lambda k: res.get(k, float("nan"))
         res["_energy"] = (g("e_r") + g("e_f")) / 2
     open(a.out, "w").write("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -387,11 +430,10 @@ def main():
             rep.append(f"| {c} | {g('vbias'):.3f} / {-g('ibias') * 1e6:.2f} | {-g('iff_on') * 1e6:.2f} | {-g('iff_off') * 1e9:.2f} | "
                        f"{g('threshold') * 1e6:.1f} | {g('pw_r') * 1e12:.0f} | {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} | "
                        f"{(format(g('setup') * 1e12, '.0f') + '/' + format(g('hold') * 1e12, '.0f')) if 'setup' in res else 'not run'} | {g('zin') / 1e3:.2f} / {g('zcalc') / 1e3:.2f} | {res['_energy'] * 1e15:.1f} |")
-        opened = [l[5:] for l in lines if l.startswith("OPEN")]
-        failed = [l[5:] for l in lines if l.startswith("FAIL")]
+        listed = [l.split(": ", 1)[1] for l in lines if l.startswith("PASS") and " listed in " in l]
         rep += ["", "Stated requirements (cells/cmpffe/DESIGN.md): "
-                + ("all met at every corner." if not opened and not failed else
-                   "not met: " + "; ".join(opened + failed) + ".")]
+                + ("all met at every corner." if not unmet else "not met: " + "; ".join(unmet) + ".")
+                + (" Listed in OPEN.md: " + "; ".join(listed) + "." if listed else "")]
         rep += ["", "Beside the kit: `sky130_fd_sc_hd__dfxtp_1` is 20.02 um2 with CLK->Q 0.316/0.302 ns (tt, 0.05 ns slew, 5 fF).",
                 "Paper (Islam and Guthaus, Table I, 45 nm, context only): +-2.3 uA input, 70 ps pulse, 1.5 uA threshold."]
         open(a.report, "w").write("\n".join(rep) + "\n")

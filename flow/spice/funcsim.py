@@ -141,6 +141,9 @@ def simulate(corner, cells, work):
         raise SystemExit(f"funcsim: ngspice {corner} wrote no data (see {work}/{corner}.log)")
     rows = [l.split() for l in open(data)][1:]
     t = [float(r[0]) for r in rows]
+    if not t or t[-1] < tmax * 1e-9 * 0.999:
+        # a run that stopped early has no level for the last vectors: no verdict, not a PASS
+        raise SystemExit(f"funcsim: ngspice {corner} stopped at {t[-1] if t else 0:g} s of {tmax} ns (see {work}/{corner}.log)")
     res = {}
     for k, (name, o, pull, _) in enumerate(probes):
         res[(name, o, pull)] = (t, [float(r[k + 1]) for r in rows])
@@ -171,7 +174,6 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--name", default="funcsim")
-    ap.add_argument("--expect-fail", action="store_true", help="a damaged copy: each cell must differ from its model")
     ap.add_argument("--jobs", type=int, default=None, help="workers without make's jobserver (default: JOBS, else the cores)")
     a = ap.parse_args()
     jobslots.configure(a.jobs)
@@ -225,9 +227,6 @@ def main():
                 lines.append(f"FAIL {a.name} {c['name']} {corner} {len(bad)} of {n} vectors differ: {bad[0]}")
             else:
                 lines.append(f"PASS {a.name} {c['name']} {corner} {n} vectors match the Verilog model")
-    if a.expect_fail:
-        lines = [("PASS" if l.startswith("FAIL") else "FAIL") + l[4:].replace(" differ:", " differ (caught):", 1)
-                 .replace("match the Verilog model", "match the Verilog model: damage NOT caught") for l in lines]
     open(os.path.join(a.out, "results.txt"), "w").write("\n".join(lines) + "\n")
     print("\n".join(lines))
 

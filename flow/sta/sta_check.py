@@ -3,6 +3,9 @@
 
 Writes a netlist with one instance of each cell (inputs from ports, output to a port), runs
 `sta` with the Liberty, and for every cell reports the path from its first input to its output.
+A cell with no arc to time (no input or no output: the CMPFFE's bias cell) gets no timing line:
+what is checked for it is that STA links it with the pins, directions and area the Liberty
+declares (a line that says it is not a timing check).
 Usage: sta_check.py LIB CORNER_NAME WORK OUT [--name N]
 """
 import os
@@ -53,8 +56,13 @@ vfile = os.path.join(work, "top.v")
 open(vfile, "w").write("\n".join(v) + "\n")
 tcl = [f"read_liberty {os.path.abspath(lib)}", f"read_verilog {vfile}", "link_design top",
        "set_input_transition 0.05 [all_inputs]", "set_load 0.005 [all_outputs]"]
-# a cell with no input (the CMPFFE's bias cell) or no output has no arc to time
+# a cell with no input (the CMPFFE's bias cell) or no output has no arc to time: STA lists
+# the pins and area it read for it instead
 timed = [c for c in cells if pins[c][0] and pins[c][1]]
+for c in cells:
+    if c not in timed:
+        tcl += [f'puts "LINKED {c} [llength [get_cells u_{c}]] [get_property [get_lib_cells */{c}] area]"',
+                f'foreach p [get_lib_pins */{c}/*] {{ puts "LIBPIN {c} [get_property $p name] [get_property $p direction]" }}']
 for c in timed:
     ins, outs = pins[c]
     if c in clocks:
@@ -97,7 +105,18 @@ for c in cells:
                      else f"FAIL {name} {c} {corner} setup check on {pins[c][0][1]} against {clocks[c]}: "
                      + (f"required time moved by {m.group(1)} ns, table says setup {want:g}" if m else "not reported"))
     if c not in timed:
-        lines.append(f"PASS {name} {c} {corner} read; no arc to time (inputs {pins[c][0]}, outputs {pins[c][1]})")
+        want = sorted([f"{p} input" for p in pins[c][0]] + [f"{p} output" for p in pins[c][1]])
+        got = sorted(" ".join(l.split()[2:4]) for l in log.splitlines() if l.startswith(f"LIBPIN {c} "))
+        lk = re.search(r"^LINKED " + c + r" (\d+) ([\d.]+)", log, re.M)
+        am = re.search(r"\bcell\s*\(\s*\"?" + c + r"\"?\s*\)\s*\{[^}]*?\barea\s*:\s*([\d.]+)", text)
+        area_ok = lk and am and abs(float(lk.group(2)) - float(am.group(1))) <= 1e-3
+        if lk and lk.group(1) == "1" and got == want and area_ok:
+            lines.append(f"PASS {name} {c} {corner} linked with pins {', '.join(got)} and area {lk.group(2)} um2 as the "
+                         "Liberty declares (no input or no output: no arc, not a timing check)")
+        else:
+            lines.append(f"FAIL {name} {c} {corner} not linked as the Liberty declares: STA "
+                         + (f"instances {lk.group(1)}, area {lk.group(2)}" if lk else "did not link it")
+                         + f", pins {got or 'none'}; Liberty pins {want}, area {am.group(1) if am else '?'}")
         continue
     part = next((p for p in parts if p.startswith(c + "\n")), "")
     m = re.search(r"^\s*([\d.]+)\s+data arrival time", part, re.M)
