@@ -88,13 +88,6 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
-/// Only for code that has not yet named its path: prefer `io_at`.
-impl From<std::io::Error> for Error {
-    fn from(e: std::io::Error) -> Error {
-        Error::Io(e.to_string())
-    }
-}
-
 /// An I/O error naming its path: `fs::write(&p, t).map_err(io_at(&p))?`.
 pub fn io_at(path: &Path) -> impl Fn(std::io::Error) -> Error + '_ {
     move |e| Error::Io(format!("{}: {e}", path.display()))

@@ -11,7 +11,7 @@
 
 pub mod logic;
 
-use crate::error::{Error, Result};
+use crate::error::{Error, Result, io_at};
 use logic::Expr;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -509,14 +509,15 @@ pub fn characterise(
     // Magic numbers and orders parasitic capacitors differently from run to run; the
     // simulator's round-off follows the order. A canonical copy keeps results reproducible.
     let canon = work.join(format!("{}_{}.canon.spice", info.name, c.name));
-    std::fs::write(&canon, canonical_netlist(&text))?;
+    std::fs::write(&canon, canonical_netlist(&text)).map_err(io_at(&canon))?;
     let run = |points: &[Vec<(usize, usize)>], leakage: bool, tag: &str| -> Result<String> {
         let deck_text = deck(info, &canon, &ports, &jobs, points, leakage, &loads, c, pdk);
         let stem = format!("{}_{}{tag}", info.name, c.name);
-        std::fs::write(work.join(format!("{stem}.cir")), deck_text)?;
+        let cir = work.join(format!("{stem}.cir"));
+        std::fs::write(&cir, deck_text).map_err(io_at(&cir))?;
         let out = Command::new("ngspice")
             .arg("-b")
-            .arg(work.join(format!("{stem}.cir")))
+            .arg(&cir)
             .env("OMP_NUM_THREADS", "1")
             .env("OMP_WAIT_POLICY", "PASSIVE")
             .current_dir(work)
@@ -524,7 +525,8 @@ pub fn characterise(
             .map_err(|e| Error::Io(format!("ngspice: {e}")))?;
         let text = String::from_utf8_lossy(&out.stdout).to_string()
             + &String::from_utf8_lossy(&out.stderr);
-        std::fs::write(work.join(format!("{stem}.log")), &text)?;
+        let log = work.join(format!("{stem}.log"));
+        std::fs::write(&log, &text).map_err(io_at(&log))?;
         Ok(text)
     };
     let screened = run(&vec![vec![SCREEN]; jobs.len()], false, "_screen")?;
