@@ -38,6 +38,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
+import signoff  # noqa: E402
 
 FLOW = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(FLOW)
@@ -87,17 +88,10 @@ def damage_set(a, spec_lines, work):
 def floating_gates(netlist, cell):
     """Nets of `.subckt cell` that only gates touch (no drain, source or bulk, not a port): a
     gate left floating by the damage."""
-    text = open(netlist).read().replace("\n+", " ")
-    ports, gates, other, inside = [], set(), set(), False
-    for line in text.splitlines():
-        w = line.split()
-        if not w:
-            continue
-        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
-            ports, inside = w[2:], True
-        elif w[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and w[0][0] in "Xx" and len(w) > 5:
+    ports, devs = signoff.subckt(netlist, cell)
+    gates, other = set(), set()
+    for w in (line.split() for line in devs):
+        if w[0][0] in "Xx" and len(w) > 5:
             d, g, s_, b = w[1:5]
             gates.add(g)
             other.update((d, s_, b))

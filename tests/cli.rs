@@ -316,10 +316,11 @@ fn fake_kit() -> PathBuf {
     root
 }
 
-fn liberty(args: &[&str], pdk: &str) -> (bool, String) {
+/// `crossfinger liberty` at tt with `widths` into `out`, under a made-up kit root holding `pdk`.
+fn liberty(widths: &str, out: &std::path::Path, pdk: &str) -> (bool, String) {
     let o = Command::new(env!("CARGO_BIN_EXE_crossfinger"))
-        .arg("liberty")
-        .args(args)
+        .args(["liberty", "--netlists", "x", "--widths", widths])
+        .args(["--corner", "tt_025C_1v80", "--out", out.to_str().unwrap()])
         .env("PDK_ROOT", fake_kit())
         .env("PDK", pdk)
         .output()
@@ -334,20 +335,7 @@ fn liberty(args: &[&str], pdk: &str) -> (bool, String) {
 fn liberty_never_replaces_a_users_file() {
     let f = tmp().join("cli-user.lib");
     std::fs::write(&f, "library (theirs) {\n}\n").unwrap();
-    let (ok, err) = liberty(
-        &[
-            "--netlists",
-            "x",
-            "--widths",
-            "x",
-            "--corner",
-            "tt_025C_1v80",
-        ]
-        .into_iter()
-        .chain(["--out", f.to_str().unwrap()])
-        .collect::<Vec<_>>(),
-        "sky130A",
-    );
+    let (ok, err) = liberty("x", &f, "sky130A");
     assert!(!ok);
     assert!(err.contains("is not a file crossfinger wrote"), "{err}");
     assert_eq!(
@@ -359,20 +347,7 @@ fn liberty_never_replaces_a_users_file() {
 #[test]
 fn liberty_without_the_kit_is_one_line_naming_it() {
     let out = tmp().join("cli-nokit.lib");
-    let (ok, err) = liberty(
-        &[
-            "--netlists",
-            "x",
-            "--widths",
-            "x",
-            "--corner",
-            "tt_025C_1v80",
-        ]
-        .into_iter()
-        .chain(["--out", out.to_str().unwrap()])
-        .collect::<Vec<_>>(),
-        "nokit",
-    );
+    let (ok, err) = liberty("x", &out, "nokit");
     assert!(!ok);
     assert_eq!(err.lines().count(), 1, "{err}");
     let missing = fake_kit().join("nokit");
@@ -386,18 +361,7 @@ fn liberty_without_the_kit_is_one_line_naming_it() {
 fn a_missing_input_names_its_path() {
     let w = tmp().join("cli-no-such-widths.txt");
     let out = tmp().join("cli-io.lib");
-    let (ok, err) = liberty(
-        &["--netlists", "x", "--corner", "tt_025C_1v80"]
-            .into_iter()
-            .chain([
-                "--widths",
-                w.to_str().unwrap(),
-                "--out",
-                out.to_str().unwrap(),
-            ])
-            .collect::<Vec<_>>(),
-        "sky130A",
-    );
+    let (ok, err) = liberty(w.to_str().unwrap(), &out, "sky130A");
     assert!(!ok);
     assert!(err.contains(w.to_str().unwrap()), "{err}");
     let cases = tmp().join("cli-no-such-cases.txt");
