@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sign-off of a cell set written by `crossfinger` (gds/, mag/, ref/, cells.txt, array.gds).
+r"""Sign-off of a cell set written by `crossfinger` (gds/, mag/, ref/, cells.txt, array.gds).
 
 Runs, in parallel where they are independent:
   mdrc  Magic drc(full) of every cell            (flow/magic/signoff.tcl, one process)
