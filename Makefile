@@ -358,7 +358,7 @@ $(CHK)/d_magrect/results.txt: $(B)/gallery/cells.txt
 	$(PY) flow/signoff.py $(@D)/set $(@D) --name d_magrect --checks xor --expect 'xor=67/20 differs'
 
 # Double-height cells: Magic and KLayout DRC in their contexts, LVS against cells/cmpffe, the
-# .mag round trip. Damaged copies of cf__cmbias_1: li1 moved 10 nm under li.3 (both DRCs), and
+# .mag round trip. Damaged copies of cf__cmbias_1: a li1 rect grown to 10 nm under li.3 (both DRCs), and
 # the via1 that drops the VBIAS track onto its diffusion removed (LVS); of cf__cmpffe_1: the
 # planted faults in the layout, by LVS: D swapped with EN_B, and the feedback M6 cut (the gate
 # contacts of its eight fingers, found in the extraction as the P devices from clk_pb to B).
@@ -399,8 +399,9 @@ $(CHK)/faults_lef/results.txt: $(B)/cells/cells.txt flow/faults.py flow/damage_l
 	$(call FAULTS,lef) --lef $(B)/cells/crossfinger_sky130.lef --gds $(B)/cells/gds
 $(CHK)/faults_lib/results.txt: $(CHK)/liberty/tt_025C_1v80.lib flow/faults.py flow/damage_lib.py flow/spice/arc_check.py
 	$(call FAULTS,lib) --lib $< --netlists $(CHK)/cells_sim/ext
-# Controls: the same runs with a change at exactly the rule (li1 at li.3, a pin moved 0 um): not
-# caught, on a real run of both tools (a missing result is a FAIL).
+# Controls: the same runs with a legal change to exactly the rule, caught by nothing: a li1 rect
+# grown to exactly li.3 (0 errors of any rule from Magic drc(full) and the KLayout deck), a pin
+# moved 0 um (lef_vs_gds passes); on a real run of the tools (a missing result is a FAIL).
 $(CHK)/faults_space_control/results.txt: $(CHK)/faults_space/results.txt
 	$(call FAULTS,space)_control --control --from $(B)/cells --models cells/mux
 $(CHK)/faults_lef_control/results.txt: $(CHK)/faults_lef/results.txt

@@ -2,10 +2,10 @@
 """Fault campaign: every library cell damaged by each class, every damaged copy must be caught.
 
 Classes (one damaged set per class holding every cell of CELLS.txt; one tool run per class):
-  space    one shape moved so that a spacing rule is violated by 5 or 10 nm (seeded; the
-           manufacturing grid is 5 nm): Magic drc(full) AND the kit's KLayout deck must both
-           report that rule, with a marker within 10 nm of the gap made, on the cell between kit
-           tap cells
+  space    one li1 rect grown toward a neighbour shape until their gap is li.3 less 5 or 10 nm
+           (seeded; the manufacturing grid is 5 nm; nothing moves, so its contacts stay
+           enclosed): Magic drc(full) AND the kit's KLayout deck must both report li.3, with a
+           marker within 10 nm of the gap made, and no other rule, on the cell between kit taps
   contact  the only contact of a poly node removed: LVS names the node left without a match, and
            the model-vs-simulation check fails: the damaged extraction simulated as is and with
            the gate left floating held at each rail (a floating gate takes any level; a
@@ -15,11 +15,12 @@ Classes (one damaged set per class holding every cell of CELLS.txt; one tool run
   lef      a LEF pin RECT moved 0.3 um off its shape: the LEF-vs-GDS check fails
   lib      every cell_rise/cell_fall of the cell halved in the tt Liberty: the arc
            re-simulation check fails
---control (space, lef): the same runs with a change at exactly the rule (a li1 shape moved by at
-least 5 nm to exactly li.3 from its neighbour; a pin moved 0 um): neither tool may report li.3
-anywhere in the context, lef_vs_gds must pass; a missing result or a failure for another reason
-is no verdict, a FAIL: the campaign's verdicts can fail both ways. (The li1 move leaves li1's
-enclosure of its contacts short in every cell, li.5/licon.1/ct.4: those are named in the line.)
+--control (space, lef): the same runs with a legal change to exactly the rule, which must be
+caught by nothing (a li1 rect grown by at least 5 nm to exactly li.3 from its neighbour: Magic
+drc(full) and the KLayout deck must both report 0 errors of any rule in the context; a pin moved
+0 um: lef_vs_gds must pass); a missing result or a failure for another reason is no verdict, a
+FAIL: the campaign's verdicts can fail both ways. Every space line names the rules each tool
+reported, with counts.
 Each (class, cell) gives one line `PASS|FAIL f_<class> cell caught by ... | NOT caught ...`.
 
 Usage:
@@ -46,7 +47,7 @@ CF = os.path.join(ROOT, "target/release/crossfinger")
 EDA_PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
 SPACE_LAYERS = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
 CLASSES = {
-    "space": "spacing cut 5-10 nm (moved shape)",
+    "space": "spacing cut 5-10 nm (grown rect)",
     "contact": "only contact of a node removed",
     "swap": "two inputs swapped",
     "lef": "LEF pin moved off its shape",
@@ -182,8 +183,17 @@ def run_space(a, cells, rng, work):
         "--drc-gds", tapped, "--drc-top", "drc_array", "--drc-cells", os.path.join(work, "drc_cells.txt")],
        os.path.join(work, "signoff.log"))
     rule = SPACE_LAYERS["li1"]
-    moves = dict(re.findall(r"^(\S+): damage: (moved .*)$", open(os.path.join(work, "damage.log")).read(), re.M))
+    moves = dict(re.findall(r"^(\S+): damage: (grew .*)$", open(os.path.join(work, "damage.log")).read(), re.M))
     tap = tap_width()
+
+    def mrule(l):
+        """The rule of a Magic error line (`ERR text (rule)<TAB>box`), else its text."""
+        text = l[4:].split("\t")[0].strip()
+        m = re.search(r"\((\S+)\)$", text)
+        return m.group(1) if m else text
+
+    def counted(names):
+        return ", ".join(f"{n} x{names.count(n)}" for n in sorted(set(names))) or "none"
     lines = []
     for c in cells:
         t = c + "__tapped"
@@ -191,35 +201,34 @@ def run_space(a, cells, rng, work):
         raw = os.path.join(out, t + ".mdrc.raw")
         merrs = [l for l in open(raw).read().splitlines() if l.startswith("ERR ")] if os.path.exists(raw) else []
         # Magic reports in the context's frame: the cell sits right of a kit tap
-        mhit = [l for l in merrs if f"({rule})" in l and near(gap, [float(v) for v in l.split("\t")[1].split()], -tap)]
+        mhit = [l for l in merrs if mrule(l) == rule and near(gap, [float(v) for v in l.split("\t")[1].split()], -tap)]
         kfile = os.path.join(out, t + ".kdrc")
-        kitems = open(kfile).read().splitlines()[1:] if os.path.exists(kfile) else []
+        kitems = [l for l in open(kfile).read().splitlines()[1:] if l.strip()] if os.path.exists(kfile) else []
         # KLayout reports in the frame of the cell the marker is in: our cell's own
         khit = [l for l in kitems if l.split(" ")[0] == rule and l.split(" ")[2] == c and near(gap, kbox(l), 0.0)]
-        what = f"li1 gap {by[c]} nm under {rule}: {moves.get(c, 'no move logged')}"
+        mrules, krules = [mrule(l) for l in merrs], [l.split(" ")[0] for l in kitems]
+        other = sorted(set(r for r in mrules + krules if r != rule))
+        what = f"li1 gap {by[c]} nm under {rule}: {moves.get(c, 'no growth logged')}"
+        reported = f"mdrc {len(merrs)} errors ({counted(mrules)}), kdrc {len(kitems)} items ({counted(krules)})"
         # both tools ran to the end on this context (a control passes only on real runs)
         mdone = os.path.exists(raw) and any(l.startswith("DONE ") for l in open(raw).read().splitlines())
         kdone = os.path.exists(kfile) and open(kfile).readline().startswith(("PASS", "FAIL"))
         if not (mdone and kdone) or gap is None:
             lines.append(f"FAIL f_space {c} no verdict: Magic {'finished' if mdone else 'gave no finished result'}, "
                          f"KLayout {'finished' if kdone else 'gave no result'}, gap {'found' if gap else 'not logged'}; {what}")
-        elif a.control and (any(f"({rule})" in l for l in merrs) or any(l.split(" ")[0] == rule for l in kitems)):
-            # the control must not be reported under the rule it tests anywhere (not only at the gap)
-            lines.append(f"PASS f_space {c} caught by mdrc+kdrc [{rule} -{by[c]} nm]: {rule} reported by "
-                         f"mdrc {sum(f'({rule})' in l for l in merrs)}, kdrc {sum(l.split(' ')[0] == rule for l in kitems)} times; {what}")
+        elif a.control and (merrs or kitems):
+            # the control is a legal change: any error of any rule, anywhere in the context, is a catch
+            by_tool = "+".join(n for n, e in (("mdrc", merrs), ("kdrc", kitems)) if e)
+            lines.append(f"PASS f_space {c} caught by {by_tool} [{rule} -{by[c]} nm]: {reported}; {what}")
         elif a.control:
-            # li1 moved off its contacts breaks their enclosure (li.5, licon.1 or ct.4: all 17
-            # cells at seed 6): named in the line, not the rule this control tests
-            other = sorted({re.sub(r".*\((\S+)\)$", r"\1", l.split(chr(9))[0].strip()) for l in merrs}
-                           | {l.split(" ")[0] for l in kitems})
-            lines.append(f"FAIL f_space {c} NOT caught [{rule} -{by[c]} nm]: no {rule} from mdrc ({len(merrs)} errors) or kdrc "
-                         f"({len(kitems)} items)" + (f"; other rules the move breaks: {', '.join(other)}" if other else "") + f"; {what}")
-        elif mhit and khit:
-            lines.append(f"PASS f_space {c} caught by mdrc+kdrc [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} at the gap of {len(merrs)} errors, "
-                         f"kdrc {len(khit)} {rule} at the gap of {len(kitems)} items; {what}")
+            lines.append(f"FAIL f_space {c} NOT caught [{rule} -{by[c]} nm]: {reported}; {what}")
+        elif mhit and khit and not other:
+            lines.append(f"PASS f_space {c} caught by mdrc+kdrc [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} at the gap, "
+                         f"kdrc {len(khit)} {rule} at the gap; {reported}; {what}")
         else:
-            lines.append(f"FAIL f_space {c} NOT caught [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} of {len(merrs)}, kdrc {len(khit)} {rule} "
-                         f"of {len(kitems)}; {what}")
+            why = f"; other rules reported: {', '.join(other)}" if other else ""
+            lines.append(f"FAIL f_space {c} NOT caught [{rule} -{by[c]} nm]: mdrc {len(mhit)} {rule} at the gap, kdrc {len(khit)} "
+                         f"{rule} at the gap{why}; {reported}; {what}")
     return lines
 
 
@@ -368,16 +377,17 @@ def report(a, cells):
           "`build/check/faults_<class>/`; each entry names the checks that caught the damaged copy (all of them",
           "must catch it, else the line is a FAIL) and, in brackets, the damage. Seed " + (", ".join(seeds) or "?") + ".", "",
           "| class | damage | must be caught by |", "|---|---|---|",
-          "| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3 at the gap, cell between kit taps |",
+          "| space | one li1 rect grown toward its neighbour so that li.3 (0.17 um) is violated by 5 or 10 nm (nothing moves: its contacts stay enclosed) | Magic drc(full) and the kit KLayout deck, both reporting li.3 at the gap and no other rule, cell between kit taps |",
           "| contact | the only licon of a poly node removed | LVS (netgen, naming a net or pin without a match), and simulation vs Verilog model: the damaged extraction as is, and with the gate it left floating held at VGND and at VPWR (a floating gate takes any level; the line names the run that differs) |",
           "| swap | the cell's last input (select/enable) swapped with its first | LVS (naming a net or pin without a match) and simulation vs Verilog model |",
           "| lef | first pin RECT of the macro moved 0.3 um | LEF-vs-GDS |",
           "| lib | every cell_rise/cell_fall of the cell halved (tt) | arc re-simulation |","",
-          "Controls (`f_space_control`, `f_lef_control` lines of the check): the same runs with a li1 shape moved",
-          "to exactly 0.17 um from its neighbour (neither tool may report li.3 anywhere in the context; the move",
-          "leaves li1's enclosure of its contacts short, li.5/licon.1/ct.4, named in each line) and a pin moved",
-          "0 um (LEF-vs-GDS must pass); a missing result is no verdict, a FAIL. The clean stages of the check",
-          "(`cells`, `cells_sim`, `lef`, `liberty`) run the same tools on the undamaged cells and pass.", "",
+          "Controls (`f_space_control`, `f_lef_control` lines of the check): the same runs with a legal change to",
+          "exactly the rule, caught by nothing: a li1 rect grown to exactly 0.17 um from its neighbour (Magic",
+          "drc(full) and the KLayout deck both report 0 errors of any rule in the context; each line names the",
+          "rules reported) and a pin moved 0 um (LEF-vs-GDS must pass); a missing result is no verdict, a FAIL.",
+          "The clean stages of the check (`cells`, `cells_sim`, `lef`, `liberty`) run the same tools on the",
+          "undamaged cells and pass.", "",
           "| cell | " + " | ".join(CLASSES) + " |", "|---" * (len(CLASSES) + 1) + "|"]
     for c in cells:
         md.append(f"| {c} | " + " | ".join(rows[c].get(k, "**not run**") for k in CLASSES) + " |")
@@ -418,8 +428,9 @@ def main():
     ap.add_argument("--double", nargs="*", default=[], help="report: results of the double-height cells' damage stages")
     ap.add_argument("--out")
     ap.add_argument("--control", action="store_true",
-                    help="space/lef: the same run with a change at exactly the rule (a li1 shape moved to exactly "
-                         "li.3, a pin moved 0 um); every cell must then be NOT caught, on a real run")
+                    help="space/lef: the same run with a legal change to exactly the rule (a li1 rect grown to "
+                         "exactly li.3, a pin moved 0 um); every cell must then be caught by nothing (space: 0 DRC "
+                         "errors of any rule in both tools), on a real run")
     a = ap.parse_args()
     cells = open(a.cells).read().split()
     if not cells:
@@ -439,10 +450,16 @@ def main():
             raise SystemExit("faults: --control is for space and lef")
         # a control is clean only where the tools ran and reported nothing: a `no verdict` line
         # (a missing result, a failure for another reason) stays a FAIL
-        lines = [("PASS" if l.startswith("FAIL") and " no verdict" not in l.split(":")[0] else "FAIL")
-                 + l[4:].replace(f" f_{a.what} ", f" f_{a.what}_control ", 1)
-                 .replace(" NOT caught ", " control (at exactly the rule) not caught, as it must be ", 1)
-                 .replace(" caught by ", " control (at exactly the rule) wrongly caught by ", 1) for l in lines]
+        legal = " control (a legal change to exactly the rule) "
+
+        def flip(l):
+            body = l[4:].replace(f" f_{a.what} ", f" f_{a.what}_control ", 1)
+            if " no verdict" in l.split(":")[0]:
+                return "FAIL" + body
+            if l.startswith("FAIL"):
+                return "PASS" + body.replace(" NOT caught ", legal + "caught by nothing, as it must be ", 1)
+            return "FAIL" + body.replace(" caught by ", legal + "wrongly caught by ", 1)
+        lines = [flip(l) for l in lines]
     dt = time.time() - t
     print(f"faults {a.what}{' --control' if a.control else ''}: seed {a.seed}, {len(cells)} cells, "
           f"{sum(l.startswith('PASS') for l in lines)} PASS, {dt:.1f}s")

@@ -3,7 +3,7 @@
 
 use crate::error::{Error, Result};
 use crate::geom::{Layout, Nm, Point, Rect};
-use crate::tech::Layer;
+use crate::tech::{Layer, rules};
 
 /// The distance between two rectangles along x or y, with the direction that closes it.
 fn separation(a: &Rect, b: &Rect) -> (Nm, Nm, Nm) {
@@ -165,13 +165,6 @@ fn components(rects: &[Rect]) -> Vec<Vec<usize>> {
     groups
 }
 
-/// Euclidean distance between two rects in nm (0 when they touch or overlap).
-fn distance(a: &Rect, b: &Rect) -> f64 {
-    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(Nm(0)).0 as f64;
-    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(Nm(0)).0 as f64;
-    dx.hypot(dy)
-}
-
 /// Facing gap between two rects whose projections overlap on one axis, with the unit move
 /// of `a` that closes it.
 fn facing(a: &Rect, b: &Rect) -> Option<(Nm, Nm, Nm)> {
@@ -196,93 +189,124 @@ fn facing(a: &Rect, b: &Rect) -> Option<(Nm, Nm, Nm)> {
     None
 }
 
-/// A spacing cut: one whole shape on `layer` (its touching rects together) moved toward a
-/// facing neighbour so that their gap is `rule - by`, while it keeps at least that distance
-/// from every other shape (the moved shape violates the spacing rule by exactly `by`, and by
-/// no more anywhere). A shape reaching the cell boundary (a rail) is not moved. Of all such
-/// moves the shortest is taken.
+/// How far apart two rects are along the axis that parts them most: max(dx, dy), the gaps
+/// along x and y (negative where the projections overlap; 0 or less when the rects touch or
+/// overlap). At least `s` means no point of one is within `s` of the other along x or along y,
+/// so the two are at least `s` apart for a Euclidean check and for a square-corner one alike.
+fn axis_gap(a: &Rect, b: &Rect) -> Nm {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
+    dx.max(dy)
+}
+
+/// The strip added when `r`'s edge facing the unit direction (dx, dy) is pushed out by `d`.
+fn edge_strip(r: &Rect, dx: Nm, dy: Nm, d: Nm) -> Rect {
+    match (dx.0, dy.0) {
+        (1, _) => Rect::new(r.x1, r.y0, r.x1 + d, r.y1),
+        (-1, _) => Rect::new(r.x0 - d, r.y0, r.x0, r.y1),
+        (_, 1) => Rect::new(r.x0, r.y1, r.x1, r.y1 + d),
+        _ => Rect::new(r.x0, r.y0 - d, r.x1, r.y0),
+    }
+}
+
+/// Whether `s` lies behind `r`'s edge that grows in the unit direction (dx, dy), within
+/// that edge's span: `r` then stands between `s` and anything added beyond the edge (e.g. a
+/// gate flush with the end of its contact pad), so growing the edge cannot make a gap to `s`.
+fn behind(r: &Rect, s: &Rect, dx: Nm, dy: Nm) -> bool {
+    match (dx.0, dy.0) {
+        (1, _) => s.y0 >= r.y0 && s.y1 <= r.y1 && s.x1 <= r.x1,
+        (-1, _) => s.y0 >= r.y0 && s.y1 <= r.y1 && s.x0 >= r.x0,
+        (_, 1) => s.x0 >= r.x0 && s.x1 <= r.x1 && s.y1 <= r.y1,
+        _ => s.x0 >= r.x0 && s.x1 <= r.x1 && s.y0 >= r.y0,
+    }
+}
+
+/// A spacing cut: one rect on `layer` GROWN, its edge facing a neighbour shape (another
+/// connected component of the layer) pushed out until their gap is `rule - by`. Nothing
+/// moves, so the rect keeps enclosing every contact and via it held (licon/mcon under li1,
+/// mcon/via under met1, licon in poly): with `by` 0 the cell stays clean under every rule,
+/// with `by` > 0 only the spacing rule is broken, at that gap and by exactly `by`.
+///
+/// The strip added must stay `rule` away (along x or y) from every other rect of the layer,
+/// its own shape's included (no notch), except the neighbour's, which it may come `rule -
+/// by` near, and rects behind the grown edge within its span (the grown rect stands
+/// between). The grown rect must lie inside the cell boundary; a rect reaching it (a rail) is
+/// not grown. On poly the strip also keeps poly.4 from diffusion and poly.5 from tap, so that
+/// no gate is made and no poly-to-diffusion rule is touched; met1 and li1 have no rule
+/// against another layer that growing can break. Of all such growths the shortest is taken
+/// (ties: the first rect in layout order).
 pub fn space_cut(lay: &Layout, layer: Layer, rule: Nm, by: Nm) -> Result<Layout> {
     let idx: Vec<usize> = (0..lay.shapes.len())
         .filter(|&i| lay.shapes[i].layer == layer)
         .collect();
     let rects: Vec<Rect> = idx.iter().map(|&i| lay.shapes[i].rect).collect();
-    let comps = components(&rects);
+    let mut comp_of = vec![0; rects.len()];
+    for (ci, c) in components(&rects).iter().enumerate() {
+        for &i in c {
+            comp_of[i] = ci;
+        }
+    }
     let want = rule - by;
     let bound = lay.bbox_of(Layer::PrBoundary).or_else(|| lay.bbox());
-    let inside = |c: &Vec<usize>| {
-        bound.is_none_or(|b| {
-            c.iter().all(|&i| {
-                let r = &rects[i];
-                r.x0 > b.x0 && r.y0 > b.y0 && r.x1 < b.x1 && r.y1 < b.y1
-            })
-        })
+    let inside =
+        |r: &Rect| bound.is_none_or(|b| r.x0 > b.x0 && r.y0 > b.y0 && r.x1 < b.x1 && r.y1 < b.y1);
+    // other layers the strip must keep clear of, with the rule that says how far
+    let keep: Vec<(Rect, Nm)> = match layer {
+        Layer::Poly => lay
+            .on(Layer::Diff)
+            .map(|r| (*r, rules::POLY_SPACE_DIFF.v()))
+            .chain(lay.on(Layer::Tap).map(|r| (*r, rules::POLY_SPACE_TAP.v())))
+            .collect(),
+        _ => Vec::new(),
     };
-    // (move length, mover, target, dx, dy)
-    let mut best: Option<(Nm, usize, usize, Nm, Nm)> = None;
-    let mut pair = (0, 0);
-    for (ai, a) in comps.iter().enumerate().filter(|(_, a)| inside(a)) {
-        for (bi, b) in comps.iter().enumerate() {
-            if ai == bi {
+    // (growth, grown rect, neighbour rect, strip)
+    let mut best: Option<(Nm, usize, usize, Rect)> = None;
+    for (i, r) in rects.iter().enumerate().filter(|(_, r)| inside(r)) {
+        for (j, t) in rects.iter().enumerate() {
+            if comp_of[j] == comp_of[i] {
                 continue;
             }
-            // the smallest facing gap between the two shapes, and their distance
-            let mut gap: Option<(Nm, Nm, Nm)> = None;
-            let mut near = (0, 0);
-            let mut dist = f64::INFINITY;
-            for &i in a {
-                for &j in b {
-                    dist = dist.min(distance(&rects[i], &rects[j]));
-                    if let Some(f) = facing(&rects[i], &rects[j])
-                        && gap.is_none_or(|g| f.0 < g.0)
-                    {
-                        gap = Some(f);
-                        near = (i, j);
-                    }
-                }
-            }
-            let Some((g, dx, dy)) = gap else { continue };
-            if g < rule || (dist as i64) < rule.0 {
-                continue; // already closer than the rule: not a clean starting point
-            }
+            let Some((g, dx, dy)) = facing(r, t) else {
+                continue;
+            };
             let d = g - want;
-            // a real move (with `by` 0: a legal shape brought to exactly the rule)
+            // a real growth (with `by` 0: a legal gap brought to exactly the rule)
             if d <= Nm(0) || best.is_some_and(|b| b.0 <= d) {
                 continue;
             }
-            let moved: Vec<Rect> = a
-                .iter()
-                .map(|&i| rects[i].translate(Nm(dx.0 * d.0), Nm(dy.0 * d.0)))
-                .collect();
-            let clean = comps.iter().enumerate().all(|(ci, c)| {
-                ci == ai
-                    || c.iter().all(|&j| {
-                        moved
-                            .iter()
-                            .all(|m| distance(m, &rects[j]) >= want.0 as f64)
-                    })
-            });
+            let strip = edge_strip(r, dx, dy, d);
+            if !inside(&r.union(&strip)) {
+                continue;
+            }
+            let clean = rects.iter().enumerate().all(|(k, s)| {
+                let need = if comp_of[k] == comp_of[j] { want } else { rule };
+                k == i || behind(r, s, dx, dy) || axis_gap(&strip, s) >= need
+            }) && keep.iter().all(|(s, need)| axis_gap(&strip, s) >= *need);
             if clean {
-                best = Some((d, ai, bi, dx, dy));
-                pair = near;
+                best = Some((d, i, j, strip));
             }
         }
     }
-    let (d, ai, _, dx, dy) = best.ok_or_else(|| {
+    let (d, i, j, strip) = best.ok_or_else(|| {
+        let poly = if layer == Layer::Poly {
+            format!(
+                ", {} from diff, {} from tap: no new gate",
+                rules::POLY_SPACE_DIFF,
+                rules::POLY_SPACE_TAP
+            )
+        } else {
+            String::new()
+        };
         Error::Cannot(format!(
-            "no {layer} shape that can be moved to {want} um from one neighbour only"
+            "no {layer} rect that can be grown to {want} um from one neighbour only (the rect inside the cell, the strip added {rule} um from every other {layer} shape{poly})"
         ))
     })?;
     let mut out = lay.clone();
-    for &i in &comps[ai] {
-        let s = &mut out.shapes[idx[i]];
-        s.rect = s.rect.translate(Nm(dx.0 * d.0), Nm(dy.0 * d.0));
-    }
-    let (a, b) = (
-        rects[pair.0].translate(Nm(dx.0 * d.0), Nm(dy.0 * d.0)),
-        rects[pair.1],
-    );
+    let grown = rects[i].union(&strip);
+    out.shapes[idx[i]].rect = grown;
+    let (a, b) = (grown, rects[j]);
     eprintln!(
-        "damage: moved a {layer} shape by {} um: its rect now at ({}, {})-({}, {}) um, {} um from ({}, {})-({}, {}) um (rule {} um)",
+        "damage: grew a {layer} rect by {} um toward its neighbour: its rect now at ({}, {})-({}, {}) um, {} um from ({}, {})-({}, {}) um (rule {} um); nothing moved, its contacts stay enclosed",
         d, a.x0, a.y0, a.x1, a.y1, want, b.x0, b.y0, b.x1, b.y1, rule
     );
     Ok(out)
@@ -400,17 +424,16 @@ mod tests {
         Rect::new(Nm(x0), Nm(y0), Nm(x1), Nm(y1))
     }
 
-    #[test]
-    fn space_cut_leaves_the_gap_rule_minus_by() {
-        let mut lay = Layout::default();
-        lay.rect(Layer::PrBoundary, r(0, 0, 3000, 3000));
-        // two touching rects make one shape; a neighbour 300 nm away; another 250 nm away
-        lay.rect(Layer::Li1, r(500, 500, 700, 900));
-        lay.rect(Layer::Li1, r(600, 800, 900, 1000));
-        lay.rect(Layer::Li1, r(1200, 500, 1400, 1000));
-        lay.rect(Layer::Li1, r(500, 1250, 900, 1500));
-        let out = space_cut(&lay, Layer::Li1, Nm(170), Nm(10)).unwrap();
-        let li: Vec<Rect> = out.on(Layer::Li1).copied().collect();
+    /// Euclidean distance between two rects in nm (0 when they touch or overlap).
+    fn distance(a: &Rect, b: &Rect) -> f64 {
+        let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(Nm(0)).0 as f64;
+        let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(Nm(0)).0 as f64;
+        dx.hypot(dy)
+    }
+
+    /// The smallest non-zero distance between two rects of `layer`.
+    fn min_gap(lay: &Layout, layer: Layer) -> Option<i64> {
+        let li: Vec<Rect> = lay.on(layer).copied().collect();
         let mut gaps = Vec::new();
         for i in 0..li.len() {
             for j in i + 1..li.len() {
@@ -420,12 +443,124 @@ mod tests {
                 }
             }
         }
-        assert_eq!(gaps.iter().min(), Some(&160));
-        assert_eq!(out.shapes.len(), lay.shapes.len());
+        gaps.into_iter().min()
+    }
+
+    /// li1 shapes with their contacts (licon below, mcon above): a two-rect shape, a
+    /// neighbour 300 nm to its right, another 250 nm above it.
+    fn li1_cell() -> Layout {
+        let mut lay = Layout::default();
+        lay.rect(Layer::PrBoundary, r(0, 0, 3000, 3000));
+        lay.rect(Layer::Li1, r(500, 500, 700, 900));
+        lay.rect(Layer::Li1, r(600, 800, 900, 1000));
+        lay.rect(Layer::Licon, r(515, 600, 685, 770));
+        lay.rect(Layer::Li1, r(1200, 500, 1400, 1000));
+        lay.rect(Layer::Mcon, r(1215, 600, 1385, 770));
+        lay.rect(Layer::Li1, r(500, 1250, 900, 1500));
+        lay.rect(Layer::Licon, r(615, 1290, 785, 1460));
+        lay
     }
 
     #[test]
-    fn space_cut_refuses_when_nothing_can_move_cleanly() {
+    fn space_cut_grows_one_rect_to_rule_minus_by_and_keeps_its_contacts() {
+        let lay = li1_cell();
+        for by in [0, 5, 10] {
+            let out = space_cut(&lay, Layer::Li1, Nm(170), Nm(by)).unwrap();
+            // the gap is exactly the rule less `by`, and no other gap is below the rule
+            assert_eq!(min_gap(&out, Layer::Li1), Some(170 - by), "by {by}");
+            let li: Vec<Rect> = out.on(Layer::Li1).copied().collect();
+            let below = (0..li.len())
+                .flat_map(|i| (i + 1..li.len()).map(move |j| (i, j)))
+                .filter(|&(i, j)| {
+                    let d = distance(&li[i], &li[j]);
+                    d > 0.0 && d < 170.0
+                })
+                .count();
+            assert_eq!(below, usize::from(by > 0), "by {by}");
+            // nothing moved or vanished: one li1 rect changed, and it holds the old one
+            assert_eq!(out.shapes.len(), lay.shapes.len());
+            let changed: Vec<(Rect, Rect)> = lay
+                .shapes
+                .iter()
+                .zip(&out.shapes)
+                .filter(|(a, b)| a.rect != b.rect)
+                .map(|(a, b)| {
+                    assert_eq!((a.layer, b.layer), (Layer::Li1, Layer::Li1));
+                    (a.rect, b.rect)
+                })
+                .collect();
+            assert_eq!(changed.len(), 1, "by {by}");
+            assert!(changed[0].1.contains_rect(&changed[0].0));
+            // every contact is still inside li1, with the same rects as before
+            for c in out.on(Layer::Licon).chain(out.on(Layer::Mcon)) {
+                assert!(li.iter().any(|l| l.contains_rect(c)), "contact {c:?} left");
+            }
+            // the shortest growth: the top rect down toward the two-rect shape (250 -> 170 - by)
+            assert_eq!(changed[0].0, r(500, 1250, 900, 1500), "by {by}");
+            assert_eq!(changed[0].1, r(500, 1170 - by, 900, 1500), "by {by}");
+        }
+    }
+
+    #[test]
+    fn space_cut_never_grows_into_a_notch_or_past_the_boundary() {
+        // one shape: a bar V0 with an arm K to the right at the bottom, a top bar T and a leg
+        // V2 hanging from it; a neighbour B below V2. V2 grown down to B would come 100 nm
+        // from K (a notch of its own shape): refused, B grows up to V2 instead.
+        let mut lay = Layout::default();
+        lay.rect(Layer::PrBoundary, r(0, 0, 3000, 3000));
+        lay.rect(Layer::Li1, r(300, 500, 500, 1500));
+        lay.rect(Layer::Li1, r(300, 500, 800, 700));
+        lay.rect(Layer::Li1, r(300, 1300, 1100, 1500));
+        lay.rect(Layer::Li1, r(900, 1100, 1100, 1500));
+        lay.rect(Layer::Li1, r(1000, 200, 1200, 500));
+        let out = space_cut(&lay, Layer::Li1, Nm(170), Nm(0)).unwrap();
+        let li: Vec<Rect> = out.on(Layer::Li1).copied().collect();
+        assert_eq!(li[3], r(900, 1100, 1100, 1500), "V2 grown into a notch");
+        assert_eq!(li[4], r(1000, 200, 1200, 930));
+        assert_eq!(min_gap(&out, Layer::Li1), Some(170));
+        // a neighbour outside the boundary (a shape of the next cell) is never grown to
+        let mut lay = Layout::default();
+        lay.rect(Layer::PrBoundary, r(0, 0, 3000, 3000));
+        lay.rect(Layer::Li1, r(1000, 2000, 1200, 2500));
+        lay.rect(Layer::Li1, r(1000, 3300, 1200, 3500));
+        assert!(space_cut(&lay, Layer::Li1, Nm(170), Nm(0)).is_err());
+    }
+
+    #[test]
+    fn poly_growth_keeps_off_diffusion() {
+        // two poly shapes 400 nm apart with diffusion 100 nm from each between them: growing
+        // either toward the other would make a gate; refused
+        let mut lay = Layout::default();
+        lay.rect(Layer::PrBoundary, r(0, 0, 3000, 3000));
+        lay.rect(Layer::Poly, r(500, 500, 650, 1500));
+        lay.rect(Layer::Poly, r(1050, 500, 1200, 1500));
+        lay.rect(Layer::Diff, r(750, 800, 950, 1200));
+        assert!(space_cut(&lay, Layer::Poly, Nm(210), Nm(5)).is_err());
+        // without the diffusion the growth is made, to 205 nm
+        lay.shapes.pop();
+        let out = space_cut(&lay, Layer::Poly, Nm(210), Nm(5)).unwrap();
+        assert_eq!(min_gap(&out, Layer::Poly), Some(205));
+        // a gate over diffusion ending flush with its contact pad, another pad 300 nm above:
+        // the pad grows up (the gate behind it), the gate never grows across the diffusion
+        let mut lay = Layout::default();
+        lay.rect(Layer::PrBoundary, r(0, 0, 3000, 3000));
+        lay.rect(Layer::Diff, r(300, 200, 1200, 700));
+        lay.rect(Layer::Poly, r(700, 100, 850, 1100));
+        lay.rect(Layer::Poly, r(640, 770, 910, 1100));
+        lay.rect(Layer::Licon, r(690, 850, 860, 1020));
+        lay.rect(Layer::Poly, r(640, 1400, 910, 1670));
+        lay.rect(Layer::Licon, r(690, 1450, 860, 1620));
+        let out = space_cut(&lay, Layer::Poly, Nm(210), Nm(0)).unwrap();
+        let poly: Vec<Rect> = out.on(Layer::Poly).copied().collect();
+        assert_eq!(poly[0], r(700, 100, 850, 1100), "the gate changed");
+        assert_eq!(min_gap(&out, Layer::Poly), Some(210));
+        for c in out.on(Layer::Licon) {
+            assert!(poly.iter().any(|p| p.contains_rect(c)));
+        }
+    }
+
+    #[test]
+    fn space_cut_refuses_when_nothing_can_grow_cleanly() {
         let mut lay = Layout::default();
         lay.rect(Layer::Li1, r(0, 0, 100, 100));
         assert!(space_cut(&lay, Layer::Li1, Nm(170), Nm(5)).is_err());

@@ -92,12 +92,14 @@ must catch (a `PASS d_...` line), caught only when the check reports the reason 
 named rule such as li.3, a named LVS mismatch such as a pin or net without a match, a named
 function mismatch), never on a missing result or a tool error; and a fault campaign damages every library cell five ways
 (`PASS f_<class> <cell>` lines, table in `reports/faults.md`): a spacing cut of 5 or 10 nm below
-li.3 (Magic and the KLayout deck must both report li.3, cell between taps), the only contact of
+li.3, one li1 rect grown toward its neighbour so that nothing moves off its contacts (Magic and
+the KLayout deck must both report li.3 at the gap and no other rule, cell between taps), the only contact of
 a poly node removed and two inputs swapped (LVS must name a net or pin without a match and
 simulation vs the model must fail; a gate left floating is also simulated held at each rail), a
-LEF pin moved off its shape (LEF vs GDS), a Liberty delay halved (arc re-simulation). Controls: a li1 shape
-moved to exactly li.3 (neither tool may report li.3) and a pin moved 0 um (LEF vs GDS passes), on
-real runs of the tools. The seed (`FAULT_SEED`, default 6) is printed and written in the report.
+LEF pin moved off its shape (LEF vs GDS), a Liberty delay halved (arc re-simulation). Controls,
+each a legal change to exactly the rule, caught by nothing: a li1 rect grown to exactly li.3 (0
+errors of any rule from Magic and from the KLayout deck, every line naming the rules reported)
+and a pin moved 0 um (LEF vs GDS passes), on real runs of the tools. The seed (`FAULT_SEED`, default 6) is printed and written in the report.
 
 `OPEN.md` is the one list of design figures not yet met (width, area, delay, energy, threshold
 and the like; a sign-off result such as DRC, LVS or function never is one): a row per figure
@@ -148,7 +150,10 @@ Bad input stops with the rule or limit and the value, exits non-zero and writes 
 `cf__ebufn_1: plan 0: block 0 is out of range (the cell has blocks 1..=2, ...)`,
 ``--only: no cell named `cf__mux2_l` (known: ...)``, `mos: unknown option --colour (known: ...)`.
 A plan names every block of the cell once (`1,-2`: block 2 drawn right to left); `damage
-space:LAYER:NM` takes NM from 0 (a move to exactly the rule) to one nm under the rule. Every I/O error
+space:LAYER:NM` grows one rect of LAYER (li1, met1, poly) toward a neighbour shape to a gap of the
+rule less NM, from 0 (a legal growth to exactly the rule) to one nm under the rule; the grown rect
+keeps its contacts, stays inside the cell and the rule away from every other shape (on poly also
+poly.4/poly.5 away from diffusion and tap: no new gate), else the damage is refused. Every I/O error
 names its path. Sizes and counts have stated limits, so that a typo cannot run without bound:
 
 | id | limit | why |
