@@ -19,6 +19,9 @@ PY := python3
 EDA_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
 .PHONY: all gallery cells double lib png check clean
+# A damaged copy's run, which must fail: $(call DAMAGED,COMMAND,LOG) runs COMMAND > LOG and
+# notes an exit 0 in LOG; the line after it decides, by the reason the run names.
+DAMAGED = if $(1) > $(2) 2>&1; then echo "exit 0 on a damaged copy" >> $(2); fi
 all: gallery cells double lib png
 
 png: $(B)/png/done
@@ -103,7 +106,8 @@ check:
 	then echo "PASS untouched the check rewrote no file of lib/" > $(CHK)/untouched/results.txt; \
 	else echo "FAIL untouched the check rewrote $$(head -1 $(CHK)/untouched/changed.txt)" > $(CHK)/untouched/results.txt; fi
 	mkdir -p $(CHK)/untouched/damaged && cp -r lib $(CHK)/untouched/damaged/ && echo >> $(CHK)/untouched/damaged/lib/crossfinger_sky130.lef
-	(cd $(CHK)/untouched/damaged && md5sum --quiet -c ../before.md5 > ../damaged.txt 2>&1) || true
+	if (cd $(CHK)/untouched/damaged && md5sum --quiet -c ../before.md5 > ../damaged.txt 2>&1); \
+	then echo "md5sum exited 0 on the damaged copy" >> $(CHK)/untouched/damaged.txt; fi
 	if grep -qx 'lib/crossfinger_sky130.lef: FAILED' $(CHK)/untouched/damaged.txt; \
 	then echo "PASS d_untouched a rewritten lib/crossfinger_sky130.lef caught: md5sum names it" >> $(CHK)/untouched/results.txt; \
 	else echo "FAIL d_untouched a rewritten lib/crossfinger_sky130.lef NOT caught: $$(head -1 $(CHK)/untouched/damaged.txt)" >> $(CHK)/untouched/results.txt; fi
@@ -129,7 +133,7 @@ $(CHK)/determinism/results.txt: $(CF) tests/cases/gallery.txt
 	$(CF) cells --out $(@D)/cb 2>/dev/null
 	flow/same_build.sh $(@D)/ca $(@D)/cb | sed 's/^\(PASS\|FAIL\) determinism/\1 determinism cells/' >> $@
 	cp -r $(@D)/b $(@D)/damaged && printf '\x01' | dd of=$(@D)/damaged/gds/ptap_len1p0.gds bs=1 seek=200 conv=notrunc status=none
-	flow/same_build.sh $(@D)/a $(@D)/damaged > $(@D)/damaged.txt || true
+	$(call DAMAGED,flow/same_build.sh $(@D)/a $(@D)/damaged,$(@D)/damaged.txt)
 	if grep -q '^FAIL determinism gds differs: .*ptap_len1p0.gds' $(@D)/damaged.txt; then echo "PASS determinism damaged copy caught: one byte of ptap_len1p0.gds named" >> $@; \
 	  else echo "FAIL determinism damaged copy (one byte of ptap_len1p0.gds) NOT caught: $$(grep -m1 gds $(@D)/damaged.txt)" >> $@; fi
 
@@ -171,7 +175,8 @@ OPEN_CASE = if grep -q $(2) $(@D)/$(1).out; then echo "PASS $(1) caught: $$(grep
 	else echo "FAIL $(1) NOT caught for its reason: $$(grep -m1 FAIL $(@D)/$(1).out || echo no FAIL line)" >> $@; fi
 $(CHK)/open/results.txt: OPEN.md flow/open_list.py flow/widths.py $(B)/cells/cells.txt flow/spice/cmpffe.py cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice
 	mkdir -p $(@D)
-	$(PY) flow/open_list.py check OPEN.md > $@ || true
+	rc=0; $(PY) flow/open_list.py check OPEN.md > $@ || rc=$$?; \
+	if [ $$rc -ne 0 ] && ! grep -q '^FAIL' $@; then echo "FAIL open open_list.py exit $$rc with no FAIL line" >> $@; fi
 	grep -q '^PASS open ' $@ || echo "FAIL open OPEN.md not read (see above)" >> $@
 	$(call OPEN_ROW,d_open_met,| `widths cf__mux2_4` | width of cf__mux2_4 | <= 12 sites | 11 sites | make | 13 |)
 	$(WIDTHS) --widths $(B)/cells/widths.txt --open $(@D)/d_open_met.md --name d_open_met > $(@D)/d_open_met.out
@@ -186,10 +191,10 @@ $(CHK)/open/results.txt: OPEN.md flow/open_list.py flow/widths.py $(B)/cells/cel
 	$(WIDTHS) --widths $(B)/cells/widths.txt --open $(@D)/d_open_unmeasured.md --name d_open_unmeasured > $(@D)/d_open_unmeasured.out
 	$(call OPEN_CASE,d_open_unmeasured,'^FAIL d_open_unmeasured .*row `widths cf__nosuch_1` names no figure stage widths measures')
 	$(call OPEN_ROW,d_open_signoff,| `widths cf__mux2_1` | LVS of cf__mux2_1 | <= 0 errors | 1 errors | make | 13 |)
-	$(PY) flow/open_list.py check $(@D)/d_open_signoff.md --name d_open_signoff > $(@D)/d_open_signoff.out || true
+	$(call DAMAGED,$(PY) flow/open_list.py check $(@D)/d_open_signoff.md --name d_open_signoff,$(@D)/d_open_signoff.out)
 	$(call OPEN_CASE,d_open_signoff,'^FAIL d_open_signoff .*d_open_signoff.md:[0-9]*: row .*`lvs` is a sign-off result')
 	$(call OPEN_ROW,d_open_malformed,| `widths cf__mux2_1` | width of cf__mux2_1 | <= 9 sites | 9 sites | 3 |)
-	$(PY) flow/open_list.py check $(@D)/d_open_malformed.md --name d_open_malformed > $(@D)/d_open_malformed.out || true
+	$(call DAMAGED,$(PY) flow/open_list.py check $(@D)/d_open_malformed.md --name d_open_malformed,$(@D)/d_open_malformed.out)
 	$(call OPEN_CASE,d_open_malformed,'^FAIL d_open_malformed .*d_open_malformed.md:[0-9]*: row `| `widths cf__mux2_1` .*: 5 columns')
 	$(call OPEN_ROW,d_open_cmpffe,| `cmpffe_sch tt pulse` | pulse width of clk_p | <= 300 ps | 90 ps | make | 5 |)
 	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --models cells/cmpffe --checks pulse --corners tt --name cmpffe_sch \
@@ -244,7 +249,7 @@ $(CHK)/lef_double/results.txt: $(B)/double/tapped.gds flow/klayout/lef_vs_gds.py
 	  else echo "FAIL lef_double $$c openroad: $$(grep -m1 -E 'ERROR|Error' $(@D)/openroad.log)" >> $@; fi; \
 	done
 	$(PY) flow/damage_lef.py $(DLEF) $$(paste -sd, $(B)/double/cells.txt) 0.5 $(@D)/moved.lef > $(@D)/damage.log
-	$(EDA_PY) flow/klayout/lef_vs_gds.py $(@D)/moved.lef $(B)/double/gds $(@D)/moved.txt --name d_lef_double >/dev/null || true
+	$(call DAMAGED,$(EDA_PY) flow/klayout/lef_vs_gds.py $(@D)/moved.lef $(B)/double/gds $(@D)/moved.txt --name d_lef_double,$(@D)/moved.log)
 	for c in $$(cat $(B)/double/cells.txt); do \
 	  pin=$$(sed -n "s/^damage: $$c pin \([^ ]*\) RECT.*/\1/p" $(@D)/damage.log); \
 	  if [ -n "$$pin" ] && grep -q "^FAIL d_lef_double $$c .*pin $$pin RECT" $(@D)/moved.txt; then echo "PASS d_lef_double $$c caught: pin $$pin moved 0.5 um named" >> $@; \
@@ -296,12 +301,12 @@ $(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/
 	$(PY) flow/sta/sta_check.py $< $* $(@D)/sta_$* $(@D)/sta_$*.txt --name dliberty_sta > /dev/null; cat $(@D)/sta_$*.txt >> $@
 	$(PY) flow/spice/dlib_check.py $< $(CHK)/cmpffe/results.txt $* $(@D)/arc_$*.txt > /dev/null; cat $(@D)/arc_$*.txt >> $@
 	sed 's/timing_type : setup_rising;/timing_type : hold_rising;/' $< > $(@D)/nosetup_$*.lib
-	$(PY) flow/sta/sta_check.py $(@D)/nosetup_$*.lib $* $(@D)/dsta_$* $(@D)/dsta_$*.txt --name d_dliberty_sta > /dev/null || true
+	$(call DAMAGED,$(PY) flow/sta/sta_check.py $(@D)/nosetup_$*.lib $* $(@D)/dsta_$* $(@D)/dsta_$*.txt --name d_dliberty_sta,$(@D)/dsta_$*.log)
 	if grep -q "^PASS d_dliberty_sta $* read_liberty" $(@D)/dsta_$*.txt && grep -q "^FAIL d_dliberty_sta cf__cmpffe_1 $* setup check on .*: not reported" $(@D)/dsta_$*.txt; \
 	then echo "PASS d_dliberty_sta $* setup tables removed caught: read, but no library setup time reported" >> $@; \
 	else echo "FAIL d_dliberty_sta $* setup tables removed NOT caught" >> $@; fi
 	$(PY) flow/damage_lib.py $< cf__cmpffe_1 $(@D)/d_$*.lib > /dev/null
-	$(PY) flow/spice/dlib_check.py $(@D)/d_$*.lib $(CHK)/cmpffe/results.txt $* $(@D)/d_arc_$*.txt --name d_dliberty > /dev/null || true
+	$(call DAMAGED,$(PY) flow/spice/dlib_check.py $(@D)/d_$*.lib $(CHK)/cmpffe/results.txt $* $(@D)/d_arc_$*.txt --name d_dliberty,$(@D)/d_arc_$*.log)
 	if grep -q "^FAIL d_dliberty cf__cmpffe_1 $* cell_rise" $(@D)/d_arc_$*.txt; then echo "PASS d_dliberty $* delays halved caught: $$(grep -m1 "^FAIL" $(@D)/d_arc_$*.txt | cut -d" " -f5-)" >> $@; \
 	else echo "FAIL d_dliberty $* delays halved NOT caught" >> $@; fi
 
