@@ -34,7 +34,8 @@ empty folder (so every CI run proves that nothing depends on a user's HOME):
 - **Python**: `python3` (standard library only) and `$PYTHON_EXE` (default `/opt/eda/bin/python`)
   with the `klayout` module for our KLayout scripts; without it, a venv with klayout from PyPI.
 
-A missing kit stops every entry point (the Makefile, each `flow/` script) with one line, e.g.
+A missing kit stops every entry point (the Makefile, each `flow/` script, `crossfinger liberty`)
+with one line (stage `nokit`), e.g.
 `PDK=nokit make` prints `Makefile:10: *** no process kit at /opt/pdk/nokit (set PDK_ROOT and PDK).  Stop.`
 
 ## Tree
@@ -113,8 +114,10 @@ width that is met). The check prints
 `OPEN.md` whole before its closing line; no release is cut while it holds a row. A results
 line that is neither PASS nor FAIL counts as a FAIL: nothing is skipped.
 
-Time: from a clean clone on 2 cores (`taskset -c 0,1 env CI=true bash .ci/run`, 2026-12-16, at
-commit d791ccb) the whole check, the cargo build included, took 33 min 58 s: 1600 passed, 0 failed. `build/check/times.txt`
+Time: from a clean clone on 2 cores with an empty HOME (`rm -rf ../ci-try && git clone -q . ../ci-try
+&& cd ../ci-try && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-17, at commit
+9b4b077) the whole check, the Rust build with Debian's rustc-web included, took 32 min 34 s: 1677
+passed, 0 failed (on all 8 cores of this machine, at 0d4e4f4: 12 min 49 s). `build/check/times.txt`
 gives when each stage ended. `make check SHELL=flow/cpu_shell.sh CPU_LOG=$PWD/build/cpu.log` also logs
 the CPU time of every recipe line.
 

@@ -6,16 +6,18 @@ must catch it, else the line is a FAIL) and, in brackets, the damage. Seed 6.
 
 | class | damage | must be caught by |
 |---|---|---|
-| space | one li1 shape moved so that li.3 (0.17 um) is violated by 5 or 10 nm | Magic drc(full) and the kit KLayout deck, both reporting li.3 at the gap, cell between kit taps |
-| contact | the only licon of a poly node removed | LVS (netgen), and simulation vs Verilog model where it applies: a floating gate that ngspice holds at its DC value and that leaves the function intact is LVS's catch alone (the line says so) |
-| swap | the cell's last input (select/enable) swapped with its first | LVS and simulation vs Verilog model |
+| space | one li1 rect grown toward its neighbour so that li.3 (0.17 um) is violated by 5 or 10 nm (nothing moves: its contacts stay enclosed) | Magic drc(full) and the kit KLayout deck, both reporting li.3 at the gap and no other rule, cell between kit taps |
+| contact | the only licon of a poly node removed | LVS (netgen, naming a net or pin without a match), and simulation vs Verilog model: the damaged extraction as is, and with the gate it left floating held at VGND and at VPWR (a floating gate takes any level; the line names the run that differs) |
+| swap | the cell's last input (select/enable) swapped with its first | LVS (naming a net or pin without a match) and simulation vs Verilog model |
 | lef | first pin RECT of the macro moved 0.3 um | LEF-vs-GDS |
 | lib | every cell_rise/cell_fall of the cell halved (tt) | arc re-simulation |
 
-Controls (`f_space_control`, `f_lef_control` lines of the check): the same runs with a change that
-violates nothing (a li1 shape moved to exactly 0.17 um from its neighbour; a pin moved 0 um) must be
-caught by nothing. The clean stages of the check (`cells`, `cells_sim`, `lef`, `liberty`) run the same
-tools on the undamaged cells and pass.
+Controls (`f_space_control`, `f_lef_control` lines of the check): the same runs with a legal change to
+exactly the rule, caught by nothing: a li1 rect grown to exactly 0.17 um from its neighbour (Magic
+drc(full) and the KLayout deck both report 0 errors of any rule in the context; each line names the
+rules reported) and a pin moved 0 um (LEF-vs-GDS must pass); a missing result is no verdict, a FAIL.
+The clean stages of the check (`cells`, `cells_sim`, `lef`, `liberty`) run the same tools on the
+undamaged cells and pass.
 
 | cell | space | contact | swap | lef | lib |
 |---|---|---|---|---|---|
@@ -30,11 +32,11 @@ tools on the undamaged cells and pass.
 | cf__einvp_1 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (1.34, 0.845)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
 | cf__einvn_1 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.91, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
 | cf__ebufn_1 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.41, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__einvp_2 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (0.84, 1.4)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__einvn_2 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (0.41, 1.4)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvp_2 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (0.84, 1.4)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvn_2 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (0.41, 1.4)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
 | cf__ebufn_2 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (3.26, 1.4)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__einvp_4 | mdrc + kdrc (li.3 -10 nm) | lvs (licon at (0.84, 1.5)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
-| cf__einvn_4 | mdrc + kdrc (li.3 -5 nm) | lvs (licon at (0.41, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvp_4 | mdrc + kdrc (li.3 -10 nm) | lvs + sim (licon at (0.84, 1.5)) | lvs + sim (TE<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
+| cf__einvn_4 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.41, 0.845)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
 | cf__ebufn_4 | mdrc + kdrc (li.3 -5 nm) | lvs + sim (licon at (0.84, 1.53)) | lvs + sim (TE_B<->A) | lef_vs_gds (pin A +0.3 um) | arc_check (delays /2) |
 
 Double-height cells: the same classes, damaged in their own stages (`d_double`, `lef_double`,
@@ -43,4 +45,4 @@ Double-height cells: the same classes, damaged in their own stages (`d_double`, 
 | cell | space | contact | swap | lef | lib |
 |---|---|---|---|---|---|
 | cf__cmbias_1 | mdrc + kdrc (li.3 -10 nm) | lvs (the VBIAS via1 removed) | n/a (one signal pin) | lef_vs_gds (pin +0.5 um) | n/a (no timing arc) |
-| cf__cmpffe_1 | mdrc + kdrc (li.3 -10 nm) | lvs (M6's three gate contacts) + sim of the schematic with M6 cut | lvs (D<->EN_B labels) + sim of the schematic with D<->EN_B | lef_vs_gds (pin +0.5 um) | dlib_check vs bench (delays /2) |
+| cf__cmpffe_1 | mdrc + kdrc (li.3 -10 nm) | lvs (M6's eight gate contacts, two poly nodes) + sim of the schematic with M6 cut | lvs (D<->EN_B labels) + sim of the schematic with D<->EN_B | lef_vs_gds (pin +0.5 um) | dlib_check vs bench (delays /2) |
