@@ -478,7 +478,7 @@ clean:
 # (crossfinger liberty at tt and ss, funcsim.py, cmpffe.py, cmpffe_lib.py) side by side under a
 # fresh `make -j2` with JOBS=8, on a stand-in ngspice that records its runs and sleeps: never more
 # than 2 runs at once, each run in a folder of its own on one thread; recipes and sub-makes see -j2
-# and JOBS=2. Damaged copies: the same liberty run without make (JOBS=4) must show more than 2 at
+# and JOBS=2. Damaged copies: the same liberty run without make (JOBS=3, one past the bound) must show more than 2 at
 # once (the stand-in simulates nothing: crossfinger then stops with an error, kept in d_free.log);
 # two runs at once in one folder, without the thread settings; a Makefile that sets -j5 over the
 # user's -j2.
@@ -494,11 +494,11 @@ $(CHK)/jobslots/results.txt: $(CF) $(B)/cells/cells.txt flow/jobs.mk flow/jobslo
 	rc=0; $(JS_MK) -j2 W=$(@D)/flags flags > $(@D)/flags.log 2>&1 || rc=$$?; \
 	$(JS_CHECK) --flags $(@D)/flags/flags.txt --jobs 2 >> $@; \
 	if [ $$rc -ne 0 ]; then echo "FAIL jobslots make -j2 flags exit $$rc: $$(tail -1 $(@D)/flags.log)" >> $@; fi
-	$(call JS_STUB,$(@D)/d_free/runs.log) STUB_NGSPICE_S=1 JOBS=4 $(CF) liberty --netlists $(@D)/run/nets --widths $(@D)/run/widths.txt \
-	  --corner tt_025C_1v80 --out $(@D)/d_free/x.lib --work $(@D)/d_free > $(@D)/d_free.log 2>&1 || echo "exit $$?" >> $(@D)/d_free.log
+	$(call DAMAGED,$(call JS_STUB,$(@D)/d_free/runs.log) STUB_NGSPICE_S=1 JOBS=3 $(CF) liberty --netlists $(@D)/run/nets \
+	  --widths $(@D)/run/widths.txt --corner tt_025C_1v80 --out $(@D)/d_free/x.lib --work $(@D)/d_free,$(@D)/d_free.log)
 	$(JS_CHECK) $(@D)/d_free/runs.log --bound 2 --name d_jobslots > $(@D)/d_free.txt
-	if grep -q '^FAIL d_jobslots bound' $(@D)/d_free.txt; then echo "PASS d_jobslots without make's slots (JOBS=4) caught: $$(grep '^FAIL d_jobslots bound' $(@D)/d_free.txt | cut -d' ' -f4-)" >> $@; \
-	else echo "FAIL d_jobslots without make's slots (JOBS=4) NOT caught: $$(head -1 $(@D)/d_free.txt)" >> $@; fi
+	if grep -q '^FAIL d_jobslots bound' $(@D)/d_free.txt; then echo "PASS d_jobslots without make's slots (JOBS=3, one past the bound) caught: $$(grep '^FAIL d_jobslots bound' $(@D)/d_free.txt | cut -d' ' -f4-)" >> $@; \
+	else echo "FAIL d_jobslots without make's slots (JOBS=3, one past the bound) NOT caught: $$(head -1 $(@D)/d_free.txt)" >> $@; fi
 	mkdir -p $(@D)/d_shared && printf '* no thread setting\n.end\n' > $(@D)/d_shared/deck.cir
 	cd $(@D)/d_shared && for k in 1 2; do $(call JS_STUB,$(@D)/d_shared/runs.log) STUB_NGSPICE_S=1 OMP_NUM_THREADS=4 ngspice -b deck.cir > /dev/null & done; wait
 	$(JS_CHECK) $(@D)/d_shared/runs.log --bound 2 --name d_jobslots > $(@D)/d_shared.txt

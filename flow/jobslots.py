@@ -23,14 +23,15 @@ Library:  jobslots.run(cmd, **kw)          subprocess.run in a slot
           with jobslots.hold(most) as k:   a slot and as many free tokens as there are now (up to
                                            most - 1 more): run one tool with k threads
           jobslots.configure(jobs)         a --jobs option (before the first use)
-Command:  jobslots.py hold --most N [--env VAR] [--arg FMT] -- CMD...
-          runs CMD in a slot and k-1 free tokens (1 <= k <= N), with VAR=k in its environment
-          and/or FMT (e.g. thr={}) appended to its arguments; exits with CMD's status.
+Command:  jobslots.py hold --most N [--env VAR] -- CMD...
+          runs CMD in a slot and k-1 free tokens (1 <= k <= N), with VAR=k in its environment;
+          exits with CMD's status.
           jobslots.py info  prints how this process sees the jobserver.
 """
 import concurrent.futures as cf
 import contextlib
 import os
+import stat
 import subprocess
 import sys
 import threading
@@ -90,7 +91,6 @@ def _open_server(auth):
         fd = os.open(path, os.O_RDWR | os.O_NONBLOCK)
     except OSError:
         return None
-    import stat
     if not stat.S_ISFIFO(os.fstat(fd).st_mode):
         os.close(fd)
         return None
@@ -263,40 +263,27 @@ def ngspice_env(env=None):
 
 
 def main(argv):
-    if argv[:1] == ["info"]:
-        s = slots()
-        print(s.describe())
+    import argparse
+    ap = argparse.ArgumentParser(prog="jobslots.py", description="Run CMD in a slot of make's jobserver.")
+    sub = ap.add_subparsers(dest="verb", required=True)
+    sub.add_parser("info", help="how this process sees the jobserver")
+    h = sub.add_parser("hold", help="run CMD in a slot and up to MOST-1 tokens free now")
+    h.add_argument("--most", type=int, help="slots at most (default JOBS)")
+    h.add_argument("--env", help="environment variable given the slot count")
+    h.add_argument("cmd", nargs=argparse.REMAINDER, help="-- CMD...")
+    a = ap.parse_args(argv)
+    if a.verb == "info":
+        print(slots().describe())
         return 0
-    if argv[:1] != ["hold"] or "--" not in argv:
-        print(__doc__.split("Command:")[1].strip(), file=sys.stderr)
-        return 2
-    opts, cmd = argv[1:argv.index("--")], argv[argv.index("--") + 1:]
-    most, env_var, arg_fmt = None, None, None
-    i = 0
-    while i < len(opts):
-        if opts[i] in ("--most", "--env", "--arg") and i + 1 < len(opts):
-            if opts[i] == "--most":
-                most = int(opts[i + 1])
-            elif opts[i] == "--env":
-                env_var = opts[i + 1]
-            else:
-                arg_fmt = opts[i + 1]
-            i += 2
-        else:
-            print(f"jobslots: unknown option {opts[i]}", file=sys.stderr)
-            return 2
+    cmd = a.cmd[1:] if a.cmd[:1] == ["--"] else a.cmd
     if not cmd:
-        print("jobslots: no command after --", file=sys.stderr)
-        return 2
-    most = most or slots().jobs
+        ap.error("hold: no command after --")
+    most = max(1, a.most or slots().jobs)
     t0 = time.time()
-    with hold(max(1, most)) as k:
-        env = dict(os.environ)
-        if env_var:
-            env[env_var] = str(k)
-        args = cmd + ([arg_fmt.format(k)] if arg_fmt else [])
+    with hold(most) as k:
+        env = dict(os.environ, **({a.env: str(k)} if a.env else {}))
         print(f"jobslots: {k} slot(s) of at most {most} for {os.path.basename(cmd[0])}", file=sys.stderr)
-        rc = subprocess.run(args, env=env).returncode
+        rc = subprocess.run(cmd, env=env).returncode
     print(f"jobslots: {os.path.basename(cmd[0])} done in {time.time() - t0:.1f} s on {k} slot(s)", file=sys.stderr)
     return rc
 

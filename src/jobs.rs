@@ -299,14 +299,12 @@ mod tests {
         std::fs::create_dir_all(&dir).unwrap();
         let fifo = dir.join("fifo");
         let _ = std::fs::remove_file(&fifo);
-        let ok = std::process::Command::new("mkfifo")
-            .arg(&fifo)
-            .status()
-            .map(|s| s.success())
-            .unwrap_or(false);
-        if !ok {
-            return; // no mkfifo here: nothing to test against
-        }
+        let made = std::process::Command::new("mkfifo").arg(&fifo).status();
+        assert!(
+            made.as_ref().is_ok_and(|s| s.success()),
+            "mkfifo {}: {made:?}",
+            fifo.display()
+        );
         use std::os::unix::fs::OpenOptionsExt;
         let mut keeper = std::fs::OpenOptions::new()
             .read(true)
