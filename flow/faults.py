@@ -249,9 +249,9 @@ def run_lvs_sim(a, cells, spec, name, work):
     for c in cells:
         lok, ldet = lvs.get((c, "lvs"), (True, "no LVS result"))
         # caught for the right reason: netgen compared and named a mismatch (a net or pin
-        # without a match), ngspice ran and the circuit differs from the model (a missing
-        # netlist or run is no catch)
-        lok = lok or not ldet.startswith("final:") or not re.search(r"\b(net|pin) \S+ unmatched", ldet)
+        # without a match: only a judged comparison names one), ngspice ran and the circuit
+        # differs from the model (a missing netlist or run is no catch)
+        lok = lok or not re.search(r"\b(net|pin) \S+ unmatched", ldet)
         runs = sims.get(c) or [(True, "no simulation result", "not run")]
         caught = [(d, how) for ok, d, how in runs if not ok and " vectors differ" in d]
         sok = not caught

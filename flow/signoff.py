@@ -13,12 +13,11 @@ check passes only when the tool reports the damage for the reason given, a regul
 its detail must hold: a rule (`mdrc=li\.3`, `kdrc=li\.3`), a named LVS mismatch (`lvs=pin G
 unmatched`, `lvs=property w`, `lvs=net \S+ unmatched`), a layer of the round trip (`xor=67/20`).
 A failure for another reason (a missing result, a tool that did not run) is NOT a catch.
-LVS names its mismatches from netgen's JSON report: pins, nets and devices without a match,
-device and net counts, properties.
+LVS is judged by flow/netgen/lvs_check.py (as in the blocks), which names the mismatches from
+netgen's JSON report: pins, nets and devices without a match, device and net counts, properties.
 Usage: signoff.py SETDIR OUTDIR [--name SET] [--expect mdrc=RULE,...] [--checks mdrc,kdrc,lvs,xor]
 """
 import argparse
-import json
 import concurrent.futures as cf
 import os
 import re
@@ -30,6 +29,8 @@ FLOW = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 import jobslots  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "netgen"))
+import lvs_check  # noqa: E402
 PDK = kit.root()
 MAGICRC = os.path.join(PDK, f"libs.tech/magic/{kit.name()}.magicrc")
 NETGEN_SETUP = os.path.join(PDK, f"libs.tech/netgen/{kit.name()}_setup.tcl")
@@ -114,77 +115,16 @@ def subckt(path, cell):
     return ports, devs
 
 
-def lvs_named(js, cell):
-    """The mismatches netgen's JSON report names for `cell` (layout = circuit 1, reference = 2)."""
-    try:
-        data = json.load(open(js))
-    except (OSError, ValueError):
-        return ["no JSON report"]
-    tops = [d for d in data if isinstance(d, dict) and d.get("name") and list(d["name"]) == [cell, cell]]
-    if not tops:
-        return [f"no comparison of {cell} in the JSON report"]
-    top, out = tops[-1], []
-    side = ("layout", "reference")
-    pins = top.get("pins") or [[], []]
-    for k, ps in enumerate(pins[:2]):
-        other = pins[1 - k] if len(pins) == 2 else []
-        for i, p in enumerate(ps):
-            if p.startswith("(no"):
-                mate = other[i] if i < len(other) else "?"
-                out.append(f"pin {mate} unmatched ({side[1 - k]} pin, no {side[k]} pin)")
-    nets = top.get("nets") or []
-    if len(nets) == 2 and nets[0] != nets[1]:
-        out.append(f"nets {nets[0]} vs {nets[1]}")
-    devs = top.get("devices") or []
-    if len(devs) == 2 and sorted(map(tuple, devs[0])) != sorted(map(tuple, devs[1])):
-        out.append(f"devices {dict(map(tuple, devs[0]))} vs {dict(map(tuple, devs[1]))}")
-    for group in top.get("badnets") or []:
-        if len(group) != 2:
-            continue
-        names = [[n[0] for n in g] for g in group]
-        for k in (0, 1):
-            for i, n in enumerate(names[k]):
-                if not n.startswith("("):
-                    mate = names[1 - k][i] if i < len(names[1 - k]) else "?"
-                    if mate.startswith("(no"):
-                        out.append(f"net {n} unmatched ({side[k]})")
-    for group in top.get("badelements") or []:
-        if len(group) != 2:
-            continue
-        for k in (0, 1):
-            for i, e in enumerate(group[k]):
-                mate = group[1 - k][i] if i < len(group[1 - k]) else ["?"]
-                if isinstance(e, list) and e and not str(e[0]).startswith("(") and str(mate[0]).startswith("(no"):
-                    out.append(f"device {e[0]} unmatched ({side[k]})")
-    for pair in top.get("properties") or []:
-        try:
-            (d1, p1), (d2, p2) = pair
-            for (k1, v1), (k2, v2) in zip(p1, p2):
-                out.append(f"property {k1} {v1} vs {v2} ({d1})")
-        except (TypeError, ValueError):
-            out.append(f"property {pair}")
-    return out
-
-
 def lvs_verdict(rep, cell):
-    """netgen exits 0 whatever the result: read its report, and name the mismatches from its
-    JSON report."""
-    if not os.path.exists(rep):
-        return False, "netgen wrote no report"
-    text = open(rep).read()
-    finals = re.findall(r"^Final result: (.*)$", text, re.M)
-    if not finals:
-        return False, "netgen gave no final result"
-    bad = []
-    if finals[-1].strip() != "Circuits match uniquely.":
-        bad.append("final: " + finals[-1].strip())
-    if re.search(r"Property errors were found", text):
-        bad.append("property errors")
-    if re.search(r"failed pin matching|Netlists do not match", text):
-        bad.append("pin or netlist mismatch")
-    if bad:
-        return False, "; ".join(bad + lvs_named(os.path.splitext(rep)[0] + ".json", cell))
-    return True, "Circuits match uniquely, no property errors"
+    """netgen exits 0 whatever the result: flow/netgen/lvs_check.py judges its text and JSON
+    reports (the one judge of every LVS run) and names the mismatches."""
+    try:
+        reasons, _ = lvs_check.judge(rep, os.path.splitext(rep)[0] + ".json", cell)
+    except lvs_check.Unusable as e:
+        return False, str(e)
+    if reasons:
+        return False, "; ".join(reasons)
+    return True, "Circuits match uniquely, no property, pin, net or device errors"
 
 
 def main():

@@ -16,31 +16,72 @@ import re
 import sys
 
 
-def main(argv):
-    if len(argv) != 4:
-        print(__doc__, file=sys.stderr)
-        return 2
-    rpt, js, cell = argv[1:]
-    try:
-        text = open(rpt, errors="replace").read()
-    except OSError as e:
-        print("ERROR netgen report missing: %s" % e)
-        return 2
-    finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
-    if not finals:
-        print("ERROR netgen report has no 'Final result' (netgen did not compare)")
-        return 2
+class Unusable(Exception):
+    """The report cannot be judged (netgen did not compare, JSON missing)."""
+
+
+def _top(js, cell):
     try:
         data = json.load(open(js))
     except (OSError, ValueError) as e:
-        print("ERROR netgen JSON unusable: %s" % e)
-        return 2
+        raise Unusable("netgen JSON unusable: %s" % e)
     tops = [d for d in data if isinstance(d, dict) and d.get("name") and
             [n.lower() for n in d["name"]] == [cell.lower(), cell.lower()]]
     if not tops:
-        print("ERROR netgen JSON has no comparison of %s against %s" % (cell, cell))
-        return 2
-    top = tops[-1]
+        raise Unusable("netgen JSON has no comparison of %s against %s" % (cell, cell))
+    return tops[-1]
+
+
+def named(top):
+    """The mismatches the JSON names (layout = circuit 1, reference = circuit 2): `pin P
+    unmatched`, `net N unmatched`, `device D unmatched`, `property K V1 vs V2 (device)`."""
+    out, side = [], ("layout", "reference")
+    pins = top.get("pins") or [[], []]
+    for k, ps in enumerate(pins[:2]):
+        other = pins[1 - k] if len(pins) == 2 else []
+        for i, p in enumerate(ps):
+            if p.startswith("(no"):
+                mate = other[i] if i < len(other) else "?"
+                out.append("pin %s unmatched (%s pin, no %s pin)" % (mate, side[1 - k], side[k]))
+    for group in top.get("badnets") or []:
+        if len(group) != 2:
+            continue
+        names = [[n[0] for n in g] for g in group]
+        for k in (0, 1):
+            for i, n in enumerate(names[k]):
+                mate = names[1 - k][i] if i < len(names[1 - k]) else "?"
+                if not n.startswith("(") and mate.startswith("(no"):
+                    out.append("net %s unmatched (%s)" % (n, side[k]))
+    for group in top.get("badelements") or []:
+        if len(group) != 2:
+            continue
+        for k in (0, 1):
+            for i, e in enumerate(group[k]):
+                mate = group[1 - k][i] if i < len(group[1 - k]) else ["?"]
+                if isinstance(e, list) and e and not str(e[0]).startswith("(") and str(mate[0]).startswith("(no"):
+                    out.append("device %s unmatched (%s)" % (e[0], side[k]))
+    for pair in top.get("properties") or []:
+        try:
+            (d1, p1), (d2, p2) = pair
+            for (k1, v1), (_, v2) in zip(p1, p2):
+                out.append("property %s %s vs %s (%s)" % (k1, v1, v2, d1))
+        except (TypeError, ValueError):
+            out.append("property %s" % (pair,))
+    return out
+
+
+def judge(rpt, js, cell):
+    """(reasons, details) of a netgen run: no reasons when the circuits match uniquely with no
+    property, pin, net or device error; the reasons end with the mismatches `named` names.
+    Unusable when the report cannot be judged."""
+    try:
+        text = open(rpt, errors="replace").read()
+    except OSError as e:
+        raise Unusable("netgen report missing: %s" % e)
+    finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
+    if not finals:
+        raise Unusable("netgen report has no 'Final result' (netgen did not compare)")
+    top = _top(js, cell)
 
     reasons, details = [], []
     final = finals[-1].strip()
@@ -88,6 +129,18 @@ def main(argv):
     if len(nets) == 2 and nets[0] != nets[1]:
         reasons.append("net counts differ (%s vs %s)" % (nets[0], nets[1]))
 
+    return reasons + (named(top) if reasons else []), details
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        reasons, details = judge(*argv[1:])
+    except Unusable as e:
+        print("ERROR %s" % e)
+        return 2
     print("PASS" if not reasons else "FAIL netgen: " + "; ".join(reasons))
     for d in details:
         print(d)
