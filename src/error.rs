@@ -93,53 +93,46 @@ pub fn io_at(path: &Path) -> impl Fn(std::io::Error) -> Error + '_ {
     move |e| Error::Io(format!("{}: {e}", path.display()))
 }
 
-/// An upper bound on a length the user gives (W, L, a gap, ...).
-pub struct MaxLen {
-    pub id: &'static str,
-    pub max: Nm,
-    pub why: &'static str,
+/// A quantity a user-given limit bounds, printed with its unit.
+pub trait Limited: PartialOrd + std::fmt::Display + Copy {
+    const UNIT: &'static str;
+}
+impl Limited for Nm {
+    const UNIT: &'static str = " um";
+}
+impl Limited for usize {
+    const UNIT: &'static str = "";
 }
 
-impl MaxLen {
+/// An upper bound on a length or count the user gives (W, a gap; fingers, cells, ...), with
+/// its id and the reason for it.
+pub struct Max<T> {
+    pub id: &'static str,
+    pub max: T,
+    pub why: &'static str,
+}
+/// A bound on a length (W, L, a gap, ...).
+pub type MaxLen = Max<Nm>;
+/// A bound on a count (fingers, cells, via cuts, ...).
+pub type MaxCount = Max<usize>;
+
+impl<T: Limited> Max<T> {
     /// `value <= max`, else an error naming both.
-    pub fn check(&self, what: &str, value: Nm) -> Result<()> {
+    pub fn check(&self, what: &str, value: T) -> Result<()> {
         if value > self.max {
             return Err(self.refuse(what, &value.to_string()));
         }
         Ok(())
     }
-    /// The error for `value` (as the user wrote it, in um).
+    /// The error for `value` (as the user wrote it, in the limit's unit).
     pub fn refuse(&self, what: &str, value: &str) -> Error {
         Error::Limit {
             id: self.id,
             what: what.to_string(),
-            value: format!("{value} um"),
-            max: format!("{} um", self.max),
+            value: format!("{value}{}", T::UNIT),
+            max: format!("{}{}", self.max, T::UNIT),
             why: self.why,
         }
-    }
-}
-
-/// An upper bound on a count the user gives (fingers, cells, via cuts, ...).
-pub struct MaxCount {
-    pub id: &'static str,
-    pub max: usize,
-    pub why: &'static str,
-}
-
-impl MaxCount {
-    /// `n <= max`, else an error naming both.
-    pub fn check(&self, what: &str, n: usize) -> Result<()> {
-        if n > self.max {
-            return Err(Error::Limit {
-                id: self.id,
-                what: what.to_string(),
-                value: n.to_string(),
-                max: self.max.to_string(),
-                why: self.why,
-            });
-        }
-        Ok(())
     }
 }
 
