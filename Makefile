@@ -11,14 +11,25 @@ $(error no process kit at $(PDK_ROOT)/$(PDK) (set PDK_ROOT and PDK))
 endif
 endif
 include flow/jobs.mk
+# The check's stages log each recipe line's target, wall and CPU time (flow/stage_shell.sh) into
+# $(CF_STAGE_LOG); flow/summary.py adds them up per stage into build/check/stages.txt.
+ifdef CF_STAGE_LOG
+SHELL := $(CURDIR)/flow/stage_shell.sh
+.SHELLFLAGS = $@ -eu -o pipefail -c
+endif
 CF := target/release/crossfinger
 B := build
 CHK := $(B)/check
 DEXT := $(CHK)/double_ext
 PY := python3
 EDA_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python)
+# The kit's model library cut to our two devices (`crossfinger models`): ngspice reads it in
+# ~0.1 s instead of ~4 s. Every bench loads it through CF_MODELS (flow/kit.py: models()), the
+# characteriser through --models; stage models shows it prints the kit's numbers digit for digit.
+MODELS := $(B)/models/sky130.lib.spice
+export CF_MODELS := $(abspath $(MODELS))
 
-.PHONY: all gallery cells double lib png check clean
+.PHONY: all gallery cells double lib png check clean bench
 # A damaged copy's run, which must fail: $(call DAMAGED,COMMAND,LOG) runs COMMAND > LOG and
 # notes an exit 0 in LOG; the line after it decides, by the reason the run names.
 DAMAGED = if $(1) > $(2) 2>&1; then echo "exit 0 on a damaged copy" >> $(2); fi
@@ -40,8 +51,8 @@ lib/crossfinger_sky130_double.lef: $(B)/double/tapped.gds
 # Liberty: the extracted cells characterised in ngspice by our own code, one file per corner.
 $(B)/cells/cap/signoff.status: $(B)/cells/cells.txt
 	flow/magic/cap.sh $(B)/cells/array.gds $(B)/cells/cells.txt $(@D)
-lib/crossfinger_sky130__%.lib: $(B)/cells/cap/signoff.status
-	$(CF) liberty --netlists $(B)/cells/cap --widths $(B)/cells/widths.txt --corner $* --out $@ --work $(B)/charz
+lib/crossfinger_sky130__%.lib: $(B)/cells/cap/signoff.status $(MODELS)
+	$(CF) liberty --netlists $(B)/cells/cap --widths $(B)/cells/widths.txt --corner $* --models $(MODELS) --out $@ --work $(B)/charz
 
 # Liberty of the double-height cells (I_IN the clock, a current pulse), by flow/spice/cmpffe_lib.py.
 DLIB_SRC := flow/spice/cmpffe_lib.py flow/spice/cmpffe.py cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice
@@ -49,11 +60,14 @@ DLIB = $(PY) flow/spice/cmpffe_lib.py --netlists cells/cmpffe --bias-netlist $(1
 	--ff-netlist $(1)/cf__cmpffe_1.cap.spice --lef $(B)/double/crossfinger_sky130_double.lef --corner $(2) --out $(3) --work $(4)
 $(B)/double/cap/signoff.status: $(B)/double/tapped.gds
 	flow/magic/cap.sh $(B)/double/array.gds $(B)/double/cells.txt $(@D)
-lib/crossfinger_sky130_double__%.lib: $(B)/double/cap/signoff.status $(DLIB_SRC)
+lib/crossfinger_sky130_double__%.lib: $(B)/double/cap/signoff.status $(DLIB_SRC) $(MODELS)
 	$(call DLIB,$(B)/double/cap,$*,$@,$(B)/dcharz/$*)
 
 $(CF): $(shell find src -name '*.rs') Cargo.toml Cargo.lock
 	cargo build --release --locked --quiet
+
+$(MODELS): $(CF)
+	mkdir -p $(@D) && $(CF) models --out $@
 
 gallery: $(B)/gallery/cells.txt
 $(B)/gallery/cells.txt: $(CF) tests/cases/gallery.txt
@@ -96,11 +110,12 @@ RESULTS += $(CHK)/datasheet/results.txt
 RESULTS += $(CHK)/open/results.txt
 RESULTS += $(CHK)/nokit/results.txt
 RESULTS += $(CHK)/jobslots/results.txt
+RESULTS += $(CHK)/models/results.txt
 
 check:
 	rm -rf $(CHK) && mkdir -p $(CHK)/untouched
 	md5sum lib/* > $(CHK)/untouched/before.md5 && touch $(CHK)/start
-	if ! $(MAKE) --no-print-directory -k $(RESULTS); then \
+	if ! CF_STAGE_LOG=$(abspath $(CHK))/stages.log $(MAKE) --no-print-directory -k $(RESULTS); then \
 	  echo "check: a stage stopped with an error; its results are missing and count as FAIL below"; fi
 	if md5sum --quiet -c $(CHK)/untouched/before.md5 > $(CHK)/untouched/changed.txt 2>&1; \
 	then echo "PASS untouched the check rewrote no file of lib/" > $(CHK)/untouched/results.txt; \
@@ -111,7 +126,7 @@ check:
 	if grep -qx 'lib/crossfinger_sky130.lef: FAILED' $(CHK)/untouched/damaged.txt; \
 	then echo "PASS d_untouched a rewritten lib/crossfinger_sky130.lef caught: md5sum names it" >> $(CHK)/untouched/results.txt; \
 	else echo "FAIL d_untouched a rewritten lib/crossfinger_sky130.lef NOT caught: $$(head -1 $(CHK)/untouched/damaged.txt)" >> $(CHK)/untouched/results.txt; fi
-	$(PY) flow/summary.py --since $(CHK)/start --open OPEN.md $(RESULTS) $(CHK)/untouched/results.txt
+	$(PY) flow/summary.py --since $(CHK)/start --stages $(CHK)/stages.log --open OPEN.md $(RESULTS) $(CHK)/untouched/results.txt
 
 $(CHK)/cargo/results.txt: $(CF)
 	mkdir -p $(@D)
@@ -145,7 +160,7 @@ $(CHK)/cells/results.txt: $(B)/cells/tapped.gds $(wildcard cells/*/*.spice)
 	  --drc-cells $(B)/cells/drc_cells.txt --ref-dir cells/mux --xor-layers $$($(PY) -c 'import sys; sys.path.insert(0,"flow"); import signoff; print(signoff.XOR_DRAWN)')
 
 # Extracted cells with parasitics in ngspice against their Verilog models, tt and ss.
-$(CHK)/cells_sim/results.txt: $(B)/cells/cells.txt $(wildcard cells/*/*.v) flow/spice/funcsim.py
+$(CHK)/cells_sim/results.txt: $(B)/cells/cells.txt $(wildcard cells/*/*.v) flow/spice/funcsim.py $(MODELS)
 	flow/magic/cap.sh $(B)/cells/array.gds $(B)/cells/cells.txt $(@D)/ext
 	$(PY) flow/spice/funcsim.py --cells $(B)/cells/cells.txt --netlists $(@D)/ext --models cells/mux --out $(@D)
 
@@ -173,7 +188,7 @@ $(CHK)/widths/results.txt: $(B)/cells/cells.txt flow/widths.py flow/open_list.py
 OPEN_ROW = awk -v row='$(2)' '{ print } /^\|---/ && !done { print row; done = 1 }' OPEN.md > $(@D)/$(1).md
 OPEN_CASE = if grep -q $(2) $(@D)/$(1).out; then echo "PASS $(1) caught: $$(grep -m1 $(2) $(@D)/$(1).out | cut -d' ' -f3-)" >> $@; \
 	else echo "FAIL $(1) NOT caught for its reason: $$(grep -m1 FAIL $(@D)/$(1).out || echo no FAIL line)" >> $@; fi
-$(CHK)/open/results.txt: OPEN.md flow/open_list.py flow/widths.py $(B)/cells/cells.txt flow/spice/cmpffe.py cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice
+$(CHK)/open/results.txt: $(MODELS) OPEN.md flow/open_list.py flow/widths.py $(B)/cells/cells.txt flow/spice/cmpffe.py cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice
 	mkdir -p $(@D)
 	rc=0; $(PY) flow/open_list.py check OPEN.md > $@ || rc=$$?; \
 	if [ $$rc -ne 0 ] && ! grep -q '^FAIL' $@; then echo "FAIL open open_list.py exit $$rc with no FAIL line" >> $@; fi
@@ -214,7 +229,7 @@ $(CHK)/pin_access/results.txt: $(B)/cells/cells.txt flow/openroad/pin_access.py 
 	else echo "FAIL d_pin_access cf__ebufn_1 under plan 1,2: A without access point NOT caught" >> $@; fi
 
 # reports/compare.md: area, delay, energy beside the kit's, both read from Liberty at one point.
-$(CHK)/compare/results.txt: $(CHK)/liberty/tt_025C_1v80.lib $(CHK)/liberty/ss_100C_1v60.lib flow/spice/compare.py flow/spice/liberty.py
+$(CHK)/compare/results.txt: $(MODELS) $(CHK)/liberty/tt_025C_1v80.lib $(CHK)/liberty/ss_100C_1v60.lib flow/spice/compare.py flow/spice/liberty.py
 	mkdir -p $(@D)
 	$(PY) flow/spice/compare.py --cells $(B)/cells/cells.txt --lib-tt $(CHK)/liberty/tt_025C_1v80.lib --lib-ss $(CHK)/liberty/ss_100C_1v60.lib \
 	  --widths $(B)/cells/widths.txt --out reports/compare.md --work $(@D) > $(@D)/log.txt
@@ -270,10 +285,10 @@ $(CHK)/kitxor/results.txt: $(B)/cells/cells.txt flow/klayout/kit_xor.py
 # Liberty, per corner: regenerated from source equals lib/ byte for byte; OpenSTA reads it
 # with no warning and times a path through every cell; one arc per cell re-simulated by an
 # independent bench is within 10 % of the table.
-$(CHK)/liberty/%.lib: $(CHK)/cells_sim/results.txt
+$(CHK)/liberty/%.lib: $(CHK)/cells_sim/results.txt $(MODELS)
 	mkdir -p $(@D)
-	$(CF) liberty --netlists $(CHK)/cells_sim/ext --widths $(B)/cells/widths.txt --corner $* --out $@ --work $(@D)/work 2>$(@D)/$*.log
-$(CHK)/liberty/%.txt: $(CHK)/liberty/%.lib flow/sta/sta_check.py flow/spice/arc_check.py
+	$(CF) liberty --netlists $(CHK)/cells_sim/ext --widths $(B)/cells/widths.txt --corner $* --models $(MODELS) --out $@ --work $(@D)/work 2>$(@D)/$*.log
+$(CHK)/liberty/%.txt: $(CHK)/liberty/%.lib flow/sta/sta_check.py flow/spice/arc_check.py $(MODELS)
 	if cmp -s $< lib/crossfinger_sky130__$*.lib; then echo "PASS liberty $* regenerated equals lib/crossfinger_sky130__$*.lib" > $@; \
 	else echo "FAIL liberty $* lib/crossfinger_sky130__$*.lib differs from the regenerated one (run make)" > $@; fi
 	$(PY) flow/sta/sta_check.py $< $* $(@D)/sta_$* $(@D)/sta_$*.txt > /dev/null; cat $(@D)/sta_$*.txt >> $@
@@ -292,7 +307,7 @@ $(CHK)/d_libwarn/results.txt: $(CHK)/liberty/tt_025C_1v80.lib
 # flip-flop's cell_rise/cell_fall halved must fail that comparison.
 # kept after the check (make would delete them as intermediate files)
 .PRECIOUS: $(CHK)/liberty/%.lib $(CHK)/dliberty/%.lib
-$(CHK)/dliberty/%.lib: $(DEXT)/signoff.status $(DLIB_SRC)
+$(CHK)/dliberty/%.lib: $(DEXT)/signoff.status $(DLIB_SRC) $(MODELS)
 	mkdir -p $(@D)
 	$(call DLIB,$(DEXT),$*,$@,$(@D)/work_$*) 2>$(@D)/$*.log
 $(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/sta_check.py flow/spice/dlib_check.py
@@ -315,7 +330,7 @@ $(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/
 # design figures judged against OPEN.md. Planted faults: D swapped with EN_B (caught by the
 # function: Q differs from the model), and the M6 feedback cut (function or clk_p width).
 CMPFFE_SRC := cells/cmpffe/cf__cmpffe_1.spice cells/cmpffe/cf__cmbias_1.spice cells/cmpffe/cf__cmpffe_1.v flow/spice/cmpffe.py \
-	flow/open_list.py OPEN.md
+	flow/open_list.py OPEN.md $(MODELS)
 # The bias comes from cf__cmbias_1's layout, extracted with parasitic capacitance.
 $(DEXT)/signoff.status: $(B)/double/tapped.gds
 	flow/magic/cap.sh $(B)/double/array.gds $(B)/double/cells.txt $(@D)
@@ -345,6 +360,23 @@ $(CHK)/d_cmpffe_m6/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice cut:XM6 > $(@D)/damage.log
 	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_m6 --expect-fail function,pulse --corners tt,ss --checks pulse,function > /dev/null
+
+# The cut model library prints the kit's numbers at tt, ss and ff (flow/spice/models_check.py:
+# operating point and transient of a MUX2, every value to 9 digits). Damaged copies: the cut
+# library with the nfet_01v8 threshold 0.1 mV up (a value must differ), and one cut to nfet_01v8
+# alone (ngspice must name the missing pfet_01v8_hvt).
+$(CHK)/models/results.txt: $(MODELS) $(CF) flow/spice/models_check.py cells/mux/cf__mux2_1.spice
+	mkdir -p $(@D)
+	$(PY) flow/spice/models_check.py --cut $(MODELS) --work $(@D)/ours --out $@ > /dev/null
+	sed 's/^\(\.param sw_vth0_sky130_fd_pr__nfet_01v8 = {\)0\.0+/\10.0001+/' $(MODELS) > $(@D)/d_vth.lib.spice
+	if cmp -s $(MODELS) $(@D)/d_vth.lib.spice; then echo "FAIL d_models_vth the damage changed nothing in $(MODELS)" >> $@; fi
+	$(call DAMAGED,$(PY) flow/spice/models_check.py --cut $(@D)/d_vth.lib.spice --corners tt --name d_models_vth --work $(@D)/d_vth --out $(@D)/d_vth.txt,$(@D)/d_vth.log)
+	if grep -q '^FAIL d_models_vth tt .* differs: kit ' $(@D)/d_vth.txt; then echo "PASS d_models_vth nfet_01v8 vth0 +0.1 mV caught: $$(cut -d' ' -f4- $(@D)/d_vth.txt)" >> $@; \
+	else echo "FAIL d_models_vth nfet_01v8 vth0 +0.1 mV NOT caught: $$(head -1 $(@D)/d_vth.txt)" >> $@; fi
+	$(CF) models --devices nfet_01v8 --out $(@D)/d_nfet.lib.spice
+	$(call DAMAGED,$(PY) flow/spice/models_check.py --cut $(@D)/d_nfet.lib.spice --corners tt --name d_models_device --work $(@D)/d_nfet --out $(@D)/d_nfet.txt,$(@D)/d_nfet.log)
+	if grep -q '^FAIL d_models_device tt .*unknown subckt.*pfet_01v8_hvt' $(@D)/d_nfet.txt; then echo "PASS d_models_device a library without pfet_01v8_hvt caught: $$(cut -d' ' -f4- $(@D)/d_nfet.txt)" >> $@; \
+	else echo "FAIL d_models_device a library without pfet_01v8_hvt NOT caught: $$(head -1 $(@D)/d_nfet.txt)" >> $@; fi
 
 # Damaged copies: each must be caught by the check named in --expect, for the reason given there
 # (a rule, a named LVS mismatch, a layer): a failure for another reason is not a catch.
@@ -394,6 +426,7 @@ $(CHK)/d_double/results.txt: $(B)/double/tapped.gds flow/magic/ext_gates.py $(DE
 # Fault campaign: one damaged set per class holding every cell of cells.txt, one tool run per
 # class; each (class, cell) a PASS/FAIL line. The issue's planted MUX2 S<->A0 is f_swap cf__mux2_1.
 FAULTS = $(PY) flow/faults.py $(1) --cells $(B)/cells/cells.txt --work $(CHK)/faults_$(1)
+$(foreach f,$(FAULT_CLASSES) space_control lef_control,$(CHK)/faults_$(f)/results.txt): $(MODELS)
 $(CHK)/faults_space/results.txt: $(B)/cells/cells.txt $(CF) flow/faults.py flow/klayout/rows.py
 	$(call FAULTS,space) --from $(B)/cells --models cells/mux
 $(CHK)/faults_contact/results.txt: $(B)/cells/cells.txt $(CF) flow/faults.py $(wildcard cells/mux/*)
@@ -474,6 +507,13 @@ $(CHK)/nokit/results.txt: $(CF) flow/nokit.sh flow/kit.py flow/common.sh
 clean:
 	rm -rf $(B)
 
+# A benchmark, not a test: every corner characterised alone (single- and double-height), its
+# wall and CPU time, then the last check's time per stage (build/check/stages.txt).
+bench: $(CF) $(MODELS) $(B)/cells/cap/signoff.status $(B)/double/cap/signoff.status
+	$(PY) flow/bench.py --cf $(CF) --models $(MODELS) --cells $(B)/cells/cap --widths $(B)/cells/widths.txt \
+	  --double $(B)/double/cap --double-lef $(B)/double/crossfinger_sky130_double.lef --work $(B)/bench \
+	  --stages $(CHK)/stages.txt
+
 # make -jN bounds everything (flow/jobs.mk, src/jobs.rs, flow/jobslots.py): five parallel benches
 # (crossfinger liberty at tt and ss, funcsim.py, cmpffe.py, cmpffe_lib.py) side by side under a
 # fresh `make -j2` with JOBS=8, on a stand-in ngspice that records its runs and sleeps: never more
@@ -486,7 +526,7 @@ JS_MK = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u JOBS $(MAKE) --no-print-direc
 JS_CHECK = $(PY) flow/selftest/overlap.py
 JS_STUB = env -u MAKEFLAGS PATH=$(CURDIR)/flow/selftest/bin:$$PATH STUB_NGSPICE_LOG=$(abspath $(1))
 $(CHK)/jobslots/results.txt: $(CF) $(B)/cells/cells.txt flow/jobs.mk flow/jobslots.py flow/selftest/jobslots.mk \
-	  flow/selftest/overlap.py flow/selftest/bin/ngspice flow/spice/funcsim.py flow/spice/cmpffe.py flow/spice/cmpffe_lib.py
+	  flow/selftest/overlap.py flow/selftest/bin/ngspice flow/spice/funcsim.py flow/spice/cmpffe.py flow/spice/cmpffe_lib.py $(MODELS)
 	rm -rf $(@D) && mkdir -p $(@D)
 	rc=0; $(JS_MK) -j2 W=$(@D)/run WIDTHS=$(B)/cells/widths.txt JOBS=8 benches > $(@D)/make.log 2>&1 || rc=$$?; \
 	$(JS_CHECK) $(@D)/run/runs.log --bound 2 $(foreach b,lib_tt lib_ss funcsim cmpffe cmpffe_lib,--bench $(b)=$(@D)/run/$(b)) > $@; \

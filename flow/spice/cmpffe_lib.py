@@ -35,6 +35,15 @@ BISECT = 9             # iterations: 3.5 ns / 2^9 = 7 ps resolution
 SPAN_NS = (-2.0, 1.5)  # data edge from 2 ns after to 1.5 ns before the push's 50 % point
 PUSHOUT = 1.10
 F_AC = 1e8
+# Time steps of the transient benches: the truncation-error test with no slack and a charge floor
+# of 1 aC (ngspice's default floor, 10 fC, is more than a small node holds, so only a 2 ps step
+# bound kept edges resolved), the same control as the single-height characteriser
+# (crossfinger::charz::TABLES); the 10 ps bound then only spans the quiet stretches. Measured
+# against 2 ps with the defaults at tt: every bisection ends on the same step, CLK-to-Q,
+# transition and energy within 0.05 %, both within 0.01 % of a 0.2 ps run with reltol 1e-4;
+# a third of the time (cells/cmpffe/DESIGN.md, characterisation).
+STEP = "10p"
+CONTROL = [".control", "set num_threads=1", "option trtol=1 chgtol=1e-18"]
 
 
 def corner_key(name):
@@ -60,7 +69,7 @@ def q_arc(corner, netdir, work, edge, load_pf):
     vdd, h = loaded(corner, netdir, load_pf)
     rise = edge == "r"
     d = h + [f"Vd d 0 {vdd if rise else 0}", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}",
-             q_init(vdd, not rise), ".control", "set num_threads=1", f"tran 2p {ARC_NS}n",
+             q_init(vdd, not rise)] + CONTROL + [f"tran {STEP} {ARC_NS}n",
              f"meas tran cq when v(q)={vdd / 2} {'rise' if rise else 'fall'}=1",
              f"meas tran tr trig v(q) val={(0.2 if rise else 0.8) * vdd} {'rise' if rise else 'fall'}=1 "
              f"targ v(q) val={(0.8 if rise else 0.2) * vdd} {'rise' if rise else 'fall'}=1",
@@ -106,11 +115,11 @@ def constraint(corner, netdir, work, case, cq_ref):
     src, (_, v0, v1, side) = moving
     q_end = spec["q0"] if not spec["capture"] else 1 - spec["q0"]
     qdir = "rise" if spec["q0"] == 0 else "fall"
-    deck += [".control", "set num_threads=1", f"let lo = {SPAN_NS[0]}e-9", f"let hi = {SPAN_NS[1]}e-9",
+    deck += CONTROL + [f"let lo = {SPAN_NS[0]}e-9", f"let hi = {SPAN_NS[1]}e-9",
              "let k = 0", f"while k < {BISECT}", "let mid = (lo + hi) / 2",
              f"let t0 = {t_half}e-9 {'-' if side < 0 else '+'} mid", "let t1 = t0 + 0.05e-9",
              f"alter @{src}[pwl] = [ 0 {v0 * vdd} $&t0 {v0 * vdd} $&t1 {v1 * vdd} 10e-9 {v1 * vdd} ]",
-             "tran 2p 4.5n", "let cq = 1", f"meas tran cq when v(q)={vdd / 2} {qdir}=1",
+             f"tran {STEP} 4.5n", "let cq = 1", f"meas tran cq when v(q)={vdd / 2} {qdir}=1",
              "meas tran qf find v(q) at=4.4e-9", "let ok = 0", f"let dd = cq - {t_half}e-9"]
     if spec["capture"]:
         deck += [f"if {'qf > ' if q_end else 'qf < '}{vdd / 2}", f"if dd < {PUSHOUT * cq_ref}", "let ok = 1", "end", "end"]

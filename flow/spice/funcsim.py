@@ -20,7 +20,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import kit  # noqa: E402
 import jobslots  # noqa: E402
 PDK = kit.root()
-LIB = os.path.join(PDK, "libs.tech/combined/sky130.lib.spice")
+LIB = kit.models()
 CORNERS = {"tt": ("tt", 25, 1.8), "ss": ("ss", 100, 1.6), "ff": ("ff", -40, 1.95)}
 STEP_NS = 3.0
 SLEW_NS = 0.05 / 0.6  # a 20-80 % slew of 0.05 ns as a full-swing ramp

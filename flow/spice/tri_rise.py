@@ -4,11 +4,10 @@ Usage: tri_rise.py NETLIST[:CELL[:LABEL]] ...   (enable pins held enabled: TE=1,
 import os, re, subprocess, sys, tempfile
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import kit  # noqa: E402
-PDK = kit.root()
 corner = os.environ.get("CORNER", "tt"); vdd = float(os.environ.get("VDD", "1.8")); temp = os.environ.get("TEMP", "27")
 load = os.environ.get("LOAD", "5f")
 tr = 0.05 / 0.6
-lines = ["* tri bench", f".lib {PDK}/libs.tech/combined/sky130.lib.spice {corner}", f".temp {temp}",
+lines = ["* tri bench", f".lib {kit.models()} {corner}", f".temp {temp}",
          f"VDD vdd 0 {vdd}", "VGND vss 0 0",
          f"VIN a 0 pulse(0 {vdd} 1n {tr}n {tr}n 2n 4n)", f"VHI hi 0 {vdd}", "VLO lo 0 0"]
 meas = []

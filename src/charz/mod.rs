@@ -10,6 +10,7 @@
 //! transition is written as a scalar 0, as the kit does (see `emit::liberty`).
 
 pub mod logic;
+pub mod models;
 
 use crate::error::{Error, Result, io_at};
 use logic::Expr;
@@ -230,6 +231,50 @@ fn f(v: f64) -> String {
 /// the worst here, per pin, output, arc kind and edge. A 6-input MUX4 has ~100 states.
 const SCREEN: (usize, usize) = (2, 0);
 
+/// Time-step control of a characterisation run. ngspice bounds a step by the truncation
+/// error of every charge it integrates, within trtol times max(reltol * |q|, chgtol). Its
+/// defaults (trtol 7, chgtol 10 fC) let a node of 0.5 fF (0.9 fC at 1.8 V) through unchecked:
+/// an output edge of 25 ps could fall between two steps, and only a small fixed step bound (a
+/// 400th of the window, ~850 points a run) held the tables to some percent. With no slack
+/// (trtol 1) and a floor of 1 aC the error test itself follows every edge, and the step bound
+/// (a 40th of the window) only spans the quiet stretches. cells/mux/DESIGN.md
+/// (characterisation) has the measured error of each against `REFERENCE`.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Accuracy {
+    pub name: &'static str,
+    trtol: f64,
+    chgtol: f64,
+    reltol: f64,
+    /// The step bound: the window (one edge's stretch) over this.
+    steps_per_window: f64,
+}
+
+/// The tables' setting.
+pub const TABLES: Accuracy = Accuracy {
+    name: "tables",
+    trtol: 1.0,
+    chgtol: 1e-18,
+    reltol: 1e-3,
+    steps_per_window: 40.0,
+};
+
+/// A reference to judge the tables by: steps 100 times finer than `TABLES` bounds them, a
+/// tenth of the tolerances. About 20 times the CPU time; never used for the committed views.
+pub const REFERENCE: Accuracy = Accuracy {
+    name: "reference",
+    trtol: 1.0,
+    chgtol: 1e-19,
+    reltol: 1e-4,
+    steps_per_window: 4000.0,
+};
+
+pub fn accuracy(name: &str) -> Result<Accuracy> {
+    [TABLES, REFERENCE]
+        .into_iter()
+        .find(|a| a.name == name)
+        .ok_or_else(|| Error::BadInput(format!("unknown accuracy {name} (tables, reference)")))
+}
+
 /// The simulation deck: job `k` at the (slew, load) index pairs `points[k]` (none: skipped),
 /// then the leakage of every input state when `leakage`.
 #[allow(clippy::too_many_arguments)]
@@ -242,16 +287,16 @@ fn deck(
     leakage: bool,
     loads: &[f64],
     c: &Corner,
-    pdk: &Path,
+    models: &Path,
+    acc: &Accuracy,
 ) -> String {
     let vdd = c.vdd;
     let mut d = String::new();
-    let lib = pdk.join("libs.tech/combined/sky130.lib.spice");
     writeln!(d, "* characterisation of {} at {}", info.name, c.name).unwrap();
     writeln!(
         d,
         ".lib {} {}\n.include {}\n.temp {}",
-        lib.display(),
+        models.display(),
         c.models,
         netlist.display(),
         c.temp
@@ -276,6 +321,14 @@ fn deck(
     // One thread per ngspice: cells run side by side, and OpenMP threads of many processes
     // spin against each other.
     d.push_str(".control\nset noaskquit\nset num_threads=1\noption noinit\n");
+    writeln!(
+        d,
+        "option trtol={} chgtol={} reltol={}",
+        acc.trtol,
+        f(acc.chgtol),
+        acc.reltol
+    )
+    .unwrap();
     let t1 = 1e-9;
     for (k, j) in jobs.iter().enumerate() {
         if points[k].is_empty() {
@@ -326,7 +379,7 @@ fn deck(
                     t2e = f(t2 + full),
                     o = j.out,
                     c = f(load * 1e-12),
-                    step = f(win / 400.0),
+                    step = f(win / acc.steps_per_window),
                     tend = f(tend),
                 )
                 .unwrap();
@@ -486,69 +539,194 @@ fn parse_num(s: &str) -> Option<f64> {
     s.parse::<f64>().ok()
 }
 
-/// Characterise `info` from its extracted netlist at corner `c`.
-pub fn characterise(
+/// Worst states per table run: a cell's full tables are split into runs of at most this many
+/// jobs (a MUX4 has 15), so that runs side by side share the work evenly and no cell is the
+/// tail. A run loads the cut model library in ~0.1 s (`models`).
+pub const JOBS_PER_RUN: usize = 3;
+
+/// One cell at one corner, ready to simulate: its jobs, loads, ports and canonical netlist.
+pub struct Prepared {
+    pub info: CellInfo,
+    corner: Corner,
+    jobs: Vec<Job>,
+    loads: Vec<f64>,
+    ports: Vec<String>,
+    canon: std::path::PathBuf,
+    work: std::path::PathBuf,
+    accuracy: Accuracy,
+}
+
+/// What the screening run found: its output, and the worst jobs in table runs.
+pub struct Screened {
+    stdout: String,
+    pub runs: Vec<Vec<usize>>,
+}
+
+/// Read the extracted netlist, plan the jobs and write a canonical copy into `work`.
+pub fn prepare(
     info: &CellInfo,
     netlist: &Path,
     c: &Corner,
-    pdk: &Path,
+    accuracy: Accuracy,
     work: &Path,
-) -> Result<CellChar> {
+) -> Result<Prepared> {
     let text = std::fs::read_to_string(netlist)
         .map_err(|e| Error::Io(format!("{}: {e}", netlist.display())))?;
     let ports = subckt_ports(&text, &info.name)?;
     let jobs = plan(info)?;
     let loads: Vec<f64> = LOADS_X1.iter().map(|l| l * info.drive as f64).collect();
-    // One folder per cell and corner: ngspice writes fixed-name files (bsim4v5.out) into its
-    // working folder, so runs side by side must not share one.
     let work = &work.join(format!("{}_{}", info.name, c.name));
     std::fs::create_dir_all(work).map_err(|e| Error::Io(format!("{}: {e}", work.display())))?;
-    let work = &work
+    let work = work
         .canonicalize()
         .map_err(|e| Error::Io(format!("{}: {e}", work.display())))?;
     // Magic numbers and orders parasitic capacitors differently from run to run; the
     // simulator's round-off follows the order. A canonical copy keeps results reproducible.
     let canon = work.join(format!("{}_{}.canon.spice", info.name, c.name));
     std::fs::write(&canon, canonical_netlist(&text)).map_err(io_at(&canon))?;
-    let run = |points: &[Vec<(usize, usize)>], leakage: bool, tag: &str| -> Result<String> {
-        let deck_text = deck(info, &canon, &ports, &jobs, points, leakage, &loads, c, pdk);
-        let stem = format!("{}_{}{tag}", info.name, c.name);
-        let cir = work.join(format!("{stem}.cir"));
-        std::fs::write(&cir, deck_text).map_err(io_at(&cir))?;
+    Ok(Prepared {
+        info: info.clone(),
+        corner: *c,
+        jobs,
+        loads,
+        ports,
+        canon,
+        work,
+        accuracy,
+    })
+}
+
+impl Prepared {
+    /// One ngspice run in a folder of its own (`work/<tag>`: ngspice writes fixed-name files
+    /// such as bsim4v5.out into its working folder), on one thread; its output.
+    fn run(
+        &self,
+        points: &[Vec<(usize, usize)>],
+        leakage: bool,
+        models: &Path,
+        tag: &str,
+    ) -> Result<String> {
+        let (info, c) = (&self.info, &self.corner);
+        let text = deck(
+            info,
+            &self.canon,
+            &self.ports,
+            &self.jobs,
+            points,
+            leakage,
+            &self.loads,
+            c,
+            models,
+            &self.accuracy,
+        );
+        let dir = self.work.join(tag);
+        std::fs::create_dir_all(&dir).map_err(io_at(&dir))?;
+        let stem = format!("{}_{}_{tag}", info.name, c.name);
+        let cir = dir.join(format!("{stem}.cir"));
+        std::fs::write(&cir, text).map_err(io_at(&cir))?;
+        // One thread per ngspice: runs go side by side, and OpenMP threads of many processes
+        // spin against each other.
         let out = Command::new("ngspice")
             .arg("-b")
             .arg(&cir)
             .env("OMP_NUM_THREADS", "1")
             .env("OMP_WAIT_POLICY", "PASSIVE")
-            .current_dir(work)
+            .current_dir(&dir)
             .output()
             .map_err(|e| Error::Io(format!("ngspice: {e}")))?;
         let text = String::from_utf8_lossy(&out.stdout).to_string()
             + &String::from_utf8_lossy(&out.stderr);
-        let log = work.join(format!("{stem}.log"));
+        let log = dir.join(format!("{stem}.log"));
         std::fs::write(&log, &text).map_err(io_at(&log))?;
+        if !out.status.success() {
+            let why = text
+                .lines()
+                .find(|l| l.to_lowercase().contains("error"))
+                .unwrap_or("no error line");
+            return Err(Error::Cannot(format!(
+                "{} at {}: ngspice failed ({}): {why} (see {})",
+                info.name,
+                c.name,
+                out.status,
+                log.display()
+            )));
+        }
         Ok(text)
-    };
-    let screened = run(&vec![vec![SCREEN]; jobs.len()], false, "_screen")?;
-    let worst = worst_states(&jobs, &screened);
-    let table: Vec<(usize, usize)> = (0..SLEWS.len())
-        .flat_map(|si| (0..loads.len()).map(move |li| (si, li)))
-        .collect();
-    let full: Vec<Vec<(usize, usize)>> = worst
+    }
+
+    /// Every sensitising state at the screening point, and the leakage of every input state:
+    /// one run. The worst states (per pin, output, edge) get the full tables, in runs of at
+    /// most `JOBS_PER_RUN` jobs.
+    pub fn screen(&self, models: &Path) -> Result<Screened> {
+        let stdout = self.run(&vec![vec![SCREEN]; self.jobs.len()], true, models, "screen")?;
+        let worst = worst_states(&self.jobs, &stdout);
+        let keep: Vec<usize> = (0..self.jobs.len()).filter(|&k| worst[k]).collect();
+        let runs = keep.chunks(JOBS_PER_RUN).map(<[usize]>::to_vec).collect();
+        Ok(Screened { stdout, runs })
+    }
+
+    /// The full tables of `jobs` (indices into the plan): one run, tagged `tables_<k>`.
+    pub fn tables(&self, jobs: &[usize], k: usize, models: &Path) -> Result<String> {
+        let points: Vec<Vec<(usize, usize)>> = (0..self.jobs.len())
+            .map(|j| {
+                if jobs.contains(&j) {
+                    self.table()
+                } else {
+                    Vec::new()
+                }
+            })
+            .collect();
+        self.run(&points, false, models, &format!("tables_{k}"))
+    }
+
+    fn table(&self) -> Vec<(usize, usize)> {
+        (0..SLEWS.len())
+            .flat_map(|si| (0..self.loads.len()).map(move |li| (si, li)))
+            .collect()
+    }
+
+    /// The cell's tables from the screening run and every table run's output.
+    pub fn finish(&self, s: &Screened, tables: &[String]) -> Result<CellChar> {
+        let full: Vec<usize> = s.runs.iter().flatten().copied().collect();
+        let want: Vec<Vec<(usize, usize)>> = (0..self.jobs.len())
+            .map(|j| {
+                if full.contains(&j) {
+                    self.table()
+                } else {
+                    vec![SCREEN]
+                }
+            })
+            .collect();
+        let stdout = s.stdout.clone() + &tables.concat();
+        collect(
+            &self.info,
+            &self.jobs,
+            &want,
+            &self.loads,
+            &self.corner,
+            &stdout,
+        )
+    }
+}
+
+/// Characterise `info` from its extracted netlist at corner `c` with the model library
+/// `models` (the kit's, or `models::used_library`), every run in this thread.
+pub fn characterise(
+    info: &CellInfo,
+    netlist: &Path,
+    c: &Corner,
+    models: &Path,
+    work: &Path,
+) -> Result<CellChar> {
+    let p = prepare(info, netlist, c, TABLES, work)?;
+    let s = p.screen(models)?;
+    let tables = s
+        .runs
         .iter()
-        .map(|&w| if w { table.clone() } else { Vec::new() })
-        .collect();
-    let stdout = screened + &run(&full, true, "")?;
-    let want: Vec<Vec<(usize, usize)>> = full
-        .into_iter()
-        .map(|mut p| {
-            if p.is_empty() {
-                p.push(SCREEN);
-            }
-            p
-        })
-        .collect();
-    collect(info, &jobs, &want, &loads, c, &stdout)
+        .enumerate()
+        .map(|(k, jobs)| p.tables(jobs, k, models))
+        .collect::<Result<Vec<_>>>()?;
+    p.finish(&s, &tables)
 }
 
 /// Per job: whether it is the worst (largest delay at the screening point) of some arc edge,

@@ -142,6 +142,7 @@ pub enum MosKind {
 }
 
 impl MosKind {
+    pub const ALL: [MosKind; 2] = [MosKind::Nfet01v8, MosKind::PfetHvt01v8];
     pub fn model(self) -> &'static str {
         match self {
             MosKind::Nfet01v8 => "sky130_fd_pr__nfet_01v8",

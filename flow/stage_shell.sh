@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# make's shell for the check's stages (the Makefile sets it when CF_STAGE_LOG is set): runs one
+# recipe line in bash as make would, then appends a line to $CF_STAGE_LOG:
+#   <target> TAB <start s> TAB <end s> TAB <CPU s of the line and every process it waited for>
+# flow/summary.py adds them up per stage into build/check/stages.txt; `make bench` prints it.
+# Arguments: the target (from .SHELLFLAGS), then make's usual flags and the command.
+target=$1
+shift
+t0=$EPOCHREALTIME
+bash "$@"
+rc=$?
+# cutime + cstime (fields 16, 17 of /proc/PID/stat, clock ticks): the CPU of every child this
+# shell waited for, the recipe line and all it started and waited for
+read -r -a st < "/proc/$$/stat"
+ticks=$((st[15] + st[16]))
+printf '%s\t%s\t%s\t%d.%02d\n' "$target" "$t0" "$EPOCHREALTIME" $((ticks / 100)) $((ticks % 100)) >> "${CF_STAGE_LOG:-/dev/null}"
+exit "$rc"
