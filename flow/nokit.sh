@@ -56,3 +56,5 @@ control funcsim python3 flow/spice/funcsim.py --help
 refuses rows "$EDA_PY" flow/klayout/rows.py x.gds x.txt "$W/rows/out/t.gds" "$W/rows/out/c.txt"
 refuses liberty target/release/crossfinger liberty --netlists x --widths x --corner tt_025C_1v80 \
     --out "$W/liberty/out/x.lib" --work "$W/liberty/out/work"
+refuses models target/release/crossfinger models --out "$W/models/out"
+refuses models_check python3 flow/spice/models_check.py --cut x --work "$W/models_check/out" --out "$W/models_check/out.txt"

@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__ff_n40C_1v95) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("0.542865, 0.665136, 0.876424"); }
-        rise_transition (cf_load3) { values ("0.0403784, 0.22178, 0.502549"); }
-        cell_fall (cf_load3) { values ("0.632356, 0.704336, 0.774967"); }
-        fall_transition (cf_load3) { values ("0.0352627, 0.0912091, 0.153187"); }
+        cell_rise (cf_load3) { values ("0.542875, 0.665152, 0.876461"); }
+        rise_transition (cf_load3) { values ("0.0403521, 0.221873, 0.502578"); }
+        cell_fall (cf_load3) { values ("0.632392, 0.704346, 0.774987"); }
+        fall_transition (cf_load3) { values ("0.0353313, 0.0913707, 0.15333"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.342217, 0.359739, 0.388456"); }
-        fall_power (cf_pload3) { values ("0.346494, 0.329613, 0.301181"); }
+        rise_power (cf_pload3) { values ("0.342243, 0.359747, 0.388466"); }
+        fall_power (cf_pload3) { values ("0.346518, 0.329634, 0.301236"); }
       }
     }
   }

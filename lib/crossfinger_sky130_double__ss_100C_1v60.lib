@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__ss_100C_1v60) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("1.09097, 1.35486, 1.84428"); }
-        rise_transition (cf_load3) { values ("0.0903928, 0.500711, 1.10027"); }
-        cell_fall (cf_load3) { values ("1.35294, 1.57818, 1.76721"); }
-        fall_transition (cf_load3) { values ("0.105169, 0.276099, 0.405802"); }
+        cell_rise (cf_load3) { values ("1.09102, 1.35488, 1.84427"); }
+        rise_transition (cf_load3) { values ("0.0904436, 0.500644, 1.10023"); }
+        cell_fall (cf_load3) { values ("1.35302, 1.5781, 1.76714"); }
+        fall_transition (cf_load3) { values ("0.105307, 0.276062, 0.405869"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.23314, 0.244907, 0.264089"); }
-        fall_power (cf_pload3) { values ("0.235438, 0.224122, 0.204988"); }
+        rise_power (cf_pload3) { values ("0.233134, 0.244894, 0.264079"); }
+        fall_power (cf_pload3) { values ("0.235416, 0.22411, 0.204956"); }
       }
     }
   }

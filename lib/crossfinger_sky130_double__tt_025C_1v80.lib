@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__tt_025C_1v80) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("0.720878, 0.885267, 1.17788"); }
-        rise_transition (cf_load3) { values ("0.05592, 0.303798, 0.682431"); }
-        cell_fall (cf_load3) { values ("0.860977, 0.974029, 1.08142"); }
-        fall_transition (cf_load3) { values ("0.0534044, 0.141176, 0.229254"); }
+        cell_rise (cf_load3) { values ("0.720935, 0.885325, 1.17788"); }
+        rise_transition (cf_load3) { values ("0.0559119, 0.303822, 0.682425"); }
+        cell_fall (cf_load3) { values ("0.861085, 0.974076, 1.08144"); }
+        fall_transition (cf_load3) { values ("0.0536117, 0.141189, 0.229347"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.292072, 0.306994, 0.33144"); }
-        fall_power (cf_pload3) { values ("0.29535, 0.281023, 0.256807"); }
+        rise_power (cf_pload3) { values ("0.292096, 0.307021, 0.331456"); }
+        fall_power (cf_pload3) { values ("0.295367, 0.281038, 0.256826"); }
       }
     }
   }

@@ -1,6 +1,10 @@
 //! Characterisation: our own code driving ngspice on Magic-extracted netlists with parasitic
-//! capacitance. One ngspice process per cell and corner runs every measurement in a
-//! `.control` loop (loading the models costs seconds, a measurement milliseconds).
+//! capacitance. Per cell and corner: one screening run (every sensitising state of every arc at
+//! one table point, and the leakage of every input state), then table runs of the worst states,
+//! at most `JOBS_PER_RUN` states each, every one with only the edges it is the worst of; each
+//! run measures in a `.control` loop on the kit's models cut to our devices (`models`, loaded in
+//! ~0.1 s), with the step control of `TABLES`. The runs of all cells go into one pool, so no
+//! cell is the tail.
 //!
 //! Conventions (written into the Liberty header): delays 50 % to 50 %, transitions 20-80 %
 //! (the input ramp is slew / 0.6 from rail to rail), internal energy = supply energy less the
@@ -128,6 +132,32 @@ pub struct CellChar {
     pub arcs: Vec<Arc>,
     /// (when, nW) per input state.
     pub leakage: Vec<(String, f64)>,
+}
+
+/// Which edges of a job's pin a run simulates: both (the pin rises at t1 and falls at t2), or
+/// one of them from the settled level before it (a state that is the worst of one edge only
+/// needs no tables of the other).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Edges {
+    pub rise: bool,
+    pub fall: bool,
+}
+
+impl Edges {
+    pub const BOTH: Edges = Edges {
+        rise: true,
+        fall: true,
+    };
+    fn mask(self) -> u8 {
+        u8::from(self.rise) | u8::from(self.fall) << 1
+    }
+    fn from_mask(m: u8) -> Option<Edges> {
+        let e = Edges {
+            rise: m & 1 == 1,
+            fall: m & 2 == 2,
+        };
+        (1..=3).contains(&m).then_some(e)
+    }
 }
 
 /// One simulated situation: a pin switches twice (rise at t1, fall at t2) with the others held.
@@ -283,7 +313,7 @@ fn deck(
     netlist: &Path,
     ports: &[String],
     jobs: &[Job],
-    points: &[Vec<(usize, usize)>],
+    points: &[(Edges, Vec<(usize, usize)>)],
     leakage: bool,
     loads: &[f64],
     c: &Corner,
@@ -331,7 +361,8 @@ fn deck(
     .unwrap();
     let t1 = 1e-9;
     for (k, j) in jobs.iter().enumerate() {
-        if points[k].is_empty() {
+        let (edges, pts) = &points[k];
+        if pts.is_empty() {
             continue;
         }
         for (p, v) in &j.state {
@@ -354,38 +385,51 @@ fn deck(
             pull_v
         )
         .unwrap();
-        for &(si, li) in &points[k] {
+        for &(si, li) in pts {
             let full = SLEWS[si] * 1e-9 / 0.6;
-            let load = &loads[li];
-            {
-                // Window per edge: the slew, and a generous multiple of the load's RC.
-                let win = 2e-9
-                    + 2.0 * full
-                    + load * 1e-12 * 80e3 * 3.0
-                    + if j.pull_high.is_some() {
-                        load * 1e-12 * TRI_PULL_OHM * 2.0
-                    } else {
-                        0.0
-                    };
-                let t2 = t1 + win;
-                let tend = t2 + win;
-                writeln!(
-                    d,
-                    "alter @V_{p}[pwl] = [ 0 0 {t1} 0 {t1e} {vdd} {t2} {vdd} {t2e} 0 ]\nalter C_{o} = {c}\ntran {step} {tend}",
-                    p = j.pin,
-                    t1 = f(t1),
-                    t1e = f(t1 + full),
-                    t2 = f(t2),
-                    t2e = f(t2 + full),
-                    o = j.out,
-                    c = f(load * 1e-12),
-                    step = f(win / acc.steps_per_window),
-                    tend = f(tend),
-                )
-                .unwrap();
-                measures(&mut d, j, vdd, t1, t2, tend);
-                writeln!(d, "echo \"R {k} {si} {li} $&m_d1 $&m_t1 $&m_d2 $&m_t2 $&m_q1 $&m_q2 $&m_ql $&m_qin\"\ndestroy all").unwrap();
-            }
+            let load = loads[li] * 1e-12;
+            let win = window(full, load, j.pull_high.is_some());
+            // Both edges (rise at t1, fall at t2), or one at t1 from the level before it.
+            let (wave, t2, tend) = match (edges.rise, edges.fall) {
+                (true, false) => (
+                    format!("0 0 {} 0 {} {vdd}", f(t1), f(t1 + full)),
+                    t1 + win,
+                    t1 + win,
+                ),
+                (false, true) => (
+                    format!("0 {vdd} {} {vdd} {} 0", f(t1), f(t1 + full)),
+                    t1,
+                    t1 + win,
+                ),
+                _ => (
+                    format!(
+                        "0 0 {} 0 {} {vdd} {} {vdd} {} 0",
+                        f(t1),
+                        f(t1 + full),
+                        f(t1 + win),
+                        f(t1 + win + full)
+                    ),
+                    t1 + win,
+                    t1 + 2.0 * win,
+                ),
+            };
+            writeln!(
+                d,
+                "alter @V_{p}[pwl] = [ {wave} ]\nalter C_{o} = {c}\ntran {step} {tend}",
+                p = j.pin,
+                o = j.out,
+                c = f(load),
+                step = f(win / acc.steps_per_window),
+                tend = f(tend),
+            )
+            .unwrap();
+            measures(&mut d, j, *edges, vdd, t1, t2, tend);
+            writeln!(
+                d,
+                "echo \"R {k} {si} {li} {} $&m_d1 $&m_t1 $&m_d2 $&m_t2 $&m_q1 $&m_q2 $&m_ql $&m_qin\"\ndestroy all",
+                edges.mask()
+            )
+            .unwrap();
         }
     }
     // Leakage: every input state, outputs unloaded (tri-state pulls off).
@@ -415,21 +459,35 @@ fn deck(
     d
 }
 
-/// Measurements of one run: delays and transitions of both edges, supply charge per edge,
-/// leakage charge before the first edge, input charge on the rising edge.
-fn measures(d: &mut String, j: &Job, vdd: f64, t1: f64, t2: f64, tend: f64) {
+/// Window per edge: the slew, and a generous multiple of the load's RC (and of the pull's on a
+/// released output).
+fn window(full: f64, load: f64, pulled: bool) -> f64 {
+    2e-9 + 2.0 * full
+        + load * 80e3 * 3.0
+        + if pulled {
+            load * TRI_PULL_OHM * 2.0
+        } else {
+            0.0
+        }
+}
+
+/// Measurements of one run: delays and transitions of the simulated edges (rising input at
+/// t1, falling at t2), supply charge per edge, leakage charge before the first edge, input
+/// charge on the rising edge; an edge not simulated reads 0.
+fn measures(d: &mut String, j: &Job, edges: Edges, vdd: f64, t1: f64, t2: f64, tend: f64) {
     let half = vdd / 2.0;
     let (lo, hi) = (0.2 * vdd, 0.8 * vdd);
     let o = format!("v(n_{})", j.out);
     let i = format!("v(n_{})", j.pin);
     let edge = |rise: bool| if rise { "rise" } else { "fall" };
-    let mut one = |tag: &str, input_rise: bool, after: Option<bool>, before: Option<bool>| {
-        let td = if input_rise { t1 } else { t2 };
-        match (before, after) {
-            // driven after the edge (combinational, or enable: also the second edge of a
-            // disable job, which re-enables the output)
-            (_, Some(up)) => {
-                writeln!(
+    let one =
+        |d: &mut String, tag: &str, input_rise: bool, after: Option<bool>, before: Option<bool>| {
+            let td = if input_rise { t1 } else { t2 };
+            match (before, after) {
+                // driven after the edge (combinational, or enable: also the second edge of a
+                // disable job, which re-enables the output)
+                (_, Some(up)) => {
+                    writeln!(
                     d,
                     "meas tran m_d{tag} trig {i} val={half} {}=1 targ {o} val={half} {}=1 td={}",
                     edge(input_rise),
@@ -437,65 +495,72 @@ fn measures(d: &mut String, j: &Job, vdd: f64, t1: f64, t2: f64, tend: f64) {
                     f(td)
                 )
                 .unwrap();
-                let (a, b) = if up { (lo, hi) } else { (hi, lo) };
-                writeln!(
-                    d,
-                    "meas tran m_t{tag} trig {o} val={a} {e}=1 targ {o} val={b} {e}=1 td={}",
-                    f(td),
-                    e = edge(up)
-                )
-                .unwrap();
+                    let (a, b) = if up { (lo, hi) } else { (hi, lo) };
+                    writeln!(
+                        d,
+                        "meas tran m_t{tag} trig {o} val={a} {e}=1 targ {o} val={b} {e}=1 td={}",
+                        f(td),
+                        e = edge(up)
+                    )
+                    .unwrap();
+                }
+                (Some(level), None) => {
+                    // released: the output leaves its driven level toward the pull (80 % / 20 %)
+                    let thr = if level { vdd * 0.8 } else { vdd * 0.2 };
+                    writeln!(
+                        d,
+                        "meas tran m_d{tag} trig {i} val={half} {}=1 targ {o} val={thr} {}=1 td={}",
+                        edge(input_rise),
+                        edge(!level),
+                        f(td)
+                    )
+                    .unwrap();
+                    // the released output's own 20-80 % transition as the pull takes it over
+                    let (a, b) = if level { (hi, lo) } else { (lo, hi) };
+                    writeln!(
+                        d,
+                        "meas tran m_t{tag} trig {o} val={a} {e}=1 targ {o} val={b} {e}=1 td={}",
+                        f(td),
+                        e = edge(!level)
+                    )
+                    .unwrap();
+                }
+                _ => {
+                    writeln!(d, "let m_d{tag} = 0\nlet m_t{tag} = 0").unwrap();
+                }
             }
-            (Some(level), None) => {
-                // released: the output leaves its driven level toward the pull (80 % / 20 %)
-                let thr = if level { vdd * 0.8 } else { vdd * 0.2 };
-                writeln!(
-                    d,
-                    "meas tran m_d{tag} trig {i} val={half} {}=1 targ {o} val={thr} {}=1 td={}",
-                    edge(input_rise),
-                    edge(!level),
-                    f(td)
-                )
-                .unwrap();
-                // the released output's own 20-80 % transition as the pull takes it over
-                let (a, b) = if level { (hi, lo) } else { (lo, hi) };
-                writeln!(
-                    d,
-                    "meas tran m_t{tag} trig {o} val={a} {e}=1 targ {o} val={b} {e}=1 td={}",
-                    f(td),
-                    e = edge(!level)
-                )
-                .unwrap();
-            }
-            _ => {
-                writeln!(d, "let m_d{tag} = 0\nlet m_t{tag} = 0").unwrap();
-            }
-        }
-    };
-    let before_rise = j.after_fall;
-    one("1", true, j.after_rise, before_rise);
-    one("2", false, j.after_fall, j.after_rise);
-    writeln!(d, "meas tran m_q1 integ i(Vdd) from={} to={}", f(t1), f(t2)).unwrap();
-    writeln!(
-        d,
-        "meas tran m_q2 integ i(Vdd) from={} to={}",
-        f(t2),
-        f(tend)
-    )
-    .unwrap();
+        };
+    if edges.rise {
+        one(d, "1", true, j.after_rise, j.after_fall);
+        writeln!(d, "meas tran m_q1 integ i(Vdd) from={} to={}", f(t1), f(t2)).unwrap();
+        writeln!(
+            d,
+            "meas tran m_qin integ i(V_{}) from={} to={}",
+            j.pin,
+            f(t1),
+            f(t2)
+        )
+        .unwrap();
+    } else {
+        writeln!(d, "let m_d1 = 0\nlet m_t1 = 0\nlet m_q1 = 0\nlet m_qin = 0").unwrap();
+    }
+    if edges.fall {
+        one(d, "2", false, j.after_fall, j.after_rise);
+        writeln!(
+            d,
+            "meas tran m_q2 integ i(Vdd) from={} to={}",
+            f(t2),
+            f(tend)
+        )
+        .unwrap();
+    } else {
+        writeln!(d, "let m_d2 = 0\nlet m_t2 = 0\nlet m_q2 = 0").unwrap();
+    }
     writeln!(
         d,
         "meas tran m_ql integ i(Vdd) from={} to={}",
         f(t1 * 0.2),
         f(t1)
-    )
-    .unwrap();
-    writeln!(
-        d,
-        "meas tran m_qin integ i(V_{}) from={} to={}",
-        j.pin,
-        f(t1),
-        f(t2)
     )
     .unwrap();
 }
@@ -559,7 +624,8 @@ pub struct Prepared {
 /// What the screening run found: its output, and the worst jobs in table runs.
 pub struct Screened {
     stdout: String,
-    pub runs: Vec<Vec<usize>>,
+    /// Per table run: the jobs (indices into the plan) and the edges each needs.
+    pub runs: Vec<Vec<(usize, Edges)>>,
 }
 
 /// Read the extracted netlist, plan the jobs and write a canonical copy into `work`.
@@ -601,7 +667,7 @@ impl Prepared {
     /// such as bsim4v5.out into its working folder), on one thread; its output.
     fn run(
         &self,
-        points: &[Vec<(usize, usize)>],
+        points: &[(Edges, Vec<(usize, usize)>)],
         leakage: bool,
         models: &Path,
         tag: &str,
@@ -658,22 +724,25 @@ impl Prepared {
     /// one run. The worst states (per pin, output, edge) get the full tables, in runs of at
     /// most `JOBS_PER_RUN` jobs.
     pub fn screen(&self, models: &Path) -> Result<Screened> {
-        let stdout = self.run(&vec![vec![SCREEN]; self.jobs.len()], true, models, "screen")?;
+        let points = vec![(Edges::BOTH, vec![SCREEN]); self.jobs.len()];
+        let stdout = self.run(&points, true, models, "screen")?;
         let worst = worst_states(&self.jobs, &stdout);
-        let keep: Vec<usize> = (0..self.jobs.len()).filter(|&k| worst[k]).collect();
-        let runs = keep.chunks(JOBS_PER_RUN).map(<[usize]>::to_vec).collect();
+        let keep: Vec<(usize, Edges)> = worst
+            .iter()
+            .enumerate()
+            .filter_map(|(k, e)| e.map(|e| (k, e)))
+            .collect();
+        let runs = keep.chunks(JOBS_PER_RUN).map(<[_]>::to_vec).collect();
         Ok(Screened { stdout, runs })
     }
 
-    /// The full tables of `jobs` (indices into the plan): one run, tagged `tables_<k>`.
-    pub fn tables(&self, jobs: &[usize], k: usize, models: &Path) -> Result<String> {
-        let points: Vec<Vec<(usize, usize)>> = (0..self.jobs.len())
-            .map(|j| {
-                if jobs.contains(&j) {
-                    self.table()
-                } else {
-                    Vec::new()
-                }
+    /// The full tables of `jobs` (indices into the plan, with the edges each needs): one run,
+    /// tagged `tables_<k>`.
+    pub fn tables(&self, jobs: &[(usize, Edges)], k: usize, models: &Path) -> Result<String> {
+        let points: Vec<(Edges, Vec<(usize, usize)>)> = (0..self.jobs.len())
+            .map(|j| match jobs.iter().find(|(i, _)| *i == j) {
+                Some((_, e)) => (*e, self.table()),
+                None => (Edges::BOTH, Vec::new()),
             })
             .collect();
         self.run(&points, false, models, &format!("tables_{k}"))
@@ -687,7 +756,7 @@ impl Prepared {
 
     /// The cell's tables from the screening run and every table run's output.
     pub fn finish(&self, s: &Screened, tables: &[String]) -> Result<CellChar> {
-        let full: Vec<usize> = s.runs.iter().flatten().copied().collect();
+        let full: Vec<usize> = s.runs.iter().flatten().map(|(j, _)| *j).collect();
         let want: Vec<Vec<(usize, usize)>> = (0..self.jobs.len())
             .map(|j| {
                 if full.contains(&j) {
@@ -729,23 +798,24 @@ pub fn characterise(
     p.finish(&s, &tables)
 }
 
-/// Per job: whether it is the worst (largest delay at the screening point) of some arc edge,
-/// keyed by pin, output, edge of the pin, and what the output does. A job that did not switch
-/// is kept: the full run reports it.
-fn worst_states(jobs: &[Job], stdout: &str) -> Vec<bool> {
+/// Per job: the edges of its pin for which it is the worst state (largest delay at the
+/// screening point) of some arc edge, keyed by pin, output, edge of the pin and what the output
+/// does; None when it is the worst of none. A job that did not switch keeps both edges: its
+/// table run reports it.
+fn worst_states(jobs: &[Job], stdout: &str) -> Vec<Option<Edges>> {
     type Key = (String, String, bool, Option<bool>, Option<bool>);
     let mut best: BTreeMap<Key, (f64, usize)> = BTreeMap::new();
-    let mut keep = vec![false; jobs.len()];
+    let mut keep: Vec<Option<Edges>> = vec![None; jobs.len()];
     for line in stdout.lines() {
         let w: Vec<&str> = line.split_whitespace().collect();
-        if w.first() != Some(&"R") || w.len() != 12 {
+        if w.first() != Some(&"R") || w.len() != 13 {
             continue;
         }
         let Ok(k) = w[1].parse::<usize>() else {
             continue;
         };
         let Some(j) = jobs.get(k) else { continue };
-        let (d1, d2) = (parse_num(w[4]), parse_num(w[6]));
+        let (d1, d2) = (parse_num(w[5]), parse_num(w[7]));
         for (d, rise, before, after) in [
             (d1, true, j.after_fall, j.after_rise),
             (d2, false, j.after_rise, j.after_fall),
@@ -759,12 +829,20 @@ fn worst_states(jobs: &[Job], stdout: &str) -> Vec<bool> {
                         *e = (d, k);
                     }
                 }
-                _ => keep[k] = true,
+                _ => keep[k] = Some(Edges::BOTH),
             }
         }
     }
-    for (_, k) in best.values() {
-        keep[*k] = true;
+    for ((_, _, rise, _, _), (_, k)) in &best {
+        let e = keep[*k].get_or_insert(Edges {
+            rise: false,
+            fall: false,
+        });
+        if *rise {
+            e.rise = true;
+        } else {
+            e.fall = true;
+        }
     }
     keep
 }
@@ -804,7 +882,7 @@ fn collect(
         if w.first() != Some(&"R") {
             continue;
         }
-        if w.len() != 12 {
+        if w.len() != 13 {
             let (k, si, li): (usize, usize, usize) = (
                 w[1].parse().unwrap_or(0),
                 w[2].parse().unwrap_or(0),
@@ -822,7 +900,12 @@ fn collect(
                 loads[li.min(loads.len() - 1)]
             )));
         }
-        let v: Vec<f64> = w[4..]
+        let edges = w[4]
+            .parse::<u8>()
+            .ok()
+            .and_then(Edges::from_mask)
+            .ok_or_else(|| Error::Cannot(format!("{}: bad edge mask in `{line}`", info.name)))?;
+        let v: Vec<f64> = w[5..]
             .iter()
             .map(|s| parse_num(s).unwrap_or(f64::NAN))
             .collect();
@@ -847,19 +930,14 @@ fn collect(
             };
             e * 1e12 // pJ
         };
-        let full = SLEWS[si] * 1e-9 / 0.6;
-        let win = 2e-9
-            + 2.0 * full
-            + load_f * 80e3 * 3.0
-            + if j.pull_high.is_some() {
-                load_f * TRI_PULL_OHM * 2.0
-            } else {
-                0.0
-            };
+        let win = window(SLEWS[si] * 1e-9 / 0.6, load_f, j.pull_high.is_some());
         for (d, t, q, after, before, input_rise) in [
             (d1, t1, q1, j.after_rise, j.after_fall, true),
             (d2, t2, q2, j.after_fall, j.after_rise, false),
         ] {
+            if !(if input_rise { edges.rise } else { edges.fall }) {
+                continue;
+            }
             // Each edge is its own arc: driven to driven, released to driven, driven to released.
             let (kind, kindkey) = match (before, after) {
                 (Some(_), Some(_)) => (ArcKind::Combinational, 0u8),
@@ -939,7 +1017,7 @@ fn collect(
                 _ => {}
             }
         }
-        if (si, li) == SCREEN {
+        if (si, li) == SCREEN && edges.rise {
             let cval = (qin.abs() / vdd) * 1e12;
             let e = cap.entry(j.pin.clone()).or_insert(0.0);
             *e = e.max(cval);
