@@ -15,7 +15,7 @@ include flow/jobs.mk
 # $(CF_STAGE_LOG); flow/summary.py adds them up per stage into build/check/stages.txt.
 ifdef CF_STAGE_LOG
 SHELL := $(CURDIR)/flow/stage_shell.sh
-.SHELLFLAGS = $@ -eu -o pipefail -c
+.SHELLFLAGS = --target=$@ -eu -o pipefail -c
 endif
 CF := target/release/crossfinger
 B := build

@@ -3,9 +3,11 @@
 # recipe line in bash as make would, then appends a line to $CF_STAGE_LOG:
 #   <target> TAB <start s> TAB <end s> TAB <CPU s of the line and every process it waited for>
 # flow/summary.py adds them up per stage into build/check/stages.txt; `make bench` prints it.
-# Arguments: the target (from .SHELLFLAGS), then make's usual flags and the command.
-target=$1
-shift
+# Arguments: --target=TARGET (from .SHELLFLAGS), then make's usual flags and the command. make's
+# $(shell ...) runs here too, with no target: it is run and not logged.
+target=
+case ${1-} in --target=*) target=${1#--target=}; shift ;; esac
+if [ -z "$target" ]; then exec bash "$@"; fi
 t0=$EPOCHREALTIME
 bash "$@"
 rc=$?

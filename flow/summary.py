@@ -14,9 +14,10 @@ import sys
 
 def stage_of(target):
     """The stage a recipe's target belongs to: its folder under build/check (with the corner
-    for the per-corner Liberty stages), or the target itself outside it."""
-    t = target.split("build/check/", 1)[-1] if "build/check/" in target else target
-    parts = t.split("/")
+    for the per-corner Liberty stages), or the target itself outside it (the build)."""
+    if "build/check/" not in target:
+        return target
+    parts = target.split("build/check/", 1)[1].split("/")
     if parts[0] in ("liberty", "dliberty") and len(parts) == 2:
         return parts[0] + " " + parts[1].rsplit(".", 1)[0]
     return parts[0] if len(parts) > 1 else t

@@ -90,14 +90,14 @@ library (crossfinger_sky130_double__ff_n40C_1v95) {
         timing_type : rising_edge;
         cell_rise (cf_load3) { values ("0.542875, 0.665152, 0.876461"); }
         rise_transition (cf_load3) { values ("0.0403521, 0.221873, 0.502578"); }
-        cell_fall (cf_load3) { values ("0.632392, 0.704346, 0.774987"); }
-        fall_transition (cf_load3) { values ("0.0353313, 0.0913707, 0.15333"); }
+        cell_fall (cf_load3) { values ("0.632389, 0.704346, 0.774984"); }
+        fall_transition (cf_load3) { values ("0.0353399, 0.0913846, 0.153309"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.342243, 0.359747, 0.388466"); }
-        fall_power (cf_pload3) { values ("0.346518, 0.329634, 0.301236"); }
+        rise_power (cf_pload3) { values ("0.342236, 0.359743, 0.388466"); }
+        fall_power (cf_pload3) { values ("0.346516, 0.329624, 0.301192"); }
       }
     }
   }

@@ -89,15 +89,15 @@ library (crossfinger_sky130_double__ss_100C_1v60) {
         related_pin : "I_IN";
         timing_type : rising_edge;
         cell_rise (cf_load3) { values ("1.09102, 1.35488, 1.84427"); }
-        rise_transition (cf_load3) { values ("0.0904436, 0.500644, 1.10023"); }
+        rise_transition (cf_load3) { values ("0.0904437, 0.500645, 1.10023"); }
         cell_fall (cf_load3) { values ("1.35302, 1.5781, 1.76714"); }
-        fall_transition (cf_load3) { values ("0.105307, 0.276062, 0.405869"); }
+        fall_transition (cf_load3) { values ("0.105306, 0.276057, 0.405886"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.233134, 0.244894, 0.264079"); }
-        fall_power (cf_pload3) { values ("0.235416, 0.22411, 0.204956"); }
+        rise_power (cf_pload3) { values ("0.233128, 0.244894, 0.264079"); }
+        fall_power (cf_pload3) { values ("0.235416, 0.224111, 0.204957"); }
       }
     }
   }

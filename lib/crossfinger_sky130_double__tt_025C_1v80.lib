@@ -88,16 +88,16 @@ library (crossfinger_sky130_double__tt_025C_1v80) {
       timing () {
         related_pin : "I_IN";
         timing_type : rising_edge;
-        cell_rise (cf_load3) { values ("0.720935, 0.885325, 1.17788"); }
-        rise_transition (cf_load3) { values ("0.0559119, 0.303822, 0.682425"); }
-        cell_fall (cf_load3) { values ("0.861085, 0.974076, 1.08144"); }
-        fall_transition (cf_load3) { values ("0.0536117, 0.141189, 0.229347"); }
+        cell_rise (cf_load3) { values ("0.720935, 0.885307, 1.17788"); }
+        rise_transition (cf_load3) { values ("0.0559119, 0.303793, 0.682407"); }
+        cell_fall (cf_load3) { values ("0.861094, 0.974047, 1.08145"); }
+        fall_transition (cf_load3) { values ("0.0536136, 0.141264, 0.229359"); }
       }
       internal_power () {
         related_pin : "I_IN";
         related_pg_pin : VPWR;
-        rise_power (cf_pload3) { values ("0.292096, 0.307021, 0.331456"); }
-        fall_power (cf_pload3) { values ("0.295367, 0.281038, 0.256826"); }
+        rise_power (cf_pload3) { values ("0.292096, 0.307007, 0.331445"); }
+        fall_power (cf_pload3) { values ("0.29536, 0.281038, 0.256831"); }
       }
     }
   }

@@ -12,8 +12,9 @@ is a missing entry, not a small difference. Kinds and limits (relative to the ol
   capacitance capacitance, rise/fall_capacitance, max_capacitance  --power
   leakage     cell_leakage_power, leakage_power values          --power
 A value whose magnitude is below a thousandth of its table's largest is compared against that
-largest (an energy near zero has no meaningful relative error). Prints a line per kind with its
-worst entry named, then `PASS NAME ...` or `FAIL NAME ...`; exits 1 on a FAIL.
+thousandth (an energy near zero has no meaningful relative error); each kind's line also gives
+its worst difference against the largest entry of the table it is in. Prints a line per kind
+with its worst entry named, then `PASS NAME ...` or `FAIL NAME ...`; exits 1 on a FAIL.
 """
 import argparse
 import re
@@ -150,7 +151,7 @@ def main():
         y = new[k][1]
         ref = max(abs(x), big * 1e-3)
         e = abs(y - x) / ref * 100 if ref else (0.0 if y == x else float("inf"))
-        per.setdefault(kind, []).append((e, k, x, y))
+        per.setdefault(kind, []).append((e, k, x, y, abs(y - x) / big * 100 if big else 0.0))
     bad = 0
     for kind in ("delay", "transition", "power", "capacitance", "leakage"):
         rows = sorted(per.get(kind, []), key=lambda r: -r[0])
@@ -158,8 +159,10 @@ def main():
             continue
         over = sum(1 for r in rows if r[0] > limit[kind])
         bad += over
-        print(f"{kind}: {len(rows)} entries, {over} over {limit[kind]:g} %; worst:")
-        for e, k, x, y in rows[:a.worst]:
+        of_big = max(r[4] for r in rows)
+        print(f"{kind}: {len(rows)} entries, {over} over {limit[kind]:g} %; worst against its table's "
+              f"largest entry {of_big:.3f} %; worst:")
+        for e, k, x, y, _ in rows[:a.worst]:
             print(f"  {e:.3f} %  {name(k)}: {x:g} -> {y:g}")
     for k in missing[:5]:
         print(f"missing in {a.new}: {name(k)}")
