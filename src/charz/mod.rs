@@ -266,9 +266,10 @@ const SCREEN: (usize, usize) = (2, 0);
 /// defaults (trtol 7, chgtol 10 fC) let a node of 0.5 fF (0.9 fC at 1.8 V) through unchecked:
 /// an output edge of 25 ps could fall between two steps, and only a small fixed step bound (a
 /// 400th of the window, ~850 points a run) held the tables to some percent. With no slack
-/// (trtol 1) and a floor of 1 aC the error test itself follows every edge, and the step bound
-/// (a 40th of the window) only spans the quiet stretches. cells/mux/DESIGN.md
-/// (characterisation) has the measured error of each against `REFERENCE`.
+/// (trtol 1), a floor of 1 aC and half the default relative tolerance (reltol 5e-4: at 1e-3
+/// slow-input transitions at ss were off by up to 2 %) the error test itself follows every
+/// edge, and the step bound (a 40th of the window) only spans the quiet stretches.
+/// cells/mux/DESIGN.md (characterisation) has the measured error of each against `REFERENCE`.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Accuracy {
     pub name: &'static str,
@@ -284,12 +285,13 @@ pub const TABLES: Accuracy = Accuracy {
     name: "tables",
     trtol: 1.0,
     chgtol: 1e-18,
-    reltol: 1e-3,
+    reltol: 5e-4,
     steps_per_window: 40.0,
 };
 
-/// A reference to judge the tables by: steps 100 times finer than `TABLES` bounds them, a
-/// tenth of the tolerances. About 20 times the CPU time; never used for the committed views.
+/// A reference to judge the tables by: a step bound 100 times finer than `TABLES`, a tenth of
+/// its charge floor, a fifth of its relative tolerance. About 20 times the CPU time; never used
+/// for the committed views.
 pub const REFERENCE: Accuracy = Accuracy {
     name: "reference",
     trtol: 1.0,

@@ -116,9 +116,8 @@ Tried before (six blocks: the S1 inverter as its own strip, the buffer "MB [M] V
 The kit's mux4_2 is narrower than its mux4_1. Ours has the same plan at both drives: drive 1
 gives M -> MB two fingers where drive 2 has two output fingers (schematic `XNb1`, `XPb1`).
 
-Characterising MUX4 (`make lib`, six inputs): one ngspice deck per cell and corner of about
-35 000 lines (mux2_1: 3 300), 1693-1796 s each on a loaded machine (`build/lib.log`); the whole
-`make lib` took 36 min wall (mux2_1's decks: about 6 min, from the file times in `build/charz`).
+Characterising MUX4 (six inputs, 15 worst states of 64) was the tail of every Liberty corner;
+see "Characterisation: cost and accuracy" below for how the work is now split.
 
 ## Tri-state cells
 EINVP/EINVN are one strip: the enable inverter shares its rail with the enable device of the
