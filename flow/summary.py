@@ -13,14 +13,13 @@ import os
 import sys
 
 def stage_of(target):
-    """The stage a recipe's target belongs to: its folder under build/check (with the corner
-    for the per-corner Liberty stages), or the target itself outside it (the build)."""
+    """The stage a recipe's target belongs to: its path under build/check less `/results.txt`
+    (`cells`, `liberty/tt_025C_1v80.lib`, `cmpffe/extracted.txt`), or the target itself
+    outside it (the build)."""
     if "build/check/" not in target:
         return target
-    parts = target.split("build/check/", 1)[1].split("/")
-    if parts[0] in ("liberty", "dliberty") and len(parts) == 2:
-        return parts[0] + " " + parts[1].rsplit(".", 1)[0]
-    return parts[0] if len(parts) > 1 else t
+    t = target.split("build/check/", 1)[1]
+    return t[: -len("/results.txt")] if t.endswith("/results.txt") else t
 
 
 def write_stages(log, t0, out):
@@ -35,11 +34,11 @@ def write_stages(log, t0, out):
         s0, s1, cpu, n = st.get(name, (a, b, 0.0, 0))
         st[name] = (min(s0, a), max(s1, b), cpu + c, n + 1)
     mmss = lambda t: f"{int(t) // 60:3d}:{int(t) % 60:02d}"
-    rows = [f"{'stage':<28} {'start':>6} {'end':>6} {'wall s':>7} {'CPU s':>7} lines"]
+    rows = [f"{'stage (end - start: span s)':<32} {'start':>6} {'end':>6} {'span s':>7} {'CPU s':>7} lines"]
     for name, (a, b, cpu, n) in sorted(st.items(), key=lambda kv: kv[1][0]):
-        rows.append(f"{name:<28} {mmss(a):>6} {mmss(b):>6} {b - a:7.1f} {cpu:7.1f} {n:5d}")
+        rows.append(f"{name:<32} {mmss(a):>6} {mmss(b):>6} {b - a:7.1f} {cpu:7.1f} {n:5d}")
     total = sum(v[2] for v in st.values())
-    rows.append(f"{'all stages':<28} {'':>6} {mmss(max((v[1] for v in st.values()), default=0)):>6} "
+    rows.append(f"{'all stages':<32} {'':>6} {mmss(max((v[1] for v in st.values()), default=0)):>6} "
                 f"{max((v[1] for v in st.values()), default=0):7.1f} {total:7.1f}")
     open(out, "w").write("\n".join(rows) + "\n")
 

@@ -39,9 +39,10 @@ F_AC = 1e8
 # of 1 aC (ngspice's default floor, 10 fC, is more than a small node holds, so only a 2 ps step
 # bound kept edges resolved), the same control as the single-height characteriser
 # (crossfinger::charz::TABLES); the 10 ps bound then only spans the quiet stretches. Measured
-# against 2 ps with the defaults at tt: every bisection ends on the same step, CLK-to-Q,
-# transition and energy within 0.05 %, both within 0.01 % of a 0.2 ps run with reltol 1e-4;
-# a third of the time (cells/cmpffe/DESIGN.md, characterisation).
+# against 2 ps with the defaults: every bisection ends on the same step, CLK-to-Q and energy
+# within 0.014 %, transitions within 0.4 %; at tt against a 0.2 ps run with reltol 1e-4,
+# CLK-to-Q within 0.02 % and the fastest transition (53 ps) 0.37 % long, where 2 ps was 0.04 %
+# (cells/cmpffe/DESIGN.md, characterisation cost).
 STEP = "10p"
 CONTROL = [".control", "set num_threads=1", "option trtol=1 chgtol=1e-18"]
 

@@ -229,7 +229,25 @@ extracted bench above): D setup -633/-640 ps, hold 687/762 ps (rise/fall); EN_B 
 728 ps, hold 543 ps; I_IN->Q 794/911 ps at 5 fF against the bench's 790/922 ps; leakage enabled
 20.1 uW, in standby 0.15 nW. Checked: OpenSTA reads it with no warning, times I_IN->Q and
 moves the setup check's required time by the table's value; a copy with halved delays fails.
-The three corners take 12 min wall, 28 min CPU on 6 cores.
+The three corners took 12 min wall, 28 min CPU on 6 cores (pass 3).
+
+### Characterisation cost (issue 14)
+Most of it was loading the kit's models (19 ngspice runs a corner, ~4 s each) and a 2 ps step
+bound on every transient (a constraint bisection: 9 runs of 4.5 ns, 10.3 s). Now every run
+loads the models cut to our devices (`crossfinger models`, 0.1 s) and the transients use the
+truncation-error control of the single-height tables (`option trtol=1 chgtol=1e-18`) with a
+10 ps bound (`STEP` in `flow/spice/cmpffe_lib.py`): the bisection of D rise setup takes 3.8 s
+and ends on the same 7 ps step at 10 and 20 ps bounds as at 2 ps. At tt against a 0.2 ps run
+with reltol 1e-4, CLK-to-Q and energy are within 0.02 % at 2 and at 10 ps, Q's transitions
+within 0.04 % at 2 ps and 0.37 % at 10 ps (the fastest, 53.38 ps at 1 fF, reads 53.58). The extraction is read with its capacitors in a fixed order
+(`cmpffe.canonical`, as the single-height characteriser does): with the error control the step
+sequence follows Magic's run-to-run capacitor order in the sixth digit, and the check's
+byte-for-byte comparison of the regenerated Liberty caught it. Each corner alone on 2 cores
+(`JOBS=2 taskset -c 0,1 python3 flow/spice/cmpffe_lib.py ...`), before / after: tt 184.5 / 39.1 s
+CPU (93.1 / 20.0 s wall), ss 164.0 / 37.5 (83.1 / 19.7), ff 164.3 / 40.1 (84.4 / 21.2). The
+Liberty (`python3 flow/spice/libdiff.py OLD NEW`, every corner): every setup and hold the same,
+CLK-to-Q and energy within 0.014 %, transitions within 0.4 % (the largest: Q's fall transition
+at 1 fF at tt, 53.40 ps now 53.61 ps).
 
 ## In a block (`flow/openroad/dblock`, stage `dblock`)
 `cf_dblock`: four `cf__cmpffe_1` and one `cf__cmbias_1` driving their VBIAS, on `cf_dbl` rows

@@ -233,3 +233,69 @@ with the old `cf__ebufn_1` plan as the damaged copy. Measured with it (`crossfin
 ebufn_4 routes only as `[1,±2]` at 13 sites (0.56 and 0.57 um do not route), so its P devices
 go from 0.65 to 0.55 um, as einvn_4's. Widths are unchanged. ebufn_4's A->Z at tt
 (`reports/compare.md`, 0.05 ns, 5 fF): 157/199 ps rise/fall, against 150/185 ps at 0.65 um.
+
+## Characterisation: cost and accuracy (issue 14)
+
+Where the time went (`crossfinger liberty` at tt, before: one ngspice process per cell for the
+screening and one for the tables; commands below, CPU = user + sys):
+* **Loading the models**: 3.7-4.4 s of every ngspice run (`rusage`: "Netlist loading time",
+  malloc-bound parsing of 290 model blocks of every device of the process), 34 runs a corner.
+  `crossfinger models` cuts the kit's library to the 2 blocks our devices reach: 0.1-0.2 s a run,
+  digit-for-digit the same numbers (stage `models`).
+* **Steps**: the step bound of a 400th of the window gave ~850 points a run whatever the edge;
+  a 25 ps output edge after a 2.5 ns input ramp still fell between two of them (transition 24 %
+  off a converged run). ngspice's truncation-error test never rejected a step: its charge floor
+  (chgtol 10 fC) is above what a 0.5 fF node holds. With trtol 1, chgtol 1 aC, reltol 5e-4
+  (`charz::TABLES`) the error test follows the edges: ~250 points and ~45 rejections a
+  single-edge run, most of them on the edge itself (one run of cf__mux4_1 at tt, A0 falling in
+  17 ps with 0.5 fF, written out with `wrdata`: 157 of 239 points within 0.25 ns of the edge);
+  the step bound no longer matters (a 40th, 15th or 8th of the window at ss: the same CPU and
+  values within 0.1 %).
+* **Edges**: a state that is the worst of only one edge of its pin (a MUX4 keeps 15 of 64
+  states for 16 arc edges) is simulated for that edge alone, from its settled level.
+* **The MUX4 tail**: table runs of at most 3 states from every cell go into one pool; at tt on
+  8 cores the corner took 92 s wall (both MUX4s 91 s each), now 25 s.
+
+Before (5ba3e78) and after, each corner alone on 2 cores (`JOBS=2 taskset -c 0,1
+/usr/bin/time crossfinger liberty --netlists build/cells/cap ...`, and `cmpffe_lib.py` for the
+double-height cells), nothing else running:
+
+| corner | single-height CPU s before / after | wall s | double-height CPU s before / after | wall s |
+|---|---|---|---|---|
+| tt_025C_1v80 | 450.7 / 147.4 | 228.9 / 76.6 | 184.5 / 39.1 | 93.1 / 20.0 |
+| ss_100C_1v60 | 428.0 / 134.3 | 220.1 / 71.6 | 164.0 / 37.5 | 83.1 / 19.7 |
+| ff_n40C_1v95 | 469.2 / 155.7 | 241.1 / 84.0 | 164.3 / 40.1 | 84.4 / 21.2 |
+| all | 1347.9 / 437.4 (3.08x) | 690.1 / 232.2 | 512.8 / 116.7 (4.39x) | 260.6 / 60.9 |
+
+Accuracy, against a reference run of the same cells (`crossfinger liberty --accuracy
+reference`: step bound 100 times finer, reltol 1e-4, chgtol 0.1 aC; 20 times the CPU), every
+entry of the Liberty (`python3 flow/spice/libdiff.py REF LIB`; an entry below a thousandth of its
+table's largest is compared against that thousandth); entries over 1 % (delay, transition) or
+3 % (power), the worst, and the worst against its table's largest entry:
+
+| corner | kind | before: over / worst / of table | after: over / worst / of table |
+|---|---|---|---|
+| tt | delay (5586) | 156 / 5.0 % / 4.4 % | 10 / 3.3 % / 0.8 % |
+| tt | transition (4722) | 1532 / 23.9 % / 10.7 % | 57 / 1.8 % / 1.2 % |
+| tt | power (3822) | 394 / 245 % / 78 % | 58 / 53 % / 13 % |
+| ss | delay | 65 / 5.2 % / 4.3 % | 5 / 5.6 % / 0.9 % |
+| ss | transition | 571 / 14.5 % / 2.8 % | 107 / 1.7 % / 1.3 % |
+| ss | power | 295 / 607 % / 72 % | 84 / 324 % / 17 % |
+| ff | delay | 321 / 14.5 % / 6.3 % | 17 / 14.4 % / 0.8 % |
+| ff | transition | 2156 / 40.2 % / 26.4 % | 43 / 1.7 % / 1.1 % |
+| ff | power | 537 / 375 % / 76 % | 52 / 101 % / 8.3 % |
+
+Capacitance (161 entries) within 0.6 % before and 0.25 % after, leakage (229) within 0.003 %
+both. The largest relative delay errors left are on entries of a few ps (ss: a 8.3 ps disable
+delay read 7.8 ps; ff: 0.7 ps read 0.6 ps). Internal energy at the largest loads is the small
+difference of the supply's energy and the load's C V^2 (0.2 pJ at 65 fF): an entry of -0.0005
+pJ is 0.2 % of that energy, so its relative error says little; before, the same entries were
+further off. So the regenerated Liberty differs from the one before by more than 1 % in many
+entries (`libdiff.py OLD NEW`: tt 176 delay and 1098 transition entries, worst 5.2 % and
+18.7 %; ss 82 and 314, 5.6 % and 12.0 %; ff 332 and 1912, 15.3 % and 28.4 %) because the one
+before was off by that much: the reference sides with the new tables at every corner (the
+worst delay at tt, ebufn_4 TE_B enable fall at slew 0.282 ns and 120 fF: before 0.4775 ns, now
+0.5024, reference 0.5024; the worst transition, mux2_1 S fall at 1.5 ns and 0.5 fF: before
+24.9 ps, now 20.3, reference 20.1). The double-height Liberty moved by at most 0.4 % (a transition; its benches
+already ran at 2 ps; cells/cmpffe/DESIGN.md). The check's arc re-simulation (`flow/spice/arc_check.py`, within 10 %) passes at every
+corner.
