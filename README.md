@@ -116,9 +116,11 @@ line that is neither PASS nor FAIL counts as a FAIL: nothing is skipped.
 
 Time: from a clean clone on 2 cores with an empty HOME (`rm -rf ../ci-try && git clone -q . ../ci-try
 && cd ../ci-try && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-17, at commit
-9b4b077) the whole check, the Rust build with Debian's rustc-web included, took 32 min 34 s: 1677
-passed, 0 failed (on all 8 cores of this machine, at 0d4e4f4: 12 min 49 s). `build/check/times.txt`
-gives when each stage ended; `build/check/stages.txt` each stage's start, end, wall and CPU time
+b0b8eb9) the whole check, the Rust build with Debian's rustc-web included, took 15 min 25 s: 1690
+passed, 0 failed (at 9b4b077, before issue 14: 32 min 34 s). The Rust build takes the first 3 min
+17 s, the three single-height Liberty corners 132-147 s of CPU each, the two blocks 151 and 187 s of CPU
+(`build/check/stages.txt` of that run). `build/check/times.txt`
+gives when each stage ended; `build/check/stages.txt` each stage's start, end, span and CPU time
 (every recipe line of the check runs under `flow/stage_shell.sh`, which logs its target, wall and
 CPU time).
 

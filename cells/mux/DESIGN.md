@@ -256,6 +256,16 @@ screening and one for the tables; commands below, CPU = user + sys):
 * **The MUX4 tail**: table runs of at most 3 states from every cell go into one pool; at tt on
   8 cores the corner took 92 s wall (both MUX4s 91 s each), now 25 s.
 
+Each change measured on its own, tt alone on 2 cores (`JOBS=2 taskset -c 0,1 /usr/bin/time
+crossfinger liberty ...`, CPU = user + sys), one after the other:
+
+| step | CPU s | what |
+|---|---|---|
+| before (5ba3e78) | 450.7 | |
+| the cut model library | 323.8 | the same binary with the cut library in place of the kit's: the Liberty byte for byte the one before |
+| step control, runs of 3 states in one pool | 186.3 | both edges of every kept state |
+| one edge where a state is the worst of one | 147.4 | what the check runs |
+
 Before (5ba3e78) and after, each corner alone on 2 cores (`JOBS=2 taskset -c 0,1
 /usr/bin/time crossfinger liberty --netlists build/cells/cap ...`, and `cmpffe_lib.py` for the
 double-height cells), nothing else running:
