@@ -111,6 +111,7 @@ RESULTS += $(CHK)/open/results.txt
 RESULTS += $(CHK)/nokit/results.txt
 RESULTS += $(CHK)/jobslots/results.txt
 RESULTS += $(CHK)/models/results.txt
+RESULTS += $(CHK)/bench/results.txt
 
 check:
 	rm -rf $(CHK) && mkdir -p $(CHK)/untouched
@@ -377,6 +378,21 @@ $(CHK)/models/results.txt: $(MODELS) $(CF) flow/spice/models_check.py cells/mux/
 	$(call DAMAGED,$(PY) flow/spice/models_check.py --cut $(@D)/d_nfet.lib.spice --corners tt --name d_models_device --work $(@D)/d_nfet --out $(@D)/d_nfet.txt,$(@D)/d_nfet.log)
 	if grep -q '^FAIL d_models_device tt .*unknown subckt.*pfet_01v8_hvt' $(@D)/d_nfet.txt; then echo "PASS d_models_device a library without pfet_01v8_hvt caught: $$(cut -d' ' -f4- $(@D)/d_nfet.txt)" >> $@; \
 	else echo "FAIL d_models_device a library without pfet_01v8_hvt NOT caught: $$(head -1 $(@D)/d_nfet.txt)" >> $@; fi
+
+# make bench's script on one cell at tt (a smoke run; the benchmark is `make bench`): its table
+# gives the corner's wall and CPU times. Damaged copy: netlists from an empty folder, so that the
+# characterisation fails: the bench must stop, naming crossfinger liberty and its log.
+BENCH = $(PY) flow/bench.py --cf $(CF) --models $(MODELS) --widths $(B)/cells/widths.txt --double $(DEXT) \
+	--double-lef $(B)/double/crossfinger_sky130_double.lef --corners tt_025C_1v80 --only cf__einvp_1
+$(CHK)/bench/results.txt: $(CHK)/cells_sim/results.txt $(DEXT)/signoff.status $(MODELS) flow/bench.py flow/spice/cmpffe_lib.py
+	rm -rf $(@D) && mkdir -p $(@D)/empty
+	$(BENCH) --cells $(CHK)/cells_sim/ext --work $(@D)/run --stages $(@D)/none.txt > $(@D)/out.txt 2> $(@D)/err.txt
+	if grep -qE '^tt_025C_1v80( +[0-9]+\.[0-9]){4}$$' $(@D)/out.txt; then echo "PASS bench tt_025C_1v80 timed: $$(grep '^tt_025C_1v80' $(@D)/out.txt | tr -s ' ')" > $@; \
+	else echo "FAIL bench no times for tt_025C_1v80: $$(head -c 300 $(@D)/err.txt)" > $@; fi
+	$(call DAMAGED,$(BENCH) --cells $(@D)/empty --work $(@D)/d_run --stages $(@D)/none.txt,$(@D)/d_bench.txt)
+	if grep -q '^bench: crossfinger liberty .* exit [1-9][0-9]* (see .*single_tt_025C_1v80.log)' $(@D)/d_bench.txt; \
+	then echo "PASS d_bench a failing characterisation stops the bench: $$(grep '^bench:' $(@D)/d_bench.txt)" >> $@; \
+	else echo "FAIL d_bench a failing characterisation NOT named: $$(tail -1 $(@D)/d_bench.txt)" >> $@; fi
 
 # Damaged copies: each must be caught by the check named in --expect, for the reason given there
 # (a rule, a named LVS mismatch, a layer): a failure for another reason is not a catch.

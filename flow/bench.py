@@ -8,7 +8,9 @@ the last `make check` here (build/check/stages.txt, written by flow/summary.py).
 files it writes go to --work, never to lib/.
 
 Usage: bench.py --cf CROSSFINGER --models LIB --cells DIR --widths FILE --double DIR --double-lef FILE
-                --work DIR [--corners tt_025C_1v80,...] [--stages build/check/stages.txt]
+                --work DIR [--corners tt_025C_1v80,...] [--only CELL,...] [--stages build/check/stages.txt]
+(--only: the single-height cells to characterise, default all.) A characterisation that fails
+stops the bench, naming the command and its log.
 """
 import argparse
 import os
@@ -29,7 +31,8 @@ def timed(cmd, log):
     wall = time.monotonic() - t0
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     if rc:
-        sys.exit(f"bench: {' '.join(cmd[:3])} ... exit {rc} (see {log})")
+        sys.exit(f"bench: {' '.join(os.path.basename(x) if k == 0 else x for k, x in enumerate(cmd[:3]))} ... "
+                 f"exit {rc} (see {log})")
     return wall, (c1.ru_utime - c0.ru_utime) + (c1.ru_stime - c0.ru_stime)
 
 
@@ -38,6 +41,7 @@ def main():
     for k in ("cf", "models", "cells", "widths", "double", "double-lef", "work"):
         ap.add_argument("--" + k, required=True)
     ap.add_argument("--corners", default="tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95")
+    ap.add_argument("--only", default=None, help="single-height cells (crossfinger liberty --only)")
     ap.add_argument("--stages", default="build/check/stages.txt")
     a = ap.parse_args()
     os.makedirs(a.work, exist_ok=True)
@@ -46,7 +50,8 @@ def main():
     for c in a.corners.split(","):
         single = timed([a.cf, "liberty", "--netlists", a.cells, "--widths", a.widths, "--corner", c,
                         "--models", a.models, "--out", os.path.join(a.work, f"single_{c}.lib"),
-                        "--work", os.path.join(a.work, f"single_{c}")], os.path.join(a.work, f"single_{c}.log"))
+                        "--work", os.path.join(a.work, f"single_{c}")] + (["--only", a.only] if a.only else []),
+                       os.path.join(a.work, f"single_{c}.log"))
         double = timed([sys.executable, os.path.join(FLOW, "spice/cmpffe_lib.py"), "--netlists", "cells/cmpffe",
                         "--bias-netlist", os.path.join(a.double, "cf__cmbias_1.cap.spice"),
                         "--ff-netlist", os.path.join(a.double, "cf__cmpffe_1.cap.spice"), "--lef", a.double_lef,

@@ -129,6 +129,9 @@ CPU time).
 A benchmark, not a test: `make bench` characterises every corner alone (single-height cells with
 `crossfinger liberty`, double-height with `flow/spice/cmpffe_lib.py`, into `build/bench`, never
 `lib/`), prints the wall and CPU time of each, then the last check's `build/check/stages.txt`.
+Stage `bench` runs its script on one cell at tt (a smoke run: its table must give the corner's
+times) and on netlists from an empty folder (it must stop, naming `crossfinger liberty` and its
+log).
 
 ### Simulation speed
 
