@@ -20,6 +20,8 @@ import sys
 import time
 
 FLOW = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, FLOW)
+import kit  # noqa: E402
 
 
 def timed(cmd, log):
@@ -44,6 +46,7 @@ def main():
     ap.add_argument("--only", default=None, help="single-height cells (crossfinger liberty --only)")
     ap.add_argument("--stages", default="build/check/stages.txt")
     a = ap.parse_args()
+    kit.root()  # a missing kit stops the bench here, in one line
     os.makedirs(a.work, exist_ok=True)
     jobs = os.environ.get("JOBS", str(os.cpu_count()))
     rows = []

@@ -58,3 +58,4 @@ refuses liberty target/release/crossfinger liberty --netlists x --widths x --cor
     --out "$W/liberty/out/x.lib" --work "$W/liberty/out/work"
 refuses models target/release/crossfinger models --out "$W/models/out"
 refuses models_check python3 flow/spice/models_check.py --cut x --work "$W/models_check/out" --out "$W/models_check/out.txt"
+refuses bench python3 flow/bench.py --cf x --models x --cells x --widths x --double x --double-lef x --work "$W/bench/out"
