@@ -13,3 +13,5 @@ mrc=0
 # Magic's exit code says little (quit from Tcl); the status file's DONE line says it finished
 grep -q '^DONE' "$out/signoff.status" 2>/dev/null \
   || { echo "cap.sh: magic (exit $mrc) did not finish: $(cat "$out/signoff.status" 2>/dev/null) (log $out/cap.log)"; exit 2; }
+# Capacitors in a fixed order: two extractions of one layout simulate to the same digits.
+python3 "$here/canon.py" "$out"/*.cap.spice

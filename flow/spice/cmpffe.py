@@ -254,27 +254,6 @@ def ports_of(path, cell):
     return m.group(1).split()
 
 
-def canonical(text):
-    """An extracted netlist with its capacitors in a fixed order and numbering, as the
-    single-height characteriser writes it (crossfinger::charz::canonical_netlist): Magic numbers
-    and orders them differently from run to run, and the simulator's round-off, so its step
-    choice, follows the order. `C<k> a b value` with the two nodes sorted, lines sorted."""
-    head, caps, tail, in_caps = [], [], [], False
-    for line in text.splitlines():
-        w = line.split()
-        if w and w[0][:1] in ("C", "c") and len(w) >= 4:
-            a, b = sorted(w[1:3])
-            caps.append(f"{a} {b} {' '.join(w[3:])}")
-            in_caps = True
-        elif in_caps or (w and w[0].lower() == ".ends"):
-            in_caps = True
-            tail.append(line)
-        else:
-            head.append(line)
-    caps.sort()
-    return "\n".join(head) + "\n" + "".join(f"C{k} {c}\n" for k, c in enumerate(caps)) + "\n".join(tail) + "\n"
-
-
 def with_ff(netdir, ff_file, out):
     """The flip-flop from `ff_file` (its Magic extraction) with its ports put in the schematic's
     order; its inner nets keep their names (the layout labels them), so the benches' probes
@@ -284,7 +263,7 @@ def with_ff(netdir, ff_file, out):
     if sorted(ports) != sorted(order):
         sys.exit(f"{ff_file}: ports {ports}, the schematic has {order}")
     text = re.sub(r"^(\.subckt\s+" + FF + r"\s+).*$", lambda m: m.group(1) + " ".join(order),
-                  canonical(open(ff_file).read()), count=1, flags=re.M | re.I)
+                  open(ff_file).read(), count=1, flags=re.M | re.I)
     for n in ("clk_p", "clk_pb", "SB", "S", "B"):
         if not re.search(r"\s" + n + r"(\s|$)", text, re.M):
             sys.exit(f"{ff_file}: inner net {n} not named (the layout labels it)")
@@ -302,7 +281,7 @@ def with_bias(netdir, bias_file, out, ff_file=None):
         ff = open(os.path.join(netdir, FF + ".spice")).read()
         open(os.path.join(out, FF + ".spice"), "w").write(ff)
     order = next(l.split()[2:] for l in open(os.path.join(netdir, BIAS + ".spice")) if l.lower().startswith(".subckt"))
-    text = canonical(open(bias_file).read())
+    text = open(bias_file).read()
     m = re.search(r"^\.subckt\s+" + BIAS + r"\s+(.*)$", text, re.M | re.I)
     if not m:
         sys.exit(f"{bias_file}: no .subckt {BIAS}")

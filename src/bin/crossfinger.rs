@@ -691,8 +691,7 @@ fn kit() -> Result<PathBuf> {
 /// The kit's combined model library cut to the devices our cells use, at the library's corners
 /// (or --corners), into --out (`charz::models`).
 fn cmd_models(a: &Args) -> Result<()> {
-    let pdk = kit()?;
-    let lib = pdk.join("libs.tech/combined/sky130.lib.spice");
+    let lib = charz::models::kit_library(&kit()?);
     let corners: Vec<String> = match a.maybe("corners")? {
         Some(c) => c.split(',').map(str::to_string).collect(),
         None => crossfinger::charz::CORNERS
@@ -759,77 +758,33 @@ fn cmd_liberty(a: &Args) -> Result<()> {
             m.canonicalize()
                 .map_err(|e| Error::Io(format!("--models {}: {e}", m.display())))?
         }
-        None => pdk.join("libs.tech/combined/sky130.lib.spice"),
+        None => charz::models::kit_library(&pdk),
     };
     let accuracy = charz::accuracy(a.maybe("accuracy")?.unwrap_or("tables"))?;
     let n = fams.len();
     let t0 = std::time::Instant::now();
-    // Workers: up to JOBS threads (the Makefile exports it), each cell in a job slot of make's
-    // jobserver when it gives one; each cell and corner runs ngspice in its own folder.
+    // Workers: up to JOBS threads (the Makefile exports it), each ngspice run in a job slot of
+    // make's jobserver when it gives one, and in a folder of its own.
     let js = job_slots();
     eprintln!(
         "liberty {}: {} cells, up to {} workers ({})",
         corner.name,
         n,
-        js.jobs().min(n),
+        js.jobs(),
         if js.has_server() {
             "slots from make's jobserver"
         } else {
             "no jobserver: JOBS"
         }
     );
-    // Three steps, each spread over the workers: per cell, a screening run (every sensitising
-    // state at one point, and leakage); then every table run of every cell in one pool (a
-    // cell's worst states, `charz::JOBS_PER_RUN` to a run), so that no cell is the tail;
-    // then each cell's tables from its runs' output.
-    let prepared = par_map(&fams, |_, f| -> Result<_> {
-        let info = f.info(widths[&f.name], h);
-        let net = dir.join(format!("{}.cap.spice", f.name));
-        let p = charz::prepare(&info, &net, &corner, accuracy, &work)?;
-        let s = p.screen(&models)?;
-        Ok((p, s))
-    })
-    .into_iter()
-    .collect::<Result<Vec<_>>>()?;
-    let runs: Vec<(usize, usize)> = prepared
+    let cells: Vec<_> = fams
         .iter()
-        .enumerate()
-        .flat_map(|(i, (_, s))| (0..s.runs.len()).map(move |k| (i, k)))
+        .map(|f| {
+            let net = dir.join(format!("{}.cap.spice", f.name));
+            (f.info(widths[&f.name], h), net)
+        })
         .collect();
-    eprintln!(
-        "liberty {}: {} cells screened in {:.1} s; {} table runs",
-        corner.name,
-        n,
-        t0.elapsed().as_secs_f64(),
-        runs.len()
-    );
-    let outs = par_map(&runs, |r, &(i, k)| {
-        let s = std::time::Instant::now();
-        let (p, sc) = &prepared[i];
-        let out = p.tables(&sc.runs[k], k, &models);
-        eprintln!(
-            "[{}/{}] {} at {}: tables {}/{} ({} states) {:.1} s{}",
-            r + 1,
-            runs.len(),
-            p.info.name,
-            corner.name,
-            k + 1,
-            sc.runs.len(),
-            sc.runs[k].len(),
-            s.elapsed().as_secs_f64(),
-            if out.is_err() { " FAILED" } else { "" }
-        );
-        out
-    });
-    let mut outs = outs.into_iter();
-    let mut chars = Vec::new();
-    for (p, s) in &prepared {
-        let tables = outs
-            .by_ref()
-            .take(s.runs.len())
-            .collect::<Result<Vec<_>>>()?;
-        chars.push(p.finish(s, &tables)?);
-    }
+    let chars = charz::library(&cells, &corner, &models, accuracy, &work, js)?;
     let text = crossfinger::emit::liberty::library("crossfinger_sky130", &corner, &chars)?;
     emit::publish_file(&out, &text, LIBERTY_SIGN)?;
     eprintln!(

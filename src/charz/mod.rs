@@ -567,41 +567,6 @@ fn measures(d: &mut String, j: &Job, edges: Edges, vdd: f64, t1: f64, t2: f64, t
     .unwrap();
 }
 
-/// The netlist with its capacitors written in a fixed order and numbering: `C<k> a b value`
-/// with the two nodes sorted, lines sorted; everything else kept in order before them.
-pub fn canonical_netlist(text: &str) -> String {
-    let mut head = Vec::new();
-    let mut caps: Vec<String> = Vec::new();
-    let mut tail = Vec::new();
-    let mut in_caps = false;
-    for line in text.lines() {
-        let w: Vec<&str> = line.split_whitespace().collect();
-        if w.first()
-            .is_some_and(|x| x.starts_with('C') || x.starts_with('c'))
-            && w.len() >= 4
-        {
-            let (a, b) = if w[1] <= w[2] {
-                (w[1], w[2])
-            } else {
-                (w[2], w[1])
-            };
-            caps.push(format!("{a} {b} {}", w[3..].join(" ")));
-            in_caps = true;
-        } else if in_caps || w.first().is_some_and(|x| x.eq_ignore_ascii_case(".ends")) {
-            in_caps = true;
-            tail.push(line.to_string());
-        } else {
-            head.push(line.to_string());
-        }
-    }
-    caps.sort();
-    let mut out = head.join("\n") + "\n";
-    for (k, c) in caps.iter().enumerate() {
-        out.push_str(&format!("C{k} {c}\n"));
-    }
-    out + &tail.join("\n") + "\n"
-}
-
 fn parse_num(s: &str) -> Option<f64> {
     s.parse::<f64>().ok()
 }
@@ -611,14 +576,14 @@ fn parse_num(s: &str) -> Option<f64> {
 /// tail. A run loads the cut model library in ~0.1 s (`models`).
 pub const JOBS_PER_RUN: usize = 3;
 
-/// One cell at one corner, ready to simulate: its jobs, loads, ports and canonical netlist.
+/// One cell at one corner, ready to simulate: its jobs, loads, ports and netlist.
 pub struct Prepared {
     pub info: CellInfo,
     corner: Corner,
     jobs: Vec<Job>,
     loads: Vec<f64>,
     ports: Vec<String>,
-    canon: std::path::PathBuf,
+    netlist: std::path::PathBuf,
     work: std::path::PathBuf,
     accuracy: Accuracy,
 }
@@ -630,7 +595,7 @@ pub struct Screened {
     pub runs: Vec<Vec<(usize, Edges)>>,
 }
 
-/// Read the extracted netlist, plan the jobs and write a canonical copy into `work`.
+/// Read the extracted netlist, plan the jobs and copy the netlist into `work`.
 pub fn prepare(
     info: &CellInfo,
     netlist: &Path,
@@ -648,17 +613,18 @@ pub fn prepare(
     let work = work
         .canonicalize()
         .map_err(|e| Error::Io(format!("{}: {e}", work.display())))?;
-    // Magic numbers and orders parasitic capacitors differently from run to run; the
-    // simulator's round-off follows the order. A canonical copy keeps results reproducible.
-    let canon = work.join(format!("{}_{}.canon.spice", info.name, c.name));
-    std::fs::write(&canon, canonical_netlist(&text)).map_err(io_at(&canon))?;
+    // A copy beside the decks, so the folder can be run again as it is. The extraction wrote
+    // its capacitors in a fixed order (flow/magic/canon.py): Magic's own order changes from run
+    // to run, and the simulator's round-off, so its steps, would follow it.
+    let copy = work.join(format!("{}_{}.spice", info.name, c.name));
+    std::fs::write(&copy, &text).map_err(io_at(&copy))?;
     Ok(Prepared {
         info: info.clone(),
         corner: *c,
         jobs,
         loads,
         ports,
-        canon,
+        netlist: copy,
         work,
         accuracy,
     })
@@ -677,7 +643,7 @@ impl Prepared {
         let (info, c) = (&self.info, &self.corner);
         let text = deck(
             info,
-            &self.canon,
+            &self.netlist,
             &self.ports,
             &self.jobs,
             points,
@@ -780,24 +746,68 @@ impl Prepared {
     }
 }
 
-/// Characterise `info` from its extracted netlist at corner `c` with the model library
-/// `models` (the kit's, or `models::used_library`), every run in this thread.
-pub fn characterise(
-    info: &CellInfo,
-    netlist: &Path,
+/// Characterise `cells` (each with its extracted netlist) at corner `c` with the model library
+/// `models` (the kit's, or `models::used_library`), in three steps, each spread over `slots`
+/// (make's job slots): per cell a screening run; then every table run of every cell in one
+/// pool, so that no cell is the tail; then each cell's tables. Progress on stderr.
+pub fn library(
+    cells: &[(CellInfo, std::path::PathBuf)],
     c: &Corner,
     models: &Path,
+    accuracy: Accuracy,
     work: &Path,
-) -> Result<CellChar> {
-    let p = prepare(info, netlist, c, TABLES, work)?;
-    let s = p.screen(models)?;
-    let tables = s
-        .runs
+    slots: &crate::jobs::Slots,
+) -> Result<Vec<CellChar>> {
+    let t0 = std::time::Instant::now();
+    let prepared = slots
+        .par_map(cells, |_, (info, net)| -> Result<_> {
+            let p = prepare(info, net, c, accuracy, work)?;
+            let s = p.screen(models)?;
+            Ok((p, s))
+        })
+        .into_iter()
+        .collect::<Result<Vec<_>>>()?;
+    let runs: Vec<(usize, usize)> = prepared
         .iter()
         .enumerate()
-        .map(|(k, jobs)| p.tables(jobs, k, models))
-        .collect::<Result<Vec<_>>>()?;
-    p.finish(&s, &tables)
+        .flat_map(|(i, (_, s))| (0..s.runs.len()).map(move |k| (i, k)))
+        .collect();
+    eprintln!(
+        "liberty {}: {} cells screened in {:.1} s; {} table runs",
+        c.name,
+        cells.len(),
+        t0.elapsed().as_secs_f64(),
+        runs.len()
+    );
+    let outs = slots.par_map(&runs, |r, &(i, k)| {
+        let t = std::time::Instant::now();
+        let (p, sc) = &prepared[i];
+        let out = p.tables(&sc.runs[k], k, models);
+        eprintln!(
+            "[{}/{}] {} at {}: tables {}/{} ({} states) {:.1} s{}",
+            r + 1,
+            runs.len(),
+            p.info.name,
+            c.name,
+            k + 1,
+            sc.runs.len(),
+            sc.runs[k].len(),
+            t.elapsed().as_secs_f64(),
+            if out.is_err() { " FAILED" } else { "" }
+        );
+        out
+    });
+    let mut outs = outs.into_iter();
+    prepared
+        .iter()
+        .map(|(p, s)| {
+            let tables = outs
+                .by_ref()
+                .take(s.runs.len())
+                .collect::<Result<Vec<_>>>()?;
+            p.finish(s, &tables)
+        })
+        .collect()
 }
 
 /// Per job: the edges of its pin for which it is the worst state (largest delay at the

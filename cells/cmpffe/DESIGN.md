@@ -239,10 +239,11 @@ truncation-error control of the single-height tables (`option trtol=1 chgtol=1e-
 10 ps bound (`STEP` in `flow/spice/cmpffe_lib.py`): the bisection of D rise setup takes 3.8 s
 and ends on the same 7 ps step at 10 and 20 ps bounds as at 2 ps. At tt against a 0.2 ps run
 with reltol 1e-4, CLK-to-Q and energy are within 0.02 % at 2 and at 10 ps, Q's transitions
-within 0.04 % at 2 ps and 0.37 % at 10 ps (the fastest, 53.38 ps at 1 fF, reads 53.58). The extraction is read with its capacitors in a fixed order
-(`cmpffe.canonical`, as the single-height characteriser does): with the error control the step
-sequence follows Magic's run-to-run capacitor order in the sixth digit, and the check's
-byte-for-byte comparison of the regenerated Liberty caught it. Each corner alone on 2 cores
+within 0.04 % at 2 ps and 0.37 % at 10 ps (the fastest, 53.38 ps at 1 fF, reads 53.58). With
+the error control the step sequence followed Magic's run-to-run capacitor order in the sixth
+digit, and the check's byte-for-byte comparison of the regenerated Liberty caught it: every
+extraction for simulation now writes its capacitors in a fixed order (`flow/magic/cap.sh` runs
+`flow/magic/canon.py`; the single-height characteriser had done this on its own copy). Each corner alone on 2 cores
 (`JOBS=2 taskset -c 0,1 python3 flow/spice/cmpffe_lib.py ...`), before / after: tt 184.5 / 39.1 s
 CPU (93.1 / 20.0 s wall), ss 164.0 / 37.5 (83.1 / 19.7), ff 164.3 / 40.1 (84.4 / 21.2). The
 Liberty (`python3 flow/spice/libdiff.py OLD NEW`, every corner): every setup and hold the same,
