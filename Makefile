@@ -112,6 +112,7 @@ RESULTS += $(CHK)/nokit/results.txt
 RESULTS += $(CHK)/jobslots/results.txt
 RESULTS += $(CHK)/models/results.txt
 RESULTS += $(CHK)/bench/results.txt
+RESULTS += $(CHK)/libdiff/results.txt
 
 check:
 	rm -rf $(CHK) && mkdir -p $(CHK)/untouched
@@ -365,7 +366,8 @@ $(CHK)/d_cmpffe_m6/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 # The cut model library prints the kit's numbers at tt, ss and ff (flow/spice/models_check.py:
 # operating point and transient of a MUX2, every value to 9 digits). Damaged copies: the cut
 # library with the nfet_01v8 threshold 0.1 mV up (a value must differ), and one cut to nfet_01v8
-# alone (ngspice must name the missing pfet_01v8_hvt).
+# alone (ngspice must name the missing pfet_01v8_hvt). Control: a comment and a blank line added
+# to the cut library change no value.
 $(CHK)/models/results.txt: $(MODELS) $(CF) flow/spice/models_check.py cells/mux/cf__mux2_1.spice
 	mkdir -p $(@D)
 	$(PY) flow/spice/models_check.py --cut $(MODELS) --work $(@D)/ours --out $@ > /dev/null
@@ -374,6 +376,11 @@ $(CHK)/models/results.txt: $(MODELS) $(CF) flow/spice/models_check.py cells/mux/
 	$(call DAMAGED,$(PY) flow/spice/models_check.py --cut $(@D)/d_vth.lib.spice --corners tt --name d_models_vth --work $(@D)/d_vth --out $(@D)/d_vth.txt,$(@D)/d_vth.log)
 	if grep -q '^FAIL d_models_vth tt .* differs: kit ' $(@D)/d_vth.txt; then echo "PASS d_models_vth nfet_01v8 vth0 +0.1 mV caught: $$(cut -d' ' -f4- $(@D)/d_vth.txt)" >> $@; \
 	else echo "FAIL d_models_vth nfet_01v8 vth0 +0.1 mV NOT caught: $$(head -1 $(@D)/d_vth.txt)" >> $@; fi
+	{ cat $(MODELS); echo '* a comment, and a blank line: no model changes'; echo; } > $(@D)/c_comment.lib.spice
+	rc=0; $(PY) flow/spice/models_check.py --cut $(@D)/c_comment.lib.spice --corners tt --name c_models --work $(@D)/c_comment \
+	  --out $(@D)/c_comment.txt > /dev/null || rc=$$?; \
+	if [ $$rc -eq 0 ] && grep -q '^PASS c_models tt ' $(@D)/c_comment.txt; then echo "PASS c_models control: the cut library with a comment added prints the kit's numbers" >> $@; \
+	else echo "FAIL c_models control (exit $$rc): $$(head -1 $(@D)/c_comment.txt)" >> $@; fi
 	$(CF) models --devices nfet_01v8 --out $(@D)/d_nfet.lib.spice
 	$(call DAMAGED,$(PY) flow/spice/models_check.py --cut $(@D)/d_nfet.lib.spice --corners tt --name d_models_device --work $(@D)/d_nfet --out $(@D)/d_nfet.txt,$(@D)/d_nfet.log)
 	if grep -q '^FAIL d_models_device tt .*unknown subckt.*pfet_01v8_hvt' $(@D)/d_nfet.txt; then echo "PASS d_models_device a library without pfet_01v8_hvt caught: $$(cut -d' ' -f4- $(@D)/d_nfet.txt)" >> $@; \
@@ -393,6 +400,39 @@ $(CHK)/bench/results.txt: $(CHK)/cells_sim/results.txt $(DEXT)/signoff.status $(
 	if grep -q '^bench: crossfinger liberty .* exit [1-9][0-9]* (see .*single_tt_025C_1v80.log)' $(@D)/d_bench.txt; \
 	then echo "PASS d_bench a failing characterisation stops the bench: $$(grep '^bench:' $(@D)/d_bench.txt)" >> $@; \
 	else echo "FAIL d_bench a failing characterisation NOT named: $$(tail -1 $(@D)/d_bench.txt)" >> $@; fi
+
+# flow/spice/libdiff.py (Liberty entry by entry; cells/mux/DESIGN.md) at its limits, on the
+# committed tt Liberty: against itself it passes; one cell_rise entry 1.01 % up or down must fail
+# naming that entry, 0.99 % up or down must pass; one rise_power entry 3.01 % up must fail, 2.99 %
+# pass; an arc whose unate sense is flipped must fail as entries missing and added.
+LIBDIFF_LIB := lib/crossfinger_sky130__tt_025C_1v80.lib
+LIBDIFF_ENTRY := cf__mux2_1 X timing related_pin=A0 timing_type=combinational timing_sense=positive_unate cell_rise 0 0
+LIBDIFF_PENTRY := cf__mux2_1 X internal_power related_pin=A0 rise_power 0 0
+# LIBDIFF_CASE(name,table:factor,fail|pass,entry)
+LIBDIFF_CASE = $(PY) flow/damage_lib.py $(LIBDIFF_LIB) cf__mux2_1 $(@D)/$(1).lib --scale $(2) > /dev/null; \
+	rc=0; $(PY) flow/spice/libdiff.py $(LIBDIFF_LIB) $(@D)/$(1).lib --name $(1) > $(@D)/$(1).txt || rc=$$?; \
+	if [ $(3) = fail ] && [ $$rc -ne 0 ] && grep -q "^FAIL $(1) .*: 1 of " $(@D)/$(1).txt && grep -qF "$(4):" $(@D)/$(1).txt; \
+	then echo "PASS $(1) $(2) caught: $$(grep -F "$(4):" $(@D)/$(1).txt | sed 's/^ *//')" >> $@; \
+	elif [ $(3) = pass ] && [ $$rc -eq 0 ] && grep -q "^PASS $(1) " $(@D)/$(1).txt; then echo "PASS $(1) $(2) within the limit passes" >> $@; \
+	else echo "FAIL $(1) $(2) expected $(3), got exit $$rc: $$(tail -1 $(@D)/$(1).txt)" >> $@; fi
+$(CHK)/libdiff/results.txt: $(LIBDIFF_LIB) flow/spice/libdiff.py flow/damage_lib.py
+	rm -rf $(@D) && mkdir -p $(@D)
+	rc=0; $(PY) flow/spice/libdiff.py $(LIBDIFF_LIB) $(LIBDIFF_LIB) --name libdiff > $(@D)/self.txt || rc=$$?; \
+	if [ $$rc -eq 0 ] && grep -q '^PASS libdiff .*all [0-9]* entries' $(@D)/self.txt; then echo "PASS libdiff $(LIBDIFF_LIB) against itself: $$(tail -1 $(@D)/self.txt | cut -d' ' -f5-)" > $@; \
+	else echo "FAIL libdiff $(LIBDIFF_LIB) against itself: exit $$rc, $$(tail -1 $(@D)/self.txt)" > $@; fi
+	$(call LIBDIFF_CASE,d_libdiff_up,cell_rise:1.0101,fail,$(LIBDIFF_ENTRY))
+	$(call LIBDIFF_CASE,d_libdiff_down,cell_rise:0.9899,fail,$(LIBDIFF_ENTRY))
+	$(call LIBDIFF_CASE,c_libdiff_up,cell_rise:1.0099,pass,)
+	$(call LIBDIFF_CASE,c_libdiff_down,cell_rise:0.9901,pass,)
+	$(call LIBDIFF_CASE,d_libdiff_power,rise_power:1.0301,fail,$(LIBDIFF_PENTRY))
+	$(call LIBDIFF_CASE,c_libdiff_power,rise_power:1.0299,pass,)
+	awk '/cell \(cf__einvp_1\)/ { c = 1 } c && !d && /timing_sense : negative_unate/ { sub(/negative_unate/, "positive_unate"); d = 1 } { print }' \
+	  $(LIBDIFF_LIB) > $(@D)/d_sense.lib
+	$(call DAMAGED,$(PY) flow/spice/libdiff.py $(LIBDIFF_LIB) $(@D)/d_sense.lib --name d_libdiff_sense,$(@D)/d_sense.txt)
+	if grep -q '^not in .*cf__einvp_1 Z timing related_pin=A timing_type=combinational timing_sense=positive_unate' $(@D)/d_sense.txt \
+	  && grep -q '^FAIL d_libdiff_sense .* [1-9][0-9]* missing, [1-9][0-9]* added' $(@D)/d_sense.txt; \
+	then echo "PASS d_libdiff_sense cf__einvp_1 A->Z sense flipped caught: $$(grep '^FAIL' $(@D)/d_sense.txt | cut -d: -f2-)" >> $@; \
+	else echo "FAIL d_libdiff_sense flipped sense NOT caught: $$(tail -1 $(@D)/d_sense.txt)" >> $@; fi
 
 # Damaged copies: each must be caught by the check named in --expect, for the reason given there
 # (a rule, a named LVS mismatch, a layer): a failure for another reason is not a catch.

@@ -143,7 +143,16 @@ instead of ~4 s. The Makefile exports it as `CF_MODELS` (`flow/kit.py`: `models(
 it to `crossfinger liberty --models`. Stage `models` runs a MUX2 (operating point and transient,
 every value to 9 digits) on it and on the kit's own library at tt, ss and ff: identical; damaged
 copies, each caught: the nfet threshold 0.1 mV up (a value differs) and a library cut to
-`nfet_01v8` alone (ngspice names the missing `pfet_01v8_hvt`).
+`nfet_01v8` alone (ngspice names the missing `pfet_01v8_hvt`); control: a comment added changes
+no value. Extractions for simulation (`flow/magic/cap.sh`) write their capacitors in a fixed
+order (`flow/magic/canon.py`): Magic's own order changes from run to run, and the simulator's
+steps with it.
+
+`flow/spice/libdiff.py OLD NEW` compares two Liberty files entry by entry (delay and transition
+within 1 %, power, capacitance and leakage within 3 %, an arc whose sense or type changed as
+entries missing and added). Stage `libdiff` holds it to its limits on the committed tt Liberty:
+one entry 1.01 % up or down and a power entry 3.01 % up caught and named, 0.99 % and 2.99 %
+passed, a flipped unate sense caught.
 
 ## Command line
 
