@@ -115,11 +115,13 @@ width that is met). The check prints
 line that is neither PASS nor FAIL counts as a FAIL: nothing is skipped.
 
 Time: from a clean clone on 2 cores with an empty HOME (`rm -rf ../ci-try && git clone -q . ../ci-try
-&& cd ../ci-try && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-17, at commit
-b0b8eb9) the whole check, the Rust build with Debian's rustc-web included, took 15 min 25 s: 1690
-passed, 0 failed (at 9b4b077, before issue 14: 32 min 34 s). The Rust build takes the first 3 min
-17 s, the three single-height Liberty corners 132-147 s of CPU each, the two blocks 151 and 187 s of CPU
-(`build/check/stages.txt` of that run). `build/check/times.txt`
+&& cd ../ci-try && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-17) the whole
+check, the Rust build with Debian's rustc-web included: at 38c358d 17 min 58 s, 1702 passed, 0
+failed; at b0b8eb9 15 min 25 s (before stages bench and libdiff; the same stages ran 10-20 %
+slower in the later run); at 9b4b077, before issue 14, 32 min 34 s. The Rust build takes the
+first 3.5 min, the three single-height Liberty corners 113-162 s of CPU each, the two blocks
+151-202 s (`build/check/stages.txt` of those runs). On all 8 cores at 38c358d: 7 min 0 s.
+`build/check/times.txt`
 gives when each stage ended; `build/check/stages.txt` each stage's start, end, span and CPU time
 (every recipe line of the check runs under `flow/stage_shell.sh`, which logs its target, wall and
 CPU time).
