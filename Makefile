@@ -406,6 +406,16 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe \
 	  --checks bias,standby,zin,threshold,pulse,clk2q,setup_hold,function --limit-cases \
 	  --out $@ --report $(RPT)/cmpffe.md --name cmpffe_ext --open-list OPEN.md --work $(@D)/ext_bench > /dev/null
+# Independent cases: folders of case.toml and README.md beside the repository (CF_CASES, read-only;
+# .ci/run names it), each re-measured here and the check's own verdict read back against it.
+# c-1: the push threshold in both storage states (flow/spice/threshold_case.py).
+CF_CASES ?= $(abspath $(CURDIR)/..)/shared/cases
+$(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.py $(wildcard $(CF_CASES)/c-1-threshold-state/*)
+	mkdir -p $(@D)
+	$(PY) flow/spice/threshold_case.py --case $(CF_CASES)/c-1-threshold-state --netlists cells/cmpffe \
+	  --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice \
+	  --check $(CHK)/cmpffe/extracted.txt --out $(@D)/c-1.txt --work $(@D)/c-1 > /dev/null
+	cat $(@D)/c-1.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

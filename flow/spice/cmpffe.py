@@ -2,7 +2,8 @@
 """Measurements of the CMPFFE (and its bias cell) in ngspice, and reports/cmpffe.md.
 
 Per corner (tt, ss, ff): the bias cell's VBIAS and current; the flip-flop's static current
-active and in standby; the push threshold (bisection, 400 ps push); the clk_p width and
+active and in standby; the push threshold in each storage state (bisections, 400 ps push: the
+least push that fires clk_p and writes D, the larger of writing 0 and writing 1); the clk_p width and
 CLK-to-Q (from 50 % of the current pulse to 50 % of Q) at the nominal push; setup and hold
 of D, D rising and D falling, by the 10 % push-out definition (bisections); Zin at I_IN from an
 AC analysis against 1/(gm1+gm2) from the operating point; energy per clock event; and the function over a D/EN_B/push/pull sequence
@@ -128,7 +129,7 @@ def measure(corner, netdir, work, parts=("op", "thr", "cq")):
     # the storage cell written to Q = 1 (SB low) before an operating point (and the threshold
     # bench's start, where the push then writes D = 0): started from nothing the solver may land
     # on the latch's metastable point, a crowbar current no held state draws
-    nodeset = f".nodeset v(xf.SB)=0 v(xf.S)={vdd} v(q)={vdd}"
+    nodeset = f".nodeset {storage_ic(vdd, 1)}"
     state = lambda tag: [f"echo RES vq_{tag} $&v(q)", f"echo RES vsb_{tag} $&v(xf.SB)"]
     res = {}
     # 1. operating point: bias, static currents, gm for Zin, and AC Zin
@@ -147,19 +148,16 @@ def measure(corner, netdir, work, parts=("op", "thr", "cq")):
                 sys.exit(f"{corner}: the operating point ({'enabled' if tag == 'on' else 'standby'}) does not hold "
                          f"Q=1: Q {vq} V, SB {vsb} V (see {work})")
         res.update(r)
-    # 2. threshold by bisection on the push amplitude (full clk_p pulse: above 90 % of VDD)
-    d = h + ["Vd d 0 0", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", nodeset, ".control", "set num_threads=1",
-             "let lo = 0", f"let hi = {2 * NOMINAL_UA}e-6", "let k = 0", f"while k < {THR_STEPS}",
-             "let mid = (lo + hi) / 2", "let e1 = 1.05e-9", f"let e2 = {1 + EDGE_NS + PUSH_NS}e-9", f"let e3 = {1 + 2 * EDGE_NS + PUSH_NS}e-9",
-             "alter @Iin[pwl] = [ 0 0 1e-9 0 $&e1 $&mid $&e2 $&mid $&e3 0 ]", "tran 5p 3n",
-             "meas tran mx max v(xf.clk_p)", f"if mx > {0.9 * vdd}", "let hi = mid", "else", "let lo = mid", "end",
-             "destroy all", "let k = k + 1", "end", "echo RES threshold $&hi", "quit", ".endc", ".end"]
+    # 2. threshold: per storage state a bisection on the push amplitude (threshold_deck)
     if "thr" in parts:
-        res.update(run(d, work, f"thr_{corner}"))
+        for st in THR_STATES:
+            r = run(threshold_deck(h, vdd, st), work, f"thr_{st}_{corner}")
+            res.update({f"{k}_{st}": v for k, v in r.items()})
+        res["threshold"] = max((res.get(f"threshold_{st}", float("nan")) for st in THR_STATES), default=float("nan"))
     # 3. nominal push: clk_p width, CLK-to-Q rise (D=1) and fall (D=0), energy per event
     half = 1.0 + EDGE_NS / 2
-    for tag, dval, init in () if "cq" not in parts else (("r", vdd, "v(xf.SB)=" + str(vdd) + " v(xf.S)=0 v(q)=0"), ("f", 0, "v(xf.SB)=0 v(xf.S)=" + str(vdd) + " v(q)=" + str(vdd))):
-        d = h + [f"Vd d 0 {dval}", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", f".ic {init.replace('v(', 'v(').replace(' ', ' ')}",
+    for tag, dval, q0 in () if "cq" not in parts else (("r", vdd, 0), ("f", 0, 1)):
+        d = h + [f"Vd d 0 {dval}", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", f".ic {storage_ic(vdd, q0)}",
                  ".control", "set num_threads=1", "tran 2p 4n",
                  f"meas tran pw trig v(xf.clk_p) val={vdd / 2} rise=1 targ v(xf.clk_p) val={vdd / 2} fall=1",
                  f"meas tran cq when v(q)={vdd / 2} {'rise' if tag == 'r' else 'fall'}=1",
@@ -168,6 +166,123 @@ def measure(corner, netdir, work, parts=("op", "thr", "cq")):
                  f"echo RES pw_{tag} $&pw", f"echo RES cq_{tag} $&cqd", "echo RES e_" + tag + " $&en", "quit", ".endc", ".end"]
         res.update(run(d, work, f"cq{tag}_{corner}"))
     return res, vdd
+
+
+# The push threshold (cells/cmpffe/DESIGN.md, Stated requirements), per storage state: the least
+# push amplitude at which the push fires clk_p through 50 % of VDD and writes D into the storage
+# cell (Q at D's rail and SB at the other, each within 10 % of VDD, THR_READ_NS after the push's
+# leading edge). A push meets the cell in either state, so the figure judged is the larger of the
+# two (and its lower bound the smaller). clk_p's own peak is no criterion: between the threshold
+# and twice the nominal push it peaks at 0.84..0.96 of VDD, by state and corner, whatever the push.
+# state: (its words, Q before the push, D) -- the push writes D
+THR_STATES = {
+    "w0": ("writing 0 (Q = 1, D = 0)", 1, 0),
+    "w1": ("writing 1 (Q = 0, D = 1)", 0, 1),
+}
+THR_READ_NS = 5.0      # Q and SB read this long after the push's leading edge (ss nominal CLK-to-Q 1.5 ns)
+THR_LEVEL = 0.5        # clk_p must cross this fraction of VDD (a logic level, not its peak)
+THR_WRITTEN = 0.1      # Q and SB within this fraction of VDD of their rails: written
+# amplitudes above the threshold at which the push must also write (the bisection assumes that every
+# push past the threshold writes): these multiples of the threshold, then the nominal push and twice it
+THR_ABOVE = (1.05, 1.5)
+
+
+def storage_ic(vdd, q):
+    """The storage cell holding Q = q (SB the complement), for .ic or .nodeset."""
+    return f"v(xf.SB)={0 if q else vdd} v(xf.S)={vdd if q else 0} v(q)={vdd if q else 0}"
+
+
+def threshold_deck(h, vdd, state, amps=None, level=THR_LEVEL, written=True, init=".ic", tran_ns=None):
+    """The threshold bench for one storage state: a bisection of THR_STEPS steps over
+    0..2 x NOMINAL_UA (RES threshold, the passing end), or with `amps` the verdict at each of those
+    amplitudes (RES ok<k> 1 or 0, RES peak<k> clk_p's peak in V). A push passes when clk_p crosses
+    `level` of VDD and (with `written`) Q and SB are written to D THR_READ_NS after the push's
+    leading edge. `init`: how the storage state is set, .ic or .nodeset; `tran_ns`: the transient's
+    length (default: to the reading of Q)."""
+    _, q0, dv = THR_STATES[state]
+    t_read = 1.0 + THR_READ_NS
+    q_ok = f"qe {'>' if dv else '<'} {vdd * (1 - THR_WRITTEN) if dv else vdd * THR_WRITTEN}"
+    sb_ok = f"sbe {'<' if dv else '>'} {vdd * THR_WRITTEN if dv else vdd * (1 - THR_WRITTEN)}"
+    one = ["alter @Iin[pwl] = [ 0 0 1e-9 0 $&e1 $&mid $&e2 $&mid $&e3 0 ]", f"tran 5p {tran_ns or t_read + 0.1}n",
+           "meas tran mx max v(xf.clk_p)", f"meas tran qe find v(q) at={t_read}e-9", f"meas tran sbe find v(xf.SB) at={t_read}e-9",
+           "let ok = 0", f"if mx > {level * vdd}"]
+    one += [f"if {q_ok}", f"if {sb_ok}", "let ok = 1", "end", "end", "end"] if written else ["let ok = 1", "end"]
+    edges = ["let e1 = " + f"{1 + EDGE_NS}e-9", f"let e2 = {1 + EDGE_NS + PUSH_NS}e-9", f"let e3 = {1 + 2 * EDGE_NS + PUSH_NS}e-9"]
+    d = h + [f"Vd d 0 {dv * vdd}", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", f"{init} {storage_ic(vdd, q0)}",
+             ".control", "set num_threads=1", *edges]
+    if amps is None:
+        d += ["let lo = 0", f"let hi = {2 * NOMINAL_UA}e-6", "let k = 0", f"while k < {THR_STEPS}", "let mid = (lo + hi) / 2",
+              *one, "if ok", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
+              "echo RES threshold $&hi"]
+    else:
+        for k, a in enumerate(amps):
+            d += [f"let mid = {a:.6g}e-6", *one, f"echo RES ok{k} $&ok", f"echo RES peak{k} $&mx", "destroy all"]
+    return d + ["quit", ".endc", ".end"]
+
+
+def threshold_above(corner, netdir, work, res):
+    """Each state's push at THR_ABOVE times its threshold, at the nominal push and at twice it, one
+    by one: {state: [(uA, wrote)]} (a bisection's answer holds only if every larger push writes)."""
+    lib, temp, vdd, h = header(corner, netdir)
+    out = {}
+    for st in THR_STATES:
+        t = res.get(f"threshold_{st}", float("nan")) * 1e6
+        if math.isnan(t):
+            continue
+        amps = [t * m for m in THR_ABOVE] + [NOMINAL_UA, 2 * NOMINAL_UA]
+        r = run(threshold_deck(h, vdd, st, amps), work, f"thr_above_{st}_{corner}")
+        out[st] = [(a, r.get(f"ok{k}") == 1.0) for k, a in enumerate(amps)]
+    return out
+
+
+def threshold_figure(values, above=None, label="push threshold"):
+    """The design figure `threshold` from each state's threshold (uA, {state: value}): met when every
+    state's threshold lies within REQ threshold_ua and every push tried above it wrote; measured is
+    the larger (the smaller when it is under the lower bound). As (check, figure, met, target,
+    measured or None, detail); the detail names each state, and each one out of bounds."""
+    lo, hi = REQ["threshold_ua"]
+    target = f"{lo:g}..{hi:g} uA"
+    vals = {st: values.get(st, float("nan")) for st in THR_STATES}
+    words = "; ".join(f"{THR_STATES[st][0]} {v:.1f} uA" for st, v in vals.items())
+    if any(math.isnan(v) or not 0 < v < 2 * NOMINAL_UA for v in vals.values()):
+        return ("threshold", "threshold", False, target, None, f"{label}: {words} (a bisection at the end of its span)")
+    top, bottom = max(vals.values()), min(vals.values())
+    out = [f"{THR_STATES[st][0]} {v:.1f} uA {'over' if v > hi else 'under'} the bound"
+           for st, v in vals.items() if not lo <= v <= hi]
+    fails = [f"{THR_STATES[st][0]} did not write at {a:.1f} uA" for st, tried in (above or {}).items() for a, ok in tried if not ok]
+    measured = bottom if bottom < lo and top <= hi else top
+    detail = f"{label} {measured:.1f} uA ({PUSH_NS} ns push; {words}" + ("; " + "; ".join(out + fails) if out or fails else "") + ")"
+    return ("threshold", "threshold", not out and not fails, target, open_list.fmt(measured, "uA", ".1f"), detail)
+
+
+def threshold_cases(name, corner, values):
+    """The threshold judgement held to its bounds, state by state: one state just past a bound
+    (0.1 uA, the bisection's step) while the other keeps its measured value must fail naming that
+    state (gate d_<name>_thr <corner> <state> low|high); the state at the bound must pass
+    (c_<name>_thr ...); the nominal push not writing in one state, every threshold as measured,
+    must fail naming it (d_<name>_thr <corner> <state> above)."""
+    lo, hi = REQ["threshold_ua"]
+    judge, lines = open_list.Judge(None, name), []
+    for st in THR_STATES:
+        for side, bound, past in (("low", lo, lo - 0.1), ("high", hi, hi + 0.1)):
+            for tag, v in (("d", past), ("c", bound)):
+                gate = f"{tag}_{name}_thr {corner} {st} {side}"
+                fig = threshold_figure({**values, st: v})
+                line = judge.line(gate, "", *fig[2:])
+                what = f"{THR_STATES[st][0]} at {v:.1f} uA, the other state as measured"
+                if tag == "d":
+                    ok = line.startswith("FAIL ") and f"{THR_STATES[st][0]} {v:.1f} uA {'under' if side == 'low' else 'over'}" in line
+                    lines.append(f"{'PASS' if ok else 'FAIL'} {gate} {what} {'caught' if ok else 'NOT caught'}: {fig[5]}")
+                else:
+                    ok = line.startswith("PASS ")
+                    lines.append(f"{'PASS' if ok else 'FAIL'} {gate} control, {what}: {fig[5]}")
+        # the other term: a push above the threshold (the nominal one) that does not write
+        gate = f"d_{name}_thr {corner} {st} above"
+        fig = threshold_figure(values, {st: [(NOMINAL_UA, False)]})
+        ok = not fig[2] and f"{THR_STATES[st][0]} did not write at {NOMINAL_UA:.1f} uA" in fig[5]
+        lines.append(f"{'PASS' if ok else 'FAIL'} {gate} the nominal push not writing in {THR_STATES[st][0]}, thresholds as "
+                     f"measured {'caught' if ok else 'NOT caught'}: {fig[5]}")
+    return lines
 
 
 # Setup and hold of D, each edge (the edge D makes; Liberty's rise_constraint is D rising):
@@ -208,7 +323,7 @@ def setup_hold(corner, netdir, work, cq_ref):
         q0 = 1 - q_end
         sign = "-" if kind == "setup" else "+"
         d = h + ["Ven enb 0 0", f"Iin 0 in {pwl(pulse(SH_PUSH_NS, NOMINAL_UA))}", f"Vd d 0 PWL(0 {d0 * vdd} 1 {d0 * vdd})",
-                 f".ic v(xf.SB)={0 if q0 else vdd} v(xf.S)={vdd if q0 else 0} v(q)={vdd if q0 else 0}",
+                 f".ic {storage_ic(vdd, q0)}",
                  ".control", *SH_CONTROL,
                  f"let lo = {SH_SPAN_NS[0]}e-9", f"let hi = {SH_SPAN_NS[1]}e-9", "let k = 0", f"while k < {SH_STEPS}",
                  "let mid = (lo + hi) / 2",
@@ -416,6 +531,8 @@ def main():
 
     def one(c):
         res, vdd = measure(c, a.netlists, work, parts)
+        if "thr" in parts:
+            res["_above"] = threshold_above(c, a.netlists, work, res)
         if "sh" in parts and "cq_r" in res and "cq_f" in res:
             res.update(setup_hold(c, a.netlists, work, res))
         want, got = function(c, a.netlists, a.models, work) if "fn" in parts else ([], [])
@@ -442,10 +559,8 @@ def main():
         ratio = 100 * off / on if on > 0 else float("nan")
         figs.append(("standby", "standby", ratio <= 100 * REQ["standby_ratio"], f"<= {100 * REQ['standby_ratio']:g} %",
                      open_list.fmt(ratio, "%", ".2g"), f"standby {off * 1e9:.2f} nA of active {on * 1e6:.2f} uA ({ratio:.2g} %)"))
-        thr = g("threshold") * 1e6
-        figs.append(("threshold", "threshold", REQ["threshold_ua"][0] <= thr <= REQ["threshold_ua"][1],
-                     f"{REQ['threshold_ua'][0]:g}..{REQ['threshold_ua'][1]:g} uA", open_list.fmt(thr, "uA", ".1f"),
-                     f"push threshold {thr:.1f} uA ({PUSH_NS} ns push)"))
+        thr = {st: g(f"threshold_{st}") * 1e6 for st in THR_STATES}
+        figs.append(threshold_figure(thr, res.get("_above")))
         pw = g("pw_r") * 1e12
         bound = REQ["pw_frac"] * PUSH_NS * 1000
         figs.append(("pulse", "pulse", 0 < pw <= bound, f"<= {bound:g} ps", open_list.fmt(pw, "ps", ".0f") if pw > 0 else None,
@@ -481,8 +596,10 @@ def main():
                 lines.append(f"{'PASS' if ok else 'FAIL'} {a.name} {c} {name} {detail}")
                 if not ok:
                     unmet.append(f"{c} {name} {detail}")
-            if a.limit_cases:
+            if a.limit_cases and "setup_hold" in wanted:
                 lines += limit_cases(a.name, c, res)
+            if a.limit_cases and "threshold" in wanted:
+                lines += threshold_cases(a.name, c, thr)
     if judge:
         lines += judge.leftover(a.name)
     for c in corners:
@@ -498,20 +615,24 @@ def main():
                + "; the bias cell from "
                + (f"`{a.bias_netlist}` (its layout, Magic-extracted with parasitic capacitance)." if a.bias_netlist else f"`{a.source}`."),
                f"Push/pull current pulses of {PUSH_NS} ns with {EDGE_NS} ns edges, nominal {NOMINAL_UA:.0f} uA, 5 fF on Q.",
+               f"The push threshold, in each storage state (writing 0: Q = 1, D = 0; writing 1: Q = 0, D = 1): the least push that"
+               f" fires clk_p through {THR_LEVEL * 100:.0f} % of VDD and writes D (Q and SB within {THR_WRITTEN * 100:.0f} % of VDD of"
+               f" their rails {THR_READ_NS:g} ns after the push's leading edge); the requirement is judged on the larger, and pushes at"
+               f" {' and '.join(f'{m:g}' for m in THR_ABOVE)} times each threshold, at the nominal push and at twice it must write too.",
                f"Bisections bounded by count: threshold {THR_STEPS} steps over 0-{2 * NOMINAL_UA:.0f} uA, setup/hold {SH_STEPS} steps over "
                f"{SH_SPAN_NS[1] - SH_SPAN_NS[0]:g} ns ({(SH_SPAN_NS[1] - SH_SPAN_NS[0]) * 1000 / 2 ** SH_STEPS:.1f} ps).",
                "Bias from cf__cmbias_1 at every corner. Setup and hold of D, simulated here for each edge D makes (rise: D rising,"
                " Liberty's rise_constraint), from 50 % of D's edge to 50 % of the push's leading edge: the smallest time at which"
                " the push still writes the right Q within 10 % of the nominal CLK-to-Q (push-out; Q rising against CLK-to-Q rise,"
                " falling against fall). Limits (cells/cmpffe/DESIGN.md): setup at most 0 ps, hold at most the smaller CLK-to-Q.", "",
-               "| corner | VBIAS V / uA | active uA | standby nA | threshold uA | clk_p ps | CLK-Q rise/fall ps | setup ps D rise/fall | hold ps D rise/fall | Zin kOhm (AC / 1/gm) | energy fJ |",
+               "| corner | VBIAS V / uA | active uA | standby nA | threshold uA writing 0 / 1 | clk_p ps | CLK-Q rise/fall ps | setup ps D rise/fall | hold ps D rise/fall | Zin kOhm (AC / 1/gm) | energy fJ |",
                "|---|---|---|---|---|---|---|---|---|---|---|"]
         for c in corners:
             res = allres[c][0]
             g = lambda k: res.get(k, float("nan"))
             sh = {k: (f"{g(k + '_rise') * 1e12:.0f}/{g(k + '_fall') * 1e12:.0f}" if k + "_rise" in res else "not run") for k in ("setup", "hold")}
             rep.append(f"| {c} | {g('vbias'):.3f} / {-g('ibias') * 1e6:.2f} | {-g('iff_on') * 1e6:.2f} | {-g('iff_off') * 1e9:.2f} | "
-                       f"{g('threshold') * 1e6:.1f} | {g('pw_r') * 1e12:.0f} | {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} | "
+                       f"{g('threshold_w0') * 1e6:.1f} / {g('threshold_w1') * 1e6:.1f} | {g('pw_r') * 1e12:.0f} | {g('cq_r') * 1e12:.0f}/{g('cq_f') * 1e12:.0f} | "
                        f"{sh['setup']} | {sh['hold']} | {g('zin') / 1e3:.2f} / {g('zcalc') / 1e3:.2f} | {res['_energy'] * 1e15:.1f} |")
         listed = [" ".join(l.split()[2:4]) + ": " + l.split(": ", 1)[1] for l in lines if l.startswith(f"PASS {a.name} ") and " listed in " in l]
         rep += ["", "Stated requirements (cells/cmpffe/DESIGN.md): "
