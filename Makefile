@@ -420,6 +420,14 @@ $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log
 	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_swap --expect-fail function --corners tt,ss --checks function > /dev/null
+# The register's N stacks (XRn2, clocked by clk_p) drawn 1 um long: writing 1 needs a larger push,
+# writing 0 does not; at ff writing 1 passes the threshold's bound while writing 0 stays within it,
+# and tt and ss stay within it (a planted fault of one storage state at one corner).
+$(CHK)/d_cmpffe_thr/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
+	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
+	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice long:XRn2,1.0 > $(@D)/damage.log
+	$(PY) flow/spice/cmpffe.py --netlists $(@D) --models cells/cmpffe --out $@ --name d_cmpffe_thr --expect-fail threshold \
+	  --caught-at ff --checks threshold > /dev/null
 $(CHK)/d_cmpffe_m6/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice cut:XM6 > $(@D)/damage.log

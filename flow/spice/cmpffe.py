@@ -18,10 +18,11 @@ judged against OPEN.md, the one list of figures not yet met (flow/open_list.py, 
 `<name> <corner> <figure>`); the other checks (clk2q, zin, function) are sign-off results, PASS
 or FAIL. --limit-cases: setup and hold also judged with the limit 1 ps below the measured value
 (d_<name>_limit <corner> setup|hold, must fail as a missed target) and at it (c_<name>_limit,
-must pass). --expect-fail (a damaged copy): per corner, the damage is caught only
-when one of the named checks reports its reason: function, Q over the whole sequence measured
-and differing from the model; pulse, a measured clk_p width over the bound (a missing
-measurement is never a catch).
+must pass). --expect-fail (a damaged copy): per corner of --caught-at (default: all), the
+damage is caught only when one of the named checks reports its reason: function, Q over the
+whole sequence measured and differing from the model; pulse, a measured clk_p width over the
+bound; threshold, a measured threshold out of bounds that names the storage state (a missing
+measurement is never a catch); at the other corners the named checks must stay within bounds.
 """
 import argparse
 import math
@@ -244,8 +245,10 @@ def threshold_figure(values, above=None, label="push threshold"):
     target = f"{lo:g}..{hi:g} uA"
     vals = {st: values.get(st, float("nan")) for st in THR_STATES}
     words = "; ".join(f"{THR_STATES[st][0]} {v:.1f} uA" for st, v in vals.items())
-    if any(math.isnan(v) or not 0 < v < 2 * NOMINAL_UA for v in vals.values()):
-        return ("threshold", "threshold", False, target, None, f"{label}: {words} (a bisection at the end of its span)")
+    unmeasured = [THR_STATES[st][0] for st, v in vals.items() if math.isnan(v) or not 0 < v < 2 * NOMINAL_UA]
+    if unmeasured:
+        return ("threshold", "threshold", False, target, None,
+                f"{label}: {words} ({', '.join(unmeasured)}: the bisection ends at its span, 0 or {2 * NOMINAL_UA:g} uA)")
     top, bottom = max(vals.values()), min(vals.values())
     out = [f"{THR_STATES[st][0]} {v:.1f} uA {'over' if v > hi else 'under'} the bound"
            for st, v in vals.items() if not lo <= v <= hi]
@@ -504,6 +507,9 @@ def main():
     ap.add_argument("--work", default=None)
     ap.add_argument("--expect-fail", default="",
                     help="a damaged copy: the checks (function, pulse) one of which must report the damage, per corner")
+    ap.add_argument("--caught-at", default="",
+                    help="with --expect-fail: the corners the damage must be caught at; at the others its figures "
+                         "must stay within bounds (default: every corner)")
     ap.add_argument("--open-list", default=None, help="OPEN.md: the design figures listed as not met yet")
     ap.add_argument("--bias-netlist", default=None,
                     help="the bias cell from this netlist (e.g. its Magic extraction) instead of --netlists")
@@ -542,8 +548,11 @@ def main():
     allres = dict(zip(corners, jobslots.map(one, corners)))
     judge = open_list.Judge(a.open_list, a.name) if not a.expect_fail else None
     catchers = [x for x in a.expect_fail.split(",") if x]
-    if any(x not in ("function", "pulse") for x in catchers) or any(x not in wanted for x in catchers):
-        sys.exit(f"--expect-fail {a.expect_fail}: function and/or pulse, among --checks")
+    if any(x not in ("function", "pulse", "threshold") for x in catchers) or any(x not in wanted for x in catchers):
+        sys.exit(f"--expect-fail {a.expect_fail}: function, pulse and/or threshold, among --checks")
+    caught_at = a.caught_at.split(",") if a.caught_at else corners
+    if any(x not in corners for x in caught_at):
+        sys.exit(f"--caught-at {a.caught_at}: corners among --corners {a.corners}")
     lines, unmet = [], []
     for c in corners:
         res, vdd, want, got = allres[c]
@@ -583,9 +592,19 @@ def main():
                 why.append(f"function (Q differs from the model at events {','.join(diff)}: model {''.join(want)}, circuit {''.join(got)})")
             if "pulse" in catchers and pw > bound:
                 why.append(f"pulse (clk_p width {pw:.0f} ps > {bound:g} ps)")
+            tf = next((f for f in figs if f[1] == "threshold"), None)
+            out_of = [w for w, _, _ in THR_STATES.values() if re.search(re.escape(w) + r" \S+ uA (over|under) the bound", tf[5])] if tf else []
+            if "threshold" in catchers and not tf[2] and tf[4] is not None and out_of:
+                why.append(f"threshold ({', '.join(out_of)} out of bounds: {tf[5]})")
             seen = "; ".join([f"{f[5]}" for f in figs] + [d for _, _, d in checks])
-            lines.append(f"PASS {a.name} {c} damage caught by {'; '.join(why)}" if why
-                         else f"FAIL {a.name} {c} damage NOT caught by {', '.join(catchers)}: {seen}")
+            if c not in caught_at:
+                # a corner the damage is not planted at: its figures stay within their bounds
+                held = all(f[2] for f in figs if f[1] in catchers) and all(ok for n, ok, _ in checks if n in catchers)
+                lines.append(f"{'PASS' if held else 'FAIL'} {a.name} {c} damage planted at {','.join(caught_at)} only: "
+                             f"{'within bounds here' if held else 'out of bounds here too'}: {seen}")
+            else:
+                lines.append(f"PASS {a.name} {c} damage caught by {'; '.join(why)}" if why
+                             else f"FAIL {a.name} {c} damage NOT caught by {', '.join(catchers)}: {seen}")
         else:
             for _, fig, met, target, measured, detail in figs:
                 line = judge.line(a.name, f"{c} {fig}", met, target, measured, detail)

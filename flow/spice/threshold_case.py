@@ -16,6 +16,10 @@ Gates (`case <folder name> ...`):
   judged <corner>              the check's verdict on the threshold (stage cmpffe, its results
                                file) names every state of the case with its own threshold and
                                judges the larger; the verdict itself is the check's
+  d_case/c_case ...            those gates held to their limits on the measured values: the case's
+                               number moved just past (must fail) and just inside (must pass) its
+                               tolerance; the check's verdict with a state raised over the judged
+                               value, or left out, must fail
 The criterion the check uses is flow/spice/cmpffe.py's (THR_LEVEL, written D): a push fires when
 clk_p crosses 50 % of VDD and Q is written; cells/cmpffe/DESIGN.md, "Stated requirements", says why
 a level on clk_p's own peak measures nothing.
@@ -143,6 +147,40 @@ def verdicts(case, states, measured, check, corners):
     return lines
 
 
+def planted(case, states, measured, check, corners):
+    """The case's own gates held to their limits, on the measured values: the case's number moved
+    so the re-measurement lies just past its tolerance (must fail) and just inside it (must pass);
+    the check's verdict with one state's threshold raised over the judged value (must fail: not the
+    larger) and with one state left out (must fail naming it). Each on the last state and corner."""
+    c = corners[-1]
+    name, bench, want, tol = next(s for s in reversed(states) if c in s[2])
+    got = measured[c][name][0]
+    lines = []
+    # the case's number below the re-measurement (side low) or above it (high), by the tolerance
+    # and 0.1 % more (must fail) or less (must pass)
+    for side, edge in (("low", 1 + tol), ("high", 1 - tol)):
+        for tag, factor, must in (("d", 0.999, "FAIL"), ("c", 1.001, "PASS")):
+            number = got / edge * (factor if side == "low" else 2 - factor)
+            moved = [(n, b, {**w, c: number} if n == name else w, t) for n, b, w, t in states]
+            line = next(l for l in verdicts(case, moved, measured, check, [c]) if f" reproduce {c} {name} " in l)
+            ok = line.startswith(must + " ")
+            what = f"{side} (the case's number moved " + ("just past" if tag == "d" else "just inside") + f" {tol * 100:g} %)"
+            lines.append(f"{'PASS' if ok else 'FAIL'} {tag}_case {case} reproduce {what}: "
+                         f"{'as it must' if ok else 'NOT as it must'} ({must}): {line.split(' reproduce ', 1)[1]}")
+    row = check.get(c)
+    cases = (("larger", {**row[2], bench: row[1] + 1.0}, "NOT the larger"), ("missing", {k: v for k, v in row[2].items() if k != bench},
+             f"does not name {name}")) if row else ()
+    for what, per, reason in cases:
+        line = next(l for l in verdicts(case, states, measured, {c: (row[0], row[1], per)}, [c]) if " judged " in l)
+        ok = line.startswith("FAIL ") and reason in line
+        lines.append(f"{'PASS' if ok else 'FAIL'} d_case {case} judged {what} {name} "
+                     + ("raised 1 uA over the judged value" if what == "larger" else "left out of the check's verdict")
+                     + f": {'caught' if ok else 'NOT caught'}: {line.split(' judged ', 1)[1]}")
+    if not row:
+        lines.append(f"FAIL d_case {case} judged: no verdict of the check at {c} to plant in")
+    return lines
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--case", required=True)
@@ -166,7 +204,7 @@ def main():
     corners = [c for c in cmpffe.funcsim.CORNERS if any(c in want for _, _, want, _ in states)]
     print(f"case {name}: {len(states)} states at {', '.join(corners)}", file=sys.stderr)
     got = dict(zip(corners, jobslots.map(lambda c: measure(c, nets, work, states, check), corners)))
-    lines = verdicts(name, states, got, check, corners)
+    lines = verdicts(name, states, got, check, corners) + planted(name, states, got, check, corners)
     open(a.out, "w").write("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
