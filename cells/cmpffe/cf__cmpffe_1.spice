@@ -87,7 +87,8 @@ XX2n_3 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2n_4 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX2n_5 clk_pb clk_p VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * Mep: while the pulse is on, clk_pb pulls E up, so the pulse ends two stages sooner than
-* through M6 and B (sizing pass 4, DESIGN.md); L 0.18 keeps the ff threshold under its bound.
+* through M6 and B (sizing pass 4, DESIGN.md); L 0.18 was chosen against the ff threshold
+* (by the former criterion, DESIGN.md, Sizing pass 4).
 * Seven dummy N (all terminals VGND: off) under seven of them: the logic row's N and P share
 * gate columns.
 XMep_0 E clk_pb VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
