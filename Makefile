@@ -410,12 +410,18 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 # .ci/run names it), each re-measured here and the check's own verdict read back against it.
 # c-1: the push threshold in both storage states (flow/spice/threshold_case.py).
 CF_CASES ?= $(abspath $(CURDIR)/..)/shared/cases
-$(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.py $(wildcard $(CF_CASES)/c-1-threshold-state/*)
+# c-5: leakage states of the single-height Liberty against open-output operating points
+# (flow/verify/leakage_case.py).
+$(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.py $(wildcard $(CF_CASES)/c-1-threshold-state/*) \
+	  $(foreach c,$(CORNERS),$(CHK)/libverify/$(c).txt) flow/verify/leakage_case.py flow/verify/verify_lib.py \
+	  $(wildcard $(CF_CASES)/c-5-leakage/*)
 	mkdir -p $(@D)
 	$(PY) flow/spice/threshold_case.py --case $(CF_CASES)/c-1-threshold-state --netlists cells/cmpffe \
 	  --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice \
 	  --check $(CHK)/cmpffe/extracted.txt --out $(@D)/c-1.txt --work $(@D)/c-1 > /dev/null
-	cat $(@D)/c-1.txt > $@
+	$(PY) flow/verify/leakage_case.py --case $(CF_CASES)/c-5-leakage --lib-dir $(CHK)/liberty \
+	  --netlists $(CHK)/cells_sim/ext --check-dir $(CHK)/libverify --out $(@D)/c-5.txt --work $(@D)/c-5 > /dev/null
+	cat $(@D)/c-1.txt $(@D)/c-5.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

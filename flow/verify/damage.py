@@ -6,7 +6,9 @@ undamaged Liberty through --cache: the decks are byte for byte the same, only va
 From the verifier's detail file of the undamaged run (its measured values at the seeded points)
 each copy scales one entry so that its worst compared point lands just past the tolerance
 (d_libverify <type>_up / _down: must be caught) or just inside it (c_libverify <type>_up / _down:
-must pass), for every entry type of TOL; "just" is JUST of the margin (rel * |sim| + abs). And:
+must pass), for every entry type of TOL (leakage: cf__mux2_1's state of most leakage; power:
+cf__mux2_1 A0->X rise_power); "just" is JUST of the margin (rel * |sim| + abs; for power rel of the
+edge's supply energy, |sim + C V^2 / 2|). And:
   d_libverify sense  cf__mux2_1's first positive_unate arc written negative_unate
   d_libverify swap   cell_rise and cell_fall exchanged on the first combinational arc whose two
                      edges differ by more than the tolerance at every compared point
@@ -40,6 +42,8 @@ ENTRIES = {
     "enable": ("cf__einvp_1", "TE->Z three_state_enable", "cell_rise"),
     "disable": ("cf__einvp_1", "TE->Z three_state_disable", "cell_fall"),
     "capacitance": (CELL, "S rise_capacitance", None),
+    "leakage": (CELL, "leakage when ", None),       # the state with the most leakage
+    "power": (CELL, "A0->X combinational", "rise_power"),
 }
 
 
@@ -88,11 +92,23 @@ def arc_parts(arc):
     return rel, ttype
 
 
+def power_spans(text, cell, rel):
+    a, b = cell_span(text, cell)
+    out = []
+    for m in re.finditer(r"\binternal_power\s*\(\s*\)", text[a:b]):
+        s, e = span(text, a + m.start())
+        if re.search(r"related_pin\s*:\s*\"?" + re.escape(rel) + r"\"?\s*;", text[s:e]):
+            out.append((s, e))
+    return out
+
+
 def scale_table(text, cell, arc, table, f):
+    """The table scaled by f (a power table: f added to every entry)."""
     rel, ttype = arc_parts(arc)
-    (s, e), = timing_spans(text, cell, rel, ttype)
+    power = table.endswith("_power")
+    (s, e), = power_spans(text, cell, rel) if power else timing_spans(text, cell, rel, ttype)
     vs, ve = table_values_span(text, s, e, table)
-    return text[:vs] + scale_values(text[vs:ve], f) + text[ve:]
+    return text[:vs] + (shift_values if power else scale_values)(text[vs:ve], f) + text[ve:]
 
 
 def scale_attr(text, cell, pin_or_when, attr, f):
@@ -111,18 +127,26 @@ def scale_attr(text, cell, pin_or_when, attr, f):
     return text[:a + m.start(1)] + f"{float(m.group(1)) * f:.6g}" + text[a + m.end(1):]
 
 
-def factors(points, typ):
-    """Scale factors putting the worst compared point just past / just inside each bound."""
+def factors(points, typ, shift=False):
+    """Scale factors (shift: amounts added) putting the worst compared point just past / just
+    inside each bound; points (lib, sim, offset), the offset of verify_lib.judge (power: C V^2 / 2
+    of the load). Power entries change sign across a table, so a power table is shifted, not
+    scaled."""
     rel, ab = verify_lib.TOL[typ]
     out = {}
     for side in ("up", "down"):
         for name, k in (("past", 1 + JUST), ("inside", 1 - JUST)):
             fs = []
-            for lib, sim in points:
-                m = rel * abs(sim) + ab
-                fs.append((sim + m * k) / lib if side == "up" else (sim - m * k) / lib)
+            for lib, sim, offset in points:
+                m = rel * abs(sim + offset) + ab
+                to = sim + m * k if side == "up" else sim - m * k
+                fs.append(to - lib if shift else to / lib)
             out[(side, name)] = min(fs) if side == "up" else max(fs)
     return out
+
+
+def shift_values(vals, d):
+    return re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda m: f"{float(m.group(0)) + d:.6g}", vals)
 
 
 def main():
@@ -140,12 +164,17 @@ def main():
     checks = det["checks"]
     copies = []  # (id, cell, group, text, must be caught, what, (arc prefix, table) judged)
     for typ, (cell, arc, table) in ENTRIES.items():
-        pts = [(x["lib"], x["sim"]) for x in checks if x["cell"] == cell and x.get("type") == typ
-               and x.get("arc", "").startswith(arc) and (table is None or x.get("table") == table)]
+        mine = [x for x in checks if x["cell"] == cell and x.get("type") == typ
+                and x.get("arc", "").startswith(arc) and (table is None or x.get("table") == table)]
+        if typ == "leakage" and mine:
+            arc = max(mine, key=lambda x: x["sim"])["arc"]
+            mine = [x for x in mine if x["arc"] == arc]
+        vdd = verify_lib.CORNERS[a.corner][2]
+        pts = [(x["lib"], x["sim"], x["load"] * vdd * vdd / 2 if typ == "power" else 0.0) for x in mine]
         if not pts:
             copies.append((f"d_libverify {typ}", cell, verify_lib.GROUP[typ], None, True, f"no compared {arc} {table or ''} in the detail", None))
             continue
-        for (side, name), f in factors(pts, typ).items():
+        for (side, name), f in factors(pts, typ, shift=typ == "power").items():
             if typ == "capacitance":
                 new = scale_attr(text, cell, arc.split()[0], arc.split()[1], f)
             elif typ == "leakage":
@@ -153,7 +182,8 @@ def main():
             else:
                 new = scale_table(text, cell, arc, table, f)
             bound = "upper" if side == "up" else "lower"
-            what = f"{cell} {arc} {table or ''} x{f:.4f} ({name} the {bound} bound by {JUST:.0%} of the margin)"
+            how = f"{f:+.6f} pJ" if typ == "power" else f"x{f:.4f}"
+            what = f"{cell} {arc} {table or ''} {how} ({name} the {bound} bound by {JUST:.0%} of the margin)"
             ident = f"{'d' if name == 'past' else 'c'}_libverify {typ}_{side}"
             copies.append((ident, cell, verify_lib.GROUP[typ], new, name == "past", what, (arc, table)))
     # a flipped timing_sense

@@ -56,11 +56,20 @@ class Tolerance(unittest.TestCase):
                 self.assertTrue(v.judge(ref, ref, typ)[0], typ)
 
     def test_just_past_and_inside(self):
-        pts = [(1.0, 1.02), (2.0, 1.97)]
-        f = damage.factors(pts, "cell_rise")
-        for (side, name), k in f.items():
-            ok = all(v.judge(lib * k, sim, "cell_rise")[0] for lib, sim in pts)
-            self.assertEqual(ok, name == "inside", (side, name))
+        for typ, pts in (("cell_rise", [(1.0, 1.02, 0.0), (2.0, 1.97, 0.0)]),
+                         ("power", [(0.01, 0.011, 0.02), (-0.03, -0.028, 0.05)])):
+            f = damage.factors(pts, typ, shift=typ == "power")
+            for (side, name), k in f.items():
+                ok = all(v.judge(lib + k if typ == "power" else lib * k, sim, typ, off)[0] for lib, sim, off in pts)
+                self.assertEqual(ok, name == "inside", (typ, side, name))
+
+    def test_power_judged_on_the_edge_energy(self):
+        # an entry of a third of its edge's supply energy (C V^2 / 2 twice it): doubled, halved
+        # or of the other sign, caught; a falling edge's entry below zero, compared the same way
+        for lib, off in ((0.01, 0.02), (-0.01, 0.03)):
+            self.assertTrue(v.judge(lib, lib, "power", off)[0])
+            for bad in (2 * lib, lib / 2, -lib):
+                self.assertFalse(v.judge(bad, lib, "power", off)[0], (lib, bad))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,11 @@ files), then compares with the Liberty:
   capacitance  rise_capacitance / fall_capacitance of every input, from the charge the input
                source delivers on its rising / falling edge between settled states (worst
                sensitising state, from the transients at the arcs' inner entries)
-  leakage      every `leakage_power` state and cell_leakage_power (their mean)
+  leakage      every `leakage_power` state and cell_leakage_power (their mean), each output open
+  power        rise_power / fall_power of every combinational arc's internal_power group, from the
+               supply current of the same transients as its delays (the most energy of its
+               sensitising states), in the header's convention: supply energy over the edge less
+               the leakage over that time, less C V^2 / 2 of the load
   limits       per output, the largest transition its tables give at max_capacitance with the
                tables' fastest input (tables judged by the entries above) against max_transition
 and checks that every arc the function implies is in the Liberty and every Liberty arc can happen.
@@ -63,19 +67,26 @@ TOL = {
     "disable": (0.05, 0.002),
     "capacitance": (0.05, 0.0),
     "leakage": (0.05, 0.0),
+    "power": (0.05, 0.0002),
 }
+# Internal power (rise_power / fall_power, pJ, the header's convention: the supply's energy over
+# the output edge less the leakage over that time, less C V^2 / 2 of the load) is judged against
+# the supply energy of the edge: |L - S| <= rel * (|S| + C V^2 / 2) + abs. An entry crosses zero
+# (a falling output's, once the load's C V^2 / 2 exceeds what the cell draws), where a share of
+# the entry itself could not fail; the edge's supply energy is what the entry stands for, and 5 %
+# of it catches the entry doubled, halved or of the other edge wherever it is more than 5 % of
+# that energy. abs: 0.2 fJ, the integration's floor.
 GROUP = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition",
-         "enable": "tristate", "disable": "tristate", "capacitance": "capacitance", "leakage": "leakage"}
-# The entry types judged. Leakage is measured (`leak_insts`, `verify_cell`) but not judged yet:
-# this bench and the characteriser still differ in how a state's operating point is set (the
-# characteriser's released-output pull, a released output's level), by more than its
-# tolerance at the smallest leakages (flow/verify/README.md, Leakage).
-GROUPS = ["delay", "transition", "tristate", "sense", "capacitance", "limits"]
+         "enable": "tristate", "disable": "tristate", "capacitance": "capacitance", "leakage": "leakage",
+         "power": "power"}
+# The entry groups judged, each a verdict per cell and corner.
+GROUPS = ["delay", "transition", "tristate", "sense", "capacitance", "limits", "leakage", "power"]
 
 # bench conventions (cells/mux/DESIGN.md, "Three-state disable arcs: what the Liberty says"):
 # a ramp of slew / 0.6 rail to rail; delays 50 % to 50 %; transitions 20-80 %; a released output
 # pulled by 200 kOhm to the rail opposite its driven level; disable to a 20 % of VDD change.
 PULL_OHM = 200e3
+LEAK_GMIN = 1e-18    # the leakage operating points' gmin (deck)
 T1 = 0.2e-9          # the edge starts here, after the DC operating point at t = 0
 PER_RUN = 24         # instances (transients) per ngspice run
 
@@ -157,8 +168,13 @@ def read_lib(path, only=None):
                             tabs[kind] = liberty.table(g[0][1])
                     arcs.append({"rel": liberty.attr(tb, "related_pin"), "type": liberty.attr(tb, "timing_type") or "combinational",
                                  "sense": liberty.attr(tb, "timing_sense"), "when": liberty.attr(tb, "when"), "tables": tabs})
+                power = []
+                for _, ib in liberty.groups(pb, "internal_power"):
+                    ptabs = {k: liberty.table(g[0][1]) for k in ("rise_power", "fall_power")
+                             if (g := liberty.groups(ib, k)) and g[0][0] != "scalar"}
+                    power.append({"rel": liberty.attr(ib, "related_pin"), "when": liberty.attr(ib, "when"), "tables": ptabs})
                 outs.append({"name": pname, "function": liberty.attr(pb, "function"),
-                             "three_state": liberty.attr(pb, "three_state"), "arcs": arcs,
+                             "three_state": liberty.attr(pb, "three_state"), "arcs": arcs, "power": power,
                              "max_capacitance": _num(liberty.attr(pb, "max_capacitance")),
                              "max_transition": _num(liberty.attr(pb, "max_transition")) or default_mt})
         leak = [(liberty.attr(b, "when"), _num(liberty.attr(b, "value"))) for _, b in liberty.groups(cb, "leakage_power")]
@@ -230,23 +246,28 @@ def window(ramp, load_pf, pulled):
     return ramp + 1.5e-9 + load_pf * 1e-12 * 25e3 * 4 + (load_pf * 1e-12 * PULL_OHM * 1.5 if pulled else 0.0)
 
 
-def deck(cell, netlist, ports, insts, corner, models):
+def deck(cell, netlist, ports, insts, corner, models, gmin=None):
     """One run: the cell once, every instance a transient of its own from a settled DC state (the
     sources re-set between them), its waveforms written to out_<k>.raw; or, for the leakage
-    states (pin None), one instance per state side by side and one operating point."""
+    states (pin None), the cell once and an operating point per state (gmin: LEAK_GMIN unless given)."""
     sec, temp, vdd = CORNERS[corner]
     d = [f"* verify_lib {cell['name']} {corner}", f".lib {models} {sec}", f".include {netlist}", f".temp {temp}"]
     if insts[0]["pin"] is None:
+        # the cell once, every output open; an operating point per state, its sources re-set
+        # between them. gmin 1e-18 S: ngspice's default 1e-12 S across every junction is most of a
+        # cell's leakage, and even 1e-15 S is most of a released tri-state output's at ff (its
+        # devices' own is a few fW); at 1e-18 S the operating point reads the devices' own.
+        conn = ["s" if p in ("VPWR", "VPB") else "0" if p in ("VGND", "VNB") else
+                f"n_{p}" if p in cell["inputs"] else f"o_{p}" for p in ports]
+        d += [f"Vs s 0 {vdd}", "X0 " + " ".join(conn) + f" {cell['name']}"]
+        d += [f"V_{p} n_{p} 0 0" for p in cell["inputs"]]
+        d += [".option abstol=1e-15", ".control", "set num_threads=1", "set filetype=binary"]
         for k, it in enumerate(insts):
-            st = dict(it["state"])
-            conn = [f"s{k}" if p in ("VPWR", "VPB") else "0" if p in ("VGND", "VNB") else
-                    ("hi" if st[p] else "0") if p in st else f"o{k}_{p}" for p in ports]
-            d += [f"Vs{k} s{k} 0 {vdd}", f"X{k} " + " ".join(conn) + f" {cell['name']}"]
-        # gmin 1e-18 S: ngspice's default 1e-12 S across every junction is most of a cell's
-        # leakage; at 1e-18 S the operating point reads the devices' own (the characteriser
-        # uses 1e-15 S, within 0.5 % of it: cells/mux/DESIGN.md, Tri-state cells).
-        d += [f"Vhi hi 0 {vdd}", ".option abstol=1e-15 gmin=1e-18", ".control", "set num_threads=1", "set filetype=binary", "op",
-              "write out.raw " + " ".join(f"i(Vs{k})" for k in range(len(insts))), "quit", ".endc", ".end"]
+            d += [f"alter V_{p} dc = {vdd if v else 0}" for p, v in it["state"]]
+            # gmin 1e-15 S first, then LEAK_GMIN from that solution: an operating point started
+            # from nothing at 1e-18 S may find no solution
+            d += ["option gmin=1e-15", "op", f"option gmin={gmin or LEAK_GMIN:g}", "op", f"write leak_{k}.raw i(Vs)", "destroy all"]
+        d += ["quit", ".endc", ".end"]
         return "\n".join(d) + "\n"
     outs = [o for o in ports if o not in cell["inputs"] and o not in ("VPWR", "VPB", "VGND", "VNB")]
     conn = ["s" if p in ("VPWR", "VPB") else "0" if p in ("VGND", "VNB") else f"n_{p}" for p in ports]
@@ -269,7 +290,7 @@ def deck(cell, netlist, ports, insts, corner, models):
             d.append(f"alter Rp_{x} = {PULL_OHM if (x == o and it['pull'] is not None) else 1e15:.6e}")
         d.append(f"alter Vpull dc = {vdd if it['pull'] else 0}")
         tend = T1 + window(ramp, it["load"], it["pull"] is not None)
-        d += [f"tran 1p {tend:.6e} 0 {tend / 50:.4e}", f"write out_{k}.raw v(n_{it['pin']}) v(n_{o}) i(V_{it['pin']})",
+        d += [f"tran 1p {tend:.6e} 0 {tend / 50:.4e}", f"write out_{k}.raw v(n_{it['pin']}) v(n_{o}) i(V_{it['pin']}) i(Vs)",
               "destroy all"]
     d += ["quit", ".endc", ".end"]
     return "\n".join(d) + "\n"
@@ -318,6 +339,13 @@ def measure(it, raw, vdd):
     tin = crossing(t, vi, vdd / 2, it["rises"], 0.0)
     start, end = vo[0], vo[-1]
     m = {"v0": start, "v1": end, "cap": abs(integral(t, ii, T1)) / vdd * 1e12}
+    if "i(vs)" in raw:
+        # the supply's energy over the edge less the leakage it drew before it (pJ), and less
+        # C V^2 / 2 of the load: the header's convention for rise_power / fall_power
+        isup = raw["i(vs)"]
+        leak = -isup[0]
+        drawn = integral(t, [-x - leak for x in isup], 0.0) * vdd
+        m["energy"] = (drawn - it["load"] * 1e-12 * vdd * vdd / 2) * 1e12
     if it["kind"] == "disable":
         # leaves its driven level toward the pull: 20 % of VDD
         up = it["before"] is False
@@ -351,10 +379,13 @@ def run_deck(text, folder, cache, insts, vdd):
                        env=dict(os.environ, OMP_NUM_THREADS="1"))
     open(os.path.join(folder, "ngspice.log"), "w").write(r.stdout + r.stderr)
     if insts[0]["pin"] is None:
-        if not os.path.exists(os.path.join(folder, "out.raw")):
+        # an operating point ngspice did not converge on (gmin and source stepping failed, and its
+        # last resort, a transient from nothing, gives some state that is no settled one: hundreds
+        # of nW in cf__einvp_4 at ff) is no measurement
+        raws = [os.path.join(folder, f"leak_{k}.raw") for k in range(len(insts))]
+        if "Transient op started" in r.stdout + r.stderr or not all(os.path.exists(x) for x in raws):
             return h, None
-        data = read_raw(os.path.join(folder, "out.raw"))
-        return h, [data[f"i(vs{k})"][0] for k in range(len(insts))]
+        return h, [read_raw(x)["i(vs)"][0] for x in raws]
     out = []
     for k, it in enumerate(insts):
         raw = os.path.join(folder, f"out_{k}.raw")
@@ -411,10 +442,18 @@ def plan(cell, seed):
                     checks.append({"group": GROUP[typ], "type": typ, "arc": name, "table": tname, "point": pname,
                                    "slew": s, "load": c, "lib": liberty.interp(tab, s, c), "insts": ids,
                                    "what": "transition" if trans else "delay"})
+            if kind == "comb":
+                checks += power_checks(cell, out, arc, name, mine, pts, inst)
             # sense: every sensitising state's both edges at the inner point
             s, c = pts[0][1]
             ids = [inst(e[0], e[1], e[2], out, kind, e[4], e[5], s, c) for e in mine]
             checks.append({"group": "sense", "arc": name, "lib": arc["sense"], "insts": ids, "kind": kind})
+        # every internal_power group belongs to a combinational arc of the same pin and `when`
+        comb = {(a["rel"], a["when"]) for a in out["arcs"] if LIBTYPE.get(a["type"]) == "comb"}
+        for pw in out["power"]:
+            if (pw["rel"], pw["when"]) not in comb:
+                checks.append({"group": "power", "arc": f"{pw['rel']}->{out['name']} internal_power"
+                               + (f" when {pw['when']}" if pw["when"] else ""), "error": "no combinational arc of its pin"})
         # completeness: every (pin, kind) the function implies has an arc
         have = {(a["rel"], LIBTYPE.get(a["type"])) for a in out["arcs"]}
         for pin, kind in sorted({(e[0], e[3]) for e in ev}):
@@ -437,14 +476,45 @@ def plan(cell, seed):
     return insts, checks
 
 
+def power_checks(cell, out, arc, name, mine, pts, inst):
+    """rise_power / fall_power of a combinational arc's internal_power group (same related pin and
+    `when`) at the arc's seeded entries: the most energy of its sensitising states whose output
+    rises (falls), from the same transients as its delays."""
+    groups = [p for p in out["power"] if p["rel"] == arc["rel"] and p["when"] == arc["when"]]
+    if len(groups) != 1:
+        return [{"group": "power", "arc": name, "error": f"{len(groups)} internal_power groups of its pin and when"}]
+    out_checks = []
+    for tname, up in (("rise_power", True), ("fall_power", False)):
+        tab = groups[0]["tables"].get(tname)
+        sel = [e for e in mine if e[5] == up]
+        if not sel:
+            if tab is not None:
+                out_checks.append({"group": "power", "arc": name, "table": tname, "error": "table for an edge that cannot happen"})
+            continue
+        if tab is None:
+            out_checks.append({"group": "power", "arc": name, "table": tname, "error": "missing table"})
+            continue
+        for pname, (s, c) in pts:
+            ids = [inst(e[0], e[1], e[2], out, "comb", e[4], e[5], s, c) for e in sel]
+            out_checks.append({"group": "power", "type": "power", "arc": name, "table": tname, "point": pname,
+                               "slew": s, "load": c, "lib": liberty.interp(tab, s, c), "insts": ids, "what": "energy"})
+    return out_checks
+
+
 def leak_insts(cell):
     return [{"pin": None, "state": tuple(sorted(zip(cell["inputs"], bits)))}
             for bits in itertools.product([False, True], repeat=len(cell["inputs"]))]
 
 
-def judge(value, ref, typ):
+def judge(value, ref, typ, offset=0.0):
+    """(within TOL, ratio) of a Liberty value against the simulated one: the ratio value / ref, or
+    with an offset (power: C V^2 / 2 of the load, which turns an entry into the edge's supply
+    energy, on which the margin is taken) the share of the margin used, (value - ref) / margin:
+    a falling output's supply energy is near zero, so no ratio of energies means much."""
     rel, ab = TOL[typ]
-    margin = rel * abs(ref) + ab
+    margin = rel * abs(ref + offset) + ab
+    if offset:
+        return abs(value - ref) <= margin, (value - ref) / margin
     return abs(value - ref) <= margin, (value / ref if ref else float("inf"))
 
 
@@ -485,12 +555,23 @@ def verify_cell(cell, sims, leak, corner, vdd):
             res.append(dict(ch, ok=False, text=f"{ch['arc']} {ch.get('table', '')}: an edge did not switch as the function says"))
             continue
         worst = max(vals)
-        ok, ratio = judge(ch["lib"], worst, ch["type"])
-        unit = "pF" if ch["what"] == "cap" else "ns"
+        if ch["what"] == "energy":
+            # the energy of the state whose delay is the worst at this entry: the state the arc's
+            # tables stand for (the most energy of any state is in `most`, for the detail)
+            delays = [m.get("delay") for m in ms]
+            if any(d is None for d in delays):
+                res.append(dict(ch, ok=False, text=f"{ch['arc']} {ch.get('table', '')}: an edge did not switch as the function says"))
+                continue
+            most, worst = worst, vals[max(range(len(vals)), key=lambda k: delays[k])]
+        offset = ch["load"] * 1e-12 * vdd * vdd / 2 * 1e12 if ch["what"] == "energy" else 0.0
+        ok, ratio = judge(ch["lib"], worst, ch["type"], offset)
+        unit = {"cap": "pF", "energy": "pJ"}.get(ch["what"], "ns")
         where = f" {ch['point']} ({ch['slew']:.4g} ns, {ch['load'] * 1000:.3g} fF)" if "point" in ch else ""
         res.append(dict(ch, ok=ok, sim=worst, best=min(vals), ratio=ratio, states=len(vals),
                         text=f"{ch['arc']} {ch.get('table', '')}{where}: lib {ch['lib']:.5g} vs sim {worst:.5g} {unit} "
-                             f"(worst of {len(vals)}; ratio {ratio:.3f})"))
+                             + (f"(the worst-delay state of {len(vals)}, the most of any {most:.5g}; {ratio:+.3f} of the "
+                                f"margin, 5 % of the edge's supply energy {worst + offset:.5g} pJ + 0.2 fJ)"
+                                if ch["what"] == "energy" else f"(worst of {len(vals)}; ratio {ratio:.3f})")))
     # limits: at max_capacitance, even with the fastest input of the tables, no arc's output
     # transition may pass max_transition (the pin's, else the library's default)
     for out in cell["outputs"]:
@@ -598,11 +679,13 @@ def main():
             rs = [x for x in res if x["group"] == g]
             bad = [x for x in rs if not x["ok"]]
             ratios = [x["ratio"] for x in rs if "ratio" in x]
-            span = f"ratios {min(ratios):.3f}..{max(ratios):.3f}" if ratios else "no ratios"
+            span = ("no ratios" if not ratios else f"{min(ratios):+.3f}..{max(ratios):+.3f} of the margin" if g == "power"
+                    else f"ratios {min(ratios):.3f}..{max(ratios):.3f}")
             if not rs:
                 lines.append(f"PASS {a.name} {cell['name']} {short} {g} nothing of this kind in the Liberty or the function")
             elif bad:
-                worst = max(bad, key=lambda x: abs(math.log(x["ratio"])) if x.get("ratio", 0) > 0 else 1e9)
+                worst = max(bad, key=lambda x: 1e9 if "ratio" not in x else abs(x["ratio"]) if g == "power"
+                            else abs(math.log(x["ratio"])) if x["ratio"] > 0 else 1e9)
                 why = "over max_transition" if g == "limits" else "outside TOL"
                 lines.append(f"FAIL {a.name} {cell['name']} {short} {g} {len(bad)} of {len(rs)} {why} ({span}); worst: {worst['text']}")
             else:

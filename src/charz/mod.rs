@@ -75,6 +75,11 @@ pub const SLEWS: [f64; 7] = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5];
 pub const LOADS_X1: [f64; 7] = [0.0005, 0.0012, 0.003, 0.0065, 0.014, 0.03, 0.065];
 /// The pull on a released tri-state output.
 pub const TRI_PULL_OHM: f64 = 200e3;
+/// An output's pull resistor in the leakage operating points: open. At the 1 TOhm the tables use
+/// for an output with no pull, a driven-high output would pass VDD^2 / 1 TOhm (3.24 pW at tt)
+/// through it, up to twice a tri-state buffer's own leakage; 1e30 Ohm passes nothing ngspice
+/// can see, and a released output settles where the cell alone sets it.
+pub const OPEN_OHM: f64 = 1e30;
 
 /// An output's logic: its function and, for a tri-state output, when it is released.
 #[derive(Clone, Debug)]
@@ -289,6 +294,11 @@ pub struct Accuracy {
 /// 1e-18 S's and every run converges. cells/mux/DESIGN.md (characterisation) has the numbers.
 pub const GMIN: f64 = 1e-15;
 
+/// gmin of the leakage operating points: 1e-18 S. At `GMIN` a released tri-state output's
+/// leakage is mostly gmin's own current (cf__einvp_2 at ff, TE low: 17 fW at 1e-15 S, 4 fW at
+/// 1e-18 S, its devices'); a cell's other states move by less than 0.5 %.
+pub const LEAK_GMIN: f64 = 1e-18;
+
 /// The tables' setting.
 pub const TABLES: Accuracy = Accuracy {
     name: "tables",
@@ -463,13 +473,18 @@ fn deck(
             .unwrap();
         }
     }
-    // Leakage: every input state, outputs unloaded (tri-state pulls off).
+    // Leakage: every input state, each output open (its pull resistor set to OPEN_OHM and the
+    // pull source to 0 V, its load a capacitor that carries no DC current): the supply's current
+    // is the cell's own.
     if !leakage {
         d.push_str("quit\n.endc\n.end\n");
         return d;
     }
+    // reltol back to ngspice's 1e-3 (the tables' 5e-4 let the 1e-18 S operating point of a
+    // released cf__ebufn_4 at ff find no solution), abstol 1 fA (the currents are fA to pA)
+    writeln!(d, "alter Vpull dc = 0\noption reltol=1e-3 abstol=1e-15").unwrap();
     for l in &info.logic {
-        writeln!(d, "alter R_{} = 1e12", l.out).unwrap();
+        writeln!(d, "alter R_{} = {}", l.out, f(OPEN_OHM)).unwrap();
     }
     for (k, st) in all_states(&info.inputs).iter().enumerate() {
         for (p, v) in st {
@@ -480,9 +495,13 @@ fn deck(
             )
             .unwrap();
         }
+        // at the tables' gmin first, then at LEAK_GMIN from that solution (an operating point
+        // started from nothing at 1e-18 S may find no solution)
         writeln!(
             d,
-            "op\nlet m_leak = -i(Vdd) * {vdd} * 1e9\necho \"L {k} $&m_leak\"\ndestroy all"
+            "option gmin={}\nop\noption gmin={}\nop\nlet m_leak = -i(Vdd) * {vdd} * 1e9\necho \"L {k} $&m_leak\"\ndestroy all",
+            f(GMIN),
+            f(LEAK_GMIN)
         )
         .unwrap();
     }
@@ -722,8 +741,23 @@ impl Prepared {
     /// most `JOBS_PER_RUN` jobs.
     pub fn screen(&self, models: &Path) -> Result<Screened> {
         let points = vec![(Edges::BOTH, vec![SCREEN]); self.jobs.len()];
-        let stdout = self.run(&points, true, models, "screen")?;
+        let stdout = self.run(&points, false, models, "screen")?;
         let worst = worst_states(&self.jobs, &stdout);
+        // the leakage: a run of its own (an operating point per input state), so that a state
+        // ngspice could not converge on is known from its run's output
+        let none = vec![(Edges::BOTH, Vec::new()); self.jobs.len()];
+        let leak = self.run(&none, true, models, "leak")?;
+        // ngspice's last resort when gmin and source stepping both fail, a transient from
+        // nothing, settles on no operating point of the cell's (a 0.1 uA crowbar in an inverter)
+        if let Some(l) = leak.lines().find(|l| l.contains("Transient op started")) {
+            return Err(Error::Cannot(format!(
+                "{} at {}: a leakage operating point did not converge ({})",
+                self.info.name,
+                self.corner.name,
+                l.trim()
+            )));
+        }
+        let stdout = stdout + &leak;
         let keep: Vec<(usize, Edges)> = worst
             .iter()
             .enumerate()
@@ -913,6 +947,9 @@ fn collect(
     let mut seen = vec![vec![vec![false; loads.len()]; n]; jobs.len()];
     let mut leakage = Vec::new();
     let mut senses: BTreeMap<(String, String, u8), (bool, bool)> = BTreeMap::new();
+    // per (pin, out, arc kind, output rising): the delay of the state whose energy the power
+    // table holds
+    let mut power_at: BTreeMap<(String, String, u8, bool), Table> = BTreeMap::new();
     let states = all_states(&info.inputs);
     for line in stdout.lines() {
         let w: Vec<&str> = line.split_whitespace().collect();
@@ -1045,18 +1082,26 @@ fn collect(
                     }
                 }
                 (_, Some(up), _) => {
-                    if up {
+                    // internal energy: the state whose delay the table holds (the worst at
+                    // this entry), as the delay's own edge
+                    let at = power_at
+                        .entry((j.pin.clone(), j.out.clone(), kindkey, up))
+                        .or_insert_with(empty);
+                    let worst_yet = at[si][li].is_nan() || d * 1e9 > at[si][li];
+                    if worst_yet {
+                        at[si][li] = d * 1e9;
+                    }
+                    let power = if up {
                         put(&mut arc.cell_rise, d * 1e9);
                         put(&mut arc.rise_transition, t * 1e9);
-                        if kind == ArcKind::Combinational {
-                            put(&mut arc.rise_power, energy(q, win));
-                        }
+                        &mut arc.rise_power
                     } else {
                         put(&mut arc.cell_fall, d * 1e9);
                         put(&mut arc.fall_transition, t * 1e9);
-                        if kind == ArcKind::Combinational {
-                            put(&mut arc.fall_power, energy(q, win));
-                        }
+                        &mut arc.fall_power
+                    };
+                    if kind == ArcKind::Combinational && worst_yet {
+                        power.get_or_insert_with(empty)[si][li] = energy(q, win);
                     }
                     if kind == ArcKind::Combinational {
                         let e = senses

@@ -329,12 +329,15 @@ fn conventions(name: &str, c: &Corner) -> String {
          \x20  Delays 50 % to 50 %, transitions 20 % to 80 % of VDD.\n\
          \x20  Internal energy (rise_power, fall_power, pJ): the supply's energy over the output edge,\n\
          \x20  less the leakage over the same time, less C V^2 / 2 of the load on either edge (the\n\
-         \x20  convention of the kit's sky130_fd_sc_hd; a tool adds C V^2 / 2 per edge as switching power).\n\
+         \x20  convention of the kit's sky130_fd_sc_hd; a tool adds C V^2 / 2 per edge as switching power),\n\
+         \x20  of the input state whose delay the arc's table holds (the worst at each entry).\n\
          \x20  max_capacitance of an output: the load at which its worst output transition (any driven\n\
          \x20  arc, any input slew of the tables) reaches default_max_transition, linear in load between\n\
          \x20  the tables' loads; the largest table load when it is never reached.\n\
-         \x20  Leakage: the operating point of every input state, ngspice's gmin at {:e} S. */\n",
+         \x20  Leakage: the operating point of every input state, every output open, ngspice's gmin at\n\
+         \x20  {:e} S (the tables: {:e} S). */\n",
         c.name,
+        crate::charz::LEAK_GMIN,
         crate::charz::GMIN
     )
 }
