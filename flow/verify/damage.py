@@ -12,6 +12,7 @@ edge's supply energy, |sim + C V^2 / 2|). And:
   d_libverify sense  cf__mux2_1's first positive_unate arc written negative_unate
   d_libverify swap   cell_rise and cell_fall exchanged on the first combinational arc whose two
                      edges differ by more than the tolerance at every compared point
+  d_libverify power_swap   rise_power and fall_power exchanged on cf__mux2_1 A0->X
   d_libverify limits / c_libverify limits   cf__mux2_1's max_capacitance at the load where its
                      worst transition is 1 % over / under max_transition
   d_libverify best   the cell_fall of the combinational arc with the widest spread of states
@@ -214,6 +215,13 @@ def main():
         copies.append(("d_libverify swap", cell, "delay", new, True, f"{cell} {arc} cell_rise and cell_fall exchanged", (arc, None)))
     else:
         copies.append(("d_libverify swap", CELL, "delay", None, True, "no arc whose edges differ by more than the tolerance", None))
+    # rise_power and fall_power exchanged (the other edge's energy) on cf__mux2_1 A0->X
+    (s, e), = power_spans(text, CELL, "A0")
+    rs, re_ = table_values_span(text, s, e, "rise_power")
+    fs, fe = table_values_span(text, s, e, "fall_power")
+    new = text[:rs] + text[fs:fe] + text[re_:fs] + text[rs:re_] + text[fe:]
+    copies.append(("d_libverify power_swap", CELL, "power", new, True,
+                   f"{CELL} A0->X rise_power and fall_power exchanged", ("A0->X", None)))
     # the best state in place of the worst
     spread = {}
     for x in checks:

@@ -101,14 +101,18 @@ def lib_value(cell, sts):
     return None, None
 
 
-def judged_line(case, e, sim, lib_when, lib_v, tol, check_line, tag="case"):
+def judged_line(case, e, sim, lib_when, lib_v, tol, check_line=None, tag="case"):
+    """The verdict on the Liberty's value of the entry's state; with check_line False (a planted
+    value) the check's own verdict is not asked for."""
     where = f"{e['cell']} {liberty_when(e['when'])}"
     if lib_v is None:
         return f"FAIL {tag} {case} judged {where} no leakage_power of the Liberty holds in these states"
     ok = abs(lib_v - sim) <= tol * abs(sim)
+    seen = "" if check_line is False else f"; the check: {check_line or 'NO leakage verdict of stage libverify for this cell'}"
+    ok = ok and check_line is not None
     return (f"{'PASS' if ok else 'FAIL'} {tag} {case} judged {where} Liberty (`{lib_when}`) {lib_v:.6g} nW against "
-            f"{sim:.6g} nW here (ratio {lib_v / sim:.3f}, within {tol * 100:g} %: {'yes' if ok else 'no'}); "
-            f"the check: {check_line or 'NO leakage verdict of stage libverify for this cell'}")
+            f"{sim:.6g} nW here (ratio {lib_v / sim:.3f}, within {tol * 100:g} %: "
+            f"{'yes' if abs(lib_v - sim) <= tol * abs(sim) else 'no'}){seen}")
 
 
 def main():
@@ -152,13 +156,13 @@ def main():
     # held to its limits, on the first entry's measurement
     e, (sim, sts) = case["entry"][0], got[0]
     lib_when = lib_value(cells[e["cell"]], sts)[0] or e["when"]
-    old = judged_line(name, e, sim, lib_when, e["liberty_nW"], tol, None)
+    old = judged_line(name, e, sim, lib_when, e["liberty_nW"], tol, False)
     lines.append(f"{'PASS' if old.startswith('FAIL ') else 'FAIL'} d_case {name} judged old the Liberty's value as the case "
                  f"found it {'caught' if old.startswith('FAIL ') else 'NOT caught'}: {old.split(' judged ', 1)[1]}")
     for side, sign in (("low", -1), ("high", 1)):
         for tag, k, must in (("d", 1.001, "FAIL"), ("c", 0.999, "PASS")):
             v = sim * (1 + sign * tol * k)
-            line = judged_line(name, e, sim, lib_when, v, tol, None)
+            line = judged_line(name, e, sim, lib_when, v, tol, False)
             ok = line.startswith(must + " ")
             lines.append(f"{'PASS' if ok else 'FAIL'} {tag}_case {name} judged {side} (the Liberty's value "
                          f"{'just past' if tag == 'd' else 'just inside'} {tol * 100:g} %): {'as it must' if ok else 'NOT as it must'} "
