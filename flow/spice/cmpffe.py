@@ -142,13 +142,20 @@ def measure(corner, netdir, work, parts=("op", "thr", "cq")):
              "alter Ven dc = " + str(vdd), "op", *state("off"), "echo RES iff_off $&i(Vff)", "quit", ".endc", ".end"]
     if "op" in parts:
         r = run(d, work, f"op_{corner}")
-        # both operating points must hold Q = 1 (Q and SB within 10 % of VDD of their rails)
-        for tag in ("on", "off"):
-            vq, vsb = r.get(f"vq_{tag}", float("nan")), r.get(f"vsb_{tag}", float("nan"))
-            if not (abs(vq - vdd) <= 0.1 * vdd and abs(vsb) <= 0.1 * vdd):
-                sys.exit(f"{corner}: the operating point ({'enabled' if tag == 'on' else 'standby'}) does not hold "
-                         f"Q=1: Q {vq} V, SB {vsb} V (see {work})")
+        # the static currents with the storage cell holding Q = 0 too (the Liberty's leakage states)
+        d0 = h + ["Vd d 0 0", "Ven enb 0 0", "Iin 0 in DC 0", f".nodeset {storage_ic(vdd, 0)}", ".control",
+                  "set num_threads=1", "op", *state("on"), "echo RES iff_on $&i(Vff)", "alter Ven dc = " + str(vdd), "op",
+                  *state("off"), "echo RES iff_off $&i(Vff)", "quit", ".endc", ".end"]
+        r0 = run(d0, work, f"op_q0_{corner}")
+        # every operating point must hold its Q (Q and SB within 10 % of VDD of their rails)
+        for q, got in ((1, r), (0, r0)):
+            for tag in ("on", "off"):
+                vq, vsb = got.get(f"vq_{tag}", float("nan")), got.get(f"vsb_{tag}", float("nan"))
+                if not (abs(vq - q * vdd) <= 0.1 * vdd and abs(vsb - (1 - q) * vdd) <= 0.1 * vdd):
+                    sys.exit(f"{corner}: the operating point ({'enabled' if tag == 'on' else 'standby'}) does not hold "
+                             f"Q={q}: Q {vq} V, SB {vsb} V (see {work})")
         res.update(r)
+        res.update({f"{k}_q0": v for k, v in r0.items()})
     # 2. threshold: per storage state a bisection on the push amplitude (threshold_deck)
     if "thr" in parts:
         for st in THR_STATES:
@@ -563,11 +570,15 @@ def main():
         figs.append(("bias", "vbias", REQ["vbias"][0] <= vb <= REQ["vbias"][1], f"{REQ['vbias'][0]:g}..{REQ['vbias'][1]:g} V",
                      open_list.fmt(vb, "V", ".3f"), f"VBIAS {vb:.3f} V"))
         figs.append(("bias", "ibias", REQ["ibias_ua"][0] <= ib <= REQ["ibias_ua"][1], f"{REQ['ibias_ua'][0]:g}..{REQ['ibias_ua'][1]:g} uA",
-                     open_list.fmt(ib, "uA", ".2f"), f"bias current {ib:.2f} uA"))
-        on, off = -g("iff_on"), -g("iff_off")
+                     open_list.fmt(ib, "uA", ".2f"), f"bias current {ib:.4g} uA"))
+        # standby against active: the larger standby current over the stored Q against the smaller
+        # active one (each state printed to 4 digits: stage dliberty compares the Liberty's leakage)
+        on, off = min(-g("iff_on"), -g("iff_on_q0")), max(-g("iff_off"), -g("iff_off_q0"))
         ratio = 100 * off / on if on > 0 else float("nan")
+        each = "; ".join(f"Q = {q}: standby {-g('iff_off' + k) * 1e9:.4g} nA, active {-g('iff_on' + k) * 1e6:.4g} uA"
+                         for q, k in ((1, ""), (0, "_q0")))
         figs.append(("standby", "standby", ratio <= 100 * REQ["standby_ratio"], f"<= {100 * REQ['standby_ratio']:g} %",
-                     open_list.fmt(ratio, "%", ".2g"), f"standby {off * 1e9:.2f} nA of active {on * 1e6:.2f} uA ({ratio:.2g} %)"))
+                     open_list.fmt(ratio, "%", ".2g"), f"standby {off * 1e9:.2f} nA of active {on * 1e6:.2f} uA ({ratio:.2g} %; {each})"))
         thr = {st: g(f"threshold_{st}") * 1e6 for st in THR_STATES}
         figs.append(threshold_figure(thr, res.get("_above")))
         pw = g("pw_r") * 1e12
@@ -578,7 +589,8 @@ def main():
         figs = [f for f in figs if f[0] in wanted]
         # sign-off results
         checks = []
-        checks.append(("clk2q", g("cq_r") > 0 and g("cq_f") > 0, f"CLK-to-Q rise {g('cq_r') * 1e12:.0f} ps, fall {g('cq_f') * 1e12:.0f} ps"))
+        checks.append(("clk2q", g("cq_r") > 0 and g("cq_f") > 0, f"CLK-to-Q rise {g('cq_r') * 1e12:.0f} ps, fall {g('cq_f') * 1e12:.0f} ps; "
+                       f"energy per push, Q rising {g('e_r') * 1e15:.2f} fJ, Q falling {g('e_f') * 1e15:.2f} fJ"))
         z, zc = g("zin"), g("zcalc")
         checks.append(("zin", abs(z - zc) <= ZIN_TOL * zc, f"Zin {z / 1e3:.2f} kOhm (AC) vs 1/(gm1+gm2) {zc / 1e3:.2f} kOhm"))
         checks.append(("function", want == got and len(want) > 0, f"Q over {len(want)} events: model {''.join(want)}, circuit {''.join(got)}"))

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The double-height Liberty's I_IN->Q tables and D hold constraints against the flip-flop bench.
+"""The double-height Liberty's I_IN->Q tables, D hold constraints, leakage and internal energy
+against the flip-flop bench.
 
 The Liberty tables hold CLK-to-Q at 1, 10 and 25 fF; the bench (flow/spice/cmpffe.py, stage
 cmpffe) measures it at 5 fF in its own decks. The table interpolated at 5 fF must be within
@@ -8,6 +9,13 @@ TOL of the bench, rise and fall: a wrong or shifted table fails.
 D's hold: the Liberty's hold_rising rise_constraint must be the bench's hold of D rising and
 its fall_constraint the hold of D falling (Liberty and OpenSTA apply rise_constraint to the data
 pin's own rising edge), each within HOLD_TOL of the bench: a table with the two edges swapped fails.
+
+Leakage: every leakage_power state of cf__cmpffe_1 (EN_B and the stored Q) against the bench's
+static current in that state times VDD, its cell_leakage_power against the largest, and
+cf__cmbias_1's against the bias cell's current; internal energy: Q's I_IN rise_power and
+fall_power at 5 fF plus C V^2 / 2 against the bench's energy per push with Q rising and falling;
+each within POWER_TOL. Held to it: all of them scaled just past POWER_TOL must each fail, just
+inside must all pass (d_/c_<name>_power <corner> up|down).
 
 Usage: dlib_check.py LIB BENCH_RESULTS CORNER OUT [--name N]
        dlib_check.py swap-hold LIB OUT      (damaged copy: D's hold rise and fall values swapped)
@@ -112,6 +120,100 @@ def hold_lines(text, bench, corner, key, name):
     return lines
 
 
+# Leakage and internal energy, Liberty against the bench, as a fraction of the bench's value:
+# both are operating points and supply integrals of the same extracted netlist (the bench's own
+# decks: flow/spice/cmpffe.py), so 5 % holds a factor of 2 and an entry of the other state.
+POWER_TOL = 0.05
+VDD = {"tt": 1.8, "ss": 1.6, "ff": 1.95}
+
+
+def bench_power(results, key):
+    """The bench's leakage (nW) per Liberty state of each cell and its energy per push (fJ) per Q
+    edge: ({(cell, when): nW}, {'rise_power': fJ, 'fall_power': fJ}); missing lines left out."""
+    vdd, leak, energy = VDD[key], {}, {}
+    m = re.search(rf"^\S+ {BENCH} {key} standby .*?Q = 1: standby (\S+) nA, active (\S+) uA; Q = 0: standby (\S+) nA, "
+                  rf"active (\S+) uA", results, re.M)
+    if m:
+        s1, a1, s0, a0 = (float(x) for x in m.groups())
+        for when, amps in (("!EN_B & Q", a1 * 1e-6), ("!EN_B & !Q", a0 * 1e-6), ("EN_B & Q", s1 * 1e-9), ("EN_B & !Q", s0 * 1e-9)):
+            leak[("cf__cmpffe_1", when)] = amps * vdd * 1e9
+    m = re.search(rf"^\S+ {BENCH} {key} ibias bias current (\S+) uA", results, re.M)
+    if m:
+        leak[("cf__cmbias_1", None)] = float(m.group(1)) * 1e-6 * vdd * 1e9
+    m = re.search(rf"^\S+ {BENCH} {key} clk2q .*energy per push, Q rising (\S+) fJ, Q falling (\S+) fJ", results, re.M)
+    if m:
+        energy = {"rise_power": float(m.group(1)), "fall_power": float(m.group(2))}
+    return leak, energy
+
+
+def lib_leakage(text, cell):
+    """{when or None (cell_leakage_power): nW} of a cell of the Liberty."""
+    g = group(text, f"cell ({cell})")
+    if not g:
+        return {}
+    body = text[g[0]:g[1]]
+    out = {w: float(v) for w, v in re.findall(r'leakage_power\s*\(\s*\)\s*\{\s*when\s*:\s*"([^"]+)"\s*;\s*value\s*:\s*([-+0-9.eE]+)', body)}
+    m = re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)", body)
+    if m:
+        out[None] = float(m.group(1))
+    return out
+
+
+def lib_energy(text, kind):
+    """The flip-flop's internal energy (fJ) of Q's I_IN arc at 5 fF, plus C V^2 / 2 of those 5 fF
+    added back by the caller (the Liberty holds the supply's energy less it)."""
+    body = text[text.index("cell (cf__cmpffe_1)"):]
+    m = re.search(kind + r"\s*\((\w+)\)\s*\{\s*values\s*\(\"([^\"]+)\"\)", body)
+    t = re.search(r"power_lut_template\s*\(" + m.group(1) + r"\)\s*\{[^}]*index_1\s*\(\"([^\"]+)\"\)", text)
+    xs = [float(v) for v in t.group(1).split(",")]
+    return interp(xs, [float(v) for v in m.group(2).split(",")], AT_PF) * 1000
+
+
+def power_lines(text, results, corner, key, name, plant=None):
+    """Every leakage state of both cells and the flip-flop's rise/fall internal energy against the
+    bench within POWER_TOL; `plant`: each Liberty value replaced by the bench's times this factor
+    (a planted copy)."""
+    leak, energy = bench_power(results, key)
+    lines = []
+    for cell in ("cf__cmpffe_1", "cf__cmbias_1"):
+        lib = lib_leakage(text, cell)
+        want = {w: v for (c, w), v in leak.items() if c == cell}
+        if cell == "cf__cmpffe_1" and want:
+            want[None] = max(want.values())   # cell_leakage_power: the largest state, as written
+        if not want:
+            lines.append(f"FAIL {name} {cell} {corner} leakage: no static current of this cell in the bench results")
+            continue
+        for when in sorted(set(lib) | set(want), key=lambda w: (w is not None, w or "")):
+            # `!EN_B & Q` -> EN_B=0,Q=1
+            label = ",".join(f"{x.lstrip('!')}={0 if x.startswith('!') else 1}" for x in when.split(" & ")) if when \
+                else "cell_leakage_power"
+            if when not in lib or when not in want:
+                lines.append(f"FAIL {name} {cell} {corner} leakage {label}: "
+                             + ("not in the Liberty" if when not in lib else "no bench value for this state"))
+                continue
+            ref = want[when]
+            got = ref * plant if plant else lib[when]
+            ok = abs(got - ref) <= POWER_TOL * abs(ref)
+            lines.append(f"{'PASS' if ok else 'FAIL'} {name} {cell} {corner} leakage {label}: "
+                         f"Liberty {got:.6g} nW, bench {ref:.6g} nW (ratio {got / ref:.3f}, tolerance {POWER_TOL:.0%})")
+    half = AT_PF * 1e-12 * VDD[key] ** 2 / 2 * 1e15
+    for kind in ("rise_power", "fall_power"):
+        if kind not in energy:
+            lines.append(f"FAIL {name} cf__cmpffe_1 {corner} {kind}: no energy per push in the bench results")
+            continue
+        try:
+            got = lib_energy(text, kind) + half
+        except (ValueError, AttributeError):
+            lines.append(f"FAIL {name} cf__cmpffe_1 {corner} {kind}: no table")
+            continue
+        ref = energy[kind]
+        got = ref * plant if plant else got
+        ok = abs(got - ref) <= POWER_TOL * abs(ref)
+        lines.append(f"{'PASS' if ok else 'FAIL'} {name} cf__cmpffe_1 {corner} {kind} of I_IN->Q at 5 fF plus C V^2 / 2: "
+                     f"Liberty {got:.2f} fJ, bench {ref:.2f} fJ per push (ratio {got / ref:.3f}, tolerance {POWER_TOL:.0%})")
+    return lines
+
+
 def swap_hold(text):
     """D's hold_rising rise_constraint and fall_constraint values exchanged."""
     for a, b, kind in d_timings(text):
@@ -178,6 +280,17 @@ def main():
             lines.append(f"{'PASS' if ok else 'FAIL'} {name} cf__cmpffe_1 {corner} {kind} I_IN->Q at 5 fF: "
                          f"table {got:.0f} ps, bench {ps} ps (tolerance {TOL:.0%})")
     lines += hold_lines(text, results, corner, key, name)
+    lines += power_lines(text, results, corner, key, name)
+    # held to POWER_TOL: every leakage and energy entry set just past it from the bench's value
+    # (each must fail) and just inside it (none may), both ways
+    for tag, k in (("d", 1.001), ("c", 0.999)):
+        for side, sign in (("up", 1), ("down", -1)):
+            got = power_lines(text, results, corner, key, "x", 1 + sign * POWER_TOL * k)
+            bad = [ln for ln in got if ln.startswith("FAIL ")]
+            ok = len(bad) == len(got) if tag == "d" else not bad
+            lines.append(f"{'PASS' if ok else 'FAIL'} {tag}_{name}_power {corner} {side} every leakage and energy entry at "
+                         f"the bench's x{1 + sign * POWER_TOL * k:.5f}: {len(bad)} of {len(got)} fail"
+                         + (" (each must)" if tag == "d" else " (none may)"))
     open(out, "w").write("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -10,27 +10,27 @@ cells/mux/DESIGN.md).
 
 | cell | sites | area um2 | inputs | output | tt worst rise/fall ps | ss worst rise/fall ps | tt energy fJ | ss energy fJ | tt leakage nW |
 |---|---|---|---|---|---|---|---|---|---|
-| cf__mux2i_1 | 8 | 10.01 | A0 A1 S | Y | 251/149 | 412/245 | 11.5 (8) | 9.3 (6) | 0.00979 |
-| cf__mux2_1 | 9 | 11.26 | A0 A1 S | X | 278/225 | 461/376 | 15.5 (11) | 12.5 (9) | 0.0139 |
-| cf__mux2i_2 | 8 | 10.01 | A0 A1 S | Y | 215/163 | 355/270 | 12.6 (17) | 10.2 (14) | 0.0118 |
-| cf__mux2_2 | 9 | 11.26 | A0 A1 S | X | 237/260 | 395/437 | 18.4 (17) | 14.7 (14) | 0.0139 |
-| cf__mux2i_4 | 10 | 12.51 | A0 A1 S | Y | 215/199 | 356/335 | 15.0 (31) | 12.1 (26) | 0.016 |
-| cf__mux2_4 | 11 | 13.76 | A0 A1 S | X | 241/309 | 402/521 | 26.0 (28) | 20.7 (23) | 0.018 |
-| cf__mux4_1 | 20 | 25.02 | A0 A1 A2 A3 S0 S1 | X | 442/340 | 784/585 | 26.6 (22) | 21.2 (18) | 0.0241 |
-| cf__mux4_2 | 20 | 25.02 | A0 A1 A2 A3 S0 S1 | X | 411/374 | 727/643 | 29.2 (24) | 23.3 (20) | 0.0241 |
+| cf__mux2i_1 | 8 | 10.01 | A0 A1 S | Y | 251/149 | 412/245 | 11.5 (8) | 9.3 (6) | 0.00816 |
+| cf__mux2_1 | 9 | 11.26 | A0 A1 S | X | 278/225 | 461/376 | 15.5 (11) | 12.5 (9) | 0.0123 |
+| cf__mux2i_2 | 8 | 10.01 | A0 A1 S | Y | 215/163 | 355/270 | 12.6 (17) | 10.2 (14) | 0.0102 |
+| cf__mux2_2 | 9 | 11.26 | A0 A1 S | X | 237/260 | 395/437 | 18.4 (17) | 14.7 (14) | 0.0123 |
+| cf__mux2i_4 | 10 | 12.51 | A0 A1 S | Y | 215/199 | 356/335 | 15.0 (31) | 12.1 (26) | 0.0143 |
+| cf__mux2_4 | 11 | 13.76 | A0 A1 S | X | 241/309 | 402/521 | 26.0 (28) | 20.7 (23) | 0.0164 |
+| cf__mux4_1 | 20 | 25.02 | A0 A1 A2 A3 S0 S1 | X | 442/340 | 784/585 | 26.6 (22) | 21.2 (18) | 0.0224 |
+| cf__mux4_2 | 20 | 25.02 | A0 A1 A2 A3 S0 S1 | X | 411/374 | 727/643 | 29.2 (24) | 23.3 (20) | 0.0224 |
 | cf__einvp_1 | 5 | 6.26 | A TE | Z | 176/78 | 257/129 | 2.4 (3) | 2.1 (3) | 0.00199 |
 | cf__einvn_1 | 5 | 6.26 | A TE_B | Z | 176/78 | 257/129 | 2.4 (3) | 2.1 (3) | 0.00199 |
-| cf__ebufn_1 | 7 | 8.76 | A TE_B | Z | 211/150 | 319/238 | 8.7 (6) | 7.1 (5) | 0.00426 |
+| cf__ebufn_1 | 7 | 8.76 | A TE_B | Z | 211/150 | 319/238 | 8.7 (6) | 7.1 (5) | 0.00331 |
 | cf__einvp_2 | 7 | 8.76 | A TE | Z | 111/54 | 160/86 | 4.1 (4) | 3.5 (4) | 0.00265 |
 | cf__einvn_2 | 7 | 8.76 | A TE_B | Z | 112/54 | 161/86 | 4.1 (5) | 3.5 (5) | 0.00265 |
-| cf__ebufn_2 | 9 | 11.26 | A TE_B | Z | 153/146 | 232/224 | 12.6 (7) | 10.1 (6) | 0.00499 |
-| cf__einvp_4 | 11 | 13.76 | A TE | Z | 89/43 | 129/66 | 7.9 (8) | 6.7 (7) | 0.00394 |
+| cf__ebufn_2 | 9 | 11.26 | A TE_B | Z | 153/146 | 232/224 | 12.6 (7) | 10.1 (6) | 0.00397 |
+| cf__einvp_4 | 11 | 13.76 | A TE | Z | 89/43 | 129/66 | 7.9 (8) | 6.7 (7) | 0.00395 |
 | cf__einvn_4 | 11 | 13.76 | A TE_B | Z | 92/42 | 135/64 | 7.4 (7) | 6.3 (6) | 0.00393 |
-| cf__ebufn_4 | 13 | 16.27 | A TE_B | Z | 156/198 | 244/305 | 21.2 (15) | 16.9 (11) | 0.00634 |
+| cf__ebufn_4 | 13 | 16.27 | A TE_B | Z | 156/198 | 244/305 | 21.2 (15) | 16.9 (11) | 0.00524 |
 
 ## cf__mux2i_1
 
-8 sites, 10.01 um2; leakage tt 0.00979 nW, ss 0.00981 nW.
+8 sites, 10.01 um2; leakage tt 0.00816 nW, ss 0.00852 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Internal energy (compare.md): tt 11.5 (8) fJ, ss 9.3 (6) fJ; kit equivalent in b
 
 ## cf__mux2_1
 
-9 sites, 11.26 um2; leakage tt 0.0139 nW, ss 0.0121 nW.
+9 sites, 11.26 um2; leakage tt 0.0123 nW, ss 0.0108 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Internal energy (compare.md): tt 15.5 (11) fJ, ss 12.5 (9) fJ; kit equivalent in
 
 ## cf__mux2i_2
 
-8 sites, 10.01 um2; leakage tt 0.0118 nW, ss 0.0098 nW.
+8 sites, 10.01 um2; leakage tt 0.0102 nW, ss 0.00851 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Internal energy (compare.md): tt 12.6 (17) fJ, ss 10.2 (14) fJ; kit equivalent i
 
 ## cf__mux2_2
 
-9 sites, 11.26 um2; leakage tt 0.0139 nW, ss 0.0121 nW.
+9 sites, 11.26 um2; leakage tt 0.0123 nW, ss 0.0108 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ Internal energy (compare.md): tt 18.4 (17) fJ, ss 14.7 (14) fJ; kit equivalent i
 
 ## cf__mux2i_4
 
-10 sites, 12.51 um2; leakage tt 0.016 nW, ss 0.0121 nW.
+10 sites, 12.51 um2; leakage tt 0.0143 nW, ss 0.0108 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -125,7 +125,7 @@ Internal energy (compare.md): tt 15.0 (31) fJ, ss 12.1 (26) fJ; kit equivalent i
 
 ## cf__mux2_4
 
-11 sites, 13.76 um2; leakage tt 0.018 nW, ss 0.0144 nW.
+11 sites, 13.76 um2; leakage tt 0.0164 nW, ss 0.0131 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -144,7 +144,7 @@ Internal energy (compare.md): tt 26.0 (28) fJ, ss 20.7 (23) fJ; kit equivalent i
 
 ## cf__mux4_1
 
-20 sites, 25.02 um2; leakage tt 0.0241 nW, ss 0.0223 nW.
+20 sites, 25.02 um2; leakage tt 0.0224 nW, ss 0.021 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -169,7 +169,7 @@ Internal energy (compare.md): tt 26.6 (22) fJ, ss 21.2 (18) fJ; kit equivalent i
 
 ## cf__mux4_2
 
-20 sites, 25.02 um2; leakage tt 0.0241 nW, ss 0.0223 nW.
+20 sites, 25.02 um2; leakage tt 0.0224 nW, ss 0.021 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -194,7 +194,7 @@ Internal energy (compare.md): tt 29.2 (24) fJ, ss 23.3 (20) fJ; kit equivalent i
 
 ## cf__einvp_1
 
-5 sites, 6.26 um2; leakage tt 0.00199 nW, ss 0.00487 nW.
+5 sites, 6.26 um2; leakage tt 0.00199 nW, ss 0.00498 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -212,7 +212,7 @@ Internal energy (compare.md): tt 2.4 (3) fJ, ss 2.1 (3) fJ; kit equivalent in br
 
 ## cf__einvn_1
 
-5 sites, 6.26 um2; leakage tt 0.00199 nW, ss 0.00487 nW.
+5 sites, 6.26 um2; leakage tt 0.00199 nW, ss 0.00498 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -230,7 +230,7 @@ Internal energy (compare.md): tt 2.4 (3) fJ, ss 2.1 (3) fJ; kit equivalent in br
 
 ## cf__ebufn_1
 
-7 sites, 8.76 um2; leakage tt 0.00426 nW, ss 0.00868 nW.
+7 sites, 8.76 um2; leakage tt 0.00331 nW, ss 0.00754 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -248,7 +248,7 @@ Internal energy (compare.md): tt 8.7 (6) fJ, ss 7.1 (5) fJ; kit equivalent in br
 
 ## cf__einvp_2
 
-7 sites, 8.76 um2; leakage tt 0.00265 nW, ss 0.00459 nW.
+7 sites, 8.76 um2; leakage tt 0.00265 nW, ss 0.00477 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -266,7 +266,7 @@ Internal energy (compare.md): tt 4.1 (4) fJ, ss 3.5 (4) fJ; kit equivalent in br
 
 ## cf__einvn_2
 
-7 sites, 8.76 um2; leakage tt 0.00265 nW, ss 0.00459 nW.
+7 sites, 8.76 um2; leakage tt 0.00265 nW, ss 0.00477 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -284,7 +284,7 @@ Internal energy (compare.md): tt 4.1 (5) fJ, ss 3.5 (5) fJ; kit equivalent in br
 
 ## cf__ebufn_2
 
-9 sites, 11.26 um2; leakage tt 0.00499 nW, ss 0.00857 nW.
+9 sites, 11.26 um2; leakage tt 0.00397 nW, ss 0.00733 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -302,7 +302,7 @@ Internal energy (compare.md): tt 12.6 (7) fJ, ss 10.1 (6) fJ; kit equivalent in 
 
 ## cf__einvp_4
 
-11 sites, 13.76 um2; leakage tt 0.00394 nW, ss 0.00676 nW.
+11 sites, 13.76 um2; leakage tt 0.00395 nW, ss 0.00688 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -320,7 +320,7 @@ Internal energy (compare.md): tt 7.9 (8) fJ, ss 6.7 (7) fJ; kit equivalent in br
 
 ## cf__einvn_4
 
-11 sites, 13.76 um2; leakage tt 0.00393 nW, ss 0.00666 nW.
+11 sites, 13.76 um2; leakage tt 0.00393 nW, ss 0.00679 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|
@@ -338,7 +338,7 @@ Internal energy (compare.md): tt 7.4 (7) fJ, ss 6.3 (6) fJ; kit equivalent in br
 
 ## cf__ebufn_4
 
-13 sites, 16.27 um2; leakage tt 0.00634 nW, ss 0.0105 nW.
+13 sites, 16.27 um2; leakage tt 0.00524 nW, ss 0.00923 nW.
 
 | pin | direction | cap tt fF | cap ss fF | function | three_state |
 |---|---|---|---|---|---|

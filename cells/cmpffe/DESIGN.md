@@ -338,7 +338,12 @@ bench's -658/-665, -963/-940, -506/-517 (the Liberty's push-out at 1 fF against 
 5 fF); I_IN->Q at tt 806/924 ps at 5 fF against the bench's 803/935 ps; standby leakage
 (EN_B, Q = 0 / Q = 1) tt 0.148/0.147 nW, ss 0.171/0.170 nW, ff 0.206/0.205 nW, enabled 20.1,
 8.19 and 38.1 uW. Checked: OpenSTA reads it with no warning, times I_IN->Q and moves the setup
-check's required time by the table's value; a copy with halved delays fails; D's hold entries
+check's required time by the table's value; a copy with halved delays fails; every leakage state
+(EN_B and the stored Q) against the bench's static current in that state, cf__cmbias_1's against
+the bias current, and Q's rise_power / fall_power at 5 fF plus C V^2 / 2 against the bench's
+energy per push, each within 5 % (`POWER_TOL` in `flow/spice/dlib_check.py`; measured at tt
+within 0.1 %, ss 0.3 %, ff 0.1 %), every one of them set just past 5 % of the bench's value must
+fail and just inside must pass; D's hold entries
 are compared with the bench's at every corner within 4 % (`HOLD_TOL` in
 `flow/spice/dlib_check.py`), a copy with D's hold rise and fall swapped fails, the same Liberty
 with D's timing groups and constraint lines reordered passes.

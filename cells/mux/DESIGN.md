@@ -239,6 +239,23 @@ Stated in every single-height Liberty's header comment too (`src/emit/liberty.rs
   against 0.0139 nW), and both are far below the kit's Liberty at ss (mux2_1 6.13 nW): the same
   deck at .temp 25 / 100 / 150 gives einvp_1 at ss 4.2e-6 / 0.0035 / 0.128 nW, so the models do
   follow temperature; what the kit's ss leakage includes that ours does not is open.
+* **Leakage with every output open**: the leakage operating points kept the tables' 1 TOhm from
+  each output to its pull source, so a state whose output is driven high read VDD^2 / 1 TOhm
+  more (3.24 pW at tt): ebufn_1 `A*!TE_B` 0.005946 nW against its own 0.002696 nW (2.2x), 113
+  of 229 states more than 3 % off at tt (`flow/spice/libdiff.py` against the Liberty before).
+  Now each output's resistor is open (`charz::OPEN_OHM`, 1e30 Ohm) in a leakage run of its own,
+  at gmin 1e-18 S (`charz::LEAK_GMIN`) from the 1e-15 S solution, reltol 1e-3 and abstol 1 fA:
+  a released tri-state output then floats where the cell alone puts it, and at 1e-15 S its
+  leakage was mostly gmin's (einvp_2 at ff, TE low: 17 fW at 1e-15 S, 4 fW at 1e-18 S). ngspice
+  found no 1e-18 S point started from nothing for released states (ebufn_4 and einvp_2 at ff),
+  nor one from the 1e-15 S point at the tables' reltol 5e-4; a leakage run in which ngspice
+  falls back to its transient from nothing ("Transient op started": -91.6 nW in ebufn_4 at ff)
+  stops the characterisation naming the cell. Measured against the verifier (stage
+  `libverify`, `flow/verify/README.md`): every leakage state within 0.2 % at tt and ss and
+  3.4 % at ff.
+* **Internal energy of one state**: each entry is the energy of the input state whose delay
+  the arc's table holds at that entry (the worst), not the largest energy of the states run
+  there (the MUX4's S0 arcs held an energy up to 6 % under another state's).
 
 ## Driven delay
 A cell is worth its place when it is no slower than the kit's in a real net: the kit's

@@ -34,7 +34,8 @@ the log) and the arc's name, one inner entry (neither index first or last) and o
 | `disable` | `tristate` | `three_state_disable` cell_rise (0->Z) / cell_fall (1->Z); its transitions must be the scalar 0 |
 | - | `sense` | `timing_sense` from the output's measured direction after each input edge (combinational: output with the input on every edge = positive_unate, against it = negative_unate, both = non_unate; three-state: the related pin's edge that enables / disables, rising = positive_unate, as the kit's `sky130_fd_sc_hd__einvp_1` / `ebufn_1` write it) |
 | `capacitance` | `capacitance` | `rise_capacitance` / `fall_capacitance`: charge the input source gives on its rising / falling edge over VDD, worst sensitising state of every arc of the pin, from the transients at the arcs' inner entries (the charge between two settled states does not depend on slew or load: the input is a gate) |
-| `leakage` | `leakage` | each `leakage_power` state (and `cell_leakage_power` against the mean of all states): supply current x VDD at the operating point, outputs with nothing attached |
+| `leakage` | `leakage` | each `leakage_power` state (and `cell_leakage_power` against the mean of all states): supply current x VDD at the operating point, every output open, gmin 1e-18 S (from the 1e-15 S point; a run where ngspice falls back to its transient from nothing is no measurement) |
+| `power` | `power` | `rise_power` / `fall_power` of every combinational arc's `internal_power` group (same related pin and `when`), at the arc's seeded entries: the supply's energy over the edge (from the same transients as the delays, supply current integrated from the DC point), less the leakage drawn before it over the same time, less C V^2 / 2 of the load (the header's convention), of the sensitising state whose delay is the worst at that entry (the state the tables stand for; the detail gives the most energy of any state beside it) |
 | - | `limits` | per output: the largest rise/fall transition of its arcs (disable arcs aside) at max_capacitance with the tables' fastest input, from the tables (which the entries above judge), must not pass max_transition (the pin's, else `default_max_transition`) |
 
 Also a FAIL: an arc the function implies that the Liberty lacks, a Liberty arc no edge can
@@ -62,10 +63,14 @@ A Liberty value L passes against the simulated S when |L - S| <= rel * |S| + abs
 | cell_rise, cell_fall, rise_transition, fall_transition, enable, disable | 5 % | 2 ps |
 | capacitance | 5 % | 0 |
 | leakage | 5 % | 0 |
+| power | 5 % of the edge's supply energy (entry + C V^2 / 2) | 0.2 fJ |
 
 5 % catches a factor of 2 either way, swapped rise/fall tables where the edges differ by more than
 5 % and a best state in place of the worst where the states differ by more than 5 % (each shown
-below). Measured agreement where nothing is known wrong (below): within 1.1 % on 936 delay and
+below). A power entry crosses zero across its table (a falling output's, once the load's
+C V^2 / 2 passes what the cell draws), so its margin is taken on the edge's supply energy: a
+doubled, halved or sign-flipped entry is caught wherever the entry is more than 5 % of that energy
+and 0.2 fJ; its verdict line gives the share of the margin used (-1..+1 passes), not a ratio. Measured agreement where nothing is known wrong (below): within 1.1 % on 936 delay and
 transition entries, 1.4 % on capacitance.
 
 ## Damaged copies (`damage.py`, on the tt Liberty; `libverify/damaged.txt`)
@@ -73,11 +78,13 @@ transition entries, 1.4 % on capacitance.
 Each scales one entry by the factor that puts its compared point nearest the bound 10 % of the
 margin past it (`d_libverify <type>_up|down`, must be caught) or 10 % of the margin inside it
 (`c_libverify <type>_up|down`, must pass), for every `TOL` key (cell_rise, cell_fall, transitions on
-cf__mux2_1; enable and disable on cf__einvp_1; rise_capacitance and one leakage state on cf__mux2_1).
+cf__mux2_1; enable and disable on cf__einvp_1; rise_capacitance, its state of most leakage and
+A0->X rise_power (shifted by a constant, as its entries change sign) on cf__mux2_1).
 The verifier re-judges them with the simulations of the tt run (`--cache`: byte-identical decks).
 Also `d_libverify sense` (cf__mux2_1 A0->X written negative_unate), `d_libverify swap` (cell_rise
 and cell_fall exchanged on the first arc whose edges differ by more than the tolerance at both
-points: cf__ebufn_2 A->Z) and `d_libverify best` (cf__mux2_1 S->X cell_fall scaled by its best
+points: cf__ebufn_2 A->Z), `d_libverify power_swap` (cf__mux2_1 A0->X rise_power and fall_power
+exchanged) and `d_libverify best` (cf__mux2_1 S->X cell_fall scaled by its best
 sensitising state / its worst, 0.646), and `d_libverify limits` / `c_libverify limits`
 (cf__mux2_1's max_capacitance at the load where its worst transition is 1.01 / 0.99 x
 max_transition: 59.1 / 57.9 fF at tt). Measured (`make build/check/libverify/damaged.txt`): all
@@ -107,20 +114,29 @@ On the Liberty before those fixes the same run failed the enable arcs of cf__ein
 cf__ebufn_2/_4 at every corner (up to 1.21x too fast), every three-state arc's missing sense
 (18 per corner), and every output's transition at max_capacitance (1.65-4.08 ns against 1.5 ns).
 
-### Leakage
+### Leakage and internal power
 
-Measured, not judged yet (not in `GROUPS`). With gmin 1e-18 S in this bench and 1e-15 S in the
-characteriser most states agree within 1 %, but at the smallest leakages they still differ by more
-than the tolerance: a state whose output is driven high reads VDD^2 / 1 TOhm more in the Liberty
-(the characteriser's operating point keeps a 1 TOhm resistor from each output to its pull source),
-up to 2.5x at ff on the tri-states' released states, and one released state of cf__einvp_4 at ff
-settles here on a crowbar (150 nW). Both operating points want the same settled state before the
-comparison can be a gate.
+Judged since the characteriser's leakage operating points leave every output open: they had kept
+the tables' 1 TOhm from each output to its pull source, so a state whose output is driven high read
+VDD^2 / 1 TOhm (3.24 pW at tt) more in the Liberty, up to 2.2x a tri-state buffer's own
+(cf__ebufn_1 `A*!TE_B`: 0.005946 nW against 0.002696 nW). Both benches now read the released
+tri-state outputs at gmin 1e-18 S, where the devices' own leakage (a few fW at ff) is not gmin's;
+at 1e-15 S the two had differed by up to 4.6x on those states at ff. On the regenerated Liberty
+(`python3 flow/verify/verify_lib.py --lib lib/crossfinger_sky130__<corner>.lib --corner <corner>
+--netlists build/check/cells_sim/ext ...`, all 17 cells):
+
+| corner | leakage states (229 and 17 cell_leakage_power) L/S | power entries (156): share of the margin | FAIL |
+|---|---|---|---|
+| tt | 0.998-1.002 | within it | 0 |
+| ss | 1.000-1.000 | within it | 0 |
+| ff | 0.966-1.041 | within it | 0 |
+
+The independent case `c-5-leakage` (stage `cases`, `flow/verify/leakage_case.py`) re-measures its
+three states with its own gmin (1e-15 S) and judges the Liberty's value against it (0.993-0.996).
 
 ## Not done
 
-* Internal power is not compared (the characteriser now writes the kit's convention, E - C V^2 / 2
-  on both edges; the verifier would measure the supply energy per edge less C V^2 / 2 and the
-  leakage over the window).
-* Leakage is measured but not judged (above).
 * The CPU is above a few minutes: the two MUX4 (512 of the 764 transients per corner) dominate.
+* The double-height cells' Liberty (I_IN the clock) is not read by this verifier: stage
+  `dliberty` (`flow/spice/dlib_check.py`) compares its I_IN->Q delays, D's hold, every leakage
+  state and the push's internal energy with the CMPFFE bench (`flow/spice/cmpffe.py`).
