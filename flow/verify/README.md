@@ -122,14 +122,16 @@ VDD^2 / 1 TOhm (3.24 pW at tt) more in the Liberty, up to 2.2x a tri-state buffe
 (cf__ebufn_1 `A*!TE_B`: 0.005946 nW against 0.002696 nW). Both benches now read the released
 tri-state outputs at gmin 1e-18 S, where the devices' own leakage (a few fW at ff) is not gmin's;
 at 1e-15 S the two had differed by up to 4.6x on those states at ff. On the regenerated Liberty
-(`python3 flow/verify/verify_lib.py --lib lib/crossfinger_sky130__<corner>.lib --corner <corner>
---netlists build/check/cells_sim/ext ...`, all 17 cells):
+(all 17 cells):
 
-| corner | leakage states (229 and 17 cell_leakage_power) L/S | power entries (156): share of the margin | FAIL |
+| corner | leakage entries (229: every state and cell_leakage_power) L/S | power entries (156): share of the margin used | FAIL |
 |---|---|---|---|
-| tt | 0.998-1.002 | within it | 0 |
-| ss | 1.000-1.000 | within it | 0 |
-| ff | 0.966-1.041 | within it | 0 |
+| tt | 0.998-1.002 | -0.21..+0.42 | 0 |
+| ss | 1.000-1.000 | -0.09..+0.17 | 0 |
+| ff | 0.966-1.041 | -0.24..+0.77 | 0 |
+
+(`make check`, `build/check/libverify/detail_<corner>.json`; `libverify/damaged.txt`: 43 PASS,
+every damaged copy caught and every control passed.)
 
 The independent case `c-5-leakage` (stage `cases`, `flow/verify/leakage_case.py`) re-measures its
 three states with its own gmin (1e-15 S) and judges the Liberty's value against it (0.993-0.996).
