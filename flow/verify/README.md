@@ -88,7 +88,7 @@ exchanged) and `d_libverify best` (cf__mux2_1 S->X cell_fall scaled by its best
 sensitising state / its worst, 0.646), and `d_libverify limits` / `c_libverify limits`
 (cf__mux2_1's max_capacitance at the load where its worst transition is 1.01 / 0.99 x
 max_transition: 59.1 / 57.9 fF at tt). Measured (`make build/check/libverify/damaged.txt`): all
-20 damaged copies caught, all 17 controls pass.
+23 damaged copies caught, all 19 controls pass (and the unit tests).
 
 ## Measured on the check's Liberty
 
@@ -109,7 +109,7 @@ counts and the ratio range L/S from `build/check/libverify/detail_<corner>.json`
 | capacitance | 96 | 0.992-1.018 | 0.990-1.016 | 0.992-1.017 | 0 |
 | limits (outputs; worst transition at max_capacitance / max_transition) | 17 | 0.975-1.000 | 0.971-1.000 | 0.819-0.995 | 0 |
 
-Every damaged copy caught and every control passed (`libverify/damaged.txt`: 34 PASS).
+Every damaged copy caught and every control passed (`libverify/damaged.txt`: 43 PASS, the unit tests among them).
 On the Liberty before those fixes the same run failed the enable arcs of cf__einvn_2/_4 and
 cf__ebufn_2/_4 at every corner (up to 1.21x too fast), every three-state arc's missing sense
 (18 per corner), and every output's transition at max_capacitance (1.65-4.08 ns against 1.5 ns).
