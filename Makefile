@@ -406,6 +406,13 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe \
 	  --checks bias,standby,zin,threshold,pulse,clk2q,setup_hold,function --limit-cases \
 	  --out $@ --report $(RPT)/cmpffe.md --name cmpffe_ext --open-list OPEN.md --work $(@D)/ext_bench > /dev/null
+# Every limit of spec/limits.toml through its gate's own code: each value past a limit refused,
+# each value inside accepted (flow/limits.py).
+$(CHK)/limits/results.txt: spec/limits.toml flow/limits.py flow/spice/arc_check.py flow/spice/cmpffe.py \
+	  flow/spice/dlib_check.py flow/spice/driven.py flow/spice/libdiff.py flow/verify/verify_lib.py flow/widths.py flow/open_list.py
+	mkdir -p $(@D)
+	$(PY) flow/limits.py check > $@
+
 # Independent cases: folders of case.toml and README.md beside the repository (CF_CASES, read-only;
 # .ci/run names it), each re-measured here and the check's own verdict read back against it.
 # c-1: the push threshold in both storage states (flow/spice/threshold_case.py).
@@ -414,14 +421,15 @@ CF_CASES ?= $(abspath $(CURDIR)/..)/shared/cases
 # (flow/verify/leakage_case.py).
 $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.py $(wildcard $(CF_CASES)/c-1-threshold-state/*) \
 	  $(foreach c,$(CORNERS),$(CHK)/libverify/$(c).txt) flow/verify/leakage_case.py flow/verify/verify_lib.py \
-	  $(wildcard $(CF_CASES)/c-5-leakage/*)
+	  $(wildcard $(CF_CASES)/c-5-leakage/*) flow/limits.py spec/limits.toml $(wildcard $(CF_CASES)/c-2-gate-limits/*)
 	mkdir -p $(@D)
 	$(PY) flow/spice/threshold_case.py --case $(CF_CASES)/c-1-threshold-state --netlists cells/cmpffe \
 	  --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice \
 	  --check $(CHK)/cmpffe/extracted.txt --out $(@D)/c-1.txt --work $(@D)/c-1 > /dev/null
 	$(PY) flow/verify/leakage_case.py --case $(CF_CASES)/c-5-leakage --lib-dir $(CHK)/liberty \
 	  --netlists $(CHK)/cells_sim/ext --check-dir $(CHK)/libverify --out $(@D)/c-5.txt --work $(@D)/c-5 > /dev/null
-	cat $(@D)/c-1.txt $(@D)/c-5.txt > $@
+	$(PY) flow/limits.py case $(CF_CASES)/c-2-gate-limits > $(@D)/c-2.txt
+	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-5.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

@@ -18,6 +18,7 @@ does not show. Ids are written as templates expanded over lists, never typed one
   {kitset_cell}       the kit set's cells: the specs <cell>.cell of tests/cases/kitset, in name order
   {kitset_built}      those OPEN.md does not list as not routing (rows `kitset <cell> routes`)
   {kitset_context}    their DRC contexts: <cell>__tapped each, and `abutment` when one is built
+  {limit_fail} {limit_pass}   `<gate> <value>` of every value of spec/limits.toml past (inside) a limit
 and over a stage's own `vars`. A stage's verdicts are the lines of its results files.
 
 `judge` fails: a gate with no verdict, a gate with two, a verdict line no gate of its stage
@@ -43,6 +44,7 @@ import open_list  # noqa: E402
 
 MANIFEST = os.path.join(FLOW, "gates.toml")
 SPEC = os.path.join(ROOT, "spec", "library.toml")
+LIMITS = os.path.join(ROOT, "spec", "limits.toml")
 OPEN = os.path.join(ROOT, "OPEN.md")
 GALLERY = os.path.join(ROOT, "tests", "cases", "gallery.txt")
 KITSET = os.path.join(ROOT, "tests", "cases", "kitset")
@@ -167,6 +169,11 @@ def cargo_tests(chk):
     return [l[: -len(": test")] for l in lines if l.endswith(": test")]
 
 
+def limit_values(path, kind):
+    """`<gate> <value>` of every `fail` (or `pass`) value of spec/limits.toml."""
+    return [f"{gate} {v:g}" for gate, g in read_toml(path).get("gate", {}).items() for v in g.get(kind, [])]
+
+
 def lists(chk, spec_path=SPEC, open_path=OPEN, gallery=GALLERY, kitset=KITSET):
     spec = read_toml(spec_path)
     try:
@@ -194,6 +201,8 @@ def lists(chk, spec_path=SPEC, open_path=OPEN, gallery=GALLERY, kitset=KITSET):
         "fault": faults,
         "figure": list(spec.get("figures", {})),
         "gallery": gallery_cells(gallery),
+        "limit_fail": limit_values(LIMITS, "fail"),
+        "limit_pass": limit_values(LIMITS, "pass"),
         "cargo_test": cargo_tests(chk),
         **kitset_lists(kitset, open_path),
     }

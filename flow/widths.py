@@ -33,6 +33,11 @@ def kit_sites(lef_path):
     return sites
 
 
+def no_wider(ours, kit):
+    """Our width in sites no larger than the kit counterpart's (spec/limits.toml, [gate.widths])."""
+    return ours <= kit
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--widths", required=True)
@@ -52,7 +57,7 @@ def main():
         if k is None:
             print(f"FAIL {a.name} {cell}: no kit counterpart {kname} in {a.kit_lef}")
             continue
-        print(judge.line(a.name, cell, ours <= k, f"<= {k} sites", f"{ours} sites", f"{ours} sites, kit {kname} {k}"))
+        print(judge.line(a.name, cell, no_wider(ours, k), f"<= {k} sites", f"{ours} sites", f"{ours} sites, kit {kname} {k}"))
     for l in judge.leftover(a.name):
         print(l)
 

@@ -21,7 +21,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import funcsim  # noqa: E402
 import liberty  # noqa: E402
 
-TOL = 0.10
+TOL = 0.10   # spec/limits.toml, [gate.arccheck]
+
+
+def within(table, sim):
+    """(table within TOL of the simulated delay, the relative error)."""
+    err = abs(table - sim) / sim
+    return err <= TOL, err
 
 
 def evaluate(expr, values):
@@ -123,11 +129,11 @@ def main():
             continue
         sim_in_rise, sim_in_fall = got[k][0] * 1e9, got[k][1] * 1e9
         sim_rise, sim_fall = (sim_in_rise, sim_in_fall) if c["rises"] else (sim_in_fall, sim_in_rise)
-        er = abs(c["want_rise"] - sim_rise) / sim_rise
-        ef = abs(c["want_fall"] - sim_fall) / sim_fall
+        ok_r, er = within(c["want_rise"], sim_rise)
+        ok_f, ef = within(c["want_fall"], sim_fall)
         detail = (f"{c['rel']}->{c['out']} at {c['slew']:.4f} ns, {c['load'] * 1000:.2f} fF: rise {sim_rise * 1000:.1f} ps sim vs "
                   f"{c['want_rise'] * 1000:.1f} table ({er:.1%}), fall {sim_fall * 1000:.1f} vs {c['want_fall'] * 1000:.1f} ({ef:.1%})")
-        ok = er <= TOL and ef <= TOL
+        ok = ok_r and ok_f
         lines.append(f"{'PASS' if ok else 'FAIL'} {a.name} {c['name']} {a.corner} {detail}")
     open(a.out, "w").write("\n".join(lines) + "\n")
     print("\n".join(lines))

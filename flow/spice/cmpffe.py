@@ -503,6 +503,57 @@ def with_bias(netdir, bias_file, out, ff_file=None):
     return out
 
 
+# The design figures and sign-off results of one corner, each from the measurements `res` of
+# `measure` (and setup_hold) alone: pure functions, so that flow/limits.py can hold every limit
+# in place with planted values (spec/limits.toml).
+FIGURES = ("vbias", "ibias", "standby", "threshold", "pulse", "setup", "hold")
+SIGNOFF = ("clk2q", "zin", "function")
+
+
+def figure(kind, res):
+    """The design figure `kind`: (check, figure, met, target, measured `N unit` or None, detail)."""
+    g = lambda k: res.get(k, float("nan"))
+    if kind == "vbias":
+        vb, (lo, hi) = g("vbias"), REQ["vbias"]
+        return ("bias", "vbias", lo <= vb <= hi, f"{lo:g}..{hi:g} V", open_list.fmt(vb, "V", ".3f"), f"VBIAS {vb:.3f} V")
+    if kind == "ibias":
+        ib, (lo, hi) = -g("ibias") * 1e6, REQ["ibias_ua"]
+        return ("bias", "ibias", lo <= ib <= hi, f"{lo:g}..{hi:g} uA", open_list.fmt(ib, "uA", ".2f"), f"bias current {ib:.4g} uA")
+    if kind == "standby":
+        # the larger standby current over the stored Q against the smaller active one (each state
+        # printed to 4 digits: stage dliberty compares the Liberty's leakage with them)
+        on, off = min(-g("iff_on"), -g("iff_on_q0")), max(-g("iff_off"), -g("iff_off_q0"))
+        ratio = 100 * off / on if on > 0 else float("nan")
+        each = "; ".join(f"Q = {q}: standby {-g('iff_off' + k) * 1e9:.4g} nA, active {-g('iff_on' + k) * 1e6:.4g} uA"
+                         for q, k in ((1, ""), (0, "_q0")))
+        return ("standby", "standby", ratio <= 100 * REQ["standby_ratio"], f"<= {100 * REQ['standby_ratio']:g} %",
+                open_list.fmt(ratio, "%", ".2g"), f"standby {off * 1e9:.2f} nA of active {on * 1e6:.2f} uA ({ratio:.2g} %; {each})")
+    if kind == "threshold":
+        return threshold_figure({st: g(f"threshold_{st}") * 1e6 for st in THR_STATES}, res.get("_above"))
+    if kind == "pulse":
+        pw, bound = g("pw_r") * 1e12, REQ["pw_frac"] * PUSH_NS * 1000
+        return ("pulse", "pulse", 0 < pw <= bound, f"<= {bound:g} ps", open_list.fmt(pw, "ps", ".0f") if pw > 0 else None,
+                f"clk_p width {pw:.0f} ps at {NOMINAL_UA:.0f} uA")
+    if kind in ("setup", "hold"):
+        return sh_figure(kind, res, sh_limit(kind, res))
+    raise ValueError(f"no design figure {kind}")
+
+
+def signoff(kind, res, want=(), got=()):
+    """The sign-off result `kind`: (name, passed, detail)."""
+    g = lambda k: res.get(k, float("nan"))
+    if kind == "clk2q":
+        return ("clk2q", g("cq_r") > 0 and g("cq_f") > 0, f"CLK-to-Q rise {g('cq_r') * 1e12:.0f} ps, fall {g('cq_f') * 1e12:.0f} ps; "
+                f"energy per push, Q rising {g('e_r') * 1e15:.2f} fJ, Q falling {g('e_f') * 1e15:.2f} fJ")
+    if kind == "zin":
+        z, zc = g("zin"), g("zcalc")
+        return ("zin", abs(z - zc) <= ZIN_TOL * zc, f"Zin {z / 1e3:.2f} kOhm (AC) vs 1/(gm1+gm2) {zc / 1e3:.2f} kOhm")
+    if kind == "function":
+        want, got = list(want), list(got)
+        return ("function", want == got and len(want) > 0, f"Q over {len(want)} events: model {''.join(want)}, circuit {''.join(got)}")
+    raise ValueError(f"no sign-off result {kind}")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--netlists", required=True)
@@ -564,37 +615,9 @@ def main():
     for c in corners:
         res, vdd, want, got = allres[c]
         g = lambda k: res.get(k, float("nan"))
-        # design figures: (check, figure, met, target, measured `N unit` or None, detail)
-        figs = []
-        vb, ib = g("vbias"), -g("ibias") * 1e6
-        figs.append(("bias", "vbias", REQ["vbias"][0] <= vb <= REQ["vbias"][1], f"{REQ['vbias'][0]:g}..{REQ['vbias'][1]:g} V",
-                     open_list.fmt(vb, "V", ".3f"), f"VBIAS {vb:.3f} V"))
-        figs.append(("bias", "ibias", REQ["ibias_ua"][0] <= ib <= REQ["ibias_ua"][1], f"{REQ['ibias_ua'][0]:g}..{REQ['ibias_ua'][1]:g} uA",
-                     open_list.fmt(ib, "uA", ".2f"), f"bias current {ib:.4g} uA"))
-        # standby against active: the larger standby current over the stored Q against the smaller
-        # active one (each state printed to 4 digits: stage dliberty compares the Liberty's leakage)
-        on, off = min(-g("iff_on"), -g("iff_on_q0")), max(-g("iff_off"), -g("iff_off_q0"))
-        ratio = 100 * off / on if on > 0 else float("nan")
-        each = "; ".join(f"Q = {q}: standby {-g('iff_off' + k) * 1e9:.4g} nA, active {-g('iff_on' + k) * 1e6:.4g} uA"
-                         for q, k in ((1, ""), (0, "_q0")))
-        figs.append(("standby", "standby", ratio <= 100 * REQ["standby_ratio"], f"<= {100 * REQ['standby_ratio']:g} %",
-                     open_list.fmt(ratio, "%", ".2g"), f"standby {off * 1e9:.2f} nA of active {on * 1e6:.2f} uA ({ratio:.2g} %; {each})"))
-        thr = {st: g(f"threshold_{st}") * 1e6 for st in THR_STATES}
-        figs.append(threshold_figure(thr, res.get("_above")))
-        pw = g("pw_r") * 1e12
-        bound = REQ["pw_frac"] * PUSH_NS * 1000
-        figs.append(("pulse", "pulse", 0 < pw <= bound, f"<= {bound:g} ps", open_list.fmt(pw, "ps", ".0f") if pw > 0 else None,
-                     f"clk_p width {pw:.0f} ps at {NOMINAL_UA:.0f} uA"))
-        figs += [sh_figure(kind, res, sh_limit(kind, res)) for kind in ("setup", "hold")]
-        figs = [f for f in figs if f[0] in wanted]
-        # sign-off results
-        checks = []
-        checks.append(("clk2q", g("cq_r") > 0 and g("cq_f") > 0, f"CLK-to-Q rise {g('cq_r') * 1e12:.0f} ps, fall {g('cq_f') * 1e12:.0f} ps; "
-                       f"energy per push, Q rising {g('e_r') * 1e15:.2f} fJ, Q falling {g('e_f') * 1e15:.2f} fJ"))
-        z, zc = g("zin"), g("zcalc")
-        checks.append(("zin", abs(z - zc) <= ZIN_TOL * zc, f"Zin {z / 1e3:.2f} kOhm (AC) vs 1/(gm1+gm2) {zc / 1e3:.2f} kOhm"))
-        checks.append(("function", want == got and len(want) > 0, f"Q over {len(want)} events: model {''.join(want)}, circuit {''.join(got)}"))
-        checks = [ch for ch in checks if ch[0] in wanted]
+        figs = [f for f in (figure(k, res) for k in FIGURES) if f[0] in wanted]
+        checks = [signoff(k, res, want, got) for k in SIGNOFF if k in wanted]
+        pw, bound = g("pw_r") * 1e12, REQ["pw_frac"] * PUSH_NS * 1000
         if catchers:
             # caught only for the reason the damage should show: the whole sequence simulated
             # and differing from the model, or a measured pulse over the bound
@@ -630,7 +653,7 @@ def main():
             if a.limit_cases and "setup_hold" in wanted:
                 lines += limit_cases(a.name, c, res)
             if a.limit_cases and "threshold" in wanted:
-                lines += threshold_cases(a.name, c, thr)
+                lines += threshold_cases(a.name, c, {st: g(f"threshold_{st}") * 1e6 for st in THR_STATES})
     if judge:
         lines += judge.leftover(a.name)
     for c in corners:

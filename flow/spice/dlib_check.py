@@ -42,6 +42,12 @@ BENCH = "cmpffe_ext"
 HOLD_TOL = 0.04
 
 
+def within(table, bench, tol):
+    """A Liberty value within `tol` (a fraction) of the bench's (spec/limits.toml: dliberty_delay
+    with TOL, dliberty_hold with HOLD_TOL, dliberty_power with POWER_TOL)."""
+    return abs(table - bench) <= tol * abs(bench)
+
+
 def table(text, cell, kind):
     body = text[text.index(f"cell ({cell})"):]
     m = re.search(kind + r"\s*\((\w+)\)\s*\{\s*values\s*\(\"([^\"]+)\"\)", body)
@@ -114,7 +120,7 @@ def hold_lines(text, bench, corner, key, name):
             lines.append(f"FAIL {name} cf__cmpffe_1 {corner} hold {edge}_constraint: none in D's hold_rising group")
             continue
         got = lib[edge] * 1000
-        ok = abs(got - ref[edge]) <= HOLD_TOL * abs(ref[edge])
+        ok = within(got, ref[edge], HOLD_TOL)
         lines.append(f"{'PASS' if ok else 'FAIL'} {name} cf__cmpffe_1 {corner} hold {edge}_constraint of D: "
                      f"table {got:.0f} ps, bench D {'rising' if edge == 'rise' else 'falling'} {ref[edge]:.0f} ps (tolerance {HOLD_TOL:.0%}, {HOLD_TOL * abs(ref[edge]):.0f} ps)")
     return lines
@@ -193,7 +199,7 @@ def power_lines(text, results, corner, key, name, plant=None):
                 continue
             ref = want[when]
             got = ref * plant if plant else lib[when]
-            ok = abs(got - ref) <= POWER_TOL * abs(ref)
+            ok = within(got, ref, POWER_TOL)
             lines.append(f"{'PASS' if ok else 'FAIL'} {name} {cell} {corner} leakage {label}: "
                          f"Liberty {got:.6g} nW, bench {ref:.6g} nW (ratio {got / ref:.3f}, tolerance {POWER_TOL:.0%})")
     half = AT_PF * 1e-12 * VDD[key] ** 2 / 2 * 1e15
@@ -208,7 +214,7 @@ def power_lines(text, results, corner, key, name, plant=None):
             continue
         ref = energy[kind]
         got = ref * plant if plant else got
-        ok = abs(got - ref) <= POWER_TOL * abs(ref)
+        ok = within(got, ref, POWER_TOL)
         lines.append(f"{'PASS' if ok else 'FAIL'} {name} cf__cmpffe_1 {corner} {kind} of I_IN->Q at 5 fF plus C V^2 / 2: "
                      f"Liberty {got:.2f} fJ, bench {ref:.2f} fJ per push (ratio {got / ref:.3f}, tolerance {POWER_TOL:.0%})")
     return lines
@@ -276,7 +282,7 @@ def main():
             except (ValueError, AttributeError):
                 lines.append(f"FAIL {name} cf__cmpffe_1 {corner} no {kind} table")
                 continue
-            ok = abs(got - float(ps)) <= TOL * float(ps)
+            ok = within(got, float(ps), TOL)
             lines.append(f"{'PASS' if ok else 'FAIL'} {name} cf__cmpffe_1 {corner} {kind} I_IN->Q at 5 fF: "
                          f"table {got:.0f} ps, bench {ps} ps (tolerance {TOL:.0%})")
     lines += hold_lines(text, results, corner, key, name)

@@ -126,12 +126,28 @@ def name(key):
     return " ".join(str(k) for k in key)
 
 
+DELAY_PCT = 1.0   # delay and transition entries (spec/limits.toml, [gate.libdiff_delay])
+POWER_PCT = 3.0   # power, capacitance and leakage entries ([gate.libdiff_power])
+
+
+def change(x, y, big):
+    """The change of an entry from x to y, % of x (of a thousandth of its table's largest entry
+    `big` where x is smaller)."""
+    ref = max(abs(x), big * 1e-3)
+    return abs(y - x) / ref * 100 if ref else (0.0 if y == x else float("inf"))
+
+
+def within(change_pct, limit_pct):
+    """An entry's change within its kind's limit (spec/limits.toml, [gate.libdiff_*])."""
+    return change_pct <= limit_pct
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("old")
     ap.add_argument("new")
-    ap.add_argument("--delay", type=float, default=1.0, help="limit for delay and transition entries, %%")
-    ap.add_argument("--power", type=float, default=3.0, help="limit for power, capacitance, leakage, %%")
+    ap.add_argument("--delay", type=float, default=DELAY_PCT, help="limit for delay and transition entries, %%")
+    ap.add_argument("--power", type=float, default=POWER_PCT, help="limit for power, capacitance, leakage, %%")
     ap.add_argument("--worst", type=int, default=1, help="entries named per kind")
     ap.add_argument("--name", default="libdiff")
     a = ap.parse_args()
@@ -149,15 +165,14 @@ def main():
         if k not in new:
             continue
         y = new[k][1]
-        ref = max(abs(x), big * 1e-3)
-        e = abs(y - x) / ref * 100 if ref else (0.0 if y == x else float("inf"))
+        e = change(x, y, big)
         per.setdefault(kind, []).append((e, k, x, y, abs(y - x) / big * 100 if big else 0.0))
     bad = 0
     for kind in ("delay", "transition", "power", "capacitance", "leakage"):
         rows = sorted(per.get(kind, []), key=lambda r: -r[0])
         if not rows:
             continue
-        over = sum(1 for r in rows if r[0] > limit[kind])
+        over = sum(1 for r in rows if not within(r[0], limit[kind]))
         bad += over
         of_big = max(r[4] for r in rows)
         print(f"{kind}: {len(rows)} entries, {over} over {limit[kind]:g} %; worst against its table's "
