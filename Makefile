@@ -409,7 +409,8 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 # Every limit of spec/limits.toml through its gate's own code: each value past a limit refused,
 # each value inside accepted (flow/limits.py).
 $(CHK)/limits/results.txt: spec/limits.toml flow/limits.py flow/spice/arc_check.py flow/spice/cmpffe.py \
-	  flow/spice/dlib_check.py flow/spice/driven.py flow/spice/libdiff.py flow/verify/verify_lib.py flow/widths.py flow/open_list.py
+	  flow/spice/dlib_check.py flow/spice/driven.py flow/spice/libdiff.py flow/verify/verify_lib.py flow/widths.py flow/open_list.py \
+	  flow/openroad/block_judge.py
 	mkdir -p $(@D)
 	$(PY) flow/limits.py check > $@
 
@@ -668,7 +669,7 @@ $(CHK)/faults/results.txt: $(foreach f,$(FAULT_CLASSES),$(CHK)/faults_$(f)/resul
 # (flow/openroad/block.sh, its lines copied here). Damaged copies inside it: d_lvs (reference
 # netlist with a mux's A0/A1 swapped) must fail LVS, d_drc (a met1 sliver in the GDS) must fail
 # Magic and KLayout.
-BLOCK_SRC := flow/openroad/block.sh $(wildcard flow/openroad/tcl/*) flow/magic/drc.sh flow/klayout/drc.sh \
+BLOCK_SRC := flow/openroad/block.sh flow/openroad/block_judge.py $(wildcard flow/openroad/tcl/*) flow/magic/drc.sh flow/klayout/drc.sh \
 	flow/magic/extract.sh flow/netgen/lvs_check.py
 # BLOCK_RUN(name,views): block.sh on flow/openroad/<name> with the check's own views, its lines
 # copied (the manifest lists each, its damaged copies too).

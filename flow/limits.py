@@ -35,6 +35,8 @@ import dlib_check  # noqa: E402
 import driven  # noqa: E402
 import libdiff  # noqa: E402
 import verify_lib  # noqa: E402
+sys.path.insert(0, os.path.join(FLOW, "openroad"))
+import block_judge  # noqa: E402
 
 SPEC = os.path.join(ROOT, "spec", "limits.toml")
 
@@ -55,6 +57,16 @@ def _all(*judged):
     if len(set(oks)) != 1:
         return None, "the entry types disagree: " + "; ".join(f"{ok}: {d}" for ok, d in judged)
     return oks[0], "; ".join(d for _, d in judged)
+
+
+def _why(reasons):
+    """block_judge's reasons as a judgement: (none, what it said)."""
+    return not reasons, "; ".join(reasons) or "every limit met"
+
+
+def _each(fn, n, v, others):
+    """fn with v in each of its n places in turn, the others at `others`: every one must agree."""
+    return _all(*[_why(fn(*[f"{v:g}" if i == k else others for i in range(n)])) for k in range(n)])
 
 
 def _libverify(types, v, ref, offset=0.0):
@@ -86,6 +98,11 @@ JUDGES = {
     "widths": lambda v: (widths.no_wider(int(v), 9), f"{int(v)} sites, the kit's 9"),
     "libdiff_delay": lambda v: (libdiff.within(v, libdiff.DELAY_PCT), f"a delay entry {v:g} % changed"),
     "libdiff_power": lambda v: (libdiff.within(v, libdiff.POWER_PCT), f"a power entry {v:g} % changed"),
+    "block_route": lambda v: _each(block_judge.route, 3, v, "0"),
+    "block_antenna": lambda v: _each(block_judge.antenna, 2, v, "0"),
+    "block_wns": lambda v: _all(*[_why(block_judge.sta(*args, "2", "0", "0")) for args in ((f"{v:g}", "0.1"), ("0.1", f"{v:g}"))]),
+    "block_paths": lambda v: _why(block_judge.sta("0.1", "0.1", f"{v:g}", "0", "0")),
+    "block_sta_counts": lambda v: _all(*[_why(block_judge.sta("0.1", "0.1", "2", *args)) for args in ((f"{v:g}", "0"), ("0", f"{v:g}"))]),
 }
 
 

@@ -66,6 +66,7 @@ result() {  # result PASS|FAIL CHECK DETAIL...
     echo "$line" >> "$RES"; echo "$line"
 }
 info() { echo "$*" | tee -a "$SUM"; }
+judge() { python3 "$FLOWS/openroad/block_judge.py" "$@"; }  # judge route|antenna|sta NUMBERS...: why not met
 now() { date +%s.%N; }
 dt() { awk -v a="$1" -v b="$2" 'BEGIN{printf "%.1f", b-a}'; }
 
@@ -173,16 +174,11 @@ else
     # congestion table "Total  <resource> <demand> <usage>%  <overflow H / V / total>"
     ovf=$(awk '/^Total[[:space:]]/ && /%/ {s=$0; sub(/.*%/, "", s); gsub(/\//, " ", s); n=split(s, a, " "); t=0
               for (i = 1; i <= n; i++) t += a[i]; v=t} END{print v}' "$GRT_LOG")
-    [ -n "$ovf" ] || why="$why no overflow table in $(basename "$GRT_LOG");"
-    [ -n "$ovf" ] && [ "$ovf" != 0 ] && why="$why global route overflow $ovf;"
     grep -q 'DRT-0198\] Complete detail routing' "$DRT_LOG" || why="$why detailed route did not complete;"
     nv=$(grep -oE 'Number of violations = [0-9]+' "$DRT_LOG" | tail -1 | grep -oE '[0-9]+$')
-    [ -n "$nv" ] || why="$why no violation count in $(basename "$DRT_LOG");"
-    [ -n "$nv" ] && [ "$nv" != 0 ] && why="$why $nv DRT violations in the last iteration;"
-    if [ -f "$DRC_RPT" ]; then
-        nr=$(grep -c 'violation type' "$DRC_RPT")
-        [ "$nr" != 0 ] && why="$why $nr violations in $(basename "$DRC_RPT");"
-    else why="$why $(basename "$DRC_RPT") missing;"; fi
+    if [ -f "$DRC_RPT" ]; then nr=$(awk '/violation type/ {n++} END {print n + 0}' "$DRC_RPT")
+    else nr="?"; why="$why $(basename "$DRC_RPT") missing;"; fi
+    j=$(judge route "${ovf:-?}" "${nv:-?}" "$nr"); [ -z "$j" ] || why="$why $j;"
     if [ -z "$why" ]; then result PASS route_drc "global route overflow 0; detailed route complete, 0 violations (log and $(basename "$DRC_RPT"))"
     else result FAIL route_drc "$why"; fi
 fi
@@ -193,9 +189,9 @@ elif ! grep -q '^POST_ODB_DONE' "$POST"; then result FAIL antenna "not run: open
 else
     an=$(grep -oE 'Found [0-9]+ net violations' "$POST" | grep -oE '[0-9]+' | tail -1)
     ap=$(grep -oE 'Found [0-9]+ pin violations' "$POST" | grep -oE '[0-9]+' | tail -1)
-    if [ -z "$an" ] || [ -z "$ap" ]; then result FAIL antenna "check_antennas printed no counts ($POST)"
-    elif [ "$an" = 0 ] && [ "$ap" = 0 ]; then result PASS antenna "check_antennas on 6_final.odb: 0 net, 0 pin violations"
-    else result FAIL antenna "check_antennas: $an net, $ap pin violations ($ANT)"; fi
+    j=$(judge antenna "${an:-?}" "${ap:-?}")
+    if [ -z "$j" ]; then result PASS antenna "check_antennas on 6_final.odb: 0 net, 0 pin violations"
+    else result FAIL antenna "check_antennas: $j ($ANT, $POST)"; fi
 fi
 
 # ---------------------------------------------------------------- magic / klayout DRC
@@ -299,10 +295,7 @@ else
     grep -qE '^(Error|ERROR)' "$STA_LOG" && why="$why $(grep -m1 -E '^(Error|ERROR)' "$STA_LOG");"
     [ -n "$period" ] || why="$why no clock core_clock;"
     # the setup and hold reports must hold real paths
-    npaths=$(grep -cE 'slack \((MET|VIOLATED)\)' "$STA_LOG")
-    [ "$npaths" -ge 2 ] || why="$why no timed paths;"
-    awk -v s="$smax" 'BEGIN{exit !(s!="" && s+0>=0)}' || why="$why setup WNS ${smax:-?} ns;"
-    awk -v s="$smin" 'BEGIN{exit !(s!="" && s+0>=0)}' || why="$why hold WNS ${smin:-?} ns;"
+    npaths=$(awk '/slack \((MET|VIOLATED)\)/ {n++} END {print n + 0}' "$STA_LOG")
     # every driver annotated from the SPEF ("Found N unannotated drivers.", "Found N partially ...")
     ann_sec=$(sed -n '/=== parasitic annotation/,/=== clocks/p' "$STA_LOG")
     unann=$(echo "$ann_sec" | grep -oE 'Found [0-9]+ unannotated drivers' | grep -oE '[0-9]+')
@@ -316,14 +309,15 @@ else
         case "$dangling" in *" $pin "*) ;; *) real_unann="$real_unann $pin" ;; esac
     done
     [ -z "$real_unann" ] || why="$why drivers without parasitics:$real_unann;"
-    [ "${part:-1}" = 0 ] || why="$why ${part:-?} partially annotated drivers;"
+
     # our cells appear on timed paths, all met
     # (path lines only: a section's "--- inst (master) pin" header names every cell)
     ours_sec=$(sed -n '/=== worst path through each/,/^=== \(path\|check types\)/p' "$STA_LOG" | grep -v '^--- ')
     ours_on=$(echo "$ours_sec" | grep -oE "\($PREFIX[A-Za-z0-9_]+\)" | sort -u | tr -d '()' | tr '\n' ' ')
     [ -n "$ours_on" ] || why="$why none of our cells on a reported path;"
-    ours_viol=$(echo "$ours_sec" | grep -c 'VIOLATED')
-    [ "$ours_viol" = 0 ] || why="$why $ours_viol violated paths through our cells;"
+    ours_viol=$(echo "$ours_sec" | awk '/VIOLATED/ {n++} END {print n + 0}')
+    # the numbers against their limits (flow/openroad/block_judge.py, spec/limits.toml)
+    j=$(judge sta "${smax:-?}" "${smin:-?}" "$npaths" "${part:-?}" "$ours_viol"); [ -z "$j" ] || why="$why $j;"
     if [ -z "$why" ]; then
         result PASS sta "clock core_clock ${period} ns; setup WNS +${smax} ns, hold WNS +${smin} ns (tt; every connected driver SPEF-annotated, ${unann} unannotated with no net); our cells on paths: ${ours_on}($STA_LOG)"
     else result FAIL sta "$why (clock ${period:-?} ns; $STA_LOG)"; fi
