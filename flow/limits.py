@@ -37,6 +37,8 @@ import libdiff  # noqa: E402
 import verify_lib  # noqa: E402
 sys.path.insert(0, os.path.join(FLOW, "openroad"))
 import block_judge  # noqa: E402
+sys.path.insert(0, os.path.join(FLOW, "sta"))
+import sta_check  # noqa: E402
 
 SPEC = os.path.join(ROOT, "spec", "limits.toml")
 
@@ -98,6 +100,9 @@ JUDGES = {
     "widths": lambda v: (widths.no_wider(int(v), 9), f"{int(v)} sites, the kit's 9"),
     "libdiff_delay": lambda v: (libdiff.within(v, libdiff.DELAY_PCT), f"a delay entry {v:g} % changed"),
     "libdiff_power": lambda v: (libdiff.within(v, libdiff.POWER_PCT), f"a power entry {v:g} % changed"),
+    "sta_setup": lambda v: (sta_check.setup_moved(v, -0.7), f"required time moved by {v:g} ns, table setup -0.7 ns"),
+    "sta_area": lambda v: (sta_check.area_matches(v, 25.0), f"area {v:g} um2 linked, the Liberty's 25"),
+    "sta_arrival": lambda v: (sta_check.arrived(v), f"arrival {v:g} ns"),
     "block_route": lambda v: _each(block_judge.route, 3, v, "0"),
     "block_antenna": lambda v: _each(block_judge.antenna, 2, v, "0"),
     "block_wns": lambda v: _all(*[_why(block_judge.sta(*args, "2", "0", "0")) for args in ((f"{v:g}", "0.1"), ("0.1", f"{v:g}"))]),

@@ -38,6 +38,7 @@ import cmpffe  # noqa: E402
 import jobslots  # noqa: E402 (flow/, on the path through cmpffe)
 
 CASE_LEVEL = 0.9   # the case's criterion: clk_p above this fraction of VDD
+JUDGED_UA = 0.05   # the judged figure is the larger state's (printed to 0.1 uA): within half a digit
 CASE_TRAN_NS = 3.0  # the deck the case names ran 3 ns: the push at 1 ns, clk_p's peak read up to 3 ns
 STATE = re.compile(r"^Q([01])_D([01])$")
 
@@ -139,7 +140,7 @@ def verdicts(case, states, measured, check, corners):
                          + (", ".join(missing) if line else "the threshold at this corner") + f": {line}")
             continue
         top = max(per[b] for _, b in names)
-        ok = abs(judged - top) < 0.05
+        ok = abs(judged - top) < JUDGED_UA
         each = ", ".join(f"{name} {per[b]:.1f} uA" for name, b in names)
         lines.append(f"{'PASS' if ok else 'FAIL'} case {case} judged {c} the check judges {judged:.1f} uA, "
                      f"{'the larger' if ok else 'NOT the larger'} of {each} (its criterion: clk_p through "
@@ -168,14 +169,19 @@ def planted(case, states, measured, check, corners):
             lines.append(f"{'PASS' if ok else 'FAIL'} {tag}_case {case} reproduce {what}: "
                          f"{'as it must' if ok else 'NOT as it must'} ({must}): {line.split(' reproduce ', 1)[1]}")
     row = check.get(c)
-    cases = (("larger", {**row[2], bench: row[1] + 1.0}, "NOT the larger"), ("missing", {k: v for k, v in row[2].items() if k != bench},
-             f"does not name {name}")) if row else ()
-    for what, per, reason in cases:
+    # one state raised over the judged value by 1 uA, by just past JUDGED_UA (0.06 uA) and just
+    # inside it (0.04 uA: must pass); one state left out
+    cases = (("d", "larger", {**row[2], bench: row[1] + 1.0}, "NOT the larger", "raised 1 uA over the judged value"),
+             ("d", "near", {**row[2], bench: row[1] + 0.06}, "NOT the larger", "raised 0.06 uA over the judged value"),
+             ("c", "near", {**row[2], bench: row[1] + 0.04}, None, "raised 0.04 uA over the judged value"),
+             ("d", "missing", {k: v for k, v in row[2].items() if k != bench}, f"does not name {name}",
+              "left out of the check's verdict")) if row else ()
+    for tag, what, per, reason, how in cases:
         line = next(l for l in verdicts(case, states, measured, {c: (row[0], row[1], per)}, [c]) if " judged " in l)
-        ok = line.startswith("FAIL ") and reason in line
-        lines.append(f"{'PASS' if ok else 'FAIL'} d_case {case} judged {what} {name} "
-                     + ("raised 1 uA over the judged value" if what == "larger" else "left out of the check's verdict")
-                     + f": {'caught' if ok else 'NOT caught'}: {line.split(' judged ', 1)[1]}")
+        ok = line.startswith("FAIL ") and reason in line if reason else line.startswith("PASS ")
+        lines.append(f"{'PASS' if ok else 'FAIL'} {tag}_case {case} judged {what} {name} {how}: "
+                     f"{('caught' if ok else 'NOT caught') if reason else ('passes' if ok else 'does NOT pass')}: "
+                     f"{line.split(' judged ', 1)[1]}")
     if not row:
         lines.append(f"FAIL d_case {case} judged: no verdict of the check at {c} to plant in")
     return lines

@@ -115,6 +115,13 @@ def judged_line(case, e, sim, lib_when, lib_v, tol, check_line=None, tag="case")
             f"{'yes' if abs(lib_v - sim) <= tol * abs(sim) else 'no'}){seen}")
 
 
+def reproduce_line(case, e, sim, expect, tol, gmin):
+    where = f"{e['cell']} {liberty_when(e['when'])}"
+    ok = abs(sim - expect) <= tol * expect
+    return (f"{'PASS' if ok else 'FAIL'} case {case} reproduce {where} open outputs, gmin {gmin:g} S: "
+            f"{sim:.6g} nW, the case's {expect:.6g} nW (within {tol * 100:g} %: {'yes' if ok else 'no'})")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--case", required=True)
@@ -147,10 +154,7 @@ def main():
     got = jobslots.map(lambda e: measure(e, cells, a.netlists, corner, case["gmin_S"], work), case["entry"])
     lines = []
     for e, (sim, sts) in zip(case["entry"], got):
-        where = f"{e['cell']} {liberty_when(e['when'])}"
-        ok = abs(sim - e["expect_nW"]) <= tol * e["expect_nW"]
-        lines.append(f"{'PASS' if ok else 'FAIL'} case {name} reproduce {where} open outputs, gmin {case['gmin_S']:g} S: "
-                     f"{sim:.6g} nW, the case's {e['expect_nW']:.6g} nW (within {tol * 100:g} %: {'yes' if ok else 'no'})")
+        lines.append(reproduce_line(name, e, sim, e["expect_nW"], tol, case["gmin_S"]))
         lib_when, lib_v = lib_value(cells[e["cell"]], sts)
         lines.append(judged_line(name, e, sim, lib_when, lib_v, tol, checks.get(e["cell"])))
     # held to its limits, on the first entry's measurement
@@ -161,6 +165,12 @@ def main():
                  f"found it {'caught' if old.startswith('FAIL ') else 'NOT caught'}: {old.split(' judged ', 1)[1]}")
     for side, sign in (("low", -1), ("high", 1)):
         for tag, k, must in (("d", 1.001, "FAIL"), ("c", 0.999, "PASS")):
+            # the case's number just past / inside its tolerance of the measurement
+            line = reproduce_line(name, e, sim, sim / (1 - sign * tol * k), tol, case["gmin_S"])
+            ok = line.startswith(must + " ")
+            lines.append(f"{'PASS' if ok else 'FAIL'} {tag}_case {name} reproduce {side} (the case's number "
+                         f"{'just past' if tag == 'd' else 'just inside'} {tol * 100:g} %): {'as it must' if ok else 'NOT as it must'} "
+                         f"({must}): {line.split(' reproduce ', 1)[1]}")
             v = sim * (1 + sign * tol * k)
             line = judged_line(name, e, sim, lib_when, v, tol, False)
             ok = line.startswith(must + " ")
