@@ -77,7 +77,8 @@ TIME_COL = "route time (ms)"
 NMOS, PMOS = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 # netgen's W tolerance (the kit's setup: 1 % of the two values' mean): the probe's P device W up
 # by these factors, the first 0.01 % step past it and the step inside it
-LVS_PAST, LVS_INSIDE = 1.0101, 1.0100
+LVS_PAST, LVS_INSIDE = 1.0101, 1.0100            # W up: netgen's 1 % property tolerance
+LVS_PAST_DOWN, LVS_INSIDE_DOWN = 0.9899, 0.9901  # W down
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
 
@@ -559,7 +560,8 @@ def scaled_netlist(src, dst_dir, device, factor):
 def probe_lvs(setdir, work):
     src = os.path.join(PROBE_REF, PROBE + ".spice")
     lines = []
-    for name, factor in (("d_kitset_lvs", LVS_PAST), ("c_kitset_lvs", LVS_INSIDE)):
+    for name, factor in (("d_kitset_lvs", LVS_PAST), ("c_kitset_lvs", LVS_INSIDE),
+                         ("d_kitset_lvs_down", LVS_PAST_DOWN), ("c_kitset_lvs_down", LVS_INSIDE_DOWN)):
         ref = os.path.join(work, name, "ref")
         w0, w = scaled_netlist(src, ref, "XP", factor)
         cmd = [sys.executable, os.path.join(FLOW, "signoff.py"), setdir, os.path.join(work, name), "--name", name,
