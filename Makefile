@@ -265,13 +265,23 @@ $(CHK)/driven/results.txt: $(CHK)/cells_sim/results.txt $(CHK)/liberty/tt_025C_1
 	cat $(@D)/verdicts.txt $(@D)/cases.txt > $@
 
 # LEF: regenerated equals committed; every pin shape on its label and shape; SIZE = boundary.
-$(CHK)/lef/results.txt: $(B)/cells/cells.txt flow/klayout/lef_vs_gds.py
+# A pin moved one 5 nm grid step (the least move a LEF can hold) must be caught in every cell;
+# moved 0 um it passes (stage faults_lef_control).
+LEF_GRID := 0.005
+$(CHK)/lef/results.txt: $(B)/cells/cells.txt flow/klayout/lef_vs_gds.py flow/damage_lef.py
 	mkdir -p $(@D)
 	if cmp -s $(B)/cells/crossfinger_sky130.lef lib/crossfinger_sky130.lef; then \
 	  echo "PASS lef regenerated lib/crossfinger_sky130.lef is byte-identical" > $@; \
 	else echo "FAIL lef lib/crossfinger_sky130.lef differs from the regenerated one (run make)" > $@; fi
 	$(EDA_PY) flow/klayout/lef_vs_gds.py $(B)/cells/crossfinger_sky130.lef $(B)/cells/gds $(@D)/lvg.txt >/dev/null
 	cat $(@D)/lvg.txt >> $@
+	$(PY) flow/damage_lef.py $(B)/cells/crossfinger_sky130.lef $$(paste -sd, $(B)/cells/cells.txt) $(LEF_GRID) $(@D)/grid.lef > $(@D)/grid.log
+	$(call DAMAGED,$(EDA_PY) flow/klayout/lef_vs_gds.py $(@D)/grid.lef $(B)/cells/gds $(@D)/grid.txt --name d_lef_grid,$(@D)/grid_run.log)
+	for c in $$(cat $(B)/cells/cells.txt); do \
+	  pin=$$(sed -n "s/^damage: $$c pin \([^ ]*\) RECT.*/\1/p" $(@D)/grid.log); \
+	  if [ -n "$$pin" ] && grep -q "^FAIL d_lef_grid $$c .*pin $$pin RECT" $(@D)/grid.txt; then echo "PASS d_lef_grid $$c caught: pin $$pin moved $(LEF_GRID) um (one grid step) named" >> $@; \
+	  else echo "FAIL d_lef_grid $$c moved pin $${pin:-?} $(LEF_GRID) um NOT caught: $$(grep -m1 " $$c " $(@D)/grid.txt)" >> $@; fi; \
+	done
 
 # Double-height LEF (own SITE cf_dbl): regenerated equals committed, pins on their labels,
 # OpenROAD reads it (the site and every macro on it), a pin moved 0.5 um in each macro caught.
