@@ -39,6 +39,8 @@ sys.path.insert(0, os.path.join(FLOW, "openroad"))
 import block_judge  # noqa: E402
 sys.path.insert(0, os.path.join(FLOW, "sta"))
 import sta_check  # noqa: E402
+import models_check  # noqa: E402
+import faults  # noqa: E402
 
 SPEC = os.path.join(ROOT, "spec", "limits.toml")
 
@@ -69,6 +71,14 @@ def _why(reasons):
 def _each(fn, n, v, others):
     """fn with v in each of its n places in turn, the others at `others`: every one must agree."""
     return _all(*[_why(fn(*[f"{v:g}" if i == k else others for i in range(n)])) for k in range(n)])
+
+
+def _models(n):
+    """models_check on two printings of the same values, one value's last digit moved by n."""
+    ref = ["9.32742198e-09", "1.80000000e+00"]
+    got = [f"9.3274219{8 + n}e-09", ref[1]]
+    why = models_check.first_difference(ref, got)
+    return why is None, why or f"{got[0]} against {ref[0]}: the same"
 
 
 def _libverify(types, v, ref, offset=0.0):
@@ -103,6 +113,9 @@ JUDGES = {
     "sta_setup": lambda v: (sta_check.setup_moved(v, -0.7), f"required time moved by {v:g} ns, table setup -0.7 ns"),
     "sta_area": lambda v: (sta_check.area_matches(v, 25.0), f"area {v:g} um2 linked, the Liberty's 25"),
     "sta_arrival": lambda v: (sta_check.arrived(v), f"arrival {v:g} ns"),
+    "models": lambda v: _models(int(v)),
+    "fault_marker": lambda v: (faults.near((0.0, 0.0, 0.1, 0.17), [0.1 + v, 0.0, 0.2, 0.17], 0.0),
+                               f"a marker {v:g} um right of a 0.1 x 0.17 um gap"),
     "block_route": lambda v: _each(block_judge.route, 3, v, "0"),
     "block_antenna": lambda v: _each(block_judge.antenna, 2, v, "0"),
     "block_wns": lambda v: _all(*[_why(block_judge.sta(*args, "2", "0", "0")) for args in ((f"{v:g}", "0.1"), ("0.1", f"{v:g}"))]),

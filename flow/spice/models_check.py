@@ -59,6 +59,17 @@ def simulate(lib, corner, netlist, folder):
     return nums, None
 
 
+def first_difference(ref, got):
+    """Why two lists of printed values (9 digits) are not the same, or None: every value must be
+    equal to its last digit (spec/limits.toml, [gate.models])."""
+    if len(ref) != len(got):
+        return f"{len(got)} values on the cut library, {len(ref)} on the kit's"
+    for k, (x, y) in enumerate(zip(ref, got)):
+        if x != y:
+            return f"value {k} differs: kit {x}, cut {y}"
+    return None
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cut", required=True, help="the cut model library (crossfinger models)")
@@ -81,11 +92,9 @@ def main():
         if got is None:
             return f"FAIL {a.name} {corner} on the cut library {cut}: {why_cut}"
         for f in ("op.txt", "tran.txt"):
-            if len(ref[f]) != len(got[f]):
-                return f"FAIL {a.name} {corner} {f}: {len(got[f])} values on the cut library, {len(ref[f])} on the kit's"
-            for k, (x, y) in enumerate(zip(ref[f], got[f])):
-                if x != y:
-                    return f"FAIL {a.name} {corner} {f} value {k} differs: kit {x}, cut {y}"
+            why = first_difference(ref[f], got[f])
+            if why:
+                return f"FAIL {a.name} {corner} {f}: {why}"
         return (f"PASS {a.name} {corner} the cut library prints the kit's numbers: {len(ref['op.txt'])} operating-point "
                 f"and {len(ref['tran.txt'])} transient values identical")
 
