@@ -420,7 +420,8 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 # each value inside accepted (flow/limits.py).
 $(CHK)/limits/results.txt: spec/limits.toml flow/limits.py flow/spice/arc_check.py flow/spice/cmpffe.py \
 	  flow/spice/dlib_check.py flow/spice/driven.py flow/spice/libdiff.py flow/verify/verify_lib.py flow/widths.py flow/open_list.py \
-	  flow/openroad/block_judge.py flow/sta/sta_check.py flow/spice/models_check.py flow/faults.py
+	  flow/openroad/block_judge.py flow/sta/sta_check.py flow/spice/models_check.py flow/faults.py \
+	  flow/selftest/overlap.py
 	mkdir -p $(@D)
 	$(PY) flow/limits.py check > $@
 

@@ -41,6 +41,8 @@ sys.path.insert(0, os.path.join(FLOW, "sta"))
 import sta_check  # noqa: E402
 import models_check  # noqa: E402
 import faults  # noqa: E402
+sys.path.insert(0, os.path.join(FLOW, "selftest"))
+import overlap  # noqa: E402
 
 SPEC = os.path.join(ROOT, "spec", "limits.toml")
 
@@ -71,6 +73,22 @@ def _why(reasons):
 def _each(fn, n, v, others):
     """fn with v in each of its n places in turn, the others at `others`: every one must agree."""
     return _all(*[_why(fn(*[f"{v:g}" if i == k else others for i in range(n)])) for k in range(n)])
+
+
+def _flags(n):
+    """overlap.flags on what a recipe and a sub-make of `make -j2` would print, seeing -jn, JOBS=n."""
+    import contextlib
+    import io
+    import tempfile
+    with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as f:
+        f.write(f"recipe MAKEFLAGS=[ -j{n} --jobserver-auth=fifo:/tmp/x] JOBS={n}\n"
+                f"submake MAKEFLAGS=[ -j{n} --jobserver-auth=fifo:/tmp/x] JOBS={n}\n")
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        overlap.flags(f.name, 2, "x")
+    os.unlink(f.name)
+    said = out.getvalue().strip()
+    return said.startswith("PASS "), said.split(" ", 2)[2]
 
 
 def _models(n):
@@ -114,6 +132,7 @@ JUDGES = {
     "sta_area": lambda v: (sta_check.area_matches(v, 25.0), f"area {v:g} um2 linked, the Liberty's 25"),
     "sta_arrival": lambda v: (sta_check.arrived(v), f"arrival {v:g} ns"),
     "models": lambda v: _models(int(v)),
+    "jobslots_flags": lambda v: _flags(int(v)),
     "fault_marker": lambda v: (faults.near((0.0, 0.0, 0.1, 0.17), [0.1 + v, 0.0, 0.2, 0.17], 0.0),
                                f"a marker {v:g} um right of a 0.1 x 0.17 um gap"),
     "block_route": lambda v: _each(block_judge.route, 3, v, "0"),

@@ -150,7 +150,7 @@ with literal values just past it on each side and just inside it; stage `limits`
 calls: `arc_check.within`, `cmpffe.figure` and `cmpffe.signoff`, `dlib_check.within`,
 `verify_lib.judge`, `driven.verdict`, `widths.no_wider`, `libdiff.within`,
 `openroad/block_judge.py`, `sta_check.setup_moved|area_matches|arrived`,
-`models_check.first_difference`, `faults.near`), and each past value must be refused (`d_limits <gate> <value>`) and
+`models_check.first_difference`, `faults.near`, `overlap.flags`), and each past value must be refused (`d_limits <gate> <value>`) and
 each inside value accepted (`c_limits ...`). The values are written there, not computed from the
 constant in the code, so a limit moved in the code (arc_check's 10 % to 45 %, Zin's to 60 %)
 fails the check naming the gate and the value; a judge in `flow/limits.py` with no limit in the
