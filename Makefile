@@ -308,16 +308,21 @@ $(CHK)/lef_double/results.txt: $(B)/double/tapped.gds flow/klayout/lef_vs_gds.py
 	  else echo "FAIL d_lef_double $$c moved pin $${pin:-?} NOT caught: $$(grep -m1 " $$c " $(@D)/moved.txt)" >> $@; fi; \
 	done
 
-# No cell of ours equals a kit cell (diff, poly, li1, met1); a cell that only places a kit
-# cell must be called equal.
-$(CHK)/kitxor/results.txt: $(B)/cells/cells.txt flow/klayout/kit_xor.py
+# No cell of ours is a kit cell (diff, poly, li1, met1 in any orientation and alignment, XOR under
+# 2 % of the union: flow/klayout/kit_xor.py); a cell that only places a kit cell must be called a
+# copy, and so must the kit's mux2_1 renamed, mirrored either way, turned, moved 5 nm, or with a
+# speck (flow/klayout/kit_copies.py), while cells of ours beside them pass.
+$(CHK)/kitxor/results.txt: $(B)/cells/cells.txt flow/klayout/kit_xor.py flow/klayout/kit_copies.py
 	mkdir -p $(@D)
 	$(EDA_PY) flow/klayout/kit_xor.py $(B)/cells/array.gds $(B)/cells/cells.txt $@
 	$(EDA_PY) flow/klayout/kit_placed.py sky130_fd_sc_hd__mux2_1 cf__placed_kit $(@D)/placed.gds
 	echo cf__placed_kit > $(@D)/placed.txt
 	$(EDA_PY) flow/klayout/kit_xor.py $(@D)/placed.gds $(@D)/placed.txt $(@D)/damaged.txt --name d_kitxor
-	if grep -q '^FAIL d_kitxor cf__placed_kit kitxor equal to sky130_fd_sc_hd__mux2_1' $(@D)/damaged.txt; then \
-	  echo "PASS d_kitxor a placed kit mux2_1 is caught as equal" >> $@; else echo "FAIL d_kitxor placed kit cell NOT caught" >> $@; fi
+	if grep -q '^FAIL d_kitxor cf__placed_kit kitxor a copy of sky130_fd_sc_hd__mux2_1 ' $(@D)/damaged.txt; then \
+	  echo "PASS d_kitxor cf__placed_kit a placed kit mux2_1 is caught as a copy" >> $@; \
+	else echo "FAIL d_kitxor cf__placed_kit placed kit cell NOT caught: $$(cat $(@D)/damaged.txt)" >> $@; fi
+	$(EDA_PY) flow/klayout/kit_copies.py check $(B)/cells/array.gds $(@D)/copies.txt > /dev/null
+	cat $(@D)/copies.txt >> $@
 
 # Liberty, per corner: regenerated from source equals lib/ byte for byte; OpenSTA reads it
 # with no warning and times a path through every cell; one arc per cell re-simulated by an
@@ -421,7 +426,7 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 $(CHK)/limits/results.txt: spec/limits.toml flow/limits.py flow/spice/arc_check.py flow/spice/cmpffe.py \
 	  flow/spice/dlib_check.py flow/spice/driven.py flow/spice/libdiff.py flow/verify/verify_lib.py flow/widths.py flow/open_list.py \
 	  flow/openroad/block_judge.py flow/sta/sta_check.py flow/spice/models_check.py flow/faults.py \
-	  flow/selftest/overlap.py
+	  flow/selftest/overlap.py flow/klayout/kit_xor.py
 	mkdir -p $(@D)
 	$(PY) flow/limits.py check > $@
 
@@ -433,7 +438,8 @@ CF_CASES ?= $(abspath $(CURDIR)/..)/shared/cases
 # (flow/verify/leakage_case.py).
 $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.py $(wildcard $(CF_CASES)/c-1-threshold-state/*) \
 	  $(foreach c,$(CORNERS),$(CHK)/libverify/$(c).txt) flow/verify/leakage_case.py flow/verify/verify_lib.py \
-	  $(wildcard $(CF_CASES)/c-5-leakage/*) flow/limits.py spec/limits.toml $(wildcard $(CF_CASES)/c-2-gate-limits/*)
+	  $(wildcard $(CF_CASES)/c-5-leakage/*) flow/limits.py spec/limits.toml $(wildcard $(CF_CASES)/c-2-gate-limits/*) \
+	  $(B)/cells/cells.txt flow/klayout/kit_xor.py flow/klayout/kit_copies.py $(wildcard $(CF_CASES)/c-3-kit-copy/*)
 	mkdir -p $(@D)
 	$(PY) flow/spice/threshold_case.py --case $(CF_CASES)/c-1-threshold-state --netlists cells/cmpffe \
 	  --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice \
@@ -441,7 +447,8 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	$(PY) flow/verify/leakage_case.py --case $(CF_CASES)/c-5-leakage --lib-dir $(CHK)/liberty \
 	  --netlists $(CHK)/cells_sim/ext --check-dir $(CHK)/libverify --out $(@D)/c-5.txt --work $(@D)/c-5 > /dev/null
 	$(PY) flow/limits.py case $(CF_CASES)/c-2-gate-limits > $(@D)/c-2.txt
-	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-5.txt > $@
+	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-3-kit-copy $(B)/cells/array.gds $(@D)/c-3.txt > /dev/null
+	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-5.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

@@ -43,6 +43,8 @@ import models_check  # noqa: E402
 import faults  # noqa: E402
 sys.path.insert(0, os.path.join(FLOW, "selftest"))
 import overlap  # noqa: E402
+sys.path.insert(0, os.path.join(FLOW, "klayout"))
+import kit_xor  # noqa: E402
 
 SPEC = os.path.join(ROOT, "spec", "limits.toml")
 
@@ -131,6 +133,7 @@ JUDGES = {
     "sta_setup": lambda v: (sta_check.setup_moved(v, -0.7), f"required time moved by {v:g} ns, table setup -0.7 ns"),
     "sta_area": lambda v: (sta_check.area_matches(v, 25.0), f"area {v:g} um2 linked, the Liberty's 25"),
     "sta_arrival": lambda v: (sta_check.arrived(v), f"arrival {v:g} ns"),
+    "kitxor": lambda v: (not kit_xor.is_copy(v), f"XOR {v:g} of the union against a kit cell"),
     "models": lambda v: _models(int(v)),
     "jobslots_flags": lambda v: _flags(int(v)),
     "fault_marker": lambda v: (faults.near((0.0, 0.0, 0.1, 0.17), [0.1 + v, 0.0, 0.2, 0.17], 0.0),

@@ -1,41 +1,137 @@
-"""No cell of ours may equal a kit cell: XOR diff, poly, li1 and met1 of each of our cells
-against every sky130_fd_sc_hd cell (flattened, cell coordinates). Cells of equal width share
-their met1 rails, so "equal" means equal on all four layers (a layer empty in both is equal).
+"""No cell of ours may be a kit cell: each of our cells against every sky130_fd_sc_hd cell on diff
+(65/20), poly (66/20), li1 (67/20) and met1 (68/20), flattened, in each of the four orientations a
+cell can be placed in (as drawn, mirrored left-right, mirrored top-bottom, turned 180), aligned
+by the shapes themselves (not the cell's origin: a copy moved by a few nm is still a copy). A cell
+is a copy when the XOR of the four layers is less than COPY_FRACTION of their union, in any
+orientation and alignment: a kit cell renamed, mirrored, moved, or with a speck added or removed
+is caught; a cell of our own shares the kit's rails but little else (the library's closest is
+about half its union apart). Cells of equal width share their met1 rails, so the four layers are
+judged together.
 
-Usage (klayout's Python): kit_xor.py OURS.gds CELLS.txt OUT.txt [--name SET]
+Alignments tried: the lower-left and upper-right corners of each layer's bounding box, and of
+all four together (a speck far out moves one box, not the rest). A pair whose layer areas alone
+put the XOR above the limit (XOR >= |A - B|, union <= A + B, per layer) is not aligned at all.
+
+Usage (klayout's Python): kit_xor.py OURS.gds CELLS.txt OUT.txt [--name SET] [--kit KIT.gds]
+Prints per cell `PASS|FAIL <SET> <cell> kitxor ...` with the closest kit cell, its XOR share of
+the union, the orientation and the move.
 """
 import os
 import sys
 
-import klayout.db as db
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import kit  # noqa: E402
-pdk = kit.root()
 
-ours_gds, cells_file, out = sys.argv[1:4]
-name = sys.argv[5] if len(sys.argv) > 5 and sys.argv[4] == "--name" else "kitxor"
-kit = db.Layout()
-kit.read(os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
+COPY_FRACTION = 0.02   # spec/limits.toml, [gate.kitxor]
+REACH = 0.10           # pairs whose layer areas put them further apart than this are not aligned
 LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]
+# orientation: (name, klayout transformation about the origin; mirrored shapes are moved back
+# into place by the alignment)
+ORIENTS = [("R0", 0, False), ("MY", 2, True), ("MX", 0, True), ("R180", 2, False)]
 
 
-def layers(layout, cell):
+def is_copy(fraction):
+    """A cell whose XOR against a kit cell is below COPY_FRACTION of the union is that cell."""
+    return fraction < COPY_FRACTION
+
+
+def layers(db, layout, cell):
     return [db.Region(cell.begin_shapes_rec(layout.layer(*ld))).merged() for ld in LAYERS]
 
 
-kit_cells = [(c.name, layers(kit, c)) for c in kit.each_cell() if c.name.startswith("sky130_fd_sc_hd__")]
-ours = db.Layout()
-ours.read(ours_gds)
-lines = []
-for cname in open(cells_file).read().split():
-    c = ours.cell(cname)
-    if c is None:
-        lines.append(f"FAIL {name} {cname} kitxor not in {ours_gds}")
-        continue
-    mine = layers(ours, c)
-    same = [kn for kn, kl in kit_cells if all((a ^ b).is_empty() for a, b in zip(mine, kl))]
-    if same:
-        lines.append(f"FAIL {name} {cname} kitxor equal to {', '.join(same)} on diff, poly, li1, met1")
-    else:
-        lines.append(f"PASS {name} {cname} kitxor differs from all {len(kit_cells)} kit cells")
-open(out, "w").write("\n".join(lines) + "\n")
+def oriented(db, regs, name):
+    """The four layers in orientation `name` (about the origin)."""
+    _, rot, mirror = next(o for o in ORIENTS if o[0] == name)
+    t = db.Trans(rot, mirror, 0, 0)
+    return [r.transformed(t) for r in regs]
+
+
+def anchors(regs):
+    """{key: point} to align by: each layer's box corners and the corners of the four together."""
+    pts, total = {}, None
+    for k, r in enumerate(regs):
+        if r.is_empty():
+            continue
+        b = r.bbox()
+        pts[(k, "ll")], pts[(k, "ur")] = b.p1, b.p2
+        total = b if total is None else total + b
+    if total is not None:
+        pts[("all", "ll")], pts[("all", "ur")] = total.p1, total.p2
+    return pts
+
+
+def share(mine, theirs):
+    """(XOR area, union area) of the four layers."""
+    x = u = 0
+    for a, b in zip(mine, theirs):
+        x += (a ^ b).area()
+        u += (a + b).merged().area()
+    return x, u
+
+
+def bound(mine, theirs):
+    """The least XOR share the layer areas allow."""
+    d = sum(abs(a.area() - b.area()) for a, b in zip(mine, theirs))
+    s = sum(a.area() + b.area() for a, b in zip(mine, theirs))
+    return d / s if s else 0.0
+
+
+def closest(db, mine, kit_cells):
+    """(share, kit cell, orientation, move in um) of the least XOR over every kit cell,
+    orientation and alignment (kit cells in the order of the least share their areas allow; a
+    pair that cannot come within REACH, or beat the best so far, is not aligned); share REACH and
+    no cell when none comes that near; then the least share any kit cell's areas allow, and that
+    cell."""
+    best = (REACH, None, "", (0.0, 0.0))
+    order = sorted((bound(mine, t), k, t) for k, t in kit_cells)
+    for low, kname, theirs in order:
+        if low >= best[0]:
+            break
+        t_anchor = anchors(theirs)
+        for oname, _, _ in ORIENTS:
+            o = oriented(db, mine, oname)
+            for key, pa in anchors(o).items():
+                pb = t_anchor.get(key)
+                if pb is None:
+                    continue
+                move = db.Trans(pb.x - pa.x, pb.y - pa.y)
+                x, u = share([r.transformed(move) for r in o], theirs)
+                f = x / u if u else 0.0
+                if f < best[0]:
+                    best = (f, kname, oname, ((pb.x - pa.x) / 1000, (pb.y - pa.y) / 1000))
+    return best + ((order[0][0], order[0][1]) if order else (1.0, "none"))
+
+
+def main():
+    import klayout.db as db
+    args = sys.argv[1:]
+    ours_gds, cells_file, out = args[:3]
+    name = args[args.index("--name") + 1] if "--name" in args else "kitxor"
+    kit_gds = args[args.index("--kit") + 1] if "--kit" in args else \
+        os.path.join(kit.root(), "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+    kl = db.Layout()
+    kl.read(kit_gds)
+    kit_cells = [(c.name, layers(db, kl, c)) for c in kl.each_cell() if c.name.startswith("sky130_fd_sc_hd__")]
+    ours = db.Layout()
+    ours.read(ours_gds)
+    lines = []
+    for cname in open(cells_file).read().split():
+        c = ours.cell(cname)
+        if c is None:
+            lines.append(f"FAIL {name} {cname} kitxor not in {ours_gds}")
+            continue
+        f, kname, oname, (dx, dy), low, lname = closest(db, layers(db, ours, c), kit_cells)
+        where = (f"{kname} ({oname}, moved {dx:+.3f}, {dy:+.3f} um)" if kname else
+                 f"none within {REACH}: by their layer areas alone every kit cell is at least {low:.3f} of the union "
+                 f"apart ({lname} the nearest)")
+        if kname and is_copy(f):
+            lines.append(f"FAIL {name} {cname} kitxor a copy of {where}: XOR {f:.4f} of the union of diff, poly, li1, "
+                         f"met1 (a copy below {COPY_FRACTION})")
+        else:
+            near = f"the closest {where}, XOR {f:.3f} of the union" if kname else where
+            lines.append(f"PASS {name} {cname} kitxor differs from all {len(kit_cells)} kit cells: {near} (a copy below {COPY_FRACTION})")
+    open(out, "w").write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
