@@ -421,6 +421,13 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe \
 	  --checks bias,standby,zin,threshold,pulse,clk2q,setup_hold,function --limit-cases \
 	  --out $@ --report $(RPT)/cmpffe.md --name cmpffe_ext --open-list OPEN.md --work $(@D)/ext_bench > /dev/null
+# The blocks' SDC, corners (Liberty and RC) and derates against spec/blocks.toml, with planted
+# copies (flow/openroad/sdc_check.py); reads files only.
+$(CHK)/blocksdc/results.txt: spec/blocks.toml flow/openroad/sdc_check.py flow/openroad/block/cf_block.sdc \
+	  flow/openroad/dblock/cf_dblock.sdc flow/openroad/block/config.mk flow/openroad/dblock/config.mk flow/openroad/block.sh
+	mkdir -p $(@D)
+	$(PY) flow/openroad/sdc_check.py check > $@
+
 # Every limit of spec/limits.toml through its gate's own code: each value past a limit refused,
 # each value inside accepted (flow/limits.py).
 $(CHK)/limits/results.txt: spec/limits.toml flow/limits.py flow/spice/arc_check.py flow/spice/cmpffe.py \
@@ -439,7 +446,8 @@ CF_CASES ?= $(abspath $(CURDIR)/..)/shared/cases
 $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.py $(wildcard $(CF_CASES)/c-1-threshold-state/*) \
 	  $(foreach c,$(CORNERS),$(CHK)/libverify/$(c).txt) flow/verify/leakage_case.py flow/verify/verify_lib.py \
 	  $(wildcard $(CF_CASES)/c-5-leakage/*) flow/limits.py spec/limits.toml $(wildcard $(CF_CASES)/c-2-gate-limits/*) \
-	  $(B)/cells/cells.txt flow/klayout/kit_xor.py flow/klayout/kit_copies.py $(wildcard $(CF_CASES)/c-3-kit-copy/*)
+	  $(B)/cells/cells.txt flow/klayout/kit_xor.py flow/klayout/kit_copies.py $(wildcard $(CF_CASES)/c-3-kit-copy/*) \
+	  flow/openroad/sdc_check.py spec/blocks.toml $(wildcard $(CF_CASES)/c-4-block-sdc/*)
 	mkdir -p $(@D)
 	$(PY) flow/spice/threshold_case.py --case $(CF_CASES)/c-1-threshold-state --netlists cells/cmpffe \
 	  --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice \
@@ -448,7 +456,8 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	  --netlists $(CHK)/cells_sim/ext --check-dir $(CHK)/libverify --out $(@D)/c-5.txt --work $(@D)/c-5 > /dev/null
 	$(PY) flow/limits.py case $(CF_CASES)/c-2-gate-limits > $(@D)/c-2.txt
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-3-kit-copy $(B)/cells/array.gds $(@D)/c-3.txt > /dev/null
-	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-5.txt > $@
+	$(PY) flow/openroad/sdc_check.py case $(CF_CASES)/c-4-block-sdc > $(@D)/c-4.txt
+	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

@@ -33,8 +33,14 @@ per-stage times in `OUTDIR/summary.txt`.
 `cf_block.v`: kit DFFs (synthesised `always` blocks) feed our muxes (mux2_1/2/4 A0/A1 from
 two registers, mux2i_1/2/4 crosswise), the mux outputs feed kit logic and output registers,
 and the nine tri-state cells drive a 9-bit bidirectional port `pio` that is read back into
-a register. Clock `core_clock` 10 ns on `clk`, I/O delays 2 ns, 10 fF output load
-(`cf_block.sdc`). `config.mk`: `DONT_USE_CELLS += cf__*` (our cells have footprints of their
+a register. Clock `core_clock` 10 ns on `clk`, I/O delays 2 ns, 10 fF output load, one corner
+(tt, the platform's OpenRCX rules), no derate: the values `spec/blocks.toml` states, which stage
+`blocksdc` (`sdc_check.py`) compares with `cf_block.sdc` (read by tclsh with every SDC command
+recorded: a constraint the spec does not state fails too), the platform's `LIB_FILES` and
+`RCX_RULES`, block.sh's kit Liberty, our Liberty as `config.mk` and the check pass it, and our Tcl
+(no `set_timing_derate`); planted copies (the clock at 1000 ns with no I/O budget and no load; the
+clock at 10.1 ns; I/O 2.1 ns; load 10.1 fF; another waveform; a derate; a `set_max_delay`; a
+second clock; the spec's corner or RC changed) are each caught naming what differs. `config.mk`: `DONT_USE_CELLS += cf__*` (our cells have footprints of their
 own, so `MATCH_CELL_FOOTPRINT` never swaps them), `CORE_UTILIZATION 30`, no `set_dont_touch`.
 
 To add a cell (e.g. `cf__mux4_1`): once it is in the Liberty, `cells` FAILs until
@@ -48,7 +54,7 @@ are copied and one more checks that all damaged-copy lines passed (3 for block, 
 outside the block), D from kit flip-flops (`rd <= d ^ q`), EN_B from a kit inverter, Q into kit
 XORs and kit flip-flops; one `cf__cmbias_1` drives all four VBIAS. `cf_dblock.sdc`: `core_clock`
 10 ns on `clk`, and the pushes as clock `push` on `i_in[*]`, same period, half a period later
-(waveform {5 15}): the D/EN_B setup and hold against the push and I_IN -> Q -> kit logic -> kit
+(waveform {5 15}; both in `spec/blocks.toml`, compared by stage `blocksdc`): the D/EN_B setup and hold against the push and I_IN -> Q -> kit logic -> kit
 flip-flop are timed between related clocks. What it took (`config.mk` hooks):
 * `place_ours.tcl` (PRE_TAPCELL): the kit tap pattern (`tapcell -distance 14`, checkerboard)
   leaves at most 29 free sites in a pair of unithd rows; `cf__cmpffe_1` is 41 sites, and
