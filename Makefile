@@ -393,7 +393,7 @@ $(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/
 	then echo "PASS c_dliberty_hold $* D timing groups and constraint lines reordered pass" >> $@; \
 	else echo "FAIL c_dliberty_hold $* D timing groups and constraint lines reordered: $$(grep -m1 -v "^PASS" $(@D)/chold_$*.txt)" >> $@; fi
 
-# CMPFFE and its bias cell in ngspice, tt/ss/ff: the hand schematic (cmpffe_schematic.md) and the
+# CMPFFE and its bias cell in ngspice, tt/ss/ff: the circuit schematic (cmpffe_schematic.md) and the
 # Magic-extracted layout with parasitics (cmpffe.md), both into $(RPT); the stated requirements are
 # design figures judged against OPEN.md. Planted faults: D swapped with EN_B (caught by the
 # function: Q differs from the model), and the M6 feedback cut (function or clk_p width).
@@ -421,6 +421,14 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe \
 	  --checks bias,standby,zin,threshold,pulse,clk2q,setup_hold,function --limit-cases \
 	  --out $@ --report $(RPT)/cmpffe.md --name cmpffe_ext --open-list OPEN.md --work $(@D)/ext_bench > /dev/null
+# What the files say held to what they describe (flow/notes_check.py): no file says a person did
+# the work; the mux family's Sizing table equals the schematics' widths. Reads every tracked file,
+# so it runs each time.
+.PHONY: $(CHK)/notes/results.txt
+$(CHK)/notes/results.txt:
+	mkdir -p $(@D)
+	$(PY) flow/notes_check.py > $@
+
 # The blocks' SDC, corners (Liberty and RC) and derates against spec/blocks.toml, with planted
 # copies (flow/openroad/sdc_check.py); reads files only.
 $(CHK)/blocksdc/results.txt: spec/blocks.toml flow/openroad/sdc_check.py flow/openroad/block/cf_block.sdc \
@@ -591,7 +599,7 @@ $(CHK)/manifest/results.txt: $(CHK)/cargo/results.txt flow/gates.py flow/gates.t
 	  --dies-log $(@D)/dies/stages.log > $@
 
 # The kit set (flow/kitset.py): every spec composes and routes and is no wider than the kit's cell,
-# else OPEN.md lists it (a listed cell that routes fails); its hand netlist has the kit cell's
+# else OPEN.md lists it (a listed cell that routes fails); its circuit netlist has the kit cell's
 # ports and sizes; the report (kitset.md, into $(RPT)); the cells that route signed off as the
 # library's (Magic, the KLayout deck between taps and in the abutment array, LVS against
 # tests/cases/kitset, the .mag round trip). Damaged copies and controls: the judge's on made-up

@@ -1,5 +1,5 @@
 * cf__cmbias_1: reference generator for the CMPFFE bias track (VBIAS).
-* Hand-written schematic, one X line per drawn finger (0.5 um wide). Mr1 replicates the drop of
+* Schematic written from the circuit, one X line per drawn finger (0.5 um wide). Mr1 replicates the drop of
 * the flip-flops' enable switch M3, Mr2 is the diode the flip-flops' M4 mirrors, Mr3 a long
 * NMOS (six 0.8 um segments in series, 4.8 um) that sets the reference current.
 .subckt cf__cmbias_1 VBIAS VGND VNB VPB VPWR

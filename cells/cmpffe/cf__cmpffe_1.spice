@@ -1,7 +1,7 @@
 * cf__cmpffe_1: current-mode pulsed flip-flop with active-low enable (after Fig. 3 of
 * "Low-Power Clock Distribution Using a Current-Pulsed Clocked Flip-Flop", Section III-A),
 * re-sized for SKY130 and made to fire on the PUSH phase of the clock current.
-* Hand-written schematic (LVS and simulation reference), one X line per drawn finger: the
+* Schematic written from the circuit (LVS and simulation reference), one X line per drawn finger: the
 * comparator row uses 0.5 um fingers, the logic row 0.42 um. See DESIGN.md.
 *
 * Current comparator: a push into I_IN raises it (Zin = 1/(gm1+gm2)); M5 mirrors M2 and sinks

@@ -1,7 +1,7 @@
 * cf__einvn_2: Z = TE_B ? z : !A
 * Drive 2: the tri-state stack doubled (two fingers, each with its own series node).
 * Each stack: enable device on the rail, data device next to Z (faster rise); P devices W=0.65.
-* Hand-written schematic (LVS reference). Nets: see the cell's plan in src/cells/mux.rs.
+* Schematic written from the circuit (LVS reference). Nets: see the cell's plan in src/cells/mux.rs.
 .subckt cf__einvn_2 A TE_B VGND VNB VPB VPWR Z
 XNt0 TE TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPt0 TE TE_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15

@@ -1,5 +1,5 @@
 * cf__mux4_1: X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)
-* Hand-written schematic (LVS reference). Nets: see the cell's plan in src/cells/mux.rs.
+* Schematic written from the circuit (LVS reference). Nets: see the cell's plan in src/cells/mux.rs.
 .subckt cf__mux4_1 A0 A1 A2 A3 S0 S1 VGND VNB VPB VPWR X
 XNs00 S0B S0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPs00 S0B S0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -3,7 +3,7 @@
 #
 # Block-level check of our cells: OpenROAD-flow-scripts (platform sky130hd) places and
 # routes a design folder (CF_BLOCK_DIR, default flow/openroad/block: cf_block.v, which
-# hand-instantiates every cf__ cell of lib/crossfinger_sky130__tt_025C_1v80.lib between kit
+# instantiates by name every cf__ cell of lib/crossfinger_sky130__tt_025C_1v80.lib between kit
 # flip-flops and kit logic; flow/openroad/dblock: the double-height cells on SITE cf_dbl);
 # then sign-off on the result. The folder holds config.mk, <top>.v, <top>.sdc and block.env
 # (shell: TOP, NAME, default views, the damaged-copy swap). Each check writes one line to

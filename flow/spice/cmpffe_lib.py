@@ -306,7 +306,7 @@ def areas(lef):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--netlists", required=True, help="the hand schematics (port order)")
+    ap.add_argument("--netlists", required=True, help="the circuit schematics (port order)")
     ap.add_argument("--bias-netlist", required=True)
     ap.add_argument("--ff-netlist", required=True)
     ap.add_argument("--lef", required=True, help="the double-height LEF (cell areas)")

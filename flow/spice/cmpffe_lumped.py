@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""A sizing experiment for the CMPFFE: the hand schematic with each inner net's extracted
+"""A sizing experiment for the CMPFFE: the circuit schematic with each inner net's extracted
 wiring capacitance lumped to VGND, and optionally more fingers on some devices, written as a
 netlist folder for cmpffe.py.
 

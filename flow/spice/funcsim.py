@@ -3,7 +3,7 @@
 
 For every cell: every input combination and, from each, every single-input transition is
 applied; the expected outputs come from running the cell's Verilog model in Icarus Verilog
-(never typed by hand). The extracted netlist with parasitic capacitance is simulated at each
+(never typed in). The extracted netlist with parasitic capacitance is simulated at each
 corner with a 5 fF load. A tri-state output is simulated twice, once with a weak (1 MOhm)
 pull to each rail: where the model says `z` it must follow the pull, elsewhere it must drive
 the model's level against it.

@@ -5,7 +5,7 @@ Every bench and the characteriser load the kit's combined library cut to our dev
 (`crossfinger models`, $CF_MODELS): ngspice reads it in ~0.1 s instead of ~4 s. This check runs
 one deck on both at each corner and compares every number it writes: the operating point (every
 node and supply current) and the whole transient of a MUX2 switching (output and supply current
-at every time point, 9 digits), the hand schematic `cells/mux/cf__mux2_1.spice` (both devices).
+at every time point, 9 digits), the circuit schematic `cells/mux/cf__mux2_1.spice` (both devices).
 
 Usage: models_check.py --cut FILE --work DIR --out RESULTS [--corners tt,ss,ff] [--name models]
 Lines: `PASS NAME corner ...` or `FAIL NAME corner ...` (the first differing value named, or

@@ -317,7 +317,7 @@ fn damage_cell(from: &Path, name: &str, kind: &str) -> Result<(Cell, String, Str
     let mut cell = Cell::new(name);
     cell.layout = layout;
     let mut mag = read("mag", "mag")?;
-    // a library cell's reference is its hand-written schematic, outside the set
+    // a library cell's reference is its schematic written from the circuit, outside the set
     let mut refn = read("ref", "spice").unwrap_or_default();
     eprint!("{name}: ");
     match kind {

@@ -1,4 +1,4 @@
-// cf_block: small sign-off block that hand-instantiates every cell of the
+// cf_block: small sign-off block that instantiates by name every cell of the
 // crossfinger_sky130 library (cf__*) between kit flip-flops and kit logic.
 //
 //   input regs  ra, rb (4 b), rs (3 b), roe      <- kit DFFs from always blocks

@@ -1,6 +1,6 @@
 * cft__einvn_1: Z = TE_B ? released : !A, the kit's einvn_1 device sizes (the TE_B inverter
 * N 0.42, P 0.64; the stack N 0.65, P 1.0).
-* Hand-written schematic (LVS reference), from the circuit: TE = !TE_B; each stack with its
+* Schematic written from the circuit (LVS reference), from the circuit: TE = !TE_B; each stack with its
 * enable device on the rail (N gated by TE, P by TE_B) and A next to Z.
 .subckt cft__einvn_1 A TE_B Z VGND VNB VPB VPWR
 XNt TE TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,5 +1,5 @@
 * cft__inv_8: Y = !A, eight fingers a device, the kit's inv_8 device sizes (N 0.65, P 1.0).
-* Hand-written schematic (LVS reference), from the circuit.
+* Schematic written from the circuit (LVS reference), from the circuit.
 .subckt cft__inv_8 A Y VGND VNB VPB VPWR
 XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,6 +1,6 @@
 * cft__mux2i_1: Y = !(S ? A1 : A0) in transmission-gate form, every device N 0.65, P 1.0 (the
 * kit's mux2i_1 device sizes).
-* Hand-written schematic (LVS reference), from the circuit: SB = !S; the N gated by SB and the P
+* Schematic written from the circuit (LVS reference), from the circuit: SB = !S; the N gated by SB and the P
 * gated by S pass A0 onto M, the N gated by S and the P gated by SB pass A1; Y = !M.
 .subckt cft__mux2i_1 A0 A1 S Y VGND VNB VPB VPWR
 XNs SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

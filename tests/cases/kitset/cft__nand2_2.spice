@@ -1,5 +1,5 @@
 * cft__nand2_2: Y = !(A & B), two fingers a device, the kit's nand2_2 device sizes (N 0.65, P 1.0).
-* Hand-written schematic (LVS reference), from the circuit: two N stacks (B on VGND, A on Y),
+* Schematic written from the circuit (LVS reference), from the circuit: two N stacks (B on VGND, A on Y),
 * each with its own series node.
 .subckt cft__nand2_2 A B Y VGND VNB VPB VPWR
 XNb0 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,5 +1,5 @@
 * cft__nor3_1: Y = !(A | B | C), the kit's nor3_1 device sizes (N 0.65, P 1.0).
-* Hand-written schematic (LVS reference), from the circuit: P stack A on VPWR, B, C on Y.
+* Schematic written from the circuit (LVS reference), from the circuit: P stack A on VPWR, B, C on Y.
 .subckt cft__nor3_1 A B C Y VGND VNB VPB VPWR
 XNa Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNb Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,5 +1,5 @@
 * cft__o21ai_1: Y = !((A1 | A2) & B1), the kit's o21ai_1 device sizes (N 0.65; P 1.0, the B1 P 0.7).
-* Hand-written schematic (LVS reference), from the circuit: N: A1 and A2 from VGND to N1, B1
+* Schematic written from the circuit (LVS reference), from the circuit: N: A1 and A2 from VGND to N1, B1
 * from N1 to Y; P stack A1 on VPWR, A2 on Y, and B1 from Y to VPWR.
 .subckt cft__o21ai_1 A1 A2 B1 Y VGND VNB VPB VPWR
 XNa1 N1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,5 +1,5 @@
 * cft__o22ai_1: Y = !((A1 | A2) & (B1 | B2)), the kit's o22ai_1 device sizes (N 0.65, P 1.0).
-* Hand-written schematic (LVS reference), from the circuit: N: A1 and A2 from VGND to N1, B1 and
+* Schematic written from the circuit (LVS reference), from the circuit: N: A1 and A2 from VGND to N1, B1 and
 * B2 from N1 to Y; P stacks A1 on VPWR, A2 on Y and B1 on VPWR, B2 on Y.
 .subckt cft__o22ai_1 A1 A2 B1 B2 Y VGND VNB VPB VPWR
 XNa1 N1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -29,7 +29,7 @@ caller's cwd); results are installed with an atomic rename. Safe under `make -j`
 | `selftest.sh` (+`selftest/mutate.py`) | `[WORKDIR [RESULTS]]` | RESULTS (default WORKDIR/results.txt; stdout: a table with times) | ~17 s |
 
 `selftest.sh` is stage `selftest` of `make check` (`make -j3 build/check/selftest/results.txt`
-runs it alone, WORKDIR `build/check/selftest/work`; by hand WORKDIR defaults to `build/selftest`,
+runs it alone, WORKDIR `build/check/selftest/work`; run on its own, WORKDIR defaults to `build/selftest`,
 removed and made anew). It runs every script above on the kit's `sky130_fd_sc_hd__mux2_1`, read
 from the kit at run time, and on damaged copies of it made by `selftest/mutate.py` (li1 moved
 5 nm, a licon deleted, A0/A1 texts swapped, pin shapes deleted, a finger 10 % wider in the

@@ -2,7 +2,7 @@
 
 Numbers are measured by `flow/spice/cmpffe.py` (ngspice, the kit's combined models) in the check's
 stage `cmpffe` (`make build/check/cmpffe/results.txt`): on the Magic-extracted layout with
-parasitic capacitance (`reports/cmpffe.md`) and on the hand schematic (`reports/cmpffe_schematic.md`),
+parasitic capacitance (`reports/cmpffe.md`) and on the circuit schematic (`reports/cmpffe_schematic.md`),
 both with the bias cell's extraction; the sections of past sizing passes keep the numbers and
 commands of their time (their thresholds by the former criterion, clk_p above 90 % of VDD in the
 write-0 state alone; section "Stated requirements" says why it changed). Where it stands now, from
@@ -103,7 +103,7 @@ kit's `tapvpwrvgnd_1`. The abutment array puts double cells in abutted pairs (R0
 R0|MY) with taps between pairs: a block's tap rows do the same for cells this wide.
 
 Checked (`make check`, stages `double`, `d_double`, `cmpffe`): Magic drc(full) 0 and KLayout 0
-between taps and in the abutment array, LVS "Circuits match uniquely" against the hand
+between taps and in the abutment array, LVS "Circuits match uniquely" against the circuit
 schematic, .mag round trip; planted faults in the layout caught by LVS, each for its named
 mismatch (D swapped with EN_B: pins D and EN_B without a match; M6's eight gate contacts on two
 poly nodes removed, found from the extraction: a net without a match), and in the schematic by
@@ -116,7 +116,7 @@ current as the schematic, but the push threshold (tt 32.5 uA against the 25 uA b
 clk_p width (tt 345 ps, ss 595 ps against 300 ps) missed the stated requirements; passes 3 and 4
 (below) met them. The wiring
 adds 3-5 fF on B, C, clk_p and clk_pb (extracted totals: C 5.0, clk_pb 4.9, B 4.3, clk_p
-3.1 fF), and the drains' junctions (the hand schematic gives none). Sizing experiments with
+3.1 fF), and the drains' junctions (the circuit schematic gives none). Sizing experiments with
 the schematic plus each inner net's extracted capacitance lumped to VGND
 (`python3 flow/spice/cmpffe_lumped.py build/check/cmpffe/ext/cf__cmpffe_1.cap.spice DIR
 [DEV=FINGERS ...]`, then `cmpffe.py --netlists DIR --corners tt,ss`), threshold / clk_p width:

@@ -3,8 +3,21 @@
 All numbers below were measured with the commands given; widths are in 0.46 um sites.
 
 ## Sizing
-Every device is W = 0.42 um, L = 0.15 um (`nfet_01v8`, `pfet_01v8_hvt`); drives 2 and 4 add
-output fingers. The single-height template (2.72 um) puts N gate contacts and P gate contacts in
+Every device is L = 0.15 um (`nfet_01v8`, `pfet_01v8_hvt`) and every N device W = 0.42 um; the P
+devices are 0.42 um in the MUX2, MUX2I and MUX4 cells and wider in the tri-states (their P stacks
+drive the output through two devices in series). Drives 2 and 4 add output fingers. Per cell, as
+the schematics `cells/mux/<cell>.spice` hold them (stage `notes` compares this table with them):
+
+| cell | N W um | P W um |
+|---|---|---|
+| cf__mux2_1, cf__mux2_2, cf__mux2_4 | 0.42 | 0.42 |
+| cf__mux2i_1, cf__mux2i_2, cf__mux2i_4 | 0.42 | 0.42 |
+| cf__mux4_1, cf__mux4_2 | 0.42 | 0.42 |
+| cf__einvp_1, cf__einvp_2, cf__einvn_1, cf__einvn_2, cf__ebufn_1, cf__ebufn_2 | 0.42 | 0.65 |
+| cf__einvp_4 | 0.42 | 0.58 |
+| cf__einvn_4, cf__ebufn_4 | 0.42 | 0.55 |
+
+ The single-height template (2.72 um) puts N gate contacts and P gate contacts in
 two rows between the diffusions; with Wn + Wp up to about 1.08 um the rows fit (the composer
 refuses more, naming `poly.2`). 0.42/0.42 leaves a free li1 track between the rows, which the
 router needs: with Wp = 0.65 no plan of MUX2I routed.
@@ -145,8 +158,9 @@ reproduces the Liberty's 305/83 ps for the old einvp_1. Two causes, both measure
 Fix: the data device next to Z in every stack (all nine cells), and Wp 0.65 um (Wn 0.42)
 where the cell routes at its old width. At 0.65 einvp_4 and einvn_4 do not route at 11 sites
 (tried 0.57-0.65, either order, each pin's access shape 1-3, plan mirrored); einvp_4 routes at
-0.58 and einvn_4 at 0.55 in the new order; ebufn_4 routes at 0.65 with TE_B on its second
-access shape. Every cell keeps its width (sites 5/5/7, 7/7/9, 11/11/13).
+0.58 and einvn_4 at 0.55 in the new order, and ebufn_4 is drawn at 0.55 with TE_B on its second
+access shape (the table in Sizing, from the schematics). Every cell keeps its width (sites
+5/5/7, 7/7/9, 11/11/13).
 
 | cell | rise before | rise after | fall before | fall after | kit rise/fall (Liberty) |
 |---|---|---|---|---|---|
