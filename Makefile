@@ -437,8 +437,8 @@ $(CHK)/blocksdc/results.txt: spec/blocks.toml flow/openroad/sdc_check.py flow/op
 	$(PY) flow/openroad/sdc_check.py check > $@
 
 # Every limit of spec/limits.toml through its gate's own code: each value past a limit refused,
-# each value inside accepted (flow/limits.py).
-$(CHK)/limits/results.txt: spec/limits.toml flow/limits.py flow/spice/arc_check.py flow/spice/cmpffe.py \
+# each value inside accepted (flow/limits.py; the benches it imports read the cut model library).
+$(CHK)/limits/results.txt: $(MODELS) spec/limits.toml flow/limits.py flow/spice/arc_check.py flow/spice/cmpffe.py \
 	  flow/spice/dlib_check.py flow/spice/driven.py flow/spice/libdiff.py flow/verify/verify_lib.py flow/widths.py flow/open_list.py \
 	  flow/openroad/block_judge.py flow/sta/sta_check.py flow/spice/models_check.py flow/faults.py \
 	  flow/selftest/overlap.py flow/klayout/kit_xor.py
