@@ -265,28 +265,27 @@ $(CHK)/driven/results.txt: $(CHK)/cells_sim/results.txt $(CHK)/liberty/tt_025C_1
 	cat $(@D)/verdicts.txt $(@D)/cases.txt > $@
 
 # LEF: regenerated equals committed; every pin shape on its label and shape; SIZE = boundary.
+# LEF_MOVED(lef,gds,cells,um,name): one pin of every cell moved `um` must be caught by LEF vs GDS,
+# naming the pin (flow/lef_moved.py decides, cell by cell).
+LEF_MOVED = $(PY) flow/damage_lef.py $(1) $$(paste -sd, $(3)) $(4) $(@D)/$(5).lef > $(@D)/$(5).damage; \
+	$(call DAMAGED,$(EDA_PY) flow/klayout/lef_vs_gds.py $(@D)/$(5).lef $(2) $(@D)/$(5).txt --name $(5),$(@D)/$(5).log); \
+	$(PY) flow/lef_moved.py $(@D)/$(5).damage $(@D)/$(5).txt $(5) $(4) $(3) >> $@
 # A pin moved one 5 nm grid step (the least move a LEF can hold) must be caught in every cell;
 # moved 0 um it passes (stage faults_lef_control).
 LEF_GRID := 0.005
-$(CHK)/lef/results.txt: $(B)/cells/cells.txt flow/klayout/lef_vs_gds.py flow/damage_lef.py
+$(CHK)/lef/results.txt: $(B)/cells/cells.txt flow/klayout/lef_vs_gds.py flow/damage_lef.py flow/lef_moved.py
 	mkdir -p $(@D)
 	if cmp -s $(B)/cells/crossfinger_sky130.lef lib/crossfinger_sky130.lef; then \
 	  echo "PASS lef regenerated lib/crossfinger_sky130.lef is byte-identical" > $@; \
 	else echo "FAIL lef lib/crossfinger_sky130.lef differs from the regenerated one (run make)" > $@; fi
 	$(EDA_PY) flow/klayout/lef_vs_gds.py $(B)/cells/crossfinger_sky130.lef $(B)/cells/gds $(@D)/lvg.txt >/dev/null
 	cat $(@D)/lvg.txt >> $@
-	$(PY) flow/damage_lef.py $(B)/cells/crossfinger_sky130.lef $$(paste -sd, $(B)/cells/cells.txt) $(LEF_GRID) $(@D)/grid.lef > $(@D)/grid.log
-	$(call DAMAGED,$(EDA_PY) flow/klayout/lef_vs_gds.py $(@D)/grid.lef $(B)/cells/gds $(@D)/grid.txt --name d_lef_grid,$(@D)/grid_run.log)
-	for c in $$(cat $(B)/cells/cells.txt); do \
-	  pin=$$(sed -n "s/^damage: $$c pin \([^ ]*\) RECT.*/\1/p" $(@D)/grid.log); \
-	  if [ -n "$$pin" ] && grep -q "^FAIL d_lef_grid $$c .*pin $$pin RECT" $(@D)/grid.txt; then echo "PASS d_lef_grid $$c caught: pin $$pin moved $(LEF_GRID) um (one grid step) named" >> $@; \
-	  else echo "FAIL d_lef_grid $$c moved pin $${pin:-?} $(LEF_GRID) um NOT caught: $$(grep -m1 " $$c " $(@D)/grid.txt)" >> $@; fi; \
-	done
+	$(call LEF_MOVED,$(B)/cells/crossfinger_sky130.lef,$(B)/cells/gds,$(B)/cells/cells.txt,$(LEF_GRID),d_lef_grid)
 
 # Double-height LEF (own SITE cf_dbl): regenerated equals committed, pins on their labels,
 # OpenROAD reads it (the site and every macro on it), a pin moved 0.5 um in each macro caught.
 DLEF := $(B)/double/crossfinger_sky130_double.lef
-$(CHK)/lef_double/results.txt: $(B)/double/tapped.gds flow/klayout/lef_vs_gds.py flow/damage_lef.py flow/openroad/read_lef.tcl
+$(CHK)/lef_double/results.txt: $(B)/double/tapped.gds flow/klayout/lef_vs_gds.py flow/damage_lef.py flow/lef_moved.py flow/openroad/read_lef.tcl
 	mkdir -p $(@D)
 	if cmp -s $(DLEF) lib/crossfinger_sky130_double.lef; then \
 	  echo "PASS lef_double regenerated lib/crossfinger_sky130_double.lef is byte-identical" > $@; \
@@ -300,13 +299,7 @@ $(CHK)/lef_double/results.txt: $(B)/double/tapped.gds flow/klayout/lef_vs_gds.py
 	    && ! grep -q ERROR $(@D)/openroad.log; then echo "PASS lef_double $$c openroad reads it on site cf_dbl" >> $@; \
 	  else echo "FAIL lef_double $$c openroad: $$(grep -m1 -E 'ERROR|Error' $(@D)/openroad.log)" >> $@; fi; \
 	done
-	$(PY) flow/damage_lef.py $(DLEF) $$(paste -sd, $(B)/double/cells.txt) 0.5 $(@D)/moved.lef > $(@D)/damage.log
-	$(call DAMAGED,$(EDA_PY) flow/klayout/lef_vs_gds.py $(@D)/moved.lef $(B)/double/gds $(@D)/moved.txt --name d_lef_double,$(@D)/moved.log)
-	for c in $$(cat $(B)/double/cells.txt); do \
-	  pin=$$(sed -n "s/^damage: $$c pin \([^ ]*\) RECT.*/\1/p" $(@D)/damage.log); \
-	  if [ -n "$$pin" ] && grep -q "^FAIL d_lef_double $$c .*pin $$pin RECT" $(@D)/moved.txt; then echo "PASS d_lef_double $$c caught: pin $$pin moved 0.5 um named" >> $@; \
-	  else echo "FAIL d_lef_double $$c moved pin $${pin:-?} NOT caught: $$(grep -m1 " $$c " $(@D)/moved.txt)" >> $@; fi; \
-	done
+	$(call LEF_MOVED,$(DLEF),$(B)/double/gds,$(B)/double/cells.txt,0.5,d_lef_double)
 
 # No cell of ours is a kit cell (diff, poly, li1, met1 in any orientation and alignment, XOR under
 # 2 % of the union: flow/klayout/kit_xor.py); a cell that only places a kit cell must be called a
