@@ -2,10 +2,10 @@
 """The sign-off blocks' constraints against the specification (spec/blocks.toml), stage blocksdc.
 
 Per block: its SDC, evaluated by tclsh with every SDC command it may use recorded (create_clock,
-set_input_delay, set_output_delay, set_load, set_timing_derate, current_design; any other
-command is recorded as one the spec does not state), against the spec's clocks (name, ports,
-period, waveform), I/O delays (value and clock, inputs but the clocks, every output), output
-load and derates; its corners: every Liberty file the flow and OpenSTA read (the platform's
+set_input_delay, set_output_delay, set_load, set_timing_derate, set_max_transition,
+set_max_capacitance, set_max_fanout, current_design; any other command is recorded as one the
+spec does not state), against the spec's clocks (name, ports, period, waveform), I/O delays
+(value and clock, inputs but the clocks, every output), output load, derates and limits; its corners: every Liberty file the flow and OpenSTA read (the platform's
 LIB_FILES, block.sh's kit Liberty, ours as the check passes it and as config.mk defaults it) of
 the spec's corner, the platform's RCX_RULES the spec's rc and not overridden by the block, and no
 derate in our Tcl. Each difference is named: `FAIL blocksdc <block> sdc: clock core_clock period
@@ -63,6 +63,9 @@ proc set_input_delay {args} { _delay INPUT_DELAY {*}$args }
 proc set_output_delay {args} { _delay OUTPUT_DELAY {*}$args }
 proc set_load {args} { puts [list LOAD [lindex $args 0] [lindex $args end]] }
 proc set_timing_derate {args} { _rec DERATE {*}$args }
+proc set_max_transition {args} { _rec LIMIT set_max_transition {*}$args }
+proc set_max_capacitance {args} { _rec LIMIT set_max_capacitance {*}$args }
+proc set_max_fanout {args} { _rec LIMIT set_max_fanout {*}$args }
 rename unknown _tcl_unknown
 proc unknown {cmd args} { puts [list OTHER $cmd {*}$args]; return {} }
 '''
@@ -76,7 +79,8 @@ def read_sdc(text):
         tcl = os.path.join(d, "read.tcl")
         open(tcl, "w").write(STUBS + f"\nsource {{{sdc}}}\n")
         r = subprocess.run(["tclsh", tcl], capture_output=True, text=True)
-    got = {"clocks": [], "input_delay": [], "output_delay": [], "load": [], "derates": [], "other": [], "error": ""}
+    got = {"clocks": [], "input_delay": [], "output_delay": [], "load": [], "derates": [], "limits": [], "other": [],
+           "error": ""}
     if r.returncode != 0:
         got["error"] = (r.stderr.strip().splitlines() or ["tclsh failed"])[0]
     for line in r.stdout.splitlines():
@@ -92,6 +96,8 @@ def read_sdc(text):
             got["load"].append((_f(w[1]), _target(w[2])))
         elif w[0] == "DERATE":
             got["derates"].append(" ".join(w[1:]))
+        elif w[0] == "LIMIT":
+            got["limits"].append(" ".join(w[1:]))
         elif w[0] == "OTHER":
             got["other"].append(" ".join(w[1:]))
     return got
@@ -188,6 +194,8 @@ def sdc_diffs(spec, got):
             out.append(f"load on {tgt}, the spec's every output")
     if got["derates"] != list(spec.get("derates", [])):
         out.append(f"derates {got['derates'] or 'none'}, the spec's {spec.get('derates') or 'none'}")
+    if got["limits"] != list(spec.get("limits", [])):
+        out.append(f"limits {got['limits'] or 'none'}, the spec's {spec.get('limits') or 'none'}")
     for o in got["other"]:
         out.append(f"`{o}`, which the spec does not state")
     return out
@@ -267,6 +275,7 @@ def planted(text):
         ("waveform", text.replace("-period $clk_period [get_ports clk]", "-period $clk_period -waveform {0 4} [get_ports clk]"),
          ["clock core_clock waveform"]),
         ("derate", text + "set_timing_derate -early 0.95\n", ["derates"]),
+        ("limit", text + "set_max_transition 1.0 [current_design]\n", ["limits"]),
         ("extra", text + "set_max_delay 3 -from [all_inputs] -to [all_outputs]\n", ["`set_max_delay"]),
         ("clock", text + "create_clock -name other -period 20 [get_ports clk2]\n", ["clock other, which the spec does not state"]),
     ]
@@ -282,7 +291,7 @@ def check(spec_path):
         clocks = ", ".join(f"{c['name']} {c['period']:g} ns on {c['ports']}" for c in got["clocks"])
         lines.append(verdict("blocksdc", block, "sdc", sdc_diffs(b, got),
                              f"{b['sdc']}: {clocks}; I/O delay {b['input_delay_ns']:g} ns against {b['io_clock']}; load "
-                             f"{b['output_load_pF']:g} pF; no derate; nothing else (spec/blocks.toml)"))
+                             f"{b['output_load_pF']:g} pF; no derate, no design-rule limit; nothing else (spec/blocks.toml)"))
         c = b["corner"][0] if b.get("corner") else {}
         lines.append(verdict("blocksdc", block, "corner", corner_diffs(block, b, flow_home),
                              f"{c.get('name')}: every Liberty read of {c.get('liberty_corner')}, RC from {c.get('rc')}, no derate"))

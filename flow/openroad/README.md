@@ -38,8 +38,8 @@ a register. Clock `core_clock` 10 ns on `clk`, I/O delays 2 ns, 10 fF output loa
 `blocksdc` (`sdc_check.py`) compares with `cf_block.sdc` (read by tclsh with every SDC command
 recorded: a constraint the spec does not state fails too), the platform's `LIB_FILES` and
 `RCX_RULES`, block.sh's kit Liberty, our Liberty as `config.mk` and the check pass it, and our Tcl
-(no `set_timing_derate`); planted copies (the clock at 1000 ns with no I/O budget and no load; the
-clock at 10.1 ns; I/O 2.1 ns; load 10.1 fF; another waveform; a derate; a `set_max_delay`; a
+(no `set_timing_derate`) and no SDC design-rule limit (`set_max_transition` and the like: the Liberty's apply); planted copies (the clock at 1000 ns with no I/O budget and no load; the
+clock at 10.1 ns; I/O 2.1 ns; load 10.1 fF; another waveform; a derate; a `set_max_transition`; a `set_max_delay`; a
 second clock; the spec's corner or RC changed) are each caught naming what differs. `config.mk`: `DONT_USE_CELLS += cf__*` (our cells have footprints of their
 own, so `MATCH_CELL_FOOTPRINT` never swaps them), `CORE_UTILIZATION 30`, no `set_dont_touch`.
 
