@@ -149,6 +149,12 @@ each a legal change to exactly the rule, caught by nothing: a li1 rect grown to 
 errors of any rule from Magic and from the KLayout deck, every line naming the rules reported)
 and a pin moved 0 um (LEF vs GDS passes), on real runs of the tools. The seed (`FAULT_SEED`, default 6) is printed and written in the report.
 
+**What the files say.** Stage `notes` (`flow/notes_check.py`): no tracked file says a person did
+the work (schematics and netlists are written from the circuit, not extracted from a layout: that
+is what such a sentence says), and the mux family's Sizing table (`cells/mux/DESIGN.md`) equals
+the widths of its 17 schematics; a planted sentence, a width 0.01 um off and a cell left out are
+each caught.
+
 **Limits held in place.** Every gate that judges a number against a limit (a tolerance, a bound,
 a count that must be 0, a slack that must be met) has that limit written in `spec/limits.toml`
 with literal values just past it on each side and just inside it; stage `limits`
