@@ -265,12 +265,14 @@ $(CHK)/driven/results.txt: $(CHK)/cells_sim/results.txt $(CHK)/liberty/tt_025C_1
 	cat $(@D)/verdicts.txt $(@D)/cases.txt > $@
 
 # LEF: regenerated equals committed; every pin shape on its label and shape; SIZE = boundary.
-# LEF_MOVED(lef,gds,cells,um,name): one pin of every cell moved `um` must be caught by LEF vs GDS,
-# naming the pin (flow/lef_moved.py decides, cell by cell).
-LEF_MOVED = $(PY) flow/damage_lef.py $(1) $$(paste -sd, $(3)) $(4) $(@D)/$(5).lef > $(@D)/$(5).damage; \
+# LEF_MOVED(lef,gds,cells,um,name[,--size]): one pin of every cell moved `um` (--size: its SIZE
+# width changed by `um`) must be caught by LEF vs GDS, naming the pin (SIZE); flow/lef_moved.py
+# decides, cell by cell.
+LEF_MOVED = $(PY) flow/damage_lef.py $(1) $$(paste -sd, $(3)) $(4) $(@D)/$(5).lef $(6) > $(@D)/$(5).damage; \
 	$(call DAMAGED,$(EDA_PY) flow/klayout/lef_vs_gds.py $(@D)/$(5).lef $(2) $(@D)/$(5).txt --name $(5),$(@D)/$(5).log); \
-	$(PY) flow/lef_moved.py $(@D)/$(5).damage $(@D)/$(5).txt $(5) $(4) $(3) >> $@
-# A pin moved one 5 nm grid step (the least move a LEF can hold) must be caught in every cell;
+	$(PY) flow/lef_moved.py $(@D)/$(5).damage $(@D)/$(5).txt $(5) $(4) $(3) $(6) >> $@
+# A pin moved one 5 nm grid step (the least move a LEF can hold), and the SIZE one step wider and
+# one narrower, must be caught in every cell;
 # moved 0 um it passes (stage faults_lef_control).
 LEF_GRID := 0.005
 $(CHK)/lef/results.txt: $(B)/cells/cells.txt flow/klayout/lef_vs_gds.py flow/damage_lef.py flow/lef_moved.py
@@ -281,6 +283,8 @@ $(CHK)/lef/results.txt: $(B)/cells/cells.txt flow/klayout/lef_vs_gds.py flow/dam
 	$(EDA_PY) flow/klayout/lef_vs_gds.py $(B)/cells/crossfinger_sky130.lef $(B)/cells/gds $(@D)/lvg.txt >/dev/null
 	cat $(@D)/lvg.txt >> $@
 	$(call LEF_MOVED,$(B)/cells/crossfinger_sky130.lef,$(B)/cells/gds,$(B)/cells/cells.txt,$(LEF_GRID),d_lef_grid)
+	$(call LEF_MOVED,$(B)/cells/crossfinger_sky130.lef,$(B)/cells/gds,$(B)/cells/cells.txt,$(LEF_GRID),d_lef_size,--size)
+	$(call LEF_MOVED,$(B)/cells/crossfinger_sky130.lef,$(B)/cells/gds,$(B)/cells/cells.txt,-$(LEF_GRID),d_lef_narrow,--size)
 
 # Double-height LEF (own SITE cf_dbl): regenerated equals committed, pins on their labels,
 # OpenROAD reads it (the site and every macro on it), a pin moved 0.5 um in each macro caught.
