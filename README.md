@@ -203,13 +203,20 @@ gate or the stage. The check writes neither `lib/` nor `reports/` (stage `untouc
 before and after): its reports go to `build/check/reports/` and stage `reports` compares them
 byte for byte with the committed `reports/` (`make reports` copies them there).
 
-Time: from a clean clone on 2 cores with an empty HOME (`D=$(mktemp -d) && git clone -q . $D/ci-try
-&& cd $D/ci-try && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-17) the whole
-check, the Rust build with Debian's rustc-web included: at 7b4e96d (2382 gates in 48 stages, with
-stages libverify and driven) on all 8 cores 16 min 15 s, 2382 passed, 0 failed, 5624 s of CPU
-(`build/check/stages.txt`), of it stage driven 1836 s (the kit's MUX4 decks then ran 256 transients
-in one run each; in runs of at most 24, `driven.py` `PER_RUN`, the stage takes 650 s of CPU on the
-same inputs) and libverify about 540 s: the 2-core time is not measured; at 3154485 (2010
+Time: from a clean clone on 2 cores with an empty HOME, beside the case folder (`rm -rf ../ci-try
+&& git clone -q . ../ci-try && cd ../ci-try && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`; a clone elsewhere needs `CF_CASES` set to the case folder, or stage `cases` fails), at
+71e3434 (2807 gates in 53 stages): the stages took 43 min 6 s and 4769 s of CPU
+(`build/check/stages.txt`: stage driven 12 min 25 s, dblock 7 min 10 s, block 6 min 15 s, the
+Rust build and stage cargo the first 8 min), 2739 passed; that run was cloned into a temporary folder with no case folder
+beside it, so stage `cases` failed (its 72 gates); the cases take about 2 min of CPU more (c-1's
+bisections; the others read files or run in seconds). `.ci/run` with its installs: 43 min 13 s.
+On all 8 cores, the brief's command (`../ci-try`, no taskset) at 732379a: 2807 passed,
+0 failed, 13 min 45 s with the installs, 4726 s of CPU. Earlier: at 7b4e96d (2382 gates in 48
+stages, with stages libverify and driven) on all 8 cores 16 min 15 s, 2382 passed, 0 failed, 5624 s
+of CPU, of it stage driven 1836 s (the kit's MUX4 decks then ran 256 transients in one run each; in
+runs of at most 24, `driven.py` `PER_RUN`, the stage takes 650 s of CPU on the same inputs) and
+libverify about 540 s; at 3154485 (2010
 gates in 46 stages, with
 the kit set and the li1-first router) 25 min 45 s, 2010 passed, 0 failed (the Rust build 5 min 9 s,
 the blocks 244 and 372 s, each single-height Liberty corner 200-220 s of CPU; `.ci/run` with its
