@@ -438,7 +438,7 @@ $(CHK)/blocksdc/results.txt: spec/blocks.toml flow/openroad/sdc_check.py flow/op
 $(CHK)/limits/results.txt: $(MODELS) spec/limits.toml flow/limits.py flow/spice/arc_check.py flow/spice/cmpffe.py \
 	  flow/spice/dlib_check.py flow/spice/driven.py flow/spice/libdiff.py flow/verify/verify_lib.py flow/widths.py flow/open_list.py \
 	  flow/openroad/block_judge.py flow/sta/sta_check.py flow/spice/models_check.py flow/faults.py \
-	  flow/selftest/overlap.py flow/klayout/kit_xor.py
+	  flow/selftest/overlap.py flow/klayout/kit_xor.py flow/kitset.py
 	mkdir -p $(@D)
 	$(PY) flow/limits.py check > $@
 

@@ -45,6 +45,7 @@ sys.path.insert(0, os.path.join(FLOW, "selftest"))
 import overlap  # noqa: E402
 sys.path.insert(0, os.path.join(FLOW, "klayout"))
 import kit_xor  # noqa: E402
+import kitset  # noqa: E402
 
 SPEC = os.path.join(ROOT, "spec", "limits.toml")
 
@@ -93,6 +94,15 @@ def _flags(n):
     return said.startswith("PASS "), said.split(" ", 2)[2]
 
 
+def _kitset_netlist(pct):
+    """kitset.netlist_verdict on an inverter whose N device is `pct` % wider than the kit's."""
+    ports = ["A", "Y"] + kitset.POWER_PORTS
+    ours = {"cell": "cft__inv_1", "pins": ["A", "Y"],
+            "netlist": (ports, [(kitset.NMOS, round(0.65 * (1 + pct / 100), 6), 0.15), (kitset.PMOS, 1.0, 0.15)])}
+    line = kitset.netlist_verdict("x", ours, (ports, [(kitset.NMOS, 0.65, 0.15), (kitset.PMOS, 1.0, 0.15)]))
+    return line.startswith("PASS "), line.split(" ", 4)[4]
+
+
 def _models(n):
     """models_check on two printings of the same values, one value's last digit moved by n."""
     ref = ["9.32742198e-09", "1.80000000e+00"]
@@ -135,6 +145,7 @@ JUDGES = {
     "sta_arrival": lambda v: (sta_check.arrived(v), f"arrival {v:g} ns"),
     "kitxor": lambda v: (not kit_xor.is_copy(v), f"XOR {v:g} of the union against a kit cell"),
     "models": lambda v: _models(int(v)),
+    "kitset_netlist": lambda v: _kitset_netlist(v),
     "jobslots_flags": lambda v: _flags(int(v)),
     "fault_marker": lambda v: (faults.near((0.0, 0.0, 0.1, 0.17), [0.1 + v, 0.0, 0.2, 0.17], 0.0),
                                f"a marker {v:g} um right of a 0.1 x 0.17 um gap"),
