@@ -3,8 +3,12 @@
 --scale TABLE:FACTOR, only the first value of CELL's first TABLE group (cell_rise, rise_power,
 ...) multiplied by FACTOR.
 Usage: damage_lib.py IN.lib CELL[,CELL...] OUT.lib [--scale TABLE:FACTOR]"""
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "spice"))
+import liberty  # noqa: E402
 
 NUM = r"-?\d+\.?\d*(?:e-?\d+)?"
 
@@ -18,11 +22,7 @@ def damage(text, cell, scale):
     m = re.search(r"cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)\s*\{", text)
     if not m:
         sys.exit(f"damage_lib: no cell {cell}")
-    depth, i = 0, text.index("{", m.start())
-    for j in range(i, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
-        if depth == 0:
-            break
+    i, j = liberty.block_span(text, m.start())
     body = text[i:j]
     if scale:
         table, factor = scale

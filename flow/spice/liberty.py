@@ -3,8 +3,8 @@ delay and internal-power tables and interpolate them (no dependency beyond Pytho
 import re
 
 
-def _block(text, start):
-    """Text of the {...} block whose opening brace is at or after `start`."""
+def block_span(text, start):
+    """(i, j): the opening brace at or after `start` and its closing brace."""
     i = text.index("{", start)
     depth = 0
     for j in range(i, len(text)):
@@ -13,8 +13,14 @@ def _block(text, start):
         elif text[j] == "}":
             depth -= 1
             if depth == 0:
-                return text[i + 1:j]
+                return i, j
     raise ValueError("unbalanced braces")
+
+
+def _block(text, start):
+    """Text of the {...} block whose opening brace is at or after `start`."""
+    i, j = block_span(text, start)
+    return text[i + 1:j]
 
 
 def groups(text, kind):

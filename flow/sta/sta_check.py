@@ -13,6 +13,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
+import liberty  # noqa: E402
+
 SETUP_TOL_NS = 0.006   # STA's setup check against the table (spec/limits.toml, [gate.sta_setup])
 AREA_TOL_UM2 = 1e-3    # the area STA links against the Liberty's ([gate.sta_area])
 
@@ -46,11 +49,7 @@ def main():
     setup_edge = {}  # the first such pin's scalar setup: {"^": rise, "v": fall}
     for c in cells:
         m = re.search(r"\bcell\s*\(\s*\"?" + c + r"\"?\s*\)", text)
-        depth, i = 0, text.index("{", m.start())
-        for j in range(i, len(text)):
-            depth += {"{": 1, "}": -1}.get(text[j], 0)
-            if depth == 0:
-                break
+        i, j = liberty.block_span(text, m.start())
         body = text[i:j]
         ins, outs = [], []
         if re.search(r"\bclock\s*:\s*true", body):
