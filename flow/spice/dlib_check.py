@@ -175,10 +175,12 @@ def lib_energy(text, kind):
     return interp(xs, [float(v) for v in m.group(2).split(",")], AT_PF) * 1000
 
 
-def power_lines(text, results, corner, key, name, plant=None):
+def power_lines(text, results, corner, key, name, plant=None, only=None):
     """Every leakage state of both cells and the flip-flop's rise/fall internal energy against the
     bench within POWER_TOL; `plant`: each Liberty value replaced by the bench's times this factor
-    (a planted copy)."""
+    (a planted copy), or with `only` (a cell and a label of its line, e.g. `cf__cmpffe_1
+    EN_B=1,Q=1` or `cf__cmpffe_1 rise_power`) that entry alone."""
+    mine = lambda cell, label: plant and (only is None or only == f"{cell} {label}")
     leak, energy = bench_power(results, key)
     lines = []
     for cell in ("cf__cmpffe_1", "cf__cmbias_1"):
@@ -198,7 +200,7 @@ def power_lines(text, results, corner, key, name, plant=None):
                              + ("not in the Liberty" if when not in lib else "no bench value for this state"))
                 continue
             ref = want[when]
-            got = ref * plant if plant else lib[when]
+            got = ref * plant if mine(cell, label) else lib[when]
             ok = within(got, ref, POWER_TOL)
             lines.append(f"{'PASS' if ok else 'FAIL'} {name} {cell} {corner} leakage {label}: "
                          f"Liberty {got:.6g} nW, bench {ref:.6g} nW (ratio {got / ref:.3f}, tolerance {POWER_TOL:.0%})")
@@ -213,7 +215,7 @@ def power_lines(text, results, corner, key, name, plant=None):
             lines.append(f"FAIL {name} cf__cmpffe_1 {corner} {kind}: no table")
             continue
         ref = energy[kind]
-        got = ref * plant if plant else got
+        got = ref * plant if mine("cf__cmpffe_1", kind) else got
         ok = within(got, ref, POWER_TOL)
         lines.append(f"{'PASS' if ok else 'FAIL'} {name} cf__cmpffe_1 {corner} {kind} of I_IN->Q at 5 fF plus C V^2 / 2: "
                      f"Liberty {got:.2f} fJ, bench {ref:.2f} fJ per push (ratio {got / ref:.3f}, tolerance {POWER_TOL:.0%})")
@@ -297,6 +299,17 @@ def main():
             lines.append(f"{'PASS' if ok else 'FAIL'} {tag}_{name}_power {corner} {side} every leakage and energy entry at "
                          f"the bench's x{1 + sign * POWER_TOL * k:.5f}: {len(bad)} of {len(got)} fail"
                          + (" (each must)" if tag == "d" else " (none may)"))
+    # one entry alone just past POWER_TOL, each way, the rest as the Liberty has them: exactly that
+    # entry's line must fail, naming it (a single leakage state, and the rise energy)
+    for entry in ("cf__cmpffe_1 EN_B=1,Q=1", "cf__cmpffe_1 rise_power"):
+        for side, sign in (("up", 1), ("down", -1)):
+            got = power_lines(text, results, corner, key, "x", 1 + sign * POWER_TOL * 1.001, entry)
+            bad = [ln for ln in got if ln.startswith("FAIL ")]
+            cell, label = entry.split()
+            ok = len(bad) == 1 and f" {cell} {corner} " in bad[0] and (f" {label}:" in bad[0] or f" {label} " in bad[0])
+            lines.append(f"{'PASS' if ok else 'FAIL'} d_{name}_power_one {corner} {label} {side} that entry alone at the bench's x"
+                         f"{1 + sign * POWER_TOL * 1.001:.5f}: {len(bad)} of {len(got)} fail"
+                         + (f" ({bad[0].split(' ', 2)[2][:90]})" if bad else "") + (" (that one must, alone)"))
     open(out, "w").write("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -343,7 +343,8 @@ check's required time by the table's value; a copy with halved delays fails; eve
 the bias current, and Q's rise_power / fall_power at 5 fF plus C V^2 / 2 against the bench's
 energy per push, each within 5 % (`POWER_TOL` in `flow/spice/dlib_check.py`; measured at tt
 within 0.1 %, ss 0.3 %, ff 0.1 %), every one of them set just past 5 % of the bench's value must
-fail and just inside must pass; D's hold entries
+fail and just inside must pass, and one alone just past 5 % either way (the standby state with
+Q = 1, and the rise energy), the rest as written, must fail on that entry alone; D's hold entries
 are compared with the bench's at every corner within 4 % (`HOLD_TOL` in
 `flow/spice/dlib_check.py`), a copy with D's hold rise and fall swapped fails, the same Liberty
 with D's timing groups and constraint lines reordered passes.
