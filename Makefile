@@ -260,9 +260,7 @@ $(CHK)/driven/results.txt: $(CHK)/cells_sim/results.txt $(CHK)/liberty/tt_025C_1
 	flow/magic/cap.sh $(KIT_GDS) $(@D)/kitcells.txt $(@D)/kitext > $(@D)/kitext.log
 	$(PY) flow/spice/driven.py --cells $(B)/cells/cells.txt --netlists $(CHK)/cells_sim/ext --kit-netlists $(@D)/kitext \
 	  --lib $(CHK)/liberty/tt_025C_1v80.lib --kit-lib $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
-	  --open OPEN.md --report $(RPT)/driven.md --work $(@D)/work > $(@D)/verdicts.txt
-	$(PY) flow/spice/driven.py --cases > $(@D)/cases.txt
-	cat $(@D)/verdicts.txt $(@D)/cases.txt > $@
+	  --open OPEN.md --report $(RPT)/driven.md --work $(@D)/work > $@
 
 # LEF: regenerated equals committed; every pin shape on its label and shape; SIZE = boundary.
 # LEF_MOVED(lef,gds,cells,um,name[,--size]): one pin of every cell moved `um` (--size: its SIZE
@@ -434,11 +432,10 @@ $(CHK)/blocksdc/results.txt: spec/blocks.toml flow/openroad/sdc_check.py flow/op
 	$(PY) flow/openroad/sdc_check.py check > $@
 
 # Every limit of spec/limits.toml through its gate's own code: each value past a limit refused,
-# each value inside accepted (flow/limits.py; the benches it imports read the cut model library).
-$(CHK)/limits/results.txt: $(MODELS) spec/limits.toml flow/limits.py flow/spice/arc_check.py flow/spice/cmpffe.py \
-	  flow/spice/dlib_check.py flow/spice/driven.py flow/spice/libdiff.py flow/verify/verify_lib.py flow/widths.py flow/open_list.py \
-	  flow/openroad/block_judge.py flow/sta/sta_check.py flow/spice/models_check.py flow/faults.py \
-	  flow/selftest/overlap.py flow/klayout/kit_xor.py flow/kitset.py
+# each value inside accepted, each held constant moved 2 % either way turning a verdict, and every
+# limit the flow's comparisons read held (flow/limits.py, flow/limit_scan.py: it reads every flow
+# module; the benches it imports read the cut model library; ngspice judges the benches' lines).
+$(CHK)/limits/results.txt: $(MODELS) spec/limits.toml $(wildcard flow/*.py flow/*/*.py)
 	mkdir -p $(@D)
 	$(PY) flow/limits.py check > $@
 
@@ -451,6 +448,7 @@ CF_CASES ?= $(abspath $(CURDIR)/..)/shared/cases
 $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.py $(wildcard $(CF_CASES)/c-1-threshold-state/*) \
 	  $(foreach c,$(CORNERS),$(CHK)/libverify/$(c).txt) flow/verify/leakage_case.py flow/verify/verify_lib.py \
 	  $(wildcard $(CF_CASES)/c-5-leakage/*) flow/limits.py spec/limits.toml $(wildcard $(CF_CASES)/c-2-gate-limits/*) \
+	  $(wildcard $(CF_CASES)/c-11-more-limits/*) \
 	  $(B)/cells/cells.txt flow/klayout/kit_xor.py flow/klayout/kit_copies.py $(wildcard $(CF_CASES)/c-3-kit-copy/*) \
 	  flow/openroad/sdc_check.py spec/blocks.toml $(wildcard $(CF_CASES)/c-4-block-sdc/*)
 	mkdir -p $(@D)
@@ -460,9 +458,10 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	$(PY) flow/verify/leakage_case.py --case $(CF_CASES)/c-5-leakage --lib-dir $(CHK)/liberty \
 	  --netlists $(CHK)/cells_sim/ext --check-dir $(CHK)/libverify --out $(@D)/c-5.txt --work $(@D)/c-5 > /dev/null
 	$(PY) flow/limits.py case $(CF_CASES)/c-2-gate-limits > $(@D)/c-2.txt
+	$(PY) flow/limits.py case $(CF_CASES)/c-11-more-limits > $(@D)/c-11.txt
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-3-kit-copy $(B)/cells/array.gds $(@D)/c-3.txt > /dev/null
 	$(PY) flow/openroad/sdc_check.py case $(CF_CASES)/c-4-block-sdc > $(@D)/c-4.txt
-	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt > $@
+	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-11.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

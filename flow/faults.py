@@ -155,13 +155,19 @@ def gap_box(move):
     return (xs[1], ys[1], xs[2], ys[2])
 
 
+# A DRC marker counts for a planted gap when it lies within this many nm of it.
+NEAR_NM = 10
+
+
 def near(gap, box, dx):
-    """A marker box (x0 y0 x1 y1, shifted by dx) within 10 nm of the gap."""
+    """A marker box (x0 y0 x1 y1 um, shifted by dx) within NEAR_NM of the gap, on the 1 nm grid
+    (the reports print um to 3 decimals)."""
     if gap is None or len(box) != 4:
         return False
-    x0, y0, x1, y1 = box[0] + dx, box[1], box[2] + dx, box[3]
-    g = 0.010 + 1e-6
-    return x0 <= gap[2] + g and x1 >= gap[0] - g and y0 <= gap[3] + g and y1 >= gap[1] - g
+    nm = lambda v: round(v * 1000)
+    x0, y0, x1, y1 = nm(box[0] + dx), nm(box[1]), nm(box[2] + dx), nm(box[3])
+    g0, g1, g2, g3 = (nm(v) for v in gap)
+    return x0 <= g2 + NEAR_NM and x1 >= g0 - NEAR_NM and y0 <= g3 + NEAR_NM and y1 >= g1 - NEAR_NM
 
 
 def kbox(item):

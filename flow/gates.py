@@ -19,6 +19,7 @@ does not show. Ids are written as templates expanded over lists, never typed one
   {kitset_built}      those OPEN.md does not list as not routing (rows `kitset <cell> routes`)
   {kitset_context}    their DRC contexts: <cell>__tapped each, and `abutment` when one is built
   {limit_fail} {limit_pass}   `<gate> <value>` of every value of spec/limits.toml past (inside) a limit
+  {limit_held}                `<gate> <module.NAME>` of every constant of the code a gate holds
 and over a stage's own `vars`. A stage's verdicts are the lines of its results files.
 
 `judge` fails: a gate with no verdict, a gate with two, a verdict line no gate of its stage
@@ -169,9 +170,18 @@ def cargo_tests(chk):
     return [l[: -len(": test")] for l in lines if l.endswith(": test")]
 
 
+def value_text(v):
+    """A value of spec/limits.toml as its gate ids print it: a number as %g, a planted case (a list)
+    its items joined by `/`, a held constant's name as it is."""
+    if isinstance(v, (list, tuple)):
+        return "/".join(value_text(x) for x in v)
+    return f"{v:.12g}" if isinstance(v, (int, float)) else str(v)
+
+
 def limit_values(path, kind):
-    """`<gate> <value>` of every `fail` (or `pass`) value of spec/limits.toml."""
-    return [f"{gate} {v:g}" for gate, g in read_toml(path).get("gate", {}).items() for v in g.get(kind, [])]
+    """`<gate> <value>` of every `fail` (or `pass`) value of spec/limits.toml, or of every constant
+    it `holds`."""
+    return [f"{gate} {value_text(v)}" for gate, g in read_toml(path).get("gate", {}).items() for v in g.get(kind, [])]
 
 
 def lists(chk, spec_path=SPEC, open_path=OPEN, gallery=GALLERY, kitset=KITSET):
@@ -203,6 +213,7 @@ def lists(chk, spec_path=SPEC, open_path=OPEN, gallery=GALLERY, kitset=KITSET):
         "gallery": gallery_cells(gallery),
         "limit_fail": limit_values(LIMITS, "fail"),
         "limit_pass": limit_values(LIMITS, "pass"),
+        "limit_held": limit_values(LIMITS, "holds"),
         "cargo_test": cargo_tests(chk),
         **kitset_lists(kitset, open_path),
     }

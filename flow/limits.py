@@ -17,6 +17,8 @@ Usage: limits.py check [--spec spec/limits.toml]
        limits.py ids fail|pass           the manifest's ids (`<gate> <value>`), one a line
 """
 import argparse
+import contextlib
+import importlib
 import os
 import re
 import sys
@@ -31,6 +33,7 @@ import open_list  # noqa: E402
 import widths  # noqa: E402
 import arc_check  # noqa: E402
 import cmpffe  # noqa: E402
+import funcsim  # noqa: E402
 import dlib_check  # noqa: E402
 import driven  # noqa: E402
 import libdiff  # noqa: E402
@@ -46,6 +49,8 @@ import overlap  # noqa: E402
 sys.path.insert(0, os.path.join(FLOW, "klayout"))
 import kit_xor  # noqa: E402
 import kitset  # noqa: E402
+import limit_scan  # noqa: E402
+import gates  # noqa: E402
 
 SPEC = os.path.join(ROOT, "spec", "limits.toml")
 
@@ -115,6 +120,42 @@ def _libverify(types, v, ref, offset=0.0):
     return _all(*[(verify_lib.judge(v, ref, t, offset)[0], f"{t} {v:g} against {ref:g}") for t in types])
 
 
+VDD = 1.8  # the planted levels' supply (a share of VDD is what each judge reads)
+
+
+def _ngspice(lets, lines):
+    """The verdict `ok` of a bench's own ngspice control lines on planted values (`let`s): the
+    judgement runs where the bench runs it, in ngspice's control language."""
+    import tempfile
+    deck = ["* flow/limits.py: a bench's verdict lines on planted values", "V1 1 0 1", "R1 1 0 1", ".control",
+            *[f"let {k} = {v!r}" for k, v in lets.items()], *lines, "echo RES ok $&ok", "quit", ".endc", ".end"]
+    with tempfile.TemporaryDirectory() as work:
+        r = cmpffe.run(deck, work, "judge")
+    if "ok" not in r:
+        raise ValueError("ngspice printed no verdict")
+    return r["ok"] == 1
+
+
+def _push(v):
+    """thr_fire / thr_written: [D written, clk_p peak, Q, SB] (shares of VDD) through push_test."""
+    d, peak, q, sb = v
+    ok = _ngspice({"mx": peak * VDD, "qe": q * VDD, "sbe": sb * VDD}, cmpffe.push_test(VDD, int(d)))
+    return ok, f"writing {int(d)}: clk_p peaks at {peak:g} VDD, Q at {q:g} VDD, SB at {sb:g} VDD 5 ns after the push"
+
+
+def _capture(v):
+    """capture: [Q's end state, Q at the end, CLK-to-Q / nominal] through capture_test (1 ns nominal)."""
+    q_end, qf, dd = v
+    ok = _ngspice({"qf": qf * VDD, "dd": dd * 1e-9}, cmpffe.capture_test(VDD, int(q_end), 1e-9))
+    return ok, f"Q to {int(q_end)}: Q at {qf:g} VDD at the end, CLK-to-Q {dd:g} x the nominal"
+
+
+def _level(v):
+    want, x = v
+    ok, got = funcsim.vector_ok(str(int(want)), None, x * VDD, VDD)
+    return ok, f"a {int(want)} expected, output at {x:g} VDD read as {got}"
+
+
 # gate: value -> (accepted, what the gate's code said). Each builds the measurement the gate's
 # stage would have, with the value planted, and calls the function that stage calls.
 JUDGES = {
@@ -133,6 +174,8 @@ JUDGES = {
     "hold": lambda v: _figure("hold", {"hold_rise": v * 800e-12, "hold_fall": 100e-12, "cq_r": 800e-12, "cq_f": 900e-12}),
     "clk2q": lambda v: _signoff("clk2q", {"cq_r": v * 1e-12, "cq_f": 900e-12, "e_r": 0.0, "e_f": 0.0}),
     "libverify_delay": lambda v: _libverify(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "enable", "disable"], v, 1.0),
+    "libverify_delay_abs": lambda v: _libverify(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "enable",
+                                                 "disable"], v, 0.0),
     "libverify_rel": lambda v: _libverify(["capacitance", "leakage"], v, 1.0),
     "libverify_power": lambda v: _libverify(["power"], v, 0.01, 0.01),
     "driven": lambda v: (driven.verdict(open_list.Judge(None, "driven"), "driven", "cf__probe", v * 100e-12, 100e-12)
@@ -153,6 +196,13 @@ JUDGES = {
     "block_antenna": lambda v: _each(block_judge.antenna, 2, v, "0"),
     "block_wns": lambda v: _all(*[_why(block_judge.sta(*args, "2", "0", "0")) for args in ((f"{v:g}", "0.1"), ("0.1", f"{v:g}"))]),
     "block_paths": lambda v: _why(block_judge.sta("0.1", "0.1", f"{v:g}", "0", "0")),
+    "funcsim_level": _level,
+    "run_end": lambda v: (funcsim.ran_to_end(v * 1e-6, 1e-6), f"the last point at {v:g} of the stop time"),
+    "thr_fire": _push,
+    "thr_written": _push,
+    "state_held": lambda v: (cmpffe.state_held(int(v[0]), v[1] * VDD, v[2] * VDD, VDD),
+                             f"Q = {int(v[0])} held? Q at {v[1]:g} VDD, SB at {v[2]:g} VDD"),
+    "capture": _capture,
     "block_sta_counts": lambda v: _all(*[_why(block_judge.sta("0.1", "0.1", "2", *args)) for args in ((f"{v:g}", "0"), ("0", f"{v:g}"))]),
 }
 
@@ -162,19 +212,23 @@ def load(path=SPEC):
         return tomllib.load(f)["gate"]
 
 
-def fmt(v):
-    return f"{v:g}"
+fmt = gates.value_text
+
+
+def judged(gate, v):
+    """(accepted: True, False, or None when the gate's code gave no verdict; what it said)."""
+    if gate not in JUDGES:
+        return None, "no judge of this gate in flow/limits.py"
+    try:
+        return JUDGES[gate](v)
+    except (ValueError, TypeError, KeyError, ZeroDivisionError) as e:
+        return None, f"the gate's code stopped: {e}"
 
 
 def judge_one(gate, v, must_pass):
     """One verdict line: the gate's code on value v, which it must accept (must_pass) or refuse."""
     tag = "c_limits" if must_pass else "d_limits"
-    if gate not in JUDGES:
-        return f"FAIL {tag} {gate} {fmt(v)} no judge of this gate in flow/limits.py"
-    try:
-        ok, said = JUDGES[gate](v)
-    except (ValueError, TypeError, KeyError, ZeroDivisionError) as e:
-        return f"FAIL {tag} {gate} {fmt(v)} the gate's code stopped: {e}"
+    ok, said = judged(gate, v)
     if ok is None:
         return f"FAIL {tag} {gate} {fmt(v)} {said}"
     right = ok == must_pass
@@ -196,13 +250,178 @@ def check(spec):
         lines.append(f"FAIL limits spec {gate}: a judge with no limit in spec/limits.toml")
     if not any(l.startswith("FAIL limits spec") for l in lines):
         lines.append(f"PASS limits spec {len(spec)} gates, each with values past and inside its limit and a judge")
+    for gate, g in spec.items():
+        if "holds" not in g:
+            lines.append(f"FAIL limits spec {gate} does not say which constants of the code it holds (`holds`)")
+        for ref in g.get("holds", []):
+            lines.append(held(gate, g, ref))
+    lines.append(scan_verdict(spec))
+    lines += scan_plants(spec)
     return lines
 
 
-# The independent case's gate ids (prose) -> the gates of spec/limits.toml, by a word of the id.
-CASE_WORDS = [("arccheck", "arccheck"), ("cell_rise", "dliberty_delay"), ("zin", "zin"), ("threshold", "threshold"),
-              ("pulse", "pulse"), ("vbias", "vbias"), ("ibias", "ibias"), ("standby", "standby")]
+# A held constant is moved by this share of itself (by 1 when it is 0), each way, and a verdict of
+# its gate's values must change each time: the values sit within that much of the limit, and the
+# gate's code reads the constant when it judges.
+MOVE = 0.02
+
+
+def _resolve(ref):
+    """(container, key, value) of `module.NAME[.key ...]` (a key of a dict, an index of a tuple)."""
+    parts = ref.split(".")
+    holder, key = importlib.import_module(parts[0]), parts[1]
+    path = [(holder, key)]
+    value = getattr(holder, key)
+    for k in parts[2:]:
+        k = int(k) if isinstance(value, (tuple, list)) else k
+        path.append((value, k))
+        value = value[k]
+    return path, value
+
+
+def _set(path, new):
+    """Put `new` at the end of `path`, rebuilding the tuples on the way."""
+    for holder, key in reversed(path):
+        if isinstance(holder, tuple):
+            new = tuple(new if i == key else v for i, v in enumerate(holder))
+            continue
+        if isinstance(holder, (dict, list)):
+            holder[key] = new
+        else:
+            setattr(holder, key, new)
+        return
+
+
+@contextlib.contextmanager
+def moved(ref, sign):
+    """The constant `ref` moved one MOVE the way of `sign` while inside."""
+    path, value = _resolve(ref)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{ref} is {value!r}, not a number")
+    step = 1 if value == 0 or isinstance(value, int) and abs(value * MOVE) < 1 else abs(value) * MOVE
+    _set(path, value + sign * (round(step) if isinstance(value, int) else step))
+    try:
+        yield value + sign * step
+    finally:
+        _set(path, value)
+
+
+def _verdicts(gate, g):
+    """(value, accepted: True, False or None) of each of the gate's values."""
+    return [(fmt(v), judged(gate, v)[0]) for kind in ("fail", "pass") for v in g.get(kind, [])]
+
+
+def held(gate, g, ref):
+    """`limits held <gate> <ref>`: the constant moved each way changes a verdict of the gate."""
+    try:
+        base = _verdicts(gate, g)
+        said = []
+        for sign, way in ((1, "up"), (-1, "down")):
+            with moved(ref, sign) as new:
+                now = _verdicts(gate, g)
+            flipped = [v for (v, a), (_, b) in zip(base, now) if a != b]
+            if not flipped:
+                return (f"FAIL limits held {gate} {ref} moved {way} to {new:g}: no value of the gate changes its "
+                        f"verdict (a value is not within {MOVE:.0%} of the limit, or the gate does not read it)")
+            said.append(f"{way} to {new:g}: {', '.join(flipped)} turned")
+    except (ImportError, AttributeError, KeyError, IndexError, TypeError, ValueError) as e:
+        return f"FAIL limits held {gate} {ref} cannot be moved: {e}"
+    return f"PASS limits held {gate} {ref} moved {'; '.join(said)}"
+
+
+# Modules planted in an empty tree for the scan: each must be found (d_limits scan <kind>), and a
+# module that neither judges nor stops must not be read (c_limits scan builder).
+SCAN_PLANTS = {
+    "typed": ("judge_typed.py", "def level(x, vdd):\n    return x > 0.55 * vdd  # PASS\n"),
+    "constant": ("judge_constant.py", "SPREAD = 0.3\n\n\ndef fine(x):\n    ok = x < SPREAD\n    return ok  # FAIL\n"),
+    "passed": ("judge_passed.py", "SLACK = 0.1\n\n\ndef near(a, b, tol):\n    return abs(a - b) <= tol * b\n\n\n"
+               "def use(a, b):\n    return near(a, b, SLACK)  # PASS\n"),
+    "option": ("judge_option.py", "import argparse\nMARGIN = 2.5\nap = argparse.ArgumentParser()\n"
+               "ap.add_argument('--margin', type=float, default=MARGIN)  # FAIL\n"),
+}
+SCAN_BUILDER = ("builder.py", "def place(x, dbu):\n    return (x * dbu > 10.0)\n")
+
+
+def scan_plants(spec):
+    """The scan on planted modules, one at a time in an empty tree, with spec/limits.toml's holds."""
+    import tempfile
+    holds = {h for g in spec.values() for h in g.get("holds", [])}
+    lines = []
+    for kind, (fname, text) in list(SCAN_PLANTS.items()) + [("builder", SCAN_BUILDER)]:
+        with tempfile.TemporaryDirectory() as root:
+            with open(os.path.join(root, fname), "w") as f:
+                f.write(text)
+            found = [(ref, what) for ref, _, what in limit_scan.scan(root) if ref is None or ref not in holds]
+        said = "; ".join(f"{ref or 'typed'}: {what}" for ref, what in found) or "nothing found"
+        if kind == "builder":
+            lines.append(f"{'PASS' if not found else 'FAIL'} c_limits scan builder a module that neither judges nor stops "
+                         f"is not read: {said}")
+        else:
+            lines.append(f"{'PASS' if found else 'FAIL'} d_limits scan {kind} {'caught' if found else 'NOT caught'}: {said}")
+    return lines
+
+
+def scan_verdict(spec):
+    """`limits scan`: every limit a comparison of the flow reads is held by a gate; none typed in."""
+    holds = {h for g in spec.values() for h in g.get("holds", [])}
+    bad = []
+    for ref, where, what in limit_scan.scan():
+        if ref is None:
+            bad.append(f"{where}: {what} (a limit typed in: name it and hold it)")
+        elif not any(h == ref or h.startswith(ref + ".") for h in holds):
+            bad.append(f"{where}: {ref} in `{what}` held by no gate of spec/limits.toml")
+    if bad:
+        return f"FAIL limits scan {len(bad)} limits not held: " + "; ".join(bad)
+    return f"PASS limits scan every limit the flow's comparisons read is held ({len(holds)} constants)"
+
+
+# The independent case's gate ids (prose) -> the gates of spec/limits.toml, by a word of the id
+# (the first that matches: a push that fires or writes before the threshold figure itself).
+CASE_WORDS = [("arccheck", "arccheck"), ("cell_rise", "dliberty_delay"), ("zin", "zin"), ("fires", "thr_fire"),
+              ("writes", "thr_written"), ("funcsim", "funcsim_level"), ("threshold", "threshold"), ("pulse", "pulse"),
+              ("vbias", "vbias"), ("ibias", "ibias"), ("standby", "standby")]
 NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+
+
+def _share(text, name, default=None):
+    """`<name> at 0.899 VDD` -> 0.899, `<name> at VDD` -> 1, `<name> at 0` -> 0 (a share of VDD)."""
+    m = re.search(rf"\b{name} (?:at|peaks at) (VDD|[-\d.]+ VDD|0)(?![\d.])", text)
+    if not m:
+        if default is None:
+            raise ValueError(f"no level of {name} in {text!r}")
+        return default
+    return 1.0 if m.group(1) == "VDD" else float(m.group(1).split()[0])
+
+
+def _push_text(text):
+    """A planted push: `writing 1: Q at 0.899 VDD, SB at 0`, `clk_p peaks at 0.499 VDD, Q and SB
+    written` -> [D, clk_p's peak, Q, SB] (writing 1 when the text names no state; `written`: Q at
+    D's rail, SB at the other; clk_p at VDD when the text names no peak)."""
+    m = re.search(r"writing ([01])", text)
+    d = int(m.group(1)) if m else 1
+    written = "Q and SB written" in text
+    q = float(d) if written else _share(text, "Q")
+    sb = float(1 - d) if written else _share(text, "SB")
+    return [d, _share(text, "clk_p", 1.0), q, sb]
+
+
+def _level_text(text):
+    """`a 1 expected, output at 0.799 VDD` -> [1, 0.799]."""
+    m = re.search(r"a ([01]) expected", text)
+    if not m:
+        raise ValueError(f"no expected level in {text!r}")
+    return [int(m.group(1)), _share(text, "output")]
+
+
+def _first_number(text):
+    m = NUMBER.search(text)
+    if not m:
+        raise ValueError(f"{text!r} holds no number")
+    return float(m.group(0))
+
+
+# how a case's text becomes a gate's value (the first number of it unless named here)
+CASE_VALUES = {"thr_fire": _push_text, "thr_written": _push_text, "funcsim_level": _level_text}
 
 
 def case(folder):
@@ -221,12 +440,13 @@ def case(folder):
             continue
         for kind, must_pass in (("fail", False), ("pass", True)):
             for text in e.get(kind, []):
-                m = NUMBER.search(text)
-                if not m:
-                    lines.append(f"FAIL case {name} {gate} {kind} {text!r} holds no number")
+                try:
+                    value = CASE_VALUES.get(gate, _first_number)(text)
+                except ValueError as err:
+                    lines.append(f"FAIL case {name} {gate} {kind} {err}")
                     continue
-                line = judge_one(gate, float(m.group(0)), must_pass)
-                lines.append(f"{line.split(' ', 1)[0]} case {name} {gate} {kind} {fmt(float(m.group(0)))} "
+                line = judge_one(gate, value, must_pass)
+                lines.append(f"{line.split(' ', 1)[0]} case {name} {gate} {kind} {fmt(value)} "
                              f"({text}): {line.split(' ', 4)[4]}")
     if not entries:
         lines.append(f"FAIL case {name} no [[gate]] in {path}")

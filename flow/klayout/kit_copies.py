@@ -99,7 +99,7 @@ def judge(db, cells, kit_cells, name, kit_cell):
         f, kname, oname, (dx, dy), low, lname = kit_xor.closest(db, kit_xor.layers(db, out, cell), kit_cells)
         found = kname is not None and kit_xor.is_copy(f)
         said = (f"XOR {f:.4f} of the union against {kname} ({oname}, moved {dx:+.3f}, {dy:+.3f} um)" if kname else
-                f"no kit cell within {kit_xor.REACH} (the nearest by area {lname}, {low:.3f})")
+                f"no kit cell within {5 * kit_xor.COPY_FRACTION:g} (the nearest by area {lname}, {low:.3f})")
         if copy:
             ok = found and kname == kit_cell
             lines.append(f"{'PASS' if ok else 'FAIL'} {name} {cname} {'caught' if ok else 'NOT caught'} as a copy of {kit_cell}: {said}")

@@ -23,7 +23,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import kit  # noqa: E402
 
 COPY_FRACTION = 0.02   # spec/limits.toml, [gate.kitxor]
-REACH = 0.10           # pairs whose layer areas put them further apart than this are not aligned
 LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]
 # orientation: (name, klayout transformation about the origin; mirrored shapes are moved back
 # into place by the alignment)
@@ -79,10 +78,11 @@ def bound(mine, theirs):
 def closest(db, mine, kit_cells):
     """(share, kit cell, orientation, move in um) of the least XOR over every kit cell,
     orientation and alignment (kit cells in the order of the least share their areas allow; a
-    pair that cannot come within REACH, or beat the best so far, is not aligned); share REACH and
+    pair that cannot come within 5 x COPY_FRACTION, or beat the best so far, is not aligned); that share and
     no cell when none comes that near; then the least share any kit cell's areas allow, and that
     cell."""
-    best = (REACH, None, "", (0.0, 0.0))
+    # the search's reach: five times the copy fraction, so that no pair it leaves out is a copy
+    best = (5 * COPY_FRACTION, None, "", (0.0, 0.0))
     order = sorted((bound(mine, t), k, t) for k, t in kit_cells)
     for low, kname, theirs in order:
         if low >= best[0]:
@@ -122,7 +122,7 @@ def main():
             continue
         f, kname, oname, (dx, dy), low, lname = closest(db, layers(db, ours, c), kit_cells)
         where = (f"{kname} ({oname}, moved {dx:+.3f}, {dy:+.3f} um)" if kname else
-                 f"none within {REACH}: by their layer areas alone every kit cell is at least {low:.3f} of the union "
+                 f"none within {5 * COPY_FRACTION:g}: by their layer areas alone every kit cell is at least {low:.3f} of the union "
                  f"apart ({lname} the nearest)")
         if kname and is_copy(f):
             lines.append(f"FAIL {name} {cname} kitxor a copy of {where}: XOR {f:.4f} of the union of diff, poly, li1, "

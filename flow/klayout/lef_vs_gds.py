@@ -71,7 +71,9 @@ for m, info in sorted(macros.items()):
         bad.append("no prBoundary")
     else:
         w, h = bound.width() * dbu, bound.height() * dbu
-        if info["size"] is None or abs(info["size"][0] - w) > 1e-6 or abs(info["size"][1] - h) > 1e-6 or bound.left != 0 or bound.bottom != 0:
+        # on the layout's grid: SIZE and the boundary are the same number of database units
+        size = None if info["size"] is None else tuple(round(v / dbu) for v in info["size"])
+        if size != (bound.width(), bound.height()) or bound.left != 0 or bound.bottom != 0:
             bad.append(f"SIZE {info['size']} but boundary {w:.3f} x {h:.3f} at ({bound.left * dbu}, {bound.bottom * dbu})")
     if info["origin"] not in (None, (0.0, 0.0)):
         bad.append(f"ORIGIN {info['origin']}")
@@ -80,15 +82,16 @@ for m, info in sorted(macros.items()):
         for s in c.begin_shapes_rec(lay.layer(*lab)):
             if s.shape().is_text():
                 t = s.shape().text.transformed(s.trans())
-                texts.setdefault((lname, t.string), []).append(t.x * dbu)
-                texts[(lname, t.string)].append(t.y * dbu)
+                texts.setdefault((lname, t.string), []).append(t.x)
+                texts[(lname, t.string)].append(t.y)
     for pin, lname, (x0, y0, x1, y1) in info["pins"]:
         if lname not in LAYERS:
             bad.append(f"pin {pin} on unknown layer {lname}")
             continue
         drw, pinl, _ = LAYERS[lname]
         pts = texts.get((lname, pin), [])
-        inside = any(x0 - 1e-9 <= pts[k] <= x1 + 1e-9 and y0 - 1e-9 <= pts[k + 1] <= y1 + 1e-9 for k in range(0, len(pts), 2))
+        g0, g1, g2, g3 = (round(v / dbu) for v in (x0, y0, x1, y1))
+        inside = any(g0 <= pts[k] <= g2 and g1 <= pts[k + 1] <= g3 for k in range(0, len(pts), 2))
         if not inside:
             bad.append(f"pin {pin} RECT {x0} {y0} {x1} {y1} on {lname} has no {pin} label inside")
         box = db.Region(db.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu)))

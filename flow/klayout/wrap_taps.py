@@ -75,7 +75,7 @@ def main(argv):
     ktap = kly.cell(tapname)
     if ktap is None:
         die("tap cell %s not in %s" % (tapname, kit))
-    if abs(kly.dbu - ly.dbu) > 1e-12:
+    if kly.dbu != ly.dbu:
         die("dbu mismatch: %s %g vs kit %g" % (src, ly.dbu, kly.dbu))
 
     tap = ly.cell(tapname)

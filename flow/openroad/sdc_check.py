@@ -28,7 +28,6 @@ import tomllib
 FLOW = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ROOT = os.path.dirname(FLOW)
 SPEC = os.path.join(ROOT, "spec", "blocks.toml")
-TOL = 1e-9   # values are compared as the numbers they are (ns, pF); this only absorbs float print
 
 # SDC commands recorded by tclsh: each prints one line `CMD <args as a Tcl list>`
 STUBS = r'''
@@ -146,7 +145,8 @@ def _target(t):
 
 
 def _near(a, b):
-    return a is not None and b is not None and abs(a - b) <= TOL * max(1.0, abs(b))
+    """The same number, as an SDC and the spec print it (to 1e-9 of its unit, ns or pF)."""
+    return a is not None and b is not None and round(float(a), 9) == round(float(b), 9)
 
 
 def sdc_diffs(spec, got):

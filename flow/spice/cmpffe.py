@@ -147,11 +147,11 @@ def measure(corner, netdir, work, parts=("op", "thr", "cq")):
                   "set num_threads=1", "op", *state("on"), "echo RES iff_on $&i(Vff)", "alter Ven dc = " + str(vdd), "op",
                   *state("off"), "echo RES iff_off $&i(Vff)", "quit", ".endc", ".end"]
         r0 = run(d0, work, f"op_q0_{corner}")
-        # every operating point must hold its Q (Q and SB within 10 % of VDD of their rails)
+        # every operating point must hold its Q (state_held)
         for q, got in ((1, r), (0, r0)):
             for tag in ("on", "off"):
                 vq, vsb = got.get(f"vq_{tag}", float("nan")), got.get(f"vsb_{tag}", float("nan"))
-                if not (abs(vq - q * vdd) <= 0.1 * vdd and abs(vsb - (1 - q) * vdd) <= 0.1 * vdd):
+                if not state_held(q, vq, vsb, vdd):
                     sys.exit(f"{corner}: the operating point ({'enabled' if tag == 'on' else 'standby'}) does not hold "
                              f"Q={q}: Q {vq} V, SB {vsb} V (see {work})")
         res.update(r)
@@ -161,6 +161,7 @@ def measure(corner, netdir, work, parts=("op", "thr", "cq")):
         for st in THR_STATES:
             r = run(threshold_deck(h, vdd, st), work, f"thr_{st}_{corner}")
             res.update({f"{k}_{st}": v for k, v in r.items()})
+            res[f"threshold_{st}"] = bisected(r, "threshold")
         res["threshold"] = max((res.get(f"threshold_{st}", float("nan")) for st in THR_STATES), default=float("nan"))
     # 3. nominal push: clk_p width, CLK-to-Q rise (D=1) and fall (D=0), energy per event
     half = 1.0 + EDGE_NS / 2
@@ -200,28 +201,57 @@ def storage_ic(vdd, q):
     return f"v(xf.SB)={0 if q else vdd} v(xf.S)={vdd if q else 0} v(q)={vdd if q else 0}"
 
 
-def threshold_deck(h, vdd, state, amps=None, level=THR_LEVEL, written=True, init=".ic", tran_ns=None):
+def state_held(q, vq, vsb, vdd):
+    """The storage cell holds Q = q: Q and SB each within THR_WRITTEN of VDD of their rails (SB = !Q)."""
+    return abs(vq - q * vdd) <= THR_WRITTEN * vdd and abs(vsb - (1 - q) * vdd) <= THR_WRITTEN * vdd
+
+
+def push_test(vdd, dv, level=None, written=True):
+    """The threshold bench's verdict on one push, as ngspice control lines: `ok` 1 when clk_p's peak
+    `mx` crosses `level` (default THR_LEVEL) of VDD and (with `written`) Q `qe` and SB `sbe`, read
+    THR_READ_NS after the push, hold D = dv (state_held's bound, THR_WRITTEN). The bench runs these
+    lines; flow/limits.py runs the same lines on planted values."""
+    level = THR_LEVEL if level is None else level
+    lo, hi = vdd * THR_WRITTEN, vdd * (1 - THR_WRITTEN)
+    q_ok, sb_ok = (f"qe > {hi}", f"sbe < {lo}") if dv else (f"qe < {lo}", f"sbe > {hi}")
+    inner = [f"if {q_ok}", f"if {sb_ok}", "let ok = 1", "end", "end"] if written else ["let ok = 1"]
+    return ["let ok = 0", f"if mx > {level * vdd}", *inner, "end"]
+
+
+def bisection(lo, hi, steps, trial, answer):
+    """ngspice control lines of a bisection of `steps` steps on `mid` over lo..hi, where the lines
+    `trial` set `ok` (a pass moves `hi` down to `mid`); prints RES <answer> (the passing end) and
+    RES <answer>_seen_ok, <answer>_seen_fail: whether any step passed and any failed. An answer is
+    a measurement only when both were seen; otherwise the bisection ran into an end of its span."""
+    return [f"let lo = {lo}", f"let hi = {hi}", "let k = 0", "let seen_ok = 0", "let seen_fail = 0", f"while k < {steps}",
+            "let mid = (lo + hi) / 2", *trial, "if ok", "let hi = mid", "let seen_ok = 1", "else", "let lo = mid",
+            "let seen_fail = 1", "end", "destroy all", "let k = k + 1", "end",
+            f"echo RES {answer} $&hi", f"echo RES {answer}_seen_ok $&seen_ok", f"echo RES {answer}_seen_fail $&seen_fail"]
+
+
+def bisected(r, answer):
+    """The bisection's answer from its RES values, or NaN when it ran into an end of its span."""
+    if r.get(f"{answer}_seen_ok") == 1 and r.get(f"{answer}_seen_fail") == 1 and answer in r:
+        return r[answer]
+    return float("nan")
+
+
+def threshold_deck(h, vdd, state, amps=None, level=None, written=True, init=".ic", tran_ns=None):
     """The threshold bench for one storage state: a bisection of THR_STEPS steps over
-    0..2 x NOMINAL_UA (RES threshold, the passing end), or with `amps` the verdict at each of those
-    amplitudes (RES ok<k> 1 or 0, RES peak<k> clk_p's peak in V). A push passes when clk_p crosses
-    `level` of VDD and (with `written`) Q and SB are written to D THR_READ_NS after the push's
-    leading edge. `init`: how the storage state is set, .ic or .nodeset; `tran_ns`: the transient's
-    length (default: to the reading of Q)."""
+    0..2 x NOMINAL_UA (RES threshold, the passing end, with its seen flags), or with `amps` the
+    verdict at each of those amplitudes (RES ok<k> 1 or 0, RES peak<k> clk_p's peak in V). A push
+    passes by push_test. `init`: how the storage state is set, .ic or .nodeset; `tran_ns`: the
+    transient's length (default: to the reading of Q)."""
     _, q0, dv = THR_STATES[state]
     t_read = 1.0 + THR_READ_NS
-    q_ok = f"qe {'>' if dv else '<'} {vdd * (1 - THR_WRITTEN) if dv else vdd * THR_WRITTEN}"
-    sb_ok = f"sbe {'<' if dv else '>'} {vdd * THR_WRITTEN if dv else vdd * (1 - THR_WRITTEN)}"
     one = ["alter @Iin[pwl] = [ 0 0 1e-9 0 $&e1 $&mid $&e2 $&mid $&e3 0 ]", f"tran 5p {tran_ns or t_read + 0.1}n",
            "meas tran mx max v(xf.clk_p)", f"meas tran qe find v(q) at={t_read}e-9", f"meas tran sbe find v(xf.SB) at={t_read}e-9",
-           "let ok = 0", f"if mx > {level * vdd}"]
-    one += [f"if {q_ok}", f"if {sb_ok}", "let ok = 1", "end", "end", "end"] if written else ["let ok = 1", "end"]
+           *push_test(vdd, dv, level, written)]
     edges = ["let e1 = " + f"{1 + EDGE_NS}e-9", f"let e2 = {1 + EDGE_NS + PUSH_NS}e-9", f"let e3 = {1 + 2 * EDGE_NS + PUSH_NS}e-9"]
     d = h + [f"Vd d 0 {dv * vdd}", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", f"{init} {storage_ic(vdd, q0)}",
              ".control", "set num_threads=1", *edges]
     if amps is None:
-        d += ["let lo = 0", f"let hi = {2 * NOMINAL_UA}e-6", "let k = 0", f"while k < {THR_STEPS}", "let mid = (lo + hi) / 2",
-              *one, "if ok", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
-              "echo RES threshold $&hi"]
+        d += bisection(0, f"{2 * NOMINAL_UA}e-6", THR_STEPS, one, "threshold")
     else:
         for k, a in enumerate(amps):
             d += [f"let mid = {a:.6g}e-6", *one, f"echo RES ok{k} $&ok", f"echo RES peak{k} $&mx", "destroy all"]
@@ -239,7 +269,7 @@ def threshold_above(corner, netdir, work, res):
             continue
         amps = [t * m for m in THR_ABOVE] + [NOMINAL_UA, 2 * NOMINAL_UA]
         r = run(threshold_deck(h, vdd, st, amps), work, f"thr_above_{st}_{corner}")
-        out[st] = [(a, r.get(f"ok{k}") == 1.0) for k, a in enumerate(amps)]
+        out[st] = [(a, bool(r.get(f"ok{k}"))) for k, a in enumerate(amps)]
     return out
 
 
@@ -252,7 +282,7 @@ def threshold_figure(values, above=None, label="push threshold"):
     target = f"{lo:g}..{hi:g} uA"
     vals = {st: values.get(st, float("nan")) for st in THR_STATES}
     words = "; ".join(f"{THR_STATES[st][0]} {v:.1f} uA" for st, v in vals.items())
-    unmeasured = [THR_STATES[st][0] for st, v in vals.items() if math.isnan(v) or not 0 < v < 2 * NOMINAL_UA]
+    unmeasured = [THR_STATES[st][0] for st, v in vals.items() if math.isnan(v)]
     if unmeasured:
         return ("threshold", "threshold", False, target, None,
                 f"{label}: {words} ({', '.join(unmeasured)}: the bisection ends at its span, 0 or {2 * NOMINAL_UA:g} uA)")
@@ -310,7 +340,8 @@ SH_CASES = {
 }
 SH_SPAN_NS = (-2.0, 1.5)  # D's edge from 2 ns on the other side of the push to 1.5 ns on its side
 SH_PUSH_NS = 2.0          # start of the push in the setup/hold benches
-PUSHOUT = 1.10
+PUSHOUT = 1.10            # a push writes in time when its CLK-to-Q is under this times the nominal
+CAPTURE_LEVEL = 0.5       # Q read as written on its side of this fraction of VDD at the bench's end
 # The bisections' transients: truncation-error control with a 1 aC charge floor and a 10 ps step
 # bound, as flow/spice/cmpffe_lib.py (cells/cmpffe/DESIGN.md, characterisation cost): on the
 # extracted cell and the schematic at tt, ss and ff, 21 of the 24 bisections end on the same
@@ -319,35 +350,37 @@ SH_CONTROL = ["set num_threads=1", "option trtol=1 chgtol=1e-18"]
 SH_TRAN = "tran 10p 5n"
 
 
+def capture_test(vdd, q_end, cq_ref_s=None):
+    """One setup/hold trial's verdict, as ngspice control lines: `ok` 1 when Q at the bench's end
+    `qf` sits on q_end's side of CAPTURE_LEVEL of VDD and (with `cq_ref_s`) the push's CLK-to-Q `dd`
+    is under PUSHOUT times cq_ref_s (the push-out definition). The benches (here and
+    flow/spice/cmpffe_lib.py) run these lines; flow/limits.py runs them on planted values."""
+    level = f"qf {'>' if q_end else '<'} {CAPTURE_LEVEL * vdd}"
+    inner = [f"if dd < {PUSHOUT * cq_ref_s}", "let ok = 1", "end"] if cq_ref_s is not None else ["let ok = 1"]
+    return ["let ok = 0", f"if {level}", *inner, "end"]
+
+
 def setup_hold(corner, netdir, work, cq_ref):
     """Setup and hold of D for each edge, by a bisection of SH_STEPS steps on the time from 50 %
     of D's edge to 50 % of the push's leading edge: the smallest setup (or hold) at which the push
     writes the right Q within 10 % of the nominal CLK-to-Q. Keys setup_rise, setup_fall,
-    hold_rise, hold_fall (s); NaN when the bisection ends within a step of its span (the bench
+    hold_rise, hold_fall (s); NaN when no step passed or none failed (the bench
     fails at every time, or passes at a time no flip-flop can: not a measurement)."""
     lib, temp, vdd, h = header(corner, netdir)
     t_half = SH_PUSH_NS + EDGE_NS / 2
-    step = (SH_SPAN_NS[1] - SH_SPAN_NS[0]) / 2 ** SH_STEPS
     out = {}
     for (kind, edge), (d0, d1, q_end, ref) in SH_CASES.items():
         q0 = 1 - q_end
         sign = "-" if kind == "setup" else "+"
-        d = h + ["Ven enb 0 0", f"Iin 0 in {pwl(pulse(SH_PUSH_NS, NOMINAL_UA))}", f"Vd d 0 PWL(0 {d0 * vdd} 1 {d0 * vdd})",
-                 f".ic {storage_ic(vdd, q0)}",
-                 ".control", *SH_CONTROL,
-                 f"let lo = {SH_SPAN_NS[0]}e-9", f"let hi = {SH_SPAN_NS[1]}e-9", "let k = 0", f"while k < {SH_STEPS}",
-                 "let mid = (lo + hi) / 2",
-                 # D's 50 % point `mid` before (setup) or after (hold) the push's: its 50 ps edge centred there
-                 f"let t0 = {t_half}e-9 {sign} mid - {EDGE_NS / 2}e-9", f"let t1 = t0 + {EDGE_NS}e-9",
+        trial = [f"let t0 = {t_half}e-9 {sign} mid - {EDGE_NS / 2}e-9", f"let t1 = t0 + {EDGE_NS}e-9",
                  f"alter @Vd[pwl] = [ 0 {d0 * vdd} $&t0 {d0 * vdd} $&t1 {d1 * vdd} 10e-9 {d1 * vdd} ]",
                  SH_TRAN, "let cq = 1", f"meas tran cq when v(q)={vdd / 2} {'rise' if q_end else 'fall'}=1",
-                 "meas tran qf find v(q) at=4.5e-9", "let ok = 0", f"let dd = cq - {t_half}e-9",
-                 f"if qf {'>' if q_end else '<'} {vdd / 2}", f"if dd < {PUSHOUT * cq_ref[ref]}", "let ok = 1", "end", "end",
-                 "if ok", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
-                 "echo RES t $&hi", "quit", ".endc", ".end"]
-        t = run(d, work, f"{kind}_{edge}_{corner}").get("t", float("nan"))
-        if not (SH_SPAN_NS[0] + 1.5 * step) * 1e-9 < t < (SH_SPAN_NS[1] - step / 2) * 1e-9:
-            t = float("nan")
+                 "meas tran qf find v(q) at=4.5e-9", f"let dd = cq - {t_half}e-9", *capture_test(vdd, q_end, cq_ref[ref])]
+        # D's 50 % point `mid` before (setup) or after (hold) the push's: its 50 ps edge centred there
+        d = h + ["Ven enb 0 0", f"Iin 0 in {pwl(pulse(SH_PUSH_NS, NOMINAL_UA))}", f"Vd d 0 PWL(0 {d0 * vdd} 1 {d0 * vdd})",
+                 f".ic {storage_ic(vdd, q0)}", ".control", *SH_CONTROL,
+                 *bisection(f"{SH_SPAN_NS[0]}e-9", f"{SH_SPAN_NS[1]}e-9", SH_STEPS, trial, "t"), "quit", ".endc", ".end"]
+        t = bisected(run(d, work, f"{kind}_{edge}_{corner}"), "t")
         out[f"{kind}_{edge}"] = t
     return out
 
@@ -447,11 +480,7 @@ def function(corner, netdir, models, work):
         d.append(f"echo RES q{k} $&q{k}")
     d += ["quit", ".endc", ".end"]
     r = run(d, work, f"func_{corner}")
-    def level(v):
-        if v is None:
-            return "?"
-        return "1" if v > 0.8 * vdd else "0" if abs(v) < 0.2 * vdd else "x"
-    got = [level(r.get(f"q{k}")) for k in range(len(ev))]
+    got = ["?" if r.get(f"q{k}") is None else funcsim.level(r[f"q{k}"], vdd) for k in range(len(ev))]
     return want, got
 
 

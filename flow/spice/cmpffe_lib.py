@@ -38,7 +38,6 @@ ARC_NS = 6.0     # arc bench length: the push at 1 ns, Q settled by 6 ns at ss a
 T_PUSH = 1.5           # ns, start of the push in the constraint benches
 BISECT = 9             # iterations: 3.5 ns / 2^9 = 7 ps resolution
 SPAN_NS = (-2.0, 1.5)  # data edge from 2 ns after to 1.5 ns before the push's 50 % point
-PUSHOUT = 1.10
 F_AC = 1e8
 # Time steps of the transient benches: the truncation-error test with no slack and a charge floor
 # of 1 aC (ngspice's default floor, 10 fC, is more than a small node holds, so only a 2 ps step
@@ -124,24 +123,20 @@ def constraint(corner, netdir, work, case, cq_ref):
     src, (_, v0, v1, side) = moving
     q_end = spec["q0"] if not spec["capture"] else 1 - spec["q0"]
     qdir = "rise" if spec["q0"] == 0 else "fall"
-    deck += CONTROL + [f"let lo = {SPAN_NS[0]}e-9", f"let hi = {SPAN_NS[1]}e-9",
-             "let k = 0", f"while k < {BISECT}", "let mid = (lo + hi) / 2",
-             # the pin's 50 % point `mid` before (setup) or after (hold) the push's: its edge centred there
-             f"let t0 = {t_half}e-9 {'-' if side < 0 else '+'} mid - {EDGE_NS / 2}e-9", f"let t1 = t0 + {EDGE_NS}e-9",
+    # the pin's 50 % point `mid` before (setup) or after (hold) the push's: its edge centred there
+    trial = [f"let t0 = {t_half}e-9 {'-' if side < 0 else '+'} mid - {EDGE_NS / 2}e-9", f"let t1 = t0 + {EDGE_NS}e-9",
              f"alter @{src}[pwl] = [ 0 {v0 * vdd} $&t0 {v0 * vdd} $&t1 {v1 * vdd} 10e-9 {v1 * vdd} ]",
              f"tran {STEP} 4.5n", "let cq = 1", f"meas tran cq when v(q)={vdd / 2} {qdir}=1",
-             "meas tran qf find v(q) at=4.4e-9", "let ok = 0", f"let dd = cq - {t_half}e-9"]
-    if spec["capture"]:
-        deck += [f"if {'qf > ' if q_end else 'qf < '}{vdd / 2}", f"if dd < {PUSHOUT * cq_ref}", "let ok = 1", "end", "end"]
-    else:
-        deck += [f"if {'qf < ' if q_end == 0 else 'qf > '}{vdd / 2}", "let ok = 1", "end"]
-    deck += ["if ok", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "let k = k + 1", "end",
-             "echo RES t $&hi", "quit", ".endc", ".end"]
+             "meas tran qf find v(q) at=4.4e-9", f"let dd = cq - {t_half}e-9",
+             *cmpffe.capture_test(vdd, q_end, cq_ref if spec["capture"] else None)]
+    deck += CONTROL + cmpffe.bisection(f"{SPAN_NS[0]}e-9", f"{SPAN_NS[1]}e-9", BISECT, trial, "t") + ["quit", ".endc", ".end"]
     r = run(deck, work, f"{pin}_{edge}_{kind}_{corner}")
     if "t" not in r:
         sys.exit(f"{corner}: {pin} {edge} {kind}: the bisection gave no value (see {work})")
-    if r["t"] >= SPAN_NS[1] * 1e-9 * 0.999:
+    if r.get("t_seen_ok") != 1:
         sys.exit(f"{corner}: {pin} {edge} {kind}: fails across the whole span {SPAN_NS} ns (see {work})")
+    if r.get("t_seen_fail") != 1:
+        sys.exit(f"{corner}: {pin} {edge} {kind}: passes across the whole span {SPAN_NS} ns (see {work})")
     return r["t"]
 
 
@@ -152,15 +147,9 @@ def q_nodeset(vdd, q):
     return f".nodeset v(xf.SB)={0 if q else vdd} v(xf.S)={vdd if q else 0} v(q)={vdd if q else 0}"
 
 
-# An operating point holds the written state when Q and SB sit within this fraction of VDD of
-# their rails (Q = !SB); anything else is the metastable point, not a state the cell holds.
-STATE_FRAC = 0.1
-
-
 def held(corner, what, r, vdd, q):
     """The operating point `r` (RES vq, vsb) holds Q = q, or the run stops."""
-    want = {"vq": vdd if q else 0.0, "vsb": 0.0 if q else vdd}
-    if any(k not in r or abs(r[k] - v) > STATE_FRAC * vdd for k, v in want.items()):
+    if not cmpffe.state_held(q, r.get("vq", float("nan")), r.get("vsb", float("nan")), vdd):
         sys.exit(f"{corner}: {what}: the operating point does not hold Q={q} "
                  f"(Q {r.get('vq')} V, SB {r.get('vsb')} V at VDD {vdd} V)")
 

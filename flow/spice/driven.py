@@ -14,10 +14,9 @@ Beside it each data input's capacitance, from both Liberty files.
 
 A cell more than LIMIT slower than the kit's cell is a figure not met: a row of OPEN.md
 (`driven <cell>`, flow/open_list.py), whose target is set in cells/mux/DESIGN.md, "Driven
-delay".
+delay"; spec/limits.toml ([gate.driven]) holds LIMIT with a delay just past it and one just inside.
 Usage: driven.py --cells CELLS --netlists DIR --kit-netlists DIR --lib LIB --kit-lib LIB
                  --open OPEN.md --report FILE --work DIR [--name NAME]
-       driven.py --cases    (the verdict just past and just inside the limit, on made-up delays)
 """
 import argparse
 import concurrent.futures as cf
@@ -177,20 +176,7 @@ def verdict(judge, name, cell, ours, kit):
     return judge.line(name, cell, ratio <= 1 + LIMIT, f"<= {1 + LIMIT:.2f} x", f"{ratio:.2f} x", detail)
 
 
-def cases():
-    """The verdict at 1.0501x (must fail) and 1.0499x (must pass) the kit's delay, no row listed."""
-    judge = open_list.Judge(None, "driven")
-    kit_s = 100e-12
-    slow = verdict(judge, "d_driven", "cf__probe", kit_s * (1 + LIMIT + 0.0001), kit_s)
-    fast = verdict(judge, "c_driven", "cf__probe", kit_s * (1 + LIMIT - 0.0001), kit_s)
-    caught = slow.startswith("FAIL") and "missed" in slow
-    print(("PASS" if caught else "FAIL") + f" d_driven 1.0501x the kit's delay {'caught' if caught else 'NOT caught'}: {slow}")
-    print(("PASS" if fast.startswith("PASS") else "FAIL") + f" c_driven 1.0499x the kit's delay: {fast}")
-
-
 def main():
-    if sys.argv[1:] == ["--cases"]:
-        return cases()
     ap = argparse.ArgumentParser()
     ap.add_argument("--cells", required=True)
     ap.add_argument("--netlists", required=True, help="our extracted <cell>.cap.spice")

@@ -33,6 +33,12 @@ TRI_STEP_NS = 30.0
 # breakpoint, so a time point), and the truncation-error control takes small steps on the edges
 # themselves; 10 ps everywhere made a MUX4 (768 vectors x 3 ns) 230 000 points per corner.
 TMAX_PS = 100
+# An output reads 1 above LEVEL_HIGH of VDD and 0 below LEVEL_LOW; between, x (no level: a
+# mismatch whatever the model says).
+LEVEL_HIGH = 0.8
+LEVEL_LOW = 0.2
+# A run that ends before this share of its stop time stopped early: no level for its last vectors.
+RUN_END = 0.999
 
 
 def model_ports(vfile, cell):
@@ -141,7 +147,7 @@ def simulate(corner, cells, work):
         raise SystemExit(f"funcsim: ngspice {corner} wrote no data (see {work}/{corner}.log)")
     rows = [l.split() for l in open(data)][1:]
     t = [float(r[0]) for r in rows]
-    if not t or t[-1] < tmax * 1e-9 * 0.999:
+    if not ran_to_end(t[-1] if t else 0.0, tmax * 1e-9):
         # a run that stopped early has no level for the last vectors: no verdict, not a PASS
         raise SystemExit(f"funcsim: ngspice {corner} stopped at {t[-1] if t else 0:g} s of {tmax} ns (see {work}/{corner}.log)")
     res = {}
@@ -162,8 +168,22 @@ def sample(tv, at):
     return v[lo]
 
 
+def ran_to_end(t_end, t_stop):
+    """A transient that reached RUN_END of its stop time ran to its end (the last point ngspice
+    writes may fall a rounding short of the stop time)."""
+    return t_end >= RUN_END * t_stop
+
+
 def level(x, vdd):
-    return "1" if x > 0.8 * vdd else "0" if x < 0.2 * vdd else "x"
+    """An output's logic level: 1 above LEVEL_HIGH of VDD, 0 below LEVEL_LOW, x between."""
+    return "1" if x > LEVEL_HIGH * vdd else "0" if x < LEVEL_LOW * vdd else "x"
+
+
+def vector_ok(want, pull, x, vdd):
+    """(matches, level read) of one sampled output `x` against the model's `want` (0, 1, x or z):
+    a released (z) output must follow its pull (hi or lo) to that level; an x never matches."""
+    got = level(x, vdd)
+    return got == (("1" if pull == "hi" else "0") if want == "z" else want) and want != "x", got
 
 
 def main():
@@ -218,9 +238,8 @@ def main():
                     want = c["exp"][k][j]
                     pulls = [p for (n, oo, p) in res if n == c["name"] and oo == o]
                     for p in pulls:
-                        got = level(sample(res[(c["name"], o, p)], at), vdd)
-                        ok = got == (("1" if p == "hi" else "0") if want == "z" else want)
-                        if want == "x" or not ok:
+                        ok, got = vector_ok(want, p, sample(res[(c["name"], o, p)], at), vdd)
+                        if not ok:
                             bad.append(f"vector {k} ({v:0{len(c['ins'])}b} on {''.join(reversed(c['ins']))}) {o}: model {want}, circuit {got} (pull {p})")
             n = len(c["vecs"])
             if bad:

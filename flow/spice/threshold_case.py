@@ -38,7 +38,6 @@ import cmpffe  # noqa: E402
 import jobslots  # noqa: E402 (flow/, on the path through cmpffe)
 
 CASE_LEVEL = 0.9   # the case's criterion: clk_p above this fraction of VDD
-JUDGED_UA = 0.05   # the judged figure is the larger state's (printed to 0.1 uA): within half a digit
 CASE_TRAN_NS = 3.0  # the deck the case names ran 3 ns: the push at 1 ns, clk_p's peak read up to 3 ns
 STATE = re.compile(r"^Q([01])_D([01])$")
 
@@ -61,7 +60,7 @@ def read_case(folder):
     push = case.get("push", {})
     if push.get("width_ns") != cmpffe.PUSH_NS or push.get("edge_ns") != cmpffe.EDGE_NS:
         raise CaseError(where(f"push {push}, the bench's is width_ns {cmpffe.PUSH_NS}, edge_ns {cmpffe.EDGE_NS}"))
-    if abs(case.get("load_fF", -1) - cmpffe.LOAD_F * 1e15) > 1e-9 or case.get("EN_B") != 0:
+    if round(case.get("load_fF", -1), 6) != round(cmpffe.LOAD_F * 1e15, 6) or case.get("EN_B") != 0:
         raise CaseError(where(f"load_fF {case.get('load_fF')} / EN_B {case.get('EN_B')}, the bench's is "
                               f"{cmpffe.LOAD_F * 1e15:g} fF with EN_B = 0"))
     tols = [s["tolerance"] for s in case.get("state", []) if "tolerance" in s]
@@ -107,11 +106,11 @@ def measure(corner, netdir, work, states, check):
     res = {}
     for name, bench, _, _ in states:
         deck = cmpffe.threshold_deck(h, vdd, bench, level=CASE_LEVEL, written=False, init=".nodeset", tran_ns=CASE_TRAN_NS)
-        thr = cmpffe.run(deck, work, f"case_{bench}_{corner}").get("threshold", float("nan")) * 1e6
+        thr = cmpffe.bisected(cmpffe.run(deck, work, f"case_{bench}_{corner}"), "threshold") * 1e6
         start = check.get(corner, (None, None, {}))[2].get(bench, cmpffe.NOMINAL_UA / 2)
         amps = [start * 1.05, (start + cmpffe.NOMINAL_UA) / 2, cmpffe.NOMINAL_UA, 2 * cmpffe.NOMINAL_UA]
         r = cmpffe.run(cmpffe.threshold_deck(h, vdd, bench, amps), work, f"case_peak_{bench}_{corner}")
-        peaks = [(a, r.get(f"peak{k}", float("nan")) / vdd, r.get(f"ok{k}") == 1.0) for k, a in enumerate(amps)]
+        peaks = [(a, r.get(f"peak{k}", float("nan")) / vdd, bool(r.get(f"ok{k}"))) for k, a in enumerate(amps)]
         res[name] = (thr, peaks)
     return res
 
@@ -140,7 +139,8 @@ def verdicts(case, states, measured, check, corners):
                          + (", ".join(missing) if line else "the threshold at this corner") + f": {line}")
             continue
         top = max(per[b] for _, b in names)
-        ok = abs(judged - top) < JUDGED_UA
+        # the judged figure is the larger state's, both as the check prints them (to 0.1 uA)
+        ok = round(judged, 1) == round(top, 1)
         each = ", ".join(f"{name} {per[b]:.1f} uA" for name, b in names)
         lines.append(f"{'PASS' if ok else 'FAIL'} case {case} judged {c} the check judges {judged:.1f} uA, "
                      f"{'the larger' if ok else 'NOT the larger'} of {each} (its criterion: clk_p through "
@@ -169,8 +169,8 @@ def planted(case, states, measured, check, corners):
             lines.append(f"{'PASS' if ok else 'FAIL'} {tag}_case {case} reproduce {what}: "
                          f"{'as it must' if ok else 'NOT as it must'} ({must}): {line.split(' reproduce ', 1)[1]}")
     row = check.get(c)
-    # one state raised over the judged value by 1 uA, by just past JUDGED_UA (0.06 uA) and just
-    # inside it (0.04 uA: must pass); one state left out
+    # one state raised over the judged value by 1 uA, by 0.06 uA (a printed digit more: must fail)
+    # and by 0.04 uA (the same printed digit: must pass); one state left out
     cases = (("d", "larger", {**row[2], bench: row[1] + 1.0}, "NOT the larger", "raised 1 uA over the judged value"),
              ("d", "near", {**row[2], bench: row[1] + 0.06}, "NOT the larger", "raised 0.06 uA over the judged value"),
              ("c", "near", {**row[2], bench: row[1] + 0.04}, None, "raised 0.04 uA over the judged value"),

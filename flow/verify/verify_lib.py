@@ -426,7 +426,7 @@ def plan(cell, seed):
                 sel = [e for e in mine if table_event(kind, tname, e[4], e[5])]
                 trans = tname.endswith("transition")
                 if kind == "disable" and trans:
-                    ok = tab is not None and tab[0] == "scalar" and tab[1] == 0.0
+                    ok = tab is not None and tab[0] == "scalar" and tab[1] == 0
                     checks.append({"group": "tristate", "arc": name, "table": tname, "scalar0": ok})
                     continue
                 if not sel:
