@@ -156,18 +156,37 @@ the widths of its 17 schematics; a planted sentence, a width 0.01 um off and a c
 each caught.
 
 **Limits held in place.** Every gate that judges a number against a limit (a tolerance, a bound,
-a count that must be 0, a slack that must be met) has that limit written in `spec/limits.toml`
-with literal values just past it on each side and just inside it; stage `limits`
-(`flow/limits.py`) feeds each value through the gate's own judging function (the one its stage
-calls: `arc_check.within`, `cmpffe.figure` and `cmpffe.signoff`, `dlib_check.within`,
-`verify_lib.judge`, `driven.verdict`, `widths.no_wider`, `libdiff.within`,
-`openroad/block_judge.py`, `sta_check.setup_moved|area_matches|arrived`,
-`models_check.first_difference`, `faults.near`, `overlap.flags`), and each past value must be refused (`d_limits <gate> <value>`) and
-each inside value accepted (`c_limits ...`). The values are written there, not computed from the
-constant in the code, so a limit moved in the code (arc_check's 10 % to 45 %, Zin's to 60 %)
-fails the check naming the gate and the value; a judge in `flow/limits.py` with no limit in the
-spec, or a limit with no value on a side, fails too. The independent case `c-2-gate-limits`
-(stage `cases`) is judged the same way, value by value.
+a level, a count that must be 0, a slack that must be met) has that limit written in
+`spec/limits.toml` with literal values just past it on each side and just inside it; stage
+`limits` (`flow/limits.py`) feeds each value through the gate's own judging code (the function
+its stage calls: `arc_check.within`, `cmpffe.figure`, `cmpffe.signoff` and `cmpffe.state_held`,
+`funcsim.vector_ok` and `funcsim.ran_to_end`, `dlib_check.within`, `verify_lib.judge`,
+`driven.verdict`, `widths.no_wider`, `libdiff.within`, `openroad/block_judge.py`,
+`sta_check.setup_moved|area_matches|arrived`, `models_check.first_difference`, `faults.near`,
+`overlap.flags`, `kit_xor.is_copy`, `kitset.netlist_verdict`; where a bench judges inside ngspice,
+the CMPFFE push criterion `cmpffe.push_test` and the setup/hold trial `cmpffe.capture_test`, the
+bench's own control lines run in ngspice on the planted values), and each past value must be
+refused (`d_limits <gate> <value>`) and each inside value accepted (`c_limits ...`). The values
+are written there, not computed from the constant in the code, so a limit moved in the code
+(the function check's 80/20 % levels to 55/45 %, arc_check's 10 % to 45 %) fails the check
+naming the gate and the value. Two more verdicts keep the list whole:
+- `limits held <gate> <module.NAME>`: each gate names the constants of the code that set its
+  limit (`holds`; empty only where the limit is no constant: zero, the kit's own value, an
+  equality); each, moved 2 % (by 1 when it is 0 or a small count) either way, must turn a
+  verdict of the gate's values: the values sit within 2 % of the limit, and the judge reads it.
+- `limits scan` (`flow/limit_scan.py`): every module of `flow/` that writes a verdict or stops a
+  run is parsed, and every number its comparisons judge by must be a named constant that some
+  gate holds; a number typed into a comparison fails, naming file and line. Read: the constants
+  and non-integer literals of an ordering comparison, of the arithmetic a local name it reads was
+  assigned from, of an argument given to a parameter a flow function's verdict compares, and of
+  the default of a float option. Planted modules (a typed level, an unheld constant, one passed
+  to a judge, one an option's default) must each be caught, and a module that neither judges
+  nor stops (the test arrays' placers) is not read.
+What the scan does not read, said plainly: numbers inside the text of a deck or script another
+tool runs (an ngspice `.meas`, a Tcl `if`) unless a gate holds them as above; integer literals
+(counts of parsed fields; a count that must be 0 is held by its stage's damaged copy); and a
+limit that reaches a comparison through a call's return value. The independent cases
+`c-2-gate-limits` and `c-11-more-limits` (stage `cases`) are judged the same way, value by value.
 
 `OPEN.md` is the one list of what is not there yet: every design figure not met (width, area,
 delay, energy, threshold and the like; a sign-off result such as DRC, LVS or function never is
