@@ -284,6 +284,16 @@ $(CHK)/lef/results.txt: $(B)/cells/cells.txt flow/klayout/lef_vs_gds.py flow/dam
 	$(call LEF_MOVED,$(B)/cells/crossfinger_sky130.lef,$(B)/cells/gds,$(B)/cells/cells.txt,$(LEF_GRID),d_lef_size,--size)
 	$(call LEF_MOVED,$(B)/cells/crossfinger_sky130.lef,$(B)/cells/gds,$(B)/cells/cells.txt,-$(LEF_GRID),d_lef_narrow,--size)
 
+# Antenna data of both LEFs (flow/verify/antenna_check.py): each signal pin's ANTENNAGATEAREA
+# against its schematic's gate area, its ANTENNADIFFAREA against the source/drain Magic extracts on
+# the net; damaged copies of the LEF (one pin's gate area removed or doubled, its diffusion area
+# removed or halved) each caught naming the pin; the blocks' own reading of it (block_judge) on a
+# complete list and one with a pin left bare.
+$(CHK)/antenna/results.txt: $(CHK)/cells_sim/results.txt $(DEXT)/signoff.status flow/verify/antenna_check.py 	  flow/openroad/block_judge.py $(wildcard cells/*/*.spice)
+	mkdir -p $(@D)
+	$(PY) flow/verify/antenna_check.py check --lef $(B)/cells/crossfinger_sky130.lef --cells $(B)/cells/cells.txt 	  --schematics cells/mux --extracted $(CHK)/cells_sim/ext --plant > $@
+	$(PY) flow/verify/antenna_check.py check --lef $(B)/double/crossfinger_sky130_double.lef --cells $(B)/double/cells.txt 	  --schematics cells/cmpffe --extracted $(DEXT) --plant >> $@
+
 # Double-height LEF (own SITE cf_dbl): regenerated equals committed, pins on their labels,
 # OpenROAD reads it (the site and every macro on it), a pin moved 0.5 um in each macro caught.
 DLEF := $(B)/double/crossfinger_sky130_double.lef
@@ -448,7 +458,8 @@ CF_CASES ?= $(abspath $(CURDIR)/..)/shared/cases
 $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.py $(wildcard $(CF_CASES)/c-1-threshold-state/*) \
 	  $(foreach c,$(CORNERS),$(CHK)/libverify/$(c).txt) flow/verify/leakage_case.py flow/verify/verify_lib.py \
 	  $(wildcard $(CF_CASES)/c-5-leakage/*) flow/limits.py spec/limits.toml $(wildcard $(CF_CASES)/c-2-gate-limits/*) \
-	  $(wildcard $(CF_CASES)/c-11-more-limits/*) \
+	  $(wildcard $(CF_CASES)/c-11-more-limits/*) $(wildcard $(CF_CASES)/c-7-antenna-data/*) flow/verify/antenna_check.py \
+	  lib/crossfinger_sky130.lef lib/crossfinger_sky130_double.lef \
 	  $(B)/cells/cells.txt flow/klayout/kit_xor.py flow/klayout/kit_copies.py $(wildcard $(CF_CASES)/c-3-kit-copy/*) \
 	  flow/openroad/sdc_check.py spec/blocks.toml $(wildcard $(CF_CASES)/c-4-block-sdc/*)
 	mkdir -p $(@D)
@@ -459,9 +470,10 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	  --netlists $(CHK)/cells_sim/ext --check-dir $(CHK)/libverify --out $(@D)/c-5.txt --work $(@D)/c-5 > /dev/null
 	$(PY) flow/limits.py case $(CF_CASES)/c-2-gate-limits > $(@D)/c-2.txt
 	$(PY) flow/limits.py case $(CF_CASES)/c-11-more-limits > $(@D)/c-11.txt
+	$(PY) flow/verify/antenna_check.py case $(CF_CASES)/c-7-antenna-data --root . > $(@D)/c-7.txt
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-3-kit-copy $(B)/cells/array.gds $(@D)/c-3.txt > /dev/null
 	$(PY) flow/openroad/sdc_check.py case $(CF_CASES)/c-4-block-sdc > $(@D)/c-4.txt
-	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-11.txt > $@
+	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-7.txt $(@D)/c-11.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

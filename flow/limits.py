@@ -38,6 +38,7 @@ import dlib_check  # noqa: E402
 import driven  # noqa: E402
 import libdiff  # noqa: E402
 import verify_lib  # noqa: E402
+import antenna_check  # noqa: E402
 sys.path.insert(0, os.path.join(FLOW, "openroad"))
 import block_judge  # noqa: E402
 sys.path.insert(0, os.path.join(FLOW, "sta"))
@@ -196,6 +197,10 @@ JUDGES = {
     "block_antenna": lambda v: _each(block_judge.antenna, 2, v, "0"),
     "block_wns": lambda v: _all(*[_why(block_judge.sta(*args, "2", "0", "0")) for args in ((f"{v:g}", "0.1"), ("0.1", f"{v:g}"))]),
     "block_paths": lambda v: _why(block_judge.sta("0.1", "0.1", f"{v:g}", "0", "0")),
+    "antenna_gate": lambda v: (not antenna_check.pin_faults("S", {"ANTENNAGATEAREA": v * 0.252}, 0.252, False, 0.0),
+                               f"ANTENNAGATEAREA {v * 0.252:g} um2, the schematic's 0.252"),
+    "antenna_diff": lambda v: (not antenna_check.pin_faults("A0", {"ANTENNADIFFAREA": v * 0.2394}, 0.0, True, 0.2394),
+                               f"ANTENNADIFFAREA {v * 0.2394:g} um2, extracted 0.2394"),
     "funcsim_level": _level,
     "run_end": lambda v: (funcsim.ran_to_end(v * 1e-6, 1e-6), f"the last point at {v:g} of the stop time"),
     "thr_fire": _push,

@@ -16,6 +16,8 @@ MACRO cf__cmpffe_1
     PIN I_IN 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 1.2  ;
+        ANTENNADIFFAREA 0.8225  ;
         PORT 
             LAYER li1 ;
                 RECT 3.915 0.925 4.245 1.095 ; 
@@ -43,6 +45,7 @@ MACRO cf__cmpffe_1
     PIN D 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.252  ;
         PORT 
             LAYER li1 ;
                 RECT 15.73 4.425 16.06 4.595 ; 
@@ -58,6 +61,7 @@ MACRO cf__cmpffe_1
     PIN EN_B 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.9  ;
         PORT 
             LAYER li1 ;
                 RECT 0.33 0.925 3.745 1.095 ; 
@@ -71,6 +75,7 @@ MACRO cf__cmpffe_1
     PIN Q 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.2394  ;
         PORT 
             LAYER li1 ;
                 RECT 17.885 3 18.055 3.16 ; 
@@ -83,6 +88,7 @@ MACRO cf__cmpffe_1
     PIN VBIAS 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.14  ;
         PORT 
             LAYER met2 ;
                 RECT 0 0.41 18.86 0.67 ; 
@@ -816,6 +822,8 @@ MACRO cf__cmbias_1
     PIN VBIAS 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.5  ;
+        ANTENNADIFFAREA 0.4325  ;
         PORT 
             LAYER met2 ;
                 RECT 0 0.41 7.82 0.67 ; 

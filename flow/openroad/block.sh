@@ -189,9 +189,13 @@ elif ! grep -q '^POST_ODB_DONE' "$POST"; then result FAIL antenna "not run: open
 else
     an=$(grep -oE 'Found [0-9]+ net violations' "$POST" | grep -oE '[0-9]+' | tail -1)
     ap=$(grep -oE 'Found [0-9]+ pin violations' "$POST" | grep -oE '[0-9]+' | tail -1)
-    j=$(judge antenna "${an:-?}" "${ap:-?}")
-    if [ -z "$j" ]; then result PASS antenna "check_antennas on 6_final.odb: 0 net, 0 pin violations"
-    else result FAIL antenna "check_antennas: $j ($ANT, $POST)"; fi
+    # what check_antennas reads of our cells: every signal pin of ours must carry a gate or a
+    # diffusion area, or the count says nothing of them
+    ANTPINS="$CHK/antenna_pins.txt"
+    CF_ODB="$ODB" CF_PREFIX="$PREFIX" openroad -python -exit "$FLOWS/openroad/antenna_pins.py" > "$ANTPINS" 2>&1
+    j=$(judge antenna "${an:-?}" "${ap:-?}"); jp=$(judge antenna_pins "$ANTPINS")
+    if [ -z "$j$jp" ]; then result PASS antenna "check_antennas on 6_final.odb: 0 net, 0 pin violations; $(judge antenna_seen "$ANTPINS")"
+    else result FAIL antenna "check_antennas: ${j:+$j; }$jp ($ANT, $POST, $ANTPINS)"; fi
 fi
 
 # ---------------------------------------------------------------- magic / klayout DRC

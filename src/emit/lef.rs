@@ -1,10 +1,12 @@
 //! LEF through lef21: CLASS CORE macros on the kit's `unithd` site, signal pins on li1 (the
 //! labelled pin shape), VPWR/VGND on the met1 rails with SHAPE ABUTMENT, VPB/VNB on the wells
-//! as the kit does, and OBS for every other li1 and met1 shape and every mcon.
+//! as the kit does, and OBS for every other li1 and met1 shape and every mcon. Each signal pin
+//! carries its antenna data (`super::antenna`).
 //!
 //! lef21 3.0.0-pre.2 writes `MACRO name ;` (a stray semicolon) and cannot write PATHs: we
 //! write RECTs only and strip the semicolon from the MACRO lines after writing.
 
+use super::antenna::{self, PinAntenna};
 use crate::compose::{CellSpec, Dir};
 use crate::error::{Error, Result};
 use crate::geom::{Nm, Rect, Region};
@@ -53,6 +55,23 @@ fn pin(
     }
 }
 
+/// ANTENNAGATEAREA and ANTENNADIFFAREA (um^2) of a pin, each where it is not 0, as the kit's LEF
+/// writes them.
+fn antenna_attrs(a: &PinAntenna) -> Vec<LefPinAntennaAttr> {
+    [
+        ("ANTENNAGATEAREA", a.gate_nm2),
+        ("ANTENNADIFFAREA", a.diff_nm2),
+    ]
+    .into_iter()
+    .filter(|(_, v)| *v > 0)
+    .map(|(key, v)| LefPinAntennaAttr {
+        key: key.to_string(),
+        val: Decimal::new(v, 6).normalize(),
+        layer: None,
+    })
+    .collect()
+}
+
 /// The LEF layer name of a label's layer.
 fn lef_layer(l: Layer) -> &'static str {
     match l {
@@ -72,8 +91,11 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm, site: &str) -> 
     };
     let mut pins = Vec::new();
     let mut port_rects: Vec<(Layer, Rect)> = Vec::new();
-    // A signal pin: every labelled shape of its name (its net's li1 and met1), one port.
-    for (name, dir) in &spec.pins {
+    let names: Vec<&str> = spec.pins.iter().map(|(n, _)| n.as_str()).collect();
+    let antennas = antenna::pins(lay, &cell.netlist, &names);
+    // A signal pin: every labelled shape of its name (its net's li1 and met1), one port, and its
+    // antenna data (the gate area its net drives, the diffusion it reaches).
+    for ((name, dir), ant) in spec.pins.iter().zip(&antennas) {
         label(name)?;
         let dir = match dir {
             Dir::Input => LefPinDirection::Input,
@@ -97,6 +119,7 @@ fn macro_of(cell: &Cell, spec: &CellSpec, width: Nm, height: Nm, site: &str) -> 
             name: name.to_string(),
             direction: Some(dir),
             use_: Some(LefPinUse::Signal),
+            antenna_attrs: antenna_attrs(ant),
             ports: vec![LefPort {
                 class: None,
                 layers,

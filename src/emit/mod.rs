@@ -1,5 +1,6 @@
 //! Writers: GDS (through gds21), Magic `.mag` (our own), SPICE (reference netlists).
 
+pub mod antenna;
 pub mod gds;
 pub mod lef;
 pub mod liberty;

@@ -15,7 +15,7 @@ tool or input is missing. A check whose input was not produced is `FAIL ... not 
 | `orfs` | synth, floorplan, place, cts, route, finish all exit 0; fresh `6_final.{gds,odb,v,spef,sdc}` |
 | `cells` | every cell of our tt Liberty has an instance in `6_final.v` (else the synthesised netlist) |
 | `route_drc` | `5_1_grt.log` congestion table overflow 0; `5_2_route.log` "Complete detail routing" and last "Number of violations = 0"; `5_route_drc.rpt` has no violation |
-| `antenna` | `check_antennas` on `6_final.odb`: 0 net and 0 pin violations |
+| `antenna` | `check_antennas` on `6_final.odb`: 0 net and 0 pin violations; and every signal pin of every cell of ours placed in the block carries antenna data in the database (a gate area, a diffusion area or both, `antenna_pins.py`), the verdict listing them: a pin without it would leave its nets judged without our cells |
 | `magic_drc` | `flow/magic/drc.sh` (drc(full), tech verified sky130A, `drc listall why` boxes) = 0 |
 | `klayout_drc` | `flow/klayout/drc.sh` (kit deck, feol/beol/offgrid, absolute report) = 0 items |
 | `lvs` | Magic extraction (`flow/magic/extract.sh`) vs `write_verilog -include_pwr_gnd` of `6_final.odb` + kit `sky130_fd_sc_hd.spice` + our cells' SPICE (`CF_SPICE_DIR/<cell>.spice`), netgen (`tcl/lvs.tcl`), verdict by `flow/netgen/lvs_check.py` |
