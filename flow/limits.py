@@ -188,6 +188,7 @@ JUDGES = {
     "sta_area": lambda v: (sta_check.area_matches(v, 25.0), f"area {v:g} um2 linked, the Liberty's 25"),
     "sta_arrival": lambda v: (sta_check.arrived(v), f"arrival {v:g} ns"),
     "kitxor": lambda v: (not kit_xor.is_copy(v), f"XOR {v:g} of the union against a kit cell"),
+    "kitxor_alike": lambda v: (kit_xor.alike(460, 460 + int(v)), f"shapes 460 and {460 + int(v)} nm wide"),
     "models": lambda v: _models(int(v)),
     "kitset_netlist": lambda v: _kitset_netlist(v),
     "jobslots_flags": lambda v: _flags(int(v)),

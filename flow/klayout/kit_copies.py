@@ -5,8 +5,9 @@ run time from the kit's GDS (nothing of the kit is kept), each judged by that ga
 A copy is described in words (a case's `make`), one or more of:
   renamed                                   the kit cell as it is
   mirrored left-right | mirrored top-bottom | turned 180   about the centre of its boundary
-  moved N nm to the right|left|up|down      every shape
+  moved N nm|um to the right|left|up|down  every shape
   one W nm x H nm <layer> square added at (X, Y) um   layer diff, poly, li1 or met1
+  one W nm x H nm square added on each of <layers> at (X, Y) um [and another on each at (X, Y) um]
   the project's own cell                    a cell of ours (its name in the entry's name), a control
 
 Usage (klayout's Python):
@@ -30,7 +31,11 @@ LAYER_OF = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20
 CHECK = [("cf__copy_1", "renamed"), ("cf__mirror_1", "mirrored left-right"), ("cf__flip_1", "mirrored top-bottom"),
          ("cf__turn_1", "turned 180"), ("cf__shift_1", "moved 5 nm to the right"),
          ("cf__rise_1", "moved 5 nm up"), ("cf__speck_1", "one 1 nm x 1 nm li1 square added at (0, 1.3) um"),
-         ("cf__moved_speck_1", "mirrored left-right, moved 10 nm to the left, one 5 nm x 5 nm met1 square added at (1.0, 1.0) um")]
+         ("cf__moved_speck_1", "mirrored left-right, moved 10 nm to the left, one 5 nm x 5 nm met1 square added at (1.0, 1.0) um"),
+         ("cf__far_specks_1", "mirrored top-bottom, moved 37 nm to the right, one 1 nm x 1 nm square added on each of diff, "
+          "poly, li1 and met1 at (-4, -2) um and another on each at (9, 7) um"),
+         ("cf__far_specks_2", "turned 180, moved 2 um to the left, one 3 nm x 3 nm square added on each of diff, poly, li1 "
+          "and met1 at (12, -6) um and another on each at (-7, 9) um")]
 CONTROLS = ["cf__mux2_1", "cf__einvp_1"]
 
 
@@ -66,21 +71,39 @@ def make(db, kit, ours, out, name, words, kit_cell, label=None):
     if "turned 180" in w:
         t = db.Trans(db.Trans.R180, 2 * cx, 2 * cy) * t
         known = True
-    for n, way in re.findall(r"moved (\d+(?:\.\d+)?) nm (?:to the )?(right|left|up|down)", w):
-        d = round(float(n))
+    for n, unit, way in re.findall(r"moved (\d+(?:\.\d+)?) (nm|um) (?:to the )?(right|left|up|down)", w):
+        d = round(float(n) * (1000 if unit == "um" else 1))
         t = db.Trans({"right": (d, 0), "left": (-d, 0), "up": (0, d), "down": (0, -d)}[way][0],
                      {"right": (d, 0), "left": (-d, 0), "up": (0, d), "down": (0, -d)}[way][1]) * t
         known = True
     cell = _flat(db, kit, src, out, name, t)
-    for sw, sh, layer, x, y in re.findall(r"(\d+(?:\.\d+)?) nm x (\d+(?:\.\d+)?) nm (\w+) square added at \(([-\d.]+), ([-\d.]+)\) um", w):
-        if layer not in LAYER_OF:
-            raise Words(f"{name}: layer {layer} (one of {', '.join(LAYER_OF)})")
-        x0, y0 = round(float(x) * 1000), round(float(y) * 1000)
-        cell.shapes(out.layer(*LAYER_OF[layer])).insert(db.Box(x0, y0, x0 + round(float(sw)), y0 + round(float(sh))))
+    for sw, sh, layer_words, at in squares(w):
+        for layer in layer_words:
+            if layer not in LAYER_OF:
+                raise Words(f"{name}: layer {layer} (one of {', '.join(LAYER_OF)})")
+            for x, y in at:
+                x0, y0 = round(float(x) * 1000), round(float(y) * 1000)
+                cell.shapes(out.layer(*LAYER_OF[layer])).insert(db.Box(x0, y0, x0 + round(float(sw)), y0 + round(float(sh))))
         known = True
     if not known:
         raise Words(f"{name}: `{words}` says nothing this script makes")
     return cell, True
+
+
+POINT = r"\(([-\d.]+), ([-\d.]+)\) um"
+
+
+def squares(w):
+    """[(width nm, height nm, [layers], [(x, y) um])] of the squares the words add."""
+    out = []
+    for sw, sh, layer, x, y in re.findall(r"(\d+(?:\.\d+)?) nm x (\d+(?:\.\d+)?) nm (\w+) square added at " + POINT, w):
+        out.append((sw, sh, [layer], [(x, y)]))
+    each = r"(\d+(?:\.\d+)?) nm x (\d+(?:\.\d+)?) nm squares? added on each of ([\w ,]+?) at " + POINT + \
+        r"(?: and another on each at " + POINT + r")?"
+    for sw, sh, layers, x, y, x2, y2 in re.findall(each, w):
+        names = [n for n in re.split(r",\s*|\s+and\s+", layers.strip()) if n]
+        out.append((sw, sh, names, [(x, y)] + ([(x2, y2)] if x2 else [])))
+    return out
 
 
 def _flat(db, src_layout, src, out, name, t):
@@ -92,10 +115,11 @@ def _flat(db, src_layout, src, out, name, t):
     return cell
 
 
-def judge(db, cells, kit_cells, name, kit_cell):
-    """Verdict lines: a copy must be called a copy of kit_cell; a control must not be a copy."""
+def judge(db, cells, kit_cells, name):
+    """Verdict lines: a copy must be called a copy of the kit cell it was made of; a control must
+    not be a copy."""
     lines = []
-    for cname, cell, out, copy in cells:
+    for cname, cell, out, copy, kit_cell in cells:
         f, kname, oname, (dx, dy), low, lname = kit_xor.closest(db, kit_xor.layers(db, out, cell), kit_cells)
         found = kname is not None and kit_xor.is_copy(f)
         said = (f"XOR {f:.4f} of the union against {kname} ({oname}, moved {dx:+.3f}, {dy:+.3f} um)" if kname else
@@ -120,7 +144,7 @@ def main():
     if mode == "check":
         ours_gds, out_path = args[1:3]
         name = args[args.index("--name") + 1] if "--name" in args else "d_kitxor"
-        kit_cell, plan = KIT_CELL, CHECK + [(c, "the project's own cell") for c in CONTROLS]
+        kit_cell, plan = KIT_CELL, [(n, w, KIT_CELL) for n, w in CHECK + [(c, "the project's own cell") for c in CONTROLS]]
     elif mode == "case":
         folder, ours_gds, out_path = args[1:4]
         name = "case " + os.path.basename(os.path.normpath(folder))
@@ -131,7 +155,7 @@ def main():
         with open(path, "rb") as f:
             case = tomllib.load(f)
         kit_cell = case.get("kit_cell", "")
-        plan = [(c["name"], c["make"]) for c in case.get("cell", [])]
+        plan = [(c["name"], c["make"], c.get("kit_cell", kit_cell)) for c in case.get("cell", [])]
     else:
         sys.exit(__doc__)
     ours = db.Layout()
@@ -139,23 +163,23 @@ def main():
     out = db.Layout()
     out.dbu = kit.dbu
     cells, lines = [], []
-    for cname, words in plan:
+    for cname, words, of in plan:
         try:
-            cell, copy = make(db, kit, ours, out, re.sub(r"\W+", "_", cname).strip("_"), words, kit_cell, cname)
+            cell, copy = make(db, kit, ours, out, re.sub(r"\W+", "_", cname).strip("_"), words, of, cname)
         except Words as e:
             lines.append(f"FAIL {name} {cname} cannot be made: {e}")
             continue
         own = re.search(r"cf__[a-z0-9]+_\d+", cname)
         label = own.group(0) if own else re.sub(r"\W+", "_", cname)
-        cells.append((label if copy or mode == "check" else label + " control", cell, out, copy))
+        cells.append((label if copy or mode == "check" else label + " control", cell, out, copy, of))
     if mode == "case":
         # the case's own expectation of each cell must be what the gate is asked to say
         want = {c["name"]: c.get("expect", "") for c in case.get("cell", [])}
-        for (cname, words), (label, _, _, copy) in zip(plan, cells):
+        for (cname, words, _), (label, _, _, copy, _) in zip(plan, cells):
             if want[cname].startswith("caught") != copy:
                 lines.append(f"FAIL {name} {label} expects `{want[cname]}`, but is made as {'a copy' if copy else 'a cell of ours'}")
     out.write(os.path.splitext(out_path)[0] + ".gds")
-    lines += judge(db, cells, kit_cells, name, kit_cell)
+    lines += judge(db, cells, kit_cells, name)
     open(out_path, "w").write("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0

@@ -8,9 +8,15 @@ is caught; a cell of our own shares the kit's rails but little else (the library
 about half its union apart). Cells of equal width share their met1 rails, so the four layers are
 judged together.
 
-Alignments tried: the lower-left and upper-right corners of each layer's bounding box, and of
-all four together (a speck far out moves one box, not the rest). A pair whose layer areas alone
-put the XOR above the limit (XOR >= |A - B|, union <= A + B, per layer) is not aligned at all.
+Alignments tried: the moves on which the cells' own shapes agree, by vote: every shape of ours
+(a merged polygon of one layer) against every kit shape of the same layer and about its size
+(SIZE_NM) votes for the move that puts its centre on the other's, and the VOTED moves with the
+most votes are tried (a
+copy keeps the kit's shapes, so its true move gathers a vote from each; specks added anywhere,
+on every layer, add shapes of their own and move no vote); beside them the lower-left and
+upper-right corners of each layer's bounding box and of all four together. A pair whose layer
+areas alone put the XOR above the limit (XOR >= |A - B|, union <= A + B, per layer) is not
+aligned at all.
 
 Usage (klayout's Python): kit_xor.py OURS.gds CELLS.txt OUT.txt [--name SET] [--kit KIT.gds]
 Prints per cell `PASS|FAIL <SET> <cell> kitxor ...` with the closest kit cell, its XOR share of
@@ -59,6 +65,62 @@ def anchors(regs):
     return pts
 
 
+VOTED = 3      # moves tried from the shapes' vote, the most voted first
+SIZE_NM = 20   # shapes vote when their widths and heights are within this (a copy grown or shrunk a little)
+
+
+def shapes(regs):
+    """{(layer, width // SIZE_NM, height // SIZE_NM): [(width, height, centre x, centre y)]} of every
+    polygon of the four layers."""
+    out = {}
+    for k, r in enumerate(regs):
+        for p in r.each():
+            b = p.bbox()
+            out.setdefault((k, b.width() // SIZE_NM, b.height() // SIZE_NM), []).append(
+                (b.width(), b.height(), (b.left + b.right) // 2, (b.bottom + b.top) // 2))
+    return out
+
+
+def alike(a, b):
+    """Two shapes' widths (or heights, nm) close enough for them to vote: within SIZE_NM."""
+    return abs(a - b) <= SIZE_NM
+
+
+def voted(mine, theirs):
+    """The VOTED moves (dx, dy) that put the most shapes of `mine` on shapes of `theirs` of the same
+    layer and about the same size, centre on centre."""
+    votes, kit_shapes = {}, theirs_cache(theirs)
+    for (k, bw, bh), ours in shapes(mine).items():
+        near = [s for dw in (-1, 0, 1) for dh in (-1, 0, 1) for s in kit_shapes.get((k, bw + dw, bh + dh), [])]
+        for w, h, x, y in ours:
+            for kw, kh, kx, ky in near:
+                if alike(kw, w) and alike(kh, h):
+                    votes[(kx - x, ky - y)] = votes.get((kx - x, ky - y), 0) + 1
+    return [m for m, _ in sorted(votes.items(), key=lambda kv: (-kv[1], kv[0]))[:VOTED]]
+
+
+_SHAPES = {}
+
+
+def theirs_cache(theirs):
+    """The kit cell's shape signatures, computed once per kit cell."""
+    key = id(theirs)
+    if key not in _SHAPES:
+        _SHAPES[key] = shapes(theirs)
+    return _SHAPES[key]
+
+
+def moves(o, theirs):
+    """Every move tried for our layers `o` onto `theirs`: the voted ones, then the box corners."""
+    out = voted(o, theirs)
+    t_anchor = anchors(theirs)
+    for key, pa in anchors(o).items():
+        pb = t_anchor.get(key)
+        if pb is not None and (pb.x - pa.x, pb.y - pa.y) not in out:
+            out.append((pb.x - pa.x, pb.y - pa.y))
+    return out
+
+
 def share(mine, theirs):
     """(XOR area, union area) of the four layers."""
     x = u = 0
@@ -87,18 +149,13 @@ def closest(db, mine, kit_cells):
     for low, kname, theirs in order:
         if low >= best[0]:
             break
-        t_anchor = anchors(theirs)
         for oname, _, _ in ORIENTS:
             o = oriented(db, mine, oname)
-            for key, pa in anchors(o).items():
-                pb = t_anchor.get(key)
-                if pb is None:
-                    continue
-                move = db.Trans(pb.x - pa.x, pb.y - pa.y)
-                x, u = share([r.transformed(move) for r in o], theirs)
+            for dx, dy in moves(o, theirs):
+                x, u = share([r.transformed(db.Trans(dx, dy)) for r in o], theirs)
                 f = x / u if u else 0.0
                 if f < best[0]:
-                    best = (f, kname, oname, ((pb.x - pa.x) / 1000, (pb.y - pa.y) / 1000))
+                    best = (f, kname, oname, (dx / 1000, dy / 1000))
     return best + ((order[0][0], order[0][1]) if order else (1.0, "none"))
 
 
