@@ -1,6 +1,6 @@
 # openroad -python -exit antenna_pins.py: the antenna data the routed block holds for our cells.
 # env: CF_ODB (6_final.odb), CF_PREFIX (our cell prefix, cf__)
-# Prints `ANTPIN <master> <pin> <gate um2 or -> <diffusion um2 or ->` for every signal pin of
+# Prints `ANTPIN <master> <pin> <gate um2 or -> <diffusion um2 or ->` for every pin but power of
 # every master of ours placed in the block (what check_antennas reads of it), then ANTPIN_DONE.
 import os
 
@@ -12,7 +12,7 @@ design.readDb(os.environ["CF_ODB"])
 masters = {i.getMaster().getName(): i.getMaster() for i in design.getBlock().getInsts()}
 for name in sorted(m for m in masters if m.startswith(os.environ["CF_PREFIX"])):
     for t in masters[name].getMTerms():
-        if t.getSigType() != "SIGNAL":
+        if t.getSigType() in ("POWER", "GROUND"):
             continue
         model = t.getDefaultAntennaModel()
         gate = sum(a for a, _ in model.getGateArea()) if model is not None else 0.0
