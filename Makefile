@@ -461,6 +461,7 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	  $(wildcard $(CF_CASES)/c-11-more-limits/*) $(wildcard $(CF_CASES)/c-7-antenna-data/*) flow/verify/antenna_check.py \
 	  lib/crossfinger_sky130.lef lib/crossfinger_sky130_double.lef \
 	  $(B)/cells/cells.txt flow/klayout/kit_xor.py flow/klayout/kit_copies.py $(wildcard $(CF_CASES)/c-3-kit-copy/*) $(wildcard $(CF_CASES)/c-6-kit-copy-specks/*) \
+	  $(CF) flow/spec_case.py $(wildcard $(CF_CASES)/c-12-bad-specs/*) \
 	  flow/openroad/sdc_check.py spec/blocks.toml $(wildcard $(CF_CASES)/c-4-block-sdc/*)
 	mkdir -p $(@D)
 	$(PY) flow/spice/threshold_case.py --case $(CF_CASES)/c-1-threshold-state --netlists cells/cmpffe \
@@ -473,8 +474,9 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	$(PY) flow/verify/antenna_check.py case $(CF_CASES)/c-7-antenna-data --root . > $(@D)/c-7.txt
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-3-kit-copy $(B)/cells/array.gds $(@D)/c-3.txt > /dev/null
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-6-kit-copy-specks $(B)/cells/array.gds $(@D)/c-6.txt > /dev/null
+	$(PY) flow/spec_case.py $(CF_CASES)/c-12-bad-specs --cf $(CF) --work $(@D)/c-12 > $(@D)/c-12.txt
 	$(PY) flow/openroad/sdc_check.py case $(CF_CASES)/c-4-block-sdc > $(@D)/c-4.txt
-	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-6.txt $(@D)/c-7.txt $(@D)/c-11.txt > $@
+	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-6.txt $(@D)/c-7.txt $(@D)/c-11.txt $(@D)/c-12.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

@@ -182,6 +182,25 @@ fn a_malformed_row_is_refused() {
     );
 }
 
+#[test]
+fn a_gate_net_no_pin_and_nothing_drives_is_refused() {
+    assert_fails(
+        "float",
+        cell("float", "float_gate.cell"),
+        "net B gates 2 device(s) but is neither a pin nor driven in the cell",
+    );
+}
+
+#[test]
+fn a_cell_with_no_output_pin_is_refused() {
+    assert_fails("noout", cell("noout", "no_output.cell"), "no output pin");
+}
+
+#[test]
+fn a_pin_listed_twice_is_refused() {
+    assert_fails("dup", cell("dup", "dup_pin.cell"), "pin A is listed twice");
+}
+
 // ---------------------------------------------------------------- --out never loses a file
 
 /// The binary run in `cwd`: (success, stdout, stderr).

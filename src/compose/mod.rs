@@ -346,6 +346,50 @@ struct Rows {
     cols: Vec<Column>,
 }
 
+/// The pin list of a cell: each pin once, and an output among them (a cell with none has no
+/// function).
+fn check_pins(spec: &CellSpec) -> Result<()> {
+    let name = spec.name.as_str();
+    for (i, (p, _)) in spec.pins.iter().enumerate() {
+        if spec.pins[..i].iter().any(|(q, _)| q == p) {
+            return Err(Error::BadInput(format!(
+                "{name}: pin {p} is listed twice in `pins`"
+            )));
+        }
+    }
+    if !spec.pins.iter().any(|(_, d)| *d != Dir::Input) {
+        return Err(Error::BadInput(format!(
+            "{name}: no output pin (`pins` lists no :out or :tri): a cell with no output has no function"
+        )));
+    }
+    Ok(())
+}
+
+/// Every net that gates a device is a pin or is driven in the cell (a source or drain of some
+/// device); otherwise nothing sets it: a floating gate.
+fn check_gates(spec: &CellSpec, n: &[Strip], p: &[Strip]) -> Result<()> {
+    let name = spec.name.as_str();
+    let strips = || n.iter().chain(p);
+    let driven = |net: &Net| strips().any(|s| s.sd.iter().any(|d| d.as_ref() == Some(net)));
+    let pin = |net: &Net| spec.pins.iter().any(|(q, _)| q == net.as_str());
+    let mut seen: Vec<&Net> = Vec::new();
+    for g in strips().flat_map(|s| s.gates.iter().map(|g| &g.0)) {
+        if seen.contains(&g) || pin(g) || driven(g) {
+            continue;
+        }
+        seen.push(g);
+        let k = strips()
+            .flat_map(|s| &s.gates)
+            .filter(|h| &h.0 == g)
+            .count();
+        return Err(Error::BadInput(format!(
+            "{name}: net {} gates {k} device(s) but is neither a pin nor driven in the cell (no source or drain on it): a floating gate",
+            g.as_str()
+        )));
+    }
+    Ok(())
+}
+
 fn read_rows(spec: &CellSpec) -> Result<Rows> {
     let name = spec.name.as_str();
     at_least_rule(MOS_WIDTH, "Wn", spec.wn)?;
@@ -353,6 +397,8 @@ fn read_rows(spec: &CellSpec) -> Result<Rows> {
     at_least_rule(POLY_WIDTH, "L", spec.l)?;
     let n = strips(&parse_row(name, &spec.n_row)?);
     let p = strips(&parse_row(name, &spec.p_row)?);
+    check_pins(spec)?;
+    check_gates(spec, &n, &p)?;
     let shape_ok = n.len() == p.len()
         && n.iter()
             .zip(&p)

@@ -336,7 +336,10 @@ Bad input stops with the rule or limit and the value, exits non-zero and writes 
 `diff/tap.2: W 0.3 um < 0.42 um`, `max.w: W 1000000.0 um > 100.0 um (...)`,
 `cf__ebufn_1: plan 0: block 0 is out of range (the cell has blocks 1..=2, ...)`,
 ``--only: no cell named `cf__mux2_l` (known: ...)``, `mos: unknown option --colour (known: ...)`.
-A plan names every block of the cell once (`1,-2`: block 2 drawn right to left); `damage
+A cell spec is refused before anything is drawn when a pin is listed twice (`pin A is listed
+twice in `pins``), when `pins` holds no output (`no output pin`), and when a net gates a device
+but is neither a pin nor a source or drain of any device in the cell (`net B gates 2 device(s)
+but is neither a pin nor driven in the cell ...: a floating gate`). A plan names every block of the cell once (`1,-2`: block 2 drawn right to left); `damage
 space:LAYER:NM` grows one rect of LAYER (li1, met1, poly) toward a neighbour shape to a gap of the
 rule less NM, from 0 (a legal growth to exactly the rule) to one nm under the rule; the grown rect
 keeps its contacts, stays inside the cell and the rule away from every other shape (on poly also
