@@ -373,11 +373,13 @@ $(CHK)/d_libwarn/results.txt: $(CHK)/liberty/tt_025C_1v80.lib
 $(CHK)/dliberty/%.lib: $(DEXT)/signoff.status $(DLIB_SRC) $(MODELS)
 	mkdir -p $(@D)
 	$(call DLIB,$(DEXT),$*,$@,$(@D)/work_$*) 2>$(@D)/$*.log
-$(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/sta_check.py flow/spice/dlib_check.py
+$(CHK)/dliberty/%.txt: $(CHK)/dliberty/%.lib $(CHK)/cmpffe/results.txt flow/sta/sta_check.py flow/spice/dlib_check.py \
+	  flow/spice/dlib_entries.py
 	if cmp -s $< lib/crossfinger_sky130_double__$*.lib; then echo "PASS dliberty $* regenerated equals lib/crossfinger_sky130_double__$*.lib" > $@; \
 	else echo "FAIL dliberty $* lib/crossfinger_sky130_double__$*.lib differs from the regenerated one (run make)" > $@; fi
 	$(PY) flow/sta/sta_check.py $< $* $(@D)/sta_$* $(@D)/sta_$*.txt --name dliberty_sta > /dev/null; cat $(@D)/sta_$*.txt >> $@
 	$(PY) flow/spice/dlib_check.py $< $(CHK)/cmpffe/results.txt $* $(@D)/arc_$*.txt > /dev/null; cat $(@D)/arc_$*.txt >> $@
+	$(PY) flow/spice/dlib_entries.py check $< $(CHK)/cmpffe/results.txt $* >> $@
 	sed 's/timing_type : setup_rising;/timing_type : hold_rising;/' $< > $(@D)/nosetup_$*.lib
 	$(call DAMAGED,$(PY) flow/sta/sta_check.py $(@D)/nosetup_$*.lib $* $(@D)/dsta_$* $(@D)/dsta_$*.txt --name d_dliberty_sta,$(@D)/dsta_$*.log)
 	if grep -q "^PASS d_dliberty_sta $* read_liberty" $(@D)/dsta_$*.txt && grep -q "^FAIL d_dliberty_sta cf__cmpffe_1 $* setup check on .*: not reported" $(@D)/dsta_$*.txt; \
@@ -424,7 +426,7 @@ $(CHK)/cmpffe/extracted.txt: $(CMPFFE_SRC) $(DEXT)/signoff.status
 	mkdir -p $(@D) $(RPT)
 	$(PY) flow/spice/cmpffe.py --netlists cells/cmpffe --bias-netlist $(DEXT)/cf__cmbias_1.cap.spice \
 	  --ff-netlist $(DEXT)/cf__cmpffe_1.cap.spice --models cells/cmpffe \
-	  --checks bias,standby,zin,threshold,pulse,clk2q,setup_hold,function --limit-cases \
+	  --checks bias,standby,zin,threshold,pulse,clk2q,setup_hold,function,lib_constraints,q_transition,pin_cap --limit-cases \
 	  --out $@ --report $(RPT)/cmpffe.md --name cmpffe_ext --open-list OPEN.md --work $(@D)/ext_bench > /dev/null
 # What the files say held to what they describe (flow/notes_check.py): no file says a person did
 # the work; the mux family's Sizing table equals the schematics' widths. Reads every tracked file,
@@ -462,6 +464,7 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	  lib/crossfinger_sky130.lef lib/crossfinger_sky130_double.lef \
 	  $(B)/cells/cells.txt flow/klayout/kit_xor.py flow/klayout/kit_copies.py $(wildcard $(CF_CASES)/c-3-kit-copy/*) $(wildcard $(CF_CASES)/c-6-kit-copy-specks/*) \
 	  $(CF) flow/spec_case.py $(wildcard $(CF_CASES)/c-12-bad-specs/*) \
+	  $(CHK)/cmpffe/results.txt flow/spice/dlib_entries.py $(wildcard $(CF_CASES)/c-9-cmpffe-liberty/*) $(wildcard lib/*.lib) \
 	  flow/openroad/sdc_check.py spec/blocks.toml $(wildcard $(CF_CASES)/c-4-block-sdc/*)
 	mkdir -p $(@D)
 	$(PY) flow/spice/threshold_case.py --case $(CF_CASES)/c-1-threshold-state --netlists cells/cmpffe \
@@ -475,8 +478,9 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-3-kit-copy $(B)/cells/array.gds $(@D)/c-3.txt > /dev/null
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-6-kit-copy-specks $(B)/cells/array.gds $(@D)/c-6.txt > /dev/null
 	$(PY) flow/spec_case.py $(CF_CASES)/c-12-bad-specs --cf $(CF) --work $(@D)/c-12 > $(@D)/c-12.txt
+	$(PY) flow/spice/dlib_entries.py case $(CF_CASES)/c-9-cmpffe-liberty $(CHK)/cmpffe/results.txt --lib-dir lib > $(@D)/c-9.txt
 	$(PY) flow/openroad/sdc_check.py case $(CF_CASES)/c-4-block-sdc > $(@D)/c-4.txt
-	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-6.txt $(@D)/c-7.txt $(@D)/c-11.txt $(@D)/c-12.txt > $@
+	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-6.txt $(@D)/c-7.txt $(@D)/c-9.txt $(@D)/c-11.txt $(@D)/c-12.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

@@ -35,6 +35,7 @@ import arc_check  # noqa: E402
 import cmpffe  # noqa: E402
 import funcsim  # noqa: E402
 import dlib_check  # noqa: E402
+import dlib_entries  # noqa: E402
 import driven  # noqa: E402
 import libdiff  # noqa: E402
 import verify_lib  # noqa: E402
@@ -164,6 +165,10 @@ JUDGES = {
     "dliberty_delay": lambda v: (dlib_check.within(v * 800, 800, dlib_check.TOL), f"table {v * 800:g} ps, bench 800 ps"),
     "dliberty_hold": lambda v: (dlib_check.within(v * 800, 800, dlib_check.HOLD_TOL), f"table {v * 800:g} ps, bench 800 ps"),
     "dliberty_power": lambda v: (dlib_check.within(v * 300, 300, dlib_check.POWER_TOL), f"Liberty {v * 300:g}, bench 300"),
+    "dlib_constraint": lambda v: (dlib_entries.constraint_ok(-673.8 + v, -673.8), f"table {-673.8 + v:g} ps, bench -673.8 ps"),
+    "dlib_transition": lambda v: (dlib_entries.share_ok(v * 0.3026, 0.3026, dlib_entries.TRANSITION_TOL),
+                                  f"table {v * 0.3026:g} ns, bench 0.3026 ns"),
+    "dlib_cap": lambda v: (dlib_entries.share_ok(v * 12.54, 12.54, dlib_entries.CAP_TOL), f"Liberty {v * 12.54:g} fF, bench 12.54 fF"),
     "zin": lambda v: _signoff("zin", {"zin": v * 1e4, "zcalc": 1e4}),
     "threshold": lambda v: _figure("threshold", {"threshold_w0": v * 1e-6, "threshold_w1": 20e-6}),
     "pulse": lambda v: _figure("pulse", {"pw_r": v * cmpffe.PUSH_NS * 1e-9}),

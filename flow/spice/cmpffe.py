@@ -122,7 +122,7 @@ def input_diodes(netdir):
 # What each check needs simulated: op (operating point and AC), thr (threshold bisection),
 # cq (nominal pushes), sh (setup/hold bisections), fn (the event sequence).
 NEEDS = {"bias": "op", "standby": "op", "zin": "op", "threshold": "thr", "pulse": "cq", "clk2q": "cq",
-         "setup_hold": "sh", "function": "fn"}
+         "setup_hold": "sh", "function": "fn", "lib_constraints": "lc", "q_transition": "tr", "pin_cap": "cap"}
 
 
 def measure(corner, netdir, work, parts=("op", "thr", "cq")):
@@ -360,6 +360,25 @@ def capture_test(vdd, q_end, cq_ref_s=None):
     return ["let ok = 0", f"if {level}", *inner, "end"]
 
 
+def constraint(h, vdd, work, tag, src, v0, v1, sign, q0, q_end, cq_ref_s, held, push_ns=SH_PUSH_NS):
+    """One setup/hold bisection of SH_STEPS steps: the source `src` (Vd or Ven) steps from v0 to v1
+    (shares of VDD) with its 50 % point `mid` before (sign -) or after (sign +) the push's, the
+    other held at `held` (shares of VDD); a trial passes by capture_test (Q's end on q_end's
+    side and, with cq_ref_s, CLK-to-Q within the push-out). The storage cell starts at Q = q0.
+    Returns the bisected time (s), NaN when no step passed or none failed."""
+    t_half = push_ns + EDGE_NS / 2
+    other = "Ven enb 0" if src == "Vd" else "Vd d 0"
+    node = "d" if src == "Vd" else "enb"
+    trial = [f"let t0 = {t_half}e-9 {sign} mid - {EDGE_NS / 2}e-9", f"let t1 = t0 + {EDGE_NS}e-9",
+             f"alter @{src}[pwl] = [ 0 {v0 * vdd} $&t0 {v0 * vdd} $&t1 {v1 * vdd} 10e-9 {v1 * vdd} ]",
+             SH_TRAN, "let cq = 1", f"meas tran cq when v(q)={vdd / 2} {'rise' if q_end else 'fall'}=1",
+             "meas tran qf find v(q) at=4.5e-9", f"let dd = cq - {t_half}e-9", *capture_test(vdd, q_end, cq_ref_s)]
+    d = h + [f"{other} {held * vdd}", f"Iin 0 in {pwl(pulse(push_ns, NOMINAL_UA))}",
+             f"{src} {node} 0 PWL(0 {v0 * vdd} 1 {v0 * vdd})", f".ic {storage_ic(vdd, q0)}", ".control", *SH_CONTROL,
+             *bisection(f"{SH_SPAN_NS[0]}e-9", f"{SH_SPAN_NS[1]}e-9", SH_STEPS, trial, "t"), "quit", ".endc", ".end"]
+    return bisected(run(d, work, tag), "t")
+
+
 def setup_hold(corner, netdir, work, cq_ref):
     """Setup and hold of D for each edge, by a bisection of SH_STEPS steps on the time from 50 %
     of D's edge to 50 % of the push's leading edge: the smallest setup (or hold) at which the push
@@ -367,21 +386,88 @@ def setup_hold(corner, netdir, work, cq_ref):
     hold_rise, hold_fall (s); NaN when no step passed or none failed (the bench
     fails at every time, or passes at a time no flip-flop can: not a measurement)."""
     lib, temp, vdd, h = header(corner, netdir)
-    t_half = SH_PUSH_NS + EDGE_NS / 2
     out = {}
     for (kind, edge), (d0, d1, q_end, ref) in SH_CASES.items():
-        q0 = 1 - q_end
-        sign = "-" if kind == "setup" else "+"
-        trial = [f"let t0 = {t_half}e-9 {sign} mid - {EDGE_NS / 2}e-9", f"let t1 = t0 + {EDGE_NS}e-9",
-                 f"alter @Vd[pwl] = [ 0 {d0 * vdd} $&t0 {d0 * vdd} $&t1 {d1 * vdd} 10e-9 {d1 * vdd} ]",
-                 SH_TRAN, "let cq = 1", f"meas tran cq when v(q)={vdd / 2} {'rise' if q_end else 'fall'}=1",
-                 "meas tran qf find v(q) at=4.5e-9", f"let dd = cq - {t_half}e-9", *capture_test(vdd, q_end, cq_ref[ref])]
-        # D's 50 % point `mid` before (setup) or after (hold) the push's: its 50 ps edge centred there
-        d = h + ["Ven enb 0 0", f"Iin 0 in {pwl(pulse(SH_PUSH_NS, NOMINAL_UA))}", f"Vd d 0 PWL(0 {d0 * vdd} 1 {d0 * vdd})",
-                 f".ic {storage_ic(vdd, q0)}", ".control", *SH_CONTROL,
-                 *bisection(f"{SH_SPAN_NS[0]}e-9", f"{SH_SPAN_NS[1]}e-9", SH_STEPS, trial, "t"), "quit", ".endc", ".end"]
-        t = bisected(run(d, work, f"{kind}_{edge}_{corner}"), "t")
-        out[f"{kind}_{edge}"] = t
+        out[f"{kind}_{edge}"] = constraint(h, vdd, work, f"{kind}_{edge}_{corner}", "Vd", d0, d1,
+                                           "-" if kind == "setup" else "+", 1 - q_end, q_end, cq_ref[ref], 0)
+    return out
+
+
+# The Liberty's constraints of D and EN_B measured here again in the characteriser's conditions
+# (flow/spice/cmpffe_lib.py: the push at T_PUSH 1.5 ns, LOADS_PF[0] 1 fF on Q, the push-out taken
+# against CLK-to-Q at that load), with the bench's own decks and finer bisection (stage dliberty
+# compares each with the Liberty; the conditions are compared there too).
+LIB_PUSH_NS = 1.5
+LIB_LOAD_F = 1e-15
+# (pin, kind, edge): (source, from, to, the other pin held at, Q before, Q after the push,
+# CLK-to-Q reference of the push-out or None). D's as SH_CASES. EN_B, D held at 1 and Q = 0
+# before: falling before the push (setup) must let it write 1 within the push-out, from standby at
+# DC; rising after it (hold) must still let it; rising before it (setup) must block it; falling
+# after it (hold) must not let it write.
+LIB_CASES = {
+    ("D", "setup", "rise"): ("Vd", 0, 1, 0, 0, 1, "r"),
+    ("D", "setup", "fall"): ("Vd", 1, 0, 0, 1, 0, "f"),
+    ("D", "hold", "rise"): ("Vd", 0, 1, 0, 1, 0, "f"),
+    ("D", "hold", "fall"): ("Vd", 1, 0, 0, 0, 1, "r"),
+    ("EN_B", "setup", "rise"): ("Ven", 0, 1, 1, 0, 0, None),
+    ("EN_B", "setup", "fall"): ("Ven", 1, 0, 1, 0, 1, "r"),
+    ("EN_B", "hold", "rise"): ("Ven", 0, 1, 1, 0, 1, "r"),
+    ("EN_B", "hold", "fall"): ("Ven", 1, 0, 1, 0, 0, None),
+}
+
+
+def lib_constraints(corner, netdir, work, res):
+    """Each of LIB_CASES bisected in the characteriser's conditions: keys lc_<pin>_<kind>_<edge>
+    (s), NaN when the bisection ran into its span; the push-out against CLK-to-Q at LIB_LOAD_F
+    (res cq_r0, cq_f0 from q_transitions)."""
+    lib, temp, vdd, h = header(corner, netdir)
+    h = [l if not l.startswith("Cq ") else f"Cq q 0 {LIB_LOAD_F}" for l in h]
+    out = {}
+    for (pin, kind, edge), (src, v0, v1, held, q0, q_end, ref) in LIB_CASES.items():
+        cq = res.get(f"cq_{ref}0") if ref else None
+        out[f"lc_{pin}_{kind}_{edge}"] = constraint(h, vdd, work, f"lc_{pin}_{kind}_{edge}_{corner}", src, v0, v1,
+                                                    "-" if kind == "setup" else "+", q0, q_end, cq, held, LIB_PUSH_NS)
+    return out
+
+
+# Q's 20-80 % transition under the nominal push at the Liberty table's loads (F).
+TR_LOADS_F = (1e-15, 10e-15, 25e-15)
+TR_LOW, TR_HIGH = 0.2, 0.8   # the Liberty's slew thresholds (slew_lower/upper_threshold_pct)
+
+
+def q_transitions(corner, netdir, work):
+    """Q's transition, rising (D = 1 written into Q = 0) and falling, at each of TR_LOADS_F: keys
+    tr_r<k>, tr_f<k> (s); and CLK-to-Q there, cq_r<k>, cq_f<k> (s)."""
+    lib, temp, vdd, h = header(corner, netdir)
+    out = {}
+    for tag, dval, q0, way in (("r", vdd, 0, "rise"), ("f", 0, 1, "fall")):
+        a, b = (TR_LOW, TR_HIGH) if way == "rise" else (TR_HIGH, TR_LOW)
+        d = h + [f"Vd d 0 {dval}", "Ven enb 0 0", f"Iin 0 in {pwl(pulse(1.0, NOMINAL_UA))}", f".ic {storage_ic(vdd, q0)}",
+                 ".control", "set num_threads=1"]
+        for k, c in enumerate(TR_LOADS_F):
+            d += [f"alter Cq = {c}", "tran 2p 6n", f"meas tran tr trig v(q) val={a * vdd} {way}=1 targ v(q) val={b * vdd} {way}=1",
+                  f"meas tran cq when v(q)={vdd / 2} {way}=1", f"let cqd = cq - {1.0 + EDGE_NS / 2}e-9",
+                  f"echo RES tr_{tag}{k} $&tr", f"echo RES cq_{tag}{k} $&cqd", "destroy all"]
+        out.update(run(d + ["quit", ".endc", ".end"], work, f"tr_{tag}_{corner}"))
+    return out
+
+
+CAP_NS = 1.5   # a pin's charge is integrated over its edge and this long after it
+
+
+def pin_caps(corner, netdir, work):
+    """D's and EN_B's capacitance by charge: the charge their source delivers over a rising edge
+    of EDGE_NS and CAP_NS after it, over VDD, with no push (keys cap_d, cap_en, F). EN_B rises from
+    the enabled state; D rises with the cell enabled."""
+    lib, temp, vdd, h = header(corner, netdir)
+    out = {}
+    for key, src, node, held in (("cap_d", "Vd", "d", "Ven enb 0 0"), ("cap_en", "Ven", "enb", "Vd d 0 0")):
+        t1 = 1.0 + EDGE_NS
+        d = h + [held, f"{src} {node} 0 PWL(0 0 1e-9 0 {t1}e-9 {vdd} 10e-9 {vdd})", "Iin 0 in DC 0",
+                 f".ic {storage_ic(vdd, 0)}", ".control", "set num_threads=1", f"tran 2p {t1 + CAP_NS + 0.1}n",
+                 f"meas tran qc integ i({src}) from=0.9e-9 to={t1 + CAP_NS}e-9", f"let c = -qc / {vdd}",
+                 f"echo RES {key} $&c", "quit", ".endc", ".end"]
+        out.update(run(d, work, f"{key}_{corner}"))
     return out
 
 
@@ -536,7 +622,7 @@ def with_bias(netdir, bias_file, out, ff_file=None):
 # `measure` (and setup_hold) alone: pure functions, so that flow/limits.py can hold every limit
 # in place with planted values (spec/limits.toml).
 FIGURES = ("vbias", "ibias", "standby", "threshold", "pulse", "setup", "hold")
-SIGNOFF = ("clk2q", "zin", "function")
+SIGNOFF = ("clk2q", "zin", "function", "lib_constraints", "q_transition", "pin_cap")
 
 
 def figure(kind, res):
@@ -580,6 +666,22 @@ def signoff(kind, res, want=(), got=()):
     if kind == "function":
         want, got = list(want), list(got)
         return ("function", want == got and len(want) > 0, f"Q over {len(want)} events: model {''.join(want)}, circuit {''.join(got)}")
+    if kind == "lib_constraints":
+        # measurements for stage dliberty (the Liberty's setup and hold against them), each bisected
+        v = {k: g(k) * 1e12 for k in (f"lc_{p}_{kk}_{e}" for p, kk, e in LIB_CASES)}
+        words = "; ".join(f"{p} {kk} rise {v[f'lc_{p}_{kk}_rise']:.1f} ps, fall {v[f'lc_{p}_{kk}_fall']:.1f} ps"
+                          for p, kk in (("D", "setup"), ("D", "hold"), ("EN_B", "setup"), ("EN_B", "hold")))
+        return ("lib_constraints", not any(math.isnan(x) for x in v.values()),
+                f"in the characteriser's conditions (push at {LIB_PUSH_NS:g} ns, {LIB_LOAD_F * 1e15:g} fF): {words}")
+    if kind == "q_transition":
+        loads = "/".join(f"{c * 1e15:g}" for c in TR_LOADS_F)
+        each = {t: [g(f"tr_{t}{k}") * 1e9 for k in range(len(TR_LOADS_F))] for t in ("r", "f")}
+        ok = all(x > 0 for xs in each.values() for x in xs)
+        return ("q_transition", ok, f"Q transition rise {'/'.join(f'{x:.4f}' for x in each['r'])} ns, "
+                f"fall {'/'.join(f'{x:.4f}' for x in each['f'])} ns at {loads} fF")
+    if kind == "pin_cap":
+        cd, ce = g("cap_d") * 1e15, g("cap_en") * 1e15
+        return ("pin_cap", cd > 0 and ce > 0, f"by charge: D {cd:.3f} fF, EN_B {ce:.3f} fF")
     raise ValueError(f"no sign-off result {kind}")
 
 
@@ -620,7 +722,8 @@ def main():
     wanted = a.checks.split(",") if a.checks else list(NEEDS)
     if any(w not in NEEDS for w in wanted):
         sys.exit(f"--checks: one of {sorted(NEEDS)}, not {a.checks}")
-    parts = {NEEDS[w] for w in wanted} | ({"cq"} if "setup_hold" in wanted else set())
+    parts = {NEEDS[w] for w in wanted} | ({"cq"} if "setup_hold" in wanted else set()) | \
+        ({"tr"} if "lib_constraints" in wanted else set())
 
     def one(c):
         res, vdd = measure(c, a.netlists, work, parts)
@@ -628,6 +731,12 @@ def main():
             res["_above"] = threshold_above(c, a.netlists, work, res)
         if "sh" in parts and "cq_r" in res and "cq_f" in res:
             res.update(setup_hold(c, a.netlists, work, res))
+        if "tr" in parts:
+            res.update(q_transitions(c, a.netlists, work))
+        if "lc" in parts:
+            res.update(lib_constraints(c, a.netlists, work, res))
+        if "cap" in parts:
+            res.update(pin_caps(c, a.netlists, work))
         want, got = function(c, a.netlists, a.models, work) if "fn" in parts else ([], [])
         return res, vdd, want, got
 

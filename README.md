@@ -124,7 +124,14 @@ and by simulation in the schematic; their LEF on our own SITE `cf_dbl`, read by 
 (current-pulse I_IN->Q tables, D and EN_B setup/hold), read by OpenSTA, which applies the setup
 table, and its I_IN->Q table within 10 % of the bench at 5 fF, every leakage state of both cells
 and the push's internal energy within 5 % of the bench's operating points and supply integrals,
-each entry just past 5 % caught and just inside passing); the CMPFFE benches on the circuit schematic and on the
+each entry just past 5 % caught and just inside passing; every setup and hold entry of D and
+EN_B within 8.5 ps of the bench's own bisection in the characteriser's conditions (the push at
+1.5 ns, 1 fF on Q: the two bisections' steps apart at most), Q's transitions within 5 % of the
+bench's at each load of the table, D's and EN_B's capacitance (AC) within 15 % of their charge
+over a full edge; each entry type with damaged copies caught naming that entry alone: setup
+doubled, EN_B's setup edges swapped, a hold halved or doubled, transitions doubled or halved, a
+capacitance doubled or halved; `flow/spice/dlib_entries.py`; D's setup edges differ by 7 ps at
+tt, under the tolerance, so a swap of those two alone is not told apart); the CMPFFE benches on the circuit schematic and on the
 Magic-extracted layout, every stated requirement of `cells/cmpffe/DESIGN.md` counted at tt, ss
 and ff, setup and hold of D simulated for both edges on both, the push threshold in both storage
 states (writing 0 and writing 1: the least push that fires clk_p through 50 % of VDD and writes D,
