@@ -465,6 +465,7 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	  $(B)/cells/cells.txt flow/klayout/kit_xor.py flow/klayout/kit_copies.py $(wildcard $(CF_CASES)/c-3-kit-copy/*) $(wildcard $(CF_CASES)/c-6-kit-copy-specks/*) \
 	  $(CF) flow/spec_case.py $(wildcard $(CF_CASES)/c-12-bad-specs/*) \
 	  $(CHK)/cmpffe/results.txt flow/spice/dlib_entries.py $(wildcard $(CF_CASES)/c-9-cmpffe-liberty/*) $(wildcard lib/*.lib) \
+	  flow/verify/maxcap_case.py flow/verify/damage.py $(wildcard $(CF_CASES)/c-10-max-capacitance/*) \
 	  flow/openroad/sdc_check.py spec/blocks.toml $(wildcard $(CF_CASES)/c-4-block-sdc/*)
 	mkdir -p $(@D)
 	$(PY) flow/spice/threshold_case.py --case $(CF_CASES)/c-1-threshold-state --netlists cells/cmpffe \
@@ -479,8 +480,10 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-6-kit-copy-specks $(B)/cells/array.gds $(@D)/c-6.txt > /dev/null
 	$(PY) flow/spec_case.py $(CF_CASES)/c-12-bad-specs --cf $(CF) --work $(@D)/c-12 > $(@D)/c-12.txt
 	$(PY) flow/spice/dlib_entries.py case $(CF_CASES)/c-9-cmpffe-liberty $(CHK)/cmpffe/results.txt --lib-dir lib > $(@D)/c-9.txt
+	$(PY) flow/verify/maxcap_case.py $(CF_CASES)/c-10-max-capacitance --lib-dir $(CHK)/liberty --check-dir $(CHK)/libverify \
+	  --netlists $(CHK)/cells_sim/ext --work $(@D)/c-10 > $(@D)/c-10.txt
 	$(PY) flow/openroad/sdc_check.py case $(CF_CASES)/c-4-block-sdc > $(@D)/c-4.txt
-	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-6.txt $(@D)/c-7.txt $(@D)/c-9.txt $(@D)/c-11.txt $(@D)/c-12.txt > $@
+	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-6.txt $(@D)/c-7.txt $(@D)/c-9.txt $(@D)/c-10.txt $(@D)/c-11.txt $(@D)/c-12.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

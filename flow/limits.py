@@ -182,7 +182,7 @@ JUDGES = {
     "libverify_delay": lambda v: _libverify(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "enable", "disable"], v, 1.0),
     "libverify_delay_abs": lambda v: _libverify(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "enable",
                                                  "disable"], v, 0.0),
-    "libverify_rel": lambda v: _libverify(["capacitance", "leakage"], v, 1.0),
+    "libverify_rel": lambda v: _libverify(["capacitance", "leakage", "max_capacitance"], v, 1.0),
     "libverify_power": lambda v: _libverify(["power"], v, 0.01, 0.01),
     "driven": lambda v: (driven.verdict(open_list.Judge(None, "driven"), "driven", "cf__probe", v * 100e-12, 100e-12)
                          .startswith("PASS "), f"{v:g} x the kit's 100 ps"),

@@ -13,8 +13,8 @@ edge's supply energy, |sim + C V^2 / 2|). And:
   d_libverify swap   cell_rise and cell_fall exchanged on the first combinational arc whose two
                      edges differ by more than the tolerance at every compared point
   d_libverify power_swap   rise_power and fall_power exchanged on cf__mux2_1 A0->X
-  d_libverify limits / c_libverify limits   cf__mux2_1's max_capacitance at the load where its
-                     worst transition is 1 % over / under max_transition
+  (max_capacitance among the types: cf__mux2_1's X just past / inside 5 % of the simulated load
+  at which its worst transition reaches max_transition, on each side)
   d_libverify best   the cell_fall of the combinational arc with the widest spread of states
                      scaled down to its best sensitising state (the largest best / worst ratio
                      over its compared points)
@@ -45,6 +45,7 @@ ENTRIES = {
     "capacitance": (CELL, "S rise_capacitance", None),
     "leakage": (CELL, "leakage when ", None),       # the state with the most leakage
     "power": (CELL, "A0->X combinational", "rise_power"),
+    "max_capacitance": (CELL, "X", None),
 }
 
 
@@ -178,6 +179,8 @@ def main():
         for (side, name), f in factors(pts, typ, shift=typ == "power").items():
             if typ == "capacitance":
                 new = scale_attr(text, cell, arc.split()[0], arc.split()[1], f)
+            elif typ == "max_capacitance":
+                new = scale_attr(text, cell, arc, "max_capacitance", f)
             elif typ == "leakage":
                 new = scale_attr(text, cell, arc[len("leakage when "):], "leakage", f)
             else:
@@ -231,29 +234,6 @@ def main():
     f = max(rs)
     copies.append(("d_libverify best", cell, "delay", scale_table(text, cell, arc, "cell_fall", f), True,
                    f"{cell} {arc} cell_fall x{f:.4f} (its best sensitising state / the worst, the largest over its points)", (arc, "cell_fall")))
-    # max_capacitance of cf__mux2_1's output at the load where its worst transition (fastest
-    # input) is max_transition x (1 + JUST / 10): caught; x (1 - JUST / 10): passes
-    (c0,) = verify_lib.read_lib(a.lib, {CELL})
-    out = c0["outputs"][0]
-    tabs = [x["tables"][t] for x in out["arcs"] for t in ("rise_transition", "fall_transition")
-            if x["type"] != "three_state_disable" and x["tables"].get(t) and x["tables"][t][0] != "scalar"]
-
-    def worst_at(load):
-        return max(verify_lib.liberty.interp(t, t[0][0], load) for t in tabs)
-    for ident, k in (("d_libverify limits", 1 + JUST / 10), ("c_libverify limits", 1 - JUST / 10)):
-        lo, hi = tabs[0][1][0], out["max_capacitance"] * 4
-        for _ in range(60):  # bisection by count
-            mid = (lo + hi) / 2
-            lo, hi = (mid, hi) if worst_at(mid) < k * out["max_transition"] else (lo, mid)
-        a_, b_ = cell_span(text, CELL)
-        body = text[a_:b_]
-        pm = re.search(r"\bpin\s*\(\s*\"?" + re.escape(out["name"]) + r"\"?\s*\)", body)
-        m = re.search(r"max_capacitance\s*:\s*([-\d.eE+]+)", body[pm.start():])
-        at = a_ + pm.start() + m.start(1)
-        new = text[:at] + f"{lo:.6g}" + text[a_ + pm.start() + m.end(1):]
-        copies.append((ident, CELL, "limits", new, ident.startswith("d_"),
-                       f"{CELL} {out['name']} max_capacitance {lo * 1000:.4g} fF (worst transition {k:.2f} x max_transition)",
-                       (out["name"], None)))
     lines = []
     for ident, cell, group, new, caught, what, match in copies:
         if new is None:

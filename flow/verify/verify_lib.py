@@ -20,8 +20,10 @@ files), then compares with the Liberty:
                supply current of the same transients as its delays (the most energy of its
                sensitising states), in the header's convention: supply energy over the edge less
                the leakage over that time, less C V^2 / 2 of the load
-  limits       per output, the largest transition its tables give at max_capacitance with the
-               tables' fastest input (tables judged by the entries above) against max_transition
+  limits       per output, max_capacitance against the load at which the worst simulated 20-80 %
+               transition of its driven edges (every sensitising state, both edges, the tables'
+               slowest input slew) reaches max_transition: simulated at max_capacitance less and
+               more BRACKET, the load interpolated between the two (both sides held: TOL)
 and checks that every arc the function implies is in the Liberty and every Liberty arc can happen.
 Tolerances: TOL below, the one table of them.
 
@@ -68,6 +70,7 @@ TOL = {
     "capacitance": (0.05, 0.0),
     "leakage": (0.05, 0.0),
     "power": (0.05, 0.0002),
+    "max_capacitance": (0.05, 0.0),
 }
 # Internal power (rise_power / fall_power, pJ, the header's convention: the supply's energy over
 # the output edge less the leakage over that time, less C V^2 / 2 of the load) is judged against
@@ -78,7 +81,7 @@ TOL = {
 # that energy. abs: 0.2 fJ, the integration's floor.
 GROUP = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition",
          "enable": "tristate", "disable": "tristate", "capacitance": "capacitance", "leakage": "leakage",
-         "power": "power"}
+         "power": "power", "max_capacitance": "limits"}
 # The entry groups judged, each a verdict per cell and corner.
 GROUPS = ["delay", "transition", "tristate", "sense", "capacitance", "limits", "leakage", "power"]
 
@@ -448,6 +451,7 @@ def plan(cell, seed):
             s, c = pts[0][1]
             ids = [inst(e[0], e[1], e[2], out, kind, e[4], e[5], s, c) for e in mine]
             checks.append({"group": "sense", "arc": name, "lib": arc["sense"], "insts": ids, "kind": kind})
+        checks.append(max_cap_check(cell, out, ev, inst))
         # every internal_power group belongs to a combinational arc of the same pin and `when`
         comb = {(a["rel"], a["when"]) for a in out["arcs"] if LIBTYPE.get(a["type"]) == "comb"}
         for pw in out["power"]:
@@ -474,6 +478,36 @@ def plan(cell, seed):
             checks.append({"group": "capacitance", "type": "capacitance", "arc": arc,
                            "lib": cell["pins"][p]["rise" if rises else "fall"], "insts": ids, "what": "cap"})
     return insts, checks
+
+
+# max_capacitance, simulated: every driven edge of the output (each sensitising state, rising and
+# falling, combinational and enable arcs) at the tables' slowest input slew, at the Liberty's
+# max_capacitance less and more BRACKET; the load at which the worst 20-80 % transition reaches
+# max_transition, interpolated between the two, must be the Liberty's within TOL max_capacitance.
+BRACKET = 0.1
+
+
+def max_cap_check(cell, out, ev, inst):
+    """The limits check of one output: its instances at the two loads around max_capacitance."""
+    mc, mt = out["max_capacitance"], out["max_transition"]
+    arcs = [a for a in out["arcs"] if LIBTYPE.get(a["type"]) in ("comb", "enable")]
+    tabs = [a["tables"][t] for a in arcs for t in ("rise_transition", "fall_transition")
+            if a["tables"].get(t) and a["tables"][t][0] != "scalar"]
+    if mc is None or mt is None or not tabs:
+        return {"group": "limits", "arc": out["name"], "error": "no max_capacitance, max_transition or transition table"}
+    slew = max(t[0][-1] for t in tabs)
+    driven = [e for e in ev if e[3] in ("comb", "enable")]
+    loads = (mc * (1 - BRACKET), mc * (1 + BRACKET))
+    ids = [[inst(e[0], e[1], e[2], out, e[3], e[4], e[5], slew, c) for e in driven] for c in loads]
+    return {"group": "limits", "type": "max_capacitance", "arc": out["name"], "lib": mc, "mt": mt, "loads": loads,
+            "slew": slew, "lo": ids[0], "hi": ids[1], "insts": ids[0] + ids[1], "what": "maxcap"}
+
+
+def max_cap_load(loads, worst, mt):
+    """The load (pF) at which the worst transition reaches mt, on the line through the two
+    (load, worst transition) points; None when the transition does not grow with the load."""
+    (c0, c1), (t0, t1) = loads, worst
+    return None if t1 <= t0 else c0 + (mt - t0) * (c1 - c0) / (t1 - t0)
 
 
 def power_checks(cell, out, arc, name, mine, pts, inst):
@@ -518,6 +552,24 @@ def judge(value, ref, typ, offset=0.0):
     return abs(value - ref) <= margin, (value / ref if ref else float("inf"))
 
 
+def judge_max_cap(ch, sims):
+    """The limits comparison of one output from its simulated transitions at the two loads."""
+    worst = [max(sims[i]["transition"] for i in ch[k]) if all(sims[i].get("transition") is not None for i in ch[k])
+             else None for k in ("lo", "hi")]
+    if None in worst:
+        return dict(ch, ok=False, text=f"{ch['arc']}: an edge at the bracketing loads did not switch as the function says")
+    sim = max_cap_load(ch["loads"], worst, ch["mt"])
+    if sim is None:
+        return dict(ch, ok=False, text=f"{ch['arc']}: the worst transition does not grow with the load ({worst})")
+    ok, ratio = judge(ch["lib"], sim, "max_capacitance")
+    inside = ch["loads"][0] <= sim <= ch["loads"][1]
+    return dict(ch, ok=ok, sim=sim, ratio=ratio,
+                text=f"{ch['arc']} max_capacitance: lib {ch['lib'] * 1000:.4g} fF vs sim {sim * 1000:.4g} fF, where the worst "
+                     f"transition of {len(ch['lo'])} driven edges (input slew {ch['slew']:.4g} ns) reaches max_transition "
+                     f"{ch['mt']:g} ns ({worst[0]:.4g} / {worst[1]:.4g} ns at {ch['loads'][0] * 1000:.4g} / "
+                     f"{ch['loads'][1] * 1000:.4g} fF, {'interpolated' if inside else 'extrapolated'}; ratio {ratio:.3f})")
+
+
 def verify_cell(cell, sims, leak, corner, vdd):
     """Comparisons of one cell: a list of dicts, each with ok, group and a line of detail."""
     res = []
@@ -550,6 +602,9 @@ def verify_cell(cell, sims, leak, corner, vdd):
             res.append(dict(ch, ok=ok, sim=got, text=f"{ch['arc']} timing_sense {ch['lib']} vs measured {got}"
                             + (f" ({len(bad)} edges did not switch as the function says)" if bad else "")))
             continue
+        if ch["what"] == "maxcap":
+            res.append(judge_max_cap(ch, sims))
+            continue
         vals = [m.get(ch["what"]) for m in ms]
         if any(v is None for v in vals):
             res.append(dict(ch, ok=False, text=f"{ch['arc']} {ch.get('table', '')}: an edge did not switch as the function says"))
@@ -572,30 +627,6 @@ def verify_cell(cell, sims, leak, corner, vdd):
                              + (f"(the worst-delay state of {len(vals)}, the most of any {most:.5g}; {ratio:+.3f} of the "
                                 f"margin, 5 % of the edge's supply energy {worst + offset:.5g} pJ + 0.2 fJ)"
                                 if ch["what"] == "energy" else f"(worst of {len(vals)}; ratio {ratio:.3f})")))
-    # limits: at max_capacitance, even with the fastest input of the tables, no arc's output
-    # transition may pass max_transition (the pin's, else the library's default)
-    for out in cell["outputs"]:
-        mc, mt = out["max_capacitance"], out["max_transition"]
-        if mc is None or mt is None:
-            res.append({"group": "limits", "ok": False, "arc": out["name"],
-                        "text": f"{out['name']}: no max_capacitance or max_transition"})
-            continue
-        worst, where = None, ""
-        for a in out["arcs"]:
-            if a["type"] == "three_state_disable":
-                continue
-            for t in ("rise_transition", "fall_transition"):
-                tab = a["tables"].get(t)
-                if tab and tab[0] != "scalar":
-                    val = liberty.interp(tab, tab[0][0], mc)
-                    if worst is None or val > worst:
-                        worst, where = val, f"{a['rel']}->{out['name']} {a['type']} {t}"
-        if worst is None:
-            res.append({"group": "limits", "ok": False, "arc": out["name"], "text": f"{out['name']}: no transition table"})
-            continue
-        res.append({"group": "limits", "type": "limits", "arc": out["name"], "lib": worst, "sim": mt, "ok": worst <= mt,
-                    "ratio": worst / mt, "text": f"{out['name']} at max_capacitance {mc * 1000:.4g} fF: {where} "
-                                                 f"{worst:.4g} ns (fastest input) vs max_transition {mt:.4g} ns"})
     # leakage
     if leak is None:
         res.append({"group": "leakage", "ok": False, "text": "leakage run failed"})
@@ -686,7 +717,7 @@ def main():
             elif bad:
                 worst = max(bad, key=lambda x: 1e9 if "ratio" not in x else abs(x["ratio"]) if g == "power"
                             else abs(math.log(x["ratio"])) if x["ratio"] > 0 else 1e9)
-                why = "over max_transition" if g == "limits" else "outside TOL"
+                why = "outside TOL"
                 lines.append(f"FAIL {a.name} {cell['name']} {short} {g} {len(bad)} of {len(rs)} {why} ({span}); worst: {worst['text']}")
             else:
                 lines.append(f"PASS {a.name} {cell['name']} {short} {g} {len(rs)} compared, {span}")

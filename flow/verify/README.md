@@ -36,7 +36,7 @@ the log) and the arc's name, one inner entry (neither index first or last) and o
 | `capacitance` | `capacitance` | `rise_capacitance` / `fall_capacitance`: charge the input source gives on its rising / falling edge over VDD, worst sensitising state of every arc of the pin, from the transients at the arcs' inner entries (the charge between two settled states does not depend on slew or load: the input is a gate) |
 | `leakage` | `leakage` | each `leakage_power` state (and `cell_leakage_power` against the mean of all states): supply current x VDD at the operating point, every output open, gmin 1e-18 S (from the 1e-15 S point; a run where ngspice falls back to its transient from nothing is no measurement) |
 | `power` | `power` | `rise_power` / `fall_power` of every combinational arc's `internal_power` group (same related pin and `when`), at the arc's seeded entries: the supply's energy over the edge (from the same transients as the delays, supply current integrated from the DC point), less the leakage drawn before it over the same time, less C V^2 / 2 of the load (the header's convention), of the sensitising state whose delay is the worst at that entry (the state the tables stand for; the detail gives the most energy of any state beside it) |
-| - | `limits` | per output: the largest rise/fall transition of its arcs (disable arcs aside) at max_capacitance with the tables' fastest input, from the tables (which the entries above judge), must not pass max_transition (the pin's, else `default_max_transition`) |
+| max_capacitance (0.05, 0) | `limits` | per output: max_capacitance against the load at which the worst 20-80 % transition of every driven edge (each sensitising state of its combinational and enable arcs, both edges, the tables' slowest input slew) reaches max_transition (the pin's, else `default_max_transition`): simulated at max_capacitance less and more 10 % (BRACKET), the load interpolated on the line through the two worst transitions; both sides held |
 
 Also a FAIL: an arc the function implies that the Liberty lacks, a Liberty arc no edge can
 sensitise, a table for an edge that cannot happen, an edge that does not switch as the function says.
@@ -85,9 +85,9 @@ Also `d_libverify sense` (cf__mux2_1 A0->X written negative_unate), `d_libverify
 and cell_fall exchanged on the first arc whose edges differ by more than the tolerance at both
 points: cf__ebufn_2 A->Z), `d_libverify power_swap` (cf__mux2_1 A0->X rise_power and fall_power
 exchanged) and `d_libverify best` (cf__mux2_1 S->X cell_fall scaled by its best
-sensitising state / its worst, 0.646), and `d_libverify limits` / `c_libverify limits`
-(cf__mux2_1's max_capacitance at the load where its worst transition is 1.01 / 0.99 x
-max_transition: 59.1 / 57.9 fF at tt). Measured (`make build/check/libverify/damaged.txt`): all
+sensitising state / its worst, 0.646); max_capacitance is a `TOL` key too (cf__mux2_1's X
+just past and inside 5 % of the simulated load on each side: x1.0619 and x0.9512 caught, x1.0518
+and x0.9612 passing at tt). Measured (`make build/check/libverify/damaged.txt`): all
 23 damaged copies caught, all 19 controls pass (and the unit tests).
 
 ## Measured on the check's Liberty
