@@ -219,6 +219,7 @@ pub const MAX_ROUTE_TRIES: usize = 24;
 /// mirrored are composed under each gate-contact plan; they are routed narrowest first (as
 /// written first among equals) until one routes. The error names every order tried.
 pub fn build(spec: &CellSpec) -> Result<Built> {
+    crate::compose::check_spec(spec)?;
     let t = Template::unithd();
     let start = Instant::now();
     let mut tries: Vec<(crate::geom::Nm, usize, usize, String, Composed)> = Vec::new();

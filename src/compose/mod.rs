@@ -346,6 +346,15 @@ struct Rows {
     cols: Vec<Column>,
 }
 
+/// A whole cell's spec before it is drawn (not a row of a multi-height cell, whose pins and
+/// drivers lie partly in its other rows): its pins (check_pins) and its gate nets (check_gates).
+pub fn check_spec(spec: &CellSpec) -> Result<()> {
+    check_pins(spec)?;
+    let n = strips(&parse_row(&spec.name, &spec.n_row)?);
+    let p = strips(&parse_row(&spec.name, &spec.p_row)?);
+    check_gates(spec, &n, &p)
+}
+
 /// The pin list of a cell: each pin once, and an output among them (a cell with none has no
 /// function).
 fn check_pins(spec: &CellSpec) -> Result<()> {
@@ -397,8 +406,6 @@ fn read_rows(spec: &CellSpec) -> Result<Rows> {
     at_least_rule(POLY_WIDTH, "L", spec.l)?;
     let n = strips(&parse_row(name, &spec.n_row)?);
     let p = strips(&parse_row(name, &spec.p_row)?);
-    check_pins(spec)?;
-    check_gates(spec, &n, &p)?;
     let shape_ok = n.len() == p.len()
         && n.iter()
             .zip(&p)
