@@ -466,6 +466,7 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	  $(CF) flow/spec_case.py $(wildcard $(CF_CASES)/c-12-bad-specs/*) \
 	  $(CHK)/cmpffe/results.txt flow/spice/dlib_entries.py $(wildcard $(CF_CASES)/c-9-cmpffe-liberty/*) $(wildcard lib/*.lib) \
 	  flow/verify/maxcap_case.py flow/verify/damage.py $(wildcard $(CF_CASES)/c-10-max-capacitance/*) \
+	  $(wildcard $(CF_CASES)/c-8-both-orders/*) \
 	  flow/openroad/sdc_check.py spec/blocks.toml $(wildcard $(CF_CASES)/c-4-block-sdc/*)
 	mkdir -p $(@D)
 	$(PY) flow/spice/threshold_case.py --case $(CF_CASES)/c-1-threshold-state --netlists cells/cmpffe \
@@ -475,6 +476,7 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	  --netlists $(CHK)/cells_sim/ext --check-dir $(CHK)/libverify --out $(@D)/c-5.txt --work $(@D)/c-5 > /dev/null
 	$(PY) flow/limits.py case $(CF_CASES)/c-2-gate-limits > $(@D)/c-2.txt
 	$(PY) flow/limits.py case $(CF_CASES)/c-11-more-limits > $(@D)/c-11.txt
+	$(PY) flow/limits.py pairs $(CF_CASES)/c-8-both-orders > $(@D)/c-8.txt
 	$(PY) flow/verify/antenna_check.py case $(CF_CASES)/c-7-antenna-data --root . > $(@D)/c-7.txt
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-3-kit-copy $(B)/cells/array.gds $(@D)/c-3.txt > /dev/null
 	$(EDA_PY) flow/klayout/kit_copies.py case $(CF_CASES)/c-6-kit-copy-specks $(B)/cells/array.gds $(@D)/c-6.txt > /dev/null
@@ -483,7 +485,7 @@ $(CHK)/cases/results.txt: $(CHK)/cmpffe/extracted.txt flow/spice/threshold_case.
 	$(PY) flow/verify/maxcap_case.py $(CF_CASES)/c-10-max-capacitance --lib-dir $(CHK)/liberty --check-dir $(CHK)/libverify \
 	  --netlists $(CHK)/cells_sim/ext --work $(@D)/c-10 > $(@D)/c-10.txt
 	$(PY) flow/openroad/sdc_check.py case $(CF_CASES)/c-4-block-sdc > $(@D)/c-4.txt
-	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-6.txt $(@D)/c-7.txt $(@D)/c-9.txt $(@D)/c-10.txt $(@D)/c-11.txt $(@D)/c-12.txt > $@
+	cat $(@D)/c-1.txt $(@D)/c-2.txt $(@D)/c-3.txt $(@D)/c-4.txt $(@D)/c-5.txt $(@D)/c-6.txt $(@D)/c-7.txt $(@D)/c-8.txt $(@D)/c-9.txt $(@D)/c-10.txt $(@D)/c-11.txt $(@D)/c-12.txt > $@
 $(CHK)/d_cmpffe_swap/results.txt: $(CMPFFE_SRC) flow/damage_spice.py
 	mkdir -p $(@D) && cp cells/cmpffe/cf__cmbias_1.spice $(@D)/
 	$(PY) flow/damage_spice.py cells/cmpffe/cf__cmpffe_1.spice $(@D)/cf__cmpffe_1.spice swap:D,EN_B > $(@D)/damage.log

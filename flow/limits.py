@@ -14,7 +14,9 @@ Usage: limits.py check [--spec spec/limits.toml]
                                          [[gate]] an id naming one of the gates, `fail` and `pass`
                                          lists of values as text, the first number of each the
                                          value): each judged by the same code
-       limits.py ids fail|pass           the manifest's ids (`<gate> <value>`), one a line
+       limits.py pairs DIR               an independent case of worst-of-two judgements (case.toml:
+                                         [[pair]] gate, values by name, expect met or missed)
+       limits.py ids fail|pass|holds     the manifest's ids (`<gate> <value>`), one a line
 """
 import argparse
 import contextlib
@@ -52,6 +54,7 @@ sys.path.insert(0, os.path.join(FLOW, "klayout"))
 import kit_xor  # noqa: E402
 import kitset  # noqa: E402
 import limit_scan  # noqa: E402
+import limit_mutants  # noqa: E402
 import gates  # noqa: E402
 
 SPEC = os.path.join(ROOT, "spec", "limits.toml")
@@ -158,6 +161,41 @@ def _level(v):
     return ok, f"a {int(want)} expected, output at {x:g} VDD read as {got}"
 
 
+def _verify_cell(check, sims):
+    """verify_lib.verify_cell on one planted check of two sensitising states (their simulations)."""
+    cell = {"_checks": [dict(check, group=verify_lib.GROUP[check["type"]], arc="A->X combinational", insts=[0, 1])],
+            "_insts": [{}, {}], "outputs": [], "leakage": [], "cell_leakage": None, "_leak": []}
+    r = verify_lib.verify_cell(cell, sims, [], "tt_025C_1v80", 1.8)[0]
+    return r["ok"], r["text"]
+
+
+def _max_cap(v):
+    """verify_lib.judge_max_cap on two driven edges' transitions (ns) at 0.9 and 1.1 pF, the Liberty's 1 pF."""
+    ch = {"arc": "X", "lib": 1.0, "mt": 1.5, "loads": (0.9, 1.1), "slew": 1.5, "lo": [0, 1], "hi": [2, 3]}
+    r = verify_lib.judge_max_cap(ch, [{"transition": x} for x in v])
+    return r["ok"], r["text"]
+
+
+def _pair_res(gate, v):
+    """The bench measurements (cmpffe.measure's keys, in s and A) a pair gate's value stands for."""
+    if gate == "setup_pair":
+        return {"setup_rise": v[0] * 1e-12, "setup_fall": v[1] * 1e-12}
+    if gate == "hold_pair":
+        return {"hold_rise": v[0] * 1e-12, "hold_fall": v[1] * 1e-12, "cq_r": v[2] * 1e-12, "cq_f": v[3] * 1e-12}
+    if gate == "standby_pair":
+        return {"iff_on": -v[0] * 1e-6, "iff_on_q0": -v[1] * 1e-6, "iff_off": -v[2] * 1e-6, "iff_off_q0": -v[3] * 1e-6}
+    if gate == "threshold_pair":
+        return {"threshold_w0": v[0] * 1e-6, "threshold_w1": v[1] * 1e-6}
+    return {"cq_r": v[0] * 1e-12, "cq_f": v[1] * 1e-12, "e_r": 0.0, "e_f": 0.0}
+
+
+def _pair(gate, kind):
+    """A judge of cmpffe's figure (or sign-off result) `kind` on a pair gate's value."""
+    if kind == "clk2q":
+        return lambda v: _signoff(kind, _pair_res(gate, v))
+    return lambda v: _figure(kind, _pair_res(gate, v))
+
+
 # gate: value -> (accepted, what the gate's code said). Each builds the measurement the gate's
 # stage would have, with the value planted, and calls the function that stage calls.
 JUDGES = {
@@ -207,6 +245,16 @@ JUDGES = {
                                f"ANTENNAGATEAREA {v * 0.252:g} um2, the schematic's 0.252"),
     "antenna_diff": lambda v: (not antenna_check.pin_faults("A0", {"ANTENNADIFFAREA": v * 0.2394}, 0.0, True, 0.2394),
                                f"ANTENNADIFFAREA {v * 0.2394:g} um2, extracted 0.2394"),
+    "libverify_worst": lambda v: _verify_cell({"type": "cell_rise", "table": "cell_rise", "what": "delay", "lib": 1.0},
+                                              [{"delay": v[0]}, {"delay": v[1]}]),
+    "libverify_energy": lambda v: _verify_cell({"type": "power", "table": "rise_power", "what": "energy", "lib": 0.01, "load": 0.0},
+                                               [{"delay": v[0], "energy": v[1]}, {"delay": v[2], "energy": v[3]}]),
+    "maxcap_worst": lambda v: _max_cap(v),
+    "setup_pair": _pair("setup_pair", "setup"),
+    "hold_pair": _pair("hold_pair", "hold"),
+    "standby_pair": _pair("standby_pair", "standby"),
+    "threshold_pair": _pair("threshold_pair", "threshold"),
+    "clk2q_pair": _pair("clk2q_pair", "clk2q"),
     "funcsim_level": _level,
     "run_end": lambda v: (funcsim.ran_to_end(v * 1e-6, 1e-6), f"the last point at {v:g} of the stop time"),
     "thr_fire": _push,
@@ -248,6 +296,16 @@ def judge_one(gate, v, must_pass):
     return f"{'PASS' if right else 'FAIL'} {tag} {gate} {fmt(v)} {verb} ({want}): {said}"
 
 
+def swapped(v, pairs):
+    """A value with each index pair of `pairs` exchanged (the other edge or state first)."""
+    if not pairs:
+        return v
+    w = list(v)
+    for i, j in pairs:
+        w[i], w[j] = w[j], w[i]
+    return w
+
+
 def check(spec):
     lines = []
     for gate, g in spec.items():
@@ -257,6 +315,11 @@ def check(spec):
             lines.append(judge_one(gate, v, True))
         if not g.get("fail") or not g.get("pass"):
             lines.append(f"FAIL limits spec {gate} has no value past its limit or none inside it")
+        for kind in ("fail", "pass"):
+            for v in g.get(kind, []):
+                other = swapped(v, g.get("swap", []))
+                if other not in g.get(kind, []):
+                    lines.append(f"FAIL limits spec {gate} {fmt(v)} ({kind}) has no value in the other order ({fmt(other)})")
     for gate in sorted(set(JUDGES) - set(spec)):
         lines.append(f"FAIL limits spec {gate}: a judge with no limit in spec/limits.toml")
     if not any(l.startswith("FAIL limits spec") for l in lines):
@@ -268,6 +331,52 @@ def check(spec):
             lines.append(held(gate, g, ref))
     lines.append(scan_verdict(spec))
     lines += scan_plants(spec)
+    lines += mutant_verdicts(spec)
+    return lines
+
+
+# The modules whose judges the gates call: every worst-of-several they judge by is mutated.
+def _judged_modules():
+    return {m.__name__: m for m in (arc_check, cmpffe, funcsim, dlib_check, dlib_entries, driven, libdiff, verify_lib,
+                                     antenna_check, block_judge, sta_check, models_check, faults, overlap, kit_xor,
+                                     kitset, widths, open_list)}
+
+
+def one_order(spec):
+    """The spec with each pair gate's values in one order only (the damaged copy of `limits mutants`)."""
+    out = {}
+    for gate, g in spec.items():
+        g = dict(g)
+        for kind in ("fail", "pass"):
+            kept = []
+            for v in g.get(kind, []):
+                if swapped(v, g.get("swap", [])) not in kept:
+                    kept.append(v)
+            g[kind] = kept
+        out[gate] = g
+    return out
+
+
+def mutants(spec):
+    def verdicts(gate):
+        # the verdict and what its line reports: a fixed pick that changes either is seen
+        return {fmt(v): judged(gate, v) for kind in ("fail", "pass") for v in spec[gate].get(kind, [])}
+    return limit_mutants.survivors(_judged_modules(), sorted(spec), verdicts)
+
+
+def mutant_verdicts(spec):
+    """`limits mutants`: every selection of the worse input a judge runs, replaced by a fixed pick,
+    turns a verdict; `d_limits mutants one_order`: with each pair in one order only, one survives
+    (the guard can fail); both name the selections."""
+    got = mutants(spec)
+    alive = [f"{w} `{what}` as {how}" for w, what, how, turned in got if turned is None]
+    lines = [(f"FAIL limits mutants {len(alive)} of {len(got)} fixed picks of a worst-of-several turn no verdict: "
+              + "; ".join(alive)) if alive else
+             f"PASS limits mutants each of {len(got)} fixed picks of a worst-of-several turns a verdict "
+             f"({len({w for w, *_ in got})} selections in the judges' code)"]
+    half = [f"{w} `{what}` as {how}" for w, what, how, turned in mutants(one_order(spec)) if turned is None]
+    lines.append(f"{'PASS' if half else 'FAIL'} d_limits mutants one_order every pair in one order only: "
+                 + (f"{len(half)} fixed picks survive, caught: " + "; ".join(half[:4]) if half else "NOT caught: none survives"))
     return lines
 
 
@@ -464,9 +573,42 @@ def case(folder):
     return lines
 
 
+# A pairs case's value names (ps, uA) -> cmpffe.measure's keys (s, A)
+PAIR_KEYS = {"setup_rise": ("setup_rise", 1e-12), "setup_fall": ("setup_fall", 1e-12), "hold_rise": ("hold_rise", 1e-12),
+             "hold_fall": ("hold_fall", 1e-12), "clk_to_q_rise": ("cq_r", 1e-12), "clk_to_q_fall": ("cq_f", 1e-12),
+             "active_q1": ("iff_on", -1e-6), "active_q0": ("iff_on_q0", -1e-6), "standby_q1": ("iff_off", -1e-6),
+             "standby_q0": ("iff_off_q0", -1e-6), "threshold_w0": ("threshold_w0", 1e-6),
+             "threshold_w1": ("threshold_w1", 1e-6)}
+
+
+def pairs_case(folder):
+    """An independent case of worst-of-two judgements (case.toml: [[pair]] gate, values by name,
+    expect `met` or `missed ...`), each through cmpffe.figure, the stage's own code."""
+    name = os.path.basename(os.path.normpath(folder))
+    path = os.path.join(folder, "case.toml")
+    if not os.path.isfile(path):
+        return [f"FAIL case {name} no case at {path}"]
+    with open(path, "rb") as f:
+        pairs = tomllib.load(f).get("pair", [])
+    lines = []
+    for k, p in enumerate(pairs):
+        unknown = [n for n in p.get("values", {}) if n not in PAIR_KEYS]
+        if unknown or p.get("gate") not in cmpffe.FIGURES:
+            lines.append(f"FAIL case {name} {k + 1} {p.get('gate')} names no value or figure of the bench: {unknown}")
+            continue
+        res = {PAIR_KEYS[n][0]: v * PAIR_KEYS[n][1] for n, v in p["values"].items()}
+        fig = cmpffe.figure(p["gate"], res)
+        want = not p.get("expect", "").startswith("missed")
+        lines.append(f"{'PASS' if fig[2] == want else 'FAIL'} case {name} {k + 1} {p['gate']} {'met' if fig[2] else 'missed'} "
+                     f"({'as' if fig[2] == want else 'NOT as'} the case expects: {p.get('expect')}): {fig[5]} (target {fig[3]})")
+    if not pairs:
+        lines.append(f"FAIL case {name} no [[pair]] in {path}")
+    return lines
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("what", choices=["check", "case", "ids"])
+    ap.add_argument("what", choices=["check", "case", "pairs", "ids"])
     ap.add_argument("arg", nargs="?")
     ap.add_argument("--spec", default=SPEC)
     a = ap.parse_args()
@@ -476,7 +618,7 @@ def main():
             for v in g.get(a.arg, []):
                 print(f"{gate} {fmt(v)}")
         return 0
-    lines = check(spec) if a.what == "check" else case(a.arg)
+    lines = check(spec) if a.what == "check" else pairs_case(a.arg) if a.what == "pairs" else case(a.arg)
     print("\n".join(lines))
     return 0
 

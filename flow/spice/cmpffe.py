@@ -292,7 +292,8 @@ def threshold_figure(values, above=None, label="push threshold"):
     fails = [f"{THR_STATES[st][0]} did not write at {a:.1f} uA" for st, tried in (above or {}).items() for a, ok in tried if not ok]
     measured = bottom if bottom < lo and top <= hi else top
     detail = f"{label} {measured:.1f} uA ({PUSH_NS} ns push; {words}" + ("; " + "; ".join(out + fails) if out or fails else "") + ")"
-    return ("threshold", "threshold", not out and not fails, target, open_list.fmt(measured, "uA", ".1f"), detail)
+    # met: the smaller state's threshold at least the lower bound, the larger's at most the upper
+    return ("threshold", "threshold", lo <= bottom and top <= hi and not fails, target, open_list.fmt(measured, "uA", ".1f"), detail)
 
 
 def threshold_cases(name, corner, values):

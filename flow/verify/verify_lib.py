@@ -622,11 +622,12 @@ def verify_cell(cell, sims, leak, corner, vdd):
         ok, ratio = judge(ch["lib"], worst, ch["type"], offset)
         unit = {"cap": "pF", "energy": "pJ"}.get(ch["what"], "ns")
         where = f" {ch['point']} ({ch['slew']:.4g} ns, {ch['load'] * 1000:.3g} fF)" if "point" in ch else ""
-        res.append(dict(ch, ok=ok, sim=worst, best=min(vals), ratio=ratio, states=len(vals),
+        best = min(vals)
+        res.append(dict(ch, ok=ok, sim=worst, best=best, ratio=ratio, states=len(vals),
                         text=f"{ch['arc']} {ch.get('table', '')}{where}: lib {ch['lib']:.5g} vs sim {worst:.5g} {unit} "
                              + (f"(the worst-delay state of {len(vals)}, the most of any {most:.5g}; {ratio:+.3f} of the "
                                 f"margin, 5 % of the edge's supply energy {worst + offset:.5g} pJ + 0.2 fJ)"
-                                if ch["what"] == "energy" else f"(worst of {len(vals)}; ratio {ratio:.3f})")))
+                                if ch["what"] == "energy" else f"(worst of {len(vals)}, the best {best:.5g}; ratio {ratio:.3f})")))
     # leakage
     if leak is None:
         res.append({"group": "leakage", "ok": False, "text": "leakage run failed"})

@@ -1046,7 +1046,7 @@ fn collect(
                 let tab = t.get_or_insert_with(empty);
                 let cur = tab[si][li];
                 // ns for times
-                tab[si][li] = if cur.is_nan() { val } else { cur.max(val) };
+                tab[si][li] = worst_of(cur, val);
             };
             if d.is_nan() || t.is_nan() {
                 return Err(Error::Cannot(format!(
@@ -1120,7 +1120,7 @@ fn collect(
         if (si, li) == SCREEN && edges.rise {
             let cval = (qin.abs() / vdd) * 1e12;
             let e = cap.entry(j.pin.clone()).or_insert(0.0);
-            *e = e.max(cval);
+            *e = worst_of(*e, cval);
         }
     }
     for (k, j) in jobs.iter().enumerate() {
@@ -1155,4 +1155,21 @@ fn collect(
         arcs: arcs.into_values().collect(),
         leakage,
     })
+}
+
+/// The worse (larger) of the value kept so far (NaN: none yet) and a new state's: the Liberty
+/// entry of an arc is its worst sensitising state, whichever state comes first.
+fn worst_of(cur: f64, val: f64) -> f64 {
+    if cur.is_nan() { val } else { cur.max(val) }
+}
+
+#[cfg(test)]
+mod worst_tests {
+    /// The worst state is kept in either order of the states (a delay, a capacitance).
+    #[test]
+    fn worst_state_kept_in_both_orders() {
+        assert_eq!(super::worst_of(f64::NAN, 0.3), 0.3);
+        assert_eq!(super::worst_of(0.3, 0.5), 0.5);
+        assert_eq!(super::worst_of(0.5, 0.3), 0.5);
+    }
 }

@@ -196,6 +196,19 @@ naming the gate and the value. Two more verdicts keep the list whole:
   the default of a float option. Planted modules (a typed level, an unheld constant, one passed
   to a judge, one an option's default) must each be caught, and a module that neither judges
   nor stops (the test arrays' placers) is not read.
+- Worst-of-several held in both orders: a gate whose judge picks the worse of several inputs
+  (setup and hold over D's edges, the smaller CLK-to-Q, standby's larger state and active's
+  smaller, the threshold's two states, the verifier's worst sensitising state, the energy of the
+  worst-delay state, the worst driven edge at max_capacitance) takes them together and lists
+  every value also with the edges or states exchanged (`swap`; `limits spec` fails a value
+  without its other order). `limits mutants` (`flow/limit_mutants.py`) replaces, in turn, every
+  selection of the worse input in the functions the gates' judges run (a `max`/`min`, or
+  `a if a >= b else b`) by a fixed pick (the first, the last, or the other extreme), and some
+  value must then change its verdict or what its line reports; with every pair in one order only
+  (`d_limits mutants one_order`) some pick survives, naming the selection. The Liberty writer's
+  own worst state (`charz::worst_of`) has a unit test in both orders. Selections outside the
+  judges' functions (job slots, deck and report builders, the damaged-copy makers) are not
+  mutated; the verifier's damaged copy `d_libverify best` holds the Liberty's worst state.
 What the scan does not read, said plainly: numbers inside the text of a deck or script another
 tool runs (an ngspice `.meas`, a Tcl `if`) unless a gate holds them as above; integer literals
 (counts of parsed fields; a count that must be 0 is held by its stage's damaged copy); and a
