@@ -169,9 +169,12 @@ def _verify_cell(check, sims):
     return r["ok"], r["text"]
 
 
-def _max_cap(v):
-    """verify_lib.judge_max_cap on two driven edges' transitions (ns) at 0.9 and 1.1 pF, the Liberty's 1 pF."""
+def _max_cap(v, span=None):
+    """verify_lib.judge_max_cap on two driven edges' transitions (ns) at 0.9 and 1.1 pF, the Liberty's 1 pF
+    (with `span`: the tables' loads, pF)."""
     ch = {"arc": "X", "lib": 1.0, "mt": 1.5, "loads": (0.9, 1.1), "slew": 1.5, "lo": [0, 1], "hi": [2, 3]}
+    if span:
+        ch["span"] = span
     r = verify_lib.judge_max_cap(ch, [{"transition": x} for x in v])
     return r["ok"], r["text"]
 
@@ -250,6 +253,7 @@ JUDGES = {
     "libverify_energy": lambda v: _verify_cell({"type": "power", "table": "rise_power", "what": "energy", "lib": 0.01, "load": 0.0},
                                                [{"delay": v[0], "energy": v[1]}, {"delay": v[2], "energy": v[3]}]),
     "maxcap_worst": lambda v: _max_cap(v),
+    "maxcap_span": lambda v: _max_cap(v, (0.5, 1.0)),
     "setup_pair": _pair("setup_pair", "setup"),
     "hold_pair": _pair("hold_pair", "hold"),
     "standby_pair": _pair("standby_pair", "standby"),

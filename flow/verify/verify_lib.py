@@ -23,7 +23,8 @@ files), then compares with the Liberty:
   limits       per output, max_capacitance against the load at which the worst simulated 20-80 %
                transition of its driven edges (every sensitising state, both edges, the tables'
                slowest input slew) reaches max_transition: simulated at max_capacitance less and
-               more BRACKET, the load interpolated between the two (both sides held: TOL)
+               more BRACKET, the load interpolated between the two, or the tables' largest load
+               when it lies past them, as the Liberty header says (both sides held: TOL)
 and checks that every arc the function implies is in the Liberty and every Liberty arc can happen.
 Tolerances: TOL below, the one table of them.
 
@@ -499,8 +500,9 @@ def max_cap_check(cell, out, ev, inst):
     driven = [e for e in ev if e[3] in ("comb", "enable")]
     loads = (mc * (1 - BRACKET), mc * (1 + BRACKET))
     ids = [[inst(e[0], e[1], e[2], out, e[3], e[4], e[5], slew, c) for e in driven] for c in loads]
+    span = (min(t[1][0] for t in tabs), max(t[1][-1] for t in tabs))
     return {"group": "limits", "type": "max_capacitance", "arc": out["name"], "lib": mc, "mt": mt, "loads": loads,
-            "slew": slew, "lo": ids[0], "hi": ids[1], "insts": ids[0] + ids[1], "what": "maxcap"}
+            "span": span, "slew": slew, "lo": ids[0], "hi": ids[1], "insts": ids[0] + ids[1], "what": "maxcap"}
 
 
 def max_cap_load(loads, worst, mt):
@@ -558,16 +560,21 @@ def judge_max_cap(ch, sims):
              else None for k in ("lo", "hi")]
     if None in worst:
         return dict(ch, ok=False, text=f"{ch['arc']}: an edge at the bracketing loads did not switch as the function says")
-    sim = max_cap_load(ch["loads"], worst, ch["mt"])
-    if sim is None:
+    reach = max_cap_load(ch["loads"], worst, ch["mt"])
+    if reach is None:
         return dict(ch, ok=False, text=f"{ch['arc']}: the worst transition does not grow with the load ({worst})")
+    # the header's rule: that load, or the tables' largest (smallest) load when it lies past them
+    lo, hi = ch.get("span", (reach, reach))
+    sim = min(max(reach, lo), hi)
     ok, ratio = judge(ch["lib"], sim, "max_capacitance")
-    inside = ch["loads"][0] <= sim <= ch["loads"][1]
+    inside = ch["loads"][0] <= reach <= ch["loads"][1]
+    where = "" if sim == reach else f"; past the tables' {lo * 1000:.4g}..{hi * 1000:.4g} fF, so their end"
     return dict(ch, ok=ok, sim=sim, ratio=ratio,
-                text=f"{ch['arc']} max_capacitance: lib {ch['lib'] * 1000:.4g} fF vs sim {sim * 1000:.4g} fF, where the worst "
+                text=f"{ch['arc']} max_capacitance: lib {ch['lib'] * 1000:.4g} fF vs sim {sim * 1000:.4g} fF: the worst "
                      f"transition of {len(ch['lo'])} driven edges (input slew {ch['slew']:.4g} ns) reaches max_transition "
-                     f"{ch['mt']:g} ns ({worst[0]:.4g} / {worst[1]:.4g} ns at {ch['loads'][0] * 1000:.4g} / "
-                     f"{ch['loads'][1] * 1000:.4g} fF, {'interpolated' if inside else 'extrapolated'}; ratio {ratio:.3f})")
+                     f"{ch['mt']:g} ns at {reach * 1000:.4g} fF ({worst[0]:.4g} / {worst[1]:.4g} ns at "
+                     f"{ch['loads'][0] * 1000:.4g} / {ch['loads'][1] * 1000:.4g} fF, {'interpolated' if inside else 'extrapolated'}"
+                     f"{where}; ratio {ratio:.3f})")
 
 
 def verify_cell(cell, sims, leak, corner, vdd):
