@@ -548,13 +548,21 @@ def _first_number(text):
 CASE_VALUES = {"thr_fire": _push_text, "thr_written": _push_text, "funcsim_level": _level_text}
 
 
-def case(folder):
+def read_case(folder, table):
+    """(the case's name, its [[table]] entries, the case file), or (name, None, the FAIL line) when the
+    folder holds no case.toml."""
     name = os.path.basename(os.path.normpath(folder))
     path = os.path.join(folder, "case.toml")
     if not os.path.isfile(path):
-        return [f"FAIL case {name} no case at {path}"]
+        return name, None, f"FAIL case {name} no case at {path}"
     with open(path, "rb") as f:
-        entries = tomllib.load(f).get("gate", [])
+        return name, tomllib.load(f).get(table, []), path
+
+
+def case(folder):
+    name, entries, path = read_case(folder, "gate")
+    if entries is None:
+        return [path]
     lines = []
     for e in entries:
         words = re.findall(r"[A-Za-z_0-9]+", e.get("id", ""))
@@ -588,12 +596,9 @@ PAIR_KEYS = {"setup_rise": ("setup_rise", 1e-12), "setup_fall": ("setup_fall", 1
 def pairs_case(folder):
     """An independent case of worst-of-two judgements (case.toml: [[pair]] gate, values by name,
     expect `met` or `missed ...`), each through cmpffe.figure, the stage's own code."""
-    name = os.path.basename(os.path.normpath(folder))
-    path = os.path.join(folder, "case.toml")
-    if not os.path.isfile(path):
-        return [f"FAIL case {name} no case at {path}"]
-    with open(path, "rb") as f:
-        pairs = tomllib.load(f).get("pair", [])
+    name, pairs, path = read_case(folder, "pair")
+    if pairs is None:
+        return [path]
     lines = []
     for k, p in enumerate(pairs):
         unknown = [n for n in p.get("values", {}) if n not in PAIR_KEYS]

@@ -88,7 +88,7 @@ exchanged) and `d_libverify best` (cf__mux2_1 S->X cell_fall scaled by its best
 sensitising state / its worst, 0.646); max_capacitance is a `TOL` key too (cf__mux2_1's X
 just past and inside 5 % of the simulated load on each side: x1.0619 and x0.9512 caught, x1.0518
 and x0.9612 passing at tt). Measured (`make build/check/libverify/damaged.txt`): all
-23 damaged copies caught, all 19 controls pass (and the unit tests).
+24 damaged copies caught, all 20 controls pass (and the unit tests).
 
 ## Measured on the check's Liberty
 
@@ -107,9 +107,9 @@ counts and the ratio range L/S from `build/check/libverify/detail_<corner>.json`
 | enable | 72 | 0.986-1.034 | 0.995-1.006 | 0.985-1.064 | 0 |
 | timing_sense | 57 | | | | 0 |
 | capacitance | 96 | 0.992-1.018 | 0.990-1.016 | 0.992-1.017 | 0 |
-| limits (outputs; worst transition at max_capacitance / max_transition) | 17 | 0.975-1.000 | 0.971-1.000 | 0.819-0.995 | 0 |
+| limits (outputs; max_capacitance / the simulated load, or the tables' end past it) | 17 | 0.991-0.999 | 0.991-0.999 | 0.980-1.000 | 0 |
 
-Every damaged copy caught and every control passed (`libverify/damaged.txt`: 43 PASS, the unit tests among them).
+Every damaged copy caught and every control passed (`libverify/damaged.txt`: 45 PASS, the unit tests among them).
 On the Liberty before those fixes the same run failed the enable arcs of cf__einvn_2/_4 and
 cf__ebufn_2/_4 at every corner (up to 1.21x too fast), every three-state arc's missing sense
 (18 per corner), and every output's transition at max_capacitance (1.65-4.08 ns against 1.5 ns).
@@ -130,7 +130,7 @@ at 1e-15 S the two had differed by up to 4.6x on those states at ff. On the rege
 | ss | 1.000-1.000 | -0.09..+0.17 | 0 |
 | ff | 0.966-1.041 | -0.24..+0.77 | 0 |
 
-(`make check`, `build/check/libverify/detail_<corner>.json`; `libverify/damaged.txt`: 43 PASS,
+(`make check`, `build/check/libverify/detail_<corner>.json`; `libverify/damaged.txt`: 45 PASS,
 every damaged copy caught and every control passed.)
 
 The independent case `c-5-leakage` (stage `cases`, `flow/verify/leakage_case.py`) re-measures its
