@@ -50,8 +50,15 @@ empty folder (so every CI run proves that nothing depends on a user's HOME):
   values just past and inside each named limit, through `flow/limits.py case`; `c-3-kit-copy`,
   copies of the kit's mux2_1 made at run time from the kit's GDS, through
   `flow/klayout/kit_copies.py case`; `c-4-block-sdc`, cf_block's stated constraints against
-  `spec/blocks.toml` and its damaged SDC copies, through `flow/openroad/sdc_check.py case`). A
-  case folder that is not there fails the stage.
+  `spec/blocks.toml` and its damaged SDC copies, through `flow/openroad/sdc_check.py case`;
+  `c-6-kit-copy-specks`, kit cells with specks on every layer, through `kit_copies.py case`;
+  `c-7-antenna-data`, pins' antenna data in both LEFs, through `flow/verify/antenna_check.py case`;
+  `c-8-both-orders`, worst-of-two figures in both orders, through `flow/limits.py pairs`;
+  `c-9-cmpffe-liberty`, damaged copies of the double Liberty, through `flow/spice/dlib_entries.py
+  case`; `c-10-max-capacitance`, max_capacitance references and damaged copies, through
+  `flow/verify/maxcap_case.py`; `c-11-more-limits`, the function levels and the push criterion,
+  through `flow/limits.py case`; `c-12-bad-specs`, specs the tool must refuse, through
+  `flow/spec_case.py`). A case folder that is not there fails the stage.
 - **Python**: `python3` (standard library only) and `$PYTHON_EXE` (default `/opt/eda/bin/python`)
   with the `klayout` module for our KLayout scripts; without it, a venv with klayout from PyPI.
 
