@@ -259,12 +259,10 @@ byte for byte with the committed `reports/` (`make reports` copies them there).
 Time: from a clean clone on 2 cores with an empty HOME, beside the case folder (`rm -rf ../ci-try
 && git clone -q . ../ci-try && cd ../ci-try && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
 .ci/run`; a clone elsewhere needs `CF_CASES` set to the case folder, or stage `cases` fails), at
-71e3434 (2807 gates in 53 stages): the stages took 43 min 6 s and 4769 s of CPU
-(`build/check/stages.txt`: stage driven 12 min 25 s, dblock 7 min 10 s, block 6 min 15 s, the
-Rust build and stage cargo the first 8 min), 2739 passed; that run was cloned into a temporary folder with no case folder
-beside it, so stage `cases` failed (its 72 gates); the cases take about 2 min of CPU more (c-1's
-bisections; the others read files or run in seconds). `.ci/run` with its installs: 43 min 13 s.
-On all 8 cores, the brief's command (`../ci-try`, no taskset) at 732379a: 2807 passed,
+9957bcf (3319 gates): `.ci/run` with its installs 33 min 46 s, 3319 passed, 0 failed; the stages
+33 min 42 s and 3943 s of CPU (`build/check/stages.txt`; stage cases 78 s). On all 8 cores, the
+brief's command at 8447f66: 3319 passed, 0 failed, 14 min 21 s with the installs.
+Earlier, on all 8 cores at 732379a: 2807 passed,
 0 failed, 13 min 45 s with the installs, 4726 s of CPU. Earlier: at 7b4e96d (2382 gates in 48
 stages, with stages libverify and driven) on all 8 cores 16 min 15 s, 2382 passed, 0 failed, 5624 s
 of CPU, of it stage driven 1836 s (the kit's MUX4 decks then ran 256 transients in one run each; in
