@@ -401,15 +401,12 @@ def setup_hold(corner, netdir, work, cq_ref):
 LIB_PUSH_NS = 1.5
 LIB_LOAD_F = 1e-15
 # (pin, kind, edge): (source, from, to, the other pin held at, Q before, Q after the push,
-# CLK-to-Q reference of the push-out or None). D's as SH_CASES. EN_B, D held at 1 and Q = 0
+# CLK-to-Q reference of the push-out or None). D's from SH_CASES. EN_B, D held at 1 and Q = 0
 # before: falling before the push (setup) must let it write 1 within the push-out, from standby at
 # DC; rising after it (hold) must still let it; rising before it (setup) must block it; falling
 # after it (hold) must not let it write.
 LIB_CASES = {
-    ("D", "setup", "rise"): ("Vd", 0, 1, 0, 0, 1, "r"),
-    ("D", "setup", "fall"): ("Vd", 1, 0, 0, 1, 0, "f"),
-    ("D", "hold", "rise"): ("Vd", 0, 1, 0, 1, 0, "f"),
-    ("D", "hold", "fall"): ("Vd", 1, 0, 0, 0, 1, "r"),
+    **{("D", kind, edge): ("Vd", d0, d1, 0, 1 - q_end, q_end, ref[-1]) for (kind, edge), (d0, d1, q_end, ref) in SH_CASES.items()},
     ("EN_B", "setup", "rise"): ("Ven", 0, 1, 1, 0, 0, None),
     ("EN_B", "setup", "fall"): ("Ven", 1, 0, 1, 0, 1, "r"),
     ("EN_B", "hold", "rise"): ("Ven", 0, 1, 1, 0, 1, "r"),

@@ -78,10 +78,10 @@ def group(text, head, start=0):
     return None
 
 
-def d_timings(text):
-    """The timing groups of the flip-flop's pin D as [(start, end, timing_type)]."""
+def d_timings(text, pin_name="D"):
+    """The timing groups of the flip-flop's pin (D unless named) as [(start, end, timing_type)]."""
     cell = group(text, "cell (cf__cmpffe_1)")
-    pin = cell and group(text, "pin (D)", cell[0])
+    pin = cell and group(text, f"pin ({pin_name})", cell[0])
     if not pin or pin[1] > cell[1]:
         return []
     out, at = [], pin[0]

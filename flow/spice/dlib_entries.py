@@ -56,17 +56,8 @@ def pin_group(text, pin):
 
 
 def timing(text, pin, kind):
-    """(start, end) of the pin's timing group of timing_type <kind>_rising."""
-    g = pin_group(text, pin)
-    at = g[0] if g else None
-    while g:
-        t = dlib_check.group(text, "timing ()", at)
-        if not t or t[1] > g[1]:
-            return None
-        if re.search(rf"timing_type\s*:\s*{kind}_rising\s*;", text[t[0]:t[1]]):
-            return t
-        at = t[1]
-    return None
+    """(start, end) of the pin's timing group of timing_type <kind>_rising, or None."""
+    return next(((a, b) for a, b, t in dlib_check.d_timings(text, pin) if t == f"{kind}_rising"), None)
 
 
 VALUE = r"_constraint\s*\(\w+\)\s*\{\s*values\s*\(\"\s*([-+0-9.eE]+)\s*\"\)"
